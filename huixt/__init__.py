@@ -1,0 +1,1 @@
+"""Huixt lane: bench, measurement and model code."""

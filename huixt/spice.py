@@ -1,0 +1,176 @@
+"""Run ngspice decks for the Huixt benches.
+
+Under `signoff` a command bench gets its corner header and cell netlist from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.  Outside it (make
+targets while designing) the same header is written from the corners of the locked
+limits file, and the cells are read from cells/.  Every run gets its own folder,
+one ngspice thread, and fails loudly: a non-zero exit, an ngspice error line, a
+missing output file or a failed measure raises SpiceError.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed or whose output cannot be trusted."""
+
+
+def pdk_models() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    p = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not p.is_dir():
+        raise SpiceError(f"no ngspice models at {p}")
+    return p
+
+
+def corners() -> dict:
+    """The corners of the locked limits file, by name."""
+    with open(ROOT / "signoff" / "huixt.limits.toml", "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner_name() -> str:
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def corner_vdd() -> float:
+    v = os.environ.get("SIGNOFF_VDD")
+    return float(v) if v else float(corners()[corner_name()]["vdd"])
+
+
+def corner_temp() -> float:
+    t = os.environ.get("SIGNOFF_TEMP")
+    return float(t) if t else float(corners()[corner_name()]["temp"])
+
+
+def header_text(corner: str | None = None) -> str:
+    """The corner header: signoff's own file when run under signoff, else the same
+    library lines written from the limits file."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h and corner is None:
+        return Path(h).read_text()
+    name = corner or corner_name()
+    c = corners()[name]
+    m = pdk_models() / "models"
+    proc = c["process"]
+    res = {"tt": "typ"}.get(proc, c.get("res", "typ"))
+    cap = {"tt": "typ"}.get(proc, c.get("cap", "typ"))
+    hbt = {"tt": "typ"}.get(proc, c.get("hbt", "typ"))
+    return "\n".join([
+        f"* {name}",
+        f".lib {m}/cornerMOSlv.lib mos_{proc}",
+        f".lib {m}/cornerMOShv.lib mos_{proc}",
+        f".lib {m}/cornerRES.lib res_{res}",
+        f".lib {m}/cornerCAP.lib cap_{cap}",
+        f".lib {m}/cornerHBT.lib hbt_{hbt}",
+        f".lib {m}/cornerDIO.lib dio_{proc}",
+        f".include {m}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        "",
+    ])
+
+
+def netlist_text(cells: list[str]) -> str:
+    """The cells' netlists: signoff's file when run under signoff, else cells/NAME.spice."""
+    n = os.environ.get("SIGNOFF_NETLIST")
+    if n:
+        return Path(n).read_text()
+    parts = []
+    for c in cells:
+        p = ROOT / "cells" / f"{c}.spice"
+        if not p.exists():
+            raise SpiceError(f"no netlist for cell {c}: {p}")
+        parts.append(p.read_text())
+    return "\n".join(parts)
+
+
+def run_dir(name: str) -> Path:
+    """One folder per run: under $SIGNOFF_DIR when signoff runs the bench, else build/runs/."""
+    base = os.environ.get("SIGNOFF_DIR")
+    d = Path(base) / name if base else ROOT / "build" / "runs" / corner_name() / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def spiceinit() -> str:
+    osdi = pdk_models() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {osdi / f}")
+    return "\n".join(lines) + "\n"
+
+
+_ERR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|"
+                  r"timestep too small|no such vector|simulation\(s\) aborted", re.I)
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
+        may_fail: tuple[str, ...] = ()) -> dict[str, float]:
+    """Write deck into folder, run ngspice in batch mode there, return the
+    `name = value` lines it printed.  Raise SpiceError on any failure."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    sp = folder / f"{name}.sp"
+    sp.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        r = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
+                           text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise SpiceError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {sp}") from e
+    out = r.stdout + "\n" + r.stderr
+    log.write_text(out)
+    if r.returncode != 0:
+        raise SpiceError(f"ngspice exit {r.returncode} on {sp}; see {log}")
+    bad = [ln for ln in out.splitlines() if _ERR.search(ln)
+           and not any(m in ln for m in may_fail)]
+    if bad:
+        raise SpiceError(f"ngspice reported a failure on {sp}: {bad[0].strip()} (log {log})")
+    vals: dict[str, float] = {}
+    for ln in out.splitlines():
+        m = _MEAS.match(ln)
+        if m:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    return vals
+
+
+def read_wrdata(path: Path, names: list[str]):
+    """Read an ngspice `wrdata` file (x y pairs per vector, one line per point) into
+    a dict of numpy arrays keyed 'time' and the given vector names."""
+    import numpy as np
+    if not Path(path).exists():
+        raise SpiceError(f"missing waveform file {path}")
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise SpiceError(f"cannot parse waveform file {path}: {e}") from e
+    if a.shape[1] != 2 * len(names) or a.shape[0] < 2:
+        raise SpiceError(f"{path}: {a.shape[1]} columns for {len(names)} vectors")
+    out = {"time": a[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = a[:, 2 * i + 1]
+    return out
+
+
+def emit(name: str, value: float) -> None:
+    """Print one figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,93 @@
+# Huixt lane: block interfaces and timing
+
+The contract between the blocks of the lane: ports, polarity, bit order and the bench time
+base. Every block file in `cells/` keeps to it; the lane top level (`lane/lane.spice`) and the
+benches are written against it.
+
+## Conventions for every cell file
+
+- One block a file, `cells/NAME.spice`, one `.subckt NAME <signal ports in the order below> VDD VSS`.
+  Internal sub-subcircuits are allowed inside the file only with the prefix `NAME__` (for example
+  `rx_vref__tg`), so names never clash when the lane includes all files.
+- Devices only from the kit: `sg13_lv_nmos`, `sg13_lv_pmos` (W, L, ng, with `as ad ps pd` written
+  out: outer diffusion 0.34 um long, a shared inner one 0.38 um, so for one finger
+  `as = ad = W*0.34u`, `ps = pd = 2*(W + 0.34u)`), `rppd` (resistors), `cap_cmim` (capacitors),
+  `diodevdd_2kv` / `diodevss_2kv` (pad protection), and `cparasitic c=...` for estimated wire loads.
+  No V, I, E, F, G, H, B, S, W, A, T, O, L, K element and no plain R or C inside a cell.
+- Each net that leaves a device carries an estimated wire load (`cparasitic`): about 0.2 fF/um of
+  estimated route length, 1 fF at least for a local net; the estimate is written beside it.
+- Each device has a short comment with the reason for its size, citing the sizing tables in
+  `tables/` (written by `make tables`) where they were used.
+- Logic levels are full CMOS (VSS to VDD) except where stated. VDD is 1.2 V at typ, 1.14 V at
+  slow, 1.26 V at fast.
+
+## Ports
+
+| cell | signal ports, in order (then VDD VSS) |
+|---|---|
+| tx_ser8to2 | D0 D1 D2 D3 D4 D5 D6 D7 CK200 CK200B CK400 CK400B CK800 CK800B DE DO |
+| tx_xtd | ALE ALO ARE ARO DE DO SGN PDEN CK800 CK800B PUL_E PUL_O PUR_E PUR_O PDL_E PDL_O PDR_E PDR_O |
+| tx_final | DE DO PUL_E PUL_O PUR_E PUR_O PDL_E PDL_O PDR_E PDR_O CK800 CK800B D PUL PUR PDL PDR |
+| tx_pdrv | D PUL PUR PDL PDR XM0 XM1 XM2 XM3 GM GPL0 GPL1 GPL2 GPL3 GNL0 GNL1 GNL2 GNL3 GPR0 GPR1 GPR2 GPR3 GNR0 GNR1 GNR2 GNR3 |
+| tx_driver | GM GPL0 GPL1 GPL2 GPL3 GNL0 GNL1 GNL2 GNL3 GPR0 GPR1 GPR2 GPR3 GNR0 GNR1 GNR2 GNR3 PAD |
+| io_pad | PAD CORE |
+| rx_term | IN |
+| rx_vref | C0 C1 C2 C3 C4 C5 C6 VREF |
+| rx_slicer | IN VREF CK CAL T0 T1 T2 T3 T4 Q QB |
+| rx_des | QE QO CKP CKN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 WCLK |
+| clk_rx | IN CKP CKN |
+
+`tx_xtd` carries one port more than the architecture table lists: PDEN, which enables the
+pull-down pushes (PDL, PDR). The plan has them built, measured and off by default; PDEN is that
+default (tied low in the lane, high in the crosstalk bench where the pull-downs are measured).
+
+## Bit order and polarity
+
+- The serial order on the line is D0 first, D7 last, of each 8-bit word. DE carries D0 D2 D4 D6,
+  DO carries D1 D3 D5 D7; each pair (DE(m), DO(m)) leaves tx_final with DE(m) first.
+- The aggressor streams ALE/ALO (neighbour L) and ARE/ARO (neighbour R) are that neighbour's
+  bits split the same way, and reach tx_xtd at the same time as DE/DO.
+- Crosstalk sign: the channel's far-end crosstalk on the victim is p times the aggressor's step.
+  SGN = 1 means p = -1 (a rising aggressor edge pulls the victim down), SGN = 0 means p = +1.
+- Pushes, for neighbour L in slot x (E or O) with victim bit v = DE or DO of that slot and the
+  neighbour's transition into that slot (even slot: ALO of the previous pair to ALE; odd slot:
+  ALE to ALO of the same pair):
+  - PUL_x = v AND (SGN ? rising : falling)       (push up, on for the FEXT that pulls a one down)
+  - PDL_x = PDEN AND v AND (SGN ? falling : rising)  (pull down, for FEXT that lifts a one)
+  - the same for R. The push lasts exactly the UI of the transition.
+- tx_pdrv: GM = NOT D (the SST main stage inverts, so PAD follows D). For leg i of half L:
+  GPLi = NOT (PUL AND XMi) drives the leg's PMOS (push up when low); GNLi = PDL AND XMi drives
+  the leg's NMOS (pull down when high). Same for R. XM3..XM0 is the code magnitude, binary,
+  leg i weighted 2^i.
+- tx_driver: main segment 50 ohm (rppd + switch) to VDD or VSS; each half L, R has 4 binary
+  tri-state legs, the LSB leg about 2.1 kohm, so a half at full code (15 units) is about 140 ohm.
+- rx_vref: VREF rises monotonically with the code C6..C0, from 0.02 VDD at code 0 to 0.60 VDD
+  at code 127.
+- rx_slicer: a PMOS-input StrongARM; CK high resets, CK falling starts a decision. Q = 1 when
+  IN > VREF + offset at the decision; Q/QB come from a NOR SR latch that holds through reset.
+  TRIM T4..T0 is offset binary, code 0..31: a higher code lowers the effective threshold
+  (more Q = 1 decisions with CAL = 1), code 16 adds no trim. CAL = 1 ties the data input
+  transistor's gate to VREF in place of IN (both inputs at VREF).
+- clk_rx: CKP in phase with the forwarded clock at IN, CKN its complement.
+- Slicer 0 is clocked by CKP and gives QE; slicer 1 by CKN and gives QO. rx_des pairs each QE
+  bit with the QO bit decided half a period after it: DOUT(2k) from QE, DOUT(2k+1) from QO,
+  k = 0..3 in time order. WCLK is CKP divided by 4 (200 MHz); the divider has no reset, so the
+  word boundary is arbitrary until the logic aligns it.
+
+## Bench time base
+
+All bench sources are PWL voltage sources from one time base, each through 50 ohm (a bench
+resistor) into the block, with 40 ps linear edges (0 to 100 %).
+
+- CK800 rises at t = k * 1250 ps (edge centre), CK800B is its complement.
+- CK400 and CK200 (and complements) rise at the same instants of the time base as CK800; the
+  TX logic section below gives the delay, if any, that the serialiser needs on them.
+- The TX logic section states when D[7:0] and ALE..ARO change, against CK800.
+- The forwarded clock: the clock lane's tx_final gets DE = 1, DO = 0 and its own bench clock,
+  CK800 shifted by a quarter period (312.5 ps) less a constant set once at typical.
+
+## TX logic timing
+
+(Filled in by the block's designer: when D[7:0] must change, CK200/CK400 delays against CK800,
+when DE/DO change after CK800 at typ, slow and fast, and the latency from the CK800 edge that
+launches DE(m) to that bit's edge at tx_final's D.)
