@@ -1,0 +1,1 @@
+"""Huixt interposer channel: RLGC description, ladder generator, analytic network and checks."""
