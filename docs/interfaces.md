@@ -88,6 +88,50 @@ resistor) into the block, with 40 ps linear edges (0 to 100 %).
 
 ## TX logic timing
 
-(Filled in by the block's designer: when D[7:0] must change, CK200/CK400 delays against CK800,
-when DE/DO change after CK800 at typ, slow and fast, and the latency from the CK800 edge that
-launches DE(m) to that bit's edge at tx_final's D.)
+Times in ps on the bench time base above (k, w, m integers). Measured by `benches/tx_logic.py`
+(tx_ser8to2, tx_xtd, tx_final on transistors, tx_final into tx_pdrv) at each corner.
+
+| bench source | changes at | note |
+|---|---|---|
+| CK800 / CK800B | 1250 k (rising / falling) | |
+| CK400 / CK400B | 500 + 2500 k (rising / falling) | bench delay 500 ps |
+| CK200 / CK200B | 1000 + 5000 k (rising / falling) | bench delay 1000 ps |
+| D[7:0] of word w | 2250 + 5000 w, held 5000 | 1250 ps after a CK200 rising edge |
+| ALE, ALO of pair m (and ARE, ARO) | 5000 + 1250 m + 225 | neighbour's bits 2m (E) and 2m+1 (O) |
+| SGN, PDEN | static | a change with a pair's data applies to that pair |
+
+- The delays put each serialiser stage's output change about half-way between the next stage's
+  closing edges (the CK400 stage keeps 43 to 55 % of its half period on each side, the CK800
+  retiming more than 90 %, at every corner). D[7:0] may move by up to about +-1 ns from
+  2250 + 5000 w: the CK200 stage closes at 3500 and 6000 + 5000 w and keeps >= 44 % of its
+  2500 ps half period on both sides at the nominal time.
+- Pair m = 4 w + j (j = 0..3; DE(m) = bit 2j, DO(m) = bit 2j+1 of word w) is launched by the CK800
+  rising edge at 5000 + 1250 m; DE and DO change t_DE after that edge.
+- tx_final sends DE(m) from the CK800 falling edge at 5625 + 1250 m and DO(m) from the rising
+  edge at 6250 + 1250 m, each t_f later: bit n = 8 w + j of the line stream is on D from
+  5625 + 625 n + t_f for one UI.
+- Latency: D[7:0] change of a word to its first bit's edge at D: 3375 + t_f = 5 UI + 250 ps + t_f.
+  CK800 edge that launches DE(m) to DE(m)'s edge at D: 625 + t_f = 1 UI + t_f.
+- PUL, PUR, PDL, PDR leave tx_final in the UI of the victim bit they act on (the UI of the
+  neighbour's transition), with the same t_f; output-to-output skew below.
+- The clock lane (tx_final with DE = 1, DO = 0) sends D = 1 from each CK800 falling edge and
+  D = 0 from each rising edge: D is CK800 inverted, t_f later.
+
+| corner | t_DE (DE/DO after CK800 rising), ps | t_f (CK800 edge to tx_final outputs), ps | D[7:0] to first bit at D, ps | launching edge to DE(m) at D, ps | tx_final skew into tx_pdrv |
+|---|---|---|---|---|---|
+| typ | 212 to 236 | 248 | 3623 = 5 UI + 498 ps | 873 = 1 UI + 248 ps | 0.7 ps |
+| slow | 304 to 327 | 349 | 3724 = 5 UI + 599 ps | 974 = 1 UI + 349 ps | 1.1 ps |
+| fast | 156 to 170 | 182 | 3557 = 5 UI + 432 ps | 807 = 1 UI + 182 ps | 0.4 ps |
+
+t_DE and t_f at the 50 % crossings against the source edge centre of the time base; t_f is the
+median over D's edges (rising and falling edges differ by a few ps). Margins at each latch stage
+(closest input transition to the closing edge at the block's buffered clock, in % of that clock's
+half period, worst of both sides, the latch's own setup time not subtracted): tx_ser8to2
+>= 43 % at every corner; tx_xtd's flip-flops >= 33 %; tx_final's E latches (setup) >= 42 %,
+its O latches (hold, against DO and the odd pushes launched by the same edge) >= 12 %, 75 ps
+at fast.
+
+Pin loads: tx_ser8to2 D0..D7 ~4 fF, CK200/CK400/CK800 and complements ~5 fF; tx_xtd ALE..ARO
+~5 fF plus the gates behind its polarity select (~15 fF in all), CK800/CK800B ~11 fF, SGN and
+PDEN ~4 fF, DE/DO ~20 fF; tx_final data pins ~5 fF, CK800/CK800B ~7 fF. DE/DO carry ~33 fF in
+all (tx_final, tx_xtd, ~40 um route).
