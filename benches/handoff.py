@@ -1,0 +1,302 @@
+"""handoff bench: the slicer-to-deserialiser hand-off (design review DR8) on the real cells.
+
+Two decks at the corner.
+
+1. rx_des's own capture window at its pins, by bisection: rx_des alone, clocks and QE from 50 ohm
+   bench sources with 40 ps edges. QE steps 0 -> 1 at a time s before the CKP falling edge that
+   captures it (set-up) or 1 -> 0 a time h after it (hold); the capture flip-flop's output
+   (node EC) after the edge tells whether the new (set-up) or the old (hold) bit was taken.
+   t_su = the least s that captures, t_h = the least h that keeps the old bit (2 ps
+   resolution). Captured means EC sits at the rail of the new bit (set-up) or the old bit (hold)
+   half a period after the edge, so a slow, near-metastable capture counts as a failure. QO's path
+   is a copy of QE's (same buffers and flip-flop), so one window serves both. The window is taken
+   with 40 ps bench clock edges; clk_rx's edges into the full load are slower, which moves the
+   window by a few ps against margins of 150 ps and more.
+
+2. The hand-off: the forwarded clock (50 ohm, 60 ps edges) through io_pad, channel/chan1.spice,
+   io_pad and rx_term into clk_rx, loaded by clk_fanout15 and the lane's route as in the lane;
+   two rx_slicer (slicer 0 on CKP gives QE, slicer 1 on CKN gives QO) see a data pattern through
+   a 50 ohm source, io_pad and rx_term, with VREF from a second 50 ohm source through the same
+   io_pad and rx_term (so VREF and the data levels divide alike at every corner). Bits
+   alternate between full swing (about 0 / 0.57 V: the slicers' fastest clock-to-Q) and
+   VREF +- 20 mV (the slicer row's slowest case) by a fixed pattern. Each data bit is centred on
+   its slicer's decision (clock-source edge + DATA_DELAY: chan1 about 55 ps plus clk_rx).
+
+   For every change of QE (QO) at rx_des's pin, at time tq: the launching edge is the last CKP
+   (CKN) falling edge before it, tcq = tq - launch; the capture edge is the next falling edge
+   of the same clock, one period after the launch (the edge rx_des's budget chooses).
+       setup margin = capture - tq - t_su        hold margin = tq - launch - t_h
+   Printed: setup_margin_ps and hold_margin_ps (least over all changes of both slicers),
+   tcq_max_ps, tcq_min_ps, des_tsu_ps, des_th_ps; des_pj_per_bit (rx_des's own supply over
+   whole word periods, 8 bits each); errors and bits from DOUT read at WCLK
+   falling against the bits sent, with the pairing fixed by docs/interfaces.md (DOUT(2k) from QE,
+   DOUT(2k+1) from the QO bit decided half a period later): only even offsets into the sent
+   bits are searched, so a swapped pairing counts as errors.
+
+Exits non-zero with a message and prints no figure when ngspice fails, a waveform is missing
+or a value can't be measured.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from huixt import spice  # noqa: E402
+from clkrx import (T, MeasureError, crossings, pwl_clock, channel_text,  # noqa: E402
+                   energy_per_cycle_pj, _check)
+
+CELLS = ["rx_slicer", "clk_rx", "rx_des", "rx_term", "io_pad"]
+T_START = 2e-9           # first rising edge of the bench clock
+N_CYC = 30               # clock periods after the start: 60 bits
+DATA_DELAY = 150e-12     # clock-source edge to the slicer's decision: chan1 + clk_rx at typ
+VREF_SRC = 0.60          # VREF source into 50 ohm + rx_term: about 0.30 V
+SMALL = 0.04             # small bits: source VREF_SRC +- 40 mV, +- 20 mV at the slicer
+FIRST_WORD = 4           # words before this (divider and shifts filling) are not compared
+T_WIN = 0.2e-9           # window deck: first CKP rising edge
+
+
+# ---------------------------------------------------------------- measurements
+def pattern(n: int) -> tuple[np.ndarray, np.ndarray]:
+    """Bits (PRBS7, x^7 + x^6 + 1, seed 0x5A) and a small/large class per bit (PRBS7, seed 0x13,
+    small where it is 1): fixed, so every corner sees the same sequence."""
+    def prbs7(seed, k):
+        s, out = seed & 0x7F, []
+        for _ in range(k):
+            b = ((s >> 6) ^ (s >> 5)) & 1
+            s = ((s << 1) | b) & 0x7F
+            out.append(b)
+        return np.array(out, int)
+    return prbs7(0x5A, n), prbs7(0x13, n)
+
+
+def launch_capture(tq: np.ndarray, edges: np.ndarray, period: float):
+    """For each output change at tq, the last clock edge before it (launch) and the next edge one
+    period after that launch (capture). Raises when a change has no launching edge or the
+    edges are not one period apart."""
+    edges = np.sort(np.asarray(edges, float))
+    out = []
+    for t in np.asarray(tq, float):
+        before = edges[edges < t]
+        if before.size == 0:
+            raise MeasureError(f"output change at {t:.4g} s before any clock edge")
+        la = before[-1]
+        after = edges[edges > la]
+        if after.size == 0:
+            raise MeasureError(f"no capture edge after the launch at {la:.4g} s")
+        ca = after[0]
+        if abs((ca - la) - period) > 0.1 * period:
+            raise MeasureError(f"clock edges at {la:.4g} and {ca:.4g} s are not a period apart")
+        out.append((la, ca))
+    return np.array(out).reshape(-1, 2)
+
+
+def margins_ps(tq, edges, period: float, t_su: float, t_h: float):
+    """(setup margin, hold margin, tcq max, tcq min) in ps over the changes tq of one slicer
+    output against its clock's falling edges."""
+    tq = np.asarray(tq, float)
+    if tq.size == 0:
+        raise MeasureError("the slicer output never changed")
+    lc = launch_capture(tq, edges, period)
+    tcq = tq - lc[:, 0]
+    setup = lc[:, 1] - tq - t_su
+    hold = tq - lc[:, 0] - t_h
+    return (float(setup.min()) * 1e12, float(hold.min()) * 1e12,
+            float(tcq.max()) * 1e12, float(tcq.min()) * 1e12)
+
+
+def words_at(t, dout: list, wclk, level: float, t_from: float) -> np.ndarray:
+    """DOUT0..7 read at each falling WCLK crossing after t_from, as a bit stream (DOUT0 first)."""
+    t, wclk = _check(t, wclk)
+    if len(dout) != 8:
+        raise MeasureError("need the 8 DOUT waveforms")
+    fw = crossings(t, wclk, level, False)
+    fw = fw[fw >= t_from]
+    if fw.size == 0:
+        raise MeasureError("no WCLK edge to read DOUT at")
+    bits = []
+    for e in fw:
+        for d in dout:
+            d = np.asarray(d, float)
+            if d.shape != t.shape:
+                raise MeasureError("DOUT waveform length differs")
+            bits.append(int(np.interp(e, t, d) > level))
+    return np.array(bits, int)
+
+
+def compare(rx: np.ndarray, sent: np.ndarray, min_bits: int = 16) -> tuple[int, int, int]:
+    """Errors, bits compared and offset: the whole received stream against the sent bits at the
+    best even offset (an odd one would pair a QO bit with the QE bit after it)."""
+    rx = np.asarray(rx, int)
+    sent = np.asarray(sent, int)
+    n = rx.size
+    if n < min_bits or n > sent.size:
+        raise MeasureError(f"{n} received bits: need {min_bits} to {sent.size}")
+    best = None
+    for off in range(0, sent.size - n + 1, 2):
+        e = int(np.sum(rx != sent[off:off + n]))
+        if best is None or e < best[0]:
+            best = (e, n, off)
+    if best is None:
+        raise MeasureError("no even offset leaves room for the received bits")
+    return best
+
+
+# ---------------------------------------------------------------- decks
+def window_deck(vdd: float, s: float, setup: bool) -> str:
+    """rx_des alone; QE changes s before (set-up) or after (hold) the second CKP falling edge."""
+    tcap = T_WIN + T + T / 2
+    tq = tcap - s if setup else tcap + s
+    v0, v1 = (0.0, vdd) if setup else (vdd, 0.0)
+    return "\n".join([
+        "* handoff bench: rx_des capture window",
+        spice.header_text(), spice.netlist_text(CELLS),
+        "VDD vdd 0 {vdd}\nVSS VSS 0 0",
+        f"VP sp 0 {pwl_clock(vdd, T_WIN, 2, T, 40e-12)}\nRP sp ckp 50",
+        f"VN sn 0 {pwl_clock(vdd, T_WIN, 2, T, 40e-12, invert=True)}\nRN sn ckn 50",
+        f"VQ sq 0 PWL(0 {v0} {tq - 20e-12:.6e} {v0} {tq + 20e-12:.6e} {v1})\nRQ sq qe 50",
+        "VQO qo 0 0",
+        "XD qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vdd VSS rx_des",
+        ".control",
+        f"tran 1p {tcap + T / 2:.6e} 0 10p",
+        "wrdata win.txt v(xd.ec) v(ckp) v(qe)",
+        ".endc", ".end", ""])
+
+
+def window_point(vdd: float, s: float, setup: bool, folder: Path) -> tuple[bool, float]:
+    """Run one window deck; return (passed, s measured between the pin crossings)."""
+    spice.run(window_deck(vdd, s, setup), folder, name="win")
+    w = spice.read_wrdata(folder / "win.txt", ["ec", "ckp", "qe"])
+    t = w["time"]
+    fe = crossings(t, w["ckp"], vdd / 2, False)
+    if fe.size < 2:
+        raise MeasureError("window deck: missing CKP falling edges")
+    got_one = w["ec"][-1] > 0.8 * vdd          # mid-rail (still resolving) counts as a failure
+    qx = crossings(t, w["qe"], vdd / 2, setup)
+    if qx.size != 1:
+        raise MeasureError("window deck: QE did not switch once")
+    s_pin = (fe[1] - qx[0]) if setup else (qx[0] - fe[1])
+    return bool(got_one), s_pin
+
+
+def bisect_window(vdd: float, setup: bool, lo: float, hi: float, folder: Path,
+                  res: float = 2e-12) -> float:
+    """Least s (at the pins) that passes: fails at lo, passes at hi, halves until res."""
+    ok_lo, _ = window_point(vdd, lo, setup, folder)
+    ok_hi, s_hi = window_point(vdd, hi, setup, folder)
+    if ok_lo or not ok_hi:
+        raise MeasureError(f"window search not bracketed ({'set-up' if setup else 'hold'}: "
+                           f"{lo * 1e12:.0f} ps passes={ok_lo}, {hi * 1e12:.0f} ps passes={ok_hi})")
+    while hi - lo > res:
+        mid = 0.5 * (lo + hi)
+        ok, s_mid = window_point(vdd, mid, setup, folder)
+        if ok:
+            hi, s_hi = mid, s_mid
+        else:
+            lo = mid
+    return s_hi
+
+
+def data_pwl(vdd: float, bits, small, t_first: float, ui: float, edge: float = 40e-12) -> str:
+    def level(b, sm):
+        if sm:
+            return VREF_SRC + (SMALL if b else -SMALL)
+        return 0.95 * vdd if b else 0.0
+    pts = [(0.0, 0.0)]
+    for n, (b, sm) in enumerate(zip(bits, small)):
+        a = t_first + n * ui - ui / 2            # bit n spans a .. a + ui, centred on t_first + n ui
+        v = level(b, sm)
+        pts += [(a - edge / 2, pts[-1][1]), (a + edge / 2, v)]
+    return "PWL(" + " ".join(f"{x:.6e} {y:.4g}" for x, y in pts) + ")"
+
+
+def handoff_deck(vdd: float, bits, small) -> str:
+    ch_text, ch_inst = channel_text()
+    t_first = T_START + T / 2 + DATA_DELAY      # bit 0: slicer 0's first decision (CKP falling)
+    return "\n".join([
+        "* handoff bench: forwarded clock and data into clk_rx, two rx_slicer, rx_des",
+        spice.header_text(), spice.netlist_text(CELLS),
+        (ROOT / "lane" / "clkload.spice").read_text(),
+        ch_text,
+        "VDD vdd 0 {vdd}\nVSS VSS 0 0",
+        f"VCK src 0 {pwl_clock(vdd, T_START, N_CYC + 2, T, 60e-12)}",
+        "RCK src cpn 50",
+        "XPN cpn cne vdd VSS io_pad",
+        ch_inst,
+        "XPF cfe cin vdd VSS io_pad",
+        "XCTERM cin vdd VSS rx_term",
+        "XCKRX cin ckp ckn vdd VSS clk_rx",
+        "XFAN ckp ckn vdd VSS clk_fanout15",
+        f"VD sd 0 {data_pwl(vdd, bits, small, t_first, T / 2)}",
+        "RD sd dpn 50",
+        "XPD dpn din vdd VSS io_pad",
+        "XDTERM din vdd VSS rx_term",
+        f"VR sr 0 {VREF_SRC}\nRR sr vpn 50",
+        "XPR vpn vref vdd VSS io_pad",
+        "XRTERM vref vdd VSS rx_term",
+        "CVREF vref 0 2p         ; bench decoupling, as rx_vref's",
+        "XSLA din vref ckp VSS VSS VSS VSS VSS vdd qe qeb vdd VSS rx_slicer",
+        "XSLB din vref ckn VSS VSS VSS VSS VSS vdd qo qob vdd VSS rx_slicer",
+        "VDDD vddd 0 {vdd}       ; rx_des supply alone (energy)",
+        "XDES qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vddd VSS rx_des",
+        "* route as in lane/lane.spice (bench parts)",
+        "CCKP ckp 0 24f\nCCKN ckn 0 24f\nCCIN cin 0 10f\nCDIN din 0 16f\nCQE qe 0 6f\nCQO qo 0 6f",
+        "CQEB qeb 0 1f\nCQOB qob 0 1f",
+        *[f"CD{i} d{i} 0 10f" for i in range(8)], "CWCLK wclk 0 10f",
+        ".control",
+        f"tran 1p {T_START + (N_CYC + 1) * T:.6e} 0 10p",
+        "wrdata handoff.txt v(ckp) v(ckn) v(qe) v(qo) v(wclk) "
+        + " ".join(f"v(d{i})" for i in range(8)) + " i(VDDD)",
+        ".endc", ".end", ""])
+
+
+def main(argv: list[str]) -> int:
+    vdd = spice.corner_vdd()
+    try:
+        dw = spice.run_dir("handoff_window")
+        t_su = bisect_window(vdd, True, -60e-12, 140e-12, dw)
+        t_h = bisect_window(vdd, False, -100e-12, 100e-12, dw)
+        bits, small = pattern(2 * N_CYC)
+        d = spice.run_dir("handoff")
+        spice.run(handoff_deck(vdd, bits, small), d, name="handoff")
+        names = ["ckp", "ckn", "qe", "qo", "wclk"] + [f"d{i}" for i in range(8)] + ["i"]
+        w = spice.read_wrdata(d / "handoff.txt", names)
+        t = w["time"]
+        lvl = vdd / 2
+        t0 = T_START + T                         # after the first decisions
+        res = []
+        for q, ck in (("qe", "ckp"), ("qo", "ckn")):
+            tq = crossings(t, w[q], lvl, True)
+            tq = np.sort(np.concatenate([tq, crossings(t, w[q], lvl, False)]))
+            edges = crossings(t, w[ck], lvl, False)
+            tq = tq[(tq >= t0) & (tq < edges[-1])]     # changes with a capture edge in the run
+            res.append(margins_ps(tq, edges, T, t_su, t_h))
+        rx = words_at(t, [w[f"d{i}"] for i in range(8)], w["wclk"], lvl,
+                      T_START + FIRST_WORD * 4 * T)
+        errors, nbits, _ = compare(rx, bits)
+        fw = crossings(t, w["wclk"], lvl, True)
+        fw = fw[fw >= t0]
+        if fw.size < 4:
+            raise MeasureError("fewer than 2 whole word periods for the energy")
+        des_pj = energy_per_cycle_pj(t, w["i"], vdd, fw[0], fw.size - 2, 4 * T) / 8.0
+    except (spice.SpiceError, MeasureError, OSError) as e:
+        print(f"handoff: {e}", file=sys.stderr)
+        return 1
+    spice.emit("setup_margin_ps", min(r[0] for r in res))
+    spice.emit("hold_margin_ps", min(r[1] for r in res))
+    spice.emit("tcq_max_ps", max(r[2] for r in res))
+    spice.emit("tcq_min_ps", min(r[3] for r in res))
+    spice.emit("des_tsu_ps", t_su * 1e12)
+    spice.emit("des_th_ps", t_h * 1e12)
+    spice.emit("des_pj_per_bit", des_pj)
+    spice.emit("errors", errors)
+    spice.emit("bits", nbits)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
