@@ -1,0 +1,74 @@
+# Huixt design notes: failures met, their cause and fix
+
+Each entry is a design failure met while building the first-cut lane, with its cause and the fix
+that is in the tree. Figures name the bench and corner that showed them (schematic runs).
+
+## Sizing tables (tables/sweep.py)
+- The first full sweep took 90 s: every DC point also solved the transient chains. Fix: separate
+  DC and transient decks per corner, 2 ps maximum step; about 20 s for the same results.
+- A garbled table row ("-" in a numeric column) was caught before any file was written; that
+  section has its own columns now, and every table is parsed back before it is written.
+
+## Channel (channel/)
+- First cut (6 mm, 1 ohm/mm) gave only -0.72 dB at 800 MHz, and -2 dB would have needed Lm/L of
+  about 0.7: loss at that length is nearly all series resistance. Fix: 8 mm, 0.75 ohm/mm (6 ohm
+  total), a fitted skin term, Lm/L 0.50.
+- With 4 skin branches the resistance fit was 6.7 % off, with 2 dielectric branches the
+  conductance 48 % off. Fix: 5 skin and 3 dielectric branches per section (2.5 %, 18 %).
+- A test expected zero FEXT with Lm/L = Cm/C and got 4.6e-6: L*C is not a multiple of the identity
+  there. Fix: the test bounds it at 1e-4 and checks the sign for inductive and capacitive coupling.
+
+## TX logic (tx_ser8to2, tx_xtd, tx_final)
+- tx_xtd's SGN buffer had true and complement swapped: every push came out on the wrong polarity
+  (tx_logic bench, typ: 94 push errors). Fix: swapped back; the bench now catches a flipped sign
+  (the planted test bug tests/faults/swapped_push_sign.patch re-creates this slip on a copy).
+- A clocked-inverter mux in tx_final kept charge from the previous bit on an internal node and
+  moved edges by up to 9 ps. Fix: a transmission-gate mux fed from the latches' output inverters.
+- At slow the slot-E pushes missed tx_final's E latch (15 push errors, setup 3.7 %): the polarity
+  select sat after the flip-flop and the pull-down used a 4-stack gate. Fix: select before two
+  flip-flops, flip-flop output from the slave node, a 3-input gate plus a NOR with PDEN.
+- A one-stage clock buffer in tx_final, tried for hold at fast, delayed slot-E edges by 77 ps at
+  slow. Fix: back to two stages (hold 75 ps at fast).
+- tx_final's latch was defined twice after an edit, so ngspice simulated the old one; signoff's
+  netlist check found it. Fix: the duplicate removed, every corner run again.
+- Bench: default step control put edge times off by up to 5 ps, as large as the skew limit. Fix:
+  trtol=2 in that bench (within about 1.5 ps of a tight reference).
+
+## RX front end (rx_term, rx_vref, rx_slicer)
+- Slow decisions: the flipped StrongARM's latch regenerates with about 0.1 V of summed overdrive,
+  and both outputs rose to about 0.5 V, near the NOR latch's threshold (Q after 700 ps). Fix: two
+  inverters buffer OP/ON before the NOR latch, the first with its threshold above that bump.
+- Kick-back asymmetry: IN reached its gate through a pass gate and VREF did not. Fix: VREF passes
+  through an equal, always-on gate.
+- Decision memory: an NMOS equaliser is off at about 0.6 V and left 8 to 12 mV of memory of the
+  last decision. Fix: XP/XN fully reset to VSS (costs about 60 ps at slow).
+- Trim: offset binary with 16 units on one side and 15 on the other jumped about 20 mV at the
+  15 to 16 carry; source-side switches left floating nodes; drain-side switches gave a 42 mV
+  code-dependent offset; off units at VSS conducted once XP/XN rose; unscaled gate switches made
+  7 to 8 and 23 to 24 non-monotonic; equal units gave unequal steps on the two sides. Fixes: sign
+  and magnitude decode with one unit a code, unit gates switched between VREF and VDD, switches
+  scaled with their group, IN-side units L 0.28 um and VREF-side 0.20 um.
+- rx_vref: PMOS wells tied to the tap forward-biased at 125 C and left VREF 26 mV low. Fix: wells
+  on VDD. A 20 kohm ladder with 150 fF decoupling missed half a step 24 ns after a full-scale step
+  at slow. Fix: 14 kohm ladder, 37 fF decoupling (14.5 / 18.5 / 11.5 ns at typ / slow / fast).
+
+## RX clock and deserialiser (clk_rx, rx_des)
+- The first clk_rx (stage 1 at 12/19 um, gate 6 um) stalled: stage 1 drives CKN's whole load
+  through the always-on gate (delay 166 to 255 ps, CKN duty -15 % at slow). Fix: stage 1 at
+  100/200 um, gate 30/33 um, a 5 pF coupling capacitor.
+- CKP/CKN skew lopsided between edges. Fix: the gate's NMOS at 30 um centres both edge pairs
+  within +-6 ps.
+- The feedback rppd drawn 0.75 um wide carried 2.4 mA/um at its peak. Fix: 6 um wide, same 0.44 kohm.
+- clk_fanout15's copy of the slicer's tail PMOS, drain on VDD, drew 24 % more charge than the real
+  pins. Fix: narrowed to 6.8 um; the clkrx bench checks the match at every corner.
+- handoff bench: 10 errors in 32 bits because VREF went through rx_term only while the data also
+  passed io_pad's strap (the +-20 mV bits were +15/-25 mV). Fix: VREF through the same parts.
+- The capture-window search stopped on a half-resolved flip-flop output at slow. Fix: judged half
+  a period after the edge, a mid-rail output counts as a failed capture.
+
+## Lane bench (lane/lane.spice, benches/lane.py)
+- Trapezoidal integration diverged (pads at hundreds of volts about 2 ns in) with the channel's
+  skin-effect R-L ladder. Fix: method=gear in the lane decks.
+- `.options interp` stopped writing rows at about 9 ns. Fix: `linearize` before `wrdata`.
+- The marker window assumed under 6 UI of TX latency; the real TX has 9.8 UI. Fix: marker edges
+  searched anywhere after the marker bit, the serialiser's pipeline measured from DE/DO.
