@@ -61,9 +61,11 @@ N_SENT = N_LAST + N_TAIL
 
 # ---- deck constants (placeholders until the blocks and the model set them) ----------------------
 # Forwarded clock: CK800 shifted by a quarter period less CLK_SHIFT_CONST, set once at typ from
-# the slicer's pass window with clk_rx in front (architecture: clocking). Placeholder 0: the
-# clock edge at the middle of the bit until the pass-window sweep gives the constant.
-CLK_SHIFT_CONST = 0.0
+# the slicers' pass window with clk_rx in front (architecture: clocking; design review DR7):
+# benches/clkshift.py at typ found the window from -117.2 to +495.3 ps of clock-lane delay
+# (612.5 ps wide, both aggressors quiet, no noise), centre 189.1 ps, so the constant is
+# 312.5 - 189.1 = 123.4 ps. A constant of the deck: never set per corner.
+CLK_SHIFT_CONST = 123.4e-12
 # Serialiser timing (docs/interfaces.md, TX logic timing, from benches/tx_logic.py): CK400 and
 # CK200 delayed by 500 and 1000 ps against the time base, and the words D[7:0] changing at
 # 2250 + 5000 w ps, so each stage's input changes half-way between its closing edges.
@@ -255,7 +257,9 @@ def control(tstop: float, vecs: list[str], out: str) -> str:
     # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
     # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane (about 2300
     # PSP transistors) against the defaults; clock and pad edges move by under 5 ps (8 ns runs of
-    # both). The saved vectors are put on a TSTEP grid (linearize) before they are written.
+    # both). KLU was tried: 12 % faster on a 12 ns run, but its operating point of the latency
+    # run warns of a singular matrix at a PSP noise node, which the runner rightly refuses.
+    # The saved vectors are put on a TSTEP grid (linearize) before they are written.
     return (".options method=gear reltol=2e-3 trtol=20\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
