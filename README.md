@@ -22,7 +22,45 @@ stage as the data.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (first-cut transistors on the kit's models, with
+estimated wire loads); nothing is from a model or an extracted layout yet. Each names the run that
+made it. Corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C).
+A short transistor run proves no low error rate: the lane compares 136 bits a corner.
+
+| figure (row) | typ | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, both aggressors on PRBS9 / PRBS11 (prbs_typ, prbs_corners) | LANE_ERR | lane bench |
+| bits compared after 40 settling bits (prbs_bits) | LANE_BITS | >= 127 | lane bench |
+| ideal elements in the cells and the lane top level (transistor_only) | 0 | 0 | 0 | 0 | lane bench |
+| energy per bit, clock lane / 16 (energy; energy_stretch) | LANE_E | <= 16 (stretch 10) at typ | lane bench |
+| aggressor edge to push edge at the near-end pads | LANE_PUSH | | lane bench (DR3) |
+| victim eye height at the slicer input, at the sampling instant | LANE_EYE | | lane bench |
+| crosstalk segment span, both halves, % of swing (xtalk_span) | 26.9 | 25.8 | 28.0 | >= 20 | xtalk bench |
+| span of one half, % of swing | 15.6 | 15.0 | 16.3 | | xtalk bench |
+| steps, monotonic, zero (xtalk_steps, xtalk_monotonic, xtalk_zero) | 15, 1, 0.0 | 15, 1, 0.0 | 15, 1, 0.0 | >= 8, 1, <= 0.5 LSB | xtalk bench |
+| misplaced pushes, both slots, neighbours and signs (xtalk_timing) | 0 | 0 | 0 | 0 | xtalk bench |
+| model eye height, width, sampling margin, agreement (eye_height, eye_width, sampling_margin, model_agreement) | not built | | | | signoff/pending |
+| slicer resolve and residual offset on the extracted slicer (slicer_resolve, offset_residual) | not built | | | | signoff/pending |
+| logic bench, reset test, flow slack (logic_*, flow_*) | not built | | | | signoff/pending |
+
+Block runs (no row of their own; the design-review fixes, docs/design-review.md):
+
+| figure | typ | slow | fast | budget | run |
+|---|---|---|---|---|---|
+| channel S21 at 800 MHz with 150 fF pads | -2.00 dB | -2.43 dB | -1.68 dB | -2 dB at typ | `make channel-check` (25, 125, -40 C) |
+| channel FEXT peak per aggressor, % of far-end swing | 8.05 | 7.0 | 8.9 | 8 at typ | `make channel-check` |
+| main segment output impedance, up / down | 49.9 / 49.8 ohm | 54.4 / 54.6 | 45.8 / 46.7 | 50 +-12 % | txdrv bench |
+| pad capacitance | 149.8 fF | 159.1 | 140.9 | 150 | txdrv bench |
+| tx_final output-to-output skew | 0.7 ps | 1.1 | 0.4 | <= 5 | tx_logic bench |
+| serialiser worst timing margin, % of half period | 45.8 | 43.6 | 46.9 | >= 20 | tx_logic bench |
+| clk_rx duty error, CKP/CKN skew | -0.52 %, 4.1 ps | -0.93 %, 6.2 ps | -0.12 %, 2.1 ps | <= 2 %, <= 10 ps | clkrx bench (DR2) |
+| clk_rx delay (drift 77 ps, budget 40: open) | 85.8 ps | 129.3 ps | 52.2 ps | drift <= 40 | clkrx bench |
+| VREF range, largest step | 0.018-0.601 VDD, 5.51 mV | 5.23 mV | 5.78 mV | 0.02-0.60 VDD, <= 6 mV | rxfront bench (DR6) |
+| slicer resolve +-20 mV (block run, not the row's bench) | 327 ps | 457 ps | 233 ps | <= 450 design, 550 row | rxfront bench |
+| slicer trim range, largest step | +41/-47 mV, 3.21 | +33/-39 mV, 2.81 | +53/-59 mV, 4.02 | +-40 mV, <= 4 mV | rxfront bench (open) |
+| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench (DR8) |
+| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench (DR7) |
+
 
 ## Commands
 

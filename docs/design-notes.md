@@ -34,6 +34,34 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
 - Bench: default step control put edge times off by up to 5 ps, as large as the skew limit. Fix:
   trtol=2 in that bench (within about 1.5 ps of a tight reference).
 
+## TX pre-driver, driver and pad (tx_pdrv, tx_driver, io_pad)
+- The first pre-driver had 3 stages at fan-out about 6: gate edges 85 to 175 ps. Fix: 5 stages at
+  fan-out about 3 (edges measured 20-80 %, as tables/delay.txt does).
+- Leg chains scaled down from the main chain ran 35 to 50 ps slow: fixed 1 fF wires and minimum
+  devices dominate small chains. Fix: a lower early fan-out, set per leg.
+- The push turned off about 12 ps late at the pad with matched gates: the leg PMOS in series with
+  about 1.7 kohm conducts only near its threshold. Fix: skewed P/N in stages 3 and 4 of the push
+  chains.
+- signoff refuses the kit's Rparasitic inside a cell, so io_pad's strap became a 200 x 0.5 um rppd
+  (about 1 ohm); that cut the span from 26.4 to 24.6 %. Fix: halves strengthened to about 130 ohm
+  at full code, the pad's cap_cmim trimmed (pad 149.8 fF at typ).
+- The main rppd split into 4 series stripes (for current density) gave a singular operating point.
+  Fix: back to one stripe; its current density (2.6 mA/um peak) is not checked against an
+  electromigration rule yet.
+- Tuning pushed the PUL and PDL pins to 7.3 and 13.6 fF. Fix: every pin's first stage fixed at
+  6.5 fF; the pull-down chain is left about 20 ps late (pull-downs are off in the lane).
+- Still open: main-to-push skew at the gates is 23 ps at slow against the 10 ps budget (6.8 ps at
+  the pad), gate edges 70 to 86 ps at slow and 36 to 47 ps at fast against 40 to 80 ps (txdrv
+  bench).
+
+## Crosstalk bench (benches/xtalk.py)
+- A 2 ps maximum step landed just short of a PWL corner and stopped the run ("timestep too
+  small"). Fix: 10 ps maximum step.
+- The sweep showed a 3-UI push because the bench toggled SGN every pair, while tx_xtd expects a
+  static SGN. Fix: one SGN per deck, as in the lane.
+- Under the swapped-sign fault the bench printed no figure: zero_lsb divided by a step that did
+  not exist. Fix: the step falls back to the one the timing sections imply, with a 1 mV floor.
+
 ## RX front end (rx_term, rx_vref, rx_slicer)
 - Slow decisions: the flipped StrongARM's latch regenerates with about 0.1 V of summed overdrive,
   and both outputs rose to about 0.5 V, near the NOR latch's threshold (Q after 700 ps). Fix: two
@@ -72,3 +100,23 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
 - `.options interp` stopped writing rows at about 9 ns. Fix: `linearize` before `wrdata`.
 - The marker window assumed under 6 UI of TX latency; the real TX has 9.8 UI. Fix: marker edges
   searched anywhere after the marker bit, the serialiser's pipeline measured from DE/DO.
+- The aggressor step of the latency run landed on the marker edges' near-end crosstalk (8 mm line,
+  about 1.7 ns of flight). Fix: the step moved to 26 ns.
+- The first whole-lane run failed alignment with 31 of 128 bits wrong: the words changed on the
+  CK200 edge, so D4..D7 carried the next word. Fix: the bench takes the TX logic timing of
+  docs/interfaces.md (CK400 +500 ps, CK200 +1000 ps, words at 2250 + 5000 w ps).
+- Run time: about 2,300 PSP transistors take 23 CPU seconds per simulated ns with the default
+  solver settings; reltol 2e-3 and trtol 20 halve the time points (edges move under 5 ps in 8 ns
+  runs). KLU was 12 % faster on a 12 ns run but warned of a singular matrix at a PSP noise node in
+  the latency run's operating point, which the runner refuses; it is not used. A lane corner still
+  costs about 35 CPU minutes against the 6 minutes planned.
+- The first lane runs sampled about 90 ps after the eye centre (clock-shift constant 0). Fix: the
+  constant from the clkshift block run (below).
+
+## Forwarded clock shift (benches/clkshift.py)
+- The first deck ran 563 s a point (5 ps step limit, default tolerances, rx_vref on transistors).
+  Fix: the lane deck's integration settings and a bench VREF at the lane's code-48 value; 2.2 to
+  2.7 minutes a point (edges move about 22 ps later against the 5 ps settings, their difference by
+  4 ps at most).
+- A glitch while clk_rx settles broke the check that ties each decision to its clock edge. Fix:
+  only decisions in the judged bits are checked; the pattern starts after two idle pairs.
