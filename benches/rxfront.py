@@ -68,7 +68,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from huixt import spice  # noqa: E402
+from huixt import spice, wave  # noqa: E402
 
 T_CK = 1.25e-9
 EDGE = 40e-12
@@ -91,15 +91,7 @@ class BenchError(RuntimeError):
 # measurements (product code, tested in tests/test_rxfront_measure.py)
 
 def _check(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("waveform: time and value arrays differ or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("waveform: not finite")
-    if np.any(np.diff(t) < 0):
-        raise BenchError("waveform: time runs backwards")
-    return t, v
+    return wave.checked(t, v, BenchError, strict=False)
 
 
 def first_crossing(t, v, level, direction, t0, t1, what="signal"):

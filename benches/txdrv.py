@@ -43,7 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from huixt import energy as en  # noqa: E402
 from huixt import prbs  # noqa: E402
-from huixt import spice  # noqa: E402
+from huixt import spice, wave  # noqa: E402
 
 UI = 625e-12
 EDGE = 40e-12
@@ -65,15 +65,7 @@ class BenchError(RuntimeError):
 # measurements on waveforms (product code, tested in tests/test_txdrv_measure.py)
 
 def _check(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("waveform: time and value arrays differ or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("waveform: not finite")
-    if np.any(np.diff(t) < 0):
-        raise BenchError("waveform: time runs backwards")
-    return t, v
+    return wave.checked(t, v, BenchError, strict=False)
 
 
 def crossings(t, v, level, direction, t0=None, t1=None):

@@ -56,7 +56,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from huixt import spice  # noqa: E402
+from huixt import spice, wave  # noqa: E402
 
 UI = 625e-12
 T800 = 1250e-12
@@ -129,15 +129,7 @@ def count_misplaced(expected, seen):
 
 
 def _check(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("waveform: time and value arrays differ or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BenchError("waveform: not finite")
-    if np.any(np.diff(t) <= 0):
-        raise BenchError("waveform: time does not increase")
-    return t, v
+    return wave.checked(t, v, BenchError)
 
 
 def crossings(t, v, level):

@@ -14,6 +14,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from huixt import wave
+
 
 class BitsError(ValueError):
     """Waveforms that can't be read as bits, or bits that don't line up with those sent."""
@@ -21,14 +23,7 @@ class BitsError(ValueError):
 
 def crossings(t, v, level: float, edge: str) -> np.ndarray:
     """Times where v crosses level ('rise', 'fall' or 'both'), linearly interpolated."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BitsError("a waveform needs matching 1-D time and value arrays of 2 points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise BitsError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise BitsError("waveform time is not strictly increasing")
+    t, v = wave.checked(t, v, BitsError)
     above = v > level
     i = np.nonzero(above[1:] != above[:-1])[0]
     rising = above[i + 1]

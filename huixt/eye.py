@@ -14,21 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
+from huixt import wave
+
 
 class EyeError(ValueError):
     """A waveform or a bit list that can't give an eye."""
 
 
 def _wave(t, v):
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
-        raise EyeError("time and value must be 1-D arrays of one length (>= 2)")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise EyeError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise EyeError("time is not strictly increasing")
-    return t, v
+    return wave.checked(t, v, EyeError)
 
 
 def fold(t, v, ui: float, phase: float, span: int = 2, t0: float | None = None,
