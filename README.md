@@ -25,16 +25,20 @@ stage as the data.
 Every figure below is from the schematic (first-cut transistors on the kit's models, with
 estimated wire loads); nothing is from a model or an extracted layout yet. Each names the run that
 made it. Corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C).
-A short transistor run proves no low error rate: the lane compares 136 bits a corner.
+A short transistor run proves no low error rate: the lane compares 136 bits a corner, after 40
+settling bits, with the codes written in the deck (Vref code 48, trim code 16 on both slicers,
+crosstalk code 10 with SGN = 1, pull-downs off, forwarded-clock constant 123.4 ps), not yet
+trained by the logic. Lane figures: `benches/lane.py` at each corner (typ through `signoff sim`,
+slow and fast run directly), about 30 CPU minutes a corner.
 
 | figure (row) | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors on PRBS9 / PRBS11 (prbs_typ, prbs_corners) | LANE_ERR | lane bench |
-| bits compared after 40 settling bits (prbs_bits) | LANE_BITS | >= 127 | lane bench |
+| PRBS7 bit errors, both aggressors on PRBS9 / PRBS11 (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | lane bench |
+| bits compared after 40 settling bits (prbs_bits) | 136 | 136 | 136 | >= 127 | lane bench |
 | ideal elements in the cells and the lane top level (transistor_only) | 0 | 0 | 0 | 0 | lane bench |
-| energy per bit, clock lane / 16 (energy; energy_stretch) | LANE_E | <= 16 (stretch 10) at typ | lane bench |
-| aggressor edge to push edge at the near-end pads | LANE_PUSH | | lane bench (DR3) |
-| victim eye height at the slicer input, at the sampling instant | LANE_EYE | | lane bench |
+| energy per bit, clock lane / 16 (energy; energy_stretch) | 6.19 pJ | 5.11 pJ | 7.52 pJ | <= 16 (stretch 10) at typ | lane bench |
+| aggressor edge to push edge at the near-end pads, worst | -15.3 ps | -11.8 ps | -12.7 ps | | lane bench (DR3) |
+| victim eye height at the slicer input, at the sampling instant, 136 bits | 452 mV | 432 mV | 469 mV | | lane bench |
 | crosstalk segment span, both halves, % of swing (xtalk_span) | 26.9 | 25.8 | 28.0 | >= 20 | xtalk bench |
 | span of one half, % of swing | 15.6 | 15.0 | 16.3 | | xtalk bench |
 | steps, monotonic, zero (xtalk_steps, xtalk_monotonic, xtalk_zero) | 15, 1, 0.0 | 15, 1, 0.0 | 15, 1, 0.0 | >= 8, 1, <= 0.5 LSB | xtalk bench |
