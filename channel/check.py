@@ -32,6 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import measure, rlgc  # noqa: E402
+from huixt import spice  # noqa: E402
 
 TYP_TEMP = 25.0
 _ERR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|"
@@ -66,20 +67,13 @@ def ngspice(deck: str, folder: Path, name: str) -> str:
 
 
 def wrdata(path: Path, names: list[str]) -> dict:
-    """An ngspice wrdata file (scale, value pairs) as arrays 'x' and the names."""
-    if not path.exists():
-        raise CheckError(f"missing waveform file {path}")
+    """An ngspice wrdata file (scale, value pairs) as arrays 'x' and the names; one row is
+    enough (a single ac point)."""
     try:
-        a = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise CheckError(f"cannot parse {path}: {e}") from e
-    if a.shape[1] != 2 * len(names) or a.shape[0] < 1:
-        raise CheckError(f"{path}: {a.shape[1]} columns for {len(names)} vectors")
-    if not np.all(np.isfinite(a)):
-        raise CheckError(f"{path}: non-finite value")
-    out = {"x": a[:, 0]}
-    for i, n in enumerate(names):
-        out[n] = a[:, 2 * i + 1]
+        out = spice.read_wrdata(path, names, min_rows=1)
+    except spice.SpiceError as e:
+        raise CheckError(str(e)) from e
+    out["x"] = out.pop("time")
     return out
 
 

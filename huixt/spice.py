@@ -153,9 +153,11 @@ def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
     return vals
 
 
-def read_wrdata(path: Path, names: list[str]):
+def read_wrdata(path: Path, names: list[str], min_rows: int = 2):
     """Read an ngspice `wrdata` file (x y pairs per vector, one line per point) into
-    a dict of numpy arrays keyed 'time' and the given vector names."""
+    a dict of numpy arrays keyed 'time' (the scale, also a frequency) and the given vector
+    names. A missing or garbled file, a column count that doesn't fit the names, fewer rows
+    than min_rows or a non-finite value raises SpiceError."""
     import numpy as np
     if not Path(path).exists():
         raise SpiceError(f"missing waveform file {path}")
@@ -163,8 +165,11 @@ def read_wrdata(path: Path, names: list[str]):
         a = np.loadtxt(path, ndmin=2)
     except ValueError as e:
         raise SpiceError(f"cannot parse waveform file {path}: {e}") from e
-    if a.shape[1] != 2 * len(names) or a.shape[0] < 2:
-        raise SpiceError(f"{path}: {a.shape[1]} columns for {len(names)} vectors")
+    if a.shape[1] != 2 * len(names) or a.shape[0] < min_rows:
+        raise SpiceError(f"{path}: {a.shape[1]} columns for {len(names)} vectors, "
+                         f"{a.shape[0]} rows")
+    if not np.all(np.isfinite(a)):
+        raise SpiceError(f"{path}: non-finite value")
     out = {"time": a[:, 0]}
     for i, n in enumerate(names):
         out[n] = a[:, 2 * i + 1]
