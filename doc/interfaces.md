@@ -135,3 +135,100 @@ Pin loads: tx_ser8to2 D0..D7 ~4 fF, CK200/CK400/CK800 and complements ~5 fF; tx_
 ~5 fF plus the gates behind its polarity select (~15 fF in all), CK800/CK800B ~11 fF, SGN and
 PDEN ~4 fF, DE/DO ~20 fF; tx_final data pins ~5 fF, CK800/CK800B ~7 fF. DE/DO carry ~33 fF in
 all (tx_final, tx_xtd, ~40 um route).
+
+## Logic ports
+
+The logic has two ends, `huixt_tx` (rtl/huixt_tx.sv) beside the transmitter and `huixt_rx`
+(rtl/huixt_rx.sv) beside the receiver, joined only by the lane and the sideband. Both core
+clocks run at 100 MHz from one reference (mesochronous). Reset is asynchronous in assertion
+and synchronous in release, inside each end. A 16-bit word is one core clock of line data
+(1.6 Gb/s); bit 0 of a word goes first on the line.
+
+| huixt_tx port | dir | width | function |
+|---|---|---|---|
+| clk | in | 1 | core clock, 100 MHz |
+| rst_n | in | 1 | reset, active low |
+| clk_word | in | 1 | word clock, 200 MHz, from the same source as clk, rising edges aligned with clk's |
+| word | out | 8 | to tx_ser8to2 D[7:0] (D0 first on the line), changes after clk_word rising edges |
+| payload | in | 16 | mission-mode word, taken on clk when payload_take is high |
+| payload_take | out | 1 | high in PAYLOAD mode: payload is sent |
+| xt_sgn | out | 1 | crosstalk sign (SGN of tx_xtd) |
+| xt_mag | out | 4 | crosstalk magnitude (XM3..XM0 of tx_pdrv) |
+| pden | out | 1 | pull-down pushes enable (PDEN), register, reset 0 |
+| phase | out | 7 | training phase offset of the forwarded clock, signed, 1/64 UI a step, -32..+32; 0 in mission mode |
+| sb_in | in | 1 | sideband from the RX end |
+| sb_out | out | 1 | sideband to the RX end, idle high |
+| psel, penable, pwrite | in | 1 | APB |
+| paddr | in | 8 | APB byte address, word aligned |
+| pwdata | in | 32 | APB |
+| prdata | out | 32 | APB |
+| pready, pslverr | out | 1 | APB (pready always 1; pslverr on an unmapped address) |
+
+| huixt_rx port | dir | width | function |
+|---|---|---|---|
+| clk | in | 1 | core clock, 100 MHz |
+| rst_n | in | 1 | reset, active low |
+| wclk | in | 1 | WCLK from rx_des, 200 MHz, any phase against clk |
+| din | in | 8 | DOUT[7:0] from rx_des, taken on wclk rising; din[0] is earliest in time and always comes from slicer 0 (QE), din[1] from slicer 1 (QO), and so on |
+| rx_word | out | 16 | aligned received word, bit 0 first on the line |
+| rx_valid | out | 1 | rx_word holds a payload word (READY and PAYLOAD) |
+| vref_code | out | 7 | rx_vref C6..C0 |
+| trim0, trim1 | out | 5 | slicer 0 and slicer 1 trim T4..T0 (offset binary, 16 adds no trim) |
+| cal0, cal1 | out | 1 | slicer 0 and slicer 1 CAL |
+| ready | out | 1 | the sequence finished and PAYLOAD runs |
+| error | out | 1 | a sticky error is set (its code is in the register block) |
+| sb_in | in | 1 | sideband from the TX end |
+| sb_out | out | 1 | sideband to the TX end, idle high |
+| psel ... pslverr | | | APB, as on huixt_tx |
+
+The register map of both ends is in doc/registers.md.
+
+## Model parameters
+
+The model of one corner reads one JSON file that the blocks bench writes from the block runs at
+that corner (`build/params/CORNER.json` while designing; in the bench's run folder under
+signoff). Keys, all SI units:
+
+| key | meaning |
+|---|---|
+| corner, process, vdd, temp | the corner |
+| origin | "schematic" or "extracted" (the slicer's source) |
+| ui | 625e-12 |
+| tx.r_up, tx.r_down | main segment's Thevenin resistance at tx_driver's output (before io_pad), output high and low |
+| tx.v_high, tx.v_low | main segment's open-circuit levels |
+| tx.edge_dt | sample step of the edge shapes |
+| tx.edge_rise, tx.edge_fall | the main segment's open-circuit edge, normalised 0 to 1 (rise) and 1 to 0 (fall), from the edge's start; both start at the same time after the launching CK800 edge |
+| tx.push_r | 16 values: Thevenin resistance of one half's push legs to VDD at magnitude code 0..15 with the victim high (code 0 a large value, the legs off) |
+| tx.push_skew | push edge against the main edge at tx_driver's output (positive: late) |
+| tx.latency | launching CK800 edge to the main edge's 50 % point at tx_driver's output |
+| pad.c_tx, pad.c_rx | io_pad capacitance at the pad, near and far end |
+| rx.r_term | rx_term resistance |
+| vref.volts | 128 values, VREF at each code |
+| slicer[k].offset | slicer k's input-referred offset at trim 16 (nominal devices), k = 0, 1 |
+| slicer[k].trim_cal | 32 values: threshold shift against trim 16 at each trim code, at VREF_CAL (a higher code lowers the threshold: negative shift) |
+| slicer[k].trim_mid | the same at the mid-eye code of the far-end swing |
+| slicer[k].resolve | clock edge to a valid SR-latch output at +-20 mV, worst sign |
+| timing.sample | 2 values: slicer k's sampling instant after the start of the UI it decides, where a UI starts when an isolated rising victim edge crosses half of the far-end swing at the slicer input (aggressors quiet, training phase 0, the deck's clock-shift constant) |
+| vref_kick | 2 values: VREF's step after slicer 0 and after slicer 1 decides, at the next sampling instant |
+| vref_ripple_pp | VREF's peak-to-peak spread at the sampling instants in the lane |
+| noise_rms, rj_rms | 1e-3 and 2e-12: the noise and random jitter the model assumes |
+
+## Model interface
+
+`huixt/model.py` (NumPy, with the channel fit of `channel/fit.py`) gives:
+
+- `load_params(path) -> dict`: reads and checks a parameter file; a missing key, a wrong length
+  or a non-finite value raises `ModelError`.
+- `Link(params, channel_toml=None)`: the victim's and each aggressor's pulses at the slicer
+  input, per push code, at the parameters' temperature.
+- `Link.eye(sgn, mag, aggressors="prbs"|"quiet") -> Eye`: the 1e-12 statistical eye with the
+  stated noise and jitter. `Eye` holds height (V, at the best phase), width (UI, 1e-12 contour),
+  margin (UI, at the real sampling instants, the smaller side), the contour and the bathtub.
+- `Link.best_code()`: the model's own best crosstalk code (for comparison with the scan's choice).
+- `Link.noiseless_height(victim, left, right, sgn, mag, instants)`: the noiseless eye height of
+  the exact bit sequences at the given sampling instants (for the agreement with a transistor run).
+- `DecisionLane(link, seed, first_slicer=0)`: a stateful per-word decision model for the logic
+  bench. `decide(bits, sgn, mag, phase, vref_code, trims, cal)` returns the two slicers'
+  decisions of the victim bits given (line order, continuing the stream), with seeded noise and
+  the aggressors on their own seeded PRBS; bit i is decided by slicer (first_slicer + i) % 2.
+  With cal[k] set, slicer k decides VREF against VREF (offset and trim only).
