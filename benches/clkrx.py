@@ -1,32 +1,11 @@
-"""clkrx bench: the forwarded-clock receiver clk_rx on its real line and its real load.
-
-Deck (one corner): an 800 MHz bench clock (0 to VDD, 60 ps edges, 50 ohm source) idles low for
-2 ns and then runs for 24 periods into io_pad, the clock line channel/chan1.spice, io_pad and a
-50 ohm rx_term at the far end; clk_rx takes the far-end pad. CKP and CKN drive this lane's two
-rx_slicer CK pins and rx_des's CKP/CKN pins, clk_fanout15 (lane/clkload.spice: the bus's other
-15 lanes and its wire) and the lane's route (24 fF each, as lane/lane.spice). clk_rx has a supply
-of its own, so its energy is measured apart.
-
-A second, short deck drives one lane's real clock pins (rx_slicer CK and rx_des CKP) and
-clk_fanout15's CKP from two equal 50 ohm sources and compares the charge per edge
-(clkload_err_pct: the fan-out load against 15 real lanes).
-
-Figures (name = number): duty_err_pct (worst of CKP and CKN, per cycle, at VDD/2), duty_err_ckp_pct,
-duty_err_ckn_pct, skew_ps (CKP edge to the opposite CKN edge, worst of both edge pairs, signed;
-skew_rise_ps and skew_fall_ps at CKP rising and falling alone),
-delay_ps (IN's 50 % crossing to CKP's, mean of both edges), delay_rise_ps, delay_fall_ps,
-settle_ns (clock start to the first cycle from which every CKP duty stays within 1 % of its final
-value), pj_per_cycle (clk_rx supply, settled cycles), in_swing_mv (IN peak to peak),
-clkload_err_pct. Timing figures are taken over the last 4 periods.
-
-Exits non-zero with a message and prints no figure when ngspice fails, a waveform is missing or
-a value can't be measured.  `--plot FILE` also writes a small PNG of IN, CKP and CKN.
-"""
 from __future__ import annotations
 
 import sys
 from pathlib import Path
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -305,9 +284,6 @@ def measure_load(w: dict) -> float:
 
 
 def plot(w: dict, vdd: float, path: Path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     t = w["time"]
     a = T_START + (N_CYC - 3) * T
     m = (t >= a) & (t <= a + 2 * T)

@@ -1,54 +1,3 @@
-"""clkshift bench: the forwarded clock's shift constant (design review DR7), from the slicers'
-pass window with clk_rx in front.
-
-The lane's clock lane is clocked by CK800 shifted by a quarter period (312.5 ps) less a constant.
-The constant is the one that puts the slicers' sampling instants at the centre of their pass
-window; it is measured here once at typ and kept in the deck, never set per corner. At slow and
-fast the same bench shows how the window moves against the typ constant.
-
-Deck (one run per clock-lane delay d, all sources PWL from one time base through 50 ohm with
-40 ps edges; CK800 rises at k * 1250 ps):
-  data path   DE/DO bench sources (changing t_DE after the CK800 rising edge that launches pair
-              m at 5000 + 1250 m ps, TX logic timing of docs/interfaces.md) -> tx_final (CK800,
-              CK800B) -> tx_pdrv (crosstalk code 0) -> tx_driver -> io_pad -> chan3 victim line
-              (both aggressor lines held low by 50 ohm bench sources, their far ends in io_pad
-              and rx_term) -> io_pad -> rx_term -> two rx_slicer (trim code 16, CAL 0; VREF
-              rx_vref's value at code 48 from a 50 ohm bench source, see VREF_BENCH).
-  clock lane  bench CK800 copy delayed by d -> tx_final (DE = 1, DO = 0, pushes 0) -> tx_pdrv
-              (code 0) -> tx_driver -> io_pad -> chan1 -> io_pad -> rx_term -> clk_rx -> CKP/CKN
-              on slicer 0 / slicer 1, rx_des and clk_fanout15 (the bus's other 15 lanes).
-  Wire loads between the blocks as lane/lane.spice estimates them (cparasitic).
-  Bits: the line stays low for PAIR0 pairs (clk_rx's AC coupling settles in about 4 ns), then
-  PATTERN (isolated ones and zeros), then low again.
-
-Judge: each slicer's Q is read READ_AFTER after each of its deciding edges (CKP falling for
-slicer 0, CKN falling for slicer 1); a Q between 0.2 and 0.8 VDD is an undecided bit (an error).
-A decision at time t is given its source clock phase p = round((t - d - L0) / UI), which must be
-even for slicer 0 (CK800 copy rising) and odd for slicer 1 (falling); it decides line bit
-n = p - 9 + o. With o = 0 the decision on the copy's rising edge k takes n = 2k - 9, the DO
-bit that the data path's tx_final starts on CK800's rising edge k: the bit a decision lands in
-when the clock lane is no later than the data path but for d. A run passes for offset o when every bit from ZEROS_BEFORE bits before the pattern to
-ZEROS_AFTER after it is decided, by both slicers together, and decided right.
-
-Sweep: d over one UI (26 points) in steps of 25 ps from D_FIRST, extended by 25 ps steps while
-the window touches an end; the pass window is the longest run of passing delays with one
-offset o, both slicers together. Each edge is then bisected between its last pass and first fail to STEP/8
-(3.1 ps). Up to two ngspice runs at once, one folder each.
-
-Figures (name = number): window_lo_ps, window_hi_ps (clock-lane delay against CK800 at the
-window's edges, each the middle of its last bisection interval), window_ps, centre_ps,
-shift_const_ps = 312.5 - centre_ps; offset_bits (the o of the window), runs.
-
-Exits non-zero with a message and prints no figure when ngspice fails, a waveform is missing,
-a line can't be parsed or no window is found. `--plot FILE` writes a small PNG of the sweep.
-Cost: a run (21 to 22 ns of one deck, 1348 transistors) takes about 2.2 min; 32 runs or more a
-corner, two at a time: 36 min at typ (33 runs), over the 8 minutes aimed at.
-
-Measured at typ (33 runs, bisected to 3.1 ps): window -117.2 .. +495.3 ps of clock-lane delay,
-612.5 ps wide, centre 189.1 ps, shift constant 123.4 ps, offset 0 (the fail zone between the
-windows of neighbouring bits is 12.5 ps wide: noiseless runs with both aggressors quiet).
-Slow and fast: not swept yet.
-"""
 from __future__ import annotations
 
 import argparse
@@ -56,6 +5,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,7 +20,7 @@ UI = T / 2
 EDGE = 40e-12           # every bench source edge, 0 to 100 %
 RSRC = 50.0             # every bench source's impedance
 QUARTER = T / 4         # the forwarded clock's nominal shift
-# t_DE, DE/DO after the launching CK800 rising edge (docs/interfaces.md, TX logic timing, the
+# t_DE, DE/DO after the launching CK800 rising edge (doc/interfaces.md, TX logic timing, the
 # middle of each corner's range); tx_final retimes them, so they only need its latch windows.
 T_DE = {"typ": 224e-12, "slow": 315e-12, "fast": 163e-12}
 
@@ -457,9 +409,6 @@ def find_window(sw: Sweep) -> dict:
 
 
 def plot(sw: Sweep, figs: dict, path: Path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     g, _ = sw.grid()
     o = int(figs["offset_bits"])
     err = [sw.res[d].get(o, np.nan) for d in g]

@@ -1,41 +1,3 @@
-"""Block bench of the TX logic: tx_ser8to2 -> tx_xtd -> tx_final, on transistors.
-
-    python3 benches/tx_logic.py          (corner from SIGNOFF_CORNER, default typ)
-    signoff sim signoff/huixt.toml tx_logic --corner typ
-
-Two decks at the corner, run side by side (one ngspice thread each):
-  A: SGN = 0, PDEN = 1 for the whole run; tx_final loaded by tx_pdrv (the next stage)
-  B: SGN = 1, PDEN = 1 for the first half of the compared words, PDEN = 0 after (PDEN
-     changes with a pair's data, like ALE..ARO); tx_final loaded by five equal stand-in
-     inverters, so its own output-to-output skew is seen apart from its load's
-Each deck sends PRBS7 words on D[7:0] and two uncorrelated PRBS streams as the neighbours'
-ALE/ALO (PRBS9) and ARE/ARO (PRBS11), every source a PWL through 50 ohm with 40 ps edges on
-the time base of docs/interfaces.md (TX logic timing). In deck A tx_final's outputs are loaded by
-tx_pdrv (own supply, not counted; taken from cells/ when the bench's netlist lacks it), in deck B
-and when tx_pdrv does not exist by the stand-in inverter Wn = 1.5 um / Wp = 3 um + 5 fF.
-
-Figures (name = value):
-  errors            bits at tx_final.D that differ from the words sent (fixed latency, no search)
-  push_errors       PUL, PUR, PDL, PDR bits that differ from the interface's push equations
-  skew_ps           worst output-to-output skew of tx_final into tx_pdrv (deck A), pairs switching
-                    on one clock edge, rising and falling output edges (skew_rise_ps, skew_fall_ps)
-  skew_equal_load_ps  the same into five equal stand-in loads (deck B)
-  setup_<stage>_pct, hold_<stage>_pct
-                    closest input transition to the closing clock edge at that stage's latch,
-                    before (setup) and after (hold), in % of that clock's half period; the
-                    latch's own setup time is not subtracted
-  ser_margin_min_pct  the smallest of those at tx_ser8to2's three stages (ser1: 8:4 on CK200,
-                    ser2: 4:2 on CK400, ser3: CK800 retiming); xtd: tx_xtd's flip-flops;
-                    final: tx_final's E and O latches
-  de_delay_ps       CK800 rising edge (time base) to DE/DO at 50 %, latest of both
-  final_delay_ps    CK800 edge (time base) to tx_final's outputs at 50 %, median of D's edges
-  latency_ps        D[7:0] change of a word to its first bit's edge at tx_final.D
-  pj_per_bit        energy of the three blocks from their one supply over the compared bits,
-                    deck A, divided by the bits at 1.6 Gb/s in that window
-  load_is_tx_pdrv   1 when deck A's load was the real tx_pdrv
-Exit status 1 with a message and no figure when a run fails or a waveform is missing or garbled;
-exit status 1 after the figures when errors or push_errors is not zero.
-"""
 from __future__ import annotations
 
 import sys
@@ -49,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from huixt import spice  # noqa: E402
 from huixt.spice import SpiceError  # noqa: E402
 
-# ---- time base (ps); docs/interfaces.md, TX logic timing ----------------------------------
+# ---- time base (ps); doc/interfaces.md, TX logic timing ----------------------------------
 UI = 625.0
 T800 = 1250.0                  # CK800 period; rises at k * T800
 T_CK400 = 500.0                # bench delay of CK400/CK400B against the time base

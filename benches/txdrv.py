@@ -1,36 +1,3 @@
-"""Transmitter driver bench: tx_pdrv -> tx_driver -> io_pad, loaded by a 50 ohm rx_term and a
-second io_pad (the far end) at the pad.
-
-    python3 benches/txdrv.py          (corner from SIGNOFF_CORNER, default typ)
-    signoff sim signoff/huixt.toml txdrv --corner typ
-
-Three ngspice runs at the corner, every figure computed here from printed operating points or
-from `wrdata` waveforms (no .meas):
-
-  dc    tx_pdrv's pins held by 50 ohm sources, a bench source forcing a node to VDD/2:
-        main_ohm_up, main_ohm_dn     main segment up (D = 1) and down (D = 0), segment off, at
-                                     the pad beyond io_pad's strap (what the line sees)
-        half_l_ohm, half_r_ohm       one half at full code pushing up, at tx_driver's output:
-                                     the change of current when the half joins the main segment
-  ac    io_pad alone, PAD at 0.3 V:  pad_cap_ff
-  tran  every pin through 50 ohm with 40 ps linear edges (bench time base, UI = 625 ps):
-        pad_rise_ps, pad_fall_ps     20-80 % at the far pad, worst edge of a 32-bit pattern
-        latency_ps                   D pin at VDD/2 to the pad at half its swing, mean of both
-                                     edges (latency_rise_ps, latency_fall_ps beside it)
-        skew_gate_ps                 |GPxi - GM| at VDD/2 on simultaneous D and PUx edges, worst of
-                                     8 legs and both directions (skew_pd_gate_ps: GNxi against GM
-                                     on D and PDx edges)
-        skew_pad_ps                  pad delay of a push (D held high, PUx edge) against the pad
-                                     delay of a main edge of the same input direction, each from
-                                     its own pin; worst of both halves and directions
-                                     (skew_pd_pad_ps for the pull-down legs)
-        gate_edge_min_ps, gate_edge_max_ps   20-80 % of GM and every GPxi / GNxi edge
-        energy_pj                    VDD energy of tx_pdrv + tx_driver per bit over the 32-bit
-                                     pattern (segment off); energy_pdrv_pj, energy_drv_pj its parts
-
-A failed run, a missing or garbled waveform, or an edge that is not there raises BenchError:
-the script then prints the reason on stderr, no figure, and exits 1.
-"""
 from __future__ import annotations
 
 import os

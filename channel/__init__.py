@@ -1,1 +1,0 @@
-"""Huixt interposer channel: RLGC description, ladder generator, analytic network and checks."""

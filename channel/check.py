@@ -1,22 +1,3 @@
-"""Checks of the interposer channel ladders (channel/chan1.spice, channel/chan3.spice).
-
-Plain ngspice decks, bench parts only around the ladders: 50 ohm ports, 150 fF pads at
-both ends of every line, the driver as a 50 ohm source with a 60 ps (0-100 %) linear
-edge of 0 to 1.2 V.  Runs, at the given temperature (default 25 C, the typical corner):
-
-  s21    ac: S21 = 2 V(far) / V(source) of the through line (chan1) and of the victim of
-         chan3 (its neighbours' ends in 50 ohm); the exact 800 MHz point; DC high levels.
-  fext   tran: victim driven low, aggressor L then R each makes a rising and a falling
-         edge; the victim's far-end pulse as a share of the aggressor's far-end DC swing.
-  pulse  tran of a one-UI (625 ps) pulse through chan1 against the inverse FFT of the
-         same circuit's ac response (lin sweep on the FFT grid).
-  rlgc   the analytic network of channel/rlgc.py (scikit-rf) against the ladder: S21 at
-         800 MHz, and the FEXT waveform of aggressor L (inverse FFT of the network).
-
-Prints `name = value` figures, writes docs/channel.png, and exits non-zero when a run
-fails, a waveform is missing or garbled (then no figure is printed), or, at 25 C, when a
-figure misses its tolerance.
-"""
 from __future__ import annotations
 
 import argparse
@@ -26,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,9 +215,6 @@ def rlgc_fext(line: rlgc.Line, temp: float, b: dict) -> dict:
 
 
 def plot(path: Path, s: dict, fx: dict, ana: dict, fig_data: dict) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
     a1.semilogx(s["f"] / 1e9, 20 * np.log10(np.abs(s["s21_1"])), label="chan1 ladder")
     a1.semilogx(s["f"] / 1e9, 20 * np.log10(np.abs(s["s21_3"])), "--", label="chan3 victim")
@@ -262,12 +243,12 @@ def plot(path: Path, s: dict, fx: dict, ana: dict, fig_data: dict) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Checks of the interposer channel ladders.")
     ap.add_argument("--run-dir", type=Path,
                     default=Path(os.environ["SIGNOFF_DIR"]) / "channel"
                     if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "channel")
     ap.add_argument("--temp", type=float, default=TYP_TEMP)
-    ap.add_argument("--png", type=Path, default=ROOT / "docs" / "channel.png")
+    ap.add_argument("--png", type=Path, default=ROOT / "doc" / "channel.png")
     ap.add_argument("--no-png", action="store_true")
     a = ap.parse_args(argv)
     try:

@@ -1,26 +1,3 @@
-"""Write the ngspice ladders of the interposer channel from channel/channel.toml.
-
-    chan3.spice   .subckt chan3 NL NV NR FL FV FR REF   (coupled lines, victim in the middle)
-    chan1.spice   .subckt chan1 N F REF                  (the through line alone)
-
-Every line is `sections` pi-sections.  One section of one line, length d:
-
-    n_k --[ L*d ]-- a_k --[ skin network ]-- n_k+1       L coupled by K (kl, kl_outer)
-
-    skin network (admittance, per section):   Y_s = g0 + sum_i g_i / (1 + j w / w_i)
-        = R0 in parallel with branches (R_i + L_i),  R_i = 1/g_i,  L_i = R_i / w_i,
-        fitted to 1 / (d * (R_dc + (1+j) k sqrt(f/1GHz))) over [f_min, f_max], with its
-        DC value exact.  All these resistors carry tc1 = tc_r (see channel.toml).
-
-    every capacitance X (C_g = C(1-2kc) to REF on each line, Cm = kc*C between
-    neighbours; the outer lines carry C(1-kc) to REF, the folded-in rest of the bus),
-    half of it at the end nodes:
-        Y_X = j w c_inf X + sum_i G_i X j w tau_i / (1 + j w tau_i)
-            = C element c_inf*X in parallel with series (R = 1/(G_i X), C = G_i X tau_i),
-        fitted to j w X (1 - j tan_delta) over [f_min, f_max].
-
-Run from anywhere: `python3 channel/gen_ladder.py` (the make target `channel`).
-"""
 from __future__ import annotations
 
 import sys

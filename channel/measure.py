@@ -1,15 +1,3 @@
-"""Measurements of the channel checks, on sampled waveforms and frequency responses.
-
-fext_pulse():  the crosstalk pulse on a quiet line after one aggressor edge: the extreme
-               deviation from the line's baseline inside a window, its time, and its width
-               at half that deviation (crossings interpolated; both must lie in the window).
-fext_sign():   p from the pulses after a rising and a falling aggressor edge: the sign of
-               the rising edge's pulse, which the falling edge's pulse must mirror.
-fft_response(): the response to input samples x (uniform step dt) of a system known by
-               its DC gain and its ac gain at f_k = k / (N dt), k = 1..K (zero above):
-               y = irfft(rfft(x) * H).
-worst_diff_pct(): the worst |a - b| over a common time span, as a share of max |b|.
-"""
 from __future__ import annotations
 
 import numpy as np

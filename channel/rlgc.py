@@ -1,22 +1,3 @@
-"""The interposer channel from its RLGC description, analytically.
-
-Per unit length, for n coupled lines (n = 3: L, V, R; n = 1: the through line alone):
-
-    Z(f) = R(f) * I + j*w*Lm            R(f) = R_dc + (1 + j) * k * sqrt(f / 1 GHz)
-    at temperature T, with a = 1 + tc_r*(T - T_ref):  R_dc -> a*R_dc,  k -> sqrt(a)*k
-    Y(f) = (G + j*w) * Cm               G = w * tan_delta   (so G_matrix = w*tan_delta*Cm)
-
-    Lm = L * [[1, kl, klo], [kl, 1, kl], [klo, kl, 1]]
-    Cm = C * [[1, -kc, 0], [-kc, 1, -kc], [0, -kc, 1]]   (Maxwell matrix, every diagonal C)
-
-A line of length l: with Z*Y = T diag(gamma^2) T^-1 and Y0 = Z^-1 T diag(gamma) T^-1,
-
-    [I_near]   [ Y0 T coth(gamma l) T^-1   -Y0 T csch(gamma l) T^-1 ] [V_near]
-    [I_far ] = [-Y0 T csch(gamma l) T^-1    Y0 T coth(gamma l) T^-1 ] [V_far ]
-
-Ports: 0..n-1 the near ends (NL NV NR), n..2n-1 the far ends (FL FV FR).  Pads add
-j*w*C_pad on every port.  network() returns a scikit-rf Network of it.
-"""
 from __future__ import annotations
 
 import tomllib
@@ -24,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 DESCRIPTION = Path(__file__).with_name("channel.toml")
 
@@ -140,7 +122,6 @@ def y_params(line: Line, f: np.ndarray, n: int = 3, temp: float = 27.0,
 def network(f, n: int = 3, pad: float = 0.0, temp: float = 27.0, z0: float = 50.0,
             line: Line | None = None):
     """scikit-rf Network of the channel at frequencies f (Hz), ports as y_params()."""
-    import skrf
     line = line or load()[0]
     f = np.atleast_1d(np.asarray(f, float))
     s = skrf.network.y2s(y_params(line, f, n, temp, pad), z0)

@@ -1,13 +1,3 @@
-"""Received bits of the lane: rebuild the serial stream from rx_des and compare it with
-the bits sent.
-
-rx_des gives 8-bit words DOUT0..DOUT7 with WCLK (CKP divided by 4). DOUT(2k) comes from
-slicer 0 (QE) and DOUT(2k+1) from slicer 1 (QO), k = 0..3 in time order, so a word read
-DOUT0 first is the serial stream in line order. The divider has no reset: the word
-boundary, and so the offset into the sent sequence, is found by search. The even/odd
-pairing is searched too: if rx_des paired each QE bit with the QO bit decided half a
-period before it, each pair of the rebuilt stream is swapped.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass

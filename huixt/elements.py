@@ -1,16 +1,3 @@
-"""Count what is not a transistor-level kit device in the IP's netlists.
-
-The cells and the lane top level may hold only X instances of kit devices or of
-subcircuits that the same netlist text defines. This counts, in that text:
-
-- ideal elements: every element line that is not an X instance (V, I, E, F, G, H, B,
-  S, W, A, T, O, L, K, R, C, D, M, Q, J, N, P, U, Y, Z ...), wherever it stands;
-- X instances of a subcircuit that is neither a kit device nor defined in the text.
-
-Bench sources live in the deck outside this text and are not counted. Continuation
-lines ('+'), comments ('*' lines; ';', '$ ' and '//' tails), .control blocks and case
-are handled.
-"""
 from __future__ import annotations
 
 import re

@@ -1,16 +1,3 @@
-"""Energy drawn from a supply, from the simulator's voltage and current waveforms.
-
-    E = integral from t0 to t1 of v(t) * i(t) dt
-
-by the trapezoid rule on the simulator's own (uneven) time points, with v*i linearly
-interpolated at t0 and t1. i is the current the supply delivers into the circuit; an
-ngspice voltage source reports the current into its + terminal, so a bench passes
--i(Vsupply).
-
-The lane's figure per bit counts the clock lane once per 16 lanes that share it:
-
-    E_bit = (E_lane + E_clock / 16) / bits
-"""
 from __future__ import annotations
 
 import numpy as np

@@ -1,17 +1,10 @@
-"""Eye of a waveform at the UI.
-
-fold():    the waveform cut into traces of `span` UIs starting at `phase`, for a plot.
-heights(): at sampling instants t_k + offset (t_k the slicer's instants, one per bit,
-           with the bit that was sent there), the eye height
-               H(offset) = min over ones of v - max over zeros of v
-           negative when the eye is closed.
-width():   the span of offsets around the sampling instant where H stays > 0.
-plot():    a small PNG of the folded eye with the sampling instant marked.
-"""
 from __future__ import annotations
 
 from pathlib import Path
 
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np
 
 from huixt import wave
@@ -120,9 +113,6 @@ def plot(t, v, ui: float, phase: float, path, t0: float | None = None,
          title: str = "") -> Path:
     """Write a small PNG of the eye folded over two UIs; sample_at (an offset into the
     fold) and vref are marked."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     x, y = fold(t, v, ui, phase, 2, t0, t1)
     fig, ax = plt.subplots(figsize=(4.0, 2.8), dpi=90)
     ax.plot(x * 1e12, y * 1e3, lw=0.6, color="tab:blue")

@@ -1,15 +1,3 @@
-"""Pseudo-random bit sequences for the lane benches.
-
-Fibonacci shift registers, one bit out per step, the new bit fed back:
-
-    PRBS7:  x^7 + x^6 + 1    b[n] = b[n-7] xor b[n-6]
-    PRBS9:  x^9 + x^5 + 1    b[n] = b[n-9] xor b[n-5]
-    PRBS11: x^11 + x^9 + 1   b[n] = b[n-11] xor b[n-9]
-
-The register holds the last `order` bits, b[n-1] in bit 0 and b[n-order] in the top bit.
-A seed is that register's first content (non-zero); the sequence repeats every
-2^order - 1 bits. Fixed seeds make every bench run the same bits.
-"""
 from __future__ import annotations
 
 # order -> the tap of the polynomial other than x^order

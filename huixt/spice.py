@@ -1,12 +1,3 @@
-"""Run ngspice decks for the Huixt benches.
-
-Under `signoff` a command bench gets its corner header and cell netlist from
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.  Outside it (make
-targets while designing) the same header is written from the corners of the locked
-limits file, and the cells are read from cells/.  Every run gets its own folder,
-one ngspice thread, and fails loudly: a non-zero exit, an ngspice error line, a
-missing output file or a failed measure raises SpiceError.
-"""
 from __future__ import annotations
 
 import os

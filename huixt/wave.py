@@ -1,4 +1,3 @@
-"""Checks shared by every measurement that reads a simulated waveform."""
 from __future__ import annotations
 
 import numpy as np
