@@ -1,47 +1,5 @@
-* rx_des: 2:8 CMOS deserialiser with its divide-by-4 word clock (IHP SG13G2, sg13_lv devices).
-*
-* Ports (docs/interfaces.md): QE QO CKP CKN DOUT0 .. DOUT7 WCLK VDD VSS
-*   QE  slicer 0's SR-latch output: decided at CKP falling, held for a whole period.
-*   QO  slicer 1's SR-latch output: decided at CKN falling (half a period after QE), held a period.
-*   CKP, CKN from clk_rx. Each pin sees one small inverter (about 4 fF with its wire).
-*   DOUT(2k) = QE bit k, DOUT(2k+1) = the QO bit decided half a period after it, k = 0..3 in time
-*   order (DOUT0 the oldest bit). WCLK = CKP / 4 (200 MHz, 50 % duty), no reset.
-*
-* DOUT timing: DOUT is loaded at WCLK rising and changes about 0.1 ns after the WCLK pin rises
-*   (CKP rising + about 0.1 ns); it then holds for the whole word period (5 ns). Sample DOUT at WCLK
-*   falling, mid-word (the lane bench does so).
-*
-* Hand-off budget (design review DR8). Slicer k's output changes tcq after its deciding edge and then
-*   holds for one period T = 1250 ps. Capture edges available: the opposite edge (T/2 after the
-*   decision) or the next deciding edge (T after it). Budget with the slicer's clock-to-Q of 250 ps
-*   (fast) .. 550 ps (slow, the slicer row's limit) and this cell's own capture window at its pins
-*   (set-up 13 / 24 / 37 ps and hold -6 / -11 / -23 ps at fast / typ / slow, found by bisection
-*   in benches/handoff.py):
-*     opposite edge:      set-up 625 - 550 - 37 = 38 ps at slow: under the 60 ps the budget asks
-*     next deciding edge: set-up 1250 - 550 - 37 = 663 ps at slow; hold 250 + 6 = 256 ps at fast
-*   so each slicer output is captured on its own next deciding edge: QE at CKP falling, QO at CKN
-*   falling, one period after the decision.
-*
-* Measured by benches/handoff.py (real rx_slicer pair, clk_rx on chan1 with clk_fanout15, bits at
-*   full swing and at VREF +- 20 mV; schematic with wire loads; margins include the window above):
-*                            typ      slow     fast
-*   set-up margin            854      679      977 ps    (>= 60 ps; binding at slow)
-*   hold margin              223      322      156 ps    (>= 60 ps; binding at fast)
-*   slicer clock-to-Q        212..372 299..534 150..259 ps
-*   energy of this cell      0.20     0.18     0.22 pJ/bit  (budget 0.4 with the divider)
-*   bits compared, errors    32, 0    24, 0    24, 0
-*   The slicer's fastest clock-to-Q at fast (150 ps) is below the 250 ps first estimate; the
-*   hold margin still clears 60 ps by 96 ps.
-*
-* Structure: EC captures QE at CKP falling, OC captures QO at CKN falling. SE0..SE3 and SO0..SO3
-*   shift on CKP falling; OC enters SO0 half a period after its capture, so SO0 holds QO(k) while
-*   SE0 holds QE(k). A two-stage Johnson counter on CKP rising makes WCLK; the load row XL0..XL7
-*   takes the eight shift outputs at WCLK rising, which comes mid-way between shift edges
-*   (about 0.6 ns of set-up and hold). All storage is the static master-slave rx_des__dff.
-* Sizes: minimum-width logic (0.5/0.8 um; Wp/Wn 1.5 .. 1.6 switches at 0.497 VDD typ, 0.494 slow,
-*   0.501 fast in a DC sweep of the inverter, so both edges of every gate are alike at all corners);
-*   clock drivers tapered at fan-out 3 to 4 (input capacitance 2.0 fF per um of total gate width,
-*   tables/README.md, tables/delay.txt).
+* rx_des: 2:8 deserialiser with divide-by-4 word clock
+
 .subckt rx_des__dff D C CB Q VDD VSS
 * master: transparent while C is low, held by a clocked inverter while C is high
 XN1 D CB M1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; input gate, n side: 0.5 um passes D in ~15 ps into ~3 fF
@@ -90,7 +48,9 @@ XNQO1 QOB QO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XPQO1 QOB QO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNQO2 QOD QOB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; as QE2
 XPQO2 QOD QOB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* -- capture (hand-off budget in the header): each slicer output on its own next deciding edge
+* -- capture: each slicer output on its own next deciding edge
+* The opposite edge would leave 625 - 550 - 37 = 38 ps of set-up at slow with the slicer's
+* 550 ps clock-to-Q, under the 60 ps budget. The next deciding edge leaves 663 ps.
 XEC QED CN CP EC VDD VSS rx_des__dff   ; QE at CKP falling (rising CN), one period after its decision
 XOC QOD CP CN OC VDD VSS rx_des__dff   ; QO at CKN falling (rising CP), one period after its decision
 * -- 4-bit shift per slicer, both on CKP falling; OC moves into the CKP-falling domain at SO0

@@ -1,48 +1,8 @@
-* rx_slicer: PMOS-input StrongARM comparator with a signed offset-trim DAC, a calibration
-* input select and a NOR SR latch (IHP SG13G2, sg13_lv devices).
-*
-* Ports (docs/interfaces.md): IN VREF CK CAL T0 T1 T2 T3 T4 Q QB VDD VSS
-*   CK high resets (tail off, OP/ON and XP/XN pulled to VSS); CK falling starts a decision.
-*   Q = 1 when IN > VREF + offset. Q/QB come from a NOR SR latch; in reset both latch inputs are
-*   low, so the latch holds the last decision through the reset half period.
-*   TRIM T4..T0, offset binary 0..31: a higher code lowers the threshold; code 16 adds no trim.
-*   CAL = 1 puts VREF on the data transistor's gate in place of IN (transmission gates).
-* Pin loads: CK 24.6 fF at typ (23.6 slow, 25.8 fast; charge per CK edge, benches/rxfront.py):
-*   tail gate 12 um, resets 4 x 0.5 um, wire; the 16-lane clk_rx fan-out sees 16 of these per
-*   phase. IN (estimated from the kit's Cgg per um, tables/gmid_pmos.txt): about 2 fF of
-*   transmission-gate diffusion in front of the M1 gate (8 um, about 12 fF) through the
-*   transmission gate's on-resistance.
-* Measured by benches/rxfront.py (typ / slow / fast): resolve (+-20 mV, first valid latch
-*   output) 327 / 457 / 233 ps; Q itself valid 417 / 583 / 295 ps; energy 174 / 156 / 198 fJ
-*   per decision; own offset at trim code 16 +7.4 / +6.6 / +8.6 mV; trim reach +41 / +33 / +53
-*   and -47 / -39 / -59 mV; largest step 3.2 / 2.8 / 4.0 mV. Open: the trim reach misses
-*   +-40 mV at slow and the step is 4.02 mV at fast (the unit step tracks the input pair's
-*   ID/gm, 1.6 x from slow to fast; 16 steps leave no room for that).
-*
-* Why the circuit looks as it does:
-*   The line swings 0 .. 0.57 V and VREF sits at 0.25 .. 0.35 V, so the input pair is PMOS with
-*   |VGS| about 0.8 V at the start of a decision (gm/ID about 5 /V at typ, tables/gmid_pmos.txt).
-*   The flipped StrongARM stacks tail PMOS, input PMOS, latch PMOS, latch NMOS. With |VT| of both
-*   types near 0.45 .. 0.5 V the cross-coupled inverters regenerate with only ~0.1 V of summed
-*   overdrive, so the outputs OP/ON rise together to ~0.5 V before they part (design note
-*   "slicer regeneration"). Two inverters buffer OP/ON before the NOR latch: the first has its
-*   threshold above that common-mode bump, the second gives the NOR inputs sharp edges.
-*   XP/XN are reset to VSS: an equaliser alone left them near |VTP| with an 8 mV memory of the
-*   last decision (design note "slicer memory"); the full reset costs about 60 ps at slow.
-*   Trim: extra PMOS in parallel with the input pair, sources on TAIL, drains on XP or XN,
-*   gates switched between VREF (on) and VDD (off). A unit is W/L = 0.15 / 0.20 um on XN and
-*   0.15 / 0.28 um on XP (less current, because the XP units act where IN sits above VREF and
-*   M1's gm is lower: equal units gave 5.6 mV steps on XP against 3.7 mV on XN at typ, design
-*   note "trim asymmetry"); lengths set from the steps measured by the bench (5 to 6 mV at
-*   0.15 / 0.13 and 0.15 / 0.17 um, against a 4 mV row). Each unit
-*   group's gate switch scales with its unit count, so all groups recover from the kick alike
-*   (design note "trim carry"). The offset-binary code is turned into sign and magnitude
-*   by small gates (T4 picks the side, T3..T0 or their complements the units), so every code
-*   step changes one unit of current (design note "trim major carry"), and XP/XN carry the
-*   same 16 unit drains at every code (design note "trim capacitance").
-*   Threshold shift = -(code - 16) units.
+* rx_slicer: PMOS-input StrongARM slicer with offset trim and SR latch
+
 .subckt rx_slicer IN VREF CK CAL T0 T1 T2 T3 T4 Q QB VDD VSS
 * ---- clocked tail and input pair
+* PMOS inputs because the line swings 0 to 0.57 V and VREF sits at 0.25 to 0.35 V.
 XMT TAIL CK VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; tail: 1.5 x the input width so TAIL reaches ~1.1 V in ~40 ps; Ron*W 2.6 kohm*um (tables/ron.txt) -> ~220 ohm
 XM1 XP G1 TAIL VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; data input: 8 um x 0.13 um, sigma(dVT) 2.2 mV/sqrt(1.04 um^2) = 2.2 mV per device (kit mismatch)
 XM2 XN G2 TAIL VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; reference input, equal to M1
@@ -74,7 +34,9 @@ XMTG4P VREF VDD G2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 *      Every unit has its source on TAIL and its drain on XP or XN at every code (constant
 *      capacitance there); its gate GPx/GNx is passed VREF by a transmission gate when on and
 *      pulled to VDD when off, so an off unit stays off even when XP/XN rise above VREF + |VT|
-*      (design note "trim floating nodes"). Enables: EPx = NOR(T4, Tx), DPx its complement;
+*      (design note "trim floating nodes"). XP units are longer (0.15/0.28 um against
+*      0.15/0.20 um on XN) because M1's gm is lower where IN sits above VREF.
+*      Enables: EPx = NOR(T4, Tx), DPx its complement;
 *      DNx = NAND(T4, Tx), ENx its complement. Static logic: minimum-ish; gate switches 0.3 um per unit.
 XMTI4N TB4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; T4 complement
 XMTI4P TB4 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,28 +1,9 @@
-* tx_driver: segmented SST output stage of the Huixt lane (IHP SG13G2, sg13_lv, 1.2 V).
-* Main segment: one SST inverter (PMOS/NMOS switch) behind a short rppd, 50 ohm to VDD or VSS.
-* Crosstalk segment: halves L and R, 4 binary tri-state legs each, leg i = 2^i identical units;
-* a unit is a PMOS (gate GPxi, pushes up when low) and an NMOS (gate GNxi, pulls down when high)
-* sharing one rppd to PAD. A leg is off when GPxi is high and GNxi low.
-* Sizing, typ / slow / fast:
-*   Ron*W at |VGS| = VDD, |VDS| = 50 mV (tables/ron.txt, one 4 um finger): NMOS 655 / 910 / 550,
-*   PMOS 2067 / 2816 / 1448 ohm*um; the 5 um multi-finger devices used here measure 739 / 1042 /
-*   607 (NMOS) and 1988 / 2719 / 1387 (PMOS) ohm*um at 60 mV (run folder sweep): those are used.
-*   rppd 0.5u x 0.5u: 394 / 412 / 375 ohm (run folder sweep). The head resistance, ~35 ohm*um at
-*   each end, is fixed over process with -950 ppm/K in the kit model and offsets the sheet's +-10 %
-*   and +170 ppm/K: a 0.5 um long rppd spreads +-5 %, a 2 um long one +-9 %.
-* The switch share of the main 50 ohm is held near 6 ohm so its +40 / -25 % corner spread plus the
-* short rppd's +-5 % stays inside the +-12 % row. Each leg unit is ~10 % switch, ~90 % rppd.
-* Halves at ~130 ohm (LSB unit ~1.95 kohm): with io_pad's 1 ohm strap in series the whole
-* segment then lifts the high level by ~26 % into 50 ohm at typ (>= 25 %), ~24 % at slow.
-* Measured on the schematic with its wire estimates, typ / slow / fast:
-*   main segment at the pad, up / down (benches/txdrv.py): 49.9 / 49.8, 54.4 / 54.6,
-*   45.8 / 46.7 ohm (row 50 ohm +-12 %); one half at full code at the output: 129 / 147 / 114 ohm;
-*   pad edges into 50 ohm and a far pad, 20-80 %: rise 32 / 41 / 25 ps, fall 30 / 39 / 24 ps.
-*   Segment (benches/xtalk.py, through tx_xtd and tx_final): both halves 26.9 / 25.8 / 28.0 % of
-*   the swing, one half 15.6 / 15.0 / 16.3 %, 15 monotonic steps, nothing at code 0; pull-down
-*   (PDEN = 1) both halves 28.4 / 27.9 / 28.5 %.
+* tx_driver: SST main segment and crosstalk segment
+
 .subckt tx_driver GM GPL0 GPL1 GPL2 GPL3 GNL0 GNL1 GNL2 GNL3 GPR0 GPR1 GPR2 GPR3 GNR0 GNR1 GNR2 GNR3 PAD VDD VSS
 * ---- main segment: 50 ohm at the pad = ~6 ohm switch + ~42 ohm rppd + io_pad strap 1.0 ohm ----
+* The switch share is held near 6 ohm so that its corner spread plus the short rppd's +-5 %
+* stays inside +-12 %.
 XMP nm GM VDD VDD sg13_lv_pmos w=330u l=0.13u ng=66 as=64.2p ad=62.7p ps=365.68u pd=355.08u  ; Ron = 1988/330 = 6.0 ohm at typ: ~12 % of the 50 ohm
 XMN nm GM VSS VSS sg13_lv_nmos w=105u l=0.13u ng=21 as=20.7p ad=20.7p ps=118.28u pd=118.28u  ; Ron = 739/105 = 7.0 ohm at typ and small VDS; sized with the PMOS for equal up and down impedance at VDD/2
 XRM1 nm PAD VSS rppd w=4.7u l=0.5u b=0  ; one stripe 4.7u x 0.5u: (130+70 ohm*um)/4.7um = 42.5 ohm; l at the 0.5u minimum keeps the head share at 35 % (spread +-5 %); 12 mA peak = 2.55 mA/um

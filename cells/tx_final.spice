@@ -1,17 +1,4 @@
-* tx_final: shared clocked final stage of the Huixt lane transmitter (IHP SG13G2, sg13_lv, 1.2 V).
-* Five identical 2:1 latch-muxes, one per line bit (main data D and the four push bits), on one
-* buffered CK800 pair. Per bit:
-*   E latch, transparent while CK800 high, closes on the falling edge: holds DE(m) (or x_E)
-*   O latch, transparent while CK800 low,  closes on the rising edge:  holds DO(m) (or x_O)
-*   mux: transmission gates, QE selected while CK800 low, QO while CK800 high; two inverters.
-* The pair (DE(m), DO(m)) launched by the CK800 rising edge at t leaves as DE(m) after the falling
-* edge at t + 625 ps and DO(m) after the rising edge at t + 1250 ps. Every output edge is timed by a
-* clock edge through the same three stages (mux gate, two inverters); the five bits are one
-* circuit with equal routes, so the output-to-output skew is set by the pins they drive.
-* Sizing data: inverter FO4 delay 69-72 ps typ, 96-100 ps slow, 50-53 ps fast at Wp/Wn = 2, and
-* rise = fall at Wp/Wn = 1.5 (tables/delay.txt); switch Ron*W at |VGS| = VDD 0.66 kohm*um NMOS,
-* 2.07 kohm*um PMOS at typ (tables/ron.txt); gate capacitance ~1.8 fF/um of total width with
-* Miller charge (the kit sweep quoted in cells/tx_pdrv.spice).
+* tx_final: shared 2:1 latch-mux final stage on CK800
 
 .subckt tx_final__inv A Y VDD VSS wn=0.5u wp=1u
 * static inverter, one finger, outer diffusions 0.34u

@@ -1,33 +1,4 @@
-* tx_pdrv: pre-driver of the Huixt lane transmitter (IHP SG13G2, sg13_lv, 1.2 V).
-* Matched tapered chains from each data pin to the driver gates:
-*   main:  D   -> INV -> NOR2(., VSS)  -> INV -> INV -> INV -> GM   = NOT D
-*   push:  PUx -> INV -> NOR2(., XMiB) -> INV -> INV -> INV -> GPxi = NOT (PUx AND XMi)
-*   pull:  PDx -> INV -> NOR2(., XMiB) -> INV -> INV -> INV -> INV -> GNxi = PDx AND XMi
-*   (x = L, R; i = 0..3). The main chain's NOR, one input tied low, matches the push chains'
-*   gating NOR, so main and push have the same five stages. Every chain is sized back from its gate
-*   load by logical effort. The last stage of every chain has the main chain's fan-out (3.12), so all
-*   driver gates see the same edge; the earlier stages of a leg chain run at a lower fan-out, set per
-*   leg so its delay equals the main chain's at typ (small chains carry proportionally more wire
-*   and diffusion, so they need it). Stages 3 and 4 of the push chains are skewed (P/N 2.8, 1.6) so
-*   GP falls a little late and rises a little early: the leg's PMOS, in series with ~1.7 kohm,
-*   conducts only near its threshold, and this puts the push's pad edges on the main's.
-*   The pull chain needs one inversion more (GN is active high): six stages. Behind a 6.5 fF pin
-*   its small stages are parasitic-bound and land ~20 ps after the main chain at typ; the pull-downs
-*   are off by default in the lane (PDEN = 0), so this is left as it is and reported.
-* XM3..XM0 are static, inverted once (XMiB) and shared by the four chains of leg i.
-* Sizing data (tables/delay.txt, typ): inverter input 2.0 fF/um of total width (Miller charge
-*   included), P/N = 2.2 for equal edges; gate of a switch 1.69 (NMOS) / 1.44 (PMOS) fF/um, x1.1
-*   for the Miller charge of a switching driver; FO4 20-80 % edge 60-67 ps (typ), 84-94 ps (slow):
-*   the driver gate edges (40-80 ps, 20-80 %) need a last-stage fan-out of about 3.
-* Loads: GM 744 fF; GPxi 18, 33, 64, 126 fF; GNxi 9, 16, 29, 56 fF.
-* Pins D, PUx, PDx: one 6.5 fF inverter each (+ 1 fF of wire, under the 8 fF budget); XMi ~2 fF.
-* Measured (benches/txdrv.py, schematic with wire estimates), typ / slow / fast:
-*   push-to-main skew at the driver gates 8.7 / 23.3 / 8.9 ps, at the pad 3.8 / 6.8 / 4.9 ps;
-*   pull-to-main 25.8 / 43.0 / 15.4 ps at the gates, 21.7 / 33.7 / 17.2 ps at the pad;
-*   gate edges 20-80 % 51-61 / 70-86 / 36-47 ps; D pin to pad 271 / 373 / 201 ps;
-*   pre-driver energy 0.44 / 0.38 / 0.51 pJ/bit (32-bit pattern, 16 ones).
-*   Not met: the gate skew at slow and the gate edges at slow (> 80 ps) and fast (< 40 ps): the
-*   small leg chains are parasitic-bound and track the main chain over corners only to ~15 ps.
+* tx_pdrv: matched pre-driver chains to the driver gates
 
 .subckt tx_pdrv__inv A Y VDD VSS wn=1u wp=2.2u nf=1
 * inverter; nf odd, so source and drain each own (nf+1)/2 strips: 0.34u outer, 0.38u inner
@@ -52,6 +23,9 @@ XCM m VSS cparasitic c=1f  ; stack node, local
 .ends tx_pdrv__nor2
 
 .subckt tx_pdrv D PUL PUR PDL PDR XM0 XM1 XM2 XM3 GM GPL0 GPL1 GPL2 GPL3 GNL0 GNL1 GNL2 GNL3 GPR0 GPR1 GPR2 GPR3 GNR0 GNR1 GNR2 GNR3 VDD VSS
+* Stages 3 and 4 of the push chains are skewed (P/N 2.8, 1.6) so GP falls a little late and
+* rises a little early. The leg's PMOS, in series with ~1.7 kohm, conducts only near its
+* threshold, and this puts the push's pad edges on the main's.
 * ---- main chain, GM load 744 fF (main switch gates 330 + 105 um and the gate bus) ----
 XI1M D m1 VDD VSS tx_pdrv__inv wn=1.02u wp=2.23u nf=1  ; pin 6.5 fF + 1 fF wire (budget 8 fF); fan-out 2.78
 XNRM m1 VSS m2 VDD VSS tx_pdrv__nor2 wn=1.49u wp=6.55u nf=3  ; input 16.1 fF; B tied low, as the push chains' NOR with its code bit set

@@ -1,15 +1,4 @@
-* tx_ser8to2: 8:2 serialiser of the Huixt lane transmitter (IHP SG13G2, sg13_lv, 1.2 V).
-* D[7:0] (one word per CK200 period) -> DE, DO at 800 Mb/s each, (DE(m), DO(m)) launched together
-* by the CK800 rising edge. Three stages:
-*   8:4, CK200 latch-muxes: Q0 = D0,D4  Q1 = D1,D5  Q2 = D2,D6  Q3 = D3,D7 (first bit while CK200 low)
-*   4:2, CK400 latch-muxes: EM = Q0,Q2 -> D0 D2 D4 D6   OM = Q1,Q3 -> D1 D3 D5 D7
-*   retime, CK800 flip-flops: DE, DO change only after a CK800 rising edge
-* A latch-mux: A latch transparent while its clock is high, B latch while low; mux clocked
-* inverters select A while the clock is low, B while high. The bench delays CK400 and CK200 so that
-* each stage's output changes mid-way between the next stage's closing edges (docs/interfaces.md,
-* TX logic timing). Sizing data: inverter FO4 69-72 ps typ, 96-100 ps slow, 50-53 ps fast at
-* Wp/Wn = 2 (tables/delay.txt); gate capacitance ~1.8 fF/um with Miller charge (the kit sweep
-* quoted in cells/tx_pdrv.spice).
+* tx_ser8to2: 8:2 serialiser
 
 .subckt tx_ser8to2__inv A Y VDD VSS wn=0.5u wp=1u
 * static inverter, one finger, outer diffusions 0.34u

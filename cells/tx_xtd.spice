@@ -1,18 +1,4 @@
-* tx_xtd: transition detectors of the Huixt lane transmitter (IHP SG13G2, sg13_lv, 1.2 V).
-* Half rate: for each pair m the victim bits DE(m), DO(m) and each neighbour's bits AxE(m), AxO(m)
-* (x = L, R) arrive together after a CK800 rising edge. Slot E sees the neighbour's transition
-* AxO(m-1) -> AxE(m); slot O sees AxE(m) -> AxO(m). CK800 flip-flops hold AxO(m-1), after its
-* polarity select, for the whole pair (design review DR4). With s = SGN and, for a bit b, bs = (b == s), bn = (b != s):
-*   PUx_E = DE & AxE_s & AxOd_n            PUx_O = DO & AxO_s & AxE_n
-*   PDx_E = PDEN & DE & AxE_n & AxOd_s     PDx_O = PDEN & DO & AxO_n & AxE_s
-* (AxOd = AxO(m-1))
-* i.e. PUx = v AND (SGN ? rising : falling), PDx = PDEN AND v AND (SGN ? falling : rising)
-* (docs/interfaces.md). bs and bn come from a transmission-gate polarity select on the static SGN.
-* Outputs feed tx_final's latches: slot E must settle before CK800 falls (625 ps after the launch
-* edge), slot O before the next rising edge.
-* Sizing data: inverter FO4 69-72 ps typ, 96-100 ps slow, 50-53 ps fast at Wp/Wn = 2 (tables/
-* delay.txt); switch Ron*W at |VGS| = VDD 0.66 kohm*um NMOS, 2.07 kohm*um PMOS at typ (tables/
-* ron.txt); gate capacitance ~1.8 fF/um with Miller charge (the kit sweep in cells/tx_pdrv.spice).
+* tx_xtd: transition detectors for the crosstalk pushes
 
 .subckt tx_xtd__inv A Y VDD VSS wn=0.5u wp=1u
 * static inverter, one finger, outer diffusions 0.34u
