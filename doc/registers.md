@@ -1,0 +1,133 @@
+# Huixt logic: registers, error codes and sideband
+
+Each end of the lane logic has its own APB register block on its own core clock. Registers are
+32 bits at word-aligned byte addresses. Reads of reserved bits return 0. A read or write of an
+address not listed sets `pslverr` for that transfer. Writes to read-only registers are ignored.
+
+A write to a read-write register is applied only when every field is inside its range and no
+reserved bit is set. Otherwise nothing is written and the sticky RANGE bit is set (values never
+wrap). Counters are cleared by any write.
+
+## RX end (huixt_rx)
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | W | 0 | [0] RESTART: writing 1 starts the sequence again at step 1 (reads 0) |
+| 0x04 | STATUS | R | 0x1 | [2:0] STEP (1 to 6 the running step, 7 ready, 0 stopped by an error), [5:4] PASS (in step 3: 1 Vref pass, 2 code pass, 3 final Vref sweep; otherwise 0), [8] READY, [9] ERROR, [10] LOCKED (word offset found), [13:12] MODE (lane mode last acknowledged by the TX end) |
+| 0x08 | STICKY | R/W1C | 0 | [0] TIMEOUT, [1] SIDEBAND, [2] CAL_FAIL, [3] NO_EYE, [4] CHECK, [5] FIFO, [8] RANGE |
+| 0x0C | ERR_CODE | R | 0 | [7:0] code of the error that stopped the sequence last (table below), 0 once STICKY[4:0] is all clear |
+| 0x10 | CODES | RW | 0x0010_1030 | [6:0] VREF (vref_code), [12:8] TRIM0, [20:16] TRIM1, [24] CAL0, [25] CAL1 |
+| 0x14 | XT_CODE | R | 0 | [3:0] MAG, [4] SGN: the crosstalk code last acknowledged by the TX end |
+| 0x18 | PHASE | R | 0 | [6:0] training phase last acknowledged, two's complement, -32 to +32 |
+| 0x1C | ALIGN | R | 0 | [3:0] OFFSET (bit offset of the word boundary), [8] LOCKED |
+| 0x20 | ERR_COUNT | R, write clears | 0 | [31:0] PRBS checker error flags while the acknowledged mode is PRBS, saturating |
+| 0x24 | SB_DROP | R, write clears | 0 | [15:0] received frames dropped, saturating |
+| 0x28 | SB_RETRY | R, write clears | 0 | [15:0] requests sent again after an ACK time-out, saturating |
+| 0x2C | VREF_WIN | R | 0 | [6:0] pass 1 window start, [15:8] pass 1 width, [22:16] final window start, [31:24] final width (Vref codes) |
+| 0x30 | PHASE_WIN | R | 0 | winning code: [6:0] left edge, [14:8] right edge (two's complement phase steps), [22:16] width |
+| 0x34 | TIE_ERR | R | 0 | [23:0] winning code's errors summed over the two phases just outside code 0's window |
+| 0x38 | MIN_WINDOW | RW | 6 | [6:0] smallest Vref window, 1 to 127 codes |
+| 0x3C | MIN_PHASE | RW | 16 | [6:0] smallest phase window, 1 to 65 steps |
+| 0x40 | VREF_CAL | RW | 48 | [6:0] Vref code for offset calibration in step 2 |
+| 0x44 | W_SCAN | RW | 64 | [15:0] words counted at each scan point, 1 to 65535 |
+| 0x48 | W_FLUSH | RW | 16 | [15:0] words waited after a code change or mode change, 1 to 65535 |
+| 0x4C | N_CHECK | RW | 256 | [15:0] words of the PRBS check, 1 to 65535 |
+| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 1 to 65535 |
+| 0x54 | T_STEP1 | RW | 8192 | [23:0] time-out of step 1 in core clocks, 1 to 2^24 - 1 |
+| 0x58 | T_STEP2 | RW | 65536 | [23:0] step 2 |
+| 0x5C | T_STEP3 | RW | 4194304 | [23:0] step 3 |
+| 0x60 | T_STEP4 | RW | 65536 | [23:0] step 4 |
+| 0x64 | T_STEP5 | RW | 8192 | [23:0] step 5 |
+| 0x68 | T_STEP6 | RW | 16384 | [23:0] step 6 |
+| 0x70 to 0x8C | WIN0 to WIN7 | R | 0 | phase window width of each code from pass 2: code c = 16 SGN + MAG sits in WIN(c / 4), bits [8 (c mod 4) + 6 : 8 (c mod 4)] |
+
+The `error` port is the OR of STICKY[4:0]. FIFO (the receive FIFO ran empty after it started) and
+RANGE neither stop the sequence nor raise `error`. A write to CODES drives the slicer ports at once.
+The sequence writes CODES too while it runs, so an override holds only when written after READY
+or after the sequence stopped.
+
+## TX end (huixt_tx)
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | W | 0 | [0] SEND_RESET: writing 1 sends a RESET frame as after reset (reads 0) |
+| 0x04 | STATUS | R | 0x4 | [1:0] MODE, [2] RESET_PENDING (its RESET not acknowledged yet), [3] PAYLOAD_TAKE |
+| 0x08 | STICKY | R/W1C | 0 | [1] SIDEBAND, [8] RANGE |
+| 0x10 | CODES | RW | 0 | [3:0] MAG (xt_mag), [4] SGN (xt_sgn) |
+| 0x14 | PHASE | RW | 0 | [6:0] training phase, two's complement, -32 to +32 |
+| 0x18 | MODE | RW | 0 | [1:0] 0 PRBS, 1 MARKER, 2 PAYLOAD |
+| 0x1C | PDEN | RW | 0 | [0] pden |
+| 0x20 | SB_APPLIED | R, write clears | 0 | [15:0] commands applied and acknowledged, saturating |
+| 0x24 | SB_DROP | R, write clears | 0 | [15:0] received frames dropped, saturating |
+| 0x28 | SB_RETRY | R, write clears | 0 | [15:0] RESET frames sent again after an ACK time-out, saturating |
+| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 1 to 65535 |
+
+CODES, PHASE and MODE written over APB take effect at the next word boundary, as from the
+sideband. The `phase` port reads 0 while the mode is PAYLOAD, whatever PHASE holds.
+
+On entering PAYLOAD from another mode the TX end sends the marker word (0x0F35) once, and
+`payload_take` rises with the word after it. The RX end starts `rx_valid` with the first word
+after that marker, so the first payload word taken is the first delivered. The marker is not
+any 16-bit window of the PRBS7 stream, so it cannot be confused with the PRBS before it.
+
+## RX error codes
+
+ERR_CODE is a kind in bits [7:4] and a detail in bits [3:0].
+
+| code | name | set when |
+|---|---|---|
+| 0x00 | none | |
+| 0x11 to 0x16 | TIMEOUT | step 1 to 6 ran longer than its T_STEPn (detail = step) |
+| 0x21 to 0x26 | SIDEBAND | a request in step 1 to 6 had no matching ACK after three retries (detail = step) |
+| 0x30, 0x31 | CAL_FAIL | step 2, slicer 0 or slicer 1 |
+| 0x32, 0x33 | CAL_FAIL | step 4, slicer 0 or slicer 1 |
+| 0x41 | NO_EYE | pass 1 Vref window under MIN_WINDOW or touching code 0 or 127 |
+| 0x42 | NO_EYE | the winning code's phase window under MIN_PHASE |
+| 0x43 | NO_EYE | final Vref window under MIN_WINDOW or touching code 0 or 127 |
+| 0x56 | CHECK | the PRBS check in step 6 counted errors |
+
+Every code stops the sequence (STATUS.STEP reads 0) until CTRL.RESTART or a RESET frame from the
+TX end. A SIDEBAND error after READY (the ACK of SET_MODE PAYLOAD missing) also drops `ready`.
+
+## Sequence timing
+
+A scan point changes the Vref code or the phase, then waits 12 core clocks (40 ns for the
+ladder and the depth of the receive path) before W_SCAN words are counted. A trim step waits the
+same 12 core clocks, then takes 16 decisions of the slicer under calibration from two received
+words. A new crosstalk code waits W_FLUSH words after its ACK. A mode change waits W_FLUSH words
+after its ACK before alignment or the PRBS check starts.
+
+In pass 2 each code's window is the run of error-free phases around phase 0. Code 0 is walked
+outward from phase 0 on each side to its first failing phase. Every later code starts each edge
+from the previous code's edge and walks outward while the phases pass or inward until one passes,
+so about four phase points are measured per code. The two phases just outside code 0's window
+are measured for each code when its walk did not reach them. A code whose phase 0 fails has a
+window of 0.
+
+## Sideband
+
+One wire each way, high when idle, sampled at the far end through a two-flop synchroniser. A
+frame is 15 bits, each held for four core clocks, and the sender leaves at least one idle bit
+time between frames.
+
+| bit | 0 | 1 to 4 | 5 to 12 | 13 | 14 |
+|---|---|---|---|---|---|
+| value | start, 0 | command, LSB first | data, LSB first | parity | stop, 1 |
+
+Parity makes the number of ones over command, data and parity even. A frame with a start bit that
+does not hold, a wrong parity, a stop bit of 0, an unknown command or out-of-range data is dropped
+and counted in SB_DROP, and no ACK is sent.
+
+| command | code | data | sent by |
+|---|---|---|---|
+| SET_CODE | 0x1 | [3:0] magnitude, [4] SGN, [7:5] 0 | RX end |
+| SET_MODE | 0x2 | 0 PRBS, 1 MARKER, 2 PAYLOAD | RX end |
+| SET_PHASE | 0x3 | phase, two's complement, -32 to +32 | RX end |
+| RESET | 0x4 | 0 | TX end, after its reset |
+| ACK | 0x8 + command | the data of the command acknowledged | the receiver of the command |
+
+ACK of SET_CODE, SET_MODE and SET_PHASE is sent after the TX end has applied the command at a
+word boundary. The RX end acknowledges RESET and restarts its sequence at step 1. A requester
+waits T_ACK core clocks for an ACK whose command and data match, sends the frame again up to
+three times, and then sets its sticky SIDEBAND bit. A command that is already in force is
+applied again and acknowledged.
