@@ -1,28 +1,42 @@
-# Huixt lane: benches, block runs and tests.  Targets run from the repository root.
-#   make lane     the whole transistor lane at the typical corner (the lane bench)
-#   make test     the project's tests: pytest, then `signoff run` whole on each configuration
+# Huixt lane: benches, block runs and tests, run from the repository root.
 SHELL := /bin/bash
-PYTHON ?= python3
+PYTHON_BASE ?= python3.11
+VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FRAGMENTS := $(sort $(wildcard mk/*.mk))
 
-.PHONY: all test pytest signoff help
+# Every recipe runs under the project's Python environment once it exists.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all help venv test pytest signoff
 all: help
 
 help:
-	@echo "make lane      - PRBS7 through the transistor lane at typ (signoff sim ... lane --corner typ)"
-	@echo "make test      - pytest, then signoff run on each configuration in signoff/"
-	@echo "make tables    - gm/ID, on-resistance and delay tables (tables/)"
-	@echo "make channel   - regenerate the channel ladder; make channel-check runs its checks"
-	@echo "make xtalk     - the crosstalk bench at typ"
-	@echo "make clkrx vref handoff - the design-review block runs at typ"
+	@echo "make venv    Python environment in $(VENV) from requirements.txt ($(PYTHON_BASE))"
+	@echo "make lane    PRBS7 through the transistor lane at typ"
+	@echo "make test    pytest, then signoff run on each configuration in signoff/"
+	@for f in $(FRAGMENTS); do echo "$$f: $$(sed -n 's/^\.PHONY://p' $$f | xargs)"; done
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@command -v $(PYTHON_BASE) >/dev/null || { echo "venv: $(PYTHON_BASE) is not installed" >&2; exit 1; }
+	$(PYTHON_BASE) -c 'import sys; assert sys.version_info[:2] == (3, 11), sys.version'
+	test -x $(VENV)/bin/python3 || $(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TESTS
+lane test pytest signoff $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p'): venv
 
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
-# every configuration, whole; SIGNOFF FAIL or ERROR exits non-zero and stops make
+# A SIGNOFF FAIL or ERROR exits non-zero and stops make.
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
--include $(sort $(wildcard mk/*.mk))
+-include $(FRAGMENTS)
