@@ -1,32 +1,275 @@
-# Huixt design review: findings, the test or run that shows each fix, and its state
+Design review
+=============
 
-Two reviews were held on the plan before circuits existed. This table names each finding, the test
-or run that shows its fix, and its state in this tree. Figures come from the schematic (first-cut
-transistors, estimated wire loads) unless a row says otherwise; each names the run that made it.
+The plan of the lane was reviewed in three rounds before any circuit was drawn. The reviewers
+worked concrete cases through it and reported only faults they could show. We fixed every finding
+in the plan and eased no requirement. This document keeps each finding with its failing case, its
+severity, the fix, the test or run that covers it and its state in this tree.
 
-## First review (DR1 to DR10)
+Figures come from the schematic (first-cut transistors on the kit's models, with estimated wire
+loads) and name the bench that made them. Nothing here comes from the model or from an extracted
+layout yet. Three figures joined by slashes are typ / slow / fast.
 
-| id | finding (short) | shown by | state |
-|---|---|---|---|
-| DR1 | the crosstalk segment capped at 38 ohm could push only 13 % | xtalk bench: span_pct and the span of each half at each corner | fixed: span 26.9 / 25.8 / 28.0 % of the main swing (row >= 20), each half 15.6 / 15.0 / 16.3 % at typ / slow / fast (xtalk bench, schematic, `make xtalk-corners`) |
-| DR2 | a CMOS stage cannot take the 0 to 0.57 V forwarded clock | clkrx block run (`make clkrx`): duty error and CKP/CKN skew | fixed: duty error -0.52 / -0.93 / -0.12 %, CKP/CKN skew within +-4.1 / +-6.2 / +-2.1 ps at typ / slow / fast (clkrx bench, schematic, with the 16-lane load); the delay drift over corners is 77 ps against a 40 ps budget and stays open (signoff/pending: clk_rx_drift) |
-| DR3 | the push was timed by the victim's latency, the bench aggressors by nothing | lane bench: aggressors launched at the victim's pad bit time measured at the corner; push_offset_ps printed | fixed: the lane bench measures the victim's bit time at the near-end pad at each corner in a short run first and launches the aggressors and their streams there; pushes land -15.3 / -11.8 / -12.7 ps from their aggressor's edge at the near-end pads (worst of 13 timed pushes) at typ / slow / fast (lane bench, schematic) |
-| DR4 | the even slot's transition needs the previous pair's odd bit | xtalk bench: misplaced_pushes = 0 (row xtalk_timing), odd-length pattern in both slots | fixed: misplaced_pushes = 0 at typ, slow and fast (xtalk bench, schematic), with 0001111 in both slots, both neighbours and both signs |
-| DR5 | the swapped push sign could never fail a binding row | `[[fault]]` tests/faults/swapped_push_sign.patch aimed at xtalk_monotonic | fixed: the patch is a `[[fault]]` of signoff/huixt.toml with fails = spec:xtalk_monotonic; on a scratch copy the xtalk bench at typ gave monotonic = 0, steps = 0 and 38 misplaced pushes |
-| DR6 | the Vref ladder stopped below the top of the eye | rxfront block run (`make vref`): range and step | fixed: VREF 0.0183 to 0.601 VDD, step 5.51 / 5.23 / 5.78 mV, monotonic over all 128 codes, settles in 14.5 / 18.5 / 11.5 ns at typ / slow / fast (rxfront bench, schematic, `make vref`) |
-| DR7 | the clock shift centred the clock edge, not the sampling instant; no row held the real sampling margin | the forwarded clock's shift is a constant set at typ from the slicer's pass window with clk_rx in front; row sampling_margin waits for the model | fixed for the placement: benches/clkshift.py at typ finds the slicers' pass window with clk_rx in front from -117.2 to +495.3 ps of clock-lane delay (612.5 ps wide, aggressors quiet, no noise), so the lane's constant is 123.4 ps and the lane runs error-free at all three corners with it; the row sampling_margin waits for the model (signoff/pending) |
-| DR8 | the slicer-to-deserialiser hand-off was not budgeted | handoff block run (`make handoff`): setup and hold margins against the slicers' clock-to-Q | fixed: rx_des captures each slicer on its own next deciding edge; set-up margin 854 / 679 / 977 ps, hold margin 223 / 322 / 156 ps at typ / slow / fast against the slicers' clock-to-Q (handoff bench, schematic; binding: set-up at slow, hold at fast, each >= 60 ps) |
-| DR9 | no word alignment between training and mission mode | logic bench, all 8 phases | waits for the logic (signoff/pending: logic_bench, word_alignment_marker) |
-| DR10 | the margin scan could not fail | logic bench, closed-eye case | waits for the logic (signoff/pending: logic_bench) |
+Severity and state
+------------------
 
-## Second review (cases 1 to 5)
+Severity:
 
-Found by reading the plan and the specification; nothing was simulated by that review.
+- **blocking**: the lane or its bring-up cannot work at some corner.
+- **major**: a locked row, a budget or a check is missed, or cannot fail, while the lane still runs.
 
-| case | finding (short) | state |
-|---|---|---|
-| 1 | PRBS7 (period 127) shares no factor with the 16-bit word, so a PRBS check cannot find the word boundary; the fix is a repeated marker word whose rotations all differ, aligned across two received words | held for the plan; not built yet (signoff/pending: word_alignment_marker) |
-| 2 | the margin scan steps the transmitter's code on one die and counts errors on the other, with no return path | held for the plan; not built yet (signoff/pending: logic_split_ends) |
-| 3 | the energy row shares clk_rx among 16 lanes, but the deck loaded it with one lane | fixed: one clk_rx drives 16 lanes; the lane and clkrx decks load CKP/CKN with lane/clkload.spice (clk_fanout15: kit gate loads equal to the other 15 lanes' slicer and rx_des clock pins, within -8 to +2 % in charge per edge at the three corners, plus 16 lanes of bus wire), and clk_rx is sized for it |
-| 4 | a 6-bit 000111 pattern puts each edge polarity in one slot only | fixed: the xtalk bench drives 0001111 (odd length) at least twice with the victim high, for each neighbour and both signs, so each polarity falls in both slots; a missing push counts as misplaced |
-| 5 | offset calibration ran at an unstated Vref, before Vref is trained | held for the plan; not built yet (signoff/pending: offset_cal_vref) |
+State:
+
+- **fixed**: the fix is built and the named run shows it.
+- **open**: the fix is built, but a budget of the plan is still missed. The row of
+  ``signoff/pending`` says why.
+- **not built yet**: the part that carries the fix is not in this tree. The row of
+  ``signoff/pending`` that lists it is named.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 17 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - The crosstalk segment was capped at 38 ohm or more at full code. Into 50 ohm it lifts a
+       high victim by 13.6 %, under the 20 % of row xtalk_span, at every corner.
+     - major
+     - The span is the whole segment, both halves at full code, each half about 140 ohm. It is
+       designed for 25 % at typ and at least 22 % at every corner.
+     - xtalk bench (``make xtalk-corners``): span_pct, span_l_pct, span_r_pct, row xtalk_span
+     - fixed: both halves 26.9 / 25.8 / 28.0 % of the main swing, one half 15.6 / 15.0 / 16.3 %
+       (xtalk bench). The model's push impedance is not built yet (statistical_model).
+   * - DR2
+     - The forwarded clock ends in 50 ohm to VSS and swings about 0 to 0.57 V. At slow it peaks
+       at 0.51 to 0.54 V against a 0.57 V inverter threshold, so there is no clock.
+     - blocking
+     - Stage 1 is AC-coupled through cap_cmim into an inverter self-biased by rppd (tau 5 ns or
+       less). Stage 2 is an inverter for CKP and a matched transmission gate for CKN.
+     - clkrx bench (``make rxclk-corners``): duty_err_pct, skew_ps, delay_ps, settle_ns, rows
+       clk_fanout_duty and clk_fanout_skew
+     - fixed for duty and skew: duty error -0.52 / -0.93 / -0.12 %, CKP/CKN skew within
+       4.1 / 6.2 / 2.1 ps with the 16-lane load, settled in 3.9 / 4.0 / 2.6 ns (clkrx bench).
+       Open: the delay drifts 77 ps over corners against 40 ps (clk_rx_drift).
+   * - DR3
+     - The push was timed by the victim's CK800-to-pad latency, the bench aggressors by nothing.
+       At slow, with aggressors timed at typ, the push starts about 0.16 UI after a FEXT pulse
+       only about 0.1 ns wide.
+     - major
+     - Aggressor lines and their AL/AR streams are launched at the victim's bit time at the pad,
+       measured at the corner. The model sweeps +-20 ps around it.
+     - lane bench: push_offset_ps at the near-end pads
+     - fixed in the lane bench: it measures the victim's pad bit time in a short run at each
+       corner and launches the aggressors there. Pushes land -15.3 / -11.8 / -12.7 ps from their
+       aggressor's edge, worst of 13 timed pushes (lane bench). The model's sweep is not built
+       yet (statistical_model).
+   * - DR4
+     - At half rate the even slot's transition runs from AL(2m-1) to AL(2m), a bit of the
+       previous pair. Built on the present pair, every even-slot push lands one UI early while
+       the step checks still pass.
+     - major
+     - CK800 flip-flops in tx_xtd hold the previous pair's odd bits. That path is budgeted
+       against tx_final's set-up.
+     - xtalk bench: misplaced_pushes, row xtalk_timing
+     - fixed: misplaced_pushes = 0 at typ, slow and fast (xtalk bench).
+   * - DR5
+     - The planted fault "swapped push sign" could not fail a binding row. The scan trains the
+       sign, pushes are outward only, and the uncancelled eye at slow (about 220 to 287 mV)
+       already clears 180 mV, so the faults check itself fails.
+     - major
+     - The sign slip is aimed at the xtalk bench at a fixed code (row xtalk_monotonic). The fault
+       that moves the model is a slip the scan cannot undo, shown on the model to cross 180 mV or
+       0.55 UI at slow.
+     - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic) and the
+       model slip
+     - fixed for the sign slip: with tests/faults/swapped_push_sign.patch on a scratch copy the
+       xtalk bench at typ gave monotonic = 0, steps = 0 and 38 misplaced pushes. The model slip
+       is not built yet (fault_model_slip).
+   * - DR6
+     - rx_vref spanned 0.08 to 0.40 VDD. At typ its top (480 mV) lies under the lowest one
+       (500 to 530 mV) once cancellation works, so every good code ties at the end code and Vref
+       is set about 20 mV low.
+     - major
+     - A 7-bit ladder over 0.02 to 0.60 VDD with steps of 6 mV or less at fast. A window that
+       touches an end code is flagged, and ties go to the smaller code.
+     - rxfront bench (``make vref``): range, step, settling. Logic bench: end-code case.
+     - fixed for the ladder: VREF 0.0183 to 0.601 VDD, largest step 5.51 / 5.23 / 5.78 mV,
+       monotonic over all 128 codes, settled in 14.5 / 18.5 / 11.5 ns (rxfront bench). The
+       end-code flag is not built yet (logic, logic_bench).
+   * - DR7
+     - The clock shift centred the clock edge, not the slicer's sampling instant, and no row held
+       the real sampling margin. At slow the placement errors add up to about 130 to 170 ps
+       against a half eye of 172 ps at 0.55 UI.
+     - major
+     - The shift constant is set at typ from the slicers' measured pass window with clk_rx in
+       front. Placement has its own budget of 0.15 UI a side, and the locked row sampling_margin
+       is taken from the model.
+     - clkshift bench (``make clkshift``); blocks bench: sampling_margin_ui at each corner
+     - fixed for the placement: at typ the slicers pass from -117.2 to +495.3 ps of clock-lane
+       delay (612.5 ps wide, aggressors quiet, no noise, 33 runs), so the lane's constant is
+       123.4 ps (clkshift bench). With it the lane compares 136 bits a corner without error at
+       typ, slow and fast (lane bench). The row sampling_margin is not built yet
+       (huixt:spec:sampling_margin, blocks_bench).
+   * - DR8
+     - The slicer-to-deserialiser hand-off was not budgeted. Capturing on the opposite edge
+       leaves about 120 ps at slow, or 25 ps if the slicer just meets 550 ps.
+     - major
+     - rx_des's capture edge is chosen by a budget in ps. Set-up is taken against the slicer's
+       slowest clock-to-Q at slow and hold against its fastest at fast, each at least 60 ps.
+     - handoff bench (``make rxclk-corners``): setup_margin_ps, hold_margin_ps
+     - fixed: rx_des captures each slicer on its own next deciding edge. Set-up margin
+       854 / 679 / 977 ps, hold margin 223 / 322 / 156 ps, with the real slicers and clk_rx in
+       front (handoff bench).
+   * - DR9
+     - rx_des's divider and the 8-to-16 pairing start in any of 8 phases, and a self-synchronising
+       checker passes in all of them. 7 of 8 power-ups declare ready with words rotated by 2 to
+       14 bits.
+     - blocking
+     - An alignment step. The checker reports the bit offset, and the RX logic rotates the word
+       by it and keeps it in a register. The PRBS check passes only on zero errors.
+     - logic bench: the model started in all 8 phases (counted in logic_cases)
+     - not built yet (logic, logic_bench, huixt:spec:logic_cases)
+   * - DR10
+     - The margin scan could not fail. With a closed eye every window is 0 codes wide, and the
+       scan keeps the centre of nothing and either declares ready or blames the PRBS step.
+     - blocking
+     - A sticky no-eye error when the best window is under a register minimum (6 codes by
+       default) or touches an end code.
+     - logic bench: closed-eye case (counted in logic_cases)
+     - not built yet (logic, logic_bench, huixt:spec:logic_cases)
+
+Second round
+------------
+
+This round read the plan and the specification. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 17 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R2-1
+     - PRBS7 cannot show the word boundary. 127 and 16 share no factor, so a stream 3 bits late
+       equals an aligned one 24 words later, and a self-seeding checker counts no errors at any
+       offset.
+     - blocking
+     - A repeated 16-bit marker whose rotations all differ, searched across two received words.
+     - logic bench: alignment in all 16 bit offsets, checked with non-PRBS payload words
+     - not built yet (word_alignment_marker)
+   * - R2-2
+     - The margin scan set a code on one die from errors counted on the other, with no path
+       between them. All codes tie and code 0 is kept.
+     - blocking
+     - Two ends, huixt_tx and huixt_rx, joined only by the lane and a sideband.
+     - logic bench: two instances joined only by the model lane and the sideband
+     - not built yet (logic_split_ends)
+   * - R2-3
+     - clk_rx was charged to 16 lanes in the energy row but loaded by one. One clk_rx drives 32
+       slicers and 16 deserialisers, and at one lane's load every clock row passed.
+     - major
+     - The 16-lane clock load in the lane and clkrx decks (clk_fanout15 in lane/clkload.spice).
+     - clkrx bench: rows clk_fanout_duty, clk_fanout_skew, clk_fanout_load
+     - fixed: clk_fanout15 matches the other 15 lanes' clock pins within -8 to +2 % in charge
+       per edge at the three corners (clkrx bench, clkload_err_pct), and clk_rx meets the duty
+       and skew rows with it (DR2).
+   * - R2-4
+     - A 000111 pattern put each edge polarity in one slot only, rising edges always odd. A
+       broken odd-slot detector passed.
+     - major
+     - The odd-length pattern 0001111 in both slots, for each neighbour and sign. A missing push
+       counts as misplaced.
+     - xtalk bench: row xtalk_timing
+     - fixed: the xtalk bench drives 0001111 at least twice with the victim high, for each
+       neighbour and both signs, and finds misplaced_pushes = 0 at typ, slow and fast.
+   * - R2-5
+     - Offset calibration ran at an unstated Vref. At the reset Vref of 24 mV, against about
+       280 mV in use, a trim that cancels 40 mV cancels about 27 mV in use.
+     - major
+     - Calibrate at a stated mid-eye code (VREF_CAL), and again at the trained code.
+     - slicer bench: calibration at VREF_CAL, residual at the trained Vref
+     - not built yet (offset_cal_vref, slicer_bench, huixt:spec:offset_residual)
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 17 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R3-1
+     - The margin scan could not train the crosstalk code. FEXT is a 61 ps pulse on the bit
+       boundary and nearly nil at the sampling instant, so every code scores at or below code 0
+       and magnitude 0 is kept.
+     - major
+     - Two passes. Vref is set at code 0, each code is then ranked by its error-free window of a
+       training-only phase offset of the forwarded clock (SET_PHASE, PHASE port), and Vref is
+       centred again at the winning code. The model reports the lift of width and height.
+     - logic bench: the scan's code matches the model's best code on a channel where cancellation
+       widens the eye; blocks bench prints both lifts
+     - not built yet (logic_bench, blocks_bench, statistical_model)
+   * - R3-2
+     - Neither end learned that the other had been reset. After an RX reset past READY the TX end
+       stays in PAYLOAD and the scan reads payload as NO_EYE. After a TX reset the TX end sends
+       PRBS at code 0 while the RX end delivers it as payload.
+     - blocking
+     - Step 1 sends SET_CODE 0, SET_PHASE 0 and SET_MODE PRBS and waits for their ACKs. The TX
+       end sends RESET after its own reset, and the RX end restarts.
+     - logic bench: reset of each end alone, after READY and during the scan
+     - not built yet (logic_bench, huixt:spec:logic_reset)
+   * - R3-3
+     - The CI budget left out the fault reruns and the drawn slicer's configuration. The
+       first-cut lane costs 40 CPU minutes a corner and 161 to 174 CPU minutes in all, with one
+       corner taking 33 minutes serially.
+     - major
+     - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
+       the lane deck at 15 CPU minutes a corner or less.
+     - signoff report's run times, summed in the closing note
+     - not built yet (lane_runtime). A lane corner takes about 30 CPU minutes in this tree.
+   * - R3-4
+     - Offset calibration could fail in one direction without an error. With a raw offset beyond
+       the trim range on the ones side, code 0 gives 16 ones and is kept, with no CAL_FAIL. A
+       slicer stuck at 1 passes and is blamed on the scan.
+     - major
+     - Code 0 must give fewer than 8 ones, and some code 8 or more, otherwise CAL_FAIL.
+     - logic bench: offsets beyond the range on both sides, and a stuck slicer
+     - not built yet (logic_bench, huixt:spec:logic_cases)
+   * - R3-5
+     - The model's exactness claim was false for pushes. A push and the victim's own cursor share
+       the victim bit, so a zero after a one pushed by both neighbours has probability 1/32, not
+       the 1/128 of a sum over aggressors.
+     - major
+     - One joint state a UI, carried through a forward recursion over the cursors.
+     - model test: the statistical eye equals a brute-force enumeration over a short pulse
+     - not built yet (statistical_model)
+
+Minor findings
+--------------
+
+Two smaller findings of the first round were folded into the plan.
+
+- rx_term spreads from 44.6 to 56.2 ohm over corners, so its budget reads 44 to 57 ohm. The
+  driver's rppd moves the same way and the swing holds. rx_term measures 50.0 / 55.8 / 44.9 ohm
+  (rxfront bench, DC at 0.3 V).
+- The energy per bit is integrated over the compared bits only, because over every simulated bit
+  it would read 31 % high. The lane bench integrates both supplies over the compared bits' time
+  at the near-end pad and gives 6.19 / 5.11 / 7.52 pJ per bit with the clock lane shared by 16
+  (lane bench).
