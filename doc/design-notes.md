@@ -120,3 +120,14 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   4 ps at most).
 - A glitch while clk_rx settles broke the check that ties each decision to its clock edge. Fix:
   only decisions in the judged bits are checked; the pattern starts after two idle pairs.
+
+## Set-up (Makefile, .ci/run)
+
+- `make lane` on a fresh clone with an empty HOME stopped after 33 minutes of simulation with
+  "No module named 'matplotlib'". Only .ci/run made the Python environment, and huixt/eye.py
+  imported matplotlib inside its plot function, after ngspice had run. Fix: one target,
+  `make venv` (build/venv from the pinned requirements.txt, with python3.11), makes the
+  environment for `make lane`, `make test`, every fragment's target and .ci/run. The benches
+  import matplotlib and scikit-rf at the top, so a missing package fails before any simulation.
+- channel/check.py still wrote its plot to docs/channel.png after the folder became doc/. Fix:
+  its default is doc/channel.png.
