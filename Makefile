@@ -28,7 +28,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TESTS
-lane test pytest signoff $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p'): venv
+lane test pytest signoff $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p' | tr -d '\\'): venv
 
 test: pytest signoff
 
