@@ -1,7 +1,7 @@
 # Forwarded-clock shift constant (design review DR7): the slicers' pass window with clk_rx in front.
 #   make clkshift          the clkshift bench at typ through signoff (window and shift constant)
 #   make clkshift-corners  the same at typ, slow and fast, one corner after the other
-#   make clkshift-plot     the typ sweep as docs/clkshift_typ.png (runs the bench directly)
+#   make clkshift-plot     the typ sweep as doc/clkshift_typ.png (runs the bench directly)
 #   make test-clkshift     the judge's and the window search's tests
 .PHONY: clkshift clkshift-corners clkshift-plot test-clkshift
 
@@ -13,7 +13,7 @@ clkshift-corners:
 		signoff sim signoff/huixt.toml clkshift --corner $$c; done
 
 clkshift-plot:
-	SIGNOFF_CORNER=typ python3 benches/clkshift.py --plot docs/clkshift_typ.png
+	SIGNOFF_CORNER=typ python3 benches/clkshift.py --plot doc/clkshift_typ.png
 
 test-clkshift:
 	python3 -m pytest -q tests/test_clkshift.py

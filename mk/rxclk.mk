@@ -2,7 +2,7 @@
 #   make clkrx            clkrx bench at typ through signoff (duty, skew, delay, settle, energy)
 #   make handoff          handoff bench at typ through signoff (set-up / hold margins, errors)
 #   make rxclk-corners    both benches at typ, slow and fast, one corner at a time (about 15 min)
-#   make rxclk-plots      docs/clkrx_typ.png from a typ clkrx run
+#   make rxclk-plots      doc/clkrx_typ.png from a typ clkrx run
 #   make test-rxclk       pytest on the two benches' measurements
 .PHONY: clkrx handoff rxclk-corners rxclk-plots test-rxclk
 
@@ -18,7 +18,7 @@ rxclk-corners:
 		echo "== handoff $$c"; signoff sim signoff/huixt.toml handoff --corner $$c; done
 
 rxclk-plots:
-	SIGNOFF_CORNER=typ python3 benches/clkrx.py --plot docs/clkrx_typ.png
+	SIGNOFF_CORNER=typ python3 benches/clkrx.py --plot doc/clkrx_typ.png
 
 test-rxclk:
 	python3 -m pytest -q tests/test_rxclk_meas.py tests/test_rxclk_handoff.py

@@ -47,7 +47,7 @@ slow and fast run directly), about 30 CPU minutes a corner.
 | slicer resolve and residual offset on the extracted slicer (slicer_resolve, offset_residual) | not built | | | | signoff/pending |
 | logic bench, reset test, flow slack (logic_*, flow_*) | not built | | | | signoff/pending |
 
-Block runs (no row of their own; the design-review fixes, docs/design-review.md):
+Block runs (no row of their own; the design-review fixes, doc/design_review.rst):
 
 | figure | typ | slow | fast | budget | run |
 |---|---|---|---|---|---|
@@ -98,4 +98,4 @@ that failed is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests; own inputs in `tests/cases/`, planted test bugs in `tests/faults/` |
-| `docs/` | interfaces, design review, design notes, plots |
+| `doc/` | interfaces, design review, design notes, plots |

@@ -11,7 +11,7 @@ analytic scikit-rf network.
 | `channel/gen_ladder.py` | writes `chan3.spice` and `chan1.spice` (generated, committed; do not edit) |
 | `channel/rlgc.py` | `network(f, n=3 or 1, pad=, temp=)`: analytic 6-port (or 2-port) skrf Network |
 | `channel/measure.py` | FEXT pulse, sign, FFT response, waveform difference (tests in `tests/test_channel_*.py`) |
-| `channel/check.py` | the ngspice checks below; prints figures, writes `docs/channel.png` |
+| `channel/check.py` | the ngspice checks below; prints figures, writes `doc/channel.png` |
 
 ## Subcircuits
 
@@ -68,7 +68,7 @@ line's (figure), where the 60 ps edge carries little energy.
 
 Cost: the FEXT deck (chan3, 13 ns at a 0.5 ps step) runs in 4.7 s; the whole check in 12 s.
 
-![S21 and FEXT](../docs/channel.png)
+![S21 and FEXT](../doc/channel.png)
 
 ## Not done
 
