@@ -1,5 +1,5 @@
 * lane: the Huixt victim lane and its forwarded-clock lane, from the word inputs to the
-* deserialised words (IHP SG13G2, sg13_lv, 1.2 V). Leaf cells from cells/ (docs/interfaces.md),
+* deserialised words (IHP SG13G2, sg13_lv, 1.2 V). Leaf cells from cells/ (doc/interfaces.md),
 * the clock fan-out load from lane/clkload.spice; the channel is outside, in the deck.
 *
 *   lane__tx   victim TX: tx_ser8to2 -> tx_xtd -> tx_final -> tx_pdrv -> tx_driver -> io_pad -> TXPAD

@@ -104,7 +104,7 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   about 1.7 ns of flight). Fix: the step moved to 26 ns.
 - The first whole-lane run failed alignment with 31 of 128 bits wrong: the words changed on the
   CK200 edge, so D4..D7 carried the next word. Fix: the bench takes the TX logic timing of
-  docs/interfaces.md (CK400 +500 ps, CK200 +1000 ps, words at 2250 + 5000 w ps).
+  doc/interfaces.md (CK400 +500 ps, CK200 +1000 ps, words at 2250 + 5000 w ps).
 - Run time: about 2,300 PSP transistors take 23 CPU seconds per simulated ns with the default
   solver settings; reltol 2e-3 and trtol 20 halve the time points (edges move under 5 ps in 8 ns
   runs). KLU was 12 % faster on a 12 ns run but warned of a singular matrix at a PSP noise node in
