@@ -74,7 +74,6 @@ T_CK = 1.25e-9
 EDGE = 40e-12
 RSRC = 50.0
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
-N_STEPS = 218            # rx_vref: VREF = VDD * (4 + code) / 218
 TRIM_CODES = [0, 1, 7, 8, 15, 16, 17, 23, 24, 31]
 STEP_PAIRS = [(0, 1), (7, 8), (15, 16), (16, 17), (23, 24)]
 WINDOW_MV = 90.0
@@ -290,8 +289,20 @@ def loads_text(prefix, q, qb):
     return "\n".join(out) + "\n"
 
 
-def vref_code(vdd, target=VREF_TARGET):
-    return int(min(127, max(0, round(target / vdd * N_STEPS - 4))))
+def vref_code(volts, target=VREF_TARGET):
+    """The code whose VREF in the sweep `volts` (codes 0..127) lies nearest target."""
+    v = np.asarray(volts, dtype=float)
+    if v.shape != (128,) or not np.all(np.isfinite(v)):
+        raise BenchError("vref code: expected 128 finite swept values")
+    return int(np.argmin(np.abs(v - target)))
+
+
+def half_step(volts):
+    """Half the mean step of a code sweep (the settling band)."""
+    v = np.asarray(volts, dtype=float)
+    if v.shape != (128,) or not np.all(np.isfinite(v)) or not v[-1] > v[0]:
+        raise BenchError("vref step: expected 128 finite swept values rising overall")
+    return 0.5 * float(v[-1] - v[0]) / 127
 
 
 def in_source_gain(term_ohm):
@@ -451,7 +462,7 @@ class Bench:
 
     def settle(self, vdc):
         w = self.run(deck_settle(self.header, self.net, self.vdd), "settle", ["vref"])
-        tol = 0.5 * self.vdd / N_STEPS
+        tol = half_step(vdc)
         worst = 0.0
         times = [t for _, t in SETTLE_SEQ[1:]] + [SETTLE_END]
         for (code, t0), t1 in zip(SETTLE_SEQ[1:], times[1:]):
@@ -460,7 +471,7 @@ class Bench:
         return worst * 1e9
 
     def lane(self, term_ohm, vdc):
-        code = vref_code(self.vdd)
+        code = vref_code(vdc)
         levels = [(RESOLVE_MV if k % 2 == 0 else -RESOLVE_MV) * 1e-3 for k in range(8)]
         body, n = slicer_env(self.vdd, term_ohm, levels, [16] * 9, (code, float(vdc[code])))
         w = self.run(deck_clocked(self.header, self.net, body, n, "lane", 5e-12), "lane",
@@ -523,7 +534,7 @@ class Bench:
             term_ohm = f_term.result()
             f_trim = ex.submit(self.search, "trim", term_ohm, TRIM_CODES, None)
             vfig, vdc = f_vdc.result()
-            code = vref_code(self.vdd)
+            code = vref_code(vdc)
             f_settle = ex.submit(self.settle, vdc)
             f_lane = ex.submit(self.lane, term_ohm, vdc)
             f_kick = ex.submit(self.search, "kick", term_ohm, [16], (code, float(vdc[code])))

@@ -4,9 +4,8 @@
 #   make rxfront-slow        the bench at one corner without signoff (typ, slow, fast)
 #   make vref                the design-review block run of rx_vref (DR6): the same bench at typ
 #   make rxfront-plots       PNG plots of the last typ runs into build/rxfront-plots/
-#   make vref-netlist        regenerate cells/rx_vref.spice from cells/rx_vref_gen.py
 #   make test-rxfront        the bench's measurement tests
-.PHONY: rxfront rxfront-typ rxfront-slow rxfront-fast rxfront-corners rxfront-plots vref vref-netlist test-rxfront
+.PHONY: rxfront rxfront-typ rxfront-slow rxfront-fast rxfront-corners rxfront-plots vref test-rxfront
 
 rxfront:
 	signoff sim signoff/huixt.toml rxfront --corner typ
@@ -20,12 +19,6 @@ rxfront-plots:
 	SIGNOFF_CORNER=typ python3 benches/rxfront.py --plots build/rxfront-plots
 
 vref: rxfront
-
-vref-netlist:
-	python3 cells/rx_vref_gen.py
-
-cells/rx_vref.spice: cells/rx_vref_gen.py
-	python3 cells/rx_vref_gen.py
 
 test-rxfront:
 	python3 -m pytest -q tests/test_rxfront_measure.py

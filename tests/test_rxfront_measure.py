@@ -238,6 +238,26 @@ def test_sources_and_codes():
     assert rx.first_crossing(t, v, VDD / 2, -1, 0, 1e-9) == pytest.approx(T / 2)
     assert rx.first_crossing(t, v, VDD / 2, 1, 0.7e-9, 2e-9) == pytest.approx(T)
     assert rx.code_bits(5, 7) == [1, 0, 1, 0, 0, 0, 0]
-    assert rx.vref_code(1.2) == 51 or rx.vref_code(1.2) == 50
-    assert 1.2 * (4 + rx.vref_code(1.2)) / 218 == pytest.approx(0.3, abs=3e-3)
     assert rx.in_source_gain(50.0) == pytest.approx(0.5)
+
+
+def test_vref_code_and_half_step():
+    volts = 0.02 + 0.005 * np.arange(128)
+    assert rx.vref_code(volts) == 56                # 0.300 V
+    assert rx.vref_code(volts, 0.3024) == 56
+    assert rx.vref_code(volts, 0.3026) == 57
+    assert rx.vref_code(volts, 5.0) == 127
+    assert rx.half_step(volts) == pytest.approx(2.5e-3)
+    assert rx.half_step(0.02 + 0.010 * np.arange(128)) == pytest.approx(5e-3)
+
+
+def test_vref_code_refuses_a_bad_sweep():
+    volts = 0.02 + 0.005 * np.arange(128)
+    with pytest.raises(rx.BenchError):
+        rx.vref_code(volts[:127])
+    bad = volts.copy()
+    bad[40] = np.nan
+    with pytest.raises(rx.BenchError):
+        rx.vref_code(bad)
+    with pytest.raises(rx.BenchError):
+        rx.half_step(volts[::-1])                   # falling: not a sweep of rx_vref
