@@ -1,0 +1,397 @@
+`timescale 1ns / 1ps
+
+// Both logic ends joined through an ideal line with a stand-in eye.
+module huixt_loop_tb;
+
+  localparam int QUEUE_BITS = 4096;
+  localparam int TIMEOUT_CLOCKS = 200000;
+  localparam logic [15:0] MARKER = 16'h0f35;
+
+  // SETTINGS
+  int delay_bits;       // line delay in bits, sets the word offset
+  int eye_kind;         // 0 one best code, 1 a tie between SGN 0 and 1, 2 closed eye
+  int do_resets;
+  int do_glitch;
+  int failures;
+
+  // CLOCKS
+  logic clk_tx, clk_word, clk_rx, wclk;
+
+  initial begin
+    clk_tx   = 1'b0;
+    clk_word = 1'b0;
+    #10;
+    forever begin
+      clk_tx = 1'b1; clk_word = 1'b1;
+      #2.5 clk_word = 1'b0;
+      #2.5 clk_tx = 1'b0; clk_word = 1'b1;
+      #2.5 clk_word = 1'b0;
+      #2.5;
+    end
+  end
+
+  initial begin
+    clk_rx = 1'b0;
+    #13.3;
+    forever #5 clk_rx = ~clk_rx;
+  end
+
+  initial begin
+    wclk = 1'b0;
+    #11.1;
+    forever #2.5 wclk = ~wclk;
+  end
+
+  // DEVICES
+  logic        tx_rst_n, rx_rst_n;
+  logic [7:0]  word;
+  logic [15:0] payload;
+  logic        payload_take;
+  logic        xt_sgn;
+  logic [3:0]  xt_mag;
+  logic        pden;
+  logic [6:0]  phase;
+  logic        tx_to_rx, rx_to_tx, rx_to_tx_line;
+  logic [7:0]  din;
+  logic [15:0] rx_word;
+  logic        rx_valid;
+  logic [6:0]  vref_code;
+  logic [4:0]  trim0, trim1;
+  logic        cal0, cal1, ready, error;
+
+  logic        tx_psel, tx_penable, tx_pwrite, tx_pready, tx_pslverr;
+  logic [7:0]  tx_paddr;
+  logic [31:0] tx_pwdata, tx_prdata;
+  logic        rx_psel, rx_penable, rx_pwrite, rx_pready, rx_pslverr;
+  logic [7:0]  rx_paddr;
+  logic [31:0] rx_pwdata, rx_prdata;
+  logic        glitch;
+
+  huixt_tx tx (
+    .clk(clk_tx), .rst_n(tx_rst_n), .clk_word(clk_word), .word(word),
+    .payload(payload), .payload_take(payload_take), .xt_sgn(xt_sgn), .xt_mag(xt_mag),
+    .pden(pden), .phase(phase), .sb_in(rx_to_tx_line), .sb_out(tx_to_rx),
+    .psel(tx_psel), .penable(tx_penable), .pwrite(tx_pwrite), .paddr(tx_paddr),
+    .pwdata(tx_pwdata), .prdata(tx_prdata), .pready(tx_pready), .pslverr(tx_pslverr)
+  );
+
+  huixt_rx rx (
+    .clk(clk_rx), .rst_n(rx_rst_n), .wclk(wclk), .din(din),
+    .rx_word(rx_word), .rx_valid(rx_valid), .vref_code(vref_code),
+    .trim0(trim0), .trim1(trim1), .cal0(cal0), .cal1(cal1), .ready(ready), .error(error),
+    .sb_in(tx_to_rx), .sb_out(rx_to_tx),
+    .psel(rx_psel), .penable(rx_penable), .pwrite(rx_pwrite), .paddr(rx_paddr),
+    .pwdata(rx_pwdata), .prdata(rx_prdata), .pready(rx_pready), .pslverr(rx_pslverr)
+  );
+
+  assign rx_to_tx_line = rx_to_tx ^ glitch;
+
+  // STAND-IN EYE
+  logic [QUEUE_BITS-1:0] line_bits;
+  logic [4:0]            line_code [QUEUE_BITS];
+  logic signed [6:0]     line_phase [QUEUE_BITS];
+  int                    write_bit, read_bit;
+
+  // Error-free phases of a code: -left to +right.
+  function automatic logic phase_ok(input logic [4:0] code, input logic signed [6:0] point);
+    int magnitude, gain, left, right;
+    magnitude = int'(code[3:0]);
+    left  = 12;
+    right = 12;
+    case (eye_kind)
+      1: gain = (magnitude == 5) ? 3 : 0;
+      3: begin
+        gain = 0;
+        if (code == 5'd3) begin left = 16; right = 10; end
+        if (code == 5'd6) begin left = 13; right = 13; end
+      end
+      default: begin
+        gain = code[4] ? 3 - ((magnitude > 9) ? magnitude - 9 : 9 - magnitude) : 0;
+        if (gain < 0) gain = 0;
+      end
+    endcase
+    return int'(point) >= -(left + gain) && int'(point) <= right + gain;
+  endfunction
+
+  function automatic logic decide(input int position, input int slicer);
+    logic signed [6:0] point;
+    int vref_low, vref_high;
+    if (slicer == 0 && cal0) return trim0 >= 5'd11;
+    if (slicer == 1 && cal1) return trim1 >= 5'd21;
+    vref_low  = 30;
+    vref_high = (eye_kind == 2) ? 33 : 70;
+    point = line_phase[position];
+    if (int'(vref_code) < vref_low || int'(vref_code) > vref_high) return !line_bits[position];
+    if (!phase_ok(line_code[position], point)) return !line_bits[position];
+    return line_bits[position];
+  endfunction
+
+  always @(posedge clk_word) begin
+    #0.5;
+    for (int i = 0; i < 8; i++) begin
+      line_bits[(write_bit + i) % QUEUE_BITS]  = word[i];
+      line_code[(write_bit + i) % QUEUE_BITS]  = {xt_sgn, xt_mag};
+      line_phase[(write_bit + i) % QUEUE_BITS] = phase;
+    end
+    write_bit = write_bit + 8;
+  end
+
+  always @(posedge wclk) begin
+    #0.5;
+    for (int i = 0; i < 8; i++)
+      din[i] = decide((read_bit + i) % QUEUE_BITS, i % 2);
+    read_bit = read_bit + 8;
+  end
+
+  // PAYLOAD AND ITS CHECK
+  logic [15:0] sent [$];
+  int          taken, delivered, checking, early_words;
+
+  logic payload_take_before;
+
+  // A new payload run starts a new list: words of an earlier run that never arrived are dropped.
+  always @(posedge clk_tx) begin
+    if (payload_take) begin
+      if (!payload_take_before)
+        sent.delete();
+      sent.push_back(payload);
+      taken = taken + 1;
+    end
+    payload_take_before = payload_take;
+    #1 payload = 16'h1234 + 16'(taken) * 16'h9e37;
+  end
+
+  always @(posedge clk_rx) begin
+    if (rx_valid) begin
+      if (!checking) begin
+        early_words = early_words + 1;
+      end else if (sent.size() == 0) begin
+        $display("FAIL payload word %04h arrived with none sent", rx_word);
+        failures = failures + 1;
+      end else begin
+        if (rx_word !== sent[0]) begin
+          if (failures < 5)
+            $display("FAIL payload word %0d: got %04h, sent %04h", delivered, rx_word, sent[0]);
+          failures = failures + 1;
+        end
+        void'(sent.pop_front());
+        delivered = delivered + 1;
+      end
+    end
+  end
+
+  // APB
+  task automatic tx_access(input logic write, input logic [7:0] address, input logic [31:0] data,
+                           output logic [31:0] value);
+    @(posedge clk_tx) #1;
+    tx_psel = 1; tx_pwrite = write; tx_paddr = address; tx_pwdata = data; tx_penable = 0;
+    @(posedge clk_tx) #1;
+    tx_penable = 1;
+    #0.1 value = tx_prdata;
+    @(posedge clk_tx) #1;
+    tx_psel = 0; tx_penable = 0; tx_pwrite = 0;
+  endtask
+
+  task automatic rx_access(input logic write, input logic [7:0] address, input logic [31:0] data,
+                           output logic [31:0] value);
+    @(posedge clk_rx) #1;
+    rx_psel = 1; rx_pwrite = write; rx_paddr = address; rx_pwdata = data; rx_penable = 0;
+    @(posedge clk_rx) #1;
+    rx_penable = 1;
+    #0.1 value = rx_prdata;
+    @(posedge clk_rx) #1;
+    rx_psel = 0; rx_penable = 0; rx_pwrite = 0;
+  endtask
+
+  task automatic expect_equal(input string name, input int got, input int want);
+    if (got != want) begin
+      $display("FAIL %s: got %0d (0x%0h), expected %0d (0x%0h)", name, got, got, want, want);
+      failures = failures + 1;
+    end else begin
+      $display("ok %s = %0d", name, got);
+    end
+  endtask
+
+  // One entry a port of either end. XOR reduction gives x for any x or z bit.
+  task automatic count_unknown(input string when);
+    int unknown;
+    logic [22:0] port_unknown;
+    string names [23] = '{"word", "payload_take", "xt_sgn", "xt_mag", "pden", "phase", "tx sb_out",
+                          "tx prdata", "tx pready", "tx pslverr", "rx_word", "rx_valid", "vref_code",
+                          "trim0", "trim1", "cal0", "cal1", "ready", "error", "rx sb_out",
+                          "rx prdata", "rx pready", "rx pslverr"};
+    port_unknown = {(^word) === 1'bx, (^payload_take) === 1'bx, (^xt_sgn) === 1'bx,
+                    (^xt_mag) === 1'bx, (^pden) === 1'bx, (^phase) === 1'bx, (^tx_to_rx) === 1'bx,
+                    (^tx_prdata) === 1'bx, (^tx_pready) === 1'bx, (^tx_pslverr) === 1'bx,
+                    (^rx_word) === 1'bx, (^rx_valid) === 1'bx, (^vref_code) === 1'bx,
+                    (^trim0) === 1'bx, (^trim1) === 1'bx, (^cal0) === 1'bx, (^cal1) === 1'bx,
+                    (^ready) === 1'bx, (^error) === 1'bx, (^rx_to_tx) === 1'bx,
+                    (^rx_prdata) === 1'bx, (^rx_pready) === 1'bx, (^rx_pslverr) === 1'bx};
+    unknown = 0;
+    for (int i = 0; i < 23; i++) begin
+      if (port_unknown[22 - i]) begin
+        unknown++;
+        $display("unknown output %s", names[i]);
+      end
+    end
+    $display("outputs unknown %s: %0d of 23", when, unknown);
+    if (unknown != 0) failures = failures + 1;
+  endtask
+
+  task automatic configure_scan();
+    logic [31:0] value;
+    rx_access(1, 8'h44, 32'd2, value);     // W_SCAN
+    rx_access(1, 8'h48, 32'd2, value);     // W_FLUSH
+  endtask
+
+  task automatic wait_ready(input string name, output int clocks);
+    clocks = 0;
+    while (!ready && !error && clocks < TIMEOUT_CLOCKS) begin
+      @(posedge clk_rx);
+      clocks++;
+    end
+    $display("%s: ready %0d error %0d after %0d core clocks", name, ready, error, clocks);
+  endtask
+
+  task automatic check_payload(input int words);
+    int start;
+    start = delivered;
+    repeat (words + 40) @(posedge clk_rx);
+    if (delivered - start < words) begin
+      $display("FAIL only %0d payload words delivered", delivered - start);
+      failures = failures + 1;
+    end else begin
+      $display("ok %0d payload words in order", delivered - start);
+    end
+  endtask
+
+  task automatic finish();
+    if (failures == 0)
+      $display("PASS");
+    else
+      $display("FAIL %0d checks", failures);
+    $finish;
+  endtask
+
+  // SEQUENCE
+  initial begin
+    logic [31:0] value;
+    int clocks, expected_sgn, expected_mag;
+
+    if (!$value$plusargs("DELAY=%d", delay_bits)) delay_bits = 0;
+    if (!$value$plusargs("EYE=%d", eye_kind)) eye_kind = 0;
+    if (!$value$plusargs("RESETS=%d", do_resets)) do_resets = 0;
+    if (!$value$plusargs("GLITCH=%d", do_glitch)) do_glitch = 0;
+    failures = 0; taken = 0; delivered = 0; checking = 1; early_words = 0;
+    glitch = 0; payload = 16'h1234; payload_take_before = 0;
+    line_bits = '0;
+    for (int i = 0; i < QUEUE_BITS; i++) begin
+      line_code[i]  = 5'd0;
+      line_phase[i] = 7'sd0;
+    end
+    write_bit = 32 + delay_bits;
+    read_bit  = 0;
+    din = 8'h00;
+    tx_psel = 0; tx_penable = 0; tx_pwrite = 0; tx_paddr = 0; tx_pwdata = 0;
+    rx_psel = 0; rx_penable = 0; rx_pwrite = 0; rx_paddr = 0; rx_pwdata = 0;
+    tx_rst_n = 0; rx_rst_n = 0;
+    $display("delay %0d bits, eye %0d", delay_bits, eye_kind);
+
+    #200;
+    count_unknown("in reset");
+    tx_rst_n = 1; rx_rst_n = 1;
+    #40;
+    count_unknown("after reset");
+    configure_scan();
+
+    // one corrupted frame from the RX end: the TX end drops it and the RX end retries
+    if (do_glitch != 0) begin
+      wait (rx.step == 3'd3 && rx.pass == 2'd2);
+      wait (rx_to_tx == 1'b0);
+      #300 glitch = 1;
+      #40 glitch = 0;
+    end
+
+    wait_ready("bring-up", clocks);
+
+    if (eye_kind == 2) begin
+      rx_access(0, 8'h0c, 0, value);
+      expect_equal("ERR_CODE", int'(value), 8'h41);
+      expect_equal("ready", int'(ready), 0);
+      finish();
+    end
+
+    expect_equal("ready", int'(ready), 1);
+    // eye 3: codes 3 and 6 of SGN 0 both 27 wide; code 6 has no errors just outside code 0's window
+    expected_sgn = (eye_kind == 3) ? 0 : 1;
+    case (eye_kind)
+      1: expected_mag = 5;
+      3: expected_mag = 6;
+      default: expected_mag = 9;
+    endcase
+    expect_equal("xt_sgn", int'(xt_sgn), expected_sgn);
+    expect_equal("xt_mag", int'(xt_mag), expected_mag);
+    expect_equal("vref_code", int'(vref_code), 50);
+    expect_equal("trim0", int'(trim0), 11);
+    expect_equal("trim1", int'(trim1), 21);
+    expect_equal("phase in PAYLOAD", int'(phase), 0);
+    rx_access(0, 8'h1c, 0, value);
+    $display("alignment offset %0d, locked %0d", value[3:0], value[8]);
+    expect_equal("locked", int'(value[8]), 1);
+    rx_access(0, 8'h30, 0, value);
+    expect_equal("winning phase window", int'(value[22:16]), eye_kind == 3 ? 27 : 31);
+    rx_access(0, 8'h70, 0, value);
+    expect_equal("code 0 phase window", int'(value[6:0]), 25);
+    rx_access(0, 8'h2c, 0, value);
+    expect_equal("pass 1 window start", int'(value[6:0]), 30);
+    expect_equal("pass 1 window width", int'(value[15:8]), 41);
+    rx_access(0, 8'h28, 0, value);
+    $display("sideband retries %0d", value);
+    if (do_glitch != 0) begin
+      expect_equal("one retry", int'(value), 1);
+      tx_access(0, 8'h24, 0, value);
+      expect_equal("TX frames dropped", int'(value), 1);
+    end
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RX sticky", int'(value), 0);
+    tx_access(0, 8'h08, 0, value);
+    expect_equal("TX sticky", int'(value), 0);
+    check_payload(300);
+
+    // out-of-range write: not applied, RANGE set
+    rx_access(1, 8'h40, 32'd128, value);
+    rx_access(0, 8'h40, 0, value);
+    expect_equal("VREF_CAL after a write of 128", int'(value), 48);
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RANGE bit", int'(value[8]), 1);
+    rx_access(1, 8'h08, 32'h100, value);
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RANGE cleared", int'(value[8]), 0);
+
+    if (do_resets != 0) begin
+      // TX end reset alone: the RX end restarts on its RESET frame
+      checking = 0;
+      early_words = 0;
+      tx_rst_n = 0;
+      #100 tx_rst_n = 1;
+      wait (!ready);
+      checking = 1;
+      $display("words delivered between the TX reset and the restart: %0d", early_words);
+      wait_ready("after TX reset", clocks);
+      expect_equal("ready after TX reset", int'(ready), 1);
+      expect_equal("xt_mag after TX reset", int'(xt_mag), expected_mag);
+      check_payload(200);
+
+      // RX end reset alone
+      rx_rst_n = 0;
+      #100 rx_rst_n = 1;
+      configure_scan();
+      wait_ready("after RX reset", clocks);
+      expect_equal("ready after RX reset", int'(ready), 1);
+      check_payload(200);
+    end
+
+    finish();
+  end
+
+endmodule

@@ -131,3 +131,12 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   import matplotlib and scikit-rf at the top, so a missing package fails before any simulation.
 - channel/check.py still wrote its plot to docs/channel.png after the folder became doc/. Fix:
   its default is doc/channel.png.
+
+## Logic (rtl/, tests/rtl/huixt_loop_tb.sv)
+- The sideband requester sent every request twice: the sender's done pulse came with busy already
+  low, so the requester, still waiting to send, started the same frame again. A frame corrupted on
+  the wire was then answered through its copy and no retry was ever counted. Fix: the requester
+  leaves its send state when its frame starts, and the ACK time-out runs from the frame's end.
+- The loop bench's reset check found outputs unknown that were known: Icarus 13 gives $isunknown
+  of a concatenation as true for some known values. Fix: one XOR reduction a port, compared with x.
+- Icarus refused an enum ternary in the sequencer ("requires an explicit cast"). Fix: if/else.

@@ -65,6 +65,10 @@ or after the sequence stopped.
 CODES, PHASE and MODE written over APB take effect at the next word boundary, as from the
 sideband. The `phase` port reads 0 while the mode is PAYLOAD, whatever PHASE holds.
 
+The gearbox takes the low byte of a word on the clk_word edge that falls between two clk edges,
+and the high byte on the edge that coincides with clk. The paths from clk to clk_word are timed
+as synchronous, so a simulation must raise both clocks in the same time step (or clk_word first).
+
 On entering PAYLOAD from another mode the TX end sends the marker word (0x0F35) once, and
 `payload_take` rises with the word after it. The RX end starts `rx_valid` with the first word
 after that marker, so the first payload word taken is the first delivered. The marker is not
@@ -85,6 +89,9 @@ ERR_CODE is a kind in bits [7:4] and a detail in bits [3:0].
 | 0x42 | NO_EYE | the winning code's phase window under MIN_PHASE |
 | 0x43 | NO_EYE | final Vref window under MIN_WINDOW or touching code 0 or 127 |
 | 0x56 | CHECK | the PRBS check in step 6 counted errors |
+
+After a reset of the TX end alone, its PRBS words still reach `rx_word` as payload until its
+RESET frame arrives and the RX end restarts. The loop bench counts 76 such words.
 
 Every code stops the sequence (STATUS.STEP reads 0) until CTRL.RESTART or a RESET frame from the
 TX end. A SIDEBAND error after READY (the ACK of SET_MODE PAYLOAD missing) also drops `ready`.
