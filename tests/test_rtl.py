@@ -129,3 +129,10 @@ def test_closed_eye_stops_with_no_eye(loop_binary):
     text = run_loop(loop_binary, "+EYE=2")
     bench_verdict(text)
     assert "ok ERR_CODE = 65" in text
+
+
+@pytest.mark.parametrize("fault, code", [(1, 0x21), (2, 0x13), (3, 0x31), (4, 0x30)])
+def test_faults_stop_with_their_error_code(loop_binary, fault, code):
+    text = run_loop(loop_binary, f"+FAULT={fault}")
+    bench_verdict(text)
+    assert f"ok ERR_CODE = {code}" in text

@@ -12,6 +12,8 @@ module huixt_loop_tb;
   int eye_kind;         // 0 one best code, 1 a tie between SGN 0 and 1, 2 closed eye
   int do_resets;
   int do_glitch;
+  int fault;            // 1 RX-to-TX sideband cut, 2 step 3 time-out, 3 slicer 1 stuck at 1,
+                        // 4 slicer 0 offset beyond the trim range
   int failures;
 
   // CLOCKS
@@ -84,7 +86,7 @@ module huixt_loop_tb;
     .pwdata(rx_pwdata), .prdata(rx_prdata), .pready(rx_pready), .pslverr(rx_pslverr)
   );
 
-  assign rx_to_tx_line = rx_to_tx ^ glitch;
+  assign rx_to_tx_line = (fault == 1) ? 1'b1 : rx_to_tx ^ glitch;
 
   // STAND-IN EYE
   logic [QUEUE_BITS-1:0] line_bits;
@@ -116,8 +118,8 @@ module huixt_loop_tb;
   function automatic logic decide(input int position, input int slicer);
     logic signed [6:0] point;
     int vref_low, vref_high;
-    if (slicer == 0 && cal0) return trim0 >= 5'd11;
-    if (slicer == 1 && cal1) return trim1 >= 5'd21;
+    if (slicer == 0 && cal0) return fault == 4 ? 1'b0 : trim0 >= 5'd11;
+    if (slicer == 1 && cal1) return fault == 3 ? 1'b1 : trim1 >= 5'd21;
     vref_low  = 30;
     vref_high = (eye_kind == 2) ? 33 : 70;
     point = line_phase[position];
@@ -282,6 +284,7 @@ module huixt_loop_tb;
     if (!$value$plusargs("EYE=%d", eye_kind)) eye_kind = 0;
     if (!$value$plusargs("RESETS=%d", do_resets)) do_resets = 0;
     if (!$value$plusargs("GLITCH=%d", do_glitch)) do_glitch = 0;
+    if (!$value$plusargs("FAULT=%d", fault)) fault = 0;
     failures = 0; taken = 0; delivered = 0; checking = 1; early_words = 0;
     glitch = 0; payload = 16'h1234; payload_take_before = 0;
     line_bits = '0;
@@ -303,6 +306,8 @@ module huixt_loop_tb;
     #40;
     count_unknown("after reset");
     configure_scan();
+    if (fault == 2)
+      rx_access(1, 8'h5c, 32'd1000, value);    // T_STEP3
 
     // one corrupted frame from the RX end: the TX end drops it and the RX end retries
     if (do_glitch != 0) begin
@@ -313,6 +318,28 @@ module huixt_loop_tb;
     end
 
     wait_ready("bring-up", clocks);
+
+    if (fault != 0) begin
+      rx_access(0, 8'h0c, 0, value);
+      case (fault)
+        1: expect_equal("ERR_CODE", int'(value), 8'h21);
+        2: expect_equal("ERR_CODE", int'(value), 8'h13);
+        3: expect_equal("ERR_CODE", int'(value), 8'h31);
+        default: expect_equal("ERR_CODE", int'(value), 8'h30);
+      endcase
+      expect_equal("error", int'(error), 1);
+      expect_equal("cal0 and cal1 released", int'({cal0, cal1}), 0);
+      if (fault == 1) begin
+        wait (tx.reset_pending == 1'b0);
+        tx_access(0, 8'h08, 0, value);
+        expect_equal("TX SIDEBAND bit", int'(value[1]), 1);
+      end
+      rx_access(1, 8'h08, 32'h1f, value);
+      rx_access(0, 8'h0c, 0, value);
+      expect_equal("ERR_CODE after clearing", int'(value), 0);
+      expect_equal("error after clearing", int'(error), 0);
+      finish();
+    end
 
     if (eye_kind == 2) begin
       rx_access(0, 8'h0c, 0, value);
