@@ -1,0 +1,800 @@
+#!/usr/bin/env python3
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import rlgc  # noqa: E402
+from huixt import blockmeas as bm  # noqa: E402
+from huixt import prbs, spice  # noqa: E402
+
+# TIME BASE
+T = 1250e-12            # CK800 period
+UI = T / 2
+EDGE = 40e-12           # bench source edges, 0 to 100 %
+RSRC = 50.0
+QUARTER = T / 4
+CLK_SHIFT_CONST = 123.4e-12     # the lane deck's forwarded-clock constant, set once at typ
+LAUNCH0 = 2 * T         # CK800 edge launching pair 0; the first period clears tx_final's latches
+T_DE = {"typ": 224e-12, "slow": 315e-12, "fast": 163e-12}   # DE/DO after their launching edge
+
+# CODES AND LEVELS
+VREF_CAL = 48
+TRIM_MID = 16
+XM_PUSH = 15            # push code of the TX run: the largest step to time
+NOISE_RMS = 1e-3
+RJ_RMS = 2e-12
+
+# TX RUN BITS
+TX_BITS = [1] * 9 + [0] * 4 + [1] * 3 + [0]     # line bits from n = 0, low before
+TX_PUSH = [2, 5]        # bits with PUL on (even and odd slot), victim high around them
+TX_RISE = [0, 13]       # isolated rising edges, even and odd slot
+TX_FALL = [9, 16]
+EDGE_DT = 2e-12
+EDGE_BEFORE = 500e-12   # edge window around the mean latency; every edge has two quiet UIs
+EDGE_AFTER = 1000e-12   # before and after it
+
+# SLICER RUNS
+PAIR_MV = 12.0          # the two inputs of a threshold pair: predicted threshold +- this
+READ_MV = 60.0          # imbalance at which a decision is read, still linear in the input
+TRACE_SPAN = 0.5e-9
+TRACE_STEP = 1e-12
+X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock edge
+IN_LEAD = 0.2e-9        # IN is set this long before each decision
+TRIM_LEAD = 0.05e-9     # a slicer's trim is set this long into its reset
+RESOLVE_MV = 20.0
+APERTURE_MV = 10.0
+APERTURE_STEPS = [-40e-12, 0.0, 40e-12]     # IN step against the clock edge
+STEP_GUESS = 3.3e-3     # trim step for the first pair predictions
+OFFSET_GUESS = 5e-3
+
+# CLOCK RUN
+CLOCK_STOP = 9.3e-9
+CLOCK_JUDGED = 3        # periods at the end of the clock run that are measured
+CLOCK_KEEP = 150e-12    # IN edges stay this far from every sampling instant
+
+CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "rx_vref", "rx_slicer",
+         "rx_des", "clk_rx"]
+JOBS = 2
+
+
+class BenchError(RuntimeError):
+    """A block run that failed or a figure that cannot be trusted."""
+
+
+# SOURCES
+
+def pwl(first: float, changes, tr: float = EDGE) -> str:
+    """A level from t = 0, then linear edges of tr centred at each (time, new level)."""
+    pts = [(0.0, first)]
+    for t, v in changes:
+        if v == pts[-1][1]:
+            continue
+        if t - tr / 2 <= pts[-1][0]:
+            raise BenchError(f"source edges closer than their rise time at {t:.4g} s")
+        pts += [(t - tr / 2, pts[-1][1]), (t + tr / 2, v)]
+    body = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+    words = body.split(" ")
+    lines = [" ".join(words[k:k + 16]) for k in range(0, len(words), 16)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def source(name: str, node: str, text: str, ref: str = "0") -> str:
+    return f"V{name} {node}_s {ref} {text}\nR{name} {node}_s {node} {RSRC:g}\n"
+
+
+def static(name: str, node: str, level: float, ref: str = "0") -> str:
+    return source(name, node, f"{level:.6g}", ref)
+
+
+def clock_changes(vdd: float, tstop: float, shift: float = 0.0, invert: bool = False):
+    """A CK800 copy rising at shift + k T (edges after t = 0), low before its first rise."""
+    hi, lo = (0.0, vdd) if invert else (vdd, 0.0)
+    out, k = [], 0
+    while shift + k * T - EDGE <= 0:
+        k += 1
+    while shift + k * T < tstop:
+        out += [(shift + k * T, hi), (shift + k * T + UI, lo)]
+        k += 1
+    return (vdd if invert else 0.0), out
+
+
+def bits_of(code: int, n: int) -> list[int]:
+    return [(code >> i) & 1 for i in range(n)]
+
+
+def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
+            tstep: float = 1e-12, gear: bool = False) -> str:
+    opts = ".options klu noopiter"
+    if gear:
+        # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
+        opts += " method=gear"
+    return (f"{opts}\n.save {' '.join(vecs)}\n.control\n"
+            f"tran {tstep:.3g} {tstop:.6e} 0 {tmax:.3g}\n"
+            f"linearize {' '.join(vecs)}\nwrdata {out} {' '.join(vecs)}\nquit\n.endc\n.end\n")
+
+
+# WAVEFORMS
+
+def read(folder: Path, name: str, vecs: list[str]) -> dict:
+    try:
+        w = spice.read_wrdata(folder / f"{name}.dat", vecs)
+    except spice.SpiceError as e:
+        raise BenchError(str(e)) from e
+    out = {"time": w["time"]}
+    for v in vecs:
+        out[v] = w[v]
+    return out
+
+
+class Bench:
+    def __init__(self):
+        self.corner = spice.corner_name()
+        self.vdd = spice.corner_vdd()
+        self.temp = spice.corner_temp()
+        self.header = spice.header_text()
+        self.net = spice.netlist_text(CELLS)
+        self.parts = {name: (ROOT / path).read_text() for name, path in
+                      (("chan3", "channel/chan3.spice"), ("chan1", "channel/chan1.spice"),
+                       ("clkload", "lane/clkload.spice"))}
+        self.cpu: dict[str, float] = {}
+
+    def run(self, deck: str, name: str, may_fail=()) -> tuple[Path, dict]:
+        folder = spice.run_dir(f"blocks_{name}")
+        start = time.time()
+        try:
+            vals = spice.run(deck, folder, name, may_fail=may_fail)
+        except spice.SpiceError as e:
+            raise BenchError(str(e)) from e
+        self.cpu[name] = time.time() - start
+        return folder, vals
+
+    def head(self, title: str, *parts: str) -> str:
+        return "\n".join([f"* blocks bench: {title}", self.header, self.net]
+                         + [self.parts[p] for p in parts] + [""])
+
+    # TX DRIVER, DC
+
+    def tx_dc(self) -> dict:
+        """Thevenin of the main segment up and down, and of main plus one half at each
+        push code, at tx_driver's output; two loads: 50 ohm to VSS and to 0.1 VDD."""
+        vdd = self.vdd
+        pins = ["d", "pul", "pur", "pdl", "pdr", "xm0", "xm1", "xm2", "xm3"]
+        d = self.head("tx_pdrv and tx_driver, DC")
+        d += f"VDDT vddt 0 {vdd}\nVDDX vddx 0 {vdd}\n"
+        d += "".join(static(p, p, 0.0) for p in pins)
+        d += ("XPDRV d pul pur pdl pdr xm0 xm1 xm2 xm3 gm gpl0 gpl1 gpl2 gpl3 gnl0 gnl1 gnl2 gnl3\n"
+              "+ gpr0 gpr1 gpr2 gpr3 gnr0 gnr1 gnr2 gnr3 vddt 0 tx_pdrv\n"
+              "XDRV gm gpl0 gpl1 gpl2 gpl3 gnl0 gnl1 gnl2 gnl3 gpr0 gpr1 gpr2 gpr3 gnr0 gnr1 gnr2 gnr3"
+              " out vddt 0 tx_driver\n"
+              "XPAD pad out vddx 0 io_pad\n"
+              "VL load 0 0\nRL pad load 50\n")
+        cases = [("dn", 0, 0, 0)] + [("up", 1, 0, 0)] + [(f"c{c}", 1, 1, c) for c in range(16)]
+        ctl = [".options klu noopiter", ".control"]
+        for name, dpin, pul, code in cases:
+            ctl.append(f"alter vd dc={vdd * dpin:.6g}")
+            ctl.append(f"alter vpul dc={vdd * pul:.6g}")
+            for i, b in enumerate(bits_of(code, 4)):
+                ctl.append(f"alter vxm{i} dc={vdd * b:.6g}")
+            for j, vl in enumerate((0.0, 0.1 * vdd)):
+                ctl += [f"alter vl dc={vl:.6g}", "op",
+                        f"let o_{name}_{j} = v(out)", f"let p_{name}_{j} = v(pad)",
+                        f"print o_{name}_{j} p_{name}_{j}"]
+        ctl += ["quit", ".endc", ".end", ""]
+        _, vals = self.run(d + "\n".join(ctl), "txdc")
+
+        def thev(name):
+            pts = []
+            for j, vl in enumerate((0.0, 0.1 * vdd)):
+                try:
+                    o, p = vals[f"o_{name}_{j}"], vals[f"p_{name}_{j}"]
+                except KeyError as e:
+                    raise BenchError(f"txdc: {e} not printed") from e
+                pts += [o, (p - vl) / 50.0]
+            return bm.thevenin(*pts)
+
+        v_low, r_down = thev("dn")
+        v_high, r_up = thev("up")
+        push = []
+        for c in range(16):
+            _, r_c = thev(f"c{c}")
+            push.append(bm.parallel_part(r_c, r_up))
+        return {"r_up": r_up, "r_down": r_down, "v_high": v_high, "v_low": v_low, "push_r": push}
+
+    # RX DC AND AC
+
+    def rx_dc(self) -> dict:
+        vdd = self.vdd
+        d = self.head("rx_term, io_pad and the far-end load, DC and 100 MHz")
+        d += f"VDD vdd 0 {vdd}\n"
+        d += "VT t_s 0 0.6\nRT t_s tin 50\nXT tin vdd 0 rx_term\n"
+        d += "VN n_s 0 dc 0.3 ac 1\nRN n_s npad 50\nXPN npad ncore vdd 0 io_pad\n"
+        d += ("VF f_s 0 dc 0.6 ac 1\nRF f_s fpad 50\nXPF fpad din vdd 0 io_pad\n"
+              "XTF din vdd 0 rx_term\nXWDIN din 0 cparasitic c=16f\n"
+              "VCK ck_s 0 {vdd}\nRCK ck_s ck 50\nVVR vr_s 0 0.3\nRVR vr_s vref 50\n"
+              "XS0 din vref ck 0 0 0 0 0 vdd q0 qb0 vdd 0 rx_slicer\n"
+              "XS1 din vref ck 0 0 0 0 0 vdd q1 qb1 vdd 0 rx_slicer\n")
+        d += (".options klu noopiter\n.control\nop\n"
+              "let r_term = v(tin) / ((0.6 - v(tin)) / 50)\nlet g_in = v(din) / 0.6\n"
+              "print r_term g_in\n"
+              "ac lin 1 100meg 100meg\n"
+              "let y_near = (v(n_s) - v(npad)) / 50 / v(npad)\n"
+              "let y_far = (v(f_s) - v(fpad)) / 50 / v(fpad)\n"
+              "let c_tx = imag(y_near) / (2 * pi * 100e6)\n"
+              "let c_rx = imag(y_far) / (2 * pi * 100e6)\n"
+              "print c_tx c_rx\nquit\n.endc\n.end\n")
+        _, vals = self.run(d, "rxdc")
+        try:
+            out = {"r_term": vals["r_term"], "c_tx": vals["c_tx"], "c_rx": vals["c_rx"],
+                   "g_in": vals["g_in"]}
+        except KeyError as e:
+            raise BenchError(f"rxdc: {e} not printed") from e
+        if not (30 < out["r_term"] < 80 and 50e-15 < out["c_tx"] < 500e-15
+                and out["c_tx"] < out["c_rx"] < 800e-15 and 0.4 < out["g_in"] < 0.6):
+            raise BenchError(f"rxdc: implausible values {out}")
+        return out
+
+    # RX_VREF, ALL CODES
+
+    def vref_dc(self) -> np.ndarray:
+        vdd = self.vdd
+        decode = "".join(
+            f"BC{b} c{b}_s 0 V = {vdd} * (floor(v(code) / {2 ** b} + 0.001) - "
+            f"2 * floor(v(code) / {2 ** (b + 1)} + 0.001))\nRC{b} c{b}_s c{b} {RSRC:g}\n"
+            for b in range(7))
+        d = self.head("rx_vref at every code")
+        d += (f"VDD vdd 0 {vdd}\nVCODE code 0 0\n{decode}"
+              "XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n"
+              ".option reltol=1e-5 vntol=1e-7 itl1=1000 itl2=1000 rshunt=1e12\n"
+              ".control\ndc VCODE 0 127 1\nwrdata vdc.dat v(vref)\nquit\n.endc\n.end\n")
+        folder, _ = self.run(d, "vdc")
+        w = read(folder, "vdc", ["v(vref)"])
+        codes, volts = w["time"], w["v(vref)"]
+        if codes.size != 128 or not np.allclose(codes, np.arange(128), atol=1e-6):
+            raise BenchError("vdc: the sweep did not cover codes 0..127")
+        if np.any(np.diff(volts) <= 0):
+            raise BenchError("vdc: VREF does not rise with every code")
+        return volts
+
+    # TX CHAIN INTO THE VICTIM LINE
+
+    def tx_times(self):
+        bits = TX_BITS
+        n_pairs = (len(bits) + 1) // 2
+        ref = [LAUNCH0 + UI * n for n in range(len(bits) + 4)]
+        tstop = LAUNCH0 + UI * (len(bits) + 1) + 1.6e-9
+        return bits, n_pairs, ref, tstop
+
+    def tx_run(self) -> dict:
+        vdd = self.vdd
+        bits, n_pairs, ref, tstop = self.tx_times()
+        t_de = T_DE.get(self.corner, T_DE["typ"])
+        padded = bits + [0] * (2 * n_pairs - len(bits))
+        push = [1 if n in TX_PUSH else 0 for n in range(len(padded))]
+
+        def stream(seq, even):
+            s = seq[0::2] if even else seq[1::2]
+            return [(LAUNCH0 + m * T + t_de, vdd * b) for m, b in enumerate(s)]
+
+        d = self.head("TX chain into the victim line", "chan3")
+        d += f"VDDT vddt 0 {vdd}\nVDDX vddx gx {vdd}\nVGX gx 0 0\n"
+        d += source("ck800", "ck800", pwl(*clock_changes(vdd, tstop)))
+        d += source("ck800b", "ck800b", pwl(*clock_changes(vdd, tstop, invert=True)))
+        d += source("de", "de", pwl(0.0, stream(padded, True)))
+        d += source("do", "do", pwl(0.0, stream(padded, False)))
+        d += source("pule", "pule", pwl(0.0, stream(push, True)))
+        d += source("pulo", "pulo", pwl(0.0, stream(push, False)))
+        d += "".join(static(f"xm{i}", f"xm{i}", vdd * b) for i, b in enumerate(bits_of(XM_PUSH, 4)))
+        d += ("XFIN de do pule pulo 0 0 0 0 0 0 ck800 ck800b d pul pur pdl pdr vddt 0 tx_final\n"
+              "XPDRV d pul pur pdl pdr xm0 xm1 xm2 xm3 gm gpl0 gpl1 gpl2 gpl3 gnl0 gnl1 gnl2 gnl3\n"
+              "+ gpr0 gpr1 gpr2 gpr3 gnr0 gnr1 gnr2 gnr3 vddt 0 tx_pdrv\n"
+              "XDRV gm gpl0 gpl1 gpl2 gpl3 gnl0 gnl1 gnl2 gnl3 gpr0 gpr1 gpr2 gpr3 gnr0 gnr1 gnr2 gnr3"
+              " out vddt 0 tx_driver\n")
+        d += tx_wires("0")
+        # Everything behind tx_driver's output returns through VGX, so i(vgx) is the
+        # driver's output current without a meter in the signal path.
+        d += ("XPAD txpad out vddx gx io_pad\n"
+              "XCH3 nl txpad nr fl rxpad fr gx chan3\n"
+              + static("al", "nl", 0.0, "gx") + static("ar", "nr", 0.0, "gx") +
+              "XPNL nl nlc vddx gx io_pad\nXPNR nr nrc vddx gx io_pad\n"
+              "XPFL fl flc vddx gx io_pad\nXTFL flc vddx gx rx_term\n"
+              "XPFR fr frc vddx gx io_pad\nXTFR frc vddx gx rx_term\n"
+              "XRPAD rxpad din vddx gx io_pad\nXTERM din vddx gx rx_term\n"
+              + static("ck", "ck", vdd, "gx") + static("vr", "vref", 0.25 * vdd, "gx") +
+              "XS0 din vref ck gx gx gx gx gx vddx q0 qb0 vddx gx rx_slicer\n"
+              "XS1 din vref ck gx gx gx gx gx vddx q1 qb1 vddx gx rx_slicer\n"
+              "XWDIN din gx cparasitic c=16f\nXWVREF vref gx cparasitic c=12f\n")
+        vecs = ["v(out)", "i(vgx)", "v(din)", "v(ck800)", "v(d)"]
+        d += control(vecs, "tx.dat", tstop, tmax=10e-12, gear=True)
+        folder, _ = self.run(d, "tx")
+        w = read(folder, "tx", vecs)
+        return {"w": w, "ref": ref}
+
+    def tx_measure(self, run: dict, dc: dict, far_high: float, far_low: float) -> dict:
+        w, ref = run["w"], run["ref"]
+        t = w["time"]
+        out, cur = w["v(out)"], w["i(vgx)"]
+        def step_time(n, direction, what, a, b):
+            before, after = bm.value_at(t, out, [a, b])
+            if (after - before) * direction <= 0.01:
+                raise BenchError(f"{what}: no step at bit {n} ({before:.3f} to {after:.3f} V)")
+            return bm.first_crossing(t, out, 0.5 * (before + after), direction, a, b, what)
+
+        # main edges: latency from each bit's launching reference
+        lat = {d: [step_time(n, d, "main edge", ref[n] + 0.3e-9, ref[n] + 0.3e-9 + 2.5 * UI)
+                   - ref[n] for n in edges] for d, edges in ((1, TX_RISE), (-1, TX_FALL))}
+        latency = float(np.mean(lat[1] + lat[-1]))
+
+        # open-circuit edges on one grid from each bit's reference
+        n_grid = int(round((EDGE_BEFORE + EDGE_AFTER) / EDGE_DT)) + 1
+        tau0 = latency - EDGE_BEFORE
+        shapes = {}
+        for direction, edges, r in ((1, TX_RISE, dc["r_up"]), (-1, TX_FALL, dc["r_down"])):
+            voc = bm.open_circuit(out, cur, r)
+            raw = bm.edge_samples(t, voc, [ref[n] + tau0 for n in edges],
+                                  dc["v_low"], dc["v_high"], EDGE_DT, n_grid)
+            shapes[direction] = bm.normalise_edge(raw, direction > 0)
+        start, rise, fall = bm.trim_edges(shapes[1], shapes[-1], tol=0.01)
+
+        # push edges against the main edges of the same direction
+        skews = []
+        for n in TX_PUSH:
+            for k, d in ((n, 1), (n + 1, -1)):
+                main = float(np.mean(lat[d]))
+                tc = step_time(k, d, "push edge", ref[k] + main - 0.3e-9, ref[k] + main + 0.45e-9)
+                skews.append(tc - ref[k] - main)
+
+        # UI starts at the slicer input: isolated rising edges at half the far-end swing
+        din = w["v(din)"]
+        half = 0.5 * (far_high + far_low)
+        starts = [bm.first_crossing(t, din, half, 1, ref[n] + latency,
+                                    ref[n] + latency + 1.5 * UI, "far-end edge") for n in TX_RISE]
+        return {"latency": latency, "latency_rise": float(np.mean(lat[1])),
+                "latency_fall": float(np.mean(lat[-1])), "edge_rise": rise, "edge_fall": fall,
+                "edge_start": tau0 + start * EDGE_DT, "push_skew": float(np.mean(skews)),
+                "push_skews": skews, "ui_starts": starts}
+
+    # SLICERS WITH A STIFF VREF
+
+    def slicer_run(self, name: str, vref: float, gain: float, slots: list[dict]) -> dict:
+        """Both slicers on one IN, slicer 0 deciding at (j + 1/2) T and slicer 1 at (j + 1) T
+        for slot j. A slot sets the trim code and IN - VREF (x, V) or a step of IN - VREF
+        from low to high at `step` after the clock edge. Trims change early in each slicer's
+        own reset, IN a little before each decision."""
+        vdd = self.vdd
+        n = len(slots)
+        tstop = (n + 1) * T + 0.2e-9
+        in_changes, trims = [], {0: [], 1: []}
+        for j, slot in enumerate(slots):
+            for k in (0, 1):
+                tf = (j + 0.5 + 0.5 * k) * T
+                trims[k].append((tf - UI + TRIM_LEAD, slot["code"]))
+                if "step" in slot:
+                    lo, hi, ts = slot["low"], slot["high"], slot["step"]
+                    in_changes += [(tf - IN_LEAD, lo), (tf + ts, hi)]
+                else:
+                    in_changes.append((tf - IN_LEAD, slot["x"]))
+        volts = [(t, (vref + x) / gain) for t, x in in_changes]
+        d = self.head(f"slicers at VREF {vref * 1e3:.1f} mV, {name}")
+        d += f"VDD vdd 0 {vdd}\n"
+        d += source("ck", "ck", pwl(vdd, [(c, v) for k in range(n + 1) for c, v in
+                                          (((k + 0.5) * T, 0.0), ((k + 1) * T, vdd))]))
+        d += source("ckb", "ckb", pwl(0.0, [(c, v) for k in range(n + 1) for c, v in
+                                            (((k + 0.5) * T, vdd), ((k + 1) * T, 0.0))]))
+        d += source("in", "pad", pwl(volts[0][1], volts[1:]))
+        d += static("vr", "vref", vref)
+        d += "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\nVCAL cal 0 0\n"
+        for k, prefix in ((0, "ta"), (1, "tb")):
+            first = trims[k][0][1]
+            for b in range(5):
+                ch = [(t, vdd * ((c >> b) & 1)) for t, c in trims[k][1:]]
+                d += source(f"{prefix}{b}", f"{prefix}{b}", pwl(vdd * ((first >> b) & 1), ch))
+        d += ("XS0 din vref ck cal ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
+              "XS1 din vref ckb cal tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n"
+              "XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n")
+        d += des_input_loads(["q0", "qb0", "q1", "qb1"])
+        vecs = ["v(din)", "v(vref)", "v(ck)", "v(ckb)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
+                "v(xs1.on)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
+        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12)
+        folder, _ = self.run(d, name)
+        w = read(folder, name, vecs)
+        t = w["time"]
+        x_wave = w["v(din)"] - w["v(vref)"]
+        out = {0: [], 1: []}
+        for k, ck, op, on in ((0, "v(ck)", "v(xs0.op)", "v(xs0.on)"),
+                              (1, "v(ckb)", "v(xs1.op)", "v(xs1.on)")):
+            diff = w[op] - w[on]
+            for j, slot in enumerate(slots):
+                nominal = (j + 0.5 + 0.5 * k) * T
+                tf = bm.first_crossing(t, w[ck], 0.5 * vdd, -1, nominal - 0.1e-9, nominal + 0.1e-9,
+                                       f"{name} slicer {k} clock")
+                rec = {"tf": tf, "x": float(bm.value_at(t, x_wave, tf - X_BEFORE)[0]),
+                       "trace": bm.decision_trace(t, diff, tf, TRACE_SPAN, TRACE_STEP)}
+                if "step" in slot:
+                    mid = 0.5 * (slot["low"] + slot["high"])
+                    rec["step_at"] = bm.first_crossing(t, x_wave, mid, 1, tf - 0.15e-9,
+                                                       tf + 0.15e-9, "IN step") - tf
+                if "resolve" in slot and j and "resolve" in slots[j - 1]:
+                    q, qb = w[f"v(q{k})"], w[f"v(qb{k})"]
+                    rec["resolve"] = bm.resolve_time(t, w[ck], q, qb, vdd, nominal,
+                                                     slot["x"] > 0, 0.6 * T)
+                out[k].append(rec)
+        return out
+
+    def pair_slots(self, guess: dict) -> list[dict]:
+        slots = []
+        for code in (16, 0, 31):
+            for sign in (-1, 1):
+                slots.append({"code": code, "x": guess[code] + sign * PAIR_MV * 1e-3})
+        return slots
+
+    def slicer_first(self, recs: list[dict]) -> dict:
+        """Read index, and threshold and gain at codes 16, 0 and 31 from the pairs."""
+        idx = read_index_of(recs[0]["trace"], recs[1]["trace"])
+        th, gain = {}, {}
+        for i, code in enumerate((16, 0, 31)):
+            a, b = recs[2 * i], recs[2 * i + 1]
+            da, db = a["trace"][idx], b["trace"][idx]
+            th[code] = bm.zero_of_line(a["x"], da, b["x"], db, slope_sign=-1)
+            gain[code] = (db - da) / (b["x"] - a["x"])
+        return {"idx": idx, "th": th, "gain": gain}
+
+    @staticmethod
+    def predict(first: dict, code: int) -> tuple[float, float]:
+        lo, hi = (0, 16) if code <= 16 else (16, 31)
+        f = (code - lo) / (hi - lo)
+        th = first["th"][lo] + f * (first["th"][hi] - first["th"][lo])
+        g = first["gain"][lo] + f * (first["gain"][hi] - first["gain"][lo])
+        return th, g
+
+    def slicer_level(self, name: str, vref: float, gain: float, full: bool) -> dict:
+        guess = {16: OFFSET_GUESS, 0: OFFSET_GUESS + 16 * STEP_GUESS,
+                 31: OFFSET_GUESS - 15 * STEP_GUESS}
+        recs = self.slicer_run(f"{name}1", vref, gain, self.pair_slots(guess))
+        first = {k: self.slicer_first(recs[k]) for k in (0, 1)}
+
+        # single decisions at the predicted thresholds, same for both slicers
+        codes = [c for c in range(32) if c not in (0, 16, 31)]
+        slots = []
+        for c in codes:
+            th = 0.5 * (self.predict(first[0], c)[0] + self.predict(first[1], c)[0])
+            slots.append({"code": c, "x": th})
+        th16 = 0.5 * (first[0]["th"][16] + first[1]["th"][16])
+        if full:
+            # the first decision only sets the latch opposite to the next
+            for sign in (-1, 1, -1, 1, -1):
+                slots.append({"code": 16, "x": sign * RESOLVE_MV * 1e-3, "resolve": True})
+            for ts in APERTURE_STEPS:
+                slots.append({"code": 16, "low": th16 - APERTURE_MV * 1e-3,
+                              "high": th16 + APERTURE_MV * 1e-3, "step": ts})
+        recs2 = self.slicer_run(f"{name}2", vref, gain, slots)
+        out = {}
+        for k in (0, 1):
+            f = first[k]
+            th = dict(f["th"])
+            for c, rec in zip(codes, recs2[k]):
+                _, g = self.predict(f, c)
+                th[c] = bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g)
+            shift = [th[c] - th[16] for c in range(32)]
+            res = {"offset": th[16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12}
+            if full:
+                rest = recs2[k][len(codes):]
+                res["resolve"] = max(r["resolve"] for r in rest[1:5])
+                steps = rest[5:]
+                res["aperture"] = bm.zero_crossing([r["step_at"] for r in steps],
+                                                   [r["trace"][f["idx"]] for r in steps], 1)
+            out[k] = res
+        return out
+
+    # FORWARDED CLOCK, SAMPLING INSTANTS AND VREF KICK
+
+    def clock_run(self, far_high: float, gain: float, latency: float) -> dict:
+        """The clock lane from the shifted CK800 copy through chan1 and clk_rx (with the
+        16-lane load) to the slicers, with rx_des behind them and rx_vref at VREF_CAL; IN
+        carries 0011 from a bench source so that both slicers decide both values."""
+        vdd = self.vdd
+        shift = QUARTER - CLK_SHIFT_CONST
+        tstop = CLOCK_STOP
+        # IN edges half a UI from where the instants are expected: the clock line falls a UI
+        # before the data path's latency after its copy's rising edge, then the line, clk_rx
+        # and the aperture add about 190 ps
+        expect = shift + latency - UI + 190e-12
+        in_phase = (expect + 0.5 * UI) % UI
+        n_bits = int((tstop - in_phase) / UI)
+        pattern = [1 if (n % 4) in (0, 1) else 0 for n in range(n_bits)]
+        code = bits_of(VREF_CAL, 7)
+        d = self.head("forwarded clock to the slicers", "chan1", "clkload")
+        d += f"VDD vdd 0 {vdd}\nVDDC vddc 0 {vdd}\n"
+        d += source("ckc", "ckc", pwl(*clock_changes(vdd, tstop, shift=shift)))
+        d += source("ckcb", "ckcb", pwl(*clock_changes(vdd, tstop, shift=shift, invert=True)))
+        d += source("in", "rxpad", pwl(0.0, [(in_phase + n * UI, far_high / gain * b)
+                                             for n, b in enumerate(pattern) if n]))
+        d += "".join(static(f"vc{i}", f"vc{i}", vdd * b) for i, b in enumerate(code))
+        d += ("XCFIN vddc 0 0 0 0 0 0 0 0 0 ckc ckcb cd cpul cpur cpdl cpdr vddc 0 tx_final\n"
+              "XCPDRV cd cpul cpur cpdl cpdr 0 0 0 0 cgm cgpl0 cgpl1 cgpl2 cgpl3 cgnl0 cgnl1\n"
+              "+ cgnl2 cgnl3 cgpr0 cgpr1 cgpr2 cgpr3 cgnr0 cgnr1 cgnr2 cgnr3 vddc 0 tx_pdrv\n"
+              "XCDRV cgm cgpl0 cgpl1 cgpl2 cgpl3 cgnl0 cgnl1 cgnl2 cgnl3 cgpr0 cgpr1 cgpr2 cgpr3"
+              " cgnr0 cgnr1 cgnr2 cgnr3 cout vddc 0 tx_driver\n"
+              "XCPAD ctxpad cout vddc 0 io_pad\nXCH1 ctxpad crxpad 0 chan1\n"
+              "XCRPAD crxpad cin vddc 0 io_pad\nXCTERM cin vddc 0 rx_term\n"
+              "XCKRX cin ckp ckn vddc 0 clk_rx\nXFAN ckp ckn vddc 0 clk_fanout15\n"
+              "XRPAD rxpad din vdd 0 io_pad\nXTERM din vdd 0 rx_term\n"
+              "XVREF vc0 vc1 vc2 vc3 vc4 vc5 vc6 vref vdd 0 rx_vref\n"
+              "XS0 din vref ckp 0 0 0 0 0 vdd qe qeb vdd 0 rx_slicer\n"
+              "XS1 din vref ckn 0 0 0 0 0 vdd qo qob vdd 0 rx_slicer\n"
+              "XDES qe qo ckp ckn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd 0 rx_des\n")
+        d += clock_wires()
+        vecs = ["v(ckp)", "v(ckn)", "v(din)", "v(vref)"]
+        d += control(vecs, "clock.dat", tstop, tmax=10e-12, gear=True)
+        folder, _ = self.run(d, "clock")
+        return {"w": read(folder, "clock", vecs), "in_edges": in_phase + np.arange(n_bits) * UI}
+
+    def clock_measure(self, run: dict, aperture: list[float], vref_dc: float) -> dict:
+        vdd = self.vdd
+        w = run["w"]
+        t = w["time"]
+        first = t[-1] - CLOCK_JUDGED * T - 0.3e-9
+        inst, owner = [], []
+        for k, ck in ((0, "v(ckp)"), (1, "v(ckn)")):
+            falls = bm.crossings(t, w[ck], 0.5 * vdd, -1)
+            falls = falls[(falls > first) & (falls < t[-1] - 0.1e-9)]
+            if falls.size < CLOCK_JUDGED:
+                raise BenchError(f"clock: slicer {k}'s clock has {falls.size} falling edges "
+                                 "in the judged periods")
+            periods = np.diff(falls)
+            if np.max(np.abs(periods - T)) > 3e-12:
+                raise BenchError(f"clock: slicer {k}'s clock has not settled, periods "
+                                 f"{np.round(periods * 1e12, 1)} ps")
+            inst += list(falls + aperture[k])
+            owner += [k] * falls.size
+        order = np.argsort(inst)
+        inst = np.asarray(inst)[order]
+        owner = np.asarray(owner)[order]
+        gap = np.min(np.abs(inst[:, None] - run["in_edges"][None, :]))
+        if gap < CLOCK_KEEP:
+            raise BenchError(f"clock: an IN edge lies {gap * 1e12:.0f} ps from a sampling instant")
+        x = bm.value_at(t, w["v(din)"] - w["v(vref)"], inst)
+        decided = (x > 0).astype(int)
+        vref_at = bm.value_at(t, w["v(vref)"], inst)
+        kick, ripple = bm.kick_and_ripple(vref_at[1:], decided[:-1], owner[:-1], vref_dc)
+        return {"instants": inst, "owner": owner, "kick": kick, "ripple": ripple,
+                "vref_shift": float(np.mean(vref_at) - vref_dc)}
+
+
+# WIRE LOADS BETWEEN THE BLOCKS (lane/lane.spice estimates)
+
+def tx_wires(gnd: str) -> str:
+    loads = [("ck800", 24), ("ck800b", 24), ("de", 8), ("do", 8), ("pule", 4), ("pulo", 4),
+             ("d", 4), ("pul", 4), ("pur", 4), ("pdl", 4), ("pdr", 4), ("gm", 6),
+             ("out", 8)] + [(f"xm{i}", 6) for i in range(4)] + \
+            [(f"g{p}{h}{i}", 3) for p in "pn" for h in "lr" for i in range(4)]
+    return "".join(f"XW{n} {n} {gnd} cparasitic c={c}f\n" for n, c in loads)
+
+
+def clock_wires() -> str:
+    loads = [("ckc", 16), ("ckcb", 16), ("cd", 4), ("cgm", 6), ("cout", 8), ("din", 16),
+             ("vref", 12), ("qe", 6), ("qo", 6), ("qeb", 1), ("qob", 1), ("ckp", 24),
+             ("ckn", 24), ("cin", 10), ("wclk", 10)] + [(f"dout{k}", 10) for k in range(8)] + \
+            [(n, 1) for n in ("cpul", "cpur", "cpdl", "cpdr")] + \
+            [(f"cg{p}{h}{i}", 1) for p in "pn" for h in "lr" for i in range(4)] + \
+            [(f"vc{i}", 6) for i in range(7)]
+    return "".join(f"XW{n} {n} 0 cparasitic c={c}f\n" for n, c in loads)
+
+
+def des_input_loads(nodes: list[str]) -> str:
+    """rx_des's input on each Q (a 0.5 / 0.8 um pass gate into its latch), 6 fF of route;
+    QB carries only its 1 fF stub in the lane."""
+    out = []
+    for node in nodes:
+        if node.startswith("qb"):
+            out.append(f"XW{node} {node} 0 cparasitic c=1f")
+            continue
+        out += [f"XL{node}N {node}_l {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 "
+                "as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+                f"XL{node}P {node}_l {node} vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 "
+                "as=0.272p ad=0.272p ps=2.28u pd=2.28u",
+                f"XWL{node} {node}_l 0 cparasitic c=3f",
+                f"XW{node} {node} 0 cparasitic c=6f"]
+    return "\n".join(out) + "\n"
+
+
+def read_index_of(*traces) -> int:
+    return bm.read_index(list(traces), READ_MV * 1e-3)
+
+
+# PARAMETERS
+
+def far_levels(dc: dict, r_term: float, temp: float) -> tuple[float, float]:
+    """Far-end DC levels of the main segment into the line and rx_term."""
+    try:
+        line, _ = rlgc.load()
+    except rlgc.ChannelError as e:
+        raise BenchError(f"channel description: {e}") from e
+    r_line = line.r_dc_at(temp) * line.length
+
+    def gain(r):
+        return r_term / (r + r_line + r_term)
+    return dc["v_high"] * gain(dc["r_up"]), dc["v_low"] * gain(dc["r_down"])
+
+
+def slicer_origin(netlist: str) -> str:
+    """A drawn slicer comes back without the schematic's estimated wire loads."""
+    low = netlist.lower()
+    a = low.find(".subckt rx_slicer ")
+    if a < 0:
+        raise BenchError("the netlist holds no rx_slicer")
+    b = low.find(".ends", a)
+    return "schematic" if "cparasitic" in low[a:b] else "extracted"
+
+
+def assemble(bench: Bench, dc, rx, volts, tx, cal, mid, clock, mid_code, far) -> dict:
+    ui_starts = tx["ui_starts"]
+    sample = []
+    for k in (0, 1):
+        off, _ = bm.ui_offset(clock["instants"][clock["owner"] == k], ui_starts, 2 * UI)
+        if np.ptp(off) > 5e-12:
+            raise BenchError(f"slicer {k}'s sampling instants spread {np.ptp(off) * 1e12:.1f} ps")
+        sample.append(float(np.mean(off)))
+    corner = bench.corner
+    process = os.environ.get("SIGNOFF_PROCESS") or spice.corners()[corner]["process"]
+    return {
+        "corner": corner, "process": process, "vdd": bench.vdd, "temp": bench.temp,
+        "origin": slicer_origin(bench.net), "ui": UI,
+        "tx": {"r_up": dc["r_up"], "r_down": dc["r_down"], "v_high": dc["v_high"],
+               "v_low": dc["v_low"], "edge_dt": EDGE_DT,
+               "edge_rise": [float(x) for x in tx["edge_rise"]],
+               "edge_fall": [float(x) for x in tx["edge_fall"]],
+               "push_r": [float(x) for x in dc["push_r"]],
+               "push_skew": tx["push_skew"], "latency": tx["latency"]},
+        "pad": {"c_tx": rx["c_tx"], "c_rx": rx["c_rx"]},
+        "rx": {"r_term": rx["r_term"]},
+        "vref": {"volts": [float(v) for v in volts]},
+        "slicer": [{"offset": cal[k]["offset"], "trim_cal": cal[k]["shift"],
+                    "trim_mid": mid[k]["shift"], "resolve": cal[k]["resolve"]} for k in (0, 1)],
+        "timing": {"sample": sample},
+        "vref_kick": clock["kick"],
+        "vref_ripple_pp": clock["ripple"],
+        "noise_rms": NOISE_RMS, "rj_rms": RJ_RMS,
+        "measured": {"latency_rise": tx["latency_rise"], "latency_fall": tx["latency_fall"],
+                     "edge_start": tx["edge_start"], "push_skews": tx["push_skews"],
+                     "ui_starts": ui_starts, "far_high": far[0], "far_low": far[1],
+                     "mid_code": mid_code, "mid_offset": [mid[k]["offset"] for k in (0, 1)],
+                     "aperture": [cal[k]["aperture"] for k in (0, 1)],
+                     "read_ps": [cal[k]["read_ps"] for k in (0, 1)],
+                     "vref_shift": clock["vref_shift"], "in_gain": rx["g_in"]},
+    }
+
+
+def measure_blocks(bench: Bench) -> dict:
+    """Every block run at the corner, two ngspice at a time; the parameter set."""
+    with ThreadPoolExecutor(max_workers=JOBS) as ex:
+        f_tx = ex.submit(bench.tx_run)
+        dc = bench.tx_dc()
+        rx = bench.rx_dc()
+        volts = bench.vref_dc()
+        far = far_levels(dc, rx["r_term"], bench.temp)
+        mid_code = int(np.argmin(np.abs(volts - 0.5 * (far[0] + far[1]))))
+        f_cal = ex.submit(bench.slicer_level, "trimcal", float(volts[VREF_CAL]), rx["g_in"], True)
+        tx = bench.tx_measure(f_tx.result(), dc, *far)
+        f_clock = ex.submit(bench.clock_run, far[0], rx["g_in"], tx["latency"])
+        cal = f_cal.result()
+        # at VREF_CAL itself the mid-eye run would repeat the one just made
+        if mid_code != VREF_CAL:
+            mid = ex.submit(bench.slicer_level, "trimmid", float(volts[mid_code]), rx["g_in"],
+                            False).result()
+        else:
+            mid = cal
+        clock_raw = f_clock.result()
+    clock = bench.clock_measure(clock_raw, [cal[k]["aperture"] for k in (0, 1)],
+                                float(volts[VREF_CAL]))
+    return assemble(bench, dc, rx, volts, tx, cal, mid, clock, mid_code, far)
+
+
+# MODEL AND TRAINING
+
+def child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+CODE_KEYS = ("vref_code", "trim0", "trim1", "xt_sgn", "xt_mag")
+
+
+def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
+    """Train the logic on the model of these parameters, then the 1e-12 eyes at the trained
+    code, at code 0 and with both aggressors quiet."""
+    try:
+        from huixt import model, train
+    except ImportError as e:
+        raise BenchError(f"the model or the training is missing: {e}") from e
+    try:
+        link = model.Link(model.load_params(params_path))
+        trained = train.train(params_path, folder / "train")
+        codes = {k: int(trained[k]) for k in CODE_KEYS}
+        sgn, mag = codes["xt_sgn"], codes["xt_mag"]
+        eye = link.eye(sgn, mag)
+        base = eye if mag == 0 else link.eye(sgn, 0)
+        quiet = link.eye(sgn, 0, aggressors="quiet")
+    except (model.ModelError, train.TrainError) as e:
+        raise BenchError(str(e)) from e
+    if not base.height > 0:
+        raise BenchError(f"the code-0 eye is closed ({base.height * 1e3:.1f} mV)")
+    figs = {"eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
+            "sampling_margin_ui": eye.margin,
+            "cancel_lift_pct": (eye.height / base.height - 1.0) * 100.0,
+            "width_lift_ui": eye.width - base.width,
+            "code0_height_mv": base.height * 1e3, "code0_width_ui": base.width,
+            "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width}
+    figs.update({k: float(v) for k, v in codes.items()})
+    return codes, figs
+
+
+def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
+    """The block runs, the parameter file and, with train_codes, the trained codes and the
+    model's figures. Writes params.json and codes.json in the run folder."""
+    start = time.process_time()
+    bench = Bench()
+    params = measure_blocks(bench)
+    folder = spice.run_dir("blocks")
+    path = folder / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    if not os.environ.get("SIGNOFF_DIR"):
+        design = ROOT / "build" / "params" / f"{bench.corner}.json"
+        design.parent.mkdir(parents=True, exist_ok=True)
+        design.write_text(path.read_text())
+    figs = {"ngspice_cpu_s": child_cpu()}
+    codes: dict = {}
+    if train_codes:
+        codes, model_figs = model_figures(path, folder)
+        figs.update(model_figs)
+        (folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    figs["python_cpu_s"] = time.process_time() - start
+    figs["total_cpu_s"] = figs["python_cpu_s"] + child_cpu()
+    return params, codes, figs
+
+
+PRINTED = ["eye_height_mv", "eye_width_ui", "sampling_margin_ui", "cancel_lift_pct",
+           "width_lift_ui", "code0_height_mv", "code0_width_ui", "quiet_height_mv",
+           "quiet_width_ui", *CODE_KEYS]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="blocks bench: block runs, model and training")
+    ap.add_argument("--no-train", action="store_true",
+                    help="stop after the parameter file (no model, no training)")
+    args = ap.parse_args(argv)
+    try:
+        params, codes, figs = run_blocks(train_codes=not args.no_train)
+    except (BenchError, bm.MeasureError, spice.SpiceError, OSError) as e:
+        print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
+        return 1
+    m = params["measured"]
+    print(f"# blocks at {params['corner']} ({params['origin']}): latency "
+          f"{params['tx']['latency'] * 1e12:.1f} ps, push skew {params['tx']['push_skew'] * 1e12:.1f} ps, "
+          f"sample {params['timing']['sample'][0] * 1e12:.1f} / {params['timing']['sample'][1] * 1e12:.1f} ps, "
+          f"aperture {m['aperture'][0] * 1e12:.1f} / {m['aperture'][1] * 1e12:.1f} ps, "
+          f"kick {params['vref_kick'][0] * 1e3:.2f} / {params['vref_kick'][1] * 1e3:.2f} mV, "
+          f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
+          f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
+          f"mid-eye code {m['mid_code']}", flush=True)
+    for k in PRINTED:
+        if k in figs:
+            spice.emit(k, figs[k])
+    for k in ("ngspice_cpu_s", "total_cpu_s"):
+        spice.emit(k, figs[k])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

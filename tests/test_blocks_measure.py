@@ -1,0 +1,236 @@
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from huixt import blockmeas as bm
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+_spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+blocks = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(blocks)
+
+VDD = 1.2
+
+
+def ramp(t, t_mid, lo, hi, width):
+    return lo + (hi - lo) * np.clip((t - t_mid) / width + 0.5, 0.0, 1.0)
+
+
+# THEVENIN
+
+def load_point(voc, r, r_load, v_load):
+    """Voltage and current of a source (voc, r) into r_load to v_load."""
+    i = (voc - v_load) / (r + r_load)
+    return voc - r * i, i
+
+
+def test_thevenin_of_a_divider_from_two_loads():
+    # 1.2 V through 30 ohm, 200 ohm to ground: 1.0435 V behind 26.087 ohm
+    voc, r = 1.2 * 200 / 230, 30 * 200 / 230
+    a = load_point(voc, r, 50.0, 0.0)
+    b = load_point(voc, r, 50.0, 0.12)
+    got_voc, got_r = bm.thevenin(*a, *b)
+    assert got_voc == pytest.approx(1.04348, abs=1e-5)
+    assert got_r == pytest.approx(26.087, abs=1e-3)
+    assert bm.thevenin(*b, *a) == pytest.approx((got_voc, got_r))
+
+
+def test_thevenin_refuses_equal_currents():
+    with pytest.raises(bm.MeasureError):
+        bm.thevenin(0.5, 0.01, 0.6, 0.01)
+
+
+def test_thevenin_refuses_a_negative_resistance():
+    with pytest.raises(bm.MeasureError):
+        bm.thevenin(0.5, 0.01, 0.6, 0.02)
+    with pytest.raises(bm.MeasureError):
+        bm.thevenin(0.5, float("nan"), 0.6, 0.02)
+
+
+def test_parallel_part():
+    assert bm.parallel_part(100.0 / 3.0, 50.0) == pytest.approx(100.0)
+    assert bm.parallel_part(50.0, 50.0) == 1e9
+    with pytest.raises(bm.MeasureError):
+        bm.parallel_part(60.0, 50.0)
+    with pytest.raises(bm.MeasureError):
+        bm.parallel_part(-1.0, 50.0)
+
+
+# EDGES
+
+def test_open_circuit_edge_of_a_known_ramp():
+    t = np.arange(0, 3e-9, 1e-12)
+    voc = ramp(t, 1.03e-9, 0.0, 1.2, 60e-12) - ramp(t, 2.03e-9, 0.0, 1.2, 80e-12)
+    r, r_load = 50.0, 50.0
+    i = voc / (r + r_load)
+    v = voc - r * i
+    back = bm.open_circuit(v, i, r)
+    assert np.max(np.abs(back - voc)) < 1e-12
+    dt = 2e-12
+    rise = bm.normalise_edge(bm.edge_samples(t, back, [0.8e-9], 0.0, 1.2, dt, 300), True)
+    fall = bm.normalise_edge(bm.edge_samples(t, back, [1.8e-9], 0.0, 1.2, dt, 300), False)
+    start, r_trim, f_trim = bm.trim_edges(rise, fall, tol=0.01)
+    grid = 0.8e-9 + (start + np.arange(r_trim.size)) * dt
+    # 50 % of the rise at the ramp's centre, 20-80 % in 0.6 of its 60 ps
+    assert np.interp(0.5, r_trim, grid) == pytest.approx(1.03e-9, abs=0.5e-12)
+    t20, t80 = np.interp([0.2, 0.8], r_trim, grid)
+    assert t80 - t20 == pytest.approx(36e-12, abs=1e-12)
+    # the fall is slower (80 ps) and starts later on the same grid
+    f80, f20 = np.interp([0.8, 0.2], f_trim[::-1], grid[::-1])
+    assert f20 - f80 == pytest.approx(48e-12, abs=1e-12)
+    assert np.interp(0.5, f_trim[::-1], grid[::-1]) == pytest.approx(1.03e-9, abs=0.5e-12)
+
+
+def test_edge_direction_is_checked():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = ramp(t, 0.5e-9, 1.2, 0.0, 60e-12)                 # a fall
+    s = bm.edge_samples(t, v, [0.3e-9], 0.0, 1.2, 2e-12, 200)
+    with pytest.raises(bm.MeasureError):
+        bm.normalise_edge(s, True)
+    with pytest.raises(bm.MeasureError):
+        bm.trim_edges(s, s)
+    with pytest.raises(bm.MeasureError):
+        bm.edge_samples(t, v, [0.9e-9], 0.0, 1.2, 2e-12, 200)   # window past the end
+
+
+# SLICER DECISIONS
+
+def test_threshold_from_a_pair_and_from_one_decision():
+    th, g = 3.44e-3, -9.5                               # V, V of imbalance per V of input
+    x1, x2 = -3.2e-3, 6.7e-3
+    d1, d2 = g * (x1 - th), g * (x2 - th)
+    assert bm.zero_of_line(x1, d1, x2, d2, -1) == pytest.approx(th, abs=1e-9)
+    assert bm.zero_of_line(x2, d2, x1, d1, -1) == pytest.approx(th, abs=1e-9)
+    assert bm.threshold_single(5e-3, g * (5e-3 - th), g) == pytest.approx(th, abs=1e-9)
+    with pytest.raises(bm.MeasureError):
+        bm.zero_of_line(x1, -d1, x2, -d2, -1)          # the decision moved the wrong way
+    with pytest.raises(bm.MeasureError):
+        bm.zero_of_line(x1, d1, x1, d2)
+    with pytest.raises(bm.MeasureError):
+        bm.threshold_single(5e-3, 0.01, 9.5)
+
+
+def test_read_index_takes_the_larger_trace_in_either_order():
+    tau = np.arange(0, 300) * 1e-12
+    small = 1e-3 * np.exp(tau / 30e-12)
+    large = -3e-3 * np.exp(tau / 30e-12)
+    k = bm.read_index([small, large], 0.06)
+    assert k == bm.read_index([large, small], 0.06)
+    assert tau[k] == pytest.approx(30e-12 * np.log(20), abs=1.5e-12)
+    with pytest.raises(bm.MeasureError):
+        bm.read_index([small[:50], large[:50]], 0.06)
+
+
+def test_aperture_from_a_known_step():
+    # the slicer integrates the input over 10..30 ps after its clock edge
+    def imbalance(ts):
+        w = np.linspace(10e-12, 30e-12, 201)
+        return float(np.mean(np.where(w >= ts, -1.0, 1.0)))
+    steps = [-40e-12, 0.0, 40e-12]
+    d = [imbalance(s) for s in steps]
+    assert bm.zero_crossing(steps, d, 1) == pytest.approx(20e-12, abs=0.2e-12)
+    with pytest.raises(bm.MeasureError):
+        bm.zero_crossing(steps, [-x for x in d], 1)    # a step that lowers the imbalance
+    with pytest.raises(bm.MeasureError):
+        bm.zero_crossing(steps, [-1.0, 1.0, -1.0], 1)  # not one crossing
+    with pytest.raises(bm.MeasureError):
+        bm.zero_crossing(steps[::-1], d[::-1], 1)
+
+
+def test_resolve_time_first_valid_output():
+    t = np.arange(0, 2.5e-9, 1e-12)
+    ck = ramp(t, 0.625e-9, VDD, 0.0, 40e-12)
+    q = ramp(t, 0.95e-9, 0.0, VDD, 50e-12)              # Q at 90 % 345 ps after the edge
+    qb = ramp(t, 0.87e-9, VDD, 0.0, 50e-12)             # QB at 10 % 265 ps after it
+    assert bm.resolve_time(t, ck, q, qb, VDD, 0.625e-9, True, 0.75e-9) == \
+        pytest.approx(265e-12, abs=1e-12)
+    assert bm.resolve_time(t, ck, qb, q, VDD, 0.625e-9, False, 0.75e-9) == \
+        pytest.approx(265e-12, abs=1e-12)
+    with pytest.raises(bm.MeasureError):
+        bm.resolve_time(t, ck, q, qb, VDD, 0.625e-9, False, 0.75e-9)   # expected a zero
+
+
+# SAMPLING INSTANTS AND VREF
+
+def test_ui_offset_in_either_order_of_starts():
+    starts = [2.4873e-9, 8.1155e-9]                     # even and odd isolated rising edges
+    inst = [2.4873e-9 + 3 * 1.25e-9 + 0.300e-9, 8.1155e-9 - 2 * 1.25e-9 + 0.310e-9]
+    off, k = bm.ui_offset(inst, starts, 1.25e-9)
+    assert off == pytest.approx([0.300e-9, 0.310e-9], abs=1e-15)
+    assert list(k) == [0, 1]
+    off2, k2 = bm.ui_offset(inst, starts[::-1], 1.25e-9)
+    assert off2 == pytest.approx(off, abs=1e-15) and list(k2) == [1, 0]
+    with pytest.raises(bm.MeasureError):
+        bm.ui_offset([], starts, 1.25e-9)
+
+
+def test_kick_and_ripple_signed():
+    rng = np.random.default_rng(3)
+    owner = np.array([0, 1] * 20)
+    q = rng.integers(0, 2, owner.size)
+    q[:4] = [0, 0, 1, 1]
+    kick = np.where(owner == 0, 2e-3, -0.5e-3)
+    dc = 0.287
+    v = dc + 1e-3 + np.where(q == 1, 1, -1) * kick + rng.uniform(-0.3e-3, 0.3e-3, owner.size)
+    got, ripple = bm.kick_and_ripple(v, q, owner, dc)
+    assert got[0] == pytest.approx(2e-3, abs=0.2e-3)
+    assert got[1] == pytest.approx(-0.5e-3, abs=0.2e-3)
+    assert ripple <= 0.6e-3 + 0.4e-3
+    flipped, _ = bm.kick_and_ripple(v, 1 - q, owner, dc)
+    assert flipped[0] == pytest.approx(-got[0])
+    with pytest.raises(bm.MeasureError):
+        bm.kick_and_ripple(v, np.where(owner == 0, 1, q), owner, dc)
+
+
+# BENCH INPUTS
+
+@pytest.mark.parametrize("name", ["blocks_garbled.dat", "blocks_truncated.dat", "blocks_nan.dat",
+                                  "blocks_missing.dat"])
+def test_bad_waveform_files_fail(name):
+    with pytest.raises(blocks.BenchError):
+        blocks.read(CASES, name[:-4], ["v(out)", "i(vgx)"])
+
+
+def test_waveform_checks():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(bm.MeasureError):
+        bm.crossings(t[::-1], t, 0.5e-9, 1)
+    with pytest.raises(bm.MeasureError):
+        bm.value_at(t, t, 2e-9)
+    with pytest.raises(bm.MeasureError):
+        bm.first_crossing(t, t * 1e9, 0.5, -1, 0, 1e-9)
+
+
+def test_slicer_origin():
+    drawn = ".subckt rx_slicer IN VREF CK\nXM1 a b c d sg13_lv_pmos w=1u\n.ends\n"
+    schematic = drawn.replace(".ends", "XW a 0 cparasitic c=1f\n.ends")
+    assert blocks.slicer_origin(schematic) == "schematic"
+    assert blocks.slicer_origin(drawn) == "extracted"
+    with pytest.raises(blocks.BenchError):
+        blocks.slicer_origin(".subckt rx_des A B\n.ends\n")
+
+
+def test_far_levels_of_the_channel():
+    dc = {"v_high": 1.2, "v_low": 0.0, "r_up": 50.0, "r_down": 50.0}
+    high, low = blocks.far_levels(dc, 50.0, 27.0)
+    assert high == pytest.approx(1.2 * 50 / 106, rel=1e-4)
+    assert low == 0.0
+    hot, _ = blocks.far_levels(dc, 50.0, 125.0)
+    assert hot < high
+
+
+def test_trimmed_edges_end_exactly_settled():
+    tau = np.arange(0, 600) * 2e-12
+    rise = 1 - np.exp(-np.clip(tau - 100e-12, 0, None) / 40e-12)
+    rise = bm.normalise_edge(rise, True)
+    fall = bm.normalise_edge(1 - rise, False)
+    start, r, f = bm.trim_edges(rise, fall, tol=0.01, tol_end=1e-3)
+    assert r[-1] == 1.0 and f[-1] == 0.0
+    assert abs(r[-3] - 1) <= 1e-3 and abs(r[-5] - 1) > 0.0
+    # the edge leaves 1 % at sample 51 (102 ps), the cut keeps two samples before it
+    assert start == 49
