@@ -1,0 +1,123 @@
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from huixt import logicsim  # noqa: E402
+from huixt.logiccheck import CheckError, read_records, summarise  # noqa: E402
+
+# Cases by the cocotb test that records them; reset_outputs records the reset test instead.
+CORNERS = ("typ", "slow", "fast")
+TESTS = {
+    **{f"bring_up_{o:02d}_{CORNERS[o % 3]}": [f"bring_up_{o:02d}_{CORNERS[o % 3]}"]
+       for o in range(16)},
+    "cal_fail_offset_high": ["cal_fail_offset_high"],
+    "cal_fail_offset_low": ["cal_fail_offset_low"],
+    "cal_fail_stuck_one": ["cal_fail_stuck_one"],
+    "cal_fail_stuck_zero": ["cal_fail_stuck_zero"],
+    "no_eye_closed": ["no_eye_closed"],
+    "no_eye_end_code": ["no_eye_end_code"],
+    "sideband_corrupt": ["sideband_corrupt"],
+    "sideband_dead": ["sideband_dead"],
+    **{f"timeout_step{s}": [f"timeout_step{s}"] for s in range(1, 7)},
+    "resets": ["reset_tx_after_ready", "reset_rx_after_ready", "reset_tx_during_scan",
+               "reset_rx_during_scan"],
+    "strong_coupling": ["strong_coupling"],
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_dir():
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) / "logic" if base else ROOT / "build" / "runs" / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# Rough cost of each test in whole bring-ups, for sharing the tests among the workers.
+COST = {"resets": 6.0, "strong_coupling": 4.0, "timeout_step4": 1.0, "timeout_step5": 1.0,
+        "timeout_step6": 1.0, **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
+
+
+def share(tests, workers):
+    groups = [[] for _ in range(workers)]
+    load = [0.0] * workers
+    for test in sorted(tests, key=lambda t: -COST.get(t, 0.1)):
+        i = load.index(min(load))
+        groups[i].append(test)
+        load[i] += COST.get(test, 0.1)
+    return [g for g in groups if g]
+
+
+def simulate(folder, tests, workers):
+    unknown = folder / "unknown.json"
+    if unknown.exists():
+        unknown.unlink()
+    logicsim.build(folder / "sim_build")
+    groups = share(tests, workers)
+    groups[0].insert(0, "reset_outputs")
+
+    def work(i):
+        records = folder / f"records{i}.jsonl"
+        if records.exists():
+            records.unlink()
+        env = {"LOGIC_RECORDS": str(records), "LOGIC_UNKNOWN": str(unknown)}
+        results = logicsim.run(folder / "sim_build", folder / f"run{i}", "logic_cases",
+                               testcases=groups[i], env=env)
+        return results, read_records(records) if records.exists() else []
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        done = list(pool.map(work, range(len(groups))))
+    results = {name: ok for part, _ in done for name, ok in part.items()}
+    records = [record for _, part in done for record in part]
+
+    if not results.get("reset_outputs") or not unknown.is_file():
+        raise BenchError("the reset test did not run to its end")
+    reset = json.loads(unknown.read_text())
+    if not isinstance(reset.get("unknown"), list) or reset.get("checked", 0) < 20:
+        raise BenchError(f"unreadable reset test result {unknown}")
+    expected = [case for test in tests for case in TESTS[test]]
+    crashed = {case for test in tests if not results.get(test, False) for case in TESTS[test]}
+    return summarise(records, expected, crashed), reset
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The logic's self-checking bench on the model.")
+    parser.add_argument("tests", nargs="*", help="run only these cocotb tests")
+    parser.add_argument("--workers", type=int, default=4, help="simulations side by side")
+    args = parser.parse_args(argv)
+    unknown_tests = sorted(set(args.tests) - set(TESTS))
+    if unknown_tests:
+        print(f"logic bench: no test {', '.join(unknown_tests)}", file=sys.stderr)
+        return 2
+    start = time.time()
+    try:
+        summary, reset = simulate(run_dir(), args.tests or list(TESTS), max(1, args.workers))
+    except (logicsim.SimError, CheckError, BenchError) as exc:
+        print(f"logic bench failed: {exc}", file=sys.stderr)
+        return 1
+    for miss in summary["misses"]:
+        print(f"# miss: {miss}")
+    for name in reset["unknown"]:
+        print(f"# unknown after reset: {name}, held {reset['held'][name]}, "
+              f"released {reset['released'][name]}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {len(args.tests or TESTS)} tests in {time.time() - start:.0f} s, "
+          f"{cpu.ru_utime + cpu.ru_stime:.0f} CPU s in the simulators")
+    print(f"failures = {summary['failures']}")
+    print(f"cases = {summary['cases']}")
+    print(f"unknown_outputs = {len(reset['unknown'])}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

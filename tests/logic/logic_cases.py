@@ -1,0 +1,368 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from huixt import model
+from huixt.logiccheck import PayloadChecker, expected_trim, unknown_outputs
+from logic_env import (CORE_NS, FAST_SCAN, STEP_READY, STICKY_SIDEBAND, Bench, Record,
+                       link_for)
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+STRONG_CHANNEL = CASES / "channel_strong_fext.toml"
+
+BRING_UP_CLOCKS = 120_000     # ample for a whole sequence at the bench's scan settings
+SHORT_CLOCKS = 6_000          # steps 1 and 2 with room for every sideband retry
+PAYLOAD_CLOCKS = 80
+# A RESET frame takes 60 core clocks. A TX reset can cut a frame in flight and the RESET frame
+# after it, and then the TX end sends RESET again after T_ACK (256): two frames and T_ACK.
+RESET_FRAME_CLOCKS = 2 * 64 + 256 + 40
+
+
+def params_path(corner):
+    return Path(os.environ.get("LOGIC_PARAMS_DIR", CASES)) / f"params_{corner}.json"
+
+
+# ---- SHARED CHECKS ----
+async def check_error(bench, record, code, what):
+    sticky = await bench.rx_read("STICKY")
+    err = await bench.rx_read("ERR_CODE")
+    status = await bench.rx_read("STATUS")
+    record.notes.update(err_code=f"{err:#04x}", sticky=f"{sticky:#05x}")
+    record.check(err == code, f"{what}: ERR_CODE {err:#04x}, expected {code:#04x}")
+    record.check(status & 7 == 0, f"{what}: STATUS.STEP {status & 7} after the error, expected 0")
+    record.check(int(bench.dut.ready.value) == 0, f"{what}: ready is high after the error")
+    kind = {1: 0, 2: 1, 3: 2, 4: 3, 5: 4}[code >> 4]
+    record.check(sticky >> kind & 1 == 1, f"{what}: STICKY {sticky:#05x} lacks bit {kind}")
+
+
+async def check_ready(bench, record, outcome, what, params=None):
+    """READY reached with clean stickies and payload words whole and in order; with params,
+    the trims against the code each slicer implies."""
+    if not record.check(outcome == "ready", f"{what}: ended in {outcome}, not READY"):
+        if outcome == "error":
+            record.notes["err_code"] = f"{await bench.rx_read('ERR_CODE'):#04x}"
+        return None
+    sticky = await bench.rx_read("STICKY")
+    record.check(sticky & 0x1F == 0, f"{what}: STICKY {sticky:#05x} at READY")
+    status = await bench.rx_read("STATUS")
+    record.check(status & 7 == STEP_READY and status >> 10 & 1,
+                 f"{what}: STATUS {status:#06x} at READY (step 7 and LOCKED expected)")
+    codes = await bench.codes()
+    record.notes.setdefault("codes", []).append(codes)
+    record.check(bench.lane.unknown_ticks == 0,
+                 f"{what}: the lane read unknown values on {bench.lane.unknown_ticks} ticks")
+
+    bench.lane.payload = PayloadChecker()
+    checker = await bench.payload_run(PAYLOAD_CLOCKS)
+    record.check(checker.received >= PAYLOAD_CLOCKS // 2,
+                 f"{what}: {checker.received} payload words in {PAYLOAD_CLOCKS} core clocks")
+    record.check(not checker.misses, f"{what}: {len(checker.misses)} payload words out of "
+                 f"order, first: {checker.misses[:1]}")
+
+    if params is not None:
+        check_trims(bench, record, params, codes, what)
+    return codes
+
+
+def check_trims(bench, record, params, codes, what):
+    """Each calibration's kept trim against the codes the model's slicer can give, with the
+    model's own trim shift at the Vref code of that calibration."""
+    decider = bench.lane.decider
+    volts = params["vref"]["volts"]
+    noise = params["noise_rms"]
+    ends = bench.lane.cal_ends
+    for k in range(2):
+        kept = [(trim, vref) for slicer, trim, vref in ends if slicer == k]
+        if not record.check(len(kept) == 2, f"{what}: slicer {k} calibrated {len(kept)} times, "
+                            f"expected 2"):
+            continue
+        kept[1] = (codes[f"trim{k}"], kept[1][1])
+        for n, (trim, vref) in enumerate(kept, 1):
+            shifts = [decider.trim_shift(k, c, volts[vref]) for c in range(32)]
+            likely, allowed = expected_trim(params["slicer"][k]["offset"], shifts, noise)
+            record.check(trim in allowed,
+                         f"{what}: calibration {n} of slicer {k} at Vref {vref} kept trim {trim},"
+                         f" the model implies {likely} "
+                         f"(allowed {sorted(c for c in allowed if c is not None)})")
+
+
+async def wait_reset_acked(bench, limit_clocks=2_000):
+    """Until the TX end's RESET frame is acknowledged, so the RX end has restarted on it."""
+    waited = 0
+    while waited < limit_clocks:
+        if not (await bench.tx_read("STATUS")) >> 2 & 1:
+            return True
+        await Timer(50 * CORE_NS, "ns")
+        waited += 53
+    return False
+
+
+async def start_case(dut, record, params_file, seed, offset=0, stuck=None, change=None,
+                     channel=None, settings=FAST_SCAN):
+    link, params = link_for(params_file, channel, change)
+    bench = Bench(dut)
+    await bench.start(link, seed, offset=offset, stuck=stuck, settings=settings)
+    record.check(await wait_reset_acked(bench), "the TX end's RESET frame was not acknowledged")
+    return bench, link, params
+
+
+# ---- RESET TEST ----
+TX_OUTPUTS = ["word", "payload_take", "xt_sgn", "xt_mag", "pden", "phase", "tx_sb_out",
+              "tx_prdata", "tx_pready", "tx_pslverr"]
+RX_OUTPUTS = ["rx_word", "rx_valid", "vref_code", "trim0", "trim1", "cal0", "cal1", "ready",
+              "error", "rx_sb_out", "rx_prdata", "rx_pready", "rx_pslverr"]
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Runs first, before any case has driven the ends: every output known after reset."""
+    bench = Bench(dut)
+    bench.idle_drives()
+    await Timer(3 * CORE_NS, "ns")
+    dut.tx_rst_n.value = 0
+    dut.rx_rst_n.value = 0
+    await Timer(6 * CORE_NS, "ns")
+    held = {name: str(getattr(dut, name).value) for name in TX_OUTPUTS + RX_OUTPUTS}
+    dut.tx_rst_n.value = 1
+    dut.rx_rst_n.value = 1
+    await Timer(6 * CORE_NS, "ns")
+    released = {name: str(getattr(dut, name).value) for name in TX_OUTPUTS + RX_OUTPUTS}
+    unknown = sorted(set(unknown_outputs(held)) | set(unknown_outputs(released)))
+    with open(os.environ["LOGIC_UNKNOWN"], "w") as out:
+        json.dump({"checked": len(held), "unknown": unknown,
+                   "held": held, "released": released}, out)
+
+
+# ---- CALIBRATION THAT CAN'T SUCCEED ----
+async def cal_fail(dut, name, code, change=None, stuck=None):
+    record = Record(name)
+    typ = model.load_params(params_path("typ"))
+    change = {key: value(typ) for key, value in (change or {}).items()}
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 21, change=change,
+                                   stuck=stuck)
+    outcome = await bench.wait_done(SHORT_CLOCKS)
+    if record.check(outcome == "error", f"ended in {outcome}, expected CAL_FAIL"):
+        await check_error(bench, record, code, "calibration")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def cal_fail_offset_high(dut):
+    """Slicer 0 offset above the trim range: no code reaches 8 ones."""
+    await cal_fail(dut, "cal_fail_offset_high", 0x30,
+                   change={"slicer.0.offset": lambda p: 0.015 - p["slicer"][0]["trim_cal"][31]})
+
+
+@cocotb.test()
+async def cal_fail_offset_low(dut):
+    """Slicer 1 offset below the trim range: code 0 already gives ones."""
+    await cal_fail(dut, "cal_fail_offset_low", 0x31,
+                   change={"slicer.1.offset": lambda p: -0.015 - p["slicer"][1]["trim_cal"][0]})
+
+
+@cocotb.test()
+async def cal_fail_stuck_one(dut):
+    await cal_fail(dut, "cal_fail_stuck_one", 0x30, stuck=(0, 1))
+
+
+@cocotb.test()
+async def cal_fail_stuck_zero(dut):
+    await cal_fail(dut, "cal_fail_stuck_zero", 0x31, stuck=(1, 0))
+
+
+# ---- CLOSED EYE ----
+async def no_eye(dut, name, change):
+    record = Record(name)
+    typ = model.load_params(params_path("typ"))
+    change = {key: value(typ) for key, value in change.items()}
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 31, change=change)
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    if record.check(outcome == "error", f"ended in {outcome}, expected NO_EYE"):
+        await check_error(bench, record, 0x41, "closed eye")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def no_eye_closed(dut):
+    """VREF wandering over most of the swing at the sampling instants: no error-free Vref
+    window. Calibration compares VREF with itself and still succeeds."""
+    await no_eye(dut, "no_eye_closed", {"vref_ripple_pp": lambda p: 0.6})
+
+
+@cocotb.test()
+async def no_eye_end_code(dut):
+    """A Vref ladder squeezed to half its range: the window runs into code 127."""
+    await no_eye(dut, "no_eye_end_code",
+                 {"vref.volts": lambda p: [0.5 * v for v in p["vref"]["volts"]]})
+
+
+# ---- BRING-UP AND WORD ALIGNMENT AT EVERY BIT OFFSET ----
+# Each offset is a whole bring-up, and the corners take turns, so every corner is brought up
+# several times at different offsets.
+CORNERS = ("typ", "slow", "fast")
+
+
+def alignment_name(offset):
+    return f"bring_up_{offset:02d}_{CORNERS[offset % 3]}"
+
+
+async def bring_up(dut, offset):
+    corner = CORNERS[offset % 3]
+    record = Record(alignment_name(offset))
+    bench, _, params = await start_case(dut, record, params_path(corner), 100 + offset,
+                                        offset=offset)
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    codes = await check_ready(bench, record, outcome, f"{corner}, offset {offset}", params)
+    if codes is not None:
+        align = await bench.rx_read("ALIGN")
+        record.notes["align"] = align & 0xF
+        record.check(align >> 8 & 1 == 1, f"ALIGN {align:#05x} not LOCKED at READY")
+        record.notes["windows"] = await bench.windows()
+    bench.stop_lane()
+    record.write()
+
+
+def _bring_up_case(offset):
+    async def case(dut):
+        await bring_up(dut, offset)
+    case.__name__ = case.__qualname__ = alignment_name(offset)
+    return cocotb.test()(case)
+
+
+for _offset in range(16):
+    globals()[alignment_name(_offset)] = _bring_up_case(_offset)
+
+
+# ---- SIDEBAND ----
+@cocotb.test()
+async def sideband_corrupt(dut):
+    """The first frame each way fails its parity: dropped, sent again, and the sequence goes
+    on."""
+    record = Record("sideband_corrupt")
+    link, _ = link_for(params_path("typ"))
+    bench = Bench(dut)
+    bench.idle_drives()
+    bench.start_lane(link, 41)
+    dut.sb_tx_corrupt.value = 1
+    dut.sb_rx_corrupt.value = 1
+    await bench.reset()
+    record.check(await bench.wait_step(2, SHORT_CLOCKS), "the sequence did not reach step 2")
+    record.check(int(dut.error.value) == 0, "error raised after a corrupted frame")
+    counts = {"rx_drop": await bench.rx_read("SB_DROP"), "rx_retry": await bench.rx_read("SB_RETRY"),
+              "tx_drop": await bench.tx_read("SB_DROP"), "tx_retry": await bench.tx_read("SB_RETRY")}
+    record.notes.update(counts)
+    for name, value in counts.items():
+        record.check(value >= 1, f"{name} = {value}, expected at least 1")
+    record.check(await bench.tx_read("STICKY") & STICKY_SIDEBAND == 0, "TX end SIDEBAND set")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def sideband_dead(dut):
+    """The RX-to-TX wire held idle: neither end hears an ACK."""
+    record = Record("sideband_dead")
+    link, _ = link_for(params_path("typ"))
+    bench = Bench(dut)
+    bench.idle_drives()
+    bench.start_lane(link, 42)
+    dut.sb_rx_dead.value = 1
+    await bench.reset()
+    outcome = await bench.wait_done(SHORT_CLOCKS)
+    if record.check(outcome == "error", f"ended in {outcome}, expected SIDEBAND"):
+        await check_error(bench, record, 0x21, "dead sideband")
+    await Timer(1_500 * CORE_NS, "ns")
+    tx_sticky = await bench.tx_read("STICKY")
+    record.check(tx_sticky & STICKY_SIDEBAND, f"TX STICKY {tx_sticky:#05x} lacks SIDEBAND")
+    bench.stop_lane()
+    record.write()
+
+
+# ---- TIME-OUT IN EACH STEP ----
+TIMEOUT_CLOCKS = {1: 20, 2: 50, 3: 200, 4: 50, 5: 20, 6: 20}
+
+
+async def timeout(dut, step):
+    record = Record(f"timeout_step{step}")
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 50 + step)
+    # Written while step 1 runs: step 1 then times out at once, a later step when it comes.
+    await bench.rx_write(f"T_STEP{step}", TIMEOUT_CLOCKS[step])
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    if record.check(outcome == "error", f"ended in {outcome}, expected TIMEOUT"):
+        await check_error(bench, record, 0x10 + step, f"step {step} time-out")
+    bench.stop_lane()
+    record.write()
+
+
+def _timeout_case(step):
+    async def case(dut):
+        await timeout(dut, step)
+    case.__name__ = case.__qualname__ = f"timeout_step{step}"
+    return cocotb.test()(case)
+
+
+for _step in range(1, 7):
+    globals()[f"timeout_step{_step}"] = _timeout_case(_step)
+
+
+# ---- EACH END RESET ALONE ----
+@cocotb.test()
+async def resets(dut):
+    """One link through four resets: each end alone after READY, then each end alone during
+    the margin scan of a restarted sequence."""
+    names = ["reset_tx_after_ready", "reset_rx_after_ready", "reset_tx_during_scan",
+             "reset_rx_during_scan"]
+    records = [Record(name) for name in names]
+    first = Record("resets_start")
+    bench, _, _ = await start_case(dut, first, params_path("typ"), 61, offset=3)
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    ready = outcome == "ready"
+    for record in records:
+        record.check(ready, f"the link did not reach READY before the reset ({outcome})")
+        record.misses += first.misses
+
+    for record, (end, during) in zip(records, [("tx", False), ("rx", False), ("tx", True),
+                                               ("rx", True)]):
+        if record.misses:
+            continue
+        if during:
+            await bench.rx_write("CTRL", 1)
+            if not record.check(await bench.wait_step(3, 20_000, poll_clocks=20),
+                                "the restarted sequence did not reach the margin scan"):
+                continue
+        await bench.reset(ends=(end,))
+        if end == "rx":
+            await bench.configure(FAST_SCAN)
+        dropped = await bench.wait_not_ready(RESET_FRAME_CLOCKS)
+        record.check(dropped, f"ready still high {RESET_FRAME_CLOCKS} core clocks after the "
+                     f"{end} reset")
+        outcome = await bench.wait_done(BRING_UP_CLOCKS)
+        await check_ready(bench, record, outcome, f"after the {end} reset")
+    bench.stop_lane()
+    for record in records:
+        record.write()
+
+
+# ---- STRONG COUPLING: THE SCAN'S CODE AGAINST THE MODEL'S ----
+@cocotb.test()
+async def strong_coupling(dut):
+    record = Record("strong_coupling")
+    bench, link, _ = await start_case(dut, record, params_path("typ"), 71,
+                                      channel=str(STRONG_CHANNEL))
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    codes = await check_ready(bench, record, outcome, "strong coupling")
+    if codes is not None:
+        best = link.best_code()
+        record.notes["model_best"] = list(best)
+        record.notes["windows"] = await bench.windows()
+        record.check((codes["xt_sgn"], codes["xt_mag"]) == tuple(best),
+                     f"scan chose SGN {codes['xt_sgn']} MAG {codes['xt_mag']}, the model's best "
+                     f"code is {tuple(best)}")
+    bench.stop_lane()
+    record.write()
