@@ -34,7 +34,7 @@ PHASES = 512
 BIN = 1e-4
 WINDOW = 0.06
 CURSOR_FLOOR = 5e-5
-FAST = dict(phases=128, bin=2e-4, window=0.04)
+FAST = dict(phases=128, bin=2e-4, window=0.04, floor=1e-2)
 
 
 class ModelError(ValueError):
@@ -350,33 +350,34 @@ def quantize(values: np.ndarray, bin_v: float, decided: int) -> np.ndarray:
     return q
 
 
-def statistical_eye(values: np.ndarray, prob_fn, phases: np.ndarray, ui: float, noise: float,
-                    rj: float, band: float, sample: np.ndarray, decided: int,
-                    bin_v: float = BIN, window: float = WINDOW, meta: dict | None = None) -> Eye:
-    """The 1e-12 eye of contributions values[m, s_prev, s, p] (V) at phases p. Step m
-    of values moves the chain into state probabilities prob_fn(bit)[m + 1]; step
-    decided - 1 holds the decided UI."""
+def statistical_eye(values_at, prob_fn, points: int, ui: float, noise: float, rj: float,
+                    band: float, sample, decided: int, bin_v: float = BIN,
+                    window: float = WINDOW, meta: dict | None = None) -> Eye:
+    """The 1e-12 eye at `points` phases across one UI. values_at(phases) gives the
+    contributions [m, s_prev, s, phase] (V); step m moves the chain into the state
+    probabilities prob_fn(bit)[m + 1], and step decided - 1 holds the decided UI.
+    The phases run past both ends of the UI by the jitter's reach, so the mixture over
+    jitter sees the neighbouring UIs' edges rather than a wrapped copy of its own."""
+    step = ui / points
+    jk = gaussian_kernel(rj, step)
+    reach = jk.size // 2
+    wide = (np.arange(points + 2 * reach) - reach) * step
+    phases = wide[reach:reach + points]
+
     width = int(round(window / bin_v))
-    q = quantize(values, bin_v, decided)
+    q = quantize(values_at(wide), bin_v, decided)
     b1, h1 = lower_tail(q, prob_fn(1), width)
     b0, h0 = lower_tail(-q, prob_fn(0), width)
+    noiseless = ((b1 + b0) * bin_v)[reach:reach + points]      # min ones - max zeros
 
-    # noiseless worst case from the same chains
-    noiseless = (b1 + b0) * bin_v                         # min ones - max zeros
     kernel = gaussian_kernel(noise, bin_v)
-    half = kernel.size // 2
-    lo_grid = int(np.min(-b0)) - width
-    hi_grid = int(np.max(b1)) + width
-    grid = np.arange(lo_grid, hi_grid + 1)
+    grid = np.arange(int(np.min(-b0)) - width, int(np.max(b1)) + width + 1)
     t1 = tail_cdf(b1, h1, kernel, width, grid)                    # P(one < g)
     t0 = tail_cdf(b0, h0, kernel, width, -grid[::-1])[:, ::-1]    # P(zero > g)
 
-    # random jitter: the sampling instant moves, a mixture over phase
-    step = phases[1] - phases[0]
-    jk = gaussian_kernel(rj, step)
-    if jk.size > 1:
-        t1 = circular_mix(t1, jk)
-        t0 = circular_mix(t0, jk)
+    # random jitter moves the sampling instant: a mixture over phase
+    t1 = mix(t1, jk, points)
+    t0 = mix(t0, jk, points)
 
     # VREF band: the threshold may sit anywhere in it
     nb = int(round(band / 2 / bin_v))
@@ -391,17 +392,19 @@ def statistical_eye(values: np.ndarray, prob_fn, phases: np.ndarray, ui: float, 
     best = int(np.argmax(heights))
     height = float(heights[best])
 
-    # widest horizontal line of the contour
-    lines = np.linspace(np.min(v0[np.isfinite(v0)]), np.max(v1[np.isfinite(v1)]), 400)
-    widths = np.array([open_run(v1, v0, v, None)[0] for v in lines]) * step / ui
-    k = int(np.argmax(widths))
-    threshold = float(lines[k])
-    eye_width = float(widths[k])
+    # widest line of the contour
+    if height > 0:
+        lines = np.linspace(np.min(v0[heights > 0]), np.max(v1[heights > 0]), 300)
+        widths = np.array([open_run(v1, v0, v, None)[0] for v in lines]) * step / ui
+        k = int(np.argmax(widths))
+        threshold, eye_width = float(lines[k]), float(widths[k])
+    else:
+        threshold, eye_width = float(0.5 * (v1[best] + v0[best])), 0.0
 
     margins, centres = [], []
-    for t in sample:
-        pos = (t % ui) / step
-        i = int(round(pos)) % phases.size
+    for t in np.asarray(sample, float):
+        pos = t / step
+        i = int(np.clip(round(pos), 0, points - 1))
         centre = 0.5 * (v1[i] + v0[i]) if heights[i] > 0 else threshold
         centres.append(float(centre))
         margins.append(float(sample_margin(v1, v0, centre, pos) * step / ui))
@@ -417,11 +420,12 @@ def statistical_eye(values: np.ndarray, prob_fn, phases: np.ndarray, ui: float, 
                bathtub=log_ber[:, col], heights=heights, ui=ui)
 
 
-def circular_mix(t: np.ndarray, kernel: np.ndarray) -> np.ndarray:
-    half = kernel.size // 2
-    out = np.zeros_like(t)
+def mix(t: np.ndarray, kernel: np.ndarray, points: int) -> np.ndarray:
+    """Rows reach..reach + points of t mixed over the kernel's phase offsets."""
+    reach = kernel.size // 2
+    out = np.zeros((points,) + t.shape[1:])
     for j, w in enumerate(kernel):
-        out += w * np.roll(t, j - half, axis=0)
+        out += w * t[j:j + points]
     return out
 
 
@@ -456,70 +460,48 @@ def boundary(tail: np.ndarray, volts: np.ndarray, rising: bool) -> np.ndarray:
     return out
 
 
-def _margin_curve(v1, v0, v):
-    return np.minimum(v1 - v, v - v0)
-
-
-def _edges(d: np.ndarray):
-    """Open runs of d > 0 on a circle of d.size phases, ends interpolated: list of
-    (start, stop) in phase steps, stop > start, possibly beyond d.size."""
-    n = d.size
+def open_runs(v1: np.ndarray, v0: np.ndarray, v: float) -> list:
+    """Phase intervals (in steps, ends interpolated) where v lies inside the opening."""
+    d = np.minimum(v1 - v, v - v0)
     is_open = d > 0
-    if is_open.all():
-        return [(0.0, float(n))]
-    if not is_open.any():
-        return []
     runs = []
-    first_closed = int(np.argmin(is_open))
-    i = first_closed
-    k = 0
-    while k < n:
-        j = (i + 1) % n
-        if not is_open[i] and is_open[j]:
-            a, b = d[i], d[j]
-            start = i + (a / (a - b) if np.isfinite(a) and a != b else 1.0)
-            length = 0
-            while is_open[(j + length) % n]:
-                length += 1
-            e0 = (j + length - 1) % n
-            e1 = (j + length) % n
-            a, b = d[e0], d[e1]
-            stop = (j + length - 1) + (a / (a - b) if np.isfinite(b) and a != b else 0.0)
-            runs.append((start if start >= i else start + n, stop if stop >= start else stop + n))
-        i = j
-        k += 1
+    i, n = 0, d.size
+    while i < n:
+        if not is_open[i]:
+            i += 1
+            continue
+        j = i
+        while j + 1 < n and is_open[j + 1]:
+            j += 1
+        start = i - d[i] / (d[i] - d[i - 1]) if i > 0 and np.isfinite(d[i - 1]) else float(i)
+        stop = j + d[j] / (d[j] - d[j + 1]) if j + 1 < n and np.isfinite(d[j + 1]) else float(j)
+        runs.append((start, stop))
+        i = j + 1
     return runs
 
 
 def open_run(v1, v0, v, pos):
     """Length (phase steps) of the longest open run at threshold v, or of the run that
-    holds phase pos, with its start and stop."""
-    runs = _edges(_margin_curve(v1, v0, v))
+    holds phase pos, with its ends."""
+    runs = open_runs(v1, v0, v)
+    if pos is not None:
+        runs = [r for r in runs if r[0] <= pos <= r[1]]
     if not runs:
         return 0.0, None, None
-    if pos is None:
-        a, b = max(runs, key=lambda r: r[1] - r[0])
-        return b - a, a, b
-    n = v1.size
-    for a, b in runs:
-        for shift in (0, n, -n):
-            if a <= pos + shift <= b:
-                return b - a, a - shift, b - shift
-    return 0.0, None, None
+    a, b = max(runs, key=lambda r: r[1] - r[0])
+    return b - a, a, b
 
 
 def sample_margin(v1, v0, v, pos) -> float:
-    """Phase steps from pos to the nearer end of its open run at v; negative (distance
-    to the nearest open run) when pos is closed."""
-    length, a, b = open_run(v1, v0, v, pos)
+    """Phase steps from pos to the nearer end of its open run at v; negative (the
+    distance to the nearest open run) when pos is closed."""
+    _, a, b = open_run(v1, v0, v, pos)
     if a is not None:
         return min(pos - a, b - pos)
-    runs = _edges(_margin_curve(v1, v0, v))
-    n = v1.size
+    runs = open_runs(v1, v0, v)
     if not runs:
-        return -float(n)
-    dist = min(min(abs(pos + s - a), abs(pos + s - b)) for a, b in runs for s in (0, n, -n))
-    return -dist
+        return -float(v1.size)
+    return -min(min(abs(pos - a), abs(pos - b)) for a, b in runs)
 
 
 # LINK
@@ -614,19 +596,25 @@ class Link:
         self._cursor_span()
 
     def _cursor_span(self):
-        """Past UIs whose responses have not settled within CURSOR_FLOOR at the slicer,
-        and future UIs whose responses have already begun."""
+        """Past UIs whose responses have not settled within CURSOR_FLOOR at the slicer
+        (and within the coarse ranking's floor), and future UIs whose responses have
+        already begun."""
         waves = [self.victim_rise.v, self.victim_fall.v] + [w.v for w in self.fext_rise]
         tau = (np.arange(N_RECORD) - N_LEAD) * DT
-        post = 1
-        while post < 400:
-            sel = tau >= self.d50 + (post - 1) * self.ui
-            if max(np.max(np.abs(w[sel] - w[-1])) for w in waves) < CURSOR_FLOOR:
-                break
-            post += 1
+
+        def settled(floor):
+            post = 1
+            while post < 400:
+                sel = tau >= self.d50 + (post - 1) * self.ui
+                if max(np.max(np.abs(w[sel] - w[-1])) for w in waves) < floor:
+                    break
+                post += 1
+            return post
+        post = settled(CURSOR_FLOOR)
+        self.post_fast = settled(FAST["floor"])
         pre = 1
         while pre < 4:
-            sel = tau < self.d50 + self.ui - (pre + 1) * self.ui
+            sel = tau < self.d50 + self.ui + 50e-12 - (pre + 1) * self.ui
             if not sel.any() or max(np.max(np.abs(w[sel])) for w in waves) < CURSOR_FLOOR:
                 break
             pre += 1
@@ -731,9 +719,9 @@ class Link:
         if not isinstance(mag, (int, np.integer)) or not 0 <= mag < CODES:
             raise ModelError(f"magnitude must be 0..15, not {mag!r}")
 
-    def _state_prob(self, quiet: bool):
-        steps = self.post + 1 + self.pre
-        decided = self.post + 1                       # step index of UI 0
+    def _state_prob(self, quiet: bool, post: int):
+        steps = post + 1 + self.pre
+        decided = post + 1                            # step index of UI 0
         base = np.full(STATES, 1.0 / STATES)
         if quiet:
             base = np.where(BITS[:, 1] + BITS[:, 2] == 0, 0.5, 0.0)
@@ -756,14 +744,17 @@ class Link:
             raise ModelError(f"aggressors must be prbs or quiet, not {aggressors!r}")
         quiet = aggressors == "quiet"
         opts = FAST if fast else dict(phases=PHASES, bin=BIN, window=WINDOW)
-        phases = np.arange(opts["phases"]) * self.ui / opts["phases"]
-        m = np.arange(-self.post, self.pre + 1)
-        tau = self.d50 + phases[None, :] - m[:, None] * self.ui
-        values = np.moveaxis(self.contributions(tau, sgn, mag, quiet), 1, -1)
+        post = self.post_fast if fast else self.post
+        m = np.arange(-post, self.pre + 1)
+
+        def values_at(phases):
+            tau = self.d50 + phases[None, :] - m[:, None] * self.ui
+            return np.moveaxis(self.contributions(tau, sgn, mag, quiet), 1, -1)
+
         p = self.params
-        return statistical_eye(values, self._state_prob(quiet), phases, self.ui, p["noise_rms"],
-                               p["rj_rms"], self.vref_band, p["timing"]["sample"],
-                               decided=self.post + 1, bin_v=opts["bin"], window=opts["window"],
+        return statistical_eye(values_at, self._state_prob(quiet, post), opts["phases"], self.ui,
+                               p["noise_rms"], p["rj_rms"], self.vref_band, p["timing"]["sample"],
+                               decided=post + 1, bin_v=opts["bin"], window=opts["window"],
                                meta={"sgn": sgn, "mag": mag, "aggressors": aggressors})
 
     def lift(self, sgn: int, mag: int, reference: Eye | None = None, eye: Eye | None = None) -> dict:
@@ -775,11 +766,12 @@ class Link:
                 "width_ui": e.width - base.width}
 
     def best_code(self, candidates: int = 4) -> tuple[int, int]:
-        """(SGN, magnitude) with the widest 1e-12 eye, then the highest, then the
-        smallest magnitude. All codes are ranked on a coarse eye; the leaders are
-        ranked again on the full one."""
+        """(SGN, magnitude) with the widest 1e-12 eye in whole training phase steps
+        (1/64 UI, what the margin scan resolves), then the highest, then the smallest
+        magnitude. All codes are ranked on a coarse eye (fewer phases, coarser bins, the
+        tail cut at 10 mV, which every code shares); the leaders again on the full eye."""
         def key(e):
-            return (round(e.width, 3), round(e.height * 1e3, 1), -e.mag)
+            return (math.floor(e.width * PHASE_STEPS + 1e-9), round(e.height * 1e3, 1), -e.mag)
         coarse = [self.eye(s, m, fast=True) for s in (0, 1) for m in range(CODES) if m or s]
         coarse.sort(key=key, reverse=True)
         leaders = {(e.sgn, e.mag) for e in coarse[:candidates]} | {(1, 0)}
