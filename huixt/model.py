@@ -940,3 +940,97 @@ class DecisionLane:
         self.sent += n
         self.slicer = (self.slicer + n) % 2
         return out
+
+
+# FIGURES
+
+def plot(path: Path, eye: Eye, quiet: Eye, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (left, right) = plt.subplots(1, 2, figsize=(10.0, 3.8), dpi=100)
+    x = eye.phases / eye.ui
+    levels = [-12, -9, -6, -3]
+    c = left.contourf(x, eye.volts * 1e3, eye.log_ber.T, levels=[-300] + levels + [0],
+                      cmap="Blues_r")
+    left.contour(x, eye.volts * 1e3, eye.log_ber.T, levels=[-12], colors="C3")
+    left.contour(x, quiet.volts * 1e3, quiet.log_ber.T, levels=[-12], colors="k",
+                 linestyles=":")
+    left.set_xlabel("phase from the UI start (UI)")
+    left.set_ylabel("slicer input (mV)")
+    left.set_title("log10 BER; red 1e-12, dotted: aggressors quiet", fontsize=8)
+    fig.colorbar(c, ax=left)
+    right.plot(x, eye.bathtub, label=f"SGN {eye.sgn}, magnitude {eye.mag}")
+    right.plot(quiet.phases / quiet.ui, quiet.bathtub, ":", color="k", label="aggressors quiet")
+    right.axhline(-12, color="C3", lw=0.8)
+    right.set_ylim(-16, 0)
+    right.set_xlabel("phase from the UI start (UI)")
+    right.set_ylabel(f"log10 BER at {eye.threshold * 1e3:.0f} mV")
+    right.legend(fontsize=7)
+    right.grid(True, alpha=0.3)
+    fig.suptitle(title, fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def report(link: Link, code: tuple[int, int], best: bool) -> tuple[list[str], dict]:
+    p = link.params
+    zero = link.eye(code[0], 0)
+    trained = link.eye(*code)
+    quiet = link.eye(code[0], 0, "quiet")
+    lift = link.lift(*code, reference=zero, eye=trained)
+    lines = [f"corner = {p['corner']}", f"origin = {p['origin']}",
+             f"channel = {link.description}",
+             f"fext_peak_pct = {100 * link.fext_peak[0]:.2f}",
+             f"far_end_swing_mv = {link.swing * 1e3:.1f}",
+             f"cursors = {link.post} past, {link.pre} ahead",
+             f"assumed = {zero.assumed}"]
+    for name, e in (("code0", zero), ("trained", trained), ("quiet", quiet)):
+        lines += [f"{name}_code = {e.sgn} {e.mag}",
+                  f"{name}_eye_height_mv = {e.height * 1e3:.1f}",
+                  f"{name}_eye_width_ui = {e.width:.4f}",
+                  f"{name}_margin_ui = {e.margin:.4f}",
+                  f"{name}_noiseless_height_mv = {e.noiseless_height * 1e3:.1f}"]
+    lines += [f"lift_height_mv = {lift['height_mv']:.2f}",
+              f"lift_height_pct = {lift['height_pct']:.2f}",
+              f"lift_width_ui = {lift['width_ui']:.4f}",
+              f"crosstalk_cost_height_mv = {(quiet.height - zero.height) * 1e3:.1f}",
+              f"crosstalk_cost_width_ui = {quiet.width - zero.width:.4f}"]
+    if best:
+        sgn, mag = link.best_code()
+        e = trained if (sgn, mag) == tuple(code) else link.eye(sgn, mag)
+        b = link.lift(sgn, mag, reference=zero, eye=e)
+        lines += [f"best_code = {sgn} {mag}", f"best_lift_height_mv = {b['height_mv']:.2f}",
+                  f"best_lift_height_pct = {b['height_pct']:.2f}",
+                  f"best_lift_width_ui = {b['width_ui']:.4f}"]
+    return lines, {"trained": trained, "quiet": quiet}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="The model's 1e-12 eye at one corner")
+    ap.add_argument("params")
+    ap.add_argument("--channel", default=None)
+    ap.add_argument("--code", nargs=2, type=int, default=[1, 10], metavar=("SGN", "MAG"))
+    ap.add_argument("--best", action="store_true", help="also rank every code")
+    ap.add_argument("--plot", default=None, help="PNG of the contour and bathtub")
+    a = ap.parse_args(argv)
+    try:
+        link = Link(a.params, channel_toml=a.channel)
+        lines, eyes = report(link, tuple(a.code), a.best)
+    except ModelError as e:
+        print(f"model failed: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    if a.plot:
+        e = eyes["trained"]
+        plot(Path(a.plot), e, eyes["quiet"],
+             f"model (huixt/model.py), {link.params['corner']}, {a.params}, {link.description.name}\n"
+             f"{e.summary()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -140,3 +140,24 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
 - The loop bench's reset check found outputs unknown that were known: Icarus 13 gives $isunknown
   of a concatenation as true for some known values. Fix: one XOR reduction a port, compared with x.
 - Icarus refused an enum ternary in the sequencer ("requires an explicit cast"). Fix: if/else.
+
+## Statistical model (huixt/model.py, channel/fit.py)
+- The vector fit of the skin law down to 1 MHz placed a pole at 1.0 MHz, and the far-end step
+  still lacked 5 mV of its level 64 UIs after the edge. The ladder follows the law only from its
+  f_min and runs to R_dc below it. Fix: the fit takes DC from R_dc and the points below f_min from
+  the ladder's own skin network (lowest pole 4.8 MHz). The tail still needs about 200 past
+  cursors to settle within 50 uV.
+- With the fit's DC enforcement on, the worst S error rose from 0.002 to 0.02-0.05. Fix: DC
+  enforcement off. The DC error is 3e-5, and the model scales the far-end swing to the DC levels
+  anyway.
+- Rounding each cursor to the 0.1 mV bin dropped the tail, whose cursors are 0.01 to 0.3 mV.
+  Fix: running sums outward from the decided UI are rounded, so a long run keeps its sum within
+  one bin.
+- The jitter mixture first wrapped round the UI and mixed the eye's right end with its own
+  rising edge. Fix: the phases run past both ends of the UI by the jitter's reach.
+- The first eye took 11 s, half of it in grouping equal shifts with np.unique. Fix: groups keyed
+  by the shift rows' bytes, and each state's window narrowed to what it can still reach.
+- No code widens the eye, on the product channel or on a stronger-coupled test channel (21 %
+  FEXT). The push lifts ones only, and its post-cursor delays the next falling edge. The best
+  code gains about 1 mV of height at a cost of under 0.001 UI of width. The test that asks for a
+  wider eye is kept as a listed miss.
