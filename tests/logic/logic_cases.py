@@ -17,9 +17,9 @@ STRONG_CHANNEL = CASES / "channel_strong_fext.toml"
 BRING_UP_CLOCKS = 120_000     # ample for a whole sequence at the bench's scan settings
 SHORT_CLOCKS = 6_000          # steps 1 and 2 with room for every sideband retry
 PAYLOAD_CLOCKS = 80
-# A RESET frame takes 60 core clocks. A TX reset can cut a frame in flight and the RESET frame
-# after it, and then the TX end sends RESET again after T_ACK (256): two frames and T_ACK.
-RESET_FRAME_CLOCKS = 2 * 64 + 256 + 40
+# A frame takes 60 core clocks. A TX reset that cuts a frame in flight also loses the RESET
+# frame behind it; the TX end sends RESET again after T_ACK (256), possibly behind an ACK.
+RESET_FRAME_CLOCKS = 4 * 64 + 256
 
 
 def params_path(corner):
@@ -339,7 +339,10 @@ async def resets(dut):
         await bench.reset(ends=(end,))
         if end == "rx":
             await bench.configure(FAST_SCAN)
+        before = cocotb.utils.get_sim_time("ns")
         dropped = await bench.wait_not_ready(RESET_FRAME_CLOCKS)
+        record.notes["ready_low_after_clocks"] = round(
+            (cocotb.utils.get_sim_time("ns") - before) / CORE_NS)
         record.check(dropped, f"ready still high {RESET_FRAME_CLOCKS} core clocks after the "
                      f"{end} reset")
         outcome = await bench.wait_done(BRING_UP_CLOCKS)
