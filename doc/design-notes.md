@@ -161,3 +161,30 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   FEXT). The push lifts ones only, and its post-cursor delays the next falling edge. The best
   code gains about 1 mV of height at a cost of under 0.001 UI of width. The test that asks for a
   wider eye is kept as a listed miss.
+
+## Logic bench (tests/logic/, benches/logic.py, huixt/train.py)
+- The lane read its 92-bit input vector through cocotb's per-bit value check, about 5 s of a
+  26 s bring-up. Fix: the binary string is parsed whole.
+- One model call a core word cost more in fixed overhead than in decisions. Fix: four core words
+  a call, with the RX codes of that moment, so a Vref or trim change reaches din within about
+  five core clocks, inside the 12 that the sequence waits.
+- The first closed-eye case raised the model's noise to 0.25 V rms, and calibration failed first
+  (CAL_FAIL 0x31), since the noise reaches CAL decisions too. Fix: VREF ripple of 0.6 V peak to
+  peak, which only data decisions see; the case now ends in NO_EYE 0x41.
+- Writing T_STEP1 during step 1 ends step 1 at once, so a RESTART written after it read the
+  error of the first run. Fix: each time-out register is written during step 1 with no RESTART.
+- A TX reset at the rising edge of ready cut the ACK of SET_MODE PAYLOAD on the wire. The RX
+  receiver dropped the cut frame together with the RESET frame behind it, and restarted only on
+  the RESET sent again after T_ACK: ready stayed high 429 core clocks, and the words the TX end
+  sent after its reset were delivered as payload meanwhile. The bench allows four frames and
+  T_ACK (512 core clocks). Still open in the RTL: the TX end could hold its line idle for one
+  frame time after reset, so that a receiver inside a cut frame ends it before RESET starts.
+- On the strong-coupling channel (tests/cases/channel_strong_fext.toml, typ) the scan chose SGN
+  0 MAG 4 and the model's best code is SGN 1 MAG 1. The model's 1e-12 width is 0.842 UI at both
+  code 0 and SGN 1 MAG 1 (it ranks by height, 473.6 against 470.4 mV), and all 32 phase windows
+  of the scan lie within 55 to 57 steps. No code widens the eye by a phase step (0.016 UI) on
+  that channel, so the scan cannot find the model's code. The case stays in and fails.
+- The bench costs 550 to 880 CPU s (8 cores under load), not the 2 CPU minutes planned. Each of
+  the 26 whole bring-ups is about 43,000 core clocks, most of them the sideband round trips of
+  pass 2 (about 130 core clocks a phase point), and DecisionLane.decide takes about 60 % of the
+  CPU time (a Python loop a bit, with the trim shift computed for each bit).
