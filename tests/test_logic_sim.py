@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from huixt import logicsim
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic as logic_bench  # noqa: E402
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="reset_outputs" classname="logic_cases"/>
+<testcase name="bring_up_00_typ" classname="logic_cases"><failure message="crash"/></testcase>
+<testcase name="sideband_dead" classname="logic_cases"><skipped/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_missing_rtl_fails(tmp_path):
+    (tmp_path / "huixt_tx.sv").write_text("module huixt_tx; endmodule\n")
+    with pytest.raises(logicsim.SimError, match="huixt_rx.sv"):
+        logicsim.rtl_sources(tmp_path)
+
+
+def test_missing_iverilog_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logicsim.SimError, match="iverilog"):
+        logicsim.build(tmp_path / "sim_build")
+
+
+def test_results_read(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text(RESULTS)
+    assert logicsim.read_results(xml) == {"reset_outputs": True, "bring_up_00_typ": False,
+                                          "sideband_dead": False}
+
+
+@pytest.mark.parametrize("text", [None, "<testsuites><testsuite", "<testsuites/>"])
+def test_results_missing_or_garbled(tmp_path, text):
+    xml = tmp_path / "results.xml"
+    if text is not None:
+        xml.write_text(text)
+    with pytest.raises(logicsim.SimError):
+        logicsim.read_results(xml)
+
+
+def test_share_balances_and_keeps_every_test():
+    tests = list(logic_bench.TESTS)
+    groups = logic_bench.share(tests, 4)
+    assert sorted(t for g in groups for t in g) == sorted(tests)
+    loads = [sum(logic_bench.COST.get(t, 0.1) for t in g) for g in groups]
+    assert max(loads) - min(loads) <= 1.0
+    assert logic_bench.share(["timeout_step1"], 4) == [["timeout_step1"]]
+
+
+def test_unknown_test_name_refused():
+    assert logic_bench.main(["no_such_case"]) == 2
