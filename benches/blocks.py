@@ -38,7 +38,7 @@ RJ_RMS = 2e-12
 
 # TX RUN BITS
 TX_BITS = [1] * 9 + [0] * 4 + [1] * 3 + [0]     # line bits from n = 0, low before
-TX_PUSH = [2, 5]        # bits with PUL on (even and odd slot), victim high around them
+TX_PUSH = [3, 6]        # bits with PUL on (odd and even slot), three UIs after the rise
 TX_RISE = [0, 13]       # isolated rising edges, even and odd slot
 TX_FALL = [9, 16]
 EDGE_DT = 2e-12
@@ -350,10 +350,11 @@ class Bench:
         # push edges against the main edges of the same direction
         skews = []
         for n in TX_PUSH:
-            for k, d in ((n, 1), (n + 1, -1)):
-                main = float(np.mean(lat[d]))
-                tc = step_time(k, d, "push edge", ref[k] + main - 0.3e-9, ref[k] + main + 0.45e-9)
-                skews.append(tc - ref[k] - main)
+            on = bm.steepest_step(t, out, 1, ref[n] + 0.3e-9, ref[n] + 0.3e-9 + 2.5 * UI,
+                                  0.2e-9, 0.25e-9)
+            off = bm.steepest_step(t, out, -1, on + 0.5 * UI, on + 1.5 * UI, 0.2e-9, 0.25e-9)
+            skews += [on - ref[n] - float(np.mean(lat[1])),
+                      off - ref[n + 1] - float(np.mean(lat[-1]))]
 
         # UI starts at the slicer input: isolated rising edges at half the far-end swing
         din = w["v(din)"]
@@ -499,10 +500,11 @@ class Bench:
 
     # FORWARDED CLOCK, SAMPLING INSTANTS AND VREF KICK
 
-    def clock_run(self, far_high: float, gain: float, latency: float) -> dict:
+    def clock_run(self, vref_cal: float, gain: float, latency: float) -> dict:
         """The clock lane from the shifted CK800 copy through chan1 and clk_rx (with the
-        16-lane load) to the slicers, with rx_des behind them and rx_vref at VREF_CAL; IN
-        carries 0011 from a bench source so that both slicers decide both values."""
+        16-lane load) to the slicers, with rx_des behind them and rx_vref at VREF_CAL. IN
+        carries 0011 from a bench source, between VSS and twice VREF (the far-end high level
+        at typ), so that both slicers decide both values whatever the transmitter gives."""
         vdd = self.vdd
         shift = QUARTER - CLK_SHIFT_CONST
         tstop = CLOCK_STOP
@@ -518,7 +520,7 @@ class Bench:
         d += f"VDD vdd 0 {vdd}\nVDDC vddc 0 {vdd}\n"
         d += source("ckc", "ckc", pwl(*clock_changes(vdd, tstop, shift=shift)))
         d += source("ckcb", "ckcb", pwl(*clock_changes(vdd, tstop, shift=shift, invert=True)))
-        d += source("in", "rxpad", pwl(0.0, [(in_phase + n * UI, far_high / gain * b)
+        d += source("in", "rxpad", pwl(0.0, [(in_phase + n * UI, 2 * vref_cal / gain * b)
                                              for n, b in enumerate(pattern) if n]))
         d += "".join(static(f"vc{i}", f"vc{i}", vdd * b) for i, b in enumerate(code))
         d += ("XCFIN vddc 0 0 0 0 0 0 0 0 0 ckc ckcb cd cpul cpur cpdl cpdr vddc 0 tx_final\n"
@@ -687,7 +689,7 @@ def measure_blocks(bench: Bench) -> dict:
         mid_code = int(np.argmin(np.abs(volts - 0.5 * (far[0] + far[1]))))
         f_cal = ex.submit(bench.slicer_level, "trimcal", float(volts[VREF_CAL]), rx["g_in"], True)
         tx = bench.tx_measure(f_tx.result(), dc, *far)
-        f_clock = ex.submit(bench.clock_run, far[0], rx["g_in"], tx["latency"])
+        f_clock = ex.submit(bench.clock_run, float(volts[VREF_CAL]), rx["g_in"], tx["latency"])
         cal = f_cal.result()
         # at VREF_CAL itself the mid-eye run would repeat the one just made
         if mid_code != VREF_CAL:
@@ -711,32 +713,46 @@ def child_cpu() -> float:
 CODE_KEYS = ("vref_code", "trim0", "trim1", "xt_sgn", "xt_mag")
 
 
+class TrainingFailed(BenchError):
+    """The logic did not train on the model; figs holds the model's eyes at code 0."""
+
+    def __init__(self, message: str, figs: dict):
+        super().__init__(message)
+        self.figs = figs
+
+
 def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     """Train the logic on the model of these parameters, then the 1e-12 eyes at the trained
-    code, at code 0 and with both aggressors quiet."""
+    code, at code 0 and with both aggressors quiet. When training fails the eyes are taken
+    at code 0 and TrainingFailed carries them."""
     try:
         from huixt import model, train
     except ImportError as e:
         raise BenchError(f"the model or the training is missing: {e}") from e
+    failure = None
     try:
         link = model.Link(model.load_params(params_path))
-        trained = train.train(params_path, folder / "train")
-        codes = {k: int(trained[k]) for k in CODE_KEYS}
-        sgn, mag = codes["xt_sgn"], codes["xt_mag"]
+        try:
+            trained = train.train(params_path, folder / "train")
+            codes = {k: int(trained[k]) for k in CODE_KEYS}
+        except train.TrainError as e:
+            failure, codes = str(e), {}
+        sgn, mag = (codes["xt_sgn"], codes["xt_mag"]) if codes else (1, 0)
         eye = link.eye(sgn, mag)
         base = eye if mag == 0 else link.eye(sgn, 0)
         quiet = link.eye(sgn, 0, aggressors="quiet")
-    except (model.ModelError, train.TrainError) as e:
+    except model.ModelError as e:
         raise BenchError(str(e)) from e
-    if not base.height > 0:
-        raise BenchError(f"the code-0 eye is closed ({base.height * 1e3:.1f} mV)")
     figs = {"eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
             "sampling_margin_ui": eye.margin,
-            "cancel_lift_pct": (eye.height / base.height - 1.0) * 100.0,
+            "cancel_lift_pct": (eye.height / base.height - 1.0) * 100.0 if base.height > 0
+            else float("nan"),
             "width_lift_ui": eye.width - base.width,
             "code0_height_mv": base.height * 1e3, "code0_width_ui": base.width,
             "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width}
     figs.update({k: float(v) for k, v in codes.items()})
+    if failure:
+        raise TrainingFailed(failure, figs)
     return codes, figs
 
 
@@ -753,7 +769,7 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
         design = ROOT / "build" / "params" / f"{bench.corner}.json"
         design.parent.mkdir(parents=True, exist_ok=True)
         design.write_text(path.read_text())
-    figs = {"ngspice_cpu_s": child_cpu()}
+    figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.cpu)}
     codes: dict = {}
     if train_codes:
         codes, model_figs = model_figures(path, folder)
@@ -776,6 +792,13 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         params, codes, figs = run_blocks(train_codes=not args.no_train)
+    except TrainingFailed as e:
+        # the eye the model sees is still printed, at code 0, for the rows to judge
+        for k in PRINTED:
+            if k in e.figs and np.isfinite(e.figs[k]):
+                spice.emit(k, e.figs[k])
+        print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
+        return 1
     except (BenchError, bm.MeasureError, spice.SpiceError, OSError) as e:
         print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 1
@@ -788,6 +811,8 @@ def main(argv=None) -> int:
           f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
           f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
           f"mid-eye code {m['mid_code']}", flush=True)
+    print("# run times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in figs["runs"].items()),
+          flush=True)
     for k in PRINTED:
         if k in figs:
             spice.emit(k, figs[k])

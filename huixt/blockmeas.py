@@ -264,3 +264,23 @@ def threshold_single(x: float, d: float, gain: float) -> float:
     if not gain < 0:
         raise MeasureError(f"threshold_single: gain {gain:.4g} must be negative")
     return x - d / gain
+
+
+def steepest_step(t, v, direction: int, t0: float, t1: float, before: float,
+                  after: float) -> float:
+    """The 50 % time of the steepest edge of the given direction inside [t0, t1]; its
+    levels are taken `before` ahead of and `after` behind the steepest point."""
+    t, v = _wave(t, v)
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    m = np.nonzero((t >= t0) & (t <= t1))[0]
+    if m.size < 3:
+        raise MeasureError(f"no samples between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns")
+    slope = np.diff(v[m]) / np.diff(t[m]) * direction
+    k = int(np.argmax(slope))
+    tp = 0.5 * (t[m[k]] + t[m[k] + 1])
+    lo, hi = value_at(t, v, [tp - before, tp + after])
+    if (hi - lo) * direction <= 0:
+        raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} step near "
+                           f"{tp * 1e9:.3f} ns")
+    return first_crossing(t, v, 0.5 * (lo + hi), direction, tp - before, tp + after, "step")

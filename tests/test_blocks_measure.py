@@ -234,3 +234,16 @@ def test_trimmed_edges_end_exactly_settled():
     assert abs(r[-3] - 1) <= 1e-3 and abs(r[-5] - 1) > 0.0
     # the edge leaves 1 % at sample 51 (102 ps), the cut keeps two samples before it
     assert start == 49
+
+
+def test_steepest_step_picks_the_push_over_a_slow_tail():
+    t = np.arange(0, 3e-9, 1e-12)
+    tail = ramp(t, 0.6e-9, 0.0, 0.6, 0.8e-9)             # slow main edge, still moving
+    push = ramp(t, 1.4e-9, 0.0, 0.09, 50e-12) - ramp(t, 2.025e-9, 0.0, 0.09, 50e-12)
+    v = tail + push
+    on = bm.steepest_step(t, v, 1, 1.0e-9, 1.9e-9, 0.1e-9, 0.1e-9)
+    off = bm.steepest_step(t, v, -1, 1.6e-9, 2.5e-9, 0.1e-9, 0.1e-9)
+    assert on == pytest.approx(1.4e-9, abs=3e-12)
+    assert off == pytest.approx(2.025e-9, abs=3e-12)
+    with pytest.raises(bm.MeasureError):
+        bm.steepest_step(t, np.zeros_like(t), 1, 1.0e-9, 1.9e-9, 0.1e-9, 0.1e-9)

@@ -188,3 +188,31 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   the 26 whole bring-ups is about 43,000 core clocks, most of them the sideband round trips of
   pass 2 (about 130 core clocks a phase point), and DecisionLane.decide takes about 60 % of the
   CPU time (a Python loop a bit, with the trim shift computed for each bit).
+
+## Blocks bench (benches/blocks.py, huixt/blockmeas.py)
+- Training on the first measured parameter files stopped with NO_EYE (0x41): pass 1's Vref
+  window ran from code 0. The edge shapes had been cut where they came within 1 % of their
+  levels, so the rise ended at 0.991 and the fall at 0.0055. The model holds an edge's last
+  sample, and that 0.3 % difference, summed over the 200 past cursors it carries, put the zeros
+  up to 90 mV below VSS at typ. Fix: each edge is scaled to its own first and last samples, cut
+  where both shapes are within 0.1 % of their ends, and its last samples are set to exactly 1
+  and 0.
+- tx_final's latches come up in either state at the operating point, so D sat high for the
+  first period and the first rising edge of the TX run never came. Fix: the first CK800 period
+  clocks zeros through, and pair 0 is launched on the second rising edge.
+- The first +20 mV resolve decision followed a one, so Q had no edge to time. Fix: a -20 mV
+  decision sets the latch first, and only the four decisions after it are timed.
+- The slicer inputs came out about 3 mV below the levels asked for, because io_pad's 1 ohm strap
+  sits between the bench source and rx_term. Fix: the DC run measures the input's gain through
+  io_pad and rx_term, and every slicer run uses it.
+- The push edges were searched around the main edge's latency. With slow main edges (a trial of
+  tx_pdrv's last main stage at a tenth of its width) the push fell outside that window and the
+  bench stopped. Fix: each push edge is the steepest step in a window that starts after the main
+  edge, and the pushes come three UIs after the rise.
+- With a weak main segment the clock run's IN, sized from the far-end high level, never crossed
+  VREF, so the kick could not be measured. Fix: IN swings between VSS and twice VREF_CAL.
+- The tx_pdrv trial also slowed the clock lane, and clk_rx had not settled within the clock
+  run's 9.3 ns (periods 1254 and 1252 ps at slow), so the bench gave no eye. The committed
+  model fault is therefore tx_driver's main resistor at a tenth of its width, which leaves the
+  clock lane able to clock the slicers: the model's eye at slow is 96.7 mV, 0.91 UI, and the
+  margin scan stops with NO_EYE.
