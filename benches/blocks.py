@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from channel import rlgc  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
-from huixt import prbs, spice  # noqa: E402
+from huixt import spice  # noqa: E402
 
 # TIME BASE
 T = 1250e-12            # CK800 period
@@ -31,7 +31,6 @@ T_DE = {"typ": 224e-12, "slow": 315e-12, "fast": 163e-12}   # DE/DO after their 
 
 # CODES AND LEVELS
 VREF_CAL = 48
-TRIM_MID = 16
 XM_PUSH = 15            # push code of the TX run: the largest step to time
 NOISE_RMS = 1e-3
 RJ_RMS = 2e-12
@@ -129,13 +128,9 @@ def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
 
 def read(folder: Path, name: str, vecs: list[str]) -> dict:
     try:
-        w = spice.read_wrdata(folder / f"{name}.dat", vecs)
+        return spice.read_wrdata(folder / f"{name}.dat", vecs)
     except spice.SpiceError as e:
         raise BenchError(str(e)) from e
-    out = {"time": w["time"]}
-    for v in vecs:
-        out[v] = w[v]
-    return out
 
 
 class Bench:
@@ -150,11 +145,11 @@ class Bench:
                        ("clkload", "lane/clkload.spice"))}
         self.cpu: dict[str, float] = {}
 
-    def run(self, deck: str, name: str, may_fail=()) -> tuple[Path, dict]:
+    def run(self, deck: str, name: str) -> tuple[Path, dict]:
         folder = spice.run_dir(f"blocks_{name}")
         start = time.time()
         try:
-            vals = spice.run(deck, folder, name, may_fail=may_fail)
+            vals = spice.run(deck, folder, name)
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
         self.cpu[name] = time.time() - start
@@ -325,6 +320,7 @@ class Bench:
         w, ref = run["w"], run["ref"]
         t = w["time"]
         out, cur = w["v(out)"], w["i(vgx)"]
+
         def step_time(n, direction, what, a, b):
             before, after = bm.value_at(t, out, [a, b])
             if (after - before) * direction <= 0.01:
@@ -395,14 +391,14 @@ class Bench:
                                             (((k + 0.5) * T, vdd), ((k + 1) * T, 0.0))]))
         d += source("in", "pad", pwl(volts[0][1], volts[1:]))
         d += static("vr", "vref", vref)
-        d += "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\nVCAL cal 0 0\n"
+        d += "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"
         for k, prefix in ((0, "ta"), (1, "tb")):
             first = trims[k][0][1]
             for b in range(5):
                 ch = [(t, vdd * ((c >> b) & 1)) for t, c in trims[k][1:]]
                 d += source(f"{prefix}{b}", f"{prefix}{b}", pwl(vdd * ((first >> b) & 1), ch))
-        d += ("XS0 din vref ck cal ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
-              "XS1 din vref ckb cal tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n"
+        d += ("XS0 din vref ck 0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
+              "XS1 din vref ckb 0 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n"
               "XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n")
         d += des_input_loads(["q0", "qb0", "q1", "qb1"])
         vecs = ["v(din)", "v(vref)", "v(ck)", "v(ckb)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
