@@ -1,38 +1,10 @@
 #!/usr/bin/env python3
-"""Bench `lane`: the whole Huixt lane on transistors at one corner.
-
-Deck: the corner header, every cell, lane/lane.spice (victim lane, clock lane, RX), the clock
-fan-out load (lane/clkload.spice), the coupled channel (channel/chan3.spice, victim between
-aggressors L and R) and the clock line (channel/chan1.spice). Bench parts only outside the
-lane: PWL sources through 50 ohm with 40 ps edges from one time base (CK800 rises at
-k * 1250 ps), the victim's words from PRBS7, the aggressors as 50 ohm line sources with 60 ps
-edges on PRBS9 / PRBS11 (fixed seeds) with io_pad at both ends and rx_term at the far end,
-and their even/odd streams into the lane's tx_xtd.
-
-Two runs at the corner:
- 1. a short TX run (lane__tx into the channel) with a marker pattern measures the victim's
-    bit time at the near-end pad (pipeline UIs plus the CK800-to-pad latency, design review
-    DR3), when DE/DO change after CK800, and the aggressor source-to-pad delay;
- 2. the lane deck, the aggressors launched at the victim's bit time at the pad, their
-    streams at the instants DE/DO change.
-
-Figures: errors, bits (compared after the settling bits), energy_pj ((E_lane + E_clock/16) per
-compared bit, over the compared bits' time at the pad), ideal_elements (cells, lane.spice and
-the clock load), push_offset_ps (aggressor edge to push edge at the near-end pads, the worst
-magnitude, signed), eye_height_mv (victim far-end eye at the slicer input at the slicers'
-sampling instants). At typ it writes docs/eye_typ.png.
-
-Run: `signoff sim signoff/huixt.toml lane --corner typ`, or `python3 benches/lane.py`
-(corner from SIGNOFF_CORNER, default typ). `--cells-from DIR` takes cells (and lane/channel
-parts) missing from the repository from DIR, for a dry run before every block exists;
-`--reuse` measures the waveforms of the last run in the run folders again, without ngspice.
-Cost: about 2300 PSP transistors; the lane run takes about 28 CPU minutes at typ and 31 at slow
-(run 1 about 2), far above the 1 CPU second per bit first assumed.
-"""
 from __future__ import annotations
 
 import argparse
+import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,37 +26,32 @@ AEDGE = 60e-12          # aggressor line-source edges
 RSRC = 50.0             # every bench source's impedance
 
 # ---- bits ----------------------------------------------------------------------------------------
-N_SETTLE = 40           # settling bits (25 ns): clk_rx's AC coupling (tau <= 5 ns), Vref ladder
-N_LAST = 184            # bits [N_SETTLE, N_LAST) hold the compared whole words: >= 17 words, 136 bits
+# The codes are static from t = 0, so VREF moves only by the slicers' kick-back (up 10 mV at typ,
+# within 1 mV of its final level by 15 ns), and clk_rx's coupling node has settled by 6 ns. Bit 16
+# is sampled at about 18 ns.
+N_SETTLE = 16           # settling bits
+N_LAST = 152            # bits [N_SETTLE, N_LAST) hold the compared whole words: >= 16 words, 128 bits
 N_TAIL = 16             # bits sent after N_LAST so the last compared word leaves rx_des
 N_SENT = N_LAST + N_TAIL
+N_HISTORY = 16          # victim and aggressor bits kept before the first decided one in the agreement file
 
-# ---- deck constants (placeholders until the blocks and the model set them) ----------------------
+# ---- deck constants ------------------------------------------------------------------------------
 # Forwarded clock: CK800 shifted by a quarter period less CLK_SHIFT_CONST, set once at typ from
 # the slicers' pass window with clk_rx in front (architecture: clocking; design review DR7):
 # benches/clkshift.py at typ found the window from -117.2 to +495.3 ps of clock-lane delay
 # (612.5 ps wide, both aggressors quiet, no noise), centre 189.1 ps, so the constant is
 # 312.5 - 189.1 = 123.4 ps. A constant of the deck: never set per corner.
 CLK_SHIFT_CONST = 123.4e-12
-# Serialiser timing (docs/interfaces.md, TX logic timing, from benches/tx_logic.py): CK400 and
+# Serialiser timing (doc/interfaces.md, TX logic timing, from benches/tx_logic.py): CK400 and
 # CK200 delayed by 500 and 1000 ps against the time base, and the words D[7:0] changing at
 # 2250 + 5000 w ps, so each stage's input changes half-way between its closing edges.
 WORD_DELAY = 2250e-12
 CK400_DELAY = 500e-12
 CK200_DELAY = 1000e-12
-# Vref code: the middle of the far-end swing (0 .. ~570 mV): rx_vref gives VDD * (4 + code) / 218,
-# code 48 = 0.239 VDD, 286 mV at typ. Placeholder until the margin scan on the model trains it.
-VREF_CODE = 48
-# Slicer trims: code 16 adds no trim (offset binary). Placeholders until the calibration logic
-# runs on the slicer's mismatch samples.
-TRIM_A = 16
-TRIM_B = 16
-# Crosstalk code: 8 % FEXT per neighbour against ~12 % per half at full code (15): 15 * 8/12 = 10.
-# SGN = 1: the channel's FEXT is taken as inductive (p = -1, a rising aggressor pulls the
-# victim down). Placeholders until the margin scan trains sign and magnitude on the model.
-XM_CODE = 10
-SGN = 1
 PDEN = 0                # pull-down pushes built but off by default (architecture)
+
+# ---- trained codes -------------------------------------------------------------------------------
+CODE_RANGE = {"vref_code": 128, "trim0": 32, "trim1": 32, "xt_sgn": 2, "xt_mag": 16}
 
 SEED_V, SEED_L, SEED_R = prbs.SEED_VICTIM, prbs.SEED_AGGR_L, prbs.SEED_AGGR_R
 
@@ -214,16 +181,42 @@ def code_bits(value: int, n: int) -> list[int]:
     return [(value >> i) & 1 for i in range(n)]
 
 
-def codes() -> str:
+def check_codes(codes) -> dict:
+    """The lane's codes as plain ints; a missing, unknown or out-of-range code raises BenchError."""
+    if not isinstance(codes, dict):
+        raise BenchError("codes must be a mapping of " + ", ".join(CODE_RANGE))
+    missing = sorted(set(CODE_RANGE) - set(codes))
+    unknown = sorted(set(codes) - set(CODE_RANGE))
+    if missing or unknown:
+        raise BenchError(f"codes: missing {missing}, unknown {unknown}")
+    out = {}
+    for name, span in CODE_RANGE.items():
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < span:
+            raise BenchError(f"code {name} = {value!r} is not an integer in 0..{span - 1}")
+        out[name] = value
+    return out
+
+
+def load_codes(path: Path) -> dict:
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise BenchError(f"cannot read the codes file {path}: {e}") from e
+    return check_codes(data)
+
+
+def code_sources(codes: dict) -> str:
+    codes = check_codes(codes)
     s = ""
-    for i, b in enumerate(code_bits(XM_CODE, 4)):
+    for i, b in enumerate(code_bits(codes["xt_mag"], 4)):
         s += static(f"xm{i}", f"xm{i}", b)
-    s += static("sgn", "sgn", SGN) + static("pden", "pden", PDEN)
-    for i, b in enumerate(code_bits(VREF_CODE, 7)):
+    s += static("sgn", "sgn", codes["xt_sgn"]) + static("pden", "pden", PDEN)
+    for i, b in enumerate(code_bits(codes["vref_code"], 7)):
         s += static(f"vc{i}", f"vc{i}", b)
-    for i, b in enumerate(code_bits(TRIM_A, 5)):
+    for i, b in enumerate(code_bits(codes["trim0"], 5)):
         s += static(f"ta{i}", f"ta{i}", b)
-    for i, b in enumerate(code_bits(TRIM_B, 5)):
+    for i, b in enumerate(code_bits(codes["trim1"], 5)):
         s += static(f"tb{i}", f"tb{i}", b)
     s += static("cala", "cala", 0) + static("calb", "calb", 0)
     return s
@@ -242,31 +235,43 @@ def line_source(side: str, abits: list[int], t_edge0: float) -> str:
     return source(f"a{side}", f"n{side}", pwl_edges(abits[0], edges, AEDGE))
 
 
-def stream_sources(abits: list[int], side: str, pairs: int, d_e: float, d_o: float) -> str:
+def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> str:
     """Even/odd streams of one aggressor, with the victim's DE/DO at tx_xtd: pair m changes
-    at (m + pairs)*TCK + d_e (even) and + d_o (odd)."""
+    at (m + pairs)*TCK + d_stream on both streams."""
     ev, od = prbs.split_even_odd(abits)
     s = source(f"a{side}e", f"a{side}e", pwl_edges(
-        ev[0], [((m + pairs) * TCK + d_e, ev[m]) for m in range(1, len(ev))], EDGE))
+        ev[0], [((m + pairs) * TCK + d_stream, ev[m]) for m in range(1, len(ev))], EDGE))
     s += source(f"a{side}o", f"a{side}o", pwl_edges(
-        od[0], [((m + pairs) * TCK + d_o, od[m]) for m in range(1, len(od))], EDGE))
+        od[0], [((m + pairs) * TCK + d_stream, od[m]) for m in range(1, len(od))], EDGE))
     return s
 
 
 def control(tstop: float, vecs: list[str], out: str) -> str:
     # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
-    # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane (about 2300
-    # PSP transistors) against the defaults; clock and pad edges move by under 5 ps (8 ns runs of
-    # both). KLU was tried: 12 % faster on a 12 ns run, but its operating point of the latency
-    # run warns of a singular matrix at a PSP noise node, which the runner rightly refuses.
+    # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane against the
+    # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). Plain KLU warns of
+    # a singular matrix at a PSP noise node in the operating point of the latency run; noopiter
+    # sends the operating point straight to gmin stepping, which converges without it at typ and
+    # slow. At fast that stepping still warned once, at tx_driver's main node, until rshunt put
+    # 1 pS from every node to ground.
     # The saved vectors are put on a TSTEP grid (linearize) before they are written.
-    return (".options method=gear reltol=2e-3 trtol=20\n"
+    return (".options method=gear reltol=2e-3 trtol=20 klu noopiter rshunt=1e12\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"
+            "rusage tranpoints traniter trantime\n"
             f"linearize {' '.join(vecs)}\n"
             f"wrdata {out} {' '.join(vecs)}\n"
             "quit\n.endc\n.end\n")
+
+
+def deck_cost(log_text: str) -> tuple[float, int]:
+    """Transient analysis time (s) and time points that `rusage` printed into an ngspice log."""
+    m_t = re.search(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", log_text, re.M)
+    m_p = re.search(r"^Transient timepoints = ([0-9]+)\s*$", log_text, re.M)
+    if not m_t or not m_p:
+        raise BenchError("the ngspice log holds no transient time or time points")
+    return float(m_t.group(1)), int(m_p.group(1))
 
 
 def deck_head(title: str, cells_from: Path | None, corner: str | None) -> str:
@@ -295,7 +300,7 @@ def at(t, v, x: float) -> float:
 MARK = (16, 27)          # isolated ones: bit 16 (word 2, D0: DE of pair 8), bit 27 (word 3, D3: DO of pair 13)
 
 
-def latency_run(cells_from, corner, vdd: float, reuse: bool = False) -> dict:
+def latency_run(cells_from, corner, vdd: float, codes: dict, reuse: bool = False) -> dict:
     nbits = 48
     vb = [0] * nbits
     for n in MARK:
@@ -309,12 +314,12 @@ def latency_run(cells_from, corner, vdd: float, reuse: bool = False) -> dict:
           "XCH nl txpad nr fl rxpad fr 0 chan3\n"
           "XPFV rxpad rxc vddl 0 io_pad\nXTFV rxc vddl 0 rx_term\n"
           + aggressor_ends("l") + aggressor_ends("r"))
-    d += clocks(tstop) + words_sources(vb) + codes()
+    d += clocks(tstop) + words_sources(vb) + code_sources(codes)
     d += source("al", "nl", pwl_edges(0, [(t_agg, 1)], AEDGE))
     d += static("ar", "nr", 0)
     for s in ("ale", "alo", "are", "aro"):
         d += static(s, s, 0)
-    vecs = ["v(txpad)", "v(xtx.de)", "v(xtx.do)", "v(nl)"]
+    vecs = ["v(txpad)", "v(xtx.de)", "v(xtx.do)", "v(nl)", "v(rxc)"]
     d += control(tstop, vecs, "lat.txt")
     folder = spice.run_dir("lane_latency")
     if not reuse:
@@ -349,13 +354,86 @@ def latency_run(cells_from, corner, vdd: float, reuse: bool = False) -> dict:
     ahi = at(t, agg, t_agg + 2e-9)
     t_a = edge_near(t, agg, 0.5 * ahi, "rise", t_agg - 0.5e-9, t_agg + 0.5e-9)
     total = float(np.mean(lat))
+    d_stream = stream_instant(0.5 * (d_e + d_o))
     return {"pad_latency": total, "pipeline_ui": int(total // UI),
             "ck_to_pad": total - (total // UI) * UI, "pairs": p_e, "d_de": d_e, "d_do": d_o,
-            "aggr_src_to_pad": t_a - t_agg}
+            "d_stream": d_stream, "aggr_src_to_pad": t_a - t_agg,
+            "far": (t, w["v(rxc)"])}
+
+
+def stream_instant(d: float, tol: float = 5e-12) -> float:
+    """Where both aggressor streams change in their CK800 period: at d on a 1 ps grid, moved by
+    up to tol so that one of its source corners falls on a corner of CK800 or the forwarded
+    clock. A corner close to another source's costs the simulator a second restart."""
+    shift = TCK / 4 - CLK_SHIFT_CONST
+    fixed = [c + s * EDGE / 2 for c in (0.0, TCK / 2, shift, shift + TCK / 2) for s in (-1, 1)]
+    moves = [f + k * TCK - s * EDGE / 2 for f in fixed for s in (-1, 1) for k in (-1, 0, 1)]
+    moves = [m for m in moves if abs(m - d) <= tol]
+    if not moves:
+        return round(d, 12)
+    return min(moves, key=lambda m: abs(m - d))
+
+
+def far_edge(t, v, level: float, n: int, ui: float = UI) -> float:
+    """The rising crossing of `level` at the far end by the isolated one sent as bit n: the
+    first one after n*UI, checked to fall again within 0.5 to 1.5 UI."""
+    rise = hb.crossings(t, v, level, "rise")
+    rise = rise[rise > n * ui]
+    if rise.size == 0:
+        raise BenchError(f"the isolated one of bit {n} never crosses {level*1e3:.1f} mV at the far end")
+    r = float(rise[0])
+    edge_near(t, v, level, "fall", r + 0.5 * ui, r + 1.5 * ui)
+    return r
+
+
+def far_levels(samples, bits) -> tuple[float, float]:
+    """Far-end high and low levels: medians of the samples whose bit and the two before it are
+    all ones (all zeros)."""
+    s = np.asarray(samples, float)
+    b = np.asarray(bits)
+    if s.size != b.size or s.size < 3:
+        raise BenchError("far-end levels need one bit for each of at least 3 samples")
+    run1 = (b[2:] == 1) & (b[1:-1] == 1) & (b[:-2] == 1)
+    run0 = (b[2:] == 0) & (b[1:-1] == 0) & (b[:-2] == 0)
+    if not run1.any() or not run0.any():
+        raise BenchError("no run of three ones and three zeros to take the far-end levels from")
+    hi, lo = float(np.median(s[2:][run1])), float(np.median(s[2:][run0]))
+    if not hi > lo:
+        raise BenchError(f"far-end high level {hi*1e3:.1f} mV not above the low {lo*1e3:.1f} mV")
+    return hi, lo
+
+
+# The sampling instants wander by about +-6 ps at typ with the lane's supply and data; a bit
+# decided in the wrong UI would be off by a whole UI.
+MAX_SPREAD = 25e-12
+
+
+def slicer_instants(instants, first: int, first_slicer: int, t_start: float,
+                    ui: float = UI) -> tuple[list[float], list[float]]:
+    """Each slicer's sampling instant after the start of the UI it decides: instants[i] decides
+    bit first + i, slicer (first_slicer + i) % 2, whose UI starts at t_start + n*ui. The
+    median over each slicer's instants; a spread over 25 ps or an instant outside its UI
+    raises BenchError. Returns the medians and each slicer's peak-to-peak spread."""
+    x = np.asarray(instants, float)
+    if x.size < 4 or first_slicer not in (0, 1):
+        raise BenchError("slicer instants need at least 4 instants and a first slicer of 0 or 1")
+    rel = x - (t_start + (first + np.arange(x.size)) * ui)
+    out, spread = [], []
+    for k in (0, 1):
+        r = rel[(np.arange(x.size) + first_slicer) % 2 == k]
+        if np.ptp(r) > MAX_SPREAD:
+            raise BenchError(f"slicer {k}'s instants spread over {np.ptp(r)*1e12:.1f} ps")
+        m = float(np.median(r))
+        if not 0.0 <= m < ui:
+            raise BenchError(f"slicer {k} samples {m*1e12:.1f} ps after its UI start: not inside it")
+        out.append(m)
+        spread.append(float(np.ptp(r)))
+    return out, spread
 
 
 # ---- run 2: the lane ------------------------------------------------------------------------------
-def lane_deck(cells_from, corner, lat: dict, vb, al, ar, tstop: float) -> tuple[str, list[str]]:
+def lane_deck(cells_from, corner, lat: dict, codes: dict, vb, al, ar,
+              tstop: float) -> tuple[str, list[str]]:
     d = deck_head("lane bench, run 2: the lane", cells_from, corner)
     d += part_text("chan1", cells_from) + "\n" + part_text("clk_fanout15", cells_from) + "\n"
     d += ("VDDL vddl 0 {vdd}\nVDDC vddc 0 {vdd}\nVDDA vdda 0 {vdd}\n"
@@ -366,14 +444,14 @@ def lane_deck(cells_from, corner, lat: dict, vb, al, ar, tstop: float) -> tuple[
           "XCH3 nl txpad nr fl rxpad fr 0 chan3\n"
           "XCH1 ctxpad crxpad 0 chan1\n"
           + aggressor_ends("l") + aggressor_ends("r"))
-    d += clocks(tstop) + words_sources(vb) + codes()
+    d += clocks(tstop) + words_sources(vb) + code_sources(codes)
     shift = TCK / 4 - CLK_SHIFT_CONST
     d += source("ckc", "ckc", clock(TCK, tstop, shift=shift))
     d += source("ckcb", "ckcb", clock(TCK, tstop, invert=True, shift=shift))
     t_edge0 = lat["pad_latency"] - lat["aggr_src_to_pad"]
     d += line_source("l", al, t_edge0) + line_source("r", ar, t_edge0)
-    d += stream_sources(al, "l", lat["pairs"], lat["d_de"], lat["d_do"])
-    d += stream_sources(ar, "r", lat["pairs"], lat["d_de"], lat["d_do"])
+    d += stream_sources(al, "l", lat["pairs"], lat["d_stream"])
+    d += stream_sources(ar, "r", lat["pairs"], lat["d_stream"])
     vecs = (["v(txpad)", "v(nl)", "v(nr)", "v(xlane.xrx.din)", "v(xlane.xrx.vref)",
              "v(xlane.xrx.ckp)", "v(xlane.xrx.ckn)", "v(wclk)"]
             + [f"v(dout{k})" for k in range(8)] + ["i(vddl)", "i(vddc)"])
@@ -381,19 +459,20 @@ def lane_deck(cells_from, corner, lat: dict, vb, al, ar, tstop: float) -> tuple[
     return d, vecs
 
 
-def push_offsets(t, w, vb, agg: dict, lat: dict, first: int, last: int) -> list[float]:
+def push_offsets(t, w, vb, agg: dict, lat: dict, codes: dict, first: int, last: int) -> list[float]:
     """Aggressor edge to push edge at the near-end pads, for each cancelled aggressor transition
     into a victim bit n in [first, last) where the victim holds 1 in n-1 and n and no push
     acted in n-1: the push is then the only step of the victim's pad at that bit boundary."""
-    if XM_CODE == 0:
+    if codes["xt_mag"] == 0:
         raise BenchError("crosstalk code 0: no push to time")
+    sgn = codes["xt_sgn"]
     pad = w["v(txpad)"]
     L = lat["pad_latency"]
 
     def pushed(n):
         out = []
         for side, a in agg.items():
-            if vb[n] and a[n] != a[n - 1] and (a[n] == 1) == (SGN == 1):
+            if vb[n] and a[n] != a[n - 1] and (a[n] == 1) == (sgn == 1):
                 out.append(side)
         return out
 
@@ -420,23 +499,20 @@ def push_offsets(t, w, vb, agg: dict, lat: dict, first: int, last: int) -> list[
     return offs
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cells-from", type=Path, default=None,
-                    help="take cells and lane/channel parts missing from the repository from DIR")
-    ap.add_argument("--reuse", action="store_true",
-                    help="measure the waveforms that the last run left in the run folders again")
-    args = ap.parse_args()
+def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
+             plot: bool = True) -> dict:
+    """The lane at the corner with the given codes. Returns the figures and writes the
+    agreement file (lane_agreement.json) into the lane's run folder."""
+    codes = check_codes(codes)
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
-    cells_from = args.cells_from
     hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else corner
 
-    lat = latency_run(cells_from, hdr_corner, vdd, args.reuse)
+    lat = latency_run(cells_from, hdr_corner, vdd, codes, reuse)
     print(f"# {corner}: victim bit time at the near-end pad = n*UI + {lat['pad_latency']*1e12:.1f} ps "
           f"({lat['pipeline_ui']} UI + {lat['ck_to_pad']*1e12:.1f} ps CK800-to-pad); DE/DO {lat['pairs']} "
           f"pairs after the word, {lat['d_de']*1e12:.1f} / {lat['d_do']*1e12:.1f} ps into their CK800 "
-          "period; aggressor "
+          f"period (streams at {lat['d_stream']*1e12:.0f} ps); aggressor "
           f"source-to-pad {lat['aggr_src_to_pad']*1e12:.1f} ps", flush=True)
 
     # the sources carry 64 bits more than the run reaches, so every received bit was sent as PRBS
@@ -445,10 +521,13 @@ def main() -> int:
     ar = prbs.prbs11(N_SENT + 64, SEED_R)
     L = lat["pad_latency"]
     tstop = N_SENT * UI + L + 1e-9
-    deck, vecs = lane_deck(cells_from, hdr_corner, lat, vb, al, ar, tstop)
+    deck, vecs = lane_deck(cells_from, hdr_corner, lat, codes, vb, al, ar, tstop)
     folder = spice.run_dir("lane")
-    if not args.reuse:
+    if not reuse:
         spice.run(deck, folder, "lane", timeout=3000)
+        cpu, points = deck_cost((folder / "lane.log").read_text())
+        print(f"# {corner}: lane deck {cpu / 60:.1f} min of transient analysis, {points} time points "
+              f"over {tstop * 1e9:.1f} ns", flush=True)
     w = spice.read_wrdata(folder / "lane.txt", vecs)
     t = w["time"]
 
@@ -458,7 +537,7 @@ def main() -> int:
     dly = hb.quiet_delay(t, dout, wclk, vdd, "rise")
     words, tk = hb.words_from_waveforms(t, dout, wclk, vdd, edge="rise", delay=dly,
                                         t_from=N_SETTLE * UI + L)
-    if len(words) < 20:
+    if len(words) < 17:
         raise BenchError(f"only {len(words)} words out of rx_des")
     rx = hb.serial(words)
     tail = hb.compare(rx[-128:], vb, min_bits=128)
@@ -482,13 +561,14 @@ def main() -> int:
     n_ideal = elements.ideal_elements(ip_text)
 
     # ---- push timing at the near-end pads
-    offs = push_offsets(t, w, vb, {"l": al, "r": ar}, lat, first, last)
+    offs = push_offsets(t, w, vb, {"l": al, "r": ar}, lat, codes, first, last)
     worst = max(offs, key=abs)
 
     # ---- eye at the slicer input, at the slicers' sampling instants (CKP / CKN falling)
     ckp, ckn = w["v(xlane.xrx.ckp)"], w["v(xlane.xrx.ckn)"]
-    inst = np.sort(np.concatenate((hb.crossings(t, ckp, 0.5 * vdd, "fall"),
-                                   hb.crossings(t, ckn, 0.5 * vdd, "fall"))))
+    fall_p = hb.crossings(t, ckp, 0.5 * vdd, "fall")
+    fall_n = hb.crossings(t, ckn, 0.5 * vdd, "fall")
+    inst = np.sort(np.concatenate((fall_p, fall_n)))
     inst = inst[(inst >= t_a) & (inst <= t_b)]
     if inst.size < 120:
         raise BenchError(f"only {inst.size} slicer sampling instants in the compared bits")
@@ -498,25 +578,58 @@ def main() -> int:
     vref = float(np.mean(hb.sample(t, w["v(xlane.xrx.vref)"], inst)))
     dec = eye.threshold_bits(t, vin, inst, vref)
     ali = hb.compare(dec, vb, min_bits=inst.size, max_error_frac=0.25)
-    sent = list(vb[ali.offset:ali.offset + inst.size])
     if ali.swapped:
-        sent = hb.swap_pairs(sent)
+        raise BenchError("the decisions in time order line up only with swapped pairs")
+    sent = list(vb[ali.offset:ali.offset + inst.size])
     h = eye.height(t, vin, inst, sent)
 
-    spice.emit("errors", cmp.errors)
-    spice.emit("bits", cmp.bits)
-    spice.emit("energy_pj", e_bit * 1e12)
-    spice.emit("ideal_elements", n_ideal)
-    spice.emit("push_offset_ps", worst * 1e12)
-    spice.emit("eye_height_mv", h * 1e3)
+    # ---- agreement file: exact bits, both aggressors and each slicer's instant in its UI
+    samples = hb.sample(t, vin, inst)
+    hi, lo = far_levels(samples, sent)
+    t_far, v_far = lat["far"]
+    t_start = far_edge(t_far, v_far, 0.5 * (hi + lo), MARK[0]) - MARK[0] * UI
+    first_slicer = 0 if np.min(np.abs(fall_p - inst[0])) < 1e-12 else 1
+    sample_at, spread = slicer_instants(inst, ali.offset, first_slicer, t_start)
+    start = ali.offset - N_HISTORY
+    if start < 0:
+        raise BenchError("fewer sent bits than the agreement file's history before the first decision")
+    stop = ali.offset + inst.size
+    agreement = {
+        "corner": corner, "vdd": vdd, "temp": spice.corner_temp(), "origin": "schematic",
+        "ui": UI, "codes": codes, "history": N_HISTORY,
+        "victim": vb[start:stop], "left": al[start:stop], "right": ar[start:stop],
+        "first_slicer": first_slicer, "instants": sample_at, "instant_spread": spread,
+        "far_high": hi, "far_low": lo, "vref": vref, "eye_height": h,
+    }
+    (folder / "lane_agreement.json").write_text(json.dumps(agreement, indent=1) + "\n")
+
     print(f"# {corner}: bits {first}..{last - 1} compared (pairs {'swapped' if cmp.swapped else 'as sent'}), "
           f"E_lane {e_l*1e12:.1f} pJ, E_clock {e_c*1e12:.1f} pJ over {(t_b-t_a)*1e9:.2f} ns; "
-          f"{len(offs)} pushes timed; Vref {vref*1e3:.1f} mV; eye decisions {ali.errors} off", flush=True)
-    if corner == "typ":
+          f"{len(offs)} pushes timed; Vref {vref*1e3:.1f} mV; eye decisions {ali.errors} off; "
+          f"slicers sample {sample_at[0]*1e12:.1f} / {sample_at[1]*1e12:.1f} ps into their UI "
+          f"(spread {spread[0]*1e12:.1f} / {spread[1]*1e12:.1f} ps) "
+          f"(far end {lo*1e3:.0f} to {hi*1e3:.0f} mV)", flush=True)
+    if plot and corner == "typ":
         ph = float(np.median(np.mod(inst, UI)))
-        eye.plot(t, vin, UI, ph - UI / 2, ROOT / "docs" / "eye_typ.png", t0=t_a, t1=t_b,
+        eye.plot(t, vin, UI, ph - UI / 2, ROOT / "doc" / "eye_typ.png", t0=t_a, t1=t_b,
                  sample_at=UI / 2, vref=vref,
                  title=f"lane, typ: victim at the slicer input, {cmp.bits} bits")
+    return {"errors": cmp.errors, "bits": cmp.bits, "energy_pj": e_bit * 1e12,
+            "ideal_elements": n_ideal, "push_offset_ps": worst * 1e12, "eye_height_mv": h * 1e3}
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="The whole Huixt lane on transistors at one corner.")
+    ap.add_argument("--codes", type=Path, required=True,
+                    help="JSON file with vref_code, trim0, trim1, xt_sgn and xt_mag")
+    ap.add_argument("--cells-from", type=Path, default=None,
+                    help="take cells and lane/channel parts missing from the repository from DIR")
+    ap.add_argument("--reuse", action="store_true",
+                    help="measure the waveforms that the last run left in the run folders again")
+    args = ap.parse_args()
+    fig = run_lane(load_codes(args.codes), args.cells_from, args.reuse)
+    for name in ("errors", "bits", "energy_pj", "ideal_elements", "push_offset_ps", "eye_height_mv"):
+        spice.emit(name, fig[name])
     return 0
 
 

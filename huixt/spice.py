@@ -104,9 +104,17 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
-_ERR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular matrix|"
+# "singular" alone: KLU words it "KLU Matrix is SINGULAR" and "Singular Node", Sparse
+# "singular matrix"
+_ERR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|singular|"
                   r"timestep too small|no such vector|simulation\(s\) aborted", re.I)
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def log_failures(text: str, may_fail: tuple[str, ...] = ()) -> list[str]:
+    """The lines of an ngspice log that mark a failed or untrustworthy run."""
+    return [ln for ln in text.splitlines() if _ERR.search(ln)
+            and not any(m in ln for m in may_fail)]
 
 
 def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
@@ -129,8 +137,7 @@ def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
     log.write_text(out)
     if r.returncode != 0:
         raise SpiceError(f"ngspice exit {r.returncode} on {sp}; see {log}")
-    bad = [ln for ln in out.splitlines() if _ERR.search(ln)
-           and not any(m in ln for m in may_fail)]
+    bad = log_failures(out, may_fail)
     if bad:
         raise SpiceError(f"ngspice reported a failure on {sp}: {bad[0].strip()} (log {log})")
     vals: dict[str, float] = {}

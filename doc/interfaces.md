@@ -232,3 +232,28 @@ signoff). Keys, all SI units:
   decisions of the victim bits given (line order, continuing the stream), with seeded noise and
   the aggressors on their own seeded PRBS; bit i is decided by slicer (first_slicer + i) % 2.
   With cal[k] set, slicer k decides VREF against VREF (offset and trim only).
+
+## Lane agreement file
+
+The lane bench writes `lane_agreement.json` into its run folder (`build/runs/CORNER/lane/`
+while designing, `$SIGNOFF_DIR/lane/` under signoff). `Link.noiseless_height` takes its bits,
+codes and instants, and the lane's agreement compares that height with `eye_height`. SI units.
+
+| key | meaning |
+|---|---|
+| corner, vdd, temp, origin | the corner; origin as in the parameter file |
+| ui | 625e-12 |
+| codes | vref_code, trim0, trim1, xt_sgn, xt_mag of the run |
+| history | bits in each list before the first decided one (16) |
+| victim | victim bits in line order: `history` bits, then one for each compared sampling instant |
+| left, right | aggressor L and R bits in the same UIs, lists as long as victim |
+| first_slicer | the slicer (0 or 1) that decides victim[history]; the two alternate from there |
+| instants | 2 values: slicer k's sampling instant after the start of the UI it decides, as timing.sample |
+| instant_spread | 2 values: the peak-to-peak wander of each slicer's instants in the run |
+| far_high, far_low | far-end levels: medians at the sampling instants that end three equal bits |
+| vref | mean VREF at the sampling instants |
+| eye_height | the transistor eye at the slicer input at those instants (lane.eye_height_mv in volts) |
+
+The UI start comes from the bench's latency run, where the isolated one sent as bit 16 crosses
+(far_high + far_low) / 2 at the victim's far end with both aggressors quiet. That far end has
+io_pad and rx_term but not the slicers' inputs.
