@@ -155,7 +155,7 @@ def test_vref_band_comes_off_the_height():
 
 @pytest.fixture(scope="module")
 def link():
-    return model.Link(model.load_params(CASES / "params_typ.json"))
+    return model.Link(model.load_params(CASES / "params_provisional_typ.json"))
 
 
 def test_levels_and_time_base(link):
@@ -247,7 +247,7 @@ def test_typ_eye_and_quiet_ceiling(link):
 # PARAMETER FILES
 
 def write_params(tmp_path, change):
-    raw = json.loads((CASES / "params_typ.json").read_text())
+    raw = json.loads((CASES / "params_provisional_typ.json").read_text())
     change(raw)
     path = tmp_path / "params.json"
     path.write_text(json.dumps(raw))
@@ -256,7 +256,7 @@ def write_params(tmp_path, change):
 
 def test_provisional_files_load():
     for corner in ("typ", "slow", "fast"):
-        p = model.load_params(CASES / f"params_{corner}.json")
+        p = model.load_params(CASES / f"params_provisional_{corner}.json")
         assert p["corner"] == corner
         assert p["tx"]["push_r"].size == 16
 
@@ -292,7 +292,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
 
 def test_bad_channel_fails():
     with pytest.raises(model.ModelError, match="channel"):
-        model.Link(CASES / "params_typ.json", channel_toml=CASES / "channel_missing_key.toml")
+        model.Link(CASES / "params_provisional_typ.json", channel_toml=CASES / "channel_missing_key.toml")
 
 
 def test_bad_requests_fail(link):
@@ -394,7 +394,7 @@ def test_bad_decision_requests_fail(link):
 
 @pytest.fixture(scope="module")
 def strong():
-    link = model.Link(model.load_params(CASES / "params_typ.json"),
+    link = model.Link(model.load_params(CASES / "params_provisional_typ.json"),
                       channel_toml=CASES / "channel_strong_fext.toml")
     sgn, mag = link.best_code(candidates=2)
     return link, (sgn, mag), link.lift(sgn, mag)

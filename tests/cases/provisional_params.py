@@ -94,7 +94,7 @@ def rounded(value):
 def main():
     for name in CORNERS:
         text = json.dumps(rounded(params(name)), indent=1)
-        (HERE / f"params_{name}.json").write_text(text + "\n")
+        (HERE / f"params_provisional_{name}.json").write_text(text + "\n")
 
 
 if __name__ == "__main__":
