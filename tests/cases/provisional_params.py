@@ -9,7 +9,7 @@ T_REF = 27.0
 R_LINE_REF = 6.0          # 8 mm at 0.75 ohm/mm, channel/channel.toml
 TC_R = 3.93e-3
 
-NOTE = ("Provisional first-cut figures, to be replaced by the blocks bench's measured files. "
+NOTE = ("Provisional first-cut figures, kept as the model tests' fixed input (the blocks bench writes the measured params_CORNER.json). "
         "From README.md's block-run tables: main segment impedance, pad capacitance, one half's "
         "span (push_r is the resistance that gives that span at DC), VREF range, trim reach, "
         "resolve time, clk_rx delay (moves timing.sample from typ) and CKP/CKN skew, push skew "
