@@ -732,6 +732,8 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
             trained = train.train(params_path, folder / "train")
             codes = {k: int(trained[k]) for k in CODE_KEYS}
         except train.TrainError as e:
+            if e.outcome is None:
+                raise BenchError(str(e)) from e
             failure, codes = str(e), {}
         sgn, mag = (codes["xt_sgn"], codes["xt_mag"]) if codes else (1, 0)
         eye = link.eye(sgn, mag)
@@ -789,12 +791,14 @@ def main(argv=None) -> int:
     try:
         params, codes, figs = run_blocks(train_codes=not args.no_train)
     except TrainingFailed as e:
-        # the eye the model sees is still printed, at code 0, for the rows to judge
+        # The logic's own verdict on the model is a result, not a bench failure: the eye at
+        # code 0 is printed for the eye rows and training_failed for the training row.
         for k in PRINTED:
             if k in e.figs and np.isfinite(e.figs[k]):
                 spice.emit(k, e.figs[k])
-        print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
-        return 1
+        spice.emit("training_failed", 1)
+        print(f"blocks: training failed ({spice.corner_name()}): {e}", file=sys.stderr)
+        return 0
     except (BenchError, bm.MeasureError, spice.SpiceError, OSError) as e:
         print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 1
@@ -812,6 +816,8 @@ def main(argv=None) -> int:
     for k in PRINTED:
         if k in figs:
             spice.emit(k, figs[k])
+    if codes or not args.no_train:
+        spice.emit("training_failed", 0)
     for k in ("ngspice_cpu_s", "total_cpu_s"):
         spice.emit(k, figs[k])
     return 0

@@ -13,7 +13,12 @@ CODE_KEYS = ("vref_code", "trim0", "trim1", "xt_sgn", "xt_mag")
 
 
 class TrainError(RuntimeError):
-    """Training did not reach READY on the model."""
+    """Training did not reach READY on the model. outcome is the logic's own end state
+    (an error stop or a time-out) when the simulation ran, None when it could not run."""
+
+    def __init__(self, message, outcome=None):
+        super().__init__(message)
+        self.outcome = outcome
 
 
 def train(params_path, workdir, seed=1, channel=None):
@@ -40,7 +45,8 @@ def train(params_path, workdir, seed=1, channel=None):
     result = json.loads(out.read_text())
     if result["outcome"] != "ready":
         detail = f", ERR_CODE {result['err_code']:#04x}" if "err_code" in result else ""
-        raise TrainError(f"training ended in {result['outcome']}{detail} ({params_path.name})")
+        raise TrainError(f"training ended in {result['outcome']}{detail} ({params_path.name})",
+                         outcome=result["outcome"])
     trained = {key: result["codes"][key] for key in CODE_KEYS}
     trained["vref_window"] = {"pass1": result["vref_pass1"], "final": result["vref_final"]}
     trained["phase_window"] = result["phase_win"]
