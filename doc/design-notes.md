@@ -287,3 +287,6 @@ earlier run (mean shift under 1 ps). Slow and fast after the change (schematic, 
 slow 0 errors in 128 bits, eye 432.7 mV, 5.03 pJ, push offset -11.8 ps, lane deck 9.6 min; fast 0 errors in 128 bits, eye 472.4 mV, 7.42 pJ, push offset -13.4 ps, lane deck
 12.7 min loaded. The slicers sample 251.5 / 249.1 ps (typ), 294.5 / 291.0 ps (slow) and 243.9 / 242.7 ps (fast)
 after the start of the UI they decide.
+In the final typ run (with rshunt) the pad, slicer-input and CKP/CKN edges lie within -3 to +5 ps
+of the earlier run, and rx_des's divider came up one CKP period later, which moves the word
+boundary, as its missing reset allows.
