@@ -13,8 +13,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks                          # noqa: E402
+from huixt import agreement as ag      # noqa: E402
 from huixt import bits as hb           # noqa: E402
-from huixt import elements, eye, prbs, spice   # noqa: E402
+from huixt import elements, eye, model, prbs, spice   # noqa: E402
 from huixt import energy as en         # noqa: E402
 
 # ---- time base ------------------------------------------------------------------------------
@@ -620,16 +624,42 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
 
 def main() -> int:
     ap = argparse.ArgumentParser(description="The whole Huixt lane on transistors at one corner.")
-    ap.add_argument("--codes", type=Path, required=True,
-                    help="JSON file with vref_code, trim0, trim1, xt_sgn and xt_mag")
+    ap.add_argument("--codes", type=Path, default=None,
+                    help="JSON file with vref_code, trim0, trim1, xt_sgn and xt_mag, in place of "
+                         "the codes that the blocks bench trains (a run by hand; no agreement)")
     ap.add_argument("--cells-from", type=Path, default=None,
                     help="take cells and lane/channel parts missing from the repository from DIR")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the waveforms that the last run left in the run folders again")
     args = ap.parse_args()
-    fig = run_lane(load_codes(args.codes), args.cells_from, args.reuse)
+
+    # trained codes from the blocks bench at this corner, unless given by hand
+    params = None
+    if args.codes is None:
+        params, codes, bfig = blocks.run_blocks()
+        print("# trained on the model: " + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
+              + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
+    else:
+        codes = load_codes(args.codes)
+    fig = run_lane(codes, args.cells_from, args.reuse)
     for name in ("errors", "bits", "energy_pj", "ideal_elements", "push_offset_ps", "eye_height_mv"):
         spice.emit(name, fig[name])
+    for name in blocks.CODE_KEYS:
+        spice.emit(name, codes[name])
+
+    # model against transistors on the same bits
+    if params is not None:
+        record = json.loads((spice.run_dir("lane") / "lane_agreement.json").read_text())
+        link = model.Link(params)
+        height, pct = ag.agreement(link, record)
+        _, pct_lane = ag.agreement(link, record, per_slicer=record["instants"])
+        print(f"# agreement: model {height * 1e3:.1f} mV at its own sampling instants "
+              f"({params['timing']['sample'][0] * 1e12:.1f} / {params['timing']['sample'][1] * 1e12:.1f} ps), "
+              f"lane {record['eye_height'] * 1e3:.1f} mV at "
+              f"{record['instants'][0] * 1e12:.1f} / {record['instants'][1] * 1e12:.1f} ps; "
+              f"{pct_lane:.1f} % at the lane's instants", flush=True)
+        spice.emit("model_height_mv", height * 1e3)
+        spice.emit("agreement_pct", pct)
     return 0
 
 
@@ -637,7 +667,8 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, spice.SpiceError, hb.BitsError, en.EnergyError, eye.EyeError,
-            elements.NetlistError) as e:
+            elements.NetlistError, blocks.BenchError, blocks.bm.MeasureError, model.ModelError,
+            ag.AgreementError) as e:
         print(f"lane bench failed: {e}", file=sys.stderr)
         sys.exit(1)
     except (OSError, ValueError, KeyError, IndexError) as e:
