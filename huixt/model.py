@@ -645,18 +645,23 @@ class Link:
         on = step_input(self._edge_rise, N_PUSH, N_LEAD + skew)
         off = step_input(1.0 - self._edge_fall, N_PUSH, N_LEAD + skew + ui_n)
         shape = np.clip(on - off, 0.0, 1.0)
+        z_peak = float(np.max(np.abs(small["z_nn"])))
         for a in (0, 1):
             v0 = np.full(N_PUSH, near_high) if a else self.near_low + near_rise
             for n in (1, 2):
                 g = n * shape / tx["push_r"][mag]
                 drive = p["vdd"] - v0
                 i = g * drive
+                # Legs much stronger than the line's impedance make the plain iteration
+                # overshoot, so it is damped there; below that the plain step is kept.
+                loop_gain = float(np.max(g)) * z_peak
+                relax = 1.0 if loop_gain < 0.8 else 1.0 / (1.0 + loop_gain)
                 for _ in range(200):
                     v_push = np.fft.irfft(np.fft.rfft(i) * small["z_nn"], N_PUSH)
                     new = g * (drive - v_push)
-                    done = np.max(np.abs(new - i)) < 1e-12
-                    i = new
-                    if done:
+                    step = new - i
+                    i = new if relax == 1.0 else i + relax * step
+                    if np.max(np.abs(step)) < 1e-12:
                         break
                 else:
                     raise ModelError(f"push current at magnitude {mag} did not converge")
@@ -908,31 +913,36 @@ class DecisionLane:
         k = self.history + np.arange(n)[:, None] + m[None, :]
         pair = state[k - 1] * 8 + state[k]
         slicer = (self.slicer + np.arange(n)) % 2
-        j = np.arange(m.size)[None, :]
-        y = link.level_low + value[slicer[:, None], j, pair].sum(axis=1)
-        dy = slope[slicer[:, None], j, pair].sum(axis=1)
+        flat = (slicer[:, None] * m.size + np.arange(m.size)[None, :]) * 64 + pair
+        y = link.level_low + value.ravel().take(flat).sum(axis=1)
+        dy = slope.ravel().take(flat).sum(axis=1)
 
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
         jitter = self.rng.normal(0.0, p["rj_rms"], n)
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
-        out = []
-        last = self.last_decision
-        for i in range(n):
-            k_s = int(slicer[i])
-            other = 1 - k_s
-            threshold = self.offsets[k_s] + self.trim_shift(k_s, int(trims[k_s]), vref) + noise[i]
-            if cal[k_s]:
-                q = int(threshold < 0.0)
-            else:
-                kick = p["vref_kick"][other] * (1 if last else -1)
-                q = int(y[i] + jitter[i] * dy[i] > vref + ripple[i] + kick + threshold)
-            if self.stuck[k_s] is not None:
-                q = int(self.stuck[k_s])
-            out.append(q)
-            last = q
-        self.last_decision = last
+        own = np.array([self.offsets[k] + self.trim_shift(k, int(trims[k]), vref) for k in (0, 1)])
+        threshold = own[slicer] + noise
+        signal = y + jitter * dy
+        kick = np.asarray(p["vref_kick"])[1 - slicer]
+        reference = vref + ripple
+        after_one = signal > reference + kick + threshold
+        after_zero = signal > reference + -kick + threshold
+        calibrating = np.asarray([bool(c) for c in cal])[slicer]
+        after_one[calibrating] = after_zero[calibrating] = threshold[calibrating] < 0.0
+        for k in (0, 1):
+            if self.stuck[k] is not None:
+                after_one[slicer == k] = after_zero[slicer == k] = bool(self.stuck[k])
+
+        # The kick depends on the decision before, so only bits whose outcome it can turn are
+        # resolved in order.
+        q = after_zero.copy()
+        for i in np.nonzero(after_one != after_zero)[0]:
+            before = q[i - 1] if i else self.last_decision
+            q[i] = after_one[i] if before else after_zero[i]
+        out = q.astype(int).tolist()
+        self.last_decision = out[-1]
 
         self.victim = np.concatenate([self.victim, bits])[-self.history:]
         self.left = np.concatenate([self.left, left[:n]])[-self.history:]

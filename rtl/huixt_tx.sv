@@ -30,6 +30,7 @@ module huixt_tx (
   localparam logic [3:0]  CMD_SET_MODE  = 4'h2;
   localparam logic [3:0]  CMD_SET_PHASE = 4'h3;
   localparam logic [3:0]  CMD_RESET     = 4'h4;
+  localparam logic [6:0]  QUIET_CLOCKS  = 7'd64;   // a sideband frame and its idle bit
 
   logic rst_core_n;
   logic rst_word_n;
@@ -50,6 +51,7 @@ module huixt_tx (
   logic [15:0] count_retry;
   logic        reset_request;
   logic        reset_pending;
+  logic [6:0]  reset_quiet;       // core clocks of idle line left before the first RESET
   logic        marker_pending;
 
   // SIDEBAND
@@ -174,6 +176,7 @@ module huixt_tx (
       count_retry         <= 16'd0;
       reset_request       <= 1'b1;
       reset_pending       <= 1'b1;
+      reset_quiet         <= QUIET_CLOCKS;
       marker_pending      <= 1'b0;
       request             <= 1'b0;
       acknowledge         <= 1'b0;
@@ -212,7 +215,11 @@ module huixt_tx (
       end
 
       // RESET frame after reset or on request
-      if (reset_request && !request_busy) begin
+      // A reset can cut a frame on the wire. The line stays idle for one frame and its idle
+      // bit first, so the RX receiver ends the cut frame before RESET's start bit arrives.
+      if (reset_quiet != 7'd0)
+        reset_quiet <= reset_quiet - 7'd1;
+      if (reset_request && !request_busy && reset_quiet == 7'd0) begin
         request       <= 1'b1;
         reset_request <= 1'b0;
       end

@@ -56,3 +56,10 @@ def test_share_balances_and_keeps_every_test():
 
 def test_unknown_test_name_refused():
     assert logic_bench.main(["no_such_case"]) == 2
+
+
+def test_listed_misses_are_bench_cases_with_reasons():
+    cases = {case for names in logic_bench.TESTS.values() for case in names}
+    assert logic_bench.LISTED_MISSES and set(logic_bench.LISTED_MISSES) <= cases
+    assert all(len(reason) > 20 for reason in logic_bench.LISTED_MISSES.values())
+    assert "cancel_widens" not in logic_bench.LISTED_MISSES

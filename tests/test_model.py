@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import sys
@@ -379,6 +380,18 @@ def test_decisions_repeat_with_the_seed(link):
     assert 40 < sum(a) < 104
 
 
+def test_decisions_match_the_recorded_stream(link):
+    spec = importlib.util.spec_from_file_location("decision_stream", CASES / "decision_stream.py")
+    stream = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stream)
+    recorded = json.loads((CASES / "decision_stream.json").read_text())
+    assert recorded["seed"] == stream.SEED
+    got = stream.record(link)
+    for mine, theirs in zip(got, recorded["streams"]):
+        assert mine["decisions"] == theirs["decisions"]
+    assert len(got) == len(recorded["streams"]) == 2
+
+
 def test_bad_decision_requests_fail(link):
     lane = model.DecisionLane(link, seed=1)
     for args in (([2] * 16, 1, 0, 0, 48, [16, 16], [0, 0]),
@@ -414,3 +427,24 @@ def test_strong_channel_best_code_is_not_zero(strong):
                    "widens the eye has not been found")
 def test_strong_channel_best_code_widens_the_eye(strong):
     assert strong[2]["width_ui"] > 0
+
+
+# TEST CONDITION WHERE CANCELLATION WIDENS THE EYE
+
+@pytest.fixture(scope="module")
+def cancel():
+    link = model.Link(model.load_params(CASES / "params_cancel.json"),
+                      channel_toml=CASES / "channel_cancel.toml")
+    sgn, mag = link.best_code()
+    return link, (sgn, mag), link.lift(sgn, mag)
+
+
+def test_cancel_condition_best_code_widens_the_eye(cancel):
+    link, (sgn, mag), lift = cancel
+    assert (sgn, mag) == (1, 3)
+    assert lift["width_ui"] > 2 / model.PHASE_STEPS
+
+
+def test_cancel_condition_wrong_sign_narrows_the_eye(cancel):
+    link = cancel[0]
+    assert link.eye(0, 4).width < link.eye(1, 0).width

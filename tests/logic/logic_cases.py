@@ -13,13 +13,15 @@ from logic_env import (CORE_NS, FAST_SCAN, STEP_READY, STICKY_SIDEBAND, Bench, R
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 STRONG_CHANNEL = CASES / "channel_strong_fext.toml"
+CANCEL_CHANNEL = CASES / "channel_cancel.toml"
+CANCEL_PARAMS = CASES / "params_cancel.json"
 
 BRING_UP_CLOCKS = 120_000     # ample for a whole sequence at the bench's scan settings
 SHORT_CLOCKS = 6_000          # steps 1 and 2 with room for every sideband retry
 PAYLOAD_CLOCKS = 80
-# A frame takes 60 core clocks. A TX reset that cuts a frame in flight also loses the RESET
-# frame behind it; the TX end sends RESET again after T_ACK (256), possibly behind an ACK.
-RESET_FRAME_CLOCKS = 4 * 64 + 256
+# After its reset the TX end keeps the sideband idle for one frame time (64 core clocks), then
+# sends RESET (60); the rest covers the synchronisers and the RX end's restart.
+RESET_FRAME_CLOCKS = 64 + 60 + 16
 
 
 def params_path(corner):
@@ -203,17 +205,21 @@ async def no_eye_end_code(dut):
 
 
 # ---- BRING-UP AND WORD ALIGNMENT AT EVERY BIT OFFSET ----
-# Each offset is a whole bring-up, and the corners take turns, so every corner is brought up
-# several times at different offsets.
+# Every whole bring-up of the bench runs at its own lane offset, so the 16 offsets are covered
+# once each: the reset case's five trainings, the two scan cases and these nine, whose corners
+# take turns.
 CORNERS = ("typ", "slow", "fast")
+RESET_OFFSETS = (3, 6, 9, 12, 15)
+SCAN_OFFSETS = {"strong_coupling": 1, "cancel_widens": 4}
+BRING_UP_OFFSETS = (0, 2, 5, 7, 8, 10, 11, 13, 14)
 
 
 def alignment_name(offset):
-    return f"bring_up_{offset:02d}_{CORNERS[offset % 3]}"
+    return f"bring_up_{offset:02d}_{CORNERS[BRING_UP_OFFSETS.index(offset) % 3]}"
 
 
 async def bring_up(dut, offset):
-    corner = CORNERS[offset % 3]
+    corner = CORNERS[BRING_UP_OFFSETS.index(offset) % 3]
     record = Record(alignment_name(offset))
     bench, _, params = await start_case(dut, record, params_path(corner), 100 + offset,
                                         offset=offset)
@@ -235,7 +241,7 @@ def _bring_up_case(offset):
     return cocotb.test()(case)
 
 
-for _offset in range(16):
+for _offset in BRING_UP_OFFSETS:
     globals()[alignment_name(_offset)] = _bring_up_case(_offset)
 
 
@@ -320,15 +326,16 @@ async def resets(dut):
              "reset_rx_during_scan"]
     records = [Record(name) for name in names]
     first = Record("resets_start")
-    bench, _, _ = await start_case(dut, first, params_path("typ"), 61, offset=3)
+    bench, link, _ = await start_case(dut, first, params_path("typ"), 61,
+                                      offset=RESET_OFFSETS[0])
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     ready = outcome == "ready"
     for record in records:
         record.check(ready, f"the link did not reach READY before the reset ({outcome})")
         record.misses += first.misses
 
-    for record, (end, during) in zip(records, [("tx", False), ("rx", False), ("tx", True),
-                                               ("rx", True)]):
+    cases = [("tx", False), ("rx", False), ("tx", True), ("rx", True)]
+    for record, (end, during), offset in zip(records, cases, RESET_OFFSETS[1:]):
         if record.misses:
             continue
         if during:
@@ -336,6 +343,10 @@ async def resets(dut):
             if not record.check(await bench.wait_step(3, 20_000, poll_clocks=20),
                                 "the restarted sequence did not reach the margin scan"):
                 continue
+        # The lane restarts at another bit offset with the reset, as a word boundary that moved
+        # with it would, so each training after a reset aligns anew.
+        bench.start_lane(link, 62 + offset, offset=offset)
+        record.notes["offset"] = offset
         await bench.reset(ends=(end,))
         if end == "rx":
             await bench.configure(FAST_SCAN)
@@ -352,14 +363,18 @@ async def resets(dut):
         record.write()
 
 
-# ---- STRONG COUPLING: THE SCAN'S CODE AGAINST THE MODEL'S ----
-@cocotb.test()
-async def strong_coupling(dut):
-    record = Record("strong_coupling")
-    bench, link, _ = await start_case(dut, record, params_path("typ"), 71,
-                                      channel=str(STRONG_CHANNEL))
+# ---- THE SCAN'S CODE AGAINST THE MODEL'S ----
+# Codes whose windows differ by less than a phase step tie in the model, but 8 words a point
+# let one of them pass an extra point by chance; the reset count of 64 words is used instead.
+MODEL_SCAN = {**FAST_SCAN, "W_SCAN": 64}
+
+
+async def scan_against_model(dut, name, params_file, channel, seed):
+    record = Record(name)
+    bench, link, _ = await start_case(dut, record, params_file, seed, offset=SCAN_OFFSETS[name],
+                                      channel=str(channel), settings=MODEL_SCAN)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
-    codes = await check_ready(bench, record, outcome, "strong coupling")
+    codes = await check_ready(bench, record, outcome, name.replace("_", " "))
     if codes is not None:
         best = link.best_code()
         record.notes["model_best"] = list(best)
@@ -369,3 +384,16 @@ async def strong_coupling(dut):
                      f"code is {tuple(best)}")
     bench.stop_lane()
     record.write()
+
+
+@cocotb.test()
+async def strong_coupling(dut):
+    """No code widens this channel's eye by a phase step, so the windows tie (a listed miss)."""
+    await scan_against_model(dut, "strong_coupling", params_path("typ"), STRONG_CHANNEL, 71)
+
+
+@cocotb.test()
+async def cancel_widens(dut):
+    """A test transmitter and channel on which the model's best code widens the eye by more
+    than a phase step."""
+    await scan_against_model(dut, "cancel_widens", CANCEL_PARAMS, CANCEL_CHANNEL, 73)

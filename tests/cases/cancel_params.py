@@ -1,0 +1,42 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+RISE = 240e-12            # slow pull-up
+FALL = 40e-12             # fast pull-down
+FALL_START = 60e-12       # pull-down held off, so falling edges cross mid-level 40 ps before rising ones
+PUSH_SCALE = 0.15         # push legs about 7 times stronger than the product's
+
+NOTE = ("Test condition, not the product's transmitter: the provisional typ parameters "
+        "(params_provisional_typ.json) with a slow rise, a fast late fall and strong push legs. "
+        "With channel_cancel.toml, rising neighbours delay rising victim edges, which the push "
+        "cancels, more than falling neighbours delay falling ones, so the crosstalk code widens "
+        "the eye. The logic bench's strong-coupling case trains on it. "
+        "Written by tests/cases/cancel_params.py.")
+
+
+def edge(duration, start=0.0, step=1e-12):
+    t = np.arange(0.0, start + duration + 20e-12, step)
+    x = np.clip((t - start) / duration, 0.0, 1.0)
+    return 0.5 - 0.5 * np.cos(np.pi * x)
+
+
+def params():
+    p = json.loads((HERE / "params_provisional_typ.json").read_text())
+    p["note"] = NOTE
+    p["tx"]["edge_dt"] = 1e-12
+    p["tx"]["edge_rise"] = [float(f"{v:.6g}") for v in edge(RISE)]
+    p["tx"]["edge_fall"] = [float(f"{1.0 - v:.6g}") for v in edge(FALL, FALL_START)]
+    p["tx"]["push_r"] = [p["tx"]["push_r"][0]] + [float(f"{r * PUSH_SCALE:.6g}")
+                                                  for r in p["tx"]["push_r"][1:]]
+    return p
+
+
+def main():
+    (HERE / "params_cancel.json").write_text(json.dumps(params(), indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -91,7 +91,10 @@ ERR_CODE is a kind in bits [7:4] and a detail in bits [3:0].
 | 0x56 | CHECK | the PRBS check in step 6 counted errors |
 
 After a reset of the TX end alone, its PRBS words still reach `rx_word` as payload until its
-RESET frame arrives and the RX end restarts. The loop bench counts 76 such words.
+RESET frame arrives and the RX end restarts, and nothing in the words tells them from payload.
+The TX end keeps its sideband line idle for 64 core clocks after reset before it sends RESET, so
+this lasts about 130 core clocks whether or not the reset cut a frame on the wire. The loop bench
+counts 140 such words.
 
 Every code stops the sequence (STATUS.STEP reads 0) until CTRL.RESTART or a RESET frame from the
 TX end. A SIDEBAND error after READY (the ACK of SET_MODE PAYLOAD missing) also drops `ready`.
@@ -130,9 +133,12 @@ and counted in SB_DROP, and no ACK is sent.
 | SET_CODE | 0x1 | [3:0] magnitude, [4] SGN, [7:5] 0 | RX end |
 | SET_MODE | 0x2 | 0 PRBS, 1 MARKER, 2 PAYLOAD | RX end |
 | SET_PHASE | 0x3 | phase, two's complement, -32 to +32 | RX end |
-| RESET | 0x4 | 0 | TX end, after its reset |
+| RESET | 0x4 | 0 | TX end, 64 core clocks after its reset |
 | ACK | 0x8 + command | the data of the command acknowledged | the receiver of the command |
 
+A reset can cut a frame on the wire, and the far receiver then reads idle bits until that frame's
+stop bit. The TX end therefore holds its line idle for one frame and its idle bit (64 core clocks)
+after reset before the RESET frame, so the RX receiver has ended the cut frame when RESET starts.
 ACK of SET_CODE, SET_MODE and SET_PHASE is sent after the TX end has applied the command at a
 word boundary. The RX end acknowledges RESET and restarts its sequence at step 1. A requester
 waits T_ACK core clocks for an ACK whose command and data match, sends the frame again up to
