@@ -290,3 +290,43 @@ after the start of the UI they decide.
 In the final typ run (with rshunt) the pad, slicer-input and CKP/CKN edges lie within -3 to +5 ps
 of the earlier run, and rx_des's divider came up one CKP period later, which moves the word
 boundary, as its missing reset allows.
+
+## Logic bench and TX reset, second pass (tests/logic/, benches/logic.py, huixt/model.py, rtl/huixt_tx.sv)
+- The strong-coupling case cannot pass: its linear channel with equal rise and fall edges delays
+  a rising victim under rising neighbours (which the push cancels) exactly as much as a falling
+  victim under falling neighbours (which no push reaches). It stays in as a listed miss, printed
+  by the bench and left out of logic.failures.
+- A condition where cancellation sets the width needs the rising victim to suffer more than the
+  falling one. Symmetric edges with kc = 0 or kl = 0.9 gave no gain; a fast rise with a slow
+  fall narrowed the eye (the slow falling victim is moved most by the dip). A slow rise (240 ps)
+  with a fast fall (40 ps) held off 60 ps gave +0.8 to +1.9 phase steps, capped by the product's
+  push legs at MAG 15. Test condition kept: tests/cases/params_cancel.json (those edges, push
+  legs at 0.15 of the product's resistance, written by tests/cases/cancel_params.py) on
+  tests/cases/channel_cancel.toml (the strong channel with kc = 0). Model, typ: 1e-12 width
+  0.781 UI (50.0 steps) at code 0 and 0.821 UI (52.6 steps) at SGN 1 MAG 3, the best code.
+  Widths stay within 0.15 steps from MAG 3 to 15, since the left edge then sits at the rising
+  victim with quiet neighbours.
+- On that plateau 8 words a scan point let SGN 1 MAG 12 pass one phase more by chance (56 steps
+  against 55), and the scan chose it. Fix: the case scans with W_SCAN 64, the reset value. The
+  scan's windows were then 50 steps at code 0 and 54 to 55 steps from SGN 1 MAG 2 on, and it
+  chose SGN 1 MAG 3 as the model did. Both rankings fall back to the smaller magnitude on the
+  plateau (the scan by its tie rule, the model because the height falls with the magnitude).
+- The push current did not converge for legs much stronger than the line (MAG 12 at a third of
+  the product's resistance). Fix: the iteration is damped when its loop gain reaches 0.8; below
+  that the plain step, and its result, are unchanged.
+- Still open: with the measured typ file and a 240 ps rise, Link.eye raised a ValueError in
+  place of a closed eye when no phase opened at 1e-12 (the threshold came out NaN).
+- Bench cost: DecisionLane.decide now forms its decisions as arrays and resolves in order only
+  the bits whose outcome the VREF kick can turn; it gives the same decisions as the per-bit loop
+  on a recorded stream (tests/cases/decision_stream.json). The 16 offset bring-ups became 9:
+  each whole training of the bench runs at its own lane offset (the reset case restarts the
+  lane at a new offset with each reset). Whole bench: 523 CPU s, 162 s on 4 workers, against
+  550 to 880 CPU s before and 2 CPU minutes planned. A 43,000-clock sequence still costs about
+  30 CPU s, 13 of them in Icarus.
+- Still open: the ALIGN offset is not the lane offset (lane offsets 5 and 13 both locked at
+  ALIGN 13), so distinct lane offsets do not show all 16 ALIGN values.
+- A TX reset at the rising edge of ready cut a frame on the wire and the RX end restarted only
+  on the RESET retry (429 core clocks). Fix: the TX end holds its line idle for 64 core clocks
+  after reset before RESET. Ready now falls 128 core clocks after the reset; the bench allows
+  140 (was 512). The loop bench's TX reset, which cuts no frame, now delivers 140 words before
+  the restart (was 76).
