@@ -10,12 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from huixt import logicsim  # noqa: E402
-from huixt.logiccheck import CheckError, read_records, summarise  # noqa: E402
+from huixt.logiccheck import (CheckError, alignment_coverage, read_records,  # noqa: E402
+                              summarise)
 
 # Cases by the cocotb test that records them; reset_outputs records the reset test instead.
 CORNERS = ("typ", "slow", "fast")
-BRING_UP_OFFSETS = (0, 2, 5, 7, 8, 10, 11, 13, 14)
-BRING_UPS = [f"bring_up_{o:02d}_{CORNERS[i % 3]}" for i, o in enumerate(BRING_UP_OFFSETS)]
+BRING_UP_ALIGNS = (0, 2, 3, 5, 7, 8, 10, 11, 13, 14)
+BRING_UPS = [f"bring_up_{a:02d}_{CORNERS[i % 3]}" for i, a in enumerate(BRING_UP_ALIGNS)]
 TESTS = {
     **{name: [name] for name in BRING_UPS},
     "cal_fail_offset_high": ["cal_fail_offset_high"],
@@ -32,6 +33,10 @@ TESTS = {
     "strong_coupling": ["strong_coupling"],
     "cancel_widens": ["cancel_widens"],
 }
+# The case that every ALIGN offset was shown, judged from the notes of the tests that train.
+ALIGNMENT_CASE = "alignment_every_offset"
+ALIGNMENT_TESTS = (*BRING_UPS, "resets", "strong_coupling", "cancel_widens")
+ALIGNMENT_WORDS = 40            # half the payload run of each training
 # Cases that fail for a known reason: printed, and not counted in the failures.
 LISTED_MISSES = {
     "strong_coupling": "no code widens this channel's eye by a phase step (model width 0.842 UI "
@@ -94,6 +99,9 @@ def simulate(folder, tests, workers):
     if not isinstance(reset.get("unknown"), list) or reset.get("checked", 0) < 20:
         raise BenchError(f"unreadable reset test result {unknown}")
     expected = [case for test in tests for case in TESTS[test] if case not in LISTED_MISSES]
+    if set(ALIGNMENT_TESTS) <= set(tests):
+        records.append(alignment_coverage(records, ALIGNMENT_CASE, ALIGNMENT_WORDS))
+        expected.append(ALIGNMENT_CASE)
     listed = [case for test in tests for case in TESTS[test] if case in LISTED_MISSES]
     crashed = {case for test in tests if not results.get(test, False) for case in TESTS[test]}
     mine = [r for r in records if r["case"] not in LISTED_MISSES]

@@ -140,6 +140,35 @@ def summarise(records, expected, crashed=()):
     return {"failures": failures, "cases": cases, "misses": misses}
 
 
+def alignment_coverage(records, name, min_words):
+    """A case record of its own from the trainings' alignment notes: each ALIGN offset 0..15
+    must be locked at READY by a training whose next payload words, at least min_words of them,
+    came whole and in order."""
+    shown = {}
+    for record in records:
+        notes = record.get("notes", {})
+        entries = notes.get("alignment", []) if isinstance(notes, dict) else None
+        if not isinstance(entries, list):
+            raise CheckError(f"case {record['case']}: alignment notes must be a list")
+        for entry in entries:
+            try:
+                align, locked = entry["align"], entry["locked"]
+                words, out_of_order = entry["words"], entry["out_of_order"]
+            except (TypeError, KeyError):
+                raise CheckError(f"case {record['case']}: an alignment note needs align, locked, "
+                                 f"words and out_of_order") from None
+            if (not isinstance(align, int) or not 0 <= align < 16 or not isinstance(locked, bool)
+                    or not isinstance(words, int) or not isinstance(out_of_order, int)
+                    or words < 0 or not 0 <= out_of_order <= words):
+                raise CheckError(f"case {record['case']}: unreadable alignment note {entry}")
+            if locked and words >= min_words and out_of_order == 0:
+                shown.setdefault(align, []).append(record["case"])
+    misses = [f"ALIGN {a} not locked by any training with payload words whole and in order"
+              for a in range(16) if a not in shown]
+    return {"case": name, "checks": 16, "misses": misses,
+            "notes": {"shown": {str(a): shown[a] for a in sorted(shown)}}}
+
+
 def unknown_outputs(values):
     """Outputs whose value holds an X or Z bit, from {name: binary string}."""
     unknown = []

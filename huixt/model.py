@@ -308,7 +308,7 @@ class Eye:
     sgn: int
     mag: int
     aggressors: str
-    height: float               # V, 1e-12 at the best phase
+    height: float               # V, 1e-12 at the best phase, at most 0 when closed
     width: float                # UI, widest line of the 1e-12 contour
     margin: float               # UI, at the real sampling instants, smaller side, worst slicer
     best_phase: float           # s after the UI start
@@ -391,6 +391,15 @@ def statistical_eye(values_at, prob_fn, points: int, ui: float, noise: float, rj
     heights = v1 - v0
     best = int(np.argmax(heights))
     height = float(heights[best])
+    # Where the ones or the zeros never reach 1e-12 on the grid, the phase reads -inf. When no
+    # phase reads better, the closed eye is held at the grid's own span (a bound on its
+    # height, below zero) so that it comes back with finite values rather than inf and NaN.
+    if not math.isfinite(height):
+        v1 = np.where(np.isfinite(v1), v1, volts[0])
+        v0 = np.where(np.isfinite(v0), v0, volts[-1])
+        heights = v1 - v0
+        best = int(np.argmax(heights))
+        height = float(heights[best])
 
     # widest line of the contour
     if height > 0:

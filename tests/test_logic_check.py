@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from huixt.logiccheck import (PAYLOAD_FIRST, PAYLOAD_STEP, CheckError, PayloadChecker,
-                              expected_trim, kept_trim_odds, payload_index, read_records,
-                              split_passes, summarise, unknown_outputs)
+                              alignment_coverage, expected_trim, kept_trim_odds, payload_index,
+                              read_records, split_passes, summarise, unknown_outputs)
 
 CASES = Path(__file__).parent / "cases"
 STEP = 2.5e-3
@@ -119,6 +119,55 @@ def test_records_duplicate_or_unknown_case():
         summarise([record, dict(record)], ["a"])
     with pytest.raises(CheckError):
         summarise([record], ["b"])
+
+
+# ---- ALIGNMENT COVERAGE ----
+def trained(case, *aligns, locked=True, words=80, out_of_order=0):
+    notes = [{"align": a, "locked": locked, "words": words, "out_of_order": out_of_order}
+             for a in aligns]
+    return {"case": case, "checks": 10, "misses": [], "notes": {"alignment": notes}}
+
+
+def every_offset():
+    """Sixteen trainings as the bench runs them: one case holding two, one holding none."""
+    records = [trained(f"bring_up_{a:02d}", a) for a in range(16) if a not in (3, 6)]
+    return records + [trained("resets", 3, 6), {"case": "timeout_step1", "checks": 6,
+                                                 "misses": []}]
+
+
+def test_alignment_every_offset_shown():
+    coverage = alignment_coverage(every_offset(), "alignment_every_offset", 40)
+    assert coverage["case"] == "alignment_every_offset"
+    assert coverage["checks"] == 16 and coverage["misses"] == []
+    assert coverage["notes"]["shown"]["6"] == ["resets"]
+
+
+def test_alignment_offset_missing_caught():
+    records = [r for r in every_offset() if r["case"] != "bring_up_09"]
+    misses = alignment_coverage(records, "alignment_every_offset", 40)["misses"]
+    assert len(misses) == 1 and misses[0].startswith("ALIGN 9 ")
+
+
+@pytest.mark.parametrize("change", [{"locked": False}, {"out_of_order": 1}, {"words": 39}])
+def test_alignment_without_whole_words_not_counted(change):
+    records = [r for r in every_offset() if r["case"] != "bring_up_12"]
+    records.append(trained("bring_up_12", 12, **change))
+    misses = alignment_coverage(records, "alignment_every_offset", 40)["misses"]
+    assert len(misses) == 1 and misses[0].startswith("ALIGN 12 ")
+
+
+@pytest.mark.parametrize("notes", [
+    {"alignment": [{"align": 16, "locked": True, "words": 80, "out_of_order": 0}]},
+    {"alignment": [{"align": "3", "locked": True, "words": 80, "out_of_order": 0}]},
+    {"alignment": [{"align": 3, "locked": True, "words": 80}]},
+    {"alignment": [{"align": 3, "locked": True, "words": 8, "out_of_order": 9}]},
+    {"alignment": {"align": 3}},
+    ["align", 3],
+])
+def test_alignment_notes_garbled(notes):
+    records = every_offset() + [{"case": "bad", "checks": 1, "misses": [], "notes": notes}]
+    with pytest.raises(CheckError):
+        alignment_coverage(records, "alignment_every_offset", 40)
 
 
 def test_unknown_outputs():

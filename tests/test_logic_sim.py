@@ -63,3 +63,17 @@ def test_listed_misses_are_bench_cases_with_reasons():
     assert logic_bench.LISTED_MISSES and set(logic_bench.LISTED_MISSES) <= cases
     assert all(len(reason) > 20 for reason in logic_bench.LISTED_MISSES.values())
     assert "cancel_widens" not in logic_bench.LISTED_MISSES
+
+
+def test_trainings_lock_at_every_align_offset_once():
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import logic_cases
+
+    aligns = [*logic_cases.BRING_UP_ALIGNS, *logic_cases.RESET_ALIGNS,
+              *(align for align, _ in logic_cases.SCAN_ALIGNS.values())]
+    assert sorted(aligns) == list(range(16))
+    assert logic_bench.BRING_UP_ALIGNS == logic_cases.BRING_UP_ALIGNS
+    assert logic_bench.BRING_UPS == [logic_cases.alignment_name(a)
+                                     for a in logic_cases.BRING_UP_ALIGNS]
+    assert set(logic_bench.ALIGNMENT_TESTS) <= set(logic_bench.TESTS)
+    assert [logic_cases.lane_offset(a, 1) for a in (0, 5, 13)] == [8, 13, 5]

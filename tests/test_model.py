@@ -146,6 +146,24 @@ def test_margin_negative_when_sampling_closed():
     assert eye.margins[1] < 0 < eye.margins[0]
 
 
+def assert_closed(eye):
+    values = [eye.height, eye.width, eye.margin, eye.threshold, *eye.margins, *eye.thresholds]
+    assert all(math.isfinite(v) for v in values)
+    assert eye.height <= 0
+    assert eye.width == 0
+    assert eye.margin < 0
+    assert "mV" in eye.summary()
+
+
+@pytest.mark.parametrize("rc, noise", [(2 * UI, 0.05), (4 * UI, 2e-3)])
+def test_pulse_too_slow_for_the_ui_is_a_closed_eye(rc, noise):
+    """An RC of 2 UIs leaves a 4.9 mV noiseless opening against 50 mV rms of noise, so no
+    phase reaches 1e-12 on either side; one of 4 UIs is closed with no noise at all."""
+    eye = rc_eye(0.5, rc, 0.116 * UI, noise, 2e-12)
+    assert_closed(eye)
+    assert eye.height <= min(eye.noiseless_height, 0.0)
+
+
 def test_vref_band_comes_off_the_height():
     plain = rc_eye(0.5, UI / 40, 0.0175 * UI, 5e-3, 0.0)
     banded = rc_eye(0.5, UI / 40, 0.0175 * UI, 5e-3, 0.0, band=4e-3)
@@ -233,6 +251,14 @@ def test_recursion_equals_brute_force_enumeration(link):
                                 minlength=width + 1)
             assert hist[p] == pytest.approx(brute, abs=1e-15)
             assert hist[p].sum() == pytest.approx(weight[live][rel <= width].sum(), rel=1e-12)
+
+
+def test_noise_over_the_swing_is_a_closed_link_eye():
+    """150 mV rms of noise needs 2.1 V of opening at 1e-12 against a swing under 0.5 V."""
+    params = model.load_params(CASES / "params_provisional_typ.json")
+    params["noise_rms"] = 0.15
+    eye = model.Link(params).eye(1, 0, fast=True)
+    assert_closed(eye)
 
 
 def test_typ_eye_and_quiet_ceiling(link):

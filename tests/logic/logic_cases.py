@@ -42,8 +42,9 @@ async def check_error(bench, record, code, what):
 
 
 async def check_ready(bench, record, outcome, what, params=None):
-    """READY reached with clean stickies and payload words whole and in order; with params,
-    the trims against the code each slicer implies."""
+    """READY reached with clean stickies, ALIGN locked at the offset of the lane and the RX
+    pairing, and payload words whole and in order; with params, the trims against the code each
+    slicer implies."""
     if not record.check(outcome == "ready", f"{what}: ended in {outcome}, not READY"):
         if outcome == "error":
             record.notes["err_code"] = f"{await bench.rx_read('ERR_CODE'):#04x}"
@@ -58,12 +59,22 @@ async def check_ready(bench, record, outcome, what, params=None):
     record.check(bench.lane.unknown_ticks == 0,
                  f"{what}: the lane read unknown values on {bench.lane.unknown_ticks} ticks")
 
+    align = await bench.rx_read("ALIGN")
+    expected = bench.expected_align()
+    record.check(align >> 8 & 1 == 1, f"{what}: ALIGN {align:#05x} not LOCKED at READY")
+    record.check(align & 0xF == expected, f"{what}: ALIGN offset {align & 0xF}, expected "
+                 f"{expected} (lane offset {bench.lane.offset}, pairing {bench.pairing})")
+
     bench.lane.payload = PayloadChecker()
     checker = await bench.payload_run(PAYLOAD_CLOCKS)
     record.check(checker.received >= PAYLOAD_CLOCKS // 2,
                  f"{what}: {checker.received} payload words in {PAYLOAD_CLOCKS} core clocks")
     record.check(not checker.misses, f"{what}: {len(checker.misses)} payload words out of "
                  f"order, first: {checker.misses[:1]}")
+    record.notes.setdefault("alignment", []).append(
+        {"align": align & 0xF, "locked": bool(align >> 8 & 1), "words": checker.received,
+         "out_of_order": len(checker.misses), "lane_offset": bench.lane.offset,
+         "pairing": bench.pairing})
 
     if params is not None:
         check_trims(bench, record, params, codes, what)
@@ -104,10 +115,10 @@ async def wait_reset_acked(bench, limit_clocks=2_000):
 
 
 async def start_case(dut, record, params_file, seed, offset=0, stuck=None, change=None,
-                     channel=None, settings=FAST_SCAN):
+                     channel=None, settings=FAST_SCAN, pairing=0):
     link, params = link_for(params_file, channel, change)
     bench = Bench(dut)
-    await bench.start(link, seed, offset=offset, stuck=stuck, settings=settings)
+    await bench.start(link, seed, offset=offset, stuck=stuck, settings=settings, pairing=pairing)
     record.check(await wait_reset_acked(bench), "the TX end's RESET frame was not acknowledged")
     return bench, link, params
 
@@ -205,44 +216,52 @@ async def no_eye_end_code(dut):
 
 
 # ---- BRING-UP AND WORD ALIGNMENT AT EVERY BIT OFFSET ----
-# Every whole bring-up of the bench runs at its own lane offset, so the 16 offsets are covered
-# once each: the reset case's five trainings, the two scan cases and these nine, whose corners
-# take turns.
+# ALIGN reads the lane offset, plus 8 when the RX end pairs bytes across lane ticks, modulo 16.
+# Sixteen trainings lock at the 16 ALIGN values, one each, with both pairings, and each is
+# followed by payload words: the four that follow a reset in the reset case, the two scan cases
+# and these ten, whose corners take turns. The reset case's first training is not counted,
+# since its TX reset comes at the rising edge of ready, before any payload.
 CORNERS = ("typ", "slow", "fast")
-RESET_OFFSETS = (3, 6, 9, 12, 15)
-SCAN_OFFSETS = {"strong_coupling": 1, "cancel_widens": 4}
-BRING_UP_OFFSETS = (0, 2, 5, 7, 8, 10, 11, 13, 14)
+BRING_UP_ALIGNS = (0, 2, 3, 5, 7, 8, 10, 11, 13, 14)
+RESET_START_OFFSET = 3
+RESET_ALIGNS = (6, 9, 12, 15)
+SCAN_ALIGNS = {"strong_coupling": (1, 0), "cancel_widens": (4, 0)}   # ALIGN, pairing
 
 
-def alignment_name(offset):
-    return f"bring_up_{offset:02d}_{CORNERS[BRING_UP_OFFSETS.index(offset) % 3]}"
+def lane_offset(align, pairing):
+    return (align - 8 * pairing) % 16
 
 
-async def bring_up(dut, offset):
-    corner = CORNERS[BRING_UP_OFFSETS.index(offset) % 3]
-    record = Record(alignment_name(offset))
-    bench, _, params = await start_case(dut, record, params_path(corner), 100 + offset,
-                                        offset=offset)
+def alignment_name(align):
+    return f"bring_up_{align:02d}_{CORNERS[BRING_UP_ALIGNS.index(align) % 3]}"
+
+
+async def bring_up(dut, align):
+    n = BRING_UP_ALIGNS.index(align)
+    corner = CORNERS[n % 3]
+    pairing = n % 2
+    offset = lane_offset(align, pairing)
+    record = Record(alignment_name(align))
+    bench, _, params = await start_case(dut, record, params_path(corner), 100 + align,
+                                        offset=offset, pairing=pairing)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
-    codes = await check_ready(bench, record, outcome, f"{corner}, offset {offset}", params)
+    codes = await check_ready(bench, record, outcome,
+                              f"{corner}, lane offset {offset}, pairing {pairing}", params)
     if codes is not None:
-        align = await bench.rx_read("ALIGN")
-        record.notes["align"] = align & 0xF
-        record.check(align >> 8 & 1 == 1, f"ALIGN {align:#05x} not LOCKED at READY")
         record.notes["windows"] = await bench.windows()
     bench.stop_lane()
     record.write()
 
 
-def _bring_up_case(offset):
+def _bring_up_case(align):
     async def case(dut):
-        await bring_up(dut, offset)
-    case.__name__ = case.__qualname__ = alignment_name(offset)
+        await bring_up(dut, align)
+    case.__name__ = case.__qualname__ = alignment_name(align)
     return cocotb.test()(case)
 
 
-for _offset in BRING_UP_OFFSETS:
-    globals()[alignment_name(_offset)] = _bring_up_case(_offset)
+for _align in BRING_UP_ALIGNS:
+    globals()[alignment_name(_align)] = _bring_up_case(_align)
 
 
 # ---- SIDEBAND ----
@@ -327,7 +346,7 @@ async def resets(dut):
     records = [Record(name) for name in names]
     first = Record("resets_start")
     bench, link, _ = await start_case(dut, first, params_path("typ"), 61,
-                                      offset=RESET_OFFSETS[0])
+                                      offset=RESET_START_OFFSET)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     ready = outcome == "ready"
     for record in records:
@@ -335,7 +354,7 @@ async def resets(dut):
         record.misses += first.misses
 
     cases = [("tx", False), ("rx", False), ("tx", True), ("rx", True)]
-    for record, (end, during), offset in zip(records, cases, RESET_OFFSETS[1:]):
+    for record, (end, during), align in zip(records, cases, RESET_ALIGNS):
         if record.misses:
             continue
         if during:
@@ -344,10 +363,12 @@ async def resets(dut):
                                 "the restarted sequence did not reach the margin scan"):
                 continue
         # The lane restarts at another bit offset with the reset, as a word boundary that moved
-        # with it would, so each training after a reset aligns anew.
-        bench.start_lane(link, 62 + offset, offset=offset)
-        record.notes["offset"] = offset
-        await bench.reset(ends=(end,))
+        # with it would, so each training after a reset aligns anew. An RX reset releases at the
+        # other byte pairing, and a TX reset leaves the RX pairing as it was.
+        pairing = 1 - bench.pairing if end == "rx" else bench.pairing
+        offset = lane_offset(align, pairing)
+        bench.start_lane(link, 62 + align, offset=offset)
+        await bench.reset(ends=(end,), pairing=pairing)
         if end == "rx":
             await bench.configure(FAST_SCAN)
         before = cocotb.utils.get_sim_time("ns")
@@ -371,7 +392,9 @@ MODEL_SCAN = {**FAST_SCAN, "W_SCAN": 64}
 
 async def scan_against_model(dut, name, params_file, channel, seed):
     record = Record(name)
-    bench, link, _ = await start_case(dut, record, params_file, seed, offset=SCAN_OFFSETS[name],
+    align, pairing = SCAN_ALIGNS[name]
+    bench, link, _ = await start_case(dut, record, params_file, seed,
+                                      offset=lane_offset(align, pairing), pairing=pairing,
                                       channel=str(channel), settings=MODEL_SCAN)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     codes = await check_ready(bench, record, outcome, name.replace("_", " "))

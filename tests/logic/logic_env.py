@@ -81,6 +81,7 @@ class Bench:
         self.dut = dut
         self.lane = None
         self.lane_task = None
+        self.pairing = None             # the RX end's byte pairing since its last reset
 
     # APB
     async def _apb(self, end, addr, data):
@@ -152,20 +153,41 @@ class Bench:
             self.lane_task.cancel()
         self.lane_task = None
 
-    async def reset(self, ends=("tx", "rx"), cycles=4):
+    async def reset(self, ends=("tx", "rx"), cycles=4, pairing=0):
+        """Resets released at a fixed phase of the lane's tick. The RX end's receive FIFO pairs
+        din bytes from the wclk edge its reset releases on, so pairing 0 joins the two bytes of
+        one lane tick into a word and pairing 1 the second byte of one tick with the first of
+        the next."""
+        if pairing not in (0, 1):
+            raise ValueError(f"byte pairing must be 0 or 1, not {pairing}")
         dut = self.dut
         for end in ends:
             getattr(dut, f"{end}_rst_n").value = 0
         await Timer(cycles * CORE_NS, "ns")
+        # Released 1 ns after the tick, or half a core clock later for the other pairing, so
+        # the release is never on a wclk edge (0.2 ns and 5.2 ns after the tick).
+        await RisingEdge(dut.lane_clk)
+        await Timer(1 + CORE_NS // 2 * pairing, "ns")
         for end in ends:
             getattr(dut, f"{end}_rst_n").value = 1
+        if "rx" in ends:
+            self.pairing = pairing
         await Timer(2 * CORE_NS, "ns")
 
-    async def start(self, link, seed, offset=0, stuck=None, tally=None, settings=FAST_SCAN):
+    def expected_align(self):
+        """The ALIGN offset the RX end must lock at on the running lane. The lane's 56 bits of
+        fixed delay and the 8 bits by which its ticks lag the TX words make whole words, so
+        only the lane offset and the RX pairing remain."""
+        if self.lane is None or self.pairing is None:
+            raise RuntimeError("no lane or no RX reset yet, so no ALIGN offset is expected")
+        return (self.lane.offset + 8 * self.pairing) % 16
+
+    async def start(self, link, seed, offset=0, stuck=None, tally=None, settings=FAST_SCAN,
+                    pairing=0):
         """Both ends from reset on a fresh lane, with the bench's scan settings."""
         self.idle_drives()
         self.start_lane(link, seed, offset=offset, stuck=stuck, tally=tally)
-        await self.reset()
+        await self.reset(pairing=pairing)
         await self.configure(settings)
 
     # WAITS

@@ -63,6 +63,7 @@ class Lane:
         if not 0 <= offset < 16:
             raise ValueError(f"start offset must be 0..15 bits, not {offset}")
         self.dut = dut
+        self.offset = offset
         self.decider = model.DecisionLane(link, seed, first_slicer=0)
         if stuck is not None:
             self.decider.stuck[stuck[0]] = stuck[1]

@@ -330,3 +330,45 @@ boundary, as its missing reset allows.
   after reset before RESET. Ready now falls 128 core clocks after the reset; the bench allows
   140 (was 512). The loop bench's TX reset, which cuts no frame, now delivers 140 words before
   the restart (was 76).
+
+## Crossed corners (benches/crossed.py)
+- clk_rx at ss, 1.14 V, -40 C with passives wcs: CKN rose 15.3 ps after CKP fell, against the
+  +-10 ps of clk_fanout_skew (clkrx bench, schematic). Both devices of the always-on gate are barely
+  on at mid-rail there, and stage 2's inverter switched low against the gate's midpoint. Fix: XPT
+  33 to 40 um and XP2 120 to 150 um; the worst skew over the seven corners is now 7.2 ps at that
+  crossing and -7.1 ps at ff, 1.14 V, 125 C. The clk_rx delay at typ moved from 85.8 to 87.7 ps,
+  so the sampling instant moves 1.9 ps against the forwarded clock's constant, set at typ; the
+  clkshift bench was not run again. The row clk_fanout_skew_cold holds 1.14 V and -40 C.
+- XP2 at 12 fingers of 12.5 um made the clkrx bench's operating point at tt, 1.14 V, -40 C run into
+  NaN (old cell and 149 um both converge). Fix: 15 fingers of 10 um, as before the change.
+- Still open at the crossings, with their pending keys: clk_rx delay drift (100 ps), tx_pdrv
+  skew at the gates (24.1 ps at ss, -40 C), slicer resolve (491 ps at ss, -40 C) and trim reach
+  and step.
+
+## Logic bench, ALIGN at every offset, and the closed model eye (tests/logic/, benches/logic.py, huixt/logiccheck.py, huixt/model.py)
+- Lane offsets 5 and 13 both locked at ALIGN 13. Cause: the receive FIFO pairs din bytes from
+  the wclk edge on which its reset releases, and the bench released its resets at whatever
+  phase the previous test had left, so the pairing added a byte to the lane offset or did not.
+  A probe of the aligner's marker search in MARKER mode, with the release held at each of the
+  two phases, gave ALIGN = lane offset + 8 x pairing (mod 16) at all 16 lane offsets. The lane's
+  56 bits of fixed delay and the 8 bits by which its ticks lag the TX words make whole words.
+  Fix: resets release 1 ns after the lane's tick (pairing 0) or 6 ns after it (pairing 1), and
+  every training checks ALIGN against its lane offset and pairing.
+- The reset case's first training cannot show its offset with payload, since its TX reset must
+  come at the rising edge of ready (the frame cut on the wire) before any payload. A tenth
+  bring-up takes its place: 17 whole trainings, of which 16 lock at ALIGN 0 to 15 once each,
+  9 at pairing 0 and 7 at pairing 1, each followed by 80 payload words whole and in order. The
+  case alignment_every_offset fails for each ALIGN value that no such training shows.
+- Statistical eye: when no phase had both tails reach 1e-12 within the grid, the eye came back
+  with height -inf and a NaN threshold (an RC pulse of 2 UIs with 50 mV rms of noise, or the
+  provisional typ link with 150 mV rms). The ValueError with a 240 ps rise on the measured typ
+  file was not reproduced here: that edge gives 453 mV and 0.854 UI at SGN 1 MAG 0 on the
+  product channel, and 466 mV and 0.779 UI on channel_cancel.toml with the test condition's fall.
+  Fix: once no phase is finite, phases without a boundary take the grid's ends, so a closed eye
+  reads a finite negative height (a bound on it), width 0, margin -1 UI (no open phase at the
+  instants' threshold) and a finite threshold.
+
+| run (model lane, Icarus) | failures | cases | listed misses | CPU s in the simulators | wall, 4 workers |
+|---|---|---|---|---|---|
+| python3 benches/logic.py | 0 | 30 | 1 | 523 | 172 s |
+| the same with tests/faults/calibration_early.patch | 11 | 23 | 1 | 522 | 189 s |
