@@ -9,10 +9,10 @@ XRF B A VSS rppd w=6u l=9.9u b=0  ; 0.44 kohm (429 ohm body + 2 x 6 ohm heads): 
 XN1 B A VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u     ; drives B (~1.3 pF: CKN 0.6 pF through NT/PT, stage 2 0.5 pF, own drains) from a +-0.21 V input; smaller sizes left more delay drift
 XP1 B A VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u       ; Wp/Wn 2: switching point 0.51 VDD at every corner (B duty ~50 %)
 * ---- stage 2: inverter to CKP, matched transmission gate to CKN
-XN2 CKP B VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u   ; 0.6 pF load: Ron 11 ohm (0.66 kohm*um / 60 um), fan-out ~1.5 from its 0.36 pF input
-XP2 CKP B VDD VDD sg13_lv_pmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; Wp/Wn 2: CKP rising as fast as falling, so both CKP/CKN edge pairs match
+XN2 CKP B VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u   ; 0.6 pF load: Ron 11 ohm (0.66 kohm*um / 60 um), fan-out ~1.5 from its 0.42 pF input
+XP2 CKP B VDD VDD sg13_lv_pmos w=150u l=0.13u ng=15 as=30p ad=30p ps=166u pd=166u ; Wp/Wn 2.5: at Wp/Wn 2 the switching point sat low at ss, -40 C, and CKN rose 15 ps after CKP fell. 15 fingers of 10 um: at 12 of 12.5 um the operating point at tt, 1.14 V, -40 C ran into NaN
 XNT CKN VDD B VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u     ; always-on gate, n side: its width sets the CKN edges against CKP's; 30 um centres the skew of both edge pairs (26..33 um swept)
-XPT CKN VSS B VDD sg13_lv_pmos w=33u l=0.13u ng=6 as=7.92p ad=6.27p ps=46.88u pd=35.28u    ; always-on gate, p side: carries CKN's upper swing; 63 ohm at the rail (n side 22 ohm), ~10x at mid-rail (tables/ron.txt): its RC into 0.6 pF matches stage 2
+XPT CKN VSS B VDD sg13_lv_pmos w=40u l=0.13u ng=6 as=9.6p ad=7.6p ps=56.21u pd=42.28u     ; always-on gate, p side: carries CKN's upper swing; 52 ohm at the rail, ~10x at mid-rail (tables/ron.txt). 40 um, not 33: at ss, 1.14 V, -40 C both gate devices are barely on at mid-rail
 * ---- estimated wire loads (0.2 fF/um of route)
 XWIN IN VSS cparasitic c=4f     ; pad strap to XCC, ~20 um
 XWA A VSS cparasitic c=6f       ; XCC / XRF / stage-1 gates, ~30 um
