@@ -372,3 +372,28 @@ boundary, as its missing reset allows.
 |---|---|---|---|---|---|
 | python3 benches/logic.py | 0 | 30 | 1 | 523 | 172 s |
 | the same with tests/faults/calibration_early.patch | 11 | 23 | 1 | 522 | 189 s |
+
+## rx_slicer layout
+
+The slicer is drawn flat by layout/rx_slicer.py (`make layout`, build/layout/rx_slicer.gds). Each finger is its own
+active island with source, gate and drain brought to three Metal2 columns 0.42 um apart, so rows sit on a 1.3 um slot
+pitch. Every net of a row has one Metal3 track in the channel above it, and a net found in several channels joins
+them with one Metal4 trunk. The input pair is placed ABBAABBA with the tail split around it and the latch PMOS as ABBA
+in the middle, and the latch NMOS as ABBA between the reset switches, with shorted dummies at the row ends. The 32 trim
+units fill two rows, XP and XN units alternating. XM3 to XM6 became two fingers each in the schematic for the ABBA
+placement, and the schematic's estimated wire loads were taken out because signoff's LVS refuses ideal elements.
+
+| run (signoff/huixt_slicer.toml, extracted layout) | result |
+|---|---|
+| signoff run --only drc,lvs,pex | DRC clean, LVS 124 devices and 13 ports match, area 3812 um2 |
+| wiring capacitance (pex, C only) | 938 fF in all; XP 47.6, XN 46.5, OP 28.4, ON 31.1, TAIL 61.8, G1 19.7, G2 25.7, CK 17.2 fF |
+| the same with tests/faults/trim_open.patch | LVS fails: one sg13_lv_pmos more in the layout, its gate open |
+
+- First DRC: NW.d and NW.e (the 0.64 um tall well ties stood out of the well of the 0.3 um unit rows), pSD.b (one
+  pSD box a finger left notches between fingers of unequal width), and contacts off the 5 nm grid. Fix: the well
+  covers the tie's height, one pSD box covers a row's PMOS fingers, and contact centres are snapped to 5 nm.
+- Wiring on the decision nodes is about 25 times the old estimate. XP reaches 16 unit drains over two 22 um rows,
+  eight pair fingers and the latch, about 46 um of Metal2 and 56 um of Metal3, every piece at minimum space to its
+  neighbours. Giving the fast nets the first tracks took XP from 56.8 to 47.6 fF. A blank track between the fast
+  nets took it only to 46.5 fF and grew the cell to 4245 um2, so it was not kept. Resolve time on this netlist is
+  the slicer bench's to judge; a shorter XP and XN needs the units on a tighter pitch next to the pair.
