@@ -36,7 +36,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # A SIGNOFF FAIL or ERROR exits non-zero and stops make.
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 -include $(FRAGMENTS)
