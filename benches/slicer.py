@@ -1,0 +1,530 @@
+from __future__ import annotations
+
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import rxfront  # noqa: E402
+from huixt import blockmeas as bm  # noqa: E402
+from huixt import logicsim, spice  # noqa: E402
+
+# TIME BASE
+T = rxfront.T_CK
+TRIM_LEAD = 0.05e-9     # a slicer's trim changes this long into its own reset
+IN_LEAD = 0.12e-9       # IN steps this long after slicer 1 decides, inside slicer 0's reset
+READ_BEFORE = 0.05e-9   # a decision is read from Q this long before the slicer decides again
+X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock edge
+
+# CODES AND LEVELS
+VREF_CAL = 48
+# Mid-eye Vref codes that the blocks bench trained on the schematic's model at each corner
+# (build/runs/CORNER/blocks/codes.json); the residual is judged there.
+TRAINED_VREF = {"typ": 50, "slow": 49, "fast": 49}
+TRIM_MID = 16
+RESOLVE_MV = 20.0
+RESOLVE_TOL_MV = 1.0    # the resolve inputs may miss +-20 mV by this much
+RAW_PAIR_MV = 16.0      # the raw pair lies this far either side of the guessed threshold
+STEP_GUESS = 3.0e-3     # trim step used only to centre the raw pair
+READ_MV = 60.0          # imbalance at which a pair is read, still linear in the input
+TRACE_SPAN = 0.5e-9
+TRACE_STEP = 1e-12
+TMAX = 100e-12
+SETTLE_ROUNDS = 4
+
+CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
+VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1"]
+PROBES = ("v(ck) v(ckb) v(din) v(vref) v(q0) v(qb0) v(q1) v(qb1) v(xs0.op) v(xs0.on) "
+          "v(xs1.op) v(xs1.on)")
+
+
+class BenchError(RuntimeError):
+    """A run or a figure that cannot be trusted: the bench prints no figure."""
+
+
+# MEASUREMENTS
+
+def mismatch_header(text: str, seed: int) -> str:
+    """A corner header turned into the kit's mismatch libraries with the given seed."""
+    libs = 0
+
+    def swap(m):
+        nonlocal libs
+        libs += 1
+        return f"{m.group(1)}_mismatch"
+    out = re.sub(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\w+?)(?:_mismatch)?$",
+                 swap, text, flags=re.M)
+    if libs != 5:
+        raise BenchError(f"corner header: {libs} of the 5 libraries with mismatch found")
+    out, n = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", out, flags=re.M)
+    if n != 1:
+        raise BenchError("corner header: no seed option")
+    return out
+
+
+def read_decisions(t, q, instants, vdd: float, what: str = "Q") -> list[int]:
+    """Q at each instant as 1 (>= 90 % of vdd) or 0 (<= 10 %); BenchError in between."""
+    try:
+        return [rxfront.logic_at(t, q, when, vdd, what) for when in instants]
+    except rxfront.BenchError as e:
+        raise BenchError(str(e)) from e
+
+
+def decision_edges(t, ck, nominal, vdd: float, what: str = "CK") -> list[float]:
+    """The falling half-supply crossing of the clock near each nominal decision instant."""
+    try:
+        return [bm.first_crossing(t, ck, 0.5 * vdd, -1, n - 0.1e-9, n + 0.1e-9, what)
+                for n in nominal]
+    except bm.MeasureError as e:
+        raise BenchError(str(e)) from e
+
+
+def input_at(t, din, vref, edges) -> np.ndarray:
+    """IN - VREF X_BEFORE ahead of each clock edge."""
+    try:
+        return bm.value_at(t, np.asarray(din) - np.asarray(vref), np.asarray(edges) - X_BEFORE)
+    except bm.MeasureError as e:
+        raise BenchError(str(e)) from e
+
+
+def pair_fit(t, imbalance, edges, inputs) -> tuple[float, float, int]:
+    """Threshold (IN - VREF), gain (V of imbalance per V of input) and read index from
+    decisions at two inputs: the line through their imbalances (OP - ON, falling as the
+    input rises) read when the larger one first reaches READ_MV."""
+    if len(edges) != 2 or len(inputs) != 2:
+        raise BenchError("pair: two decisions needed")
+    try:
+        traces = [bm.decision_trace(t, imbalance, e, TRACE_SPAN, TRACE_STEP) for e in edges]
+        idx = bm.read_index(traces, READ_MV * 1e-3)
+        lo, hi = sorted(range(2), key=lambda i: inputs[i])
+        th = bm.zero_of_line(inputs[lo], traces[lo][idx], inputs[hi], traces[hi][idx],
+                             slope_sign=-1)
+    except bm.MeasureError as e:
+        raise BenchError(f"pair: {e}") from e
+    gain = (traces[hi][idx] - traces[lo][idx]) / (inputs[hi] - inputs[lo])
+    return th, float(gain), idx
+
+
+def pair_threshold(t, imbalance, edges, inputs) -> float:
+    return pair_fit(t, imbalance, edges, inputs)[0]
+
+
+def single_threshold(t, imbalance, edge: float, x: float, gain: float, idx: int) -> float:
+    """Threshold from one decision near it, read at a pair's read index with its gain."""
+    try:
+        d = bm.decision_trace(t, imbalance, edge, TRACE_SPAN, TRACE_STEP)
+        if not 0 <= idx < d.size:
+            raise BenchError(f"single: read index {idx} outside the trace")
+        return bm.threshold_single(x, float(d[idx]), gain)
+    except bm.MeasureError as e:
+        raise BenchError(f"single: {e}") from e
+
+
+def worst_resolve(t, ck, q, qb, vdd: float, nominal, ones) -> float:
+    """Largest clock-to-valid-SR-output time over the decisions (seconds)."""
+    try:
+        return max(bm.resolve_time(t, ck, q, qb, vdd, n, one, 0.6 * T)
+                   for n, one in zip(nominal, ones))
+    except bm.MeasureError as e:
+        raise BenchError(f"resolve: {e}") from e
+    except ValueError as e:
+        raise BenchError("resolve: no decision") from e
+
+
+def calibration_result(path: Path, vref_code: int) -> dict:
+    """The calibration logic's outcome from its result file: the trim codes it holds, and
+    whether it stopped on CAL_FAIL. BenchError when the file is missing or garbled, when the
+    logic never finished step 2, or when it calibrated at another Vref code."""
+    try:
+        r = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise BenchError(f"calibration result {path}: {e}") from e
+    try:
+        outcome = r["outcome"]
+        trims = [int(r["trim0"]), int(r["trim1"])]
+        err = int(r["err_code"])
+        asked = [[int(c) for c in a] for a in r["asked"]]
+        wrong = list(r["wrong_vref"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"calibration result {path}: {e!r}") from e
+    if outcome not in ("done", "error"):
+        raise BenchError(f"calibration logic: {outcome} before step 2 finished")
+    if wrong:
+        raise BenchError(f"calibration logic ran at Vref codes {wrong}, not {vref_code}")
+    if any(not 0 <= c <= 31 for c in trims):
+        raise BenchError(f"calibration result: trim codes {trims} outside 0..31")
+    failed = outcome == "error"
+    if failed and err not in (0x30, 0x31):
+        raise BenchError(f"calibration logic stopped on error {err:#04x}, not CAL_FAIL")
+    if not failed and (len(asked) != 2 or any(not a or a[0] != 0 for a in asked)):
+        raise BenchError(f"calibration logic did not start both slicers at code 0: {asked}")
+    return {"trims": trims, "failed": failed, "slicer_failed": err - 0x30 if failed else None}
+
+
+def first_one(row) -> int:
+    """The first code whose decision is 1, 32 when none is."""
+    return row.index(1) if 1 in row else 32
+
+
+def settle_window(settled: dict) -> list[int]:
+    """Codes to settle next for one slicer, from the settled decisions so far (code: 0/1):
+    the codes so far, widened by one below the lowest code if it decided 1 and above the
+    highest if it decided 0, inside 0..31. A settled 1 below a settled 0 is an error."""
+    if not settled:
+        raise BenchError("settle window: no settled decision")
+    codes = sorted(settled)
+    if any(settled[c] not in (0, 1) for c in codes):
+        raise BenchError("settle window: decisions must be 0 or 1")
+    ones = [c for c in codes if settled[c] == 1]
+    zeros = [c for c in codes if settled[c] == 0]
+    if ones and zeros and min(ones) < max(zeros):
+        raise BenchError(f"settled decisions fall as the trim rises: {settled}")
+    out = list(codes)
+    if settled[codes[0]] == 1 and codes[0] > 0:
+        out.insert(0, codes[0] - 1)
+    if settled[codes[-1]] == 0 and codes[-1] < 31:
+        out.append(codes[-1] + 1)
+    if ones and zeros and min(ones) - max(zeros) > 1:
+        out += [c for c in range(max(zeros) + 1, min(ones)) if c not in out]
+    return sorted(out)
+
+
+def summary(raw, residual, resolve, trims) -> dict:
+    """Figures of one sample from both slicers: worst magnitudes, and the trim code of the
+    slicer with the larger residual."""
+    raw, residual, resolve = (np.asarray(v, float) for v in (raw, residual, resolve))
+    if raw.shape != (2,) or residual.shape != (2,) or resolve.size < 1 or len(trims) != 2:
+        raise BenchError("summary: two slicers' figures needed")
+    if not (np.all(np.isfinite(raw)) and np.all(np.isfinite(residual))
+            and np.all(np.isfinite(resolve))):
+        raise BenchError("summary: non-finite figure")
+    worst = int(np.argmax(np.abs(residual)))
+    return {"resolve_ps": float(resolve.max() * 1e12),
+            "raw_mv": float(np.abs(raw).max() * 1e3),
+            "residual_mv": float(np.abs(residual).max() * 1e3),
+            "trim_code": float(trims[worst])}
+
+
+def calibration_logic(table: list[list[int]], folder: Path) -> dict:
+    """The RX end's step 2 in Icarus, each calibrating slicer answered from the table of its
+    decisions at VREF_CAL by trim code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path = folder / "decisions.json"
+    table_path.write_text(json.dumps({"vref_code": VREF_CAL, "decisions": table}))
+    out = folder / "result.json"
+    if out.exists():
+        out.unlink()
+    env = {"SLICER_CAL_TABLE": str(table_path), "SLICER_CAL_OUT": str(out)}
+    try:
+        logicsim.build(folder / "sim_build")
+        ok = logicsim.run(folder / "sim_build", folder / "run", "slicer_calibration", env=env)
+    except logicsim.SimError as e:
+        raise BenchError(f"calibration logic: {e}") from e
+    if not ok.get("calibrate"):
+        raise BenchError(f"calibration logic run failed; see {folder / 'run' / 'sim.log'}")
+    return calibration_result(out, VREF_CAL)
+
+
+# DECK
+
+def vref_estimate(vdd: float, code: int) -> float:
+    return vdd * (0.018 + 0.0046 * code)
+
+
+def rx_des_input(q: str, qb: str, prefix: str) -> str:
+    """rx_des's input stage on Q (its two inverters, pin wire and the lane's 6 fF route);
+    QB carries only its 1 fF stub in the lane."""
+    return (f"X{prefix}N1 {q}_b {q} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p "
+            "ps=2.68u pd=2.68u\n"
+            f"X{prefix}P1 {q}_b {q} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p "
+            "ps=4.68u pd=4.68u\n"
+            f"X{prefix}N2 {q}_d {q}_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p "
+            "ps=1.68u pd=1.68u\n"
+            f"X{prefix}P2 {q}_d {q}_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p "
+            "ad=0.272p ps=2.28u pd=2.28u\n"
+            f"X{prefix}WQ {q} 0 cparasitic c=8f\n"
+            f"X{prefix}WB {q}_b 0 cparasitic c=1f\n"
+            f"X{prefix}WD {q}_d 0 cparasitic c=2f\n"
+            f"X{prefix}WQB {qb} 0 cparasitic c=1f\n")
+
+
+def trim_sources(prefix: str, changes: list[tuple[float, int]], vdd: float) -> str:
+    """Trim pins T4..T0 of one slicer: code changes[0][1] at first, then each (t, code)."""
+    out = []
+    first = changes[0][1]
+    for b in range(5):
+        ch = [(t, vdd * ((c >> b) & 1)) for t, c in changes[1:]]
+        out.append(rxfront.pwl_text(f"{prefix}{b}", f"{prefix}{b}",
+                                    rxfront.steps_pwl(vdd * ((first >> b) & 1), ch)))
+    return "".join(out)
+
+
+def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
+         trims, name: str, control: str | None = None) -> str:
+    """Both slicers of the lane on one IN (50 ohm source, io_pad, rx_term) and rx_vref at
+    vref_code, slicer 0 on CK and slicer 1 on CKB, each Q into rx_des's input. in_levels are
+    IN source levels by cycle; trims[k] are slicer k's codes by cycle. With control given,
+    the code and trim pins are DC sources that its steps alter."""
+    n = len(in_levels)
+    ins = rxfront.steps_pwl(in_levels[0], [(j * T + IN_LEAD, v)
+                                           for j, v in enumerate(in_levels) if j])
+    parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
+             rxfront.pwl_text("CK", "ck", rxfront.clock_points(vdd, n + 1)),
+             rxfront.pwl_text("CKB", "ckb", rxfront.clock_points(vdd, n + 1, invert=True)),
+             rxfront.pwl_text("IN", "pad", ins),
+             "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"]
+    bits = rxfront.code_bits(vref_code, 7)
+    for b in range(7):
+        parts.append(dc_source(f"C{b}", f"c{b}", vdd * bits[b]))
+    parts.append("XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n")
+    for k, prefix in ((0, "ta"), (1, "tb")):
+        parts.append(dc_source(f"CAL{k}", f"cal{k}", vdd * cal))
+        if control is not None:
+            parts.append("".join(dc_source(f"{prefix}{b}", f"{prefix}{b}",
+                                           vdd * ((trims[k][0] >> b) & 1)) for b in range(5)))
+            continue
+        changes = [(0.0, trims[k][0])]
+        for j in range(1, n):
+            if trims[k][j] != trims[k][j - 1]:
+                changes.append(((j + 0.5 * k) * T + TRIM_LEAD, trims[k][j]))
+        parts.append(trim_sources(prefix, changes, vdd))
+    parts.append("XS0 din vref ck cal0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
+                 "XS1 din vref ckb cal1 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n")
+    parts.append(rx_des_input("q0", "qb0", "L0") + rx_des_input("q1", "qb1", "L1"))
+    parts.append("XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n" +
+                 "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7)))
+    if control is None:
+        control = f"tran 10p {(n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
+    parts.append(f"""
+.option rshunt=1e12
+.control
+{control}.endc
+.end
+""")
+    return "".join(parts)
+
+
+def dc_source(name: str, node: str, level: float) -> str:
+    return f"V{name} {node}_s 0 DC {level:.6g}\nR{name} {node}_s {node} {rxfront.RSRC:g}\n"
+
+
+def settled_steps(vdd: float, steps) -> str:
+    """Control lines: for each (vref_code or None, (trim0, trim1), tstop, name) set the code
+    and trim sources, run a transient from its own operating point and write it."""
+    lines = []
+    for code, trims, tstop, name in steps:
+        if code is not None:
+            bits = rxfront.code_bits(code, 7)
+            lines += [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
+        for k, prefix in ((0, "ta"), (1, "tb")):
+            lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}"
+                      for b in range(5)]
+        lines += [f"tran 10p {tstop:.6g} 0 {TMAX:.3g}", f"wrdata {name}.dat {PROBES}"]
+    return "\n".join(lines) + "\n"
+
+
+def decide_times(k: int, cycles) -> list[float]:
+    """Nominal decision instants of slicer k (0 on CK, 1 on CKB) in the given cycles."""
+    return [(j + 0.5 + 0.5 * k) * T for j in cycles]
+
+
+# RUNS
+
+class Bench:
+    def __init__(self):
+        self.corner = spice.corner_name()
+        if self.corner not in TRAINED_VREF:
+            raise BenchError(f"no trained Vref code for corner {self.corner}")
+        self.vdd = spice.corner_vdd()
+        seed = os.environ.get("SIGNOFF_SEED")
+        self.tag = f"s{int(seed)}" if seed else "nominal"
+        header = spice.header_text()
+        if seed and not os.environ.get("SIGNOFF_HEADER"):
+            header = mismatch_header(header, int(seed))
+        self.header = header
+        self.net = spice.netlist_text(CELLS)
+
+    def run(self, name: str, text: str, files: list[str] | None = None) -> dict:
+        folder = spice.run_dir(f"slicer_{self.tag}")
+        try:
+            spice.run(text, folder, name)
+            return {f: spice.read_wrdata(folder / f"{f}.dat", VECTORS) for f in files or [name]}
+        except spice.SpiceError as e:
+            raise BenchError(str(e)) from e
+
+    def sweep(self) -> dict:
+        """Both slicers in CAL at VREF_CAL, trim rising one code a cycle from 0 to 31."""
+        codes = list(range(32))
+        vin = vref_estimate(self.vdd, VREF_CAL) / 0.5
+        w = self.run("sweep", deck(self.header, self.net, self.vdd, VREF_CAL, 1,
+                                   [vin] * 32, [codes, codes], "sweep"))["sweep"]
+        t = w["time"]
+        table = []
+        for k in (0, 1):
+            reads = [x + T - READ_BEFORE for x in decide_times(k, codes)]
+            table.append(read_decisions(t, w[f"q{k}"], reads, self.vdd, f"slicer {k} Q"))
+        edges = decision_edges(t, w["ck"], decide_times(0, codes), self.vdd)
+        vref = float(bm.value_at(t, w["vref"], edges[0] - X_BEFORE)[0])
+        din = float(np.mean(bm.value_at(t, w["din"], np.asarray(edges) - X_BEFORE)))
+        return {"decisions": table, "vref": vref, "gain": din / vin, "vin": vin}
+
+    def settle(self, sweep: dict) -> list[list[int]]:
+        """Decisions near each slicer's first one of the sweep again, each code from its own
+        operating point: a trim change kicks VREF through the trim units' gates, and the
+        sweep's single cycle a code leaves that unsettled, where the logic waits 12 core
+        clocks. The window widens until a settled 0 lies below a settled 1."""
+        table = [list(row) for row in sweep["decisions"]]
+        settled = [dict(), dict()]
+        window = [[], []]
+        for k in (0, 1):
+            first = min(first_one(table[k]), 31)
+            window[k] = [c for c in (first - 1, first, first + 1) if 0 <= c <= 31]
+        for round_ in range(SETTLE_ROUNDS + 1):
+            todo = [[c for c in window[k] if c not in settled[k]] for k in (0, 1)]
+            n = max(len(x) for x in todo)
+            if n == 0:
+                break
+            if round_ == SETTLE_ROUNDS:
+                raise BenchError(f"settled decisions show no step from 0 to 1 within "
+                                 f"{SETTLE_ROUNDS} rounds: {settled}")
+            steps = []
+            for i in range(n):
+                pair = tuple(todo[k][min(i, len(todo[k]) - 1)] if todo[k] else
+                             min(settled[k]) for k in (0, 1))
+                steps.append((None, pair, 3 * T, f"settle{round_}_{i}"))
+            files = [x[3] for x in steps]
+            waves = self.run(f"settle{round_}",
+                             deck(self.header, self.net, self.vdd, VREF_CAL, 1, [sweep["vin"]] * 2,
+                                  [[16], [16]], f"settle{round_}",
+                                  settled_steps(self.vdd, steps)), files)
+            for (_, pair, _, f) in steps:
+                w = waves[f]
+                for k in (0, 1):
+                    read = decide_times(k, [1])[0] + T - READ_BEFORE
+                    settled[k][pair[k]] = read_decisions(w["time"], w[f"q{k}"], [read],
+                                                         self.vdd, f"slicer {k} Q")[0]
+            for k in (0, 1):
+                window[k] = settle_window(settled[k])
+        for k in (0, 1):
+            for c, d in settled[k].items():
+                table[k][c] = d
+        self.settled = settled
+        return table
+
+    def calibrate(self, table: list[list[int]]) -> dict:
+        return calibration_logic(table, spice.run_dir(f"slicer_{self.tag}") / "calibration")
+
+    def trained(self, sweep: dict, table: list[list[int]], trims: list[int]) -> dict:
+        """At the trained Vref code, each from its own operating point: a raw pair at trim 16
+        around the guessed thresholds, then at the chosen trims +-20 mV twice. The first
+        cycle after an operating point is never read."""
+        code = TRAINED_VREF[self.corner]
+        vref = sweep["vref"] * vref_estimate(self.vdd, code) / vref_estimate(self.vdd, VREF_CAL)
+        guess = []
+        for k in (0, 1):
+            guess.append((first_one(table[k]) - TRIM_MID) * STEP_GUESS)
+        centre = 0.5 * (guess[0] + guess[1])
+        half = RAW_PAIR_MV * 1e-3 + 0.5 * abs(guess[0] - guess[1])
+        r = RESOLVE_MV * 1e-3
+        x = [centre - half, centre - half, centre + half, r, -r, r, -r, r]
+        vin = [(vref + v) / sweep["gain"] for v in x]
+        steps = [(None, (TRIM_MID, TRIM_MID), 3.5 * T, "raw"),
+                 (None, tuple(trims), 9 * T, "chosen")]
+        waves = self.run("trained", deck(self.header, self.net, self.vdd, code, 0, vin,
+                                         [[TRIM_MID], [TRIM_MID]], "trained",
+                                         settled_steps(self.vdd, steps)), ["raw", "chosen"])
+        out = {"raw": [], "residual": [], "resolve": [], "raw_fit": [], "residual_fit": []}
+        for k, ck in ((0, "ck"), (1, "ckb")):
+            w = waves["raw"]
+            edges = decision_edges(w["time"], w[ck], decide_times(k, [1, 2]), self.vdd)
+            xs = input_at(w["time"], w["din"], w["vref"], edges)
+            out["raw_fit"].append(pair_fit(w["time"], w[f"op{k}"] - w[f"on{k}"], edges, xs))
+            w = waves["chosen"]
+            t = w["time"]
+            edges = decision_edges(t, w[ck], decide_times(k, range(4, 8)), self.vdd)
+            xs = input_at(t, w["din"], w["vref"], edges)
+            out["residual_fit"].append(pair_fit(t, w[f"op{k}"] - w[f"on{k}"], edges[0:2],
+                                                xs[0:2]))
+            far = [abs(abs(v) - r) for v in xs]
+            if max(far) > RESOLVE_TOL_MV * 1e-3:
+                raise BenchError(f"slicer {k}: resolve inputs {np.round(xs * 1e3, 2)} mV "
+                                 f"miss +-{RESOLVE_MV:g} mV")
+            out["resolve"].append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                                                decide_times(k, range(4, 8)),
+                                                [v > 0 for v in x[4:8]]))
+        out["raw"] = self.refine(code, vref, sweep["gain"], (TRIM_MID, TRIM_MID),
+                                 out["raw_fit"], "refine_raw")
+        out["residual"] = self.refine(code, vref, sweep["gain"], tuple(trims),
+                                      out["residual_fit"], "refine_chosen")
+        return out
+
+    def refine(self, code: int, vref: float, gain: float, trims, fits, name: str) -> list:
+        """One decision of each slicer at its pair's threshold, from an operating point at
+        the trims. The first cycle after the operating point is not read: slicer 0 reads
+        cycle 1 and slicer 1 cycle 2."""
+        x = [fits[0][0], fits[0][0], fits[1][0]]
+        vin = [(vref + v) / gain for v in x]
+        steps = [(None, tuple(trims), 3.5 * T, name)]
+        w = self.run(name, deck(self.header, self.net, self.vdd, code, 0, vin,
+                                [[trims[0]], [trims[1]]], name,
+                                settled_steps(self.vdd, steps)), [name])[name]
+        t = w["time"]
+        out = []
+        for k, ck in ((0, "ck"), (1, "ckb")):
+            edge = decision_edges(t, w[ck], decide_times(k, [k + 1]), self.vdd)
+            xs = input_at(t, w["din"], w["vref"], edge)
+            out.append(single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edge[0], float(xs[0]),
+                                        fits[k][1], fits[k][2]))
+        return out
+
+    def main(self) -> dict:
+        sweep = self.sweep()
+        table = self.settle(sweep)
+        cal = self.calibrate(table)
+        res = self.trained(sweep, table, cal["trims"])
+        fig = summary(res["raw"], res["residual"], res["resolve"], cal["trims"])
+        for k in (0, 1):
+            fig[f"raw_signed_mv_{k}"] = res["raw"][k] * 1e3
+            fig[f"residual_signed_mv_{k}"] = res["residual"][k] * 1e3
+            fig[f"trim_code_{k}"] = float(cal["trims"][k])
+            fig[f"sweep_code_{k}"] = float(first_one(sweep["decisions"][k]))
+            fig[f"raw_pair_mv_{k}"] = res["raw_fit"][k][0] * 1e3
+            fig[f"residual_pair_mv_{k}"] = res["residual_fit"][k][0] * 1e3
+        fig["cal_failed"] = float(cal["failed"])
+        fig["vref_cal_v"] = sweep["vref"]
+        return fig
+
+
+def child_cpu() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: slicer.py (corner from SIGNOFF_CORNER, sample from SIGNOFF_SEED)",
+              file=sys.stderr)
+        return 2
+    try:
+        fig = Bench().main()
+    except (BenchError, spice.SpiceError) as e:
+        print(f"slicer: {e}", file=sys.stderr)
+        return 1
+    fig["cpu_s"] = child_cpu()
+    for k, v in fig.items():
+        spice.emit(k, v)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

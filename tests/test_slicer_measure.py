@@ -1,0 +1,251 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import slicer as sl  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+T = sl.T
+
+HEADER = """* typ
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1
+.temp 25
+"""
+
+
+# CORNER HEADER
+
+def test_mismatch_header_swaps_five_libraries_and_sets_the_seed():
+    out = sl.mismatch_header(HEADER, 7)
+    assert "mos_tt_mismatch" in out and "res_typ_mismatch" in out and "hbt_typ_mismatch" in out
+    assert out.count("_mismatch") == 5
+    assert "dio_tt\n" in out
+    assert ".option seed=7" in out and ".option seed=1\n" not in out
+
+
+def test_mismatch_header_of_a_mismatch_header_is_unchanged():
+    once = sl.mismatch_header(HEADER, 3)
+    assert sl.mismatch_header(once, 3) == once
+
+
+@pytest.mark.parametrize("garble", [
+    lambda h: h.replace(".option seed=1\n", ""),
+    lambda h: h.replace(".lib /kit/models/cornerCAP.lib cap_typ\n", ""),
+    lambda h: "",
+])
+def test_mismatch_header_refuses_a_garbled_header(garble):
+    with pytest.raises(sl.BenchError):
+        sl.mismatch_header(garble(HEADER), 2)
+
+
+# DECISIONS
+
+def q_wave(levels, step=T):
+    """Q holding each level for one period, 40 ps edges."""
+    t, v = [0.0], [levels[0] * VDD]
+    for i, lv in enumerate(levels[1:], 1):
+        t += [i * step - 20e-12, i * step + 20e-12]
+        v += [v[-1], lv * VDD]
+    t.append(len(levels) * step)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
+
+
+def test_read_decisions_known_answer():
+    t, q = q_wave([0, 1, 1, 0])
+    assert sl.read_decisions(t, q, [0.5 * T, 1.5 * T, 2.5 * T, 3.5 * T], VDD) == [0, 1, 1, 0]
+
+
+def test_read_decisions_refuses_a_level_between_the_rails():
+    t, q = q_wave([0, 0.5, 1])
+    with pytest.raises(sl.BenchError):
+        sl.read_decisions(t, q, [1.5 * T], VDD)
+
+
+def test_read_decisions_refuses_an_instant_outside_the_wave():
+    t, q = q_wave([0, 1])
+    with pytest.raises(sl.BenchError):
+        sl.read_decisions(t, q, [5 * T], VDD)
+
+
+def test_first_one():
+    assert sl.first_one([0, 0, 1, 1]) == 2
+    assert sl.first_one([0, 0, 0]) == 32
+    assert sl.first_one([1, 0]) == 0
+
+
+# PAIR THRESHOLD
+
+def imbalance_wave(edges, inputs, threshold, gain=-8.0, tau=60e-12):
+    """OP - ON after each clock edge: gain * (x - threshold) growing with tau, zero before
+    the edge and again 0.6 ns after it."""
+    t = np.arange(0, edges[-1] + 1e-9, 1e-12)
+    d = np.zeros_like(t)
+    for e, x in zip(edges, inputs):
+        m = (t >= e) & (t < e + 0.6e-9)
+        d[m] = gain * (x - threshold) * np.exp((t[m] - e) / tau)
+    return t, d
+
+
+@pytest.mark.parametrize("threshold", [3e-3, -4.5e-3])
+def test_pair_threshold_known_answer(threshold):
+    edges = [0.625e-9, 1.875e-9]
+    inputs = [-10e-3, 16e-3]
+    t, d = imbalance_wave(edges, inputs, threshold)
+    assert sl.pair_threshold(t, d, edges, inputs) == pytest.approx(threshold, abs=0.05e-3)
+
+
+def test_pair_threshold_in_both_orders():
+    edges = [0.625e-9, 1.875e-9]
+    t, d = imbalance_wave(edges, [16e-3, -10e-3], 2e-3)
+    assert sl.pair_threshold(t, d, edges, [16e-3, -10e-3]) == pytest.approx(2e-3, abs=0.05e-3)
+
+
+def test_pair_threshold_refuses_an_imbalance_that_rises_with_the_input():
+    edges = [0.625e-9, 1.875e-9]
+    inputs = [-10e-3, 16e-3]
+    t, d = imbalance_wave(edges, inputs, 3e-3, gain=8.0)
+    with pytest.raises(sl.BenchError):
+        sl.pair_threshold(t, d, edges, inputs)
+
+
+def test_pair_threshold_refuses_a_flat_imbalance():
+    edges = [0.625e-9, 1.875e-9]
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(sl.BenchError):
+        sl.pair_threshold(t, np.zeros_like(t), edges, [-10e-3, 16e-3])
+
+
+def test_pair_threshold_needs_two_decisions():
+    t, d = imbalance_wave([0.625e-9], [1e-3], 0.0)
+    with pytest.raises(sl.BenchError):
+        sl.pair_threshold(t, d, [0.625e-9], [1e-3])
+
+
+# RESOLVE
+
+def resolve_waves(delays, ones):
+    """CK falling at (j + 1/2) T; after each fall the expected SR output (QB falling for a
+    one, Q falling for a zero) crosses its valid level `delay` later, the other one later."""
+    t = np.arange(0, (len(delays) + 1) * T, 1e-12)
+    ck = np.where(np.mod(t, T) < 0.5 * T, VDD, 0.0)
+    q = np.zeros_like(t)
+    level = 0
+    for j, (delay, one) in enumerate(zip(delays, ones)):
+        tf = (j + 0.5) * T
+        # a linear swing from the old level, 90 % of it done at tf + delay
+        span = 100e-12
+        start = tf + delay - 0.9 * span
+        m = t >= start
+        ramp = np.clip((t[m] - start) / span, 0, 1)
+        new = 1 if one else 0
+        q[m] = (level + (new - level) * ramp) * VDD
+        level = new
+    qb = VDD - q
+    return t, ck, q, qb
+
+
+def test_worst_resolve_picks_the_slowest_in_both_orders():
+    for delays in ([300e-12, 450e-12, 320e-12], [450e-12, 300e-12, 320e-12]):
+        ones = [True, False, True]
+        t, ck, q, qb = resolve_waves(delays, ones)
+        got = sl.worst_resolve(t, ck, q, qb, VDD, [(j + 0.5) * T for j in range(3)], ones)
+        assert got == pytest.approx(450e-12, abs=3e-12)
+
+
+def test_worst_resolve_refuses_a_wrong_decision():
+    ones = [True, False]
+    t, ck, q, qb = resolve_waves([300e-12, 300e-12], ones)
+    with pytest.raises(sl.BenchError):
+        sl.worst_resolve(t, ck, q, qb, VDD, [0.5 * T, 1.5 * T], [True, True])
+
+
+def test_worst_resolve_refuses_no_decision():
+    t, ck, q, qb = resolve_waves([300e-12], [True])
+    with pytest.raises(sl.BenchError):
+        sl.worst_resolve(t, ck, q, qb, VDD, [], [])
+
+
+# SETTLED WINDOW
+
+def test_settle_window_widens_towards_the_step():
+    assert sl.settle_window({16: 0, 17: 1, 18: 1}) == [16, 17, 18]
+    assert sl.settle_window({16: 1, 17: 1, 18: 1}) == [15, 16, 17, 18]
+    assert sl.settle_window({16: 0, 17: 0, 18: 0}) == [16, 17, 18, 19]
+    assert sl.settle_window({0: 1, 1: 1}) == [0, 1]
+    assert sl.settle_window({30: 0, 31: 0}) == [30, 31]
+    assert sl.settle_window({15: 0, 18: 1}) == [15, 16, 17, 18]
+
+
+def test_settle_window_refuses_decisions_that_fall_with_the_trim():
+    with pytest.raises(sl.BenchError):
+        sl.settle_window({16: 1, 17: 0})
+    with pytest.raises(sl.BenchError):
+        sl.settle_window({})
+
+
+# CALIBRATION RESULT
+
+def test_calibration_result_good():
+    r = sl.calibration_result(CASES / "slicer_cal_good.json", 48)
+    assert r["trims"] == [17, 18] and not r["failed"]
+
+
+def test_calibration_result_cal_fail_is_a_result():
+    r = sl.calibration_result(CASES / "slicer_cal_fail.json", 48)
+    assert r["failed"] and r["slicer_failed"] == 1
+
+
+@pytest.mark.parametrize("name", ["slicer_cal_garbled.json", "slicer_cal_timeout.json",
+                                  "slicer_cal_wrong_vref.json", "no_such_file.json"])
+def test_calibration_result_refuses_a_bad_file(name):
+    with pytest.raises(sl.BenchError):
+        sl.calibration_result(CASES / name, 48)
+
+
+# SUMMARY
+
+def test_summary_takes_magnitudes_and_the_worst_slicer_in_both_orders():
+    a = sl.summary([3e-3, -7e-3], [1e-3, -4e-3], [300e-12, 410e-12], [17, 21])
+    b = sl.summary([-7e-3, 3e-3], [-4e-3, 1e-3], [410e-12, 300e-12], [21, 17])
+    for f in (a, b):
+        assert f["raw_mv"] == pytest.approx(7.0)
+        assert f["residual_mv"] == pytest.approx(4.0)
+        assert f["resolve_ps"] == pytest.approx(410.0)
+        assert f["trim_code"] == 21
+
+
+def test_summary_refuses_a_missing_or_non_finite_figure():
+    with pytest.raises(sl.BenchError):
+        sl.summary([3e-3], [1e-3, 1e-3], [3e-10], [16, 16])
+    with pytest.raises(sl.BenchError):
+        sl.summary([3e-3, np.nan], [1e-3, 1e-3], [3e-10], [16, 16])
+
+
+# CALIBRATION LOGIC IN ICARUS
+
+def test_calibration_logic_keeps_the_first_code_with_ones(tmp_path):
+    table = json.loads((CASES / "slicer_table_step.json").read_text())["decisions"]
+    r = sl.calibration_logic(table, tmp_path)
+    assert r["trims"] == [19, 13] and not r["failed"]
+
+
+@pytest.mark.parametrize("name, slicer", [("slicer_table_ones.json", 0),
+                                          ("slicer_table_zeros.json", 1)])
+def test_calibration_logic_fails_a_slicer_out_of_range(tmp_path, name, slicer):
+    table = json.loads((CASES / name).read_text())["decisions"]
+    r = sl.calibration_logic(table, tmp_path)
+    assert r["failed"] and r["slicer_failed"] == slicer
