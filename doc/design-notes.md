@@ -397,3 +397,22 @@ placement, and the schematic's estimated wire loads were taken out because signo
   neighbours. Giving the fast nets the first tracks took XP from 56.8 to 47.6 fF. A blank track between the fast
   nets took it only to 46.5 fF and grew the cell to 4245 um2, so it was not kept. Resolve time on this netlist is
   the slicer bench's to judge; a shorter XP and XN needs the units on a tighter pitch next to the pair.
+
+## Slicer bench
+
+benches/slicer.py runs both lane slicers of one mismatch sample on rx_vref, io_pad and rx_term, each Q into
+rx_des's input stage. Calibration is found by the RX end's own step 2 in Icarus (tests/logic/slicer_calibration.py).
+The calibrating slicer answers each trim code the logic asks for with the transistor decision recorded at that code
+and VREF_CAL, repeated for all 16 counts. ngspice devices make no noise in a transient, so repeated decisions at one
+settled code are equal.
+
+- A trim change kicks VREF. Switching trim units on connects their gates, held at VDD while off, to VREF, and the
+  ladder takes several ns to recover, up to 40 mV above its DC value at the change from code 23 to 24. A sweep of one
+  cycle a code therefore decides on an unsettled VREF, where the logic waits 12 core clocks. Fix: the codes next to
+  the sweep's first one are decided again from their own operating point, widened until a settled 0 sits below a
+  settled 1, and those decisions replace the sweep's in the table that the logic reads.
+- A threshold from the line through a pair of decisions at +-16 or +-20 mV was up to 2 mV off a 0.4 mV ramp at typ
+  (nominal devices), and the first decision after an operating point was off as well. Fix: one more decision at the
+  pair's threshold, read with the pair's gain, and the first cycle after each operating point is never read. At typ
+  the two methods now agree within the ramp's step (raw 5.7 and 5.8 mV against 5.3 to 5.7 mV, residual at trim 17
+  2.0 and 1.8 mV against 1.7 to 2.1 mV).
