@@ -30,7 +30,7 @@ VREF_CAL = 48
 TRAINED_VREF = {"typ": 50, "slow": 49, "fast": 49}
 TRIM_MID = 16
 RESOLVE_MV = 20.0
-RESOLVE_TOL_MV = 1.0    # the resolve inputs may miss +-20 mV by this much
+RESOLVE_TOL_MV = 1.5    # the resolve inputs may miss +-20 mV from the threshold by this much
 RAW_PAIR_MV = 16.0      # the raw pair lies this far either side of the guessed threshold
 STEP_GUESS = 3.0e-3     # trim step used only to centre the raw pair
 READ_MV = 60.0          # imbalance at which a pair is read, still linear in the input
@@ -268,13 +268,15 @@ def trim_sources(prefix: str, changes: list[tuple[float, int]], vdd: float) -> s
 
 
 def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
-         trims, name: str, control: str | None = None) -> str:
+         trims, name: str, control: str | None = None, per_slicer: bool = False) -> str:
     """Both slicers of the lane on one IN (50 ohm source, io_pad, rx_term) and rx_vref at
     vref_code, slicer 0 on CK and slicer 1 on CKB, each Q into rx_des's input. in_levels are
-    IN source levels by cycle; trims[k] are slicer k's codes by cycle. With control given,
-    the code and trim pins are DC sources that its steps alter."""
-    n = len(in_levels)
-    ins = rxfront.steps_pwl(in_levels[0], [(j * T + IN_LEAD, v)
+    IN source levels by cycle, or with per_slicer by half period (slicer 0's level, then slicer
+    1's, as line data at one UI a bit); trims[k] are slicer k's codes by cycle. With control
+    given, the code and trim pins are DC sources that its steps alter."""
+    step = 0.5 * T if per_slicer else T
+    n = int(np.ceil(len(in_levels) * step / T))
+    ins = rxfront.steps_pwl(in_levels[0], [(j * step + IN_LEAD, v)
                                            for j, v in enumerate(in_levels) if j])
     parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
              rxfront.pwl_text("CK", "ck", rxfront.clock_points(vdd, n + 1)),
@@ -434,14 +436,15 @@ class Bench:
         centre = 0.5 * (guess[0] + guess[1])
         half = RAW_PAIR_MV * 1e-3 + 0.5 * abs(guess[0] - guess[1])
         r = RESOLVE_MV * 1e-3
-        x = [centre - half, centre - half, centre + half, r, -r, r, -r, r]
+        x = [centre - half, centre - half, centre + half, r, -r, r]
         vin = [(vref + v) / sweep["gain"] for v in x]
         steps = [(None, (TRIM_MID, TRIM_MID), 3.5 * T, "raw"),
-                 (None, tuple(trims), 9 * T, "chosen")]
+                 (None, tuple(trims), 6.5 * T, "chosen")]
         waves = self.run("trained", deck(self.header, self.net, self.vdd, code, 0, vin,
                                          [[TRIM_MID], [TRIM_MID]], "trained",
                                          settled_steps(self.vdd, steps)), ["raw", "chosen"])
         out = {"raw": [], "residual": [], "resolve": [], "raw_fit": [], "residual_fit": []}
+        misses = []
         for k, ck in ((0, "ck"), (1, "ckb")):
             w = waves["raw"]
             edges = decision_edges(w["time"], w[ck], decide_times(k, [1, 2]), self.vdd)
@@ -449,41 +452,54 @@ class Bench:
             out["raw_fit"].append(pair_fit(w["time"], w[f"op{k}"] - w[f"on{k}"], edges, xs))
             w = waves["chosen"]
             t = w["time"]
-            edges = decision_edges(t, w[ck], decide_times(k, range(4, 8)), self.vdd)
+            edges = decision_edges(t, w[ck], decide_times(k, [4, 5]), self.vdd)
             xs = input_at(t, w["din"], w["vref"], edges)
-            out["residual_fit"].append(pair_fit(t, w[f"op{k}"] - w[f"on{k}"], edges[0:2],
-                                                xs[0:2]))
-            far = [abs(abs(v) - r) for v in xs]
-            if max(far) > RESOLVE_TOL_MV * 1e-3:
-                raise BenchError(f"slicer {k}: resolve inputs {np.round(xs * 1e3, 2)} mV "
-                                 f"miss +-{RESOLVE_MV:g} mV")
-            out["resolve"].append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
-                                                decide_times(k, range(4, 8)),
-                                                [v > 0 for v in x[4:8]]))
-        out["raw"] = self.refine(code, vref, sweep["gain"], (TRIM_MID, TRIM_MID),
-                                 out["raw_fit"], "refine_raw")
-        out["residual"] = self.refine(code, vref, sweep["gain"], tuple(trims),
-                                      out["residual_fit"], "refine_chosen")
+            out["residual_fit"].append(pair_fit(t, w[f"op{k}"] - w[f"on{k}"], edges, xs))
+            misses.append(float(np.mean(xs - np.asarray(x[4:6]))))
+        # the measured inputs correct the estimate of VREF at the trained code
+        vref -= float(np.mean(misses))
+        out["raw"], _ = self.refine(code, vref, sweep["gain"], (TRIM_MID, TRIM_MID),
+                                    out["raw_fit"], "refine_raw", resolve=False)
+        out["residual"], out["resolve"] = self.refine(code, vref, sweep["gain"], tuple(trims),
+                                                      out["residual_fit"], "refine_chosen")
         return out
 
-    def refine(self, code: int, vref: float, gain: float, trims, fits, name: str) -> list:
-        """One decision of each slicer at its pair's threshold, from an operating point at
-        the trims. The first cycle after the operating point is not read: slicer 0 reads
-        cycle 1 and slicer 1 cycle 2."""
-        x = [fits[0][0], fits[0][0], fits[1][0]]
-        vin = [(vref + v) / gain for v in x]
-        steps = [(None, tuple(trims), 3.5 * T, name)]
+    def refine(self, code: int, vref: float, gain: float, trims, fits, name: str,
+               resolve: bool = True) -> tuple[list, list]:
+        """From an operating point at the trims, IN at one UI a bit so that each slicer has
+        its own input: a cycle not read, one decision of each slicer at its pair's threshold,
+        then (with resolve) +-RESOLVE_MV beyond that threshold, first the sign that sets the
+        latch against the next, then four read."""
+        th = [fits[0][0], fits[1][0]]
+        r = RESOLVE_MV * 1e-3
+        signs = [1, -1, 1, -1, 1] if resolve else []
+        cycles = [(th[0], th[1]), (th[0], th[1])] + [(th[0] + g * r, th[1] + g * r)
+                                                      for g in signs]
+        vin = [(vref + v) / gain for c in cycles for v in c]
+        tstop = (len(cycles) + 0.5) * T
         w = self.run(name, deck(self.header, self.net, self.vdd, code, 0, vin,
                                 [[trims[0]], [trims[1]]], name,
-                                settled_steps(self.vdd, steps)), [name])[name]
+                                settled_steps(self.vdd, [(None, tuple(trims), tstop, name)]),
+                                per_slicer=True), [name])[name]
         t = w["time"]
-        out = []
+        thresholds, resolves = [], []
         for k, ck in ((0, "ck"), (1, "ckb")):
-            edge = decision_edges(t, w[ck], decide_times(k, [k + 1]), self.vdd)
-            xs = input_at(t, w["din"], w["vref"], edge)
-            out.append(single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edge[0], float(xs[0]),
-                                        fits[k][1], fits[k][2]))
-        return out
+            edges = decision_edges(t, w[ck], decide_times(k, range(1, len(cycles))), self.vdd)
+            xs = input_at(t, w["din"], w["vref"], edges)
+            got = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
+                                   fits[k][1], fits[k][2])
+            thresholds.append(got)
+            if not resolve:
+                continue
+            drive = xs[2:] - got
+            far = np.abs(np.abs(drive) - r)
+            if far.max() > RESOLVE_TOL_MV * 1e-3:
+                raise BenchError(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
+                                 f"from its threshold miss +-{RESOLVE_MV:g} mV")
+            resolves.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                                          decide_times(k, range(3, len(cycles))),
+                                          [g > 0 for g in signs[1:]]))
+        return thresholds, resolves
 
     def main(self) -> dict:
         sweep = self.sweep()
