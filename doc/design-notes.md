@@ -416,3 +416,9 @@ settled code are equal.
   pair's threshold, read with the pair's gain, and the first cycle after each operating point is never read. At typ
   the two methods now agree within the ramp's step (raw 5.7 and 5.8 mV against 5.3 to 5.7 mV, residual at trim 17
   2.0 and 1.8 mV against 1.7 to 2.1 mV).
+- Offset calibration at slow misses on some mismatch samples (schematic, slicer bench, seeds 1 to 16 at slow).
+  With CAL = 1 both input gates hang on VREF, while in use G1 is on IN behind io_pad and rx_term and only G2 is on the
+  ladder. The offset seen in CAL mode then differs from the data path's by up to about 30 mV. Seed 9 has +16.0 mV of
+  raw offset, the logic keeps code 13 (the first code with ones in CAL mode), and the residual is 22.1 mV against
+  12 mV. Seed 11 leaves 14.6 mV. Cause and fix are open. The kick-back of the input pair into the ladder's impedance
+  differs between the two modes, and it is the first suspect.
