@@ -46,7 +46,7 @@ EDGE_AFTER = 1000e-12   # before and after it
 
 # SLICER RUNS
 PAIR_MV = 12.0          # the two inputs of a threshold pair: predicted threshold +- this
-READ_MV = 60.0          # imbalance at which a decision is read, still linear in the input
+READ_MV = 60.0          # a pair is read once its imbalances stand this far apart
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock edge
@@ -438,7 +438,7 @@ class Bench:
 
     def slicer_first(self, recs: list[dict]) -> dict:
         """Read index, and threshold and gain at codes 16, 0 and 31 from the pairs."""
-        idx = read_index_of(recs[0]["trace"], recs[1]["trace"])
+        idx = bm.separation_index(recs[0]["trace"], recs[1]["trace"], READ_MV * 1e-3)
         th, gain = {}, {}
         for i, code in enumerate((16, 0, 31)):
             a, b = recs[2 * i], recs[2 * i + 1]
@@ -605,10 +605,6 @@ def des_input_loads(nodes: list[str]) -> str:
                 f"XWL{node} {node}_l 0 cparasitic c=3f",
                 f"XW{node} {node} 0 cparasitic c=6f"]
     return "\n".join(out) + "\n"
-
-
-def read_index_of(*traces) -> int:
-    return bm.read_index(list(traces), READ_MV * 1e-3)
 
 
 # PARAMETERS

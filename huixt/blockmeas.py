@@ -148,6 +148,20 @@ def read_index(traces, level: float) -> int:
     return int(np.argmax(big))
 
 
+def separation_index(a, b, level: float) -> int:
+    """First grid index where two decisions' imbalances stand level apart. A drawn slicer
+    gives both the same early imbalance from its clock feed-through, which says nothing
+    about the input, so a pair is read only once the input has moved them apart."""
+    a = np.asarray(a, float)
+    b = np.asarray(b, float)
+    if a.ndim != 1 or a.shape != b.shape or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("separation_index: traces must be finite 1-D arrays of one length")
+    apart = np.abs(b - a) >= level
+    if not apart.any():
+        raise MeasureError(f"separation_index: the pair never stands {level * 1e3:.1f} mV apart")
+    return int(np.argmax(apart))
+
+
 def zero_of_line(x1: float, y1: float, x2: float, y2: float, slope_sign: int = 0) -> float:
     """x where the line through (x1, y1) and (x2, y2) crosses zero. slope_sign, when not 0,
     is the sign the slope must have (a decision that moved the wrong way)."""

@@ -126,6 +126,43 @@ def test_read_index_takes_the_larger_trace_in_either_order():
         bm.read_index([small[:50], large[:50]], 0.06)
 
 
+def feedthrough_pair(th, xa, xb):
+    """Two decisions of a drawn slicer: an early clock feed-through bump of -65 mV common
+    to both, then regeneration of the input against threshold th."""
+    tau = np.arange(0, 500) * 1e-12
+    bump = -0.065 * np.exp(-tau / 40e-12) * (1 - np.exp(-tau / 5e-12))
+    grow = 0.4 * np.exp(tau / 50e-12)
+    return bump - grow * (xa - th), bump - grow * (xb - th), grow
+
+
+def test_pair_read_once_the_input_has_separated_it():
+    th = -20e-3
+    xa, xb = -7e-3, 17e-3                               # both above the threshold
+    a, b, grow = feedthrough_pair(th, xa, xb)
+    k = bm.separation_index(a, b, 0.06)
+    assert k == bm.separation_index(b, a, 0.06)
+    assert k == int(np.argmax(grow * 0.024 >= 0.06))
+    assert bm.zero_of_line(xa, a[k], xb, b[k], -1) == pytest.approx(th, abs=3e-3)
+    assert bm.zero_of_line(xb, b[k], xa, a[k], -1) == pytest.approx(th, abs=3e-3)
+
+    # the largest imbalance reaches 60 mV on the bump, where the zero is far off
+    early = bm.read_index([a, b], 0.06)
+    assert early < k
+    assert abs(bm.zero_of_line(xa, a[early], xb, b[early], -1) - th) > 20e-3
+
+
+def test_pair_that_never_separates_fails():
+    a, b, _ = feedthrough_pair(-20e-3, 5e-3, 5e-3)
+    with pytest.raises(bm.MeasureError):
+        bm.separation_index(a, b, 0.06)
+    with pytest.raises(bm.MeasureError):
+        bm.separation_index(a, b[:-1], 0.06)
+    bad = a.copy()
+    bad[7] = np.nan
+    with pytest.raises(bm.MeasureError):
+        bm.separation_index(bad, b, 0.06)
+
+
 def test_aperture_from_a_known_step():
     # the slicer integrates the input over 10..30 ps after its clock edge
     def imbalance(ts):
