@@ -422,3 +422,36 @@ settled code are equal.
   raw offset, the logic keeps code 13 (the first code with ones in CAL mode), and the residual is 22.1 mV against
   12 mV. Seed 11 leaves 14.6 mV. Cause and fix are open. The kick-back of the input pair into the ladder's impedance
   differs between the two modes, and it is the first suspect.
+
+## Blocks bench on the extracted slicer (benches/blocks.py, rx_slicer layout)
+
+With the drawn rx_slicer in the lane configuration, `signoff sim signoff/huixt.toml blocks --corner slow` stopped in
+the slicer's threshold run with "zero_of_line: slope 0.123 has the wrong sign". The figures below come from runs of
+the bench's own slicer deck (`Bench.slicer_run`) on the extracted netlist (capacitance only) that signoff wrote for
+that run, both lane slicers at VREF_CAL, trim code 16, each measured decision preceded by one at -150 or +150 mV.
+
+- The read index was taken where the larger |OP - ON| of the first pair reached 60 mV. On the extracted slicer every
+  decision reaches about -45 mV of OP - ON at the clock edge and -57 mV 40 ps later whatever the input, so the pair
+  was read before the input had moved it. Fix: a pair is read once its two imbalances stand 60 mV apart
+  (`blockmeas.separation_index`). The bench still stops, at slow with "slope 0.6693 has the wrong sign" and at typ
+  with "slope 1.765", now on the slicer's own faults below, which the measurement should not hide.
+- Offset far beyond the trim range. At typ a decision at -71 mV after a zero still gives a one, so the threshold
+  lies below -71 mV, where the trim reaches about +-50 mV. The schematic slicer had about 5 mV. CK couples 3.54 fF to
+  XP against 0.50 fF to XN, and 1.83 fF to OP against 0.62 fF to ON. In a trial with those two capacitors set to
+  the XN and ON values the typ threshold came to -33 to -24 mV after a zero. The rest was not traced device by device. The other unequal
+  couplings are ON to XP 4.45 fF against OP to XN 2.98 fF, G1 to XN 2.61 fF, XP to VDD 8.90 fF against XN to VDD 4.18 fF.
+- Decision memory at slow. XP and XN end each decision near 1.1 V, and the 0.5 um reset switches (MR3, MR4) discharge
+  XP (47.6 fF) together with TAIL (61.8 fF), which drains through the input pair. After a one, XP is still at 71 mV
+  and XN at 47 mV when CK falls again, and OP sits 29 mV below VSS. In a trial with MR3 and MR4 at 2 um both
+  histories gave a threshold between -100 and -60 mV.
+- Fix: open, in the layout and its schematic. CK has to pass XP/XN and OP/ON symmetrically or shielded, the XP/XN
+  reset has to be sized for the drawn loads, and the cross couplings onto XP/XN made equal.
+
+| corner | previous decision | slicer 0 threshold, mV | slicer 1 threshold, mV |
+|---|---|---|---|
+| slow | zero | -45 to -30 | -45 to -30 |
+| slow | one | -129 to -99 | -100 to -80 |
+| typ | zero | below -71 | below -71 |
+| typ, CK couplings equal (trial) | zero | -33 to -24 | -33 to -23 |
+| typ, CK couplings equal (trial) | one | -52 to -33 | -52 to -33 |
+| slow, MR3 and MR4 at 2 um (trial) | zero or one | -100 to -60 | -100 to -60 |
