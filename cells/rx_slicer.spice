@@ -19,14 +19,14 @@ XMR4 XN CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 *      equal, always-on gate so both input gates see the same source impedance and kick-back
 XMCI_N CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; CAL inverter, static: minimum-ish
 XMCI_P CALB CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; CAL inverter PMOS
-XMTG1N IN CALB G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; IN pass NMOS: at 0.3 V |VGS| 0.9 V, ~1.2 kohm; with the M1 gate ~15 ps, and only ~1.5 fF on IN
-XMTG1P IN CAL G1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; IN pass PMOS (helps only above ~0.5 V)
-XMTG2N VREF CAL G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; CAL: VREF onto G1
-XMTG2P VREF CALB G1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; CAL: VREF onto G1
-XMTG3N VREF VDD G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; VREF onto G2, always on: matches MTG1N
-XMTG3P VREF VSS G2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches MTG1P
-XMTG4N VREF VSS G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off: matches the off MTG2N load on G1
-XMTG4P VREF VDD G2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off: matches the off MTG2P load on G1
+XMTG1N IN CALB G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass NMOS: ~100 ohm, so the pair's kick-back (G1 +150 mV at 1 um) dies before the decision; its mismatch was up to 20 mV of CAL-to-data offset at 1 um
+XMTG1P IN CAL G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass PMOS (helps only above ~0.5 V), as MTG1N
+XMTG2N VREF CAL G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; CAL: VREF onto G1, as MTG1N
+XMTG2P VREF CALB G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; CAL: VREF onto G1
+XMTG3N VREF VDD G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; VREF onto G2, always on: matches MTG1N
+XMTG3P VREF VSS G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; matches MTG1P
+XMTG4N VREF VSS G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; off: matches the off MTG2N load on G1
+XMTG4P VREF VDD G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; off: matches the off MTG2P load on G1
 * ---- trim DAC: sign-magnitude from the offset-binary code, no major-carry swap.
 *      T4 = 1 (codes 16..31): units on XN (VREF side) for T3..T0 = 1: threshold -(code - 16) steps.
 *      T4 = 0 (codes 0..15): units on XP (IN side) for T3..T0 = 0, plus one extra unit:

@@ -95,20 +95,21 @@ M6 = fingers("M6", "ON", "OP", "VSS", 1.5, 0.13, 2)[0]
 TAIL = fingers("MT", "TAIL", "CK", "VDD", 12, 0.13, 4)[0]
 
 CAL_N = (fingers("MCI_N", "CALB", "CAL", "VSS", 0.3, 0.13)
-         + fingers("MTG1N", "IN", "CALB", "G1", 1, 0.13)
-         + fingers("MTG2N", "VREF", "CAL", "G1", 1, 0.13)
-         + fingers("MTG3N", "VREF", "VDD", "G2", 1, 0.13)
-         + fingers("MTG4N", "VREF", "VSS", "G2", 1, 0.13)
          + fingers("MTI4N", "TB4", "T4", "VSS", 0.3, 0.13)
          + fingers("MTGPEN", "VREF", "TB4", "GPE", 0.3, 0.13))
 CAL_P = (fingers("MCI_P", "CALB", "CAL", "VDD", 0.6, 0.13)
-         + fingers("MTG1P", "IN", "CAL", "G1", 1, 0.13)
-         + fingers("MTG2P", "VREF", "CALB", "G1", 1, 0.13)
-         + fingers("MTG3P", "VREF", "VSS", "G2", 1, 0.13)
-         + fingers("MTG4P", "VREF", "VDD", "G2", 1, 0.13)
          + fingers("MTI4P", "TB4", "T4", "VDD", 0.6, 0.13)
          + fingers("MTGPEP", "VREF", "T4", "GPE", 0.3, 0.13)
          + fingers("MPUPE", "GPE", "TB4", "VDD", 0.3, 0.13))
+
+# Input pass gates in rows of their own, the fingers of the IN and CAL paths to G1 interleaved
+# with those of the G2 path.
+PASS_N = [device for finger in range(4) for device in
+          (fingers("MTG1N", "IN", "CALB", "G1", 3, 0.13)[0], fingers("MTG3N", "VREF", "VDD", "G2", 3, 0.13)[0],
+           fingers("MTG2N", "VREF", "CAL", "G1", 3, 0.13)[0], fingers("MTG4N", "VREF", "VSS", "G2", 3, 0.13)[0])]
+PASS_P = [device for finger in range(4) for device in
+          (fingers("MTG1P", "IN", "CAL", "G1", 3, 0.13)[0], fingers("MTG3P", "VREF", "VSS", "G2", 3, 0.13)[0],
+           fingers("MTG2P", "VREF", "CALB", "G1", 3, 0.13)[0], fingers("MTG4P", "VREF", "VDD", "G2", 3, 0.13)[0])]
 
 # Rows from the bottom up; the output side of OP is on the left and that of ON on the right,
 # as in the core.
@@ -127,6 +128,8 @@ ROWS = [
     ("p", [dummy("p", 3), TAIL, TAIL, M1, M2, M2, M1, M3, M4, M4, M3, M1, M2, M2, M1, TAIL, TAIL, dummy("p", 3)]),
     ("p", [dummy("p", 0.15, 0.28)] + [unit(code) for code in UNITS_A] + [dummy("p", 0.15, 0.28)]),
     ("p", [dummy("p", 0.15, 0.2)] + [unit(code) for code in UNITS_B] + [dummy("p", 0.15, 0.2)]),
+    ("p", PASS_P),
+    ("n", PASS_N),
     ("p", trim_switches_p(3, "N") + CAL_P),
     ("n", trim_logic_n(2) + CAL_N),
     ("p", trim_logic_p(3) + trim_switches_p(3, "P")),
