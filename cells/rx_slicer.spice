@@ -148,5 +148,58 @@ XNQ_NA Q RR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 XNQ_NB Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold pull-down, as XNQB_NB
 XNQ_PA QM QB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; series pull-up, as XNQB_PA
 XNQ_PB Q RR QM VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; series pull-up, as XNQB_PB
-* Wire loads are no longer estimated here: the drawn cell (layout/rx_slicer.py) gives them on extraction.
+* ---- estimated wire loads (0.2 fF/um of route, 1 fF at least)
+XW_TAIL TAIL VSS cparasitic c=2f   ; tail strap across the pair and the trim cells, ~10 um
+XW_XP XP VSS cparasitic c=1.5f     ; ~7 um
+XW_XN XN VSS cparasitic c=1.5f     ; ~7 um, mirrors XP
+XW_OP OP VSS cparasitic c=2f       ; ~10 um, latch cross-over
+XW_ON ON VSS cparasitic c=2f       ; ~10 um, mirrors OP
+XW_G1 G1 VSS cparasitic c=1f       ; local
+XW_G2 G2 VSS cparasitic c=1f       ; local, mirrors G1
+XW_ONB ONB VSS cparasitic c=1f     ; local
+XW_OPB OPB VSS cparasitic c=1f     ; local
+XW_SS SS VSS cparasitic c=1f       ; local
+XW_RR RR VSS cparasitic c=1f       ; local
+XW_Q Q VSS cparasitic c=3f         ; ~15 um to the cell edge
+XW_QB QB VSS cparasitic c=3f       ; ~15 um to the cell edge
+XW_QM QM VSS cparasitic c=1f       ; local
+XW_QBM QBM VSS cparasitic c=1f     ; local
+XW_EP0 EP0 VSS cparasitic c=1f       ; local
+XW_DP0 DP0 VSS cparasitic c=1f       ; local
+XW_DN0 DN0 VSS cparasitic c=1f       ; local
+XW_EN0 EN0 VSS cparasitic c=1f       ; local
+XW_GP0 GP0 VSS cparasitic c=1f       ; local
+XW_GN0 GN0 VSS cparasitic c=1f       ; local
+XW_MGP0M MGP0M VSS cparasitic c=1f       ; local
+XW_MGN0M MGN0M VSS cparasitic c=1f       ; local
+XW_EP1 EP1 VSS cparasitic c=1f       ; local
+XW_DP1 DP1 VSS cparasitic c=1f       ; local
+XW_DN1 DN1 VSS cparasitic c=1f       ; local
+XW_EN1 EN1 VSS cparasitic c=1f       ; local
+XW_GP1 GP1 VSS cparasitic c=1f       ; local
+XW_GN1 GN1 VSS cparasitic c=1f       ; local
+XW_MGP1M MGP1M VSS cparasitic c=1f       ; local
+XW_MGN1M MGN1M VSS cparasitic c=1f       ; local
+XW_EP2 EP2 VSS cparasitic c=1f       ; local
+XW_DP2 DP2 VSS cparasitic c=1f       ; local
+XW_DN2 DN2 VSS cparasitic c=1f       ; local
+XW_EN2 EN2 VSS cparasitic c=1f       ; local
+XW_GP2 GP2 VSS cparasitic c=1f       ; local
+XW_GN2 GN2 VSS cparasitic c=1f       ; local
+XW_MGP2M MGP2M VSS cparasitic c=1f       ; local
+XW_MGN2M MGN2M VSS cparasitic c=1f       ; local
+XW_EP3 EP3 VSS cparasitic c=1f       ; local
+XW_DP3 DP3 VSS cparasitic c=1f       ; local
+XW_DN3 DN3 VSS cparasitic c=1f       ; local
+XW_EN3 EN3 VSS cparasitic c=1f       ; local
+XW_GP3 GP3 VSS cparasitic c=1f       ; local
+XW_GN3 GN3 VSS cparasitic c=1f       ; local
+XW_MGP3M MGP3M VSS cparasitic c=1f       ; local
+XW_MGN3M MGN3M VSS cparasitic c=1f       ; local
+XW_GPE GPE VSS cparasitic c=1f       ; local
+XW_TB4 TB4 VSS cparasitic c=1f       ; local
+XW_CALB CALB VSS cparasitic c=1f   ; local
+XW_CK CK VSS cparasitic c=3f       ; CK spine inside the cell, ~15 um
+XW_IN IN VSS cparasitic c=1f       ; local
+XW_VREF VREF VSS cparasitic c=2f   ; VREF strap to the trim gates, ~10 um
 .ends rx_slicer
