@@ -37,7 +37,8 @@ READ_MV = 60.0          # imbalance at which a pair is read, still linear in the
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 TMAX = 100e-12
-SETTLE_ROUNDS = 4
+SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
+BASE_CYCLES = 8
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
 VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1"]
@@ -173,27 +174,29 @@ def first_one(row) -> int:
     return row.index(1) if 1 in row else 32
 
 
-def settle_window(settled: dict) -> list[int]:
-    """Codes to settle next for one slicer, from the settled decisions so far (code: 0/1):
-    the codes so far, widened by one below the lowest code if it decided 1 and above the
-    highest if it decided 0, inside 0..31. A settled 1 below a settled 0 is an error."""
-    if not settled:
-        raise BenchError("settle window: no settled decision")
-    codes = sorted(settled)
-    if any(settled[c] not in (0, 1) for c in codes):
-        raise BenchError("settle window: decisions must be 0 or 1")
-    ones = [c for c in codes if settled[c] == 1]
-    zeros = [c for c in codes if settled[c] == 0]
-    if ones and zeros and min(ones) < max(zeros):
-        raise BenchError(f"settled decisions fall as the trim rises: {settled}")
-    out = list(codes)
-    if settled[codes[0]] == 1 and codes[0] > 0:
-        out.insert(0, codes[0] - 1)
-    if settled[codes[-1]] == 0 and codes[-1] < 31:
-        out.append(codes[-1] + 1)
-    if ones and zeros and min(ones) - max(zeros) > 1:
-        out += [c for c in range(max(zeros) + 1, min(ones)) if c not in out]
-    return sorted(out)
+def search_code(lo: int, hi: int) -> int | None:
+    """The next trim code to settle for one slicer, whose highest settled 0 is at lo and lowest
+    settled 1 at hi (-1 and 32 before any); None once they are neighbours."""
+    if not (isinstance(lo, int) and isinstance(hi, int) and -1 <= lo < hi <= 32):
+        raise BenchError(f"search: bracket {lo}, {hi} outside -1..32")
+    return None if hi - lo == 1 else (lo + hi) // 2
+
+
+def search_update(lo: int, hi: int, code: int, decision: int) -> tuple[int, int]:
+    """The bracket after a settled decision at code inside it."""
+    if decision not in (0, 1):
+        raise BenchError(f"search: decision {decision!r} is not 0 or 1")
+    if not lo < code < hi:
+        raise BenchError(f"search: code {code} outside the bracket {lo}, {hi}")
+    return (lo, code) if decision else (code, hi)
+
+
+def search_table(hi: int) -> list[int]:
+    """Decisions by trim code from a finished search: 0 below its lowest 1 and 1 from there on,
+    as a higher code lowers the threshold."""
+    if not (isinstance(hi, int) and 0 <= hi <= 32):
+        raise BenchError(f"search: lowest 1 at {hi!r}, outside 0..32")
+    return [int(c >= hi) for c in range(32)]
 
 
 def summary(raw, residual, resolve, trims) -> dict:
@@ -318,19 +321,25 @@ def dc_source(name: str, node: str, level: float) -> str:
     return f"V{name} {node}_s 0 DC {level:.6g}\nR{name} {node}_s {node} {rxfront.RSRC:g}\n"
 
 
-def settled_steps(vdd: float, steps) -> str:
-    """Control lines: for each (vref_code or None, (trim0, trim1), tstop, name) set the code
-    and trim sources, run a transient from its own operating point and write it."""
-    lines = []
-    for code, trims, tstop, name in steps:
-        if code is not None:
-            bits = rxfront.code_bits(code, 7)
-            lines += [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
-        for k, prefix in ((0, "ta"), (1, "tb")):
-            lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}"
-                      for b in range(5)]
-        lines += [f"tran 10p {tstop:.6g} 0 {TMAX:.3g}", f"wrdata {name}.dat {PROBES}"]
-    return "\n".join(lines) + "\n"
+def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, tstop: float) -> list[str]:
+    """Commands of one step of the session: codes, CAL, trims and the IN waveform set, then a
+    transient from its own operating point, written and dropped."""
+    bits = rxfront.code_bits(vref_code, 7)
+    lines = [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
+    lines += [f"alter vcal{k} dc = {vdd * cal:.6g}" for k in (0, 1)]
+    for k, prefix in ((0, "ta"), (1, "tb")):
+        lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}" for b in range(5)]
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl)
+    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {TMAX:.3g}",
+              f"wrdata {name}.dat {PROBES}", "destroy all"]
+    return lines
+
+
+def in_points(levels, per_slicer: bool, tstop: float) -> list[tuple[float, float]]:
+    """IN source points: levels by cycle, or with per_slicer by half period, held to tstop."""
+    step = 0.5 * T if per_slicer else T
+    points = rxfront.steps_pwl(levels[0], [(j * step + IN_LEAD, v) for j, v in enumerate(levels) if j])
+    return points + [(tstop + T, points[-1][1])]
 
 
 def decide_times(k: int, cycles) -> list[float]:
@@ -354,168 +363,150 @@ class Bench:
         self.header = header
         self.net = spice.netlist_text(CELLS)
 
-    def run(self, name: str, text: str, files: list[str] | None = None) -> dict:
-        folder = spice.run_dir(f"slicer_{self.tag}")
+    def transient(self, name: str, cal: int, code: int, trims, levels, per_slicer: bool,
+                  tstop: float) -> dict:
         try:
-            spice.run(text, folder, name)
-            return {f: spice.read_wrdata(folder / f"{f}.dat", VECTORS) for f in files or [name]}
+            self.session.step(step_commands(self.vdd, name, cal, code, trims,
+                                            in_points(levels, per_slicer, tstop), tstop))
+            return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
 
-    def sweep(self) -> dict:
-        """Both slicers in CAL at VREF_CAL, trim rising one code a cycle from 0 to 31."""
-        codes = list(range(32))
+    def search(self) -> dict:
+        """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, bisected
+        to the lowest code that decides 1. A trim change kicks VREF through the trim units'
+        gates for several ns, where the logic waits 12 core clocks, so every decision here is
+        taken one cycle after an operating point at its code."""
         vin = vref_estimate(self.vdd, VREF_CAL) / 0.5
-        w = self.run("sweep", deck(self.header, self.net, self.vdd, VREF_CAL, 1,
-                                   [vin] * 32, [codes, codes], "sweep"))["sweep"]
-        t = w["time"]
-        table = []
-        for k in (0, 1):
-            reads = [x + T - READ_BEFORE for x in decide_times(k, codes)]
-            table.append(read_decisions(t, w[f"q{k}"], reads, self.vdd, f"slicer {k} Q"))
-        edges = decision_edges(t, w["ck"], decide_times(0, codes), self.vdd)
-        vref = float(bm.value_at(t, w["vref"], edges[0] - X_BEFORE)[0])
-        din = float(np.mean(bm.value_at(t, w["din"], np.asarray(edges) - X_BEFORE)))
-        return {"decisions": table, "vref": vref, "gain": din / vin, "vin": vin}
-
-    def settle(self, sweep: dict) -> list[list[int]]:
-        """Decisions near each slicer's first one of the sweep again, each code from its own
-        operating point: a trim change kicks VREF through the trim units' gates, and the
-        sweep's single cycle a code leaves that unsettled, where the logic waits 12 core
-        clocks. The window widens until a settled 0 lies below a settled 1."""
-        table = [list(row) for row in sweep["decisions"]]
-        settled = [dict(), dict()]
-        window = [[], []]
-        for k in (0, 1):
-            first = min(first_one(table[k]), 31)
-            window[k] = [c for c in (first - 1, first, first + 1) if 0 <= c <= 31]
-        for round_ in range(SETTLE_ROUNDS + 1):
-            todo = [[c for c in window[k] if c not in settled[k]] for k in (0, 1)]
-            n = max(len(x) for x in todo)
-            if n == 0:
+        lo, hi = [-1, -1], [32, 32]
+        settled = [{}, {}]
+        first = None
+        for round_ in range(SEARCH_ROUNDS + 1):
+            todo = [search_code(lo[k], hi[k]) for k in (0, 1)]
+            if todo == [None, None]:
                 break
-            if round_ == SETTLE_ROUNDS:
-                raise BenchError(f"settled decisions show no step from 0 to 1 within "
-                                 f"{SETTLE_ROUNDS} rounds: {settled}")
-            steps = []
-            for i in range(n):
-                pair = tuple(todo[k][min(i, len(todo[k]) - 1)] if todo[k] else
-                             min(settled[k]) for k in (0, 1))
-                steps.append((None, pair, 3 * T, f"settle{round_}_{i}"))
-            files = [x[3] for x in steps]
-            waves = self.run(f"settle{round_}",
-                             deck(self.header, self.net, self.vdd, VREF_CAL, 1, [sweep["vin"]] * 2,
-                                  [[16], [16]], f"settle{round_}",
-                                  settled_steps(self.vdd, steps)), files)
-            for (_, pair, _, f) in steps:
-                w = waves[f]
-                for k in (0, 1):
-                    read = decide_times(k, [1])[0] + T - READ_BEFORE
-                    settled[k][pair[k]] = read_decisions(w["time"], w[f"q{k}"], [read],
-                                                         self.vdd, f"slicer {k} Q")[0]
+            if round_ == SEARCH_ROUNDS:
+                raise BenchError(f"search: no step from 0 to 1 in {SEARCH_ROUNDS} rounds: {settled}")
+            codes = tuple(todo[k] if todo[k] is not None else min(hi[k], 31) for k in (0, 1))
+            w = self.transient(f"search{round_}", 1, VREF_CAL, codes, [vin], False, 3 * T)
             for k in (0, 1):
-                window[k] = settle_window(settled[k])
-        for k in (0, 1):
-            for c, d in settled[k].items():
-                table[k][c] = d
+                if todo[k] is None:
+                    continue
+                read = decide_times(k, [1])[0] + T - READ_BEFORE
+                d = read_decisions(w["time"], w[f"q{k}"], [read], self.vdd, f"slicer {k} Q")[0]
+                settled[k][codes[k]] = d
+                lo[k], hi[k] = search_update(lo[k], hi[k], codes[k], d)
+            first = first or w
+        t = first["time"]
+        edges = decision_edges(t, first["ck"], decide_times(0, [1, 2]), self.vdd)
+        vref = float(np.mean(bm.value_at(t, first["vref"], np.asarray(edges) - X_BEFORE)))
+        din = float(np.mean(bm.value_at(t, first["din"], np.asarray(edges) - X_BEFORE)))
         self.settled = settled
-        return table
+        return {"decisions": [search_table(hi[0]), search_table(hi[1])], "vref": vref,
+                "gain": din / vin}
 
     def calibrate(self, table: list[list[int]]) -> dict:
-        return calibration_logic(table, spice.run_dir(f"slicer_{self.tag}") / "calibration")
+        return calibration_logic(table, self.folder / "calibration")
 
-    def trained(self, sweep: dict, table: list[list[int]], trims: list[int]) -> dict:
-        """At the trained Vref code, each from its own operating point: a raw pair at trim 16
-        around the guessed thresholds, then at the chosen trims +-20 mV twice. The first
-        cycle after an operating point is never read."""
-        code = TRAINED_VREF[self.corner]
-        vref = sweep["vref"] * vref_estimate(self.vdd, code) / vref_estimate(self.vdd, VREF_CAL)
-        guess = []
-        for k in (0, 1):
-            guess.append((first_one(table[k]) - TRIM_MID) * STEP_GUESS)
+    def levels(self, cycles, vref: float, gain: float) -> list[float]:
+        return [(vref + v) / gain for c in cycles for v in c]
+
+    def pair(self, name: str, code: int, trims, guess, half_mv: float, vref: float,
+             gain: float) -> tuple[list, float, float]:
+        """Both slicers at one input a cycle, below and then above the guessed thresholds; the
+        pair fits, and VREF and the IN source's gain as measured."""
         centre = 0.5 * (guess[0] + guess[1])
-        half = RAW_PAIR_MV * 1e-3 + 0.5 * abs(guess[0] - guess[1])
-        r = RESOLVE_MV * 1e-3
-        x = [centre - half, centre - half, centre + half, r, -r, r]
-        vin = [(vref + v) / sweep["gain"] for v in x]
-        steps = [(None, (TRIM_MID, TRIM_MID), 3.5 * T, "raw"),
-                 (None, tuple(trims), 6.5 * T, "chosen")]
-        waves = self.run("trained", deck(self.header, self.net, self.vdd, code, 0, vin,
-                                         [[TRIM_MID], [TRIM_MID]], "trained",
-                                         settled_steps(self.vdd, steps)), ["raw", "chosen"])
-        out = {"raw": [], "residual": [], "resolve": [], "raw_fit": [], "residual_fit": []}
-        misses = []
+        half = half_mv * 1e-3 + 0.5 * abs(guess[0] - guess[1])
+        x = [centre - half, centre - half, centre + half]
+        vin = [(vref + v) / gain for v in x]
+        w = self.transient(name, 0, code, trims, vin, False, 3.5 * T)
+        t = w["time"]
+        fits = []
         for k, ck in ((0, "ck"), (1, "ckb")):
-            w = waves["raw"]
-            edges = decision_edges(w["time"], w[ck], decide_times(k, [1, 2]), self.vdd)
-            xs = input_at(w["time"], w["din"], w["vref"], edges)
-            out["raw_fit"].append(pair_fit(w["time"], w[f"op{k}"] - w[f"on{k}"], edges, xs))
-            w = waves["chosen"]
-            t = w["time"]
-            edges = decision_edges(t, w[ck], decide_times(k, [4, 5]), self.vdd)
+            edges = decision_edges(t, w[ck], decide_times(k, [1, 2]), self.vdd)
             xs = input_at(t, w["din"], w["vref"], edges)
-            out["residual_fit"].append(pair_fit(t, w[f"op{k}"] - w[f"on{k}"], edges, xs))
-            misses.append(float(np.mean(xs - np.asarray(x[4:6]))))
-        # the measured inputs correct the estimate of VREF at the trained code
-        vref -= float(np.mean(misses))
-        out["raw"], _ = self.refine(code, vref, sweep["gain"], (TRIM_MID, TRIM_MID),
-                                    out["raw_fit"], "refine_raw", resolve=False)
-        out["residual"], out["resolve"] = self.refine(code, vref, sweep["gain"], tuple(trims),
-                                                      out["residual_fit"], "refine_chosen")
+            fits.append(pair_fit(t, w[f"op{k}"] - w[f"on{k}"], edges, xs))
+        edges = np.asarray(decision_edges(t, w["ck"], decide_times(0, [1, 2]), self.vdd)) - X_BEFORE
+        vref = float(np.mean(bm.value_at(t, w["vref"], edges)))
+        gain = float(np.mean(bm.value_at(t, w["din"], edges) / np.asarray(vin[1:3])))
+        return fits, vref, gain
+
+    def single(self, name: str, code: int, trims, fits, vref: float, gain: float) -> list[float]:
+        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain."""
+        th = [fits[0][0], fits[1][0]]
+        w = self.transient(name, 0, code, trims, self.levels([th, th], vref, gain), True,
+                           2.5 * T)
+        t = w["time"]
+        out = []
+        for k, ck in ((0, "ck"), (1, "ckb")):
+            edges = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)
+            xs = input_at(t, w["din"], w["vref"], edges)
+            out.append(single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
+                                        fits[k][1], fits[k][2]))
         return out
 
-    def refine(self, code: int, vref: float, gain: float, trims, fits, name: str,
-               resolve: bool = True) -> tuple[list, list]:
-        """From an operating point at the trims, IN at one UI a bit so that each slicer has
-        its own input: a cycle not read, one decision of each slicer at its pair's threshold,
-        then (with resolve) +-RESOLVE_MV beyond that threshold, first the sign that sets the
-        latch against the next, then four read."""
-        th = [fits[0][0], fits[1][0]]
+    def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
+        """IN at one UI a bit, +-RESOLVE_MV beyond each slicer's threshold: the first cycle is
+        not read and the second sets the latch against the third; four read."""
         r = RESOLVE_MV * 1e-3
-        signs = [1, -1, 1, -1, 1] if resolve else []
-        cycles = [(th[0], th[1]), (th[0], th[1])] + [(th[0] + g * r, th[1] + g * r)
-                                                      for g in signs]
-        vin = [(vref + v) / gain for c in cycles for v in c]
-        tstop = (len(cycles) + 0.5) * T
-        w = self.run(name, deck(self.header, self.net, self.vdd, code, 0, vin,
-                                [[trims[0]], [trims[1]]], name,
-                                settled_steps(self.vdd, [(None, tuple(trims), tstop, name)]),
-                                per_slicer=True), [name])[name]
+        signs = [1, 1, -1, 1, -1, 1]
+        cycles = [(th[0] + g * r, th[1] + g * r) for g in signs]
+        w = self.transient(name, 0, code, trims, self.levels(cycles, vref, gain), True,
+                           (len(signs) + 0.5) * T)
         t = w["time"]
-        thresholds, resolves = [], []
+        out = []
         for k, ck in ((0, "ck"), (1, "ckb")):
-            edges = decision_edges(t, w[ck], decide_times(k, range(1, len(cycles))), self.vdd)
-            xs = input_at(t, w["din"], w["vref"], edges)
-            got = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
-                                   fits[k][1], fits[k][2])
-            thresholds.append(got)
-            if not resolve:
-                continue
-            drive = xs[2:] - got
-            far = np.abs(np.abs(drive) - r)
-            if far.max() > RESOLVE_TOL_MV * 1e-3:
+            edges = decision_edges(t, w[ck], decide_times(k, range(2, len(signs))), self.vdd)
+            drive = input_at(t, w["din"], w["vref"], edges) - th[k]
+            if np.abs(np.abs(drive) - r).max() > RESOLVE_TOL_MV * 1e-3:
                 raise BenchError(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
                                  f"from its threshold miss +-{RESOLVE_MV:g} mV")
-            resolves.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
-                                          decide_times(k, range(3, len(cycles))),
-                                          [g > 0 for g in signs[1:]]))
-        return thresholds, resolves
+            out.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                                     decide_times(k, range(2, len(signs))),
+                                     [g > 0 for g in signs[2:]]))
+        return out
+
+    def measure(self, search: dict, trims: list[int]) -> dict:
+        """At the trained Vref code: the raw offset at trim 16 and the residual at the chosen
+        trims, each from a pair around its guess and one decision at the pair's threshold; then
+        the resolve of +-RESOLVE_MV at the chosen trims."""
+        code = TRAINED_VREF[self.corner]
+        vref = search["vref"] * vref_estimate(self.vdd, code) / vref_estimate(self.vdd, VREF_CAL)
+        guess = [(first_one(search["decisions"][k]) - TRIM_MID) * STEP_GUESS for k in (0, 1)]
+        mid = (TRIM_MID, TRIM_MID)
+        raw_fit, vref, gain = self.pair("raw_pair", code, mid, guess, RAW_PAIR_MV, vref,
+                                        search["gain"])
+        raw = self.single("raw_single", code, mid, raw_fit, vref, gain)
+        chosen = tuple(trims)
+        residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
+                                             vref, gain)
+        residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
+        resolve = self.resolve("resolve", code, chosen, residual, vref, gain)
+        return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
+                "residual_fit": residual_fit}
 
     def main(self) -> dict:
-        sweep = self.sweep()
-        table = self.settle(sweep)
-        cal = self.calibrate(table)
-        res = self.trained(sweep, table, cal["trims"])
+        self.folder = spice.run_dir(f"slicer_{self.tag}")
+        text = deck(self.header, self.net, self.vdd, VREF_CAL, 1,
+                    [vref_estimate(self.vdd, VREF_CAL) / 0.5] * BASE_CYCLES,
+                    [[TRIM_MID], [TRIM_MID]], "session", control="")
+        try:
+            with spice.Session(text, self.folder, "session") as self.session:
+                search = self.search()
+                cal = self.calibrate(search["decisions"])
+                res = self.measure(search, cal["trims"])
+        except spice.SpiceError as e:
+            raise BenchError(str(e)) from e
         fig = summary(res["raw"], res["residual"], res["resolve"], cal["trims"])
         for k in (0, 1):
             fig[f"raw_signed_mv_{k}"] = res["raw"][k] * 1e3
             fig[f"residual_signed_mv_{k}"] = res["residual"][k] * 1e3
             fig[f"trim_code_{k}"] = float(cal["trims"][k])
-            fig[f"sweep_code_{k}"] = float(first_one(sweep["decisions"][k]))
+            fig[f"search_code_{k}"] = float(first_one(search["decisions"][k]))
             fig[f"raw_pair_mv_{k}"] = res["raw_fit"][k][0] * 1e3
             fig[f"residual_pair_mv_{k}"] = res["residual_fit"][k][0] * 1e3
         fig["cal_failed"] = float(cal["failed"])
-        fig["vref_cal_v"] = sweep["vref"]
+        fig["vref_cal_v"] = search["vref"]
         return fig
 
 

@@ -177,3 +177,93 @@ def read_wrdata(path: Path, names: list[str], min_rows: int = 2):
 def emit(name: str, value: float) -> None:
     """Print one figure the way signoff reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+class Session:
+    """One ngspice process in pipe mode on a deck with an empty control block. Each step sends
+    commands to the one parsed circuit and waits for its end; its output is checked as run()
+    checks a whole log. Use it as a context manager so that ngspice is always stopped."""
+
+    def __init__(self, deck: str, folder: Path, name: str = "session", timeout: int = 1800):
+        import queue
+        import threading
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        sp = folder / f"{name}.sp"
+        sp.write_text(deck)
+        self.log = folder / f"{name}.log"
+        self.log.write_text("")
+        self.timeout = timeout
+        self.count = 0
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=folder, text=True,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, bufsize=1)
+        except FileNotFoundError as e:
+            raise SpiceError("ngspice is not installed") from e
+        self.lines: queue.Queue = queue.Queue()
+
+        def pump():
+            for line in self.proc.stdout:
+                self.lines.put(line)
+            self.lines.put(None)
+        threading.Thread(target=pump, daemon=True).start()
+        try:
+            self.step([])
+        except SpiceError:
+            self.close()
+            raise
+
+    def step(self, commands: list[str]) -> str:
+        """Run the commands; SpiceError when ngspice stops, times out or reports a failure."""
+        import queue
+        import time
+        self.count += 1
+        mark = f"STEP_DONE_{self.count}"
+        try:
+            self.proc.stdin.write("".join(c + "\n" for c in commands) + f"echo {mark}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise SpiceError(f"ngspice stopped before step {self.count}; see {self.log}") from e
+        out, end = [], time.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, end - time.monotonic()))
+            except queue.Empty:
+                self._save(out)
+                raise SpiceError(f"ngspice timed out after {self.timeout} s in step {self.count}")
+            if line is None:
+                self._save(out)
+                raise SpiceError(f"ngspice stopped in step {self.count}; see {self.log}")
+            out.append(line)
+            if line.strip() == mark:
+                break
+        text = self._save(out)
+        bad = log_failures(text)
+        if bad:
+            raise SpiceError(f"ngspice reported a failure in step {self.count}: "
+                             f"{bad[0].strip()} (log {self.log})")
+        return text
+
+    def _save(self, out: list[str]) -> str:
+        text = "".join(out)
+        with self.log.open("a") as f:
+            f.write(text)
+        return text
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+                self.proc.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

@@ -179,22 +179,48 @@ def test_worst_resolve_refuses_no_decision():
         sl.worst_resolve(t, ck, q, qb, VDD, [], [])
 
 
-# SETTLED WINDOW
+# SEARCH
 
-def test_settle_window_widens_towards_the_step():
-    assert sl.settle_window({16: 0, 17: 1, 18: 1}) == [16, 17, 18]
-    assert sl.settle_window({16: 1, 17: 1, 18: 1}) == [15, 16, 17, 18]
-    assert sl.settle_window({16: 0, 17: 0, 18: 0}) == [16, 17, 18, 19]
-    assert sl.settle_window({0: 1, 1: 1}) == [0, 1]
-    assert sl.settle_window({30: 0, 31: 0}) == [30, 31]
-    assert sl.settle_window({15: 0, 18: 1}) == [15, 16, 17, 18]
+def run_search(step):
+    lo, hi, asked = -1, 32, []
+    while (code := sl.search_code(lo, hi)) is not None:
+        asked.append(code)
+        lo, hi = sl.search_update(lo, hi, code, int(code >= step))
+    return hi, asked
 
 
-def test_settle_window_refuses_decisions_that_fall_with_the_trim():
+@pytest.mark.parametrize("step", [0, 1, 13, 16, 17, 31, 32])
+def test_search_finds_the_lowest_one_in_six_rounds(step):
+    hi, asked = run_search(step)
+    assert hi == step
+    assert len(asked) <= sl.SEARCH_ROUNDS
+    assert sl.first_one(sl.search_table(hi)) == step
+
+
+def test_search_table_known_answer():
+    assert sl.search_table(3)[:5] == [0, 0, 0, 1, 1]
+    assert sl.search_table(0) == [1] * 32
+    assert sl.search_table(32) == [0] * 32
+
+
+def test_search_refuses_a_garbled_bracket_or_decision():
+    for lo, hi in ((5, 5), (7, 3), (-2, 10), (0, 33)):
+        with pytest.raises(sl.BenchError):
+            sl.search_code(lo, hi)
     with pytest.raises(sl.BenchError):
-        sl.settle_window({16: 1, 17: 0})
+        sl.search_update(3, 9, 12, 1)
     with pytest.raises(sl.BenchError):
-        sl.settle_window({})
+        sl.search_update(3, 9, 5, 2)
+    for hi in (-1, 33, None):
+        with pytest.raises(sl.BenchError):
+            sl.search_table(hi)
+
+
+def test_in_points_hold_each_level_to_the_end():
+    points = sl.in_points([0.1, 0.2, 0.3], True, 2 * T)
+    assert points[0] == (0.0, 0.1)
+    assert abs(points[-2][0] - (T + sl.IN_LEAD + 0.5 * sl.rxfront.EDGE)) < 1e-15
+    assert points[-2][1] == points[-1][1] == 0.3 and points[-1][0] > 2 * T
 
 
 # CALIBRATION RESULT

@@ -35,3 +35,38 @@ def test_listed_expected_failure_is_kept_out():
     line = "Error: measure  tdel  :  no such vector"
     assert spice.log_failures(CLEAN + line + "\n", may_fail=("tdel",)) == []
     assert spice.log_failures(CLEAN + line + "\n") == [line]
+
+
+RC = """* rc
+V1 a 0 PWL(0 0 1n 0 1.01n 1)
+R1 a b 1k
+C1 b 0 1p
+.control
+.endc
+.end
+"""
+
+
+def test_session_runs_steps_on_one_circuit(tmp_path):
+    with spice.Session(RC, tmp_path, "rc") as s:
+        s.step(["tran 10p 3n", "wrdata first.dat v(b)", "destroy all"])
+        s.step(["alter r1 = 2k", "tran 10p 3n", "wrdata second.dat v(b)", "destroy all"])
+    first = spice.read_wrdata(tmp_path / "first.dat", ["b"])
+    second = spice.read_wrdata(tmp_path / "second.dat", ["b"])
+    # 1 ns RC against 2 ns: 1 - exp(-2) and 1 - exp(-1) at 3 ns
+    assert abs(first["b"][-1] - 0.8647) < 0.01
+    assert abs(second["b"][-1] - 0.6321) < 0.01
+
+
+def test_session_step_with_an_error_fails(tmp_path):
+    import pytest
+    with spice.Session(RC, tmp_path, "rc") as s:
+        with pytest.raises(spice.SpiceError):
+            s.step(["tran 10p 3n", "wrdata x.dat v(nothere)"])
+
+
+def test_session_on_a_broken_deck_fails(tmp_path):
+    import pytest
+    with pytest.raises(spice.SpiceError):
+        with spice.Session(RC.replace("C1 b 0 1p", "X1 b 0 nosuchcell"), tmp_path, "rc"):
+            pass
