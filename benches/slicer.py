@@ -98,12 +98,14 @@ def input_at(t, din, vref, edges) -> np.ndarray:
 def pair_fit(t, imbalance, edges, inputs) -> tuple[float, float, int]:
     """Threshold (IN - VREF), gain (V of imbalance per V of input) and read index from
     decisions at two inputs: the line through their imbalances (OP - ON, falling as the
-    input rises) read when the larger one first reaches READ_MV."""
+    input rises) read when they first stand READ_MV apart. The drawn slicer's clock
+    feed-through moves both alike before the input has moved them, so the larger one alone
+    says nothing."""
     if len(edges) != 2 or len(inputs) != 2:
         raise BenchError("pair: two decisions needed")
     try:
         traces = [bm.decision_trace(t, imbalance, e, TRACE_SPAN, TRACE_STEP) for e in edges]
-        idx = bm.read_index(traces, READ_MV * 1e-3)
+        idx = bm.separation_index(traces[0], traces[1], READ_MV * 1e-3)
         lo, hi = sorted(range(2), key=lambda i: inputs[i])
         th = bm.zero_of_line(inputs[lo], traces[lo][idx], inputs[hi], traces[hi][idx],
                              slope_sign=-1)

@@ -16,8 +16,10 @@ SLOT = 1.3
 COLUMN = 0.42
 TRACK = 0.48
 
-# The decision nodes take the tracks nearest their row, so that their Metal2 is short.
-FAST = ["XP", "XN", "TAIL", "OP", "ON", "G1", "G2", "CK"]
+# Channel order from the row up. CK takes the lowest track, so that every Metal2 riser beside
+# a CK riser runs beside it for the same length, and the row's rail shields it from the
+# decision nodes, whose pairs are mirrored about TAIL.
+CHANNEL = ["CK", "RAIL", "OP", "XP", "G1", "TAIL", "G2", "XN", "ON"]
 HALF_VIA = 0.095
 VIA_END = 0.145
 
@@ -222,11 +224,20 @@ for index, (kind, devices) in enumerate(ROWS):
 tracks = {}  # (row, net): track y
 spread = defaultdict(list)  # net: terminal x
 for index in terminals:
-    nets = sorted(dict.fromkeys(net for net, *_ in terminals[index]), key=lambda net: net not in FAST)
+    rail = "VDD" if ROWS[index][0] == "p" else "VSS"
+    order = [rail if net == "RAIL" else net for net in CHANNEL]
+    nets = sorted(dict.fromkeys(net for net, *_ in terminals[index]),
+                  key=lambda net: order.index(net) if net in order else len(order))
     for i, net in enumerate(nets):
         tracks[index, net] = row_top[index] + 0.3 + i * TRACK
     for net, x, via_y in terminals[index]:
         spread[net].append(x)
+
+# The decision nodes' trunks sit mirrored about the middle with a free column between them, and
+# no other trunk enters their band. CK and TAIL share the middle column, where CK ends in the
+# core channel below TAIL's first track.
+MIRRORED = {"CK": 0, "TAIL": 0, "G1": -2, "G2": 2, "XP": -4, "XN": 4, "OP": -6, "ON": 6}
+BAND = 7
 
 trunks = {}
 taken = []  # (column, low, high)
@@ -238,8 +249,14 @@ for net in sorted(spread, key=lambda net: -len(spread[net])):
     wanted = round(sum(spread[net]) / len(spread[net]) / TRACK)
     for step in range(400):
         column = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
+        if net in MIRRORED:
+            column = MIRRORED[net]
+        elif abs(column) <= BAND:
+            continue
         if all(c != column or h < low - 0.5 or l > high + 0.5 for c, l, h in taken):
             break
+    else:
+        raise SystemExit(f"no trunk column for {net}")
     taken.append((column, low, high))
     trunks[net] = column * TRACK + TRACK / 2
     box(METAL4, trunks[net] - 0.1, low - VIA_END, trunks[net] + 0.1, high + VIA_END)

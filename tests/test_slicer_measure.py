@@ -108,6 +108,18 @@ def test_pair_threshold_known_answer(threshold):
     assert sl.pair_threshold(t, d, edges, inputs) == pytest.approx(threshold, abs=0.05e-3)
 
 
+def test_pair_threshold_reads_past_a_common_clock_bump():
+    # both decisions start with the same -90 mV bump, which alone would reach READ_MV first
+    edges = [0.625e-9, 1.875e-9]
+    inputs = [0.0, 6e-3]
+    t = np.arange(0, 3e-9, 1e-12)
+    d = np.zeros_like(t)
+    for e, x in zip(edges, inputs):
+        m = (t >= e) & (t < e + 0.6e-9)
+        d[m] = -8.0 * (x - 3e-3) * np.expm1((t[m] - e) / 60e-12) - 0.09 * np.exp(-(t[m] - e) / 8e-12)
+    assert sl.pair_threshold(t, d, edges, inputs) == pytest.approx(3e-3, abs=0.1e-3)
+
+
 def test_pair_threshold_in_both_orders():
     edges = [0.625e-9, 1.875e-9]
     t, d = imbalance_wave(edges, [16e-3, -10e-3], 2e-3)
