@@ -253,13 +253,13 @@ def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> 
 def control(tstop: float, vecs: list[str], out: str) -> str:
     # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
     # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane against the
-    # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). Plain KLU warns of
-    # a singular matrix at a PSP noise node in the operating point of the latency run; noopiter
-    # sends the operating point straight to gmin stepping, which converges without it at typ and
-    # slow. At fast that stepping still warned once, at tx_driver's main node, until rshunt put
-    # 1 pS from every node to ground.
+    # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). The default sparse
+    # solver is kept: with KLU (with or without noopiter) the whole deck's operating point failed
+    # gmin and source stepping at typ with singular-matrix warnings in tx_final's latch, where the
+    # default solver converges by dynamic gmin stepping. rshunt puts 1 pS from every node to
+    # ground, which the operating point at fast needed.
     # The saved vectors are put on a TSTEP grid (linearize) before they are written.
-    return (".options method=gear reltol=2e-3 trtol=20 klu noopiter rshunt=1e12\n"
+    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"

@@ -92,9 +92,10 @@ def test_streams_share_their_instants():
     assert corners <= {0} | {c + d for c in centres for d in (-20000, 20000)}
 
 
-def test_control_uses_klu_without_op_iteration():
+def test_control_keeps_the_default_solver():
     text = lane.control(10e-9, ["v(a)"], "x.txt")
-    assert re.search(r"^\.options .*\bklu\b.*\bnoopiter\b.*\brshunt=1e12\b", text, re.M)
+    assert re.search(r"^\.options .*\brshunt=1e12\b", text, re.M)
+    assert not re.search(r"\bklu\b|\bnoopiter\b", text)
     assert "method=gear" in text
 
 
