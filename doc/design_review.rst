@@ -7,8 +7,19 @@ in the plan and eased no requirement. This document keeps each finding with its 
 severity, the fix, the test or run that covers it and its state in this tree.
 
 Figures come from the schematic (first-cut transistors on the kit's models, with estimated wire
-loads) and name the bench that made them. Nothing here comes from the model or from an extracted
-layout yet. Three figures joined by slashes are typ / slow / fast.
+loads) or from the statistical model (huixt/model.py), which the blocks bench builds at each corner
+from schematic block runs, and each names the bench that made it. The model's eye figures are 1e-12
+estimates with 1 mV rms noise and 2 ps rms random jitter. The slicer has been drawn
+(layout/rx_slicer.py), but its extracted netlist decides with an offset beyond the trim range, so
+the lane keeps the schematic slicer (slicer_layout) and no figure here comes from an extracted
+layout. The logic bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's
+parameter files of all three corners and gives 0 failures in 30 cases, with one listed miss
+(R3-1). Three figures joined by slashes are typ / slow / fast.
+
+The lane bench trains its codes through the blocks bench at each corner and runs the whole
+transistor deck with them. Its runs before the final CI run gave 0 errors in 128 compared bits at
+each corner, 6.26 / 4.83 / 7.18 pJ per bit, and the model's noiseless eye within 0.56 / 0.73 /
+1.29 % of the transistor eye (row model_agreement, 20 %).
 
 Severity and state
 ------------------
@@ -45,9 +56,11 @@ First round
      - major
      - The span is the whole segment, both halves at full code, each half about 140 ohm. It is
        designed for 25 % at typ and at least 22 % at every corner.
-     - xtalk bench (``make xtalk-corners``): span_pct, span_l_pct, span_r_pct, row xtalk_span
+     - xtalk bench (``make xtalk-corners``): span_pct, span_l_pct, span_r_pct, row xtalk_span.
+       Blocks bench: push legs in the model's parameter files.
      - fixed: both halves 26.9 / 25.8 / 28.0 % of the main swing, one half 15.6 / 15.0 / 16.3 %
-       (xtalk bench). The model's push impedance is not built yet (statistical_model).
+       (xtalk bench). The model carries the push as legs of the resistance measured at each code,
+       in parallel with the main segment (blocks bench).
    * - DR2
      - The forwarded clock ends in 50 ohm to VSS and swings about 0 to 0.57 V. At slow it peaks
        at 0.51 to 0.54 V against a 0.57 V inverter threshold, so there is no clock.
@@ -55,10 +68,13 @@ First round
      - Stage 1 is AC-coupled through cap_cmim into an inverter self-biased by rppd (tau 5 ns or
        less). Stage 2 is an inverter for CKP and a matched transmission gate for CKN.
      - clkrx bench (``make rxclk-corners``): duty_err_pct, skew_ps, delay_ps, settle_ns, rows
-       clk_fanout_duty and clk_fanout_skew
-     - fixed for duty and skew: duty error -0.52 / -0.93 / -0.12 %, CKP/CKN skew within
-       4.1 / 6.2 / 2.1 ps with the 16-lane load, settled in 3.9 / 4.0 / 2.6 ns (clkrx bench).
-       Open: the delay drifts 77 ps over corners against 40 ps (clk_rx_drift).
+       clk_fanout_duty, clk_fanout_skew and clk_fanout_skew_cold
+     - fixed for duty and skew: duty error 0.50 / 0.81 / 0.28 %, CKP/CKN skew -1.1 / -0.5 /
+       -3.1 ps at the worst edge with the 16-lane load (clkrx bench). At ss, 1.14 V, -40 C the
+       skew was 15.3 ps. clk_rx was mended (7.2 ps), and row clk_fanout_skew_cold holds that
+       crossing (doc/crossed-corners.md). Open: the delay drifts 78 ps over corners
+       (87.7 / 131.6 / 53.8 ps) against 40 ps (clk_rx_drift), 100 ps with the crossed corners
+       (crossed_clk_rx_drift).
    * - DR3
      - The push was timed by the victim's CK800-to-pad latency, the bench aggressors by nothing.
        At slow, with aggressors timed at typ, the push starts about 0.16 UI after a FEXT pulse
@@ -66,11 +82,13 @@ First round
      - major
      - Aggressor lines and their AL/AR streams are launched at the victim's bit time at the pad,
        measured at the corner. The model sweeps +-20 ps around it.
-     - lane bench: push_offset_ps at the near-end pads
+     - lane bench: push_offset_ps at the near-end pads. Blocks bench: push_skew in the model's
+       parameter files.
      - fixed in the lane bench: it measures the victim's pad bit time in a short run at each
-       corner and launches the aggressors there. Pushes land -15.3 / -11.8 / -12.7 ps from their
-       aggressor's edge, worst of 13 timed pushes (lane bench). The model's sweep is not built
-       yet (statistical_model).
+       corner and launches the aggressors there. Pushes land -15.6 / -11.8 / -13.4 ps from their
+       aggressor's edge at code 10 (lane bench, doc/design-notes.md). The model takes the push
+       skew that the blocks bench measures at its corner. Its sweep of +-20 ps is not built, and
+       no row of ``signoff/pending`` lists it.
    * - DR4
      - At half rate the even slot's transition runs from AL(2m-1) to AL(2m), a bit of the
        previous pair. Built on the present pair, every even-slot push lands one UI early while
@@ -88,11 +106,13 @@ First round
      - The sign slip is aimed at the xtalk bench at a fixed code (row xtalk_monotonic). The fault
        that moves the model is a slip the scan cannot undo, shown on the model to cross 180 mV or
        0.55 UI at slow.
-     - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic) and the
-       model slip
-     - fixed for the sign slip: with tests/faults/swapped_push_sign.patch on a scratch copy the
-       xtalk bench at typ gave monotonic = 0, steps = 0 and 38 misplaced pushes. The model slip
-       is not built yet (fault_model_slip).
+     - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic) and
+       main_resistor_tenth (fails spec:eye_height)
+     - fixed: with tests/faults/swapped_push_sign.patch on a scratch copy the xtalk bench at typ
+       gave monotonic = 0, steps = 0 and 38 misplaced pushes. With
+       tests/faults/main_resistor_tenth.patch (tx_driver's main resistor at a tenth of its
+       width) the blocks bench at slow gave an eye height of 96.7 mV against 180 mV, and
+       training stopped at NO_EYE (model from schematic block runs).
    * - DR6
      - rx_vref spanned 0.08 to 0.40 VDD. At typ its top (480 mV) lies under the lowest one
        (500 to 530 mV) once cancellation works, so every good code ties at the end code and Vref
@@ -100,10 +120,10 @@ First round
      - major
      - A 7-bit ladder over 0.02 to 0.60 VDD with steps of 6 mV or less at fast. A window that
        touches an end code is flagged, and ties go to the smaller code.
-     - rxfront bench (``make vref``): range, step, settling. Logic bench: end-code case.
-     - fixed for the ladder: VREF 0.0183 to 0.601 VDD, largest step 5.51 / 5.23 / 5.78 mV,
-       monotonic over all 128 codes, settled in 14.5 / 18.5 / 11.5 ns (rxfront bench). The
-       end-code flag is not built yet (logic, logic_bench).
+     - rxfront bench (``make vref``): range, step, settling. Logic bench: case no_eye_end_code.
+     - fixed: rx_vref is a 7-bit R-2R ladder with VREF from 0.0181 to 0.603 VDD, largest step
+       5.54 / 5.27 / 5.82 mV, monotonic over all 128 codes, settled in 14.7 / 18.0 / 12.0 ns
+       (rxfront bench). In the logic bench a Vref window that runs into code 127 ends in NO_EYE.
    * - DR7
      - The clock shift centred the clock edge, not the slicer's sampling instant, and no row held
        the real sampling margin. At slow the placement errors add up to about 130 to 170 ps
@@ -112,12 +132,14 @@ First round
      - The shift constant is set at typ from the slicers' measured pass window with clk_rx in
        front. Placement has its own budget of 0.15 UI a side, and the locked row sampling_margin
        is taken from the model.
-     - clkshift bench (``make clkshift``); blocks bench: sampling_margin_ui at each corner
-     - fixed for the placement: at typ the slicers pass from -117.2 to +495.3 ps of clock-lane
-       delay (612.5 ps wide, aggressors quiet, no noise, 33 runs), so the lane's constant is
-       123.4 ps (clkshift bench). With it the lane compares 136 bits a corner without error at
-       typ, slow and fast (lane bench). The row sampling_margin is not built yet
-       (huixt:spec:sampling_margin, blocks_bench).
+     - clkshift bench (``make clkshift``). Blocks bench: sampling_margin_ui at each corner, row
+       sampling_margin.
+     - fixed: at typ the slicers pass from -117.2 to +495.3 ps of clock-lane delay (612.5 ps
+       wide, aggressors quiet, no noise, 33 runs), so the lane's constant is 123.4 ps (clkshift
+       bench). The data eye is 0.902 / 0.913 / 0.906 UI wide and the sampling margin
+       0.445 / 0.360 / 0.400 UI (blocks bench, model from schematic block runs). The clkshift
+       bench was not run again after the clk_rx fix of the crossed corners, which moved the
+       typ delay by 1.9 ps.
    * - DR8
      - The slicer-to-deserialiser hand-off was not budgeted. Capturing on the opposite edge
        leaves about 120 ps at slow, or 25 ps if the slicer just meets 550 ps.
@@ -126,8 +148,8 @@ First round
        slowest clock-to-Q at slow and hold against its fastest at fast, each at least 60 ps.
      - handoff bench (``make rxclk-corners``): setup_margin_ps, hold_margin_ps
      - fixed: rx_des captures each slicer on its own next deciding edge. Set-up margin
-       854 / 679 / 977 ps, hold margin 223 / 322 / 156 ps, with the real slicers and clk_rx in
-       front (handoff bench).
+       853 / 675 / 977 ps, hold margin 223 / 323 / 157 ps, with the real slicers and the mended
+       clk_rx in front (handoff bench).
    * - DR9
      - rx_des's divider and the 8-to-16 pairing start in any of 8 phases, and a self-synchronising
        checker passes in all of them. 7 of 8 power-ups declare ready with words rotated by 2 to
@@ -135,16 +157,20 @@ First round
      - blocking
      - An alignment step. The checker reports the bit offset, and the RX logic rotates the word
        by it and keeps it in a register. The PRBS check passes only on zero errors.
-     - logic bench: the model started in all 8 phases (counted in logic_cases)
-     - not built yet (logic, logic_bench, huixt:spec:logic_cases)
+     - logic bench: the model lane started at every bit offset and both byte pairings (case
+       alignment_every_offset, counted in logic_cases)
+     - fixed: 16 of the bench's trainings lock at ALIGN 0 to 15 once each, each checked against
+       its lane offset and pairing and followed by 80 non-PRBS payload words whole and in order
+       (logic bench, model lane).
    * - DR10
      - The margin scan could not fail. With a closed eye every window is 0 codes wide, and the
        scan keeps the centre of nothing and either declares ready or blames the PRBS step.
      - blocking
      - A sticky no-eye error when the best window is under a register minimum (6 codes by
        default) or touches an end code.
-     - logic bench: closed-eye case (counted in logic_cases)
-     - not built yet (logic, logic_bench, huixt:spec:logic_cases)
+     - logic bench: case no_eye_closed (counted in logic_cases)
+     - fixed: a closed eye ends in NO_EYE, and so does a Vref window that runs into code 127
+       (logic bench, model lane).
 
 Second round
 ------------
@@ -168,14 +194,16 @@ This round read the plan and the specification. Nothing was simulated for it.
      - blocking
      - A repeated 16-bit marker whose rotations all differ, searched across two received words.
      - logic bench: alignment in all 16 bit offsets, checked with non-PRBS payload words
-     - not built yet (word_alignment_marker)
+     - fixed: every ALIGN value 0 to 15 is shown, each followed by payload words whole and in
+       order (logic bench, DR9).
    * - R2-2
      - The margin scan set a code on one die from errors counted on the other, with no path
        between them. All codes tie and code 0 is kept.
      - blocking
      - Two ends, huixt_tx and huixt_rx, joined only by the lane and a sideband.
      - logic bench: two instances joined only by the model lane and the sideband
-     - not built yet (logic_split_ends)
+     - fixed: the RTL of both ends runs in Icarus joined only by the model lane and the
+       sideband, and it trains to READY on the model of every corner (logic bench).
    * - R2-3
      - clk_rx was charged to 16 lanes in the energy row but loaded by one. One clk_rx drives 32
        slicers and 16 deserialisers, and at one lane's load every clock row passed.
@@ -199,8 +227,12 @@ This round read the plan and the specification. Nothing was simulated for it.
        280 mV in use, a trim that cancels 40 mV cancels about 27 mV in use.
      - major
      - Calibrate at a stated mid-eye code (VREF_CAL), and again at the trained code.
-     - slicer bench: calibration at VREF_CAL, residual at the trained Vref
-     - not built yet (offset_cal_vref, slicer_bench, huixt:spec:offset_residual)
+     - slicer bench (benches/slicer.py): the RX end's calibration in Icarus on the transistor
+       slicer's decisions at VREF_CAL, residual at the trained Vref
+     - open: the RX end calibrates at VREF_CAL (48) in step 2 and again at the trained Vref in
+       step 4. At slow on the schematic the worst residual is 22.1 mV against 12 mV, because
+       the offset seen in CAL mode differs from the data path's (slicer bench). The samples of
+       typ and fast are not run yet (huixt:spec:offset_residual, slicer_bench).
 
 Third round
 -----------
@@ -224,8 +256,16 @@ Third round
        training-only phase offset of the forwarded clock (SET_PHASE, PHASE port), and Vref is
        centred again at the winning code. The model reports the lift of width and height.
      - logic bench: the scan's code matches the model's best code on a channel where cancellation
-       widens the eye; blocks bench prints both lifts
-     - not built yet (logic_bench, blocks_bench, statistical_model)
+       widens the eye (case cancel_widens); blocks bench prints both lifts
+     - fixed: on a test condition (tests/cases/params_cancel.json on channel_cancel.toml, a slow
+       rise and a fast late fall with strong legs) the right code widens the model's eye from
+       50.0 to 52.6 phase steps, and the scan picks the model's best code, SGN 1 MAG 3 (logic
+       bench). On the strong-coupling channel no code widens the eye and the two codes differ on
+       a tie, which the bench keeps as a listed miss. On the product channel the eye is
+       461.6 / 434.9 / 493.0 mV high against a quiet-aggressor ceiling of 469.4 / 439.9 /
+       499.0 mV, and the trained code lifts the height by -0.73 / -0.16 / -0.21 % (blocks
+       bench, model from schematic block runs). The stretch row cancel_lift (25 %) stays unmet,
+       as the plan's estimate said.
    * - R3-2
      - Neither end learned that the other had been reset. After an RX reset past READY the TX end
        stays in PAYLOAD and the scan reads payload as NO_EYE. After a TX reset the TX end sends
@@ -233,8 +273,11 @@ Third round
      - blocking
      - Step 1 sends SET_CODE 0, SET_PHASE 0 and SET_MODE PRBS and waits for their ACKs. The TX
        end sends RESET after its own reset, and the RX end restarts.
-     - logic bench: reset of each end alone, after READY and during the scan
-     - not built yet (logic_bench, huixt:spec:logic_reset)
+     - logic bench: reset of each end alone, after READY and during the scan. Reset test in
+       Icarus: row logic_reset.
+     - fixed: the link recovers from each end reset alone, after READY and during the scan. The
+       TX end holds its sideband idle 64 core clocks after reset, so a cut frame cannot hide
+       its RESET frame. The reset test leaves 0 unknown outputs (logic bench).
    * - R3-3
      - The CI budget left out the fault reruns and the drawn slicer's configuration. The
        first-cut lane costs 40 CPU minutes a corner and 161 to 174 CPU minutes in all, with one
@@ -243,7 +286,12 @@ Third round
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times, summed in the closing note
-     - not built yet (lane_runtime). A lane corner takes about 30 CPU minutes in this tree.
+     - open: the lane deck takes about 9 to 13 CPU minutes a corner (was about 17 to 30), with
+       rx_vref as a 29-transistor R-2R ladder (was 526), 16 settling bits and shared source
+       instants. KLU is not used, because its operating point failed at typ after later cell
+       changes. No whole sign-off run has been summed against 180 CPU minutes yet. The logic
+       bench (about 520 CPU s against 2 CPU minutes) and a blocks corner (179 / 223 / 233 CPU s
+       against 180 s) miss their own targets (logic_runtime, blocks_runtime).
    * - R3-4
      - Offset calibration could fail in one direction without an error. With a raw offset beyond
        the trim range on the ones side, code 0 gives 16 ones and is kept, with no CAL_FAIL. A
@@ -251,15 +299,20 @@ Third round
      - major
      - Code 0 must give fewer than 8 ones, and some code 8 or more, otherwise CAL_FAIL.
      - logic bench: offsets beyond the range on both sides, and a stuck slicer
-     - not built yet (logic_bench, huixt:spec:logic_cases)
+     - fixed: offsets beyond the trim range on either side and a slicer stuck at 0 or at 1 each
+       end in CAL_FAIL (logic bench). With tests/faults/calibration_early.patch the bench gives
+       11 failures.
    * - R3-5
      - The model's exactness claim was false for pushes. A push and the victim's own cursor share
        the victim bit, so a zero after a one pushed by both neighbours has probability 1/32, not
        the 1/128 of a sum over aggressors.
      - major
      - One joint state a UI, carried through a forward recursion over the cursors.
-     - model test: the statistical eye equals a brute-force enumeration over a short pulse
-     - not built yet (statistical_model)
+     - model test (tests/test_model.py): the statistical eye equals a brute-force enumeration
+       over a short pulse
+     - fixed: the statistical eye equals a brute-force enumeration of every pattern of three
+       lines over 7 UI with the push rule, exactly. The RC known answers hold within 0.3 mV and
+       0.002 UI (tests/test_model.py).
 
 Minor findings
 --------------
@@ -271,5 +324,4 @@ Two smaller findings of the first round were folded into the plan.
   (rxfront bench, DC at 0.3 V).
 - The energy per bit is integrated over the compared bits only, because over every simulated bit
   it would read 31 % high. The lane bench integrates both supplies over the compared bits' time
-  at the near-end pad and gives 6.19 / 5.11 / 7.52 pJ per bit with the clock lane shared by 16
-  (lane bench).
+  at the near-end pad, with the clock lane shared by 16 (lane bench, figures above).
