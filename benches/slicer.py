@@ -449,24 +449,34 @@ class Bench:
 
     def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
         """IN at one UI a bit, +-RESOLVE_MV beyond each slicer's threshold: the first cycle is
-        not read and the second sets the latch against the third; four read."""
+        not read and the second sets the latch against the third; four read. Each decision
+        kicks VREF by its own sign, so inputs that miss are aimed again once, each cycle by its
+        own miss."""
         r = RESOLVE_MV * 1e-3
         signs = [1, 1, -1, 1, -1, 1]
-        cycles = [(th[0] + g * r, th[1] + g * r) for g in signs]
-        w = self.transient(name, 0, code, trims, self.levels(cycles, vref, gain), True,
-                           (len(signs) + 0.5) * T)
-        t = w["time"]
-        out = []
-        for k, ck in ((0, "ck"), (1, "ckb")):
-            edges = decision_edges(t, w[ck], decide_times(k, range(2, len(signs))), self.vdd)
-            drive = input_at(t, w["din"], w["vref"], edges) - th[k]
-            if np.abs(np.abs(drive) - r).max() > RESOLVE_TOL_MV * 1e-3:
-                raise BenchError(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
-                                 f"from its threshold miss +-{RESOLVE_MV:g} mV")
-            out.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
-                                     decide_times(k, range(2, len(signs))),
-                                     [g > 0 for g in signs[2:]]))
-        return out
+        aim = [[th[0] + g * r, th[1] + g * r] for g in signs]
+        cycles = [list(c) for c in aim]
+        for attempt in (1, 2):
+            w = self.transient(f"{name}{attempt}", 0, code, trims, self.levels(cycles, vref, gain),
+                               True, (len(signs) + 0.5) * T)
+            t = w["time"]
+            out, misses = [], []
+            for k, ck in ((0, "ck"), (1, "ckb")):
+                edges = decision_edges(t, w[ck], decide_times(k, range(1, len(signs))), self.vdd)
+                got = input_at(t, w["din"], w["vref"], edges)
+                for j, x in enumerate(got, start=1):
+                    cycles[j][k] += aim[j][k] - x
+                drive = got[1:] - th[k]
+                if np.abs(np.abs(drive) - r).max() > RESOLVE_TOL_MV * 1e-3:
+                    misses.append(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
+                                  f"from its threshold miss +-{RESOLVE_MV:g} mV")
+                    continue
+                out.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                                         decide_times(k, range(2, len(signs))),
+                                         [g > 0 for g in signs[2:]]))
+            if not misses:
+                return out
+        raise BenchError("; ".join(misses))
 
     def measure(self, search: dict, trims: list[int]) -> dict:
         """At the trained Vref code: the raw offset at trim 16 and the residual at the chosen

@@ -455,3 +455,72 @@ that run, both lane slicers at VREF_CAL, trim code 16, each measured decision pr
 | typ, CK couplings equal (trial) | zero | -33 to -24 | -33 to -23 |
 | typ, CK couplings equal (trial) | one | -52 to -33 | -52 to -33 |
 | slow, MR3 and MR4 at 2 um (trial) | zero or one | -100 to -60 | -100 to -60 |
+
+## Slicer offset calibration and the input pass gates (rx_slicer, benches/slicer.py)
+
+- CAL mode missed the data path's offset because the two modes reach G1 through different pass gates. At the clock
+  edge the input pair kicks both gates up by about 150 mV, and through the 1 um gates (about 1.2 kohm) they came
+  back over about 200 ps, which at slow is the whole decision. The gate's mismatch then sets part of the offset, and
+  CAL mode uses MTG2 where data uses MTG1. Trials on sample 9 at slow (schematic before the wire loads were put
+  back, VREF_CAL, trim held six cycles a code, IN at VREF's level in data mode) gave the lowest code deciding 1 in
+  the table below. VREF's impedance was ruled out. An ideal VREF in the trial deck or 1 pF on it left the codes as
+  they were, and data mode with IN tied to the ladder's own node matched data mode on the line. rx_vref stays in
+  such trial decks on a dummy node, because leaving it out changes every later device's mismatch draw.
+- Fix: the four pass gates are 12 um (four 3 um fingers in two rows of their own, the IN, CAL and G2 fingers
+  interleaved). The kick on the gates is below 20 mV. CAL and data mode then differ by 2 codes, both
+  slicers the same way.
+
+| trial (sample 9, slow) | slicer 0 | slicer 1 |
+|---|---|---|
+| 1 um gates, CAL mode | 13 | 19 |
+| 1 um gates, data mode | 23 | 22 |
+| 1 um gates, data mode, IN pin on the ladder's VREF node | 21 | 21 |
+| 1 um gates, ideal VREF, CAL / data | 13 / 21 | 19 / 21 |
+| 4 um gates, CAL / data | 12 / 16 | 17 / 19 |
+| 12 um gates, CAL / data | 11 / 13 | 17 / 19 |
+| 12 um gates, 1 pF on VREF, data | 13 | 18 |
+
+- Slicer bench cost. The 33-cycle sweep (15 CPU s at slow) decided on a VREF still moving from the last trim
+  change, and each of its settling rounds and each later run parsed the deck again. Fix: one ngspice session a
+  sample in pipe mode (spice.Session), in which every step starts from its own operating point. The CAL-mode step
+  is found by bisecting settled decisions, at most 6 steps for both slicers at once, and the table that the logic
+  reads holds 0 below the lowest 1 and 1 from there on. The resolve inputs are aimed at the threshold measured by
+  the single decision, and aimed once more cycle by cycle when they miss, because each decision kicks VREF by its
+  own sign. A sample costs 19 to 32 CPU s (mean 26 s at slow with the machine shared) against 37 to 48 s before.
+- Sample 13 stops on CAL_FAIL at every corner. Slicer 0's data-path offset is -18.1, -24.2 and -30.4 mV at slow,
+  typ and fast, and code 0 moves it only to +2.8, +0.2 and -3.6 mV, so the IN side of the trim reaches 21 to 27 mV
+  on this sample against the 40 mV planned. The logic is right to stop, and the residual below is the one at the
+  code it holds.
+
+| slicer bench (SIGNOFF_SEED 1 to 16 outside signoff, schematic with its wire estimates) | slow | typ | fast |
+|---|---|---|---|
+| residual, worst | 5.49 mV (sample 16) | 4.99 mV (sample 16) | 7.31 mV (sample 10) |
+| residual, nominal devices | 0.41 mV | 0.86 mV | 1.36 mV |
+| raw offset, worst / sigma of both slicers | 18.1 / 7.7 mV | 24.2 / 9.9 mV | 30.4 / 12.4 mV |
+| resolve of +-20 mV | 434 to 464 ps | 300 to 321 ps | 208 to 229 ps |
+| CAL_FAIL | sample 13 | sample 13 | sample 13 |
+| CPU a sample | 22 to 32 s | 19 to 31 s | 22 to 30 s |
+
+- Drawn slicer, clock coupling. Every channel now has CK on its lowest track under the row's rail, the decision
+  pairs' tracks mirrored about TAIL, and their Metal4 trunks mirrored about the middle with no other trunk
+  between them. Couplings below are from `signoff run signoff/huixt_slicer.toml --only pex` (capacitance only),
+  before and after the routing change with the 12 um pass gates drawn. DRC stays clean, and LVS matches on a copy of
+  the schematic without its estimated wire loads. The area is 4219 um2 (3812 before the pass-gate rows).
+
+| coupling, fF | before | after |
+|---|---|---|
+| CK to XP / XN | 3.40 / 0.48 | 0.61 / 0.60 |
+| CK to OP / ON | 1.38 / 2.02 | 0.52 / 0.63 |
+| TAIL to XP / XN | 17.8 / 16.5 | 16.4 / 20.1 |
+| XP / XN to VDD | 8.9 / 4.4 | 8.3 / 2.2 |
+| ON to XP / OP to XN | 2.45 / 2.98 | 2.82 / 2.37 |
+| XP / XN in all | 46.8 / 46.3 | 44.9 / 54.3 |
+
+- The slicer bench on this extracted netlist (run outside signoff with it in place of the schematic) gives at typ,
+  nominal devices, thresholds of -6.6 and -7.4 mV at trim 16, where the first drawing was beyond -71 mV. The
+  logic keeps code 14 for both slicers, yet the threshold moves only to -6.5 and -6.0 mV. At slow, sample 11,
+  calibration stops on CAL_FAIL (slicer 0 decides ones at code 0 in CAL mode). At both corners one decision of
+  the resolve step had no valid output 750 ps after its clock edge. The cause is open. The ABBA core row puts XN
+  drains beside TAIL sources more often than XP's, and the decision memory at slow is as found with the blocks
+  bench. The core row has to be drawn mirrored, with the drain and source of each finger facing alike on both
+  sides.
