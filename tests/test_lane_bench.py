@@ -184,3 +184,15 @@ def test_stream_instant_shares_a_close_clock_corner():
 def test_stream_instant_keeps_a_lone_instant():
     assert lane.stream_instant(400.37e-12) == pytest.approx(400e-12, abs=1e-15)
     assert lane.stream_instant(237.0e-12) == pytest.approx(237e-12, abs=1e-15)     # 217.0: 7.9 ps off
+
+
+def test_push_offsets_empty_without_a_push():
+    codes = {"vref_code": 48, "trim0": 16, "trim1": 16, "xt_sgn": 1, "xt_mag": 0}
+    assert lane.push_offsets(None, {}, [1] * 8, {"l": [0] * 8, "r": [0] * 8}, {"pad_latency": 0.0},
+                             codes, 0, 8) == []
+    t = np.linspace(0, 10e-9, 2001)
+    flat = {"v(txpad)": np.full(t.size, 0.5), "v(nl)": np.zeros(t.size), "v(nr)": np.zeros(t.size)}
+    codes["xt_mag"] = 1
+    agg = {"l": [0, 0, 1, 1, 1, 1, 1, 1], "r": [0] * 8}
+    # the left neighbour rises into bit 2 with the victim high, but the pad does not move
+    assert lane.push_offsets(t, flat, [1] * 8, agg, {"pad_latency": 0.0}, codes, 0, 8) == []
