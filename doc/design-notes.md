@@ -524,3 +524,26 @@ that run, both lane slicers at VREF_CAL, trim code 16, each measured decision pr
   drains beside TAIL sources more often than XP's, and the decision memory at slow is as found with the blocks
   bench. The core row has to be drawn mirrored, with the drain and source of each finger facing alike on both
   sides.
+
+## Lane on trained codes at every corner (benches/lane.py, signoff run)
+- With the drawn slicer's layout key in signoff/huixt.toml, the blocks bench stopped at every corner on the
+  extracted slicer's offset and memory (section above). Fix: the lane configuration went back to the slicer's
+  schematic with its estimated wire loads, and the drawn slicer stays in its own configuration until it is
+  redrawn (signoff/pending: slicer_layout). Its LVS there fails on those wire loads, which is listed too.
+- After the clk_rx and slicer changes, the lane deck's operating point failed gmin and source stepping at typ
+  with KLU, with or without noopiter (singular-matrix warnings in tx_final's latch), while the default sparse
+  solver converged by dynamic gmin stepping in 26 s. Fix: the lane deck no longer uses KLU. The deck then took
+  11.9 to 13.6 CPU minutes a corner in the sign-off run.
+- At slow the logic trained crosstalk code SGN 0, MAG 1, whose push moves the pad by under 10 mV, and the lane
+  bench stopped because it could time no push. The push timing holds no row. Fix: it is left out with a note
+  when no push can be timed.
+- The row clk_fanout_skew_cold (clkrx at 1.14 V and -40 C) stopped at slow (ss, wcs): the clkrx deck's operating
+  point failed every stepping and the transient start failed on a pad diode. Fix: rshunt=1e12 in the clkrx deck,
+  which converged in a rerun of the same deck.
+- A pending row under which nothing fails is itself a failure of the sign-off run. slicer_resolve and
+  offset_residual are met on the schematic (slicer bench, 16 samples a corner), so their rows left the list;
+  that they are not yet met on the extracted slicer is said under slicer_layout.
+- The model's sampling instants (timing.sample from the blocks bench) lie about 48 ps later in the UI than the
+  lane's measured ones at typ (306 against 257 ps) and about 23 ps at fast. The agreement row still holds
+  (1.5 % at typ against 0.5 % at the lane's own instants), but the sampling margin that the model prints is
+  taken at the later instant.
