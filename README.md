@@ -22,69 +22,101 @@ stage as the data.
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors on the kit's models, with
-estimated wire loads); nothing is from a model or an extracted layout yet. Each names the run that
-made it. Corners: typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C).
-A short transistor run proves no low error rate: the lane compares 136 bits a corner, after 40
-settling bits, with the codes written in the deck (Vref code 48, trim code 16 on both slicers,
-crosstalk code 10 with SGN = 1, pull-downs off, forwarded-clock constant 123.4 ps), not yet
-trained by the logic. Lane figures: `benches/lane.py` at each corner (typ through `signoff sim`,
-slow and fast run directly), about 30 CPU minutes a corner.
+Each figure names the run that made it and where it comes from: **schematic** (transistors on the
+kit's models with estimated wire loads), **model** (the statistical model built from schematic block
+runs at that corner, a 1e-12 estimate that assumes 1 mV rms noise and 2 ps rms random jitter) or
+**extracted layout** (none yet: the drawn slicer is not used in the lane). Corners: typ (tt, 1.20 V,
+25 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one
+`.ci/run` of this tree (`signoff run signoff/huixt.toml`). A short transistor run proves no low
+error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
+PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
-| figure (row) | typ | slow | fast | limit | run |
+| figure (row) | typ | slow | fast | limit | source, run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors on PRBS9 / PRBS11 (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | lane bench |
-| bits compared after 40 settling bits (prbs_bits) | 136 | 136 | 136 | >= 127 | lane bench |
-| ideal elements in the cells and the lane top level (transistor_only) | 0 | 0 | 0 | 0 | lane bench |
-| energy per bit, clock lane / 16 (energy; energy_stretch) | 6.19 pJ | 5.11 pJ | 7.52 pJ | <= 16 (stretch 10) at typ | lane bench |
-| aggressor edge to push edge at the near-end pads, worst | -15.3 ps | -11.8 ps | -12.7 ps | | lane bench (DR3) |
-| victim eye height at the slicer input, at the sampling instant, 136 bits | 452 mV | 432 mV | 469 mV | | lane bench |
-| crosstalk segment span, both halves, % of swing (xtalk_span) | 26.9 | 25.8 | 28.0 | >= 20 | xtalk bench |
-| span of one half, % of swing | 15.6 | 15.0 | 16.3 | | xtalk bench |
-| steps, monotonic, zero (xtalk_steps, xtalk_monotonic, xtalk_zero) | 15, 1, 0.0 | 15, 1, 0.0 | 15, 1, 0.0 | >= 8, 1, <= 0.5 LSB | xtalk bench |
-| misplaced pushes, both slots, neighbours and signs (xtalk_timing) | 0 | 0 | 0 | 0 | xtalk bench |
-| model eye height, width, sampling margin, agreement (eye_height, eye_width, sampling_margin, model_agreement) | not built | | | | signoff/pending |
-| slicer resolve and residual offset on the extracted slicer (slicer_resolve, offset_residual) | not built | | | | signoff/pending |
-| logic bench, reset test, flow slack (logic_*, flow_*) | not built | | | | signoff/pending |
+| PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | schematic, lane bench |
+| bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | schematic, lane bench |
+| ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | schematic, lane bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 5.89 pJ | | | <= 16 (stretch 10) at typ | schematic, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 455.1 mV | 433.3 mV | 474.6 mV | | schematic, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 461.9 mV | 441.7 mV | 483.6 mV | | model, lane bench |
+| agreement (model_agreement) | 1.5 % | 1.9 % | 1.9 % | <= 20 % | model against schematic, lane bench |
+| eye height, 1e-12 (eye_height) | 466.4 mV | 435.4 mV | 493.4 mV | >= 180 mV | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.909 UI | 0.914 UI | 0.907 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.439 UI | 0.355 UI | 0.404 UI | >= 0 | model, blocks bench |
+| eye with both aggressors quiet, height / width | 469.9 mV, 0.949 UI | 439.5 mV, 0.947 UI | 497.1 mV, 0.951 UI | | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | 0.17 % | -0.04 % | 0.25 % | >= 25 % | model, blocks bench |
+| logic trains to READY on the model (training) | yes | yes | yes | | blocks bench |
+| crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
+| steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
+| slicer resolve of +-20 mV (slicer_resolve) | 302 ps | 439 ps | 209 ps | <= 550 ps | schematic, slicer bench |
+| residual offset after trim, worst of 16 samples (offset_residual) | 5.0 mV | 5.5 mV | 7.3 mV | <= 12 mV | schematic, slicer bench |
+| raw offset, worst of 16 samples / sigma of the worse slicer (offset_raw, offset_raw_sigma) | 24.2 / 6.7 mV | 18.1 / 5.5 mV | 30.4 / 8.2 mV | | schematic, slicer bench |
+| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.50 %, -1.1 ps | 0.81 %, -0.5 ps | 0.28 %, -3.1 ps | +-2 %, +-10 ps | schematic, clkrx bench |
+| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 2.6 ps | 7.2 ps | -2.2 ps | +-10 ps | schematic, clkrx bench |
+| logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
+| flow slack and violations (flow_*) | not built | | | | signoff/pending |
 
-Block runs (no row of their own; the design-review fixes, doc/design_review.rst):
+The slicer rows are met on the schematic. The specification judges them on the extracted slicer,
+which is drawn (`make layout`, DRC clean) but not yet used in the lane; `signoff/pending` says why.
+Sample 13 of the slicer bench's own runs stopped on CAL_FAIL at every corner (its raw offset lies
+beyond the trim's reach on the IN side, doc/design-notes.md); the sign-off run's 48 samples all
+calibrated.
+
+Trained codes (the RTL on the model of each corner, in the blocks and lane benches of the same run):
+
+| corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
+|---|---|---|---|
+| typ | 48 | 17 / 17 | 1 / 2 |
+| slow | 48 | 17 / 17 | 0 / 1 |
+| fast | 48 | 17 / 17 | 1 / 1 |
+
+The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
+the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
+falling neighbours, a falling victim with falling neighbours). The model puts the whole cost of
+crosstalk at 3 to 5 mV of height and about 0.04 UI of width (quiet ceiling against code 0), so the
+scan's choice among nearly equal codes falls to its tie rules, and the stretch row cancel_lift stays
+unmet as the plan's estimate said. On a labelled test condition with strong, slew-asymmetric
+coupling (tests/cases/params_cancel.json) the right code widens the model's eye from 50.0 to 52.6
+phase steps, and the logic's scan picks that code (logic bench).
+
+Block runs with no row of their own (schematic):
 
 | figure | typ | slow | fast | budget | run |
 |---|---|---|---|---|---|
-| channel S21 at 800 MHz with 150 fF pads | -2.00 dB | -2.43 dB | -1.68 dB | -2 dB at typ | `make channel-check` (25, 125, -40 C) |
+| channel S21 at 800 MHz with 150 fF pads | -2.00 dB | -2.43 dB | -1.68 dB | -2 dB at typ | `make channel-check` |
 | channel FEXT peak per aggressor, % of far-end swing | 8.05 | 7.0 | 8.9 | 8 at typ | `make channel-check` |
 | main segment output impedance, up / down | 49.9 / 49.8 ohm | 54.4 / 54.6 | 45.8 / 46.7 | 50 +-12 % | txdrv bench |
 | pad capacitance | 149.8 fF | 159.1 | 140.9 | 150 | txdrv bench |
 | tx_final output-to-output skew | 0.7 ps | 1.1 | 0.4 | <= 5 | tx_logic bench |
 | serialiser worst timing margin, % of half period | 45.8 | 43.6 | 46.9 | >= 20 | tx_logic bench |
-| clk_rx duty error, CKP/CKN skew | -0.52 %, 4.1 ps | -0.93 %, 6.2 ps | -0.12 %, 2.1 ps | <= 2 %, <= 10 ps | clkrx bench (DR2) |
-| clk_rx delay (drift 77 ps, budget 40: open) | 85.8 ps | 129.3 ps | 52.2 ps | drift <= 40 | clkrx bench |
-| VREF range, largest step | 0.018-0.601 VDD, 5.51 mV | 5.23 mV | 5.78 mV | 0.02-0.60 VDD, <= 6 mV | rxfront bench (DR6) |
-| slicer resolve +-20 mV (block run, not the row's bench) | 327 ps | 457 ps | 233 ps | <= 450 design, 550 row | rxfront bench |
-| slicer trim range, largest step | +41/-47 mV, 3.21 | +33/-39 mV, 2.81 | +53/-59 mV, 4.02 | +-40 mV, <= 4 mV | rxfront bench (open) |
-| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench (DR8) |
-| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench (DR7) |
+| clk_rx delay (drift 78 ps: open) | 87.7 ps | 131.6 ps | 53.8 ps | drift <= 40 | clkrx bench |
+| VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | 0.018-0.603 VDD, 5.54 mV, 14.7 ns | 5.27 mV, 18.0 ns | 5.82 mV, 12.0 ns | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench |
+| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench |
+| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench |
 
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
+doc/crossed-corners.md; the design review's findings and the tests that cover them are in
+doc/design_review.rst.
 
 ## Commands
 
-- Run the lane (PRBS7 through the transistor lane and the coupled channel at the typical corner):
-  `make lane`
-- Run the tests (pytest, then `signoff run` whole on each configuration in `signoff/`):
-  `make test` (this is what `.ci/run` calls, after installing the Python packages it needs)
+- Run the lane (the blocks bench, the training on the model, then PRBS7 through the transistor lane
+  and the coupled channel at the typical corner): `make lane`
+- Run the tests (pytest, then `signoff run` whole on each configuration in `signoff/`): `make test`,
+  which `.ci/run` calls
 
-Other targets: `make tables` (gm/ID, on-resistance and delay tables that the sizes come from),
-`make channel` and `make channel-check` (the channel ladder and its S21 and crosstalk checks),
-`make xtalk` (crosstalk segment at typ), `make clkrx`, `make vref`, `make handoff` (design-review
-block runs at typ), `make help`.
+Both make their own Python environment first (`make venv`: build/venv from requirements.txt with
+Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
+training plot, crossed corners and the block runs).
 
 ## Tools the project needs
 
-ngspice 45, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`),
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and `signoff`, the project's sign-off command. Its
-last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF FAIL` or
-`SIGNOFF ERROR` fails CI.
+ngspice 45, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy,
+scikit-rf, matplotlib, pytest, cocotb, gdstk), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+Verilator and Yosys for the RTL checks, and `signoff`, the project's sign-off command. Its last line
+is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails
+CI.
 
 ## Layout of the repository
 
@@ -92,10 +124,12 @@ that failed is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF
 |---|---|
 | `cells/` | one block a file: the eleven leaf cells, hand-written SPICE on the kit's devices |
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
-| `channel/` | the RLGC description of the coupled interposer channel, its ladder generator and checks |
-| `benches/` | the benches: command benches that build plain ngspice decks and print `name = value` |
-| `huixt/` | measurement code (PRBS, bit comparison, energy, element count, eye) and the ngspice runner |
+| `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
+| `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |
+| `layout/` | the drawn slicer (gdstk script) |
+| `benches/` | command benches that build plain ngspice decks (and the logic bench) and print `name = value` |
+| `huixt/` | the statistical model, measurement code, the logic runner and the ngspice runner |
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests; own inputs in `tests/cases/`, planted test bugs in `tests/faults/` |
-| `doc/` | interfaces, design review, design notes, plots |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests and the logic bench; own inputs in `tests/cases/`, planted test bugs in `tests/faults/` |
+| `doc/` | interfaces, registers, design review, design notes, crossed corners, plots |
