@@ -58,9 +58,9 @@ PRBS9 / PRBS11 and the codes that the real logic trained on the model of that co
 
 The slicer rows are met on the schematic. The specification judges them on the extracted slicer,
 which is drawn (`make layout`, DRC clean) but not yet used in the lane; `signoff/pending` says why.
-Sample 13 of the slicer bench's own runs stopped on CAL_FAIL at every corner (its raw offset lies
-beyond the trim's reach on the IN side, doc/design-notes.md); the sign-off run's 48 samples all
-calibrated.
+Sample 13 stops on CAL_FAIL at every corner (row calibration_samples, pending): its raw offset lies
+beyond the trim's reach on the IN side, so the logic refuses it, and the residual printed for it is
+that of the trim left at code 0. The other 15 samples of each corner calibrate.
 
 Trained codes (the RTL on the model of each corner, in the blocks and lane benches of the same run):
 
