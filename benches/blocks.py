@@ -115,7 +115,9 @@ def bits_of(code: int, n: int) -> list[int]:
 
 def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
             tstep: float = 1e-12, gear: bool = False) -> str:
-    opts = ".options klu noopiter"
+    # rshunt puts 1 pS from every node to ground: with the main-resistor slip the clock run's
+    # operating point failed every gmin step at typ without it
+    opts = ".options klu noopiter rshunt=1e12"
     if gear:
         # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
         opts += " method=gear"
@@ -176,7 +178,7 @@ class Bench:
               "XPAD pad out vddx 0 io_pad\n"
               "VL load 0 0\nRL pad load 50\n")
         cases = [("dn", 0, 0, 0)] + [("up", 1, 0, 0)] + [(f"c{c}", 1, 1, c) for c in range(16)]
-        ctl = [".options klu noopiter", ".control"]
+        ctl = [".options klu noopiter rshunt=1e12", ".control"]
         for name, dpin, pul, code in cases:
             ctl.append(f"alter vd dc={vdd * dpin:.6g}")
             ctl.append(f"alter vpul dc={vdd * pul:.6g}")
@@ -220,7 +222,7 @@ class Bench:
               "VCK ck_s 0 {vdd}\nRCK ck_s ck 50\nVVR vr_s 0 0.3\nRVR vr_s vref 50\n"
               "XS0 din vref ck 0 0 0 0 0 vdd q0 qb0 vdd 0 rx_slicer\n"
               "XS1 din vref ck 0 0 0 0 0 vdd q1 qb1 vdd 0 rx_slicer\n")
-        d += (".options klu noopiter\n.control\nop\n"
+        d += (".options klu noopiter rshunt=1e12\n.control\nop\n"
               "let r_term = v(tin) / ((0.6 - v(tin)) / 50)\nlet g_in = v(din) / 0.6\n"
               "print r_term g_in\n"
               "ac lin 1 100meg 100meg\n"

@@ -547,3 +547,6 @@ that run, both lane slicers at VREF_CAL, trim code 16, each measured decision pr
   lane's measured ones at typ (306 against 257 ps) and about 23 ps at fast. The agreement row still holds
   (1.5 % at typ against 0.5 % at the lane's own instants), but the sampling margin that the model prints is
   taken at the later instant.
+- Under the main-resistor test bug the blocks bench's clock run failed every gmin step at typ with KLU
+  (singular matrix at the clock driver's output), so the fault ended in a bench error, which is no catch.
+  Fix: rshunt=1e12 in every blocks deck; the same deck then converged with no warning.
