@@ -5,21 +5,25 @@ import gdstk
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 LABEL, PIN = 25, 2
 
 PORTS = ["IN", "VREF", "CK", "CAL", "T0", "T1", "T2", "T3", "T4", "Q", "QB", "VDD", "VSS"]
 
-# Slot pitch and track pitch keep three Metal2 columns a device (source, gate, drain at -0.42, 0, 0.42)
-# and one Metal3 track a net at least Mn.b apart, with Via2 and Via3 on a 0.48 um grid.
-SLOT = 1.3
-COLUMN = 0.42
-TRACK = 0.48
+# The cell is drawn mirrored about x = 0: the IN side (XP, OP, G1) on the left, the VREF side
+# (XN, ON, G2) on the right, so that every decision node meets the same wires as its partner.
+# Pairs of rows cross-couple the input pair, the latch and the resets (common centroid).
+MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB", "QM": "QBM",
+          "GP3": "GN3", "GP2": "GN2", "GP1": "GN1", "GP0": "GN0"}
+IN_SIDE = set(MIRROR)
+DECISION = {"XP", "XN", "OP", "ON"}  # nearest tracks, and an empty Metal4 column to every other trunk
+MIRROR.update({b: a for a, b in MIRROR.items()})
 
-# Channel order from the row up. CK takes the lowest track, so that every Metal2 riser beside
-# a CK riser runs beside it for the same length, and the row's rail shields it from the
-# decision nodes, whose pairs are mirrored about TAIL.
-CHANNEL = ["CK", "RAIL", "OP", "XP", "G1", "TAIL", "G2", "XN", "ON"]
+TRACK = 0.5       # Metal3 track pitch: risers from above and below ending on neighbouring tracks stay Mn.b apart
+COLUMN = 0.48     # Metal4 trunk grid
+GAP = 0.36        # active to active between islands: S/D risers stay 0.51 apart
+EDGE = 0.9        # island edge to the row's tap: 0.3 pSD overhang plus NWell and tap clearance
 HALF_VIA = 0.095
 VIA_END = 0.145
 
@@ -27,123 +31,145 @@ cell = gdstk.Cell("rx_slicer")
 
 
 def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)), layer=layer[0], datatype=layer[1]))
+    cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)),
+                             layer=layer[0], datatype=layer[1]))
 
 
 def square(layer, x, y, half):
     box(layer, x - half, y - half, x + half, y + half)
 
 
-# DEVICE TABLE
-def fingers(name, drain, gate, source, width, length, count=1):
-    return [(name, drain, gate, source, round(width / count, 3), length)] * count
+# ISLANDS
+# An island is one active strip: the nets of its diffusions with its gates between them,
+# [net, (gate, l), net, (gate, l), ..., net], all fingers one width. Sources and drains are
+# strapped down to the channel below the row, gates up to the channel above.
+def island(width, *items, pitch=None):
+    return {"w": width, "items": list(items), "pitch": pitch}
 
 
-def dummy(kind, width, length=0.13):
+def mos(drain, gate, source, width, length=0.13, fingers=1):
+    items = [drain]
+    for finger in range(fingers):
+        items += [(gate, length), source if finger % 2 == 0 else drain]
+    return island(round(width / fingers, 3), *items)
+
+
+def mirror(strip, rename=MIRROR):
+    items = [(rename.get(i[0], i[0]), i[1]) if isinstance(i, tuple) else rename.get(i, i)
+             for i in reversed(strip["items"])]
+    return {**strip, "items": items}
+
+
+def swap(strip):
+    """The same island with the IN and VREF sides' nets exchanged: the other row of a cross-quad."""
+    items = [(MIRROR.get(i[0], i[0]), i[1]) if isinstance(i, tuple) else MIRROR.get(i, i) for i in strip["items"]]
+    return {**strip, "items": items}
+
+
+def rail_dummy(kind, width):
     rail = "VDD" if kind == "p" else "VSS"
-    return ("dummy", rail, rail, rail, width, length)
+    return island(width, rail, (rail, 0.13), rail)
 
 
-def trim_logic_n(bit):
-    b, units = str(bit), 2 ** bit
-    return (fingers("MGP" + b + "NA", "EP" + b, "T4", "VSS", 0.3, 0.13)
-            + fingers("MGP" + b + "NB", "EP" + b, "T" + b, "VSS", 0.3, 0.13)
-            + fingers("MIP" + b + "N", "DP" + b, "EP" + b, "VSS", 0.3, 0.13)
-            + fingers("MGN" + b + "NA", "DN" + b, "T4", "MGN" + b + "M", 0.5, 0.13)
-            + fingers("MGN" + b + "NB", "MGN" + b + "M", "T" + b, "VSS", 0.5, 0.13)
-            + fingers("MIN" + b + "N", "EN" + b, "DN" + b, "VSS", 0.3, 0.13)
-            + fingers("MTGP" + b + "N", "VREF", "EP" + b, "GP" + b, 0.3 * units, 0.13, units)
-            + fingers("MTGN" + b + "N", "VREF", "EN" + b, "GN" + b, 0.3 * units, 0.13, units))
+# TRIM DAC UNITS: 16 a side in one strip, TAIL and XP (XN) diffusions alternating; bits spread
+# about the strip's middle. XP units are 0.28 um long, XN units 0.20 um (the pair's gm is lower
+# where IN sits above VREF); both strips keep the 0.66 um pitch of the longer unit.
+ORDER = ["3", "2", "3", "1", "3", "2", "3", "0", "E", "3", "2", "3", "1", "3", "2", "3"]
 
 
-def trim_logic_p(bit):
-    b = str(bit)
-    return (fingers("MGP" + b + "PA", "MGP" + b + "M", "T4", "VDD", 0.6, 0.13)
-            + fingers("MGP" + b + "PB", "EP" + b, "T" + b, "MGP" + b + "M", 0.6, 0.13)
-            + fingers("MIP" + b + "P", "DP" + b, "EP" + b, "VDD", 0.6, 0.13)
-            + fingers("MGN" + b + "PA", "DN" + b, "T4", "VDD", 0.4, 0.13)
-            + fingers("MGN" + b + "PB", "DN" + b, "T" + b, "VDD", 0.4, 0.13)
-            + fingers("MIN" + b + "P", "EN" + b, "DN" + b, "VDD", 0.6, 0.13))
+def units(side):
+    length = 0.28 if side == "P" else 0.2
+    items = ["TAIL"]
+    for index, bit in enumerate(ORDER if side == "P" else ORDER[::-1]):
+        gate = ("GPE" if side == "P" else "VDD") if bit == "E" else "G" + side + bit
+        items += [(gate, length), ("X" + side) if index % 2 == 0 else "TAIL"]
+    return island(0.3, *items, pitch=0.66)
 
 
-def trim_switches_p(bit, side):
-    b, units = str(bit), 2 ** bit
-    on = "DP" if side == "P" else "DN"
-    off = "EP" if side == "P" else "EN"
-    return (fingers("MTG" + side + b + "P", "VREF", on + b, "G" + side + b, 0.3 * units, 0.13, units)
-            + fingers("MPU" + side + b, "G" + side + b, off + b, "VDD", 0.3 * units, 0.13, units))
+# CORE: the input pair interdigitated in pairs of fingers (AABBAABB), the latch PMOS and NMOS one
+# finger apart (ABAB), every row a mirror image of itself with the IN and VREF sides swapped.
+PAIR = island(4.0, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL",
+              ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL")
+LATCH_P = [island(4.0, "XP", ("ON", 0.13), "OP"), island(4.0, "XN", ("OP", 0.13), "ON")]
+LATCH_N = island(1.5, "XP", ("CK", 0.13), "VSS", ("CK", 0.13), "OP", ("ON", 0.13), "VSS", ("OP", 0.13), "ON")
+TAIL = island(3.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
+
+# Input pass gates: IN and VREF onto G1 on the left, the always-on and off gates onto G2 mirrored.
+PASS_SIDE = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD"}
+PASS_P = island(3.0, "VREF", ("CALB", 0.13), "G1", ("CAL", 0.13), "IN", ("CAL", 0.13), "G1", ("CALB", 0.13), "VREF",
+                ("CALB", 0.13), "G1", ("CAL", 0.13), "IN", ("CAL", 0.13), "G1", ("CALB", 0.13), "VREF")
+PASS_N = island(3.0, "VREF", ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF",
+                ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF")
+
+# Output buffers and the NOR SR latch, OP side on the left; the first inverters sit in the core rows.
+FIRST_N = mos("OPB", "OP", "VSS", 3)
+FIRST_P = mos("OPB", "OP", "VDD", 3)
+BUFFER_N = [mos("Q", "QB", "VSS", 0.5), mos("Q", "RR", "VSS", 6), mos("RR", "OPB", "VSS", 4)]
+BUFFER_P = [island(3.0, "VDD", ("QB", 0.13), "QM", ("RR", 0.13), "Q", ("RR", 0.13), "QM", ("QB", 0.13), "VDD"),
+            mos("RR", "OPB", "VDD", 8, fingers=2)]
 
 
-def unit(code):
-    if code == "PE":
-        return fingers("MUPE", "XP", "GPE", "TAIL", 0.15, 0.28)[0]
-    if code == "ND":
-        return fingers("MUND", "XN", "VDD", "TAIL", 0.15, 0.2)[0]
-    side, bit = code[0], code[1]
-    return ("MU" + code, "X" + side, "G" + side + bit, "TAIL", 0.15, 0.28 if side == "P" else 0.2)
+# TRIM LOGIC: EPx = NOR(T4, Tx) and DPx for the XP units on the left, DNx = NAND(T4, Tx) and ENx
+# for the XN units on the right; each unit gate gets VREF through a transmission gate or VDD.
+def switch_n(enable, gate, count):
+    items = ["VREF"]
+    for finger in range(count):
+        items += [(enable, 0.13), gate if finger % 2 == 0 else "VREF"]
+    return island(0.3, *items)
 
 
-# Trim units: 16 a side in two rows, each bit spread about the middle, XP units (l 0.28) and XN
-# units (l 0.20) alternating so that both sides see the same neighbours.
-UNITS_A = ["P3", "N3", "P2", "N2", "P3", "N3", "P1", "N1", "N0", "P0", "N3", "P3", "N2", "P2", "N3", "P3"]
-UNITS_B = ["N3", "P3", "N2", "P2", "N3", "P3", "N1", "P1", "PE", "ND", "P3", "N3", "P2", "N2", "P3", "N3"]
+def switch_p(on, off, gate, count):
+    items = ["VREF"]
+    for pair in range(count // 2):
+        items += [(on, 0.13), gate, (off, 0.13), "VDD", (off, 0.13), gate, (on, 0.13), "VREF"]
+    if count == 1:
+        items += [(on, 0.13), gate, (off, 0.13), "VDD"]
+    return island(0.3, *items)
 
-M1 = fingers("M1", "XP", "G1", "TAIL", 8, 0.13, 4)[0]
-M2 = fingers("M2", "XN", "G2", "TAIL", 8, 0.13, 4)[0]
-M3 = fingers("M3", "OP", "ON", "XP", 3, 0.13, 2)[0]
-M4 = fingers("M4", "ON", "OP", "XN", 3, 0.13, 2)[0]
-M5 = fingers("M5", "OP", "ON", "VSS", 1.5, 0.13, 2)[0]
-M6 = fingers("M6", "ON", "OP", "VSS", 1.5, 0.13, 2)[0]
-TAIL = fingers("MT", "TAIL", "CK", "VDD", 12, 0.13, 4)[0]
 
-CAL_N = (fingers("MCI_N", "CALB", "CAL", "VSS", 0.3, 0.13)
-         + fingers("MTI4N", "TB4", "T4", "VSS", 0.3, 0.13)
-         + fingers("MTGPEN", "VREF", "TB4", "GPE", 0.3, 0.13))
-CAL_P = (fingers("MCI_P", "CALB", "CAL", "VDD", 0.6, 0.13)
-         + fingers("MTI4P", "TB4", "T4", "VDD", 0.6, 0.13)
-         + fingers("MTGPEP", "VREF", "T4", "GPE", 0.3, 0.13)
-         + fingers("MPUPE", "GPE", "TB4", "VDD", 0.3, 0.13))
+def logic_p_n(b):
+    return [island(0.3, "DP" + b, ("EP" + b, 0.13), "VSS", ("T4", 0.13), "EP" + b, ("T" + b, 0.13), "VSS"),
+            switch_n("EP" + b, "GP" + b, 2 ** int(b))]
 
-# Input pass gates in rows of their own, the fingers of the IN and CAL paths to G1 interleaved
-# with those of the G2 path.
-PASS_N = [device for finger in range(4) for device in
-          (fingers("MTG1N", "IN", "CALB", "G1", 3, 0.13)[0], fingers("MTG3N", "VREF", "VDD", "G2", 3, 0.13)[0],
-           fingers("MTG2N", "VREF", "CAL", "G1", 3, 0.13)[0], fingers("MTG4N", "VREF", "VSS", "G2", 3, 0.13)[0])]
-PASS_P = [device for finger in range(4) for device in
-          (fingers("MTG1P", "IN", "CAL", "G1", 3, 0.13)[0], fingers("MTG3P", "VREF", "VSS", "G2", 3, 0.13)[0],
-           fingers("MTG2P", "VREF", "CALB", "G1", 3, 0.13)[0], fingers("MTG4P", "VREF", "VDD", "G2", 3, 0.13)[0])]
 
-# Rows from the bottom up; the output side of OP is on the left and that of ON on the right,
-# as in the core.
+def logic_p_p(b):
+    return [island(0.6, "DP" + b, ("EP" + b, 0.13), "VDD", ("T4", 0.13), "MGP" + b + "M", ("T" + b, 0.13), "EP" + b),
+            switch_p("DP" + b, "EP" + b, "GP" + b, 2 ** int(b))]
+
+
+def logic_n_n(b):
+    return [island(0.5, "DN" + b, ("T4", 0.13), "MGN" + b + "M", ("T" + b, 0.13), "VSS"),
+            mos("EN" + b, "DN" + b, "VSS", 0.3), switch_n("EN" + b, "GN" + b, 2 ** int(b))]
+
+
+def logic_n_p(b):
+    return [island(0.4, "VDD", ("T4", 0.13), "DN" + b, ("T" + b, 0.13), "VDD"),
+            mos("EN" + b, "DN" + b, "VDD", 0.6), switch_p("DN" + b, "EN" + b, "GN" + b, 2 ** int(b))]
+
+
+INVERTERS_N = [mos("CALB", "CAL", "VSS", 0.3), mos("TB4", "T4", "VSS", 0.3), island(0.3, "VREF", ("TB4", 0.13), "GPE")]
+INVERTERS_P = [mos("CALB", "CAL", "VDD", 0.6), mos("TB4", "T4", "VDD", 0.6),
+               island(0.3, "VREF", ("T4", 0.13), "GPE", ("TB4", 0.13), "VDD")]
+
+# ROWS, from the bottom up: (kind, left islands outward-in, centre island or tap, right islands
+# inward-out). A row with no right list is mirrored from its left.
 ROWS = [
-    ("n", fingers("BI2N_OP", "RR", "OPB", "VSS", 2, 0.13) + fingers("BI1N_OP", "OPB", "OP", "VSS", 1, 0.13)
-     + fingers("NQ_NA", "Q", "RR", "VSS", 3, 0.13) + fingers("NQ_NB", "Q", "QB", "VSS", 0.5, 0.13)
-     + fingers("NQB_NB", "QB", "Q", "VSS", 0.5, 0.13) + fingers("NQB_NA", "QB", "SS", "VSS", 3, 0.13)
-     + fingers("BI1N_ON", "ONB", "ON", "VSS", 1, 0.13) + fingers("BI2N_ON", "SS", "ONB", "VSS", 2, 0.13)),
-    ("p", fingers("BI2P_OP", "RR", "OPB", "VDD", 4, 0.13) + fingers("BI1P_OP", "OPB", "OP", "VDD", 1, 0.13)
-     + fingers("NQ_PB", "Q", "RR", "QM", 4, 0.13, 2) + fingers("NQ_PA", "QM", "QB", "VDD", 4, 0.13, 2)
-     + fingers("NQB_PA", "QBM", "Q", "VDD", 4, 0.13, 2) + fingers("NQB_PB", "QB", "SS", "QBM", 4, 0.13, 2)
-     + fingers("BI1P_ON", "ONB", "ON", "VDD", 1, 0.13) + fingers("BI2P_ON", "SS", "ONB", "VDD", 4, 0.13)),
-    ("n", [dummy("n", 0.75)] + fingers("MR3", "XP", "CK", "VSS", 0.5, 0.13) + fingers("MR1", "OP", "CK", "VSS", 0.5, 0.13)
-     + [M5, M6, M6, M5] + fingers("MR2", "ON", "CK", "VSS", 0.5, 0.13) + fingers("MR4", "XN", "CK", "VSS", 0.5, 0.13)
-     + [dummy("n", 0.75)]),
-    ("p", [dummy("p", 3), TAIL, TAIL, M1, M2, M2, M1, M3, M4, M4, M3, M1, M2, M2, M1, TAIL, TAIL, dummy("p", 3)]),
-    ("p", [dummy("p", 0.15, 0.28)] + [unit(code) for code in UNITS_A] + [dummy("p", 0.15, 0.28)]),
-    ("p", [dummy("p", 0.15, 0.2)] + [unit(code) for code in UNITS_B] + [dummy("p", 0.15, 0.2)]),
-    ("p", PASS_P),
-    ("n", PASS_N),
-    ("p", trim_switches_p(3, "N") + CAL_P),
-    ("n", trim_logic_n(2) + CAL_N),
-    ("p", trim_logic_p(3) + trim_switches_p(3, "P")),
-    ("n", trim_logic_n(3)),
-    ("p", trim_logic_p(2) + trim_switches_p(2, "P") + trim_switches_p(2, "N")),
-    ("n", trim_logic_n(0) + trim_logic_n(1)),
-    ("p", trim_logic_p(0) + trim_switches_p(0, "P") + trim_switches_p(0, "N")
-     + trim_logic_p(1) + trim_switches_p(1, "P") + trim_switches_p(1, "N")),
+    ("p", logic_p_p("2") + logic_p_p("3"), "tap", logic_n_p("2") + logic_n_p("3")),
+    ("n", logic_p_n("2") + logic_p_n("3"), "tap", logic_n_n("2") + logic_n_n("3")),
+    ("p", INVERTERS_P + logic_p_p("0") + logic_p_p("1"), "tap", logic_n_p("0") + logic_n_p("1")),
+    ("n", INVERTERS_N + logic_p_n("0") + logic_p_n("1"), "tap", logic_n_n("0") + logic_n_n("1")),
+    ("p", BUFFER_P, None, None),
+    ("n", BUFFER_N, None, None),
+    ("n", [FIRST_N, LATCH_N], None, None),
+    ("p", [FIRST_P] + LATCH_P, PAIR, None),
+    ("p", [units("P")], None, [units("N")]),
+    ("p", [], TAIL, None),
+    ("p", [PASS_P], None, [mirror(PASS_P, PASS_SIDE)]),
+    ("n", [PASS_N], None, [mirror(PASS_N, PASS_SIDE)]),
 ]
 
 
-# TRANSISTOR AND TAP
+# DEVICES
 def contacts(x, y, height):
     count = max(1, int((height - 0.3) / 0.34 + 1e-6) + 1)
     step = (height - 0.3) / (count - 1) if count > 1 else 0
@@ -151,136 +177,338 @@ def contacts(x, y, height):
         square(CONT, x, y + round((0.15 + i * step) / 0.005) * 0.005, 0.08)
 
 
-def transistor(x, y, width, length, kind):
-    """Draws one finger with its active's bottom at y; returns the via centres of drain, gate and source."""
+def columns(strip):
+    """S/D column and gate centres from the island's first column at 0."""
+    x, spots = 0.0, []
+    for item in strip["items"]:
+        if isinstance(item, tuple):
+            narrow = strip["w"] < 0.3
+            half = strip["pitch"] / 2 if strip["pitch"] else item[1] / 2 + (0.22 if narrow else 0.19)
+            spots.append((item, x + half))
+            x += 2 * half
+        else:
+            spots.append((item, x))
+    return spots
+
+
+def span(strip):
+    return columns(strip)[-1][1] + 0.3
+
+
+def draw(strip, x0, y, emit=True):
+    """Draws an island with its first active edge at x0; returns (net, x, via y, direction)."""
+    width = strip["w"]
     height = max(width, 0.3)
-    half = length / 2
-    narrow = width < 0.3
-    reach = half + (0.22 if narrow else 0.19)
-    edge = reach + 0.15
-    if narrow:
-        strip = (height - width) / 2
-        box(ACTIV, x - edge, y, x - reach + 0.15, y + height)
-        box(ACTIV, x + reach - 0.15, y, x + edge, y + height)
-        box(ACTIV, x - edge, y + strip, x + edge, y + strip + width)
-    else:
-        strip = 0
-        box(ACTIV, x - edge, y, x + edge, y + height)
     top = y + height
-    box(GATPOLY, x - half, y + strip - 0.18, x + half, top + 0.595)
-    box(GATPOLY, x - 0.15, top + 0.595, x + 0.15, top + 0.895)
-    square(CONT, x, top + 0.745, 0.08)
-    box(METAL1, x - 0.105, top + 0.575, x + 0.105, top + 1.015)
-    square(VIA1, x, top + 0.795, HALF_VIA)
-    ends = []
-    for sign in (1, -1):
-        column = x + sign * reach
-        contacts(column, y, height)
-        box(METAL1, column - 0.08, y + 0.02, column + 0.08, top + 0.395)
-        via = x + sign * COLUMN
-        box(METAL1, min(column - 0.08, via - 0.105), top + 0.105, max(column + 0.08, via + 0.105), top + 0.395)
-        square(VIA1, via, top + 0.25, HALF_VIA)
-        ends.append((via, top + 0.25))
-    return ends[0], (x, top + 0.795), ends[1]
+    spots = [(item, x0 + 0.15 + x) for item, x in columns(strip)]
+    pins = [(item[0], x, top + 0.795, 1) if isinstance(item, tuple) else (item, x, y - 0.25, -1)
+            for item, x in spots]
+    if not emit:
+        return pins
+    first, last = spots[0][1], spots[-1][1]
+    strip_y = (height - width) / 2
+    if width < 0.3:
+        for item, x in spots:
+            if not isinstance(item, tuple):
+                box(ACTIV, x - 0.15, y, x + 0.15, top)
+        box(ACTIV, first, y + strip_y, last, y + strip_y + width)
+    else:
+        box(ACTIV, first - 0.15, y, last + 0.15, top)
+    for item, x in spots:
+        if isinstance(item, tuple):
+            length = item[1]
+            box(GATPOLY, x - length / 2, y + strip_y - 0.18, x + length / 2, top + 0.595)
+            box(GATPOLY, x - 0.15, top + 0.595, x + 0.15, top + 0.895)
+            square(CONT, x, top + 0.745, 0.08)
+            box(METAL1, x - 0.105, top + 0.575, x + 0.105, top + 1.015)
+            square(VIA1, x, top + 0.795, HALF_VIA)
+        else:
+            contacts(x, y, height)
+            box(METAL1, x - 0.08, y - 0.25, x + 0.08, top - 0.02)
+            box(METAL1, x - 0.105, y - 0.395, x + 0.105, y - 0.105)
+            square(VIA1, x, y - 0.25, HALF_VIA)
+    return pins
 
 
 def tap(x, y, kind):
     box(ACTIV, x - 0.15, y, x + 0.15, y + 0.64)
     for contact_y in (0.15, 0.49):
         square(CONT, x, y + contact_y, 0.08)
-    box(METAL1, x - 0.105, y + 0.02, x + 0.105, y + 1.045)
-    square(VIA1, x, y + 0.9, HALF_VIA)
+    box(METAL1, x - 0.08, y - 0.25, x + 0.08, y + 0.62)
+    box(METAL1, x - 0.105, y - 0.395, x + 0.105, y - 0.105)
+    square(VIA1, x, y - 0.25, HALF_VIA)
     if kind == "n":
         box(PSD, x - 0.25, y - 0.1, x + 0.25, y + 0.74)
-    return x, y + 0.9
+    return ("VDD" if kind == "p" else "VSS", x, y - 0.25, -1)
 
 
-# PLACEMENT
-terminals = defaultdict(list)  # row: [(net, x, via y)]
-row_base, row_top = [], []
+# PLACEMENT: each row's islands from the axis outwards, right half mirrored unless given.
+def placed(row):
+    kind, left, centre, right = row
+    if right is None:
+        right = [mirror(strip) for strip in reversed(left)]
+    out = []
+    inner = EDGE if centre == "tap" else span(centre) / 2 + GAP if centre else GAP / 2
+    x = -inner
+    for strip in reversed(left):
+        x -= span(strip)
+        out.append((strip, x))
+        x -= GAP
+    if centre and centre != "tap":
+        out.append((centre, -span(centre) / 2))
+    x = inner
+    for strip in right:
+        out.append((strip, x))
+        x += span(strip) + GAP
+    ends = min(x for _, x in out), max(x + span(s) for s, x in out)
+    widths = [s["w"] for s, x in out if x == ends[0]] + [s["w"] for s, x in out if x + span(s) == ends[1]]
+    lead = rail_dummy(kind, widths[0])
+    out.append((lead, ends[0] - GAP - span(lead)))
+    out.append((mirror(lead), ends[1] + GAP))
+    return out
+
+
+rows = [placed(row) for row in ROWS]
+heights = [max(max(s["w"], 0.3) for s, _ in row) for row in rows]
+
+# Channel k lies under row k: its lower tracks take row k-1's gates, its upper tracks row k's
+# sources and drains, so no riser from above meets one from below; a net in both has a track in
+# each, joined by its trunk. Terminals at y = 0 give every channel its nets before stacking.
+def row_pins(k, y):
+    row = rows[k]
+    pins = [pin for strip, x in row for pin in draw(strip, x, y, emit=False)]
+    lo = min(x for _, x in row) - EDGE
+    hi = max(x + span(s) for s, x in row) + EDGE
+    rail = "VDD" if ROWS[k][0] == "p" else "VSS"
+    taps = [lo, hi] + ([0.0] if ROWS[k][2] == "tap" else [])
+    return pins + [(rail, x, y - 0.25, -1) for x in taps], taps
+
+
+dry = [row_pins(k, 0.0)[0] for k in range(len(rows))]
+
+
+def half(xs):
+    if max(xs) < 0:
+        return "L"
+    if min(xs) > 0:
+        return "R"
+    return "B"
+
+
+def slots(k):
+    """Track slots of channel k, bottom up: (direction, {half: net}), the row below's gates first."""
+    up = defaultdict(list)
+    down = defaultdict(list)
+    if k > 0:
+        for net, x, _, d in dry[k - 1]:
+            if d > 0:
+                up[net].append(x)
+    if k < len(dry):
+        for net, x, _, d in dry[k]:
+            if d < 0:
+                down[net].append(x)
+    out = []
+    for d, where in ((1, up), (-1, down)):
+        sides = {net: half(xs) for net, xs in where.items()}
+        left = [net for net in where if sides[net] == "L"]
+        right = [net for net in where if sides[net] == "R"]
+        slots = []
+        for net in where:  # a pair on both halves splits into two mirrored slots, one a half each
+            partner = MIRROR.get(net)
+            if sides[net] == "B" and sides.get(partner) == "B" and net in IN_SIDE:
+                slots += [{"L": net, "R": partner}, {"L": partner, "R": net}]
+            elif sides[net] == "B" and not (sides.get(partner) == "B" and partner in IN_SIDE):
+                slots.append({"B": net})
+        for net in list(left):
+            if MIRROR.get(net) in right:
+                slots.append({"L": net, "R": MIRROR[net]})
+                left.remove(net)
+                right.remove(MIRROR[net])
+        for i in range(max(len(left), len(right))):
+            slots.append({side: names[i] for side, names in (("L", left), ("R", right)) if i < len(names)})
+        out += [(d, slot) for slot in slots]
+    return out
+
+
+# Row heights and channel tracks give every row's y.
+track_y = {}  # (channel, net): y
 y = 0.0
-for index, (kind, devices) in enumerate(ROWS):
-    count = len(devices) + 2
-    left = -SLOT * (count - 1) / 2
-    height = max(max(width, 0.3) for *_, width, _ in devices)
-    rail = "VDD" if kind == "p" else "VSS"
-    for slot in (0, count - 1):
-        terminals[index].append((rail, *tap(left + slot * SLOT, y, kind)))
-    for slot, (name, drain, gate, source, width, length) in enumerate(devices, start=1):
-        pins = transistor(left + slot * SLOT, y, width, length, kind)
-        for net, (x, via_y) in zip((drain, gate, source), pins):
-            terminals[index].append((net, x, via_y))
-    if kind == "p":
-        box(PSD, left + SLOT - 0.84, y - 0.3, left + (count - 2) * SLOT + 0.84, y + height + 0.3)
-        box(NWELL, left - 0.46, y - 0.31, left + (count - 1) * SLOT + 0.46, y + max(height, 0.64) + 0.31)
-    row_base.append(y)
-    row_top.append(y + height + 1.05)
-    nets = list(dict.fromkeys(net for net, *_ in terminals[index]))
-    y = row_top[-1] + 0.3 + TRACK * (len(nets) - 1) + 0.75
+row_y = []
+for k in range(len(rows) + 1):
+    channel = slots(k)
+    base = y if k == 0 else row_y[-1] + heights[k - 1] + 1.25
+    for i, (d, slot) in enumerate(channel):
+        for side, net in slot.items():
+            track_y[k, net, d, side] = base + i * TRACK
+    top_track = base + max(len(channel) - 1, 0) * TRACK
+    if k < len(rows):
+        row_y.append(top_track + 0.7)
+
+# Draw the rows at their heights; every terminal gets a Metal2 riser to its net's track.
+taps_x = []
+terminals = [[] for _ in rows]
+pieces = defaultdict(list)  # net: [[channel, x, track y]]
+for k, row in enumerate(rows):
+    kind = ROWS[k][0]
+    y0 = row_y[k]
+    for strip, x in row:
+        draw(strip, x, y0)
+    pins, taps = row_pins(k, y0)
+    for x in taps:
+        tap(x, y0, kind)
+    taps_x.append((min(taps), max(taps)))
+    terminals[k] = pins
+    if kind == "p":  # one pSD box a row, split about a middle tap
+        sides = [row] if ROWS[k][2] != "tap" else [[(s, x) for s, x in row if x < 0], [(s, x) for s, x in row if x > 0]]
+        for part in sides:
+            x0 = min(x for _, x in part) - 0.3
+            x1 = max(x + span(s) for s, x in part) + 0.3
+            box(PSD, x0, y0 - 0.3, x1, y0 + heights[k] + 0.3)
+
+# NWell over each run of p rows, taps included.
+k = 0
+while k < len(rows):
+    if ROWS[k][0] != "p":
+        k += 1
+        continue
+    j = k
+    while j + 1 < len(rows) and ROWS[j + 1][0] == "p":
+        j += 1
+    x0 = min(taps_x[i][0] for i in range(k, j + 1)) - 0.46
+    x1 = max(taps_x[i][1] for i in range(k, j + 1)) + 0.46
+    box(NWELL, x0, row_y[k] - 0.31, x1, row_y[j] + max(heights[j], 0.64) + 0.31)
+    k = j + 1
 
 # ROUTING
-# Each row's nets get one Metal3 track each in the channel above the row, reached by Metal2 from
-# every terminal; a net in several channels joins its tracks with one Metal4 trunk.
-tracks = {}  # (row, net): track y
-spread = defaultdict(list)  # net: terminal x
-for index in terminals:
-    rail = "VDD" if ROWS[index][0] == "p" else "VSS"
-    order = [rail if net == "RAIL" else net for net in CHANNEL]
-    nets = sorted(dict.fromkeys(net for net, *_ in terminals[index]),
-                  key=lambda net: order.index(net) if net in order else len(order))
-    for i, net in enumerate(nets):
-        tracks[index, net] = row_top[index] + 0.3 + i * TRACK
-    for net, x, via_y in terminals[index]:
-        spread[net].append(x)
+for k, pins in enumerate(terminals):
+    for net, x, via_y, d in pins:
+        channel = k + 1 if d > 0 else k
+        key = (channel, net, d, "B") if (channel, net, d, "B") in track_y else (channel, net, d, "L" if x < 0 else "R")
+        ty = track_y[key]
+        box(METAL2, x - 0.1, min(via_y, ty) - VIA_END, x + 0.1, max(via_y, ty) + VIA_END)
+        square(VIA2, x, ty, HALF_VIA)
+        pieces[net].append([channel, x, ty])
 
-# The decision nodes' trunks sit mirrored about the middle with a free column between them, and
-# no other trunk enters their band. CK and TAIL share the middle column, where CK ends in the
-# core channel below TAIL's first track.
-MIRRORED = {"CK": 0, "TAIL": 0, "G1": -2, "G2": 2, "XP": -4, "XN": 4, "OP": -6, "ON": 6}
-BAND = 7
+# Track pieces: a net's terminals in one channel and half.
+segments = defaultdict(list)  # net: [[channel, half, y, x0, x1]]
+for net, items in pieces.items():
+    by_channel = defaultdict(list)
+    for channel, x, ty in items:
+        by_channel[channel, ty].append(x)
+    for (channel, ty), xs in by_channel.items():
+        segments[net].append([channel, half(xs), ty, min(xs), max(xs)])
 
-trunks = {}
-taken = []  # (column, low, high)
-for net in sorted(spread, key=lambda net: -len(spread[net])):
-    rows = [index for index in terminals if (index, net) in tracks]
-    if len(rows) < 2:
-        continue
-    low, high = tracks[rows[0], net], tracks[rows[-1], net]
-    wanted = round(sum(spread[net]) / len(spread[net]) / TRACK)
-    for step in range(400):
-        column = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
-        if net in MIRRORED:
-            column = MIRRORED[net]
-        elif abs(column) <= BAND:
-            continue
-        if all(c != column or h < low - 0.5 or l > high + 0.5 for c, l, h in taken):
-            break
-    else:
+# Trunks: Metal4 columns joining a net's pieces on each half, the right half mirrored from the
+# left; a net with pieces on both halves and none across joins its two trunks with Metal5.
+taken = []  # ([x, low, high], decision node)
+
+
+def free(x, low, high, skip=None, net=None):
+    return all(t is skip or abs(x - t[0]) > (0.9 if near or net in DECISION else 0.4) or
+               t[2] < low - 0.5 or t[1] > high + 0.5 for t, near in taken)
+
+
+def column_for(net, side, low, high, mate=None):
+    """The free Metal4 column on one half that lengthens the net's pieces least; with a mate, the
+    mirrored column must be free for the mate's trunk too."""
+    sign = -1 if side == "L" else 1
+    lowest = 1 if all(s[1] == "B" for s in segments[net]) else 2  # a half's piece keeps off its partner
+    mine = [s for s in segments[net] if s[1] in (side, "B")]
+    best = None
+    for c in range(lowest, 80):
+        x = sign * (c * COLUMN - 0.24)
+        cost = sum(max(0, s[3] - x, x - s[4]) for s in mine)
+        if (best is None or cost < best[0]) and free(x, low, high, net=net) and \
+                (mate is None or free(-x, low, high, net=mate)):
+            best = (cost, x)
+    if best is None:
         raise SystemExit(f"no trunk column for {net}")
-    taken.append((column, low, high))
-    trunks[net] = column * TRACK + TRACK / 2
-    box(METAL4, trunks[net] - 0.1, low - VIA_END, trunks[net] + 0.1, high + VIA_END)
+    return best[1]
 
-for (index, net), track_y in tracks.items():
-    xs = [x for name, x, _ in terminals[index] if name == net]
-    for x, via_y in ((x, via_y) for name, x, via_y in terminals[index] if name == net):
-        box(METAL2, x - 0.1, via_y - VIA_END, x + 0.1, track_y + VIA_END)
-        square(VIA2, x, track_y, HALF_VIA)
-    if net in trunks:
-        xs.append(trunks[net])
-        square(VIA3, trunks[net], track_y, HALF_VIA)
-    left, right = min(xs) - VIA_END, max(xs) + VIA_END
-    if right - left < 0.8:
-        left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
-    box(METAL3, left, track_y - 0.1, right, track_y + 0.1)
 
-# PORT LABELS
+# A net takes a trunk on each half where it has pieces of that half alone; a net whose pieces all
+# cross the axis takes one, on the IN side for IN-side names and mirrored for their partners, and
+# two mirrored for a net that is its own mirror image.
+need = [net for net in segments if len(segments[net]) > 1]
+spans = {}  # (net, side): [low, high]
+for net in need:
+    halves = {s[1] for s in segments[net]}
+    sides = [side for side in ("L", "R") if side in halves]
+    if not sides:
+        sides = ["L"] if net in IN_SIDE else ["R"] if net in MIRROR else ["L", "R"]
+    for side in sides:
+        heights_of = [s[2] for s in segments[net] if s[1] in (side, "B")]
+        spans[net, side] = [min(heights_of), max(heights_of)]
+
+# Bridges first, at heights that both trunks of a net reach; mirror partners take each other's
+# heights too, so their trunks stay mirror images.
+bridge_y = {}
+for net in sorted(need):
+    sides = {s[1] for s in segments[net]}
+    if "B" in sides or not {"L", "R"} <= sides:
+        continue
+    (l1, h1), (l2, h2) = spans[net, "L"], spans[net, "R"]
+    middle = (max(l1, l2) + min(h1, h2)) / 2
+    for step in range(200):
+        yb = round(middle / TRACK) * TRACK + TRACK / 2 + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
+        if all(abs(yb - b) > 0.4 for b in bridge_y.values()):
+            break
+    bridge_y[net] = yb
+for net, yb in bridge_y.items():
+    for name in {net, MIRROR.get(net, net)}:
+        for side in ("L", "R"):
+            if (name, side) in spans:
+                spans[name, side] = [min(spans[name, side][0], yb), max(spans[name, side][1], yb)]
+
+trunks = {}  # (net, side): [x, low, high]
+order = sorted(need, key=lambda n: (-len(segments[n]), n))
+for net in order:  # a left trunk and its mirror partner's right trunk are placed together
+    if (net, "L") not in spans or (net, "L") in trunks:
+        continue
+    low, high = spans[net, "L"]
+    mate = MIRROR.get(net, net)
+    if (mate, "R") not in spans or (mate, "R") in trunks or \
+            max(abs(p - q) for p, q in zip(spans[mate, "R"], (low, high))) > 1e-6:
+        mate = None
+    x = column_for(net, "L", low, high, mate)
+    trunks[net, "L"] = [x, low, high]
+    taken.append((trunks[net, "L"], net in DECISION))
+    if mate:
+        trunks[mate, "R"] = [-x, low, high]
+        taken.append((trunks[mate, "R"], mate in DECISION))
+for net in order:
+    if (net, "R") in spans and (net, "R") not in trunks:
+        low, high = spans[net, "R"]
+        trunks[net, "R"] = [column_for(net, "R", low, high), low, high]
+        taken.append((trunks[net, "R"], net in DECISION))
+
+for net, yb in bridge_y.items():
+    left, right = trunks[net, "L"][0], trunks[net, "R"][0]
+    for x in (left, right):
+        square(VIA4, x, yb, HALF_VIA)
+    box(METAL5, min(left, right) - VIA_END, yb - 0.1, max(left, right) + VIA_END, yb + 0.1)
+
+for (net, side), (x, low, high) in trunks.items():
+    grow = max(0, 0.72 - (high - low) - 2 * VIA_END) / 2  # Metal4 area
+    box(METAL4, x - 0.1, low - VIA_END - grow, x + 0.1, high + VIA_END + grow)
+    for segment in segments[net]:
+        if segment[1] in (side, "B"):
+            square(VIA3, x, segment[2], HALF_VIA)
+            segment[3], segment[4] = min(segment[3], x), max(segment[4], x)
+
+for net, items in segments.items():
+    for channel, side, ty, x0, x1 in items:
+        x0, x1 = x0 - VIA_END, x1 + VIA_END
+        if x1 - x0 < 0.8:  # Metal3 area: grow the piece away from the axis
+            x0, x1 = (x1 - 0.8, x1) if side == "L" else (x0, x0 + 0.8) if side == "R" else (x0 - 0.4, x1 + 0.4)
+        box(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+
+# PORT LABELS on the lowest piece of each port, at its outer end.
 for port in PORTS:
-    index = min(index for index, net in tracks if net == port)
-    x = max(x for net, x, _ in terminals[index] if net == port)
-    track_y = tracks[index, port]
-    box((METAL3[0], PIN), x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
-    cell.add(gdstk.Label(port, (x, track_y), layer=METAL3[0], texttype=LABEL))
+    channel, side, ty, x0, x1 = min(segments[port], key=lambda s: s[2])
+    x = x0 if side == "L" else x1
+    box((METAL3[0], PIN), x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+    cell.add(gdstk.Label(port, (x, ty), layer=METAL3[0], texttype=LABEL))
 
 library = gdstk.Library("rx_slicer", unit=1e-6, precision=1e-9)
 library.add(cell)
