@@ -41,6 +41,11 @@ SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 BASE_CYCLES = 8
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
+# With --alone the slicers run without the lane's pad, termination and ladder: IN comes from the
+# 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's XCD).
+ALONE = "--alone" in sys.argv[1:]
+R_LADDER = "4.7k"
+C_LADDER = "440f"
 VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1"]
 PROBES = ("v(ck) v(ckb) v(din) v(vref) v(q0) v(qb0) v(q1) v(qb1) v(xs0.op) v(xs0.on) "
           "v(xs1.op) v(xs1.on)")
@@ -286,12 +291,16 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
              rxfront.pwl_text("CK", "ck", rxfront.clock_points(vdd, n + 1)),
              rxfront.pwl_text("CKB", "ckb", rxfront.clock_points(vdd, n + 1, invert=True)),
-             rxfront.pwl_text("IN", "pad", ins),
-             "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"]
-    bits = rxfront.code_bits(vref_code, 7)
-    for b in range(7):
-        parts.append(dc_source(f"C{b}", f"c{b}", vdd * bits[b]))
-    parts.append("XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n")
+             rxfront.pwl_text("IN", "din" if ALONE else "pad", ins)]
+    if ALONE:
+        parts.append(f"VVREF vref_s 0 DC {vref_estimate(vdd, vref_code):.6g}\nRVREF vref_s vref {R_LADDER}\n"
+                     f"XCVREF vref 0 cparasitic c={C_LADDER}\n")
+    else:
+        parts.append("XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n")
+        bits = rxfront.code_bits(vref_code, 7)
+        for b in range(7):
+            parts.append(dc_source(f"C{b}", f"c{b}", vdd * bits[b]))
+        parts.append("XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n")
     for k, prefix in ((0, "ta"), (1, "tb")):
         parts.append(dc_source(f"CAL{k}", f"cal{k}", vdd * cal))
         if control is not None:
@@ -307,7 +316,7 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
                  "XS1 din vref ckb cal1 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n")
     parts.append(rx_des_input("q0", "qb0", "L0") + rx_des_input("q1", "qb1", "L1"))
     parts.append("XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n" +
-                 "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7)))
+                 ("" if ALONE else "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7))))
     if control is None:
         control = f"tran 10p {(n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
     parts.append(f"""
@@ -327,7 +336,8 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
     """Commands of one step of the session: codes, CAL, trims and the IN waveform set, then a
     transient from its own operating point, written and dropped."""
     bits = rxfront.code_bits(vref_code, 7)
-    lines = [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
+    lines = [f"alter vvref dc = {vref_estimate(vdd, vref_code):.6g}"] if ALONE else \
+        [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
     lines += [f"alter vcal{k} dc = {vdd * cal:.6g}" for k in (0, 1)]
     for k, prefix in ((0, "ta"), (1, "tb")):
         lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}" for b in range(5)]
@@ -363,7 +373,7 @@ class Bench:
         if seed and not os.environ.get("SIGNOFF_HEADER"):
             header = mismatch_header(header, int(seed))
         self.header = header
-        self.net = spice.netlist_text(CELLS)
+        self.net = spice.netlist_text(["rx_slicer"] if ALONE else CELLS)
 
     def transient(self, name: str, cal: int, code: int, trims, levels, per_slicer: bool,
                   tstop: float) -> dict:
@@ -530,8 +540,8 @@ def child_cpu() -> float:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: slicer.py (corner from SIGNOFF_CORNER, sample from SIGNOFF_SEED)",
+    if argv not in ([], ["--alone"]):
+        print("usage: slicer.py [--alone] (corner from SIGNOFF_CORNER, sample from SIGNOFF_SEED)",
               file=sys.stderr)
         return 2
     try:
