@@ -57,6 +57,7 @@ APERTURE_MV = 10.0
 APERTURE_STEPS = [-40e-12, 0.0, 40e-12]     # IN step against the clock edge
 STEP_GUESS = 3.3e-3     # trim step for the first pair predictions
 OFFSET_GUESS = 5e-3
+AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
 
 # CLOCK RUN
 CLOCK_STOP = 9.3e-9
@@ -431,19 +432,41 @@ class Bench:
                 out[k].append(rec)
         return out
 
-    def pair_slots(self, guess: dict) -> list[dict]:
+    @staticmethod
+    def pair_slots(guess: dict) -> list[dict]:
+        """Per code 16, 0 and 31: one unread decision while the trim settles, then the pair."""
         slots = []
         for code in (16, 0, 31):
-            for sign in (-1, 1):
+            for sign in (-1, -1, 1):
                 slots.append({"code": code, "x": guess[code] + sign * PAIR_MV * 1e-3})
         return slots
 
+    @staticmethod
+    def missed_pairs(recs: dict) -> dict:
+        """New centres for the code 0 and 31 pairs that did not straddle a slicer's threshold:
+        from the pair's nearer point and the code-16 pair's gain, mean of both slicers."""
+        aims = {}
+        for i, code in ((1, 0), (2, 31)):
+            estimates, missed = [], False
+            for k in (0, 1):
+                lo, hi = recs[k][1], recs[k][2]
+                idx = bm.separation_index(lo["trace"], hi["trace"], READ_MV * 1e-3)
+                g16 = (hi["trace"][idx] - lo["trace"][idx]) / (hi["x"] - lo["x"])
+                a, b = recs[k][3 * i + 1], recs[k][3 * i + 2]
+                da, db = a["trace"][idx], b["trace"][idx]
+                missed |= not (da > 0 > db)
+                near = a if abs(da) < abs(db) else b
+                estimates.append(near["x"] - near["trace"][idx] / g16)
+            if missed:
+                aims[code] = float(np.mean(estimates))
+        return aims
+
     def slicer_first(self, recs: list[dict]) -> dict:
         """Read index, and threshold and gain at codes 16, 0 and 31 from the pairs."""
-        idx = bm.separation_index(recs[0]["trace"], recs[1]["trace"], READ_MV * 1e-3)
+        idx = bm.separation_index(recs[1]["trace"], recs[2]["trace"], READ_MV * 1e-3)
         th, gain = {}, {}
         for i, code in enumerate((16, 0, 31)):
-            a, b = recs[2 * i], recs[2 * i + 1]
+            a, b = recs[3 * i + 1], recs[3 * i + 2]
             da, db = a["trace"][idx], b["trace"][idx]
             th[code] = bm.zero_of_line(a["x"], da, b["x"], db, slope_sign=-1)
             gain[code] = (db - da) / (b["x"] - a["x"])
@@ -461,14 +484,20 @@ class Bench:
         guess = {16: OFFSET_GUESS, 0: OFFSET_GUESS + 16 * STEP_GUESS,
                  31: OFFSET_GUESS - 15 * STEP_GUESS}
         recs = self.slicer_run(f"{name}1", vref, gain, self.pair_slots(guess))
+        for round_ in range(AIM_ROUNDS):
+            missed = self.missed_pairs(recs)
+            if not missed:
+                break
+            guess.update(missed)
+            recs = self.slicer_run(f"{name}1r{round_ + 1}", vref, gain, self.pair_slots(guess))
         first = {k: self.slicer_first(recs[k]) for k in (0, 1)}
 
         # single decisions at the predicted thresholds, same for both slicers
         codes = [c for c in range(32) if c not in (0, 16, 31)]
         slots = []
-        for c in codes:
+        for c in codes:  # each code decided twice; the first, on a settling trim, is not read
             th = 0.5 * (self.predict(first[0], c)[0] + self.predict(first[1], c)[0])
-            slots.append({"code": c, "x": th})
+            slots += [{"code": c, "x": th}] * 2
         th16 = 0.5 * (first[0]["th"][16] + first[1]["th"][16])
         if full:
             # the first decision only sets the latch opposite to the next
@@ -482,13 +511,13 @@ class Bench:
         for k in (0, 1):
             f = first[k]
             th = dict(f["th"])
-            for c, rec in zip(codes, recs2[k]):
+            for c, rec in zip(codes, recs2[k][1:2 * len(codes):2]):
                 _, g = self.predict(f, c)
                 th[c] = bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g)
             shift = [th[c] - th[16] for c in range(32)]
             res = {"offset": th[16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12}
             if full:
-                rest = recs2[k][len(codes):]
+                rest = recs2[k][2 * len(codes):]
                 res["resolve"] = max(r["resolve"] for r in rest[1:5])
                 steps = rest[5:]
                 res["aperture"] = bm.zero_crossing([r["step_at"] for r in steps],

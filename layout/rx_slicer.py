@@ -73,7 +73,7 @@ def rail_dummy(kind, width):
 
 # TRIM DAC UNITS: 16 a side in one strip, TAIL and XP (XN) diffusions alternating; bits spread
 # about the strip's middle. XP units are 0.28 um long, XN units 0.20 um (the pair's gm is lower
-# where IN sits above VREF); both strips keep the 0.66 um pitch of the longer unit.
+# where IN sits above VREF); both strips keep the 0.72 um pitch of the longer unit.
 ORDER = ["3", "2", "3", "1", "3", "2", "3", "0", "E", "3", "2", "3", "1", "3", "2", "3"]
 
 
@@ -83,16 +83,17 @@ def units(side):
     for index, bit in enumerate(ORDER if side == "P" else ORDER[::-1]):
         gate = ("GPE" if side == "P" else "VDD") if bit == "E" else "G" + side + bit
         items += [(gate, length), ("X" + side) if index % 2 == 0 else "TAIL"]
-    return island(0.3, *items, pitch=0.66)
+    return island(0.19, *items, pitch=0.72)
 
 
 # CORE: the input pair interdigitated in pairs of fingers (AABBAABB), the latch PMOS and NMOS one
 # finger apart (ABAB), every row a mirror image of itself with the IN and VREF sides swapped.
-PAIR = island(4.0, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL",
+PAIR = island(2.5, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL",
               ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL")
 LATCH_P = [island(4.0, "XP", ("ON", 0.13), "OP"), island(4.0, "XN", ("OP", 0.13), "ON")]
-LATCH_N = island(1.5, "XP", ("CK", 0.13), "VSS", ("CK", 0.13), "OP", ("ON", 0.13), "VSS", ("OP", 0.13), "ON")
-TAIL = island(3.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
+RESETS = island(1.5, "XP", ("CK", 0.13), "VSS", ("CK", 0.13), "OP")
+LATCH_N = island(3.0, "OP", ("ON", 0.13), "VSS", ("OP", 0.13), "ON")
+TAIL = island(4.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
 
 # Input pass gates: IN and VREF onto G1 on the left, the always-on and off gates onto G2 mirrored.
 PASS_SIDE = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD"}
@@ -154,18 +155,18 @@ INVERTERS_P = [mos("CALB", "CAL", "VDD", 0.6), mos("TB4", "T4", "VDD", 0.6),
 # ROWS, from the bottom up: (kind, left islands outward-in, centre island or tap, right islands
 # inward-out). A row with no right list is mirrored from its left.
 ROWS = [
-    ("p", logic_p_p("2") + logic_p_p("3"), "tap", logic_n_p("2") + logic_n_p("3")),
-    ("n", logic_p_n("2") + logic_p_n("3"), "tap", logic_n_n("2") + logic_n_n("3")),
-    ("p", INVERTERS_P + logic_p_p("0") + logic_p_p("1"), "tap", logic_n_p("0") + logic_n_p("1")),
-    ("n", INVERTERS_N + logic_p_n("0") + logic_p_n("1"), "tap", logic_n_n("0") + logic_n_n("1")),
     ("p", BUFFER_P, None, None),
     ("n", BUFFER_N, None, None),
-    ("n", [FIRST_N, LATCH_N], None, None),
+    ("n", [FIRST_N, RESETS, LATCH_N], None, None),
     ("p", [FIRST_P] + LATCH_P, PAIR, None),
     ("p", [units("P")], None, [units("N")]),
     ("p", [], TAIL, None),
     ("p", [PASS_P], None, [mirror(PASS_P, PASS_SIDE)]),
     ("n", [PASS_N], None, [mirror(PASS_N, PASS_SIDE)]),
+    ("p", INVERTERS_P + logic_p_p("0") + logic_p_p("1"), "tap", logic_n_p("0") + logic_n_p("1")),
+    ("n", INVERTERS_N + logic_p_n("0") + logic_p_n("1"), "tap", logic_n_n("0") + logic_n_n("1")),
+    ("p", logic_p_p("2") + logic_p_p("3"), "tap", logic_n_p("2") + logic_n_p("3")),
+    ("n", logic_p_n("2") + logic_p_n("3"), "tap", logic_n_n("2") + logic_n_n("3")),
 ]
 
 

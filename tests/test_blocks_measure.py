@@ -284,3 +284,44 @@ def test_steepest_step_picks_the_push_over_a_slow_tail():
     assert off == pytest.approx(2.025e-9, abs=3e-12)
     with pytest.raises(bm.MeasureError):
         bm.steepest_step(t, np.zeros_like(t), 1, 1.0e-9, 1.9e-9, 0.1e-9, 0.1e-9)
+
+
+# RE-AIMED THRESHOLD PAIRS
+
+def slicer_recs(threshold_mv, xs_mv, gain=-8.0, n=400):
+    """Decision traces of a linear slicer whose imbalance grows with time in proportion to
+    threshold - x (positive below the threshold): an unread settling decision at the first
+    input, then one record per input, as Bench.pair_slots lays them out."""
+    growth = np.linspace(0.0, 1.0, n)
+    return [{"x": x * 1e-3, "trace": gain * (x - threshold_mv) * 1e-3 * growth * 40.0}
+            for x in [xs_mv[0]] + list(xs_mv)]
+
+
+def test_missed_pairs_aims_the_code_0_and_31_pairs_at_the_thresholds():
+    recs = {k: slicer_recs(t, [-7.0, 17.0]) + slicer_recs(t + 30.0, [46.0, 70.0]) +
+            slicer_recs(t - 33.0, [-64.0, -40.0]) for k, t in ((0, 4.0), (1, 6.0))}
+    aims = blocks.Bench.missed_pairs(recs)
+    assert aims[0] == pytest.approx(35e-3, abs=0.5e-3)     # mean of 34 and 36 mV
+    assert aims[31] == pytest.approx(-28e-3, abs=0.5e-3)
+
+
+def test_missed_pairs_leaves_pairs_that_straddle():
+    recs = {k: slicer_recs(5.0, [-7.0, 17.0]) + slicer_recs(40.0, [30.0, 50.0]) +
+            slicer_recs(-30.0, [-40.0, -20.0]) for k in (0, 1)}
+    assert blocks.Bench.missed_pairs(recs) == {}
+
+
+def test_missed_pairs_reaims_when_one_slicer_missed():
+    recs = {0: slicer_recs(5.0, [-7.0, 17.0]) + slicer_recs(40.0, [30.0, 50.0]) +
+            slicer_recs(-30.0, [-40.0, -20.0]),
+            1: slicer_recs(5.0, [-7.0, 17.0]) + slicer_recs(56.0, [30.0, 50.0]) +
+            slicer_recs(-30.0, [-40.0, -20.0])}
+    aims = blocks.Bench.missed_pairs(recs)
+    assert list(aims) == [0]
+    assert aims[0] == pytest.approx(48e-3, abs=0.5e-3)
+
+
+def test_pair_slots_lead_each_pair_with_a_settling_decision():
+    slots = blocks.Bench.pair_slots({16: 5e-3, 0: 40e-3, 31: -30e-3})
+    assert [s["code"] for s in slots] == [16] * 3 + [0] * 3 + [31] * 3
+    assert [round(s["x"] * 1e3, 1) for s in slots[3:6]] == [28.0, 28.0, 52.0]

@@ -1,152 +1,0 @@
-* rx_slicer: PMOS-input StrongARM slicer with offset trim and SR latch
-
-.subckt rx_slicer IN VREF CK CAL T0 T1 T2 T3 T4 Q QB VDD VSS
-* ---- clocked tail and input pair
-* PMOS inputs because the line swings 0 to 0.57 V and VREF sits at 0.25 to 0.35 V.
-XMT TAIL CK VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; tail: 1.5 x the input width so TAIL reaches ~1.1 V in ~40 ps; Ron*W 2.6 kohm*um (tables/ron.txt) -> ~220 ohm
-XM1 XP G1 TAIL VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=3.04p ps=5.52u pd=5.52u  ; data input: 16 um in four 4 um fingers, AABBAABB with M2 (drains shared by two fingers); twice the first cut so XP/XN charge their ~20 fF of drawn wiring; sigma(dVT) about 1.6 mV per device
-XM2 XN G2 TAIL VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=3.04p ps=5.52u pd=5.52u  ; reference input, equal to M1
-* ---- cross-coupled latch and reset
-XM3 OP ON XP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; latch PMOS: two 4 um fingers, ABAB with M4; 2x the first cut: its current charges OP's ~18 fF of drawn wiring (slow resolve 568 -> 502 ps on the extracted slicer with M5/M6, BI1 and the NOR)
-XM4 ON OP XN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; latch PMOS, equal to M3
-XM5 OP ON VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.57p ps=4.76u pd=4.76u  ; latch NMOS: two 1.5 um fingers, ABAB with M6; a third of M3/M4 keeps the trip point near mid-supply
-XM6 ON OP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.57p ps=4.76u pd=4.76u  ; latch NMOS, equal to M5
-XMR1 OP CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.29p ad=0.57p ps=3.38u pd=4.76u  ; output reset: one 1.5 um finger beside M5 in the same island; Ron ~630 ohm clears OP's ~40 fF in well under the 625 ps reset
-XMR2 ON CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.29p ad=0.57p ps=3.38u pd=4.76u  ; output reset, equal to MR1
-XMR3 XP CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.57p ad=0.29p ps=4.76u pd=3.38u  ; XP reset to VSS, sized for the drawn XP (~45 fF with devices): 0.5 um left memory of the last decision (design note 'rx_slicer layout')
-XMR4 XN CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.57p ad=0.29p ps=4.76u pd=3.38u  ; XN reset, equal to MR3
-* ---- calibration select: CAL = 0 passes IN to G1, CAL = 1 passes VREF; G2 gets VREF through an
-*      equal, always-on gate so both input gates see the same source impedance and kick-back
-XMCI_N CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; CAL inverter, static: minimum-ish
-XMCI_P CALB CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; CAL inverter PMOS
-XMTG1N IN CALB G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass NMOS: ~100 ohm, so the pair's kick-back (G1 +150 mV at 1 um) dies before the decision; its mismatch was up to 20 mV of CAL-to-data offset at 1 um
-XMTG1P IN CAL G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass PMOS (helps only above ~0.5 V), as MTG1N
-XMTG2N VREF CAL G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; CAL: VREF onto G1, as MTG1N
-XMTG2P VREF CALB G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; CAL: VREF onto G1
-XMTG3N VREF VDD G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; VREF onto G2, always on: matches MTG1N
-XMTG3P VREF VSS G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; matches MTG1P
-XMTG4N VREF VSS G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; off: matches the off MTG2N load on G1
-XMTG4P VREF VDD G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; off: matches the off MTG2P load on G1
-* ---- trim DAC: sign-magnitude from the offset-binary code, no major-carry swap.
-*      T4 = 1 (codes 16..31): units on XN (VREF side) for T3..T0 = 1: threshold -(code - 16) steps.
-*      T4 = 0 (codes 0..15): units on XP (IN side) for T3..T0 = 0, plus one extra unit:
-*      threshold +(15 - T3..T0 + 1) = +(16 - code) steps.
-*      Every unit has its source on TAIL and its drain on XP or XN at every code (constant
-*      capacitance there); its gate GPx/GNx is passed VREF by a transmission gate when on and
-*      pulled to VDD when off, so an off unit stays off even when XP/XN rise above VREF + |VT|
-*      (design note "trim floating nodes"). XP units are longer (0.3/0.28 um against
-*      0.3/0.20 um on XN) because M1's gm is lower where IN sits above VREF; units are 0.3 um
-*      wide, twice the first cut, as the input pair is twice as wide: the step stays ~4 mV.
-*      Enables: EPx = NOR(T4, Tx), DPx its complement;
-*      DNx = NAND(T4, Tx), ENx its complement. Static logic: minimum-ish; gate switches 0.3 um per unit.
-XMTI4N TB4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; T4 complement
-XMTI4P TB4 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* bit 0: 1 unit(s) a side
-XMGP0PA MGP0M T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; EP0 = NOR(T4, T0)
-XMGP0PB EP0 T0 MGP0M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGP0NA EP0 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMGP0NB EP0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP0N DP0 EP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; DP0 = OR(T4, T0)
-XMIP0P DP0 EP0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGN0PA DN0 T4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; DN0 = NAND(T4, T0)
-XMGN0PB DN0 T0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMGN0NA DN0 T4 MGN0M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN0NB MGN0M T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN0N EN0 DN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; EN0 = AND(T4, T0)
-XMIN0P EN0 DN0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMTGP0N VREF EP0 GP0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; passes VREF to the unit gates when on
-XMTGP0P VREF DP0 GP0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPUP0 GP0 EP0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the unit gates at VDD when off
-XMUP0 XP GP0 TAIL VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; 1 unit(s) on XP
-XMTGN0N VREF EN0 GN0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; passes VREF to the unit gates when on
-XMTGN0P VREF DN0 GN0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPUN0 GN0 EN0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the unit gates at VDD when off
-XMUN0 XN GN0 TAIL VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u  ; 1 unit(s) on XN
-* bit 1: 2 unit(s) a side
-XMGP1PA MGP1M T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; EP1 = NOR(T4, T1)
-XMGP1PB EP1 T1 MGP1M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGP1NA EP1 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMGP1NB EP1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP1N DP1 EP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; DP1 = OR(T4, T1)
-XMIP1P DP1 EP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGN1PA DN1 T4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; DN1 = NAND(T4, T1)
-XMGN1PB DN1 T1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMGN1NA DN1 T4 MGN1M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN1NB MGN1M T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN1N EN1 DN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; EN1 = AND(T4, T1)
-XMIN1P EN1 DN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMTGP1N VREF EP1 GP1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  ; passes VREF to the unit gates when on
-XMTGP1P VREF DP1 GP1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMPUP1 GP1 EP1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  ; holds the unit gates at VDD when off
-XMUP1 XP GP1 TAIL VDD sg13_lv_pmos w=0.6u l=0.28u ng=2 as=0.2p ad=0.1p ps=2.6u pd=1.3u  ; 2 unit(s) on XP
-XMTGN1N VREF EN1 GN1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  ; passes VREF to the unit gates when on
-XMTGN1P VREF DN1 GN1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMPUN1 GN1 EN1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  ; holds the unit gates at VDD when off
-XMUN1 XN GN1 TAIL VDD sg13_lv_pmos w=0.6u l=0.2u ng=2 as=0.2p ad=0.1p ps=2.6u pd=1.3u  ; 2 unit(s) on XN
-* bit 2: 4 unit(s) a side
-XMGP2PA MGP2M T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; EP2 = NOR(T4, T2)
-XMGP2PB EP2 T2 MGP2M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGP2NA EP2 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMGP2NB EP2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP2N DP2 EP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; DP2 = OR(T4, T2)
-XMIP2P DP2 EP2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGN2PA DN2 T4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; DN2 = NAND(T4, T2)
-XMGN2PB DN2 T2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMGN2NA DN2 T4 MGN2M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN2NB MGN2M T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN2N EN2 DN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; EN2 = AND(T4, T2)
-XMIN2P EN2 DN2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMTGP2N VREF EP2 GP2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  ; passes VREF to the unit gates when on
-XMTGP2P VREF DP2 GP2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMPUP2 GP2 EP2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  ; holds the unit gates at VDD when off
-XMUP2 XP GP2 TAIL VDD sg13_lv_pmos w=1.2u l=0.28u ng=4 as=0.3p ad=0.2p ps=3.9u pd=2.6u  ; 4 unit(s) on XP
-XMTGN2N VREF EN2 GN2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  ; passes VREF to the unit gates when on
-XMTGN2P VREF DN2 GN2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMPUN2 GN2 EN2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  ; holds the unit gates at VDD when off
-XMUN2 XN GN2 TAIL VDD sg13_lv_pmos w=1.2u l=0.2u ng=4 as=0.3p ad=0.2p ps=3.9u pd=2.6u  ; 4 unit(s) on XN
-* bit 3: 8 unit(s) a side
-XMGP3PA MGP3M T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; EP3 = NOR(T4, T3)
-XMGP3PB EP3 T3 MGP3M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGP3NA EP3 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMGP3NB EP3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP3N DP3 EP3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; DP3 = OR(T4, T3)
-XMIP3P DP3 EP3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGN3PA DN3 T4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; DN3 = NAND(T4, T3)
-XMGN3PB DN3 T3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMGN3NA DN3 T4 MGN3M VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN3NB MGN3M T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN3N EN3 DN3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; EN3 = AND(T4, T3)
-XMIN3P EN3 DN3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMTGP3N VREF EP3 GP3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  ; passes VREF to the unit gates when on
-XMTGP3P VREF DP3 GP3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMPUP3 GP3 EP3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  ; holds the unit gates at VDD when off
-XMUP3 XP GP3 TAIL VDD sg13_lv_pmos w=2.4u l=0.28u ng=8 as=0.5p ad=0.4p ps=6.5u pd=5.2u  ; 8 unit(s) on XP
-XMTGN3N VREF EN3 GN3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  ; passes VREF to the unit gates when on
-XMTGN3P VREF DN3 GN3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMPUN3 GN3 EN3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  ; holds the unit gates at VDD when off
-XMUN3 XN GN3 TAIL VDD sg13_lv_pmos w=2.4u l=0.2u ng=8 as=0.5p ad=0.4p ps=6.5u pd=5.2u  ; 8 unit(s) on XN
-* extra XP unit (on for T4 = 0: code 15 = +1 step) and the XN dummy (always off)
-XMTGPEN VREF TB4 GPE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; passes VREF to the unit gates when on
-XMTGPEP VREF T4 GPE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPUPE GPE TB4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the unit gates at VDD when off
-XMUPE XP GPE TAIL VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; extra unit on XP
-XMUND XN VDD TAIL VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; dummy unit, gate on VDD: XN carries 16 unit drains like XP
-* ---- output buffers: first inverter's threshold (~0.6 V) above the OP/ON common-mode bump
-XBI1N_ON ONB ON VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; 3 um: drives OPB's ~15 fF of drawn wiring and BI2; its gate is most of its load on OP
-XBI1P_ON ONB ON VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; 3 um, equal to the NMOS: threshold ~0.55 V still clears the ~0.45 V common-mode bump of the losing output
-XBI2N_ON SS ONB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=8.38u pd=8.38u  ; drives the NOR input (6 um NMOS + 6 um PMOS) and RR's wiring
-XBI2P_ON SS ONB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=0.76p ps=8.76u pd=4.38u  ; 2x the NMOS
-XBI1N_OP OPB OP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XBI1N_ON
-XBI1P_OP OPB OP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XBI1P_ON
-XBI2N_OP RR OPB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=8.38u pd=8.38u  ; as XBI2N_ON
-XBI2P_OP RR OPB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=0.76p ps=8.76u pd=4.38u  ; as XBI2P_ON
-* ---- NOR SR latch: QB = NOR(SS, Q), Q = NOR(RR, QB); SS = ON buffered (IN > VREF sets Q)
-XNQB_NA QB SS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.14p ad=1.14p ps=12.38u pd=12.38u  ; set pull-down: strong, the first valid output edge (2x the first cut for Q/QB's ~12 fF of drawn wiring)
-XNQB_NB QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold pull-down: weak, small load on Q
-XNQB_PA QBM Q VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, two 3 um fingers sharing QBM
-XNQB_PB QB SS QBM VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up
-XNQ_NA Q RR VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.14p ad=1.14p ps=12.38u pd=12.38u  ; reset pull-down, as XNQB_NA
-XNQ_NB Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold pull-down, as XNQB_NB
-XNQ_PA QM QB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, as XNQB_PA
-XNQ_PB Q RR QM VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, as XNQB_PB
-.ends rx_slicer
