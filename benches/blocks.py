@@ -54,7 +54,7 @@ IN_LEAD = 0.2e-9        # IN is set this long before each decision
 TRIM_LEAD = 0.05e-9     # a slicer's trim is set this long into its reset
 RESOLVE_MV = 20.0
 APERTURE_MV = 10.0
-APERTURE_STEPS = [-40e-12, 0.0, 40e-12]     # IN step against the clock edge
+APERTURE_STEPS = [-40e-12, 0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples ~50 ps after it at slow)
 STEP_GUESS = 3.3e-3     # trim step for the first pair predictions
 OFFSET_GUESS = 5e-3
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
@@ -115,10 +115,10 @@ def bits_of(code: int, n: int) -> list[int]:
 
 
 def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
-            tstep: float = 1e-12, gear: bool = False) -> str:
+            tstep: float = 1e-12, gear: bool = False, klu: bool = True) -> str:
     # rshunt puts 1 pS from every node to ground: with the main-resistor slip the clock run's
     # operating point failed every gmin step at typ without it
-    opts = ".options klu noopiter rshunt=1e12"
+    opts = ".options klu noopiter rshunt=1e12" if klu else ".options rshunt=1e12"
     if gear:
         # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
         opts += " method=gear"
@@ -565,7 +565,9 @@ class Bench:
               "XDES qe qo ckp ckn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd 0 rx_des\n")
         d += clock_wires()
         vecs = ["v(ckp)", "v(ckn)", "v(din)", "v(vref)"]
-        d += control(vecs, "clock.dat", tstop, tmax=10e-12, gear=True)
+        # the default sparse solver: with clk_rx's 35/46 um CKN gate KLU met a singular matrix
+        # in this deck's operating point at typ, as it did in the lane deck
+        d += control(vecs, "clock.dat", tstop, tmax=10e-12, gear=True, klu=False)
         folder, _ = self.run(d, "clock")
         return {"w": read(folder, "clock", vecs), "in_edges": in_phase + np.arange(n_bits) * UI}
 

@@ -89,6 +89,14 @@ def cell_text(cells_from: Path | None) -> str:
     return "\n".join(parts)
 
 
+def design_text() -> str:
+    """The IP cells' own netlists (cells/CELL.spice)."""
+    missing = [c for c in CELLS if not (ROOT / "cells" / f"{c}.spice").exists()]
+    if missing:
+        raise BenchError(f"no netlist for cell(s) {', '.join(missing)} in cells/")
+    return "\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS)
+
+
 def part_text(name: str, cells_from: Path | None) -> str:
     p = PARTS[name]
     if not p.exists() and cells_from is not None:
@@ -557,8 +565,9 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     e_c = en.energy(t, np.full(t.size, vdd), -w["i(vddc)"], t_a, t_b)
     e_bit = en.per_bit(e_l, e_c, cmp.bits)
 
-    # ---- ideal elements in the IP's netlists
-    ip_text = cell_text(cells_from) + "\n" + (ROOT / "lane" / "lane.spice").read_text() + "\n" \
+    # ---- ideal elements in the IP's netlists: the cells' own netlists, not the extracted ones,
+    # whose wiring capacitors are extraction output (LVS holds a drawn cell to its netlist)
+    ip_text = design_text() + "\n" + (ROOT / "lane" / "lane.spice").read_text() + "\n" \
         + part_text("clk_fanout15", cells_from)
     n_ideal = elements.ideal_elements(ip_text)
 

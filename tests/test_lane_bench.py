@@ -196,3 +196,12 @@ def test_push_offsets_empty_without_a_push():
     agg = {"l": [0, 0, 1, 1, 1, 1, 1, 1], "r": [0] * 8}
     # the left neighbour rises into bit 2 with the victim high, but the pad does not move
     assert lane.push_offsets(t, flat, [1] * 8, agg, {"pad_latency": 0.0}, codes, 0, 8) == []
+
+
+def test_ideal_elements_are_counted_in_the_cells_own_netlists(monkeypatch):
+    text = lane.design_text()
+    for cell in lane.CELLS:
+        assert f".subckt {cell} " in text.lower()
+    monkeypatch.setattr(lane, "CELLS", lane.CELLS + ["missing_cell"])
+    with pytest.raises(lane.BenchError):
+        lane.design_text()

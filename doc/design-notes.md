@@ -375,7 +375,7 @@ boundary, as its missing reset allows.
 
 ## rx_slicer layout
 
-The slicer is drawn flat by layout/rx_slicer.py (`make layout`, build/layout/rx_slicer.gds). Each finger is its own
+First drawing, replaced (section "rx_slicer redrawn mirrored" below). The slicer was drawn flat by layout/rx_slicer.py (`make layout`, build/layout/rx_slicer.gds). Each finger is its own
 active island with source, gate and drain brought to three Metal2 columns 0.42 um apart, so rows sit on a 1.3 um slot
 pitch. Every net of a row has one Metal3 track in the channel above it, and a net found in several channels joins
 them with one Metal4 trunk. The input pair is placed ABBAABBA with the tail split around it and the latch PMOS as ABBA
@@ -550,3 +550,63 @@ that run, both lane slicers at VREF_CAL, trim code 16, each measured decision pr
 - Under the main-resistor test bug the blocks bench's clock run failed every gmin step at typ with KLU
   (singular matrix at the clock driver's output), so the fault ended in a bench error, which is no catch.
   Fix: rshunt=1e12 in every blocks deck; the same deck then converged with no warning.
+
+## rx_slicer redrawn mirrored (layout/rx_slicer.py, cells/rx_slicer.spice)
+
+The first drawing carried 45 to 54 fF of wiring on XP and XN, unequal between them, and could not be run in the lane.
+The script now draws shared-diffusion islands: sources and drains are strapped down to the channel below their row
+and gates up to the channel above, so no two risers of a row meet. Every row is a mirror image of itself about x = 0
+with the IN-side nets (XP, OP, G1, OPB, RR, Q) on the left and their VREF-side partners on the right. In each channel
+a net has one Metal3 track a half, and a pair of nets on both halves takes two mirrored tracks (XP left with XN
+right, then XN left with XP right). Metal4 trunks are placed in mirrored pairs, and a net that crosses the axis does
+so on a Metal5 bridge. Unless named otherwise, the figures below come from `signoff extract signoff/huixt_slicer.toml
+rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extracted netlist, with nominal devices.
+
+| drawing | XP / XN wiring, fF | OP / ON wiring, fF | OP to ON, fF | resolve typ / slow | raw offset, typ |
+|---|---|---|---|---|---|
+| first drawing (ABBA, one island a finger) | 44.9 / 54.3 | | | no output within 750 ps | -7 mV |
+| A: cross-quad rows, first-cut sizes | 16.8 / 16.5 | 25.4 / 25.7 | 8.7 | 550 ps / none in 750 ps | -7.1 mV |
+| B: one row a device type, interdigitated, crossing nets on one track | 16.4 / 17.0 | 17.1 / 17.2 | 4.0 | 485 / 654 ps | +12.4 mV |
+| C: A with the first inverters split into the core rows, latch 2x | 19.5 / 18.9 | 21.7 / 20.7 | 5.6 | 542 ps / none in 750 ps | -10.1 mV |
+| D: B with mirrored tracks a half, pair and units 2x, buffers 2x | 19.5 / 20.2 | 16.6 / 17.2 | 3.8 | 394 / 568 ps | -5.7 mV |
+| E: D with latch PMOS 8 um, NMOS 3 um, first inverters 3 um, NOR 6 um | 19.8 / 19.8 | 18.3 / 18.3 | 3.6 | 355 / 502 ps | +0.5 mV |
+| kept: E with pair 10 um, tail 16 um, units 0.19 um, latch NMOS 6 um | 17.8 / 18.6 | 16.8 / 16.2 | 3.5 | see the results table | |
+
+- Where the time went. Removing one group of nets' wiring capacitance from drawing D's extracted netlist and running
+  the slicer bench again at slow gave: OP/ON -155 ps, OPB/ONB and RR/SS -85 ps, Q/QB -44 ps, XP/XN -48 ps, all wiring
+  -242 ps. In drawing C, OP and OP's first-inverter output (OPB, 19 fF driven by 1 um) cost most; OP crossed 0.6 V
+  195 ps after the clock edge at typ while Q was valid only at 545 ps. Fix: the output chain widened for the drawn
+  loads (E), which trials on the extracted netlist had put at 483 ps at slow.
+- Offset from unequal tracks. In drawing B, XP and XN (and OP and ON) crossed the axis on tracks of different heights:
+  VSS to XN 3.0 fF against 1.4 fF to XP, CK to ON 2.0 fF against 0.5 fF to OP, and the raw offset at typ was +12.4 mV
+  with nominal devices. About 0.35 fF between XP and the opposite output (ON to XP 0.72 fF against OP to XN 0.38 fF
+  in drawing A) was worth about 7 mV. Fix: mirrored tracks a half (D and later).
+- Trim reach and VREF. With the pair at 16 um (D, E) the rxfront bench's VREF settling stopped at slow (0.681 V
+  against 0.687 V at 25.9 ns) and the blocks bench found the code-0 threshold below 29 mV. The pair went back to
+  10 um and the tail to 16 um instead (slow resolve 568 to 511 ps in a trial on the extracted netlist).
+- VREF wiring. Each drawn slicer carries 123 fF on VREF (to VSS 24, VDD 22, T4 13, GP3 and GN3 11 each), where the
+  schematic had 2 fF. rx_vref's decoupling capacitor went from 0.44 to 0.15 pF so that the node holds about the
+  capacitance its settling was sized for (rxfront at slow: 22.0 ns with 0.2 pF).
+- Common-mode bump. With the latch PMOS at 8 um and the NMOS at 3 um the losing output rose to 0.55 to 0.61 V at
+  slow, above the first inverter's threshold. A near-threshold decision in rxfront's VREF-kick search then fired both
+  buffers, and Q read 0.167 V at the read instant. Fix: latch NMOS 6 um (loser peak 0.51 to 0.52 V, resolve +13 ps
+  in the trial). A first inverter with a higher threshold (2 um NMOS, 4 um PMOS) cost 45 ps and was not kept.
+- Clock load. A drawn slicer's CK pin carries the 16 um tail, four 1.5 um resets and 14 fF of wiring.
+  clk_fanout15 follows it (tail copy 9.1 um, resets 1.5 um, 240 fF of pin wiring). With that load the clkrx bench
+  missed clk_fanout_skew at slow (+10.2 ps) and clk_fanout_skew_cold (+11.8 typ, +18.4 ps slow). clk_rx's CKN gate
+  went from 30 / 40 um to 35 / 46 um (40 / 52 um overshot to -11.8 ps at slow).
+
+| clkrx bench, drawn slicers' load | typ | slow | fast |
+|---|---|---|---|
+| CKN gate 30 / 40 um: skew, skew at -40 C and 1.14 V | +7.0 / +11.8 ps | +10.2 / +18.4 ps | +5.5 / +8.6 ps |
+| CKN gate 40 / 52 um | -8.6 / -7.4 ps | -11.8 / -7.0 ps | -8.4 / -8.9 ps |
+| CKN gate 35 / 46 um (kept) | -2.8 / +4.0 ps | -3.0 / +6.5 ps | -4.6 / -3.9 ps |
+
+- Blocks bench on the drawn slicer. (1) The code-0 pair read on the first decision after a trim change showed its
+  imbalance falling as the input rose (29 and 51 mV: -15.5 and -7.9 mV at 125 ps): the unit gates, which carry
+  about 11 fF to VREF in the drawing, had not settled within one reset. Fix: one unread decision after every code
+  change, and a code-0 or code-31 pair that misses the threshold is aimed again from its nearer point and the code-16
+  gain (Bench.missed_pairs, up to three runs). (2) The aperture steps at -40, 0 and +40 ps gave no sign change: the
+  drawn slicer samples about 50 ps after the clock edge at slow. Fix: steps to +120 ps. (3) The clock run's
+  operating point met a singular matrix with KLU at typ after the CKN gate change. Fix: the default sparse solver
+  there, as in the lane deck.
