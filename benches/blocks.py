@@ -62,7 +62,8 @@ AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed t
 # CLOCK RUN
 CLOCK_STOP = 9.3e-9
 CLOCK_JUDGED = 3        # periods at the end of the clock run that are measured
-CLOCK_KEEP = 150e-12    # IN edges stay this far from every sampling instant
+CLOCK_KEEP = 100e-12    # IN edges stay this far from every sampling instant: the 40 ps source edge, the pad and
+                        # termination (~8 ps) and the aperture settle well inside it
 
 CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "rx_vref", "rx_slicer",
          "rx_des", "clk_rx"]
@@ -71,6 +72,10 @@ JOBS = 2
 
 class BenchError(RuntimeError):
     """A block run that failed or a figure that cannot be trusted."""
+
+
+class EdgeNearInstant(BenchError):
+    """The clock run's IN edges came too close to a sampling instant."""
 
 
 # SOURCES
@@ -495,9 +500,9 @@ class Bench:
         # single decisions at the predicted thresholds, same for both slicers
         codes = [c for c in range(32) if c not in (0, 16, 31)]
         slots = []
-        for c in codes:  # each code decided twice; the first, on a settling trim, is not read
+        for c in codes:  # codes in order: each step moves one or two unit groups
             th = 0.5 * (self.predict(first[0], c)[0] + self.predict(first[1], c)[0])
-            slots += [{"code": c, "x": th}] * 2
+            slots.append({"code": c, "x": th})
         th16 = 0.5 * (first[0]["th"][16] + first[1]["th"][16])
         if full:
             # the first decision only sets the latch opposite to the next
@@ -511,13 +516,13 @@ class Bench:
         for k in (0, 1):
             f = first[k]
             th = dict(f["th"])
-            for c, rec in zip(codes, recs2[k][1:2 * len(codes):2]):
+            for c, rec in zip(codes, recs2[k]):
                 _, g = self.predict(f, c)
                 th[c] = bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g)
             shift = [th[c] - th[16] for c in range(32)]
             res = {"offset": th[16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12}
             if full:
-                rest = recs2[k][2 * len(codes):]
+                rest = recs2[k][len(codes):]
                 res["resolve"] = max(r["resolve"] for r in rest[1:5])
                 steps = rest[5:]
                 res["aperture"] = bm.zero_crossing([r["step_at"] for r in steps],
@@ -527,7 +532,7 @@ class Bench:
 
     # FORWARDED CLOCK, SAMPLING INSTANTS AND VREF KICK
 
-    def clock_run(self, vref_cal: float, gain: float, latency: float) -> dict:
+    def clock_run(self, vref_cal: float, gain: float, latency: float, in_shift: float = 0.0) -> dict:
         """The clock lane from the shifted CK800 copy through chan1 and clk_rx (with the
         16-lane load) to the slicers, with rx_des behind them and rx_vref at VREF_CAL. IN
         carries 0011 from a bench source, between VSS and twice VREF (the far-end high level
@@ -539,7 +544,7 @@ class Bench:
         # before the data path's latency after its copy's rising edge, then the line, clk_rx
         # and the aperture add about 190 ps
         expect = shift + latency - UI + 190e-12
-        in_phase = (expect + 0.5 * UI) % UI
+        in_phase = (expect + 0.5 * UI + in_shift) % UI
         n_bits = int((tstop - in_phase) / UI)
         pattern = [1 if (n % 4) in (0, 1) else 0 for n in range(n_bits)]
         code = bits_of(VREF_CAL, 7)
@@ -594,7 +599,7 @@ class Bench:
         owner = np.asarray(owner)[order]
         gap = np.min(np.abs(inst[:, None] - run["in_edges"][None, :]))
         if gap < CLOCK_KEEP:
-            raise BenchError(f"clock: an IN edge lies {gap * 1e12:.0f} ps from a sampling instant")
+            raise EdgeNearInstant(f"clock: an IN edge lies {gap * 1e12:.0f} ps from a sampling instant")
         x = bm.value_at(t, w["v(din)"] - w["v(vref)"], inst)
         decided = (x > 0).astype(int)
         vref_at = bm.value_at(t, w["v(vref)"], inst)
@@ -723,8 +728,14 @@ def measure_blocks(bench: Bench) -> dict:
         else:
             mid = cal
         clock_raw = f_clock.result()
-    clock = bench.clock_measure(clock_raw, [cal[k]["aperture"] for k in (0, 1)],
-                                float(volts[VREF_CAL]))
+    apertures = [cal[k]["aperture"] for k in (0, 1)]
+    try:
+        clock = bench.clock_measure(clock_raw, apertures, float(volts[VREF_CAL]))
+    except EdgeNearInstant:
+        # the instants lie far from where they were expected (a slow clock lane, a fault):
+        # the IN edges move half a UI, once
+        clock_raw = bench.clock_run(float(volts[VREF_CAL]), rx["g_in"], tx["latency"], 0.5 * UI)
+        clock = bench.clock_measure(clock_raw, apertures, float(volts[VREF_CAL]))
     return assemble(bench, dc, rx, volts, tx, cal, mid, clock, mid_code, far)
 
 
@@ -783,6 +794,14 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     return codes, figs
 
 
+def write_whole(path: Path, text: str) -> None:
+    """Writes a file under a temporary name and renames it, so a reader sees all or nothing
+    (the lane bench of the same sign-off run reads params.json and codes.json)."""
+    tmp = path.with_name(path.name + ".part")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
 def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     """The block runs, the parameter file and, with train_codes, the trained codes and the
     model's figures. Writes params.json and codes.json in the run folder."""
@@ -791,7 +810,7 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     params = measure_blocks(bench)
     folder = spice.run_dir("blocks")
     path = folder / "params.json"
-    path.write_text(json.dumps(params, indent=1) + "\n")
+    write_whole(path, json.dumps(params, indent=1) + "\n")
     if not os.environ.get("SIGNOFF_DIR"):
         design = ROOT / "build" / "params" / f"{bench.corner}.json"
         design.parent.mkdir(parents=True, exist_ok=True)
@@ -801,7 +820,7 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     if train_codes:
         codes, model_figs = model_figures(path, folder)
         figs.update(model_figs)
-        (folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+        write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
     figs["python_cpu_s"] = time.process_time() - start
     figs["total_cpu_s"] = figs["python_cpu_s"] + child_cpu()
     return params, codes, figs

@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +66,7 @@ PARTS = {"clk_fanout15": ROOT / "lane" / "clkload.spice",
          "chan3": ROOT / "channel" / "chan3.spice",
          "chan1": ROOT / "channel" / "chan1.spice"}
 
+SHARED_WAIT_S = 1200.0  # the longest wait for the blocks bench of the same sign-off run
 TMAX = 50e-12           # largest time step: edges at 10 ps give the same timing within 8 ps
                         # (a common shift) at half the time points
 TSTEP = 2.5e-12         # output grid (interpolated), fine enough for ps edge timing
@@ -632,6 +634,27 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
             **({"push_offset_ps": worst * 1e12} if worst is not None else {})}
 
 
+def shared_blocks(wait_s: float = SHARED_WAIT_S, poll_s: float = 10.0) -> Path | None:
+    """The run folder of the blocks bench at this corner in the same sign-off run, once it holds
+    its parameter file and trained codes; None when signoff runs no blocks bench beside this
+    one, or when none appears within wait_s (the lane then runs the block runs itself)."""
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        return None
+    here = Path(base)
+    bench = here.parent.parent / "blocks"
+    if not bench.is_dir():
+        return None
+    folder = bench / here.name / "blocks"
+    deadline = time.monotonic() + wait_s
+    while True:
+        if (folder / "codes.json").is_file() and (folder / "params.json").is_file():
+            return folder
+        if time.monotonic() > deadline:
+            return None
+        time.sleep(poll_s)
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description="The whole Huixt lane on transistors at one corner.")
     ap.add_argument("--codes", type=Path, default=None,
@@ -643,12 +666,20 @@ def main() -> int:
                     help="measure the waveforms that the last run left in the run folders again")
     args = ap.parse_args()
 
-    # trained codes from the blocks bench at this corner, unless given by hand
+    # trained codes from the blocks bench at this corner, unless given by hand: from the blocks
+    # bench of the same sign-off run when signoff runs one, else from a run of our own
     params = None
     if args.codes is None:
-        params, codes, bfig = blocks.run_blocks()
-        print("# trained on the model: " + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
-              + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
+        shared = shared_blocks()
+        if shared is not None:
+            params = json.loads((shared / "params.json").read_text())
+            codes = load_codes(shared / "codes.json")
+            print(f"# trained on the model by the blocks bench of this run ({shared}): "
+                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+        else:
+            params, codes, bfig = blocks.run_blocks()
+            print("# trained on the model: " + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
+                  + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
     else:
         codes = load_codes(args.codes)
     fig = run_lane(codes, args.cells_from, args.reuse)

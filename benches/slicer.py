@@ -25,9 +25,9 @@ X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock
 
 # CODES AND LEVELS
 VREF_CAL = 48
-# Mid-eye Vref codes that the blocks bench trained on the schematic's model at each corner
+# Mid-eye Vref codes that the blocks bench trained on the model at each corner (extracted slicer)
 # (build/runs/CORNER/blocks/codes.json); the residual is judged there.
-TRAINED_VREF = {"typ": 50, "slow": 49, "fast": 49}
+TRAINED_VREF = {"typ": 48, "slow": 48, "fast": 48}
 TRIM_MID = 16
 RESOLVE_MV = 20.0
 RESOLVE_TOL_MV = 1.5    # the resolve inputs may miss +-20 mV from the threshold by this much
@@ -208,16 +208,18 @@ def search_table(hi: int) -> list[int]:
 
 def summary(raw, residual, resolve, trims) -> dict:
     """Figures of one sample from both slicers: worst magnitudes, and the trim code of the
-    slicer with the larger residual."""
-    raw, residual, resolve = (np.asarray(v, float) for v in (raw, residual, resolve))
-    if raw.shape != (2,) or residual.shape != (2,) or resolve.size < 1 or len(trims) != 2:
+    slicer with the larger residual. resolve may be None (a mismatch sample: no resolve_ps)."""
+    raw, residual = (np.asarray(v, float) for v in (raw, residual))
+    resolve = None if resolve is None else np.asarray(resolve, float)
+    if raw.shape != (2,) or residual.shape != (2,) or len(trims) != 2 or \
+            (resolve is not None and resolve.size < 1):
         raise BenchError("summary: two slicers' figures needed")
     if not (np.all(np.isfinite(raw)) and np.all(np.isfinite(residual))
-            and np.all(np.isfinite(resolve))):
+            and (resolve is None or np.all(np.isfinite(resolve)))):
         raise BenchError("summary: non-finite figure")
     worst = int(np.argmax(np.abs(residual)))
-    return {"resolve_ps": float(resolve.max() * 1e12),
-            "raw_mv": float(np.abs(raw).max() * 1e3),
+    fig = {} if resolve is None else {"resolve_ps": float(resolve.max() * 1e12)}
+    return {**fig, "raw_mv": float(np.abs(raw).max() * 1e3),
             "residual_mv": float(np.abs(residual).max() * 1e3),
             "trim_code": float(trims[worst])}
 
@@ -503,7 +505,10 @@ class Bench:
         residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
                                              vref, gain)
         residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
-        resolve = self.resolve("resolve", code, chosen, residual, vref, gain)
+        # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
+        # a sample's simulated time)
+        resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
+                                                                   vref, gain)
         return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
                 "residual_fit": residual_fit}
 

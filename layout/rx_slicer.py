@@ -261,6 +261,9 @@ def placed(row):
     for strip in right:
         out.append((strip, x))
         x += span(strip) + GAP
+    if not any(DECISION & set(i if isinstance(i, str) else i[0] for i in s["items"]) for s, _ in out):
+        return out
+    # rows that hold a decision node end in a dummy finger tied to the rail on each side
     ends = min(x for _, x in out), max(x + span(s) for s, x in out)
     widths = [s["w"] for s, x in out if x == ends[0]] + [s["w"] for s, x in out if x + span(s) == ends[1]]
     lead = rail_dummy(kind, widths[0])

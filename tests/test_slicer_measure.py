@@ -287,3 +287,10 @@ def test_calibration_logic_fails_a_slicer_out_of_range(tmp_path, name, slicer):
     table = json.loads((CASES / name).read_text())["decisions"]
     r = sl.calibration_logic(table, tmp_path)
     assert r["failed"] and r["slicer_failed"] == slicer
+
+
+def test_summary_of_a_mismatch_sample_has_no_resolve():
+    fig = sl.summary([3e-3, -7e-3], [1e-3, -4e-3], None, [17, 21])
+    assert "resolve_ps" not in fig
+    assert fig["residual_mv"] == pytest.approx(4.0)
+    assert fig["trim_code"] == 21.0
