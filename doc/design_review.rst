@@ -6,20 +6,19 @@ worked concrete cases through it and reported only faults they could show. We fi
 in the plan and eased no requirement. This document keeps each finding with its failing case, its
 severity, the fix, the test or run that covers it and its state in this tree.
 
-Figures come from the schematic (first-cut transistors on the kit's models, with estimated wire
-loads) or from the statistical model (huixt/model.py), which the blocks bench builds at each corner
-from schematic block runs, and each names the bench that made it. The model's eye figures are 1e-12
-estimates with 1 mV rms noise and 2 ps rms random jitter. The slicer has been drawn
-(layout/rx_slicer.py), but its extracted netlist decides with an offset beyond the trim range, so
-the lane keeps the schematic slicer (slicer_layout) and no figure here comes from an extracted
-layout. The logic bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's
-parameter files of all three corners and gives 0 failures in 30 cases, with one listed miss
-(R3-1). Three figures joined by slashes are typ / slow / fast.
+Figures come from the transistor blocks on the kit's models, the lane's slicers as the extracted
+netlist of the drawn slicer (layout/rx_slicer.py, capacitance extracted) and every other block as
+its schematic with estimated wire loads, or from the statistical model (huixt/model.py), which the
+blocks bench builds at each corner from those block runs; each names the bench that made it. The
+model's eye figures are 1e-12 estimates with 1 mV rms noise and 2 ps rms random jitter. The logic
+bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's parameter files of all
+three corners and gives 0 failures in 30 cases, with one listed miss (R3-1). Three figures joined by
+slashes are typ / slow / fast.
 
 The lane bench trains its codes through the blocks bench at each corner and runs the whole
-transistor deck with them. Its runs before the final CI run gave 0 errors in 128 compared bits at
-each corner, 6.26 / 4.83 / 7.18 pJ per bit, and the model's noiseless eye within 0.56 / 0.73 /
-1.29 % of the transistor eye (row model_agreement, 20 %).
+transistor deck with them, on the extracted slicer. The sign-off run of commit 446a50f gave 0
+errors in 128 compared bits at each corner, 5.97 / 5.06 / 7.65 pJ per bit, and the model's
+noiseless eye within 2.5 / 2.0 / 2.5 % of the transistor eye (row model_agreement, 20 %).
 
 Severity and state
 ------------------
@@ -107,12 +106,13 @@ First round
        that moves the model is a slip the scan cannot undo, shown on the model to cross 180 mV or
        0.55 UI at slow.
      - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic) and
-       main_resistor_tenth (fails spec:eye_height)
+       main_resistor_tenth (fails spec:eye_height_at_slow, the locked eye_height row at slow)
      - fixed: with tests/faults/swapped_push_sign.patch on a scratch copy the xtalk bench at typ
        gave monotonic = 0, steps = 0 and 38 misplaced pushes. With
        tests/faults/main_resistor_tenth.patch (tx_driver's main resistor at a tenth of its
-       width) the blocks bench at slow gave an eye height of 96.7 mV against 180 mV, and
-       training stopped at NO_EYE (model from schematic block runs).
+       width) the blocks bench at slow gave an eye height of 85.0 mV against 180 mV, and
+       training stopped at NO_EYE (model from block runs on the extracted slicer, a scratch copy
+       run by ``signoff sim``; 96.7 mV on the first-cut schematic slicer).
    * - DR6
      - rx_vref spanned 0.08 to 0.40 VDD. At typ its top (480 mV) lies under the lowest one
        (500 to 530 mV) once cancellation works, so every good code ties at the end code and Vref
@@ -123,7 +123,10 @@ First round
      - rxfront bench (``make vref``): range, step, settling. Logic bench: case no_eye_end_code.
      - fixed: rx_vref is a 7-bit R-2R ladder with VREF from 0.0181 to 0.603 VDD, largest step
        5.54 / 5.27 / 5.82 mV, monotonic over all 128 codes, settled in 14.7 / 18.0 / 12.0 ns
-       (rxfront bench). In the logic bench a Vref window that runs into code 127 ends in NO_EYE.
+       (rxfront bench, first-cut slicers). With the two drawn slicers (123 fF of VREF wiring
+       each) and its capacitor at 0.15 pF, rxfront at slow gives 0.0181 to 0.603 VDD, 5.27 mV
+       and 20.5 ns against 20 (budget missed by a little, pending vref_settle). In the logic
+       bench a Vref window that runs into code 127 ends in NO_EYE.
    * - DR7
      - The clock shift centred the clock edge, not the slicer's sampling instant, and no row held
        the real sampling margin. At slow the placement errors add up to about 130 to 170 ps
@@ -229,10 +232,13 @@ This round read the plan and the specification. Nothing was simulated for it.
      - Calibrate at a stated mid-eye code (VREF_CAL), and again at the trained code.
      - slicer bench (benches/slicer.py): the RX end's calibration in Icarus on the transistor
        slicer's decisions at VREF_CAL, residual at the trained Vref
-     - open: the RX end calibrates at VREF_CAL (48) in step 2 and again at the trained Vref in
-       step 4. At slow on the schematic the worst residual is 22.1 mV against 12 mV, because
-       the offset seen in CAL mode differs from the data path's (slicer bench). The samples of
-       typ and fast are not run yet (huixt:spec:offset_residual, slicer_bench).
+     - fixed: the RX end calibrates at VREF_CAL (48) in step 2 and again at the trained Vref in
+       step 4. On the extracted slicer the worst residual of 16 samples is 5.1 / 5.0 / 6.0 mV
+       against 12 mV and every sample calibrates (slicer bench in the sign-off run of commit
+       446a50f; raw offsets 7.6 to 25.3 mV, the drawn slicer's systematic offset about +12 mV
+       with the lane's pad and termination on IN). The CAL-mode offset
+       first missed the data path's by up to 30 mV at slow; the input pass gates went to 12 um
+       (design notes).
 
 Third round
 -----------
@@ -286,12 +292,14 @@ Third round
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times, summed in the closing note
-     - open: the lane deck takes about 9 to 13 CPU minutes a corner (was about 17 to 30), with
-       rx_vref as a 29-transistor R-2R ladder (was 526), 16 settling bits and shared source
-       instants. KLU is not used, because its operating point failed at typ after later cell
-       changes. No whole sign-off run has been summed against 180 CPU minutes yet. The logic
-       bench (about 520 CPU s against 2 CPU minutes) and a blocks corner (179 / 223 / 233 CPU s
-       against 180 s) miss their own targets (logic_runtime, blocks_runtime).
+     - open: the sign-off run of commit 446a50f on the extracted slicer took 294 CPU minutes
+       and 54 minutes on 8 cores against 180 and 30: lane decks 55 CPU minutes, slicer bench 68
+       (51 runs), blocks bench 21 plus 21 again inside the lane bench, faults 14 minutes of the
+       wall. The next commit lets the lane bench take the trained codes of the blocks bench of
+       the same run, skips the resolve step in mismatch samples, drops the rail dummies of rows
+       with no decision node and judges the main-resistor fault at slow only; its CI run is
+       summed in the closing note. The logic bench (about 520 CPU s against 2 CPU minutes) and
+       a blocks corner miss their own targets (logic_runtime, blocks_runtime).
    * - R3-4
      - Offset calibration could fail in one direction without an error. With a raw offset beyond
        the trim range on the ones side, code 0 gives 16 ones and is kept, with no CAL_FAIL. A

@@ -13,11 +13,11 @@ PORTS = ["IN", "VREF", "CK", "CAL", "T0", "T1", "T2", "T3", "T4", "Q", "QB", "VD
 
 # The cell is drawn mirrored about x = 0: the IN side (XP, OP, G1) on the left, the VREF side
 # (XN, ON, G2) on the right, so that every decision node meets the same wires as its partner.
-# Pairs of rows cross-couple the input pair, the latch and the resets (common centroid).
+# The input pair and the latch are interdigitated within rows that are their own mirror images.
 MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB", "QM": "QBM",
           "GP3": "GN3", "GP2": "GN2", "GP1": "GN1", "GP0": "GN0"}
 IN_SIDE = set(MIRROR)
-DECISION = {"XP", "XN", "OP", "ON"}  # nearest tracks, and an empty Metal4 column to every other trunk
+DECISION = {"XP", "XN", "OP", "ON"}  # an empty Metal4 column to every other trunk
 MIRROR.update({b: a for a, b in MIRROR.items()})
 
 TRACK = 0.5       # Metal3 track pitch: risers from above and below ending on neighbouring tracks stay Mn.b apart
@@ -57,12 +57,6 @@ def mos(drain, gate, source, width, length=0.13, fingers=1):
 def mirror(strip, rename=MIRROR):
     items = [(rename.get(i[0], i[0]), i[1]) if isinstance(i, tuple) else rename.get(i, i)
              for i in reversed(strip["items"])]
-    return {**strip, "items": items}
-
-
-def swap(strip):
-    """The same island with the IN and VREF sides' nets exchanged: the other row of a cross-quad."""
-    items = [(MIRROR.get(i[0], i[0]), i[1]) if isinstance(i, tuple) else MIRROR.get(i, i) for i in strip["items"]]
     return {**strip, "items": items}
 
 

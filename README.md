@@ -22,12 +22,13 @@ stage as the data.
 
 ## Results
 
-Each figure names the run that made it and where it comes from: **schematic** (transistors on the
-kit's models with estimated wire loads), **model** (the statistical model built from schematic block
-runs at that corner, a 1e-12 estimate that assumes 1 mV rms noise and 2 ps rms random jitter) or
-**extracted layout** (none yet: the drawn slicer is not used in the lane). Corners: typ (tt, 1.20 V,
-25 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one
-`.ci/run` of this tree (`signoff run signoff/huixt.toml`). A short transistor run proves no low
+Each figure names the run that made it and where it comes from: **extracted layout** (the drawn
+slicer's extracted netlist, capacitance only, in a deck whose other blocks are schematic),
+**schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
+statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
+estimate that assumes 1 mV rms noise and 2 ps rms random jitter). Corners: typ (tt, 1.20 V, 25 C),
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run`
+of this tree (`signoff run signoff/huixt.toml`, RUN_NAME). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
@@ -56,11 +57,11 @@ PRBS9 / PRBS11 and the codes that the real logic trained on the model of that co
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | flow slack and violations (flow_*) | not built | | | | signoff/pending |
 
-The slicer rows are met on the schematic. The specification judges them on the extracted slicer,
-which is drawn (`make layout`, DRC clean) but not yet used in the lane; `signoff/pending` says why.
-Sample 13 stops on CAL_FAIL at every corner (row calibration_samples, pending): its raw offset lies
-beyond the trim's reach on the IN side, so the logic refuses it, and the residual printed for it is
-that of the trim left at code 0. The other 15 samples of each corner calibrate.
+The slicer rows, the lane and the block runs of the model use the drawn slicer's extracted netlist
+(`make layout`; DRC, LVS and extraction by `signoff`, doc/rx_slicer_layout.png); its own configuration
+(signoff/huixt_slicer.toml) runs the slicer alone and the trim-open layout fault. Every sample of
+every corner calibrates. The drawn slicer's systematic offset is about +12 mV with the lane's pad and
+termination on IN, so the trained trims sit near code 20 to 21.
 
 Trained codes (the RTL on the model of each corner, in the blocks and lane benches of the same run):
 
@@ -79,7 +80,7 @@ unmet as the plan's estimate said. On a labelled test condition with strong, sle
 coupling (tests/cases/params_cancel.json) the right code widens the model's eye from 50.0 to 52.6
 phase steps, and the logic's scan picks that code (logic bench).
 
-Block runs with no row of their own (schematic):
+Block runs with no row of their own (schematic blocks; the slicer as named):
 
 | figure | typ | slow | fast | budget | run |
 |---|---|---|---|---|---|
@@ -89,10 +90,11 @@ Block runs with no row of their own (schematic):
 | pad capacitance | 149.8 fF | 159.1 | 140.9 | 150 | txdrv bench |
 | tx_final output-to-output skew | 0.7 ps | 1.1 | 0.4 | <= 5 | tx_logic bench |
 | serialiser worst timing margin, % of half period | 45.8 | 43.6 | 46.9 | >= 20 | tx_logic bench |
-| clk_rx delay (drift 78 ps: open) | 87.7 ps | 131.6 ps | 53.8 ps | drift <= 40 | clkrx bench |
-| VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | 0.018-0.603 VDD, 5.54 mV, 14.7 ns | 5.27 mV, 18.0 ns | 5.82 mV, 12.0 ns | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench |
-| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench |
-| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench |
+| clk_rx delay with the drawn slicers' load (drift 97 ps: open) | 111.0 ps | 166.2 ps | 69.4 ps | drift <= 40 | clkrx bench, `signoff sim` |
+| VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
+| trim range, largest step (rxfront, stiff VREF) | | +28.9 / -31.3 mV, 3.2 mV | | +-40 mV, <= 4 mV | rxfront bench at slow, extracted slicer, `signoff sim` |
+| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench, first-cut schematic slicer (not run again) |
+| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench, first-cut schematic slicer (not run again) |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
 doc/crossed-corners.md; the design review's findings and the tests that cover them are in
@@ -126,7 +128,7 @@ CI.
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
 | `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
 | `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |
-| `layout/` | the drawn slicer (gdstk script) |
+| `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed) |
 | `benches/` | command benches that build plain ngspice decks (and the logic bench) and print `name = value` |
 | `huixt/` | the statistical model, measurement code, the logic runner and the ngspice runner |
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |

@@ -610,3 +610,21 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   drawn slicer samples about 50 ps after the clock edge at slow. Fix: steps to +120 ps. (3) The clock run's
   operating point met a singular matrix with KLU at typ after the CKN gate change. Fix: the default sparse solver
   there, as in the lane deck.
+- Lane on the extracted slicer. The lane bench counted 528 ideal elements at every corner: the extracted slicers'
+  wiring capacitors. Fix: ideal elements are counted in the cells' own netlists (cells/*.spice), which LVS holds the
+  drawn cell to; the extracted netlist is what the decks simulate. Then 0 errors in 128 bits at every corner
+  (sign-off run of commit 446a50f).
+- Main-resistor fault. With the drawn slicer and the 35/46 um CKN gate, the fault's clock run put an IN edge 70 ps
+  from a sampling instant, and the blocks bench stopped on it, which counts as no catch. Fix: the clock run places
+  the IN edges half a UI away once when they fall near an instant, and IN edges need keep only 100 ps (the 40 ps
+  source edge, about 8 ps of pad and termination, the aperture). The fault then gives an eye of 85.0 mV at slow and
+  training stops at NO_EYE (`signoff sim` on a patched copy).
+- CI cost. The sign-off run of commit 446a50f took 294 CPU minutes and 54 minutes on 8 cores against 180 and 30:
+  lane decks 55 CPU minutes, slicer bench 68 (51 runs of 55 to 95 s), blocks bench 21 and 21 more inside the lane
+  bench, main-resistor fault 21. A slicer sample on the extracted netlist costs about 3 times the same circuit's
+  schematic (89 against 30 s at slow): Magic's netlist has a device for every finger (279 against 124) and 264
+  wiring capacitors; dropping the capacitors under 0.05 fF saved 3 %, trtol = 20 saved 11 % but moved the resolve
+  time by 16 ps and was not kept. Fixes: the lane bench takes the trained codes and parameter file of the blocks
+  bench of the same sign-off run when signoff runs one (benches/lane.py shared_blocks), mismatch samples skip the
+  resolve step (the row holds at nominal devices), the rail dummies stay only on rows with a decision node (261
+  devices), and the main-resistor fault is judged on a project row at slow (eye_height_at_slow).
