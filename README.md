@@ -28,32 +28,34 @@ slicer's extracted netlist, capacitance only, in a deck whose other blocks are s
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate that assumes 1 mV rms noise and 2 ps rms random jitter). Corners: typ (tt, 1.20 V, 25 C),
 slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run`
-of this tree (`signoff run signoff/huixt.toml`, RUN_NAME). A short transistor run proves no low
+of this tree (`signoff run signoff/huixt.toml`, commit 446a50f, whose rows are those of this tree but for the drawn slicer's own row, which is from the slicer bench --alone runs by signoff sim at that commit). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
 | figure (row) | typ | slow | fast | limit | source, run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | schematic, lane bench |
-| bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | schematic, lane bench |
-| ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | schematic, lane bench |
-| energy per bit, clock lane / 16 (energy, energy_stretch) | 5.89 pJ | | | <= 16 (stretch 10) at typ | schematic, lane bench |
-| transistor eye at the slicer input, 128 bits, noiseless | 455.1 mV | 433.3 mV | 474.6 mV | | schematic, lane bench |
-| model's noiseless eye of the same bits, at its own sampling instants | 461.9 mV | 441.7 mV | 483.6 mV | | model, lane bench |
-| agreement (model_agreement) | 1.5 % | 1.9 % | 1.9 % | <= 20 % | model against schematic, lane bench |
-| eye height, 1e-12 (eye_height) | 466.4 mV | 435.4 mV | 493.4 mV | >= 180 mV | model, blocks bench |
-| eye width, 1e-12 (eye_width) | 0.909 UI | 0.914 UI | 0.907 UI | >= 0.55 UI | model, blocks bench |
-| margin at the real sampling instant (sampling_margin) | 0.439 UI | 0.355 UI | 0.404 UI | >= 0 | model, blocks bench |
-| eye with both aggressors quiet, height / width | 469.9 mV, 0.949 UI | 439.5 mV, 0.947 UI | 497.1 mV, 0.951 UI | | model, blocks bench |
-| height lift of the trained code over code 0 (cancel_lift, stretch) | 0.17 % | -0.04 % | 0.25 % | >= 25 % | model, blocks bench |
-| logic trains to READY on the model (training) | yes | yes | yes | | blocks bench |
+| PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | extracted slicer, lane bench |
+| bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | extracted slicer, lane bench |
+| ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | the cells' own netlists, lane bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 5.97 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 456.8 mV | 438.4 mV | 472.5 mV |  | extracted slicer, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 468.3 mV | 447.1 mV | 484.6 mV |  | model, lane bench |
+| agreement (model_agreement) | 2.5 % | 2.0 % | 2.5 % | <= 20 % | model against the extracted-slicer lane, lane bench |
+| eye height, 1e-12 (eye_height) | 451.8 mV | 422.2 mV | 474.9 mV | >= 180 mV | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.906 UI | 0.906 UI | 0.897 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.389 UI | 0.264 UI | 0.428 UI | >= 0 | model, blocks bench |
+| eye with both aggressors quiet, height / width | 456.1 mV, 0.945 UI | 427.2 mV, 0.942 UI | 483.5 mV, 0.948 UI | | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | 0.00 % | -0.23 % | -0.77 % | >= 25 % | model, blocks bench |
+| logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
-| slicer resolve of +-20 mV (slicer_resolve) | 302 ps | 439 ps | 209 ps | <= 550 ps | schematic, slicer bench |
-| residual offset after trim, worst of 16 samples (offset_residual) | 5.0 mV | 5.5 mV | 7.3 mV | <= 12 mV | schematic, slicer bench |
-| raw offset, worst of 16 samples / sigma of the worse slicer (offset_raw, offset_raw_sigma) | 24.2 / 6.7 mV | 18.1 / 5.5 mV | 30.4 / 8.2 mV | | schematic, slicer bench |
-| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.50 %, -1.1 ps | 0.81 %, -0.5 ps | 0.28 %, -3.1 ps | +-2 %, +-10 ps | schematic, clkrx bench |
-| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 2.6 ps | 7.2 ps | -2.2 ps | +-10 ps | schematic, clkrx bench |
+| slicer resolve of +-20 mV (slicer_resolve) | 365 ps | 514 ps | 245 ps | <= 550 ps | extracted layout, slicer bench |
+| residual offset after trim, worst of 16 samples (offset_residual) | 5.1 mV | 5.0 mV | 6.0 mV | <= 12 mV | extracted layout, slicer bench |
+| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 20.9 / 3.2 mV | 17.5 / 2.7 mV | 25.3 / 4.1 mV | | extracted layout, slicer bench |
+| samples that stop on CAL_FAIL (calibration_samples) | 0 | 0 | 0 | 0 | extracted layout, slicer bench |
+| the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | see signoff/huixt_slicer.toml's run | | | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
+| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.66 %, -2.8 ps | 1.08 %, -3.0 ps | 0.42 %, -4.6 ps | +-2 %, +-10 ps | schematic clk_rx with the extracted slicers' load, clkrx bench |
+| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 4.0 ps | 6.5 ps | -3.9 ps | +-10 ps | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | flow slack and violations (flow_*) | not built | | | | signoff/pending |
 
@@ -67,9 +69,9 @@ Trained codes (the RTL on the model of each corner, in the blocks and lane bench
 
 | corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
 |---|---|---|---|
-| typ | 48 | 17 / 17 | 1 / 2 |
-| slow | 48 | 17 / 17 | 0 / 1 |
-| fast | 48 | 17 / 17 | 1 / 1 |
+| typ | 48 | 21 / 21 | 1 / 0 |
+| slow | 48 | 21 / 21 | 0 / 5 |
+| fast | 48 | 21 / 21 | 0 / 14 |
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
 the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
