@@ -30,7 +30,7 @@ estimate that assumes 1 mV rms noise and 2 ps rms random jitter). Corners: typ (
 slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from the sign-off run in `.ci/run` of commit 446a50f (`signoff run
 signoff/huixt.toml`). Later commits changed the blocks bench's trim decisions, the slicer bench's
 trained Vref and CI cost, and dropped the slicer's shorted rail dummies on rows with no decision node,
-so a run of this tree trains slightly different codes (closing note of this work).
+so a run of this tree trains slightly different codes.
 A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
