@@ -291,14 +291,13 @@ Third round
      - major
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
-     - signoff report's run times, summed in the closing note
+     - signoff report's run times and the CPU time of ``.ci/run``, summed
      - open: the sign-off run of commit 446a50f on the extracted slicer took 294 CPU minutes
        and 54 minutes on 8 cores against 180 and 30: lane decks 55 CPU minutes, slicer bench 68
        (51 runs), blocks bench 21 plus 21 again inside the lane bench, faults 14 minutes of the
        wall. The next commit lets the lane bench take the trained codes of the blocks bench of
        the same run, skips the resolve step in mismatch samples, drops the rail dummies of rows
-       with no decision node and judges the main-resistor fault at slow only; its CI run is
-       summed in the closing note. The logic bench (about 520 CPU s against 2 CPU minutes) and
+       with no decision node and judges the main-resistor fault at slow only. The logic bench (about 520 CPU s against 2 CPU minutes) and
        a blocks corner miss their own targets (logic_runtime, blocks_runtime).
    * - R3-4
      - Offset calibration could fail in one direction without an error. With a raw offset beyond
