@@ -297,7 +297,9 @@ Third round
        (51 runs), blocks bench 21 plus 21 again inside the lane bench, faults 14 minutes of the
        wall. The next commit lets the lane bench take the trained codes of the blocks bench of
        the same run, skips the resolve step in mismatch samples, drops the rail dummies of rows
-       with no decision node and judges the main-resistor fault at slow only. The logic bench (about 520 CPU s against 2 CPU minutes) and
+       with no decision node and judges the main-resistor fault at slow only: its run
+       (commit 556ba5f) took 258 CPU minutes and 48 minutes, still over. The logic bench (about
+       520 CPU s against 2 CPU minutes) and
        a blocks corner miss their own targets (logic_runtime, blocks_runtime).
    * - R3-4
      - Offset calibration could fail in one direction without an error. With a raw offset beyond

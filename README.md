@@ -53,7 +53,7 @@ PRBS9 / PRBS11 and the codes that the real logic trained on the model of that co
 | residual offset after trim, worst of 16 samples (offset_residual) | 5.0 mV | 5.7 mV | 6.2 mV | <= 12 mV | extracted layout, slicer bench |
 | raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 21.1 / 5.2 mV | 18.4 / 4.3 mV | 23.8 / 6.3 mV | | extracted layout, slicer bench |
 | samples that stop on CAL_FAIL (calibration_samples) | 0 | 0 | 0 | 0 | extracted layout, slicer bench |
-| the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | nan ps | nan ps | nan ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
+| the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | 364 ps | 515 ps | 245 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
 | clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.66 %, -2.8 ps | 1.08 %, -3.0 ps | 0.42 %, -4.6 ps | +-2 %, +-10 ps | schematic clk_rx with the extracted slicers' load, clkrx bench |
 | CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 4.0 ps | 6.5 ps | -3.9 ps | +-10 ps | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
