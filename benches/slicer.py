@@ -42,7 +42,8 @@ BASE_CYCLES = 8
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
 # With --alone the slicers run without the lane's pad, termination and ladder: IN comes from the
-# 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's XCD).
+# 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
+# capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
 R_LADDER = "4.7k"
 C_LADDER = "440f"
