@@ -7,6 +7,9 @@ FRAGMENTS := $(sort $(wildcard mk/*.mk))
 
 # Every recipe runs under the project's Python environment once it exists.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# One thread a process: tests and benches run side by side on all the cores.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all help venv test pytest signoff
 all: help
@@ -33,10 +36,10 @@ lane test pytest signoff $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY
 test: pytest signoff
 
 pytest:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n 4 --dist loadgroup tests
 
 # A SIGNOFF FAIL or ERROR exits non-zero and stops make.
-signoff: layout
+signoff: layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 -include $(FRAGMENTS)

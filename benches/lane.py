@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -511,16 +512,30 @@ def push_offsets(t, w, vb, agg: dict, lat: dict, codes: dict, first: int, last: 
     return offs
 
 
+# The latency run holds both aggressors still until after the markers, so no push fires and the
+# crosstalk code only sets which legs would push: at typ the pad latency was 6172.90, 6172.85 and
+# 6172.84 ps at codes 0/0, 0/12 and 1/15. It runs at these codes, before training has ended.
+LATENCY_CODES = {"vref_code": 48, "trim0": 16, "trim1": 16, "xt_sgn": 0, "xt_mag": 0}
+
+
+def tx_latency(cells_from: Path | None = None, reuse: bool = False) -> dict:
+    """The latency run at the corner, at LATENCY_CODES."""
+    hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
+    return latency_run(cells_from, hdr_corner, spice.corner_vdd(), LATENCY_CODES, reuse)
+
+
 def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
-             plot: bool = True) -> dict:
-    """The lane at the corner with the given codes. Returns the figures and writes the
-    agreement file (lane_agreement.json) into the lane's run folder."""
+             plot: bool = True, lat: dict | None = None) -> dict:
+    """The lane at the corner with the given codes, after the latency run lat (made here when
+    None). Returns the figures and writes the agreement file (lane_agreement.json) into the
+    lane's run folder."""
     codes = check_codes(codes)
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
     hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else corner
 
-    lat = latency_run(cells_from, hdr_corner, vdd, codes, reuse)
+    if lat is None:
+        lat = tx_latency(cells_from, reuse)
     print(f"# {corner}: victim bit time at the near-end pad = n*UI + {lat['pad_latency']*1e12:.1f} ps "
           f"({lat['pipeline_ui']} UI + {lat['ck_to_pad']*1e12:.1f} ps CK800-to-pad); DE/DO {lat['pairs']} "
           f"pairs after the word, {lat['d_de']*1e12:.1f} / {lat['d_do']*1e12:.1f} ps into their CK800 "
@@ -667,22 +682,27 @@ def main() -> int:
     args = ap.parse_args()
 
     # trained codes from the blocks bench at this corner, unless given by hand: from the blocks
-    # bench of the same sign-off run when signoff runs one, else from a run of our own
+    # bench of the same sign-off run when signoff runs one, else from a run of our own; the
+    # latency run goes on meanwhile
     params = None
-    if args.codes is None:
-        shared = shared_blocks()
-        if shared is not None:
-            params = json.loads((shared / "params.json").read_text())
-            codes = load_codes(shared / "codes.json")
-            print(f"# trained on the model by the blocks bench of this run ({shared}): "
-                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        f_lat = ex.submit(tx_latency, args.cells_from, args.reuse)
+        if args.codes is None:
+            shared = shared_blocks()
+            if shared is not None:
+                params = json.loads((shared / "params.json").read_text())
+                codes = load_codes(shared / "codes.json")
+                print(f"# trained on the model by the blocks bench of this run ({shared}): "
+                      + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+            else:
+                params, codes, bfig = blocks.run_blocks()
+                print("# trained on the model: "
+                      + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
+                      + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
         else:
-            params, codes, bfig = blocks.run_blocks()
-            print("# trained on the model: " + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
-                  + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
-    else:
-        codes = load_codes(args.codes)
-    fig = run_lane(codes, args.cells_from, args.reuse)
+            codes = load_codes(args.codes)
+        lat = f_lat.result()
+    fig = run_lane(codes, args.cells_from, args.reuse, lat=lat)
     for name in ("errors", "bits", "energy_pj", "ideal_elements", "eye_height_mv"):
         spice.emit(name, fig[name])
     if "push_offset_ps" in fig:

@@ -535,6 +535,7 @@ class Link:
             raise ModelError("aggressor shift must be finite")
         self.aggressor_shift = float(aggressor_shift)
         self._push_cache: dict[int, dict] = {}
+        self.decision_tables: dict = {}     # DecisionLane's tables by code, for every lane on it
         self._build()
 
     # responses
@@ -863,7 +864,7 @@ class DecisionLane:
             self._streams = [self.rng.integers(0, 2, 1 << 16), self.rng.integers(0, 2, 1 << 16)]
         else:
             self._streams = [np.zeros(1, np.int64), np.zeros(1, np.int64)]
-        self._tables: dict = {}
+        self._tables = link.decision_tables
         self._mid = 0.5 * (link.level_high + link.level_low)
 
     def _table(self, sgn, mag, phase):

@@ -1,11 +1,18 @@
-# Drawn cells: the slicer's GDS from its gdstk script, and its picture for the docs.
-.PHONY: layout layout-png
+# Drawn cells: the slicer's GDS from its gdstk script, its extracted netlist with parallel fingers
+# merged (the netlist that signoff/huixt.toml simulates), and its picture for the docs.
+.PHONY: layout extracted layout-png
 
 layout: build/layout/rx_slicer.gds
 
 build/layout/rx_slicer.gds: layout/rx_slicer.py
 	@mkdir -p $(@D)
 	python3 layout/rx_slicer.py $@
+
+extracted: build/extracted/rx_slicer_reduced.spice
+
+build/extracted/rx_slicer_reduced.spice: build/layout/rx_slicer.gds huixt/reduce.py
+	signoff extract signoff/huixt_slicer.toml rx_slicer
+	python3 -m huixt.reduce build/extracted/rx_slicer.spice $@
 
 layout-png: build/layout/rx_slicer.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd png=doc/rx_slicer_layout.png -r layout/picture.py

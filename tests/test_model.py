@@ -439,6 +439,7 @@ def strong():
     return link, (sgn, mag), link.lift(sgn, mag)
 
 
+@pytest.mark.xdist_group("strong_channel")
 def test_strong_channel_best_code_is_not_zero(strong):
     link, (sgn, mag), lift = strong
     assert link.fext_peak[0] > 0.18
@@ -447,6 +448,7 @@ def test_strong_channel_best_code_is_not_zero(strong):
     assert lift["width_ui"] > -1 / model.PHASE_STEPS
 
 
+@pytest.mark.xdist_group("strong_channel")
 @pytest.mark.xfail(strict=True, reason="the push acts on ones only and adds its post-cursor to "
                    "the following zeros, so on this channel every code narrows the 1e-12 eye "
                    "(best code: +3 mV height, -0.001 UI width); a channel on which the push "
@@ -465,12 +467,14 @@ def cancel():
     return link, (sgn, mag), link.lift(sgn, mag)
 
 
+@pytest.mark.xdist_group("cancel_condition")
 def test_cancel_condition_best_code_widens_the_eye(cancel):
     link, (sgn, mag), lift = cancel
     assert (sgn, mag) == (1, 3)
     assert lift["width_ui"] > 2 / model.PHASE_STEPS
 
 
+@pytest.mark.xdist_group("cancel_condition")
 def test_cancel_condition_wrong_sign_narrows_the_eye(cancel):
     link = cancel[0]
     assert link.eye(0, 4).width < link.eye(1, 0).width
