@@ -3,6 +3,7 @@ SHELL := /bin/bash
 PYTHON_BASE ?= python3.11
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 FRAGMENTS := $(sort $(wildcard mk/*.mk))
 
 # Every recipe runs under the project's Python environment once it exists.
@@ -11,13 +12,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all help venv test pytest signoff
+.PHONY: all help venv test pytest signoff $(CONFIG_RUNS)
 all: help
 
 help:
 	@echo "make venv    Python environment in $(VENV) from requirements.txt ($(PYTHON_BASE))"
 	@echo "make lane    PRBS7 through the transistor lane at typ"
-	@echo "make test    pytest, then signoff run on each configuration in signoff/"
+	@echo "make test    pytest and signoff run on each configuration in signoff/, side by side"
 	@for f in $(FRAGMENTS); do echo "$$f: $$(sed -n 's/^\.PHONY://p' $$f | xargs)"; done
 
 # PYTHON ENVIRONMENT
@@ -31,15 +32,21 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TESTS
-lane test pytest signoff $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p' | tr -d '\\'): venv
+lane test pytest signoff $(CONFIG_RUNS) $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p' | tr -d '\\'): venv
 
-test: pytest signoff
+# pytest and the configurations side by side; each one's output is printed whole when it ends.
+# A failed test, or a SIGNOFF FAIL or ERROR, exits non-zero and fails make.
+test:
+	$(MAKE) -j 3 --output-sync=target pytest $(CONFIG_RUNS)
 
 pytest:
+	@echo "== pytest"
 	python3 -m pytest -q -n 4 --dist loadgroup tests
 
-# A SIGNOFF FAIL or ERROR exits non-zero and stops make.
-signoff: layout extracted
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+signoff: $(CONFIG_RUNS)
+
+$(CONFIG_RUNS): signoff-%: layout extracted
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 -include $(FRAGMENTS)

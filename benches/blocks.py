@@ -802,6 +802,18 @@ def write_whole(path: Path, text: str) -> None:
     tmp.replace(path)
 
 
+STOPPED = "stopped.txt"
+
+
+def stopped(why: str) -> None:
+    """Says in the run folder that no codes will come, so a lane bench of the same sign-off
+    run stops waiting for them."""
+    try:
+        write_whole(spice.run_dir("blocks") / STOPPED, why + "\n")
+    except OSError:
+        pass
+
+
 def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     """The block runs, the parameter file and, with train_codes, the trained codes and the
     model's figures. Writes params.json and codes.json in the run folder."""
@@ -845,9 +857,11 @@ def main(argv=None) -> int:
             if k in e.figs and np.isfinite(e.figs[k]):
                 spice.emit(k, e.figs[k])
         spice.emit("training_failed", 1)
+        stopped(f"training failed: {e}")
         print(f"blocks: training failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 0
     except (BenchError, bm.MeasureError, spice.SpiceError, OSError) as e:
+        stopped(f"bench failed: {e}")
         print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 1
     m = params["measured"]

@@ -652,7 +652,8 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
 def shared_blocks(wait_s: float = SHARED_WAIT_S, poll_s: float = 10.0) -> Path | None:
     """The run folder of the blocks bench at this corner in the same sign-off run, once it holds
     its parameter file and trained codes; None when signoff runs no blocks bench beside this
-    one, or when none appears within wait_s (the lane then runs the block runs itself)."""
+    one, or when none appears within wait_s (the lane then runs the block runs itself).
+    BenchError when that bench says it stopped with no codes."""
     base = os.environ.get("SIGNOFF_DIR")
     if not base:
         return None
@@ -665,6 +666,9 @@ def shared_blocks(wait_s: float = SHARED_WAIT_S, poll_s: float = 10.0) -> Path |
     while True:
         if (folder / "codes.json").is_file() and (folder / "params.json").is_file():
             return folder
+        if (folder / blocks.STOPPED).is_file():
+            why = (folder / blocks.STOPPED).read_text().strip()
+            raise BenchError(f"the blocks bench of this run ended with no codes ({why})")
         if time.monotonic() > deadline:
             return None
         time.sleep(poll_s)
