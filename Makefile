@@ -18,7 +18,7 @@ all: help
 help:
 	@echo "make venv    Python environment in $(VENV) from requirements.txt ($(PYTHON_BASE))"
 	@echo "make lane    PRBS7 through the transistor lane at typ"
-	@echo "make test    pytest and signoff run on each configuration in signoff/, side by side"
+	@echo "make test    pytest, then signoff run on each configuration in signoff/"
 	@for f in $(FRAGMENTS); do echo "$$f: $$(sed -n 's/^\.PHONY://p' $$f | xargs)"; done
 
 # PYTHON ENVIRONMENT
@@ -34,10 +34,11 @@ $(VENV)/installed: requirements.txt
 # TESTS
 lane test pytest signoff $(CONFIG_RUNS) $(shell cat /dev/null $(FRAGMENTS) | sed -n 's/^\.PHONY://p' | tr -d '\\'): venv
 
-# pytest and the configurations side by side; each one's output is printed whole when it ends.
-# A failed test, or a SIGNOFF FAIL or ERROR, exits non-zero and fails make.
+# pytest beside the smaller configurations (each output printed whole when it ends), then the
+# lane's, which fills the cores alone. A failed test, or a SIGNOFF FAIL or ERROR, fails make.
 test:
-	$(MAKE) -j 3 --output-sync=target pytest $(CONFIG_RUNS)
+	$(MAKE) -j 2 --output-sync=target pytest $(filter-out signoff-huixt,$(CONFIG_RUNS))
+	$(MAKE) signoff-huixt
 
 pytest:
 	@echo "== pytest"

@@ -758,8 +758,8 @@ class TrainingFailed(BenchError):
 
 
 def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
-    """Train the logic on the model of these parameters, then the 1e-12 eyes at the trained
-    code, at code 0 and with both aggressors quiet. When training fails the eyes are taken
+    """Train the logic on the model of these parameters (the codes go to codes.json in folder
+    at once), then the 1e-12 eyes at the trained code, at code 0 and with both aggressors quiet. When training fails the eyes are taken
     at code 0 and TrainingFailed carries them."""
     try:
         from huixt import model, train
@@ -771,6 +771,8 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
         try:
             trained = train.train(params_path, folder / "train")
             codes = {k: int(trained[k]) for k in CODE_KEYS}
+            # before the eyes: a lane bench of the same run waits for them
+            write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
         except train.TrainError as e:
             if e.outcome is None:
                 raise BenchError(str(e)) from e
@@ -830,9 +832,8 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.cpu)}
     codes: dict = {}
     if train_codes:
-        codes, model_figs = model_figures(path, folder)
+        codes, model_figs = model_figures(path, folder)      # writes codes.json
         figs.update(model_figs)
-        write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
     figs["python_cpu_s"] = time.process_time() - start
     figs["total_cpu_s"] = figs["python_cpu_s"] + child_cpu()
     return params, codes, figs

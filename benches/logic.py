@@ -55,8 +55,9 @@ def run_dir():
     return folder
 
 
-# Rough cost of each test in whole bring-ups, for sharing the tests among the workers.
-COST = {"resets": 6.0, "strong_coupling": 2.0, "cancel_widens": 2.0, "timeout_step4": 1.0,
+# Cost of each test in whole bring-ups (about 37 s each in the sign-off run of commit 602b686),
+# for sharing the tests among the workers.
+COST = {"resets": 5.0, "strong_coupling": 4.6, "cancel_widens": 4.7, "timeout_step4": 1.0,
         "timeout_step5": 1.0,
         "timeout_step6": 1.0, **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
 
@@ -112,7 +113,7 @@ def simulate(folder, tests, workers):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The logic's self-checking bench on the model.")
     parser.add_argument("tests", nargs="*", help="run only these cocotb tests")
-    parser.add_argument("--workers", type=int, default=6, help="simulations side by side")
+    parser.add_argument("--workers", type=int, default=5, help="simulations side by side")
     args = parser.parse_args(argv)
     unknown_tests = sorted(set(args.tests) - set(TESTS))
     if unknown_tests:
