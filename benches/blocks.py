@@ -759,8 +759,8 @@ class TrainingFailed(BenchError):
 
 def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     """Train the logic on the model of these parameters (the codes go to codes.json in folder
-    at once), then the 1e-12 eyes at the trained code, at code 0 and with both aggressors quiet. When training fails the eyes are taken
-    at code 0 and TrainingFailed carries them."""
+    at once), then the 1e-12 eyes at the trained code, at code 0 and with both aggressors quiet.
+    When training fails the eyes are taken at code 0 and TrainingFailed carries them."""
     try:
         from huixt import model, train
     except ImportError as e:

@@ -14,7 +14,7 @@ from huixt import spice  # noqa: E402
 
 T = 1.25e-9          # forwarded clock period (800 MHz)
 T_START = 2e-9       # first rising edge of the bench clock
-N_CYC = 12           # periods simulated after the start: the bias settles in about 4 ns, the last 4 are measured
+N_CYC = 12           # periods after the start: the bias settles in ~4 ns, the last 4 are measured
 EDGE = 60e-12        # bench clock edges (0 to 100 %)
 CELLS = ["clk_rx", "rx_term", "io_pad", "rx_slicer", "rx_des"]
 

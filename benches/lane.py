@@ -268,9 +268,12 @@ def control(tstop: float, vecs: list[str], out: str) -> str:
     # solver is kept: with KLU (with or without noopiter) the whole deck's operating point failed
     # gmin and source stepping at typ with singular-matrix warnings in tx_final's latch, where the
     # default solver converges by dynamic gmin stepping. rshunt puts 1 pS from every node to
-    # ground, which the operating point at fast needed.
+    # ground, which the operating point at fast needed. gminsteps=0 goes straight to source
+    # stepping: at typ gmin stepping failed both ways first (80 s against 15 s, to the same
+    # operating point); at slow and fast it took 23 s against 13 to 17, and latches and the
+    # word-clock divider may start the other way, which the settling bits overwrite.
     # The saved vectors are put on a TSTEP grid (linearize) before they are written.
-    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12\n"
+    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"

@@ -105,8 +105,9 @@ First round
      - The sign slip is aimed at the xtalk bench at a fixed code (row xtalk_monotonic). The fault
        that moves the model is a slip the scan cannot undo, shown on the model to cross 180 mV or
        0.55 UI at slow.
-     - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic) and
-       main_resistor_tenth (fails spec:eye_height_at_slow, the locked eye_height row at slow)
+     - signoff faults check: ``[[fault]]`` swapped_push_sign (fails spec:xtalk_monotonic_at_typ,
+       the locked xtalk_monotonic row at typ) and main_resistor_tenth (fails
+       spec:eye_height_at_slow, the locked eye_height row at slow)
      - fixed: with tests/faults/swapped_push_sign.patch on a scratch copy the xtalk bench at typ
        gave monotonic = 0, steps = 0 and 38 misplaced pushes. With
        tests/faults/main_resistor_tenth.patch (tx_driver's main resistor at a tenth of its
@@ -310,7 +311,8 @@ Third round
      - logic bench: offsets beyond the range on both sides, and a stuck slicer
      - fixed: offsets beyond the trim range on either side and a slicer stuck at 0 or at 1 each
        end in CAL_FAIL (logic bench). With tests/faults/calibration_early.patch the bench gives
-       11 failures.
+       11 failures; the faults check judges the fault on row logic_calibration, three of the
+       bench's trainings, one on each corner's model.
    * - R3-5
      - The model's exactness claim was false for pushes. A push and the victim's own cursor share
        the victim bit, so a zero after a one pushed by both neighbours has probability 1/32, not

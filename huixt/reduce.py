@@ -41,13 +41,17 @@ def _device(line: str):
     return tokens[0], tokens[1:5], tokens[5], params
 
 
-def reduce(text: str) -> tuple[str, int, int]:
+def reduce(text: str, keep=()) -> tuple[str, int, int]:
     """The netlist with parallel fingers merged, and the device counts before and after.
     Magic writes every finger of a drawn transistor as a device: fingers on the same four nets
     with the same model, W and L become one device with m fingers, each of its own W and L, and
     the group's mean junction areas and perimeters, so that the totals stay those drawn. A
-    finger whose drain and source face the other way is turned round first. Capacitors and
-    every other line pass unchanged."""
+    finger whose drain and source face the other way is turned round first. A finger with a
+    terminal on a net in keep stays as drawn: under mismatch the kit draws W, L and threshold
+    once for each device line (the threshold for one finger's area, as it does not see m), so
+    merged fingers move together, where drawn ones average.
+    Capacitors and every other line pass unchanged."""
+    keep = {k.lower() for k in keep}
     if any(ln.lstrip().startswith("+") for ln in text.splitlines()):
         raise ReduceError("continuation lines are not read; write one line per element")
     out: list[str] = []
@@ -77,6 +81,10 @@ def reduce(text: str) -> tuple[str, int, int]:
         if not inside:
             raise ReduceError(f"a device outside a subcircuit: {line!r}")
         before += 1
+        if keep & {net.lower() for net in dev[1]}:
+            out.append(line)
+            after += 1
+            continue
         _, (d, g, s, b), model, p = dev
         j = {k: value(p[k]) for k in JUNCTION}
         if s < d:                                       # one orientation per group
@@ -101,14 +109,18 @@ def _merged(n: int, key: tuple, fingers: list[dict]) -> str:
     return f"XM{n} {d} {g} {s} {b} {model} m={m} " + " ".join(params)
 
 
-# python3 -m huixt.reduce EXTRACTED.spice REDUCED.spice
+# python3 -m huixt.reduce EXTRACTED.spice REDUCED.spice [--keep NET,NET,...]
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: python3 -m huixt.reduce EXTRACTED.spice REDUCED.spice", file=sys.stderr)
+    keep: list[str] = []
+    if len(argv) == 4 and argv[2] == "--keep" and argv[3]:
+        keep = argv[3].split(",")
+    elif len(argv) != 2:
+        print("usage: python3 -m huixt.reduce EXTRACTED.spice REDUCED.spice [--keep NET,NET,...]",
+              file=sys.stderr)
         return 2
     src, dst = Path(argv[0]), Path(argv[1])
     try:
-        text, before, after = reduce(src.read_text())
+        text, before, after = reduce(src.read_text(), keep)
     except (OSError, ReduceError) as e:
         print(f"reduce: {e}", file=sys.stderr)
         return 1

@@ -10,9 +10,11 @@ build/layout/rx_slicer.gds: layout/rx_slicer.py
 
 extracted: build/extracted/rx_slicer_reduced.spice
 
+# Devices on the decision nodes (input pair, latch, trim units, resets, first inverters) keep
+# their fingers: the offset comes from their mismatch, which a merged device would draw once.
 build/extracted/rx_slicer_reduced.spice: build/layout/rx_slicer.gds huixt/reduce.py
 	signoff extract signoff/huixt_slicer.toml rx_slicer
-	python3 -m huixt.reduce build/extracted/rx_slicer.spice $@
+	python3 -m huixt.reduce build/extracted/rx_slicer.spice $@ --keep XP,XN,OP,ON
 
 layout-png: build/layout/rx_slicer.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd png=doc/rx_slicer_layout.png -r layout/picture.py

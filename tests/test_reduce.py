@@ -85,3 +85,24 @@ def test_command_writes_the_reduced_netlist_and_fails_on_a_missing_file(tmp_path
     r = subprocess.run([sys.executable, "-m", "huixt.reduce", str(tmp_path / "none.spice"),
                         str(out)], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1 and "reduce:" in r.stderr
+
+
+def test_fingers_on_a_kept_net_stay_as_drawn():
+    text, before, after = reduce(CASE.read_text(), keep=["y"])
+    assert (before, after) == (6, 6)                     # every device has its drain on Y
+    assert "X2 VSS A Y VSS sg13_lv_nmos ad=1p" in text and "XM" not in text
+    text, before, after = reduce(CASE.read_text(), keep=["B"])
+    assert (before, after) == (6, 4)
+    assert "X4 Y B VSS VSS sg13_lv_nmos" in text
+    assert devices(text)[("VSS", "A", "Y", "VSS", "sg13_lv_nmos", 130)]["m"] == 3
+
+
+def test_command_keeps_the_nets_named(tmp_path):
+    out = tmp_path / "r.spice"
+    r = subprocess.run([sys.executable, "-m", "huixt.reduce", str(CASE), str(out), "--keep", "A"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "6 devices -> 6" in r.stdout                   # X4 on gate B alone is not kept
+    r = subprocess.run([sys.executable, "-m", "huixt.reduce", str(CASE), str(out), "--keep"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2

@@ -628,3 +628,49 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   bench of the same sign-off run when signoff runs one (benches/lane.py shared_blocks), mismatch samples skip the
   resolve step (the row holds at nominal devices), the rail dummies stay only on rows with a decision node (261
   devices), and the main-resistor fault is judged on a project row at slow (eye_height_at_slow).
+
+## CI cost (huixt/reduce.py, Makefile, signoff/huixt.toml, benches/clkrx.py, lane.py, blocks.py, logic.py)
+
+- `.ci/run` of commit 556ba5f took 258 CPU minutes and 48 minutes on 8 cores against 180 and 30. As the benches
+  print it, with the machine shared: lane decks 63.5 CPU minutes of transient analysis, slicer bench 46 (51
+  sessions of 41 to 88 s), clkrx bench about 25, logic bench 20 in the spec check and 20 again in the
+  calibration-early fault, blocks bench 19 and 6 more in the main-resistor fault, pytest 8 on one core. The wall:
+  pytest 8.5 minutes, the spec check 29.5 (the lane bench: 4.4 minutes waiting for the blocks bench's codes, 2.5 for
+  its latency run, 22 for the deck), faults 7.8 (the logic bench), the slicer configuration 1.7.
+- Magic's netlist of the slicer has a device for every finger, 261 against the schematic's 124, and PSP evaluates
+  every device at every iteration. Fix: huixt/reduce.py merges the fingers on the same four nets with the same
+  model, W and L into one device of m fingers, each with the group's mean junction areas and perimeters, so the
+  totals stay those drawn (a finger facing the other way is turned round first); 261 devices become 127 and every
+  wiring capacitor stays. signoff/huixt.toml simulates it through the cell's `extracted` key, which signoff holds
+  to the schematic and to Magic's capacitance (`make extracted` writes it); signoff/huixt_slicer.toml keeps
+  Magic's own. With nominal devices the clkrx deck's clock edges agree to 0.002 ps, and the slicer bench at typ
+  gives a resolve time of 361.3 against 361.0 ps, a raw offset of 11.09 against 11.24 mV and a residual of 3.07
+  against 3.49 mV: the two netlists take other time steps, and the bench reads VREF, which ripples by a few mV,
+  at fixed instants. Under mismatch the kit draws W and L once an instance: the merged fingers share one draw of
+  dW (4 nm) and dL (2 nm), as a multi-finger device of the schematic does, where Magic's fingers each draw their
+  own; the threshold mismatch follows the total area either way. A slicer session then cost 22 to 31 CPU s
+  (was 41 to 88), a blocks corner 240 to 298 CPU s (was 358 to 383), a lane deck 12.9 to 14.8 CPU minutes (was
+  18.6 to 22.6), sign-off run of commit 602b686.
+- The clkrx bench ran 24 clock periods; the bias settles in about 4 ns and the last 4 periods are measured.
+  Fix: 12 periods. At slow, 1.14 V, -40 C, with the merged netlist too, every figure is within 0.04 % and
+  0.01 ps of the 24-period run of commit 556ba5f (skew 6.4645 against 6.4640 ps, duty -1.228 against -1.193 %).
+- The lane bench's latency run waited for the trained codes, though both aggressors stay still until after its
+  marker bits, so no push fires: at typ the pad latency is 6172.90, 6172.85 and 6172.84 ps at crosstalk codes
+  0/0, 0/12 and 1/15. Fix: it runs at code 0 while the blocks bench trains. The blocks bench writes codes.json
+  as soon as the training ends, before the three model eyes, and leaves stopped.txt when it ends with no codes,
+  which ends the lane bench's wait (it waited up to 20 minutes before).
+- pytest ran on one core, 7.2 minutes, 123 and 66 s of it in two model fixtures. Fix: pytest-xdist on 4 workers,
+  the tests of each of those fixtures kept on one worker (xdist_group), and one BLAS thread a process
+  (OMP_NUM_THREADS and OPENBLAS_NUM_THREADS in the Makefile): 2.8 minutes, 501 CPU s.
+- Logic bench: DecisionLane built its tables of contributions anew for each lane; they now stay on the link that
+  a worker's lanes share (three bring-ups: 113 against 119 s). Its workers were shared by guessed costs (the
+  resets test 6 bring-ups, each scan-against-model case 2): in the run of commit 602b686 they took 185, 175 and
+  171 s against about 37 s a bring-up, and one worker ran 340 s where another ran 185. Fix: the measured costs
+  (5.0, 4.7 and 4.6 bring-ups) and 5 workers.
+- With those changes commit 602b686's run took 163.6 CPU minutes and 29:58 on 8 cores, within the CPU budget but
+  at the wall's edge: pytest 2.8 minutes, the spec check 20.2 (codes at 269 s, then the typ deck, 15.7 minutes
+  of wall for 14.3 of CPU), faults 5.0 (the logic bench 294 s), the slicer configuration 1.1. Running pytest and
+  both configurations side by side (commit 4d9ffb2) made it worse, 30:07 and 177.1 CPU minutes: with up to 16
+  processes on 8 cores the lane decks took 17.1 to 17.6 CPU minutes and the codes came at 309 s. Fix: pytest runs
+  beside the slicer configuration only, then the lane configuration alone; xtalk, logic, slicer and clkrx run at
+  nice 5, so that the blocks bench and the lane decks, which set the length, get the cores first.
