@@ -293,15 +293,16 @@ Third round
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times and the CPU time of ``.ci/run``, summed
-     - open: the sign-off run of commit 446a50f on the extracted slicer took 294 CPU minutes
-       and 54 minutes on 8 cores against 180 and 30: lane decks 55 CPU minutes, slicer bench 68
-       (51 runs), blocks bench 21 plus 21 again inside the lane bench, faults 14 minutes of the
-       wall. The next commit lets the lane bench take the trained codes of the blocks bench of
-       the same run, skips the resolve step in mismatch samples, drops the rail dummies of rows
-       with no decision node and judges the main-resistor fault at slow only: its run
-       (commit 556ba5f) took 258 CPU minutes and 48 minutes, still over. The logic bench (about
-       520 CPU s against 2 CPU minutes) and
-       a blocks corner miss their own targets (logic_runtime, blocks_runtime).
+     - open on the lane deck alone: ``.ci/run`` of commit e7edb21 on a clean clone took 29:59.9
+       on 8 cores and 177.4 CPU minutes, within the budget with little to spare (258 CPU
+       minutes and 48 minutes at commit 556ba5f, 294 and 54 at 446a50f). The slicer's
+       extracted netlist keeps the fingers on its decision nodes and merges the rest (261
+       devices into 159), the clkrx bench runs 12 periods, pytest runs on 4 workers beside the
+       slicer configuration, the lane's latency run goes on while the blocks bench trains, the
+       lane deck's operating point skips gmin stepping, and the calibration and push-sign
+       faults are judged on rows of one corner or three trainings (doc/design-notes.md, "CI
+       cost"). The lane deck took 15.3 / 14.4 / 16.9 CPU minutes at typ / slow / fast against
+       15 and sets the wall (lane_runtime); logic_runtime and blocks_runtime stay pending.
    * - R3-4
      - Offset calibration could fail in one direction without an error. With a raw offset beyond
        the trim range on the ones side, code 0 gives 16 ones and is kept, with no CAL_FAIL. A

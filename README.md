@@ -23,12 +23,13 @@ stage as the data.
 ## Results
 
 Each figure names the run that made it and where it comes from: **extracted layout** (the drawn
-slicer's extracted netlist, capacitance only, in a deck whose other blocks are schematic),
+slicer's extracted netlist, capacitance only, in a deck whose other blocks are schematic; in the
+lane configuration the fingers off the slicer's decision nodes are merged, doc/design-notes.md "CI cost"),
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate that assumes 1 mV rms noise and 2 ps rms random jitter). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 556ba5f (`signoff run signoff/huixt.toml`;
-later commits change documents, comments, the pending list and the trim-open patch's line numbers). A short transistor run proves no low
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit e7edb21 (`signoff run signoff/huixt.toml`
+and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
@@ -37,24 +38,24 @@ PRBS9 / PRBS11 and the codes that the real logic trained on the model of that co
 | PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | extracted slicer, lane bench |
 | bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | extracted slicer, lane bench |
 | ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | the cells' own netlists, lane bench |
-| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.28 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
-| transistor eye at the slicer input, 128 bits, noiseless | 454.5 mV | 439.1 mV | 476.0 mV |  | extracted slicer, lane bench |
-| model's noiseless eye of the same bits, at its own sampling instants | 466.0 mV | 448.1 mV | 487.9 mV |  | model, lane bench |
-| agreement (model_agreement) | 2.5 % | 2.0 % | 2.5 % | <= 20 % | model against the extracted-slicer lane, lane bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.25 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 454.6 mV | 434.7 mV | 475.7 mV |  | extracted slicer, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 466.1 mV | 447.1 mV | 487.2 mV |  | model, lane bench |
+| agreement (model_agreement) | 2.5 % | 2.9 % | 2.4 % | <= 20 % | model against the extracted-slicer lane, lane bench |
 | eye height, 1e-12 (eye_height) | 449.8 mV | 424.2 mV | 479.6 mV | >= 180 mV | model, blocks bench |
-| eye width, 1e-12 (eye_width) | 0.898 UI | 0.910 UI | 0.903 UI | >= 0.55 UI | model, blocks bench |
-| margin at the real sampling instant (sampling_margin) | 0.390 UI | 0.263 UI | 0.428 UI | >= 0 | model, blocks bench |
-| eye with both aggressors quiet, height / width | 457.1 mV, 0.945 UI | 428.2 mV, 0.942 UI | 484.5 mV, 0.948 UI | | model, blocks bench |
-| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.65 % | 0.00 % | 0.00 % | >= 25 % | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.898 UI | 0.910 UI | 0.902 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.384 UI | 0.263 UI | 0.427 UI | >= 0 | model, blocks bench |
+| eye with both aggressors quiet, height / width | 457.1 mV, 0.945 UI | 428.2 mV, 0.942 UI | 484.9 mV, 0.948 UI | | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.66 % | 0.00 % | -0.07 % | >= 25 % | model, blocks bench |
 | logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
-| slicer resolve of +-20 mV (slicer_resolve) | 361 ps | 509 ps | 243 ps | <= 550 ps | extracted layout, slicer bench |
-| residual offset after trim, worst of 16 samples (offset_residual) | 5.0 mV | 5.7 mV | 6.2 mV | <= 12 mV | extracted layout, slicer bench |
-| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 21.1 / 5.2 mV | 18.4 / 4.3 mV | 23.8 / 6.3 mV | | extracted layout, slicer bench |
+| slicer resolve of +-20 mV (slicer_resolve) | 362 ps | 512 ps | 237 ps | <= 550 ps | extracted layout, slicer bench |
+| residual offset after trim, worst of 16 samples (offset_residual) | 6.4 mV | 4.9 mV | 7.4 mV | <= 12 mV | extracted layout, slicer bench |
+| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 19.0 / 3.4 mV | 16.6 / 2.9 mV | 24.3 / 4.0 mV | | extracted layout, slicer bench |
 | samples that stop on CAL_FAIL (calibration_samples) | 0 | 0 | 0 | 0 | extracted layout, slicer bench |
 | the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | 364 ps | 515 ps | 245 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
-| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.66 %, -2.8 ps | 1.08 %, -3.0 ps | 0.42 %, -4.6 ps | +-2 %, +-10 ps | schematic clk_rx with the extracted slicers' load, clkrx bench |
+| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.69 %, -2.8 ps | 1.13 %, -3.0 ps | 0.44 %, -4.6 ps | +-2 %, +-10 ps | schematic clk_rx with the extracted slicers' load, clkrx bench |
 | CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 4.0 ps | 6.5 ps | -3.9 ps | +-10 ps | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | flow slack and violations (flow_*) | not built | | | | signoff/pending |
@@ -69,9 +70,9 @@ Trained codes (the RTL on the model of each corner, in the blocks and lane bench
 
 | corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
 |---|---|---|---|
-| typ | 49 | 20 / 20 | 0 / 12 |
+| typ | 48 | 20 / 20 | 0 / 12 |
 | slow | 48 | 22 / 22 | 0 / 0 |
-| fast | 48 | 20 / 21 | 1 / 0 |
+| fast | 48 | 20 / 21 | 0 / 2 |
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
 the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
@@ -106,8 +107,8 @@ doc/design_review.rst.
 
 - Run the lane (the blocks bench, the training on the model, then PRBS7 through the transistor lane
   and the coupled channel at the typical corner): `make lane`
-- Run the tests (pytest, then `signoff run` whole on each configuration in `signoff/`): `make test`,
-  which `.ci/run` calls
+- Run the tests (pytest beside `signoff run` of the drawn slicer's configuration, then `signoff run`
+  of the lane's; each whole): `make test`, which `.ci/run` calls
 
 Both make their own Python environment first (`make venv`: build/venv from requirements.txt with
 Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
@@ -116,7 +117,7 @@ training plot, crossed corners and the block runs).
 ## Tools the project needs
 
 ngspice 45, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy,
-scikit-rf, matplotlib, pytest, cocotb, gdstk), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+scikit-rf, matplotlib, pytest, pytest-xdist, cocotb, gdstk), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
 Verilator and Yosys for the RTL checks, and `signoff`, the project's sign-off command. Its last line
 is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails
@@ -130,7 +131,7 @@ CI.
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
 | `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
 | `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |
-| `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed) |
+| `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed; `make extracted`: its extracted netlist with the fingers off the decision nodes merged, huixt/reduce.py) |
 | `benches/` | command benches that build plain ngspice decks (and the logic bench) and print `name = value` |
 | `huixt/` | the statistical model, measurement code, the logic runner and the ngspice runner |
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |

@@ -638,19 +638,22 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   pytest 8.5 minutes, the spec check 29.5 (the lane bench: 4.4 minutes waiting for the blocks bench's codes, 2.5 for
   its latency run, 22 for the deck), faults 7.8 (the logic bench), the slicer configuration 1.7.
 - Magic's netlist of the slicer has a device for every finger, 261 against the schematic's 124, and PSP evaluates
-  every device at every iteration. Fix: huixt/reduce.py merges the fingers on the same four nets with the same
-  model, W and L into one device of m fingers, each with the group's mean junction areas and perimeters, so the
-  totals stay those drawn (a finger facing the other way is turned round first); 261 devices become 127 and every
-  wiring capacitor stays. signoff/huixt.toml simulates it through the cell's `extracted` key, which signoff holds
-  to the schematic and to Magic's capacitance (`make extracted` writes it); signoff/huixt_slicer.toml keeps
-  Magic's own. With nominal devices the clkrx deck's clock edges agree to 0.002 ps, and the slicer bench at typ
-  gives a resolve time of 361.3 against 361.0 ps, a raw offset of 11.09 against 11.24 mV and a residual of 3.07
-  against 3.49 mV: the two netlists take other time steps, and the bench reads VREF, which ripples by a few mV,
-  at fixed instants. Under mismatch the kit draws W and L once an instance: the merged fingers share one draw of
-  dW (4 nm) and dL (2 nm), as a multi-finger device of the schematic does, where Magic's fingers each draw their
-  own; the threshold mismatch follows the total area either way. A slicer session then cost 22 to 31 CPU s
-  (was 41 to 88), a blocks corner 240 to 298 CPU s (was 358 to 383), a lane deck 12.9 to 14.8 CPU minutes (was
-  18.6 to 22.6), sign-off run of commit 602b686.
+  every device at every iteration. First fix: huixt/reduce.py merged the fingers on the same four nets with the
+  same model, W and L into one device of m fingers, each with the group's mean junction areas and perimeters, so
+  that the totals stay those drawn (a finger facing the other way is turned round first): 127 devices, every wiring
+  capacitor kept, simulated through the cell's `extracted` key, which signoff holds to the schematic and to
+  Magic's capacitance. With nominal devices it is the same circuit: the clkrx deck's clock edges agree to
+  0.002 ps, the slicer bench's resolve time at typ is 361.3 against 361.0 ps. Under mismatch it is not: the kit
+  draws W, L and threshold once for each device line (the threshold for one finger's area, as it does not see m),
+  so merged fingers moved together where drawn ones average. The raw offset's spread over the 32 slicers of the
+  16 typ samples was 9.65 mV against 5.05 mV on Magic's netlist (runs of commits 602b686 and 556ba5f). Writing a
+  group as one device of total W and ng fingers, as the schematic does, kept 9.71 mV (W and L, and with them the
+  threshold roll-off at 0.13 um, still drawn once) and moved the nominal resolve time to 338 ps (the kit models
+  an ng-finger device otherwise than ng devices). Fix: the fingers with a terminal on XP, XN, OP or ON (input
+  pair, latch, trim units, resets, first inverters) stay as drawn, and the rest merge into m-devices (the tail,
+  the trim decoder and pass gates, the SR latch and buffers): 159 devices. At typ, 16 samples: resolve 361.8 ps,
+  raw offset spread 4.05 mV over the 32 slicers (other draws of the same devices), residual 6.37 mV at worst,
+  every sample calibrated (`signoff sim` on the netlist of commit e7edb21). signoff/huixt_slicer.toml keeps Magic's own.
 - The clkrx bench ran 24 clock periods; the bias settles in about 4 ns and the last 4 periods are measured.
   Fix: 12 periods. At slow, 1.14 V, -40 C, with the merged netlist too, every figure is within 0.04 % and
   0.01 ps of the 24-period run of commit 556ba5f (skew 6.4645 against 6.4640 ps, duty -1.228 against -1.193 %).
@@ -659,6 +662,10 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   0/0, 0/12 and 1/15. Fix: it runs at code 0 while the blocks bench trains. The blocks bench writes codes.json
   as soon as the training ends, before the three model eyes, and leaves stopped.txt when it ends with no codes,
   which ends the lane bench's wait (it waited up to 20 minutes before).
+- The lane deck's operating point tried dynamic and true gmin stepping before source stepping: at typ both failed
+  first and it took 80 s, against 15 s to the same operating point by source stepping alone; at slow and fast gmin
+  stepping took 23 s against 13 to 17. Fix: gminsteps=0. There latches and rx_des's word-clock divider may start
+  the other way, which the 16 settling bits overwrite.
 - pytest ran on one core, 7.2 minutes, 123 and 66 s of it in two model fixtures. Fix: pytest-xdist on 4 workers,
   the tests of each of those fixtures kept on one worker (xdist_group), and one BLAS thread a process
   (OMP_NUM_THREADS and OPENBLAS_NUM_THREADS in the Makefile): 2.8 minutes, 501 CPU s.
@@ -666,11 +673,31 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   a worker's lanes share (three bring-ups: 113 against 119 s). Its workers were shared by guessed costs (the
   resets test 6 bring-ups, each scan-against-model case 2): in the run of commit 602b686 they took 185, 175 and
   171 s against about 37 s a bring-up, and one worker ran 340 s where another ran 185. Fix: the measured costs
-  (5.0, 4.7 and 4.6 bring-ups) and 5 workers.
-- With those changes commit 602b686's run took 163.6 CPU minutes and 29:58 on 8 cores, within the CPU budget but
-  at the wall's edge: pytest 2.8 minutes, the spec check 20.2 (codes at 269 s, then the typ deck, 15.7 minutes
-  of wall for 14.3 of CPU), faults 5.0 (the logic bench 294 s), the slicer configuration 1.1. Running pytest and
-  both configurations side by side (commit 4d9ffb2) made it worse, 30:07 and 177.1 CPU minutes: with up to 16
-  processes on 8 cores the lane decks took 17.1 to 17.6 CPU minutes and the codes came at 309 s. Fix: pytest runs
-  beside the slicer configuration only, then the lane configuration alone; xtalk, logic, slicer and clkrx run at
-  nice 5, so that the blocks bench and the lane decks, which set the length, get the cores first.
+  (5.0, 4.7 and 4.6 bring-ups).
+- Faults: the calibration-early fault reran the whole logic bench (281 to 294 s, 17 to 20 CPU minutes) and the
+  swapped-push-sign fault the xtalk bench at three corners (366 s in the run of commit 4a0333d). Fix: each is
+  judged on a project row of its own, as the main-resistor fault already was: logic_calibration (three of the
+  logic bench's trainings, one on each corner's model, bench logic_cal; the fault gives 11 failures in the whole
+  bench, among them in each of these three) and xtalk_monotonic_at_typ (the locked xtalk_monotonic row at typ).
+- Load. Commit 602b686's run took 163.6 CPU minutes and 29:58 on 8 cores, within the CPU budget but at the wall's
+  edge: pytest 2.8 minutes, the spec check 20.2 (codes at 269 s, then the typ deck, 15.7 minutes of wall for 14.3
+  of CPU), faults 5.0 (the logic bench 294 s), the slicer configuration 1.1. Running pytest and both
+  configurations side by side (commit 4d9ffb2) made it worse, 30:07 and 177.1 CPU minutes: with up to 16
+  processes on 8 cores the lane decks took 17.1 to 17.6 CPU minutes and the codes came at 309 s. pytest beside
+  the slicer configuration only, then the lane configuration alone, with xtalk, logic, slicer and clkrx at nice 5
+  and the logic bench on 5 workers (commit 4a0333d): 30:19 and 187.6 CPU minutes; the codes came at 171 to 203 s,
+  but the decks took 14.3 to 16.4 CPU minutes and the logic bench 1242 CPU s against 878: a process's CPU time here
+  grows with the load of the whole machine, and the lower priority does not stop that. The logic bench now runs
+  3 workers (it does not set the length of the spec check, which ends with the lane decks).
+- Result: `.ci/run` of commit e7edb21 on a clean clone with an empty HOME took 29:59.9 on 8 cores and 177.4 CPU
+  minutes, within 30 and 180 with little to spare: pytest and the slicer configuration 3 minutes side by side,
+  the spec check 21.6 (codes at 208 to 249 s; lane decks 15.3 / 14.4 / 16.9 CPU minutes at typ / slow / fast),
+  faults 4.5 (the main-resistor fault's blocks bench at slow, 262 s), with 0 errors in 128 bits at every corner.
+  Slicer sessions cost 28 to 44 CPU s (159 devices a slicer), the logic bench 992 CPU s, a blocks corner 310 to
+  369. On the slicer rows: resolve 361.8 ps at typ as on Magic's netlist; the raw offset's spread over 16
+  samples 2.9 to 4.0 mV at the three corners against 4.3 to 6.3 mV on Magic's netlist (run of commit 556ba5f),
+  other draws of the same devices, where 16 samples leave the spread itself about 18 % uncertain; residual
+  7.4 mV at worst (fast, sample 14). The lane deck is the next lever: KLU was 12 % faster on 20 ns but met a
+  singular matrix at a PSP noise node in the operating point at every corner and failed source stepping at fast,
+  also with gminsteps=0; splitting the 128 bits over two decks side by side would halve its wall for about 24 %
+  more CPU (each deck settles and drains on its own).
