@@ -820,6 +820,7 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     """The block runs, the parameter file and, with train_codes, the trained codes and the
     model's figures. Writes params.json and codes.json in the run folder."""
     start = time.process_time()
+    (spice.run_dir("blocks") / STOPPED).unlink(missing_ok=True)     # a stop of an earlier run
     bench = Bench()
     params = measure_blocks(bench)
     folder = spice.run_dir("blocks")

@@ -244,3 +244,16 @@ def test_blocks_bench_leaves_its_stop_in_its_run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     lane.blocks.stopped("bench failed: no waveform")
     assert (tmp_path / "blocks" / lane.blocks.STOPPED).read_text() == "bench failed: no waveform\n"
+
+
+def test_blocks_bench_clears_an_earlier_stop_before_it_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lane.blocks.stopped("training failed: an earlier run")
+
+    class NoBench:
+        def __init__(self):
+            raise lane.blocks.BenchError("no kit here")
+    monkeypatch.setattr(lane.blocks, "Bench", NoBench)
+    with pytest.raises(lane.blocks.BenchError):
+        lane.blocks.run_blocks()
+    assert not (tmp_path / "blocks" / lane.blocks.STOPPED).exists()
