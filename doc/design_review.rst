@@ -293,9 +293,10 @@ Third round
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times and the CPU time of ``.ci/run``, summed
-     - open on the lane deck alone: ``.ci/run`` of commit e7edb21 on a clean clone took 29:59.9
-       on 8 cores and 177.4 CPU minutes, within the budget with little to spare (258 CPU
-       minutes and 48 minutes at commit 556ba5f, 294 and 54 at 446a50f). The slicer's
+     - open, at the budget's edge: ``.ci/run`` of commit e7edb21 on a clean clone took 29:59.9
+       on 8 cores and 177.4 CPU minutes of user time, that of commit bfab25e 29:45 and 180.2
+       (1.6 and 1.7 more of system time), against 30 and 180 (258 CPU minutes and 48 minutes
+       at commit 556ba5f, 294 and 54 at 446a50f). The slicer's
        extracted netlist keeps the fingers on its decision nodes and merges the rest (261
        devices into 159), the clkrx bench runs 12 periods, pytest runs on 4 workers beside the
        slicer configuration, the lane's latency run goes on while the blocks bench trains, the

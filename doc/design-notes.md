@@ -701,3 +701,7 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   singular matrix at a PSP noise node in the operating point at every corner and failed source stepping at fast,
   also with gminsteps=0; splitting the 128 bits over two decks side by side would halve its wall for about 24 %
   more CPU (each deck settles and drains on its own).
+- The next run, of commit bfab25e (comments and a stale stop note cleared), took 29:45 and 180.2 CPU minutes of
+  user time (1.7 of system): the lane decks 16.0 / 14.8 / 17.3 CPU minutes, codes at 248 to 297 s, faults 190 s.
+  The budget is met in one run and missed by a fraction of a minute of CPU in the other; signoff/pending keeps
+  ci_cost.
