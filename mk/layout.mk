@@ -1,5 +1,5 @@
-# Drawn cells: the slicer's GDS from its gdstk script, its extracted netlist with parallel fingers
-# merged (the netlist that signoff/huixt.toml simulates), and its picture for the docs.
+# Drawn cells: the slicer's GDS from its gdstk script, its extracted netlist with the fingers off its
+# decision nodes merged (the netlist that signoff/huixt.toml simulates), and its picture for the docs.
 .PHONY: layout extracted layout-png
 
 layout: build/layout/rx_slicer.gds
@@ -12,7 +12,9 @@ extracted: build/extracted/rx_slicer_reduced.spice
 
 # Devices on the decision nodes (input pair, latch, trim units, resets, first inverters) keep
 # their fingers: the offset comes from their mismatch, which a merged device would draw once.
-build/extracted/rx_slicer_reduced.spice: build/layout/rx_slicer.gds huixt/reduce.py
+# signoff extract names the nets after the schematic, so a schematic change remakes it too.
+build/extracted/rx_slicer_reduced.spice: build/layout/rx_slicer.gds cells/rx_slicer.spice \
+		signoff/huixt_slicer.toml huixt/reduce.py
 	signoff extract signoff/huixt_slicer.toml rx_slicer
 	python3 -m huixt.reduce build/extracted/rx_slicer.spice $@ --keep XP,XN,OP,ON
 
