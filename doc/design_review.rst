@@ -294,8 +294,8 @@ Third round
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times and the CPU time of ``.ci/run``, summed
      - open, at the budget's edge: ``.ci/run`` of commit e7edb21 on a clean clone took 29:59.9
-       on 8 cores and 177.4 CPU minutes of user time, that of commit bfab25e 29:45 and 180.2
-       (1.6 and 1.7 more of system time), against 30 and 180 (258 CPU minutes and 48 minutes
+       on 8 cores and 177.4 CPU minutes of user time, that of commit bfab25e 29:45 and 180.2,
+       that of 513f33a 29:29 and 178.2 (1.6 to 1.7 more of system time), against 30 and 180 (258 CPU minutes and 48 minutes
        at commit 556ba5f, 294 and 54 at 446a50f). The slicer's
        extracted netlist keeps the fingers on its decision nodes and merges the rest (261
        devices into 159), the clkrx bench runs 12 periods, pytest runs on 4 workers beside the

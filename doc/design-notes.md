@@ -703,5 +703,5 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   more CPU (each deck settles and drains on its own).
 - The next run, of commit bfab25e (comments and a stale stop note cleared), took 29:45 and 180.2 CPU minutes of
   user time (1.7 of system): the lane decks 16.0 / 14.8 / 17.3 CPU minutes, codes at 248 to 297 s, faults 190 s.
-  The budget is met in one run and missed by a fraction of a minute of CPU in the other; signoff/pending keeps
-  ci_cost.
+  A third, of commit 513f33a (a make prerequisite and comments), took 29:29 and 178.2 (1.6 of system). The
+  budget is met in two of three runs and missed by under 2 CPU minutes in the other; signoff/pending keeps ci_cost.
