@@ -10,13 +10,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from huixt import spice  # noqa: E402
+from huixt import clockpath, spice  # noqa: E402
 
 T = 1.25e-9          # forwarded clock period (800 MHz)
-T_START = 2e-9       # first rising edge of the bench clock
-N_CYC = 12           # periods after the start: the bias settles in ~4 ns, the last 4 are measured
+T_START = 1e-9       # first rising edge of the bench clock
+N_CYC = 8            # periods after the start: the source rests at its mean before it, so the bias
+                     # settles within about 2 periods; the last 4 are measured
 EDGE = 60e-12        # bench clock edges (0 to 100 %)
-CELLS = ["clk_rx", "rx_term", "io_pad", "rx_slicer", "rx_des"]
+CELLS = ["clk_rx", "clk_split", "rx_term", "io_pad", "rx_slicer", "rx_des"]
+BUS_SHARE = 128e-15 / 15     # clk_fanout15 carries the whole bus route for its 15 lanes
 
 
 class MeasureError(ValueError):
@@ -171,6 +173,72 @@ def charge_per_edge(t, i_src, t_edges, period: float) -> np.ndarray:
     return np.array(q)
 
 
+def rail_gap_pct(t, vs, vdd: float, t_from: float, period: float) -> float:
+    """Worst distance of the waveforms from both rails, as % of VDD: per whole period after
+    t_from, VDD less its highest point and its lowest point above 0. A waveform that passes
+    a rail (ringing, kick-back) is at 0 from it."""
+    if not vs:
+        raise MeasureError("no waveform to judge")
+    gaps = []
+    for v in vs:
+        t, v = _check(t, v)[:2]
+        n = int((t[-1] - t_from) / period + 1e-9)
+        if n < 1:
+            raise MeasureError("no whole period after t_from")
+        for k in range(n):
+            m = (t >= t_from + k * period) & (t <= t_from + (k + 1) * period)
+            if m.sum() < 3:
+                raise MeasureError("too few samples in a period")
+            gaps += [vdd - v[m].max(), v[m].min()]
+    return 100.0 * max(0.0, max(gaps)) / vdd
+
+
+def edges_ps(t, v, t_from: float, rising: bool, period: float) -> np.ndarray:
+    """10-90 % times (ps) of every edge after t_from, between the waveform's own lowest and
+    highest levels there (the rail gap judges those levels)."""
+    t, v = _check(t, v)
+    m = t >= t_from
+    if m.sum() < 3:
+        raise MeasureError("no samples after t_from")
+    lo, hi = float(v[m].min()), float(v[m].max())
+    if hi - lo < 0.1:
+        raise MeasureError(f"swing of {hi - lo:.3f} V: no clock edges")
+    a, b = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
+    first, last = (a, b) if rising else (b, a)
+    starts = crossings(t, v, first, rising)
+    ends = crossings(t, v, last, rising)
+    starts = starts[starts >= t_from]
+    out = []
+    for s in starts:
+        e = ends[ends > s]
+        if e.size == 0:
+            continue
+        if e[0] - s > period / 2:
+            raise MeasureError(f"edge at {s:.4g} s takes more than half a period")
+        out.append(e[0] - s)
+    if not out:
+        raise MeasureError("no whole edge after t_from")
+    return np.array(out) * 1e12
+
+
+def edge_ps(t, vs, t_from: float, period: float) -> float:
+    """The slowest 10-90 % edge of the waveforms, both directions (ps)."""
+    if not vs:
+        raise MeasureError("no waveform to judge")
+    return max(float(edges_ps(t, v, t_from, r, period).max()) for v in vs for r in (True, False))
+
+
+def edge_match_pct(t, p, n, t_from: float, period: float) -> float:
+    """The two phases' edges against each other, each direction: the slower phase's slowest
+    edge over the faster phase's, less 1, in %; the worse direction."""
+    out = []
+    for rising in (True, False):
+        ep = float(edges_ps(t, p, t_from, rising, period).max())
+        en = float(edges_ps(t, n, t_from, rising, period).max())
+        out.append(100.0 * (max(ep, en) / min(ep, en) - 1.0))
+    return max(out)
+
+
 # ---------------------------------------------------------------- decks
 def pwl_clock(vdd: float, t_start: float, n: int, period: float, edge: float, invert=False) -> str:
     lo, hi = (vdd, 0.0) if invert else (0.0, vdd)
@@ -190,63 +258,74 @@ def channel_text() -> tuple[str, str]:
     return "", "RCH cne cfe 0.001   ; no channel file: pads joined directly"
 
 
+def lane_clock_loads(ck: str, ckp: str, ckn: str, vdd_split: str, vdd_node: str,
+                     tag: str = "") -> str:
+    """This lane's splitter and the clock pins behind it: slicers (inputs held: IN 0.40 V,
+    VREF 0.30 V, trim code 16, CAL 0), rx_des and the routes as in lane/lane.spice."""
+    return "\n".join([
+        f"XSPL{tag} {ck} {ckp} {ckn} {vdd_split} VSS clk_split",
+        f"XSLA{tag} din vref {ckp} VSS VSS VSS VSS VSS {vdd_node} qe{tag} qeb{tag} {vdd_node} VSS rx_slicer",
+        f"XSLB{tag} din vref {ckn} VSS VSS VSS VSS VSS {vdd_node} qo{tag} qob{tag} {vdd_node} VSS rx_slicer",
+        f"XDES{tag} qe{tag} qo{tag} {ckp} {ckn} " + " ".join(f"d{i}{tag}" for i in range(8))
+        + f" wclk{tag} {vdd_node} VSS rx_des",
+        f"CCK{tag} {ck} 0 4f\nCCKP{tag} {ckp} 0 24f\nCCKN{tag} {ckn} 0 24f",
+        f"CQE{tag} qe{tag} 0 6f\nCQO{tag} qo{tag} 0 6f",
+        *[f"CD{i}{tag} d{i}{tag} 0 10f" for i in range(8)], f"CWCLK{tag} wclk{tag} 0 10f"])
+
+
 def main_deck(vdd: float) -> str:
     ch_text, ch_inst = channel_text()
     return "\n".join([
-        "* clkrx bench: forwarded clock -> io_pad -> chan1 -> io_pad + rx_term -> clk_rx -> loads",
+        "* clkrx bench: forwarded clock -> io_pad -> chan1 -> io_pad + rx_term -> clk_rx -> bus",
+        "* -> clk_split -> slicers and rx_des",
         spice.header_text(),
         spice.netlist_text(CELLS),
         (ROOT / "lane" / "clkload.spice").read_text(),
         ch_text,
         "VDDK vddk 0 {vdd}       ; clk_rx supply alone (energy)",
+        "VDDS vdds 0 {vdd}       ; this lane's splitter alone (energy)",
         "VDDR vddr 0 {vdd}       ; pads, slicers, rx_des, fan-out",
         "VSS VSS 0 0",
-        f"VCK src 0 {pwl_clock(vdd, T_START, N_CYC, T, EDGE)}",
+        f"VCK src 0 {clockpath.source_text(vdd, T_START, N_CYC, T)}",
         "RCK src cpn 50          ; bench source impedance",
         "XPN cpn cne vddr VSS io_pad",
         ch_inst,
         "XPF cfe cin vddr VSS io_pad",
         "XTERM cin vddr VSS rx_term",
-        "XCKRX cin ckp ckn vddk VSS clk_rx",
-        "XFAN ckp ckn vddr VSS clk_fanout15",
-        "* this lane's slicers (inputs held: IN 0.40 V, VREF 0.30 V, trim code 16, CAL 0)",
+        "XCKRX cin ck vddk VSS clk_rx",
+        "XFAN ck vddr VSS clk_fanout15",
         "VIN din 0 0.40\nVREF vref 0 0.30",
-        "XSLA din vref ckp VSS VSS VSS VSS VSS vddr qe qeb vddr VSS rx_slicer",
-        "XSLB din vref ckn VSS VSS VSS VSS VSS vddr qo qob vddr VSS rx_slicer",
-        "XDES qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vddr VSS rx_des",
         "* route as in lane/lane.spice (bench parts)",
-        "CCKP ckp 0 24f\nCCKN ckn 0 24f\nCCIN cin 0 10f\nCQE qe 0 6f\nCQO qo 0 6f",
-        *[f"CD{i} d{i} 0 10f" for i in range(8)], "CWCLK wclk 0 10f",
+        lane_clock_loads("ck", "ckp", "ckn", "vdds", "vddr"),
+        "CCIN cin 0 10f",
         "* 1 pS from every node to ground: at ss, 1.14 V and -40 C the operating point failed every",
         "* stepping without it",
         ".options rshunt=1e12",
         ".control",
         f"tran 1p {T_START + N_CYC * T:.6e} 0 5p",
-        "wrdata clkrx.txt v(cin) v(ckp) v(ckn) i(VDDK)",
+        "wrdata clkrx.txt v(cin) v(ck) v(ckp) v(ckn) i(VDDK) i(VDDS)",
         ".endc", ".end", ""])
 
 
 def load_deck(vdd: float) -> str:
-    """One lane's real clock pins against 1/15 of clk_fanout15, both from 50 ohm, 40 ps edges."""
+    """One lane's real splitter input (with its clock pins behind it) against 1/15 of
+    clk_fanout15, both from 50 ohm, 40 ps edges."""
     n = 5
     return "\n".join([
-        "* clkrx bench, load check: one lane's clock pins against clk_fanout15",
+        "* clkrx bench, load check: one lane's splitter input against clk_fanout15",
         spice.header_text(),
         spice.netlist_text(CELLS),
         (ROOT / "lane" / "clkload.spice").read_text(),
         "VDD vdd 0 {vdd}\nVSS VSS 0 0",
-        f"VPL spl 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12)}\nRPL spl pl 50",
-        f"VNL snl 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12, invert=True)}\nRNL snl nl 50",
-        f"VPF spf 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12)}\nRPF spf pf 50",
-        f"VNF snf 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12, invert=True)}\nRNF snf nf 50",
+        f"VCL scl 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12)}\nRCL scl cl 50",
+        f"VCF scf 0 {pwl_clock(vdd, 1e-9, n, T, 40e-12)}\nRCF scf cf 50",
         "VIN din 0 0.40\nVREF vref 0 0.30",
-        "XSLA din vref pl VSS VSS VSS VSS VSS vdd qe qeb vdd VSS rx_slicer",
-        "XSLB din vref nl VSS VSS VSS VSS VSS vdd qo qob vdd VSS rx_slicer",
-        "XDES qe qo pl nl d0 d1 d2 d3 d4 d5 d6 d7 wclk vdd VSS rx_des",
-        "XFAN pf nf vdd VSS clk_fanout15",
+        lane_clock_loads("cl", "ckp", "ckn", "vdd", "vdd"),
+        f"CBUS cl 0 {BUS_SHARE:.4g}   ; a fifteenth of the bus route, which clk_fanout15 carries",
+        "XFAN cf vdd VSS clk_fanout15",
         ".control",
         f"tran 1p {1e-9 + n * T:.6e} 0 5p",
-        "wrdata load.txt i(VPL) i(VPF)",
+        "wrdata load.txt i(VCL) i(VCF)",
         ".endc", ".end", ""])
 
 
@@ -257,6 +336,7 @@ def measure_main(w: dict, vdd: float) -> dict:
     dp = duty_err_pct(t, w["ckp"], lvl, t_last)
     dn = duty_err_pct(t, w["ckn"], lvl, t_last)
     dr, df = delay_ps(t, w["cin"], w["ckp"], lvl, t_last, T)
+    sr, sf = delay_ps(t, w["ck"], w["ckp"], lvl, t_last, T)
     rp = crossings(t, w["ckp"], lvl, True)
     rp = rp[rp >= t_last]
     m = t >= t_last
@@ -267,11 +347,19 @@ def measure_main(w: dict, vdd: float) -> dict:
         "skew_ps": skew_ps(t, w["ckp"], w["ckn"], lvl, t_last, T),
         "skew_rise_ps": skew_ps(t, w["ckp"], w["ckn"], lvl, t_last, T, (True,)),
         "skew_fall_ps": skew_ps(t, w["ckp"], w["ckn"], lvl, t_last, T, (False,)),
+        "rail_gap_pct": rail_gap_pct(t, [w["ckp"], w["ckn"]], vdd, t_last, T),
+        "edge_ps": edge_ps(t, [w["ckp"], w["ckn"]], t_last, T),
+        "edge_ckp_ps": edge_ps(t, [w["ckp"]], t_last, T),
+        "edge_ckn_ps": edge_ps(t, [w["ckn"]], t_last, T),
+        "edge_bus_ps": edge_ps(t, [w["ck"]], t_last, T),
+        "edge_match_pct": edge_match_pct(t, w["ckp"], w["ckn"], t_last, T),
         "delay_ps": 0.5 * (dr + df),
         "delay_rise_ps": dr,
         "delay_fall_ps": df,
+        "split_delay_ps": 0.5 * (sr + sf),
         "settle_ns": settle_ns(t, w["ckp"], lvl, T_START),
         "pj_per_cycle": energy_per_cycle_pj(t, w["i"], vdd, rp[0], 3, T),
+        "split_pj_per_bit": energy_per_cycle_pj(t, w["isplit"], vdd, rp[0], 3, T) / 2,
         "in_swing_mv": 1e3 * float(w["cin"][m].max() - w["cin"][m].min()),
     }
 
@@ -291,12 +379,12 @@ def plot(w: dict, vdd: float, path: Path) -> None:
     a = T_START + (N_CYC - 3) * T
     m = (t >= a) & (t <= a + 2 * T)
     fig, ax = plt.subplots(figsize=(5, 2.8), dpi=80)
-    for k, lab in (("cin", "IN (far-end pad)"), ("ckp", "CKP"), ("ckn", "CKN")):
+    for k, lab in (("cin", "IN (far-end pad)"), ("ck", "CK (bus)"), ("ckp", "CKP"), ("ckn", "CKN")):
         ax.plot((t[m] - a) * 1e9, w[k][m], label=lab)
     ax.axhline(vdd / 2, color="0.7", lw=0.8)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title(f"clk_rx, {spice.corner_name()}: settled periods")
+    ax.set_title(f"clk_rx and clk_split, {spice.corner_name()}: settled periods")
     ax.legend(fontsize=7, loc="right")
     fig.tight_layout()
     fig.savefig(path)
@@ -308,7 +396,7 @@ def main(argv: list[str]) -> int:
     try:
         d1 = spice.run_dir("clkrx")
         spice.run(main_deck(vdd), d1, name="clkrx")
-        w = spice.read_wrdata(d1 / "clkrx.txt", ["cin", "ckp", "ckn", "i"])
+        w = spice.read_wrdata(d1 / "clkrx.txt", ["cin", "ck", "ckp", "ckn", "i", "isplit"])
         figs = measure_main(w, vdd)
         d2 = spice.run_dir("clkrx_load")
         spice.run(load_deck(vdd), d2, name="load")

@@ -54,7 +54,7 @@ TRIM = 16               # offset binary: code 16 adds no trim
 TMAX = 50e-12           # largest time step and tolerances as the lane deck (benches/lane.py): against
 TSTEP = 2.5e-12         # 5 ps steps, edges of CKP and of the data at the slicer both move ~22 ps
                         # later, their difference by 4 ps at most; a run costs half
-CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "clk_rx", "rx_slicer",
+CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "clk_rx", "clk_split", "rx_slicer",
          "rx_vref", "rx_des"]
 VECS = ["v(ckp)", "v(ckn)", "v(qe)", "v(qo)", "v(din)", "v(vref)"]
 
@@ -294,8 +294,9 @@ def deck(d: float, corner: str, bits: list[int], tstop: float) -> str:
          "XCH1 ctxpad crxpad 0 chan1",
          "XCRPAD crxpad cin vdd VSS io_pad",
          "XCTERM cin vdd VSS rx_term",
-         "XCKRX cin ckp ckn vdd VSS clk_rx",
-         "XFAN ckp ckn vdd VSS clk_fanout15   ; the bus's other 15 lanes on this clock",
+         "XCKRX cin ck vdd VSS clk_rx",
+         "XFAN ck vdd VSS clk_fanout15        ; the bus's other 15 lanes' splitters on this clock",
+         "XSPL ck ckp ckn vdd VSS clk_split   ; this lane's phase splitter",
          "* ---- wire loads between the blocks (estimates of lane/lane.spice, 0.2 fF/um)",
          "XWCK ck800 VSS cparasitic c=24f   ; CK800 along the TX column, ~120 um",
          "XWCKB ck800b VSS cparasitic c=24f ; ~120 um",
@@ -321,8 +322,9 @@ def deck(d: float, corner: str, bits: list[int], tstop: float) -> str:
          "XWQO qo VSS cparasitic c=6f       ; slicer 1 -> rx_des, ~30 um",
          "XWQEB qeb VSS cparasitic c=1f     ; unused complement, local",
          "XWQOB qob VSS cparasitic c=1f     ; unused complement, local",
-         "XWCKP ckp VSS cparasitic c=24f    ; clk_rx -> slicer 0 and rx_des, ~120 um",
-         "XWCKN ckn VSS cparasitic c=24f    ; clk_rx -> slicer 1 and rx_des, ~120 um",
+         "XWCK ck VSS cparasitic c=4f       ; bus tap -> clk_split, ~20 um",
+         "XWCKP ckp VSS cparasitic c=24f    ; clk_split -> slicer 0 and rx_des, ~120 um",
+         "XWCKN ckn VSS cparasitic c=24f    ; clk_split -> slicer 1 and rx_des, ~120 um",
          "XWCIN cin VSS cparasitic c=10f    ; clock pad strap -> termination and clk_rx, ~50 um",
          *[f"XWD{k} dout{k} VSS cparasitic c=10f ; word to the RX logic, ~50 um" for k in range(8)],
          "XWWCLK wclk VSS cparasitic c=10f  ; ~50 um",

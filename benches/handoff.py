@@ -12,7 +12,7 @@ from huixt import spice  # noqa: E402
 from clkrx import (T, MeasureError, crossings, pwl_clock, channel_text,  # noqa: E402
                    energy_per_cycle_pj, _check)
 
-CELLS = ["rx_slicer", "clk_rx", "rx_des", "rx_term", "io_pad"]
+CELLS = ["rx_slicer", "clk_rx", "clk_split", "rx_des", "rx_term", "io_pad"]
 T_START = 2e-9           # first rising edge of the bench clock
 N_CYC = 30               # clock periods after the start: 60 bits
 DATA_DELAY = 150e-12     # clock-source edge to the slicer's decision: chan1 + clk_rx at typ
@@ -191,8 +191,9 @@ def handoff_deck(vdd: float, bits, small) -> str:
         ch_inst,
         "XPF cfe cin vdd VSS io_pad",
         "XCTERM cin vdd VSS rx_term",
-        "XCKRX cin ckp ckn vdd VSS clk_rx",
-        "XFAN ckp ckn vdd VSS clk_fanout15",
+        "XCKRX cin ck vdd VSS clk_rx",
+        "XFAN ck vdd VSS clk_fanout15",
+        "XSPL ck ckp ckn vdd VSS clk_split",
         f"VD sd 0 {data_pwl(vdd, bits, small, t_first, T / 2)}",
         "RD sd dpn 50",
         "XPD dpn din vdd VSS io_pad",
@@ -206,7 +207,7 @@ def handoff_deck(vdd: float, bits, small) -> str:
         "VDDD vddd 0 {vdd}       ; rx_des supply alone (energy)",
         "XDES qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vddd VSS rx_des",
         "* route as in lane/lane.spice (bench parts)",
-        "CCKP ckp 0 24f\nCCKN ckn 0 24f\nCCIN cin 0 10f\nCDIN din 0 16f\nCQE qe 0 6f\nCQO qo 0 6f",
+        "CCK ck 0 4f\nCCKP ckp 0 24f\nCCKN ckn 0 24f\nCCIN cin 0 10f\nCDIN din 0 16f\nCQE qe 0 6f\nCQO qo 0 6f",
         "CQEB qeb 0 1f\nCQOB qob 0 1f",
         *[f"CD{i} d{i} 0 10f" for i in range(8)], "CWCLK wclk 0 10f",
         ".control",

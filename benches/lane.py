@@ -62,7 +62,7 @@ CODE_RANGE = {"vref_code": 128, "trim0": 32, "trim1": 32, "xt_sgn": 2, "xt_mag":
 SEED_V, SEED_L, SEED_R = prbs.SEED_VICTIM, prbs.SEED_AGGR_L, prbs.SEED_AGGR_R
 
 CELLS = ["tx_ser8to2", "tx_xtd", "tx_final", "tx_pdrv", "tx_driver", "io_pad",
-         "rx_term", "rx_vref", "rx_slicer", "rx_des", "clk_rx"]
+         "rx_term", "rx_vref", "rx_slicer", "rx_des", "clk_rx", "clk_split"]
 PARTS = {"clk_fanout15": ROOT / "lane" / "clkload.spice",
          "chan3": ROOT / "channel" / "chan3.spice",
          "chan1": ROOT / "channel" / "chan1.spice"}

@@ -6,12 +6,13 @@
 *   lane__ctx  clock TX:  tx_final (DE tied high, DO tied low, pushes tied low) -> tx_pdrv (code
 *              off) -> tx_driver -> io_pad -> CTXPAD; clocked by CKC/CKCB, the forwarded phase
 *   lane__rx   RX: RXPAD -> io_pad -> rx_term, two rx_slicer (VREF from rx_vref) -> rx_des;
-*              CRXPAD -> io_pad -> rx_term, clk_rx -> CKP/CKN (with clk_fanout15 for the other
-*              lanes of the bus) -> slicers and rx_des
+*              CRXPAD -> io_pad -> rx_term, clk_rx -> CK (the bus, with clk_fanout15 for the other
+*              lanes' splitters) -> this lane's clk_split -> CKP/CKN -> slicers and rx_des
 *
-* Supplies: VDDL feeds the victim lane (TX, RX data path, Vref); VDDC feeds the clock lane (its
-* tx_final copy, tx_pdrv, tx_driver, both clock-line pads and terminations, clk_rx and the clock
-* fan-out load), so a bench measures the clock lane apart and shares it over 16 lanes.
+* Supplies: VDDL feeds the victim lane (TX, RX data path with its own clk_split, Vref); VDDC feeds
+* the clock lane (its tx_final copy, tx_pdrv, tx_driver, both clock-line pads and terminations,
+* clk_rx and the clock fan-out load), so a bench measures the clock lane apart and shares it over
+* 16 lanes.
 * Codes are ports, driven by the bench or the logic: XM3..XM0 (crosstalk magnitude), SGN (its
 * sign), PDEN (pull-down pushes), VC6..VC0 (Vref), TA4..TA0 / TB4..TB0 (slicer 0 / 1 trim),
 * CALA / CALB (slicer 0 / 1 calibration). Tie-offs go straight to the rails.
@@ -146,8 +147,9 @@ XDES qe qo ckp ckn DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 WCLK VDD VSS 
 * forwarded clock
 XCPAD CPAD cin VDDC VSS io_pad
 XCTERM cin VDDC VSS rx_term
-XCKRX cin ckp ckn VDDC VSS clk_rx
-XFAN ckp ckn VDDC VSS clk_fanout15                          ; the bus's other 15 lanes on this clock
+XCKRX cin ck VDDC VSS clk_rx
+XFAN ck VDDC VSS clk_fanout15                               ; the bus's other 15 lanes' splitters on this clock
+XSPL ck ckp ckn VDD VSS clk_split                           ; this lane's phase splitter, on the lane's supply
 * wire loads
 XCIN din VSS cparasitic c=16f       ; pad strap -> termination and both slicer inputs, ~80 um
 XCVREF vref VSS cparasitic c=12f   ; ladder -> both slicers, ~60 um
@@ -155,8 +157,9 @@ XCQE qe VSS cparasitic c=6f        ; slicer 0 -> deserialiser, ~30 um
 XCQO qo VSS cparasitic c=6f        ; slicer 1 -> deserialiser, ~30 um
 XCQEB qeb VSS cparasitic c=1f      ; unused complement, local
 XCQOB qob VSS cparasitic c=1f      ; unused complement, local
-XCCKP ckp VSS cparasitic c=24f     ; clock receiver -> slicer 0 and deserialiser, ~120 um
-XCCKN ckn VSS cparasitic c=24f     ; clock receiver -> slicer 1 and deserialiser, ~120 um, matched
+XCCK ck VSS cparasitic c=4f        ; bus tap -> splitter, ~20 um
+XCCKP ckp VSS cparasitic c=24f     ; splitter -> slicer 0 and deserialiser, ~120 um
+XCCKN ckn VSS cparasitic c=24f     ; splitter -> slicer 1 and deserialiser, ~120 um, matched
 XCCIN cin VSS cparasitic c=10f     ; clock pad strap -> termination and receiver, ~50 um
 XCD0 DOUT0 VSS cparasitic c=10f    ; word to the RX logic, ~50 um
 XCD1 DOUT1 VSS cparasitic c=10f    ; ~50 um

@@ -131,6 +131,85 @@ def test_charge_per_edge():
     assert q[0] == pytest.approx(100e-15, rel=0.01) and abs(q[1]) < 1e-18
 
 
+def edged(t, n, rise, fall, lo=0.0, hi=1.2):
+    """A clock of n periods from 1 ns with linear edges: rise and fall 0-100 % in seconds."""
+    v = np.full_like(t, lo)
+    for k in range(n):
+        a = 1e-9 + k * P
+        b = a + P / 2
+        up = (t >= a - rise / 2) & (t < b - fall / 2)
+        v[up] = np.clip(lo + (hi - lo) * (t[up] - (a - rise / 2)) / rise, lo, hi)
+        dn = (t >= b - fall / 2) & (t < a + P - rise / 2)
+        v[dn] = np.clip(hi - (hi - lo) * (t[dn] - (b - fall / 2)) / fall, lo, hi)
+    return v
+
+
+def test_edges_known_not_swapped():
+    t = np.arange(0, 7e-9, DT)
+    v = edged(t, 5, 50e-12, 25e-12)
+    assert clkrx.edges_ps(t, v, 0.9e-9, True, P) == pytest.approx([40.0] * 5, abs=0.2)
+    assert clkrx.edges_ps(t, v, 0.9e-9, False, P) == pytest.approx([20.0] * 5, abs=0.2)
+    # between the waveform's own levels: a 0.2 to 1.0 V swing gives the same times
+    w = edged(t, 5, 50e-12, 25e-12, lo=0.2, hi=1.0)
+    assert clkrx.edges_ps(t, w, 0.9e-9, True, P) == pytest.approx([40.0] * 5, abs=0.2)
+
+
+def test_edge_worst_either_order():
+    t = np.arange(0, 7e-9, DT)
+    a = edged(t, 5, 50e-12, 25e-12)           # slowest edge 40 ps (rise)
+    b = edged(t, 5, 30e-12, 100e-12)          # slowest edge 80 ps (fall)
+    assert clkrx.edge_ps(t, [a, b], 0.9e-9, P) == pytest.approx(80.0, abs=0.3)
+    assert clkrx.edge_ps(t, [b, a], 0.9e-9, P) == pytest.approx(80.0, abs=0.3)
+    assert clkrx.edge_ps(t, [a], 0.9e-9, P) == pytest.approx(40.0, abs=0.3)
+
+
+def test_edge_match_known_either_order():
+    t = np.arange(0, 7e-9, DT)
+    p = edged(t, 5, 50e-12, 40e-12)
+    n = edged(t, 5, 40e-12, 40e-12)           # rises 40 against 32 ps: 25 %; falls equal
+    assert clkrx.edge_match_pct(t, p, n, 0.9e-9, P) == pytest.approx(25.0, abs=0.5)
+    assert clkrx.edge_match_pct(t, n, p, 0.9e-9, P) == pytest.approx(25.0, abs=0.5)
+    m = edged(t, 5, 40e-12, 80e-12)           # falls 64 against 32 ps: 100 %
+    assert clkrx.edge_match_pct(t, p, m, 0.9e-9, P) == pytest.approx(100.0, abs=1.0)
+
+
+def test_rail_gap_known_either_order():
+    t = np.arange(0, 7e-9, DT)
+    a = edged(t, 5, 40e-12, 40e-12, lo=0.03, hi=1.14)     # 60 mV under VDD: 5 %
+    b = edged(t, 5, 40e-12, 40e-12, lo=0.09, hi=1.2)      # 90 mV over VSS: 7.5 %
+    assert clkrx.rail_gap_pct(t, [a], 1.2, 0.9e-9, P) == pytest.approx(5.0, abs=0.01)
+    assert clkrx.rail_gap_pct(t, [a, b], 1.2, 0.9e-9, P) == pytest.approx(7.5, abs=0.01)
+    assert clkrx.rail_gap_pct(t, [b, a], 1.2, 0.9e-9, P) == pytest.approx(7.5, abs=0.01)
+    c = edged(t, 5, 40e-12, 40e-12, lo=-0.02, hi=1.22)    # past both rails: 0
+    assert clkrx.rail_gap_pct(t, [c], 1.2, 0.9e-9, P) == 0.0
+
+
+def test_rail_gap_one_short_period():
+    t = np.arange(0, 7e-9, DT)
+    v = edged(t, 5, 40e-12, 40e-12)
+    m = (t > 1e-9 + 2 * P) & (t < 1e-9 + 3 * P)
+    v[m] = np.minimum(v[m], 1.08)                          # one period peaks 120 mV short: 10 %
+    assert clkrx.rail_gap_pct(t, [v], 1.2, 0.9e-9, P) == pytest.approx(10.0, abs=0.01)
+
+
+def test_edges_and_gap_garbled_fail():
+    t = np.arange(0, 7e-9, DT)
+    with pytest.raises(MeasureError):                       # no swing: no edges
+        clkrx.edges_ps(t, np.full_like(t, 0.6), 0.9e-9, True, P)
+    with pytest.raises(MeasureError):
+        clkrx.edge_ps(t, [], 0.9e-9, P)
+    with pytest.raises(MeasureError):
+        clkrx.rail_gap_pct(t, [], 1.2, 0.9e-9, P)
+    v = edged(t, 5, 40e-12, 40e-12)
+    v[3000] = np.nan
+    with pytest.raises(MeasureError):
+        clkrx.rail_gap_pct(t, [v], 1.2, 0.9e-9, P)
+    with pytest.raises(MeasureError):
+        clkrx.edge_match_pct(t, v, edged(t, 5, 40e-12, 40e-12), 0.9e-9, P)
+    with pytest.raises(MeasureError):                       # no whole period after t_from
+        clkrx.rail_gap_pct(t, [edged(t, 5, 40e-12, 40e-12)], 1.2, 6.5e-9, P)
+
+
 @pytest.mark.parametrize("bad", ["nan", "short", "length", "time"])
 def test_garbled_waveforms_fail(bad):
     t = np.arange(0, 6e-9, DT)
