@@ -322,7 +322,7 @@ def deck(d: float, corner: str, bits: list[int], tstop: float) -> str:
          "XWQO qo VSS cparasitic c=6f       ; slicer 1 -> rx_des, ~30 um",
          "XWQEB qeb VSS cparasitic c=1f     ; unused complement, local",
          "XWQOB qob VSS cparasitic c=1f     ; unused complement, local",
-         "XWCK ck VSS cparasitic c=4f       ; bus tap -> clk_split, ~20 um",
+         "XWBUS ck VSS cparasitic c=4f      ; bus tap -> clk_split, ~20 um",
          "XWCKP ckp VSS cparasitic c=24f    ; clk_split -> slicer 0 and rx_des, ~120 um",
          "XWCKN ckn VSS cparasitic c=24f    ; clk_split -> slicer 1 and rx_des, ~120 um",
          "XWCIN cin VSS cparasitic c=10f    ; clock pad strap -> termination and clk_rx, ~50 um",

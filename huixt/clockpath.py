@@ -8,16 +8,18 @@ CELLS = ["io_pad", "rx_term", "clk_rx", "clk_split"]
 EDGE = 60e-12           # bench clock edges, 0 to 100 %, as the clkrx bench
 RSRC = 50.0
 
-# Source edge to the falling CKP or CKN edge at the slicer pins, settled (the clock_path deck with
-# two slicers, schematic). A bench places its instants with it; it reads the real edges from its
-# waveforms.
-DELAY = {"typ": 215e-12, "slow": 295e-12, "fast": 160e-12}
+# Source edge to the falling CKP or CKN edge at the slicer pins, settled: the clock_path deck with
+# two slicers (schematic) and the rx_des pins. A bench places its instants with it and reads the
+# real edges from its waveforms. The first falling edges come 15 to 20 ps early, the third within
+# 3 ps.
+DELAY = {"typ": 243e-12, "slow": 316e-12, "fast": 191e-12}
 
 
 def source_text(vdd: float, t_first: float, periods: int, period: float) -> str:
     """The bench clock: at VDD / 2 until its first rising edge (50 % at t_first), then
     `periods` whole periods, low after the last. Resting at the mean level starts clk_rx's
-    coupling capacitor near its settled charge."""
+    coupling capacitor near its settled charge: the path settles in two periods, not in the
+    4 ns that a source resting low takes."""
     if periods < 1 or t_first < EDGE:
         raise ValueError("the clock needs a period or more and its first edge after t = EDGE")
     half = EDGE / 2
