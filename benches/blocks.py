@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from channel import rlgc  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
-from huixt import spice  # noqa: E402
+from huixt import clockpath, spice  # noqa: E402
 
 # TIME BASE
 T = 1250e-12            # CK800 period
@@ -45,6 +45,7 @@ EDGE_BEFORE = 500e-12   # edge window around the mean latency; every edge has tw
 EDGE_AFTER = 1000e-12   # before and after it
 
 # SLICER RUNS
+SLICER_START = 2 * T    # the slots' time origin: the clock path's source starts a period before it
 PAIR_MV = 12.0          # the two inputs of a threshold pair: predicted threshold +- this
 READ_MV = 60.0          # a pair is read once its imbalances stand this far apart
 TRACE_SPAN = 0.5e-9
@@ -66,7 +67,7 @@ CLOCK_KEEP = 100e-12    # IN edges stay this far from every sampling instant: th
                         # termination (~8 ps) and the aperture settle well inside it
 
 CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "rx_vref", "rx_slicer",
-         "rx_des", "clk_rx"]
+         "rx_des", "clk_rx", "clk_split"]
 JOBS = 2
 
 
@@ -373,17 +374,19 @@ class Bench:
     # SLICERS WITH A STIFF VREF
 
     def slicer_run(self, name: str, vref: float, gain: float, slots: list[dict]) -> dict:
-        """Both slicers on one IN, slicer 0 deciding at (j + 1/2) T and slicer 1 at (j + 1) T
-        for slot j. A slot sets the trim code and IN - VREF (x, V) or a step of IN - VREF
-        from low to high at `step` after the clock edge. Trims change early in each slicer's
-        own reset, IN a little before each decision."""
+        """Both slicers on one IN, clocked through the lane's clock path (huixt/clockpath.py),
+        slicer 0 deciding on CKP near SLICER_START + (j + 1/2) T and slicer 1 on CKN near
+        SLICER_START + (j + 1) T for slot j. A slot sets the trim code and IN - VREF (x, V) or a
+        step of IN - VREF from low to high at `step` after the clock edge. Trims change early in
+        each slicer's own reset, IN a little before each decision; every figure is taken from
+        the clock edges in the waveforms."""
         vdd = self.vdd
         n = len(slots)
-        tstop = (n + 1) * T + 0.2e-9
+        tstop = SLICER_START + (n + 1) * T + 0.2e-9
         in_changes, trims = [], {0: [], 1: []}
         for j, slot in enumerate(slots):
             for k in (0, 1):
-                tf = (j + 0.5 + 0.5 * k) * T
+                tf = SLICER_START + (j + 0.5 + 0.5 * k) * T
                 trims[k].append((tf - UI + TRIM_LEAD, slot["code"]))
                 if "step" in slot:
                     lo, hi, ts = slot["low"], slot["high"], slot["step"]
@@ -393,10 +396,9 @@ class Bench:
         volts = [(t, (vref + x) / gain) for t, x in in_changes]
         d = self.head(f"slicers at VREF {vref * 1e3:.1f} mV, {name}")
         d += f"VDD vdd 0 {vdd}\n"
-        d += source("ck", "ck", pwl(vdd, [(c, v) for k in range(n + 1) for c, v in
-                                          (((k + 0.5) * T, 0.0), ((k + 1) * T, vdd))]))
-        d += source("ckb", "ckb", pwl(0.0, [(c, v) for k in range(n + 1) for c, v in
-                                            (((k + 0.5) * T, vdd), ((k + 1) * T, 0.0))]))
+        # source periods from one before SLICER_START: CKN falls DELAY after each rising edge
+        delay = clockpath.DELAY.get(self.corner, clockpath.DELAY["typ"])
+        d += clockpath.clock_path(vdd, SLICER_START - T - delay, n + 2)
         d += source("in", "pad", pwl(volts[0][1], volts[1:]))
         d += static("vr", "vref", vref)
         d += "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"
@@ -405,23 +407,23 @@ class Bench:
             for b in range(5):
                 ch = [(t, vdd * ((c >> b) & 1)) for t, c in trims[k][1:]]
                 d += source(f"{prefix}{b}", f"{prefix}{b}", pwl(vdd * ((first >> b) & 1), ch))
-        d += ("XS0 din vref ck 0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
-              "XS1 din vref ckb 0 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n"
+        d += ("XS0 din vref ckp 0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
+              "XS1 din vref ckn 0 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n"
               "XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n")
         d += des_input_loads(["q0", "qb0", "q1", "qb1"])
-        vecs = ["v(din)", "v(vref)", "v(ck)", "v(ckb)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
+        vecs = ["v(din)", "v(vref)", "v(ckp)", "v(ckn)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
                 "v(xs1.on)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
-        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12)
+        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True)
         folder, _ = self.run(d, name)
         w = read(folder, name, vecs)
         t = w["time"]
         x_wave = w["v(din)"] - w["v(vref)"]
         out = {0: [], 1: []}
-        for k, ck, op, on in ((0, "v(ck)", "v(xs0.op)", "v(xs0.on)"),
-                              (1, "v(ckb)", "v(xs1.op)", "v(xs1.on)")):
+        for k, ck, op, on in ((0, "v(ckp)", "v(xs0.op)", "v(xs0.on)"),
+                              (1, "v(ckn)", "v(xs1.op)", "v(xs1.on)")):
             diff = w[op] - w[on]
             for j, slot in enumerate(slots):
-                nominal = (j + 0.5 + 0.5 * k) * T
+                nominal = SLICER_START + (j + 0.5 + 0.5 * k) * T
                 tf = bm.first_crossing(t, w[ck], 0.5 * vdd, -1, nominal - 0.1e-9, nominal + 0.1e-9,
                                        f"{name} slicer {k} clock")
                 rec = {"tf": tf, "x": float(bm.value_at(t, x_wave, tf - X_BEFORE)[0]),
@@ -541,9 +543,9 @@ class Bench:
         shift = QUARTER - CLK_SHIFT_CONST
         tstop = CLOCK_STOP
         # IN edges half a UI from where the instants are expected: the clock line falls a UI
-        # before the data path's latency after its copy's rising edge, then the line, clk_rx
-        # and the aperture add about 190 ps
-        expect = shift + latency - UI + 190e-12
+        # before the data path's latency after its copy's rising edge, then the line, clk_rx,
+        # clk_split and the aperture add about 270 ps
+        expect = shift + latency - UI + 270e-12
         in_phase = (expect + 0.5 * UI + in_shift) % UI
         n_bits = int((tstop - in_phase) / UI)
         pattern = [1 if (n % 4) in (0, 1) else 0 for n in range(n_bits)]
@@ -562,7 +564,8 @@ class Bench:
               " cgnr0 cgnr1 cgnr2 cgnr3 cout vddc 0 tx_driver\n"
               "XCPAD ctxpad cout vddc 0 io_pad\nXCH1 ctxpad crxpad 0 chan1\n"
               "XCRPAD crxpad cin vddc 0 io_pad\nXCTERM cin vddc 0 rx_term\n"
-              "XCKRX cin ckp ckn vddc 0 clk_rx\nXFAN ckp ckn vddc 0 clk_fanout15\n"
+              "XCKRX cin ck vddc 0 clk_rx\nXFAN ck vddc 0 clk_fanout15\n"
+              "XSPL ck ckp ckn vdd 0 clk_split\n"
               "XRPAD rxpad din vdd 0 io_pad\nXTERM din vdd 0 rx_term\n"
               "XVREF vc0 vc1 vc2 vc3 vc4 vc5 vc6 vref vdd 0 rx_vref\n"
               "XS0 din vref ckp 0 0 0 0 0 vdd qe qeb vdd 0 rx_slicer\n"
@@ -620,7 +623,7 @@ def tx_wires(gnd: str) -> str:
 
 def clock_wires() -> str:
     loads = [("ckc", 16), ("ckcb", 16), ("cd", 4), ("cgm", 6), ("cout", 8), ("din", 16),
-             ("vref", 12), ("qe", 6), ("qo", 6), ("qeb", 1), ("qob", 1), ("ckp", 24),
+             ("vref", 12), ("qe", 6), ("qo", 6), ("qeb", 1), ("qob", 1), ("ck", 4), ("ckp", 24),
              ("ckn", 24), ("cin", 10), ("wclk", 10)] + [(f"dout{k}", 10) for k in range(8)] + \
             [(n, 1) for n in ("cpul", "cpur", "cpdl", "cpdr")] + \
             [(f"cg{p}{h}{i}", 1) for p in "pn" for h in "lr" for i in range(4)] + \

@@ -8,18 +8,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from huixt import spice  # noqa: E402
+from huixt import clockpath, spice  # noqa: E402
 from clkrx import (T, MeasureError, crossings, pwl_clock, channel_text,  # noqa: E402
                    energy_per_cycle_pj, _check)
 
 CELLS = ["rx_slicer", "clk_rx", "clk_split", "rx_des", "rx_term", "io_pad"]
 T_START = 2e-9           # first rising edge of the bench clock
 N_CYC = 30               # clock periods after the start: 60 bits
-DATA_DELAY = 150e-12     # clock-source edge to the slicer's decision: chan1 + clk_rx at typ
+DATA_DELAY = clockpath.DELAY["typ"]     # clock-source edge to CKP falling at the slicers at typ
 VREF_SRC = 0.60          # VREF source into 50 ohm + rx_term: about 0.30 V
 SMALL = 0.04             # small bits: source VREF_SRC +- 40 mV, +- 20 mV at the slicer
 FIRST_WORD = 4           # words before this (divider and shifts filling) are not compared
-T_WIN = 0.2e-9           # window deck: first CKP rising edge
+T_WIN = 0.5e-9           # window deck: the clock source's first rising edge
+WIN_PERIODS = 3          # window deck: the capture is on the last CKP falling edge, the path settled
 
 
 # ---------------------------------------------------------------- measurements
@@ -109,20 +110,28 @@ def compare(rx: np.ndarray, sent: np.ndarray, min_bits: int = 16) -> tuple[int, 
 
 
 # ---------------------------------------------------------------- decks
+def window_capture() -> float:
+    """The planned capture instant of the window deck: its last CKP falling edge."""
+    return T_WIN + (WIN_PERIODS - 0.5) * T + clockpath.DELAY.get(spice.corner_name(),
+                                                                   clockpath.DELAY["typ"])
+
+
 def window_deck(vdd: float, s: float, setup: bool) -> str:
-    """rx_des alone; QE changes s before (set-up) or after (hold) the second CKP falling edge."""
-    tcap = T_WIN + T + T / 2
+    """rx_des alone, clocked through the lane's clock path; QE changes s before (set-up) or after
+    (hold) the planned capture edge."""
+    tcap = window_capture()
     tq = tcap - s if setup else tcap + s
     v0, v1 = (0.0, vdd) if setup else (vdd, 0.0)
     return "\n".join([
         "* handoff bench: rx_des capture window",
         spice.header_text(), spice.netlist_text(CELLS),
         "VDD vdd 0 {vdd}\nVSS VSS 0 0",
-        f"VP sp 0 {pwl_clock(vdd, T_WIN, 2, T, 40e-12)}\nRP sp ckp 50",
-        f"VN sn 0 {pwl_clock(vdd, T_WIN, 2, T, 40e-12, invert=True)}\nRN sn ckn 50",
+        clockpath.clock_path(vdd, T_WIN, WIN_PERIODS, T, des_pins=False),
         f"VQ sq 0 PWL(0 {v0} {tq - 20e-12:.6e} {v0} {tq + 20e-12:.6e} {v1})\nRQ sq qe 50",
         "VQO qo 0 0",
         "XD qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vdd VSS rx_des",
+        "* gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder",
+        ".options method=gear",
         ".control",
         f"tran 1p {tcap + T / 2:.6e} 0 10p",
         "wrdata win.txt v(xd.ec) v(ckp) v(qe)",
@@ -135,13 +144,14 @@ def window_point(vdd: float, s: float, setup: bool, folder: Path) -> tuple[bool,
     w = spice.read_wrdata(folder / "win.txt", ["ec", "ckp", "qe"])
     t = w["time"]
     fe = crossings(t, w["ckp"], vdd / 2, False)
-    if fe.size < 2:
-        raise MeasureError("window deck: missing CKP falling edges")
+    fe = fe[np.abs(fe - window_capture()) < T / 4]
+    if fe.size != 1:
+        raise MeasureError("window deck: no CKP falling edge at the planned capture")
     got_one = w["ec"][-1] > 0.8 * vdd          # mid-rail (still resolving) counts as a failure
     qx = crossings(t, w["qe"], vdd / 2, setup)
     if qx.size != 1:
         raise MeasureError("window deck: QE did not switch once")
-    s_pin = (fe[1] - qx[0]) if setup else (qx[0] - fe[1])
+    s_pin = (fe[0] - qx[0]) if setup else (qx[0] - fe[0])
     return bool(got_one), s_pin
 
 

@@ -5,9 +5,11 @@
     python3 benches/rxfront.py --plots FOLDER   (PNG plots from the last runs at the corner)
 
 Every figure is computed here from printed operating points or `wrdata` waveforms (no .meas).
-Bench sources: clocks, data and code pins are PWL sources through 50 ohm with 40 ps linear
-edges on the bench time base (CK800 period 1.25 ns, CK high = slicer reset first); IN comes
-from a 50 ohm source into io_pad with rx_term behind it, as at the far end of the line.
+Bench sources: data and code pins are PWL sources through 50 ohm with 40 ps linear edges on
+the bench time base (CK800 period 1.25 ns); IN comes from a 50 ohm source into io_pad with
+rx_term behind it, as at the far end of the line. The slicers take CKP and CKN from the lane's
+clock path with the 16-lane load (huixt/clockpath.py: bench clock, clock line, clk_rx,
+clk_split), CK high = slicer reset first.
 Q and QB of each slicer are loaded by an inverter (Wn 1 um / Wp 2 um) like rx_des's input.
 
 Runs (two ngspice at a time, one thread each):
@@ -21,15 +23,13 @@ Runs (two ngspice at a time, one thread each):
           63 -> 64 (every bit changes): the time after the code edge from which VREF stays
           within half a step of its dc value for that code, worst step:  vref_settle_ns
   lane    tran, rx_vref at the code nearest 0.3 V feeding two slicers clocked on opposite
-          phases (CK, CKB), IN = VREF +20 mV / -20 mV in alternate cycles (held through the
+          phases (CKP, CKN), IN = VREF +20 mV / -20 mV in alternate cycles (held through the
           decision), trim code 16:
-            resolve_ps     CK falling at 50 % to the first SR-latch output that reaches its
+            resolve_ps     CKP falling at 50 % to the first SR-latch output that reaches its
                            valid level (QB to 10 % for a one, Q to 10 % for a zero), worst of
                            both signs
-            q_valid_ps     CK falling at 50 % to Q itself valid (90 % for a one, 10 % for a
+            q_valid_ps     CKP falling at 50 % to Q itself valid (90 % for a one, 10 % for a
                            zero), worst of both signs: the clock-to-Q that rx_des captures
-            ck_cap_ff      charge through the CK source resistor over a CK edge / VDD, mean of
-                           rise and fall
             energy_fj      VDD energy of one slicer per decision (its own supply source)
             vref_ripple_mv peak-to-peak VREF over the decisions (kick-back of both slicers)
   trim    threshold search, VREF = 0.3 V from a bench source through 50 ohm, one slicer
@@ -68,12 +68,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from huixt import spice, wave  # noqa: E402
+from huixt import clockpath, spice, wave  # noqa: E402
 
 T_CK = 1.25e-9
 EDGE = 40e-12
 RSRC = 50.0
-CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
+CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
+START = 2 * T_CK        # cycle 0 of the clocked decks: the clock path's source starts a period before
 TRIM_CODES = [0, 1, 7, 8, 15, 16, 17, 23, 24, 31]
 STEP_PAIRS = [(0, 1), (7, 8), (15, 16), (16, 17), (23, 24)]
 WINDOW_MV = 90.0
@@ -264,16 +265,6 @@ def steps_pwl(t0_value, changes):
     return pts
 
 
-def clock_points(vdd, n, invert=False):
-    """CK of n periods: high (reset) in the first half of each period, falls at
-    (k + 1/2) T, rises at (k + 1) T. invert gives the complement."""
-    hi, lo = (0.0, vdd) if invert else (vdd, 0.0)
-    ch = []
-    for k in range(n):
-        ch += [((k + 0.5) * T_CK, lo), ((k + 1) * T_CK, hi)]
-    return steps_pwl(hi, ch)
-
-
 def code_bits(code, n):
     return [(code >> b) & 1 for b in range(n)]
 
@@ -369,18 +360,20 @@ wrdata settle.dat v(vref)
 """
 
 
-def slicer_env(vdd, term_ohm, levels, trim, ladder, n_extra=1, second=True):
-    """Common part of the clocked decks. levels: IN - VREF per cycle (V); the IN source
-    steps 0.1 ns after each cycle starts (during reset). trim: code per cycle. ladder:
-    (code, vref_dc) to use rx_vref, or None for a stiff VREF of VREF_TARGET through 50 ohm."""
+def slicer_env(vdd, term_ohm, levels, trim, ladder, n_extra=1, second=True, corner="typ"):
+    """Common part of the clocked decks, whose slicers take CKP and CKN from the lane's clock
+    path (huixt/clockpath.py), CKP falling near START + (k + 1/2) T in cycle k. levels: IN - VREF
+    per cycle (V); the IN source steps 0.12 ns after each cycle starts (during reset). trim: code
+    per cycle. ladder: (code, vref_dc) to use rx_vref, or None for a stiff VREF of VREF_TARGET
+    through 50 ohm."""
     n = len(levels) + n_extra
     vref_dc = ladder[1] if ladder else VREF_TARGET
     g = in_source_gain(term_ohm)
     vin = [(vref_dc + x) / g for x in levels]
-    ins = steps_pwl(vin[0], [(k * T_CK + 0.12e-9, v) for k, v in enumerate(vin) if k > 0])
+    ins = steps_pwl(vin[0], [(START + k * T_CK + 0.12e-9, v) for k, v in enumerate(vin) if k > 0])
+    delay = clockpath.DELAY.get(corner, clockpath.DELAY["typ"])
     parts = [f"VDD vdd 0 {{vdd}}\nVDDS0 vdds0 0 {{vdd}}\n",
-             pwl_text("CK", "ck", clock_points(vdd, n)),
-             pwl_text("CKB", "ckb", clock_points(vdd, n, invert=True)),
+             clockpath.clock_path(vdd, START - T_CK - delay, n + 1, T_CK),
              pwl_text("IN", "pad", ins),
              "XP pad in vdd 0 io_pad\nXT in vdd 0 rx_term\n",
              "VCAL cal 0 0\n"]
@@ -388,7 +381,7 @@ def slicer_env(vdd, term_ohm, levels, trim, ladder, n_extra=1, second=True):
         ch = []
         for k in range(1, len(trim)):
             if ((trim[k] >> b) & 1) != ((trim[k - 1] >> b) & 1):
-                ch.append((k * T_CK + 0.12e-9, vdd * ((trim[k] >> b) & 1)))
+                ch.append((START + k * T_CK + 0.12e-9, vdd * ((trim[k] >> b) & 1)))
         parts.append(pwl_text(f"T{b}", f"t{b}", steps_pwl(vdd * ((trim[0] >> b) & 1), ch)))
     if ladder:
         bits = code_bits(ladder[0], 7)
@@ -396,20 +389,21 @@ def slicer_env(vdd, term_ohm, levels, trim, ladder, n_extra=1, second=True):
         parts.append("XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n")
     else:
         parts.append(f"VVR vref_s 0 {VREF_TARGET}\nRVR vref_s vref {RSRC:g}\n")
-    parts.append("XS0 in vref ck cal t0 t1 t2 t3 t4 q0 qb0 vdds0 0 rx_slicer\n")
+    parts.append("XS0 in vref ckp cal t0 t1 t2 t3 t4 q0 qb0 vdds0 0 rx_slicer\n")
     parts.append(loads_text("L0", "q0", "qb0"))
     if second:      # the other phase's slicer on the same IN and VREF
-        parts.append("XS1 in vref ckb cal t0 t1 t2 t3 t4 q1 qb1 vdd 0 rx_slicer\n")
+        parts.append("XS1 in vref ckn cal t0 t1 t2 t3 t4 q1 qb1 vdd 0 rx_slicer\n")
         parts.append(loads_text("L1", "q1", "qb1"))
     return "".join(parts), n
 
 
 def deck_clocked(header, net, body, n, name, tstep=2e-12):
+    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder
     return header + net + "\n" + body + f"""
-.option rshunt=1e12
+.option rshunt=1e12 method=gear
 .control
-tran {tstep:.3g} {n * T_CK:.6g}
-wrdata {name}.dat v(ck) v(q0) v(qb0) i(VDDS0) v(ck_s) v(vref)
+tran {tstep:.3g} {START + n * T_CK:.6g}
+wrdata {name}.dat v(ckp) v(q0) v(qb0) i(VDDS0) v(vref)
 .endc
 .end
 """
@@ -473,22 +467,20 @@ class Bench:
     def lane(self, term_ohm, vdc):
         code = vref_code(vdc)
         levels = [(RESOLVE_MV if k % 2 == 0 else -RESOLVE_MV) * 1e-3 for k in range(8)]
-        body, n = slicer_env(self.vdd, term_ohm, levels, [16] * 9, (code, float(vdc[code])))
+        body, n = slicer_env(self.vdd, term_ohm, levels, [16] * 9, (code, float(vdc[code])),
+                             corner=self.corner)
         w = self.run(deck_clocked(self.header, self.net, body, n, "lane", 5e-12), "lane",
-                     ["ck", "q", "qb", "idd", "cks", "vref"])
+                     ["ck", "q", "qb", "idd", "vref"])
         t = w["time"]
-        # decisions 2..7 (each follows the opposite decision); cycle k decides at (k + 1/2) T
+        # decisions 2..7 (each follows the opposite decision); cycle k decides near
+        # START + (k + 1/2) T
         ks = list(range(2, 8))
         first, qv = resolve_times(t, w["ck"], w["q"], w["qb"], self.vdd,
-                                  [(k + 0.5) * T_CK for k in ks], [levels[k] > 0 for k in ks])
-        # CK pin charge: current into the pin through the 50 ohm source resistor
-        i_ck = (w["cks"] - w["ck"]) / RSRC
-        q_r = edge_charge(t, i_ck, 4 * T_CK - 0.1e-9, 4 * T_CK + 0.4e-9)
-        q_f = edge_charge(t, i_ck, 4.5 * T_CK - 0.1e-9, 4.5 * T_CK + 0.4e-9)
-        e = -edge_charge(t, w["idd"], 2 * T_CK, 8 * T_CK) * self.vdd / 6
-        m = (t >= 2 * T_CK) & (t <= 8 * T_CK)
+                                  [START + (k + 0.5) * T_CK for k in ks],
+                                  [levels[k] > 0 for k in ks])
+        e = -edge_charge(t, w["idd"], START + 2 * T_CK, START + 8 * T_CK) * self.vdd / 6
+        m = (t >= START + 2 * T_CK) & (t <= START + 8 * T_CK)
         return {"resolve_ps": max(first) * 1e12, "q_valid_ps": max(qv) * 1e12,
-                "ck_cap_ff": 0.5 * (abs(q_r) + abs(q_f)) / self.vdd * 1e15,
                 "energy_fj": e * 1e15,
                 "vref_ripple_mv": float(np.ptp(w["vref"][m]) * 1e3),
                 "vref_code": float(code)}
@@ -511,13 +503,13 @@ class Bench:
                     levels.append(x)
                     trim.append(c)
             body, n = slicer_env(self.vdd, term_ohm, levels, trim + [trim[-1]],
-                                 ladder, n_extra=1, second=ladder is not None)
+                                 ladder, n_extra=1, second=ladder is not None, corner=self.corner)
             w = self.run(deck_clocked(self.header, self.net, body, n, f"{name}{rnd}", 10e-12),
-                         f"{name}{rnd}", ["ck", "q", "qb", "idd", "cks", "vref"])
+                         f"{name}{rnd}", ["ck", "q", "qb", "idd", "vref"])
             bits = {c: [] for c in codes}
             for c, x, k in reads:
                 # decision of cycle k, read just before the next CK fall
-                when = (k + 1.5) * T_CK - 0.05e-9
+                when = START + (k + 1.5) * T_CK - 0.05e-9
                 bits[c].append(logic_at(w["time"], w["q"], when, self.vdd, f"Q (code {c})"))
             for c in codes:
                 try:
@@ -577,9 +569,9 @@ def plots(bench: "Bench", folder: Path) -> None:
     f.tight_layout()
     f.savefig(folder / f"rx_vref_settle_{c}.png")
     plt.close(f)
-    w = bench.run_read("lane", ["ck", "q", "qb", "idd", "cks", "vref"])
+    w = bench.run_read("lane", ["ck", "q", "qb", "idd", "vref"])
     f, ax = plt.subplots(figsize=(5, 3), dpi=100)
-    m = (w["time"] > 2 * T_CK) & (w["time"] < 5 * T_CK)
+    m = (w["time"] > START + 2 * T_CK) & (w["time"] < START + 5 * T_CK)
     for k in ("ck", "q", "qb"):
         ax.plot(w["time"][m] * 1e9, w[k][m], label=k.upper())
     ax.set(xlabel="time (ns)", ylabel="V", title=f"rx_slicer +-20 mV decisions, {c}")

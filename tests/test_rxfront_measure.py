@@ -231,12 +231,11 @@ def test_garbled_and_missing_waveform_fail():
 
 
 def test_sources_and_codes():
-    pts = rx.clock_points(VDD, 2)
-    assert pts[0] == (0.0, VDD)                     # CK high (reset) first
+    pts = rx.steps_pwl(0.0, [(1e-9, VDD), (2e-9, 0.0)])
     t = np.array([p[0] for p in pts])
     v = np.array([p[1] for p in pts])
-    assert rx.first_crossing(t, v, VDD / 2, -1, 0, 1e-9) == pytest.approx(T / 2)
-    assert rx.first_crossing(t, v, VDD / 2, 1, 0.7e-9, 2e-9) == pytest.approx(T)
+    assert rx.first_crossing(t, v, VDD / 2, 1, 0, 1.5e-9) == pytest.approx(1e-9)
+    assert rx.first_crossing(t, v, VDD / 2, -1, 1.5e-9, 3e-9) == pytest.approx(2e-9)
     assert rx.code_bits(5, 7) == [1, 0, 1, 0, 0, 0, 0]
     assert rx.in_source_gain(50.0) == pytest.approx(0.5)
 
