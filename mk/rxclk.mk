@@ -1,5 +1,5 @@
 # Forwarded-clock receiver (clk_rx) and deserialiser (rx_des): block runs and their tests.
-#   make clkrx            clkrx bench at typ through signoff (duty, skew, delay, settle, energy)
+#   make clkrx            clkrx bench at typ through signoff (duty, skew, swing, edges, delay, settle, energy)
 #   make handoff          handoff bench at typ through signoff (set-up / hold margins, errors)
 #   make rxclk-corners    both benches at typ, slow and fast, one corner at a time (about 15 min)
 #   make rxclk-plots      doc/clkrx_typ.png from a typ clkrx run

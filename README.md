@@ -16,7 +16,8 @@ stage as the data.
                                                                -> io_pad =[ coupled 3-line RLGC channel ]= io_pad
    CK800 + 1/4 period -> [tx_final copy, 1010] -> [tx_pdrv] -> [tx_driver] -> io_pad = clock line = io_pad
                                                                                    |                 |
-          RTL 8b@200M <- [rx_des 2:8] <- QE,QO <- 2 x [rx_slicer]+trim <- IN  [rx_term 50 ohm]   [clk_rx] -> CKP/CKN
+          RTL 8b@200M <- [rx_des 2:8] <- QE,QO <- 2 x [rx_slicer]+trim <- IN  [rx_term 50 ohm]   [clk_rx] -> CK (bus of 16 lanes)
+                                                 CKP, CKN <- [clk_split] in each lane <- CK
                                                       ^ VREF <- [rx_vref ladder]
 ```
 
@@ -55,8 +56,10 @@ PRBS9 / PRBS11 and the codes that the real logic trained on the model of that co
 | raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 19.0 / 3.4 mV | 16.6 / 2.9 mV | 24.3 / 4.0 mV | | extracted layout, slicer bench |
 | samples that stop on CAL_FAIL (calibration_samples) | 0 | 0 | 0 | 0 | extracted layout, slicer bench |
 | the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | 364 ps | 515 ps | 245 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
-| clk_rx duty error, CKP/CKN skew, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.69 %, -2.8 ps | 1.13 %, -3.0 ps | 0.44 %, -4.6 ps | +-2 %, +-10 ps | schematic clk_rx with the extracted slicers' load, clkrx bench |
-| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | 4.0 ps | 6.5 ps | -3.9 ps | +-10 ps | schematic, clkrx bench |
+| CKP/CKN duty error and skew at the slicers' pins, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.30 %, -4.3 ps | 0.53 %, -6.0 ps | 0.19 %, -2.7 ps | +-2 %, +-10 ps | schematic clk_rx and clk_split with the extracted slicers' load, clkrx bench |
+| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.7 ps | -3.1 ps | -1.8 ps | +-10 ps | schematic, clkrx bench |
+| CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 64.1 ps, 16.3 % | 0 %, 89.7 ps, 15.2 % | 0 %, 48.4 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
+| clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | flow slack and violations (flow_*) | not built | | | | signoff/pending |
 
@@ -93,7 +96,8 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | pad capacitance | 149.8 fF | 159.1 | 140.9 | 150 | txdrv bench |
 | tx_final output-to-output skew | 0.7 ps | 1.1 | 0.4 | <= 5 | tx_logic bench |
 | serialiser worst timing margin, % of half period | 45.8 | 43.6 | 46.9 | >= 20 | tx_logic bench |
-| clk_rx delay with the drawn slicers' load (drift 97 ps: open) | 111.0 ps | 166.2 ps | 69.4 ps | drift <= 40 | clkrx bench, `signoff sim` |
+| clock path delay, far-end pad to the slicers' pins through clk_rx and clk_split (drift 123 ps: open) | 156.0 ps | 227.0 ps | 104.0 ps | drift <= 40 | clkrx bench, `signoff sim` |
+| clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
 | trim range, largest step (rxfront, stiff VREF) | | +28.9 / -31.3 mV, 3.2 mV | | +-40 mV, <= 4 mV | rxfront bench at slow, extracted slicer, `signoff sim` |
 | rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench, first-cut schematic slicer (not run again) |

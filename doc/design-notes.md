@@ -705,3 +705,56 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   user time (1.7 of system): the lane decks 16.0 / 14.8 / 17.3 CPU minutes, codes at 248 to 297 s, faults 190 s.
   A third, of commit 513f33a (a make prerequisite and comments), took 29:29 and 178.2 (1.6 of system). The
   budget is met in two of three runs and missed by under 2 CPU minutes in the other; signoff/pending keeps ci_cost.
+
+## Receiver clock through a phase splitter in each lane (clk_rx, clk_split, lane/clkload.spice, huixt/clockpath.py)
+- Design review R4-2. CKN left clk_rx through an always-on gate into the 16-lane load with 10-90 % edges of
+  207 / 322 / 154 ps against CKP's 89 / 131 / 67 ps at typ / slow / fast, and at slow it peaked 80 mV short of
+  VDD, while the slicer benches clocked the slicers with 40 ps bench edges. Fix: clk_rx's stage 2 drives one
+  clock, CK, onto the bus of the 16 lanes, and each lane carries clk_split on its own supply (two inverters to
+  CKP, an always-on gate and an inverter to CKN, the last two inverters equal). clk_fanout15 now stands for the
+  other 15 lanes' splitter inputs (copies of the devices that CK drives, m=15) and the bus route.
+  A stage 1 with both polarities was not tried: the splitter was the architecture's named option.
+- First splitter: last inverters 3 / 7.5 um, first inverter 1.5 / 3.75 um, gate 1.5 / 3 um, stage 2 of
+  clk_rx 60 / 150 um. The clkrx bench (schematic slicers) gave edges of 95 / 133 / 73 ps, a splitter delay of
+  98 / 139 / 71 ps, CKN rising 13.8 / 20.0 / 9.5 ps before CKP fell (the gate's NMOS pulled Y down faster than
+  the first inverter pulled X up) and a drift of 132 ps. Fix: last inverters 6 / 15 um (fan-out about 1.5 into
+  the slicer, rx_des pin and 24 fF of route), first inverter 3 / 7.5 um, gate 2 / 6 um, stage 2 at 100 / 250 um
+  for the 1.3 pF bus.
+- The drift hardly moves with the sizes. Trials at slow and fast (clkrx bench, schematic slicers): stage 2 at
+  140 / 350 um 123.4 ps, at 80 / 200 um 122.2 ps, a splitter a third wider 121.2 ps, the kept sizes 121.2 ps.
+  Stage 1 still switches on +-0.21 V of line swing, and the splitter's own delay follows the corner as any
+  gate's does. Its bench figure is in signoff/pending (clk_rx_drift); the row sampling_margin judges the effect.
+- The clkrx bench's source now rests at VDD / 2 before its first edge (it rested low, and the bias took about
+  4 ns), so clk_rx's coupling capacitor starts near its settled charge. The delay from the source to the slicers'
+  clock comes within 3 ps of its settled value by the third falling edge (the first comes 15 to 20 ps early),
+  not within one period, and the duty is within 1 % of its final value after 2.7 / 2.8 / 1.5 ns at typ / slow /
+  fast. The bench runs 8 periods in place of 12.
+
+| clkrx bench, extracted slicers' load, schematic clk_rx and clk_split | typ | slow | fast |
+|---|---|---|---|
+| rail gap, worst of CKP and CKN | 0 % | 0 % | 0 % |
+| 10-90 % edge, worst (CKP / CKN) | 64.1 ps (57.2 / 64.1) | 89.7 ps (77.8 / 89.7) | 48.4 ps (42.2 / 48.4) |
+| edge match | 16.3 % | 15.2 % | 15.7 % |
+| duty error, worst | +0.30 % | +0.53 % | +0.19 % |
+| skew, worst (rising / falling CKP) | -4.3 ps (+1.4 / -4.3) | -6.0 ps (+0.5 / -6.0) | -2.7 ps (+0.6 / -2.7) |
+| skew at 1.14 V and -40 C | -2.7 ps | -3.1 ps | -1.8 ps |
+| clk_fanout15 charge against 15 splitter inputs | -0.12 % | +1.29 % | -1.50 % |
+| delay, far-end pad to the slicers' pins | 156.0 ps | 227.0 ps | 104.0 ps |
+| of which clk_split, CK to CKP | 79.0 ps | 112.0 ps | 57.2 ps |
+| clk_split energy, its own supply, per bit | 0.169 pJ | 0.149 pJ | 0.190 pJ |
+| clk_rx energy per clock period | 5.21 pJ | 4.24 pJ | 7.20 pJ |
+
+  Drift over the corners 123.0 ps against 96.8 before the splitter (clk_rx alone to the bus 68 ps, the splitter
+  55 ps), and 141.3 ps from ss at 1.14 V and -40 C (245.3 ps) to fast. `signoff sim ... clkrx` at each corner.
+  The splitter's energy is what its supply delivers, the slicer and rx_des clock pins and their routes included;
+  those pins were charged to the clock lane before, a sixteenth to each lane. clk_fanout15's copies switch their
+  own inner nodes from the clock lane's supply, which charges each lane about 0.03 pJ/bit of the other lanes'
+  splitters as well (estimate).
+- Benches that time a slicer (blocks bench slicer runs, the rxfront bench's clocked runs) and the handoff bench's
+  rx_des window now clock through huixt/clockpath.py: the bench clock through 50 ohm with 60 ps edges, io_pad,
+  chan1, io_pad and rx_term, clk_rx, the bus with clk_fanout15, this lane's clk_split and the rx_des pins. A bench
+  places its instants with the path's settled delay from the source (243 / 316 / 191 ps, the clock_path deck with
+  schematic slicers) and takes every figure from the clock edges in its waveforms. In one trial at typ the blocks
+  bench's trim-calibration runs (schematic slicer) gave a resolve of 274 / 277 ps and an aperture of 36 / 38 ps
+  for slicers 0 / 1, and rxfront's lane run a resolve of 283 ps. rxfront no longer prints ck_cap_ff: the CK pin
+  has no bench source resistor to measure it through; the clkrx bench's load check holds the pins' charge.

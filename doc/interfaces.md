@@ -35,7 +35,8 @@ benches are written against it.
 | rx_vref | C0 C1 C2 C3 C4 C5 C6 VREF |
 | rx_slicer | IN VREF CK CAL T0 T1 T2 T3 T4 Q QB |
 | rx_des | QE QO CKP CKN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 WCLK |
-| clk_rx | IN CKP CKN |
+| clk_rx | IN CK |
+| clk_split | CK CKP CKN |
 
 `tx_xtd` carries one port more than the architecture table lists: PDEN, which enables the
 pull-down pushes (PDL, PDR). The plan has them built, measured and off by default; PDEN is that
@@ -68,7 +69,8 @@ default (tied low in the lane, high in the crosstalk bench where the pull-downs 
   TRIM T4..T0 is offset binary, code 0..31: a higher code lowers the effective threshold
   (more Q = 1 decisions with CAL = 1), code 16 adds no trim. CAL = 1 ties the data input
   transistor's gate to VREF in place of IN (both inputs at VREF).
-- clk_rx: CKP in phase with the forwarded clock at IN, CKN its complement.
+- clk_rx: CK in phase with the forwarded clock at IN, onto the bus of the 16 lanes. clk_split, one
+  in each lane on that lane's supply: CKP in phase with CK, CKN its complement.
 - Slicer 0 is clocked by CKP and gives QE; slicer 1 by CKN and gives QO. rx_des pairs each QE
   bit with the QO bit decided half a period after it: DOUT(2k) from QE, DOUT(2k+1) from QO,
   k = 0..3 in time order. WCLK is CKP divided by 4 (200 MHz); the divider has no reset, so the
