@@ -25,7 +25,7 @@ UI = T / 2
 EDGE = 40e-12           # bench source edges, 0 to 100 %
 RSRC = 50.0
 QUARTER = T / 4
-CLK_SHIFT_CONST = 123.4e-12     # the lane deck's forwarded-clock constant, set once at typ
+CLK_SHIFT_CONST = 220.3e-12     # the lane deck's forwarded-clock constant, set once at typ
 LAUNCH0 = 2 * T         # CK800 edge launching pair 0; the first period clears tx_final's latches
 T_DE = {"typ": 224e-12, "slow": 315e-12, "fast": 163e-12}   # DE/DO after their launching edge
 

@@ -43,11 +43,11 @@ N_HISTORY = 16          # victim and aggressor bits kept before the first decide
 
 # ---- deck constants ------------------------------------------------------------------------------
 # Forwarded clock: CK800 shifted by a quarter period less CLK_SHIFT_CONST, set once at typ from
-# the slicers' pass window with clk_rx in front (architecture: clocking; design review DR7):
-# benches/clkshift.py at typ found the window from -117.2 to +495.3 ps of clock-lane delay
-# (612.5 ps wide, both aggressors quiet, no noise), centre 189.1 ps, so the constant is
-# 312.5 - 189.1 = 123.4 ps. A constant of the deck: never set per corner.
-CLK_SHIFT_CONST = 123.4e-12
+# the slicers' pass window with clk_rx and clk_split in front (architecture: clocking; design
+# review DR7): benches/clkshift.py at typ found the window from -210.9 to +395.3 ps of clock-lane
+# delay (606.3 ps wide, both aggressors quiet, no noise, extracted slicer), centre 92.2 ps, so the
+# constant is 312.5 - 92.2 = 220.3 ps. A constant of the deck: never set per corner.
+CLK_SHIFT_CONST = 220.3e-12
 # Serialiser timing (doc/interfaces.md, TX logic timing, from benches/tx_logic.py): CK400 and
 # CK200 delayed by 500 and 1000 ps against the time base, and the words D[7:0] changing at
 # 2250 + 5000 w ps, so each stage's input changes half-way between its closing edges.

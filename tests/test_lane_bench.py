@@ -174,16 +174,16 @@ def test_deck_cost_from_log():
 
 
 def test_stream_instant_shares_a_close_clock_corner():
-    # forwarded clock edges at 189.1 and 814.1 ps (corners 169.1, 209.1, 794.1, 834.1), CK800 at 0, 625
-    assert lane.stream_instant(231.0e-12) == pytest.approx(229.1e-12, abs=1e-15)   # 211.0 -> 209.1
-    assert lane.stream_instant(146.0e-12) == pytest.approx(149.1e-12, abs=1e-15)   # 166.0 -> 169.1
+    # forwarded clock edges at 92.2 and 717.2 ps (corners 72.2, 112.2, 697.2, 737.2), CK800 at 0, 625
+    assert lane.stream_instant(134.0e-12) == pytest.approx(132.2e-12, abs=1e-15)   # 114.0 -> 112.2
+    assert lane.stream_instant(49.0e-12) == pytest.approx(52.2e-12, abs=1e-15)     # 69.0 -> 72.2
     assert lane.stream_instant(668.0e-12) == pytest.approx(665.0e-12, abs=1e-15)   # 648.0 -> 645.0
     assert lane.stream_instant(2.5e-12) == pytest.approx(0.0, abs=1e-15)            # on CK800's edge
 
 
 def test_stream_instant_keeps_a_lone_instant():
     assert lane.stream_instant(400.37e-12) == pytest.approx(400e-12, abs=1e-15)
-    assert lane.stream_instant(237.0e-12) == pytest.approx(237e-12, abs=1e-15)     # 217.0: 7.9 ps off
+    assert lane.stream_instant(142.0e-12) == pytest.approx(142e-12, abs=1e-15)     # 122.0: 9.8 ps off
 
 
 def test_push_offsets_empty_without_a_push():
