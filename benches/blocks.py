@@ -61,7 +61,7 @@ OFFSET_GUESS = 5e-3
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
 
 # CLOCK RUN
-CLOCK_STOP = 9.3e-9
+CLOCK_STOP = 10.55e-9   # the clock lane starts from rest, and with clk_split it needs a period more to settle within 3 ps
 CLOCK_JUDGED = 3        # periods at the end of the clock run that are measured
 CLOCK_KEEP = 100e-12    # IN edges stay this far from every sampling instant: the 40 ps source edge, the pad and
                         # termination (~8 ps) and the aperture settle well inside it

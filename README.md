@@ -100,8 +100,8 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
 | trim range, largest step (rxfront, stiff VREF) | | +28.9 / -31.3 mV, 3.2 mV | | +-40 mV, <= 4 mV | rxfront bench at slow, extracted slicer, `signoff sim` |
-| rx_des set-up / hold margin against the slicers | 854 / 223 ps | 679 / 322 ps | 977 / 156 ps | >= 60 each | handoff bench, first-cut schematic slicer (not run again) |
-| slicers' pass window (clock-lane delay), width | -117 to +495 ps, 612 ps | | | constant 123.4 ps set at typ | clkshift bench, first-cut schematic slicer (not run again) |
+| rx_des set-up / hold margin against the slicers | 813 / 235 ps | 633 / 336 ps | 945 / 167 ps | >= 60 each | handoff bench, extracted slicer as drawn before its output stage's redesign, clock through clk_split, `signoff sim` |
+| slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
 doc/crossed-corners.md; the design review's findings and the tests that cover them are in
