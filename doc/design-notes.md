@@ -758,3 +758,21 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   bench's trim-calibration runs (schematic slicer) gave a resolve of 274 / 277 ps and an aperture of 36 / 38 ps
   for slicers 0 / 1, and rxfront's lane run a resolve of 283 ps. rxfront no longer prints ck_cap_ff: the CK pin
   has no bench source resistor to measure it through; the clkrx bench's load check holds the pins' charge.
+- Forwarded-clock constant. The splitter puts the slicers' sampling instant later by its delay (79.0 ps at
+  typ). The clkshift bench was run again at typ with clk_split in the path and the extracted slicer: pass
+  window -210.9 to +395.3 ps of clock-lane delay (606.3 ps wide), centre 92.2 ps, so CLK_SHIFT_CONST is
+  312.5 - 92.2 = 220.3 ps (was 123.4 ps, measured on the first-cut schematic slicer before the drawn slicer
+  and the splitter). `signoff sim ... clkshift --corner typ`, 35 runs.
+- Blocks bench at slow, first run with the splitter: the clock run stopped on "slicer 1's clock has not
+  settled, periods 1246.8, 1248.6 ps" against 3 ps. The clock lane starts from rest there (tx_final, pre-driver
+  and driver, then the line and clk_rx), and with clk_split the last periods still moved by 3.2 ps. Fix: the
+  clock run one period longer (10.55 ns). Then at slow: eye height 423.5 mV, width 0.909 UI, sampling margin
+  0.304 UI (row sampling_margin, >= 0), sampling instants 384.9 / 386.7 ps, apertures 67.8 / 66.8 ps, training
+  to READY with trims 22 / 22 (model from block runs on the extracted slicer, `signoff sim ... blocks --corner
+  slow`). It cost 434 CPU s (ngspice 327 s) against 310 s in the sign-off run of commit e7edb21: the slicer
+  runs, now with the clock path and 1.5 periods of it before the first decision, took 169 s against 92 to 95 s,
+  the clock run 86 s.
+- Handoff bench with the clock through clk_split, today's extracted slicer (its output stage is being redrawn),
+  `signoff sim ... handoff`: set-up / hold margins 813 / 235 ps at typ, 633 / 336 ps at slow, 945 / 167 ps at
+  fast, 0 errors in 32 bits at each. Its rx_des window deck now clocks rx_des through the clock path as well;
+  rx_des alone needs 22.4 / 28.8 / 15.9 ps of set-up and -9.6 / -17.2 / -8.7 ps of hold at its pins.
