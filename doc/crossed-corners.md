@@ -23,8 +23,11 @@ already the fast and slow corners' own.
 
 ## Results
 
-The clkrx and handoff figures are with clk_rx as it is now (after the fix below). A miss names the
-crossings where it occurs.
+The clkrx and handoff figures are with clk_rx after the fix below and before the phase splitter in
+each lane (design notes, "Receiver clock through a phase splitter in each lane"). With the splitter
+only ss_cold was run again, by the row clk_fanout_skew_cold: skew -3.1 ps, duty 0.39 %, edges 81.7 ps,
+delay 245.3 ps (schematic clk_rx and clk_split, extracted slicers' load). A miss names the crossings
+where it occurs.
 
 | bench | figure | row or budget | ss_cold | ff_hot_low | ss_hot_bcs | ff_cold_wcs | result |
 |---|---|---|---|---|---|---|---|
