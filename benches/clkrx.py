@@ -258,19 +258,17 @@ def channel_text() -> tuple[str, str]:
     return "", "RCH cne cfe 0.001   ; no channel file: pads joined directly"
 
 
-def lane_clock_loads(ck: str, ckp: str, ckn: str, vdd_split: str, vdd_node: str,
-                     tag: str = "") -> str:
+def lane_clock_loads(ck: str, ckp: str, ckn: str, vdd_split: str, vdd_node: str) -> str:
     """This lane's splitter and the clock pins behind it: slicers (inputs held: IN 0.40 V,
     VREF 0.30 V, trim code 16, CAL 0), rx_des and the routes as in lane/lane.spice."""
     return "\n".join([
-        f"XSPL{tag} {ck} {ckp} {ckn} {vdd_split} VSS clk_split",
-        f"XSLA{tag} din vref {ckp} VSS VSS VSS VSS VSS {vdd_node} qe{tag} qeb{tag} {vdd_node} VSS rx_slicer",
-        f"XSLB{tag} din vref {ckn} VSS VSS VSS VSS VSS {vdd_node} qo{tag} qob{tag} {vdd_node} VSS rx_slicer",
-        f"XDES{tag} qe{tag} qo{tag} {ckp} {ckn} " + " ".join(f"d{i}{tag}" for i in range(8))
-        + f" wclk{tag} {vdd_node} VSS rx_des",
-        f"CCK{tag} {ck} 0 4f\nCCKP{tag} {ckp} 0 24f\nCCKN{tag} {ckn} 0 24f",
-        f"CQE{tag} qe{tag} 0 6f\nCQO{tag} qo{tag} 0 6f",
-        *[f"CD{i}{tag} d{i}{tag} 0 10f" for i in range(8)], f"CWCLK{tag} wclk{tag} 0 10f"])
+        f"XSPL {ck} {ckp} {ckn} {vdd_split} VSS clk_split",
+        f"XSLA din vref {ckp} VSS VSS VSS VSS VSS {vdd_node} qe qeb {vdd_node} VSS rx_slicer",
+        f"XSLB din vref {ckn} VSS VSS VSS VSS VSS {vdd_node} qo qob {vdd_node} VSS rx_slicer",
+        f"XDES qe qo {ckp} {ckn} d0 d1 d2 d3 d4 d5 d6 d7 wclk {vdd_node} VSS rx_des",
+        f"CCK {ck} 0 4f\nCCKP {ckp} 0 24f\nCCKN {ckn} 0 24f",
+        "CQE qe 0 6f\nCQO qo 0 6f",
+        *[f"CD{i} d{i} 0 10f" for i in range(8)], "CWCLK wclk 0 10f"])
 
 
 def main_deck(vdd: float) -> str:
