@@ -776,3 +776,18 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   `signoff sim ... handoff`: set-up / hold margins 813 / 235 ps at typ, 633 / 336 ps at slow, 945 / 167 ps at
   fast, 0 errors in 32 bits at each. Its rx_des window deck now clocks rx_des through the clock path as well;
   rx_des alone needs 22.4 / 28.8 / 15.9 ps of set-up and -9.6 / -17.2 / -8.7 ps of hold at its pins.
+- With the splitter, `signoff sim` on the extracted slicer, machine shared with two other benches' runs:
+
+| run | typ | slow | fast |
+|---|---|---|---|
+| lane bench: errors in 128 bits, energy per bit, transistor eye | 0, 6.30 pJ, 446.2 mV | | |
+| blocks bench: sampling margin, eye height, eye width (model) | | 0.304 UI, 423.5 mV, 0.909 UI | 0.333 UI, 479.4 mV, 0.902 UI |
+| blocks bench: resolve of +-20 mV, slicers 0 / 1, clocked through clk_split | 352.6 / 353.2 ps | 512.0 / 511.5 ps | 244.1 / 242.2 ps |
+| blocks bench: aperture after the clock's 50 % crossing | 44.9 / 40.7 ps | 67.8 / 66.8 ps | 27.9 / 28.2 ps |
+| rxfront bench: resolve, Q valid (worst sign, rx_vref on VREF) | | 539.5 ps, 655.3 ps | |
+| rxfront bench: trim range, largest step | | +28.5 / -30.5 mV, 3.21 mV | |
+
+  The lane's energy was 6.25 pJ/bit in the sign-off run of commit e7edb21: each lane now pays its splitter and
+  its own clock pins in full, and a sixteenth of the bus. The lane deck took 18.2 minutes of transient analysis
+  at typ and its blocks bench 615 CPU s, the blocks bench at fast 546 CPU s (ngspice 407 s), both with the
+  machine loaded; the sign-off run of commit e7edb21 had 15.3 minutes and 367 s.
