@@ -7,7 +7,7 @@ XP1 X CK VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.43p ps=16.36u pd
 XN3 CKP X VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u         ; slicer 0 tail and resets, rx_des CKP pin, 24 fF route: ~65 fF at fan-out 1.5, 10-90 % 57 / 78 / 42 ps at typ / slow / fast (3 um: 86 / 121 / 67 ps)
 XP3 CKP X VDD VDD sg13_lv_pmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.62u pd=16.52u      ; Wp/Wn 2.5: rise and fall edges alike at every corner
 * ---- CKN: always-on gate, then an inverter equal to XN3/XP3
-XNT Y VDD CK VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; n side of the gate: carries Y's falling edge against XP1's rising X. Half of XN1's width as a first try put CKN's rise 14 to 20 ps before CKP's fall
+XNT Y VDD CK VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; n side of the gate: carries Y's falling edge against XP1's rising X. At XN1's width in a first cut (all sizes halved) CKN rose 14 to 20 ps before CKP fell
 XPT Y VSS CK VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u         ; p side: carries Y's rising edge against XN1's falling X
 XN4 CKN Y VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u         ; equal to XN3, equal loads: both phases leave equal stages
 XP4 CKN Y VDD VDD sg13_lv_pmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.62u pd=16.52u      ; equal to XP3
