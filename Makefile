@@ -40,7 +40,8 @@ test:
 	$(MAKE) -j 2 --output-sync=target pytest $(filter-out signoff-huixt,$(CONFIG_RUNS))
 	$(MAKE) signoff-huixt
 
-pytest:
+# The coupling test reads the drawn slicer's extracted netlist.
+pytest: layout extracted
 	@echo "== pytest"
 	python3 -m pytest -q -n 4 --dist loadgroup tests
 
