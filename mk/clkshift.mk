@@ -5,10 +5,10 @@
 #   make test-clkshift     the judge's and the window search's tests
 .PHONY: clkshift clkshift-corners clkshift-plot test-clkshift
 
-clkshift:
+clkshift: layout extracted
 	signoff sim signoff/huixt.toml clkshift --corner typ
 
-clkshift-corners:
+clkshift-corners: layout extracted
 	@set -e; for c in typ slow fast; do echo "== clkshift $$c"; \
 		signoff sim signoff/huixt.toml clkshift --corner $$c; done
 

@@ -1,7 +1,7 @@
 # The lane: whole transistor deck at the typical corner, and the measurement library's tests.
 .PHONY: lane test-measure
 
-lane:
+lane: layout extracted
 	signoff sim signoff/huixt.toml lane --corner typ
 
 test-measure:

@@ -4,7 +4,8 @@
 
 layout: build/layout/rx_slicer.gds
 
-build/layout/rx_slicer.gds: layout/rx_slicer.py
+# gdstk and the reduction run in the project's Python environment, which make -j may still be making.
+build/layout/rx_slicer.gds: layout/rx_slicer.py | $(VENV)/installed
 	@mkdir -p $(@D)
 	python3 layout/rx_slicer.py $@
 
@@ -14,7 +15,7 @@ extracted: build/extracted/rx_slicer_reduced.spice
 # their fingers: the offset comes from their mismatch, which a merged device would draw once.
 # signoff extract names the nets after the schematic, so a schematic change remakes it too.
 build/extracted/rx_slicer_reduced.spice: build/layout/rx_slicer.gds cells/rx_slicer.spice \
-		signoff/huixt_slicer.toml huixt/reduce.py
+		signoff/huixt_slicer.toml huixt/reduce.py | $(VENV)/installed
 	signoff extract signoff/huixt_slicer.toml rx_slicer
 	python3 -m huixt.reduce build/extracted/rx_slicer.spice $@ --keep XP,XN,OP,ON
 

@@ -6,13 +6,13 @@
 #   make test-rxclk       pytest on the two benches' measurements
 .PHONY: clkrx handoff rxclk-corners rxclk-plots test-rxclk
 
-clkrx:
+clkrx: layout extracted
 	signoff sim signoff/huixt.toml clkrx --corner typ
 
-handoff:
+handoff: layout extracted
 	signoff sim signoff/huixt.toml handoff --corner typ
 
-rxclk-corners:
+rxclk-corners: layout extracted
 	@set -e; for c in typ slow fast; do \
 		echo "== clkrx $$c"; signoff sim signoff/huixt.toml clkrx --corner $$c; \
 		echo "== handoff $$c"; signoff sim signoff/huixt.toml handoff --corner $$c; done

@@ -7,7 +7,7 @@
 #   make test-rxfront        the bench's measurement tests
 .PHONY: rxfront rxfront-typ rxfront-slow rxfront-fast rxfront-corners rxfront-plots vref test-rxfront
 
-rxfront:
+rxfront: layout extracted
 	signoff sim signoff/huixt.toml rxfront --corner typ
 
 rxfront-typ rxfront-slow rxfront-fast: rxfront-%:

@@ -6,16 +6,16 @@
 #   make test-txdrv     the measurement tests of both benches
 .PHONY: txdrv txdrv-corners xtalk xtalk-corners test-txdrv
 
-txdrv:
+txdrv: layout extracted
 	signoff sim signoff/huixt.toml txdrv --corner typ
 
-txdrv-corners:
+txdrv-corners: layout extracted
 	@set -e; for c in typ slow fast; do signoff sim signoff/huixt.toml txdrv --corner $$c; done
 
-xtalk:
+xtalk: layout extracted
 	signoff sim signoff/huixt.toml xtalk --corner typ
 
-xtalk-corners:
+xtalk-corners: layout extracted
 	@set -e; for c in typ slow fast; do signoff sim signoff/huixt.toml xtalk --corner $$c; done
 
 test-txdrv:
