@@ -8,6 +8,7 @@ import numpy as np
 import skrf
 
 DESCRIPTION = Path(__file__).with_name("channel.toml")
+LADDER = {"f_min_hz": float, "f_max_hz": float, "skin_branches": int, "dielectric_branches": int}
 
 
 class ChannelError(ValueError):
@@ -77,6 +78,19 @@ def load(path: Path | str = DESCRIPTION) -> tuple[Line, dict]:
         raise ChannelError(f"bad channel description {path}: {e!r}") from e
     if line.length <= 0 or line.sections < 1 or line.l <= 0 or line.c <= 0:
         raise ChannelError(f"{path}: length, sections, L and C must be positive")
+    ladder = d.get("ladder")
+    if not isinstance(ladder, dict):
+        raise ChannelError(f"{path}: no [ladder] table")
+    for key, kind in LADDER.items():
+        if key not in ladder:
+            raise ChannelError(f"{path}: [ladder] has no key {key}")
+        v = ladder[key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or (kind is int and v != int(v)):
+            raise ChannelError(f"{path}: [ladder] {key} = {v!r} is not a {kind.__name__}")
+    if not 0 < ladder["f_min_hz"] < ladder["f_max_hz"]:
+        raise ChannelError(f"{path}: [ladder] needs 0 < f_min_hz < f_max_hz")
+    if min(ladder["skin_branches"], ladder["dielectric_branches"]) < 1:
+        raise ChannelError(f"{path}: [ladder] needs at least one branch of each kind")
     if min(np.linalg.eigvalsh(line.l_matrix(3))) <= 0:
         raise ChannelError(f"{path}: the inductance matrix is not positive definite")
     return line, d

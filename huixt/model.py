@@ -26,6 +26,7 @@ VREF_CAL_CODE = 48              # the sequencer's reset VREF_CAL
 DT = 1e-12
 N_RECORD = 1 << 17
 N_LEAD = 400                    # samples ahead of the source edge, for the band limit's pre-ringing
+EDGE_SPAN = 1000                # samples of an edge record; the blocks bench's run 400 to 440
 N_PUSH = 1 << 12
 TAPER = (40e9, channel_fit.F_MAX)
 
@@ -46,8 +47,10 @@ class ModelError(ValueError):
 SCALARS = ["vdd", "temp", "ui", "vref_ripple_pp", "noise_rms", "rj_rms"]
 TX_SCALARS = ["r_up", "r_down", "v_high", "v_low", "edge_dt", "push_skew", "latency"]
 POSITIVE = {"vdd", "ui", "tx.r_up", "tx.r_down", "tx.edge_dt", "rx.r_term"}
-NOT_NEGATIVE = {"vref_ripple_pp", "noise_rms", "rj_rms", "pad.c_tx", "pad.c_rx",
-                "slicer.resolve"}
+NOT_NEGATIVE = {"vref_ripple_pp", "pad.c_tx", "pad.c_rx", "slicer.resolve"}
+# The assumed noise and jitter. At their tops the 1e-12 eye (14 sigma) is closed on any swing
+# and UI of this lane, so a value past them is a unit slip.
+BOUNDS = {"noise_rms": (0.0, 50e-3, "V"), "rj_rms": (0.0, 50e-12, "s")}
 
 
 def _number(value, name):
@@ -60,7 +63,22 @@ def _number(value, name):
         raise ModelError(f"{name} must be positive: {value!r}")
     if base in NOT_NEGATIVE and value < 0:
         raise ModelError(f"{name} must not be negative: {value!r}")
+    if base in BOUNDS:
+        low, high, unit = BOUNDS[base]
+        if not low <= value <= high:
+            raise ModelError(f"{name} = {value!r} {unit} is outside {low:g} to {high:g} {unit}")
     return float(value)
+
+
+def check_span(p: dict) -> None:
+    """Bounds and edge records of checked parameters, which a caller may have changed."""
+    for key in BOUNDS:
+        _number(p[key], key)
+    for name in ("edge_rise", "edge_fall"):
+        span = (p["tx"][name].size - 1) * p["tx"]["edge_dt"]
+        if span > EDGE_SPAN * DT * (1 + 1e-9):
+            raise ModelError(f"tx.{name} runs {span * 1e12:.0f} ps, longer than the model's edge "
+                             f"span of {EDGE_SPAN * DT * 1e12:.0f} ps")
 
 
 def _vector(value, name, length=None, min_length=2):
@@ -135,6 +153,7 @@ def check_params(raw: dict) -> dict:
     p["vref_kick"] = _vector(_get(raw, "vref_kick"), "vref_kick", 2)
     if np.any(np.abs(p["timing"]["sample"]) > 2 * p["ui"]):
         raise ModelError("timing.sample lies more than two UIs from the UI start")
+    check_span(p)
     return p
 
 
@@ -524,6 +543,7 @@ class Link:
             params["tx"].get("push_r"), np.ndarray) else (
             check_params(params) if isinstance(params, dict) else load_params(params))
         p = self.params
+        check_span(p)
         self.ui = p["ui"]
         self.description = Path(channel_toml) if channel_toml else rlgc.DESCRIPTION
         try:
@@ -575,8 +595,8 @@ class Link:
 
         spectra = self._spectra(N_RECORD)
         self._spectra_big = spectra
-        rise = resample_edge(tx["edge_rise"], tx["edge_dt"], 400)
-        fall = resample_edge(1.0 - tx["edge_fall"], tx["edge_dt"], 400)
+        rise = resample_edge(tx["edge_rise"], tx["edge_dt"], EDGE_SPAN)
+        fall = resample_edge(1.0 - tx["edge_fall"], tx["edge_dt"], EDGE_SPAN)
         self._edge_rise, self._edge_fall = rise, 1.0 - fall
         x_rise = step_input(rise, N_RECORD, N_LEAD)
         x_fall = step_input(fall, N_RECORD, N_LEAD)

@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -254,9 +255,10 @@ def test_recursion_equals_brute_force_enumeration(link):
 
 
 def test_noise_over_the_swing_is_a_closed_link_eye():
-    """150 mV rms of noise needs 2.1 V of opening at 1e-12 against a swing under 0.5 V."""
+    """50 mV rms of noise, the model's bound, needs 0.7 V of opening at 1e-12 against a swing
+    under 0.5 V."""
     params = model.load_params(CASES / "params_provisional_typ.json")
-    params["noise_rms"] = 0.15
+    params["noise_rms"] = 0.05
     eye = model.Link(params).eye(1, 0, fast=True)
     assert_closed(eye)
 
@@ -320,6 +322,78 @@ def test_garbled_and_missing_files_fail(tmp_path):
 def test_bad_channel_fails():
     with pytest.raises(model.ModelError, match="channel"):
         model.Link(CASES / "params_provisional_typ.json", channel_toml=CASES / "channel_missing_key.toml")
+
+
+def test_channel_without_a_ladder_key_stops_naming_it():
+    case = CASES / "channel_ladder_missing_key.toml"
+    with pytest.raises(model.ModelError, match="ladder.* skin_branches"):
+        model.Link(CASES / "params_provisional_typ.json", channel_toml=case)
+    r = subprocess.run([sys.executable, "-m", "huixt.model", str(CASES / "params_provisional_typ.json"),
+                        "--channel", str(case)], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1 and "skin_branches" in r.stderr and "Traceback" not in r.stderr
+
+
+def padded(record, samples):
+    return record + [record[-1]] * samples
+
+
+@pytest.mark.parametrize("name", ["edge_rise", "edge_fall"])
+def test_edge_longer_than_the_span_is_refused(tmp_path, name):
+    # the provisional records hold 80 samples at 1 ps: 79 ps, then 1001 ps with 922 more
+    span = model.EDGE_SPAN * model.DT * 1e12
+    with pytest.raises(model.ModelError, match=f"tx.{name} runs 1001 ps, longer than .* {span:.0f} ps"):
+        model.load_params(write_params(tmp_path, lambda r: r["tx"].__setitem__(
+            name, padded(r["tx"][name], 922))))
+    model.load_params(write_params(tmp_path, lambda r: r["tx"].__setitem__(
+        name, padded(r["tx"][name], 921))))
+
+
+def test_a_changed_edge_is_refused_by_the_link_too():
+    params = model.load_params(CASES / "params_provisional_typ.json")
+    params["tx"]["edge_fall"] = np.concatenate([params["tx"]["edge_fall"], np.zeros(1000)])
+    with pytest.raises(model.ModelError, match="edge_fall runs"):
+        model.Link(params)
+
+
+def test_a_slow_edge_is_carried_whole():
+    """A 600 ps ramp: half way at 300 ps and at its top from 600 ps on, where a cut at 400 ps
+    held it at two thirds."""
+    params = model.load_params(CASES / "params_provisional_typ.json")
+    ramp = np.linspace(0.0, 1.0, 301)
+    params["tx"].update(edge_dt=2e-12, edge_rise=ramp, edge_fall=1.0 - ramp)
+    link = model.Link(params)
+    assert link._edge_rise[300] == pytest.approx(0.5)
+    assert link._edge_rise[600] == pytest.approx(1.0) and link._edge_rise[-1] == 1.0
+    assert link._edge_fall[450] == pytest.approx(0.25) and link._edge_fall[-1] == 0.0
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("noise_rms", 1.0, "noise_rms = 1.0 V is outside 0 to 0.05 V"),
+    ("noise_rms", -1e-3, "noise_rms = -0.001 V is outside"),
+    ("rj_rms", 2e-9, "rj_rms = 2e-09 s is outside 0 to 5e-11 s"),
+    ("rj_rms", -2e-12, "rj_rms = -2e-12 s is outside"),
+])
+def test_noise_and_jitter_out_of_bounds_are_refused(tmp_path, key, value, words):
+    with pytest.raises(model.ModelError, match=words):
+        model.load_params(write_params(tmp_path, lambda r: r.__setitem__(key, value)))
+    params = model.load_params(CASES / "params_provisional_typ.json")
+    params[key] = value
+    with pytest.raises(model.ModelError, match=key):
+        model.Link(params)
+
+
+def test_noise_and_jitter_at_their_bounds_load(tmp_path):
+    def change(r):
+        r.update(noise_rms=model.BOUNDS["noise_rms"][1], rj_rms=model.BOUNDS["rj_rms"][1])
+    p = model.load_params(write_params(tmp_path, change))
+    assert (p["noise_rms"], p["rj_rms"]) == (0.05, 50e-12)
+
+
+def test_command_refuses_a_unit_slip(tmp_path):
+    path = write_params(tmp_path, lambda r: r.__setitem__("noise_rms", 1.0))
+    r = subprocess.run([sys.executable, "-m", "huixt.model", str(path)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "noise_rms" in r.stderr and not r.stdout
 
 
 def test_bad_requests_fail(link):
