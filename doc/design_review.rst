@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the lane was reviewed in three rounds before any circuit was drawn. The reviewers
-worked concrete cases through it and reported only faults they could show. We fixed every finding
-in the plan and eased no requirement. This document keeps each finding with its failing case, its
-severity, the fix, the test or run that covers it and its state in this tree.
+The plan of the lane was reviewed in three rounds before any circuit was drawn, and the landed
+lane in a fourth. The reviewers worked concrete cases through it and reported only faults they
+could show. We fixed every finding of the first three rounds in the plan and eased no requirement.
+This document keeps each finding with its failing case, its severity, the fix, the test or run
+that covers it and its state in this tree.
 
 Figures come from the transistor blocks on the kit's models, the lane's slicers as the extracted
 netlist of the drawn slicer (layout/rx_slicer.py, capacitance extracted) and every other block as
@@ -27,12 +28,13 @@ Severity:
 
 - **blocking**: the lane or its bring-up cannot work at some corner.
 - **major**: a locked row, a budget or a check is missed, or cannot fail, while the lane still runs.
+- **moderate**: a margin, an input check, a command or a test is short while every row still holds.
 
 State:
 
 - **fixed**: the fix is built and the named run shows it.
-- **open**: the fix is built, but a budget of the plan is still missed. The row of
-  ``signoff/pending`` says why.
+- **open**: the fix is not finished in this tree, or it is built but a budget of the plan is
+  still missed. The row of ``signoff/pending`` says why.
 - **not built yet**: the part that carries the fix is not in this tree. The row of
   ``signoff/pending`` that lists it is named.
 
@@ -326,6 +328,164 @@ Third round
      - fixed: the statistical eye equals a brute-force enumeration of every pattern of three
        lines over 7 UI with the push rule, exactly. The RC known answers hold within 0.3 mV and
        0.002 UI (tests/test_model.py).
+
+Fourth round
+------------
+
+This round was held on the landed lane, with the drawn slicer in every bench and the codes trained
+by the RTL on the model. It read the netlists, the layout script, the RTL and the benches, ran the
+benches again on copies, read the sign-off run's lane waveforms at each corner and checked the
+model's eye against an independent one on the model's own pulses (within 0.2 % in height and
+0.0002 UI in width). Its figures come from ``.ci/run`` of a clean clone of that tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 17 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R4-1
+     - The resolve row timed whichever SR-latch output was valid first, but rx_des takes Q
+       alone. At slow, for a one, QB falls to 10 % at 512 ps while Q rises to 90 % through the
+       NOR latch's two series PMOS at 499 to 612 ps. Timed on Q the locked 550 ps row fails. For a
+       zero the roles swap, so no single output is first for both bits.
+     - major
+     - The row times the output that rx_des samples at +20 and -20 mV and keeps the slower. That
+       output is made fast both ways, and the inversions to DOUT stay as they are.
+     - slicer bench: resolve of Q at +-20 mV, clocked by clk_rx, at each corner (row
+       slicer_resolve)
+     - open
+   * - R4-2
+     - CKN reaches the slicers through clk_rx's transmission gate with 10 to 90 % edges of
+       207 / 322 / 154 ps against CKP's 89 / 131 / 67 ps, and at slow it peaks at 1.06 V of
+       1.14 V. The slicer bench clocks with a 40 ps edge, so slicer 1 was never measured with the
+       clock it gets.
+     - major
+     - Both phases come from stages of equal strength with sharp, rail-to-rail edges at every
+       corner, and the slicer benches are clocked through that path.
+     - clkrx bench: each phase's edge and swing on the slicer pins at each corner. Slicer bench
+       clocked by clk_rx.
+     - open
+   * - R4-3
+     - The drawn slicer's systematic offset of about +12 mV comes from its Metal5 bridges and
+       spends half the trim reach. In the extracted netlist XN to OP is 1.894 fF against XP to ON
+       1.147 fF. Equalised, the nominal offset falls from +11 to +1 mV at slow. Calibrated codes
+       sit at 15 to 24, and at slow code 31 reaches only -19.5 mV.
+     - major
+     - The bridges are shielded or removed. The mirrored couplings of the decision nodes agree
+       within 0.1 fF in the extracted netlist, and the drawn slicer's offset at nominal devices
+       is under 3 mV.
+     - ``python3 -m huixt.coupling build/extracted/rx_slicer.spice``: each coupling of XP, XN, OP
+       and ON to CK, TAIL, each other and the mirrored nets against its mirror image, within
+       0.1 fF (tests/test_coupling.py, in pytest after ``make extracted``). Slicer bench: offset
+       at nominal devices.
+     - open
+   * - R4-4
+     - CK runs beside the trim DAC's bit-0 gate trunks: 1.38 fF from CK to GP0 and to GN0 in the
+       extracted netlist, 0.21 fF or less to the other unit gates. Over all 32 codes at fast the
+       steps alternate between 4.4 mV and 0.4 to 1.6 mV, over the 4 mV budget, and the rxfront
+       bench swept only 10 codes at slow.
+     - major
+     - CK is kept clear of, or shielded from, every unit-gate trunk, and all 32 codes are swept at
+       every corner.
+     - ``make trim-sweep``: 32 codes at typ, slow and fast, largest step and monotonicity
+     - open
+   * - R4-5
+     - The self-synchronising PRBS7 checker counts an all-zero word as error-free. A lane stuck
+       low passes the check with ERR_COUNT 0. On the model at typ the Vref codes above about 110
+       read all zeros, an 18-code window that the scan takes for an eye, so a true eye narrower
+       than 18 codes ends in NO_EYE or worse.
+     - major
+     - A run of seven or more zeros, which PRBS7 never sends, counts as errors.
+     - logic bench: a lane stuck at 0 in the check step, and a narrow eye beside the all-zero
+       band
+     - not built yet
+   * - R4-6
+     - The scan ranked crosstalk codes by the width of their phase window, but mission mode
+       samples at phase 0. When every code passes phases -8 to +8 and one passes -32 to 0, the
+       scan picks that one (width 33) and the lane runs at its last passing step, with no margin
+       where code 0 had 8 steps a side.
+     - major
+     - Codes are ranked by the smaller of their two margins at phase 0, then by width, then by
+       the tie rules. MIN_SIDE (8 steps by default) bounds that margin, and MIN_PHASE stays the
+       minimum of the whole window.
+     - logic bench: a case with an off-centre wide window
+     - not built yet
+   * - R4-7
+     - The README's lane command failed on a fresh clone. With an empty HOME, ``make lane``
+       stopped after the Python set-up with "there is no file
+       build/extracted/rx_slicer_reduced.spice", because only ``make test`` built the layout.
+     - major
+     - Every target that simulates builds what it includes first. The targets that run
+       ``signoff sim`` on the lane configuration (lane, clkrx, handoff, rxclk-corners, rxfront,
+       vref, clkshift, tx-logic, txdrv, xtalk and their corner runs) and pytest depend on
+       ``layout extracted``, and the layout waits for the Python environment.
+     - a fresh clone with an empty HOME: ``make -n`` of each such target lists the layout and the
+       extraction, and ``make lane`` ends with the lane's figures
+     - fixed: on a fresh clone of commit 90268dd with an empty HOME, ``make lane`` made the
+       Python environment, the layout and the extracted netlist, then ran the lane at typ to its
+       figures in 27:45 on two cores: 0 errors in 128 bits, 6.25 pJ per bit, a transistor eye of
+       454.6 mV against the model's 466.1 mV (agreement 2.5 %), extracted slicer.
+   * - R4-8
+     - The scan waits 12 core clocks after a code change, while the RTL alone takes 9 to 10 from
+       din to the checker and rx_vref needs 20.5 ns to settle at slow, so a window edge can move
+       by one code. The RX FIFO runs at 5 to 6 of its 8 words and drops words on full without a
+       flag.
+     - moderate
+     - The wait, stated in core clocks, covers that latency with the FIFO's fill, the settling and
+       one word of checker history. The FIFO is centred, and an overflow sets a sticky error.
+     - logic bench: window edges with the settling at slow, and an overflow that sets the sticky
+       error
+     - not built yet
+   * - R4-9
+     - Near the trip point OP and ON plateau at 0.525 / 0.556 / 0.581 V, only 14 / 17 / 23 mV
+       under the first inverters' thresholds, where both buffers firing was met once.
+     - moderate
+     - More margin, checked over the mismatch samples at the trip point.
+     - slicer bench: row slicer.double_fires at the trip point over the mismatch samples
+     - open
+   * - R4-10
+     - The layout fault's patch (tests/faults/trim_open.patch), described as one open trim wire,
+       removes three Via2s, one in every row with a GP3 terminal.
+     - moderate
+     - The patch removes one via, as described.
+     - fault run of signoff/huixt_slicer.toml (lvs must fail with the patch)
+     - open
+   * - R4-11
+     - The model stopped with a traceback on a channel file without one of the ``[ladder]`` keys,
+       cut edge records longer than 400 ps without notice, and ran a noise of 1 V (a unit slip)
+       to a closed eye with exit 0. The README's statement of the model's assumptions left out
+       the VREF band that the model takes off the eye's height (15.8 mV at typ).
+     - moderate
+     - channel/rlgc.py checks the ``[ladder]`` table and names a missing key. The model carries
+       edge records of up to 1 ns whole (the blocks bench writes 400 to 440 ps) and refuses
+       longer ones. It refuses noise outside 0 to 50 mV rms and random jitter outside 0 to 50 ps
+       rms, in a parameter file and on a Link. The README names the band and how it is made.
+     - tests/test_model.py: a channel without skin_branches (also through the command), edges
+       one sample past the span (rise and fall), a 600 ps ramp carried whole, noise of 1 V and
+       jitter of 2 ns in a file and on a Link, both bounds met exactly
+     - fixed: each case stops with a message naming the key, the edge or the bound, and the
+       command exits 1 without a traceback (tests/test_model.py). Carried whole, the 436 ps
+       edges of tests/cases/params_slow.json give a noiseless eye 2.3 mV higher than cut at
+       400 ps (model, SGN 1, magnitude 0).
+   * - R4-12
+     - W_SCAN accepts values up to 65,535, for which step 3 cannot finish within the largest
+       T_STEP3.
+     - moderate
+     - A bound on W_SCAN, with a status bit for writes out of range.
+     - logic bench: a write past the bound sets the status bit
+     - not built yet
+
+The round found the rest of what it checked sound. The pair, latch, resets and first inverters
+match side for side in W, L and junctions. The threshold after a one and after a zero agree within
+0.03 mV at slow. The reduced netlist keeps every capacitor and every finger on XP, XN, OP and ON.
+Every sample calibrates, and the residual is measured at the code the RTL chose. Reset, the gray
+FIFO, the time-outs and both CAL_FAIL ends hold, with no latch and a clean lint. The model's eye is
+right.
 
 Minor findings
 --------------

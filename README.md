@@ -27,11 +27,20 @@ slicer's extracted netlist, capacitance only, in a deck whose other blocks are s
 lane configuration the fingers off the slicer's decision nodes are merged, doc/design-notes.md "CI cost"),
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
-estimate that assumes 1 mV rms noise and 2 ps rms random jitter). Corners: typ (tt, 1.20 V, 25 C),
+estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
 slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit e7edb21 (`signoff run signoff/huixt.toml`
 and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
+
+The model assumes 1 mV rms of noise and 2 ps rms of random jitter at the slicer input, and it takes
+a VREF band off the height of its eye, since the threshold may sit anywhere in it. The band is
+VREF's ripple at the sampling instants, peak to peak once each slicer's kick-back is taken out,
+plus twice the larger of the two slicers' kick-backs (half the difference between VREF's step
+after a one and after a zero). The blocks bench measures both on its clock run at each corner.
+At typ the band is 15.8 mV (kick-backs 5.8 and -7.2 mV, ripple 1.4 mV, blocks bench of `make lane`
+at commit 90268dd, extracted slicer). The model refuses noise over 50 mV rms or jitter over 50 ps
+rms, which would be unit slips, and edge records longer than 1 ns.
 
 | figure (row) | typ | slow | fast | limit | source, run |
 |---|---|---|---|---|---|
@@ -131,7 +140,7 @@ CI.
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
 | `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
 | `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |
-| `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed; `make extracted`: its extracted netlist with the fingers off the decision nodes merged, huixt/reduce.py) |
+| `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed; `make extracted`: its extracted netlist with the fingers off the decision nodes merged, huixt/reduce.py; `python3 -m huixt.coupling build/extracted/rx_slicer.spice`: the decision nodes' mirrored couplings, within 0.1 fF, also in pytest) |
 | `benches/` | command benches that build plain ngspice decks (and the logic bench) and print `name = value` |
 | `huixt/` | the statistical model, measurement code, the logic runner and the ngspice runner |
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |

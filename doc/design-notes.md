@@ -131,6 +131,13 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   import matplotlib and scikit-rf at the top, so a missing package fails before any simulation.
 - channel/check.py still wrote its plot to docs/channel.png after the folder became doc/. Fix:
   its default is doc/channel.png.
+- `make lane` on a fresh clone with an empty HOME stopped again after the Python set-up, now with "there is
+  no file build/extracted/rx_slicer_reduced.spice" (design review R4-7). The lane configuration simulates the
+  drawn slicer's extracted netlist, and only `make test` built it. Fix: every target that runs `signoff sim`
+  on the lane configuration, and pytest, which checks the extracted netlist's couplings, depends on
+  `layout extracted`. The layout and its reduction wait for the Python environment, which `make -j` could
+  otherwise still be making. A fresh clone of commit 90268dd with an empty HOME then ran `make lane` to
+  its figures in 27:45 on two cores (0 errors in 128 bits at typ, extracted slicer).
 
 ## Logic (rtl/, tests/rtl/huixt_loop_tb.sv)
 - The sideband requester sent every request twice: the sender's done pulse came with busy already
@@ -157,6 +164,17 @@ that is in the tree. Figures name the bench and corner that showed them (schemat
   rising edge. Fix: the phases run past both ends of the UI by the jitter's reach.
 - The first eye took 11 s, half of it in grouping equal shifts with np.unique. Fix: groups keyed
   by the shift rows' bytes, and each state's window narrowed to what it can still reach.
+- A channel description without one of the `[ladder]` keys stopped the model with a KeyError traceback
+  (design review R4-11). channel/rlgc.py read only the line and coupling tables, and the fit took the ladder's
+  keys as it needed them. Fix: rlgc.load checks the `[ladder]` table and names a missing or wrong key.
+- The model cut every edge record at 400 ps without notice, while the blocks bench writes records until both
+  edges settle within 0.1 %, 398 to 436 ps in tests/cases/params_*.json. The cut edge held its value at
+  399 ps into every later bit. On params_slow.json (436 ps) the noiseless eye at SGN 1, magnitude 0 reads
+  427.0 mV cut and 429.3 mV whole, the 1e-12 height 435.7 and 436.1 mV (model). Fix: an edge span of 1 ns,
+  and a longer record is refused with its length.
+- A noise of 1 V rms, a unit slip, ran to a closed eye with exit 0. Fix: noise and random jitter are bounded
+  once in the model, 0 to 50 mV and 0 to 50 ps rms. At either top the 1e-12 eye (14 sigma) is closed on any
+  swing and UI of this lane. A parameter file or a Link outside them is refused.
 - No code widens the eye, on the product channel or on a stronger-coupled test channel (21 %
   FEXT). The push lifts ones only, and its post-cursor delays the next falling edge. The best
   code gains about 1 mV of height at a cost of under 0.001 UI of width. The test that asks for a
@@ -705,3 +723,12 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   user time (1.7 of system): the lane decks 16.0 / 14.8 / 17.3 CPU minutes, codes at 248 to 297 s, faults 190 s.
   A third, of commit 513f33a (a make prerequisite and comments), took 29:29 and 178.2 (1.6 of system). The
   budget is met in two of three runs and missed by under 2 CPU minutes in the other; signoff/pending keeps ci_cost.
+
+## Mirrored couplings of the slicer's decision nodes (huixt/coupling.py)
+
+- The check on the drawn slicer's extracted netlist fails on two of 24 judged pairs: XP-ON 1.147 fF against
+  XN-OP 1.894 fF, and XP-OP 2.421 fF against XN-ON 2.536 fF, against 0.1 fF (`make extracted` on the drawing of
+  commit fbd683a). Every other coupling of XP, XN, OP and ON to CK, TAIL, each other and the mirrored nets is
+  within 0.03 fF of its mirror image. The rails, printed but not judged, differ by 0.16 fF (VDD) and 0.18 fF
+  (VSS) on XP against XN. Cause: the Metal5 bridges between the halves (design review R4-3). Fix: in the
+  drawing. The check stays at 0.1 fF and fails pytest until then.
