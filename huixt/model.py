@@ -26,7 +26,7 @@ VREF_CAL_CODE = 48              # the sequencer's reset VREF_CAL
 DT = 1e-12
 N_RECORD = 1 << 17
 N_LEAD = 400                    # samples ahead of the source edge, for the band limit's pre-ringing
-EDGE_SPAN = 1000                # samples of an edge record; the blocks bench's run 400 to 440
+EDGE_SPAN = 1000                # samples (ps) an edge record may hold; the blocks bench writes 400 to 440
 N_PUSH = 1 << 12
 TAPER = (40e9, channel_fit.F_MAX)
 
@@ -70,7 +70,7 @@ def _number(value, name):
     return float(value)
 
 
-def check_span(p: dict) -> None:
+def check_ranges(p: dict) -> None:
     """Bounds and edge records of checked parameters, which a caller may have changed."""
     for key in BOUNDS:
         _number(p[key], key)
@@ -153,7 +153,7 @@ def check_params(raw: dict) -> dict:
     p["vref_kick"] = _vector(_get(raw, "vref_kick"), "vref_kick", 2)
     if np.any(np.abs(p["timing"]["sample"]) > 2 * p["ui"]):
         raise ModelError("timing.sample lies more than two UIs from the UI start")
-    check_span(p)
+    check_ranges(p)
     return p
 
 
@@ -543,7 +543,7 @@ class Link:
             params["tx"].get("push_r"), np.ndarray) else (
             check_params(params) if isinstance(params, dict) else load_params(params))
         p = self.params
-        check_span(p)
+        check_ranges(p)
         self.ui = p["ui"]
         self.description = Path(channel_toml) if channel_toml else rlgc.DESCRIPTION
         try:
