@@ -37,6 +37,7 @@ READ_MV = 60.0          # imbalance at which a pair is read, still linear in the
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 TMAX = 100e-12
+AT_THRESHOLD_MV = 1.0   # a single decision this close to its own threshold is checked for a double fire
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 BASE_CYCLES = 8
 
@@ -45,11 +46,14 @@ CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
+# Its bench clock edges are no faster than clk_rx's into the 16-lane load: 150 ps from 10 to 90 %.
+CLOCK_EDGE_10_90 = 150e-12
 R_LADDER = "4.7k"
 C_LADDER = "440f"
-VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1"]
+VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1",
+           "ss0", "rr0", "ss1", "rr1"]
 PROBES = ("v(ck) v(ckb) v(din) v(vref) v(q0) v(qb0) v(q1) v(qb1) v(xs0.op) v(xs0.on) "
-          "v(xs1.op) v(xs1.on)")
+          "v(xs1.op) v(xs1.on) v(xs0.ss) v(xs0.rr) v(xs1.ss) v(xs1.rr)")
 
 
 class BenchError(RuntimeError):
@@ -136,15 +140,53 @@ def single_threshold(t, imbalance, edge: float, x: float, gain: float, idx: int)
         raise BenchError(f"single: {e}") from e
 
 
-def worst_resolve(t, ck, q, qb, vdd: float, nominal, ones) -> float:
-    """Largest clock-to-valid-SR-output time over the decisions (seconds)."""
+def q_resolve(t, ck, q, vdd: float, t_fall: float, one: bool, span: float) -> float:
+    """Clock falling at half supply to Q valid for the expected decision: rising through 90 %
+    of vdd for a one, falling through 10 % for a zero (rx_des samples Q alone)."""
     try:
-        return max(bm.resolve_time(t, ck, q, qb, vdd, n, one, 0.6 * T)
-                   for n, one in zip(nominal, ones))
+        tf = bm.first_crossing(t, ck, 0.5 * vdd, -1, t_fall - 0.2e-9, t_fall + 0.2e-9, "CK")
+        c = bm.crossings(t, q, (0.9 if one else 0.1) * vdd, 1 if one else -1)
     except bm.MeasureError as e:
         raise BenchError(f"resolve: {e}") from e
-    except ValueError as e:
-        raise BenchError("resolve: no decision") from e
+    c = c[(c > tf) & (c <= tf + span)]
+    if not c.size:
+        raise BenchError(f"resolve: Q valid for a {'one' if one else 'zero'} not within "
+                         f"{span * 1e12:.0f} ps of the clock edge at {tf * 1e9:.3f} ns")
+    return float(c[0] - tf)
+
+
+def worst_resolve(t, ck, q, vdd: float, nominal, ones) -> float:
+    """Largest clock-to-valid-Q time over the decisions (seconds)."""
+    times = [q_resolve(t, ck, q, vdd, n, one, 0.6 * T) for n, one in zip(nominal, ones)]
+    if not times:
+        raise BenchError("resolve: no decision")
+    return max(times)
+
+
+def double_fire(t, ss, rr, vdd: float, edge: float, span: float) -> bool:
+    """Whether both second inverters (SS, set; RR, reset) rise past half supply within span
+    of the deciding clock edge: the losing decision node crossed its first inverter too."""
+    t = np.asarray(t, float)
+    ss, rr = (np.asarray(v, float) for v in (ss, rr))
+    if t.size < 2 or ss.shape != t.shape or rr.shape != t.shape or \
+            not (np.all(np.isfinite(ss)) and np.all(np.isfinite(rr))):
+        raise BenchError("double fire: garbled SS or RR")
+    m = (t >= edge) & (t <= edge + span)
+    if m.sum() < 2:
+        raise BenchError(f"double fire: no samples within {span * 1e12:.0f} ps of {edge * 1e9:.3f} ns")
+    return bool(ss[m].max() > 0.5 * vdd and rr[m].max() > 0.5 * vdd)
+
+
+def loser_peak(t, op, on, edge: float, span: float) -> float:
+    """Highest level the losing decision node reaches within span of the clock edge (the
+    decision node that ends lower)."""
+    t = np.asarray(t, float)
+    m = (t >= edge) & (t <= edge + span)
+    if m.sum() < 2:
+        raise BenchError(f"loser peak: no samples within {span * 1e12:.0f} ps of {edge * 1e9:.3f} ns")
+    op, on = np.asarray(op, float)[m], np.asarray(on, float)[m]
+    loser = op if op[-1] < on[-1] else on
+    return float(loser.max())
 
 
 def calibration_result(path: Path, vref_code: int) -> dict:
@@ -225,6 +267,20 @@ def summary(raw, residual, resolve, trims) -> dict:
             "trim_code": float(trims[worst])}
 
 
+def trip_figures(trip: list[dict]) -> dict:
+    """Double fires and the losing node's highest level over the decisions taken at the
+    threshold; BenchError when there was none, as the count would then say nothing."""
+    if not trip:
+        raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold")
+    try:
+        doubles = [bool(d["double"]) for d in trip]
+        peaks = [float(d["loser_peak"]) for d in trip]
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"trip figures: {e!r}") from e
+    return {"double_fires": float(sum(doubles)), "at_threshold": float(len(trip)),
+            "loser_peak_v": max(peaks)}
+
+
 def calibration_logic(table: list[list[int]], folder: Path) -> dict:
     """The RX end's step 2 in Icarus, each calibrating slicer answered from the table of its
     decisions at VREF_CAL by trim code."""
@@ -269,6 +325,19 @@ def rx_des_input(q: str, qb: str, prefix: str) -> str:
             f"X{prefix}WQB {qb} 0 cparasitic c=1f\n")
 
 
+def clock_points(vdd: float, n: int, invert: bool = False,
+                 edge: float = CLOCK_EDGE_10_90) -> list[tuple[float, float]]:
+    """A bench clock of n periods, high (reset) in the first half of each, with linear edges
+    whose 10 to 90 % time is edge, centred on (k + 1/2) T and (k + 1) T."""
+    ramp = edge / 0.8
+    hi, lo = (0.0, vdd) if invert else (vdd, 0.0)
+    points = [(0.0, hi)]
+    for k in range(n):
+        for centre, level in (((k + 0.5) * T, lo), ((k + 1) * T, hi)):
+            points += [(centre - ramp / 2, points[-1][1]), (centre + ramp / 2, level)]
+    return points
+
+
 def trim_sources(prefix: str, changes: list[tuple[float, int]], vdd: float) -> str:
     """Trim pins T4..T0 of one slicer: code changes[0][1] at first, then each (t, code)."""
     out = []
@@ -292,8 +361,8 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     ins = rxfront.steps_pwl(in_levels[0], [(j * step + IN_LEAD, v)
                                            for j, v in enumerate(in_levels) if j])
     parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
-             rxfront.pwl_text("CK", "ck", rxfront.clock_points(vdd, n + 1)),
-             rxfront.pwl_text("CKB", "ckb", rxfront.clock_points(vdd, n + 1, invert=True)),
+             rxfront.pwl_text("CK", "ck", clock_points(vdd, n + 1)),
+             rxfront.pwl_text("CKB", "ckb", clock_points(vdd, n + 1, invert=True)),
              rxfront.pwl_text("IN", "din" if ALONE else "pad", ins)]
     if ALONE:
         parts.append(f"VVREF vref_s 0 DC {vref_estimate(vdd, vref_code):.6g}\nRVREF vref_s vref {R_LADDER}\n"
@@ -447,7 +516,9 @@ class Bench:
         return fits, vref, gain
 
     def single(self, name: str, code: int, trims, fits, vref: float, gain: float) -> list[float]:
-        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain."""
+        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain.
+        A decision within AT_THRESHOLD_MV of the threshold it gives is kept in self.trip with
+        whether both SS and RR fired and how high the losing decision node rose."""
         th = [fits[0][0], fits[1][0]]
         w = self.transient(name, 0, code, trims, self.levels([th, th], vref, gain), True,
                            2.5 * T)
@@ -456,8 +527,13 @@ class Bench:
         for k, ck in ((0, "ck"), (1, "ckb")):
             edges = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)
             xs = input_at(t, w["din"], w["vref"], edges)
-            out.append(single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
-                                        fits[k][1], fits[k][2]))
+            found = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
+                                     fits[k][1], fits[k][2])
+            out.append(found)
+            if abs(float(xs[0]) - found) <= AT_THRESHOLD_MV * 1e-3:
+                self.trip.append({
+                    "double": double_fire(t, w[f"ss{k}"], w[f"rr{k}"], self.vdd, edges[0], 0.5 * T),
+                    "loser_peak": loser_peak(t, w[f"op{k}"], w[f"on{k}"], edges[0], 0.5 * T)})
         return out
 
     def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
@@ -484,7 +560,7 @@ class Bench:
                     misses.append(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
                                   f"from its threshold miss +-{RESOLVE_MV:g} mV")
                     continue
-                out.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                out.append(worst_resolve(t, w[ck], w[f"q{k}"], self.vdd,
                                          decide_times(k, range(2, len(signs))),
                                          [g > 0 for g in signs[2:]]))
             if not misses:
@@ -515,6 +591,7 @@ class Bench:
 
     def main(self) -> dict:
         self.folder = spice.run_dir(f"slicer_{self.tag}")
+        self.trip = []
         text = deck(self.header, self.net, self.vdd, VREF_CAL, 1,
                     [vref_estimate(self.vdd, VREF_CAL) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
@@ -534,6 +611,7 @@ class Bench:
             fig[f"raw_pair_mv_{k}"] = res["raw_fit"][k][0] * 1e3
             fig[f"residual_pair_mv_{k}"] = res["residual_fit"][k][0] * 1e3
         fig["cal_failed"] = float(cal["failed"])
+        fig.update(trip_figures(self.trip))
         fig["vref_cal_v"] = search["vref"]
         return fig
 

@@ -1,4 +1,4 @@
-* rx_slicer: PMOS-input StrongARM slicer with offset trim and SR latch
+* rx_slicer: PMOS-input StrongARM slicer with offset trim and driven SR latch
 
 .subckt rx_slicer IN VREF CK CAL T0 T1 T2 T3 T4 Q QB VDD VSS
 * ---- clocked tail and input pair
@@ -131,22 +131,25 @@ XMTGPEP VREF T4 GPE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XMPUPE GPE TB4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the unit gates at VDD when off
 XMUPE XP GPE TAIL VDD sg13_lv_pmos w=0.19u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; extra unit on XP
 XMUND XN VDD TAIL VDD sg13_lv_pmos w=0.19u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; dummy unit, gate on VDD: XN carries 16 unit drains like XP
-* ---- output buffers: first inverter's threshold (~0.6 V) above the OP/ON common-mode bump
-XBI1N_ON ONB ON VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; 3 um: drives OPB's ~15 fF of drawn wiring and BI2; its gate is most of its load on OP
-XBI1P_ON ONB ON VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; 3 um, equal to the NMOS: threshold ~0.55 V still clears the ~0.45 V common-mode bump of the losing output
-XBI2N_ON SS ONB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=8.38u pd=8.38u  ; drives the NOR input (6 um NMOS + 6 um PMOS) and RR's wiring
-XBI2P_ON SS ONB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=0.76p ps=8.76u pd=4.38u  ; 2x the NMOS
-XBI1N_OP OPB OP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XBI1N_ON
-XBI1P_OP OPB OP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XBI1P_ON
-XBI2N_OP RR OPB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=8.38u pd=8.38u  ; as XBI2N_ON
-XBI2P_OP RR OPB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=0.76p ps=8.76u pd=4.38u  ; as XBI2P_ON
-* ---- NOR SR latch: QB = NOR(SS, Q), Q = NOR(RR, QB); SS = ON buffered (IN > VREF sets Q)
-XNQB_NA QB SS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.14p ad=1.14p ps=12.38u pd=12.38u  ; set pull-down: strong, the first valid output edge (2x the first cut for Q/QB's ~12 fF of drawn wiring)
-XNQB_NB QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold pull-down: weak, small load on Q
-XNQB_PA QBM Q VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, two 3 um fingers sharing QBM
-XNQB_PB QB SS QBM VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up
-XNQ_NA Q RR VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.14p ad=1.14p ps=12.38u pd=12.38u  ; reset pull-down, as XNQB_NA
-XNQ_NB Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold pull-down, as XNQB_NB
-XNQ_PA QM QB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, as XNQB_PA
-XNQ_PB Q RR QM VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; series pull-up, as XNQB_PB
+* ---- output buffers: first inverter's threshold well above the losing output's plateau
+XBI1N_ON ONB ON VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.475p ad=0.475p ps=5.38u pd=5.38u  ; 2.5 um against a 5 um PMOS: threshold 0.56 / 0.60 / 0.63 V at slow / typ / fast, about 20 mV above the latch's metastable level (3 / 3 um left the losing output 14 to 23 mV under it)
+XBI1P_ON ONB ON VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=0.475p ps=5.76u pd=2.88u  ; 2x the NMOS for the threshold; drives ONB's wiring, SS's inverter and Q's pull-up
+XBI2N_ON SS ONB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u  ; drives only QB's pull-down (3 um) and SS's wiring
+XBI2P_ON SS ONB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; 2x the NMOS
+XBI1N_OP OPB OP VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.475p ad=0.475p ps=5.38u pd=5.38u  ; as XBI1N_ON
+XBI1P_OP OPB OP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=0.475p ps=5.76u pd=2.88u  ; as XBI1P_ON
+XBI2N_OP RR OPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u  ; as XBI2N_ON
+XBI2P_OP RR OPB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; as XBI2P_ON
+* ---- driven SR latch: Q = 1 for IN > VREF (ON wins, ONB falls, SS rises). Each output is pulled
+*      up by the first inverter of the opposite decision node and down by the second inverter of its
+*      own, so both of Q's edges are one gate after a first inverter or two; a weak cross-coupled
+*      pair holds Q and QB through the reset, when all four drivers are off.
+XDQ_P Q ONB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; Q pull-up on a set: Q's ~25 fF (wiring, rx_des's input and its 8 fF route) in well under 100 ps
+XDQ_N Q RR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; Q pull-down on a reset, half the PMOS
+XDQB_P QB OPB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; as XDQ_P, gated by OP's first inverter
+XDQB_N QB SS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XDQ_N
+XKQ_N Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: long and narrow, about a twentieth of the driver it fights
+XKQ_P Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper PMOS, as XKQ_N
+XKQB_N QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XKQ_N
+XKQB_P QB Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XKQ_P
 .ends rx_slicer

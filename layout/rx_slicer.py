@@ -14,10 +14,12 @@ PORTS = ["IN", "VREF", "CK", "CAL", "T0", "T1", "T2", "T3", "T4", "Q", "QB", "VD
 # The cell is drawn mirrored about x = 0: the IN side (XP, OP, G1) on the left, the VREF side
 # (XN, ON, G2) on the right, so that every decision node meets the same wires as its partner.
 # The input pair and the latch are interdigitated within rows that are their own mirror images.
-MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB", "QM": "QBM",
+MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB",
           "GP3": "GN3", "GP2": "GN2", "GP1": "GN1", "GP0": "GN0"}
 IN_SIDE = set(MIRROR)
 DECISION = {"XP", "XN", "OP", "ON"}  # an empty Metal4 column to every other trunk
+UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # two empty columns to CK
+RAILS = {"VDD", "VSS"}  # a trunk on each half, mirrored, whatever their pieces
 MIRROR.update({b: a for a, b in MIRROR.items()})
 
 TRACK = 0.5       # Metal3 track pitch: risers from above and below ending on neighbouring tracks stay Mn.b apart
@@ -96,12 +98,14 @@ PASS_P = island(3.0, "VREF", ("CALB", 0.13), "G1", ("CAL", 0.13), "IN", ("CAL", 
 PASS_N = island(3.0, "VREF", ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF",
                 ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF")
 
-# Output buffers and the NOR SR latch, OP side on the left; the first inverters sit in the core rows.
-FIRST_N = mos("OPB", "OP", "VSS", 3)
-FIRST_P = mos("OPB", "OP", "VDD", 3)
-BUFFER_N = [mos("Q", "QB", "VSS", 0.5), mos("Q", "RR", "VSS", 6), mos("RR", "OPB", "VSS", 4)]
-BUFFER_P = [island(3.0, "VDD", ("QB", 0.13), "QM", ("RR", 0.13), "Q", ("RR", 0.13), "QM", ("QB", 0.13), "VDD"),
-            mos("RR", "OPB", "VDD", 8, fingers=2)]
+# Output buffers and the driven SR latch, OP side on the left; the first inverters sit in the core
+# rows. Q's pull-down and keeper sit with RR on the left, its pull-up with ONB on the right (QB
+# mirrored), so Q and QB cross the axis and the first inverters' outputs do not.
+FIRST_N = mos("OPB", "OP", "VSS", 2.5)
+FIRST_P = mos("OPB", "OP", "VDD", 5, fingers=2)
+BUFFER_N = [mos("Q", "QB", "VSS", 0.3, length=0.5), mos("Q", "RR", "VSS", 3), mos("RR", "OPB", "VSS", 2)]
+BUFFER_P = [mos("Q", "QB", "VDD", 0.3, length=0.5), mos("QB", "OPB", "VDD", 6, fingers=2),
+            mos("RR", "OPB", "VDD", 4, fingers=2)]
 
 
 # TRIM LOGIC: EPx = NOR(T4, Tx) and DPx for the XP units on the left, DNx = NAND(T4, Tx) and ENx
@@ -398,12 +402,18 @@ for net, items in pieces.items():
 
 # Trunks: Metal4 columns joining a net's pieces on each half, the right half mirrored from the
 # left; a net with pieces on both halves and none across joins its two trunks with Metal5.
-taken = []  # ([x, low, high], decision node)
+taken = []  # ([x, low, high], net)
 
 
-def free(x, low, high, skip=None, net=None):
-    return all(t is skip or abs(x - t[0]) > (0.9 if near or net in DECISION else 0.4) or
-               t[2] < low - 0.5 or t[1] > high + 0.5 for t, near in taken)
+def clearance(net, other):
+    if "CK" in (net, other) and UNIT_GATES & {net, other}:
+        return 1.4
+    return 0.9 if DECISION & {net, other} else 0.4
+
+
+def free(x, low, high, net=None):
+    return all(abs(x - t[0]) > clearance(net, other) or t[2] < low - 0.5 or t[1] > high + 0.5
+               for t, other in taken)
 
 
 def column_for(net, side, low, high, mate=None):
@@ -416,8 +426,8 @@ def column_for(net, side, low, high, mate=None):
     for c in range(lowest, 80):
         x = sign * (c * COLUMN - 0.24)
         cost = sum(max(0, s[3] - x, x - s[4]) for s in mine)
-        if (best is None or cost < best[0]) and free(x, low, high, net=net) and \
-                (mate is None or free(-x, low, high, net=mate)):
+        if (best is None or cost < best[0]) and free(x, low, high, net) and \
+                (mate is None or free(-x, low, high, mate)):
             best = (cost, x)
     if best is None:
         raise SystemExit(f"no trunk column for {net}")
@@ -426,7 +436,8 @@ def column_for(net, side, low, high, mate=None):
 
 # A net takes a trunk on each half where it has pieces of that half alone; a net whose pieces all
 # cross the axis takes one, on the IN side for IN-side names and mirrored for their partners, and
-# two mirrored for a net that is its own mirror image.
+# two mirrored for a net that is its own mirror image. The rails take two mirrored trunks always,
+# so that both halves' nets meet the same rail wiring.
 need = [net for net in segments if len(segments[net]) > 1]
 spans = {}  # (net, side): [low, high]
 for net in need:
@@ -434,32 +445,47 @@ for net in need:
     sides = [side for side in ("L", "R") if side in halves]
     if not sides:
         sides = ["L"] if net in IN_SIDE else ["R"] if net in MIRROR else ["L", "R"]
+    if net in RAILS:
+        sides = ["L", "R"]
     for side in sides:
-        heights_of = [s[2] for s in segments[net] if s[1] in (side, "B")]
+        heights_of = [s[2] for s in segments[net]]
+        if net not in RAILS:
+            heights_of = [s[2] for s in segments[net] if s[1] in (side, "B")]
         spans[net, side] = [min(heights_of), max(heights_of)]
 
-# Bridges first, at heights that both trunks of a net reach; mirror partners take each other's
-# heights too, so their trunks stay mirror images.
+# Bridges: mirror pairs that cross on Metal5 stack as a palindrome (XP, OP, ON, XN), so that every
+# bridge has its partner's neighbours at the same distance, with a VSS shield on Metal5 between
+# each two and outside the stack. Adjacent unshielded bridges (ON, OP, XN, XP) had put 1.89 fF
+# from XN to OP against 1.15 fF from XP to ON, a +12 mV offset.
+BRIDGE_GROUPS = [["XP", "OP"], ["G1"], ["Q"]]  # IN-side names, outer pair first
+SHIELD = 0.5  # bridge to shield pitch: 0.3 um of space on Metal5
+crossing = {net for net in need if {"L", "R"} <= {s[1] for s in segments[net]}
+            and "B" not in {s[1] for s in segments[net]}}
+grouped = {n for g in BRIDGE_GROUPS for n in g} | {MIRROR[n] for g in BRIDGE_GROUPS for n in g}
+if crossing - grouped:
+    raise SystemExit(f"bridges outside a stack: {sorted(crossing - grouped)}")
 bridge_y = {}
-for net in sorted(need):
-    sides = {s[1] for s in segments[net]}
-    if "B" in sides or not {"L", "R"} <= sides:
-        continue
-    (l1, h1), (l2, h2) = spans[net, "L"], spans[net, "R"]
-    middle = (max(l1, l2) + min(h1, h2)) / 2
-    for step in range(200):
-        yb = round(middle / TRACK) * TRACK + TRACK / 2 + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
-        if all(abs(yb - b) > 0.4 for b in bridge_y.values()):
-            break
-    bridge_y[net] = yb
+shield_y = []
+for group in BRIDGE_GROUPS:
+    stack = group + [MIRROR[n] for n in reversed(group)]
+    middles = []
+    for net in stack:
+        (l1, h1), (l2, h2) = spans[net, "L"], spans[net, "R"]
+        middles.append((max(l1, l2) + min(h1, h2)) / 2)
+    base = round((sum(middles) / len(middles) - (len(stack) - 1) * SHIELD) / TRACK) * TRACK + TRACK / 2
+    for i, net in enumerate(stack):
+        bridge_y[net] = base + 2 * i * SHIELD
+    shield_y += [base + (2 * i - 1) * SHIELD for i in range(len(stack) + 1)]
 for net, yb in bridge_y.items():
-    for name in {net, MIRROR.get(net, net)}:
-        for side in ("L", "R"):
-            if (name, side) in spans:
-                spans[name, side] = [min(spans[name, side][0], yb), max(spans[name, side][1], yb)]
+    for side in ("L", "R"):
+        spans[net, side] = [min(spans[net, side][0], yb), max(spans[net, side][1], yb)]
+for side in ("L", "R"):
+    spans["VSS", side] = [min(spans["VSS", side][0], *shield_y), max(spans["VSS", side][1], *shield_y)]
 
 trunks = {}  # (net, side): [x, low, high]
-order = sorted(need, key=lambda n: (-len(segments[n]), n))
+# CK goes first, nearest the axis, and the unit-gate trunks keep their distance from it, so that
+# its track to the tail crosses none of them.
+order = sorted(need, key=lambda n: (n != "CK", -len(segments[n]), n))
 for net in order:  # a left trunk and its mirror partner's right trunk are placed together
     if (net, "L") not in spans or (net, "L") in trunks:
         continue
@@ -470,21 +496,27 @@ for net in order:  # a left trunk and its mirror partner's right trunk are place
         mate = None
     x = column_for(net, "L", low, high, mate)
     trunks[net, "L"] = [x, low, high]
-    taken.append((trunks[net, "L"], net in DECISION))
+    taken.append((trunks[net, "L"], net))
     if mate:
         trunks[mate, "R"] = [-x, low, high]
-        taken.append((trunks[mate, "R"], mate in DECISION))
+        taken.append((trunks[mate, "R"], mate))
 for net in order:
     if (net, "R") in spans and (net, "R") not in trunks:
         low, high = spans[net, "R"]
         trunks[net, "R"] = [column_for(net, "R", low, high), low, high]
-        taken.append((trunks[net, "R"], net in DECISION))
+        taken.append((trunks[net, "R"], net))
 
 for net, yb in bridge_y.items():
     left, right = trunks[net, "L"][0], trunks[net, "R"][0]
     for x in (left, right):
         square(VIA4, x, yb, HALF_VIA)
     box(METAL5, min(left, right) - VIA_END, yb - 0.1, max(left, right) + VIA_END, yb + 0.1)
+reach = max([abs(trunks["VSS", side][0]) for side in ("L", "R")] +
+            [abs(trunks[net, side][0]) for net in bridge_y for side in ("L", "R")]) + 0.5
+for ys in shield_y:
+    for side in ("L", "R"):
+        square(VIA4, trunks["VSS", side][0], ys, HALF_VIA)
+    box(METAL5, -reach, ys - 0.1, reach, ys + 0.1)
 
 for (net, side), (x, low, high) in trunks.items():
     grow = max(0, 0.72 - (high - low) - 2 * VIA_END) / 2  # Metal4 area

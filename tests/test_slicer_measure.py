@@ -150,15 +150,14 @@ def test_pair_threshold_needs_two_decisions():
 # RESOLVE
 
 def resolve_waves(delays, ones):
-    """CK falling at (j + 1/2) T; after each fall the expected SR output (QB falling for a
-    one, Q falling for a zero) crosses its valid level `delay` later, the other one later."""
+    """CK falling at (j + 1/2) T; after each fall Q swings linearly over 100 ps to the decision,
+    90 % of the swing done `delay` after the fall; QB is its complement."""
     t = np.arange(0, (len(delays) + 1) * T, 1e-12)
     ck = np.where(np.mod(t, T) < 0.5 * T, VDD, 0.0)
     q = np.zeros_like(t)
     level = 0
     for j, (delay, one) in enumerate(zip(delays, ones)):
         tf = (j + 0.5) * T
-        # a linear swing from the old level, 90 % of it done at tf + delay
         span = 100e-12
         start = tf + delay - 0.9 * span
         m = t >= start
@@ -166,29 +165,130 @@ def resolve_waves(delays, ones):
         new = 1 if one else 0
         q[m] = (level + (new - level) * ramp) * VDD
         level = new
-    qb = VDD - q
-    return t, ck, q, qb
+    return t, ck, q, VDD - q
+
+
+def test_q_resolve_known_answer_for_a_one_and_a_zero():
+    t, ck, q, _ = resolve_waves([300e-12, 420e-12], [True, False])
+    assert sl.q_resolve(t, ck, q, VDD, 0.5 * T, True, 0.6 * T) == pytest.approx(300e-12, abs=2e-12)
+    assert sl.q_resolve(t, ck, q, VDD, 1.5 * T, False, 0.6 * T) == pytest.approx(420e-12, abs=2e-12)
+
+
+def test_q_resolve_times_q_not_qb():
+    # QB falls for a one, so timed on QB the one would find no rising 90 % crossing
+    t, ck, q, qb = resolve_waves([300e-12], [True])
+    with pytest.raises(sl.BenchError):
+        sl.q_resolve(t, ck, qb, VDD, 0.5 * T, True, 0.6 * T)
+
+
+def test_q_resolve_catches_a_swapped_sign():
+    t, ck, q, _ = resolve_waves([300e-12, 300e-12], [True, False])
+    with pytest.raises(sl.BenchError):
+        sl.q_resolve(t, ck, q, VDD, 0.5 * T, False, 0.6 * T)
+
+
+def test_q_resolve_catches_a_swapped_clock_edge():
+    # timed from the rising clock edge, the first one's Q would come 325 ps early; the falling
+    # edge is asked for, and none lies near a rising one
+    t, ck, q, _ = resolve_waves([300e-12, 300e-12], [True, False])
+    with pytest.raises(sl.BenchError):
+        sl.q_resolve(t, VDD - ck, q, VDD, 1.0 * T, True, 0.6 * T)
+    assert sl.q_resolve(t, ck, q, VDD, 0.5 * T, True, 0.6 * T) == pytest.approx(300e-12, abs=2e-12)
 
 
 def test_worst_resolve_picks_the_slowest_in_both_orders():
     for delays in ([300e-12, 450e-12, 320e-12], [450e-12, 300e-12, 320e-12]):
         ones = [True, False, True]
-        t, ck, q, qb = resolve_waves(delays, ones)
-        got = sl.worst_resolve(t, ck, q, qb, VDD, [(j + 0.5) * T for j in range(3)], ones)
-        assert got == pytest.approx(450e-12, abs=3e-12)
+        t, ck, q, _ = resolve_waves(delays, ones)
+        got = sl.worst_resolve(t, ck, q, VDD, [(j + 0.5) * T for j in range(3)], ones)
+        assert got == pytest.approx(450e-12, abs=2e-12)
+
+
+def test_worst_resolve_takes_the_slower_of_a_one_and_a_zero_in_both_orders():
+    ones = [True, False]
+    for delays in ([250e-12, 520e-12], [520e-12, 250e-12]):
+        t, ck, q, _ = resolve_waves(delays, ones)
+        got = sl.worst_resolve(t, ck, q, VDD, [0.5 * T, 1.5 * T], ones)
+        assert got == pytest.approx(520e-12, abs=2e-12)
 
 
 def test_worst_resolve_refuses_a_wrong_decision():
     ones = [True, False]
-    t, ck, q, qb = resolve_waves([300e-12, 300e-12], ones)
+    t, ck, q, _ = resolve_waves([300e-12, 300e-12], ones)
     with pytest.raises(sl.BenchError):
-        sl.worst_resolve(t, ck, q, qb, VDD, [0.5 * T, 1.5 * T], [True, True])
+        sl.worst_resolve(t, ck, q, VDD, [0.5 * T, 1.5 * T], [True, True])
 
 
 def test_worst_resolve_refuses_no_decision():
-    t, ck, q, qb = resolve_waves([300e-12], [True])
+    t, ck, q, _ = resolve_waves([300e-12], [True])
     with pytest.raises(sl.BenchError):
-        sl.worst_resolve(t, ck, q, qb, VDD, [], [])
+        sl.worst_resolve(t, ck, q, VDD, [], [])
+
+
+def test_worst_resolve_refuses_a_garbled_wave():
+    t, ck, q, _ = resolve_waves([300e-12], [True])
+    with pytest.raises(sl.BenchError):
+        sl.worst_resolve(t, ck, q[:-5], VDD, [0.5 * T], [True])
+    q = q.copy()
+    q[len(q) // 2] = np.nan
+    with pytest.raises(sl.BenchError):
+        sl.worst_resolve(t, ck, q, VDD, [0.5 * T], [True])
+
+
+# DOUBLE FIRES AT THE THRESHOLD
+
+def fire_waves(ss_peak, rr_peak):
+    """CK falling at T/2; SS and RR each rise to their peak 200 ps later and fall back."""
+    t = np.arange(0, 2 * T, 1e-12)
+    bump = np.exp(-((t - 0.5 * T - 200e-12) / 60e-12) ** 2)
+    return t, ss_peak * bump, rr_peak * bump
+
+
+@pytest.mark.parametrize("ss_peak, rr_peak, both", [
+    (VDD, VDD, True), (VDD, 0.2, False), (0.2, VDD, False), (0.62 * VDD, 0.55 * VDD, True),
+    (0.62 * VDD, 0.45 * VDD, False), (0.45 * VDD, 0.62 * VDD, False)])
+def test_double_fire_needs_both_past_half_supply_in_both_orders(ss_peak, rr_peak, both):
+    t, ss, rr = fire_waves(ss_peak, rr_peak)
+    assert sl.double_fire(t, ss, rr, VDD, 0.5 * T, 0.5 * T) is both
+
+
+def test_double_fire_looks_only_after_its_own_edge():
+    t, ss, rr = fire_waves(VDD, VDD)
+    assert sl.double_fire(t, ss, rr, VDD, 1.2 * T, 0.5 * T) is False
+
+
+def test_double_fire_refuses_garbled_waves():
+    t, ss, rr = fire_waves(VDD, VDD)
+    with pytest.raises(sl.BenchError):
+        sl.double_fire(t, ss[:-3], rr, VDD, 0.5 * T, 0.5 * T)
+    with pytest.raises(sl.BenchError):
+        sl.double_fire(t, ss, rr, VDD, 3 * T, 0.5 * T)
+    bad = rr.copy()
+    bad[100] = np.inf
+    with pytest.raises(sl.BenchError):
+        sl.double_fire(t, ss, bad, VDD, 0.5 * T, 0.5 * T)
+
+
+def test_loser_peak_known_answer_in_both_orders():
+    t = np.arange(0, 2 * T, 1e-12)
+    bump = 0.5 * np.exp(-((t - 0.5 * T - 150e-12) / 50e-12) ** 2)
+    rise = np.clip((t - 0.5 * T - 100e-12) / 100e-12, 0, 1) * VDD
+    assert sl.loser_peak(t, bump, rise, 0.5 * T, 0.5 * T) == pytest.approx(0.5, abs=1e-3)
+    assert sl.loser_peak(t, rise, bump, 0.5 * T, 0.5 * T) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_trip_figures_count_double_fires():
+    trip = [{"double": False, "loser_peak": 0.52}, {"double": True, "loser_peak": 0.61},
+            {"double": False, "loser_peak": 0.50}]
+    assert sl.trip_figures(trip) == {"double_fires": 1.0, "at_threshold": 3.0,
+                                     "loser_peak_v": 0.61}
+
+
+def test_trip_figures_refuse_no_decision_or_a_garbled_one():
+    with pytest.raises(sl.BenchError):
+        sl.trip_figures([])
+    with pytest.raises(sl.BenchError):
+        sl.trip_figures([{"double": False}])
 
 
 # SEARCH
