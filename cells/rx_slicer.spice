@@ -131,20 +131,20 @@ XMTGPEP VREF T4 GPE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 XMPUPE GPE TB4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the unit gates at VDD when off
 XMUPE XP GPE TAIL VDD sg13_lv_pmos w=0.19u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; extra unit on XP
 XMUND XN VDD TAIL VDD sg13_lv_pmos w=0.19u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; dummy unit, gate on VDD: XN carries 16 unit drains like XP
-* ---- output buffers: first inverter's threshold well above the losing output's plateau
-XBI1N_ON ONB ON VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.475p ad=0.475p ps=5.38u pd=5.38u  ; 2.5 um against a 5 um PMOS: threshold 0.56 / 0.60 / 0.63 V at slow / typ / fast, about 20 mV above the latch's metastable level (3 / 3 um left the losing output 14 to 23 mV under it)
-XBI1P_ON ONB ON VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=0.475p ps=5.76u pd=2.88u  ; 2x the NMOS for the threshold; drives ONB's wiring, SS's inverter and Q's pull-up
+* ---- output buffers: first inverter's threshold above the losing output's plateau near the trip point
+XBI1N_ON ONB ON VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; 3 um against a 4 um PMOS: threshold 0.55 / 0.59 / 0.62 V at slow / typ / fast, 14 to 17 mV above 3 / 3 um, which left the losing output only 14 to 23 mV under it (2.5 / 5 um gave 11 mV more and cost 19 ps at slow)
+XBI1P_ON ONB ON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; two 2 um fingers; drives ONB's wiring, SS's inverter and Q's pull-up
 XBI2N_ON SS ONB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u  ; drives only QB's pull-down (3 um) and SS's wiring
 XBI2P_ON SS ONB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; 2x the NMOS
-XBI1N_OP OPB OP VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.475p ad=0.475p ps=5.38u pd=5.38u  ; as XBI1N_ON
-XBI1P_OP OPB OP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=0.475p ps=5.76u pd=2.88u  ; as XBI1P_ON
+XBI1N_OP OPB OP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XBI1N_ON
+XBI1P_OP OPB OP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; as XBI1P_ON
 XBI2N_OP RR OPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38u pd=4.38u  ; as XBI2N_ON
 XBI2P_OP RR OPB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; as XBI2P_ON
 * ---- driven SR latch: Q = 1 for IN > VREF (ON wins, ONB falls, SS rises). Each output is pulled
 *      up by the first inverter of the opposite decision node and down by the second inverter of its
 *      own, so both of Q's edges are one gate after a first inverter or two; a weak cross-coupled
 *      pair holds Q and QB through the reset, when all four drivers are off.
-XDQ_P Q ONB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; Q pull-up on a set: Q's ~25 fF (wiring, rx_des's input and its 8 fF route) in well under 100 ps
+XDQ_P Q ONB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; Q pull-up on a set: Q carries ~30 fF (11 fF of drawn wiring, rx_des's input and its 8 fF route)
 XDQ_N Q RR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; Q pull-down on a reset, half the PMOS
 XDQB_P QB OPB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; as XDQ_P, gated by OP's first inverter
 XDQB_N QB SS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XDQ_N

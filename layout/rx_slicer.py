@@ -18,7 +18,7 @@ MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB
           "GP3": "GN3", "GP2": "GN2", "GP1": "GN1", "GP0": "GN0"}
 IN_SIDE = set(MIRROR)
 DECISION = {"XP", "XN", "OP", "ON"}  # an empty Metal4 column to every other trunk
-UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # two empty columns to CK
+UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # 2.8 um from CK
 RAILS = {"VDD", "VSS"}  # a trunk on each half, mirrored, whatever their pieces
 MIRROR.update({b: a for a, b in MIRROR.items()})
 
@@ -101,8 +101,8 @@ PASS_N = island(3.0, "VREF", ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB",
 # Output buffers and the driven SR latch, OP side on the left; the first inverters sit in the core
 # rows. Q's pull-down and keeper sit with RR on the left, its pull-up with ONB on the right (QB
 # mirrored), so Q and QB cross the axis and the first inverters' outputs do not.
-FIRST_N = mos("OPB", "OP", "VSS", 2.5)
-FIRST_P = mos("OPB", "OP", "VDD", 5, fingers=2)
+FIRST_N = mos("OPB", "OP", "VSS", 3)
+FIRST_P = mos("OPB", "OP", "VDD", 4, fingers=2)
 BUFFER_N = [mos("Q", "QB", "VSS", 0.3, length=0.5), mos("Q", "RR", "VSS", 3), mos("RR", "OPB", "VSS", 2)]
 BUFFER_P = [mos("Q", "QB", "VDD", 0.3, length=0.5), mos("QB", "OPB", "VDD", 6, fingers=2),
             mos("RR", "OPB", "VDD", 4, fingers=2)]
@@ -405,10 +405,13 @@ for net, items in pieces.items():
 taken = []  # ([x, low, high], net)
 
 
+# Beside CK a trim unit's gate takes a kick each clock edge that its small switch cannot hold off:
+# CK one column from the bit-0 trunks (1.38 fF) made the trim steps alternate 4.4 / 0.4 mV at fast,
+# and 1.4 um left 0.34 fF on the bit-1 trunks.
 def clearance(net, other):
     if "CK" in (net, other) and UNIT_GATES & {net, other}:
-        return 1.4
-    return 0.9 if DECISION & {net, other} else 0.4
+        return 2.8
+    return 0.9 if (DECISION | {"CK"}) & {net, other} else 0.4
 
 
 def free(x, low, high, net=None):
@@ -421,6 +424,8 @@ def column_for(net, side, low, high, mate=None):
     mirrored column must be free for the mate's trunk too."""
     sign = -1 if side == "L" else 1
     lowest = 1 if all(s[1] == "B" for s in segments[net]) else 2  # a half's piece keeps off its partner
+    if net in RAILS:  # outside the core: rail trunks beside OP and XP added 3 fF to each
+        lowest = 15
     mine = [s for s in segments[net] if s[1] in (side, "B")]
     best = None
     for c in range(lowest, 80):
@@ -453,11 +458,11 @@ for net in need:
             heights_of = [s[2] for s in segments[net] if s[1] in (side, "B")]
         spans[net, side] = [min(heights_of), max(heights_of)]
 
-# Bridges: mirror pairs that cross on Metal5 stack as a palindrome (XP, OP, ON, XN), so that every
+# Bridges: mirror pairs that cross on Metal5 stack as a palindrome (OP, XP, XN, ON), so that every
 # bridge has its partner's neighbours at the same distance, with a VSS shield on Metal5 between
-# each two and outside the stack. Adjacent unshielded bridges (ON, OP, XN, XP) had put 1.89 fF
-# from XN to OP against 1.15 fF from XP to ON, a +12 mV offset.
-BRIDGE_GROUPS = [["XP", "OP"], ["G1"], ["Q"]]  # IN-side names, outer pair first
+# each two. Adjacent unshielded bridges (ON, OP, XN, XP) had put 1.89 fF from XN to OP against
+# 1.15 fF from XP to ON, a +12 mV offset; shields outside the stack too cost 8 ps at slow.
+BRIDGE_GROUPS = [["OP", "XP"], ["G1"], ["Q"]]  # IN-side names, outer pair first
 SHIELD = 0.5  # bridge to shield pitch: 0.3 um of space on Metal5
 crossing = {net for net in need if {"L", "R"} <= {s[1] for s in segments[net]}
             and "B" not in {s[1] for s in segments[net]}}
@@ -475,12 +480,12 @@ for group in BRIDGE_GROUPS:
     base = round((sum(middles) / len(middles) - (len(stack) - 1) * SHIELD) / TRACK) * TRACK + TRACK / 2
     for i, net in enumerate(stack):
         bridge_y[net] = base + 2 * i * SHIELD
-    shield_y += [base + (2 * i - 1) * SHIELD for i in range(len(stack) + 1)]
+    shield_y += [base + (2 * i - 1) * SHIELD for i in range(1, len(stack))]
 for net, yb in bridge_y.items():
     for side in ("L", "R"):
         spans[net, side] = [min(spans[net, side][0], yb), max(spans[net, side][1], yb)]
 for side in ("L", "R"):
-    spans["VSS", side] = [min(spans["VSS", side][0], *shield_y), max(spans["VSS", side][1], *shield_y)]
+    spans["VSS", side] = [min([spans["VSS", side][0]] + shield_y), max([spans["VSS", side][1]] + shield_y)]
 
 trunks = {}  # (net, side): [x, low, high]
 # CK goes first, nearest the axis, and the unit-gate trunks keep their distance from it, so that
