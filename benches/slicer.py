@@ -46,6 +46,9 @@ CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
+# --trim-sweep: every trim code at one corner on the extracted slicer (make trim-sweep)
+SWEEP = "--trim-sweep" in sys.argv[1:]
+EXTRACTED = ROOT / "build" / "extracted" / "rx_slicer_reduced.spice"
 # Its bench clock edges are no faster than clk_rx's into the 16-lane load: 150 ps from 10 to 90 %.
 CLOCK_EDGE_10_90 = 150e-12
 R_LADDER = "4.7k"
@@ -281,6 +284,20 @@ def trip_figures(trip: list[dict]) -> dict:
             "loser_peak_v": max(peaks)}
 
 
+def sweep_figures(thresholds) -> dict:
+    """From the thresholds (V) of trim codes 0 to 31: whether every code lowers the threshold,
+    the largest step between neighbouring codes, and the reach of codes 0 and 31 from code 16
+    (the code with no unit on)."""
+    th = np.asarray(thresholds, float)
+    if th.shape != (32,) or not np.all(np.isfinite(th)):
+        raise BenchError("trim sweep: 32 finite thresholds needed")
+    steps = -np.diff(th)
+    return {"monotonic": bool(np.all(steps > 0)), "largest_step_mv": float(np.abs(steps).max() * 1e3),
+            "largest_step_code": int(np.argmax(np.abs(steps))),
+            "reach_up_mv": float((th[0] - th[TRIM_MID]) * 1e3),
+            "reach_down_mv": float((th[31] - th[TRIM_MID]) * 1e3)}
+
+
 def calibration_logic(table: list[list[int]], folder: Path) -> dict:
     """The RX end's step 2 in Icarus, each calibrating slicer answered from the table of its
     decisions at VREF_CAL by trim code."""
@@ -446,6 +463,12 @@ class Bench:
             header = mismatch_header(header, int(seed))
         self.header = header
         self.net = spice.netlist_text(["rx_slicer"] if ALONE else CELLS)
+        self.netlist_name = os.environ.get("SIGNOFF_NETLIST", "cells/*.spice")
+        if SWEEP and not os.environ.get("SIGNOFF_NETLIST"):
+            if not EXTRACTED.exists():
+                raise BenchError(f"trim sweep: no {EXTRACTED.relative_to(ROOT)} (make extracted)")
+            self.net = EXTRACTED.read_text() + "\n" + spice.netlist_text(CELLS[1:])
+            self.netlist_name = str(EXTRACTED.relative_to(ROOT))
 
     def transient(self, name: str, cal: int, code: int, trims, levels, per_slicer: bool,
                   tstop: float) -> dict:
@@ -582,12 +605,49 @@ class Bench:
         residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
                                              vref, gain)
         residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
+        # one more decision each, at the threshold the single found, for the double-fire count:
+        # the pair's line misses the threshold by up to 2 mV
+        self.single("trip", code, chosen, [(residual[k], *residual_fit[k][1:]) for k in (0, 1)],
+                    vref, gain)
         # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
         # a sample's simulated time)
         resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
                                                                    vref, gain)
         return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
                 "residual_fit": residual_fit}
+
+    def sweep(self) -> list[float]:
+        """Both slicers at one trim code, every code from 0 to 31 at the trained Vref code:
+        a pair around the guessed threshold and one decision at the pair's threshold; slicer
+        0's threshold by code (nominal devices, so slicer 1 only repeats it)."""
+        code = TRAINED_VREF[self.corner]
+        vref, gain = vref_estimate(self.vdd, code), 0.5
+        guess = (TRIM_MID - 0) * STEP_GUESS
+        out = []
+        for trim in range(32):
+            fits, vref, gain = self.pair(f"sweep_pair{trim}", code, (trim, trim), [guess, guess],
+                                         RAW_PAIR_MV, vref, gain)
+            th = self.single(f"sweep_single{trim}", code, (trim, trim), fits, vref, gain)[0]
+            out.append(th)
+            guess = th - STEP_GUESS
+        return out
+
+    def main_sweep(self) -> dict:
+        self.folder = spice.run_dir("slicer_trim_sweep")
+        self.trip = []
+        text = deck(self.header, self.net, self.vdd, TRAINED_VREF[self.corner], 0,
+                    [vref_estimate(self.vdd, TRAINED_VREF[self.corner]) / 0.5] * BASE_CYCLES,
+                    [[TRIM_MID], [TRIM_MID]], "session", control="")
+        try:
+            with spice.Session(text, self.folder, "session") as self.session:
+                th = self.sweep()
+        except spice.SpiceError as e:
+            raise BenchError(str(e)) from e
+        fig = sweep_figures(th)
+        (self.folder / "sweep.json").write_text(json.dumps(
+            {"corner": self.corner, "netlist": self.netlist_name, "threshold_mv": [v * 1e3 for v in th],
+             **fig}, indent=1))
+        return {"threshold_mv": [v * 1e3 for v in th], **fig}
 
     def main(self) -> dict:
         self.folder = spice.run_dir(f"slicer_{self.tag}")
@@ -624,10 +684,12 @@ def child_cpu() -> float:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--alone"]):
-        print("usage: slicer.py [--alone] (corner from SIGNOFF_CORNER, sample from SIGNOFF_SEED)",
-              file=sys.stderr)
+    if argv not in ([], ["--alone"], ["--trim-sweep"]):
+        print("usage: slicer.py [--alone | --trim-sweep] (corner from SIGNOFF_CORNER, sample from "
+              "SIGNOFF_SEED)", file=sys.stderr)
         return 2
+    if argv == ["--trim-sweep"]:
+        return sweep_main()
     try:
         fig = Bench().main()
     except (BenchError, spice.SpiceError) as e:
@@ -636,6 +698,27 @@ def main(argv=None) -> int:
     fig["cpu_s"] = child_cpu()
     for k, v in fig.items():
         spice.emit(k, v)
+    return 0
+
+
+def sweep_main() -> int:
+    try:
+        bench = Bench()
+        if bench.tag != "nominal":
+            raise BenchError("trim sweep: nominal devices only (no SIGNOFF_SEED)")
+        res = bench.main_sweep()
+    except (BenchError, spice.SpiceError) as e:
+        print(f"slicer trim sweep: {e}", file=sys.stderr)
+        return 1
+    print(f"trim sweep at {bench.corner}, {bench.netlist_name}, Vref code {TRAINED_VREF[bench.corner]}")
+    print("code  threshold mV  step mV")
+    for code, th in enumerate(res["threshold_mv"]):
+        step = "" if code == 0 else f"{res['threshold_mv'][code - 1] - th:8.2f}"
+        print(f"{code:4d}  {th:12.2f}  {step}")
+    print(f"{bench.corner}: monotonic {'yes' if res['monotonic'] else 'NO'}, largest step "
+          f"{res['largest_step_mv']:.2f} mV (codes {res['largest_step_code']} to "
+          f"{res['largest_step_code'] + 1}), reach {res['reach_up_mv']:+.1f} / "
+          f"{res['reach_down_mv']:+.1f} mV from code {TRIM_MID}, cpu {child_cpu():.0f} s")
     return 0
 
 

@@ -3,7 +3,7 @@
 .subckt rx_slicer IN VREF CK CAL T0 T1 T2 T3 T4 Q QB VDD VSS
 * ---- clocked tail and input pair
 * PMOS inputs because the line swings 0 to 0.57 V and VREF sits at 0.25 to 0.35 V.
-XMT TAIL CK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=1.76p ad=2.64p ps=9.76u pd=14.64u  ; tail: four 4 um fingers, TAIL in the middle; 16 um (12 in the first cut) for the current that charges the drawn XP/XN (slow resolve 568 -> 511 ps with M1/M2 at 10 um); Ron*W 2.6 kohm*um (tables/ron.txt) -> ~160 ohm
+XMT TAIL CK VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=2.64p ad=3.52p ps=14.64u pd=19.52u  ; tail: six 4 um fingers, VDD in the middle; 24 um (16 before the driven latch) for the current that charges the drawn XP/XN and OP/ON: slow resolve on Q 575 -> 548 ps in a trial with the drawn wiring; its gate replaces about the CK wiring the redrawn trunks saved (14.9 -> 7.9 fF)
 XM1 XP G1 TAIL VDD sg13_lv_pmos w=10u l=0.13u ng=4 as=1.9p ad=1.9p ps=6.52u pd=6.52u  ; data input: four 2.5 um fingers, AABBAABB with M2 (drains shared by two fingers); 10 um (8 in the first cut) with the 16 um tail; 16 um cut the trim reach and slowed VREF's settling
 XM2 XN G2 TAIL VDD sg13_lv_pmos w=10u l=0.13u ng=4 as=1.9p ad=1.9p ps=6.52u pd=6.52u  ; reference input, equal to M1
 * ---- cross-coupled latch and reset

@@ -89,7 +89,8 @@ PAIR = island(2.5, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13
 LATCH_P = [island(4.0, "XP", ("ON", 0.13), "OP"), island(4.0, "XN", ("OP", 0.13), "ON")]
 RESETS = island(1.5, "XP", ("CK", 0.13), "VSS", ("CK", 0.13), "OP")
 LATCH_N = island(3.0, "OP", ("ON", 0.13), "VSS", ("OP", 0.13), "ON")
-TAIL = island(4.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
+TAIL = island(4.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL",
+              ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
 
 # Input pass gates: IN and VREF onto G1 on the left, the always-on and off gates onto G2 mirrored.
 PASS_SIDE = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD"}

@@ -394,3 +394,45 @@ def test_summary_of_a_mismatch_sample_has_no_resolve():
     assert "resolve_ps" not in fig
     assert fig["residual_mv"] == pytest.approx(4.0)
     assert fig["trim_code"] == 21.0
+
+
+# TRIM SWEEP
+
+def sweep_line(step_mv=3.0, centre_mv=1.0):
+    return [(centre_mv + (16 - c) * step_mv) * 1e-3 for c in range(32)]
+
+
+def test_sweep_figures_known_answer():
+    th = sweep_line()
+    th[8] -= 2.0e-3  # codes 7 to 8 step 5 mV, 8 to 9 step 1 mV
+    got = sl.sweep_figures(th)
+    assert got["monotonic"] is True
+    assert got["largest_step_mv"] == pytest.approx(5.0)
+    assert got["largest_step_code"] == 7
+    assert got["reach_up_mv"] == pytest.approx(48.0)
+    assert got["reach_down_mv"] == pytest.approx(-45.0)
+
+
+def test_sweep_figures_largest_step_in_both_orders():
+    for bump, code in ((8, 7), (24, 23)):
+        th = sweep_line()
+        th[bump] -= 2.0e-3
+        assert sl.sweep_figures(th)["largest_step_code"] == code
+
+
+def test_sweep_figures_catch_a_step_the_wrong_way_and_a_swapped_sign():
+    th = sweep_line()
+    th[10] = th[9] + 0.5e-3
+    got = sl.sweep_figures(th)
+    assert got["monotonic"] is False
+    rising = sl.sweep_figures(sweep_line()[::-1])
+    assert rising["monotonic"] is False and rising["reach_up_mv"] < 0
+
+
+def test_sweep_figures_refuse_a_short_or_garbled_sweep():
+    with pytest.raises(sl.BenchError):
+        sl.sweep_figures(sweep_line()[:31])
+    th = sweep_line()
+    th[5] = float("nan")
+    with pytest.raises(sl.BenchError):
+        sl.sweep_figures(th)
