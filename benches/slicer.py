@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import rxfront  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
-from huixt import logicsim, spice  # noqa: E402
+from huixt import clockpath, logicsim, spice  # noqa: E402
 
 # TIME BASE
 T = rxfront.T_CK
@@ -38,14 +38,21 @@ TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 TMAX = 100e-12
 AT_THRESHOLD_MV = 1.0   # a single decision this close to its own threshold is checked for a double fire
+TRIP_TRIES = 3
+SWEEP_TRIES = 4
+SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies this close to it
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 BASE_CYCLES = 8
 
-CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
+CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
 # With --alone the slicers run without the lane's pad, termination and ladder: IN comes from the
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
+# The lane's slicers take CK and CKB from the lane's clock path with the 16-lane load
+# (huixt/clockpath.py), whose source rests at VDD / 2 for START from each transient's operating
+# point; cycle 0, never read, then holds its first falling edge.
+START = 0.0 if ALONE else T
 # --trim-sweep: every trim code at one corner on the extracted slicer (make trim-sweep)
 SWEEP = "--trim-sweep" in sys.argv[1:]
 EXTRACTED = ROOT / "build" / "extracted" / "rx_slicer_reduced.spice"
@@ -284,6 +291,18 @@ def trip_figures(trip: list[dict]) -> dict:
             "loser_peak_v": max(peaks)}
 
 
+def sweep_table(low, high) -> tuple[list[float], float]:
+    """Thresholds of codes 0 to 31 from slicer 0's codes 0 to 16 and slicer 1's codes 15 to 31,
+    slicer 1's moved by the mean of its difference from slicer 0 at codes 15 and 16 (the two
+    slicers' clocks come from different phases); and that move."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != (17,) or high.shape != (17,) or not (np.all(np.isfinite(low))
+                                                        and np.all(np.isfinite(high))):
+        raise BenchError("trim sweep: 17 finite thresholds a slicer needed")
+    shift = float(np.mean(low[15:17] - high[0:2]))
+    return list(low) + list(high[2:] + shift), shift
+
+
 def sweep_figures(thresholds) -> dict:
     """From the thresholds (V) of trim codes 0 to 31: whether every code lowers the threshold,
     the largest step between neighbouring codes, and the reach of codes 0 and 31 from code 16
@@ -375,12 +394,16 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     given, the code and trim pins are DC sources that its steps alter."""
     step = 0.5 * T if per_slicer else T
     n = int(np.ceil(len(in_levels) * step / T))
-    ins = rxfront.steps_pwl(in_levels[0], [(j * step + IN_LEAD, v)
+    ins = rxfront.steps_pwl(in_levels[0], [(START + j * step + IN_LEAD, v)
                                            for j, v in enumerate(in_levels) if j])
-    parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
-             rxfront.pwl_text("CK", "ck", clock_points(vdd, n + 1)),
-             rxfront.pwl_text("CKB", "ckb", clock_points(vdd, n + 1, invert=True)),
-             rxfront.pwl_text("IN", "din" if ALONE else "pad", ins)]
+    parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n"]
+    if ALONE:
+        parts += [rxfront.pwl_text("CK", "ck", clock_points(vdd, n + 1)),
+                  rxfront.pwl_text("CKB", "ckb", clock_points(vdd, n + 1, invert=True))]
+    else:
+        delay = clockpath.DELAY[spice.corner_name()]
+        parts.append(clockpath.clock_path(vdd, START - delay, n + 1, T, ckp="ck", ckn="ckb"))
+    parts.append(rxfront.pwl_text("IN", "din" if ALONE else "pad", ins))
     if ALONE:
         parts.append(f"VVREF vref_s 0 DC {vref_estimate(vdd, vref_code):.6g}\nRVREF vref_s vref {R_LADDER}\n"
                      f"XCVREF vref 0 cparasitic c={C_LADDER}\n")
@@ -399,7 +422,7 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
         changes = [(0.0, trims[k][0])]
         for j in range(1, n):
             if trims[k][j] != trims[k][j - 1]:
-                changes.append(((j + 0.5 * k) * T + TRIM_LEAD, trims[k][j]))
+                changes.append((START + (j + 0.5 * k) * T + TRIM_LEAD, trims[k][j]))
         parts.append(trim_sources(prefix, changes, vdd))
     parts.append("XS0 din vref ck cal0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
                  "XS1 din vref ckb cal1 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n")
@@ -407,9 +430,11 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     parts.append("XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n" +
                  ("" if ALONE else "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7))))
     if control is None:
-        control = f"tran 10p {(n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
+        control = f"tran 10p {START + (n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
+    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder
+    method = "" if ALONE else " method=gear"
     parts.append(f"""
-.option rshunt=1e12
+.option rshunt=1e12{method}
 .control
 {control}.endc
 .end
@@ -439,13 +464,14 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
 def in_points(levels, per_slicer: bool, tstop: float) -> list[tuple[float, float]]:
     """IN source points: levels by cycle, or with per_slicer by half period, held to tstop."""
     step = 0.5 * T if per_slicer else T
-    points = rxfront.steps_pwl(levels[0], [(j * step + IN_LEAD, v) for j, v in enumerate(levels) if j])
+    points = rxfront.steps_pwl(levels[0], [(START + j * step + IN_LEAD, v)
+                                           for j, v in enumerate(levels) if j])
     return points + [(tstop + T, points[-1][1])]
 
 
 def decide_times(k: int, cycles) -> list[float]:
     """Nominal decision instants of slicer k (0 on CK, 1 on CKB) in the given cycles."""
-    return [(j + 0.5 + 0.5 * k) * T for j in cycles]
+    return [START + (j + 0.5 + 0.5 * k) * T for j in cycles]
 
 
 # RUNS
@@ -474,7 +500,8 @@ class Bench:
                   tstop: float) -> dict:
         try:
             self.session.step(step_commands(self.vdd, name, cal, code, trims,
-                                            in_points(levels, per_slicer, tstop), tstop))
+                                            in_points(levels, per_slicer, START + tstop),
+                                            START + tstop))
             return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
@@ -553,8 +580,10 @@ class Bench:
             found = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
                                      fits[k][1], fits[k][2])
             out.append(found)
+            self.misses[k] = round((float(xs[0]) - found) * 1e3, 3)
             if abs(float(xs[0]) - found) <= AT_THRESHOLD_MV * 1e-3:
                 self.trip.append({
+                    "slicer": k,
                     "double": double_fire(t, w[f"ss{k}"], w[f"rr{k}"], self.vdd, edges[0], 0.5 * T),
                     "loser_peak": loser_peak(t, w[f"op{k}"], w[f"on{k}"], edges[0], 0.5 * T)})
         return out
@@ -605,10 +634,19 @@ class Bench:
         residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
                                              vref, gain)
         residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
-        # one more decision each, at the threshold the single found, for the double-fire count:
-        # the pair's line misses the threshold by up to 2 mV
-        self.single("trip", code, chosen, [(residual[k], *residual_fit[k][1:]) for k in (0, 1)],
-                    vref, gain)
+        # decisions at the threshold for the double-fire count, until each slicer has one within
+        # AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed (kick-back, the
+        # ladder), so each aim moves by its own miss
+        aim = list(residual)
+        for attempt in range(TRIP_TRIES + 1):
+            if {d["slicer"] for d in self.trip} == {0, 1}:
+                break
+            if attempt == TRIP_TRIES:
+                raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold in "
+                                 f"{TRIP_TRIES} tries: last misses {self.misses}")
+            self.single(f"trip{attempt}", code, chosen,
+                        [(aim[k], *residual_fit[k][1:]) for k in (0, 1)], vref, gain)
+            aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
         # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
         # a sample's simulated time)
         resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
@@ -616,34 +654,47 @@ class Bench:
         return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
                 "residual_fit": residual_fit}
 
-    def sweep(self) -> list[float]:
-        """Both slicers at one trim code, every code from 0 to 31 at the trained Vref code:
-        a pair around the guessed threshold and one decision at the pair's threshold; slicer
-        0's threshold by code (nominal devices, so slicer 1 only repeats it)."""
+    def sweep(self) -> tuple[list[float], list[float]]:
+        """Trim codes 0 to 16 on slicer 0 and 15 to 31 on slicer 1, at the trained Vref code:
+        a pair at code 16 for each slicer's gain and read index, then at each code single
+        decisions, each aim moved by the last input's miss, until each input lies within
+        SWEEP_CLOSE_MV of the threshold it gives."""
         code = TRAINED_VREF[self.corner]
         vref, gain = vref_estimate(self.vdd, code), 0.5
-        guess = (TRIM_MID - 0) * STEP_GUESS
-        out = []
-        for trim in range(32):
-            fits, vref, gain = self.pair(f"sweep_pair{trim}", code, (trim, trim), [guess, guess],
-                                         RAW_PAIR_MV, vref, gain)
-            th = self.single(f"sweep_single{trim}", code, (trim, trim), fits, vref, gain)[0]
-            out.append(th)
-            guess = th - STEP_GUESS
-        return out
+        fits, vref, gain = self.pair("sweep_pair", code, (TRIM_MID, TRIM_MID), [0.0, 0.0],
+                                     RAW_PAIR_MV, vref, gain)
+        found = [[], []]
+        aim = [(TRIM_MID - c) * STEP_GUESS + fits[k][0] for k, c in ((0, 0), (1, 15))]
+        for j in range(17):
+            trims = (j, j + 15)
+            for attempt in range(SWEEP_TRIES + 1):
+                if attempt == SWEEP_TRIES:
+                    raise BenchError(f"trim sweep: codes {trims} still {self.misses} mV from their "
+                                     f"thresholds after {SWEEP_TRIES} decisions")
+                got = self.single(f"sweep{j}_{attempt}", code, trims,
+                                  [(aim[k], *fits[k][1:]) for k in (0, 1)], vref, gain)
+                if max(abs(m) for m in self.misses) <= SWEEP_CLOSE_MV:
+                    break
+                aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
+            step = [got[k] - found[k][-1] if found[k] else -STEP_GUESS for k in (0, 1)]
+            for k in (0, 1):
+                found[k].append(got[k])
+            aim = [aim[k] + step[k] for k in (0, 1)]
+        return found[0], found[1]
 
     def main_sweep(self) -> dict:
         self.folder = spice.run_dir("slicer_trim_sweep")
-        self.trip = []
+        self.trip, self.misses = [], [None, None]
         text = deck(self.header, self.net, self.vdd, TRAINED_VREF[self.corner], 0,
                     [vref_estimate(self.vdd, TRAINED_VREF[self.corner]) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
         try:
             with spice.Session(text, self.folder, "session") as self.session:
-                th = self.sweep()
+                low, high = self.sweep()
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
-        fig = sweep_figures(th)
+        th, shift = sweep_table(low, high)
+        fig = {**sweep_figures(th), "slicer_shift_mv": shift * 1e3}
         (self.folder / "sweep.json").write_text(json.dumps(
             {"corner": self.corner, "netlist": self.netlist_name, "threshold_mv": [v * 1e3 for v in th],
              **fig}, indent=1))
@@ -651,7 +702,7 @@ class Bench:
 
     def main(self) -> dict:
         self.folder = spice.run_dir(f"slicer_{self.tag}")
-        self.trip = []
+        self.trip, self.misses = [], [None, None]
         text = deck(self.header, self.net, self.vdd, VREF_CAL, 1,
                     [vref_estimate(self.vdd, VREF_CAL) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
@@ -718,7 +769,8 @@ def sweep_main() -> int:
     print(f"{bench.corner}: monotonic {'yes' if res['monotonic'] else 'NO'}, largest step "
           f"{res['largest_step_mv']:.2f} mV (codes {res['largest_step_code']} to "
           f"{res['largest_step_code'] + 1}), reach {res['reach_up_mv']:+.1f} / "
-          f"{res['reach_down_mv']:+.1f} mV from code {TRIM_MID}, cpu {child_cpu():.0f} s")
+          f"{res['reach_down_mv']:+.1f} mV from code {TRIM_MID} (codes 17 to 31 on slicer 1, moved "
+          f"{res['slicer_shift_mv']:+.2f} mV onto slicer 0), cpu {child_cpu():.0f} s")
     return 0
 
 

@@ -329,10 +329,10 @@ def test_search_refuses_a_garbled_bracket_or_decision():
 
 
 def test_in_points_hold_each_level_to_the_end():
-    points = sl.in_points([0.1, 0.2, 0.3], True, 2 * T)
+    points = sl.in_points([0.1, 0.2, 0.3], True, sl.START + 2 * T)
     assert points[0] == (0.0, 0.1)
-    assert abs(points[-2][0] - (T + sl.IN_LEAD + 0.5 * sl.rxfront.EDGE)) < 1e-15
-    assert points[-2][1] == points[-1][1] == 0.3 and points[-1][0] > 2 * T
+    assert abs(points[-2][0] - (sl.START + T + sl.IN_LEAD + 0.5 * sl.rxfront.EDGE)) < 1e-15
+    assert points[-2][1] == points[-1][1] == 0.3 and points[-1][0] > sl.START + 2 * T
 
 
 # CALIBRATION RESULT
@@ -436,3 +436,22 @@ def test_sweep_figures_refuse_a_short_or_garbled_sweep():
     th[5] = float("nan")
     with pytest.raises(sl.BenchError):
         sl.sweep_figures(th)
+
+
+def test_sweep_table_joins_the_slicers_at_codes_15_and_16():
+    th = sweep_line()
+    low = th[:17]
+    high = [v - 0.8e-3 for v in th[15:]]
+    table, shift = sl.sweep_table(low, high)
+    assert shift == pytest.approx(0.8e-3)
+    assert table == pytest.approx(th, abs=1e-9)
+
+
+def test_sweep_table_refuses_a_short_or_garbled_half():
+    th = sweep_line()
+    with pytest.raises(sl.BenchError):
+        sl.sweep_table(th[:16], th[15:])
+    bad = th[15:]
+    bad[3] = float("inf")
+    with pytest.raises(sl.BenchError):
+        sl.sweep_table(th[:17], bad)
