@@ -705,3 +705,74 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   user time (1.7 of system): the lane decks 16.0 / 14.8 / 17.3 CPU minutes, codes at 248 to 297 s, faults 190 s.
   A third, of commit 513f33a (a make prerequisite and comments), took 29:29 and 178.2 (1.6 of system). The
   budget is met in two of three runs and missed by under 2 CPU minutes in the other; signoff/pending keeps ci_cost.
+
+## Driven SR latch, shielded bridges and the slicer on its clock path (rx_slicer, layout/rx_slicer.py, benches/slicer.py)
+
+rx_des samples Q alone, and the resolve row timed whichever SR-latch output was valid first. Timed on Q, the NOR
+latch's extracted slicer took 654 ps at slow (slicer bench --alone, 150 ps clock edges): Q rose through the NOR's
+two series PMOS. The drawing also put 1.89 fF from XN to OP against 1.15 fF from XP to ON on its Metal5 bridges
+(raw offset +11.4 mV with nominal devices in the same run) and ran CK one column from the bit-0 unit-gate trunks
+(1.38 fF to GP0 and to GN0). Unless named otherwise, the figures below are from `signoff extract` of the drawn
+slicer (capacitance only) and the slicer bench on it, nominal devices.
+
+- Output stage. Q and QB are now driven both ways: Q's pull-up is gated by ONB (the first inverter on ON, which
+  falls on a set) and its pull-down by RR (OP twice buffered), QB's mirrored, and a cross-coupled pair of
+  0.3 / 0.5 um inverters holds them through the reset, when all four drivers are off. Q is still 1 for IN above
+  VREF, so the inversions to DOUT stay. Q's pull-down and keeper sit with RR on the left half and its pull-up with
+  ONB on the right, so Q and QB cross the axis and the first inverters' outputs do not. On the schematic with no
+  wiring and its first sizes (first inverters 2.5 / 5 um, tail 16 um) Q was valid at 459 ps at slow against
+  521 ps for the NOR latch (--alone, 150 ps edges).
+- Where the time went on the drawn slicer (trials at slow: schematic devices with the extracted wiring
+  capacitors, a stiff VREF, 150 ps clock edges, IN at +-20 mV): 608 ps with all the first redrawing's wiring,
+  421 ps with none. Removing one group's wiring at a time: OP/ON -97 ps, XP/XN -41, OPB/ONB -33, Q/QB -19,
+  RR/SS -13. The winning decision node takes about 250 ps from 50 to 90 %, and the first inverter follows its
+  slow edge. On the final drawing a 20 um tail gave -17 ps, 24 um -27 ps, latch PMOS at 12 um -6 ps, Q's
+  pull-ups at 8 um +8 ps, second inverters halved +11 ps, 80 ps clock edges -13 ps. Kept: tail 24 um in six
+  4 um fingers. Its gate takes about the CK wiring that the redrawn trunks saved (14.9 to 8.6 fF).
+- Trip-point margin (design review R4-9). The first inverters at 3 / 3 um switch at 0.54 / 0.57 / 0.60 V at
+  slow / typ / fast (DC, one inverter), 14 to 23 mV above the losing node's plateau. At 2.5 / 5 um (0.56 / 0.60 /
+  0.63 V) the drawn slicer took 19 ps more at slow; kept 3 / 4 um (0.55 / 0.59 / 0.62 V), 14 to 17 mV more
+  margin than 3 / 3 um. The bench now counts, over every sample, the decisions taken within 1 mV of their own
+  threshold where SS and RR both rose past half supply (slicer.double_fires) and prints the losing node's
+  highest level there (slicer.loser_peak_v): 0.526 / 0.560 / 0.587 V at slow / typ / fast with nominal devices.
+- The single decisions of the offset runs landed 1 to 2 mV from their threshold on 2 of 4 samples at slow and 1 of
+  4 at fast, so those samples had no decision at the threshold to judge. Aiming again at the threshold they found
+  did not help: with the clock path, IN - VREF landed 1.3 to 1.8 mV from where it was aimed, whatever the aim.
+  Fix: up to three more decisions, each aim moved by its own miss; one or two are needed.
+- Bridges (R4-3). XP, XN, OP and ON each cross the axis on Metal5. Adjacent bridges in the order ON, OP, XN, XP
+  coupled XN to OP but not XP to ON. They now stack as a palindrome, OP, XP, XN, ON, 1 um apart with a VSS line on
+  Metal5 between each two, so each bridge meets its partner's neighbours at the same distance: every mirrored
+  coupling of XP, XN, OP and ON agrees within 0.044 fF (25 judged by the coupling test within 0.02 fF, the rails
+  within 0.044 fF). Shields outside the stack too cost 8 ps at slow. The rails' trunks were on the right half
+  alone (XP and XN to VSS 2.58 against 2.40 fF); mirrored ones first ran through the core, beside OP and XP
+  (OP to VSS 3.6 to 6.0 fF, 0.5 fF more on OP and 1.4 on XP in all, 6 ps), and now keep outside the core on
+  both halves.
+- CK and the trim gates (R4-4). CK's trunk is placed first, beside the axis, and the unit-gate trunks keep 2.8 um
+  from it: at 1.4 um the bit-1 trunks still took 0.34 fF each, with nothing between. CK to every unit gate is now
+  under 0.1 fF, and CK's own wiring 8.6 fF.
+
+| extracted slicer | old drawing | now |
+|---|---|---|
+| XN to OP / XP to ON | 1.894 / 1.147 fF | 1.021 / 1.029 fF |
+| XP / XN to VSS | 2.583 / 2.404 fF | 5.678 / 5.658 fF |
+| CK to GP0 / GN0, largest to a unit gate | 1.38 / 1.38, 1.38 fF | none / none, 0.016 fF (GP3) |
+| wiring XP, OP, OPB, Q, CK | 17.8, 16.8, 8.9, 9.1, 14.9 fF | 19.2, 17.2, 8.4, 11.0, 8.6 fF |
+| DRC, LVS (signoff run --only drc,lvs,pex) | clean, match | clean, match (263 devices), 4436 um2 |
+
+- Trim sweep. `make trim-sweep` decides every code on the extracted slicer in the lane's deck (clock path, pad,
+  rx_term, rx_vref at the trained code 48), codes 0 to 16 on slicer 0 and 15 to 31 on slicer 1, joined at codes
+  15 and 16. A pair and one decision a code, as the offset runs, gave steps from -1.1 to 6.8 mV at fast, with the
+  single decisions 1 to 2 mV from their thresholds: the steps were the measurement's. Fix: each code's decisions
+  repeat, each aim moved by its own miss, until the input lies within 0.2 mV of the threshold it gives.
+
+| make trim-sweep (extracted slicer, nominal devices) | typ | slow | fast | budget |
+|---|---|---|---|---|
+| monotonic | yes | yes | yes | |
+| steps, smallest to largest | 1.91 to 2.30 mV | 1.74 to 2.12 mV | 2.21 to 2.76 mV | <= 4 mV |
+| reach from code 16, code 0 / code 31 | +33.3 / -32.2 mV | +29.7 / -29.8 mV | +38.1 / -38.2 mV | +-40 mV |
+| slicer 1 against slicer 0 at codes 15 and 16 | -0.47 mV | -1.60 mV | -0.67 mV | |
+
+- Layout fault (R4-10). tests/faults/trim_open.patch removed the Via2 of every GP3 terminal at the row's outermost
+  x, three in all (the unit gate and two in the trim logic rows). It now removes the one unit gate's Via2 (GP3 as
+  a gate, outermost on the left), which the GDS shows as one Via2 fewer; `signoff run signoff/huixt_slicer.toml
+  --only faults` still fails it on lvs (one sg13_lv_pmos more in the layout, its gate on a net of its own).
