@@ -142,14 +142,14 @@ XBI2N_OP RR OPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=4.38
 XBI2P_OP RR OPB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.38p ps=4.76u pd=2.38u  ; as XBI2P_ON
 * ---- driven SR latch: Q = 1 for IN > VREF (ON wins, ONB falls, SS rises). Each output is pulled
 *      up by the first inverter of the opposite decision node and down by the second inverter of its
-*      own, so both of Q's edges are one gate after a first inverter or two; a weak cross-coupled
+*      own, so both of Q's edges are one gate after a first inverter or two; a small cross-coupled
 *      pair holds Q and QB through the reset, when all four drivers are off.
 XDQ_P Q ONB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; Q pull-up on a set: Q carries ~30 fF (11 fF of drawn wiring, rx_des's input and its 8 fF route)
 XDQ_N Q RR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; Q pull-down on a reset, half the PMOS
 XDQB_P QB OPB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=0.57p ps=6.76u pd=3.38u  ; as XDQ_P, gated by OP's first inverter
 XDQB_N QB SS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.57p ad=0.57p ps=6.38u pd=6.38u  ; as XDQ_N
-XKQ_N Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: long and narrow, about a twentieth of the driver it fights
-XKQ_P Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper PMOS, as XKQ_N
-XKQB_N QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XKQ_N
-XKQB_P QB Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XKQ_P
+XKQ_N Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; keeper: a sixth of the driver it fights; it also settles a runt that a decision ending in the reset leaves (0.3 / 0.5 um long left Q at 0.89 V 0.5 ns on, slow, mismatch sample 13), and helps Q past mid-supply (6 ps less at slow)
+XKQ_P Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; keeper PMOS, 2x the NMOS
+XKQB_N QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as XKQ_N
+XKQB_P QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XKQ_P
 .ends rx_slicer

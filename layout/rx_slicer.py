@@ -104,8 +104,8 @@ PASS_N = island(3.0, "VREF", ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB",
 # mirrored), so Q and QB cross the axis and the first inverters' outputs do not.
 FIRST_N = mos("OPB", "OP", "VSS", 3)
 FIRST_P = mos("OPB", "OP", "VDD", 4, fingers=2)
-BUFFER_N = [mos("Q", "QB", "VSS", 0.3, length=0.5), mos("Q", "RR", "VSS", 3), mos("RR", "OPB", "VSS", 2)]
-BUFFER_P = [mos("Q", "QB", "VDD", 0.3, length=0.5), mos("QB", "OPB", "VDD", 6, fingers=2),
+BUFFER_N = [mos("Q", "QB", "VSS", 0.5), mos("Q", "RR", "VSS", 3), mos("RR", "OPB", "VSS", 2)]
+BUFFER_P = [mos("Q", "QB", "VDD", 1.0), mos("QB", "OPB", "VDD", 6, fingers=2),
             mos("RR", "OPB", "VDD", 4, fingers=2)]
 
 
