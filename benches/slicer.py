@@ -37,6 +37,9 @@ READ_MV = 60.0          # imbalance at which a pair is read, still linear in the
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 TMAX = 100e-12
+# ngspice at times stops a step on a time step too small in io_pad's ESD diode (fast, mismatch sample
+# 7 of the slicer with 0.3 / 0.5 um keepers); the same step with this largest time step goes through.
+TMAX_RETRY = 25e-12
 AT_THRESHOLD_MV = 1.0   # a single decision this close to its own threshold is checked for a double fire
 TRIP_TRIES = 3
 SWEEP_TRIES = 4
@@ -446,7 +449,8 @@ def dc_source(name: str, node: str, level: float) -> str:
     return f"V{name} {node}_s 0 DC {level:.6g}\nR{name} {node}_s {node} {rxfront.RSRC:g}\n"
 
 
-def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, tstop: float) -> list[str]:
+def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, tstop: float,
+                  tmax: float = TMAX) -> list[str]:
     """Commands of one step of the session: codes, CAL, trims and the IN waveform set, then a
     transient from its own operating point, written and dropped."""
     bits = rxfront.code_bits(vref_code, 7)
@@ -456,7 +460,7 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
     for k, prefix in ((0, "ta"), (1, "tb")):
         lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}" for b in range(5)]
     points = " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl)
-    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {TMAX:.3g}",
+    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {tmax:.3g}",
               f"wrdata {name}.dat {PROBES}", "destroy all"]
     return lines
 
@@ -498,13 +502,15 @@ class Bench:
 
     def transient(self, name: str, cal: int, code: int, trims, levels, per_slicer: bool,
                   tstop: float) -> dict:
-        try:
-            self.session.step(step_commands(self.vdd, name, cal, code, trims,
-                                            in_points(levels, per_slicer, START + tstop),
-                                            START + tstop))
-            return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
-        except spice.SpiceError as e:
-            raise BenchError(str(e)) from e
+        points = in_points(levels, per_slicer, START + tstop)
+        for tmax in (TMAX, TMAX_RETRY):
+            try:
+                self.session.step(step_commands(self.vdd, name, cal, code, trims, points,
+                                                START + tstop, tmax))
+                return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
+            except spice.SpiceError as e:
+                if tmax == TMAX_RETRY or "Timestep too small" not in str(e):
+                    raise BenchError(str(e)) from e
 
     def search(self) -> dict:
         """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, bisected
