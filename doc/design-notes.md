@@ -772,6 +772,23 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
 | reach from code 16, code 0 / code 31 | +33.3 / -32.2 mV | +29.7 / -29.8 mV | +38.1 / -38.2 mV | +-40 mV |
 | slicer 1 against slicer 0 at codes 15 and 16 | -0.47 mV | -1.60 mV | -0.67 mV | |
 
+- Keepers. At 0.3 / 0.5 um (long) they left a runt: on mismatch sample 13 at slow, a CAL-mode decision in the
+  search sat near its threshold until the reset began, RR reached only 0.35 V, and Q still read 0.89 V 0.5 ns
+  later, where the search reads it (1.026 V needed). Fix: keepers at 0.5 / 1 um, minimum length. The sample then
+  calibrates (residual 1.25 mV), and the trial at slow gave 6 ps less, the keeper helping Q past mid-supply.
+- Fast sample 7 stopped in the search on a time step too small in the IN pad's ESD diode, with the clock path
+  and gear integration (the slicer with the long keepers; with the final keepers it ran through). Fix: a step
+  that stops so runs again with a 25 ps largest time step in place of 100 ps; the sample then ran to the end.
+- Clock path (R4-2). The lane configuration's slicer runs take CK and CKB from huixt/clockpath.py (bench source,
+  pads, clock line, rx_term, clk_rx, the 16-lane bus load and the lane's clk_split); each step rests the source
+  for one period from its own operating point, and cycle 0, never read, holds the first falling edge. Two
+  periods of rest gave the same figures at slow within 0.8 ps and 0.1 mV for 19 % more CPU. --alone keeps bench
+  edges of 150 ps from 10 to 90 %. Nominal devices at slow: Q valid 500 ps after the CKP edge on the clock path
+  against 528 ps on 150 ps bench edges in the lane deck and 531 ps alone (Magic's netlist).
+- Cost. One sample (slow, seed 1) run three ways side by side: the NOR-latch slicer on the bench before this work
+  (40 ps edges) 40.8 CPU s; the driven latch on 150 ps bench edges 45.0 s (the decisions at the threshold add one
+  or two transients); the driven latch on the clock path 113.5 s. The clock path costs 2.5 times a sample: about
+  90 CPU minutes for the 48 samples of a sign-off run where they took about 30.
 - Layout fault (R4-10). tests/faults/trim_open.patch removed the Via2 of every GP3 terminal at the row's outermost
   x, three in all (the unit gate and two in the trim logic rows). It now removes the one unit gate's Via2 (GP3 as
   a gate, outermost on the left), which the GDS shows as one Via2 fewer; `signoff run signoff/huixt_slicer.toml
