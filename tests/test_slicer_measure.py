@@ -455,3 +455,17 @@ def test_sweep_table_refuses_a_short_or_garbled_half():
     bad[3] = float("inf")
     with pytest.raises(sl.BenchError):
         sl.sweep_table(th[:17], bad)
+
+
+# BENCH CLOCK (--alone)
+
+def test_clock_points_edges_are_150_ps_from_10_to_90_percent():
+    pts = np.array(sl.clock_points(VDD, 2))
+    t = np.arange(0, 2.2 * T, 0.1e-12)
+    v = np.interp(t, pts[:, 0], pts[:, 1])
+    fall = sl.bm.crossings(t, v, 0.1 * VDD, -1)[0] - sl.bm.crossings(t, v, 0.9 * VDD, -1)[0]
+    rise = sl.bm.crossings(t, v, 0.9 * VDD, 1)[0] - sl.bm.crossings(t, v, 0.1 * VDD, 1)[0]
+    assert fall == pytest.approx(150e-12, abs=0.5e-12) and rise == pytest.approx(150e-12, abs=0.5e-12)
+    assert sl.bm.crossings(t, v, 0.5 * VDD, -1)[0] == pytest.approx(0.5 * T, abs=0.5e-12)
+    inverted = np.array(sl.clock_points(VDD, 2, invert=True))
+    assert inverted[0, 1] == 0.0 and np.interp(0.5 * T + 0.2e-9, inverted[:, 0], inverted[:, 1]) == VDD
