@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import rxfront  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
-from huixt import logicsim, spice  # noqa: E402
+from huixt import clockpath, logicsim, spice  # noqa: E402
 
 # TIME BASE
 T = rxfront.T_CK
@@ -37,19 +37,36 @@ READ_MV = 60.0          # imbalance at which a pair is read, still linear in the
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 TMAX = 100e-12
+# ngspice at times stops a step on a time step too small in io_pad's ESD diode (fast, mismatch sample
+# 7 of the slicer with 0.3 / 0.5 um keepers); the same step with this largest time step goes through.
+TMAX_RETRY = 25e-12
+AT_THRESHOLD_MV = 1.0   # a single decision this close to its own threshold is checked for a double fire
+TRIP_TRIES = 3
+SWEEP_TRIES = 4
+SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies this close to it
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 BASE_CYCLES = 8
 
-CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad"]
+CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
 # With --alone the slicers run without the lane's pad, termination and ladder: IN comes from the
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
+# The lane's slicers take CK and CKB from the lane's clock path with the 16-lane load
+# (huixt/clockpath.py), whose source rests at VDD / 2 for START from each transient's operating
+# point; cycle 0, never read, then holds its first falling edge.
+START = 0.0 if ALONE else T
+# --trim-sweep: every trim code at one corner on the extracted slicer (make trim-sweep)
+SWEEP = "--trim-sweep" in sys.argv[1:]
+EXTRACTED = ROOT / "build" / "extracted" / "rx_slicer_reduced.spice"
+# Its bench clock edges are no faster than clk_rx's into the 16-lane load: 150 ps from 10 to 90 %.
+CLOCK_EDGE_10_90 = 150e-12
 R_LADDER = "4.7k"
 C_LADDER = "440f"
-VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1"]
+VECTORS = ["ck", "ckb", "din", "vref", "q0", "qb0", "q1", "qb1", "op0", "on0", "op1", "on1",
+           "ss0", "rr0", "ss1", "rr1"]
 PROBES = ("v(ck) v(ckb) v(din) v(vref) v(q0) v(qb0) v(q1) v(qb1) v(xs0.op) v(xs0.on) "
-          "v(xs1.op) v(xs1.on)")
+          "v(xs1.op) v(xs1.on) v(xs0.ss) v(xs0.rr) v(xs1.ss) v(xs1.rr)")
 
 
 class BenchError(RuntimeError):
@@ -136,15 +153,53 @@ def single_threshold(t, imbalance, edge: float, x: float, gain: float, idx: int)
         raise BenchError(f"single: {e}") from e
 
 
-def worst_resolve(t, ck, q, qb, vdd: float, nominal, ones) -> float:
-    """Largest clock-to-valid-SR-output time over the decisions (seconds)."""
+def q_resolve(t, ck, q, vdd: float, t_fall: float, one: bool, span: float) -> float:
+    """Clock falling at half supply to Q valid for the expected decision: rising through 90 %
+    of vdd for a one, falling through 10 % for a zero (rx_des samples Q alone)."""
     try:
-        return max(bm.resolve_time(t, ck, q, qb, vdd, n, one, 0.6 * T)
-                   for n, one in zip(nominal, ones))
+        tf = bm.first_crossing(t, ck, 0.5 * vdd, -1, t_fall - 0.2e-9, t_fall + 0.2e-9, "CK")
+        c = bm.crossings(t, q, (0.9 if one else 0.1) * vdd, 1 if one else -1)
     except bm.MeasureError as e:
         raise BenchError(f"resolve: {e}") from e
-    except ValueError as e:
-        raise BenchError("resolve: no decision") from e
+    c = c[(c > tf) & (c <= tf + span)]
+    if not c.size:
+        raise BenchError(f"resolve: Q valid for a {'one' if one else 'zero'} not within "
+                         f"{span * 1e12:.0f} ps of the clock edge at {tf * 1e9:.3f} ns")
+    return float(c[0] - tf)
+
+
+def worst_resolve(t, ck, q, vdd: float, nominal, ones) -> float:
+    """Largest clock-to-valid-Q time over the decisions (seconds)."""
+    times = [q_resolve(t, ck, q, vdd, n, one, 0.6 * T) for n, one in zip(nominal, ones)]
+    if not times:
+        raise BenchError("resolve: no decision")
+    return max(times)
+
+
+def double_fire(t, ss, rr, vdd: float, edge: float, span: float) -> bool:
+    """Whether both second inverters (SS, set; RR, reset) rise past half supply within span
+    of the deciding clock edge: the losing decision node crossed its first inverter too."""
+    t = np.asarray(t, float)
+    ss, rr = (np.asarray(v, float) for v in (ss, rr))
+    if t.size < 2 or ss.shape != t.shape or rr.shape != t.shape or \
+            not (np.all(np.isfinite(ss)) and np.all(np.isfinite(rr))):
+        raise BenchError("double fire: garbled SS or RR")
+    m = (t >= edge) & (t <= edge + span)
+    if m.sum() < 2:
+        raise BenchError(f"double fire: no samples within {span * 1e12:.0f} ps of {edge * 1e9:.3f} ns")
+    return bool(ss[m].max() > 0.5 * vdd and rr[m].max() > 0.5 * vdd)
+
+
+def loser_peak(t, op, on, edge: float, span: float) -> float:
+    """Highest level the losing decision node reaches within span of the clock edge (the
+    decision node that ends lower)."""
+    t = np.asarray(t, float)
+    m = (t >= edge) & (t <= edge + span)
+    if m.sum() < 2:
+        raise BenchError(f"loser peak: no samples within {span * 1e12:.0f} ps of {edge * 1e9:.3f} ns")
+    op, on = np.asarray(op, float)[m], np.asarray(on, float)[m]
+    loser = op if op[-1] < on[-1] else on
+    return float(loser.max())
 
 
 def calibration_result(path: Path, vref_code: int) -> dict:
@@ -225,6 +280,46 @@ def summary(raw, residual, resolve, trims) -> dict:
             "trim_code": float(trims[worst])}
 
 
+def trip_figures(trip: list[dict]) -> dict:
+    """Double fires and the losing node's highest level over the decisions taken at the
+    threshold; BenchError when there was none, as the count would then say nothing."""
+    if not trip:
+        raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold")
+    try:
+        doubles = [bool(d["double"]) for d in trip]
+        peaks = [float(d["loser_peak"]) for d in trip]
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"trip figures: {e!r}") from e
+    return {"double_fires": float(sum(doubles)), "at_threshold": float(len(trip)),
+            "loser_peak_v": max(peaks)}
+
+
+def sweep_table(low, high) -> tuple[list[float], float]:
+    """Thresholds of codes 0 to 31 from slicer 0's codes 0 to 16 and slicer 1's codes 15 to 31,
+    slicer 1's moved by the mean of its difference from slicer 0 at codes 15 and 16 (the two
+    slicers' clocks come from different phases); and that move."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != (17,) or high.shape != (17,) or not (np.all(np.isfinite(low))
+                                                        and np.all(np.isfinite(high))):
+        raise BenchError("trim sweep: 17 finite thresholds a slicer needed")
+    shift = float(np.mean(low[15:17] - high[0:2]))
+    return list(low) + list(high[2:] + shift), shift
+
+
+def sweep_figures(thresholds) -> dict:
+    """From the thresholds (V) of trim codes 0 to 31: whether every code lowers the threshold,
+    the largest step between neighbouring codes, and the reach of codes 0 and 31 from code 16
+    (the code with no unit on)."""
+    th = np.asarray(thresholds, float)
+    if th.shape != (32,) or not np.all(np.isfinite(th)):
+        raise BenchError("trim sweep: 32 finite thresholds needed")
+    steps = -np.diff(th)
+    return {"monotonic": bool(np.all(steps > 0)), "largest_step_mv": float(np.abs(steps).max() * 1e3),
+            "largest_step_code": int(np.argmax(np.abs(steps))),
+            "reach_up_mv": float((th[0] - th[TRIM_MID]) * 1e3),
+            "reach_down_mv": float((th[31] - th[TRIM_MID]) * 1e3)}
+
+
 def calibration_logic(table: list[list[int]], folder: Path) -> dict:
     """The RX end's step 2 in Icarus, each calibrating slicer answered from the table of its
     decisions at VREF_CAL by trim code."""
@@ -269,6 +364,19 @@ def rx_des_input(q: str, qb: str, prefix: str) -> str:
             f"X{prefix}WQB {qb} 0 cparasitic c=1f\n")
 
 
+def clock_points(vdd: float, n: int, invert: bool = False,
+                 edge: float = CLOCK_EDGE_10_90) -> list[tuple[float, float]]:
+    """A bench clock of n periods, high (reset) in the first half of each, with linear edges
+    whose 10 to 90 % time is edge, centred on (k + 1/2) T and (k + 1) T."""
+    ramp = edge / 0.8
+    hi, lo = (0.0, vdd) if invert else (vdd, 0.0)
+    points = [(0.0, hi)]
+    for k in range(n):
+        for centre, level in (((k + 0.5) * T, lo), ((k + 1) * T, hi)):
+            points += [(centre - ramp / 2, points[-1][1]), (centre + ramp / 2, level)]
+    return points
+
+
 def trim_sources(prefix: str, changes: list[tuple[float, int]], vdd: float) -> str:
     """Trim pins T4..T0 of one slicer: code changes[0][1] at first, then each (t, code)."""
     out = []
@@ -289,12 +397,16 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     given, the code and trim pins are DC sources that its steps alter."""
     step = 0.5 * T if per_slicer else T
     n = int(np.ceil(len(in_levels) * step / T))
-    ins = rxfront.steps_pwl(in_levels[0], [(j * step + IN_LEAD, v)
+    ins = rxfront.steps_pwl(in_levels[0], [(START + j * step + IN_LEAD, v)
                                            for j, v in enumerate(in_levels) if j])
-    parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n",
-             rxfront.pwl_text("CK", "ck", rxfront.clock_points(vdd, n + 1)),
-             rxfront.pwl_text("CKB", "ckb", rxfront.clock_points(vdd, n + 1, invert=True)),
-             rxfront.pwl_text("IN", "din" if ALONE else "pad", ins)]
+    parts = [f"* slicer bench, {name}\n", header, net, f"\nVDD vdd 0 {vdd}\n"]
+    if ALONE:
+        parts += [rxfront.pwl_text("CK", "ck", clock_points(vdd, n + 1)),
+                  rxfront.pwl_text("CKB", "ckb", clock_points(vdd, n + 1, invert=True))]
+    else:
+        delay = clockpath.DELAY[spice.corner_name()]
+        parts.append(clockpath.clock_path(vdd, START - delay, n + 1, T, ckp="ck", ckn="ckb"))
+    parts.append(rxfront.pwl_text("IN", "din" if ALONE else "pad", ins))
     if ALONE:
         parts.append(f"VVREF vref_s 0 DC {vref_estimate(vdd, vref_code):.6g}\nRVREF vref_s vref {R_LADDER}\n"
                      f"XCVREF vref 0 cparasitic c={C_LADDER}\n")
@@ -313,7 +425,7 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
         changes = [(0.0, trims[k][0])]
         for j in range(1, n):
             if trims[k][j] != trims[k][j - 1]:
-                changes.append(((j + 0.5 * k) * T + TRIM_LEAD, trims[k][j]))
+                changes.append((START + (j + 0.5 * k) * T + TRIM_LEAD, trims[k][j]))
         parts.append(trim_sources(prefix, changes, vdd))
     parts.append("XS0 din vref ck cal0 ta0 ta1 ta2 ta3 ta4 q0 qb0 vdd 0 rx_slicer\n"
                  "XS1 din vref ckb cal1 tb0 tb1 tb2 tb3 tb4 q1 qb1 vdd 0 rx_slicer\n")
@@ -321,9 +433,11 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
     parts.append("XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n" +
                  ("" if ALONE else "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7))))
     if control is None:
-        control = f"tran 10p {(n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
+        control = f"tran 10p {START + (n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
+    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder
+    method = "" if ALONE else " method=gear"
     parts.append(f"""
-.option rshunt=1e12
+.option rshunt=1e12{method}
 .control
 {control}.endc
 .end
@@ -335,7 +449,8 @@ def dc_source(name: str, node: str, level: float) -> str:
     return f"V{name} {node}_s 0 DC {level:.6g}\nR{name} {node}_s {node} {rxfront.RSRC:g}\n"
 
 
-def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, tstop: float) -> list[str]:
+def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, tstop: float,
+                  tmax: float = TMAX) -> list[str]:
     """Commands of one step of the session: codes, CAL, trims and the IN waveform set, then a
     transient from its own operating point, written and dropped."""
     bits = rxfront.code_bits(vref_code, 7)
@@ -345,7 +460,7 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
     for k, prefix in ((0, "ta"), (1, "tb")):
         lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}" for b in range(5)]
     points = " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl)
-    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {TMAX:.3g}",
+    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {tmax:.3g}",
               f"wrdata {name}.dat {PROBES}", "destroy all"]
     return lines
 
@@ -353,13 +468,14 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
 def in_points(levels, per_slicer: bool, tstop: float) -> list[tuple[float, float]]:
     """IN source points: levels by cycle, or with per_slicer by half period, held to tstop."""
     step = 0.5 * T if per_slicer else T
-    points = rxfront.steps_pwl(levels[0], [(j * step + IN_LEAD, v) for j, v in enumerate(levels) if j])
+    points = rxfront.steps_pwl(levels[0], [(START + j * step + IN_LEAD, v)
+                                           for j, v in enumerate(levels) if j])
     return points + [(tstop + T, points[-1][1])]
 
 
 def decide_times(k: int, cycles) -> list[float]:
     """Nominal decision instants of slicer k (0 on CK, 1 on CKB) in the given cycles."""
-    return [(j + 0.5 + 0.5 * k) * T for j in cycles]
+    return [START + (j + 0.5 + 0.5 * k) * T for j in cycles]
 
 
 # RUNS
@@ -377,15 +493,24 @@ class Bench:
             header = mismatch_header(header, int(seed))
         self.header = header
         self.net = spice.netlist_text(["rx_slicer"] if ALONE else CELLS)
+        self.netlist_name = os.environ.get("SIGNOFF_NETLIST", "cells/*.spice")
+        if SWEEP and not os.environ.get("SIGNOFF_NETLIST"):
+            if not EXTRACTED.exists():
+                raise BenchError(f"trim sweep: no {EXTRACTED.relative_to(ROOT)} (make extracted)")
+            self.net = EXTRACTED.read_text() + "\n" + spice.netlist_text(CELLS[1:])
+            self.netlist_name = str(EXTRACTED.relative_to(ROOT))
 
     def transient(self, name: str, cal: int, code: int, trims, levels, per_slicer: bool,
                   tstop: float) -> dict:
-        try:
-            self.session.step(step_commands(self.vdd, name, cal, code, trims,
-                                            in_points(levels, per_slicer, tstop), tstop))
-            return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
-        except spice.SpiceError as e:
-            raise BenchError(str(e)) from e
+        points = in_points(levels, per_slicer, START + tstop)
+        for tmax in (TMAX, TMAX_RETRY):
+            try:
+                self.session.step(step_commands(self.vdd, name, cal, code, trims, points,
+                                                START + tstop, tmax))
+                return spice.read_wrdata(self.folder / f"{name}.dat", VECTORS)
+            except spice.SpiceError as e:
+                if tmax == TMAX_RETRY or "Timestep too small" not in str(e):
+                    raise BenchError(str(e)) from e
 
     def search(self) -> dict:
         """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, bisected
@@ -447,7 +572,9 @@ class Bench:
         return fits, vref, gain
 
     def single(self, name: str, code: int, trims, fits, vref: float, gain: float) -> list[float]:
-        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain."""
+        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain.
+        A decision within AT_THRESHOLD_MV of the threshold it gives is kept in self.trip with
+        whether both SS and RR fired and how high the losing decision node rose."""
         th = [fits[0][0], fits[1][0]]
         w = self.transient(name, 0, code, trims, self.levels([th, th], vref, gain), True,
                            2.5 * T)
@@ -456,8 +583,15 @@ class Bench:
         for k, ck in ((0, "ck"), (1, "ckb")):
             edges = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)
             xs = input_at(t, w["din"], w["vref"], edges)
-            out.append(single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
-                                        fits[k][1], fits[k][2]))
+            found = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
+                                     fits[k][1], fits[k][2])
+            out.append(found)
+            self.misses[k] = round((float(xs[0]) - found) * 1e3, 3)
+            if abs(float(xs[0]) - found) <= AT_THRESHOLD_MV * 1e-3:
+                self.trip.append({
+                    "slicer": k,
+                    "double": double_fire(t, w[f"ss{k}"], w[f"rr{k}"], self.vdd, edges[0], 0.5 * T),
+                    "loser_peak": loser_peak(t, w[f"op{k}"], w[f"on{k}"], edges[0], 0.5 * T)})
         return out
 
     def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
@@ -484,7 +618,7 @@ class Bench:
                     misses.append(f"slicer {k}: resolve inputs {np.round(drive * 1e3, 2)} mV "
                                   f"from its threshold miss +-{RESOLVE_MV:g} mV")
                     continue
-                out.append(worst_resolve(t, w[ck], w[f"q{k}"], w[f"qb{k}"], self.vdd,
+                out.append(worst_resolve(t, w[ck], w[f"q{k}"], self.vdd,
                                          decide_times(k, range(2, len(signs))),
                                          [g > 0 for g in signs[2:]]))
             if not misses:
@@ -506,6 +640,19 @@ class Bench:
         residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
                                              vref, gain)
         residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
+        # decisions at the threshold for the double-fire count, until each slicer has one within
+        # AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed (kick-back, the
+        # ladder), so each aim moves by its own miss
+        aim = list(residual)
+        for attempt in range(TRIP_TRIES + 1):
+            if {d["slicer"] for d in self.trip} == {0, 1}:
+                break
+            if attempt == TRIP_TRIES:
+                raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold in "
+                                 f"{TRIP_TRIES} tries: last misses {self.misses}")
+            self.single(f"trip{attempt}", code, chosen,
+                        [(aim[k], *residual_fit[k][1:]) for k in (0, 1)], vref, gain)
+            aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
         # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
         # a sample's simulated time)
         resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
@@ -513,8 +660,55 @@ class Bench:
         return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
                 "residual_fit": residual_fit}
 
+    def sweep(self) -> tuple[list[float], list[float]]:
+        """Trim codes 0 to 16 on slicer 0 and 15 to 31 on slicer 1, at the trained Vref code:
+        a pair at code 16 for each slicer's gain and read index, then at each code single
+        decisions, each aim moved by the last input's miss, until each input lies within
+        SWEEP_CLOSE_MV of the threshold it gives."""
+        code = TRAINED_VREF[self.corner]
+        vref, gain = vref_estimate(self.vdd, code), 0.5
+        fits, vref, gain = self.pair("sweep_pair", code, (TRIM_MID, TRIM_MID), [0.0, 0.0],
+                                     RAW_PAIR_MV, vref, gain)
+        found = [[], []]
+        aim = [(TRIM_MID - c) * STEP_GUESS + fits[k][0] for k, c in ((0, 0), (1, 15))]
+        for j in range(17):
+            trims = (j, j + 15)
+            for attempt in range(SWEEP_TRIES + 1):
+                if attempt == SWEEP_TRIES:
+                    raise BenchError(f"trim sweep: codes {trims} still {self.misses} mV from their "
+                                     f"thresholds after {SWEEP_TRIES} decisions")
+                got = self.single(f"sweep{j}_{attempt}", code, trims,
+                                  [(aim[k], *fits[k][1:]) for k in (0, 1)], vref, gain)
+                if max(abs(m) for m in self.misses) <= SWEEP_CLOSE_MV:
+                    break
+                aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
+            step = [got[k] - found[k][-1] if found[k] else -STEP_GUESS for k in (0, 1)]
+            for k in (0, 1):
+                found[k].append(got[k])
+            aim = [aim[k] + step[k] for k in (0, 1)]
+        return found[0], found[1]
+
+    def main_sweep(self) -> dict:
+        self.folder = spice.run_dir("slicer_trim_sweep")
+        self.trip, self.misses = [], [None, None]
+        text = deck(self.header, self.net, self.vdd, TRAINED_VREF[self.corner], 0,
+                    [vref_estimate(self.vdd, TRAINED_VREF[self.corner]) / 0.5] * BASE_CYCLES,
+                    [[TRIM_MID], [TRIM_MID]], "session", control="")
+        try:
+            with spice.Session(text, self.folder, "session") as self.session:
+                low, high = self.sweep()
+        except spice.SpiceError as e:
+            raise BenchError(str(e)) from e
+        th, shift = sweep_table(low, high)
+        fig = {**sweep_figures(th), "slicer_shift_mv": shift * 1e3}
+        (self.folder / "sweep.json").write_text(json.dumps(
+            {"corner": self.corner, "netlist": self.netlist_name, "threshold_mv": [v * 1e3 for v in th],
+             **fig}, indent=1))
+        return {"threshold_mv": [v * 1e3 for v in th], **fig}
+
     def main(self) -> dict:
         self.folder = spice.run_dir(f"slicer_{self.tag}")
+        self.trip, self.misses = [], [None, None]
         text = deck(self.header, self.net, self.vdd, VREF_CAL, 1,
                     [vref_estimate(self.vdd, VREF_CAL) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
@@ -534,6 +728,7 @@ class Bench:
             fig[f"raw_pair_mv_{k}"] = res["raw_fit"][k][0] * 1e3
             fig[f"residual_pair_mv_{k}"] = res["residual_fit"][k][0] * 1e3
         fig["cal_failed"] = float(cal["failed"])
+        fig.update(trip_figures(self.trip))
         fig["vref_cal_v"] = search["vref"]
         return fig
 
@@ -546,10 +741,12 @@ def child_cpu() -> float:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--alone"]):
-        print("usage: slicer.py [--alone] (corner from SIGNOFF_CORNER, sample from SIGNOFF_SEED)",
-              file=sys.stderr)
+    if argv not in ([], ["--alone"], ["--trim-sweep"]):
+        print("usage: slicer.py [--alone | --trim-sweep] (corner from SIGNOFF_CORNER, sample from "
+              "SIGNOFF_SEED)", file=sys.stderr)
         return 2
+    if argv == ["--trim-sweep"]:
+        return sweep_main()
     try:
         fig = Bench().main()
     except (BenchError, spice.SpiceError) as e:
@@ -558,6 +755,28 @@ def main(argv=None) -> int:
     fig["cpu_s"] = child_cpu()
     for k, v in fig.items():
         spice.emit(k, v)
+    return 0
+
+
+def sweep_main() -> int:
+    try:
+        bench = Bench()
+        if bench.tag != "nominal":
+            raise BenchError("trim sweep: nominal devices only (no SIGNOFF_SEED)")
+        res = bench.main_sweep()
+    except (BenchError, spice.SpiceError) as e:
+        print(f"slicer trim sweep: {e}", file=sys.stderr)
+        return 1
+    print(f"trim sweep at {bench.corner}, {bench.netlist_name}, Vref code {TRAINED_VREF[bench.corner]}")
+    print("code  threshold mV  step mV")
+    for code, th in enumerate(res["threshold_mv"]):
+        step = "" if code == 0 else f"{res['threshold_mv'][code - 1] - th:8.2f}"
+        print(f"{code:4d}  {th:12.2f}  {step}")
+    print(f"{bench.corner}: monotonic {'yes' if res['monotonic'] else 'NO'}, largest step "
+          f"{res['largest_step_mv']:.2f} mV (codes {res['largest_step_code']} to "
+          f"{res['largest_step_code'] + 1}), reach {res['reach_up_mv']:+.1f} / "
+          f"{res['reach_down_mv']:+.1f} mV from code {TRIM_MID} (codes 17 to 31 on slicer 1, moved "
+          f"{res['slicer_shift_mv']:+.2f} mV onto slicer 0), cpu {child_cpu():.0f} s")
     return 0
 
 
