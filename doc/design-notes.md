@@ -783,12 +783,29 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   pads, clock line, rx_term, clk_rx, the 16-lane bus load and the lane's clk_split); each step rests the source
   for one period from its own operating point, and cycle 0, never read, holds the first falling edge. Two
   periods of rest gave the same figures at slow within 0.8 ps and 0.1 mV for 19 % more CPU. --alone keeps bench
-  edges of 150 ps from 10 to 90 %. Nominal devices at slow: Q valid 500 ps after the CKP edge on the clock path
-  against 528 ps on 150 ps bench edges in the lane deck and 531 ps alone (Magic's netlist).
+  edges of 150 ps from 10 to 90 %. Nominal devices at slow, the long keepers: Q valid 500 ps after the CKP edge
+  on the clock path against 528 ps on 150 ps bench edges in the lane deck.
 - Cost. One sample (slow, seed 1) run three ways side by side: the NOR-latch slicer on the bench before this work
   (40 ps edges) 40.8 CPU s; the driven latch on 150 ps bench edges 45.0 s (the decisions at the threshold add one
   or two transients); the driven latch on the clock path 113.5 s. The clock path costs 2.5 times a sample: about
   90 CPU minutes for the 48 samples of a sign-off run where they took about 30.
+- Results on the final drawing (keepers 0.5 / 1 um): `signoff sim signoff/huixt.toml slicer --corner C` (extracted
+  slicer with its off-node fingers merged, lane's clock path, 16 mismatch samples) and `signoff sim
+  signoff/huixt_slicer.toml slicer` (Magic's netlist, --alone, nominal devices).
+
+| slicer bench | typ | slow | fast | row |
+|---|---|---|---|---|
+| resolve, Q, nominal devices | 341.3 ps | 495.2 ps | 234.2 ps | <= 550 ps (plan 450 at slow) |
+| resolve alone, 150 ps bench edges | 375.0 ps | 527.0 ps | 251.7 ps | <= 550 ps |
+| offset, nominal devices | 1.87 mV | 2.10 mV | 2.21 mV | <= 3 mV |
+| residual, worst of 16 | 4.09 mV | 3.67 mV | 4.50 mV | <= 12 mV |
+| raw offset, worst of 16 / sigma | 11.5 / 3.28 mV | 9.16 / 2.91 mV | 14.8 / 4.10 mV | |
+| samples on CAL_FAIL, double fires | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| losing node's highest level at the threshold, nominal / worst sample | 0.557 / 0.563 V | 0.526 / 0.543 V | 0.587 / 0.605 V | |
+| CPU a sample, machine shared | 82 to 131 s | 82 to 120 s | 82 to 129 s | 20 s target |
+
+  The worst samples' losing node comes within 10 / 24 / 16 mV of the first inverter's nominal threshold at slow /
+  typ / fast, with no double fire; the margin over mismatch is thinner than the nominal 27 to 34 mV.
 - Layout fault (R4-10). tests/faults/trim_open.patch removed the Via2 of every GP3 terminal at the row's outermost
   x, three in all (the unit gate and two in the trim logic rows). It now removes the one unit gate's Via2 (GP3 as
   a gate, outermost on the left), which the GDS shows as one Via2 fewer; `signoff run signoff/huixt_slicer.toml
