@@ -734,7 +734,7 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   0.63 V) the drawn slicer took 19 ps more at slow; kept 3 / 4 um (0.55 / 0.59 / 0.62 V), 14 to 17 mV more
   margin than 3 / 3 um. The bench now counts, over every sample, the decisions taken within 1 mV of their own
   threshold where SS and RR both rose past half supply (slicer.double_fires) and prints the losing node's
-  highest level there (slicer.loser_peak_v): 0.526 / 0.560 / 0.587 V at slow / typ / fast with nominal devices.
+  highest level there (slicer.loser_peak_v): 0.526 / 0.557 / 0.587 V at slow / typ / fast with nominal devices.
 - The single decisions of the offset runs landed 1 to 2 mV from their threshold on 2 of 4 samples at slow and 1 of
   4 at fast, so those samples had no decision at the threshold to judge. Aiming again at the threshold they found
   did not help: with the clock path, IN - VREF landed 1.3 to 1.8 mV from where it was aimed, whatever the aim.
@@ -756,7 +756,7 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
 | XN to OP / XP to ON | 1.894 / 1.147 fF | 1.021 / 1.029 fF |
 | XP / XN to VSS | 2.583 / 2.404 fF | 5.678 / 5.658 fF |
 | CK to GP0 / GN0, largest to a unit gate | 1.38 / 1.38, 1.38 fF | none / none, 0.016 fF (GP3) |
-| wiring XP, OP, OPB, Q, CK | 17.8, 16.8, 8.9, 9.1, 14.9 fF | 19.2, 17.2, 8.4, 11.0, 8.6 fF |
+| wiring XP, OP, OPB, Q, CK | 17.8, 16.8, 8.9, 9.1, 14.9 fF | 19.2, 17.2, 8.4, 11.3, 8.6 fF |
 | DRC, LVS (signoff run --only drc,lvs,pex) | clean, match | clean, match (263 devices), 4436 um2 |
 
 - Trim sweep. `make trim-sweep` decides every code on the extracted slicer in the lane's deck (clock path, pad,
