@@ -847,7 +847,7 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   0.63 V) the drawn slicer took 19 ps more at slow; kept 3 / 4 um (0.55 / 0.59 / 0.62 V), 14 to 17 mV more
   margin than 3 / 3 um. The bench now counts, over every sample, the decisions taken within 1 mV of their own
   threshold where SS and RR both rose past half supply (slicer.double_fires) and prints the losing node's
-  highest level there (slicer.loser_peak_v): 0.526 / 0.560 / 0.587 V at slow / typ / fast with nominal devices.
+  highest level there (slicer.loser_peak_v): 0.526 / 0.557 / 0.587 V at slow / typ / fast with nominal devices.
 - The single decisions of the offset runs landed 1 to 2 mV from their threshold on 2 of 4 samples at slow and 1 of
   4 at fast, so those samples had no decision at the threshold to judge. Aiming again at the threshold they found
   did not help: with the clock path, IN - VREF landed 1.3 to 1.8 mV from where it was aimed, whatever the aim.
@@ -869,7 +869,7 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
 | XN to OP / XP to ON | 1.894 / 1.147 fF | 1.021 / 1.029 fF |
 | XP / XN to VSS | 2.583 / 2.404 fF | 5.678 / 5.658 fF |
 | CK to GP0 / GN0, largest to a unit gate | 1.38 / 1.38, 1.38 fF | none / none, 0.016 fF (GP3) |
-| wiring XP, OP, OPB, Q, CK | 17.8, 16.8, 8.9, 9.1, 14.9 fF | 19.2, 17.2, 8.4, 11.0, 8.6 fF |
+| wiring XP, OP, OPB, Q, CK | 17.8, 16.8, 8.9, 9.1, 14.9 fF | 19.2, 17.2, 8.4, 11.3, 8.6 fF |
 | DRC, LVS (signoff run --only drc,lvs,pex) | clean, match | clean, match (263 devices), 4436 um2 |
 
 - Trim sweep. `make trim-sweep` decides every code on the extracted slicer in the lane's deck (clock path, pad,
@@ -896,12 +896,29 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   pads, clock line, rx_term, clk_rx, the 16-lane bus load and the lane's clk_split); each step rests the source
   for one period from its own operating point, and cycle 0, never read, holds the first falling edge. Two
   periods of rest gave the same figures at slow within 0.8 ps and 0.1 mV for 19 % more CPU. --alone keeps bench
-  edges of 150 ps from 10 to 90 %. Nominal devices at slow: Q valid 500 ps after the CKP edge on the clock path
-  against 528 ps on 150 ps bench edges in the lane deck and 531 ps alone (Magic's netlist).
+  edges of 150 ps from 10 to 90 %. Nominal devices at slow, the long keepers: Q valid 500 ps after the CKP edge
+  on the clock path against 528 ps on 150 ps bench edges in the lane deck.
 - Cost. One sample (slow, seed 1) run three ways side by side: the NOR-latch slicer on the bench before this work
   (40 ps edges) 40.8 CPU s; the driven latch on 150 ps bench edges 45.0 s (the decisions at the threshold add one
   or two transients); the driven latch on the clock path 113.5 s. The clock path costs 2.5 times a sample: about
   90 CPU minutes for the 48 samples of a sign-off run where they took about 30.
+- Results on the final drawing (keepers 0.5 / 1 um): `signoff sim signoff/huixt.toml slicer --corner C` (extracted
+  slicer with its off-node fingers merged, lane's clock path, 16 mismatch samples) and `signoff sim
+  signoff/huixt_slicer.toml slicer` (Magic's netlist, --alone, nominal devices).
+
+| slicer bench | typ | slow | fast | row |
+|---|---|---|---|---|
+| resolve, Q, nominal devices | 341.3 ps | 495.2 ps | 234.2 ps | <= 550 ps (plan 450 at slow) |
+| resolve alone, 150 ps bench edges | 375.0 ps | 527.0 ps | 251.7 ps | <= 550 ps |
+| offset, nominal devices | 1.87 mV | 2.10 mV | 2.21 mV | <= 3 mV |
+| residual, worst of 16 | 4.09 mV | 3.67 mV | 4.50 mV | <= 12 mV |
+| raw offset, worst of 16 / sigma | 11.5 / 3.28 mV | 9.16 / 2.91 mV | 14.8 / 4.10 mV | |
+| samples on CAL_FAIL, double fires | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| losing node's highest level at the threshold, nominal / worst sample | 0.557 / 0.563 V | 0.526 / 0.543 V | 0.587 / 0.605 V | |
+| CPU a sample, machine shared | 82 to 131 s | 82 to 120 s | 82 to 129 s | 20 s target |
+
+  The worst samples' losing node comes within 10 / 24 / 16 mV of the first inverter's nominal threshold at slow /
+  typ / fast, with no double fire; the margin over mismatch is thinner than the nominal 27 to 34 mV.
 - Layout fault (R4-10). tests/faults/trim_open.patch removed the Via2 of every GP3 terminal at the row's outermost
   x, three in all (the unit gate and two in the trim logic rows). It now removes the one unit gate's Via2 (GP3 as
   a gate, outermost on the left), which the GDS shows as one Via2 fewer; `signoff run signoff/huixt_slicer.toml
