@@ -10,7 +10,7 @@ XN1 B A VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=1
 XP1 B A VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u       ; Wp/Wn 2: switching point 0.51 VDD at every corner (B duty ~50 %)
 * ---- stage 2: inverter to the clock bus
 XN2 CK B VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u    ; bus ~1.3 pF (16 splitter inputs of ~68 fF, 0.19 pF of route and taps) at fan-out ~1.9; 80 or 140 um moved the drift by under 2 ps
-XP2 CK B VDD VDD sg13_lv_pmos w=250u l=0.13u ng=25 as=49p ad=49p ps=269.8u pd=269.8u ; Wp/Wn 2.5: at Wp/Wn 2 the switching point sat low at ss, -40 C. 15 fingers of 10 um: at 12 of 12.5 um the operating point at tt, 1.14 V, -40 C ran into NaN
+XP2 CK B VDD VDD sg13_lv_pmos w=250u l=0.13u ng=25 as=49p ad=49p ps=269.8u pd=269.8u ; Wp/Wn 2.5: at Wp/Wn 2 the switching point sat low at ss, -40 C. 25 fingers of 10 um: at 12.5 um fingers the operating point at tt, 1.14 V, -40 C ran into NaN
 * ---- estimated wire loads (0.2 fF/um of route)
 XWIN IN VSS cparasitic c=4f     ; pad strap to XCC, ~20 um
 XWA A VSS cparasitic c=6f       ; XCC / XRF / stage-1 gates, ~30 um

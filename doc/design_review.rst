@@ -358,7 +358,11 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        output is made fast both ways, and the inversions to DOUT stay as they are.
      - slicer bench: resolve of Q at +-20 mV, clocked by clk_rx, at each corner (row
        slicer_resolve)
-     - open
+     - fixed: a driven SR latch (Q pulled up from ONB and down from RR, QB mirrored, small
+       keepers) replaces the NOR latch, with Q still 1 for IN above VREF. Q at +-20 mV, the slower
+       edge, clocked through the lane's clock path: 341.3 / 495.2 / 234.2 ps at typ / slow / fast
+       (slicer bench, extracted slicer, nominal devices). The plan's 450 ps at slow is missed
+       (pending slicer_resolve_budget).
    * - R4-2
      - CKN reaches the slicers through clk_rx's transmission gate with 10 to 90 % edges of
        207 / 322 / 154 ps against CKP's 89 / 131 / 67 ps, and at slow it peaks at 1.06 V of
@@ -369,7 +373,13 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        corner, and the slicer benches are clocked through that path.
      - clkrx bench: each phase's edge and swing on the slicer pins at each corner. Slicer bench
        clocked by clk_rx.
-     - open
+     - fixed: clk_rx drives one clock onto the bus and each lane splits it in its own clk_split
+       (two inverters against a gate and an inverter, the last stages equal). At the slicer pins,
+       with the 16-lane load: rail gap 0 %, worst 10 to 90 % edge 64.1 / 89.7 / 48.4 ps, edge
+       match 16.3 / 15.2 / 15.7 % at typ / slow / fast (clkrx bench, rows clk_rail_gap, clk_edge,
+       clk_edge_match). The slicer, blocks and rxfront benches clock the slicers through
+       huixt/clockpath.py. The clock path's drift grew to 123 ps (pending clk_rx_drift); the row
+       sampling_margin holds.
    * - R4-3
      - The drawn slicer's systematic offset of about +12 mV comes from its Metal5 bridges and
        spends half the trim reach. In the extracted netlist XN to OP is 1.894 fF against XP to ON
@@ -383,7 +393,10 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        and ON to CK, TAIL, each other and the mirrored nets against its mirror image, within
        0.1 fF (tests/test_coupling.py, in pytest after ``make extracted``). Slicer bench: offset
        at nominal devices.
-     - open
+     - fixed: the bridges stack as a palindrome (OP, XP, XN, ON) with VSS shields between them.
+       Every judged coupling agrees with its mirror image within 0.02 fF (XN to OP 1.021 fF against
+       XP to ON 1.029 fF). The nominal offset is 1.87 / 2.10 / 2.21 mV at typ / slow / fast (row
+       slicer_offset_nominal, slicer bench, extracted slicer).
    * - R4-4
      - CK runs beside the trim DAC's bit-0 gate trunks: 1.38 fF from CK to GP0 and to GN0 in the
        extracted netlist, 0.21 fF or less to the other unit gates. Over all 32 codes at fast the
@@ -393,7 +406,10 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - CK is kept clear of, or shielded from, every unit-gate trunk, and all 32 codes are swept at
        every corner.
      - ``make trim-sweep``: 32 codes at typ, slow and fast, largest step and monotonicity
-     - open
+     - fixed: CK's trunk is placed first and the unit-gate trunks keep 2.8 um from it, so CK
+       couples under 0.02 fF to every unit gate. All 32 codes are monotonic at every corner, with
+       steps of 1.74 to 2.76 mV. The reach is +33.3 / -32.2, +29.7 / -29.8 and +38.1 / -38.2 mV at
+       typ / slow / fast against +-40 mV (pending slicer_trim_reach).
    * - R4-5
      - The self-synchronising PRBS7 checker counts an all-zero word as error-free. A lane stuck
        low passes the check with ERR_COUNT 0. On the model at typ the Vref codes above about 110
@@ -447,14 +463,18 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - moderate
      - More margin, checked over the mismatch samples at the trip point.
      - slicer bench: row slicer.double_fires at the trip point over the mismatch samples
-     - open
+     - fixed: the first inverters went to 3 / 4 um, which switch at 0.55 / 0.59 / 0.62 V at slow
+       / typ / fast, 14 to 17 mV higher than before. No double fire occurred in 16 samples at each
+       corner (row slicer_double_fires). The worst sample's losing node still comes within 10 mV
+       of the nominal threshold at slow.
    * - R4-10
      - The layout fault's patch (tests/faults/trim_open.patch), described as one open trim wire,
        removes three Via2s, one in every row with a GP3 terminal.
      - moderate
      - The patch removes one via, as described.
      - fault run of signoff/huixt_slicer.toml (lvs must fail with the patch)
-     - open
+     - fixed: the patch removes one Via2, the outermost GP3 via of the trim units' row (638 to 637
+       Via2 shapes in the GDS), and lvs still fails with it (huixt_slicer faults).
    * - R4-11
      - The model stopped with a traceback on a channel file without one of the ``[ladder]`` keys,
        cut edge records longer than 400 ps without notice, and ran a noise of 1 V (a unit slip)
