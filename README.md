@@ -29,8 +29,8 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit e7edb21 (`signoff run signoff/huixt.toml`
-and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 1266f73 on a clean clone (`signoff run
+signoff/huixt.toml` and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
@@ -48,43 +48,51 @@ rms, which would be unit slips, and edge records longer than 1 ns.
 | PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | extracted slicer, lane bench |
 | bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | extracted slicer, lane bench |
 | ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | the cells' own netlists, lane bench |
-| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.25 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
-| transistor eye at the slicer input, 128 bits, noiseless | 454.6 mV | 434.7 mV | 475.7 mV |  | extracted slicer, lane bench |
-| model's noiseless eye of the same bits, at its own sampling instants | 466.1 mV | 447.1 mV | 487.2 mV |  | model, lane bench |
-| agreement (model_agreement) | 2.5 % | 2.9 % | 2.4 % | <= 20 % | model against the extracted-slicer lane, lane bench |
-| eye height, 1e-12 (eye_height) | 449.8 mV | 424.2 mV | 479.6 mV | >= 180 mV | model, blocks bench |
-| eye width, 1e-12 (eye_width) | 0.898 UI | 0.910 UI | 0.902 UI | >= 0.55 UI | model, blocks bench |
-| margin at the real sampling instant (sampling_margin) | 0.384 UI | 0.263 UI | 0.427 UI | >= 0 | model, blocks bench |
-| eye with both aggressors quiet, height / width | 457.1 mV, 0.945 UI | 428.2 mV, 0.942 UI | 484.9 mV, 0.948 UI | | model, blocks bench |
-| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.66 % | 0.00 % | -0.07 % | >= 25 % | model, blocks bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.29 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 446.3 mV | 431.0 mV | 461.2 mV |  | extracted slicer, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 461.6 mV | 443.9 mV | 474.4 mV |  | model, lane bench |
+| agreement (model_agreement) | 3.4 % | 3.0 % | 2.9 % | <= 20 % | model against the extracted-slicer lane, lane bench |
+| eye height, 1e-12 (eye_height) | 450.7 mV | 420.6 mV | 477.7 mV | >= 180 mV | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.905 UI | 0.907 UI | 0.903 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.443 UI | 0.299 UI | 0.337 UI | >= 0 | model, blocks bench |
+| eye with both aggressors quiet, height / width | 454.5 mV, 0.944 UI | 425.3 mV, 0.941 UI | 481.3 mV, 0.947 UI | | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | 0.11 % | -0.18 % | 0.28 % | >= 25 % | model, blocks bench |
 | logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
-| slicer resolve of +-20 mV (slicer_resolve) | 362 ps | 512 ps | 237 ps | <= 550 ps | extracted layout, slicer bench |
-| residual offset after trim, worst of 16 samples (offset_residual) | 6.4 mV | 4.9 mV | 7.4 mV | <= 12 mV | extracted layout, slicer bench |
-| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 19.0 / 3.4 mV | 16.6 / 2.9 mV | 24.3 / 4.0 mV | | extracted layout, slicer bench |
-| samples that stop on CAL_FAIL (calibration_samples) | 0 | 0 | 0 | 0 | extracted layout, slicer bench |
-| the drawn slicer alone, resolve of +-20 mV (slicer_resolve_drawn) | 364 ps | 515 ps | 245 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
-| CKP/CKN duty error and skew at the slicers' pins, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.30 %, -4.3 ps | 0.53 %, -6.0 ps | 0.19 %, -2.7 ps | +-2 %, +-10 ps | schematic clk_rx and clk_split with the extracted slicers' load, clkrx bench |
-| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.7 ps | -3.1 ps | -1.8 ps | +-10 ps | schematic, clkrx bench |
-| CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 64.1 ps, 16.3 % | 0 %, 89.7 ps, 15.2 % | 0 %, 48.4 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
+| slicer resolve of +-20 mV on Q, the slower sign, clocked through the lane's clock path (slicer_resolve) | 341 ps | 495 ps | 234 ps | <= 550 ps (plan 450 at slow) | extracted layout, slicer bench |
+| offset with nominal devices, worse slicer (slicer_offset_nominal) | 1.87 mV | 2.10 mV | 2.21 mV | <= 3 mV | extracted layout, slicer bench |
+| residual offset after trim, worst of 16 samples (offset_residual) | 4.1 mV | 3.7 mV | 4.5 mV | <= 12 mV | extracted layout, slicer bench |
+| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 11.5 / 3.3 mV | 9.2 / 2.9 mV | 14.8 / 4.1 mV | | extracted layout, slicer bench |
+| samples that stop on CAL_FAIL, double fires at the threshold (calibration_samples, slicer_double_fires) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted layout, slicer bench, 16 samples |
+| the drawn slicer alone, resolve of +-20 mV on Q, 150 ps clock edges (slicer_resolve_drawn) | 375 ps | 527 ps | 252 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
+| CKP/CKN duty error and skew at the slicers' pins, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.26 %, -3.7 ps | 0.47 %, -5.1 ps | 0.16 %, -2.2 ps | +-2 %, +-10 ps | schematic clk_rx and clk_split with the extracted slicers' load, clkrx bench |
+| CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.1 ps | -2.3 ps | -1.3 ps | +-10 ps | schematic, clkrx bench |
+| CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.7 ps, 15.8 % | 0 %, 91.8 ps, 14.8 % | 0 %, 49.8 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
 | clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | flow slack and violations (flow_*) | not built | | | | signoff/pending |
 
 The slicer rows, the lane and the block runs of the model use the drawn slicer's extracted netlist
 (`make layout`; DRC, LVS and extraction by `signoff`, doc/rx_slicer_layout.png); its own configuration
-(signoff/huixt_slicer.toml) runs the slicer alone and the trim-open layout fault. Every sample of
-every corner calibrates. The drawn slicer's systematic offset is about +12 mV with the lane's pad and
-termination on IN, so the trained trims sit near code 20 to 21.
+(signoff/huixt_slicer.toml) runs the slicer alone and the trim-open layout fault. Every bench that
+times a slicer clocks it through the lane's clock path (huixt/clockpath.py: a 50 ohm bench source,
+the pads and clock line, rx_term, clk_rx, the 16-lane bus and the lane's clk_split). A rail gap of
+0 % means that both phases reach both rails. Every sample of every corner calibrates, and the
+slicer bench's calibration of the nominal slicer settles at code 17 for both slicers at every corner.
 
 Trained codes (the RTL on the model of each corner, in the blocks and lane benches of the same run):
 
 | corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
 |---|---|---|---|
-| typ | 48 | 20 / 20 | 0 / 12 |
-| slow | 48 | 22 / 22 | 0 / 0 |
-| fast | 48 | 20 / 21 | 0 / 2 |
+| typ | 49 | 8 / 15 | 1 / 3 |
+| slow | 48 | 8 / 15 | 0 / 4 |
+| fast | 49 | 17 / 17 | 1 / 1 |
+
+The trims trained on the model at typ and slow are wrong. The blocks bench's table of thresholds by
+trim code is not monotonic (signoff/pending, blocks_trim_table), and the model's calibration follows
+it. The lane still runs error-free on them, and the offset rows are judged by the slicer bench's own
+calibration on transistors.
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
 the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
@@ -108,7 +116,7 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | clock path delay, far-end pad to the slicers' pins through clk_rx and clk_split (drift 123 ps: open) | 156.0 ps | 227.0 ps | 104.0 ps | drift <= 40 | clkrx bench, `signoff sim` |
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
-| trim range, largest step (rxfront, stiff VREF) | | +28.9 / -31.3 mV, 3.2 mV | | +-40 mV, <= 4 mV | rxfront bench at slow, extracted slicer, `signoff sim` |
+| trim reach from code 16, largest step, monotonic (32 codes) | +33.3 / -32.2 mV, 2.30 mV, yes | +29.7 / -29.8 mV, 2.12 mV, yes | +38.1 / -38.2 mV, 2.76 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep`, extracted slicer on the lane's clock path, nominal devices |
 | rx_des set-up / hold margin against the slicers | 813 / 235 ps | 633 / 336 ps | 945 / 167 ps | >= 60 each | handoff bench, extracted slicer as drawn before its output stage's redesign, clock through clk_split, `signoff sim` |
 | slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 
@@ -140,7 +148,7 @@ CI.
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: the eleven leaf cells, hand-written SPICE on the kit's devices |
+| `cells/` | one block a file: the twelve leaf cells, hand-written SPICE on the kit's devices |
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
 | `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
 | `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |

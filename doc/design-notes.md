@@ -923,3 +923,22 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   x, three in all (the unit gate and two in the trim logic rows). It now removes the one unit gate's Via2 (GP3 as
   a gate, outermost on the left), which the GDS shows as one Via2 fewer; `signoff run signoff/huixt_slicer.toml
   --only faults` still fails it on lvs (one sg13_lv_pmos more in the layout, its gate on a net of its own).
+
+## The lane after the clock and slicer repairs (.ci/run of commit 1266f73)
+
+- `.ci/run` of commit 1266f73 on a clean clone with an empty HOME passed: pytest 562 passed and 1 listed miss,
+  huixt_slicer SIGNOFF PASS, huixt SIGNOFF OPEN (spec 33 of 37, open only on the four flow rows; faults 3 of 3).
+  It took 39:11 on 8 cores and 246.8 CPU minutes of user time, against 30 and 180. The slicer bench took 95.4
+  CPU minutes (about 30 before the clock path), the lane decks 18.4 / 16.8 / 19.8 at typ / slow / fast, the
+  blocks bench 445 / 403 / 474 CPU s. The clock path costs the slicer bench most: each transient runs with gear
+  integration, which the clock line's skin-effect ladder needs, and one period longer for the path to settle.
+  signoff/pending keeps ci_cost with these figures.
+- The blocks bench's trim table is not monotonic. It decides every code from 1 to 30 once, one after another in
+  one run, each at the threshold predicted from the pairs at codes 0, 16 and 31, and reads the threshold from
+  that one decision. At typ the steps between neighbouring codes run from -14 to +17 mV, where `make trim-sweep`
+  (each code from its own operating point, aimed again until within 0.2 mV) finds 1.9 to 2.3 mV. The worst
+  errors fall at codes 4, 8 and 12, where three or four trim bits switch at once. The same table came out of
+  `make lane` at commit 90268dd, before the clock path, so the clock path did not cause it. The model's
+  calibration follows the table and trains trims 8 / 15 at typ and slow, where the slicer bench's calibration
+  of the same slicer finds 17 / 17. Not mended yet (signoff/pending, blocks_trim_table): the likely fix is an
+  unread decision after each code change, as the pairs already have, checked against `make trim-sweep`.
