@@ -116,7 +116,7 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | clock path delay, far-end pad to the slicers' pins through clk_rx and clk_split (drift 123 ps: open) | 156.0 ps | 227.0 ps | 104.0 ps | drift <= 40 | clkrx bench, `signoff sim` |
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
-| trim reach from code 16, largest step, monotonic (32 codes) | +33.3 / -32.2 mV, 2.30 mV, yes | +29.7 / -29.8 mV, 2.12 mV, yes | +38.1 / -38.2 mV, 2.76 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep`, extracted slicer on the lane's clock path, nominal devices |
+| trim reach from code 16, largest step, monotonic (32 codes) | +33.3 / -32.2 mV, 2.30 mV, yes | +29.8 / -29.8 mV, 2.10 mV, yes | +37.9 / -38.2 mV, 2.76 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep` on the tree of commit 1266f73, extracted slicer on the lane's clock path, nominal devices |
 | rx_des set-up / hold margin against the slicers | 813 / 235 ps | 633 / 336 ps | 945 / 167 ps | >= 60 each | handoff bench, extracted slicer as drawn before its output stage's redesign, clock through clk_split, `signoff sim` |
 | slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 

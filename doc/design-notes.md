@@ -940,5 +940,11 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   errors fall at codes 4, 8 and 12, where three or four trim bits switch at once. The same table came out of
   `make lane` at commit 90268dd, before the clock path, so the clock path did not cause it. The model's
   calibration follows the table and trains trims 8 / 15 at typ and slow, where the slicer bench's calibration
-  of the same slicer finds 17 / 17. Not mended yet (signoff/pending, blocks_trim_table): the likely fix is an
-  unread decision after each code change, as the pairs already have, checked against `make trim-sweep`.
+  of the same slicer finds 17 / 17. Not mended yet (signoff/pending, blocks_trim_table). A trial with an unread
+  decision at each code before the one read (blocks bench at typ, `signoff sim` on a copy of commit ed4dffa)
+  made slicer 0's table monotonic, with steps of 1.81 to 2.79 mV, and its trained trim 17. Slicer 1's table
+  stayed off by about -8 mV at every code with T0 and T1 both set (3, 7, 11, 15, 19, 23, 27), where `make
+  trim-sweep` finds slicer 1 regular at codes 19, 23 and 27, so a second cause remains in the bench. The trial
+  also cost 62 s more of ngspice at typ; it was not kept.
+- `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
+  2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
