@@ -295,7 +295,10 @@ Third round
      - A budget of 180 CPU minutes in all, faults and the slicer configuration included, with
        the lane deck at 15 CPU minutes a corner or less.
      - signoff report's run times and the CPU time of ``.ci/run``, summed
-     - open, at the budget's edge: ``.ci/run`` of commit e7edb21 on a clean clone took 29:59.9
+     - open, over the budget: ``.ci/run`` of commit 1266f73, with the slicers clocked through
+       the lane's clock path (R4-2), took 39:11 on 8 cores and 246.8 CPU minutes of user time,
+       95.4 of them in the slicer bench. Before that it stood at the budget's edge: ``.ci/run``
+       of commit e7edb21 on a clean clone took 29:59.9
        on 8 cores and 177.4 CPU minutes of user time, that of commit bfab25e 29:45 and 180.2,
        that of 513f33a 29:29 and 178.2 (1.6 to 1.7 more of system time), against 30 and 180 (258 CPU minutes and 48 minutes
        at commit 556ba5f, 294 and 54 at 446a50f). The slicer's
