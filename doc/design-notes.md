@@ -940,11 +940,21 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   errors fall at codes 4, 8 and 12, where three or four trim bits switch at once. The same table came out of
   `make lane` at commit 90268dd, before the clock path, so the clock path did not cause it. The model's
   calibration follows the table and trains trims 8 / 15 at typ and slow, where the slicer bench's calibration
-  of the same slicer finds 17 / 17. Not mended yet (signoff/pending, blocks_trim_table). A trial with an unread
-  decision at each code before the one read (blocks bench at typ, `signoff sim` on a copy of commit ed4dffa)
-  made slicer 0's table monotonic, with steps of 1.81 to 2.79 mV, and its trained trim 17. Slicer 1's table
-  stayed off by about -8 mV at every code with T0 and T1 both set (3, 7, 11, 15, 19, 23, 27), where `make
-  trim-sweep` finds slicer 1 regular at codes 19, 23 and 27, so a second cause remains in the bench. The trial
-  also cost 62 s more of ngspice at typ; it was not kept.
+  of the same slicer finds 17 / 17. Not mended yet (signoff/pending, blocks_trim_table). Two causes were found,
+  both in the bench. A trim change takes most of a period to settle, and each code was read on its first
+  decision. Slicer 0's trim changes 50 ps into its reset, which is 50 ps after slicer 1's decision of the slot
+  before, and the change kicks that decision by about 8 mV, worst where three or four bits switch. An unread
+  decision at each code alone (a trial at typ) made slicer 0's table monotonic and left slicer 1's off at every
+  code followed by a three- or four-bit change (3, 7, 11, 15, 19, 23, 27).
+- A repair was tried and not kept (commit 933cc5a, not on main). Each code was decided twice and read on the
+  second, slicer 0's trim changed 0.4 ns after slicer 1's decision of the slot before, and code 16 settled once
+  before the resolve decisions, whose first otherwise still sees code 30. In `signoff sim` of the blocks bench
+  every table came out monotonic, with steps of 1.73 to 2.71 / 1.07 to 2.57 / 1.96 to 3.26 mV at typ / slow /
+  fast, and trained trims of 16 / 17, 17 / 17 and 17 / 17, for about 60 s more of ngspice a corner. Its
+  `.ci/run` ran the lane at typ and slow with 0 errors in 128 bits, but at fast the lane deck's operating point
+  failed. With the newly trained crosstalk code 1 / 2 (1 / 1 in the run of commit 1266f73) source stepping
+  failed and the first time point stopped on io_pad's ESD diode in the transmitter. The operating point of the
+  lane deck, found by source stepping alone since commit e7edb21, depends on the codes. It must be made robust
+  (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
