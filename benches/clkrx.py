@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import resource
 import sys
 from pathlib import Path
 
@@ -407,6 +408,8 @@ def main(argv: list[str]) -> int:
         return 1
     for k, v in figs.items():
         spice.emit(k, v)
+    own, sims = (resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    spice.emit("cpu_s", own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime)
     return 0
 
 

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -430,6 +431,8 @@ def main():
     print(f"# xtalk at {spice.corner_name()}", flush=True)
     for k, v in figs.items():
         spice.emit(k, v)
+    own, sims = (resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    spice.emit("cpu_s", own.ru_utime + own.ru_stime + sims.ru_utime + sims.ru_stime)
     return 0
 
 
