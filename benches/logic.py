@@ -32,6 +32,11 @@ TESTS = {
                "reset_rx_during_scan"],
     "strong_coupling": ["strong_coupling"],
     "cancel_widens": ["cancel_widens"],
+    "prbs_stuck_in_check": ["prbs_stuck_in_check"],
+    "prbs_stuck_from_start": ["prbs_stuck_from_start"],
+    "narrow_eye_beside_zeros": ["narrow_eye_beside_zeros"],
+    "off_centre_window": ["off_centre_window"],
+    "scan_settings_range": ["scan_settings_range"],
 }
 # The case that every ALIGN offset was shown, judged from the notes of the tests that train.
 ALIGNMENT_CASE = "alignment_every_offset"

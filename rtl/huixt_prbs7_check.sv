@@ -15,10 +15,12 @@ module huixt_prbs7_check (
 
   assign stream = {word, history};
 
+  // A bit that ends seven zeros in a row is an error too: PRBS7 never sends more than six, and
+  // the recurrence alone reads an all-zero stream as error-free.
   always_comb begin
     count = 5'd0;
     for (int i = 0; i < 16; i++) begin
-      flags[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
+      flags[i] = (stream[i + 7] ^ stream[i + 1] ^ stream[i]) || stream[i + 1 +: 7] == 7'd0;
       count    = count + {4'd0, flags[i]};
     end
   end

@@ -38,6 +38,7 @@ module huixt_rx (
   logic [15:0] raw;
   logic        raw_valid;
   logic        underflow;
+  logic        overflow;
   logic [3:0]  offset;
   logic [15:0] raw_out;
   logic [15:0] aligned;
@@ -49,7 +50,8 @@ module huixt_rx (
 
   huixt_rx_fifo fifo (
     .wclk(wclk), .rst_wclk_n(rst_wclk_n), .din(din),
-    .clk(clk), .rst_n(rst_core_n), .word(raw), .valid(raw_valid), .underflow(underflow)
+    .clk(clk), .rst_n(rst_core_n), .word(raw), .valid(raw_valid), .underflow(underflow),
+    .overflow(overflow)
   );
 
   huixt_aligner aligner (
@@ -66,13 +68,14 @@ module huixt_rx (
   // REGISTERS
   logic [6:0]       min_window;
   logic [6:0]       min_phase;
+  logic [5:0]       min_side;
   logic [6:0]       vref_cal;
-  logic [15:0]      w_scan;
+  logic [12:0]      w_scan;
   logic [15:0]      w_flush;
   logic [15:0]      n_check;
   logic [15:0]      t_ack;
   logic [5:0][23:0] t_step;
-  logic [5:0]       sticky;           // TIMEOUT, SIDEBAND, CAL_FAIL, NO_EYE, CHECK, FIFO
+  logic [6:0]       sticky;           // TIMEOUT, SIDEBAND, CAL_FAIL, NO_EYE, CHECK, FIFO, OVERFLOW
   logic             sticky_range;
   logic [7:0]       error_code_reg;
   logic [31:0]      count_errors;
@@ -126,7 +129,7 @@ module huixt_rx (
   huixt_rx_seq sequencer (
     .clk(clk), .rst_n(rst_core_n), .restart(restart_request || reset_frame),
     .vref_cal(vref_cal), .min_window(min_window), .min_phase(min_phase),
-    .w_scan(w_scan), .w_flush(w_flush), .n_check(n_check), .t_step(t_step),
+    .min_side(min_side), .w_scan(w_scan), .w_flush(w_flush), .n_check(n_check), .t_step(t_step),
     .codes_write(codes_write), .codes_value({pwdata[25:24], pwdata[20:16], pwdata[12:8], pwdata[6:0]}),
     .raw(raw_out), .aligned(aligned), .aligned_valid(aligned_valid),
     .found(found), .found_offset(found_offset), .errors(errors), .errors_valid(errors_valid),
@@ -170,10 +173,13 @@ module huixt_rx (
       8'h38: write_legal = pwdata[31:7] == 25'd0 && pwdata[6:0] != 7'd0;
       8'h3c: write_legal = pwdata[31:7] == 25'd0 && pwdata[6:0] != 7'd0 && pwdata[6:0] <= 7'd65;
       8'h40: write_legal = pwdata[31:7] == 25'd0;
-      8'h44, 8'h48, 8'h4c, 8'h50:
+      // At most 2,430 scan points, so 4096 words a point end step 3 within the largest T_STEP3.
+      8'h44: write_legal = pwdata[31:13] == 19'd0 && pwdata[12:0] != 13'd0 && pwdata[12:0] <= 13'd4096;
+      8'h48, 8'h4c, 8'h50:
              write_legal = pwdata[31:16] == 16'd0 && pwdata[15:0] != 16'd0;
       8'h54, 8'h58, 8'h5c, 8'h60, 8'h64, 8'h68:
              write_legal = pwdata[31:24] == 8'd0 && pwdata[23:0] != 24'd0;
+      8'h6c: write_legal = pwdata[31:6] == 26'd0 && pwdata[5:0] != 6'd0 && pwdata[5:0] <= 6'd32;
       8'h70, 8'h74, 8'h78, 8'h7c, 8'h80, 8'h84, 8'h88, 8'h8c: ;
       default: begin
         mapped      = 1'b0;
@@ -188,7 +194,7 @@ module huixt_rx (
   always_comb begin
     case (paddr)
       8'h04: prdata = {18'd0, mode_acked, 1'b0, locked, error, ready, 2'd0, pass, 1'b0, step};
-      8'h08: prdata = {23'd0, sticky_range, 2'd0, sticky};
+      8'h08: prdata = {23'd0, sticky_range, 1'b0, sticky};
       8'h0c: prdata = {24'd0, error_code_reg};
       8'h10: prdata = {6'd0, cal1, cal0, 3'd0, trim1, 3'd0, trim0, 1'b0, vref_code};
       8'h14: prdata = {27'd0, code_acked};
@@ -203,7 +209,7 @@ module huixt_rx (
       8'h38: prdata = {25'd0, min_window};
       8'h3c: prdata = {25'd0, min_phase};
       8'h40: prdata = {25'd0, vref_cal};
-      8'h44: prdata = {16'd0, w_scan};
+      8'h44: prdata = {19'd0, w_scan};
       8'h48: prdata = {16'd0, w_flush};
       8'h4c: prdata = {16'd0, n_check};
       8'h50: prdata = {16'd0, t_ack};
@@ -213,6 +219,7 @@ module huixt_rx (
       8'h60: prdata = {8'd0, t_step[3]};
       8'h64: prdata = {8'd0, t_step[4]};
       8'h68: prdata = {8'd0, t_step[5]};
+      8'h6c: prdata = {26'd0, min_side};
       8'h70, 8'h74, 8'h78, 8'h7c, 8'h80, 8'h84, 8'h88, 8'h8c:
              prdata = {1'b0, code_window[{window_group, 2'd3}], 1'b0, code_window[{window_group, 2'd2}],
                        1'b0, code_window[{window_group, 2'd1}], 1'b0, code_window[{window_group, 2'd0}]};
@@ -221,11 +228,11 @@ module huixt_rx (
   end
 
   // REGISTER UPDATES
-  logic [5:0] sticky_next;
-  logic [5:0] sticky_set;
+  logic [6:0] sticky_next;
+  logic [6:0] sticky_set;
 
   always_comb begin
-    sticky_set = {underflow, 5'd0};
+    sticky_set = {overflow, underflow, 5'd0};
     if (error_set) begin
       case (error_code[7:4])
         4'h1: sticky_set[0] = 1'b1;
@@ -237,7 +244,7 @@ module huixt_rx (
     end
     sticky_next = sticky;
     if (apb_write && paddr == 8'h08)
-      sticky_next = sticky_next & ~pwdata[5:0];
+      sticky_next = sticky_next & ~pwdata[6:0];
     sticky_next = sticky_next | sticky_set;
   end
 
@@ -245,8 +252,9 @@ module huixt_rx (
     if (!rst_core_n) begin
       min_window      <= 7'd6;
       min_phase       <= 7'd16;
+      min_side        <= 6'd8;
       vref_cal        <= 7'd48;
-      w_scan          <= 16'd64;
+      w_scan          <= 13'd64;
       w_flush         <= 16'd16;
       n_check         <= 16'd256;
       t_ack           <= 16'd256;
@@ -256,7 +264,7 @@ module huixt_rx (
       t_step[3]       <= 24'd65536;
       t_step[4]       <= 24'd8192;
       t_step[5]       <= 24'd16384;
-      sticky          <= 6'd0;
+      sticky          <= 7'd0;
       sticky_range    <= 1'b0;
       error_code_reg  <= 8'd0;
       count_errors    <= 32'd0;
@@ -299,7 +307,7 @@ module huixt_rx (
           8'h38: min_window <= pwdata[6:0];
           8'h3c: min_phase  <= pwdata[6:0];
           8'h40: vref_cal   <= pwdata[6:0];
-          8'h44: w_scan     <= pwdata[15:0];
+          8'h44: w_scan     <= pwdata[12:0];
           8'h48: w_flush    <= pwdata[15:0];
           8'h4c: n_check    <= pwdata[15:0];
           8'h50: t_ack      <= pwdata[15:0];
@@ -309,6 +317,7 @@ module huixt_rx (
           8'h60: t_step[3]  <= pwdata[23:0];
           8'h64: t_step[4]  <= pwdata[23:0];
           8'h68: t_step[5]  <= pwdata[23:0];
+          8'h6c: min_side   <= pwdata[5:0];
           default: ;
         endcase
       end

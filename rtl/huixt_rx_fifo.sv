@@ -7,10 +7,12 @@ module huixt_rx_fifo (
   input  logic        rst_n,
   output logic [15:0] word,
   output logic        valid,
-  output logic        underflow     // pulse, ran empty after it started
+  output logic        underflow,    // pulse, ran empty after it started
+  output logic        overflow      // pulse, a word arrived while full and was dropped
 );
 
-  localparam int START_FILL = 3;
+  // Reading starts at this synchronised fill, which leaves the FIFO about half full.
+  localparam int START_FILL = 1;
 
   logic [15:0] memory [8];
   logic        high_half;
@@ -27,6 +29,10 @@ module huixt_rx_fifo (
   logic [3:0]  write_gray_sync;
   logic [3:0]  fill;
   logic        started;
+  logic        dropping;          // the last word was dropped
+  logic        drop_toggle;       // flips at the first dropped word of a run
+  logic        drop_seen;
+  logic        drop_last;
 
   function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
     gray_to_binary[3] = gray[3];
@@ -44,6 +50,8 @@ module huixt_rx_fifo (
       low_byte       <= 8'd0;
       write_binary   <= 4'd0;
       write_gray     <= 4'd0;
+      dropping       <= 1'b0;
+      drop_toggle    <= 1'b0;
       read_gray_meta <= 4'd0;
       read_gray_sync <= 4'd0;
       for (int i = 0; i < 8; i++)
@@ -58,9 +66,17 @@ module huixt_rx_fifo (
         memory[write_binary[2:0]] <= {din, low_byte};
         write_binary <= write_binary + 4'd1;
         write_gray   <= (write_binary + 4'd1) ^ ((write_binary + 4'd1) >> 1);
+        dropping     <= 1'b0;
+      end else begin
+        dropping <= 1'b1;
+        if (!dropping)
+          drop_toggle <= !drop_toggle;
       end
     end
   end
+
+  // One toggle a run of dropped words, so a stopped core clock cannot hide it by an even count.
+  huixt_sync drop_sync (.clk(clk), .rst_n(rst_n), .d(drop_toggle), .q(drop_seen));
 
   // READ SIDE
   assign fill = gray_to_binary(write_gray_sync) - read_binary;
@@ -75,11 +91,15 @@ module huixt_rx_fifo (
       word            <= 16'd0;
       valid           <= 1'b0;
       underflow       <= 1'b0;
+      overflow        <= 1'b0;
+      drop_last       <= 1'b0;
     end else begin
       write_gray_meta <= write_gray;
       write_gray_sync <= write_gray_meta;
       valid           <= 1'b0;
       underflow       <= 1'b0;
+      overflow        <= drop_seen != drop_last;
+      drop_last       <= drop_seen;
 
       if (!started && fill >= 4'(START_FILL))
         started <= 1'b1;

@@ -8,7 +8,8 @@ module huixt_rx_seq (
   input  logic [6:0]       vref_cal,
   input  logic [6:0]       min_window,
   input  logic [6:0]       min_phase,
-  input  logic [15:0]      w_scan,
+  input  logic [5:0]       min_side,
+  input  logic [12:0]      w_scan,
   input  logic [15:0]      w_flush,
   input  logic [15:0]      n_check,
   input  logic [5:0][23:0] t_step,       // step n in entry n - 1
@@ -67,7 +68,10 @@ module huixt_rx_seq (
   localparam logic [7:0]  MODE_PRBS     = 8'd0;
   localparam logic [7:0]  MODE_MARKER   = 8'd1;
   localparam logic [7:0]  MODE_PAYLOAD  = 8'd2;
-  localparam logic [3:0]  SETTLE        = 4'd12;   // 40 ns of ladder settling plus the receive path
+  // Counting waits 13 core clocks after a Vref, trim or CAL change: 3 for 20.5 ns of ladder
+  // settling at slow and one deserialised byte, 9 from din to the checker at the FIFO's start
+  // fill, and 1 word for the checker's 7-bit history.
+  localparam logic [3:0]  SETTLE        = 4'd13;
   localparam logic [23:0] ERRORS_FULL   = 24'hffffff;
 
   typedef enum logic [5:0] {
@@ -119,6 +123,7 @@ module huixt_rx_seq (
   logic              tie_right_done;
   logic              empty;
   logic [6:0]        best_width;
+  logic [5:0]        best_margin;
   logic [23:0]       best_tie;
   logic [4:0]        best_code;
   logic [3:0]        match_count;
@@ -130,6 +135,8 @@ module huixt_rx_seq (
   logic [7:0]  run_length_next;
   logic [6:0]  run_start_next;
   logic [6:0]  width;
+  logic [6:0]  left_side;
+  logic [5:0]  margin;               // the smaller side of the window, counted from phase 0
   logic [24:0] tie_sum_wide;
   logic [23:0] tie_sum;
   logic        better;
@@ -152,12 +159,17 @@ module huixt_rx_seq (
   assign vref_last       = {1'b0, best_start} + best_length - 8'd1;
 
   assign width        = empty ? 7'd0 : 7'(right_edge - left_edge + 7'sd1);
+  assign left_side    = 7'(-left_edge);
+  assign margin       = empty ? 6'd0 : (left_side < 7'(right_edge) ? left_side[5:0] : right_edge[5:0]);
   assign tie_sum_wide = {1'b0, tie_left_errors} + {1'b0, tie_right_errors};
   assign tie_sum      = empty ? ERRORS_FULL : (tie_sum_wide[24] ? ERRORS_FULL : tie_sum_wide[23:0]);
 
-  // Ties go to fewer errors outside code 0's window, then the smaller magnitude, then SGN = 1.
+  // Mission mode samples at phase 0, so the margin there ranks first, then the width. Ties go to
+  // fewer errors outside code 0's window, then the smaller magnitude, then SGN = 1.
   always_comb begin
-    if (width != best_width)
+    if (margin != best_margin)
+      better = margin > best_margin;
+    else if (width != best_width)
       better = width > best_width;
     else if (tie_sum != best_tie)
       better = tie_sum < best_tie;
@@ -192,9 +204,9 @@ module huixt_rx_seq (
   task automatic probe(input logic signed [6:0] phase_point, input state_t next);
     probe_phase <= phase_point;
     if (phase_point == phase_acked) begin
-      measure(w_scan, next);
+      measure({3'd0, w_scan}, next);
     end else begin
-      measure_length <= w_scan;
+      measure_length <= {3'd0, w_scan};
       settle_count   <= 4'd0;
       word_count     <= 16'd0;
       measured       <= 24'd0;
@@ -278,6 +290,7 @@ module huixt_rx_seq (
       tie_right_done   <= 1'b0;
       empty            <= 1'b0;
       best_width       <= 7'd0;
+      best_margin      <= 6'd0;
       best_tie         <= 24'd0;
       best_code        <= 5'd0;
       match_count      <= 4'd0;
@@ -454,7 +467,7 @@ module huixt_rx_seq (
             run_start   <= 7'd0;
             best_length <= 8'd0;
             best_start  <= 7'd0;
-            measure(w_scan, ST_VREF_NEXT);
+            measure({3'd0, w_scan}, ST_VREF_NEXT);
           end
 
           ST_VREF_NEXT: begin
@@ -469,7 +482,7 @@ module huixt_rx_seq (
             end else begin
               vref_point <= vref_point + 7'd1;
               vref_code  <= vref_point + 7'd1;
-              measure(w_scan, ST_VREF_NEXT);
+              measure({3'd0, w_scan}, ST_VREF_NEXT);
             end
           end
 
@@ -622,9 +635,10 @@ module huixt_rx_seq (
           ST_RANK: begin
             code_window[code_index] <= width;
             if (code_index == 5'd0 || better) begin
-              best_width <= width;
-              best_tie   <= tie_sum;
-              best_code  <= code_index;
+              best_width   <= width;
+              best_margin  <= margin;
+              best_tie     <= tie_sum;
+              best_code    <= code_index;
               phase_window <= {width, 1'b0, right_edge, 1'b0, left_edge};
               tie_errors   <= tie_sum;
             end
@@ -643,6 +657,8 @@ module huixt_rx_seq (
           ST_CODE_END: begin
             if (best_width < min_phase) begin
               stop(8'h42);
+            end else if (best_margin < min_side) begin
+              stop(8'h44);
             end else begin
               resume <= ST_WIN_PHASE;
               send(CMD_SET_CODE, {3'd0, best_code}, ST_WIN_PHASE, 1'b1);

@@ -3,7 +3,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import First, Timer
 
 from huixt import model
 from huixt.logiccheck import PayloadChecker, expected_trim, unknown_outputs
@@ -420,3 +420,163 @@ async def cancel_widens(dut):
     """A test transmitter and channel on which the model's best code widens the eye by more
     than a phase step."""
     await scan_against_model(dut, "cancel_widens", CANCEL_PARAMS, CANCEL_CHANNEL, 73)
+
+
+# ---- ZERO RUNS IN THE PRBS CHECK ----
+@cocotb.test()
+async def prbs_stuck_in_check(dut):
+    """The lane sticks at 0 as step 6 starts: the check counts the zero run and stops."""
+    record = Record("prbs_stuck_in_check")
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 81)
+    step = dut.rx.step
+    end = cocotb.utils.get_sim_time("ns") + BRING_UP_CLOCKS * CORE_NS
+    while int(step.value) not in (0, 6):
+        left = end - cocotb.utils.get_sim_time("ns")
+        if left <= 0:
+            break
+        await First(step.value_change, Timer(left, "ns"))
+    if record.check(int(step.value) == 6, f"step {int(step.value)} instead of 6"):
+        bench.lane.decider.stuck[0] = 0
+        bench.lane.decider.stuck[1] = 0
+        outcome = await bench.wait_done(SHORT_CLOCKS)
+        if record.check(outcome == "error", f"ended in {outcome}, expected CHECK"):
+            await check_error(bench, record, 0x56, "lane stuck at 0 in the check")
+            count = await bench.rx_read("ERR_COUNT")
+            record.notes["err_count"] = count
+            record.check(count > 0, "ERR_COUNT 0 with the lane stuck at 0")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def prbs_stuck_from_start(dut):
+    """Both slicers read 0 from reset: slicer 0's calibration never sees a one."""
+    record = Record("prbs_stuck_from_start")
+    link, _ = link_for(params_path("typ"))
+    bench = Bench(dut)
+    bench.idle_drives()
+    lane = bench.start_lane(link, 82)
+    lane.decider.stuck[0] = 0
+    lane.decider.stuck[1] = 0
+    await bench.reset()
+    await bench.configure(FAST_SCAN)
+    outcome = await bench.wait_done(SHORT_CLOCKS)
+    if record.check(outcome == "error", f"ended in {outcome}, expected CAL_FAIL"):
+        await check_error(bench, record, 0x30, "lane stuck at 0 from reset")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def narrow_eye_beside_zeros(dut):
+    """The Vref ladder stretched eightfold about VREF_CAL: the true eye spans about 11 codes,
+    and every code above the ones reads all zeros, a run of 70 codes that the recurrence alone
+    would pass."""
+    record = Record("narrow_eye_beside_zeros")
+    typ = model.load_params(params_path("typ"))
+    volts = typ["vref"]["volts"]
+    centre = volts[48]
+    stretched = [centre + 8.0 * (v - centre) for v in volts]
+    bench, link, params = await start_case(dut, record, params_path("typ"), 83,
+                                           change={"vref.volts": stretched})
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    codes = await check_ready(bench, record, outcome, "narrow eye", params)
+    if codes is not None:
+        windows = await bench.windows()
+        record.notes["windows"] = windows
+        zeros = min(c for c in range(128) if stretched[c] > link.level_high)
+        record.notes["first_zero_code"] = zeros
+        for name in ("vref_pass1", "vref_final"):
+            start, width = windows[name]["start"], windows[name]["width"]
+            record.check(8 <= width <= 12, f"{name} window {width} codes wide, expected 8 to 12")
+            record.check(start + width <= zeros, f"{name} window {start}..{start + width - 1} "
+                         f"reaches the all-zero codes from {zeros}")
+        record.check(link.level_low < stretched[codes["vref_code"]] < link.level_high,
+                     f"Vref code {codes['vref_code']} outside the eye")
+    bench.stop_lane()
+    record.write()
+
+
+# ---- THE MARGIN AT PHASE 0 RANKS FIRST ----
+class PhaseMap:
+    """The lane's decider with its training phase remapped by code: every code sees phase steps
+    three times coarser, and OFF_CENTRE sees them shifted, so its window is the widest but ends
+    a few steps after phase 0."""
+
+    OFF_CENTRE = (0, 3)
+
+    def __init__(self, decider):
+        self.decider = decider
+
+    def __getattr__(self, name):
+        return getattr(self.decider, name)
+
+    def decide(self, bits, sgn, mag, phase, *args, **kwargs):
+        mapped = phase + 26 if (sgn, mag) == self.OFF_CENTRE else 3 * phase
+        return self.decider.decide(bits, sgn, mag, max(-32, min(32, mapped)), *args, **kwargs)
+
+
+@cocotb.test()
+async def off_centre_window(dut):
+    """One code's window is the widest, but its margin at phase 0 is the smallest: the scan
+    takes a code with the larger margin."""
+    record = Record("off_centre_window")
+    bench, _, params = await start_case(dut, record, params_path("typ"), 84)
+    bench.lane.decider = PhaseMap(bench.lane.decider)
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    codes = await check_ready(bench, record, outcome, "off-centre window", params)
+    if codes is not None:
+        windows = await bench.windows()
+        record.notes["windows"] = windows
+        widths = windows["phase_width"]
+        off = "{}:{}".format(*PhaseMap.OFF_CENTRE)
+        others = max(w for c, w in widths.items() if c != off)
+        record.check(widths[off] > others, f"code {off} is {widths[off]} steps wide, not wider "
+                     f"than every other code ({others})")
+        chosen = (codes["xt_sgn"], codes["xt_mag"])
+        record.check(chosen != PhaseMap.OFF_CENTRE, f"the scan chose the off-centre code {off}")
+        phase = windows["phase_win"]
+        record.check(min(-phase["left"], phase["right"]) >= 8,
+                     f"winning window {phase['left']}..{phase['right']} has under 8 steps "
+                     f"a side at phase 0")
+    bench.stop_lane()
+    record.write()
+
+
+# ---- SCAN SETTINGS OUT OF RANGE ----
+STICKY_RANGE = 1 << 8
+
+
+async def refused(bench, record, name, value, kept):
+    await bench.rx_write(name, value)
+    now = await bench.rx_read(name)
+    sticky = await bench.rx_read("STICKY")
+    record.check(now == kept, f"{name} reads {now} after a write of {value}, expected {kept}")
+    record.check(sticky & STICKY_RANGE, f"STICKY {sticky:#05x} lacks RANGE after {name} {value}")
+    await bench.rx_write("STICKY", STICKY_RANGE)
+
+
+async def taken(bench, record, name, value):
+    await bench.rx_write(name, value)
+    now = await bench.rx_read(name)
+    sticky = await bench.rx_read("STICKY")
+    record.check(now == value, f"{name} reads {now} after a write of {value}")
+    record.check(sticky & STICKY_RANGE == 0, f"STICKY {sticky:#05x} has RANGE after {name} {value}")
+
+
+@cocotb.test()
+async def scan_settings_range(dut):
+    """W_SCAN above 4096 words, for which step 3 could outlast the largest T_STEP3, and MIN_SIDE
+    outside 1 to 32 steps are refused with RANGE."""
+    record = Record("scan_settings_range")
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 86)
+    await refused(bench, record, "W_SCAN", 4097, FAST_SCAN["W_SCAN"])
+    await refused(bench, record, "W_SCAN", 65535, FAST_SCAN["W_SCAN"])
+    await refused(bench, record, "W_SCAN", 0, FAST_SCAN["W_SCAN"])
+    await taken(bench, record, "W_SCAN", 4096)
+    record.check(await bench.rx_read("MIN_SIDE") == 8, "MIN_SIDE does not reset to 8")
+    await refused(bench, record, "MIN_SIDE", 33, 8)
+    await refused(bench, record, "MIN_SIDE", 0, 8)
+    await taken(bench, record, "MIN_SIDE", 32)
+    bench.stop_lane()
+    record.write()

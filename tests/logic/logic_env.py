@@ -17,7 +17,7 @@ RX = {
     "SB_RETRY": 0x28, "VREF_WIN": 0x2C, "PHASE_WIN": 0x30, "TIE_ERR": 0x34,
     "MIN_WINDOW": 0x38, "MIN_PHASE": 0x3C, "VREF_CAL": 0x40, "W_SCAN": 0x44, "W_FLUSH": 0x48,
     "N_CHECK": 0x4C, "T_ACK": 0x50, "T_STEP1": 0x54, "T_STEP2": 0x58, "T_STEP3": 0x5C,
-    "T_STEP4": 0x60, "T_STEP5": 0x64, "T_STEP6": 0x68,
+    "T_STEP4": 0x60, "T_STEP5": 0x64, "T_STEP6": 0x68, "MIN_SIDE": 0x6C,
     **{f"WIN{i}": 0x70 + 4 * i for i in range(8)},
 }
 TX = {

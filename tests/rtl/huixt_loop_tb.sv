@@ -9,15 +9,19 @@ module huixt_loop_tb;
 
   // SETTINGS
   int delay_bits;       // line delay in bits, sets the word offset
-  int eye_kind;         // 0 one best code, 1 a tie between SGN 0 and 1, 2 closed eye
+  int eye_kind;         // 0 one best code, 1 a tie between SGN 0 and 1, 2 closed eye, 3 a tie
+                        // broken by the errors outside code 0's window, 4 one wide window off
+                        // centre, 5 every margin at phase 0 under MIN_SIDE
   int do_resets;
   int do_glitch;
+  int do_stall;         // hold the RX core clock low after READY, so the receive FIFO overflows
   int fault;            // 1 RX-to-TX sideband cut, 2 step 3 time-out, 3 slicer 1 stuck at 1,
                         // 4 slicer 0 offset beyond the trim range
   int failures;
 
   // CLOCKS
   logic clk_tx, clk_word, clk_rx, wclk;
+  logic hold_rx;
 
   initial begin
     clk_tx   = 1'b0;
@@ -33,9 +37,10 @@ module huixt_loop_tb;
   end
 
   initial begin
-    clk_rx = 1'b0;
+    clk_rx  = 1'b0;
+    hold_rx = 1'b0;
     #13.3;
-    forever #5 clk_rx = ~clk_rx;
+    forever #5 clk_rx = hold_rx ? 1'b0 : ~clk_rx;
   end
 
   initial begin
@@ -103,9 +108,21 @@ module huixt_loop_tb;
     case (eye_kind)
       1: gain = (magnitude == 5) ? 3 : 0;
       3: begin
-        gain = 0;
-        if (code == 5'd3) begin left = 16; right = 10; end
-        if (code == 5'd6) begin left = 13; right = 13; end
+        gain  = 0;
+        right = 10;
+        if (code == 5'd3) begin left = 12; right = 14; end
+        if (code == 5'd6) begin left = 14; right = 12; end
+      end
+      4: begin
+        gain  = 0;
+        left  = 8;
+        right = 8;
+        if (code == 5'd3) begin left = 32; right = 0; end
+      end
+      5: begin
+        gain  = 0;
+        left  = 20;
+        right = 6;
       end
       default: begin
         gain = code[4] ? 3 - ((magnitude > 9) ? magnitude - 9 : 9 - magnitude) : 0;
@@ -115,15 +132,29 @@ module huixt_loop_tb;
     return int'(point) >= -(left + gain) && int'(point) <= right + gain;
   endfunction
 
+  // Slicer settings as the decisions on din see them: 20.5 ns of ladder settling at slow and one
+  // byte of rx_des after the sequencer changes them.
+  logic [6:0] vref_line;
+  logic [4:0] trim0_line, trim1_line;
+  logic       cal0_line, cal1_line;
+
+  always @(vref_code, trim0, trim1, cal0, cal1) begin
+    vref_line  <= #27 vref_code;
+    trim0_line <= #27 trim0;
+    trim1_line <= #27 trim1;
+    cal0_line  <= #27 cal0;
+    cal1_line  <= #27 cal1;
+  end
+
   function automatic logic decide(input int position, input int slicer);
     logic signed [6:0] point;
     int vref_low, vref_high;
-    if (slicer == 0 && cal0) return fault == 4 ? 1'b0 : trim0 >= 5'd11;
-    if (slicer == 1 && cal1) return fault == 3 ? 1'b1 : trim1 >= 5'd21;
+    if (slicer == 0 && cal0_line) return fault == 4 ? 1'b0 : trim0_line >= 5'd11;
+    if (slicer == 1 && cal1_line) return fault == 3 ? 1'b1 : trim1_line >= 5'd21;
     vref_low  = 30;
     vref_high = (eye_kind == 2) ? 33 : 70;
     point = line_phase[position];
-    if (int'(vref_code) < vref_low || int'(vref_code) > vref_high) return !line_bits[position];
+    if (int'(vref_line) < vref_low || int'(vref_line) > vref_high) return !line_bits[position];
     if (!phase_ok(line_code[position], point)) return !line_bits[position];
     return line_bits[position];
   endfunction
@@ -278,12 +309,14 @@ module huixt_loop_tb;
   // SEQUENCE
   initial begin
     logic [31:0] value;
+    logic [3:0]  fill;
     int clocks, expected_sgn, expected_mag;
 
     if (!$value$plusargs("DELAY=%d", delay_bits)) delay_bits = 0;
     if (!$value$plusargs("EYE=%d", eye_kind)) eye_kind = 0;
     if (!$value$plusargs("RESETS=%d", do_resets)) do_resets = 0;
     if (!$value$plusargs("GLITCH=%d", do_glitch)) do_glitch = 0;
+    if (!$value$plusargs("STALL=%d", do_stall)) do_stall = 0;
     if (!$value$plusargs("FAULT=%d", fault)) fault = 0;
     failures = 0; taken = 0; delivered = 0; checking = 1; early_words = 0;
     glitch = 0; payload = 16'h1234; payload_take_before = 0;
@@ -341,19 +374,22 @@ module huixt_loop_tb;
       finish();
     end
 
-    if (eye_kind == 2) begin
+    if (eye_kind == 2 || eye_kind == 5) begin
       rx_access(0, 8'h0c, 0, value);
-      expect_equal("ERR_CODE", int'(value), 8'h41);
+      expect_equal("ERR_CODE", int'(value), eye_kind == 2 ? 8'h41 : 8'h44);
       expect_equal("ready", int'(ready), 0);
       finish();
     end
 
     expect_equal("ready", int'(ready), 1);
-    // eye 3: codes 3 and 6 of SGN 0 both 27 wide; code 6 has no errors just outside code 0's window
+    // eye 3: codes 3 and 6 of SGN 0 both 27 wide with 12 steps on their smaller side; code 6 has
+    // no errors just outside code 0's window. Eye 4: code 3 of SGN 0 is the widest but has no
+    // margin at phase 0, and every other code ties down to SGN 1, magnitude 0.
     expected_sgn = (eye_kind == 3) ? 0 : 1;
     case (eye_kind)
       1: expected_mag = 5;
       3: expected_mag = 6;
+      4: expected_mag = 0;
       default: expected_mag = 9;
     endcase
     expect_equal("xt_sgn", int'(xt_sgn), expected_sgn);
@@ -366,9 +402,20 @@ module huixt_loop_tb;
     $display("alignment offset %0d, locked %0d", value[3:0], value[8]);
     expect_equal("locked", int'(value[8]), 1);
     rx_access(0, 8'h30, 0, value);
-    expect_equal("winning phase window", int'(value[22:16]), eye_kind == 3 ? 27 : 31);
+    case (eye_kind)
+      3: expect_equal("winning phase window", int'(value[22:16]), 27);
+      4: expect_equal("winning phase window", int'(value[22:16]), 17);
+      default: expect_equal("winning phase window", int'(value[22:16]), 31);
+    endcase
     rx_access(0, 8'h70, 0, value);
-    expect_equal("code 0 phase window", int'(value[6:0]), 25);
+    case (eye_kind)
+      3: expect_equal("code 0 phase window", int'(value[6:0]), 23);
+      4: begin
+        expect_equal("code 0 phase window", int'(value[6:0]), 17);
+        expect_equal("code 3 phase window", int'(value[30:24]), 33);
+      end
+      default: expect_equal("code 0 phase window", int'(value[6:0]), 25);
+    endcase
     rx_access(0, 8'h2c, 0, value);
     expect_equal("pass 1 window start", int'(value[6:0]), 30);
     expect_equal("pass 1 window width", int'(value[15:8]), 41);
@@ -381,6 +428,13 @@ module huixt_loop_tb;
     end
     rx_access(0, 8'h08, 0, value);
     expect_equal("RX sticky", int'(value), 0);
+    @(negedge clk_rx);
+    fill = 4'(rx.fifo.write_binary - rx.fifo.read_binary);
+    $display("receive FIFO fill %0d of 8", fill);
+    if (fill < 3 || fill > 4) begin
+      $display("FAIL receive FIFO fill %0d, expected 3 or 4", fill);
+      failures = failures + 1;
+    end
     tx_access(0, 8'h08, 0, value);
     expect_equal("TX sticky", int'(value), 0);
     check_payload(300);
@@ -394,6 +448,47 @@ module huixt_loop_tb;
     rx_access(1, 8'h08, 32'h100, value);
     rx_access(0, 8'h08, 0, value);
     expect_equal("RANGE cleared", int'(value[8]), 0);
+
+    // W_SCAN up to 4096 and MIN_SIDE up to 32 steps
+    rx_access(1, 8'h44, 32'd4097, value);
+    rx_access(0, 8'h44, 0, value);
+    expect_equal("W_SCAN after a write of 4097", int'(value), 2);
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RANGE bit after W_SCAN 4097", int'(value[8]), 1);
+    rx_access(1, 8'h08, 32'h100, value);
+    rx_access(1, 8'h44, 32'd4096, value);
+    rx_access(0, 8'h44, 0, value);
+    expect_equal("W_SCAN after a write of 4096", int'(value), 4096);
+    rx_access(1, 8'h6c, 32'd33, value);
+    rx_access(0, 8'h6c, 0, value);
+    expect_equal("MIN_SIDE after a write of 33", int'(value), 8);
+    rx_access(1, 8'h6c, 32'd32, value);
+    rx_access(0, 8'h6c, 0, value);
+    expect_equal("MIN_SIDE after a write of 32", int'(value), 32);
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RANGE bit after MIN_SIDE 33", int'(value[8]), 1);
+    rx_access(1, 8'h08, 32'h100, value);
+    rx_access(1, 8'h6c, 32'd8, value);
+    configure_scan();
+
+    // RX core clock held for 30 periods: the FIFO fills and drops words, which sets OVERFLOW
+    // and neither stops the sequence nor raises error
+    if (do_stall != 0) begin
+      checking = 0;
+      @(negedge clk_rx);
+      hold_rx = 1'b1;
+      #300 hold_rx = 1'b0;
+      repeat (10) @(posedge clk_rx);
+      rx_access(0, 8'h08, 0, value);
+      expect_equal("OVERFLOW after the held clock", int'(value[6]), 1);
+      expect_equal("FIFO after the held clock", int'(value[5]), 0);
+      expect_equal("error after the held clock", int'(error), 0);
+      expect_equal("ready after the held clock", int'(ready), 1);
+      rx_access(1, 8'h08, 32'h40, value);
+      rx_access(0, 8'h08, 0, value);
+      expect_equal("OVERFLOW cleared", int'(value[6]), 0);
+      finish();
+    end
 
     if (do_resets != 0) begin
       // TX end reset alone: the RX end restarts on its RESET frame

@@ -14,22 +14,22 @@ wrap). Counters are cleared by any write.
 |---|---|---|---|---|
 | 0x00 | CTRL | W | 0 | [0] RESTART: writing 1 starts the sequence again at step 1 (reads 0) |
 | 0x04 | STATUS | R | 0x1 | [2:0] STEP (1 to 6 the running step, 7 ready, 0 stopped by an error), [5:4] PASS (in step 3: 1 Vref pass, 2 code pass, 3 final Vref sweep; otherwise 0), [8] READY, [9] ERROR, [10] LOCKED (word offset found), [13:12] MODE (lane mode last acknowledged by the TX end) |
-| 0x08 | STICKY | R/W1C | 0 | [0] TIMEOUT, [1] SIDEBAND, [2] CAL_FAIL, [3] NO_EYE, [4] CHECK, [5] FIFO, [8] RANGE |
+| 0x08 | STICKY | R/W1C | 0 | [0] TIMEOUT, [1] SIDEBAND, [2] CAL_FAIL, [3] NO_EYE, [4] CHECK, [5] FIFO, [6] OVERFLOW, [8] RANGE |
 | 0x0C | ERR_CODE | R | 0 | [7:0] code of the error that stopped the sequence last (table below), 0 once STICKY[4:0] is all clear |
 | 0x10 | CODES | RW | 0x0010_1030 | [6:0] VREF (vref_code), [12:8] TRIM0, [20:16] TRIM1, [24] CAL0, [25] CAL1 |
 | 0x14 | XT_CODE | R | 0 | [3:0] MAG, [4] SGN: the crosstalk code last acknowledged by the TX end |
 | 0x18 | PHASE | R | 0 | [6:0] training phase last acknowledged, two's complement, -32 to +32 |
 | 0x1C | ALIGN | R | 0 | [3:0] OFFSET (bit offset of the word boundary), [8] LOCKED |
-| 0x20 | ERR_COUNT | R, write clears | 0 | [31:0] PRBS checker error flags while the acknowledged mode is PRBS, saturating |
+| 0x20 | ERR_COUNT | R, write clears | 0 | [31:0] PRBS checker error flags while the acknowledged mode is PRBS, saturating (a bit that ends seven or more zeros in a row is flagged too) |
 | 0x24 | SB_DROP | R, write clears | 0 | [15:0] received frames dropped, saturating |
 | 0x28 | SB_RETRY | R, write clears | 0 | [15:0] requests sent again after an ACK time-out, saturating |
 | 0x2C | VREF_WIN | R | 0 | [6:0] pass 1 window start, [15:8] pass 1 width, [22:16] final window start, [31:24] final width (Vref codes) |
 | 0x30 | PHASE_WIN | R | 0 | winning code: [6:0] left edge, [14:8] right edge (two's complement phase steps), [22:16] width |
 | 0x34 | TIE_ERR | R | 0 | [23:0] winning code's errors summed over the two phases just outside code 0's window |
 | 0x38 | MIN_WINDOW | RW | 6 | [6:0] smallest Vref window, 1 to 127 codes |
-| 0x3C | MIN_PHASE | RW | 16 | [6:0] smallest phase window, 1 to 65 steps |
+| 0x3C | MIN_PHASE | RW | 16 | [6:0] smallest phase window of the winning code, both sides together, 1 to 65 steps |
 | 0x40 | VREF_CAL | RW | 48 | [6:0] Vref code for offset calibration in step 2 |
-| 0x44 | W_SCAN | RW | 64 | [15:0] words counted at each scan point, 1 to 65535 |
+| 0x44 | W_SCAN | RW | 64 | [12:0] words counted at each scan point, 1 to 4096 |
 | 0x48 | W_FLUSH | RW | 16 | [15:0] words waited after a code change or mode change, 1 to 65535 |
 | 0x4C | N_CHECK | RW | 256 | [15:0] words of the PRBS check, 1 to 65535 |
 | 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 1 to 65535 |
@@ -39,10 +39,12 @@ wrap). Counters are cleared by any write.
 | 0x60 | T_STEP4 | RW | 65536 | [23:0] step 4 |
 | 0x64 | T_STEP5 | RW | 8192 | [23:0] step 5 |
 | 0x68 | T_STEP6 | RW | 16384 | [23:0] step 6 |
+| 0x6C | MIN_SIDE | RW | 8 | [5:0] smallest margin of the winning code at phase 0 (the smaller side of its window), 1 to 32 steps |
 | 0x70 to 0x8C | WIN0 to WIN7 | R | 0 | phase window width of each code from pass 2: code c = 16 SGN + MAG sits in WIN(c / 4), bits [8 (c mod 4) + 6 : 8 (c mod 4)] |
 
-The `error` port is the OR of STICKY[4:0]. FIFO (the receive FIFO ran empty after it started) and
-RANGE neither stop the sequence nor raise `error`. A write to CODES drives the slicer ports at once.
+The `error` port is the OR of STICKY[4:0]. FIFO (the receive FIFO ran empty after it started),
+OVERFLOW (a word reached the full receive FIFO and was dropped) and RANGE neither stop the
+sequence nor raise `error`. A write to CODES drives the slicer ports at once.
 The sequence writes CODES too while it runs, so an override holds only when written after READY
 or after the sequence stopped.
 
@@ -87,6 +89,7 @@ ERR_CODE is a kind in bits [7:4] and a detail in bits [3:0].
 | 0x32, 0x33 | CAL_FAIL | step 4, slicer 0 or slicer 1 |
 | 0x41 | NO_EYE | pass 1 Vref window under MIN_WINDOW or touching code 0 or 127 |
 | 0x42 | NO_EYE | the winning code's phase window under MIN_PHASE |
+| 0x44 | NO_EYE | the winning code's margin at phase 0 under MIN_SIDE |
 | 0x43 | NO_EYE | final Vref window under MIN_WINDOW or touching code 0 or 127 |
 | 0x56 | CHECK | the PRBS check in step 6 counted errors |
 
