@@ -104,11 +104,30 @@ TX end. A SIDEBAND error after READY (the ACK of SET_MODE PAYLOAD missing) also 
 
 ## Sequence timing
 
-A scan point changes the Vref code or the phase, then waits 12 core clocks (40 ns for the
-ladder and the depth of the receive path) before W_SCAN words are counted. A trim step waits the
-same 12 core clocks, then takes 16 decisions of the slicer under calibration from two received
-words. A new crosstalk code waits W_FLUSH words after its ACK. A mode change waits W_FLUSH words
-after its ACK before alignment or the PRBS check starts.
+A scan point changes the Vref code or the phase, then waits 13 core clocks before W_SCAN words are
+counted, so that every counted word and the seven bits before it were sampled at the new setting.
+A trim step waits the same 13 core clocks, then takes 16 decisions of the slicer under calibration
+from two received words. The wait is made of these parts.
+
+| part | core clocks |
+|---|---|
+| rx_vref settling to half a step at slow (20.5 ns), and one byte of rx_des | 3 |
+| din to the checker's last error for that byte, with the FIFO at its start fill | 9 |
+| one word for the checker's 7-bit history | 1 |
+
+The receive FIFO starts reading when its synchronised fill reaches one word, so it runs at 3 to 4
+of its 8 words (5 to 6 before, with a start fill of three). The latency row was measured in
+Icarus by tests/rtl/huixt_latency_tb.sv, whose din bytes switch from inverted to true PRBS7 at a
+core clock edge, at 8 reset phases, all 16 word offsets and 4 wclk phases. It gave 7 to 9 core
+clocks with the history's bits already inside, so the history word is one clock to spare
+(tests/test_rtl.py runs two of the wclk phases). A phase step waits for its ACK, which leaves the
+TX end at least one frame (60 core clocks) after the new phase was applied, and then the same 13
+core clocks. A new crosstalk code waits W_FLUSH words after its ACK. A mode change waits W_FLUSH
+words after its ACK before alignment or the PRBS check starts.
+
+The checker flags every bit that breaks the PRBS7 recurrence, and every bit that ends a run of
+seven or more zeros, across word boundaries. PRBS7 never sends more than six zeros in a row and
+the marker at most four, so a lane stuck at 0, or a Vref above every one, counts errors.
 
 In pass 2 each code's window is the run of error-free phases around phase 0. Code 0 is walked
 outward from phase 0 on each side to its first failing phase. Every later code starts each edge
@@ -116,6 +135,18 @@ from the previous code's edge and walks outward while the phases pass or inward 
 so about four phase points are measured per code. The two phases just outside code 0's window
 are measured for each code when its walk did not reach them. A code whose phase 0 fails has a
 window of 0.
+
+Mission mode samples at phase 0, so a code's margin is the smaller side of its window counted
+from phase 0 (a window of -12 to +9 has a margin of 9 steps). The largest margin wins, then the
+widest window, then the fewest errors summed over the two phases just outside code 0's window,
+then the smaller magnitude, then SGN 1. The winner must have a window of MIN_PHASE steps or more
+(0x42) and a margin of MIN_SIDE steps or more (0x44).
+
+Step 3 measures at most 2,430 points: 128 Vref codes in pass 1 and again in the final sweep, 66
+phases for code 0 and 68 for each later code. With W_SCAN at its bound of 4096 words, 13 clocks
+of settling a point, a sideband round trip of 200 core clocks a phase point and W_FLUSH at 65535,
+step 3 takes at most 12.6 million core clocks, inside the largest T_STEP3 (16,777,215). This
+holds when every request is acknowledged at its first try.
 
 ## Sideband
 
