@@ -45,7 +45,8 @@ ALIGNMENT_WORDS = 40            # half the payload run of each training
 # Cases that fail for a known reason: printed, and not counted in the failures.
 LISTED_MISSES = {
     "strong_coupling": "no code widens this channel's eye by a phase step (model width 0.842 UI "
-                       "at code 0 and at its best code), so the scan's phase windows tie",
+                       "at code 0 and at its best code), so no code gains a step of margin at "
+                       "phase 0 and the scan's codes tie",
 }
 
 

@@ -420,9 +420,17 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        than 18 codes ends in NO_EYE or worse.
      - major
      - A run of seven or more zeros, which PRBS7 never sends, counts as errors.
-     - logic bench: a lane stuck at 0 in the check step, and a narrow eye beside the all-zero
-       band
-     - not built yet
+     - logic bench: a lane stuck at 0 in the check step (prbs_stuck_in_check) and from reset
+       (prbs_stuck_from_start), and a narrow eye beside the all-zero band
+       (narrow_eye_beside_zeros)
+     - fixed: the checker also flags every bit that ends seven or more zeros in a row, across
+       word boundaries (rtl/huixt_prbs7_check.sv). Logic bench on the model at typ: a lane stuck
+       at 0 from the start of step 6 stops on CHECK (0x56) with ERR_COUNT above 0 and never
+       reaches READY; stuck at 0 from reset it stops on CAL_FAIL of slicer 0 (0x30). With the
+       Vref ladder stretched eightfold about VREF_CAL, the true eye spans 11 codes (43 to 53)
+       beside 73 all-zero codes, and the scan trains to READY at code 48. On the RTL before the
+       fix the stuck lane passed the check and sat in step 6 waiting for the marker, and the
+       narrow eye ended in NO_EYE (0x41).
    * - R4-6
      - The scan ranked crosstalk codes by the width of their phase window, but mission mode
        samples at phase 0. When every code passes phases -8 to +8 and one passes -32 to 0, the
@@ -457,9 +465,18 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - moderate
      - The wait, stated in core clocks, covers that latency with the FIFO's fill, the settling and
        one word of checker history. The FIFO is centred, and an overflow sets a sticky error.
-     - logic bench: window edges with the settling at slow, and an overflow that sets the sticky
-       error
-     - not built yet
+     - tests/test_rtl.py: the latency bench (tests/rtl/huixt_latency_tb.sv) against the wait;
+       the loop bench's stand-in lane passes Vref and trim changes on 27 ns late, and its pass 1
+       window start and trims are checked to the code; the RX core clock held for 30 periods
+       sets OVERFLOW
+     - fixed: counting waits 13 core clocks after a Vref, trim or CAL change: 3 for the
+       ladder's 20.5 ns at slow and one byte of rx_des, 9 from din to the checker, 1 for the
+       checker's history. The FIFO starts reading at a synchronised fill of one word and runs at
+       3 to 4 of its 8 words (5 to 6 before). From din to the checker's last error for a
+       changed byte takes 7 to 9 core clocks, the history included, over 8 reset phases, 16
+       word offsets and 4 wclk phases (9 to 11 with the old fill). With a wait of 11 the loop
+       bench's pass 1 window starts at 31 instead of 30. A word dropped on a full FIFO sets the
+       sticky OVERFLOW bit (STICKY[6]), which does not stop the sequence.
    * - R4-9
      - Near the trip point OP and ON plateau at 0.525 / 0.556 / 0.581 V, only 14 / 17 / 23 mV
        under the first inverters' thresholds, where both buffers firing was met once.
@@ -500,8 +517,12 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        T_STEP3.
      - moderate
      - A bound on W_SCAN, with a status bit for writes out of range.
-     - logic bench: a write past the bound sets the status bit
-     - not built yet
+     - logic bench: writes of 4097, 65535 and 0 are refused with RANGE and 4096 is taken
+       (scan_settings_range); the loop bench checks the same
+     - fixed: W_SCAN takes 1 to 4096 words (13 bits). Step 3 measures at most 2,430 points, so at
+       4096 words a point, a 200-clock sideband round trip (127 measured) and the largest W_FLUSH
+       it ends within 12.6 million core clocks, under the largest T_STEP3 (16,777,215), when
+       every request is acknowledged at its first try (doc/registers.md).
 
 The round found the rest of what it checked sound. The pair, latch, resets and first inverters
 match side for side in W, L and junctions. The threshold after a one and after a zero agree within

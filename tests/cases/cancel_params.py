@@ -8,12 +8,15 @@ RISE = 240e-12            # slow pull-up
 FALL = 40e-12             # fast pull-down
 FALL_START = 60e-12       # pull-down held off, so falling edges cross mid-level 40 ps before rising ones
 PUSH_SCALE = 0.15         # push legs about 7 times stronger than the product's
+SAMPLE_EARLY = 6          # phase steps (1/64 UI) before the provisional sampling instants
 
 NOTE = ("Test condition, not the product's transmitter: the provisional typ parameters "
         "(params_provisional_typ.json) with a slow rise, a fast late fall and strong push legs. "
         "With channel_cancel.toml, rising neighbours delay rising victim edges, which the push "
         "cancels, more than falling neighbours delay falling ones, so the crosstalk code widens "
-        "the eye. The logic bench's strong-coupling case trains on it. "
+        "the eye on its left side. The sampling instants sit 6 phase steps before the provisional "
+        "ones, so that side sets the margin at phase 0 that the scan ranks codes by. "
+        "The logic bench's cancel_widens case trains on it. "
         "Written by tests/cases/cancel_params.py.")
 
 
@@ -31,6 +34,9 @@ def params():
     p["tx"]["edge_fall"] = [float(f"{1.0 - v:.6g}") for v in edge(FALL, FALL_START)]
     p["tx"]["push_r"] = [p["tx"]["push_r"][0]] + [float(f"{r * PUSH_SCALE:.6g}")
                                                   for r in p["tx"]["push_r"][1:]]
+    step = p["ui"] / 64
+    p["timing"]["sample"] = [float(f"{t - SAMPLE_EARLY * step:.6g}")
+                             for t in p["timing"]["sample"]]
     return p
 
 

@@ -390,7 +390,22 @@ async def resets(dut):
 MODEL_SCAN = {**FAST_SCAN, "W_SCAN": 64}
 
 
+def model_margins(link):
+    """Each code's margin at phase 0 in the model, in phase steps: the smaller side of its 1e-12
+    eye at the real sampling instants, worst slicer, on the coarse eye."""
+    margins = {}
+    for sgn in (0, 1):
+        for mag in range(model.CODES):
+            if sgn == 0 and mag == 0:
+                continue
+            margins[(sgn, mag)] = link.eye(sgn, mag, fast=True).margin * model.PHASE_STEPS
+    margins[(0, 0)] = margins[(1, 0)]
+    return margins
+
+
 async def scan_against_model(dut, name, params_file, channel, seed):
+    """The scan ranks by the margin at phase 0 and resolves whole phase steps, so its code must
+    come within a step of the model's best margin and gain a step over code 0."""
     record = Record(name)
     align, pairing = SCAN_ALIGNS[name]
     bench, link, _ = await start_case(dut, record, params_file, seed,
@@ -399,19 +414,27 @@ async def scan_against_model(dut, name, params_file, channel, seed):
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     codes = await check_ready(bench, record, outcome, name.replace("_", " "))
     if codes is not None:
-        best = link.best_code()
+        chosen = (codes["xt_sgn"], codes["xt_mag"])
+        margins = model_margins(link)
+        best = max(margins, key=lambda code: (margins[code], code[0], -code[1]))
         record.notes["model_best"] = list(best)
+        record.notes["model_margins"] = {f"{s}:{m}": round(v, 2) for (s, m), v in margins.items()}
         record.notes["windows"] = await bench.windows()
-        record.check((codes["xt_sgn"], codes["xt_mag"]) == tuple(best),
-                     f"scan chose SGN {codes['xt_sgn']} MAG {codes['xt_mag']}, the model's best "
-                     f"code is {tuple(best)}")
+        record.check(margins[chosen] >= margins[best] - 1.0,
+                     f"scan chose SGN {chosen[0]} MAG {chosen[1]}, {margins[chosen]:.2f} steps at "
+                     f"phase 0 in the model, more than a step under SGN {best[0]} MAG {best[1]} "
+                     f"({margins[best]:.2f})")
+        record.check(margins[chosen] >= margins[(1, 0)] + 1.0,
+                     f"scan chose SGN {chosen[0]} MAG {chosen[1]}, {margins[chosen]:.2f} steps at "
+                     f"phase 0 in the model, under a step more than code 0 ({margins[(1, 0)]:.2f})")
     bench.stop_lane()
     record.write()
 
 
 @cocotb.test()
 async def strong_coupling(dut):
-    """No code widens this channel's eye by a phase step, so the windows tie (a listed miss)."""
+    """No code gains a phase step of margin at phase 0 on this channel, so the scan's codes tie
+    (a listed miss)."""
     await scan_against_model(dut, "strong_coupling", params_path("typ"), STRONG_CHANNEL, 71)
 
 

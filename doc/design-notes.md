@@ -958,3 +958,28 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Receive logic after the fourth review (rtl/huixt_rx*.sv, rtl/huixt_prbs7_check.sv, tests/rtl/, tests/logic/)
+
+- Settling wait too short (R4-8). The scan waited 12 core clocks after a Vref or trim change. The latency bench
+  (tests/rtl/huixt_latency_tb.sv, Icarus, huixt_rx alone) switches the din bytes from inverted to true PRBS7 at
+  a core clock edge and finds the last error the checker reports for them 9 to 11 core clocks later with the
+  FIFO's old start fill (5 to 6 of its 8 words), over 8 reset phases, 16 word offsets and 4 wclk phases. With 3
+  more for the ladder's 20.5 ns at slow and a byte of rx_des, a counted word could still be sampled at the old
+  code. The FIFO now starts reading at a synchronised fill of one word and runs at 3 to 4 words, which brings the
+  latency to 7 to 9, and the wait is 13. The loop bench's stand-in lane now passes settings on 27 ns late: with a
+  wait of 11 its pass 1 window starts at 31 instead of 30, with 12 it passes, and 13 keeps the checker's history
+  word to spare.
+- The logic bench's lane decides four core clocks of bits at a time with the codes of that moment, so a Vref or
+  trim change reaches din up to about 4 core clocks after the edge that made it, against the 3 that the wait
+  allows for the ladder and rx_des. In that bench a word at a window edge can still be counted at the old code.
+  The loop bench holds the 27 ns exactly and is the test of the wait.
+- A cocotb Force of the RX core clock crashed Icarus 13 (segmentation fault), on the top's clock register and on
+  huixt_rx's clk port alike. The FIFO overflow case therefore runs in the loop bench, which holds its own RX clock
+  low for 30 periods: STICKY[6] is set, `error` and `ready` stay as they were.
+- The new logic bench cases were run once on the RTL before these repairs: the lane stuck at 0 in step 6 passed
+  the check and waited for a marker it never got, the narrow eye beside the all-zero codes stopped on NO_EYE
+  (0x41), and the scan took the off-centre code (SGN 0, MAG 3, phases -32 to +4).
+- Cost in logic: huixt_rx synthesised by Yosys (generic cells) went from 1,273 to 1,289 flops and from 7,417 to
+  7,656 cells. The zero-run flags take most of the added cells; MIN_SIDE, the best margin and the overflow flag
+  take the flops, and W_SCAN is 3 bits narrower.
