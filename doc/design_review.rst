@@ -13,7 +13,7 @@ its schematic with estimated wire loads, or from the statistical model (huixt/mo
 blocks bench builds at each corner from those block runs; each names the bench that made it. The
 model's eye figures are 1e-12 estimates with 1 mV rms noise and 2 ps rms random jitter. The logic
 bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's parameter files of all
-three corners and gives 0 failures in 30 cases, with one listed miss (R3-1). Three figures joined by
+three corners and gives 0 failures in 35 cases, with one listed miss (R3-1). Three figures joined by
 slashes are typ / slow / fast.
 
 The lane bench trains its codes through the blocks bench at each corner and runs the whole
@@ -264,12 +264,13 @@ Third round
      - Two passes. Vref is set at code 0, each code is then ranked by its error-free window of a
        training-only phase offset of the forwarded clock (SET_PHASE, PHASE port), and Vref is
        centred again at the winning code. The model reports the lift of width and height.
-     - logic bench: the scan's code matches the model's best code on a channel where cancellation
-       widens the eye (case cancel_widens); blocks bench prints both lifts
+     - logic bench: on a condition where cancellation widens the eye, the scan's code comes
+       within a phase step of the model's best margin at phase 0 and gains a step over code 0
+       (case cancel_widens, judged so since R4-6); blocks bench prints both lifts
      - fixed: on a test condition (tests/cases/params_cancel.json on channel_cancel.toml, a slow
        rise and a fast late fall with strong legs) the right code widens the model's eye from
-       50.0 to 52.6 phase steps, and the scan picks the model's best code, SGN 1 MAG 3 (logic
-       bench). On the strong-coupling channel no code widens the eye and the two codes differ on
+       50.0 to 52.6 phase steps, and the scan picks SGN 1 MAG 3 (logic bench; since R4-6 the
+       condition samples 6 steps earlier, see there). On the strong-coupling channel no code widens the eye and the two codes differ on
        a tie, which the bench keeps as a listed miss. On the product channel the eye is
        461.6 / 434.9 / 493.0 mV high against a quiet-aggressor ceiling of 469.4 / 439.9 /
        499.0 mV, and the trained code lifts the height by -0.73 / -0.16 / -0.21 % (blocks
@@ -440,8 +441,25 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - Codes are ranked by the smaller of their two margins at phase 0, then by width, then by
        the tie rules. MIN_SIDE (8 steps by default) bounds that margin, and MIN_PHASE stays the
        minimum of the whole window.
-     - logic bench: a case with an off-centre wide window
-     - not built yet
+     - logic bench: a case with an off-centre wide window (off_centre_window), and the scan
+       cases judged by the model's margin at phase 0 (cancel_widens, strong_coupling); loop
+       bench (tests/test_rtl.py): the review's windows, and a margin under MIN_SIDE
+     - fixed: the sequencer ranks by the margin at phase 0, then the width, then the tie rules,
+       and stops on NO_EYE 0x44 when the winner's margin is under MIN_SIDE (0x6C, 8 steps, 1 to
+       32). In the loop bench every code passes -8 to +8 but one passes -32 to 0, and the scan
+       keeps SGN 1 MAG 0 with 8 steps a side; windows of -20 to +6 stop on 0x44. In the logic
+       bench at typ, with every code's phase steps three times coarser and SGN 0 MAG 3 shifted
+       to -32 to +4 (the widest window, 37 steps), the scan chose SGN 0 MAG 12 with -10 to +10;
+       the RTL before the fix chose SGN 0 MAG 3. The scan cases now compare the scan's code
+       with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling instants): it
+       must come within a step of the best code and gain a step over code 0. The cancel
+       condition samples 6 phase steps earlier than before, because its codes widen the left
+       side while the right side had set the margin at phase 0 for every code (22 steps in the
+       scan). The scan then chose SGN 1 MAG 3, 24.73 steps in the model against 24.75 for the
+       best code and 20.65 for code 0. The strong-coupling case stays a listed miss: no code
+       gains there, since code 0 already has the model's largest margin (25.96 steps).
+       ``python3 benches/logic.py`` on this tree (2 workers): 0 failures in 35 cases, 1 listed
+       miss, 0 outputs unknown after reset, 917 CPU s in the simulators.
    * - R4-7
      - The README's lane command failed on a fresh clone. With an empty HOME, ``make lane``
        stopped after the Python set-up with "there is no file

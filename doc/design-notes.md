@@ -983,3 +983,17 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
 - Cost in logic: huixt_rx synthesised by Yosys (generic cells) went from 1,273 to 1,289 flops and from 7,417 to
   7,656 cells. The zero-run flags take most of the added cells; MIN_SIDE, the best margin and the overflow flag
   take the flops, and W_SCAN is 3 bits narrower.
+- The cancel_widens case failed once the scan ranked by the margin at phase 0: it chose SGN 1 MAG 9 where the
+  model's widest code is SGN 1 MAG 3. On that test condition the codes widen the eye's left side, while the right
+  side set the margin at phase 0 for every code (22 steps in the scan, 21.0 to 21.1 in the model). The windows
+  from SGN 1 MAG 3 on ran into the scan's reach at -32 and tied at 55 steps, and the tie rule fell to the error
+  counts at +23 (39 to 89 among those codes, from noise). The old ranking had the same tie and passed on the draw.
+  The case now compares the scan's code with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling
+  instants, a step of tolerance as the scan resolves, and a step of gain over code 0), and the condition samples 6
+  phase steps (58.6 ps) earlier, so the left side sets that margin: 20.65 steps at code 0, 24.73 to 24.75 from
+  SGN 1 MAG 3 to 6. The scan then chose SGN 1 MAG 3 with -26 to +28. The model's widest code is still SGN 1 MAG 3
+  (tests/test_model.py). The two scan cases took 191 CPU s together in place of about 9 bring-ups, since the
+  fine eyes of Link.best_code are no longer computed.
+- `python3 benches/logic.py --workers 2` on this tree: 0 failures in 35 cases, 1 listed miss (strong_coupling,
+  where code 0 already has the model's largest margin, 25.96 steps), 0 outputs unknown after reset, 785 s of
+  wall and 917 CPU s in the simulators.
