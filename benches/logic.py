@@ -63,7 +63,7 @@ def run_dir():
 
 # Cost of each test in whole bring-ups (about 37 s each in the sign-off run of commit 602b686),
 # for sharing the tests among the workers.
-COST = {"resets": 5.0, "strong_coupling": 4.6, "cancel_widens": 4.7, "timeout_step4": 1.0,
+COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0, "timeout_step4": 1.0,
         "timeout_step5": 1.0, "timeout_step6": 1.0, "prbs_stuck_in_check": 1.0,
         "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
         **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
