@@ -120,9 +120,9 @@ of its 8 words (5 to 6 before, with a start fill of three). The latency row was 
 Icarus by tests/rtl/huixt_latency_tb.sv, whose din bytes switch from inverted to true PRBS7 at a
 core clock edge, at 8 reset phases, all 16 word offsets and 4 wclk phases. It gave 7 to 9 core
 clocks with the history's bits already inside, so the history word is one clock to spare
-(tests/test_rtl.py runs two of the wclk phases). A phase step waits for its ACK, which leaves the
-TX end at least one frame (60 core clocks) after the new phase was applied, and then the same 13
-core clocks. A new crosstalk code waits W_FLUSH words after its ACK. A mode change waits W_FLUSH
+(tests/test_rtl.py runs two of the wclk phases). A phase step waits for its ACK, which the TX end
+sends once the new phase is applied and which takes a frame (60 core clocks) to arrive, and then
+the same 13 core clocks. A new crosstalk code waits W_FLUSH words after its ACK. A mode change waits W_FLUSH
 words after its ACK before alignment or the PRBS check starts.
 
 The checker flags every bit that breaks the PRBS7 recurrence, and every bit that ends a run of
@@ -144,9 +144,9 @@ then the smaller magnitude, then SGN 1. The winner must have a window of MIN_PHA
 
 Step 3 measures at most 2,430 points: 128 Vref codes in pass 1 and again in the final sweep, 66
 phases for code 0 and 68 for each later code. With W_SCAN at its bound of 4096 words, 13 clocks
-of settling a point, a sideband round trip of 200 core clocks a phase point and W_FLUSH at 65535,
-step 3 takes at most 12.6 million core clocks, inside the largest T_STEP3 (16,777,215). This
-holds when every request is acknowledged at its first try.
+of settling a point, a sideband round trip of 200 core clocks a phase point (127 in the loop
+bench) and W_FLUSH at 65535, step 3 takes at most 12.6 million core clocks, inside the largest
+T_STEP3 (16,777,215). This holds when every request is acknowledged at its first try.
 
 ## Sideband
 
