@@ -448,8 +448,9 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        and stops on NO_EYE 0x44 when the winner's margin is under MIN_SIDE (0x6C, 8 steps, 1 to
        32). In the loop bench every code passes -8 to +8 but one passes -32 to 0, and the scan
        keeps SGN 1 MAG 0 with 8 steps a side; windows of -20 to +6 stop on 0x44. In the logic
-       bench at typ, with every code's phase steps three times coarser and SGN 0 MAG 3 shifted
-       to -32 to +4 (the widest window, 37 steps), the scan chose SGN 0 MAG 12 with -10 to +10;
+       bench at typ, with the lane's phase steps three times coarser for every code and SGN 0
+       MAG 3 shifted to -32 to +3 or +4 (36 or 37 steps, the widest window), the scan chose SGN 0
+       MAG 12 with -10 to +10;
        the RTL before the fix chose SGN 0 MAG 3. The scan cases now compare the scan's code
        with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling instants): it
        must come within a step of the best code and gain a step over code 0. The cancel
