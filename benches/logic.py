@@ -32,6 +32,11 @@ TESTS = {
                "reset_rx_during_scan"],
     "strong_coupling": ["strong_coupling"],
     "cancel_widens": ["cancel_widens"],
+    "prbs_stuck_in_check": ["prbs_stuck_in_check"],
+    "prbs_stuck_from_start": ["prbs_stuck_from_start"],
+    "narrow_eye_beside_zeros": ["narrow_eye_beside_zeros"],
+    "off_centre_window": ["off_centre_window"],
+    "scan_settings_range": ["scan_settings_range"],
 }
 # The case that every ALIGN offset was shown, judged from the notes of the tests that train.
 ALIGNMENT_CASE = "alignment_every_offset"
@@ -40,7 +45,8 @@ ALIGNMENT_WORDS = 40            # half the payload run of each training
 # Cases that fail for a known reason: printed, and not counted in the failures.
 LISTED_MISSES = {
     "strong_coupling": "no code widens this channel's eye by a phase step (model width 0.842 UI "
-                       "at code 0 and at its best code), so the scan's phase windows tie",
+                       "at code 0 and at its best code), so no code gains a step of margin at "
+                       "phase 0 and the scan's codes tie",
 }
 
 
@@ -57,9 +63,10 @@ def run_dir():
 
 # Cost of each test in whole bring-ups (about 37 s each in the sign-off run of commit 602b686),
 # for sharing the tests among the workers.
-COST = {"resets": 5.0, "strong_coupling": 4.6, "cancel_widens": 4.7, "timeout_step4": 1.0,
-        "timeout_step5": 1.0,
-        "timeout_step6": 1.0, **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
+COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0, "timeout_step4": 1.0,
+        "timeout_step5": 1.0, "timeout_step6": 1.0, "prbs_stuck_in_check": 1.0,
+        "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
+        **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
 
 
 def share(tests, workers):

@@ -13,7 +13,7 @@ its schematic with estimated wire loads, or from the statistical model (huixt/mo
 blocks bench builds at each corner from those block runs; each names the bench that made it. The
 model's eye figures are 1e-12 estimates with 1 mV rms noise and 2 ps rms random jitter. The logic
 bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's parameter files of all
-three corners and gives 0 failures in 30 cases, with one listed miss (R3-1). Three figures joined by
+three corners and gives 0 failures in 35 cases, with one listed miss (R3-1). Three figures joined by
 slashes are typ / slow / fast.
 
 The lane bench trains its codes through the blocks bench at each corner and runs the whole
@@ -264,12 +264,13 @@ Third round
      - Two passes. Vref is set at code 0, each code is then ranked by its error-free window of a
        training-only phase offset of the forwarded clock (SET_PHASE, PHASE port), and Vref is
        centred again at the winning code. The model reports the lift of width and height.
-     - logic bench: the scan's code matches the model's best code on a channel where cancellation
-       widens the eye (case cancel_widens); blocks bench prints both lifts
+     - logic bench: on a condition where cancellation widens the eye, the scan's code comes
+       within a phase step of the model's best margin at phase 0 and gains a step over code 0
+       (case cancel_widens, judged so since R4-6); blocks bench prints both lifts
      - fixed: on a test condition (tests/cases/params_cancel.json on channel_cancel.toml, a slow
        rise and a fast late fall with strong legs) the right code widens the model's eye from
-       50.0 to 52.6 phase steps, and the scan picks the model's best code, SGN 1 MAG 3 (logic
-       bench). On the strong-coupling channel no code widens the eye and the two codes differ on
+       50.0 to 52.6 phase steps, and the scan picks SGN 1 MAG 3 (logic bench; since R4-6 the
+       condition samples 6 steps earlier, see there). On the strong-coupling channel no code widens the eye and the two codes differ on
        a tie, which the bench keeps as a listed miss. On the product channel the eye is
        461.6 / 434.9 / 493.0 mV high against a quiet-aggressor ceiling of 469.4 / 439.9 /
        499.0 mV, and the trained code lifts the height by -0.73 / -0.16 / -0.21 % (blocks
@@ -420,9 +421,17 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        than 18 codes ends in NO_EYE or worse.
      - major
      - A run of seven or more zeros, which PRBS7 never sends, counts as errors.
-     - logic bench: a lane stuck at 0 in the check step, and a narrow eye beside the all-zero
-       band
-     - not built yet
+     - logic bench: a lane stuck at 0 in the check step (prbs_stuck_in_check) and from reset
+       (prbs_stuck_from_start), and a narrow eye beside the all-zero band
+       (narrow_eye_beside_zeros)
+     - fixed: the checker also flags every bit that ends seven or more zeros in a row, across
+       word boundaries (rtl/huixt_prbs7_check.sv). Logic bench on the model at typ: a lane stuck
+       at 0 from the start of step 6 stops on CHECK (0x56) with ERR_COUNT above 0 and never
+       reaches READY; stuck at 0 from reset it stops on CAL_FAIL of slicer 0 (0x30). With the
+       Vref ladder stretched eightfold about VREF_CAL, the true eye spans 11 codes (43 to 53)
+       beside 73 all-zero codes, and the scan trains to READY at code 48. On the RTL before the
+       fix the stuck lane passed the check and sat in step 6 waiting for the marker, and the
+       narrow eye ended in NO_EYE (0x41).
    * - R4-6
      - The scan ranked crosstalk codes by the width of their phase window, but mission mode
        samples at phase 0. When every code passes phases -8 to +8 and one passes -32 to 0, the
@@ -432,8 +441,26 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - Codes are ranked by the smaller of their two margins at phase 0, then by width, then by
        the tie rules. MIN_SIDE (8 steps by default) bounds that margin, and MIN_PHASE stays the
        minimum of the whole window.
-     - logic bench: a case with an off-centre wide window
-     - not built yet
+     - logic bench: a case with an off-centre wide window (off_centre_window), and the scan
+       cases judged by the model's margin at phase 0 (cancel_widens, strong_coupling); loop
+       bench (tests/test_rtl.py): the review's windows, and a margin under MIN_SIDE
+     - fixed: the sequencer ranks by the margin at phase 0, then the width, then the tie rules,
+       and stops on NO_EYE 0x44 when the winner's margin is under MIN_SIDE (0x6C, 8 steps, 1 to
+       32). In the loop bench every code passes -8 to +8 but one passes -32 to 0, and the scan
+       keeps SGN 1 MAG 0 with 8 steps a side; windows of -20 to +6 stop on 0x44. In the logic
+       bench at typ, with the lane's phase steps three times coarser for every code and SGN 0
+       MAG 3 shifted to -32 to +3 or +4 (36 or 37 steps, the widest window), the scan chose SGN 0
+       MAG 12 with -10 to +10;
+       the RTL before the fix chose SGN 0 MAG 3. The scan cases now compare the scan's code
+       with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling instants): it
+       must come within a step of the best code and gain a step over code 0. The cancel
+       condition samples 6 phase steps earlier than before, because its codes widen the left
+       side while the right side had set the margin at phase 0 for every code (22 steps in the
+       scan). The scan then chose SGN 1 MAG 3, 24.73 steps in the model against 24.75 for the
+       best code and 20.65 for code 0. The strong-coupling case stays a listed miss: no code
+       gains there, since code 0 already has the model's largest margin (25.96 steps).
+       ``python3 benches/logic.py`` on this tree (2 workers): 0 failures in 35 cases, 1 listed
+       miss, 0 outputs unknown after reset, 917 CPU s in the simulators.
    * - R4-7
      - The README's lane command failed on a fresh clone. With an empty HOME, ``make lane``
        stopped after the Python set-up with "there is no file
@@ -457,9 +484,18 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
      - moderate
      - The wait, stated in core clocks, covers that latency with the FIFO's fill, the settling and
        one word of checker history. The FIFO is centred, and an overflow sets a sticky error.
-     - logic bench: window edges with the settling at slow, and an overflow that sets the sticky
-       error
-     - not built yet
+     - tests/test_rtl.py: the latency bench (tests/rtl/huixt_latency_tb.sv) against the wait;
+       the loop bench's stand-in lane passes Vref and trim changes on 27 ns late, and its pass 1
+       window start and trims are checked to the code; the RX core clock held for 30 periods
+       sets OVERFLOW
+     - fixed: counting waits 13 core clocks after a Vref, trim or CAL change: 3 for the
+       ladder's 20.5 ns at slow and one byte of rx_des, 9 from din to the checker, 1 for the
+       checker's history. The FIFO starts reading at a synchronised fill of one word and runs at
+       3 to 4 of its 8 words (5 to 6 before). From din to the checker's last error for a
+       changed byte takes 7 to 9 core clocks, the history included, over 8 reset phases, 16
+       word offsets and 4 wclk phases (9 to 11 with the old fill). With a wait of 11 the loop
+       bench's pass 1 window starts at 31 instead of 30. A word dropped on a full FIFO sets the
+       sticky OVERFLOW bit (STICKY[6]), which does not stop the sequence.
    * - R4-9
      - Near the trip point OP and ON plateau at 0.525 / 0.556 / 0.581 V, only 14 / 17 / 23 mV
        under the first inverters' thresholds, where both buffers firing was met once.
@@ -500,8 +536,12 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        T_STEP3.
      - moderate
      - A bound on W_SCAN, with a status bit for writes out of range.
-     - logic bench: a write past the bound sets the status bit
-     - not built yet
+     - logic bench: writes of 4097, 65535 and 0 are refused with RANGE and 4096 is taken
+       (scan_settings_range); the loop bench checks the same
+     - fixed: W_SCAN takes 1 to 4096 words (13 bits). Step 3 measures at most 2,430 points, so at
+       4096 words a point, a 200-clock sideband round trip (127 measured) and the largest W_FLUSH
+       it ends within 12.6 million core clocks, under the largest T_STEP3 (16,777,215), when
+       every request is acknowledged at its first try (doc/registers.md).
 
 The round found the rest of what it checked sound. The pair, latch, resets and first inverters
 match side for side in W, L and junctions. The threshold after a one and after a zero agree within
