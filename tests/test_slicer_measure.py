@@ -469,3 +469,160 @@ def test_clock_points_edges_are_150_ps_from_10_to_90_percent():
     assert sl.bm.crossings(t, v, 0.5 * VDD, -1)[0] == pytest.approx(0.5 * T, abs=0.5e-12)
     inverted = np.array(sl.clock_points(VDD, 2, invert=True))
     assert inverted[0, 1] == 0.0 and np.interp(0.5 * T + 0.2e-9, inverted[:, 0], inverted[:, 1]) == VDD
+
+
+# AIMED SEARCH
+
+def run_aimed_search(step, estimate_error):
+    """The bench's search on a slicer whose lowest 1 is at step, each round's estimate off by
+    estimate_error codes."""
+    lo, hi, asked = -1, 32, []
+    estimate = step - 0.5 + estimate_error
+    for round_ in range(sl.AIMED_ROUNDS + sl.SEARCH_ROUNDS):
+        pick = sl.aimed_code if round_ < sl.AIMED_ROUNDS else lambda a, b, e: sl.search_code(a, b)
+        code = pick(lo, hi, estimate)
+        if code is None:
+            break
+        asked.append(code)
+        lo, hi = sl.search_update(lo, hi, code, int(code >= step))
+    return hi, asked
+
+
+@pytest.mark.parametrize("step", [0, 1, 13, 16, 17, 31, 32])
+def test_aimed_search_takes_two_rounds_on_a_good_estimate(step):
+    hi, asked = run_aimed_search(step, 0.0)
+    assert hi == step
+    assert len(asked) == (1 if step in (0, 32) else 2)
+
+
+@pytest.mark.parametrize("error", [-9.0, -2.2, 2.2, 9.0, 40.0])
+def test_aimed_search_finds_the_step_on_a_poor_estimate(error):
+    for step in (0, 5, 16, 20, 32):
+        hi, asked = run_aimed_search(step, error)
+        assert hi == step
+        assert len(asked) <= sl.AIMED_ROUNDS + sl.SEARCH_ROUNDS
+
+
+def test_aimed_code_known_answers_in_both_directions():
+    assert sl.aimed_code(-1, 32, 16.3) == 16       # 16 nearer than 17
+    assert sl.aimed_code(-1, 32, 16.8) == 17
+    assert sl.aimed_code(16, 32, 16.3) == 17       # 16 settled at 0: its neighbour above
+    assert sl.aimed_code(-1, 17, 16.8) == 16       # 17 settled at 1: its neighbour below
+    assert sl.aimed_code(-1, 10, 20.5) == 9        # estimate beyond the bracket: its edge
+    assert sl.aimed_code(20, 32, 3.5) == 21
+    assert sl.aimed_code(16, 17, 16.5) is None
+
+
+def test_aimed_code_refuses_a_garbled_estimate_or_bracket():
+    with pytest.raises(sl.BenchError):
+        sl.aimed_code(-1, 32, float("nan"))
+    with pytest.raises(sl.BenchError):
+        sl.aimed_code(7, 3, 5.0)
+
+
+def test_step_estimate_known_answer_and_sign():
+    # a threshold above 0 needs a higher code, which lowers it
+    assert sl.step_estimate(16, 3 * sl.STEP_AIM) == pytest.approx(19.0)
+    assert sl.step_estimate(16, -2 * sl.STEP_AIM) == pytest.approx(14.0)
+    with pytest.raises(sl.BenchError):
+        sl.step_estimate(16, float("inf"))
+
+
+# RUNS IN STAGES
+
+def test_slots_follow_the_decisions():
+    assert sl.slot_time(2) == pytest.approx(sl.decide_times(0, [1])[0])
+    assert sl.slot_time(5) == pytest.approx(sl.decide_times(1, [2])[0])
+    assert sl.slot_step(4) == pytest.approx(sl.START + 2 * T + sl.IN_LEAD)
+
+
+@pytest.mark.parametrize("pause", [sl.slot_time(5) + sl.TRACE_SPAN, sl.slot_time(8) + 0.6 * T,
+                                   sl.START + 3 * T])
+def test_first_slot_after_a_pause_steps_after_it(pause):
+    j = sl.first_slot_after(pause)
+    assert sl.slot_step(j) - sl.rxfront.EDGE / 2 > pause + sl.TMAX
+    assert sl.slot_step(j - 1) - sl.rxfront.EDGE / 2 <= pause + sl.TMAX
+
+
+def test_run_points_step_at_changes_anchors_and_the_hold():
+    points = sl.run_points([0.1, 0.1, 0.2, 0.2], {3}, 6, sl.START + 4 * T)
+    corners = [t for t, _ in points[1:-1]]
+    half = sl.rxfront.EDGE / 2
+    expect = [sl.slot_step(j) + d for j in (2, 3, 6) for d in (-half, half)]
+    assert corners == pytest.approx(expect)
+    assert points[0] == (0.0, 0.1) and points[-1][1] == 0.2
+
+
+def test_run_points_of_a_later_stage_keep_the_earlier_waveform():
+    first = sl.run_points([0.1, 0.1, 0.3], {0}, 5, sl.START + 9 * T)
+    later = sl.run_points([0.1, 0.1, 0.3, 0.3, 0.3, 0.25, 0.35], {0, 5}, 9, sl.START + 9 * T)
+    hold = sl.slot_step(5) - sl.rxfront.EDGE / 2
+    before = [p for p in first if p[0] <= hold]
+    assert [p for p in later if p[0] <= hold] == before
+    assert before[-1][0] == pytest.approx(hold)
+
+
+def test_run_points_refuse_a_hold_inside_the_levels():
+    with pytest.raises(sl.BenchError):
+        sl.run_points([0.1, 0.2, 0.3], set(), 2, sl.START + 4 * T)
+    with pytest.raises(sl.BenchError):
+        sl.run_points([], set(), 2, sl.START + 4 * T)
+
+
+class FakeSession:
+    """Answers each stage with a flat waveform that reaches just past the stop time."""
+
+    def __init__(self, folder, end_early=False):
+        self.folder, self.end_early, self.steps = folder, end_early, []
+
+    def step(self, commands):
+        self.steps.append(commands)
+        stop = float(next(c for c in commands if c.startswith("stop when")).split(">")[1])
+        name = next(c for c in commands if c.startswith("wrdata")).split()[1]
+        end = stop - 1e-10 if self.end_early else stop + 1e-12
+        row = lambda t: " ".join(f"{t:.6e} 0.6" for _ in sl.VECTORS)  # noqa: E731
+        (self.folder / name).write_text(row(0.0) + "\n" + row(end) + "\n")
+        return ""
+
+
+def fake_run(tmp_path, end_early=False):
+    bench = type("B", (), {})()
+    bench.vdd, bench.folder = VDD, tmp_path
+    bench.session = FakeSession(tmp_path, end_early)
+    return sl.Run(bench, "run", 0, 48, (16, 16), sl.TMAX), bench.session
+
+
+def pwl_corners(commands):
+    text = next(c for c in commands if c.startswith("alter @vin[pwl]"))
+    numbers = [float(v) for v in text.split("= [")[1].split("]")[0].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_run_starts_once_then_resumes_and_keeps_its_corners(tmp_path):
+    run, session = fake_run(tmp_path)
+    run.stage([0.5] * 6, 0, sl.slot_time(5) + sl.TRACE_SPAN)
+    hold = run.hold
+    # the next stage starts two half periods after the hold, as the resolve does
+    run.stage([0.6, 0.4], hold + 2, sl.slot_time(hold + 3) + sl.TRACE_SPAN)
+    first, second = session.steps
+    assert any(c.startswith("tran ") for c in first) and "resume" not in first
+    assert "resume" in second and not any(c.startswith("tran ") for c in second)
+    before = [p for p in pwl_corners(first) if p[0] <= sl.slot_step(hold) + sl.rxfront.EDGE]
+    assert before[-1][0] == pytest.approx(sl.slot_step(hold) + sl.rxfront.EDGE / 2)
+    assert [p for p in pwl_corners(second) if p[0] <= before[-1][0]] == before
+    assert (pytest.approx(sl.slot_step(hold + 2) + sl.rxfront.EDGE / 2), 0.6) in pwl_corners(second)
+
+
+def test_run_refuses_a_stage_before_its_pause_or_beyond_the_clock(tmp_path):
+    run, _ = fake_run(tmp_path)
+    run.stage([0.5] * 6, 0, sl.slot_time(5) + sl.TRACE_SPAN)
+    with pytest.raises(sl.BenchError):
+        run.stage([0.6, 0.4], run.hold - 1, sl.slot_time(run.hold + 1) + sl.TRACE_SPAN)
+    with pytest.raises(sl.BenchError):
+        run.stage([0.6, 0.4], run.hold, run.tstop)
+
+
+def test_run_refuses_a_waveform_that_ends_before_its_pause(tmp_path):
+    run, _ = fake_run(tmp_path, end_early=True)
+    with pytest.raises(sl.BenchError):
+        run.stage([0.5] * 6, 0, sl.slot_time(5) + sl.TRACE_SPAN)
