@@ -48,8 +48,6 @@ SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies t
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 AIMED_ROUNDS = 3        # search rounds at the codes beside the expected step before bisecting
 BASE_CYCLES = 8
-RUN_CYCLES = 26         # clock periods of the session deck: a run's stages go on for up to 24
-PAUSE_AFTER = 10e-12    # a stage pauses this long after the last waveform it reads
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
 # With --alone the slicers run without the lane's pad, termination and ladder: IN comes from the
@@ -483,24 +481,16 @@ def step_commands(vdd: float, name: str, cal: int, vref_code: int, trims, pwl, t
                   tmax: float = TMAX) -> list[str]:
     """Commands of one step of the session: codes, CAL, trims and the IN waveform set, then a
     transient from its own operating point, written and dropped."""
-    return settings(vdd, cal, vref_code, trims) + [
-        "delete all", f"alter @vin[pwl] = [ {pwl_points(pwl)} ]",
-        f"tran 10p {tstop:.6g} 0 {tmax:.3g}", f"wrdata {name}.dat {PROBES}", "destroy all"]
-
-
-def settings(vdd: float, cal: int, vref_code: int, trims) -> list[str]:
-    """Commands that set the Vref code, CAL and both slicers' trims."""
     bits = rxfront.code_bits(vref_code, 7)
     lines = [f"alter vvref dc = {vref_estimate(vdd, vref_code):.6g}"] if ALONE else \
         [f"alter vc{b} dc = {vdd * bits[b]:.6g}" for b in range(7)]
     lines += [f"alter vcal{k} dc = {vdd * cal:.6g}" for k in (0, 1)]
     for k, prefix in ((0, "ta"), (1, "tb")):
         lines += [f"alter v{prefix}{b} dc = {vdd * ((trims[k] >> b) & 1):.6g}" for b in range(5)]
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl)
+    lines += [f"alter @vin[pwl] = [ {points} ]", f"tran 10p {tstop:.6g} 0 {tmax:.3g}",
+              f"wrdata {name}.dat {PROBES}", "destroy all"]
     return lines
-
-
-def pwl_points(pwl) -> str:
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl)
 
 
 def in_points(levels, per_slicer: bool, tstop: float) -> list[tuple[float, float]]:
@@ -516,88 +506,7 @@ def decide_times(k: int, cycles) -> list[float]:
     return [START + (j + 0.5 + 0.5 * k) * T for j in cycles]
 
 
-def slot_time(j: int) -> float:
-    """Nominal decision instant of half period j: slicer j % 2 in cycle j // 2."""
-    return START + (j + 1) * 0.5 * T
-
-
-def slot_step(j: int) -> float:
-    """Where IN steps to the level of half period j."""
-    return START + j * 0.5 * T + IN_LEAD
-
-
-def first_slot_after(pause: float) -> int:
-    """The first half period whose IN step begins after a pause at the given time; ngspice
-    pauses up to one largest time step late."""
-    j = int(np.floor((pause - START) / (0.5 * T)))
-    while slot_step(j) - 0.5 * rxfront.EDGE <= pause + TMAX:
-        j += 1
-    return j
-
-
-def run_points(levels, anchors, hold: int, tstop: float) -> list[tuple[float, float]]:
-    """IN source points of a run: levels by half period, stepping where the level changes and at
-    every anchor, and a corner at half period hold that keeps the level. ngspice sets the IN
-    source's next breakpoint only on reaching a corner, so a later stage's corners are met only
-    if the waveform that ran before them already had one at hold."""
-    if not levels or hold < len(levels):
-        raise BenchError(f"run: hold at half period {hold} inside {len(levels)} levels")
-    changes = [(slot_step(j), v) for j, v in enumerate(levels)
-               if j and (v != levels[j - 1] or j in anchors)]
-    changes.append((slot_step(hold), levels[-1]))
-    points = rxfront.steps_pwl(levels[0], changes)
-    return points + [(max(tstop, points[-1][0]) + T, points[-1][1])]
-
-
 # RUNS
-
-class StepTooSmall(BenchError):
-    """ngspice stopped on a time step too small at the largest time step TMAX."""
-
-
-class Run:
-    """One transient at fixed codes, run in stages within one ngspice session. Each stage adds
-    IN levels by half period and runs on to its pause, where ngspice waits, so a stage's levels
-    can follow from what the stages before it measured, with no new operating point."""
-
-    def __init__(self, bench, name: str, cal: int, code: int, trims, tmax: float):
-        self.bench, self.name, self.tmax = bench, name, tmax
-        self.setup = settings(bench.vdd, cal, code, trims)
-        self.levels, self.anchors = [], set()
-        self.hold = 0
-        self.tstop = START + RUN_CYCLES * T
-
-    def stage(self, levels, first: int, pause: float) -> dict:
-        """IN at the given levels from half period first on, run to pause; the waveforms so far."""
-        if first < self.hold:
-            raise BenchError(f"run {self.name}: half period {first} is set before the last pause")
-        if pause > self.tstop - T:
-            raise BenchError(f"run {self.name}: pause at {pause * 1e9:.3f} ns beyond the session's clock")
-        fill = self.levels[-1] if self.levels else levels[0]
-        self.levels += [fill] * (first - len(self.levels)) + list(levels)
-        started = bool(self.hold)
-        self.anchors |= {first, self.hold} if started else {first}
-        self.hold = first_slot_after(pause)
-        pwl = f"alter @vin[pwl] = [ {pwl_points(run_points(self.levels, self.anchors, self.hold, self.tstop))} ]"
-        if started:
-            commands = ["delete all", f"stop when time > {pause:.6g}", pwl, "resume"]
-        else:
-            commands = self.setup + ["delete all", "destroy all", f"stop when time > {pause:.6g}",
-                                     pwl, f"tran 10p {self.tstop:.6g} 0 {self.tmax:.3g}"]
-        path = self.bench.folder / f"{self.name}.dat"
-        try:
-            self.bench.session.step(commands + [f"wrdata {path.name} {PROBES}"])
-            w = spice.read_wrdata(path, VECTORS)
-        except spice.SpiceError as e:
-            if self.tmax != TMAX_RETRY and "Timestep too small" in str(e):
-                raise StepTooSmall(str(e)) from e
-            raise BenchError(str(e)) from e
-        if w["time"][-1] < pause:
-            raise BenchError(f"run {self.name}: ended at {w['time'][-1] * 1e9:.3f} ns before its "
-                             f"pause at {pause * 1e9:.3f} ns")
-        self.wave = w
-        return w
-
 
 class Bench:
     def __init__(self):
@@ -682,39 +591,15 @@ class Bench:
     def levels(self, cycles, vref: float, gain: float) -> list[float]:
         return [(vref + v) / gain for c in cycles for v in c]
 
-    def run(self, name: str, code: int, trims, measure):
-        """measure(run) on a new run at CAL 0, again at TMAX_RETRY if ngspice stops on a time
-        step too small; then the decisions it kept at a threshold are judged for double fires."""
-        kept = len(self.trip)
-        for tmax in (TMAX, TMAX_RETRY):
-            run = Run(self, name, 0, code, trims, tmax)
-            try:
-                out = measure(run)
-                break
-            except StepTooSmall:
-                del self.trip[kept:]
-        waiting = [d for d in self.trip[kept:] if "edge" in d]
-        if waiting:
-            end = max(d["edge"] for d in waiting) + 0.5 * T + PAUSE_AFTER
-            w = run.wave if run.wave["time"][-1] >= end else run.stage([], run.hold, end)
-            for d in waiting:
-                k, edge = d["slicer"], d.pop("edge")
-                d.update({"double": double_fire(w["time"], w[f"ss{k}"], w[f"rr{k}"], self.vdd, edge,
-                                                0.5 * T),
-                          "loser_peak": loser_peak(w["time"], w[f"op{k}"], w[f"on{k}"], edge, 0.5 * T)})
-        return out
-
-    def pair(self, run: Run, guess, half_mv: float, vref: float, gain: float) -> tuple[list, float, float]:
-        """A run's first stage: both slicers at one input a cycle, below and then above the
-        guessed thresholds, the first cycle not read; the pair fits, and VREF and the IN
-        source's gain as measured."""
-        if run.hold:
-            raise BenchError(f"run {run.name}: a pair is a run's first stage")
+    def pair(self, name: str, code: int, trims, guess, half_mv: float, vref: float,
+             gain: float) -> tuple[list, float, float]:
+        """Both slicers at one input a cycle, below and then above the guessed thresholds; the
+        pair fits, and VREF and the IN source's gain as measured."""
         centre = 0.5 * (guess[0] + guess[1])
         half = half_mv * 1e-3 + 0.5 * abs(guess[0] - guess[1])
         x = [centre - half, centre - half, centre + half]
         vin = [(vref + v) / gain for v in x]
-        w = run.stage([v for v in vin for _ in (0, 1)], 0, slot_time(5) + TRACE_SPAN + PAUSE_AFTER)
+        w = self.transient(name, 0, code, trims, vin, False, 3.5 * T)
         t = w["time"]
         fits = []
         for k, ck in ((0, "ck"), (1, "ckb")):
@@ -726,50 +611,45 @@ class Bench:
         gain = float(np.mean(bm.value_at(t, w["din"], edges) / np.asarray(vin[1:3])))
         return fits, vref, gain
 
-    def single(self, run: Run, fits, vref: float, gain: float) -> list[float]:
-        """Each slicer at its pair's threshold, read with the pair's gain: as a run's first stage
-        one cycle not read and one read, later the next two half periods. A decision within
-        AT_THRESHOLD_MV of the threshold it gives is kept in self.trip for the double-fire
-        count."""
+    def single(self, name: str, code: int, trims, fits, vref: float, gain: float) -> list[float]:
+        """IN at one UI a bit, each slicer at its pair's threshold, read with the pair's gain.
+        A decision within AT_THRESHOLD_MV of the threshold it gives is kept in self.trip with
+        whether both SS and RR fired and how high the losing decision node rose."""
         th = [fits[0][0], fits[1][0]]
-        level = [(vref + v) / gain for v in th]
-        first = run.hold
-        reads = [2, 3] if first == 0 else [first, first + 1]
-        w = run.stage([level[j % 2] for j in range(first, reads[-1] + 1)], first,
-                      slot_time(reads[-1]) + TRACE_SPAN + PAUSE_AFTER)
+        w = self.transient(name, 0, code, trims, self.levels([th, th], vref, gain), True,
+                           2.5 * T)
         t = w["time"]
-        out = [0.0, 0.0]
-        for j in reads:
-            k, ck = j % 2, ("ck", "ckb")[j % 2]
-            edges = decision_edges(t, w[ck], [slot_time(j)], self.vdd)
+        out = []
+        for k, ck in ((0, "ck"), (1, "ckb")):
+            edges = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)
             xs = input_at(t, w["din"], w["vref"], edges)
             found = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edges[0], float(xs[0]),
                                      fits[k][1], fits[k][2])
-            out[k] = found
+            out.append(found)
             self.misses[k] = round((float(xs[0]) - found) * 1e3, 3)
-            self.landing[k] = float(xs[0]) - th[k]
             if abs(float(xs[0]) - found) <= AT_THRESHOLD_MV * 1e-3:
-                self.trip.append({"slicer": k, "edge": edges[0]})
+                self.trip.append({
+                    "slicer": k,
+                    "double": double_fire(t, w[f"ss{k}"], w[f"rr{k}"], self.vdd, edges[0], 0.5 * T),
+                    "loser_peak": loser_peak(t, w[f"op{k}"], w[f"on{k}"], edges[0], 0.5 * T)})
         return out
 
-    def resolve(self, run: Run, th, vref: float, gain: float) -> list[float]:
-        """Six cycles at one UI a bit, +-RESOLVE_MV beyond each slicer's threshold: the first
-        cycle is not read and the second sets the latch against the third; four read. Each
-        decision kicks VREF by its own sign, so inputs that miss are aimed again once, each
-        cycle by its own miss, in six more cycles."""
+    def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
+        """IN at one UI a bit, +-RESOLVE_MV beyond each slicer's threshold: the first cycle is
+        not read and the second sets the latch against the third; four read. Each decision
+        kicks VREF by its own sign, so inputs that miss are aimed again once, each cycle by its
+        own miss."""
         r = RESOLVE_MV * 1e-3
         signs = [1, 1, -1, 1, -1, 1]
         aim = [[th[0] + g * r, th[1] + g * r] for g in signs]
         cycles = [list(c) for c in aim]
         for attempt in (1, 2):
-            first = run.hold + run.hold % 2
-            last = first + 2 * len(signs) - 1
-            w = run.stage(self.levels(cycles, vref, gain), first, slot_time(last) + 0.6 * T + PAUSE_AFTER)
+            w = self.transient(f"{name}{attempt}", 0, code, trims, self.levels(cycles, vref, gain),
+                               True, (len(signs) + 0.5) * T)
             t = w["time"]
             out, misses = [], []
             for k, ck in ((0, "ck"), (1, "ckb")):
-                slots = [first + 2 * c + k for c in range(len(signs))]
-                edges = decision_edges(t, w[ck], [slot_time(j) for j in slots[1:]], self.vdd)
+                edges = decision_edges(t, w[ck], decide_times(k, range(1, len(signs))), self.vdd)
                 got = input_at(t, w["din"], w["vref"], edges)
                 for j, x in enumerate(got, start=1):
                     cycles[j][k] += aim[j][k] - x
@@ -779,53 +659,48 @@ class Bench:
                                   f"from its threshold miss +-{RESOLVE_MV:g} mV")
                     continue
                 out.append(worst_resolve(t, w[ck], w[f"q{k}"], self.vdd,
-                                         [slot_time(j) for j in slots[2:]],
+                                         decide_times(k, range(2, len(signs))),
                                          [g > 0 for g in signs[2:]]))
             if not misses:
                 return out
         raise BenchError("; ".join(misses))
 
     def measure_raw(self) -> dict:
-        """The raw offset at trim 16 and the trained Vref code in one run: a pair around 0 and
-        one decision at the pair's threshold; VREF and the IN source's gain as the pair
-        measured them."""
+        """The raw offset at trim 16 and the trained Vref code: a pair around 0 and one decision
+        at the pair's threshold; VREF and the IN source's gain as the pair measured them."""
         code = TRAINED_VREF[self.corner]
-
-        def measure(run):
-            fits, vref, gain = self.pair(run, [0.0, 0.0], RAW_PAIR_MV,
-                                         vref_estimate(self.vdd, code), 0.5)
-            raw = self.single(run, fits, vref, gain)
-            return {"raw": raw, "raw_fit": fits, "vref": vref, "gain": gain,
-                    "landing": list(self.landing)}
-        return self.run("raw", code, (TRIM_MID, TRIM_MID), measure)
+        mid = (TRIM_MID, TRIM_MID)
+        fits, vref, gain = self.pair("raw_pair", code, mid, [0.0, 0.0], RAW_PAIR_MV,
+                                     vref_estimate(self.vdd, code), 0.5)
+        raw = self.single("raw_single", code, mid, fits, vref, gain)
+        return {"raw": raw, "raw_fit": fits, "vref": vref, "gain": gain}
 
     def measure(self, raw: dict, trims: list[int]) -> dict:
-        """At the trained Vref code and the chosen trims in one run: the residual from a pair and
-        one decision at the pair's threshold, aimed ahead by where the raw offset's decision
-        landed from its aim; decisions at the threshold; then, at the nominal devices, the
-        resolve of +-RESOLVE_MV."""
+        """At the trained Vref code and the chosen trims: the residual from a pair and one
+        decision at the pair's threshold; then the resolve of +-RESOLVE_MV."""
         code = TRAINED_VREF[self.corner]
-
-        def measure(run):
-            fits, vref, gain = self.pair(run, [0.0, 0.0], RESOLVE_MV, raw["vref"], raw["gain"])
-            residual = self.single(run, [(fits[k][0] - raw["landing"][k], *fits[k][1:])
-                                         for k in (0, 1)], vref, gain)
-            # decisions at the threshold for the double-fire count, until each slicer has one
-            # within AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed
-            # (kick-back, the ladder), so each aim moves by its own miss
-            aim = list(residual)
-            for attempt in range(TRIP_TRIES + 1):
-                if {d["slicer"] for d in self.trip} == {0, 1}:
-                    break
-                if attempt == TRIP_TRIES:
-                    raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold "
-                                     f"in {TRIP_TRIES} tries: last misses {self.misses}")
-                self.single(run, [(aim[k], *fits[k][1:]) for k in (0, 1)], vref, gain)
-                aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
-            # the resolve row holds at the nominal devices; a mismatch sample skips it
-            resolve = None if self.tag != "nominal" else self.resolve(run, residual, vref, gain)
-            return {"residual": residual, "resolve": resolve, "residual_fit": fits}
-        return self.run("chosen", code, tuple(trims), measure)
+        chosen = tuple(trims)
+        residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
+                                             raw["vref"], raw["gain"])
+        residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
+        # decisions at the threshold for the double-fire count, until each slicer has one within
+        # AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed (kick-back, the
+        # ladder), so each aim moves by its own miss
+        aim = list(residual)
+        for attempt in range(TRIP_TRIES + 1):
+            if {d["slicer"] for d in self.trip} == {0, 1}:
+                break
+            if attempt == TRIP_TRIES:
+                raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold in "
+                                 f"{TRIP_TRIES} tries: last misses {self.misses}")
+            self.single(f"trip{attempt}", code, chosen,
+                        [(aim[k], *residual_fit[k][1:]) for k in (0, 1)], vref, gain)
+            aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
+        # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
+        # a sample's simulated time)
+        resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
+                                                                   vref, gain)
+        return {"residual": residual, "resolve": resolve, "residual_fit": residual_fit}
 
     def sweep(self) -> tuple[list[float], list[float]]:
         """Trim codes 0 to 16 on slicer 0 and 15 to 31 on slicer 1, at the trained Vref code:
@@ -834,8 +709,8 @@ class Bench:
         SWEEP_CLOSE_MV of the threshold it gives."""
         code = TRAINED_VREF[self.corner]
         vref, gain = vref_estimate(self.vdd, code), 0.5
-        fits, vref, gain = self.run("sweep_pair", code, (TRIM_MID, TRIM_MID),
-                                    lambda run: self.pair(run, [0.0, 0.0], RAW_PAIR_MV, vref, gain))
+        fits, vref, gain = self.pair("sweep_pair", code, (TRIM_MID, TRIM_MID), [0.0, 0.0],
+                                     RAW_PAIR_MV, vref, gain)
         found = [[], []]
         aim = [(TRIM_MID - c) * STEP_GUESS + fits[k][0] for k, c in ((0, 0), (1, 15))]
         for j in range(17):
@@ -844,9 +719,8 @@ class Bench:
                 if attempt == SWEEP_TRIES:
                     raise BenchError(f"trim sweep: codes {trims} still {self.misses} mV from their "
                                      f"thresholds after {SWEEP_TRIES} decisions")
-                got = self.run(f"sweep{j}_{attempt}", code, trims,
-                               lambda run: self.single(run, [(aim[k], *fits[k][1:]) for k in (0, 1)],
-                                                       vref, gain))
+                got = self.single(f"sweep{j}_{attempt}", code, trims,
+                                  [(aim[k], *fits[k][1:]) for k in (0, 1)], vref, gain)
                 if max(abs(m) for m in self.misses) <= SWEEP_CLOSE_MV:
                     break
                 aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
@@ -858,7 +732,7 @@ class Bench:
 
     def main_sweep(self) -> dict:
         self.folder = spice.run_dir("slicer_trim_sweep")
-        self.trip, self.misses, self.landing = [], [None, None], [0.0, 0.0]
+        self.trip, self.misses = [], [None, None]
         text = deck(self.header, self.net, self.vdd, TRAINED_VREF[self.corner], 0,
                     [vref_estimate(self.vdd, TRAINED_VREF[self.corner]) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
@@ -876,9 +750,9 @@ class Bench:
 
     def main(self) -> dict:
         self.folder = spice.run_dir(f"slicer_{self.tag}")
-        self.trip, self.misses, self.landing = [], [None, None], [0.0, 0.0]
+        self.trip, self.misses = [], [None, None]
         text = deck(self.header, self.net, self.vdd, VREF_CAL, 1,
-                    [vref_estimate(self.vdd, VREF_CAL) / 0.5] * RUN_CYCLES,
+                    [vref_estimate(self.vdd, VREF_CAL) / 0.5] * BASE_CYCLES,
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
         try:
             with spice.Session(text, self.folder, "session") as self.session:
