@@ -54,6 +54,9 @@ CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
+# IN at the slicers per volt of the IN source, a first guess that the raw pair then measures: the
+# lane's source drives io_pad and rx_term through 50 ohm
+IN_GAIN = 1.0 if ALONE else 0.5
 # The lane's slicers take CK and CKB from the lane's clock path with the 16-lane load
 # (huixt/clockpath.py), whose source rests at VDD / 2 for START from each transient's operating
 # point; cycle 0, never read, then holds its first falling edge.
@@ -462,8 +465,10 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
                  ("" if ALONE else "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7))))
     if control is None:
         control = f"tran 10p {START + (n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
-    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder
-    method = "" if ALONE else " method=gear"
+    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder. noopiter: the
+    # direct Newton iteration of every operating point of this deck fails after 100 iterations,
+    # and gmin stepping then finds it, so it starts there.
+    method = "" if ALONE else " method=gear noopiter"
     parts.append(f"""
 .option rshunt=1e12{method}
 .control
@@ -671,7 +676,7 @@ class Bench:
         code = TRAINED_VREF[self.corner]
         mid = (TRIM_MID, TRIM_MID)
         fits, vref, gain = self.pair("raw_pair", code, mid, [0.0, 0.0], RAW_PAIR_MV,
-                                     vref_estimate(self.vdd, code), 0.5)
+                                     vref_estimate(self.vdd, code), IN_GAIN)
         raw = self.single("raw_single", code, mid, fits, vref, gain)
         return {"raw": raw, "raw_fit": fits, "vref": vref, "gain": gain}
 

@@ -958,3 +958,94 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Slicer bench cost (benches/slicer.py)
+
+A sample of the slicer bench took 82 to 131 CPU s in the .ci/run of commit 1266f73 and a nominal run about
+160 s, 95.4 CPU minutes for the bench in all. We profiled the bench of commit e160fb4 outside signoff on the
+netlist signoff wrote (extracted slicer, lane's clock path), typ, seed 1, with ngspice's `rusage all` after
+every step and the machine shared.
+
+- Nine transients, each from its own operating point: five search rounds of 5.0 ns (one period of rest and
+  three cycles), the raw and chosen pairs of 5.6 ns and the raw and chosen single decisions of 4.4 ns. The
+  nominal run adds two resolve transients of 9.4 ns. 96 CPU s, 3697 accepted time points.
+- An operating point takes 190 to 230 Newton iterations (0.7 to 1.5 s) against 8 to 14 s of transient, about
+  9 % of the sample. A transient keeps 80 to 87 time points a ns (100 in the resolve runs), rejects 22 % more
+  and needs 3.4 iterations a point. Device evaluation takes 86 % of the analysis time, and the two slicers
+  hold 322 of the deck's 380 MOSFETs.
+- The rest costs 21 of the 400 time points of a search round, because the circuit sits at its operating point
+  while the source rests at VDD / 2. The clock path's share is at the bench source's edges: 117 of the 400
+  points fall within 100 ps after one of its seven edges, where the pads and the line's first sections switch,
+  and 126 fall around the slicers' decisions.
+
+Before comparing old and new we set the tolerances: raw offset and residual within 0.3 mV, trim codes equal
+(a difference of one code allowed), resolve within 2 %, the same double fires and calibration failures.
+
+| lever (measured on the raw pair of typ seed 1 and the resolve run of the typ nominal run) | time points | pair thresholds | resolve | kept |
+|---|---|---|---|---|
+| gear, 100 ps largest step (the bench) | 489 | -1.91 / 0.85 mV | 341.3 ps | yes |
+| reference: gear, reltol 1e-4, 5 ps largest step | 1561 | -1.89 / 0.67 mV | 338.5 ps | |
+| trapezoidal integration | 361 | -2.08 / 0.71 mV | 352.2 ps (+4.1 %) | no |
+| gear, trtol 20 | 310 | -3.00 / 0.78 mV | | no |
+
+- Integration and step control stay as they were. Trapezoidal integration saves a quarter of the time points
+  but times Q 4.1 % later than the fine-step reference, where gear is 0.8 % off.
+- The search's first decision (cycle 0) cannot stand for the settled one: in the searches of the .ci/run of
+  commit 1266f73, 2 of 510 cycle-0 decisions differ from the cycle-1 decision that the table takes.
+- Kept: the raw offset is measured first (a pair around 0 instead of around the search's guess, then the single
+  decision), and the search settles the codes beside the step it predicts. The first round goes to the code
+  nearer the raw threshold's crossing at 2.1 mV a code, every later one to the code beside the crossing read from
+  the last round's own CAL-mode imbalance with the raw pair's gain and read index, and bisection takes over after
+  three rounds. The answer stays the lowest settled 1 above a settled 0, so the trims are those of the bisection.
+  The search now takes 2 or 3 rounds where it took 5. `slicer.search_rounds` is printed.
+- Tried and not kept, a run in stages: the raw pair and single decision in one transient, and the chosen pair,
+  single, trips and resolve in another, ngspice pausing after each stage (`stop when`, `alter`, `resume`) so that
+  the next levels follow from what was read. This saved the operating point, rest and first cycle of four or
+  more transients a sample. ngspice sets a PWL source's next breakpoint only on reaching a corner, so an altered
+  waveform needs a corner that the old one already had. The single decision then no longer followed an operating
+  point at its own level, and on nominal devices at slow it read slicer 0's residual as -2.21 mV and its raw
+  offset as 0.19 mV, against -0.83 and 0.90 mV from their own transients (typ within 0.22 mV). Priming each
+  slicer with one unread decision at its level still gave -2.40 mV: VREF is still recovering from the pair's
+  decisions.
+- Tried and not kept, the residual's single decision aimed ahead by how far the raw offset's decision landed from
+  its aim, which spared most of the decisions taken only for the double-fire count. It moved slow seed 1's
+  residual from 1.98 to 1.15 mV. At slow the single decision's threshold depends on where its input lands: on
+  nominal devices, slicer 0's decisions at +1.20 and +0.78 mV read -0.84 and -0.79 mV, those at -1.22 and
+  -2.88 mV read -2.44 and -1.95 mV, and the pair gives -0.69 mV. The residual and raw offset at slow are therefore
+  good to about 1.5 mV, whatever the bench's cost.
+- Kept: every operating point starts with gmin stepping (`.option noopiter`). The direct Newton iteration
+  failed after its 100 iterations on every operating point of the lane configuration's deck, and gmin stepping
+  found it then. On the raw pair of typ seed 1 the operating point took 102 iterations instead of 203, and the
+  transient kept the same 489 time points and 2138 iterations, with the pair's thresholds equal to 0.1 uV.
+
+Old (commit e160fb4) against new, both outside signoff on the same netlist and seeds, nominal devices and
+mismatch seeds 1 and 8 (extracted slicer, lane's clock path); the new runs here are without noopiter. Each pair
+of figures reads old, new.
+
+| corner, run | raw offset, mV (slicer 0 / 1) | trims | residual, mV | resolve | double fires | time points / operating points |
+|---|---|---|---|---|---|---|
+| typ, nominal | 1.40 / 1.87, 1.41 / 1.87 | 17 / 17, 17 / 17 | -1.13 / -0.68, -1.13 / -0.68 | 341.3, 341.3 ps | 0, 0 | 5555 / 11, 4343 / 8 |
+| typ, seed 1 | -2.17 / 0.45, -2.16 / 0.48 | 14 / 16, 14 / 16 | 1.70 / 0.27, 1.70 / 0.27 | | 0, 0 | 3697 / 9, 2888 / 7 |
+| typ, seed 8 | -3.00 / 11.55, -2.85 / 11.31 | 16 / 20, 16 / 20 | -3.25 / 2.47, -3.25 / 2.47 | | 0, 0 | 4391 / 11, 2864 / 7 |
+| slow, nominal | 0.90 / 2.10, 0.06 / 2.20 | 17 / 17, 17 / 17 | -0.83 / -0.25, -0.84 / -0.24 | 495.2, 495.3 ps | 0, 0 | 6277 / 14, 5136 / 11 |
+| slow, seed 1 | -1.64 / -0.92, -1.94 / -0.65 | 14 / 15, 14 / 15 | 1.98 / 0.57, 1.95 / 0.58 | | 0, 0 | 4191 / 11, 2739 / 7 |
+| slow, seed 8 | -4.24 / 8.87, -4.68 / 8.76 | 15 / 19, 15 / 19 | -1.22 / 1.12, -1.25 / 1.31 | | 0, 0 | 4191 / 11, 3061 / 8 |
+| fast, nominal | 1.98 / 2.21, 1.82 / 2.05 | 17 / 17, 17 / 17 | -1.08 / -0.78, -1.07 / -0.77 | 234.2, 235.2 ps | 0, 0 | 5614 / 11, 4379 / 8 |
+| fast, seed 1 | -2.58 / 2.00, -2.76 / 2.10 | 14 / 17, 14 / 17 | 1.70 / -0.91, 1.89 / -0.90 | | 0, 0 | 3739 / 9, 2896 / 7 |
+| fast, seed 8 | -2.24 / 14.82, -2.13 / 14.60 | 16 / 21, 16 / 21 | -2.43 / 1.23, -2.43 / 1.23 | | 0, 0 | 3742 / 9, 2920 / 7 |
+
+- Trims, search codes, double fires and calibration failures are the same in every run, resolve within 0.5 % and
+  the residual within 0.19 mV. The raw offset misses the 0.3 mV we set at slow (0.84 mV on slicer 0 with nominal
+  devices, 0.44 mV on seed 8) because its pair now lies around 0: the single decision lands elsewhere, and at slow
+  its reading depends on where it lands, as above. The worse slicer's raw offset (slicer_offset_nominal) moved
+  from 2.10 to 2.20 mV at slow.
+- Time points fall to 0.65 to 0.82 of the old ones, from the search's 2 or 3 rounds. Run side by side with the
+  machine shared (load 14 on 8 cores), typ seed 1 took 98.0 CPU s against 119.7 s. The bench stays well above a
+  third of its old cost. Each settled decision needs its own operating point, a rest and one unread cycle, about
+  190 time points' worth of a transient's 400 to 490, and neither the search's decisions nor the single decision
+  can share a transient with the decisions before them without moving the figures.
+- With noopiter, typ nominal gave the same figures within 0.002 mV and 0.01 ps. Slow seed 8 gave the same trims
+  and raw offsets within 0.02 mV, and slicer 1's residual 1.44 mV against 1.31 mV without it (1.12 mV old). Its
+  residual decision landed at 3.97, 4.07 and 4.19 mV in the three runs and read 1.12, 1.31 and 1.44 mV: at slow
+  a tenth of a mV more input moves the single decision's reading by more than a tenth, so the residual there
+  cannot be held to 0.3 mV across any change of the bench that moves the input.
