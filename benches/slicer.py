@@ -32,8 +32,9 @@ TRIM_MID = 16
 RESOLVE_MV = 20.0
 RESOLVE_TOL_MV = 1.5    # the resolve inputs may miss +-20 mV from the threshold by this much
 RAW_PAIR_MV = 16.0      # the raw pair lies this far either side of the guessed threshold
-STEP_GUESS = 3.0e-3     # trim step used only to aim the trim sweep
-STEP_AIM = 2.1e-3       # trim step used only to choose the search's codes (1.7 to 2.8 mV measured)
+STEP_GUESS = 3.0e-3     # trim step used only to centre the raw pair
+SEARCH_LEAN = 2         # the search's second round lies this many codes from its first, towards the step
+CROSSING_MV = 20.0      # imbalance at which two CAL-mode decisions are read to aim the search
 READ_MV = 60.0          # imbalance at which a pair is read, still linear in the input
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
@@ -46,7 +47,7 @@ TRIP_TRIES = 3
 SWEEP_TRIES = 4
 SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies this close to it
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
-AIMED_ROUNDS = 3        # search rounds at the codes beside the expected step before bisecting
+AIMED_ROUNDS = 4        # search rounds aimed at the expected step before bisecting
 BASE_CYCLES = 8
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
@@ -54,9 +55,6 @@ CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
 # 50 ohm source, VREF from a source through the ladder's 4.7 kohm and 0.44 pF (rx_vref's first-cut
 # capacitor; its 0.15 pF now plus the slicers' own VREF wiring hold about as much).
 ALONE = "--alone" in sys.argv[1:]
-# IN at the slicers per volt of the IN source, a first guess that the raw pair then measures: the
-# lane's source drives io_pad and rx_term through 50 ohm
-IN_GAIN = 1.0 if ALONE else 0.5
 # The lane's slicers take CK and CKB from the lane's clock path with the 16-lane load
 # (huixt/clockpath.py), whose source rests at VDD / 2 for START from each transient's operating
 # point; cycle 0, never read, then holds its first falling edge.
@@ -277,12 +275,18 @@ def aimed_code(lo: int, hi: int, estimate: float) -> int | None:
     return min(max(code, lo + 1), hi - 1)
 
 
-def step_estimate(code: int, threshold: float) -> float:
-    """The code at which the threshold crosses zero, from the threshold at one code and STEP_AIM
-    (a higher code lowers the threshold)."""
-    if not np.isfinite(threshold):
-        raise BenchError(f"search: threshold {threshold!r} at code {code} is not finite")
-    return code + threshold / STEP_AIM
+def crossing_code(codes, traces) -> float:
+    """The trim code at which the CAL-mode imbalance (OP - ON, falling as the code rises, since a
+    higher code lowers the threshold) crosses zero: the line through two settled decisions'
+    imbalances at two codes, read when they first stand CROSSING_MV apart."""
+    if len(codes) != 2 or len(traces) != 2 or codes[0] == codes[1]:
+        raise BenchError(f"search: two decisions at two codes needed, not {list(codes)}")
+    try:
+        idx = bm.separation_index(traces[0], traces[1], CROSSING_MV * 1e-3)
+        return bm.zero_of_line(codes[0], float(traces[0][idx]), codes[1], float(traces[1][idx]),
+                               slope_sign=-1)
+    except bm.MeasureError as e:
+        raise BenchError(f"search: {e}") from e
 
 
 def search_table(hi: int) -> list[int]:
@@ -465,10 +469,8 @@ def deck(header: str, net: str, vdd: float, vref_code: int, cal: int, in_levels,
                  ("" if ALONE else "".join(f"XWC{b} c{b} 0 cparasitic c=6f\n" for b in range(7))))
     if control is None:
         control = f"tran 10p {START + (n + 1) * T:.6g} 0 {TMAX:.3g}\nwrdata {name}.dat {PROBES}\n"
-    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder. noopiter: the
-    # direct Newton iteration of every operating point of this deck fails after 100 iterations,
-    # and gmin stepping then finds it, so it starts there.
-    method = "" if ALONE else " method=gear noopiter"
+    # gear: trapezoidal integration rings on the clock line's skin-effect R-L ladder
+    method = "" if ALONE else " method=gear"
     parts.append(f"""
 .option rshunt=1e12{method}
 .control
@@ -545,24 +547,24 @@ class Bench:
                 if tmax == TMAX_RETRY or "Timestep too small" not in str(e):
                     raise BenchError(str(e)) from e
 
-    def search(self, raw_fit) -> dict:
+    def search(self) -> dict:
         """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, to the
         lowest code that decides 1. A trim change kicks VREF through the trim units' gates for
         several ns, where the logic waits 12 core clocks, so every decision here is taken one
-        cycle after an operating point at its code. The first rounds settle the codes beside the
-        step expected from the raw offset, then from each round's own imbalance read with the raw
-        pair's gain; bisection takes over if the step is not bracketed by then."""
+        cycle after an operating point at its code. The first round takes the bisection's first
+        code and the second one SEARCH_LEAN codes towards the step; later rounds settle the codes
+        beside the crossing that the last two rounds' imbalances give. Bisection takes over after
+        AIMED_ROUNDS, or for a slicer whose last two rounds never stand CROSSING_MV apart."""
         vin = vref_estimate(self.vdd, VREF_CAL) / 0.5
         lo, hi = [-1, -1], [32, 32]
-        estimate = [step_estimate(TRIM_MID, raw_fit[k][0]) for k in (0, 1)]
+        seen = [[], []]
+        estimate = [None, None]
         settled = [{}, {}]
         first = None
         last = AIMED_ROUNDS + SEARCH_ROUNDS
         for round_ in range(last + 1):
-            if round_ < AIMED_ROUNDS:
-                todo = [aimed_code(lo[k], hi[k], estimate[k]) for k in (0, 1)]
-            else:
-                todo = [search_code(lo[k], hi[k]) for k in (0, 1)]
+            todo = [search_code(lo[k], hi[k]) if estimate[k] is None or round_ >= AIMED_ROUNDS
+                    else aimed_code(lo[k], hi[k], estimate[k]) for k in (0, 1)]
             if todo == [None, None]:
                 break
             if round_ == last:
@@ -578,17 +580,28 @@ class Bench:
                 settled[k][codes[k]] = d
                 lo[k], hi[k] = search_update(lo[k], hi[k], codes[k], d)
                 edge = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)[0]
-                # in CAL both input gates are on VREF, so the input is 0
-                th = single_threshold(t, w[f"op{k}"] - w[f"on{k}"], edge, 0.0, raw_fit[k][1],
-                                      raw_fit[k][2])
-                estimate[k] = step_estimate(codes[k], th)
+                try:
+                    trace = bm.decision_trace(t, w[f"op{k}"] - w[f"on{k}"], edge, TRACE_SPAN,
+                                              TRACE_STEP)
+                except bm.MeasureError as e:
+                    raise BenchError(f"search: {e}") from e
+                seen[k].append((codes[k], trace))
+                if len(seen[k]) == 1:
+                    estimate[k] = codes[k] + (SEARCH_LEAN if d == 0 else -SEARCH_LEAN)
+                    continue
+                (c0, trace0), (c1, trace1) = seen[k][-2:]
+                try:
+                    estimate[k] = crossing_code([c0, c1], [trace0, trace1])
+                except BenchError:
+                    estimate[k] = None
             first = first or w
         t = first["time"]
         edges = decision_edges(t, first["ck"], decide_times(0, [1, 2]), self.vdd)
         vref = float(np.mean(bm.value_at(t, first["vref"], np.asarray(edges) - X_BEFORE)))
+        din = float(np.mean(bm.value_at(t, first["din"], np.asarray(edges) - X_BEFORE)))
         self.settled = settled
         return {"decisions": [search_table(hi[0]), search_table(hi[1])], "vref": vref,
-                "rounds": round_}
+                "gain": din / vin, "rounds": round_}
 
     def calibrate(self, table: list[list[int]]) -> dict:
         return calibration_logic(table, self.folder / "calibration")
@@ -670,23 +683,20 @@ class Bench:
                 return out
         raise BenchError("; ".join(misses))
 
-    def measure_raw(self) -> dict:
-        """The raw offset at trim 16 and the trained Vref code: a pair around 0 and one decision
-        at the pair's threshold; VREF and the IN source's gain as the pair measured them."""
+    def measure(self, search: dict, trims: list[int]) -> dict:
+        """At the trained Vref code: the raw offset at trim 16 and the residual at the chosen
+        trims, each from a pair around its guess and one decision at the pair's threshold; then
+        the resolve of +-RESOLVE_MV at the chosen trims."""
         code = TRAINED_VREF[self.corner]
+        vref = search["vref"] * vref_estimate(self.vdd, code) / vref_estimate(self.vdd, VREF_CAL)
+        guess = [(first_one(search["decisions"][k]) - TRIM_MID) * STEP_GUESS for k in (0, 1)]
         mid = (TRIM_MID, TRIM_MID)
-        fits, vref, gain = self.pair("raw_pair", code, mid, [0.0, 0.0], RAW_PAIR_MV,
-                                     vref_estimate(self.vdd, code), IN_GAIN)
-        raw = self.single("raw_single", code, mid, fits, vref, gain)
-        return {"raw": raw, "raw_fit": fits, "vref": vref, "gain": gain}
-
-    def measure(self, raw: dict, trims: list[int]) -> dict:
-        """At the trained Vref code and the chosen trims: the residual from a pair and one
-        decision at the pair's threshold; then the resolve of +-RESOLVE_MV."""
-        code = TRAINED_VREF[self.corner]
+        raw_fit, vref, gain = self.pair("raw_pair", code, mid, guess, RAW_PAIR_MV, vref,
+                                        search["gain"])
+        raw = self.single("raw_single", code, mid, raw_fit, vref, gain)
         chosen = tuple(trims)
         residual_fit, vref, gain = self.pair("chosen_pair", code, chosen, [0.0, 0.0], RESOLVE_MV,
-                                             raw["vref"], raw["gain"])
+                                             vref, gain)
         residual = self.single("chosen_single", code, chosen, residual_fit, vref, gain)
         # decisions at the threshold for the double-fire count, until each slicer has one within
         # AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed (kick-back, the
@@ -705,7 +715,8 @@ class Bench:
         # a sample's simulated time)
         resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,
                                                                    vref, gain)
-        return {"residual": residual, "resolve": resolve, "residual_fit": residual_fit}
+        return {"raw": raw, "residual": residual, "resolve": resolve, "raw_fit": raw_fit,
+                "residual_fit": residual_fit}
 
     def sweep(self) -> tuple[list[float], list[float]]:
         """Trim codes 0 to 16 on slicer 0 and 15 to 31 on slicer 1, at the trained Vref code:
@@ -761,10 +772,9 @@ class Bench:
                     [[TRIM_MID], [TRIM_MID]], "session", control="")
         try:
             with spice.Session(text, self.folder, "session") as self.session:
-                raw = self.measure_raw()
-                search = self.search(raw["raw_fit"])
+                search = self.search()
                 cal = self.calibrate(search["decisions"])
-                res = {**raw, **self.measure(raw, cal["trims"])}
+                res = self.measure(search, cal["trims"])
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
         fig = summary(res["raw"], res["residual"], res["resolve"], cal["trims"])

@@ -520,9 +520,30 @@ def test_aimed_code_refuses_a_garbled_estimate_or_bracket():
         sl.aimed_code(7, 3, 5.0)
 
 
-def test_step_estimate_known_answer_and_sign():
-    # a threshold above 0 needs a higher code, which lowers it
-    assert sl.step_estimate(16, 3 * sl.STEP_AIM) == pytest.approx(19.0)
-    assert sl.step_estimate(16, -2 * sl.STEP_AIM) == pytest.approx(14.0)
+def cal_traces(step, codes, flip=1):
+    """CAL-mode imbalances growing from a clock bump common to both, then regenerating from
+    -0.8 mV a code above the step."""
+    k = np.arange(501)
+    bump = 0.03 * np.exp(-((k - 20) / 8.0) ** 2)
+    return [bump - flip * 0.8e-3 * (c - step) * np.exp(k / 40.0) for c in codes]
+
+
+@pytest.mark.parametrize("step", [13.4, 16.0, 20.7])
+def test_crossing_code_known_answer_in_both_orders(step):
+    assert sl.crossing_code([15, 17], cal_traces(step, [15, 17])) == pytest.approx(step, abs=1e-6)
+    assert sl.crossing_code([17, 15], cal_traces(step, [17, 15])) == pytest.approx(step, abs=1e-6)
+
+
+def test_crossing_code_catches_a_swapped_sign():
     with pytest.raises(sl.BenchError):
-        sl.step_estimate(16, float("inf"))
+        sl.crossing_code([15, 17], cal_traces(16.3, [15, 17], flip=-1))
+
+
+def test_crossing_code_refuses_one_code_or_traces_never_apart():
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15, 15], cal_traces(16.0, [15, 15]))
+    flat = [np.zeros(501), np.full(501, 1e-3)]
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15, 17], flat)
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15], cal_traces(16.0, [15]))

@@ -981,27 +981,33 @@ every step and the machine shared.
 Before comparing old and new we set the tolerances: raw offset and residual within 0.3 mV, trim codes equal
 (a difference of one code allowed), resolve within 2 %, the same double fires and calibration failures.
 
-| lever (measured on the raw pair of typ seed 1 and the resolve run of the typ nominal run) | time points | pair thresholds | resolve | kept |
-|---|---|---|---|---|
-| gear, 100 ps largest step (the bench) | 489 | -1.91 / 0.85 mV | 341.3 ps | yes |
-| reference: gear, reltol 1e-4, 5 ps largest step | 1561 | -1.89 / 0.67 mV | 338.5 ps | |
-| trapezoidal integration | 361 | -2.08 / 0.71 mV | 352.2 ps (+4.1 %) | no |
-| gear, trtol 20 | 310 | -3.00 / 0.78 mV | | no |
+| step control (raw pair of typ seed 1, resolve run of the typ nominal run) | time points | pair thresholds | resolve |
+|---|---|---|---|
+| gear, 100 ps largest step (the bench) | 489 | -1.91 / 0.85 mV | 341.3 ps |
+| reference: gear, reltol 1e-4, 5 ps largest step | 1561 | -1.89 / 0.67 mV | 338.5 ps |
+| trapezoidal integration | 361 | -2.08 / 0.71 mV | 352.2 ps |
+| gear, trtol 20 | 310 | -3.00 / 0.78 mV | |
 
 - Integration and step control stay as they were. Trapezoidal integration saves a quarter of the time points
-  but times Q 4.1 % later than the fine-step reference, where gear is 0.8 % off.
+  but times Q 4.1 % later than the fine-step reference, where gear is 0.8 % off. A trtol of 20 moves a pair
+  threshold by 1.1 mV.
+- Kept: the search is aimed. Its first round takes the bisection's first code (15), as before, so the raw pair
+  and everything after it see the same VREF, gain and guess. The second round lies 2 codes from the first,
+  towards the step, and every later round settles the code beside the crossing found from the last two rounds'
+  CAL-mode imbalances (OP - ON read where they first stand 20 mV apart). Bisection takes over after four
+  rounds. The answer is still the lowest settled 1 above a settled 0, so the trims are those of the bisection.
+  The search takes 3 or 4 rounds where it took 5, and `slicer.search_rounds` is printed.
 - The search's first decision (cycle 0) cannot stand for the settled one: in the searches of the .ci/run of
   commit 1266f73, 2 of 510 cycle-0 decisions differ from the cycle-1 decision that the table takes.
-- Kept: the raw offset is measured first (a pair around 0 instead of around the search's guess, then the single
-  decision), and the search settles the codes beside the step it predicts. The first round goes to the code
-  nearer the raw threshold's crossing at 2.1 mV a code, every later one to the code beside the crossing read from
-  the last round's own CAL-mode imbalance with the raw pair's gain and read index, and bisection takes over after
-  three rounds. The answer stays the lowest settled 1 above a settled 0, so the trims are those of the bisection.
-  The search now takes 2 or 3 rounds where it took 5. `slicer.search_rounds` is printed.
+- Tried and not kept, the raw offset first and the search aimed from it (the raw threshold's crossing at 2.1 mV a
+  code, then each round's own imbalance read with the raw pair's gain). The search then took 2 or 3 rounds, and a
+  run kept 0.65 to 0.82 of its old time points, but the raw pair now lay around 0 rather than around the search's
+  guess. Its single decision landed elsewhere and read slicer 0's raw offset at slow 0.06 mV against 0.90 mV with
+  nominal devices (0.44 mV off on seed 8), and 0.74 / 1.74 mV against 1.77 / 0.84 mV with --alone.
 - Tried and not kept, a run in stages: the raw pair and single decision in one transient, and the chosen pair,
   single, trips and resolve in another, ngspice pausing after each stage (`stop when`, `alter`, `resume`) so that
-  the next levels follow from what was read. This saved the operating point, rest and first cycle of four or
-  more transients a sample. ngspice sets a PWL source's next breakpoint only on reaching a corner, so an altered
+  the next levels follow from what was read. This saved the operating point, rest and first cycle of four or more
+  transients a sample. ngspice sets a PWL source's next breakpoint only on reaching a corner, so an altered
   waveform needs a corner that the old one already had. The single decision then no longer followed an operating
   point at its own level, and on nominal devices at slow it read slicer 0's residual as -2.21 mV and its raw
   offset as 0.19 mV, against -0.83 and 0.90 mV from their own transients (typ within 0.22 mV). Priming each
@@ -1009,43 +1015,37 @@ Before comparing old and new we set the tolerances: raw offset and residual with
   decisions.
 - Tried and not kept, the residual's single decision aimed ahead by how far the raw offset's decision landed from
   its aim, which spared most of the decisions taken only for the double-fire count. It moved slow seed 1's
-  residual from 1.98 to 1.15 mV. At slow the single decision's threshold depends on where its input lands: on
-  nominal devices, slicer 0's decisions at +1.20 and +0.78 mV read -0.84 and -0.79 mV, those at -1.22 and
-  -2.88 mV read -2.44 and -1.95 mV, and the pair gives -0.69 mV. The residual and raw offset at slow are therefore
-  good to about 1.5 mV, whatever the bench's cost.
-- Kept: every operating point starts with gmin stepping (`.option noopiter`). The direct Newton iteration
-  failed after its 100 iterations on every operating point of the lane configuration's deck, and gmin stepping
-  found it then. On the raw pair of typ seed 1 the operating point took 102 iterations instead of 203, and the
-  transient kept the same 489 time points and 2138 iterations, with the pair's thresholds equal to 0.1 uV.
+  residual from 1.98 to 1.15 mV.
+- Tried and not kept, operating points that start with gmin stepping (`.option noopiter`). The direct Newton
+  iteration fails after its 100 iterations on every operating point of this deck, so this halves an operating
+  point's iterations (203 to 102 on the raw pair of typ seed 1, about 4 % of a sample) and left that transient's
+  time points and thresholds as they were. The operating points differ in the last digits all the same, and on
+  slow seed 8 slicer 1's residual moved by 0.13 mV.
+- At slow the single decision's threshold depends on where its input lands. On nominal devices slicer 0's
+  decisions at +1.20 and +0.78 mV read -0.84 and -0.79 mV, those at -1.22 and -2.88 mV read -2.44 and
+  -1.95 mV, and the pair gives -0.69 mV. On seed 8, slicer 1's residual decision landed at 3.97, 4.07 and
+  4.19 mV in three versions of the bench and read 1.12, 1.31 and 1.44 mV. The raw offset and residual at slow
+  are good to about 1.5 mV, and any change of the bench that moves a decision's input moves them by up to that.
 
 Old (commit e160fb4) against new, both outside signoff on the same netlist and seeds, nominal devices and
-mismatch seeds 1 and 8 (extracted slicer, lane's clock path); the new runs here are without noopiter. Each pair
-of figures reads old, new.
+mismatch seeds 1 and 8 (extracted slicer, lane's clock path). Each pair of figures reads old, new.
 
 | corner, run | raw offset, mV (slicer 0 / 1) | trims | residual, mV | resolve | double fires | time points / operating points |
 |---|---|---|---|---|---|---|
-| typ, nominal | 1.40 / 1.87, 1.41 / 1.87 | 17 / 17, 17 / 17 | -1.13 / -0.68, -1.13 / -0.68 | 341.3, 341.3 ps | 0, 0 | 5555 / 11, 4343 / 8 |
-| typ, seed 1 | -2.17 / 0.45, -2.16 / 0.48 | 14 / 16, 14 / 16 | 1.70 / 0.27, 1.70 / 0.27 | | 0, 0 | 3697 / 9, 2888 / 7 |
-| typ, seed 8 | -3.00 / 11.55, -2.85 / 11.31 | 16 / 20, 16 / 20 | -3.25 / 2.47, -3.25 / 2.47 | | 0, 0 | 4391 / 11, 2864 / 7 |
-| slow, nominal | 0.90 / 2.10, 0.06 / 2.20 | 17 / 17, 17 / 17 | -0.83 / -0.25, -0.84 / -0.24 | 495.2, 495.3 ps | 0, 0 | 6277 / 14, 5136 / 11 |
-| slow, seed 1 | -1.64 / -0.92, -1.94 / -0.65 | 14 / 15, 14 / 15 | 1.98 / 0.57, 1.95 / 0.58 | | 0, 0 | 4191 / 11, 2739 / 7 |
-| slow, seed 8 | -4.24 / 8.87, -4.68 / 8.76 | 15 / 19, 15 / 19 | -1.22 / 1.12, -1.25 / 1.31 | | 0, 0 | 4191 / 11, 3061 / 8 |
-| fast, nominal | 1.98 / 2.21, 1.82 / 2.05 | 17 / 17, 17 / 17 | -1.08 / -0.78, -1.07 / -0.77 | 234.2, 235.2 ps | 0, 0 | 5614 / 11, 4379 / 8 |
-| fast, seed 1 | -2.58 / 2.00, -2.76 / 2.10 | 14 / 17, 14 / 17 | 1.70 / -0.91, 1.89 / -0.90 | | 0, 0 | 3739 / 9, 2896 / 7 |
-| fast, seed 8 | -2.24 / 14.82, -2.13 / 14.60 | 16 / 21, 16 / 21 | -2.43 / 1.23, -2.43 / 1.23 | | 0, 0 | 3742 / 9, 2920 / 7 |
+| typ, nominal | 1.40 / 1.87, 1.40 / 1.87 | 17 / 17, 17 / 17 | -1.13 / -0.68, -1.13 / -0.68 | 341.3, 341.3 ps | 0, 0 | 5555 / 11, 4742 / 9 |
+| typ, seed 1 | -2.17 / 0.45, -2.17 / 0.45 | 14 / 16, 14 / 16 | 1.70 / 0.27, 1.70 / 0.27 | | 0, 0 | 3697 / 9, 2884 / 7 |
+| typ, seed 8 | -3.00 / 11.55, -3.00 / 11.55 | 16 / 20, 16 / 20 | -3.25 / 2.47, -3.25 / 2.47 | | 0, 0 | 4391 / 11, 3979 / 10 |
+| slow, nominal | 0.90 / 2.10, 0.90 / 2.10 | 17 / 17, 17 / 17 | -0.83 / -0.25, -0.83 / -0.25 | 495.2, 495.2 ps | 0, 0 | 6277 / 14, 5512 / 12 |
+| slow, seed 1 | -1.64 / -0.92, -1.64 / -0.92 | 14 / 15, 14 / 15 | 1.98 / 0.57, 1.98 / 0.57 | | 0, 0 | 4191 / 11, 3429 / 9 |
+| slow, seed 8 | -4.24 / 8.87, -4.24 / 8.87 | 15 / 19, 15 / 19 | -1.22 / 1.12, -1.22 / 1.12 | | 0, 0 | 4191 / 11, 3811 / 10 |
+| fast, nominal | 1.98 / 2.21, 1.98 / 2.21 | 17 / 17, 17 / 17 | -1.08 / -0.78, -1.08 / -0.78 | 234.2, 234.2 ps | 0, 0 | 5614 / 11, 4795 / 9 |
+| fast, seed 1 | -2.58 / 2.00, -2.58 / 2.00 | 14 / 17, 14 / 17 | 1.70 / -0.91, 1.70 / -0.91 | | 0, 0 | 3739 / 9, 2915 / 7 |
+| fast, seed 8 | -2.24 / 14.82, -2.24 / 14.82 | 16 / 21, 16 / 21 | -2.43 / 1.23, -2.43 / 1.23 | | 0, 0 | 3742 / 9, 3335 / 8 |
 
-- Trims, search codes, double fires and calibration failures are the same in every run, resolve within 0.5 % and
-  the residual within 0.19 mV. The raw offset misses the 0.3 mV we set at slow (0.84 mV on slicer 0 with nominal
-  devices, 0.44 mV on seed 8) because its pair now lies around 0: the single decision lands elsewhere, and at slow
-  its reading depends on where it lands, as above. The worse slicer's raw offset (slicer_offset_nominal) moved
-  from 2.10 to 2.20 mV at slow.
-- Time points fall to 0.65 to 0.82 of the old ones, from the search's 2 or 3 rounds. Run side by side with the
-  machine shared (load 14 on 8 cores), typ seed 1 took 98.0 CPU s against 119.7 s. The bench stays well above a
-  third of its old cost. Each settled decision needs its own operating point, a rest and one unread cycle, about
-  190 time points' worth of a transient's 400 to 490, and neither the search's decisions nor the single decision
-  can share a transient with the decisions before them without moving the figures.
-- With noopiter, typ nominal gave the same figures within 0.002 mV and 0.01 ps. Slow seed 8 gave the same trims
-  and raw offsets within 0.02 mV, and slicer 1's residual 1.44 mV against 1.31 mV without it (1.12 mV old). Its
-  residual decision landed at 3.97, 4.07 and 4.19 mV in the three runs and read 1.12, 1.31 and 1.44 mV: at slow
-  a tenth of a mV more input moves the single decision's reading by more than a tenth, so the residual there
-  cannot be held to 0.3 mV across any change of the bench that moves the input.
+- Every figure is the same to the printed digit: the search settles the same codes, and every transient after
+  it is the old one.
+- The search took 3 rounds on every nominal run and on seed 1, and 4 on seed 8. A run keeps 0.78 to 0.91 of its
+  old time points. Each settled decision needs its own operating point, a rest and one unread cycle, about 190
+  time points' worth of a transient's 400 to 490, and neither the search's decisions nor a single decision can
+  share a transient with the decisions before it without moving the figures. The bench therefore stays well
+  above a third of its old cost.
