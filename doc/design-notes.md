@@ -1049,3 +1049,7 @@ mismatch seeds 1 and 8 (extracted slicer, lane's clock path). Each pair of figur
   time points' worth of a transient's 400 to 490, and neither the search's decisions nor a single decision can
   share a transient with the decisions before it without moving the figures. The bench therefore stays well
   above a third of its old cost.
+- Side by side with the machine shared, typ seed 1 took 82.2 CPU s against 96.5 s, and slow seed 8 (4 rounds and
+  two decisions for the double-fire count) 109.1 against 111.1 s. `signoff sim signoff/huixt_slicer.toml slicer
+  --corner slow` (Magic's netlist, --alone) gives the figures of the .ci/run of commit 1266f73 to the printed
+  digit (resolve 527.0 ps, 3 search rounds, 40.7 CPU s against 59.1 s there).
