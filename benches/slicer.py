@@ -33,6 +33,8 @@ RESOLVE_MV = 20.0
 RESOLVE_TOL_MV = 1.5    # the resolve inputs may miss +-20 mV from the threshold by this much
 RAW_PAIR_MV = 16.0      # the raw pair lies this far either side of the guessed threshold
 STEP_GUESS = 3.0e-3     # trim step used only to centre the raw pair
+SEARCH_LEAN = 2         # the search's second round lies this many codes from its first, towards the step
+CROSSING_MV = 20.0      # imbalance at which two CAL-mode decisions are read to aim the search
 READ_MV = 60.0          # imbalance at which a pair is read, still linear in the input
 TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
@@ -45,6 +47,7 @@ TRIP_TRIES = 3
 SWEEP_TRIES = 4
 SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies this close to it
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
+AIMED_ROUNDS = 4        # search rounds aimed at the expected step before bisecting
 BASE_CYCLES = 8
 
 CELLS = ["rx_slicer", "rx_vref", "rx_term", "io_pad", "clk_rx", "clk_split"]
@@ -252,6 +255,38 @@ def search_update(lo: int, hi: int, code: int, decision: int) -> tuple[int, int]
     if not lo < code < hi:
         raise BenchError(f"search: code {code} outside the bracket {lo}, {hi}")
     return (lo, code) if decision else (code, hi)
+
+
+def aimed_code(lo: int, hi: int, estimate: float) -> int | None:
+    """The next trim code to settle for one slicer (bracket as search_code) when its threshold is
+    expected to cross zero at the code estimate: of the two codes beside that crossing, the one
+    not settled yet and nearer to it, kept inside the bracket; None once lo and hi are neighbours."""
+    if search_code(lo, hi) is None:
+        return None
+    if not np.isfinite(estimate):
+        raise BenchError(f"search: expected step {estimate!r} is not finite")
+    one = int(np.floor(estimate)) + 1
+    if one >= hi:
+        code = hi - 1
+    elif one - 1 <= lo:
+        code = lo + 1
+    else:
+        code = one if one - estimate < estimate - (one - 1) else one - 1
+    return min(max(code, lo + 1), hi - 1)
+
+
+def crossing_code(codes, traces) -> float:
+    """The trim code at which the CAL-mode imbalance (OP - ON, falling as the code rises, since a
+    higher code lowers the threshold) crosses zero: the line through two settled decisions'
+    imbalances at two codes, read when they first stand CROSSING_MV apart."""
+    if len(codes) != 2 or len(traces) != 2 or codes[0] == codes[1]:
+        raise BenchError(f"search: two decisions at two codes needed, not {list(codes)}")
+    try:
+        idx = bm.separation_index(traces[0], traces[1], CROSSING_MV * 1e-3)
+        return bm.zero_of_line(codes[0], float(traces[0][idx]), codes[1], float(traces[1][idx]),
+                               slope_sign=-1)
+    except bm.MeasureError as e:
+        raise BenchError(f"search: {e}") from e
 
 
 def search_table(hi: int) -> list[int]:
@@ -513,29 +548,52 @@ class Bench:
                     raise BenchError(str(e)) from e
 
     def search(self) -> dict:
-        """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, bisected
-        to the lowest code that decides 1. A trim change kicks VREF through the trim units'
-        gates for several ns, where the logic waits 12 core clocks, so every decision here is
-        taken one cycle after an operating point at its code."""
+        """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, to the
+        lowest code that decides 1. A trim change kicks VREF through the trim units' gates for
+        several ns, where the logic waits 12 core clocks, so every decision here is taken one
+        cycle after an operating point at its code. The first round takes the bisection's first
+        code and the second one SEARCH_LEAN codes towards the step; later rounds settle the codes
+        beside the crossing that the last two rounds' imbalances give. Bisection takes over after
+        AIMED_ROUNDS, or for a slicer whose last two rounds never stand CROSSING_MV apart."""
         vin = vref_estimate(self.vdd, VREF_CAL) / 0.5
         lo, hi = [-1, -1], [32, 32]
+        seen = [[], []]
+        estimate = [None, None]
         settled = [{}, {}]
         first = None
-        for round_ in range(SEARCH_ROUNDS + 1):
-            todo = [search_code(lo[k], hi[k]) for k in (0, 1)]
+        last = AIMED_ROUNDS + SEARCH_ROUNDS
+        for round_ in range(last + 1):
+            todo = [search_code(lo[k], hi[k]) if estimate[k] is None or round_ >= AIMED_ROUNDS
+                    else aimed_code(lo[k], hi[k], estimate[k]) for k in (0, 1)]
             if todo == [None, None]:
                 break
-            if round_ == SEARCH_ROUNDS:
-                raise BenchError(f"search: no step from 0 to 1 in {SEARCH_ROUNDS} rounds: {settled}")
+            if round_ == last:
+                raise BenchError(f"search: no step from 0 to 1 in {last} rounds: {settled}")
             codes = tuple(todo[k] if todo[k] is not None else min(hi[k], 31) for k in (0, 1))
             w = self.transient(f"search{round_}", 1, VREF_CAL, codes, [vin], False, 3 * T)
-            for k in (0, 1):
+            t = w["time"]
+            for k, ck in ((0, "ck"), (1, "ckb")):
                 if todo[k] is None:
                     continue
                 read = decide_times(k, [1])[0] + T - READ_BEFORE
-                d = read_decisions(w["time"], w[f"q{k}"], [read], self.vdd, f"slicer {k} Q")[0]
+                d = read_decisions(t, w[f"q{k}"], [read], self.vdd, f"slicer {k} Q")[0]
                 settled[k][codes[k]] = d
                 lo[k], hi[k] = search_update(lo[k], hi[k], codes[k], d)
+                edge = decision_edges(t, w[ck], decide_times(k, [1]), self.vdd)[0]
+                try:
+                    trace = bm.decision_trace(t, w[f"op{k}"] - w[f"on{k}"], edge, TRACE_SPAN,
+                                              TRACE_STEP)
+                except bm.MeasureError as e:
+                    raise BenchError(f"search: {e}") from e
+                seen[k].append((codes[k], trace))
+                if len(seen[k]) == 1:
+                    estimate[k] = codes[k] + (SEARCH_LEAN if d == 0 else -SEARCH_LEAN)
+                    continue
+                (c0, trace0), (c1, trace1) = seen[k][-2:]
+                try:
+                    estimate[k] = crossing_code([c0, c1], [trace0, trace1])
+                except BenchError:
+                    estimate[k] = None
             first = first or w
         t = first["time"]
         edges = decision_edges(t, first["ck"], decide_times(0, [1, 2]), self.vdd)
@@ -543,7 +601,7 @@ class Bench:
         din = float(np.mean(bm.value_at(t, first["din"], np.asarray(edges) - X_BEFORE)))
         self.settled = settled
         return {"decisions": [search_table(hi[0]), search_table(hi[1])], "vref": vref,
-                "gain": din / vin}
+                "gain": din / vin, "rounds": round_}
 
     def calibrate(self, table: list[list[int]]) -> dict:
         return calibration_logic(table, self.folder / "calibration")
@@ -730,6 +788,7 @@ class Bench:
         fig["cal_failed"] = float(cal["failed"])
         fig.update(trip_figures(self.trip))
         fig["vref_cal_v"] = search["vref"]
+        fig["search_rounds"] = float(search["rounds"])
         return fig
 
 

@@ -469,3 +469,81 @@ def test_clock_points_edges_are_150_ps_from_10_to_90_percent():
     assert sl.bm.crossings(t, v, 0.5 * VDD, -1)[0] == pytest.approx(0.5 * T, abs=0.5e-12)
     inverted = np.array(sl.clock_points(VDD, 2, invert=True))
     assert inverted[0, 1] == 0.0 and np.interp(0.5 * T + 0.2e-9, inverted[:, 0], inverted[:, 1]) == VDD
+
+
+# AIMED SEARCH
+
+def run_aimed_search(step, estimate_error):
+    """The bench's search on a slicer whose lowest 1 is at step, each round's estimate off by
+    estimate_error codes."""
+    lo, hi, asked = -1, 32, []
+    estimate = step - 0.5 + estimate_error
+    for round_ in range(sl.AIMED_ROUNDS + sl.SEARCH_ROUNDS):
+        pick = sl.aimed_code if round_ < sl.AIMED_ROUNDS else lambda a, b, e: sl.search_code(a, b)
+        code = pick(lo, hi, estimate)
+        if code is None:
+            break
+        asked.append(code)
+        lo, hi = sl.search_update(lo, hi, code, int(code >= step))
+    return hi, asked
+
+
+@pytest.mark.parametrize("step", [0, 1, 13, 16, 17, 31, 32])
+def test_aimed_search_takes_two_rounds_on_a_good_estimate(step):
+    hi, asked = run_aimed_search(step, 0.0)
+    assert hi == step
+    assert len(asked) == (1 if step in (0, 32) else 2)
+
+
+@pytest.mark.parametrize("error", [-9.0, -2.2, 2.2, 9.0, 40.0])
+def test_aimed_search_finds_the_step_on_a_poor_estimate(error):
+    for step in (0, 5, 16, 20, 32):
+        hi, asked = run_aimed_search(step, error)
+        assert hi == step
+        assert len(asked) <= sl.AIMED_ROUNDS + sl.SEARCH_ROUNDS
+
+
+def test_aimed_code_known_answers_in_both_directions():
+    assert sl.aimed_code(-1, 32, 16.3) == 16       # 16 nearer than 17
+    assert sl.aimed_code(-1, 32, 16.8) == 17
+    assert sl.aimed_code(16, 32, 16.3) == 17       # 16 settled at 0: its neighbour above
+    assert sl.aimed_code(-1, 17, 16.8) == 16       # 17 settled at 1: its neighbour below
+    assert sl.aimed_code(-1, 10, 20.5) == 9        # estimate beyond the bracket: its edge
+    assert sl.aimed_code(20, 32, 3.5) == 21
+    assert sl.aimed_code(16, 17, 16.5) is None
+
+
+def test_aimed_code_refuses_a_garbled_estimate_or_bracket():
+    with pytest.raises(sl.BenchError):
+        sl.aimed_code(-1, 32, float("nan"))
+    with pytest.raises(sl.BenchError):
+        sl.aimed_code(7, 3, 5.0)
+
+
+def cal_traces(step, codes, flip=1):
+    """CAL-mode imbalances growing from a clock bump common to both, then regenerating from
+    -0.8 mV a code above the step."""
+    k = np.arange(501)
+    bump = 0.03 * np.exp(-((k - 20) / 8.0) ** 2)
+    return [bump - flip * 0.8e-3 * (c - step) * np.exp(k / 40.0) for c in codes]
+
+
+@pytest.mark.parametrize("step", [13.4, 16.0, 20.7])
+def test_crossing_code_known_answer_in_both_orders(step):
+    assert sl.crossing_code([15, 17], cal_traces(step, [15, 17])) == pytest.approx(step, abs=1e-6)
+    assert sl.crossing_code([17, 15], cal_traces(step, [17, 15])) == pytest.approx(step, abs=1e-6)
+
+
+def test_crossing_code_catches_a_swapped_sign():
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15, 17], cal_traces(16.3, [15, 17], flip=-1))
+
+
+def test_crossing_code_refuses_one_code_or_traces_never_apart():
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15, 15], cal_traces(16.0, [15, 15]))
+    flat = [np.zeros(501), np.full(501, 1e-3)]
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15, 17], flat)
+    with pytest.raises(sl.BenchError):
+        sl.crossing_code([15], cal_traces(16.0, [15]))
