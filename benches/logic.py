@@ -32,6 +32,7 @@ TESTS = {
                "reset_rx_during_scan"],
     "strong_coupling": ["strong_coupling"],
     "cancel_widens": ["cancel_widens"],
+    "cancel_widens_early": ["cancel_widens_early"],
     "prbs_stuck_in_check": ["prbs_stuck_in_check"],
     "prbs_stuck_from_start": ["prbs_stuck_from_start"],
     "narrow_eye_beside_zeros": ["narrow_eye_beside_zeros"],
@@ -47,6 +48,9 @@ LISTED_MISSES = {
     "strong_coupling": "no code widens this channel's eye by a phase step (model width 0.842 UI "
                        "at code 0 and at its best code), so no code gains a step of margin at "
                        "phase 0 and the scan's codes tie",
+    "cancel_widens": "the codes widen the left side of this condition's eye, while its right side "
+                     "sets the margin at phase 0 for every code (21.2 model steps at code 0 and at "
+                     "the chosen code), so the margin ranking finds no code a step better",
 }
 
 
@@ -63,7 +67,8 @@ def run_dir():
 
 # Cost of each test in whole bring-ups (about 37 s each in the sign-off run of commit 602b686),
 # for sharing the tests among the workers.
-COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0, "timeout_step4": 1.0,
+COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0,
+        "cancel_widens_early": 2.0, "timeout_step4": 1.0,
         "timeout_step5": 1.0, "timeout_step6": 1.0, "prbs_stuck_in_check": 1.0,
         "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
         **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}

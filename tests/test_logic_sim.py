@@ -62,7 +62,7 @@ def test_listed_misses_are_bench_cases_with_reasons():
     cases = {case for names in logic_bench.TESTS.values() for case in names}
     assert logic_bench.LISTED_MISSES and set(logic_bench.LISTED_MISSES) <= cases
     assert all(len(reason) > 20 for reason in logic_bench.LISTED_MISSES.values())
-    assert "cancel_widens" not in logic_bench.LISTED_MISSES
+    assert "cancel_widens_early" not in logic_bench.LISTED_MISSES
 
 
 def test_trainings_lock_at_every_align_offset_once():

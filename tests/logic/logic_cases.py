@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 STRONG_CHANNEL = CASES / "channel_strong_fext.toml"
 CANCEL_CHANNEL = CASES / "channel_cancel.toml"
 CANCEL_PARAMS = CASES / "params_cancel.json"
+CANCEL_EARLY_PARAMS = CASES / "params_cancel_early.json"
 
 BRING_UP_CLOCKS = 120_000     # ample for a whole sequence at the bench's scan settings
 SHORT_CLOCKS = 6_000          # steps 1 and 2 with room for every sideband retry
@@ -226,6 +227,7 @@ BRING_UP_ALIGNS = (0, 2, 3, 5, 7, 8, 10, 11, 13, 14)
 RESET_START_OFFSET = 3
 RESET_ALIGNS = (6, 9, 12, 15)
 SCAN_ALIGNS = {"strong_coupling": (1, 0), "cancel_widens": (4, 0)}   # ALIGN, pairing
+REPEAT_ALIGNS = {"cancel_widens_early": (4, 1)}     # at an ALIGN that another training covers
 
 
 def lane_offset(align, pairing):
@@ -407,7 +409,7 @@ async def scan_against_model(dut, name, params_file, channel, seed):
     """The scan ranks by the margin at phase 0 and resolves whole phase steps, so its code must
     come within a step of the model's best margin and gain a step over code 0."""
     record = Record(name)
-    align, pairing = SCAN_ALIGNS[name]
+    align, pairing = {**SCAN_ALIGNS, **REPEAT_ALIGNS}[name]
     bench, link, _ = await start_case(dut, record, params_file, seed,
                                       offset=lane_offset(align, pairing), pairing=pairing,
                                       channel=str(channel), settings=MODEL_SCAN)
@@ -441,8 +443,16 @@ async def strong_coupling(dut):
 @cocotb.test()
 async def cancel_widens(dut):
     """A test transmitter and channel on which the model's best code widens the eye by more
-    than a phase step."""
+    than a phase step, on its left side (a listed miss: the right side sets the margin at phase
+    0 for every code)."""
     await scan_against_model(dut, "cancel_widens", CANCEL_PARAMS, CANCEL_CHANNEL, 73)
+
+
+@cocotb.test()
+async def cancel_widens_early(dut):
+    """The same transmitter and channel sampled 6 phase steps earlier, so that the side the code
+    widens sets the margin at phase 0."""
+    await scan_against_model(dut, "cancel_widens_early", CANCEL_EARLY_PARAMS, CANCEL_CHANNEL, 74)
 
 
 # ---- ZERO RUNS IN THE PRBS CHECK ----
