@@ -133,9 +133,12 @@ def main(argv=None):
     for name in reset["unknown"]:
         print(f"# unknown after reset: {name}, held {reset['held'][name]}, "
               f"released {reset['released'][name]}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    simulators = children.ru_utime + children.ru_stime
     print(f"# {len(args.tests or TESTS)} tests in {time.time() - start:.0f} s, "
-          f"{cpu.ru_utime + cpu.ru_stime:.0f} CPU s in the simulators")
+          f"{simulators:.0f} CPU s in the simulators")
+    print(f"cpu_s = {simulators + own.ru_utime + own.ru_stime:.1f}")
     print(f"failures = {summary['failures']}")
     print(f"cases = {summary['cases']}")
     print(f"unknown_outputs = {len(reset['unknown'])}")

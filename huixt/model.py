@@ -9,7 +9,7 @@ from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
+from numpy.lib.stride_tricks import as_strided, sliding_window_view
 
 from channel import fit as channel_fit
 from channel import rlgc
@@ -201,14 +201,22 @@ def taper(f: np.ndarray) -> np.ndarray:
     return np.where(f >= hi, 0.0, w)
 
 
+_SAMPLE_INDEX: dict[int, np.ndarray] = {}
+
+
 @dataclass
 class Waveform:
     """Samples on tau = (n - N_LEAD) * DT, tau from the source edge's start."""
     v: np.ndarray
 
     def at(self, tau) -> np.ndarray:
+        # The sample index is kept as floats, since interp would convert a fresh integer
+        # range of the whole record on every call.
+        size = self.v.size
+        if size not in _SAMPLE_INDEX:
+            _SAMPLE_INDEX[size] = np.arange(size, dtype=float)
         x = np.asarray(tau) / DT + N_LEAD
-        return np.interp(x, np.arange(self.v.size), self.v)
+        return np.interp(x, _SAMPLE_INDEX[size], self.v)
 
 
 # STATE SPACE OF ONE UI
@@ -231,9 +239,16 @@ def pushed(previous: np.ndarray, current: np.ndarray, sgn: int) -> np.ndarray:
 def _shifted(f: np.ndarray, shift: np.ndarray, bins: int) -> np.ndarray:
     """g[p, i] = f[p, i - shift[p]] for i < bins, zero outside f; shift >= 0 per row."""
     rows, size = f.shape
-    padded = np.concatenate([np.zeros((rows, bins)), f, np.zeros((rows, bins))], axis=1)
+    # Zeros only as wide as the shifts need on either side: this copy is most of the
+    # statistical eye's time.
+    left = int(np.clip(shift.max(), 0, bins))
+    right = max(0, bins - size + int(np.clip(-shift.min(), 0, size)))
+    padded = np.empty((rows, left + size + right))
+    padded[:, :left] = 0.0
+    padded[:, left:left + size] = f
+    padded[:, left + size:] = 0.0
     windows = sliding_window_view(padded, bins, axis=1)
-    return windows[np.arange(rows), np.clip(bins - shift, 0, size + bins)]
+    return windows[np.arange(rows), np.clip(bins - shift, 0, size + bins) - bins + left]
 
 
 def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
@@ -286,7 +301,12 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
             for shift, members in groups.values():
                 if np.all(shift >= new_bins):
                     continue
-                src = f[members[0]] if len(members) == 1 else f[members].sum(axis=0)
+                src = f[members[0]]
+                if len(members) > 1:
+                    # Added in turn, as a sum over the first axis adds them, without the copy
+                    src = src + f[members[1]]
+                    for sp in members[2:]:
+                        src += f[sp]
                 acc += _shifted(src, shift, new_bins)
             acc *= prob[m + 1][s]
             limit = cap - rem[m + 1][s] - lo[m + 1][s]
@@ -855,6 +875,19 @@ class Link:
 
 # DECISIONS FOR THE LOGIC BENCH
 
+_PRBS_AGGRESSORS: list = []
+
+
+def prbs_aggressor_states() -> np.ndarray:
+    """2 l + r of the two PRBS aggressors over their common period (511 x 2047 bits)."""
+    if not _PRBS_AGGRESSORS:
+        left = np.array(prbs.prbs9(511, prbs.SEED_AGGR_L))
+        right = np.array(prbs.prbs11(2047, prbs.SEED_AGGR_R))
+        position = np.arange(left.size * right.size)
+        _PRBS_AGGRESSORS.append(2 * left[position % left.size] + right[position % right.size])
+    return _PRBS_AGGRESSORS[0]
+
+
 class DecisionLane:
     """Per-word slicer decisions, stateful, seeded."""
 
@@ -872,35 +905,67 @@ class DecisionLane:
         self.stuck = [None, None]
         self.vref_cal_code = VREF_CAL_CODE
         self.history = link.post + 1
-        self.victim = np.zeros(self.history, np.int64)
-        self.left = np.zeros(self.history, np.int64)
-        self.right = np.zeros(self.history, np.int64)
+        self.span = link.post + link.pre + 1
+        self.states = np.zeros(self.history, np.int64)     # 4 v + 2 l + r of the last bits
         self.last_decision = 0
         self.sent = 0
         if aggressors == "prbs":
-            self._streams = [np.array(prbs.prbs9(511, prbs.SEED_AGGR_L)),
-                             np.array(prbs.prbs11(2047, prbs.SEED_AGGR_R))]
+            self._aggressor_states = prbs_aggressor_states()
         elif aggressors == "random":
-            self._streams = [self.rng.integers(0, 2, 1 << 16), self.rng.integers(0, 2, 1 << 16)]
+            left, right = self.rng.integers(0, 2, 1 << 16), self.rng.integers(0, 2, 1 << 16)
+            self._aggressor_states = 2 * left + right
         else:
-            self._streams = [np.zeros(1, np.int64), np.zeros(1, np.int64)]
+            self._aggressor_states = np.zeros(1, np.int64)
         self._tables = link.decision_tables
+        self._layouts = {}
+        self._shifts = {}
+        self._kick = np.asarray(p["vref_kick"], float)
         self._mid = 0.5 * (link.level_high + link.level_low)
 
     def _table(self, sgn, mag, phase):
+        """Contributions as real parts and their slopes as imaginary parts, flat over
+        (cursor, slicer, state pair), so that one gather fetches both."""
         key = (sgn, mag, phase)
         if key not in self._tables:
             link = self.link
             m = np.arange(-link.post, link.pre + 1)
             when = link.params["timing"]["sample"] + phase * link.ui / PHASE_STEPS
             tau = link.d50 + when[:, None] - m[None, :] * link.ui
-            value = link.contributions(tau, sgn, mag, quiet=False).reshape(2, m.size, 64)
+            table = np.empty((m.size, 2, 64), complex)
+            value = link.contributions(tau, sgn, mag, quiet=False)
             slope = link.contributions(tau, sgn, mag, quiet=False, derivative=True)
-            self._tables[key] = (value, slope.reshape(2, m.size, 64))
+            table.real = value.reshape(2, m.size, 64).transpose(1, 0, 2)
+            table.imag = slope.reshape(2, m.size, 64).transpose(1, 0, 2)
+            table = table.ravel()
+            self._tables[key] = table
         return self._tables[key]
 
-    def _aggressor_bits(self, start, n):
-        return [s[(start + np.arange(n)) % s.size] for s in self._streams]
+    def _own(self, trims, vref_code):
+        """Each slicer's threshold above VREF: its offset and its trim's shift."""
+        key = (int(trims[0]), int(trims[1]), vref_code)
+        if key not in self._shifts:
+            vref = self.link.params["vref"]["volts"][vref_code]
+            self._shifts[key] = [self.trim_shift(k, key[k], vref) for k in (0, 1)]
+        shifts = self._shifts[key]
+        return np.array([self.offsets[0] + shifts[0], self.offsets[1] + shifts[1]])
+
+    def _layout(self, n):
+        """Slicer of each of n bits from the current one, their flat table offsets by
+        (cursor, bit), and the VREF kick each sees from the other slicer."""
+        key = (n, self.slicer)
+        if key not in self._layouts:
+            slicer = (self.slicer + np.arange(n)) % 2
+            offsets = (np.arange(self.span)[:, None] * 2 + slicer[None, :]) * 64
+            kick = self._kick[1 - slicer]
+            self._layouts[key] = (slicer, offsets, kick, -kick)
+        return self._layouts[key]
+
+    def _aggressors(self, n):
+        states = self._aggressor_states
+        start = self.sent % states.size
+        if start + n <= states.size:
+            return states[start:start + n]
+        return states.take(np.arange(start, start + n), mode="wrap")
 
     def trim_shift(self, k: int, trim: int, vref: float) -> float:
         s = self.link.params["slicer"][k]
@@ -915,11 +980,17 @@ class DecisionLane:
         """Decisions of the victim bits given (line order, continuing the stream); bit i
         goes to slicer (first_slicer + i) % 2 of the stream. The bits after the last one
         given are taken from following, or as the last bit repeated."""
+        return self.decide_array(bits, sgn, mag, phase, vref_code, trims, cal,
+                                 following).astype(int).tolist()
+
+    def decide_array(self, bits, sgn: int, mag: int, phase: int, vref_code: int, trims, cal,
+                     following=None) -> np.ndarray:
+        """As decide, as a boolean array."""
         link = self.link
         link._check_code(sgn, mag)
         bits = np.asarray(bits, np.int64)
         n = bits.size
-        if bits.ndim != 1 or n == 0 or not np.all((bits == 0) | (bits == 1)):
+        if bits.ndim != 1 or n == 0 or np.count_nonzero(bits >> 1):
             raise ModelError("bits must be a non-empty list of 0 and 1")
         if not isinstance(phase, (int, np.integer)) or not -32 <= phase <= 32:
             raise ModelError(f"phase must be -32..32, not {phase!r}")
@@ -930,37 +1001,36 @@ class DecisionLane:
         if len(cal) != 2:
             raise ModelError("cal must hold two flags")
         ahead = link.pre
+        victim = np.empty(n + ahead, np.int64)
+        victim[:n] = bits
         nxt = np.asarray(following if following is not None else [], np.int64)[:ahead]
-        nxt = np.concatenate([nxt, np.full(ahead - nxt.size, bits[-1])])
-        left, right = self._aggressor_bits(self.sent, n + ahead)
+        victim[n:n + nxt.size] = nxt
+        victim[n + nxt.size:] = bits[-1]
 
-        v = np.concatenate([self.victim, bits, nxt])
-        l = np.concatenate([self.left, left])
-        r = np.concatenate([self.right, right])
-        state = 4 * v + 2 * l + r
-        value, slope = self._table(sgn, mag, int(phase))
-        m = np.arange(-link.post, link.pre + 1)
-        k = self.history + np.arange(n)[:, None] + m[None, :]
-        pair = state[k - 1] * 8 + state[k]
-        slicer = (self.slicer + np.arange(n)) % 2
-        flat = (slicer[:, None] * m.size + np.arange(m.size)[None, :]) * 64 + pair
-        y = link.level_low + value.ravel().take(flat).sum(axis=1)
-        dy = slope.ravel().take(flat).sum(axis=1)
+        # Each bit's cursors are a window on the pairs of successive states, so the table
+        # lookups of all bits are one gather. It runs cursor by cursor, so that each row of
+        # the table is fetched once, and is summed bit by bit as before.
+        state = np.concatenate([self.states, 4 * victim + self._aggressors(n + ahead)])
+        pairs = state[:-1] * 8 + state[1:]
+        slicer, offsets, kick, unkick = self._layout(n)
+        flat = as_strided(pairs, (self.span, n), (pairs.strides[0],) * 2) + offsets
+        both = self._table(sgn, mag, int(phase)).take(flat).T.copy()
+        y = link.level_low + both.real.sum(axis=1)
+        dy = both.imag.sum(axis=1)
 
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
         jitter = self.rng.normal(0.0, p["rj_rms"], n)
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
-        own = np.array([self.offsets[k] + self.trim_shift(k, int(trims[k]), vref) for k in (0, 1)])
-        threshold = own[slicer] + noise
+        threshold = self._own(trims, vref_code)[slicer] + noise
         signal = y + jitter * dy
-        kick = np.asarray(p["vref_kick"])[1 - slicer]
         reference = vref + ripple
         after_one = signal > reference + kick + threshold
-        after_zero = signal > reference + -kick + threshold
-        calibrating = np.asarray([bool(c) for c in cal])[slicer]
-        after_one[calibrating] = after_zero[calibrating] = threshold[calibrating] < 0.0
+        after_zero = signal > reference + unkick + threshold
+        if cal[0] or cal[1]:
+            calibrating = np.asarray([bool(c) for c in cal])[slicer]
+            after_one[calibrating] = after_zero[calibrating] = threshold[calibrating] < 0.0
         for k in (0, 1):
             if self.stuck[k] is not None:
                 after_one[slicer == k] = after_zero[slicer == k] = bool(self.stuck[k])
@@ -971,15 +1041,12 @@ class DecisionLane:
         for i in np.nonzero(after_one != after_zero)[0]:
             before = q[i - 1] if i else self.last_decision
             q[i] = after_one[i] if before else after_zero[i]
-        out = q.astype(int).tolist()
-        self.last_decision = out[-1]
+        self.last_decision = int(q[-1])
 
-        self.victim = np.concatenate([self.victim, bits])[-self.history:]
-        self.left = np.concatenate([self.left, left[:n]])[-self.history:]
-        self.right = np.concatenate([self.right, right[:n]])[-self.history:]
+        self.states = state[n:n + self.history]
         self.sent += n
         self.slicer = (self.slicer + n) % 2
-        return out
+        return q
 
 
 # FIGURES

@@ -57,6 +57,8 @@ module huixt_logic_top;
   reg [31:0] rx_pwdata = 32'd0;
 
   reg [15:0] lane_pair = 16'd0;     // decided bits for the next two din words, bit 0 first
+  reg lane_batched = 1'b0;          // din from lane_quad rather than lane_pair
+  reg [64:0] lane_quad = 65'd0;     // {mark, pairs of four ticks}, first pair in the low bits
   reg sb_tx_dead = 1'b0;            // hold the TX-to-RX wire idle
   reg sb_rx_dead = 1'b0;            // hold the RX-to-TX wire idle
   reg [3:0] sb_tx_corrupt = 4'd0;   // TX-to-RX frames still to corrupt
@@ -166,9 +168,25 @@ module huixt_logic_top;
   end
 
   // ---- LANE: RX SIDE ----
+  // A new quad is marked by its top bit changing. Its first pair goes to din at once and the
+  // other three follow at the next ticks; after the fourth the last pair is held.
+  reg quad_mark = 1'b0;
+  reg [47:0] quad_rest = 48'd0;
+  wire quad_new = lane_quad[64] != quad_mark;
+  wire [15:0] quad_pair = quad_new ? lane_quad[15:0] : quad_rest[15:0];
+  wire [15:0] din_pair = lane_batched ? quad_pair : lane_pair;
+
+  always @(posedge lane_clk)
+    if (quad_new) begin
+      quad_rest <= lane_quad[63:16];
+      quad_mark <= lane_quad[64];
+    end else begin
+      quad_rest <= {quad_rest[47:32], quad_rest[47:16]};
+    end
+
   reg din_high = 1'b1;              // the first wclk falling edge comes before the first lane tick
   always @(negedge wclk) begin
-    din <= din_high ? lane_pair[15:8] : lane_pair[7:0];
+    din <= din_high ? din_pair[15:8] : din_pair[7:0];
     din_high <= ~din_high;
   end
 
@@ -183,5 +201,32 @@ module huixt_logic_top;
   wire [91:0] lane_in = {payload_sent, rx_seen_valid, rx_seen_word,
                          cal1, cal0, trim1, trim0, vref_code,
                          tx_codes, tx_words};
+
+  // ---- LANE: TICKS KEPT FOR PYTHON ----
+  // Each tick is kept as {tick count, tx_rst_n, rx_rst_n, lane_in}. lane_seen takes the tick at
+  // the rising edge of lane_clk and lane_past the one before at the falling edge, so at a tick
+  // lane_past holds the three ticks before it, settled, and lane_now the tick itself.
+  // The counts start as if tick 255 came before the first one.
+  reg [7:0] lane_count = 8'd0;
+  reg [101:0] lane_seen = {8'hff, 94'd0};
+  reg [305:0] lane_past = {3{8'hff, 94'd0}};   // newest in the low bits
+
+  always @(posedge lane_clk) begin
+    lane_count <= lane_count + 8'd1;
+    lane_seen <= {lane_count, tx_rst_n, rx_rst_n, lane_in};
+  end
+
+  always @(negedge lane_clk)
+    lane_past <= {lane_past[203:0], lane_seen};
+
+  wire [93:0] lane_now = {tx_rst_n, rx_rst_n, lane_in};
+  wire [501:0] lane_ticks = {lane_past, lane_seen, lane_now};
+
+  // One lane_batch edge every fourth tick, counted from the last new quad.
+  reg [1:0] batch_count = 2'd0;
+  always @(negedge lane_clk)
+    batch_count <= quad_new ? 2'd1 : batch_count + 2'd1;
+
+  wire lane_batch = lane_clk & (batch_count == 2'd0);
 
 endmodule
