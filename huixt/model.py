@@ -211,12 +211,17 @@ class Waveform:
 
     def at(self, tau) -> np.ndarray:
         # The sample index is kept as floats, since interp would convert a fresh integer
-        # range of the whole record on every call.
+        # range of the whole record on every call. The instants go in ascending order, so
+        # that interp's search starts next to the last one rather than across the record.
         size = self.v.size
         if size not in _SAMPLE_INDEX:
             _SAMPLE_INDEX[size] = np.arange(size, dtype=float)
-        x = np.asarray(tau) / DT + N_LEAD
-        return np.interp(x, _SAMPLE_INDEX[size], self.v)
+        x = np.asarray(tau, float) / DT + N_LEAD
+        flat = x.ravel()
+        order = np.argsort(flat, kind="stable")
+        out = np.empty_like(flat)
+        out[order] = np.interp(flat[order], _SAMPLE_INDEX[size], self.v)
+        return out.reshape(x.shape)
 
 
 # STATE SPACE OF ONE UI
