@@ -244,8 +244,8 @@ def pushed(previous: np.ndarray, current: np.ndarray, sgn: int) -> np.ndarray:
 def _shifted(f: np.ndarray, shift: np.ndarray, bins: int) -> np.ndarray:
     """g[p, i] = f[p, i - shift[p]] for i < bins, zero outside f; shift >= 0 per row."""
     rows, size = f.shape
-    # Zeros only as wide as the shifts need on either side: this copy is most of the
-    # statistical eye's time.
+    # The zeros on either side are only as wide as the shifts need, since this copy takes
+    # most of the statistical eye's time.
     left = int(np.clip(shift.max(), 0, bins))
     right = max(0, bins - size + int(np.clip(-shift.min(), 0, size)))
     padded = np.empty((rows, left + size + right))
@@ -308,7 +308,8 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
                     continue
                 src = f[members[0]]
                 if len(members) > 1:
-                    # Added in turn, as a sum over the first axis adds them, without the copy
+                    # Members added one after another, as a sum over the first axis adds
+                    # them, without copying them out first
                     src = src + f[members[1]]
                     for sp in members[2:]:
                         src += f[sp]

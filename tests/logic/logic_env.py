@@ -52,11 +52,15 @@ def decode_windows(vref_win, phase_win, wins):
 
 # ---- MODEL LINKS ----
 _links = {}
+# Parameters that only the decisions read, not the link's responses or tables
+DECISION_ONLY = ("slicer.", "vref.", "vref_ripple_pp")
 
 
 def link_for(params_path, channel=None, change=None):
     """A model Link for a parameter file, optionally with some parameters changed; kept for
-    later cases, since building one fits the channel."""
+    later cases, since building one fits the channel. A change to parameters that only the
+    decisions read gives a copy of the unchanged link with the changed parameters, rather
+    than a second fit of the same channel."""
     key = (str(params_path), str(channel), json.dumps(change, sort_keys=True))
     if key not in _links:
         params = model.load_params(params_path)
@@ -71,7 +75,13 @@ def link_for(params_path, channel=None, change=None):
                     node[int(last)] = value
                 else:
                     node[last] = value
-        _links[key] = (model.Link(params, channel) if channel else model.Link(params), params)
+        if change and all(path.startswith(DECISION_ONLY) for path in change):
+            model.check_ranges(params)
+            link = copy.copy(link_for(params_path, channel)[0])
+            link.params = params
+        else:
+            link = model.Link(params, channel) if channel else model.Link(params)
+        _links[key] = (link, params)
     return _links[key]
 
 
