@@ -958,3 +958,53 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Logic bench cost (tests/logic/, benches/logic.py, huixt/model.py)
+
+- The lane woke on every core clock, 43,000 times a bring-up, each time a cocotb trigger, a read of lane_in and a
+  write of lane_pair, and called the model on one tick in four. It now wakes only on the ticks that call the model.
+  The bench top keeps the three ticks before each of them (lane_ticks, each with an 8-bit tick count) and sends the
+  four pairs of a call (lane_quad) on by itself, one a tick. What the cases read between wakes (payload words,
+  calibration ends, unknown ticks) first takes the ticks the top holds. The model is called with the same bits, codes
+  and RX settings on the same ticks as before, so the decisions are the same.
+- The decisions gathered each bit's 199 cursors bit by bit from two tables of 204 kB, so every call fetched both
+  tables 64 times, from memory once the simulator had run in between. They now come from one table of contribution
+  and slope, gathered cursor by cursor and summed bit by bit in the same order, so every sum is unchanged. With an
+  8 MB array swept between calls, a call of 64 bits took 0.64 to 1.07 ms against 1.26 to 1.53 ms (repeated runs,
+  machine shared). A table is built in 12.5 ms against 38 ms: interp was handed a fresh integer index of the
+  131,072-sample record on every call, and searched it for instants in descending order. The same decisions came
+  back as before on 6,000 calls of random bits, codes and settings, and tests/cases/decision_stream.json still
+  matches.
+- The model's best code, checked by the two scan cases, costs 31 coarse and up to 5 fine statistical eyes. The
+  shifted copies in lower_tail padded each window with a whole window of zeros on either side, and a group's sum
+  copied its members first. With padding only as wide as the shifts and the members added in turn, one lower tail
+  of the fine eye (SGN 1 MAG 3, cancel condition) took 4.1 to 5.8 s against 7.2 to 10.0 s, with the same histogram
+  and eye. Holding the windows between zeros in two arrays that take turns, so that no copy is made at all, was
+  slower (5.9 to 9.4 s) and was not kept.
+- The closed-eye and calibration-failure cases change only slicer offsets, the VREF ripple or the VREF ladder, yet
+  each built a link of its own and fitted the product channel again (2.1 s a fit, four of them). A change to those
+  parameters now copies the unchanged link with the changed parameters, and the six cases give the same records.
+- The first lane after the simulation's start made its second model call eight ticks late. The kept ticks' counts
+  started at 0, so the first tick was counted as the one after a tick 0 that had not happened. Fix: the counts start
+  as if tick 255 came before the first one.
+- Icarus alone: the writes of bring_up_00_typ replayed into the RTL and the bench top in vvp, without cocotb, took
+  12.0 s for its 43,000 core clocks, of which 7 s for the RX end, 4 s for the TX end and 1.3 s for the top and its
+  clocks. Over the bench's 882,000 core clocks that is about 250 s, a quarter of the old bench by itself, so
+  neither a quarter of the old bench nor the 2 CPU minutes of the cost target is reachable while the bench
+  simulates these clocks on this RTL in Icarus.
+
+A profile of the new bench by itself (`perf record` at 99 Hz, --workers 1, 660 CPU s, commit 0446327) puts 38 % in
+Icarus (vvp and the C++ runtime's type casts it makes on every signal load), 25 % in numpy, 22 % in the Python
+interpreter and 9 % in libc's copies. The gather of the decisions alone is 4 %.
+
+Both trees were run side by side, `python3 benches/logic.py --workers 1`, with the machine shared (load 10 to 13 on
+8 cores). The records of all 30 cases, and the reset test's outputs, are the same in both runs. A training on the
+slow parameter file (huixt/train.py) wrote the same training.json, and the slicer bench's calibration run, which
+still drives lane_pair on every tick, kept the same trims on tests/cases/slicer_table_step.json.
+
+| run (model lane, Icarus, --workers 1) | CPU s | wall | failures | cases | unknown_outputs | listed_misses |
+|---|---|---|---|---|---|---|
+| tree of commit e160fb4 | 1006 in the simulators, 1007 with the bench | 1259 s | 0 | 30 | 0 | 1 |
+| commit 0446327 | 830 in the simulators, cpu_s 830.9 | 1073 s | 0 | 30 | 0 | 1 |
+
+The new bench takes 0.83 of the old one's CPU time, far from the 2 CPU minutes of the cost target (logic_runtime).
