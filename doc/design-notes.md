@@ -997,14 +997,18 @@ A profile of the new bench by itself (`perf record` at 99 Hz, --workers 1, 660 C
 Icarus (vvp and the C++ runtime's type casts it makes on every signal load), 25 % in numpy, 22 % in the Python
 interpreter and 9 % in libc's copies. The gather of the decisions alone is 4 %.
 
-Both trees were run side by side, `python3 benches/logic.py --workers 1`, with the machine shared (load 10 to 13 on
-8 cores). The records of all 30 cases, and the reset test's outputs, are the same in both runs. A training on the
+Both trees were run side by side twice, `python3 benches/logic.py --workers 1`, with the machine shared (load 10 to
+13 on 8 cores in the first pair, 5 to 7 in the second). The records of all 30 cases, and the reset test's outputs,
+are the same in both trees in each pair. A training on the
 slow parameter file (huixt/train.py) wrote the same training.json, and the slicer bench's calibration run, which
 still drives lane_pair on every tick, kept the same trims on tests/cases/slicer_table_step.json.
 
 | run (model lane, Icarus, --workers 1) | CPU s | wall | failures | cases | unknown_outputs | listed_misses |
 |---|---|---|---|---|---|---|
-| tree of commit e160fb4 | 1006 in the simulators, 1007 with the bench | 1259 s | 0 | 30 | 0 | 1 |
-| commit 0446327 | 830 in the simulators, cpu_s 830.9 | 1073 s | 0 | 30 | 0 | 1 |
+| commit e160fb4, first pair | 1006 in the simulators, 1007 with the bench | 1259 s | 0 | 30 | 0 | 1 |
+| commit 0446327, first pair | 830 in the simulators, cpu_s 830.9 | 1073 s | 0 | 30 | 0 | 1 |
+| commit e160fb4, second pair | 892 in the simulators, 892 with the bench | 895 s | 0 | 30 | 0 | 1 |
+| commit 692d923, second pair | 725 in the simulators, cpu_s 725.9 | 728 s | 0 | 30 | 0 | 1 |
 
-The new bench takes 0.83 of the old one's CPU time, far from the 2 CPU minutes of the cost target (logic_runtime).
+The new bench takes 0.81 to 0.83 of the old one's CPU time, far from the 2 CPU minutes of the cost target
+(logic_runtime).
