@@ -56,8 +56,11 @@ TRIM_LEAD = 0.05e-9     # a slicer's trim is set this long into its reset
 RESOLVE_MV = 20.0
 APERTURE_MV = 10.0
 APERTURE_STEPS = [-40e-12, 0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples ~50 ps after it at slow)
-STEP_GUESS = 3.3e-3     # trim step for the first pair predictions
 OFFSET_GUESS = 5e-3
+# First centres of the code 0 and 31 pairs (V), both slicers' mean thresholds at VREF_CAL in the
+# blocks bench of commit e160fb4. A pair that misses is aimed again, which costs a whole pair run.
+REACH_GUESS = {"typ": (34.4e-3, -35.3e-3), "slow": (30.6e-3, -32.4e-3),
+               "fast": (39.0e-3, -40.7e-3)}
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
 
 # CLOCK RUN
@@ -121,15 +124,21 @@ def bits_of(code: int, n: int) -> list[int]:
 
 
 def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
-            tstep: float = 1e-12, gear: bool = False, klu: bool = True) -> str:
+            tstep: float = 1e-12, gear: bool = False, klu: bool = True,
+            gmin: bool = True) -> str:
     # rshunt puts 1 pS from every node to ground: with the main-resistor slip the clock run's
     # operating point failed every gmin step at typ without it
     opts = ".options klu noopiter rshunt=1e12" if klu else ".options rshunt=1e12"
+    if not gmin:
+        # the operating point by source stepping alone, in 140 iterations where gmin stepping
+        # took 1207 (a slicer run at typ); the latches may start the other way, which the
+        # slicers' first decisions overwrite
+        opts += " gminsteps=0"
     if gear:
         # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
         opts += " method=gear"
     return (f"{opts}\n.save {' '.join(vecs)}\n.control\n"
-            f"tran {tstep:.3g} {tstop:.6e} 0 {tmax:.3g}\n"
+            f"tran {tstep:.3g} {tstop:.6e} 0 {tmax:.3g}\nrusage all\n"
             f"linearize {' '.join(vecs)}\nwrdata {out} {' '.join(vecs)}\nquit\n.endc\n.end\n")
 
 
@@ -152,16 +161,16 @@ class Bench:
         self.parts = {name: (ROOT / path).read_text() for name, path in
                       (("chan3", "channel/chan3.spice"), ("chan1", "channel/chan1.spice"),
                        ("clkload", "lane/clkload.spice"))}
-        self.cpu: dict[str, float] = {}
+        self.usage: dict[str, dict] = {}
 
     def run(self, deck: str, name: str) -> tuple[Path, dict]:
         folder = spice.run_dir(f"blocks_{name}")
-        start = time.time()
+        usage: dict = {}
         try:
-            vals = spice.run(deck, folder, name)
+            vals = spice.run(deck, folder, name, usage=usage)
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
-        self.cpu[name] = time.time() - start
+        self.usage[name] = usage
         return folder, vals
 
     def head(self, title: str, *parts: str) -> str:
@@ -195,7 +204,7 @@ class Bench:
                 ctl += [f"alter vl dc={vl:.6g}", "op",
                         f"let o_{name}_{j} = v(out)", f"let p_{name}_{j} = v(pad)",
                         f"print o_{name}_{j} p_{name}_{j}"]
-        ctl += ["quit", ".endc", ".end", ""]
+        ctl += ["rusage all", "quit", ".endc", ".end", ""]
         _, vals = self.run(d + "\n".join(ctl), "txdc")
 
         def thev(name):
@@ -237,7 +246,7 @@ class Bench:
               "let y_far = (v(f_s) - v(fpad)) / 50 / v(fpad)\n"
               "let c_tx = imag(y_near) / (2 * pi * 100e6)\n"
               "let c_rx = imag(y_far) / (2 * pi * 100e6)\n"
-              "print c_tx c_rx\nquit\n.endc\n.end\n")
+              "print c_tx c_rx\nrusage all\nquit\n.endc\n.end\n")
         _, vals = self.run(d, "rxdc")
         try:
             out = {"r_term": vals["r_term"], "c_tx": vals["c_tx"], "c_rx": vals["c_rx"],
@@ -261,7 +270,7 @@ class Bench:
         d += (f"VDD vdd 0 {vdd}\nVCODE code 0 0\n{decode}"
               "XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n"
               ".option reltol=1e-5 vntol=1e-7 itl1=1000 itl2=1000 rshunt=1e12\n"
-              ".control\ndc VCODE 0 127 1\nwrdata vdc.dat v(vref)\nquit\n.endc\n.end\n")
+              ".control\ndc VCODE 0 127 1\nrusage all\nwrdata vdc.dat v(vref)\nquit\n.endc\n.end\n")
         folder, _ = self.run(d, "vdc")
         w = read(folder, "vdc", ["v(vref)"])
         codes, volts = w["time"], w["v(vref)"]
@@ -413,7 +422,7 @@ class Bench:
         d += des_input_loads(["q0", "qb0", "q1", "qb1"])
         vecs = ["v(din)", "v(vref)", "v(ckp)", "v(ckn)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
                 "v(xs1.on)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
-        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True)
+        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True, gmin=False)
         folder, _ = self.run(d, name)
         w = read(folder, name, vecs)
         t = w["time"]
@@ -488,8 +497,8 @@ class Bench:
         return th, g
 
     def slicer_level(self, name: str, vref: float, gain: float, full: bool) -> dict:
-        guess = {16: OFFSET_GUESS, 0: OFFSET_GUESS + 16 * STEP_GUESS,
-                 31: OFFSET_GUESS - 15 * STEP_GUESS}
+        reach = REACH_GUESS.get(self.corner, REACH_GUESS["typ"])
+        guess = {16: OFFSET_GUESS, 0: reach[0], 31: reach[1]}
         recs = self.slicer_run(f"{name}1", vref, gain, self.pair_slots(guess))
         for round_ in range(AIM_ROUNDS):
             missed = self.missed_pairs(recs)
@@ -749,6 +758,11 @@ def child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def process_cpu() -> float:
+    """This process and its finished children (Icarus in the training)."""
+    return time.process_time() + child_cpu()
+
+
 CODE_KEYS = ("vref_code", "trim0", "trim1", "xt_sgn", "xt_mag")
 
 
@@ -769,8 +783,11 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     except ImportError as e:
         raise BenchError(f"the model or the training is missing: {e}") from e
     failure = None
+    cpu = {}
     try:
+        mark = process_cpu()
         link = model.Link(model.load_params(params_path))
+        cpu["link"], mark = process_cpu() - mark, process_cpu()
         try:
             trained = train.train(params_path, folder / "train")
             codes = {k: int(trained[k]) for k in CODE_KEYS}
@@ -780,10 +797,12 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
             if e.outcome is None:
                 raise BenchError(str(e)) from e
             failure, codes = str(e), {}
+        cpu["training"], mark = process_cpu() - mark, process_cpu()
         sgn, mag = (codes["xt_sgn"], codes["xt_mag"]) if codes else (1, 0)
         eye = link.eye(sgn, mag)
         base = eye if mag == 0 else link.eye(sgn, 0)
         quiet = link.eye(sgn, 0, aggressors="quiet")
+        cpu["eyes"] = process_cpu() - mark
     except model.ModelError as e:
         raise BenchError(str(e)) from e
     figs = {"eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
@@ -792,7 +811,8 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
             else float("nan"),
             "width_lift_ui": eye.width - base.width,
             "code0_height_mv": base.height * 1e3, "code0_width_ui": base.width,
-            "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width}
+            "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width,
+            "cpu": cpu}
     figs.update({k: float(v) for k, v in codes.items()})
     if failure:
         raise TrainingFailed(failure, figs)
@@ -833,7 +853,8 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
         design = ROOT / "build" / "params" / f"{bench.corner}.json"
         design.parent.mkdir(parents=True, exist_ok=True)
         design.write_text(path.read_text())
-    figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.cpu)}
+    figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.usage),
+            "measure_cpu_s": time.process_time() - start}
     codes: dict = {}
     if train_codes:
         codes, model_figs = model_figures(path, folder)      # writes codes.json
@@ -841,6 +862,24 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     figs["python_cpu_s"] = time.process_time() - start
     figs["total_cpu_s"] = figs["python_cpu_s"] + child_cpu()
     return params, codes, figs
+
+
+def profile(figs: dict) -> str:
+    """Where a corner's CPU time went: each ngspice run (its own CPU, accepted and rejected
+    time points, operating point iterations), the bench's own Python, the model's link, the
+    training (Icarus and the model in it) and the three eyes."""
+    runs = []
+    for name, u in figs["runs"].items():
+        text = f"{name} {u.get('cpu_s', float('nan')):.1f}"
+        if "points" in u:
+            text += (f" ({u['points']}+{u.get('rejected', 0)} points, "
+                     f"op {u.get('iterations', 0) - u.get('tran_iterations', 0)} iterations)")
+        runs.append(text)
+    lines = ["# ngspice cpu (s): " + ", ".join(runs)]
+    parts = [f"measurements {figs['measure_cpu_s']:.1f}"]
+    parts += [f"{k} {v:.1f}" for k, v in figs.get("cpu", {}).items()]
+    lines.append("# python cpu (s): " + ", ".join(parts))
+    return "\n".join(lines)
 
 
 PRINTED = ["eye_height_mv", "eye_width_ui", "sampling_margin_ui", "cancel_lift_pct",
@@ -878,8 +917,7 @@ def main(argv=None) -> int:
           f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
           f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
           f"mid-eye code {m['mid_code']}", flush=True)
-    print("# run times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in figs["runs"].items()),
-          flush=True)
+    print(profile(figs), flush=True)
     for k in PRINTED:
         if k in figs:
             spice.emit(k, figs[k])

@@ -268,29 +268,27 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
         top = np.minimum(hi[m][live], cap - rem[m][live]) - lo[m][live]
         return int(np.clip(top.max(), 0, width)) + 1
 
-    bins = span(0)
-    f = np.zeros((STATES, n, bins))
-    for s in np.nonzero(allowed[0])[0]:
-        f[s, :, 0] = prob[0][s]
+    # Each histogram is stored with the next step's window of zeros on both sides, so that a
+    # shifted copy of it is a window of the stored array, gathered for every source at once.
+    spans = [span(m) for m in range(steps + 1)] + [0]
+    f = np.zeros((STATES, n, spans[0] + 2 * spans[1]))
+    f[allowed[0], :, spans[1]] = prob[0][allowed[0], None]
+    columns = np.arange(n)
     for m in range(steps):
-        new_bins = span(m + 1)
+        bins, new_bins, pad = spans[m], spans[m + 1], spans[m + 2]
+        windows = sliding_window_view(f, new_bins, axis=2)
         index = np.arange(new_bins)
-        new = np.zeros((STATES, n, new_bins))
+        new = np.zeros((STATES, n, new_bins + 2 * pad))
         sources = np.nonzero(allowed[m])[0]
         for s in np.nonzero(allowed[m + 1])[0]:
             shifts = lo[m][sources] + q[m, sources, s] - lo[m + 1][s]
-            groups: dict[bytes, list] = {}
-            for sp, shift in zip(sources, shifts):
-                groups.setdefault(shift.tobytes(), [shift, []])[1].append(sp)
-            acc = new[s]
-            for shift, members in groups.values():
-                if np.all(shift >= new_bins):
-                    continue
-                src = f[members[0]] if len(members) == 1 else f[members].sum(axis=0)
-                acc += _shifted(src, shift, new_bins)
+            starts = np.clip(new_bins - shifts, 0, bins + new_bins)
+            acc = new[s, :, pad:pad + new_bins]
+            acc[:] = windows[sources[:, None], columns[None, :], starts].sum(axis=0)
             acc *= prob[m + 1][s]
             limit = cap - rem[m + 1][s] - lo[m + 1][s]
-            acc[index[None, :] > limit[:, None]] = 0.0
+            if limit.min() < new_bins - 1:
+                acc[index[None, :] > limit[:, None]] = 0.0
         f = new
 
     hist = np.zeros((n, width + 1))

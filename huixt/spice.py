@@ -118,28 +118,25 @@ def log_failures(text: str, may_fail: tuple[str, ...] = ()) -> list[str]:
 
 
 def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
-        may_fail: tuple[str, ...] = ()) -> dict[str, float]:
+        may_fail: tuple[str, ...] = (), usage: dict | None = None) -> dict[str, float]:
     """Write deck into folder, run ngspice in batch mode there, return the
-    `name = value` lines it printed.  Raise SpiceError on any failure."""
+    `name = value` lines it printed.  Raise SpiceError on any failure. A usage dict
+    receives the run's own CPU time (cpu_s) and the counts of a `rusage` in the deck."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     sp = folder / f"{name}.sp"
     sp.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        r = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
-    except FileNotFoundError as e:
-        raise SpiceError("ngspice is not installed") from e
-    except subprocess.TimeoutExpired as e:
-        raise SpiceError(f"ngspice timed out after {timeout} s on {sp}") from e
-    out = r.stdout + "\n" + r.stderr
+    code, out, cpu = _batch(sp, timeout)
     log.write_text(out)
-    if r.returncode != 0:
-        raise SpiceError(f"ngspice exit {r.returncode} on {sp}; see {log}")
+    if code != 0:
+        raise SpiceError(f"ngspice exit {code} on {sp}; see {log}")
     bad = log_failures(out, may_fail)
     if bad:
         raise SpiceError(f"ngspice reported a failure on {sp}: {bad[0].strip()} (log {log})")
+    if usage is not None:
+        usage["cpu_s"] = cpu
+        usage.update(statistics(out))
     vals: dict[str, float] = {}
     for ln in out.splitlines():
         m = _MEAS.match(ln)
@@ -149,6 +146,55 @@ def run(deck: str, folder: Path, name: str = "deck", timeout: int = 1800,
             except ValueError:
                 pass
     return vals
+
+
+def _batch(sp: Path, timeout: int) -> tuple[int, str, float]:
+    """ngspice -b on one deck: exit code, stdout and stderr, and the CPU time of that process
+    alone (os.wait4), which the children's total cannot give while two runs overlap."""
+    import tempfile
+    import threading
+    with (tempfile.TemporaryFile("w+", errors="replace") as stdout,
+          tempfile.TemporaryFile("w+", errors="replace") as stderr):
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", sp.name], cwd=sp.parent, stdout=stdout,
+                                    stderr=stderr)
+        except FileNotFoundError as e:
+            raise SpiceError("ngspice is not installed") from e
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            proc.kill()
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, rusage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        if expired.is_set():
+            raise SpiceError(f"ngspice timed out after {timeout} s on {sp}")
+        stdout.seek(0)
+        stderr.seek(0)
+        text = stdout.read() + "\n" + stderr.read()
+    return proc.returncode, text, rusage.ru_utime + rusage.ru_stime
+
+
+_STATISTICS = {"Total iterations": "iterations", "Transient iterations": "tran_iterations",
+               "Accepted timepoints": "points", "Rejected timepoints": "rejected"}
+
+
+def statistics(text: str) -> dict[str, int]:
+    """Iteration and time point counts that `rusage all` prints, by short name."""
+    out = {}
+    for ln in text.splitlines():
+        key, _, value = ln.partition("=")
+        if key.strip() in _STATISTICS:
+            try:
+                out[_STATISTICS[key.strip()]] = int(float(value))
+            except ValueError:
+                pass
+    return out
 
 
 def read_wrdata(path: Path, names: list[str], min_rows: int = 2):
