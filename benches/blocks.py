@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from channel import fit as channel_fit  # noqa: E402
 from channel import rlgc  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
 from huixt import clockpath, spice  # noqa: E402
@@ -787,9 +788,12 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     try:
         mark = process_cpu()
         link = model.Link(model.load_params(params_path))
+        # the training's model lane takes this fit rather than fitting the channel again
+        fit = folder / "channel_fit.npz"
+        channel_fit.save(link.fit, fit)
         cpu["link"], mark = process_cpu() - mark, process_cpu()
         try:
-            trained = train.train(params_path, folder / "train")
+            trained = train.train(params_path, folder / "train", fit=fit)
             codes = {k: int(trained[k]) for k in CODE_KEYS}
             # before the eyes: a lane bench of the same run waits for them
             write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
@@ -803,7 +807,7 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
         base = eye if mag == 0 else link.eye(sgn, 0)
         quiet = link.eye(sgn, 0, aggressors="quiet")
         cpu["eyes"] = process_cpu() - mark
-    except model.ModelError as e:
+    except (model.ModelError, channel_fit.FitError) as e:
         raise BenchError(str(e)) from e
     figs = {"eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
             "sampling_margin_ui": eye.margin,

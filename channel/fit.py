@@ -166,6 +166,34 @@ def fit(temp: float = 27.0, description: Path | str = rlgc.DESCRIPTION) -> Chann
     return result
 
 
+def save(result: ChannelFit, path: Path | str) -> None:
+    """The fit as an .npz file, every number exact, for another process of the same run."""
+    np.savez(path, temp=result.temp, delay=result.delay, poles=result.poles,
+             residues=result.residues, constant=result.constant, max_error=result.max_error,
+             s21_error_db=result.s21_error_db, description=str(result.description))
+
+
+def load(path: Path | str) -> ChannelFit:
+    """A fit that save() wrote, or FitError for a missing or garbled file."""
+    try:
+        with np.load(path, allow_pickle=False) as d:
+            result = ChannelFit(temp=float(d["temp"]), delay=float(d["delay"]),
+                                poles=np.array(d["poles"]), residues=np.array(d["residues"]),
+                                constant=np.array(d["constant"]),
+                                max_error=float(d["max_error"]),
+                                s21_error_db=float(d["s21_error_db"]),
+                                description=Path(str(d["description"])))
+    except (OSError, KeyError, ValueError) as e:
+        raise FitError(f"cannot read a channel fit from {path}: {e}") from e
+    if result.residues.shape != (PORTS * PORTS, result.poles.size) or \
+            result.constant.shape != (PORTS * PORTS,):
+        raise FitError(f"{path}: residues {result.residues.shape} and constant "
+                       f"{result.constant.shape} do not fit {result.poles.size} poles")
+    if not result.max_error < MAX_ERROR:
+        raise FitError(f"{path}: fit error {result.max_error:.4f} is not under {MAX_ERROR}")
+    return result
+
+
 # PULSE CHECK
 
 PULSE_N, PULSE_DT = 16384, 1e-12

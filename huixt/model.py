@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import math
 import sys
@@ -201,6 +202,13 @@ def taper(f: np.ndarray) -> np.ndarray:
     return np.where(f >= hi, 0.0, w)
 
 
+@functools.lru_cache(maxsize=4)
+def sample_numbers(n: int) -> np.ndarray:
+    out = np.arange(n)
+    out.flags.writeable = False
+    return out
+
+
 @dataclass
 class Waveform:
     """Samples on tau = (n - N_LEAD) * DT, tau from the source edge's start."""
@@ -208,7 +216,7 @@ class Waveform:
 
     def at(self, tau) -> np.ndarray:
         x = np.asarray(tau) / DT + N_LEAD
-        return np.interp(x, np.arange(self.v.size), self.v)
+        return np.interp(x, sample_numbers(self.v.size), self.v)
 
 
 # STATE SPACE OF ONE UI
@@ -536,7 +544,7 @@ class Link:
     """The lane at one corner: pulses at the slicer input from the TX Thevenin source,
     the pads, the fitted three-line channel and rx_term."""
 
-    def __init__(self, params, channel_toml=None, aggressor_shift: float = 0.0):
+    def __init__(self, params, channel_toml=None, aggressor_shift: float = 0.0, fit=None):
         self.params = params if isinstance(params, dict) and "tx" in params and isinstance(
             params["tx"].get("push_r"), np.ndarray) else (
             check_params(params) if isinstance(params, dict) else load_params(params))
@@ -546,9 +554,15 @@ class Link:
         self.description = Path(channel_toml) if channel_toml else rlgc.DESCRIPTION
         try:
             self.line, _ = rlgc.load(self.description)
-            self.fit = channel_fit.fit(p["temp"], self.description)
+            # a fit already made for this channel and temperature (fit.save) is taken as it is
+            self.fit = channel_fit.fit(p["temp"], self.description) if fit is None else \
+                channel_fit.load(fit)
         except (rlgc.ChannelError, channel_fit.FitError) as e:
             raise ModelError(f"channel {self.description}: {e}") from e
+        if self.fit.temp != p["temp"] or \
+                self.fit.description.resolve() != self.description.resolve():
+            raise ModelError(f"the channel fit {fit} is of {self.fit.description} at "
+                             f"{self.fit.temp:g} C, not of {self.description} at {p['temp']:g} C")
         if not math.isfinite(aggressor_shift):
             raise ModelError("aggressor shift must be finite")
         self.aggressor_shift = float(aggressor_shift)
@@ -734,17 +748,16 @@ class Link:
                 for n in (1, 2):
                     push[..., a, n] = corr[(a, n)].at(tau)
 
-        out = np.zeros(tau.shape + (STATES, STATES))
-        for sp in range(STATES):
-            vp, lp, rp = BITS[sp]
-            for s in range(STATES):
-                v, l, r = BITS[s]
-                n = int(pushed(lp, l, sgn)) + int(pushed(rp, r, sgn)) if v else 0
-                c = victim[..., vp, v] + aggr[0][..., lp, l] + aggr[1][..., rp, r]
-                if n:
-                    c = c + push[..., vp, n]
-                out[..., sp, s] = c
-        return out
+        # every (s_prev, s) pair at once, flattened as 8 s_prev + s
+        before, after = np.repeat(BITS, STATES, axis=0), np.tile(BITS, (STATES, 1))
+        vp, lp, rp = before.T
+        v, l, r = after.T
+        n = np.where(v == 1, pushed(lp, l, sgn).astype(int) + pushed(rp, r, sgn).astype(int), 0)
+        out = victim[..., vp, v] + aggr[0][..., lp, l] + aggr[1][..., rp, r]
+        if mag and not quiet:
+            on = n > 0
+            out[..., on] = out[..., on] + push[..., vp[on], n[on]]
+        return out.reshape(tau.shape + (STATES, STATES))
 
     def _check_code(self, sgn, mag):
         if sgn not in (0, 1) or isinstance(sgn, bool):
@@ -883,6 +896,7 @@ class DecisionLane:
         else:
             self._streams = [np.zeros(1, np.int64), np.zeros(1, np.int64)]
         self._tables = link.decision_tables
+        self._index_cache: dict = {}
         self._mid = 0.5 * (link.level_high + link.level_low)
 
     def _table(self, sgn, mag, phase):
@@ -896,6 +910,19 @@ class DecisionLane:
             slope = link.contributions(tau, sgn, mag, quiet=False, derivative=True)
             self._tables[key] = (value, slope.reshape(2, m.size, 64))
         return self._tables[key]
+
+    def _indices(self, n, first):
+        """For n bits from slicer `first`: the index of each (bit, cursor) state pair among the
+        pairs of neighbouring states, and its offset into a table of (slicer, cursor, pair)."""
+        key = (n, first)
+        if key not in self._index_cache:
+            cursors = self.link.post + 1 + self.link.pre
+            m = np.arange(-self.link.post, self.link.pre + 1)
+            before = self.history - 1 + np.arange(n)[:, None] + m[None, :]
+            slicer = (first + np.arange(n)) % 2
+            offset = (slicer[:, None] * cursors + np.arange(cursors)[None, :]) * 64
+            self._index_cache[key] = (before, offset)
+        return self._index_cache[key]
 
     def _aggressor_bits(self, start, n):
         return [s[(start + np.arange(n)) % s.size] for s in self._streams]
@@ -937,11 +964,10 @@ class DecisionLane:
         r = np.concatenate([self.right, right])
         state = 4 * v + 2 * l + r
         value, slope = self._table(sgn, mag, int(phase))
-        m = np.arange(-link.post, link.pre + 1)
-        k = self.history + np.arange(n)[:, None] + m[None, :]
-        pair = state[k - 1] * 8 + state[k]
         slicer = (self.slicer + np.arange(n)) % 2
-        flat = (slicer[:, None] * m.size + np.arange(m.size)[None, :]) * 64 + pair
+        before, offset = self._indices(n, self.slicer)
+        pairs = state[:-1] * 8 + state[1:]
+        flat = offset + pairs.take(before)
         y = link.level_low + value.ravel().take(flat).sum(axis=1)
         dy = slope.ravel().take(flat).sum(axis=1)
 

@@ -21,10 +21,11 @@ class TrainError(RuntimeError):
         self.outcome = outcome
 
 
-def train(params_path, workdir, seed=1, channel=None):
+def train(params_path, workdir, seed=1, channel=None, fit=None):
     """Both logic ends in Icarus, joined by the model lane of one corner, from reset to READY.
     Returns the trained codes and the scan's windows; the lane's error trace is left in
-    workdir/training.json."""
+    workdir/training.json. fit names a channel fit of that corner (channel/fit.py, save) that
+    the model lane takes rather than fitting the channel again."""
     params_path = Path(params_path).resolve()
     if not params_path.is_file():
         raise TrainError(f"no parameter file {params_path}")
@@ -33,7 +34,8 @@ def train(params_path, workdir, seed=1, channel=None):
     if out.exists():
         out.unlink()
     env = {"LOGIC_TRAIN_PARAMS": str(params_path), "LOGIC_TRAIN_SEED": str(int(seed)),
-           "LOGIC_TRAIN_OUT": str(out), "LOGIC_TRAIN_CHANNEL": str(channel or "")}
+           "LOGIC_TRAIN_OUT": str(out), "LOGIC_TRAIN_CHANNEL": str(channel or ""),
+           "LOGIC_TRAIN_FIT": str(Path(fit).resolve()) if fit else ""}
     try:
         logicsim.build(workdir / "sim_build")
         results = logicsim.run(workdir / "sim_build", workdir / "run", "logic_training",

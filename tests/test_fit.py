@@ -75,3 +75,37 @@ def test_bad_temperature_fails():
         fit.fit(float("nan"))
     with pytest.raises(fit.FitError):
         fit.fit(400.0)
+
+
+def test_saved_fit_comes_back_exactly(typ, tmp_path):
+    path = tmp_path / "fit.npz"
+    fit.save(typ, path)
+    back = fit.load(path)
+    f = np.array([0.0, 800e6, 20e9])
+    assert np.array_equal(back.s(f), typ.s(f))
+    assert (back.temp, back.delay, back.description) == (typ.temp, typ.delay, typ.description)
+
+
+def test_missing_or_garbled_saved_fit_fails(typ, tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path / "none.npz")
+    bad = tmp_path / "bad.npz"
+    bad.write_bytes(b"not a fit")
+    with pytest.raises(fit.FitError):
+        fit.load(bad)
+    short = tmp_path / "short.npz"
+    np.savez(short, temp=25.0, delay=typ.delay, poles=typ.poles, residues=typ.residues[:, :3],
+             constant=typ.constant, max_error=typ.max_error, s21_error_db=0.0,
+             description=str(typ.description))
+    with pytest.raises(fit.FitError):
+        fit.load(short)
+
+
+def test_link_refuses_a_fit_of_another_temperature(typ, tmp_path):
+    from huixt import model
+    path = tmp_path / "fit.npz"
+    fit.save(typ, path)
+    params = model.load_params(CASES / "params_provisional_slow.json")
+    assert params["temp"] != typ.temp
+    with pytest.raises(model.ModelError, match="channel fit"):
+        model.Link(params, fit=path)

@@ -54,10 +54,10 @@ def decode_windows(vref_win, phase_win, wins):
 _links = {}
 
 
-def link_for(params_path, channel=None, change=None):
+def link_for(params_path, channel=None, change=None, fit=None):
     """A model Link for a parameter file, optionally with some parameters changed; kept for
-    later cases, since building one fits the channel."""
-    key = (str(params_path), str(channel), json.dumps(change, sort_keys=True))
+    later cases, since building one fits the channel (unless fit names a saved fit)."""
+    key = (str(params_path), str(channel), json.dumps(change, sort_keys=True), str(fit))
     if key not in _links:
         params = model.load_params(params_path)
         if change:
@@ -71,7 +71,8 @@ def link_for(params_path, channel=None, change=None):
                     node[int(last)] = value
                 else:
                     node[last] = value
-        _links[key] = (model.Link(params, channel) if channel else model.Link(params), params)
+        _links[key] = (model.Link(params, channel, fit=fit) if channel else
+                       model.Link(params, fit=fit), params)
     return _links[key]
 
 

@@ -13,7 +13,8 @@ SETTINGS = {"W_SCAN": 16, "W_FLUSH": 4}
 @cocotb.test()
 async def train(dut):
     channel = os.environ.get("LOGIC_TRAIN_CHANNEL") or None
-    link, _ = link_for(os.environ["LOGIC_TRAIN_PARAMS"], channel)
+    link, _ = link_for(os.environ["LOGIC_TRAIN_PARAMS"], channel,
+                       fit=os.environ.get("LOGIC_TRAIN_FIT") or None)
     tally = Tally()
     bench = Bench(dut)
     await bench.start(link, int(os.environ["LOGIC_TRAIN_SEED"]), tally=tally, settings=SETTINGS)
