@@ -125,16 +125,10 @@ def bits_of(code: int, n: int) -> list[int]:
 
 
 def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
-            tstep: float = 1e-12, gear: bool = False, klu: bool = True,
-            gmin: bool = True) -> str:
+            tstep: float = 1e-12, gear: bool = False, klu: bool = True) -> str:
     # rshunt puts 1 pS from every node to ground: with the main-resistor slip the clock run's
     # operating point failed every gmin step at typ without it
     opts = ".options klu noopiter rshunt=1e12" if klu else ".options rshunt=1e12"
-    if not gmin:
-        # the operating point by source stepping alone, in 140 iterations where gmin stepping
-        # took 1207 (a slicer run at typ); the latches may start the other way, which the
-        # slicers' first decisions overwrite
-        opts += " gminsteps=0"
     if gear:
         # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
         opts += " method=gear"
@@ -423,7 +417,7 @@ class Bench:
         d += des_input_loads(["q0", "qb0", "q1", "qb1"])
         vecs = ["v(din)", "v(vref)", "v(ckp)", "v(ckn)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
                 "v(xs1.on)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
-        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True, gmin=False)
+        d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True)
         folder, _ = self.run(d, name)
         w = read(folder, name, vecs)
         t = w["time"]

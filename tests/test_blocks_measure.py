@@ -325,3 +325,14 @@ def test_pair_slots_lead_each_pair_with_a_settling_decision():
     slots = blocks.Bench.pair_slots({16: 5e-3, 0: 40e-3, 31: -30e-3})
     assert [s["code"] for s in slots] == [16] * 3 + [0] * 3 + [31] * 3
     assert [round(s["x"] * 1e3, 1) for s in slots[3:6]] == [28.0, 28.0, 52.0]
+
+
+def test_profile_names_each_run_and_part():
+    figs = {"runs": {"tx": {"cpu_s": 63.3, "points": 1817, "rejected": 30, "iterations": 6709,
+                            "tran_iterations": 5600},
+                     "vdc": {"cpu_s": 1.2}},
+            "measure_cpu_s": 1.7, "cpu": {"link": 5.0, "training": 45.3, "eyes": 36.3}}
+    ngspice, python = blocks.profile(figs).splitlines()
+    assert ngspice == ("# ngspice cpu (s): tx 63.3 (1817+30 points, op 1109 iterations), "
+                       "vdc 1.2")
+    assert python == "# python cpu (s): measurements 1.7, link 5.0, training 45.3, eyes 36.3"

@@ -70,3 +70,37 @@ def test_session_on_a_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         with spice.Session(RC.replace("C1 b 0 1p", "X1 b 0 nosuchcell"), tmp_path, "rc"):
             pass
+
+
+RUSAGE = """Total iterations = 7745
+Transient iterations = 6538
+Circuit Equations = 1388
+Accepted timepoints = 1603
+Rejected timepoints = 344
+Total analysis time (seconds) = 59.863
+"""
+
+
+def test_statistics_read_the_rusage_counts():
+    assert spice.statistics(CLEAN + RUSAGE) == {"iterations": 7745, "tran_iterations": 6538,
+                                                "points": 1603, "rejected": 344}
+    assert spice.statistics(CLEAN) == {}
+    assert spice.statistics("Accepted timepoints = many\n") == {}
+
+
+def test_batch_run_gives_its_own_cpu_and_counts(tmp_path):
+    usage = {}
+    deck = RC.replace(".control\n", ".control\ntran 10p 3n\nrusage all\n")
+    spice.run(deck, tmp_path, "rc", usage=usage)
+    assert usage["cpu_s"] >= 0.0
+    assert usage["points"] > 100 and usage["tran_iterations"] >= usage["points"]
+    assert usage["iterations"] > usage["tran_iterations"]
+
+
+def test_batch_run_that_fails_or_outlasts_its_time_fails(tmp_path):
+    import pytest
+    with pytest.raises(spice.SpiceError, match="reported a failure"):
+        spice.run(RC.replace(".control\n", ".control\ntran 10p 3n\nwrdata x.dat v(nothere)\n"),
+                  tmp_path, "rc")
+    with pytest.raises(spice.SpiceError, match="timed out"):
+        spice.run(RC.replace(".control\n", ".control\ntran 1f 1u\n"), tmp_path, "rc", timeout=1)
