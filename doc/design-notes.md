@@ -958,3 +958,92 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Blocks bench cost (benches/blocks.py, huixt/model.py, channel/fit.py, huixt/spice.py)
+
+The bench prints where a corner's CPU time goes: each ngspice run's own CPU (os.wait4), its accepted
+and rejected time points and its operating point iterations (`rusage all`), then the Python of the
+measurements, the model's link, the training (Icarus, cocotb and the model lane in it) and the three
+eyes. total_cpu_s counts the bench's Python and every child. The machine ran at a load average of 12
+to 16 on 8 cores during this work, and the same run's CPU time moved by up to 20 % with the load, so
+the old and new benches at typ were run side by side for the comparison below.
+
+Profile at typ of the tree of commit e160fb4 (`signoff sim` of the blocks bench, extracted slicer;
+the decks rerun alone with `rusage all`):
+
+| part | CPU s | points (accepted + rejected) | op iterations |
+|---|---|---|---|
+| slicer pair run (trimcal1) | 34.9 | 1603 + 344 | 1207 |
+| pair run aimed again (trimcal1r1), at every corner | about 35 | as trimcal1 | 1207 |
+| slicer level run (trimcal2, 39 slots) | 122 to 139 | 6325 + 1132 | 1202 |
+| TX run | 63.3 | 1817 + 30 | 1109 |
+| clock run (4146 equations) | 92.3 | 1471 + 252 | 399 |
+| DC runs (txdc, rxdc, vdc) | 16 | | |
+| training | 45 to 65 | | |
+| model link | 5 to 15 (the channel fit 12.4 of 15.5 under the profiler) | | |
+| three eyes | about 64 (tests/cases/params_slow.json, nine tenths in lower_tail) | | |
+
+Levers taken, each with its measured effect:
+- The first pairs at codes 0 and 31 were centred from a 3.3 mV trim step and a 5 mV offset, so both
+  missed the thresholds at every corner and a whole pair run was made again (35 to 40 CPU s). They now
+  start from both slicers' mean thresholds of the run of commit e160fb4 at each corner; no corner aims
+  again. The code 16 pair is unchanged, so the offsets come out the same to 1 uV.
+- The channel fit (vector fitting, about 12 CPU s under load) was made twice a corner, in the bench's
+  link and again in the training's model lane. The bench now saves its fit (channel/fit.py, save) in
+  the run folder and the training's link loads it: 1.1 s against 10 to 15 s, with every number equal.
+- lower_tail shifted each group of source histograms with a fresh padded copy. Each histogram is now
+  kept padded for the next step and every source is gathered at once: 18.9 against 36.4 CPU s for one
+  PRBS eye of tests/cases/params_slow.json, with equal height, width, margin and threshold (the tail
+  probabilities differ by under 1e-17).
+- DecisionLane keeps its index arrays, the contributions of all 64 state pairs are built at once and
+  the model's sample numbers are made once: a decision call 0.41 to 0.61 against 0.59 to 0.68 ms,
+  with the decisions of 3000 random calls equal.
+
+Levers tried and not kept:
+- A larger largest step. The TX run at 10 ps reads the latency 2.5 ps and the far-end UI starts
+  3.5 ps later than at 2 ps (1150.6 ps against 1148.2 ps at typ), and at 40 ps 10 ps later. The clock
+  run's sampling instants move +3 ps at 10 ps and +7 ps at 40 ps against 2 ps, so the sample offsets
+  of the model keep about 0.5 ps of step error now. At 40 ps the clock run's time points fell from
+  1723 to 1648 only (423 rejected), and its CPU did not fall.
+- Source stepping alone for the slicer runs' operating point took 140 iterations against 1207 for
+  gmin stepping at typ, with waveforms equal within 4 uV from 2.93 ns on. At slow and fast it fell
+  over to a transient operating point (267 and 1960 iterations in the run, against about 205 for
+  gmin stepping), so gmin stepping stays. On the TX run source stepping also fell over (1685
+  iterations against 1109) and moved the first far-end UI start by 4 ps.
+- KLU on the clock run now meets no singular matrix (operating point by source stepping), and took
+  7 % less CPU, but its sampling instants moved by up to 2.7 ps. Not taken.
+- An initial condition on clk_rx's coupling node (0.35 V at typ) to shorten the clock run's settling
+  gained about one period of the 8. The judged periods still drift 0.15 to 0.5 ps a period at typ
+  (CKP falls 861.39 and 861.54 ps into the period in the last two).
+
+Result, `signoff sim` of the blocks bench on the extracted slicer, the tree of commit e160fb4 (old)
+against this tree (new); at typ both ran side by side, at slow and fast an hour apart:
+
+| corner | total CPU s, old / new | ngspice CPU s, old / new | Python and training CPU s, old / new |
+|---|---|---|---|
+| typ, side by side | 487.9 / 409.1 | 364.6 / 333.1 | 123.3 / 76.0 |
+| slow | 456.6 / 376.1 | 336.7 / 297.8 | 119.9 / 78.3 |
+| fast | 502.0 / 442.9 | 376.7 / 353.7 | 125.4 / 89.2 |
+
+New at typ: trimcal1 35.8, trimcal2 122.2, clock 96.7, TX 67.0, DC runs 11.3 CPU s; the
+measurements 1.8, the link 3.6, the training 36.5 and the eyes 34.1 CPU s. The tolerances, set before
+the final runs: eye height within 1 %, eye width and sampling margin within 0.005 UI, trained codes
+equal, timing parameters within 0.5 ps, aperture and resolve within 1 ps, offsets and trim tables
+within 0.5 mV. Every printed figure and trained code came out equal at all three corners:
+
+| corner | eye height, mV | eye width, UI | sampling margin, UI | cancel lift, % | VREF, trims, SGN, MAG |
+|---|---|---|---|---|---|
+| typ | 450.66 / 450.66 | 0.90453 / 0.90453 | 0.44274 / 0.44274 | 0.111 / 0.111 | 49, 8 / 15, 1, 3 both |
+| slow | 420.62 / 420.62 | 0.90664 / 0.90664 | 0.29920 / 0.29920 | -0.176 / -0.176 | 48, 8 / 15, 0, 4 both |
+| fast | 477.65 / 477.65 | 0.90347 / 0.90347 | 0.33721 / 0.33721 | 0.281 / 0.281 | 49, 17 / 17, 1, 1 both |
+
+Latency, push skew, edges, VREF levels, kicks and ripple are equal to the printed digits, the sample
+offsets and apertures within 0.002 ps, the offsets within 1 uV. The trim tables moved by up to
+0.15 mV except at code 0 of slicer 1, by 0.59 / 0.25 / 0.57 mV at typ / slow / fast: that pair now
+sits at the corner's mean centre, not at the centre aimed from the missed pair, and the threshold read
+from a pair moves with where the pair sits. That is outside the 0.5 mV we set, by 0.09 mV, at one code
+of 32. The main-resistor fault still fails eye_height_at_slow: 88.0 mV at slow, training NO_EYE.
+
+The target of 180 CPU s a corner is not met (signoff/pending, blocks_runtime). Of the 409 s at typ,
+322 s are four transients whose time points follow their clock and decision edges, with the largest
+step held by the 2 ps reference above.
