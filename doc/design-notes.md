@@ -1042,7 +1042,8 @@ offsets and apertures within 0.002 ps, the offsets within 1 uV. The trim tables 
 0.15 mV except at code 0 of slicer 1, by 0.59 / 0.25 / 0.57 mV at typ / slow / fast: that pair now
 sits at the corner's mean centre, not at the centre aimed from the missed pair, and the threshold read
 from a pair moves with where the pair sits. That is outside the 0.5 mV we set, by 0.09 mV, at one code
-of 32. The main-resistor fault still fails eye_height_at_slow: 88.0 mV at slow, training NO_EYE.
+of 32. The main-resistor fault (tests/faults/main_resistor_tenth.patch on this tree) still fails
+eye_height_at_slow with 88.0 mV at slow, and the training stops (training_failed 1).
 
 The target of 180 CPU s a corner is not met (signoff/pending, blocks_runtime). Of the 409 s at typ,
 322 s are four transients whose time points follow their clock and decision edges, with the largest
