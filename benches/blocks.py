@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from channel import fit as channel_fit  # noqa: E402
 from channel import rlgc  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
 from huixt import clockpath, spice  # noqa: E402
@@ -56,8 +57,11 @@ TRIM_LEAD = 0.05e-9     # a slicer's trim is set this long into its reset
 RESOLVE_MV = 20.0
 APERTURE_MV = 10.0
 APERTURE_STEPS = [-40e-12, 0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples ~50 ps after it at slow)
-STEP_GUESS = 3.3e-3     # trim step for the first pair predictions
 OFFSET_GUESS = 5e-3
+# First centres of the code 0 and 31 pairs (V), both slicers' mean thresholds at VREF_CAL in the
+# blocks bench of commit e160fb4. A pair that misses is aimed again, which costs a whole pair run.
+REACH_GUESS = {"typ": (34.4e-3, -35.3e-3), "slow": (30.6e-3, -32.4e-3),
+               "fast": (39.0e-3, -40.7e-3)}
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
 
 # CLOCK RUN
@@ -129,7 +133,7 @@ def control(vecs: list[str], out: str, tstop: float, tmax: float = 20e-12,
         # gear: trapezoidal integration rings on the channel's skin-effect R-L ladder
         opts += " method=gear"
     return (f"{opts}\n.save {' '.join(vecs)}\n.control\n"
-            f"tran {tstep:.3g} {tstop:.6e} 0 {tmax:.3g}\n"
+            f"tran {tstep:.3g} {tstop:.6e} 0 {tmax:.3g}\nrusage all\n"
             f"linearize {' '.join(vecs)}\nwrdata {out} {' '.join(vecs)}\nquit\n.endc\n.end\n")
 
 
@@ -152,16 +156,16 @@ class Bench:
         self.parts = {name: (ROOT / path).read_text() for name, path in
                       (("chan3", "channel/chan3.spice"), ("chan1", "channel/chan1.spice"),
                        ("clkload", "lane/clkload.spice"))}
-        self.cpu: dict[str, float] = {}
+        self.usage: dict[str, dict] = {}
 
     def run(self, deck: str, name: str) -> tuple[Path, dict]:
         folder = spice.run_dir(f"blocks_{name}")
-        start = time.time()
+        usage: dict = {}
         try:
-            vals = spice.run(deck, folder, name)
+            vals = spice.run(deck, folder, name, usage=usage)
         except spice.SpiceError as e:
             raise BenchError(str(e)) from e
-        self.cpu[name] = time.time() - start
+        self.usage[name] = usage
         return folder, vals
 
     def head(self, title: str, *parts: str) -> str:
@@ -195,7 +199,7 @@ class Bench:
                 ctl += [f"alter vl dc={vl:.6g}", "op",
                         f"let o_{name}_{j} = v(out)", f"let p_{name}_{j} = v(pad)",
                         f"print o_{name}_{j} p_{name}_{j}"]
-        ctl += ["quit", ".endc", ".end", ""]
+        ctl += ["rusage all", "quit", ".endc", ".end", ""]
         _, vals = self.run(d + "\n".join(ctl), "txdc")
 
         def thev(name):
@@ -237,7 +241,7 @@ class Bench:
               "let y_far = (v(f_s) - v(fpad)) / 50 / v(fpad)\n"
               "let c_tx = imag(y_near) / (2 * pi * 100e6)\n"
               "let c_rx = imag(y_far) / (2 * pi * 100e6)\n"
-              "print c_tx c_rx\nquit\n.endc\n.end\n")
+              "print c_tx c_rx\nrusage all\nquit\n.endc\n.end\n")
         _, vals = self.run(d, "rxdc")
         try:
             out = {"r_term": vals["r_term"], "c_tx": vals["c_tx"], "c_rx": vals["c_rx"],
@@ -261,7 +265,7 @@ class Bench:
         d += (f"VDD vdd 0 {vdd}\nVCODE code 0 0\n{decode}"
               "XV c0 c1 c2 c3 c4 c5 c6 vref vdd 0 rx_vref\n"
               ".option reltol=1e-5 vntol=1e-7 itl1=1000 itl2=1000 rshunt=1e12\n"
-              ".control\ndc VCODE 0 127 1\nwrdata vdc.dat v(vref)\nquit\n.endc\n.end\n")
+              ".control\ndc VCODE 0 127 1\nrusage all\nwrdata vdc.dat v(vref)\nquit\n.endc\n.end\n")
         folder, _ = self.run(d, "vdc")
         w = read(folder, "vdc", ["v(vref)"])
         codes, volts = w["time"], w["v(vref)"]
@@ -488,8 +492,8 @@ class Bench:
         return th, g
 
     def slicer_level(self, name: str, vref: float, gain: float, full: bool) -> dict:
-        guess = {16: OFFSET_GUESS, 0: OFFSET_GUESS + 16 * STEP_GUESS,
-                 31: OFFSET_GUESS - 15 * STEP_GUESS}
+        reach = REACH_GUESS.get(self.corner, REACH_GUESS["typ"])
+        guess = {16: OFFSET_GUESS, 0: reach[0], 31: reach[1]}
         recs = self.slicer_run(f"{name}1", vref, gain, self.pair_slots(guess))
         for round_ in range(AIM_ROUNDS):
             missed = self.missed_pairs(recs)
@@ -749,6 +753,11 @@ def child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def process_cpu() -> float:
+    """This process and its finished children (Icarus in the training)."""
+    return time.process_time() + child_cpu()
+
+
 CODE_KEYS = ("vref_code", "trim0", "trim1", "xt_sgn", "xt_mag")
 
 
@@ -769,10 +778,16 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
     except ImportError as e:
         raise BenchError(f"the model or the training is missing: {e}") from e
     failure = None
+    cpu = {}
     try:
+        mark = process_cpu()
         link = model.Link(model.load_params(params_path))
+        # the training's model lane takes this fit rather than fitting the channel again
+        fit = folder / "channel_fit.npz"
+        channel_fit.save(link.fit, fit)
+        cpu["link"], mark = process_cpu() - mark, process_cpu()
         try:
-            trained = train.train(params_path, folder / "train")
+            trained = train.train(params_path, folder / "train", fit=fit)
             codes = {k: int(trained[k]) for k in CODE_KEYS}
             # before the eyes: a lane bench of the same run waits for them
             write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
@@ -780,11 +795,13 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
             if e.outcome is None:
                 raise BenchError(str(e)) from e
             failure, codes = str(e), {}
+        cpu["training"], mark = process_cpu() - mark, process_cpu()
         sgn, mag = (codes["xt_sgn"], codes["xt_mag"]) if codes else (1, 0)
         eye = link.eye(sgn, mag)
         base = eye if mag == 0 else link.eye(sgn, 0)
         quiet = link.eye(sgn, 0, aggressors="quiet")
-    except model.ModelError as e:
+        cpu["eyes"] = process_cpu() - mark
+    except (model.ModelError, channel_fit.FitError) as e:
         raise BenchError(str(e)) from e
     figs = {"eye_height_mv": eye.height * 1e3, "eye_width_ui": eye.width,
             "sampling_margin_ui": eye.margin,
@@ -792,7 +809,8 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
             else float("nan"),
             "width_lift_ui": eye.width - base.width,
             "code0_height_mv": base.height * 1e3, "code0_width_ui": base.width,
-            "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width}
+            "quiet_height_mv": quiet.height * 1e3, "quiet_width_ui": quiet.width,
+            "cpu": cpu}
     figs.update({k: float(v) for k, v in codes.items()})
     if failure:
         raise TrainingFailed(failure, figs)
@@ -833,7 +851,8 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
         design = ROOT / "build" / "params" / f"{bench.corner}.json"
         design.parent.mkdir(parents=True, exist_ok=True)
         design.write_text(path.read_text())
-    figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.cpu)}
+    figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.usage),
+            "measure_cpu_s": time.process_time() - start}
     codes: dict = {}
     if train_codes:
         codes, model_figs = model_figures(path, folder)      # writes codes.json
@@ -841,6 +860,24 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     figs["python_cpu_s"] = time.process_time() - start
     figs["total_cpu_s"] = figs["python_cpu_s"] + child_cpu()
     return params, codes, figs
+
+
+def profile(figs: dict) -> str:
+    """Where a corner's CPU time went: each ngspice run (its own CPU, accepted and rejected
+    time points, operating point iterations), the bench's own Python, the model's link, the
+    training (Icarus and the model in it) and the three eyes."""
+    runs = []
+    for name, u in figs["runs"].items():
+        text = f"{name} {u.get('cpu_s', float('nan')):.1f}"
+        if "points" in u:
+            text += (f" ({u['points']}+{u.get('rejected', 0)} points, "
+                     f"op {u.get('iterations', 0) - u.get('tran_iterations', 0)} iterations)")
+        runs.append(text)
+    lines = ["# ngspice cpu (s): " + ", ".join(runs)]
+    parts = [f"measurements {figs['measure_cpu_s']:.1f}"]
+    parts += [f"{k} {v:.1f}" for k, v in figs.get("cpu", {}).items()]
+    lines.append("# python cpu (s): " + ", ".join(parts))
+    return "\n".join(lines)
 
 
 PRINTED = ["eye_height_mv", "eye_width_ui", "sampling_margin_ui", "cancel_lift_pct",
@@ -878,8 +915,7 @@ def main(argv=None) -> int:
           f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
           f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
           f"mid-eye code {m['mid_code']}", flush=True)
-    print("# run times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in figs["runs"].items()),
-          flush=True)
+    print(profile(figs), flush=True)
     for k in PRINTED:
         if k in figs:
             spice.emit(k, figs[k])

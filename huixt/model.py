@@ -288,14 +288,17 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
         top = np.minimum(hi[m][live], cap - rem[m][live]) - lo[m][live]
         return int(np.clip(top.max(), 0, width)) + 1
 
-    bins = span(0)
-    f = np.zeros((STATES, n, bins))
-    for s in np.nonzero(allowed[0])[0]:
-        f[s, :, 0] = prob[0][s]
+    # Each histogram is stored with the next step's window of zeros on both sides, so that a
+    # shifted copy of it is a window of the stored array, gathered for every source at once.
+    spans = [span(m) for m in range(steps + 1)] + [0]
+    f = np.zeros((STATES, n, spans[0] + 2 * spans[1]))
+    f[allowed[0], :, spans[1]] = prob[0][allowed[0], None]
+    columns = np.arange(n)
     for m in range(steps):
-        new_bins = span(m + 1)
+        bins, new_bins, pad = spans[m], spans[m + 1], spans[m + 2]
+        windows = sliding_window_view(f, new_bins, axis=2)
         index = np.arange(new_bins)
-        new = np.zeros((STATES, n, new_bins))
+        new = np.zeros((STATES, n, new_bins + 2 * pad))
         sources = np.nonzero(allowed[m])[0]
         for s in np.nonzero(allowed[m + 1])[0]:
             shifts = lo[m][sources] + q[m, sources, s] - lo[m + 1][s]
@@ -316,7 +319,8 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
                 acc += _shifted(src, shift, new_bins)
             acc *= prob[m + 1][s]
             limit = cap - rem[m + 1][s] - lo[m + 1][s]
-            acc[index[None, :] > limit[:, None]] = 0.0
+            if limit.min() < new_bins - 1:
+                acc[index[None, :] > limit[:, None]] = 0.0
         f = new
 
     hist = np.zeros((n, width + 1))
@@ -564,7 +568,7 @@ class Link:
     """The lane at one corner: pulses at the slicer input from the TX Thevenin source,
     the pads, the fitted three-line channel and rx_term."""
 
-    def __init__(self, params, channel_toml=None, aggressor_shift: float = 0.0):
+    def __init__(self, params, channel_toml=None, aggressor_shift: float = 0.0, fit=None):
         self.params = params if isinstance(params, dict) and "tx" in params and isinstance(
             params["tx"].get("push_r"), np.ndarray) else (
             check_params(params) if isinstance(params, dict) else load_params(params))
@@ -574,9 +578,15 @@ class Link:
         self.description = Path(channel_toml) if channel_toml else rlgc.DESCRIPTION
         try:
             self.line, _ = rlgc.load(self.description)
-            self.fit = channel_fit.fit(p["temp"], self.description)
+            # a fit already made for this channel and temperature (fit.save) is taken as it is
+            self.fit = channel_fit.fit(p["temp"], self.description) if fit is None else \
+                channel_fit.load(fit)
         except (rlgc.ChannelError, channel_fit.FitError) as e:
             raise ModelError(f"channel {self.description}: {e}") from e
+        if self.fit.temp != p["temp"] or \
+                self.fit.description.resolve() != self.description.resolve():
+            raise ModelError(f"the channel fit {fit} is of {self.fit.description} at "
+                             f"{self.fit.temp:g} C, not of {self.description} at {p['temp']:g} C")
         if not math.isfinite(aggressor_shift):
             raise ModelError("aggressor shift must be finite")
         self.aggressor_shift = float(aggressor_shift)
@@ -762,17 +772,16 @@ class Link:
                 for n in (1, 2):
                     push[..., a, n] = corr[(a, n)].at(tau)
 
-        out = np.zeros(tau.shape + (STATES, STATES))
-        for sp in range(STATES):
-            vp, lp, rp = BITS[sp]
-            for s in range(STATES):
-                v, l, r = BITS[s]
-                n = int(pushed(lp, l, sgn)) + int(pushed(rp, r, sgn)) if v else 0
-                c = victim[..., vp, v] + aggr[0][..., lp, l] + aggr[1][..., rp, r]
-                if n:
-                    c = c + push[..., vp, n]
-                out[..., sp, s] = c
-        return out
+        # every (s_prev, s) pair at once, flattened as 8 s_prev + s
+        before, after = np.repeat(BITS, STATES, axis=0), np.tile(BITS, (STATES, 1))
+        vp, lp, rp = before.T
+        v, l, r = after.T
+        n = np.where(v == 1, pushed(lp, l, sgn).astype(int) + pushed(rp, r, sgn).astype(int), 0)
+        out = victim[..., vp, v] + aggr[0][..., lp, l] + aggr[1][..., rp, r]
+        if mag and not quiet:
+            on = n > 0
+            out[..., on] = out[..., on] + push[..., vp[on], n[on]]
+        return out.reshape(tau.shape + (STATES, STATES))
 
     def _check_code(self, sgn, mag):
         if sgn not in (0, 1) or isinstance(sgn, bool):

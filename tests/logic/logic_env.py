@@ -56,12 +56,12 @@ _links = {}
 DECISION_ONLY = ("slicer.", "vref.", "vref_ripple_pp")
 
 
-def link_for(params_path, channel=None, change=None):
+def link_for(params_path, channel=None, change=None, fit=None):
     """A model Link for a parameter file, optionally with some parameters changed; kept for
-    later cases, since building one fits the channel. A change to parameters that only the
-    decisions read gives a copy of the unchanged link with the changed parameters, rather
-    than a second fit of the same channel."""
-    key = (str(params_path), str(channel), json.dumps(change, sort_keys=True))
+    later cases, since building one fits the channel (unless fit names a saved fit). A change
+    to parameters that only the decisions read gives a copy of the unchanged link with the
+    changed parameters, rather than a second fit of the same channel."""
+    key = (str(params_path), str(channel), json.dumps(change, sort_keys=True), str(fit))
     if key not in _links:
         params = model.load_params(params_path)
         if change:
@@ -77,10 +77,10 @@ def link_for(params_path, channel=None, change=None):
                     node[last] = value
         if change and all(path.startswith(DECISION_ONLY) for path in change):
             model.check_ranges(params)
-            link = copy.copy(link_for(params_path, channel)[0])
+            link = copy.copy(link_for(params_path, channel, fit=fit)[0])
             link.params = params
         else:
-            link = model.Link(params, channel) if channel else model.Link(params)
+            link = model.Link(params, channel, fit=fit) if channel else model.Link(params, fit=fit)
         _links[key] = (link, params)
     return _links[key]
 
