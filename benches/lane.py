@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -262,18 +263,17 @@ def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> 
 
 
 def control(tstop: float, vecs: list[str], out: str) -> str:
-    # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
-    # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane against the
-    # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). The default sparse
-    # solver is kept: with KLU (with or without noopiter) the whole deck's operating point failed
-    # gmin and source stepping at typ with singular-matrix warnings in tx_final's latch, where the
-    # default solver converges by dynamic gmin stepping. rshunt puts 1 pS from every node to
-    # ground, which the operating point at fast needed. gminsteps=0 goes straight to source
-    # stepping: at typ gmin stepping failed both ways first (80 s against 15 s, to the same
-    # operating point); at slow and fast it took 23 s against 13 to 17, and latches and the
-    # word-clock divider may start the other way, which the settling bits overwrite.
-    # The saved vectors are put on a TSTEP grid (linearize) before they are written.
-    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
+    # Trapezoidal integration damped by xmu=0.4: plain trapezoidal integration rings and diverges
+    # on the channel's skin-effect R-L ladder, and gear integration at trtol 20 put the pad and
+    # clock edges 13 to 16 ps late against a tight run (gear, reltol 5e-4, trtol 7, 5 ps steps),
+    # where this is within 1 to 6 ps with a fifth fewer time points. The default sparse solver
+    # is kept: KLU left a singular-matrix warning at a PSP noise node in the operating point at
+    # fast. rshunt puts 1 pS from every node to ground, which the operating point at fast needed.
+    # gminsteps=0 goes straight to source stepping: at typ gmin stepping failed both ways first
+    # (80 s against 15 s, to the same operating point); at slow and fast it took 23 s against 13
+    # to 17, and latches and the word-clock divider may start the other way, which the settling
+    # bits overwrite. The saved vectors are put on a TSTEP grid (linearize) before they are written.
+    return (".options method=trap xmu=0.4 reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"
@@ -284,12 +284,21 @@ def control(tstop: float, vecs: list[str], out: str) -> str:
 
 
 def deck_cost(log_text: str) -> tuple[float, int]:
-    """Transient analysis time (s) and time points that `rusage` printed into an ngspice log."""
+    """Transient analysis time (s) and time points that `rusage` printed into an ngspice log. The
+    time is ngspice's elapsed time, not its CPU time (149.6 s against 124.8 s of CPU for a whole
+    run on the loaded machine)."""
     m_t = re.search(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", log_text, re.M)
     m_p = re.search(r"^Transient timepoints = ([0-9]+)\s*$", log_text, re.M)
     if not m_t or not m_p:
         raise BenchError("the ngspice log holds no transient time or time points")
     return float(m_t.group(1)), int(m_p.group(1))
+
+
+def cpu_seconds() -> float:
+    """CPU time of this process and of the children it has waited for (ngspice)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def deck_head(title: str, cells_from: Path | None, corner: str | None) -> str:
@@ -554,10 +563,13 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     deck, vecs = lane_deck(cells_from, hdr_corner, lat, codes, vb, al, ar, tstop)
     folder = spice.run_dir("lane")
     if not reuse:
+        start = cpu_seconds()
         spice.run(deck, folder, "lane", timeout=3000)
-        cpu, points = deck_cost((folder / "lane.log").read_text())
-        print(f"# {corner}: lane deck {cpu / 60:.1f} min of transient analysis, {points} time points "
-              f"over {tstop * 1e9:.1f} ns", flush=True)
+        deck_cpu = cpu_seconds() - start
+        elapsed, points = deck_cost((folder / "lane.log").read_text())
+        print(f"# {corner}: lane deck {deck_cpu:.0f} CPU s, {deck_cpu / (tstop / UI):.2f} s a simulated bit "
+              f"({tstop * 1e9:.1f} ns, {points} time points); ngspice's own transient analysis time "
+              f"{elapsed / 60:.1f} min", flush=True)
     w = spice.read_wrdata(folder / "lane.txt", vecs)
     t = w["time"]
 
@@ -733,6 +745,7 @@ def main() -> int:
               f"{pct_lane:.1f} % at the lane's instants", flush=True)
         spice.emit("model_height_mv", height * 1e3)
         spice.emit("agreement_pct", pct)
+    spice.emit("cpu_s", cpu_seconds())
     return 0
 
 

@@ -96,7 +96,7 @@ def test_control_keeps_the_default_solver():
     text = lane.control(10e-9, ["v(a)"], "x.txt")
     assert re.search(r"^\.options .*\brshunt=1e12\b", text, re.M)
     assert not re.search(r"\bklu\b|\bnoopiter\b", text)
-    assert "method=gear" in text
+    assert re.search(r"\bmethod=trap xmu=0\.4\b", text)
 
 
 # ---- agreement data
@@ -171,6 +171,17 @@ def test_deck_cost_from_log():
         lane.deck_cost("No. of Data Rows : 45211\nngspice-45 done\n")
     with pytest.raises(lane.BenchError):
         lane.deck_cost(log.replace("= 812.5", "= lots"))
+
+
+def test_cpu_seconds_adds_own_and_waited_children(monkeypatch):
+    use = {lane.resource.RUSAGE_SELF: (1.5, 0.25), lane.resource.RUSAGE_CHILDREN: (100.0, 2.0)}
+
+    class Usage:
+        def __init__(self, who):
+            self.ru_utime, self.ru_stime = use[who]
+
+    monkeypatch.setattr(lane.resource, "getrusage", Usage)
+    assert lane.cpu_seconds() == pytest.approx(103.75)
 
 
 def test_stream_instant_shares_a_close_clock_corner():
