@@ -958,3 +958,71 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Lane deck cost, second pass (benches/lane.py)
+
+The lane deck holds 1,915 PSP transistors with the extracted slicers, 59 rppd (r3_cmc), 906 wiring
+capacitors, 8 ESD diode pairs and the two channel ladders (193 inductors, 402 resistors). The
+transistors by block:
+
+| block | instances | transistors | share |
+|---|---|---|---|
+| tx_pdrv | data and clock lane | 408 | 21 % |
+| rx_des | 1 | 346 | 18 % |
+| rx_slicer (extracted, reduced) | 2 | 322 | 17 % |
+| tx_final | data and clock lane | 296 | 15 % |
+| tx_ser8to2 | 1 | 248 | 13 % |
+| tx_xtd | 1 | 212 | 11 % |
+| tx_driver, rx_vref, clk_rx, clk_split, clk_fanout15 | | 83 | 4 % |
+
+No two transistors of the flattened deck are identical and in parallel (same nodes and geometry),
+so m= multipliers have nothing left to merge. The clock lane's copy of tx_final, tx_pdrv and
+tx_driver (370 transistors) holds its push chains and legs still, but it is the cell as placed.
+
+Profile of a 12.5 ns lane deck at typ (schematic slicer, codes 49 / 8 / 15 / 1 / 3, ngspice
+`rusage all`): 1,051 time points (76 rejected) and 4,084 Newton iterations, 3.9 a point. Device
+load takes 84 % of the transient analysis, LU factoring 9 %, solving 3 % and the truncation-error
+check 2 %. Parsing and subcircuit expansion take 25 s of every deck, mostly because the kit's
+sg13_lv_nmos and sg13_lv_pmos carry their model card inside the subcircuit, so each of the 1,915
+transistors gets its own PSP model. ngspice's own analysis times are elapsed times (149.6 s of
+transient analysis against 124.8 s of CPU for the whole process on the loaded machine), so the
+lane_runtime figures so far carried the machine's load. The bench now prints the lane deck's CPU
+from getrusage and the whole bench's CPU as `cpu_s`.
+
+No step reached the 50 ps largest step. After the first 3 ns the deck takes 52 time points a UI,
+and the bench sources put 7.4 distinct PWL corners into each UI (CK800, the forwarded clock, CK400,
+CK200, the words, both aggressors' line sources and their streams). Each corner restarts the
+integration at first order with a tenth of the last step, so the steps between corners stay at 4 to
+32 ps. Corners a few ps apart cost most: the aggressor line sources' corners fall 4.8 ps before
+CK400's at typ, and each such pair costs about eight steps under 2 ps.
+
+Levers tried on the same 12.5 ns deck (iterations are the measure, since CPU time here moves by
+10 % with the machine's load; edges are the mean shift of the pad, slicer-input and CKP crossings
+against a tight run with gear integration, reltol 5e-4, trtol 7 and 5 ps steps):
+
+| lever | time points | iterations | edges against the tight run | kept |
+|---|---|---|---|---|
+| as before: gear, reltol 2e-3, trtol 20, largest step 50 ps | 1,051 | 4,084 | +13 to +16 ps | |
+| abstol 1e-10, vntol 1e-5 | 1,042 | 3,965 | as before | no, 3 % |
+| KLU | 1,038 | 4,052 | as before | no, see below |
+| gear, trtol 50 | 831 | 3,415 | +18 to +23 ps | no |
+| sources as B-source pwl(time), no breakpoints | 525 | 2,624 | up to 30 ps off the old run | no |
+| trapezoidal, xmu 0.4 | 835 | 3,421 | +3 to +7 ps | yes |
+| trapezoidal, xmu 0.4, largest step 100 ps | 806 | 3,375 | +6 to +9 ps, single edges 25 ps | no |
+| trapezoidal, xmu 0.4, trtol 50 | 760 | 3,168 | +7 to +9 ps, single edges 23 ps | no |
+| tight run | 3,296 | 10,711 | | |
+
+- KLU cut LU factoring and solving from 14 % to 5 % of the analysis with the same waveforms (within
+  0.3 ps), but its operating point warned of a singular matrix at tx_final's latch at typ, and with
+  noopiter at a PSP noise node at fast (codes 1 / 1 and 1 / 2), where the runner fails any singular
+  matrix. Not kept.
+- One PSP model for each geometry in place of one for each transistor (a chain of 400 inverters,
+  same results to the last digit) took 13 % less load time and 8.5 s less parsing. The deck would
+  need its own flattening of the cells to get there, which was not built.
+- rx_des reads a word out 6.5 ns after its last bit reaches the near-end pad at typ, so the 16 tail
+  bits could be 12, for 2 % of the deck. Not changed.
+
+Old and new decks were compared at every corner on the same codes and parameter files from one
+blocks bench run a corner, with these tolerances, fixed before the new figures were read: 0 errors
+and 128 bits or more, eye at the slicer input within 3 %, energy per bit within 2 %, agreement within
+1 point.
