@@ -263,18 +263,19 @@ def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> 
 
 
 def control(tstop: float, vecs: list[str], out: str) -> str:
-    # Trapezoidal integration damped by xmu=0.4: plain trapezoidal integration rings and diverges
-    # on the channel's skin-effect R-L ladder, and gear integration at trtol 20 put the pad,
-    # slicer-input and CKP edges 13 to 16 ps late on average against a tight run (gear, reltol
-    # 5e-4, trtol 7, 5 ps steps), this 3 to 7 ps, with a fifth fewer time points. The default
-    # sparse solver is kept: KLU left a singular-matrix warning at a PSP noise node in the
-    # operating point at fast. rshunt puts 1 pS from every node to ground, which the operating
-    # point at fast needed. gminsteps=0 goes straight to source stepping: at typ gmin stepping
-    # failed both ways first (80 s against 15 s, to the same operating point); at slow and fast
-    # it took 23 s against 13 to 17, and latches and the word-clock divider may start the other
-    # way, which the settling bits overwrite. The saved vectors are put on a TSTEP grid
-    # (linearize) before they are written.
-    return (".options method=trap xmu=0.4 reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
+    # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
+    # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane against the
+    # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). The default sparse
+    # solver is kept: with KLU the operating point warned of a singular matrix in tx_final's
+    # latch at typ, and with noopiter as well at a PSP noise node at fast. rshunt puts 1 pS from
+    # every node to ground, which the operating point at fast needed. gminsteps=0 goes straight
+    # to source stepping: at typ gmin stepping failed both ways first (80 s against 15 s, to the
+    # same operating point); at slow and fast it took 23 s against 13 to 17, and latches and the
+    # word-clock divider may start the other way, which the settling bits overwrite.
+    # Trapezoidal integration damped by xmu=0.4 took 15 % fewer iterations and put the edges
+    # closer to a tight run, but spread slicer 1's sampling instants over 26.5 ps at fast.
+    # The saved vectors are put on a TSTEP grid (linearize) before they are written.
+    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
             f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"

@@ -96,7 +96,7 @@ def test_control_keeps_the_default_solver():
     text = lane.control(10e-9, ["v(a)"], "x.txt")
     assert re.search(r"^\.options .*\brshunt=1e12\b", text, re.M)
     assert not re.search(r"\bklu\b|\bnoopiter\b", text)
-    assert re.search(r"\bmethod=trap xmu=0\.4\b", text)
+    assert "method=gear" in text
 
 
 # ---- agreement data
