@@ -1007,7 +1007,7 @@ against a tight run with gear integration, reltol 5e-4, trtol 7 and 5 ps steps):
 | KLU | 1,038 | 4,052 | as before | no, see below |
 | gear, trtol 50 | 831 | 3,415 | +18 to +23 ps | no |
 | sources as B-source pwl(time), no breakpoints | 525 | 2,624 | up to 30 ps off the old run | no |
-| trapezoidal, xmu 0.4 | 835 | 3,421 | +3 to +7 ps | yes |
+| trapezoidal, xmu 0.4 | 835 | 3,421 | +3 to +7 ps | no, see below |
 | trapezoidal, xmu 0.4, largest step 100 ps | 806 | 3,375 | +6 to +9 ps, single edges 25 ps | no |
 | trapezoidal, xmu 0.4, trtol 50 | 760 | 3,168 | +7 to +9 ps, single edges 23 ps | no |
 | tight run | 3,296 | 10,711 | | |
@@ -1026,3 +1026,47 @@ Old and new decks were compared at every corner on the same codes and parameter 
 blocks bench run a corner, with these tolerances, fixed before the new figures were read: 0 errors
 and 128 bits or more, eye at the slicer input within 3 %, energy per bit within 2 %, agreement within
 1 point.
+
+Damped trapezoidal integration (method=trap, xmu=0.4, trtol 20, largest step 50 ps) was run as the
+whole bench beside the old deck at every corner. Both read the codes and parameter files of one
+blocks bench run a corner (`signoff sim ... blocks`, schematic cells with the extracted slicer) and
+ran as signoff runs the lane bench, three decks at a time on the loaded machine.
+
+| corner | deck | errors, bits | eye at the slicer | energy | agreement | slicer 1 spread | time points | iterations |
+|---|---|---|---|---|---|---|---|---|
+| typ | gear | 0, 128 | 446.26 mV | 6.290 pJ | 3.45 % | 18.1 ps | 10,062 | 39,009 |
+| typ | trap | 0, 128 | 446.16 mV (-0.02 %) | 6.316 pJ (+0.41 %) | 3.47 % | 21.7 ps | 8,143 | 33,009 |
+| slow | gear | 0, 128 | 430.96 mV | 5.181 pJ | 3.01 % | 8.9 ps | 9,698 | 36,040 |
+| slow | trap | 0, 128 | 428.76 mV (-0.51 %) | 5.204 pJ (+0.44 %) | 3.54 % | 8.0 ps | 8,123 | 30,908 |
+| fast | gear | 0, 128 | 461.21 mV | 7.498 pJ | 2.86 % | 18.5 ps | 10,531 | 42,243 |
+| fast | trap | bench failed | 460.28 mV (-0.20 %) | 7.530 pJ (+0.42 %) | 3.07 % | 26.5 ps | 8,508 | 35,927 |
+
+The figures held the tolerances at every corner, but at fast the bench stopped on slicer 1's
+sampling instants, which spread over 26.5 ps against the 25 ps check (the fast figures above were
+read from the same waveforms with that check set aside, for this table only). The damped rule
+moves the clock edges by a few ps from cycle to cycle with the step pattern: CKP's falling edge
+wandered by 3.3 ps rms at typ against 1.3 ps with gear. The check stays, so the lane deck keeps
+gear integration.
+
+CPU of the lane deck alone, per simulated bit (about 180 bits of 0.625 ns). The trapezoidal bench
+printed its deck's CPU; for the gear bench the latency run (run again on its own, 58 to 64 s) and
+the Python part (17 to 28 s, from the trapezoidal runs) are taken off the whole bench's CPU:
+
+| corner | gear | trap | trap against gear |
+|---|---|---|---|
+| typ | 1,199 s, 6.68 s a bit | 980 s, 5.46 s a bit | 0.82 (iterations 0.85) |
+| slow | 1,207 s, 6.71 s a bit | 825 s, 4.59 s a bit | 0.68 (iterations 0.86) |
+| fast | 1,211 s, 6.76 s a bit | 923 s, 5.15 s a bit | 0.76 (iterations 0.85) |
+
+The CPU ratios below the iteration ratios come from the machine's load, which was heavier during
+the gear runs. The target of 0.4 is missed after these attempts: the best, damped trapezoidal
+integration, reached about 0.85 in iterations and failed a check at fast, and the other levers
+measured above give 3 to 13 % each. The step is held by the bench sources' corners and the device
+load by 1,915 PSP evaluations an iteration, so a deck at 0.4 needs fewer source corners per UI
+(bench edges that share their instants) or a cheaper load, for example one PSP model for each
+geometry. The lane deck's operating point at fast with crosstalk code 1 / 2 fails the same way with
+the trapezoidal rule (source stepping, then the transient operating point on io_pad's ESD diode).
+
+For CI's wall, the 128 compared bits could be split over two decks run side by side, each with 16
+settling bits, nine words and the 16 tail bits: 104 bits and 72 ns of 112, so each deck takes about
+64 % of today's wall and both together about 129 % of its CPU. Not built.
