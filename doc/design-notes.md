@@ -1058,8 +1058,9 @@ the Python part (17 to 28 s, from the trapezoidal runs) are taken off the whole 
 | slow | 1,207 s, 6.71 s a bit | 825 s, 4.59 s a bit | 0.68 (iterations 0.86) |
 | fast | 1,211 s, 6.76 s a bit | 923 s, 5.15 s a bit | 0.76 (iterations 0.85) |
 
-The CPU ratios below the iteration ratios come from the machine's load, which was heavier during
-the gear runs. The target of 0.4 is missed after these attempts: the best, damped trapezoidal
+The CPU ratios fall below the iteration ratios, most likely because the machine was more loaded
+during the gear runs: an iteration took 30.7 / 33.5 / 28.7 ms of CPU with gear against 29.7 / 26.7 /
+25.7 ms with the trapezoidal rule at typ / slow / fast. The target of 0.4 is missed after these attempts: the best, damped trapezoidal
 integration, reached about 0.85 in iterations and failed a check at fast, and the other levers
 measured above give 3 to 13 % each. The step is held by the bench sources' corners and the device
 load by 1,915 PSP evaluations an iteration, so a deck at 0.4 needs fewer source corners per UI
