@@ -1068,6 +1068,12 @@ load by 1,915 PSP evaluations an iteration, so a deck at 0.4 needs fewer source 
 geometry. The lane deck's operating point at fast with crosstalk code 1 / 2 fails the same way with
 the trapezoidal rule (source stepping, then the transient operating point on io_pad's ESD diode).
 
+The bench as committed (gear, with the CPU lines) ran again at every corner on the same inputs, three
+decks at a time on a less loaded machine. Every figure came out as in the old bench to the last
+printed digit. Its lane deck took 1,062 / 958 / 1,111 CPU s at typ / slow / fast (5.91 / 5.33 /
+6.20 s a simulated bit, 27.2 / 26.6 / 26.3 ms an iteration), and the whole bench printed cpu_s =
+1120 / 1015 / 1176.
+
 For CI's wall, the 128 compared bits could be split over two decks run side by side, each with 16
 settling bits, nine words and the 16 tail bits: 104 bits and 72 ns of 112, so each deck takes about
 64 % of today's wall and both together about 129 % of its CPU. Not built.
