@@ -288,17 +288,14 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
         top = np.minimum(hi[m][live], cap - rem[m][live]) - lo[m][live]
         return int(np.clip(top.max(), 0, width)) + 1
 
-    # Each histogram is stored with the next step's window of zeros on both sides, so that a
-    # shifted copy of it is a window of the stored array, gathered for every source at once.
-    spans = [span(m) for m in range(steps + 1)] + [0]
-    f = np.zeros((STATES, n, spans[0] + 2 * spans[1]))
-    f[allowed[0], :, spans[1]] = prob[0][allowed[0], None]
-    columns = np.arange(n)
+    bins = span(0)
+    f = np.zeros((STATES, n, bins))
+    for s in np.nonzero(allowed[0])[0]:
+        f[s, :, 0] = prob[0][s]
     for m in range(steps):
-        bins, new_bins, pad = spans[m], spans[m + 1], spans[m + 2]
-        windows = sliding_window_view(f, new_bins, axis=2)
+        new_bins = span(m + 1)
         index = np.arange(new_bins)
-        new = np.zeros((STATES, n, new_bins + 2 * pad))
+        new = np.zeros((STATES, n, new_bins))
         sources = np.nonzero(allowed[m])[0]
         for s in np.nonzero(allowed[m + 1])[0]:
             shifts = lo[m][sources] + q[m, sources, s] - lo[m + 1][s]
@@ -319,8 +316,7 @@ def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
                 acc += _shifted(src, shift, new_bins)
             acc *= prob[m + 1][s]
             limit = cap - rem[m + 1][s] - lo[m + 1][s]
-            if limit.min() < new_bins - 1:
-                acc[index[None, :] > limit[:, None]] = 0.0
+            acc[index[None, :] > limit[:, None]] = 0.0
         f = new
 
     hist = np.zeros((n, width + 1))

@@ -173,6 +173,17 @@ def test_deck_cost_from_log():
         lane.deck_cost(log.replace("= 812.5", "= lots"))
 
 
+def test_cpu_seconds_adds_own_and_waited_children(monkeypatch):
+    use = {lane.resource.RUSAGE_SELF: (1.5, 0.25), lane.resource.RUSAGE_CHILDREN: (100.0, 2.0)}
+
+    class Usage:
+        def __init__(self, who):
+            self.ru_utime, self.ru_stime = use[who]
+
+    monkeypatch.setattr(lane.resource, "getrusage", Usage)
+    assert lane.cpu_seconds() == pytest.approx(103.75)
+
+
 def test_stream_instant_shares_a_close_clock_corner():
     # forwarded clock edges at 92.2 and 717.2 ps (corners 72.2, 112.2, 697.2, 737.2), CK800 at 0, 625
     assert lane.stream_instant(134.0e-12) == pytest.approx(132.2e-12, abs=1e-15)   # 114.0 -> 112.2

@@ -1236,3 +1236,122 @@ eye_height_at_slow with 88.0 mV at slow, and the training stops (training_failed
 The target of 180 CPU s a corner is not met (signoff/pending, blocks_runtime). Of the 409 s at typ,
 322 s are four transients whose time points follow their clock and decision edges, with the largest
 step held by the 2 ps reference above.
+
+## Lane deck cost, second pass (benches/lane.py)
+
+The lane deck holds 1,915 PSP transistors with the extracted slicers, 59 rppd (r3_cmc), 906 wiring
+capacitors, 8 ESD diode pairs and the two channel ladders (193 inductors, 402 resistors). The
+transistors by block:
+
+| block | instances | transistors | share |
+|---|---|---|---|
+| tx_pdrv | data and clock lane | 408 | 21 % |
+| rx_des | 1 | 346 | 18 % |
+| rx_slicer (extracted, reduced) | 2 | 322 | 17 % |
+| tx_final | data and clock lane | 296 | 15 % |
+| tx_ser8to2 | 1 | 248 | 13 % |
+| tx_xtd | 1 | 212 | 11 % |
+| tx_driver, rx_vref, clk_rx, clk_split, clk_fanout15 | | 83 | 4 % |
+
+No two transistors of the flattened deck are identical and in parallel (same nodes and geometry),
+so m= multipliers have nothing left to merge. The clock lane's copy of tx_final, tx_pdrv and
+tx_driver (370 transistors) holds its push chains and legs still, but it is the cell as placed.
+
+Profile of a 12.5 ns lane deck at typ (schematic slicer, codes 49 / 8 / 15 / 1 / 3, ngspice
+`rusage all`): 1,051 time points (76 rejected) and 4,084 Newton iterations, 3.9 a point. Device
+load takes 84 % of the transient analysis, LU factoring 9 %, solving 3 % and the truncation-error
+check 2 %. Parsing and subcircuit expansion take 25 s of every deck, mostly because the kit's
+sg13_lv_nmos and sg13_lv_pmos carry their model card inside the subcircuit, so each of the 1,915
+transistors gets its own PSP model. ngspice's own analysis times are elapsed times (149.6 s of
+transient analysis against 124.8 s of CPU for the whole process on the loaded machine), so the
+lane_runtime figures so far carried the machine's load. The bench now prints the lane deck's CPU
+from getrusage and the whole bench's CPU as `cpu_s`.
+
+No step reached the 50 ps largest step. After the first 3 ns the deck takes 52 time points a UI,
+and the bench sources put 7.4 distinct PWL corners into each UI (CK800, the forwarded clock, CK400,
+CK200, the words, both aggressors' line sources and their streams). Each corner restarts the
+integration at first order with a tenth of the last step, so the steps between corners stay at 4 to
+32 ps. Corners a few ps apart cost most: the aggressor line sources' corners fall 4.8 ps before
+CK400's at typ, and each such pair costs about eight steps under 2 ps.
+
+Levers tried on the same 12.5 ns deck (iterations are the measure, since CPU time here moves by
+10 % with the machine's load; edges are the mean shift of the pad, slicer-input and CKP crossings
+against a tight run with gear integration, reltol 5e-4, trtol 7 and 5 ps steps):
+
+| lever | time points | iterations | edges against the tight run | kept |
+|---|---|---|---|---|
+| as before: gear, reltol 2e-3, trtol 20, largest step 50 ps | 1,051 | 4,084 | +13 to +16 ps | |
+| abstol 1e-10, vntol 1e-5 | 1,042 | 3,965 | as before | no, 3 % |
+| KLU | 1,038 | 4,052 | as before | no, see below |
+| gear, trtol 50 | 831 | 3,415 | +18 to +23 ps | no |
+| sources as B-source pwl(time), no breakpoints | 525 | 2,624 | up to 30 ps off the old run | no |
+| trapezoidal, xmu 0.4 | 835 | 3,421 | +3 to +7 ps | no, see below |
+| trapezoidal, xmu 0.4, largest step 100 ps | 806 | 3,375 | +6 to +9 ps, single edges 25 ps | no |
+| trapezoidal, xmu 0.4, trtol 50 | 760 | 3,168 | +7 to +9 ps, single edges 23 ps | no |
+| tight run | 3,296 | 10,711 | | |
+
+- KLU cut LU factoring and solving from 14 % to 5 % of the analysis with the same waveforms (within
+  0.3 ps), but its operating point warned of a singular matrix at tx_final's latch at typ, and with
+  noopiter at a PSP noise node at fast (codes 1 / 1 and 1 / 2), where the runner fails any singular
+  matrix. Not kept.
+- One PSP model for each geometry in place of one for each transistor (a chain of 400 inverters,
+  same results to the last digit) took 13 % less load time and 8.5 s less parsing. The deck would
+  need its own flattening of the cells to get there, which was not built.
+- rx_des reads a word out 6.5 ns after its last bit reaches the near-end pad at typ, so the 16 tail
+  bits could be 12, for 2 % of the deck. Not changed.
+
+Old and new decks were compared at every corner on the same codes and parameter files from one
+blocks bench run a corner, with these tolerances, fixed before the new figures were read: 0 errors
+and 128 bits or more, eye at the slicer input within 3 %, energy per bit within 2 %, agreement within
+1 point.
+
+Damped trapezoidal integration (method=trap, xmu=0.4, trtol 20, largest step 50 ps) was run as the
+whole bench beside the old deck at every corner. Both read the codes and parameter files of one
+blocks bench run a corner (`signoff sim ... blocks`, schematic cells with the extracted slicer) and
+ran as signoff runs the lane bench, three decks at a time on the loaded machine.
+
+| corner | deck | errors, bits | eye at the slicer | energy | agreement | slicer 1 spread | time points | iterations |
+|---|---|---|---|---|---|---|---|---|
+| typ | gear | 0, 128 | 446.26 mV | 6.290 pJ | 3.45 % | 18.1 ps | 10,062 | 39,009 |
+| typ | trap | 0, 128 | 446.16 mV (-0.02 %) | 6.316 pJ (+0.41 %) | 3.47 % | 21.7 ps | 8,143 | 33,009 |
+| slow | gear | 0, 128 | 430.96 mV | 5.181 pJ | 3.01 % | 8.9 ps | 9,698 | 36,040 |
+| slow | trap | 0, 128 | 428.76 mV (-0.51 %) | 5.204 pJ (+0.44 %) | 3.54 % | 8.0 ps | 8,123 | 30,908 |
+| fast | gear | 0, 128 | 461.21 mV | 7.498 pJ | 2.86 % | 18.5 ps | 10,531 | 42,243 |
+| fast | trap | bench failed | 460.28 mV (-0.20 %) | 7.530 pJ (+0.42 %) | 3.07 % | 26.5 ps | 8,508 | 35,927 |
+
+The figures held the tolerances at every corner, but at fast the bench stopped on slicer 1's
+sampling instants, which spread over 26.5 ps against the 25 ps check (the fast figures above were
+read from the same waveforms with that check set aside, for this table only). The damped rule
+moves the clock edges by a few ps from cycle to cycle with the step pattern: CKP's falling edge
+wandered by 3.3 ps rms at typ against 1.3 ps with gear. The check stays, so the lane deck keeps
+gear integration.
+
+CPU of the lane deck alone, per simulated bit (about 180 bits of 0.625 ns). The trapezoidal bench
+printed its deck's CPU; for the gear bench the latency run (run again on its own, 58 to 64 s) and
+the Python part (17 to 28 s, from the trapezoidal runs) are taken off the whole bench's CPU:
+
+| corner | gear | trap | trap against gear |
+|---|---|---|---|
+| typ | 1,199 s, 6.68 s a bit | 980 s, 5.46 s a bit | 0.82 (iterations 0.85) |
+| slow | 1,207 s, 6.71 s a bit | 825 s, 4.59 s a bit | 0.68 (iterations 0.86) |
+| fast | 1,211 s, 6.76 s a bit | 923 s, 5.15 s a bit | 0.76 (iterations 0.85) |
+
+The CPU ratios fall below the iteration ratios, most likely because the machine was more loaded
+during the gear runs: an iteration took 30.7 / 33.5 / 28.7 ms of CPU with gear against 29.7 / 26.7 /
+25.7 ms with the trapezoidal rule at typ / slow / fast. The target of 0.4 is missed after these attempts: the best, damped trapezoidal
+integration, reached about 0.85 in iterations and failed a check at fast, and the other levers
+measured above give 3 to 13 % each. The step is held by the bench sources' corners and the device
+load by 1,915 PSP evaluations an iteration, so a deck at 0.4 needs fewer source corners per UI
+(bench edges that share their instants) or a cheaper load, for example one PSP model for each
+geometry. The lane deck's operating point at fast with crosstalk code 1 / 2 fails the same way with
+the trapezoidal rule (source stepping, then the transient operating point on io_pad's ESD diode).
+
+The bench as committed (gear, with the CPU lines) ran again at every corner on the same inputs, three
+decks at a time on a less loaded machine. Every figure came out as in the old bench to the last
+printed digit. Its lane deck took 1,062 / 958 / 1,111 CPU s at typ / slow / fast (5.91 / 5.33 /
+6.20 s a simulated bit, 27.2 / 26.6 / 26.3 ms an iteration), and the whole bench printed cpu_s =
+1120 / 1015 / 1176.
+
+For CI's wall, the 128 compared bits could be split over two decks run side by side, each with 16
+settling bits, nine words and the 16 tail bits: 104 bits and 72 ns of 112, so each deck takes about
+64 % of today's wall and both together about 129 % of its CPU. Not built.
