@@ -1,0 +1,27 @@
+export PLATFORM = ihp-sg13g2
+export DESIGN_NICKNAME = $(DESIGN_NAME)
+
+# SOURCES
+FLOW_PROJECT := $(abspath $(dir $(DESIGN_CONFIG))../..)
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_PROJECT)/rtl/*.sv))
+export SDC_FILE = $(dir $(DESIGN_CONFIG))constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_SLANG_ARGS =
+
+# CORNERS
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION ?= 45
+export PLACE_DENSITY ?= 0.6
+export MAKE_TRACKS = $(FLOW_PROJECT)/flow/tracks.tcl
+
+# Liberty's fanout limit of 8 holds for clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_PROJECT)/flow/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corners.tcl

@@ -1,0 +1,2 @@
+export DESIGN_NAME = huixt_rx
+include $(dir $(DESIGN_CONFIG))../common.mk

@@ -1,0 +1,40 @@
+current_design huixt_rx
+
+# CLOCKS
+create_clock -name clk -period 10.0 [get_ports clk]
+create_clock -name wclk -period 5.0 [get_ports wclk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORT ELECTRICS
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
+set_load 0.010 [all_outputs]
+
+# CORE CLOCK PORTS
+set core_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set core_outputs [get_ports {rx_word[*] rx_valid vref_code[*] trim0[*] trim1[*] cal0 cal1 ready error sb_out prdata[*] pready pslverr}]
+set_input_delay -clock clk -max 2.0 $core_inputs
+set_input_delay -clock clk -min 0.1 $core_inputs
+set_output_delay -clock clk -max 2.0 $core_outputs
+set_output_delay -clock clk -min 0.0 $core_outputs
+
+# WORD CLOCK PORTS
+set_input_delay -clock wclk -max 1.0 [get_ports {din[*]}]
+set_input_delay -clock wclk -min 0.1 [get_ports {din[*]}]
+
+# WORD TO CORE CROSSING
+# wclk and clk are unrelated. The gray-coded FIFO's pointers and its memory cross with a bound of
+# one word clock period and no hold check.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks wclk] -to [get_clocks clk]
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks wclk]
+set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks wclk]
+
+# ASYNCHRONOUS INPUTS
+# Reset and the sideband enter through two-flop synchronisers, so they keep a bound and no hold check.
+set async_inputs [get_ports {rst_n sb_in}]
+set_input_delay -clock clk 0.0 $async_inputs
+set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
+set_false_path -hold -from $async_inputs

@@ -1,0 +1,2 @@
+export DESIGN_NAME = huixt_tx
+include $(dir $(DESIGN_CONFIG))../common.mk

@@ -1,0 +1,34 @@
+current_design huixt_tx
+
+# CLOCKS
+# clk_word is twice clk from the same source, so paths between them are timed as synchronous.
+create_clock -name clk -period 10.0 [get_ports clk]
+create_clock -name clk_word -period 5.0 [get_ports clk_word]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORT ELECTRICS
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
+set_load 0.010 [all_outputs]
+
+# CORE CLOCK PORTS
+set core_inputs [get_ports {payload[*] psel penable pwrite paddr[*] pwdata[*]}]
+set core_outputs [get_ports {payload_take pden phase[*] prdata[*] pready pslverr sb_out}]
+set_input_delay -clock clk -max 2.0 $core_inputs
+set_input_delay -clock clk -min 0.1 $core_inputs
+set_output_delay -clock clk -max 2.0 $core_outputs
+set_output_delay -clock clk -min 0.0 $core_outputs
+
+# WORD CLOCK PORTS
+set word_outputs [get_ports {word[*] xt_sgn xt_mag[*]}]
+set_output_delay -clock clk_word -max 1.0 $word_outputs
+set_output_delay -clock clk_word -min 0.0 $word_outputs
+
+# ASYNCHRONOUS INPUTS
+# Reset and the sideband enter through two-flop synchronisers, so they keep a bound and no hold check.
+set async_inputs [get_ports {rst_n sb_in}]
+set_input_delay -clock clk 0.0 $async_inputs
+set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
+set_false_path -hold -from $async_inputs
