@@ -25,3 +25,8 @@ export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL = $(FLOW_PROJECT)/flow/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corners.tcl
+
+# PORT BUDGETS AFTER THE TREE
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_PROJECT)/flow/post_cts.tcl
+export HUIXT_SDC = $(SDC_FILE)

@@ -19,9 +19,10 @@ puts $report "# check corner rc slack_ns"
 report_corners $report typical
 
 # SLOW WITH MAXIMUM RC, FAST WITH MINIMUM
-# The kit has one typical rule set, so its extraction is scaled by 11 % each way, about the spread
-# of the minimum and maximum rules that sign-off extracts with. adjust_rc scales by the ratio to the last factor it was
-# given, even across a fresh extraction, so the factor goes back to 1 after each SPEF is written.
+# The kit has one typical rule set, so its extraction is scaled by 11 % each way, about the
+# spread of the minimum and maximum rules that sign-off extracts with. adjust_rc scales by the
+# ratio to the last factor it was given, even across a fresh extraction, so the factor goes back
+# to 1 after each SPEF is written.
 foreach {corner factor} {slow 1.11 fast 0.89} {
   extract_parasitics -ext_model_file $::env(RCX_RULES)
   adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+# A trial with other settings (CORE_UTILIZATION, PLACE_DENSITY from the environment) names its own folder.
 end=$1
 root=$(pwd)
-work=$root/build/flow/$end
+work=$root/build/flow/${2:-$end}
 mkdir -p "$work/time"
 
 # Two threads, one stage a make so that each stage's CPU time is its own.

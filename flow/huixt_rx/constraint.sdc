@@ -12,17 +12,24 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
 set_load 0.010 [all_outputs]
 
+# Port delays count from the mean clock arrival at the registers once the tree is built (the flow
+# reads this file again after clock tree synthesis). Against the ideal clock, hold repair puts delay
+# cells on every clocked input, and they slow the APB read path through to prdata.
+source /opt/signoff/sdc.tcl
+set core_clock [at_mean_arrival clk]
+
 # CORE CLOCK PORTS
 set core_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set core_outputs [get_ports {rx_word[*] rx_valid vref_code[*] trim0[*] trim1[*] cal0 cal1 ready error sb_out prdata[*] pready pslverr}]
-set_input_delay -clock clk -max 2.0 $core_inputs
-set_input_delay -clock clk -min 0.1 $core_inputs
-set_output_delay -clock clk -max 2.0 $core_outputs
-set_output_delay -clock clk -min 0.0 $core_outputs
+set_input_delay {*}$core_clock -max 2.0 $core_inputs
+set_input_delay {*}$core_clock -min 0.1 $core_inputs
+set_output_delay {*}$core_clock -max 2.0 $core_outputs
+set_output_delay {*}$core_clock -min 0.0 $core_outputs
 
 # WORD CLOCK PORTS
-set_input_delay -clock wclk -max 1.0 [get_ports {din[*]}]
-set_input_delay -clock wclk -min 0.1 [get_ports {din[*]}]
+set word_clock [at_mean_arrival wclk]
+set_input_delay {*}$word_clock -max 1.0 [get_ports {din[*]}]
+set_input_delay {*}$word_clock -min 0.1 [get_ports {din[*]}]
 
 # WORD TO CORE CROSSING
 # wclk and clk are unrelated. The gray-coded FIFO's pointers and its memory cross with a bound of

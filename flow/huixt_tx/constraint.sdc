@@ -13,18 +13,25 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
 set_load 0.010 [all_outputs]
 
+# Port delays count from the mean clock arrival at the registers once the tree is built (the flow
+# reads this file again after clock tree synthesis). Against the ideal clock, hold repair puts delay
+# cells on every clocked input, and they slow the APB read path through to prdata.
+source /opt/signoff/sdc.tcl
+set core_clock [at_mean_arrival clk]
+
 # CORE CLOCK PORTS
 set core_inputs [get_ports {payload[*] psel penable pwrite paddr[*] pwdata[*]}]
 set core_outputs [get_ports {payload_take pden phase[*] prdata[*] pready pslverr sb_out}]
-set_input_delay -clock clk -max 2.0 $core_inputs
-set_input_delay -clock clk -min 0.1 $core_inputs
-set_output_delay -clock clk -max 2.0 $core_outputs
-set_output_delay -clock clk -min 0.0 $core_outputs
+set_input_delay {*}$core_clock -max 2.0 $core_inputs
+set_input_delay {*}$core_clock -min 0.1 $core_inputs
+set_output_delay {*}$core_clock -max 2.0 $core_outputs
+set_output_delay {*}$core_clock -min 0.0 $core_outputs
 
 # WORD CLOCK PORTS
+set word_clock [at_mean_arrival clk_word]
 set word_outputs [get_ports {word[*] xt_sgn xt_mag[*]}]
-set_output_delay -clock clk_word -max 1.0 $word_outputs
-set_output_delay -clock clk_word -min 0.0 $word_outputs
+set_output_delay {*}$word_clock -max 1.0 $word_outputs
+set_output_delay {*}$word_clock -min 0.0 $word_outputs
 
 # ASYNCHRONOUS INPUTS
 # Reset and the sideband enter through two-flop synchronisers, so they keep a bound and no hold check.

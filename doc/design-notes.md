@@ -958,3 +958,113 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   (for example by an initial condition on the latches or gmin stepping as a fallback) before the repair can go in.
 - `make trim-sweep` on the tree of commit 1266f73, all three corners: monotonic, largest step 2.30 / 2.10 /
   2.76 mV, reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16 at typ / slow / fast.
+
+## Logic flow (flow/, mk/flow.mk)
+
+`make flow` runs the stock ORFS flow on ihp-sg13g2 for huixt_tx, then huixt_rx, through
+flow/run_flow.sh. Each stage is its own make under `/usr/bin/time -v` on two threads, and the work
+folders are build/flow/END. Both ends share flow/common.mk:
+
+| setting | value |
+|---|---|
+| RTL front end | read_slang on rtl/*.sv (SYNTH_HDL_FRONTEND slang) |
+| corners | CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty |
+| derate | set_timing_derate 0.95 early, 1.05 late in each SDC (cells and nets) |
+| clocks | core clock 10 ns, word clock 5 ns (clk_word on huixt_tx, wclk on huixt_rx) |
+| port delays | 2.0 / 0.1 ns in, 2.0 / 0.0 ns out on the core clock, 1.0 ns on the word clock, from the mean clock arrival once the tree is built |
+| crossing | wclk to clk and back, set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
+| rst_n, sb_in | set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
+| floorplan | CORE_UTILIZATION 45, PLACE_DENSITY 0.6 |
+| hold | HOLD_SLACK_MARGIN 0.1 ns |
+| clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
+| global route | layer adjustment 0.3 (flow/fastroute.tcl) |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
+
+On huixt_tx clk_word is twice clk from the same source, so its paths to clk are timed as
+synchronous. After the flow's own report, flow/corners.tcl writes reports/.../6_corners.rpt with
+the worst setup and hold slack at slow and at fast, first on the flow's typical-RC extraction,
+then with slow on that extraction scaled by 1.11 and fast scaled by 0.89.
+
+### Results
+
+huixt_tx is from `make flow-huixt_tx` on the committed scripts. huixt_rx is from the run of
+commit b4f14de, before port delays followed the tree (see the failures below), and was not run
+again. Every figure is from the flow's routed layout and its own reports.
+
+| | huixt_tx | huixt_rx |
+|---|---|---|
+| Yosys `synth`, generic cells / flops | 1,191 / 242 | 7,417 / 1,273 |
+| ORFS synthesis, cells / area | 1,288 / 22,902 um2 | 8,466 / 139,946 um2 |
+| flops (all sg13g2_dfrbpq_1) | 242 | 1,273 |
+| core / die area | 50,206 / 67,918 um2 | 309,658 / 351,293 um2 |
+| routed cells / area / utilisation | 1,442 / 25,839 um2 / 51.5 % | 8,612 / 152,036 um2 / 49.1 % |
+| hold buffers inserted | 0 | 76 |
+| detailed route violations by iteration | 450, 148, 150, 2, 0 | 3,792, 1,674, 1,451, 39, 0 |
+| route violations, antenna nets | 0, 0 | 0, 0 |
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 0.179 / 3.570 ns |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.246 / 0.101 ns |
+| setup slack slow (max RC) / fast (min RC) | 2.774 / 3.803 ns | -0.034 / 3.572 ns |
+| hold slack slow (max RC) / fast (min RC) | 0.274 / 0.117 ns | 0.246 / 0.102 ns |
+
+CPU (user and system) and wall minutes by stage, two threads, with the machine shared by other
+work (load average 11 to 14 on 8 cores during the huixt_rx run):
+
+| stage | huixt_tx CPU | huixt_tx wall | huixt_rx CPU | huixt_rx wall |
+|---|---|---|---|---|
+| synthesis | 0.3 | 0.3 | 0.8 | 0.9 |
+| floorplan | 0.3 | 0.3 | 0.5 | 0.6 |
+| place | 0.7 | 0.6 | 2.4 | 2.2 |
+| CTS | 0.5 | 0.4 | 1.2 | 1.1 |
+| global route | 1.5 | 0.8 | 6.7 | 4.3 |
+| detailed route and fill | 7.1 | 5.0 | 79.2 | 52.3 |
+| finish | 0.5 | 0.6 | 2.0 | 2.0 |
+| all | 10.8 | 8.0 | 92.8 | 63.4 |
+
+In huixt_rx's detailed route, pin access took 5.0 CPU minutes, the first three iterations 24.9,
+21.5 and 20.4, the fourth 6.2. Global routing runs its own pin
+access too (3 minutes of wall). The trial before the flow was built took 43 CPU minutes for
+huixt_rx, 35 in detailed routing. We measured 92.8 and 79.2 on a loaded machine and have not
+separated the load from other causes. Both ends together cost about 104 CPU minutes, so they do
+not fit beside today's CI within 180.
+
+### Flops by block
+
+From the instance names of ORFS's netlist (huixt_rx's sequencer is rtl/huixt_rx_seq.sv):
+
+| block | huixt_rx flops | of which |
+|---|---|---|
+| sequencer | 629 | code_window 224 (32 codes of 7 bits), vref_window 30, tie errors 72, step_timer 24, measured 24 |
+| fifo | 186 | memory 128, word 16, low_byte 8, pointers |
+| t_step registers | 144 | six 24-bit step times |
+| link (sideband) | 96 | |
+| aligner | 38 | |
+| other registers and counters | 180 | count_errors 32, w_scan, w_flush, n_check, t_ack, count_retry, count_drop 16 each, prbs_check 13 |
+
+huixt_tx's 242 flops are the sideband link (96), the word source and counters (word_core,
+t_ack, count_applied, count_drop, count_retry, 16 each), the gearbox (15) and the PRBS
+generator (7). The sequencer's code window and the step-time registers hold 368 of huixt_rx's
+1,273 flops, and are where the logic's size can shrink most.
+
+### Failures met
+
+- huixt_rx missed setup by 34 ps at slow on max RC (0.179 ns on the flow's typical RC). The path
+  was the APB read from paddr[1] to prdata[14], combinational through the register mux, and it
+  carried three sg13g2_dlygate4sd3_1 cells (2.3 ns). Hold repair had put them there. The ports'
+  -min input delay of 0.1 ns counted from the ideal clock while the registers see 0.4 to 0.5 ns
+  of tree latency, so the clocked inputs missed hold once the tree was built. huixt_rx got 76
+  hold buffers, 39 of them straight at an input port, and huixt_tx 35, 33 at a port. Fix: port
+  delays count from the mean clock arrival (`at_mean_arrival` of the sign-off tool's sdc.tcl),
+  the flow skips its own repair after the tree (SKIP_CTS_REPAIR_TIMING) and flow/post_cts.tcl
+  reads the SDC again with the tree built, then repairs. On huixt_tx the worst hold slack after
+  the tree was -0.17 ns against ideal-clock ports and none was left once the SDC was read again,
+  so no hold buffer went in. Its first run, with the old ports, gave 2.796 / 3.689 ns of setup
+  and 0.251 / 0.116 ns of hold at slow / fast on typical RC, in 10.2 CPU minutes. huixt_rx was
+  not run again with the fix.
+- The first huixt_tx report gave the fast corner 0.80 of the typical RC where 0.89 was meant.
+  OpenROAD's adjust_rc scales by the ratio to the last factor it was given, and that factor
+  survives a fresh extract_parasitics. Fix: flow/corners.tcl sets the factor back to 1 after each
+  SPEF is written, and the SPEFs now hold 1.110 and 0.890 of the typical total capacitance on
+  both ends. The finish stage of that run was repeated for its figures.
+- At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
+  yet). Placement buffering cleared it, as in the trial before the flow was built.
