@@ -1028,6 +1028,29 @@ huixt_rx, 35 in detailed routing. We measured 92.8 and 79.2 on a loaded machine 
 separated the load from other causes. Both ends together cost about 104 CPU minutes, so they do
 not fit beside today's CI within 180.
 
+### A lower density on huixt_tx
+
+We ran huixt_tx once more at CORE_UTILIZATION 35 and PLACE_DENSITY 0.45 (build/flow/huixt_tx_density),
+and once more at the committed 45 and 0.6 as a reference right after it. The trial ran at a load
+average of about 8 on 8 cores, the reference at 3 to 7 (11 to 14 for the table above). The reference
+gave the same layout and slacks as the table, so the flow is repeatable, while its CPU time fell
+from 10.8 to 9.6 minutes with the load alone.
+
+| | 45 %, 0.6 | 35 %, 0.45 |
+|---|---|---|
+| core area | 50,206 um2 | 64,673 um2 |
+| detailed route violations by iteration | 450, 148, 150, 2, 0 | 378, 122, 68, 0 |
+| detailed route and fill, CPU / wall minutes | 6.3 / 4.0 | 4.6 / 2.7 |
+| whole flow, CPU / wall minutes | 9.6 / 6.5 | 8.1 / 5.7 |
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 2.726 / 3.806 ns |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.287 / 0.121 ns |
+| route violations | 0 | 0 |
+
+Each of the first three routing iterations took 1.0 to 1.2 CPU minutes against 1.3 to 1.5, and the
+lower density needed no fourth. It saved about a quarter of detailed routing's CPU for 29 % more
+core area, with no violation and all slacks positive, although it ran on the busier machine. We
+have not tried it on huixt_rx, whose detailed routing took 79 of the 104 CPU minutes of both ends.
+
 ### Flops by block
 
 From the instance names of ORFS's netlist (huixt_rx's sequencer is rtl/huixt_rx_seq.sv):
