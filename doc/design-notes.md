@@ -968,7 +968,7 @@ folders are build/flow/END. Both ends share flow/common.mk:
 | setting | value |
 |---|---|
 | RTL front end | read_slang on rtl/*.sv (SYNTH_HDL_FRONTEND slang) |
-| corners | CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty |
+| corners | CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty (1.08 and 1.32 V, wider than the lane's 1.14 to 1.26 V) |
 | derate | set_timing_derate 0.95 early, 1.05 late in each SDC (cells and nets) |
 | clocks | core clock 10 ns, word clock 5 ns (clk_word on huixt_tx, wclk on huixt_rx) |
 | port delays | 2.0 / 0.1 ns in, 2.0 / 0.0 ns out on the core clock, 1.0 ns on the word clock, from the mean clock arrival once the tree is built |
@@ -990,7 +990,10 @@ then with slow on that extraction scaled by 1.11 and fast scaled by 0.89.
 
 huixt_tx is from `make flow-huixt_tx` on the committed scripts. huixt_rx is from the run of
 commit b4f14de, before port delays followed the tree (see the failures below), and was not run
-again. Every figure is from the flow's routed layout and its own reports.
+again. Every figure is from the flow's routed layout and its own reports. The generic Yosys count
+comes from `read_slang` and `synth -top` with `stat` (Yosys 0.69), which gives 7,417 cells where the
+trial before the flow counted 6,924. We have not traced that difference; ORFS's own synthesis gives
+8,466 cells in both.
 
 | | huixt_tx | huixt_rx |
 |---|---|---|
@@ -1022,8 +1025,7 @@ work (load average 11 to 14 on 8 cores during the huixt_rx run):
 | all | 10.8 | 8.0 | 92.8 | 63.4 |
 
 In huixt_rx's detailed route, pin access took 5.0 CPU minutes, the first three iterations 24.9,
-21.5 and 20.4, the fourth 6.2. Global routing runs its own pin
-access too (3 minutes of wall). The trial before the flow was built took 43 CPU minutes for
+21.5 and 20.4, the fourth 6.2. Global routing runs its own pin access too (3 minutes of wall). The trial before the flow was built took 43 CPU minutes for
 huixt_rx, 35 in detailed routing. We measured 92.8 and 79.2 on a loaded machine and have not
 separated the load from other causes. Both ends together cost about 104 CPU minutes, so they do
 not fit beside today's CI within 180.
