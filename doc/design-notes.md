@@ -989,8 +989,8 @@ then with slow on that extraction scaled by 1.11 and fast scaled by 0.89.
 ### Results
 
 huixt_tx is from `make flow-huixt_tx` on the committed scripts. huixt_rx is from the run of
-commit b4f14de, before port delays followed the tree (see the failures below), and was not run
-again. Every figure is from the flow's routed layout and its own reports. The generic Yosys count
+commit b4f14de, before port delays followed the tree (see the failures below). Its run with the
+fix was stopped before detailed routing ended. Every figure is from the flow's routed layout and its own reports. The generic Yosys count
 comes from `read_slang` and `synth -top` with `stat` (Yosys 0.69), which gives 7,417 cells where the
 trial before the flow counted 6,924. We have not traced that difference; ORFS's own synthesis gives
 8,466 cells in both.
@@ -1085,7 +1085,10 @@ generator (7). The sequencer's code window and the step-time registers hold 368 
   the tree was -0.17 ns against ideal-clock ports and none was left once the SDC was read again,
   so no hold buffer went in. Its first run, with the old ports, gave 2.796 / 3.689 ns of setup
   and 0.251 / 0.116 ns of hold at slow / fast on typical RC, in 10.2 CPU minutes. huixt_rx was
-  not run again with the fix.
+  started again with the fix (build/flow/huixt_rx_ports). It got 1 hold buffer instead of 76, and
+  after global routing its worst setup slack was 0.967 ns against 0.103 ns before (hold 0.110 ns,
+  the flow's estimate over both corners). We stopped it in the second detailed-routing iteration
+  for lack of time (3,725 violations after the first), so it gives no routed figure.
 - The first huixt_tx report gave the fast corner 0.80 of the typical RC where 0.89 was meant.
   OpenROAD's adjust_rc scales by the ratio to the last factor it was given, and that factor
   survives a fresh extract_parasitics. Fix: flow/corners.tcl sets the factor back to 1 after each
