@@ -1355,3 +1355,141 @@ printed digit. Its lane deck took 1,062 / 958 / 1,111 CPU s at typ / slow / fast
 For CI's wall, the 128 compared bits could be split over two decks run side by side, each with 16
 settling bits, nine words and the 16 tail bits: 104 bits and 72 ns of 112, so each deck takes about
 64 % of today's wall and both together about 129 % of its CPU. Not built.
+
+## Logic flow (flow/, mk/flow.mk)
+
+`make flow` runs the stock ORFS flow on ihp-sg13g2 for huixt_tx, then huixt_rx, through
+flow/run_flow.sh. Each stage is its own make under `/usr/bin/time -v` on two threads, and the work
+folders are build/flow/END. Both ends share flow/common.mk:
+
+| setting | value |
+|---|---|
+| RTL front end | read_slang on rtl/*.sv (SYNTH_HDL_FRONTEND slang) |
+| corners | CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty (1.08 and 1.32 V, wider than the lane's 1.14 to 1.26 V) |
+| derate | set_timing_derate 0.95 early, 1.05 late in each SDC (cells and nets) |
+| clocks | core clock 10 ns, word clock 5 ns (clk_word on huixt_tx, wclk on huixt_rx) |
+| port delays | 2.0 / 0.1 ns in, 2.0 / 0.0 ns out on the core clock, 1.0 ns on the word clock, from the mean clock arrival once the tree is built |
+| crossing | wclk to clk and back, set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
+| rst_n, sb_in | set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
+| floorplan | CORE_UTILIZATION 45, PLACE_DENSITY 0.6 |
+| hold | HOLD_SLACK_MARGIN 0.1 ns |
+| clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
+| global route | layer adjustment 0.3 (flow/fastroute.tcl) |
+| fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
+
+On huixt_tx clk_word is twice clk from the same source, so its paths to clk are timed as
+synchronous. After the flow's own report, flow/corners.tcl writes reports/.../6_corners.rpt with
+the worst setup and hold slack at slow and at fast, first on the flow's typical-RC extraction,
+then with slow on that extraction scaled by 1.11 and fast scaled by 0.89.
+
+### Results
+
+huixt_tx is from `make flow-huixt_tx` on the committed scripts. huixt_rx is from the run of
+commit b4f14de, before port delays followed the tree (see the failures below). Its run with the
+fix was stopped before detailed routing ended. Every figure is from the flow's routed layout and its own reports. The generic Yosys count
+comes from `read_slang` and `synth -top` with `stat` (Yosys 0.69), which gives 7,417 cells where the
+trial before the flow counted 6,924. We have not traced that difference; ORFS's own synthesis gives
+8,466 cells in both.
+
+| | huixt_tx | huixt_rx |
+|---|---|---|
+| Yosys `synth`, generic cells / flops | 1,191 / 242 | 7,417 / 1,273 |
+| ORFS synthesis, cells / area | 1,288 / 22,902 um2 | 8,466 / 139,946 um2 |
+| flops (all sg13g2_dfrbpq_1) | 242 | 1,273 |
+| core / die area | 50,206 / 67,918 um2 | 309,658 / 351,293 um2 |
+| routed cells / area / utilisation | 1,442 / 25,839 um2 / 51.5 % | 8,612 / 152,036 um2 / 49.1 % |
+| hold buffers inserted | 0 | 76 |
+| detailed route violations by iteration | 450, 148, 150, 2, 0 | 3,792, 1,674, 1,451, 39, 0 |
+| route violations, antenna nets | 0, 0 | 0, 0 |
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 0.179 / 3.570 ns |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.246 / 0.101 ns |
+| setup slack slow (max RC) / fast (min RC) | 2.774 / 3.803 ns | -0.034 / 3.572 ns |
+| hold slack slow (max RC) / fast (min RC) | 0.274 / 0.117 ns | 0.246 / 0.102 ns |
+
+CPU (user and system) and wall minutes by stage, two threads, with the machine shared by other
+work (load average 11 to 14 on 8 cores during the huixt_rx run):
+
+| stage | huixt_tx CPU | huixt_tx wall | huixt_rx CPU | huixt_rx wall |
+|---|---|---|---|---|
+| synthesis | 0.3 | 0.3 | 0.8 | 0.9 |
+| floorplan | 0.3 | 0.3 | 0.5 | 0.6 |
+| place | 0.7 | 0.6 | 2.4 | 2.2 |
+| CTS | 0.5 | 0.4 | 1.2 | 1.1 |
+| global route | 1.5 | 0.8 | 6.7 | 4.3 |
+| detailed route and fill | 7.1 | 5.0 | 79.2 | 52.3 |
+| finish | 0.5 | 0.6 | 2.0 | 2.0 |
+| all | 10.8 | 8.0 | 92.8 | 63.4 |
+
+In huixt_rx's detailed route, pin access took 5.0 CPU minutes, the first three iterations 24.9,
+21.5 and 20.4, the fourth 6.2. Global routing runs its own pin access too (3 minutes of wall). The trial before the flow was built took 43 CPU minutes for
+huixt_rx, 35 in detailed routing. We measured 92.8 and 79.2 on a loaded machine and have not
+separated the load from other causes. Both ends together cost about 104 CPU minutes, so they do
+not fit beside today's CI within 180.
+
+### A lower density on huixt_tx
+
+We ran huixt_tx once more at CORE_UTILIZATION 35 and PLACE_DENSITY 0.45 (build/flow/huixt_tx_density),
+and once more at the committed 45 and 0.6 as a reference right after it. The trial ran at a load
+average of about 8 on 8 cores, the reference at 3 to 7 (11 to 14 for the table above). The reference
+gave the same layout and slacks as the table, so the flow is repeatable, while its CPU time fell
+from 10.8 to 9.6 minutes with the load alone.
+
+| | 45 %, 0.6 | 35 %, 0.45 |
+|---|---|---|
+| core area | 50,206 um2 | 64,673 um2 |
+| detailed route violations by iteration | 450, 148, 150, 2, 0 | 378, 122, 68, 0 |
+| detailed route and fill, CPU / wall minutes | 6.3 / 4.0 | 4.6 / 2.7 |
+| whole flow, CPU / wall minutes | 9.6 / 6.5 | 8.1 / 5.7 |
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 2.726 / 3.806 ns |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.287 / 0.121 ns |
+| route violations | 0 | 0 |
+
+Each of the first three routing iterations took 1.0 to 1.2 CPU minutes against 1.3 to 1.5, and the
+lower density needed no fourth. It saved about a quarter of detailed routing's CPU for 29 % more
+core area, with no violation and all slacks positive, although it ran on the busier machine. We
+have not tried it on huixt_rx, whose detailed routing took 79 of the 104 CPU minutes of both ends.
+
+### Flops by block
+
+From the instance names of ORFS's netlist (huixt_rx's sequencer is rtl/huixt_rx_seq.sv):
+
+| block | huixt_rx flops | of which |
+|---|---|---|
+| sequencer | 629 | code_window 224 (32 codes of 7 bits), vref_window 30, tie errors 72, step_timer 24, measured 24 |
+| fifo | 186 | memory 128, word 16, low_byte 8, pointers |
+| t_step registers | 144 | six 24-bit step times |
+| link (sideband) | 96 | |
+| aligner | 38 | |
+| other registers and counters | 180 | count_errors 32, w_scan, w_flush, n_check, t_ack, count_retry, count_drop 16 each, prbs_check 13 |
+
+huixt_tx's 242 flops are the sideband link (96), the word source and counters (word_core,
+t_ack, count_applied, count_drop, count_retry, 16 each), the gearbox (15) and the PRBS
+generator (7). The sequencer's code window and the step-time registers hold 368 of huixt_rx's
+1,273 flops, and are where the logic's size can shrink most.
+
+### Failures met
+
+- huixt_rx missed setup by 34 ps at slow on max RC (0.179 ns on the flow's typical RC). The path
+  was the APB read from paddr[1] to prdata[14], combinational through the register mux, and it
+  carried three sg13g2_dlygate4sd3_1 cells (2.3 ns). Hold repair had put them there. The ports'
+  -min input delay of 0.1 ns counted from the ideal clock while the registers see 0.4 to 0.5 ns
+  of tree latency, so the clocked inputs missed hold once the tree was built. huixt_rx got 76
+  hold buffers, 39 of them straight at an input port, and huixt_tx 35, 33 at a port. Fix: port
+  delays count from the mean clock arrival (`at_mean_arrival` of the sign-off tool's sdc.tcl),
+  the flow skips its own repair after the tree (SKIP_CTS_REPAIR_TIMING) and flow/post_cts.tcl
+  reads the SDC again with the tree built, then repairs. On huixt_tx the worst hold slack after
+  the tree was -0.17 ns against ideal-clock ports and none was left once the SDC was read again,
+  so no hold buffer went in. Its first run, with the old ports, gave 2.796 / 3.689 ns of setup
+  and 0.251 / 0.116 ns of hold at slow / fast on typical RC, in 10.2 CPU minutes. huixt_rx was
+  started again with the fix (build/flow/huixt_rx_ports). It got 1 hold buffer instead of 76, and
+  after global routing its worst setup slack was 0.967 ns against 0.103 ns before (hold 0.110 ns,
+  the flow's estimate over both corners). We stopped it in the second detailed-routing iteration
+  for lack of time (3,725 violations after the first), so it gives no routed figure.
+- The first huixt_tx report gave the fast corner 0.80 of the typical RC where 0.89 was meant.
+  OpenROAD's adjust_rc scales by the ratio to the last factor it was given, and that factor
+  survives a fresh extract_parasitics. Fix: flow/corners.tcl sets the factor back to 1 after each
+  SPEF is written, and the SPEFs now hold 1.110 and 0.890 of the typical total capacitance on
+  both ends. The finish stage of that run was repeated for its figures.
+- At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
+  yet). Placement buffering cleared it, as in the trial before the flow was built.
