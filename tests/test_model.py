@@ -426,9 +426,10 @@ def test_decisions_error_free_and_fast(link):
     bits = prbs.prbs7(16 * 320)
     lane = model.DecisionLane(link, seed=7)
     lane.decide(bits[:16], 1, 0, 0, 48, [16, 16], [0, 0])
-    start = time.perf_counter()
+    # CPU time of this process, which other jobs on the machine barely move
+    start = time.process_time()
     errors, _ = send(lane, bits[16:])
-    per_call = (time.perf_counter() - start) / 318
+    per_call = (time.process_time() - start) / 318
     assert errors == 0
     assert per_call < 1e-3
 
