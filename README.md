@@ -101,7 +101,12 @@ crosstalk at 3 to 5 mV of height and about 0.04 UI of width (quiet ceiling again
 scan's choice among nearly equal codes falls to its tie rules, and the stretch row cancel_lift stays
 unmet as the plan's estimate said. On a labelled test condition with strong, slew-asymmetric
 coupling (tests/cases/params_cancel.json) the right code widens the model's eye from 50.0 to 52.6
-phase steps, and the logic's scan picks that code (logic bench).
+phase steps, on its left side. The scan ranks codes by their margin at phase 0, where the right side
+sets the margin for every code on that condition, so the logic bench lists the case as a miss
+(signoff/pending, logic_cancel_widens). Sampled 6 phase steps earlier
+(tests/cases/params_cancel_early.json), the widened side sets the margin, and the scan picks a code
+within a phase step of the model's best margin, more than a step above code 0 (logic bench,
+cancel_widens_early).
 
 Block runs with no row of their own (schematic blocks; the slicer as named):
 
