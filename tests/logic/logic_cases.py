@@ -544,9 +544,16 @@ class PhaseMap:
     def __getattr__(self, name):
         return getattr(self.decider, name)
 
-    def decide(self, bits, sgn, mag, phase, *args, **kwargs):
+    def mapped(self, sgn, mag, phase):
         mapped = phase + 26 if (sgn, mag) == self.OFF_CENTRE else 3 * phase
-        return self.decider.decide(bits, sgn, mag, max(-32, min(32, mapped)), *args, **kwargs)
+        return max(-32, min(32, mapped))
+
+    def decide(self, bits, sgn, mag, phase, *args, **kwargs):
+        return self.decider.decide(bits, sgn, mag, self.mapped(sgn, mag, phase), *args, **kwargs)
+
+    def decide_array(self, bits, sgn, mag, phase, *args, **kwargs):
+        return self.decider.decide_array(bits, sgn, mag, self.mapped(sgn, mag, phase), *args,
+                                         **kwargs)
 
 
 @cocotb.test()
