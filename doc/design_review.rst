@@ -266,12 +266,14 @@ Third round
        centred again at the winning code. The model reports the lift of width and height.
      - logic bench: on a condition where cancellation widens the eye, the scan's code comes
        within a phase step of the model's best margin at phase 0 and gains a step over code 0
-       (case cancel_widens, judged so since R4-6); blocks bench prints both lifts
+       (cases cancel_widens and cancel_widens_early, judged so since R4-6); blocks bench prints
+       both lifts
      - fixed: on a test condition (tests/cases/params_cancel.json on channel_cancel.toml, a slow
        rise and a fast late fall with strong legs) the right code widens the model's eye from
-       50.0 to 52.6 phase steps, and the scan picks SGN 1 MAG 3 (logic bench; since R4-6 the
-       condition samples 6 steps earlier, see there). On the strong-coupling channel no code widens the eye and the two codes differ on
-       a tie, which the bench keeps as a listed miss. On the product channel the eye is
+       50.0 to 52.6 phase steps, and the scan picked SGN 1 MAG 3 by window width. Under the
+       margin ranking of R4-6 that condition is a listed miss and the same condition sampled 6
+       steps earlier passes (see there). On the strong-coupling channel no code widens the eye
+       and the two codes differ on a tie, which the bench keeps as a listed miss. On the product channel the eye is
        461.6 / 434.9 / 493.0 mV high against a quiet-aggressor ceiling of 469.4 / 439.9 /
        499.0 mV, and the trained code lifts the height by -0.73 / -0.16 / -0.21 % (blocks
        bench, model from schematic block runs). The stretch row cancel_lift (25 %) stays unmet,
@@ -453,14 +455,15 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        MAG 12 with -10 to +10;
        the RTL before the fix chose SGN 0 MAG 3. The scan cases now compare the scan's code
        with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling instants): it
-       must come within a step of the best code and gain a step over code 0. The cancel
-       condition samples 6 phase steps earlier than before, because its codes widen the left
-       side while the right side had set the margin at phase 0 for every code (22 steps in the
-       scan). The scan then chose SGN 1 MAG 3, 24.73 steps in the model against 24.75 for the
-       best code and 20.65 for code 0. The strong-coupling case stays a listed miss: no code
-       gains there, since code 0 already has the model's largest margin (25.96 steps).
-       ``python3 benches/logic.py`` on this tree (2 workers): 0 failures in 35 cases, 1 listed
-       miss, 0 outputs unknown after reset, 917 CPU s in the simulators.
+       must come within a step of the best code and gain a step over code 0. On the cancel
+       condition the codes widen the left side of the eye while the right side sets the margin
+       at phase 0 for every code, so no code gains a step there: the scan chose SGN 1 MAG 9,
+       21.24 steps in the model against 21.18 for code 0, and cancel_widens is now a listed
+       miss. The case cancel_widens_early samples the same condition 6 phase steps earlier
+       (tests/cases/params_cancel_early.json), where the widened side sets the margin: the
+       scan chose SGN 1 MAG 3, 24.73 steps in the model against 24.75 for the best code and
+       20.65 for code 0. The strong-coupling case stays a listed miss: no code gains there,
+       since code 0 already has the model's largest margin (25.96 steps).
    * - R4-7
      - The README's lane command failed on a fresh clone. With an empty HOME, ``make lane``
        stopped after the Python set-up with "there is no file
