@@ -1427,6 +1427,29 @@ huixt_rx, 35 in detailed routing. We measured 92.8 and 79.2 on a loaded machine 
 separated the load from other causes. Both ends together cost about 104 CPU minutes, so they do
 not fit beside today's CI within 180.
 
+### Both ends on the receive logic after the fourth review
+
+`make flow` ran both ends again on the committed scripts and the receive logic with the R4-5 to
+R4-12 repairs, two threads, while a `.ci/run` used the other cores (load average 9 to 12). The
+port delays now follow the tree, so huixt_rx needs one hold buffer where it needed 76 and keeps
+positive setup slack on max RC. huixt_tx's figures are those above to the last digit.
+
+| | huixt_tx | huixt_rx |
+|---|---|---|
+| ORFS synthesis, cells / area / flops | 1,288 / 22,902 um2 / 242 | 9,067 / 145,980 um2 / 1,289 |
+| detailed route violations by iteration | 450, 148, 150, 2, 0 | 3,840, 1,527, 1,539, 25, 0 |
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 1.100 / 3.638 ns |
+| setup slack slow (max RC) / fast (min RC) | 2.774 / 3.803 ns | 0.821 / 3.595 ns |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.245 / 0.100 ns |
+| hold slack slow (max RC) / fast (min RC) | 0.274 / 0.117 ns | 0.248 / 0.098 ns |
+| CPU minutes: synthesis, floorplan, place, CTS | 0.2, 0.3, 0.7, 0.3 | 0.8, 0.5, 2.7, 1.2 |
+| CPU minutes: global route, detailed route, finish | 1.3, 6.9, 0.6 | 6.0, 62.2, 1.7 |
+| CPU / wall minutes in all | 10.3 / 8.0 | 75.1 / 42.6 |
+
+Both ends came to 85.5 CPU minutes (user 83.7, system 1.8) and 50:36 of wall. Detailed routing
+is 81 % of it, and the first three iterations of huixt_rx's route clear most of 3,840 violations
+on a core at 45 % utilisation.
+
 ### A lower density on huixt_tx
 
 We ran huixt_tx once more at CORE_UTILIZATION 35 and PLACE_DENSITY 0.45 (build/flow/huixt_tx_density),
