@@ -29,7 +29,7 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 1266f73 on a clean clone (`signoff run
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 88e4f5b on a clean clone (`signoff run
 signoff/huixt.toml` and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
@@ -48,15 +48,15 @@ rms, which would be unit slips, and edge records longer than 1 ns.
 | PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | extracted slicer, lane bench |
 | bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | extracted slicer, lane bench |
 | ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | the cells' own netlists, lane bench |
-| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.29 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
-| transistor eye at the slicer input, 128 bits, noiseless | 446.3 mV | 431.0 mV | 461.2 mV |  | extracted slicer, lane bench |
-| model's noiseless eye of the same bits, at its own sampling instants | 461.6 mV | 443.9 mV | 474.4 mV |  | model, lane bench |
-| agreement (model_agreement) | 3.4 % | 3.0 % | 2.9 % | <= 20 % | model against the extracted-slicer lane, lane bench |
-| eye height, 1e-12 (eye_height) | 450.7 mV | 420.6 mV | 477.7 mV | >= 180 mV | model, blocks bench |
-| eye width, 1e-12 (eye_width) | 0.905 UI | 0.907 UI | 0.903 UI | >= 0.55 UI | model, blocks bench |
-| margin at the real sampling instant (sampling_margin) | 0.443 UI | 0.299 UI | 0.337 UI | >= 0 | model, blocks bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.47 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 443.3 mV | 431.3 mV | 460.4 mV |  | extracted slicer, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 459.3 mV | 444.3 mV | 473.3 mV |  | model, lane bench |
+| agreement (model_agreement) | 3.6 % | 3.0 % | 2.8 % | <= 20 % | model against the extracted-slicer lane, lane bench |
+| eye height, 1e-12 (eye_height) | 448.3 mV | 421.0 mV | 476.9 mV | >= 180 mV | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.899 UI | 0.909 UI | 0.902 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.441 UI | 0.299 UI | 0.338 UI | >= 0 | model, blocks bench |
 | eye with both aggressors quiet, height / width | 454.5 mV, 0.944 UI | 425.3 mV, 0.941 UI | 481.3 mV, 0.947 UI | | model, blocks bench |
-| height lift of the trained code over code 0 (cancel_lift, stretch) | 0.11 % | -0.18 % | 0.28 % | >= 25 % | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.42 % | -0.08 % | 0.13 % | >= 25 % | model, blocks bench |
 | logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
@@ -70,8 +70,8 @@ rms, which would be unit slips, and edge records longer than 1 ns.
 | CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.1 ps | -2.3 ps | -1.3 ps | +-10 ps | schematic, clkrx bench |
 | CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.7 ps, 15.8 % | 0 %, 91.8 ps, 14.8 % | 0 %, 49.8 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
 | clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
-| logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 30, 0 | | | 0, >= 8, 0 | RTL on the model, logic bench |
-| flow slack and violations (flow_*) | not built | | | | signoff/pending |
+| logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 35, 0 (2 listed misses) | | | 0, >= 8, 0 | RTL on the model, logic bench |
+| flow slack and violations (flow_*) | built as `make flow`, not yet a bench | | | | signoff/pending, doc/design-notes.md |
 
 The slicer rows, the lane and the block runs of the model use the drawn slicer's extracted netlist
 (`make layout`; DRC, LVS and extraction by `signoff`, doc/rx_slicer_layout.png); its own configuration
@@ -85,9 +85,9 @@ Trained codes (the RTL on the model of each corner, in the blocks and lane bench
 
 | corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
 |---|---|---|---|
-| typ | 49 | 8 / 15 | 1 / 3 |
-| slow | 48 | 8 / 15 | 0 / 4 |
-| fast | 49 | 17 / 17 | 1 / 1 |
+| typ | 49 | 8 / 15 | 1 / 10 |
+| slow | 47 | 8 / 15 | 0 / 2 |
+| fast | 49 | 17 / 17 | 1 / 3 |
 
 The trims trained on the model at typ and slow are wrong. The blocks bench's table of thresholds by
 trim code is not monotonic (signoff/pending, blocks_trim_table), and the model's calibration follows
@@ -138,13 +138,15 @@ doc/design_review.rst.
 
 Both make their own Python environment first (`make venv`: build/venv from requirements.txt with
 Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
-training plot, crossed corners and the block runs).
+training plot, crossed corners and the block runs). `make flow` places and routes both logic ends
+with the kit's stock OpenROAD flow at `$FLOW_HOME` (about 85 CPU minutes on two threads); it is not
+in CI yet.
 
 ## Tools the project needs
 
 ngspice 45, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy,
 scikit-rf, matplotlib, pytest, pytest-xdist, cocotb, gdstk), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Verilator and Yosys for the RTL checks, and `signoff`, the project's sign-off command. Its last line
+Verilator and Yosys for the RTL checks, OpenROAD with the flow scripts at `$FLOW_HOME` for `make flow`, and `signoff`, the project's sign-off command. Its last line
 is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, `signoff/pending`, which CI prints; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails
 CI.
@@ -157,6 +159,7 @@ CI.
 | `lane/` | the lane top level (`lane.spice`) and the 16-lane clock fan-out load, included by decks |
 | `channel/` | the RLGC description of the coupled channel, its ladder generator, checks and scikit-rf fit |
 | `rtl/` | the logic: huixt_tx and huixt_rx (SystemVerilog), register map in doc/registers.md |
+| `flow/` | the logic's stock OpenROAD flow settings and constraints for both ends (`make flow`) |
 | `layout/` | the drawn slicer (gdstk script, `make layout`; GDS built, never committed; `make extracted`: its extracted netlist with the fingers off the decision nodes merged, huixt/reduce.py; `python3 -m huixt.coupling build/extracted/rx_slicer.spice`: the decision nodes' mirrored couplings, within 0.1 fF, also in pytest) |
 | `benches/` | command benches that build plain ngspice decks (and the logic bench) and print `name = value` |
 | `huixt/` | the statistical model, measurement code, the logic runner and the ngspice runner |
