@@ -463,7 +463,9 @@ model's eye against an independent one on the model's own pulses (within 0.2 % i
        (tests/cases/params_cancel_early.json), where the widened side sets the margin: the
        scan chose SGN 1 MAG 3, 24.73 steps in the model against 24.75 for the best code and
        20.65 for code 0. The strong-coupling case stays a listed miss: no code gains there,
-       since code 0 already has the model's largest margin (25.96 steps).
+       since code 0 already has the model's largest margin (25.96 steps). The logic bench in the
+       .ci/run of commit 88e4f5b: 0 failures in 35 cases, 2 listed misses (strong_coupling,
+       cancel_widens), 0 outputs unknown after reset.
    * - R4-7
      - The README's lane command failed on a fresh clone. With an empty HOME, ``make lane``
        stopped after the Python set-up with "there is no file
