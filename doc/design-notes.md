@@ -1473,6 +1473,32 @@ lower density needed no fourth. It saved about a quarter of detailed routing's C
 core area, with no violation and all slacks positive, although it ran on the busier machine. We
 have not tried it on huixt_rx, whose detailed routing took 79 of the 104 CPU minutes of both ends.
 
+### huixt_rx at a lower density, beside a reference
+
+We ran huixt_rx twice side by side on the same tree (commit 7b287ce), each on two threads, with the
+machine otherwise idle (load average 4): once at the committed 45 % and 0.6
+(build/flow/huixt_rx_reference) and once at CORE_UTILIZATION 35 and PLACE_DENSITY 0.45
+(build/flow/huixt_rx_density). The reference gave the routed layout and slacks of the run beside
+the CI to the last digit, for 55.2 CPU minutes against 75.1 there, so a third of that figure was the
+load.
+
+| | 45 %, 0.6 | 35 %, 0.45 |
+|---|---|---|
+| core area | 322,782 um2 | 414,554 um2 |
+| routed design area, utilisation | 156,057 um2, 48 % | 161,748 um2, 39 % |
+| detailed route violations by iteration | 3,840, 1,527, 1,539, 25, 0 | 3,268, 1,304, 983, 44, 12, then 1 or 2 up to the 27th, 0 |
+| global route, detailed route and fill, CPU minutes | 6.1, 43.5 | 5.4, 38.4 |
+| whole flow, CPU / wall minutes | 55.2 / 29.8 | 49.7 / 27.1 |
+| setup slack slow / fast, typical RC | 1.100 / 3.638 ns | 1.225 / 3.611 ns |
+| setup slack slow (max RC) / fast (min RC) | 0.821 / 3.595 ns | 0.931 / 3.611 ns |
+| hold slack slow / fast, typical RC | 0.245 / 0.100 ns | 0.271 / 0.114 ns |
+| route violations | 0 | 0 |
+
+The lower density saves 10 % of huixt_rx's CPU for 28 % more core area. Its detailed route cleared
+most violations sooner but spent 23 more iterations on the last one or two. With huixt_tx at about
+9.6 CPU minutes on a quiet machine, both ends cost about 65 CPU minutes at the committed settings
+and about 58 at the lower density.
+
 ### Flops by block
 
 From the instance names of ORFS's netlist (huixt_rx's sequencer is rtl/huixt_rx_seq.sv):
