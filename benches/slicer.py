@@ -550,7 +550,7 @@ class Bench:
     def search(self) -> dict:
         """Both slicers in CAL at VREF_CAL, each trim code from its own operating point, to the
         lowest code that decides 1. A trim change kicks VREF through the trim units' gates for
-        several ns, where the logic waits 12 core clocks, so every decision here is taken one
+        several ns, where the logic waits 13 core clocks, so every decision here is taken one
         cycle after an operating point at its code. The first round takes the bisection's first
         code and the second one SEARCH_LEAN codes towards the step; later rounds settle the codes
         beside the crossing that the last two rounds' imbalances give. Bisection takes over after

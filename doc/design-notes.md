@@ -989,14 +989,19 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   from SGN 1 MAG 3 on ran into the scan's reach at -32 and tied at 55 steps, and the tie rule fell to the error
   counts at +23 (39 to 89 among those codes, from noise). The old ranking had the same tie and passed on the draw.
   The case now compares the scan's code with the model's margin at phase 0 (coarse 1e-12 eye at the real sampling
-  instants, a step of tolerance as the scan resolves, and a step of gain over code 0), and the condition samples 6
-  phase steps (58.6 ps) earlier, so the left side sets that margin: 20.65 steps at code 0, 24.73 to 24.75 from
-  SGN 1 MAG 3 to 6. The scan then chose SGN 1 MAG 3 with -26 to +28. The model's widest code is still SGN 1 MAG 3
-  (tests/test_model.py). The two scan cases took 191 CPU s together in place of about 9 bring-ups, since the
-  fine eyes of Link.best_code are no longer computed.
-- `python3 benches/logic.py --workers 2` on this tree: 0 failures in 35 cases, 1 listed miss (strong_coupling,
-  where code 0 already has the model's largest margin, 25.96 steps), 0 outputs unknown after reset, 785 s of
-  wall and 917 CPU s in the simulators.
+  instants, a step of tolerance as the scan resolves, and a step of gain over code 0). On its own condition no
+  code gains a step (SGN 1 MAG 9 chosen, 21.24 model steps against 21.18 at code 0), so cancel_widens stays in
+  as a listed miss. A new case, cancel_widens_early, samples the same condition 6 phase steps (58.6 ps) earlier
+  (tests/cases/params_cancel_early.json, from the same generator), so the left side sets that margin: 20.65
+  steps at code 0, 24.73 to 24.75 from SGN 1 MAG 3 to 6, and the scan chose SGN 1 MAG 3 with -26 to +28. The
+  model's widest code is still SGN 1 MAG 3 (tests/test_model.py). The scan cases no longer compute the fine
+  eyes of Link.best_code.
+- The off-centre case first failed once the lane decided its bits in batches: its phase map wrapped the
+  decider's per-bit call only, so the batched call saw the true phases and no window was off centre. The map
+  now wraps both calls.
+- The logic bench in the .ci/run of commit 88e4f5b: 0 failures in 35 cases, 2 listed misses (strong_coupling,
+  where code 0 already has the model's largest margin, 25.96 steps, and cancel_widens), 0 outputs unknown after
+  reset, 694 CPU s.
 
 ## Slicer bench cost (benches/slicer.py)
 
