@@ -66,7 +66,7 @@ def bench_tag(run: Path, config: str, row: Row, corner: str) -> tuple[str, str]:
     if bench == "blocks":
         cells = "schematic cells with the extracted slicer" if origin == "extracted" \
             else "schematic cells"
-        return "model", f"model from block runs ({cells}), blocks bench"
+        return "model", f"block runs of {cells}, blocks bench"
     if row.figure == "lane.agreement_pct":
         return "model, schematic with the extracted slicer" if origin == "extracted" else \
             "model, schematic", "model against the transistor lane, lane bench"
@@ -297,7 +297,7 @@ def registers(path: Path) -> dict:
 
 # DOCUMENT
 
-def render(run: Path, run_name: str, judged: dict, reports: dict, extras: dict) -> str:
+def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
     lines = [
         "# Huixt lane: datasheet",
         "",
@@ -345,10 +345,10 @@ def render(run: Path, run_name: str, judged: dict, reports: dict, extras: dict) 
     lines += ["", "A simultaneous bidirectional mode is announced for later and is not built.", ""]
 
     lines += ["## Rows", "",
-              f"Every row of both configurations, with its worst figure at each corner over the "
-              "mismatch samples where it has them. Locked rows come from the specification; the "
-              "project's own rows follow them. A row whose figure the run lacks reads missing, "
-              "never met.", ""]
+              "Every row of both configurations, with its worst figure at each corner over the "
+              "mismatch samples where it has them. The locked rows come from the specification, "
+              "and the project's own rows follow them. A row whose figure the run lacks reads "
+              "missing, never met.", ""]
     for config in CONFIGS:
         report = reports[config]
         lines += [f"`{config}` (signoff verdict {report['verdict']}):", ""]
@@ -474,7 +474,7 @@ def build(run: Path, run_name: str) -> str:
               "checks": checks, "faults": faults,
               "energy": lane_energy(run, judged["huixt"]),
               "codes": trained_codes(run)}
-    return render(run, run_name, judged, reports, extras)
+    return render(run_name, judged, reports, extras)
 
 
 # FIGURES

@@ -169,7 +169,9 @@ def corner_budget(spec_dir: Path, corner: str) -> Corner:
 
     # the eye the blocks bench printed must be the one taken apart here
     for name, value in (("eye_height_mv", eye.height * 1e3), ("eye_width_ui", eye.width),
-                        ("sampling_margin_ui", eye.margin)):
+                        ("sampling_margin_ui", eye.margin), ("code0_height_mv", zero.height * 1e3),
+                        ("code0_width_ui", zero.width), ("quiet_height_mv", quiet.height * 1e3),
+                        ("quiet_width_ui", quiet.width)):
         if name not in printed:
             raise RunError(f"{folder}/command.log does not print {name}")
         if not math.isclose(value, printed[name], rel_tol=1e-3, abs_tol=1e-3):
@@ -274,8 +276,6 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
     names = [c.name for c in corners]
     head = ["item"] + names + ["source"]
     tag_model = "model"
-    blocks = corners[0].tags.get("blocks", "block runs")
-    model_source = f"model from the blocks bench's runs ({blocks})"
 
     def row(label, fn, source):
         return [label] + [fn(c) for c in corners] + [source]
@@ -345,23 +345,26 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
     lines += [
         "",
         "Each aggressor's crosstalk is the noiseless eye it closes alone, with its worst bits, "
-        "against the eye with both quiet. The two add almost exactly, because the model's "
+        "against the eye with both quiet. The two nearly add up to the pair, because the model's "
         "pulses superpose and only the pushes depend on both neighbours. The trained code "
         "pushes a victim one up against its neighbour's transition, while a victim zero has no "
-        "push (the pull-down pushes are off), so the code can only move the ones' side. "
-        f"For scale, each aggressor's far-end crosstalk peaks at "
-        + ", ".join(f"{100 * c.fext_peak[0]:.1f} %" for c in corners)
-        + f" of the swing at {', '.join(names)} (model).",
+        "push (the pull-down pushes are off), so the code can only move the ones' side.",
         "",
-        "The statistical step is a few mV either way, far less than the noise's own reach at "
-        f"1e-12 ({2 * Q_BER * corners[0].params['noise_rms'] * 1e3:.1f} mV for "
-        f"{corners[0].params['noise_rms'] * 1e3:g} mV rms on both levels), because the worst "
-        "noiseless pattern is far rarer than 1e-12, so the 1e-12 contour stays inside its "
-        "bounds. The model "
-        "counts its pulses in 0.1 mV bins over about 200 cursors, so its own worst pattern "
-        "reads a few mV lower than the exact one above, while its 1e-12 height at slow moved "
-        "by 0.55 mV when the bins were halved (doc/design-notes.md, Link budget).",
+        statistical_note(corners),
+        "",
+        "The model counts its pulses in 0.1 mV bins over about 200 cursors, so its own worst "
+        "pattern reads a few mV lower than the exact one above, while its 1e-12 height at slow "
+        "moved by 0.55 mV when the bins were halved (doc/design-notes.md, Link budget).",
     ]
+
+    lines += ["", "The 1e-12 eyes themselves, height in mV and width in UI:", ""]
+    lines += table(head, [
+        row("both aggressors quiet (the ceiling of any cancellation)",
+            lambda c: f"{mv(c.quiet_eye.height)}, {ui(c.quiet_eye.width)}", tag_model),
+        row("code 0 (segment off)", lambda c: f"{mv(c.zero.height)}, {ui(c.zero.width)}",
+            tag_model),
+        row("trained code", lambda c: f"{mv(c.eye.height)}, {ui(c.eye.width)}", tag_model),
+    ])
 
     # THRESHOLD
     lines += ["", "## Threshold", "",
@@ -460,10 +463,7 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
         "",
         f"The clock path's delay drifts {drift} over the corners. The forwarded clock's "
         "shift is a constant set once at typ, so that drift moves the sampling instants "
-        "within the eye, and the margin row judges where they land. The blocks bench's "
-        "instants lie later in the UI than the transistor lane's, so the model's margin "
-        "may read off on one side (signoff/pending, model_sampling_instant). The second "
-        "margin reads the lane's instants against the model's bathtub at its widest line.",
+        "within the eye, and the margin row judges where they land. " + instants_note(corners),
     ]
 
     # CROSSTALK SEGMENT
@@ -480,10 +480,7 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
     lines += table(head, x)
     lines += [
         "",
-        "The segment reaches well past the crosstalk it is meant to cancel, yet the trained "
-        "codes move the eye by a few mV at most (Eye height above). The README gives the "
-        "reason: the far-end crosstalk is a short pulse on the bit boundary, and the eye's "
-        "edges are set by patterns that no push reaches.",
+        segment_note(corners),
         "",
         "## Assumptions of the model",
         "",
@@ -499,6 +496,49 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
             f"{corners[0].tags.get('blocks', 'schematic')}, blocks bench clock run"),
     ])
     return "\n".join(lines) + "\n"
+
+
+def statistical_note(corners: list[Corner]) -> str:
+    steps = [(c.voltage.height - (c.voltage.trained_noiseless - c.voltage.band)) * 1e3
+             for c in corners]
+    reach = 2 * Q_BER * corners[0].params["noise_rms"] * 1e3
+    if min(steps) >= 0:
+        what = f"gives back {min(steps):.1f} to {max(steps):.1f} mV"
+    else:
+        what = f"costs at most {-min(steps):.1f} mV"
+    return (f"The statistical step {what}, against the noise's own reach at 1e-12 of "
+            f"{reach:.1f} mV ({corners[0].params['noise_rms'] * 1e3:g} mV rms on both levels). "
+            "The worst noiseless pattern is far rarer than 1e-12, so the 1e-12 eye is set by "
+            "likelier patterns that close it less, and the noise takes only part of that back.")
+
+
+def segment_note(corners: list[Corner]) -> str:
+    have = [c for c in corners if "span_l_pct" in c.xtalk]
+    moved = [(c.voltage.crosstalk["trained"]["both"] - c.voltage.crosstalk["code0"]["both"]) * 1e3
+             for c in corners]
+    text = ""
+    if have:
+        text = ("One half of the segment spans "
+                + ", ".join(f"{c.xtalk['span_l_pct']:.1f} %" for c in have)
+                + " of the main swing, against each aggressor's crosstalk peak of "
+                + ", ".join(f"{100 * c.fext_peak[0]:.1f} %" for c in have)
+                + f" at {', '.join(c.name for c in have)}. ")
+    return text + ("The trained codes change the crosstalk's closure of the noiseless eye by "
+                   + ", ".join(f"{m:+.1f} mV" for m in moved)
+                   + " against code 0. The README gives the reason: the far-end crosstalk is a "
+                   "short pulse on the bit boundary, and the eye's edges are set by patterns "
+                   "that no push reaches.")
+
+
+def instants_note(corners: list[Corner]) -> str:
+    later = [c.name for c in corners if c.lane_instants
+             and min(c.params["timing"]["sample"]) > max(c.lane_instants)]
+    if not later:
+        return "The lane's margin reads its instants against the model's bathtub at its widest line."
+    return (f"At {', '.join(later)} the blocks bench's instants lie later in the UI than the "
+            "transistor lane's, so the model's margin may read off on one side (signoff/pending, "
+            "model_sampling_instant). The lane's margin reads the lane's instants against the "
+            "model's bathtub at its widest line.")
 
 
 def signed_ui(loss: float) -> str:

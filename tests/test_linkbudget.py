@@ -101,11 +101,9 @@ def test_a_push_past_its_crosstalk_closes_the_eye_again():
 
 
 def test_worst_pattern_over_phases():
-    h = np.stack([H, 0.5 * H], axis=-1)
     q = np.stack([stand_in(), stand_in(h=0.5 * H)], axis=-1)
     low, high = lb.noiseless(q, DECIDED, lb.QUIET)
     assert low - high == pytest.approx([0.280, 0.140], abs=1e-12)
-    assert h.shape == (5, 2)
 
 
 def test_opening_of_a_diamond():
@@ -177,7 +175,7 @@ def test_missing_run_fails_the_command(tmp_path):
 def fake_corner(name, height):
     phases = np.arange(64) * 625e-12 / 64
     tub = np.where((phases > 50e-12) & (phases < 575e-12), -14.0, -3.0)
-    eye = SimpleNamespace(best_phase=300e-12, width=0.84, margins=[0.30, 0.25],
+    eye = SimpleNamespace(best_phase=300e-12, height=height, width=0.84, margins=[0.30, 0.25],
                           thresholds=[0.25, 0.26], heights=np.full(64, height), phases=phases,
                           ui=625e-12, bathtub=tub, threshold=0.25)
     volts = np.linspace(0.02, 0.7, 128)
@@ -222,3 +220,11 @@ def test_document_puts_each_corner_in_its_column():
     lane = next(line for line in lines if line.startswith("| margin of the lane's instants"))
     assert "0.300 / closed UI" in lane
     assert "the test run" in lines[2] and "Generated" in lines[2]
+
+
+def test_statistical_note_takes_the_sign_of_the_step():
+    # noiseless 465 less band 16 is 449: a 1e-12 height above it gives back, below it costs
+    above = lb.statistical_note([fake_corner("typ", 0.4510), fake_corner("slow", 0.4500)])
+    below = lb.statistical_note([fake_corner("typ", 0.4440)])
+    assert "gives back 1.0 to 2.0 mV" in above
+    assert "costs at most 5.0 mV" in below

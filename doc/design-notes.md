@@ -1547,3 +1547,36 @@ generator (7). The sequencer's code window and the step-time registers hold 368 
   both ends. The finish stage of that run was repeated for its figures.
 - At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
   yet). Placement buffering cleared it, as in the trial before the flow was built.
+
+## Link budget and datasheet (huixt/linkbudget.py, huixt/datasheet.py, huixt/runfiles.py)
+
+Both documents are written from a finished sign-off run (`make link-budget`, `make datasheet`, with
+RUN and RUN_NAME). The link budget rebuilds each corner's model from the parameter file and trained
+codes that the blocks bench left in its run folder, and it stops when its 1e-12 eye differs from the
+one the bench printed (height, width and margin at the trained code, height and width at code 0
+and with both aggressors quiet, within 0.1 %). On the .ci/run of commit 88e4f5b all three corners
+pass that check.
+The datasheet reads signoff's report.json and spec/values.csv of both configurations, takes each
+row's worst figure a corner from values.csv, and stops when its verdict or worst figure disagrees
+with signoff's.
+
+### Failures met
+
+- The model's own noiseless height reads the worst pattern low. At slow, at the best phase of the
+  trained eye (521.2 ps, SGN 0 MAG 2), the statistical engine's worst one less worst zero is 427.2 mV,
+  while an exact min-sum over the same 209 cursors and eight states gives 435.8 mV. The engine rounds
+  each cursor's contributions to 0.1 mV bins on running sums, and the worst chain of states collects
+  those roundings (at most 15.3 mV summed over the cursors). Fix: the budget's noiseless items come from
+  the exact min-sum (chain_extreme) rather than from `Eye.noiseless_height`. No row reads the binned
+  figure (the lane's agreement uses `Link.noiseless_height` on exact bit sequences), and the 1e-12
+  height moved from 421.02 to 421.57 mV when we halved the bins at slow with 256 phases, so the model
+  is left as it is.
+- signoff's report.json gives the stretch row offset_raw, which has no limit, as its first value
+  (2.17 mV, typ sample 1) rather than its worst. The datasheet takes a row without a limit by its
+  largest magnitude from values.csv, 11.5 / 9.2 / 14.8 mV at typ / slow / fast, as the README does.
+- Every row of the lane configuration reads "schematic" in values.csv's netlist column, and the lane
+  bench writes origin "schematic" into lane_agreement.json, while the run folders of the blocks, lane,
+  slicer and clkrx benches hold the extracted slicer (rx_slicer without estimated wire loads in
+  their cells.spice). The datasheet therefore tags each figure from the cells.spice of its bench's
+  own run folder, not from either label. The lane bench writes that origin whatever its netlist
+  holds, and nothing reads it.
