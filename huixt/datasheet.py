@@ -40,11 +40,11 @@ LANE_PINS = [
 MODES = [
     ("PRBS", "TX MODE 0 (reset). huixt_tx sends PRBS7 and huixt_rx checks it. Training runs in this mode."),
     ("MARKER", "TX MODE 1. huixt_tx sends the marker word 0x0F35, by which huixt_rx aligns the word boundary."),
-    ("PAYLOAD", "TX MODE 2. The marker once, then the payload words; rx_valid marks them at the RX end."),
+    ("PAYLOAD", "TX MODE 2. The marker once, then the payload words, which rx_valid marks at the RX end."),
     ("bring-up", "huixt_rx runs steps 1 to 6 after reset or CTRL.RESTART: reset, offset calibration, Vref and "
                  "crosstalk-code scan, calibration again, word alignment, PRBS check, then PAYLOAD and ready."),
     ("calibration", "CAL ties a slicer's data input to VREF (steps 2 and 4, or CODES written over APB)."),
-    ("pull-down pushes", "PDEN enables them; built and measured, off by default."),
+    ("pull-down pushes", "PDEN enables them. They are built and measured, and off by default."),
 ]
 
 
@@ -306,7 +306,7 @@ def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
         "signoff/huixt_slicer.toml). Each figure is tagged with what it was simulated on: "
         "**model** (the statistical model built from block runs, a 1e-12 estimate, or the RTL "
         "on it), **schematic** (transistors on the kit's models with estimated wire loads) or "
-        "**extracted layout** (the drawn slicer's extracted netlist); most transistor benches "
+        "**extracted layout** (the drawn slicer's extracted netlist). Most transistor benches "
         "run the schematic cells with the extracted slicer.",
         "",
         "Huixt is a single-ended die-to-die lane: 1.6 Gb/s NRZ with a forwarded half-rate clock, "
@@ -391,7 +391,7 @@ def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
     lines += table(["", *CORNERS, "limit", "tag (source)"], [extras["energy"]])
 
     lines += ["", "## Trained codes", "",
-              "The logic trained on the model of each corner (blocks bench); the lane bench of the "
+              "The logic trained on the model of each corner (blocks bench). The lane bench of the "
               "same run sends PRBS7 with them.", ""]
     lines += table(["corner", "Vref code", "trim 0 / trim 1", "crosstalk SGN / MAG",
                     "lane bench ran them"], extras["codes"])
