@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("huixt", "huixt_slicer")
 PNG_LIMIT = 80_000
 
-# Each pin of the lane's top level (lane/lane.spice), in groups; every port must be here.
+# Each pin of the lane's top level (lane/lane.spice), in groups. A port missing here stops the
+# datasheet.
 LANE_PINS = [
     ("D0..D7", "in", "word from huixt_tx, D0 first on the line (tx_ser8to2)"),
     ("CK200 CK200B CK400 CK400B CK800 CK800B", "in", "serialiser clocks and complements, 200, 400 and 800 MHz"),
@@ -348,7 +349,8 @@ def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
               "Every row of both configurations, with its worst figure at each corner over the "
               "mismatch samples where it has them. The locked rows come from the specification, "
               "and the project's own rows follow them. A row whose figure the run lacks reads "
-              "missing, never met.", ""]
+              "missing, never met. signoff/pending gives the reason for each row that is "
+              "missing or missed.", ""]
     for config in CONFIGS:
         report = reports[config]
         lines += [f"`{config}` (signoff verdict {report['verdict']}):", ""]

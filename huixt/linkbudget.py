@@ -482,6 +482,35 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
         "",
         segment_note(corners),
         "",
+        "## Against the architecture's budget",
+        "",
+        "The architecture set a first-cut budget at typ for each item, which we hold at every "
+        "corner here.",
+        "",
+    ]
+    lines += table(["item"] + names + ["budget"], [
+        row("far-end swing, DC (mV)", lambda c: mv(c.voltage.swing), "about 570 at typ"),
+        row("ISI of the other bits, worst pattern (% of swing)",
+            lambda c: percent(c.voltage.main - c.voltage.quiet, c.voltage.swing),
+            "<= 15 % after the main cursor"),
+        row("far-end crosstalk peak of one aggressor at the slicer input (% of swing)",
+            lambda c: f"{100 * c.fext_peak[0]:.1f} %", "8 % each, uncancelled"),
+        row("crosstalk's closure at the trained code (% of swing)",
+            lambda c: percent(c.voltage.crosstalk["trained"]["both"], c.voltage.swing),
+            "<= 4 % on the high level"),
+        row("residual slicer offset, worst sample (mV)",
+            lambda c: f"{abs(c.slicer['offset_residual']):.1f}" if "offset_residual" in c.slicer
+            else "missing", "<= 12 (row offset_residual)"),
+        row("Vref quantisation, half a step (mV)", lambda c: mv(c.vref_step / 2, 2), "<= 3"),
+        row("eye height at 1e-12 (mV)", lambda c: mv(c.voltage.height), f">= {low:g} (row)"),
+    ])
+    lines += [
+        "",
+        "Our ISI counts the cursors before the main one as well as those after it. "
+        "The crosstalk's closure counts both levels (a zero lifted as well as a one pulled "
+        "down) against the budget's high level alone, and it is the closure at the eye's best "
+        "phase, not the crosstalk's peak.",
+        "",
         "## Assumptions of the model",
         "",
     ]
@@ -539,6 +568,10 @@ def instants_note(corners: list[Corner]) -> str:
             "transistor lane's, so the model's margin may read off on one side (signoff/pending, "
             "model_sampling_instant). The lane's margin reads the lane's instants against the "
             "model's bathtub at its widest line.")
+
+
+def percent(part: float, whole: float) -> str:
+    return f"{100 * part / whole:.1f} %"
 
 
 def signed_ui(loss: float) -> str:

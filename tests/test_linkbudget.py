@@ -155,6 +155,17 @@ def test_garbled_blocks_log_raises(tmp_path):
         lb.corner_budget(tmp_path, "slow")
 
 
+def test_garbled_parameter_file_raises(tmp_path):
+    folder = tmp_path / "blocks" / "slow"
+    (folder / "blocks").mkdir(parents=True)
+    (folder / "blocks" / "codes.json").write_text(json.dumps({"xt_sgn": 0, "xt_mag": 2}))
+    (folder / "command.log").write_text("eye_height_mv = 421.025\n")
+    (folder / "blocks" / "params.json").write_text((ROOT / "tests" / "cases" /
+                                                    "params_garbled.json").read_text())
+    with pytest.raises(RunError, match="model on"):
+        lb.corner_budget(tmp_path, "slow")
+
+
 def test_limits_without_the_eye_rows_raise(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "energy"\nfigure = "lane.energy_pj"\nmax = 16\n')
@@ -217,6 +228,8 @@ def test_document_puts_each_corner_in_its_column():
     vref = np.linspace(0.02, 0.7, 128)[49]
     expected = 448.3 / 2 - 4.5 - 2.65 - abs(vref - 0.25) * 1e3
     assert f"{expected:.1f}" in left
+    isi = next(line for line in lines if line.startswith("| ISI of the other bits, worst pattern (%"))
+    assert "| 8.8 % | 8.8 % |" in isi           # (520 - 470) / 570
     lane = next(line for line in lines if line.startswith("| margin of the lane's instants"))
     assert "0.300 / closed UI" in lane
     assert "the test run" in lines[2] and "Generated" in lines[2]
