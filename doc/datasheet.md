@@ -162,7 +162,7 @@ A simultaneous bidirectional mode is announced for later and is not built.
 
 ## Rows
 
-Every row of both configurations, with its worst figure at each corner over the mismatch samples where it has them. The locked rows come from the specification, and the project's own rows follow them. A row whose figure the run lacks reads missing, never met.
+Every row of both configurations, with its worst figure at each corner over the mismatch samples where it has them. The locked rows come from the specification, and the project's own rows follow them. A row whose figure the run lacks reads missing, never met. signoff/pending gives the reason for each row that is missing or missed.
 
 `huixt` (signoff verdict OPEN):
 

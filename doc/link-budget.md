@@ -111,6 +111,22 @@ The clock path's delay drifts 123.0 ps over the corners. The forwarded clock's s
 
 One half of the segment spans 15.6 %, 15.0 %, 16.3 % of the main swing, against each aggressor's crosstalk peak of 9.1 %, 6.4 %, 11.7 % at typ, slow, fast. The trained codes change the crosstalk's closure of the noiseless eye by +3.8 mV, +0.4 mV, -0.0 mV against code 0. The README gives the reason: the far-end crosstalk is a short pulse on the bit boundary, and the eye's edges are set by patterns that no push reaches.
 
+## Against the architecture's budget
+
+The architecture set a first-cut budget at typ for each item, which we hold at every corner here.
+
+| item | typ | slow | fast | budget |
+|---|---|---|---|---|
+| far-end swing, DC (mV) | 572.2 | 541.5 | 600.5 | about 570 at typ |
+| ISI of the other bits, worst pattern (% of swing) | 8.7 % | 9.2 % | 8.3 % | <= 15 % after the main cursor |
+| far-end crosstalk peak of one aggressor at the slicer input (% of swing) | 9.1 % | 6.4 % | 11.7 % | 8 % each, uncancelled |
+| crosstalk's closure at the trained code (% of swing) | 1.6 % | 1.2 % | 1.0 % | <= 4 % on the high level |
+| residual slicer offset, worst sample (mV) | 4.1 | 3.7 | 4.5 | <= 12 (row offset_residual) |
+| Vref quantisation, half a step (mV) | 2.77 | 2.61 | 2.91 | <= 3 |
+| eye height at 1e-12 (mV) | 448.3 | 421.0 | 476.9 | >= 180 (row) |
+
+Our ISI counts the cursors before the main one as well as those after it. The crosstalk's closure counts both levels (a zero lifted as well as a one pulled down) against the budget's high level alone, and it is the closure at the eye's best phase, not the crosstalk's peak.
+
 ## Assumptions of the model
 
 | item | typ | slow | fast | source |
