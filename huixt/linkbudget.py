@@ -423,7 +423,7 @@ def render(corners: list[Corner], run_name: str, limits: dict) -> str:
         f"The random jitter alone, {corners[0].params['rj_rms'] * 1e12:g} ps rms, reaches "
         f"{2 * Q_BER * corners[0].params['rj_rms'] * 1e12:.1f} ps "
         f"({2 * Q_BER * corners[0].params['rj_rms'] / 625e-12:.3f} UI) at 1e-12 over both edges. "
-        "The eye loses less, because the edges of its opening are set by rare patterns.",
+        + jitter_note(corners),
     ]
 
     # SAMPLING
@@ -553,8 +553,8 @@ def segment_note(corners: list[Corner]) -> str:
                 + ", ".join(f"{100 * c.fext_peak[0]:.1f} %" for c in have)
                 + f" at {', '.join(c.name for c in have)}. ")
     return text + ("The trained codes change the crosstalk's closure of the noiseless eye by "
-                   + ", ".join(f"{m:+.1f} mV" for m in moved)
-                   + " against code 0. The README gives the reason: the far-end crosstalk is a "
+                   + ", ".join(signed_mv(-m / 1e3) + " mV" for m in moved)
+                   + " against code 0 (a positive change closes it further). The README gives the reason: the far-end crosstalk is a "
                    "short pulse on the bit boundary, and the eye's edges are set by patterns "
                    "that no push reaches.")
 
@@ -568,6 +568,15 @@ def instants_note(corners: list[Corner]) -> str:
             "transistor lane's, so the model's margin may read off on one side (signoff/pending, "
             "model_sampling_instant). The lane's margin reads the lane's instants against the "
             "model's bathtub at its widest line.")
+
+
+def jitter_note(corners: list[Corner]) -> str:
+    reach = 2 * Q_BER * corners[0].params["rj_rms"] / corners[0].eye.ui
+    losses = [c.widths["trained"] - c.eye.width for c in corners]
+    if max(losses) < reach:
+        return ("The eye loses less than that with the noise and the VREF band added, because "
+                "the edges of its opening are set by rare patterns.")
+    return "The eye loses more than that, as the noise and the VREF band add to the jitter."
 
 
 def percent(part: float, whole: float) -> str:

@@ -241,3 +241,10 @@ def test_statistical_note_takes_the_sign_of_the_step():
     below = lb.statistical_note([fake_corner("typ", 0.4440)])
     assert "gives back 1.0 to 2.0 mV" in above
     assert "costs at most 5.0 mV" in below
+
+
+def test_jitter_note_compares_the_loss_with_the_jitter_reach():
+    wide = fake_corner("typ", 0.448)          # noiseless 0.92 UI, 1e-12 width 0.84 UI
+    assert "loses more" in lb.jitter_note([wide])
+    wide.eye.width = 0.90
+    assert "loses less" in lb.jitter_note([wide])
