@@ -82,7 +82,7 @@ Figures in UI (625 ps), at the eye's widest line at the trained code.
 | limit | >= 0.55 | >= 0.55 | >= 0.55 | signoff/huixt.limits.toml |
 | **margin** | 0.349 | 0.359 | 0.352 | model |
 
-The random jitter alone, 2 ps rms, reaches 28.1 ps (0.045 UI) at 1e-12 over both edges. The eye loses less, because the edges of its opening are set by rare patterns.
+The random jitter alone, 2 ps rms, reaches 28.1 ps (0.045 UI) at 1e-12 over both edges. The eye loses less than that with the noise and the VREF band added, because the edges of its opening are set by rare patterns.
 
 ## Sampling placement
 
@@ -109,7 +109,7 @@ The clock path's delay drifts 123.0 ps over the corners. The forwarded clock's s
 | main swing in the xtalk bench | 600.4 | 576.8 | 623.4 | schematic, xtalk bench |
 | least step of the code, both halves (mV) / whole span (% of swing) | 10.75 / 26.9 % | 9.92 / 25.8 % | 11.62 / 28.0 % | schematic, xtalk bench |
 
-One half of the segment spans 15.6 %, 15.0 %, 16.3 % of the main swing, against each aggressor's crosstalk peak of 9.1 %, 6.4 %, 11.7 % at typ, slow, fast. The trained codes change the crosstalk's closure of the noiseless eye by +3.8 mV, +0.4 mV, -0.0 mV against code 0. The README gives the reason: the far-end crosstalk is a short pulse on the bit boundary, and the eye's edges are set by patterns that no push reaches.
+One half of the segment spans 15.6 %, 15.0 %, 16.3 % of the main swing, against each aggressor's crosstalk peak of 9.1 %, 6.4 %, 11.7 % at typ, slow, fast. The trained codes change the crosstalk's closure of the noiseless eye by +3.8 mV, +0.4 mV, 0.0 mV against code 0 (a positive change closes it further). The README gives the reason: the far-end crosstalk is a short pulse on the bit boundary, and the eye's edges are set by patterns that no push reaches.
 
 ## Against the architecture's budget
 
