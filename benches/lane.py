@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks                          # noqa: E402
 from huixt import agreement as ag      # noqa: E402
 from huixt import bits as hb           # noqa: E402
+from huixt import crosstalk as xt      # noqa: E402
 from huixt import elements, eye, model, prbs, spice   # noqa: E402
 from huixt import energy as en         # noqa: E402
 
@@ -539,10 +540,11 @@ def tx_latency(cells_from: Path | None = None, reuse: bool = False) -> dict:
 
 
 def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
-             plot: bool = True, lat: dict | None = None) -> dict:
+             plot: bool = True, lat: dict | None = None, crosstalk: bool = False) -> dict:
     """The lane at the corner with the given codes, after the latency run lat (made here when
     None). Returns the figures and writes the agreement file (lane_agreement.json) into the
-    lane's run folder."""
+    lane's run folder. With crosstalk, the figures add the eye width at the slicer input and
+    the far-end crosstalk on the quiet victim there."""
     codes = check_codes(codes)
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
@@ -650,6 +652,22 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     }
     (folder / "lane_agreement.json").write_text(json.dumps(agreement, indent=1) + "\n")
 
+    # ---- eye width and far-end crosstalk at the slicer input, the victim held high and low
+    extra = {}
+    if crosstalk:
+        extra["eye_width_ui"] = eye.width(t, vin, inst, sent, UI) / UI
+        stop_bit = ali.offset + inst.size
+        for hold, name in ((1, "high"), (0, "low")):
+            fext = xt.quiet_victim(t, vin, t_start + ali.offset * UI, UI, vb[ali.offset:stop_bit],
+                                   al[ali.offset:stop_bit], ar[ali.offset:stop_bit], 0.5 * (hi + lo),
+                                   hold=hold)
+            extra.update({f"fext_{name}_mean_mv": fext["per_edge"] * 1e3,
+                          f"fext_{name}_worst_mv": fext["worst"] * 1e3,
+                          f"fext_{name}_quiet_mv": fext["quiet"] * 1e3,
+                          f"fext_{name}_edges": fext["edges"]})
+        print(f"# {corner}: victim's own edges cross mid-level {fext['phase'] * 1e12:.1f} ps after "
+              f"the far-end pad's bit boundaries", flush=True)
+
     print(f"# {corner}: bits {first}..{last - 1} compared (pairs {'swapped' if cmp.swapped else 'as sent'}), "
           f"E_lane {e_l*1e12:.1f} pJ, E_clock {e_c*1e12:.1f} pJ over {(t_b-t_a)*1e9:.2f} ns; "
           f"{len(offs)} pushes timed; Vref {vref*1e3:.1f} mV; eye decisions {ali.errors} off; "
@@ -662,7 +680,7 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
                  sample_at=UI / 2, vref=vref,
                  title=f"lane, typ: victim at the slicer input, {cmp.bits} bits")
     return {"errors": cmp.errors, "bits": cmp.bits, "energy_pj": e_bit * 1e12,
-            "ideal_elements": n_ideal, "eye_height_mv": h * 1e3,
+            "ideal_elements": n_ideal, "eye_height_mv": h * 1e3, **extra,
             **({"push_offset_ps": worst * 1e12} if worst is not None else {})}
 
 
@@ -700,7 +718,20 @@ def main() -> int:
                     help="take cells and lane/channel parts missing from the repository from DIR")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the waveforms that the last run left in the run folders again")
+    ap.add_argument("--blocks-from", type=Path, default=None, metavar="DIR",
+                    help="trained codes and model parameters from a blocks bench run folder "
+                         "(codes.json, params.json) in place of training")
+    ap.add_argument("--xt-mag", type=int, default=None,
+                    help="crosstalk magnitude in place of the trained or given one (sign kept)")
+    ap.add_argument("--crosstalk", action="store_true",
+                    help="print the eye width and the far-end crosstalk on the quiet victim at "
+                         "the slicer input too")
+    ap.add_argument("--no-plot", action="store_true", help="leave doc/eye_typ.png alone")
     args = ap.parse_args()
+    if args.codes is not None and args.blocks_from is not None:
+        raise BenchError("--codes and --blocks-from both give the codes: pass one")
+    if args.xt_mag is not None and not 0 <= args.xt_mag < CODE_RANGE["xt_mag"]:
+        raise BenchError(f"--xt-mag {args.xt_mag} is not in 0..{CODE_RANGE['xt_mag'] - 1}")
 
     # trained codes from the blocks bench at this corner, unless given by hand: from the blocks
     # bench of the same sign-off run when signoff runs one, else from a run of our own; the
@@ -708,7 +739,12 @@ def main() -> int:
     params = None
     with ThreadPoolExecutor(max_workers=1) as ex:
         f_lat = ex.submit(tx_latency, args.cells_from, args.reuse)
-        if args.codes is None:
+        if args.blocks_from is not None:
+            params = json.loads((args.blocks_from / "params.json").read_text())
+            codes = load_codes(args.blocks_from / "codes.json")
+            print(f"# trained on the model by the blocks bench run {args.blocks_from}: "
+                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+        elif args.codes is None:
             shared = shared_blocks()
             if shared is not None:
                 params = json.loads((shared / "params.json").read_text())
@@ -723,9 +759,18 @@ def main() -> int:
         else:
             codes = load_codes(args.codes)
         lat = f_lat.result()
-    fig = run_lane(codes, args.cells_from, args.reuse, lat=lat)
+    if args.xt_mag is not None:
+        print(f"# crosstalk magnitude {args.xt_mag} in place of {codes['xt_mag']}, sign {codes['xt_sgn']} kept",
+              flush=True)
+        codes = check_codes({**codes, "xt_mag": args.xt_mag})
+    fig = run_lane(codes, args.cells_from, args.reuse, plot=not args.no_plot, lat=lat,
+                   crosstalk=args.crosstalk)
     for name in ("errors", "bits", "energy_pj", "ideal_elements", "eye_height_mv"):
         spice.emit(name, fig[name])
+    if args.crosstalk:
+        for name in ("eye_width_ui", *(f"fext_{level}_{part}" for level in ("high", "low")
+                                       for part in ("mean_mv", "worst_mv", "quiet_mv", "edges"))):
+            spice.emit(name, fig[name])
     if "push_offset_ps" in fig:
         spice.emit("push_offset_ps", fig["push_offset_ps"])
     else:
@@ -756,7 +801,7 @@ if __name__ == "__main__":
         sys.exit(main())
     except (BenchError, spice.SpiceError, hb.BitsError, en.EnergyError, eye.EyeError,
             elements.NetlistError, blocks.BenchError, blocks.bm.MeasureError, model.ModelError,
-            ag.AgreementError) as e:
+            ag.AgreementError, xt.CrosstalkError) as e:
         print(f"lane bench failed: {e}", file=sys.stderr)
         sys.exit(1)
     except (OSError, ValueError, KeyError, IndexError) as e:
