@@ -1547,3 +1547,48 @@ generator (7). The sequencer's code window and the step-time registers hold 368 
   both ends. The finish stage of that run was repeated for its figures.
 - At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
   yet). Placement buffering cleared it, as in the trial before the flow was built.
+
+## Crosstalk code on the transistor lane (benches/lane.py, huixt/crosstalk.py, mk/lane.mk)
+
+`make lane-xtalk-off` runs the blocks bench at typ, then the lane bench twice side by side on the codes
+and model parameters of that one blocks run. Both lane runs hold vref_code 49, trim0 8, trim1 15 and
+crosstalk sign 1, and they differ in the crosstalk magnitude alone (the trained 10 against 0). The cells
+are the schematics with the drawn slicer's extracted and reduced netlist, as in the sign-off run. The
+blocks run trained the same codes as the .ci/run of commit 88e4f5b, and the run at the trained code
+repeats that run's lane figures exactly. The table below is the target's run at commit 206ac5e
+(build/lane_xtalk/result.md).
+
+| figure | code 1 / 10 | code 1 / 0 |
+|---|---|---|
+| errors in bits compared | 0 in 128 | 0 in 128 |
+| eye height at the slicer input | 443.3 mV | 447.0 mV |
+| eye width at the slicer input | 0.882 UI | 0.881 UI |
+| model's eye height on the same bits | 459.3 mV | 462.8 mV |
+| agreement with the model | 3.61 % | 3.53 % |
+| energy | 6.475 pJ/bit | 6.185 pJ/bit |
+| victim held high, excursion per aggressor edge, mean / worst | +14.4 / -48.4 mV | -44.5 / -45.6 mV |
+| victim held high, both aggressors still, largest excursion | -45.2 mV | +0.7 mV |
+| victim held low, excursion per aggressor edge, mean / worst | -43.6 / -46.9 mV | -43.5 / -46.5 mV |
+| lane deck | 995 CPU s | 968 CPU s |
+
+The excursion is read at the slicer input at every bit boundary where the victim holds its bit over
+the two bits before (14 boundaries with an aggressor edge on a high victim, 7 on a low one). It is the
+largest move from the level a quarter UI before the boundary, up to a quarter UI after it, per
+aggressor edge and positive when the victim follows the aggressor.
+
+- The trained code does not pay on transistors. Code 0 gives 3.7 mV more height, the same width within
+  0.001 UI, and 0.29 pJ/bit (4.5 %) less energy. The model moves the same way on the same bits (3.5 mV
+  more at code 0), so the agreement holds at both codes. The blocks bench's own model eyes say the same
+  (448.3 mV trained against 450.2 mV at code 0, cancel_lift -0.42 %).
+- At code 0 a quiet victim moves against the aggressor by about 44 mV per edge, high or low, which is the
+  channel's 8 % far-end crosstalk on the 550 mV far-end swing.
+- At code 10 a low victim sees the same crosstalk, since no push acts on a zero. On a high victim the
+  push halves the dip of a rising aggressor, but it lifts the whole bit, so the victim then stands about
+  40 mV high (66 mV under two pushes) until the push ends. That end shows as a drop of 38 to 45 mV at the
+  next boundary, whether the aggressor falls there or holds. A push handed from one aggressor to the
+  other at the same boundary leaves the dip whole (-48.4 mV). These per-boundary figures were read by
+  hand from the two runs' saved waveforms.
+- The eye height is set by the zeros. Read by hand at the slicers' sampling instants of the same runs,
+  the worst zero is 58.4 mV at code 10, a zero after a one into which both aggressors rose, against
+  54.2 mV at code 0, while the worst one is 501.7 against 501.2 mV. The push's post-cursor on a following
+  zero costs more than the push gains on the ones, as the architecture's estimate expected.
