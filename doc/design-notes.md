@@ -1581,7 +1581,7 @@ aggressor edge and positive when the victim follows the aggressor.
   more at code 0), so the agreement holds at both codes. The blocks bench's own model eyes say the same
   (448.3 mV trained against 450.2 mV at code 0, cancel_lift -0.42 %).
 - At code 0 a quiet victim moves against the aggressor by about 44 mV per edge, high or low, which is the
-  channel's 8 % far-end crosstalk on the 550 mV far-end swing.
+  channel's far-end crosstalk, about 8 % of the 532 mV far-end swing (14 to 546 mV).
 - At code 10 a low victim sees the same crosstalk, since no push acts on a zero. On a high victim the
   push halves the dip of a rising aggressor, but it lifts the whole bit, so the victim then stands about
   40 mV high (66 mV under two pushes) until the push ends. That end shows as a drop of 38 to 45 mV at the
@@ -1591,4 +1591,5 @@ aggressor edge and positive when the victim follows the aggressor.
 - The eye height is set by the zeros. Read by hand at the slicers' sampling instants of the same runs,
   the worst zero is 58.4 mV at code 10, a zero after a one into which both aggressors rose, against
   54.2 mV at code 0, while the worst one is 501.7 against 501.2 mV. The push's post-cursor on a following
-  zero costs more than the push gains on the ones, as the architecture's estimate expected.
+  zero costs more than the push gains on the ones. The architecture names this post-cursor among the
+  reasons it expects no gain on this channel.
