@@ -14,6 +14,10 @@ proc report_corners {channel rc} {
   }
 }
 
+# DERATE AS TIMED
+# OpenSTA has no command that reports the derate, so its own SDC writer gives back what it applies.
+write_sdc -no_timestamp $::env(REPORTS_DIR)/6_corners.sdc
+
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 puts $report "# check corner rc slack_ns"
 report_corners $report typical

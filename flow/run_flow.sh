@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-# A trial with other settings (CORE_UTILIZATION, PLACE_DENSITY from the environment) names its own folder.
+# A trial with other settings (CORE_UTILIZATION, PLACE_DENSITY from the environment) names its own
+# folder under build/flow. An absolute path is taken as the work folder itself (the flow bench).
 end=$1
 root=$(pwd)
-work=$root/build/flow/${2:-$end}
+folder=${2:-$end}
+case $folder in
+  /*) work=$folder ;;
+  *) work=$root/build/flow/$folder ;;
+esac
 mkdir -p "$work/time"
 
 # Two threads, one stage a make so that each stage's CPU time is its own.

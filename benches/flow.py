@@ -1,0 +1,137 @@
+import argparse
+import os
+import resource
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from huixt.flowreport import FlowReportError, read_end, summarise  # noqa: E402
+
+ENDS = ("huixt_tx", "huixt_rx")
+
+
+def run_dir():
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) / "flow" if base else ROOT / "build" / "runs" / "flow"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+def descendants(pid):
+    children = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    found, queue = [], [pid]
+    while queue:
+        for child in children.get(queue.pop(), []):
+            found.append(child)
+            queue.append(child)
+    return found
+
+
+def stop(process):
+    # The flow stays in the bench's process group, so that signoff's time-out reaches OpenROAD too.
+    # Here only this end's own tree is stopped.
+    for pid in [process.pid, *descendants(process.pid)]:
+        try:
+            os.kill(pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+    process.wait()
+
+
+def run_ends(folder, ends):
+    """Both ends side by side, two OpenROAD threads each; a failed end stops the other."""
+    flows = {}
+    for end in ends:
+        work = folder / end
+        # A stale folder would let make skip stages and leave old reports to be read.
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        log = open(folder / f"{end}.log", "w")
+        flows[end] = (subprocess.Popen(["flow/run_flow.sh", end, str(work)], cwd=ROOT,
+                                       stdout=log, stderr=subprocess.STDOUT), log, time.time())
+    walls, failed = {}, []
+    while len(walls) + len(failed) < len(flows):
+        for end, (process, log, start) in flows.items():
+            if end in walls or end in failed or process.poll() is None:
+                continue
+            log.close()
+            if process.returncode == 0:
+                walls[end] = time.time() - start
+                continue
+            failed.append(end)
+            for other, (rest, _, _) in flows.items():
+                if rest.poll() is None:
+                    stop(rest)
+        time.sleep(5)
+    if failed:
+        tails = {end: (folder / f"{end}.log").read_text()[-2000:] for end in failed}
+        for end, tail in tails.items():
+            print(f"# {end} flow log ends:\n{tail}", file=sys.stderr)
+        raise FlowReportError(f"the flow of {', '.join(failed)} failed (see {folder})")
+    return walls
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Both ends of the logic through the stock flow.")
+    parser.add_argument("--reports", type=Path,
+                        help="read a finished folder with one subfolder an end instead of running")
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        if args.reports:
+            folder, walls = args.reports.resolve(), {}
+        else:
+            folder = run_dir()
+            walls = run_ends(folder, ENDS)
+        ends = [read_end(folder / end, end) for end in ENDS]
+        figures = summarise(ends)
+    except (FlowReportError, OSError) as exc:
+        print(f"flow bench failed: {exc}", file=sys.stderr)
+        return 1
+
+    # EACH END
+    for end in ends:
+        name = end["end"]
+        slacks = end["slacks"]
+        for check in ("setup", "hold"):
+            for corner in ("slow", "fast"):
+                print(f"{name}_{check}_{corner}_ns = {slacks[(check, corner, 'typical')]:.3f}")
+                print(f"{name}_{check}_{corner}_scaled_rc_ns = "
+                      f"{slacks[(check, corner, 'scaled')]:.3f}")
+        print(f"{name}_route_violations = {end['violations']}")
+        print(f"{name}_antenna_nets = {end['antenna_nets']}")
+        print(f"{name}_cells = {end['cells']}")
+        print(f"{name}_derate_pct = {min(end['derate'].values()):.2f}")
+        for stage, (cpu, _) in end["stages"].items():
+            print(f"{name}_{stage}_cpu_min = {cpu / 60:.2f}")
+        print(f"{name}_cpu_min = {sum(cpu for cpu, _ in end['stages'].values()) / 60:.2f}")
+        if name in walls:
+            print(f"{name}_wall_min = {walls[name] / 60:.2f}")
+
+    # BOTH ENDS
+    print(f"# worst setup at {figures['setup_at']}, worst hold at {figures['hold_at']}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    if walls:
+        print(f"wall_min = {(time.time() - start) / 60:.2f}")
+        print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.3f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.3f}")
+    print(f"route_violations = {figures['route_violations']}")
+    print(f"derate_pct = {figures['derate_pct']:.2f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
