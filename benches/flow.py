@@ -57,29 +57,21 @@ def run_ends(folder, ends):
         # A stale folder would let make skip stages and leave old reports to be read.
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
-        log = open(folder / f"{end}.log", "w")
-        flows[end] = (subprocess.Popen(["flow/run_flow.sh", end, str(work)], cwd=ROOT,
-                                       stdout=log, stderr=subprocess.STDOUT), log, time.time())
-    walls, failed = {}, []
-    while len(walls) + len(failed) < len(flows):
-        for end, (process, log, start) in flows.items():
-            if end in walls or end in failed or process.poll() is None:
-                continue
-            log.close()
-            if process.returncode == 0:
-                walls[end] = time.time() - start
-                continue
-            failed.append(end)
-            for other, (rest, _, _) in flows.items():
-                if rest.poll() is None:
-                    stop(rest)
+        with open(folder / f"{end}.log", "w") as log:
+            flows[end] = subprocess.Popen(["flow/run_flow.sh", end, str(work)], cwd=ROOT,
+                                          stdout=log, stderr=subprocess.STDOUT)
+    failed = []
+    while not failed and any(process.poll() is None for process in flows.values()):
         time.sleep(5)
+        failed = [end for end, process in flows.items() if process.poll() not in (None, 0)]
+    for process in flows.values():
+        if process.poll() is None:
+            stop(process)
     if failed:
-        tails = {end: (folder / f"{end}.log").read_text()[-2000:] for end in failed}
-        for end, tail in tails.items():
+        for end in failed:
+            tail = (folder / f"{end}.log").read_text()[-2000:]
             print(f"# {end} flow log ends:\n{tail}", file=sys.stderr)
         raise FlowReportError(f"the flow of {', '.join(failed)} failed (see {folder})")
-    return walls
 
 
 def main(argv=None):
@@ -90,10 +82,10 @@ def main(argv=None):
     start = time.time()
     try:
         if args.reports:
-            folder, walls = args.reports.resolve(), {}
+            folder = args.reports.resolve()
         else:
             folder = run_dir()
-            walls = run_ends(folder, ENDS)
+            run_ends(folder, ENDS)
         ends = [read_end(folder / end, end) for end in ENDS]
         figures = summarise(ends)
     except (FlowReportError, OSError) as exc:
@@ -116,14 +108,13 @@ def main(argv=None):
         for stage, (cpu, _) in end["stages"].items():
             print(f"{name}_{stage}_cpu_min = {cpu / 60:.2f}")
         print(f"{name}_cpu_min = {sum(cpu for cpu, _ in end['stages'].values()) / 60:.2f}")
-        if name in walls:
-            print(f"{name}_wall_min = {walls[name] / 60:.2f}")
+        print(f"{name}_wall_min = {sum(wall for _, wall in end['stages'].values()) / 60:.2f}")
 
     # BOTH ENDS
     print(f"# worst setup at {figures['setup_at']}, worst hold at {figures['hold_at']}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    if walls:
+    if not args.reports:
         print(f"wall_min = {(time.time() - start) / 60:.2f}")
         print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.3f}")

@@ -1,0 +1,3 @@
+current_design huixt_tx
+set_timing_derate -early 0.9000
+set_timing_derate -late 1.0300

@@ -1,0 +1,183 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from huixt import flowreport as fr
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "flow"
+
+
+def end(name, corners, derate="derate_equal.sdc", violations=0):
+    return {"end": name, "slacks": fr.read_corners(CASES / corners),
+            "derate": fr.read_derate(CASES / derate), "violations": violations}
+
+
+# ---- SLACK AT EACH CORNER ----
+
+def test_corners_known_slacks():
+    slacks = fr.read_corners(CASES / "corners_slow_worse.rpt")
+    assert len(slacks) == 8
+    assert slacks[("setup", "slow", "typical")] == 0.530
+    assert slacks[("hold", "fast", "typical")] == 0.087
+    assert slacks[("setup", "slow", "scaled")] == 0.412
+    assert slacks[("hold", "fast", "scaled")] == 0.091
+
+
+def test_worst_slow_worse_than_fast():
+    slacks = fr.read_corners(CASES / "corners_slow_worse.rpt")
+    assert fr.worst_slack(slacks, "setup") == (0.412, ("setup", "slow", "scaled"))
+    assert fr.worst_slack(slacks, "hold") == (0.087, ("hold", "fast", "typical"))
+
+
+def test_worst_fast_worse_than_slow():
+    slacks = fr.read_corners(CASES / "corners_fast_worse.rpt")
+    assert fr.worst_slack(slacks, "setup") == (0.350, ("setup", "fast", "typical"))
+    assert fr.worst_slack(slacks, "hold") == (0.120, ("hold", "slow", "scaled"))
+
+
+def test_negative_slack_stays_negative():
+    slacks = fr.read_corners(CASES / "corners_negative.rpt")
+    assert fr.worst_slack(slacks, "setup") == (-0.034, ("setup", "slow", "scaled"))
+    figures = fr.summarise([end("huixt_tx", "corners_slow_worse.rpt"),
+                            end("huixt_rx", "corners_negative.rpt")])
+    assert figures["setup_slack_ns"] == -0.034
+
+
+@pytest.mark.parametrize("name", ["corners_no_scaled.rpt", "corners_garbled.rpt",
+                                  "corners_no_header.rpt", "absent.rpt"])
+def test_corners_incomplete_raises(name):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_corners(CASES / name)
+
+
+# ---- BOTH ENDS ----
+
+@pytest.mark.parametrize("tx, rx", [("corners_slow_worse.rpt", "corners_fast_worse.rpt"),
+                                    ("corners_fast_worse.rpt", "corners_slow_worse.rpt")])
+def test_worst_over_ends_in_both_orders(tx, rx):
+    ends = [end("huixt_tx", tx), end("huixt_rx", rx)]
+    setup_end = "huixt_tx" if tx == "corners_fast_worse.rpt" else "huixt_rx"
+    hold_end = "huixt_rx" if setup_end == "huixt_tx" else "huixt_tx"
+    for order in (ends, ends[::-1]):
+        figures = fr.summarise(order)
+        assert figures["setup_slack_ns"] == 0.350
+        assert figures["setup_at"] == f"{setup_end} fast typical RC"
+        assert figures["hold_slack_ns"] == 0.087
+        assert figures["hold_at"] == f"{hold_end} fast typical RC"
+
+
+def test_violations_summed_and_derate_smallest():
+    ends = [end("huixt_tx", "corners_slow_worse.rpt", "derate_equal.sdc", 2),
+            end("huixt_rx", "corners_fast_worse.rpt", "derate_late_small.sdc", 3)]
+    for order in (ends, ends[::-1]):
+        figures = fr.summarise(order)
+        assert figures["route_violations"] == 5
+        assert figures["derate_pct"] == 3.0
+
+
+def test_no_end_raises():
+    with pytest.raises(fr.FlowReportError):
+        fr.summarise([])
+
+
+# ---- DERATE AS TIMED ----
+
+def test_derate_equal():
+    margins = fr.read_derate(CASES / "derate_equal.sdc")
+    assert margins == {("early", "cell"): 5.0, ("early", "net"): 5.0,
+                       ("late", "cell"): 5.0, ("late", "net"): 5.0}
+
+
+def test_derate_by_kind_takes_the_smallest():
+    margins = fr.read_derate(CASES / "derate_split.sdc")
+    assert margins == {("early", "cell"): 3.0, ("early", "net"): 5.0,
+                       ("late", "cell"): 5.0, ("late", "net"): 2.0}
+
+
+@pytest.mark.parametrize("name, early, late", [("derate_late_small.sdc", 10.0, 3.0),
+                                                ("derate_early_small.sdc", 3.0, 8.0)])
+def test_derate_early_and_late_in_both_orders(name, early, late):
+    margins = fr.read_derate(CASES / name)
+    assert margins[("early", "cell")] == margins[("early", "net")] == early
+    assert margins[("late", "cell")] == margins[("late", "net")] == late
+    figures = fr.summarise([end("huixt_tx", "corners_slow_worse.rpt", name)])
+    assert figures["derate_pct"] == 3.0
+
+
+def test_derate_unset_kind_is_zero():
+    assert fr.read_derate(CASES / "derate_cell_only.sdc")[("late", "net")] == 0.0
+    assert set(fr.read_derate(CASES / "derate_none.sdc").values()) == {0.0}
+
+
+@pytest.mark.parametrize("name", ["derate_garbled.sdc", "derate_on_cells.sdc", "absent.sdc"])
+def test_derate_unparsed_raises(name):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_derate(CASES / name)
+
+
+# ---- DETAILED ROUTE ----
+
+def test_route_counts():
+    assert fr.read_route(CASES / "route_clean.json", CASES / "drc_empty.rpt") == (0, 0)
+    assert fr.read_route(CASES / "route_three.json", CASES / "drc_three.rpt") == (3, 1)
+
+
+@pytest.mark.parametrize("metrics, drc", [("route_three.json", "drc_empty.rpt"),
+                                          ("route_clean.json", "drc_three.rpt"),
+                                          ("route_no_count.json", "drc_empty.rpt"),
+                                          ("route_garbled.json", "drc_empty.rpt"),
+                                          ("absent.json", "drc_empty.rpt"),
+                                          ("route_clean.json", "absent.rpt")])
+def test_route_unparsed_raises(metrics, drc):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_route(CASES / metrics, CASES / drc)
+
+
+# ---- COST OF EACH STAGE ----
+
+def test_time_known():
+    cpu, wall = fr.read_time(CASES / "time_cts.txt")
+    assert cpu == pytest.approx(20.59)
+    assert wall == pytest.approx(23.88)
+    cpu, wall = fr.read_time(CASES / "time_hours.txt")
+    assert cpu == pytest.approx(3730.38)
+    assert wall == pytest.approx(3723.5)
+
+
+@pytest.mark.parametrize("name", ["time_failed.txt", "time_garbled.txt", "absent.txt"])
+def test_time_unparsed_raises(name):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_time(CASES / name)
+
+
+# ---- BENCH ON FINISHED FOLDERS ----
+
+def bench(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "flow.py"), "--reports",
+                           str(folder)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_bench_known_figures():
+    result = bench(CASES / "ends")
+    assert result.returncode == 0, result.stderr
+    lines = set(result.stdout.splitlines())
+    assert {"setup_slack_ns = 0.350", "hold_slack_ns = 0.087", "route_violations = 3",
+            "derate_pct = 3.00", "huixt_tx_cpu_min = 7.00", "huixt_rx_cpu_min = 56.00",
+            "huixt_rx_route_cpu_min = 50.00", "huixt_rx_wall_min = 64.00",
+            "huixt_tx_cells = 1442"} <= lines
+
+
+@pytest.mark.parametrize("missing", ["huixt_rx/reports/ihp-sg13g2/huixt_rx/base/6_corners.sdc",
+                                     "huixt_tx/logs/ihp-sg13g2/huixt_tx/base/5_2_route.json",
+                                     "huixt_rx/time/route.txt"])
+def test_bench_missing_report_fails(tmp_path, missing):
+    shutil.copytree(CASES / "ends", tmp_path / "ends")
+    (tmp_path / "ends" / missing).unlink()
+    result = bench(tmp_path / "ends")
+    assert result.returncode != 0
+    assert "flow bench failed" in result.stderr
+    assert "_slack_ns =" not in result.stdout
