@@ -1,6 +1,8 @@
+import importlib.util
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -181,3 +183,19 @@ def test_bench_missing_report_fails(tmp_path, missing):
     assert result.returncode != 0
     assert "flow bench failed" in result.stderr
     assert "_slack_ns =" not in result.stdout
+
+
+def test_stop_ends_the_whole_tree():
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    flow_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(flow_bench)
+    process = subprocess.Popen(["bash", "-c", "sleep 60 & sleep 60 & wait"])
+    time.sleep(0.5)
+    children = flow_bench.descendants(process.pid)
+    assert len(children) == 2
+    flow_bench.stop(process)
+    time.sleep(0.2)
+    assert process.returncode != 0
+    for pid in children:
+        state = Path(f"/proc/{pid}/stat")
+        assert not state.exists() or state.read_text().rsplit(")", 1)[1].split()[0] == "Z"

@@ -1522,6 +1522,42 @@ t_ack, count_applied, count_drop, count_retry, 16 each), the gearbox (15) and th
 generator (7). The sequencer's code window and the step-time registers hold 368 of huixt_rx's
 1,273 flops, and are where the logic's size can shrink most.
 
+### Flow bench
+
+The flow bench (benches/flow.py, parsers in huixt/flowreport.py) runs flow/run_flow.sh for both
+ends side by side in its run folder, each on two OpenROAD threads, so its wall is that of
+huixt_rx. It reads each end's 6_corners.rpt, the detailed router's final count in 5_2_route.json
+(checked against the violations listed in 5_route_drc.rpt), the cell count of 6_report.json and
+the `/usr/bin/time` record of each stage. A missing report, a missing slack or an unparsed line
+fails the bench before it prints a figure. OpenSTA has no command that reports the derate, so
+flow/corners.tcl writes the constraints it times with (`write_sdc`, 6_corners.sdc) and the bench
+takes the smaller of the early and late margins on cells and on nets. A kind of delay that no
+line derates counts as 0 %.
+
+We ran it once as `signoff sim signoff/huixt.toml flow --corner typ` on the tree of commit 4af27eb,
+with another huixt_rx flow and other work beside it (load average 3 to 10 on 8 cores). The figures
+are from the routed layouts of the stock flow, and both ends gave the layouts and slacks of the run
+beside the CI above to the last digit.
+
+| figure | huixt_tx | huixt_rx | bench (row) |
+|---|---|---|---|
+| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 1.100 / 3.638 ns | |
+| setup slack slow (max RC) / fast (min RC) | 2.774 / 3.803 ns | 0.821 / 3.595 ns | 0.821 ns (flow_setup, at least 0) |
+| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.245 / 0.100 ns | |
+| hold slack slow (max RC) / fast (min RC) | 0.274 / 0.117 ns | 0.248 / 0.098 ns | 0.098 ns (flow_hold, at least 0) |
+| detailed route violations, antenna nets | 0, 0 | 0, 0 | 0 (flow_violations, at most 0) |
+| derate, early and late, cells and nets | 5 % | 5 % | 5 % (flow_derate, at least 5) |
+| routed cells | 1,442 | 9,072 | |
+| CPU minutes: global route, detailed route and fill | 1.28, 6.70 | 6.87, 53.11 | |
+| CPU / wall minutes in all | 9.98 / 8.00 | 66.82 / 37.67 | 76.8 / 37.8 |
+
+The bench's own cpu_s (its children's CPU) was 4,608.9 s. All four rows are met at typ, the only
+corner they name.
+
+Note that signoff counts a command bench as one core while this bench keeps four threads busy, so
+a sign-off run's `-j` should leave three cores for it. Its allowance in signoff/huixt.toml is 100
+minutes because huixt_rx alone took 42.6 minutes of wall beside a CI.
+
 ### Failures met
 
 - huixt_rx missed setup by 34 ps at slow on max RC (0.179 ns on the flow's typical RC). The path
