@@ -139,8 +139,12 @@ doc/design_review.rst.
 Both make their own Python environment first (`make venv`: build/venv from requirements.txt with
 Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
 training plot, crossed corners and the block runs). `make flow` places and routes both logic ends
-with the kit's stock OpenROAD flow at `$FLOW_HOME` (about 85 CPU minutes on two threads); it is not
-in CI yet.
+with the kit's stock OpenROAD flow at `$FLOW_HOME`; the `flow` bench of the sign-off run does the
+same, both ends side by side on two threads each, and prints the flow rows. `make lane-xtalk-off`
+runs the transistor lane at typ at the trained crosstalk code and at magnitude 0 side by side
+(doc/design-notes.md, "Crosstalk code on the transistor lane"). `make link-budget` and `make
+datasheet`, each with `RUN=build/signoff RUN_NAME="..."`, write doc/link-budget.md and
+doc/datasheet.md from a finished sign-off run.
 
 ## Tools the project needs
 
@@ -166,4 +170,4 @@ CI.
 | `tables/` | sizing tables swept on the kit (`make tables`, generated files) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the logic bench; own inputs in `tests/cases/`, planted test bugs in `tests/faults/` |
-| `doc/` | interfaces, registers, design review, design notes, crossed corners, plots |
+| `doc/` | datasheet and link budget (generated), interfaces, registers, design review, design notes, crossed corners, plots |
