@@ -1379,8 +1379,10 @@ folders are build/flow/END. Both ends share flow/common.mk:
 | floorplan | CORE_UTILIZATION 45, PLACE_DENSITY 0.6 |
 | hold | HOLD_SLACK_MARGIN 0.1 ns |
 | clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
-| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/tracks.tcl) |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, TopMetal1 and TopMetal2 on multiples of them (flow/tracks.tcl) |
+| detailed placement | CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
 | global route | layer adjustment 0.3 (flow/fastroute.tcl) |
+| detailed route | the flow's own arguments with `-no_pin_access`, so the access points of global routing are used |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
 
 On huixt_tx clk_word is twice clk from the same source, so its paths to clk are timed as
@@ -1504,6 +1506,94 @@ most violations sooner but spent 23 more iterations on the last one or two. With
 9.6 CPU minutes on a quiet machine, both ends cost about 65 CPU minutes at the committed settings
 and about 58 at the lower density.
 
+### huixt_rx's detailed routing cost, three settings beside a reference
+
+Before any run we read the logs of the earlier huixt_rx runs (45 %, 0.6), and found these causes.
+
+- Global routing leaves no overflow. Metal2 carries 34 % of its derated capacity, Metal3 29 %,
+  Metal4 4.6 % and Metal5 2.5 %. Metal1 takes no wire, and the 297 clock nets have no non-default
+  rule.
+- Iteration 0 of detailed routing leaves 3,840 violations, and 3,296 of them are on Metal2 (1,488
+  shorts, 1,063 spacing, 740 to recheck). Metal3 has 478, Metal4 and Metal5 20, Metal1 16 and the
+  vias 30. Every pin is reached by a Via1 from Metal2 (no planar access point), and with 32,073
+  Via1 and 31,483 Via2 nearly every pin connection climbs to Metal3. The violations come from pin
+  stubs crowding Metal2, not from global routing short of tracks. The reports do not place them,
+  because the first DRC report is written at iteration 5.
+- Iterations 0 to 2 rip up and route every net, so each costs 10 to 18 CPU minutes whether it starts
+  from 3,840 violations or from 1,527. Iteration 3 repairs only what is left and costs 4 to 6.
+- Pin access runs twice, in global routing (4.6 CPU minutes) and again in detailed routing (4.0).
+  Abutting cells are searched together as one group, 5,073 groups for 9,070 cells, and that search
+  is the cost.
+- Detailed routing builds each worker's grid from the tracks of all seven routing layers, whatever
+  MIN_ROUTING_LAYER and MAX_ROUTING_LAYER say (initTracks in OpenROAD's FlexGridGraph). Our tracks
+  on TopMetal1 (2.28 um from 1.46) and TopMetal2 (4.0 um from 2.0) lay off the 0.48 x 0.42 um grid,
+  and gave the die 33 % more grid lines in x and 28 % more in y, 1.7 times the nodes on every layer.
+  Nothing is routed on those layers, so their tracks can move freely.
+
+Each trial ran side by side with a reference of the committed settings on the same tree (commit
+f061786), both started together on two threads, in build/flow_trials. reference1 ran beside padding,
+reference2 beside combined and reference3 beside aligned. The machine was shared, with a load
+average of 1 to 16 on 8 cores.
+
+| trial | settings beside the committed ones |
+|---|---|
+| padding | CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1, and `-no_pin_access` in DETAILED_ROUTE_ARGS |
+| combined | as padding, with TopMetal1 tracks at 2.40 um from 1.44 in x and 2.52 um from 1.26 in y, TopMetal2 tracks at 4.32 um from 2.16 in x and 4.20 um from 2.10 in y |
+| aligned | as combined, with TopMetal2 from 2.40 um in x |
+
+TopMetal2's x offset of 2.16 um in the combined trial was a slip. It is not a multiple of 0.48, so
+that run still had 11 % more grid lines in x than the cells' grid, while y was clean.
+
+| | reference1 | padding | reference2 | combined | reference3 | aligned |
+|---|---|---|---|---|---|---|
+| whole flow, CPU / wall minutes | 64.9 / 38.6 | 56.5 / 34.5 | 66.7 / 36.4 | 52.3 / 29.4 | 89.2 / 51.8 | 73.0 / 44.0 |
+| global route, CPU minutes | 6.7 | 2.2 | 5.4 | 1.9 | 8.1 | 2.5 |
+| detailed route and fill, CPU / wall minutes | 51.9 / 28.4 | 47.7 / 26.9 | 55.3 / 28.7 | 44.5 / 23.6 | 72.6 / 39.7 | 61.9 / 34.8 |
+| pin access in detailed route, CPU minutes | 4.6 | skipped | 4.0 | skipped | 5.8 | skipped |
+| iterations 0 to 3, CPU minutes | 16.7, 13.3, 11.9, 4.4 | 16.4, 14.4, 11.8, 3.9 | 15.2, 15.4, 14.5, 5.2 | 11.8, 13.4, 12.7, 5.2 | 22.4, 19.1, 17.8, 6.3 | 19.4, 17.4, 16.6, 6.8 |
+| violations by iteration | 3,840, 1,527, 1,539, 25, 0 | 3,639, 1,179, 1,176, 37, 0 | 3,840, 1,527, 1,539, 25, 0 | 3,578, 1,238, 1,198, 60, 0 | 3,840, 1,527, 1,539, 25, 0 | 3,578, 1,238, 1,198, 60, 0 |
+| final route violations, antenna nets | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| setup slack slow / fast, typical RC | 1.100 / 3.638 ns | 1.000 / 3.625 ns | 1.100 / 3.638 ns | 1.086 / 3.625 ns | 1.100 / 3.638 ns | 1.086 / 3.625 ns |
+| hold slack slow / fast, typical RC | 0.245 / 0.100 ns | 0.252 / 0.103 ns | 0.245 / 0.100 ns | 0.252 / 0.104 ns | 0.245 / 0.100 ns | 0.252 / 0.104 ns |
+| setup slack slow (max RC) / fast (min RC) | 0.821 / 3.595 ns | 0.711 / 3.584 ns | 0.821 / 3.595 ns | 0.797 / 3.584 ns | 0.821 / 3.595 ns | 0.797 / 3.584 ns |
+| hold slack slow (max RC) / fast (min RC) | 0.248 / 0.098 ns | 0.251 / 0.104 ns | 0.248 / 0.098 ns | 0.252 / 0.105 ns | 0.248 / 0.098 ns | 0.252 / 0.105 ns |
+| routed design area | 156,057 um2 | 155,904 um2 | 156,057 um2 | 155,904 um2 | 156,057 um2 | 155,904 um2 |
+
+CPU minutes are user and system time from `/usr/bin/time` over each stage. The iteration figures
+are detailed routing's own CPU count, which reads about a tenth below the stage's.
+
+Beside its reference, padding saved 13 % of the whole flow's CPU (56.5 against 64.9 minutes),
+nearly all of it in pin access. With one site between cells each cell is its own group (9,066
+groups), so global routing's pin access fell from 4.9 to 0.7 CPU minutes, and detailed routing
+skipped its own. The iterations cost what the reference's did, although iterations 1 and 2 ended
+with 1,179 and 1,176 violations against 1,527 and 1,539. Setup slack at slow fell by 0.10 ns on the
+padded placement.
+
+The tracks on the grid took 8 to 14 % off iterations 0 to 3 (43.1 against 50.3 CPU minutes beside
+reference2, 60.2 against 65.6 beside reference3), far less than the 1.7 times the nodes would
+suggest. Padding alone left them at 46.5 against 46.3. The combined trial saved 22 % of the whole flow (52.3 against 66.7 CPU minutes), and the
+aligned trial 18 % (73.0 against 89.2) at a load average of 11 to 16. The aligned trial gave the
+combined trial's violations by iteration, slacks and design area to the last digit, so TopMetal2's
+extra lines in x changed only the cost, and these settings gave the same layout twice. The worst
+slack is setup at slow on max RC, 0.797 ns against the reference's 0.821, and every slack is
+positive.
+
+We committed the aligned settings (flow/common.mk, flow/tracks.tcl). They save 18 to 22 % of
+huixt_rx's CPU, short of a quarter, which would put huixt_rx at about 43 to 45 CPU minutes where the
+reference took 55.2 on an idle machine. The three references gave the same layout and slacks to the
+last digit, while their CPU went from 64.9 to 89.2 minutes with the load, so only a ratio beside a
+reference says what a setting saves.
+
+huixt_tx ran once on the committed settings (build/flow_trials/tx_committed, load average about 5),
+with no reference beside it, so its saving is not known. It routed with 0 violations (481, 84, 75,
+0 by iteration) and 0 antenna nets in 9.2 CPU minutes and 6.6 of wall. Its setup slack is 2.811 /
+3.802 ns and its hold slack 0.277 / 0.117 ns at slow / fast on typical RC (2.775 ns setup at slow
+on max RC, 0.117 ns hold at fast on min RC).
+
+We did not try one thread against two, the global route's layer adjustment by layer, another
+routing layer range, routability settings or the clock tree's settings. A narrower layer range
+would not shrink detailed routing's grid, which takes every layer's tracks.
+
 ### Flops by block
 
 From the instance names of ORFS's netlist (huixt_rx's sequencer is rtl/huixt_rx_seq.sv):
@@ -1547,3 +1637,12 @@ generator (7). The sequencer's code window and the step-time registers hold 368 
   both ends. The finish stage of that run was repeated for its figures.
 - At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
   yet). Placement buffering cleared it, as in the trial before the flow was built.
+- huixt_rx's first three detailed-route iterations cost 12 to 22 CPU minutes each. Detailed
+  routing builds its grid from the tracks of every routing layer, and our TopMetal1 and TopMetal2
+  tracks lay off the 0.48 x 0.42 um grid of the layers below, which gave 1.7 times the grid nodes.
+  Pin access also searched 5,073 groups of abutting cells for 4 to 6 CPU minutes, once in global
+  routing and again in detailed routing. Fix: the top metals' tracks on multiples of the grid, one
+  site of padding in detailed placement, and detailed routing on the access points of global
+  routing. Beside a reference the whole flow took 73.0 against 89.2 CPU minutes and 52.3 against
+  66.7 (the second with TopMetal2 still off the grid in x), and the two trials gave the same
+  violations and slacks.
