@@ -1571,12 +1571,12 @@ padded placement.
 
 The tracks on the grid took 8 to 14 % off iterations 0 to 3 (43.1 against 50.3 CPU minutes beside
 reference2, 60.2 against 65.6 beside reference3), far less than the 1.7 times the nodes would
-suggest. Padding alone left them at 46.5 against 46.3. The combined trial saved 22 % of the whole flow (52.3 against 66.7 CPU minutes), and the
-aligned trial 18 % (73.0 against 89.2) at a load average of 11 to 16. The aligned trial gave the
-combined trial's violations by iteration, slacks and design area to the last digit, so TopMetal2's
-extra lines in x changed only the cost, and these settings gave the same layout twice. The worst
-slack is setup at slow on max RC, 0.797 ns against the reference's 0.821, and every slack is
-positive.
+suggest. Padding alone left them at 46.5 against 46.3. The combined trial saved 22 % of the whole
+flow (52.3 against 66.7 CPU minutes), and the aligned trial 18 % (73.0 against 89.2) at a load
+average of 11 to 16. The aligned trial gave the combined trial's violations by iteration, slacks and
+design area to the last digit, so TopMetal2's extra lines in x changed only the cost, and these
+settings gave the same layout twice. The worst slack is setup at slow on max RC, 0.797 ns against
+the reference's 0.821, and every slack is positive.
 
 We committed the aligned settings (flow/common.mk, flow/tracks.tcl). They save 18 to 22 % of
 huixt_rx's CPU, short of a quarter, which would put huixt_rx at about 43 to 45 CPU minutes where the
