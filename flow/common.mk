@@ -18,7 +18,7 @@ export PLACE_DENSITY ?= 0.6
 export MAKE_TRACKS = $(FLOW_PROJECT)/flow/tracks.tcl
 
 # One site of padding keeps abutting cells out of one pin access group, whose joint search took
-# 4.5 CPU minutes on huixt_rx in each routing stage.
+# 4 to 5 CPU minutes on huixt_rx in each routing stage.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Liberty's fanout limit of 8 holds for clock nets too.
@@ -29,8 +29,8 @@ export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL = $(FLOW_PROJECT)/flow/fastroute.tcl
 
 # Detailed routing takes the access points that global routing stored. These arguments replace the
-# flow's own, so its defaults are repeated. Antenna diodes added after detailed routing have no
-# stored access points, so a design that needs them must drop -no_pin_access.
+# flow's own, so its defaults are repeated. Drop -no_pin_access if antenna repair after detailed
+# routing adds diodes, because they may have no stored access points.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corners.tcl
