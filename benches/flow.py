@@ -38,6 +38,9 @@ def descendants(pid):
     return found
 
 
+THREADS = {"huixt_rx": 4, "huixt_tx": 2}
+
+
 def stop(process):
     # The flow stays in the bench's process group, so that signoff's time-out reaches OpenROAD too.
     # Here only this end's own tree is stopped.
@@ -50,7 +53,8 @@ def stop(process):
 
 
 def run_ends(folder, ends):
-    """Both ends side by side, two OpenROAD threads each; a failed end stops the other."""
+    """Both ends side by side, a failed end stopping the other. huixt_rx takes four OpenROAD threads and
+    huixt_tx two, so that both end near the same time."""
     flows = {}
     for end in ends:
         work = folder / end
@@ -59,7 +63,8 @@ def run_ends(folder, ends):
         work.mkdir(parents=True)
         with open(folder / f"{end}.log", "w") as log:
             flows[end] = subprocess.Popen(["flow/run_flow.sh", end, str(work)], cwd=ROOT,
-                                          stdout=log, stderr=subprocess.STDOUT)
+                                          stdout=log, stderr=subprocess.STDOUT,
+                                          env=os.environ | {"FLOW_THREADS": str(THREADS[end])})
     failed = []
     while not failed and any(process.poll() is None for process in flows.values()):
         time.sleep(5)

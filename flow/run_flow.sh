@@ -12,10 +12,11 @@ case $folder in
 esac
 mkdir -p "$work/time"
 
-# Two threads, one stage a make so that each stage's CPU time is its own.
+# One stage a make, so that each stage's CPU time is its own
+threads=${FLOW_THREADS:-2}
 for stage in synth floorplan place cts grt route finish; do
   echo "== $end $stage"
   /usr/bin/time -v -o "$work/time/$stage.txt" \
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/$end/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/$end/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
       "$stage" >"$work/$stage.log" 2>&1 || { tail -n 30 "$work/$stage.log"; exit 1; }
 done

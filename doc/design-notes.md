@@ -1644,9 +1644,12 @@ beside the CI above to the last digit.
 The bench's own cpu_s (its children's CPU) was 4,608.9 s. All four rows are met at typ, the only
 corner they name.
 
-Note that signoff counts a command bench as one core while this bench keeps four threads busy, so
-a sign-off run's `-j` should leave three cores for it. Its allowance in signoff/huixt.toml is 100
-minutes because huixt_rx alone took 42.6 minutes of wall beside a CI.
+Note that signoff counts a command bench as one core while this bench keeps six threads busy (four
+for huixt_rx, two for huixt_tx, so that both ends finish near the same time), so the benches beside
+it share the cores. Its allowance in signoff/huixt.toml is 100 minutes because huixt_rx alone took
+42.6 minutes of wall on two threads beside a CI. The sign-off run starts the flow only once the jobs
+of every earlier locked row have started, about 34 minutes into the run, because its rows are the
+last of the locked file.
 
 ### Failures met
 
@@ -1673,6 +1676,12 @@ minutes because huixt_rx alone took 42.6 minutes of wall beside a CI.
   both ends. The finish stage of that run was repeated for its figures.
 - At the floorplan huixt_rx showed -5.3 ns of recovery on the reset net (1,117 loads, no buffer
   yet). Placement buffering cleared it, as in the trial before the flow was built.
+- The first .ci/run with the flow bench (commit 406bea1) ended in SIGNOFF FAIL after 1:36:09. The
+  xtalk bench at typ, the logic bench and the clkrx bench at typ, 1.14 V and -40 C ran past their
+  time-outs of 10 and 15 minutes, and so the swapped-push-sign fault had no clean run to compare.
+  The flow's four OpenROAD threads and two more flow runs outside CI (another four) loaded the
+  machine to 16, and those benches run at nice 5. Fix: each bench's time-out is about three times its
+  CPU time (signoff/huixt.toml). Every other row of that run was met, the flow rows with them.
 
 ## Link budget and datasheet (huixt/linkbudget.py, huixt/datasheet.py, huixt/runfiles.py)
 
