@@ -57,6 +57,8 @@ def bench_tag(run: Path, config: str, row: Row, corner: str) -> tuple[str, str]:
     bench = row.bench
     if bench in ("logic", "logic_cal"):
         return "model", f"RTL in Icarus on the model, {bench} bench"
+    if bench == "flow":
+        return "routed layout", "the logic's stock OpenROAD flow and its own extraction, flow bench"
     spec = run / config / "spec" / bench
     # every corner of a bench simulates the same netlists, so another corner's folder will do
     folders = sorted(spec.glob(f"{corner}*")) + sorted(spec.glob("*")) if spec.is_dir() else []
@@ -308,7 +310,8 @@ def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
         "**model** (the statistical model built from block runs, a 1e-12 estimate, or the RTL "
         "on it), **schematic** (transistors on the kit's models with estimated wire loads) or "
         "**extracted layout** (the drawn slicer's extracted netlist). Most transistor benches "
-        "run the schematic cells with the extracted slicer.",
+        "run the schematic cells with the extracted slicer. The flow rows are timed on the "
+        "logic's **routed layout** from the stock OpenROAD flow.",
         "",
         "Huixt is a single-ended die-to-die lane: 1.6 Gb/s NRZ with a forwarded half-rate clock, "
         "in IHP SG13G2 (sg13_lv devices, 1.2 V). The transmitter carries, beside its 50 ohm main "

@@ -94,6 +94,8 @@ def test_tags_follow_what_the_bench_simulated():
     assert datasheet.bench_tag(RUN, "huixt", xtalk, "fast")[0] == "schematic"
     clock = row("clk_edge", figure="clkrx.edge_ps")
     assert datasheet.bench_tag(RUN, "huixt", clock, "typ")[0] == "missing"
+    flow = row("flow_setup", figure="flow.setup_slack_ns")
+    assert datasheet.bench_tag(RUN, "huixt", flow, "typ")[0] == "routed layout"
 
 
 def test_two_sided_row_and_conditions():

@@ -29,8 +29,8 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 88e4f5b on a clean clone (`signoff run
-signoff/huixt.toml` and `signoff/huixt_slicer.toml`; later commits change documents and the pending list). A short transistor run proves no low
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 3192844 on a clean clone (`signoff run
+signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; later commits change documents, the datasheet's generator and the pending list). The datasheet (doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
@@ -71,7 +71,7 @@ rms, which would be unit slips, and edge records longer than 1 ns.
 | CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.7 ps, 15.8 % | 0 %, 91.8 ps, 14.8 % | 0 %, 49.8 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
 | clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 35, 0 (2 listed misses) | | | 0, >= 8, 0 | RTL on the model, logic bench |
-| flow slack and violations (flow_*) | built as `make flow`, not yet a bench | | | | signoff/pending, doc/design-notes.md |
+| logic through the stock flow, worst of both ends at slow and fast: setup, hold, route violations, derate (flow_setup, flow_hold, flow_violations, flow_derate) | 0.797 ns, 0.104 ns, 0, 5 % | | | >= 0, >= 0, 0, >= 5 % | routed layout of the stock OpenROAD flow, flow bench |
 
 The slicer rows, the lane and the block runs of the model use the drawn slicer's extracted netlist
 (`make layout`; DRC, LVS and extraction by `signoff`, doc/rx_slicer_layout.png); its own configuration
@@ -108,6 +108,13 @@ sets the margin for every code on that condition, so the logic bench lists the c
 within a phase step of the model's best margin, more than a step above code 0 (logic bench,
 cancel_widens_early).
 
+The transistor lane agrees. At typ, `make lane-xtalk-off` on the tree of commit 206ac5e (schematic
+cells with the extracted slicer, 128 bits each, 0 errors in both) gave an eye height of 443.3 mV at
+the trained code SGN 1 MAG 10 and 447.0 mV at MAG 0, widths of 0.882 and 0.881 UI, and 6.47 against
+6.19 pJ/bit. The model's noiseless eye of the same bits moved by the same 3.5 mV. The pushes halve
+a rising neighbour's dip on a high victim, but the zero after a pushed one sets the height
+(doc/design-notes.md, "Crosstalk code on the transistor lane").
+
 Block runs with no row of their own (schematic blocks; the slicer as named):
 
 | figure | typ | slow | fast | budget | run |
@@ -140,7 +147,7 @@ Both make their own Python environment first (`make venv`: build/venv from requi
 Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
 training plot, crossed corners and the block runs). `make flow` places and routes both logic ends
 with the kit's stock OpenROAD flow at `$FLOW_HOME`; the `flow` bench of the sign-off run does the
-same, both ends side by side on two threads each, and prints the flow rows. `make lane-xtalk-off`
+same, both ends side by side (huixt_rx on four threads, huixt_tx on two), and prints the flow rows. `make lane-xtalk-off`
 runs the transistor lane at typ at the trained crosstalk code and at magnitude 0 side by side
 (doc/design-notes.md, "Crosstalk code on the transistor lane"). `make link-budget` and `make
 datasheet`, each with `RUN=build/signoff RUN_NAME="..."`, write doc/link-budget.md and

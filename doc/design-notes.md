@@ -1651,6 +1651,15 @@ it share the cores. Its allowance in signoff/huixt.toml is 100 minutes because h
 of every earlier locked row have started, about 34 minutes into the run, because its rows are the
 last of the locked file.
 
+In the .ci/run of commit 3192844 (both configurations SIGNOFF PASS), with the settings of the
+padding and track trials above and huixt_rx on four threads, the bench took 72.4 CPU minutes
+(cpu_s 4,346.6) and 24.1 minutes of wall, starting about 31 minutes into the sign-off run. huixt_rx
+took 62.6 CPU minutes (51.0 in detailed routing and fill) and 24.0 of wall, with the violations by
+iteration of the aligned trial (3,578, 1,238, ...) and 0 at the end, so four threads routed it as
+two did. The rows read 0.797 ns of setup (huixt_rx, slow, max RC), 0.104 ns of hold (huixt_rx,
+fast, typical RC), 0 violations and a 5 % derate. The first detailed-routing iteration took 17.8
+CPU minutes in 5.0 of wall on four threads.
+
 ### Failures met
 
 - huixt_rx missed setup by 34 ps at slow on max RC (0.179 ns on the flow's typical RC). The path
