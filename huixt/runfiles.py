@@ -21,14 +21,7 @@ class RunError(ValueError):
 
 def read_report(path) -> dict:
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as e:
-        raise RunError(f"cannot read {path}: {e}") from e
-    except (json.JSONDecodeError, UnicodeDecodeError) as e:
-        raise RunError(f"{path} is not JSON: {e}") from e
-    if not isinstance(report, dict):
-        raise RunError(f"{path} does not hold an object")
+    report = read_json(path)
     for key, kind in (("name", str), ("verdict", str), ("figures", dict), ("checks", dict)):
         if not isinstance(report.get(key), kind):
             raise RunError(f"{path} has no {key}")
