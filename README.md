@@ -30,7 +30,10 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
 slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 3192844 on a clean clone (`signoff run
-signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; later commits change documents, the datasheet's generator and the pending list). The datasheet (doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. A short transistor run proves no low
+signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; later commits change documents, the datasheet's generator and the pending list). The datasheet (doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. The drawn slicer's configuration also passed `signoff run signoff/huixt_slicer.toml --release`
+(SIGNOFF PASS, tree of commit f061786, whose slicer and its configuration are those of the run).
+The lane's configuration has not been run with `--release`; its pending list still holds open rows,
+which a release does not admit. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
