@@ -7,8 +7,6 @@ import os
 import re
 import resource
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +28,6 @@ UI = 625e-12            # 1.6 Gb/s
 TCK = 2 * UI            # CK800 period
 TWORD = 8 * UI          # CK200 period, one 8-bit word
 EDGE = 40e-12           # bench clock and data edges, 0-100 %
-AEDGE = 60e-12          # aggressor line-source edges
 RSRC = 50.0             # every bench source's impedance
 
 # ---- bits ----------------------------------------------------------------------------------------
@@ -69,7 +66,6 @@ PARTS = {"clk_fanout15": ROOT / "lane" / "clkload.spice",
          "chan3": ROOT / "channel" / "chan3.spice",
          "chan1": ROOT / "channel" / "chan1.spice"}
 
-SHARED_WAIT_S = 1200.0  # the longest wait for the blocks bench of the same sign-off run
 TMAX = 50e-12           # largest time step: edges at 10 ps give the same timing within 8 ps
                         # (a common shift) at half the time points
 TSTEP = 2.5e-12         # output grid (interpolated), fine enough for ps edge timing
@@ -131,19 +127,22 @@ def level(b: int) -> str:
     return "{vdd}" if b else "0"
 
 
-def pwl_edges(first: int, edges: list[tuple[float, int]], tr: float) -> str:
-    """A level `first` from t = 0, then linear edges of tr (0-100 %) centred at each
-    (time, new level) where the level changes."""
+def pwl_edges(first: int, edges: list[tuple[float, int]], tr: float,
+              tf: float | None = None) -> str:
+    """A level `first` from t = 0, then linear edges centred at each (time, new level) where
+    the level changes: tr (0-100 %) rising, tf falling (tr when None)."""
+    tf = tr if tf is None else tf
     pts = [(0.0, level(first))]
     cur = first
     for t, b in edges:
         if b == cur:
             continue
-        t0 = t - tr / 2
+        span = tr if b else tf
+        t0 = t - span / 2
         if t0 <= pts[-1][0]:
             raise BenchError(f"source edges closer than their rise time at {t:.4g} s")
         pts.append((t0, level(cur)))
-        pts.append((t + tr / 2, level(b)))
+        pts.append((t + span / 2, level(b)))
         cur = b
     return _pwl(pts)
 
@@ -246,10 +245,44 @@ def aggressor_ends(side: str) -> str:
             f"XTF{side} f{side}c vdda 0 rx_term\n")
 
 
-def line_source(side: str, abits: list[int], t_edge0: float) -> str:
-    """Aggressor line source: bit n's edge centred at t_edge0 + n*UI, AEDGE edges, 50 ohm."""
+def driver_edges(tx: dict) -> tuple[float, float]:
+    """10-90 % times of the transmitter's open-circuit rising and falling edges, from the
+    normalised edge shapes of the blocks bench's TX run (tx.edge_rise, tx.edge_fall on the
+    tx.edge_dt grid)."""
+    try:
+        dt = float(tx["edge_dt"])
+        shapes = {"rise": np.asarray(tx["edge_rise"], float),
+                  "fall": 1.0 - np.asarray(tx["edge_fall"], float)}
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"the TX run's edge shapes can't be read: {e}") from e
+    if not dt > 0:
+        raise BenchError(f"TX edge grid step {dt} is not positive")
+    out = []
+    for name, s in shapes.items():
+        if s.ndim != 1 or s.size < 4 or not np.all(np.isfinite(s)):
+            raise BenchError(f"TX {name} edge: not a finite shape of at least 4 samples")
+        if abs(s[0]) > 0.05 or abs(s[-1] - 1.0) > 0.05:
+            raise BenchError(f"TX {name} edge runs from {s[0]:.3f} to {s[-1]:.3f} of its swing")
+        t = np.arange(s.size) * dt
+        t10 = hb.crossings(t, s, 0.1, "rise")
+        t90 = hb.crossings(t, s, 0.9, "rise")
+        if t10.size == 0 or t90.size == 0:
+            raise BenchError(f"TX {name} edge never crosses 10 % and 90 %")
+        out.append(float(t90[0] - t10[0]))
+    return out[0], out[1]
+
+
+def aggressor_ramps(tx: dict) -> tuple[float, float]:
+    """0-100 % rising and falling ramps of the aggressor line sources with the driver's 10-90 %
+    edges. The source's own 50 ohm stands for the driver's output resistance."""
+    rise, fall = driver_edges(tx)
+    return rise / 0.8, fall / 0.8
+
+
+def line_source(side: str, abits: list[int], t_edge0: float, ramps: tuple[float, float]) -> str:
+    """Aggressor line source: bit n's edge centred at t_edge0 + n*UI, 50 ohm."""
     edges = [(t_edge0 + n * UI, abits[n]) for n in range(1, len(abits))]
-    return source(f"a{side}", f"n{side}", pwl_edges(abits[0], edges, AEDGE))
+    return source(f"a{side}", f"n{side}", pwl_edges(abits[0], edges, *ramps))
 
 
 def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> str:
@@ -330,7 +363,8 @@ def at(t, v, x: float) -> float:
 MARK = (16, 27)          # isolated ones: bit 16 (word 2, D0: DE of pair 8), bit 27 (word 3, D3: DO of pair 13)
 
 
-def latency_run(cells_from, corner, vdd: float, codes: dict, reuse: bool = False) -> dict:
+def latency_run(cells_from, corner, vdd: float, codes: dict, ramps: tuple[float, float],
+                reuse: bool = False) -> dict:
     nbits = 48
     vb = [0] * nbits
     for n in MARK:
@@ -345,7 +379,7 @@ def latency_run(cells_from, corner, vdd: float, codes: dict, reuse: bool = False
           "XPFV rxpad rxc vddl 0 io_pad\nXTFV rxc vddl 0 rx_term\n"
           + aggressor_ends("l") + aggressor_ends("r"))
     d += clocks(tstop) + words_sources(vb) + code_sources(codes)
-    d += source("al", "nl", pwl_edges(0, [(t_agg, 1)], AEDGE))
+    d += source("al", "nl", pwl_edges(0, [(t_agg, 1)], *ramps))
     d += static("ar", "nr", 0)
     for s in ("ale", "alo", "are", "aro"):
         d += static(s, s, 0)
@@ -387,7 +421,7 @@ def latency_run(cells_from, corner, vdd: float, codes: dict, reuse: bool = False
     d_stream = stream_instant(0.5 * (d_e + d_o))
     return {"pad_latency": total, "pipeline_ui": int(total // UI),
             "ck_to_pad": total - (total // UI) * UI, "pairs": p_e, "d_de": d_e, "d_do": d_o,
-            "d_stream": d_stream, "aggr_src_to_pad": t_a - t_agg,
+            "d_stream": d_stream, "aggr_src_to_pad": t_a - t_agg, "ramps": ramps,
             "far": (t, w["v(rxc)"])}
 
 
@@ -461,6 +495,103 @@ def slicer_instants(instants, first: int, first_slicer: int, t_start: float,
     return out, spread
 
 
+def apertures(params: dict) -> tuple[float, float]:
+    """Each slicer's measured aperture, from the clock falling edge at half supply to the
+    instant it samples (the blocks bench's slicer runs: measured.aperture)."""
+    try:
+        ap = [float(x) for x in params["measured"]["aperture"]]
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"the blocks run's parameters hold no slicer apertures: {e}") from e
+    if len(ap) != 2 or not all(np.isfinite(ap)) or not all(abs(x) < UI / 2 for x in ap):
+        raise BenchError(f"slicer apertures {ap} are not two values within half a UI")
+    return ap[0], ap[1]
+
+
+def sampling_instants(falls: tuple, aperture: tuple[float, float]):
+    """Every sampling instant in time order with its slicer: slicer k's clock falls plus its
+    aperture."""
+    inst = np.concatenate([np.asarray(f, float) + a for f, a in zip(falls, aperture)])
+    owner = np.concatenate([np.full(np.asarray(f).size, k) for k, f in enumerate(falls)])
+    order = np.argsort(inst, kind="stable")
+    return inst[order], owner[order]
+
+
+def vref_data(vref_at, bits, owner) -> tuple[float, float]:
+    """Each slicer's mean VREF at the instants it samples a one, less its mean at the zeros."""
+    v = np.asarray(vref_at, float)
+    b = np.asarray(bits)
+    k = np.asarray(owner)
+    if v.shape != b.shape or v.shape != k.shape or v.ndim != 1:
+        raise BenchError("VREF samples, bits and slicers differ in number")
+    if not np.all(np.isfinite(v)) or not np.all((b == 0) | (b == 1)):
+        raise BenchError("VREF samples must be finite and bits 0 or 1")
+    out = []
+    for slicer in (0, 1):
+        ones = v[(k == slicer) & (b == 1)]
+        zeros = v[(k == slicer) & (b == 0)]
+        if ones.size < 4 or zeros.size < 4:
+            raise BenchError(f"slicer {slicer} samples {ones.size} ones and {zeros.size} zeros: "
+                             "too few for VREF's difference")
+        out.append(float(np.mean(ones) - np.mean(zeros)))
+    return out[0], out[1]
+
+
+def worst(values) -> float:
+    """The value of largest magnitude, sign kept."""
+    return float(max(values, key=abs))
+
+
+def dout_delays(t, dout: list, wclk, vdd: float, t_from: float) -> np.ndarray:
+    """The delay of every DOUT change after t_from from the WCLK rising edge that launched it,
+    at half supply on both. The launching edge is the nearest one, so a change ahead of its
+    edge gives a negative delay; a change a quarter of a word period or more from every edge
+    is no launched change and raises."""
+    tw = hb.crossings(t, wclk, 0.5 * vdd, "rise")
+    if tw.size < 2:
+        raise BenchError("WCLK has fewer than two rising edges")
+    period = float(np.median(np.diff(tw)))
+    out = []
+    for j, d in enumerate(dout):
+        tc = hb.crossings(t, d, 0.5 * vdd, "both")
+        for x in tc[tc >= t_from]:
+            k = int(np.argmin(np.abs(tw - x)))
+            delay = float(x - tw[k])
+            if abs(delay) >= period / 4:
+                raise BenchError(f"DOUT{j} changes at {x * 1e9:.3f} ns, {delay * 1e12:.0f} ps from "
+                                 "the nearest WCLK edge: not launched by WCLK")
+            out.append(delay)
+    if not out:
+        raise BenchError("no DOUT bit changes in the judged words")
+    return np.asarray(out)
+
+
+def interval_spread(x) -> tuple[float, float]:
+    """Peak-to-peak and rms (about the mean) of a series of intervals."""
+    x = np.asarray(x, float)
+    if x.ndim != 1 or x.size < 3 or not np.all(np.isfinite(x)):
+        raise BenchError("a spread needs at least 3 finite intervals")
+    return float(np.ptp(x)), float(np.std(x))
+
+
+def clock_jitter(fall_p, fall_n, t0: float, t1: float) -> dict:
+    """CKP's and CKN's falling-edge periods and the spacing from each CKP fall to the next CKN
+    fall, between t0 and t1: peak to peak and rms of each."""
+    p = np.asarray(fall_p, float)
+    n = np.asarray(fall_n, float)
+    p = p[(p >= t0) & (p <= t1)]
+    n = n[(n >= t0) & (n <= t1)]
+    gaps = []
+    for x in p:
+        later = n[n > x]
+        if later.size:
+            gaps.append(float(later[0] - x))
+    out = {}
+    for name, series in (("ckp_period", np.diff(p)), ("ckn_period", np.diff(n)),
+                         ("spacing", gaps)):
+        out[f"{name}_pp_ps"], out[f"{name}_rms_ps"] = (1e12 * v for v in interval_spread(series))
+    return out
+
+
 # ---- run 2: the lane ------------------------------------------------------------------------------
 def lane_deck(cells_from, corner, lat: dict, codes: dict, vb, al, ar,
               tstop: float) -> tuple[str, list[str]]:
@@ -479,7 +610,7 @@ def lane_deck(cells_from, corner, lat: dict, codes: dict, vb, al, ar,
     d += source("ckc", "ckc", clock(TCK, tstop, shift=shift))
     d += source("ckcb", "ckcb", clock(TCK, tstop, invert=True, shift=shift))
     t_edge0 = lat["pad_latency"] - lat["aggr_src_to_pad"]
-    d += line_source("l", al, t_edge0) + line_source("r", ar, t_edge0)
+    d += line_source("l", al, t_edge0, lat["ramps"]) + line_source("r", ar, t_edge0, lat["ramps"])
     d += stream_sources(al, "l", lat["pairs"], lat["d_stream"])
     d += stream_sources(ar, "r", lat["pairs"], lat["d_stream"])
     vecs = (["v(txpad)", "v(nl)", "v(nr)", "v(xlane.xrx.din)", "v(xlane.xrx.vref)",
@@ -533,30 +664,34 @@ def push_offsets(t, w, vb, agg: dict, lat: dict, codes: dict, first: int, last: 
 LATENCY_CODES = {"vref_code": 48, "trim0": 16, "trim1": 16, "xt_sgn": 0, "xt_mag": 0}
 
 
-def tx_latency(cells_from: Path | None = None, reuse: bool = False) -> dict:
-    """The latency run at the corner, at LATENCY_CODES."""
+def tx_latency(ramps: tuple[float, float], cells_from: Path | None = None,
+               reuse: bool = False) -> dict:
+    """The latency run at the corner, at LATENCY_CODES, with the aggressor ramps of the lane."""
     hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
-    return latency_run(cells_from, hdr_corner, spice.corner_vdd(), LATENCY_CODES, reuse)
+    return latency_run(cells_from, hdr_corner, spice.corner_vdd(), LATENCY_CODES, ramps, reuse)
 
 
-def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
+def run_lane(codes: dict, params: dict, cells_from: Path | None = None, reuse: bool = False,
              plot: bool = True, lat: dict | None = None, crosstalk: bool = False) -> dict:
-    """The lane at the corner with the given codes, after the latency run lat (made here when
-    None). Returns the figures and writes the agreement file (lane_agreement.json) into the
-    lane's run folder. With crosstalk, the figures add the eye width at the slicer input and
-    the far-end crosstalk on the quiet victim there."""
+    """The lane at the corner with the given codes and the blocks run's parameters (TX edges,
+    slicer apertures), after the latency run lat (made here when None). Returns the figures
+    and writes the agreement file (lane_agreement.json) into the lane's run folder. With
+    crosstalk, the figures add the eye width at the slicer input and the far-end crosstalk on
+    the quiet victim there."""
     codes = check_codes(codes)
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
     hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else corner
+    aperture = apertures(params)
 
     if lat is None:
-        lat = tx_latency(cells_from, reuse)
+        lat = tx_latency(aggressor_ramps(params["tx"]), cells_from, reuse)
     print(f"# {corner}: victim bit time at the near-end pad = n*UI + {lat['pad_latency']*1e12:.1f} ps "
           f"({lat['pipeline_ui']} UI + {lat['ck_to_pad']*1e12:.1f} ps CK800-to-pad); DE/DO {lat['pairs']} "
           f"pairs after the word, {lat['d_de']*1e12:.1f} / {lat['d_do']*1e12:.1f} ps into their CK800 "
           f"period (streams at {lat['d_stream']*1e12:.0f} ps); aggressor "
-          f"source-to-pad {lat['aggr_src_to_pad']*1e12:.1f} ps", flush=True)
+          f"source-to-pad {lat['aggr_src_to_pad']*1e12:.1f} ps; aggressor sources ramp "
+          f"{lat['ramps'][0]*1e12:.1f} / {lat['ramps'][1]*1e12:.1f} ps (0-100 %, rise / fall)", flush=True)
 
     # the sources carry 64 bits more than the run reaches, so every received bit was sent as PRBS
     vb = prbs.prbs7(N_SENT + 64, SEED_V)
@@ -613,18 +748,23 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     offs = push_offsets(t, w, vb, {"l": al, "r": ar}, lat, codes, first, last)
     worst = max(offs, key=abs) if offs else None
 
-    # ---- eye at the slicer input, at the slicers' sampling instants (CKP / CKN falling)
+    # ---- eye at the slicer input, at the slicers' sampling instants
+    # slicer 0 samples on CKP falling, slicer 1 on CKN falling, each its aperture later
     ckp, ckn = w["v(xlane.xrx.ckp)"], w["v(xlane.xrx.ckn)"]
     fall_p = hb.crossings(t, ckp, 0.5 * vdd, "fall")
     fall_n = hb.crossings(t, ckn, 0.5 * vdd, "fall")
-    inst = np.sort(np.concatenate((fall_p, fall_n)))
-    inst = inst[(inst >= t_a) & (inst <= t_b)]
+    inst, owner = sampling_instants((fall_p, fall_n), aperture)
+    keep = (inst >= t_a) & (inst <= t_b)
+    inst, owner = inst[keep], owner[keep]
     if inst.size < 120:
         raise BenchError(f"only {inst.size} slicer sampling instants in the compared bits")
     if inst.size % 2:
-        inst = inst[:-1]
+        inst, owner = inst[:-1], owner[:-1]
+    if np.any(owner[1:] == owner[:-1]):
+        raise BenchError("the two slicers' sampling instants do not alternate")
     vin = w["v(xlane.xrx.din)"]
-    vref = float(np.mean(hb.sample(t, w["v(xlane.xrx.vref)"], inst)))
+    vref_at = hb.sample(t, w["v(xlane.xrx.vref)"], inst)
+    vref = float(np.mean(vref_at))
     dec = eye.threshold_bits(t, vin, inst, vref)
     ali = hb.compare(dec, vb, min_bits=inst.size, max_error_frac=0.25)
     if ali.swapped:
@@ -637,8 +777,15 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     hi, lo = far_levels(samples, sent)
     t_far, v_far = lat["far"]
     t_start = far_edge(t_far, v_far, 0.5 * (hi + lo), MARK[0]) - MARK[0] * UI
-    first_slicer = 0 if np.min(np.abs(fall_p - inst[0])) < 1e-12 else 1
-    sample_at, spread = slicer_instants(inst, ali.offset, first_slicer, t_start)
+    first_slicer = int(owner[0])
+    sample_at, inst_spread = slicer_instants(inst, ali.offset, first_slicer, t_start)
+    model_at = [float(x) for x in params["timing"]["sample"]]
+    gap = [a - m for a, m in zip(sample_at, model_at)]
+    vref_diff = vref_data(vref_at, sent, owner)
+
+    # ---- rx_des's words against WCLK at its pins, and the clocks' jitter
+    delays = dout_delays(t, dout, wclk, vdd, N_SETTLE * UI + L)
+    jitter = clock_jitter(fall_p, fall_n, t_a, t_b)
     start = ali.offset - N_HISTORY
     if start < 0:
         raise BenchError("fewer sent bits than the agreement file's history before the first decision")
@@ -647,7 +794,8 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
         "corner": corner, "vdd": vdd, "temp": spice.corner_temp(), "origin": "schematic",
         "ui": UI, "codes": codes, "history": N_HISTORY,
         "victim": vb[start:stop], "left": al[start:stop], "right": ar[start:stop],
-        "first_slicer": first_slicer, "instants": sample_at, "instant_spread": spread,
+        "first_slicer": first_slicer, "instants": sample_at, "instant_spread": inst_spread,
+        "aperture": list(aperture),
         "far_high": hi, "far_low": lo, "vref": vref, "eye_height": h,
     }
     (folder / "lane_agreement.json").write_text(json.dumps(agreement, indent=1) + "\n")
@@ -671,56 +819,79 @@ def run_lane(codes: dict, cells_from: Path | None = None, reuse: bool = False,
     print(f"# {corner}: bits {first}..{last - 1} compared (pairs {'swapped' if cmp.swapped else 'as sent'}), "
           f"E_lane {e_l*1e12:.1f} pJ, E_clock {e_c*1e12:.1f} pJ over {(t_b-t_a)*1e9:.2f} ns; "
           f"{len(offs)} pushes timed; Vref {vref*1e3:.1f} mV; eye decisions {ali.errors} off; "
-          f"slicers sample {sample_at[0]*1e12:.1f} / {sample_at[1]*1e12:.1f} ps into their UI "
-          f"(spread {spread[0]*1e12:.1f} / {spread[1]*1e12:.1f} ps) "
-          f"(far end {lo*1e3:.0f} to {hi*1e3:.0f} mV)", flush=True)
+          f"far end {lo*1e3:.0f} to {hi*1e3:.0f} mV", flush=True)
+    print(f"# {corner}: slicers sample {sample_at[0]*1e12:.1f} / {sample_at[1]*1e12:.1f} ps into their UI "
+          f"(clock falls plus apertures {aperture[0]*1e12:.1f} / {aperture[1]*1e12:.1f} ps; spread "
+          f"{inst_spread[0]*1e12:.1f} / {inst_spread[1]*1e12:.1f} ps), the model at "
+          f"{model_at[0]*1e12:.1f} / {model_at[1]*1e12:.1f} ps: lane less model "
+          f"{gap[0]*1e12:+.1f} / {gap[1]*1e12:+.1f} ps", flush=True)
+    print(f"# {corner}: VREF at a one's instant less a zero's {vref_diff[0]*1e3:+.2f} / "
+          f"{vref_diff[1]*1e3:+.2f} mV (slicer 0 / 1); DOUT {delays.size} changes "
+          f"{delays.min()*1e12:.1f} to {delays.max()*1e12:.1f} ps after WCLK rising", flush=True)
+    print(f"# {corner}: CKP period {jitter['ckp_period_pp_ps']:.1f} ps peak to peak, "
+          f"{jitter['ckp_period_rms_ps']:.2f} ps rms; CKN period {jitter['ckn_period_pp_ps']:.1f} / "
+          f"{jitter['ckn_period_rms_ps']:.2f} ps; CKP to CKN spacing {jitter['spacing_pp_ps']:.1f} / "
+          f"{jitter['spacing_rms_ps']:.2f} ps", flush=True)
     if plot and corner == "typ":
         ph = float(np.median(np.mod(inst, UI)))
         eye.plot(t, vin, UI, ph - UI / 2, ROOT / "doc" / "eye_typ.png", t0=t_a, t1=t_b,
                  sample_at=UI / 2, vref=vref,
                  title=f"lane, typ: victim at the slicer input, {cmp.bits} bits")
     return {"errors": cmp.errors, "bits": cmp.bits, "energy_pj": e_bit * 1e12,
-            "ideal_elements": n_ideal, "eye_height_mv": h * 1e3, **extra,
+            "ideal_elements": n_ideal, "eye_height_mv": h * 1e3,
+            "vref_data_mv": abs(worst(vref_diff)) * 1e3,
+            "dout_delay_ps": float(delays.min()) * 1e12,
+            "instant_gap_ps": worst(gap) * 1e12, **jitter, **extra,
             **({"push_offset_ps": worst * 1e12} if worst is not None else {})}
 
 
-def shared_blocks(wait_s: float = SHARED_WAIT_S, poll_s: float = 10.0) -> Path | None:
-    """The run folder of the blocks bench at this corner in the same sign-off run, once it holds
-    its parameter file and trained codes; None when signoff runs no blocks bench beside this
-    one, or when none appears within wait_s (the lane then runs the block runs itself).
-    BenchError when that bench says it stopped with no codes."""
-    base = os.environ.get("SIGNOFF_DIR")
-    if not base:
-        return None
-    here = Path(base)
-    bench = here.parent.parent / "blocks"
-    if not bench.is_dir():
-        return None
-    folder = bench / here.name / "blocks"
-    deadline = time.monotonic() + wait_s
-    while True:
-        if (folder / "codes.json").is_file() and (folder / "params.json").is_file():
-            return folder
-        if (folder / blocks.STOPPED).is_file():
-            why = (folder / blocks.STOPPED).read_text().strip()
-            raise BenchError(f"the blocks bench of this run ended with no codes ({why})")
-        if time.monotonic() > deadline:
-            return None
-        time.sleep(poll_s)
+LANE_FIGURES = ("errors", "bits", "energy_pj", "ideal_elements", "eye_height_mv", "vref_data_mv",
+                "dout_delay_ps", "instant_gap_ps", "ckp_period_pp_ps", "ckp_period_rms_ps",
+                "ckn_period_pp_ps", "ckn_period_rms_ps", "spacing_pp_ps", "spacing_rms_ps")
+
+
+def block_params(args) -> tuple[dict, dict]:
+    """The blocks run's parameters and the codes: from --blocks-from, else from the lane's own
+    block runs (trained unless --codes gives the codes). --codes overrides trained codes."""
+    if args.blocks_from is not None:
+        try:
+            params = json.loads((args.blocks_from / "params.json").read_text())
+        except (OSError, json.JSONDecodeError) as e:
+            raise BenchError(f"cannot read {args.blocks_from / 'params.json'}: {e}") from e
+        if args.codes is None:
+            codes = load_codes(args.blocks_from / "codes.json")
+            print(f"# trained on the model by the blocks run {args.blocks_from}: "
+                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+            return params, codes
+    else:
+        params, codes, bfig = blocks.run_blocks(train_codes=args.codes is None)
+        if args.codes is None:
+            print("# trained on the model: "
+                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
+                  + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
+            return params, codes
+    codes = load_codes(args.codes)
+    print("# codes from " + str(args.codes) + ": "
+          + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
+    return params, codes
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description="The whole Huixt lane on transistors at one corner.")
     ap.add_argument("--codes", type=Path, default=None,
                     help="JSON file with vref_code, trim0, trim1, xt_sgn and xt_mag, in place of "
-                         "the codes that the blocks bench trains (a run by hand; no agreement)")
+                         "the trained codes (a run by hand)")
     ap.add_argument("--cells-from", type=Path, default=None,
                     help="take cells and lane/channel parts missing from the repository from DIR")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the waveforms that the last run left in the run folders again")
     ap.add_argument("--blocks-from", type=Path, default=None, metavar="DIR",
-                    help="trained codes and model parameters from a blocks bench run folder "
-                         "(codes.json, params.json) in place of training")
+                    help="model parameters (params.json) and, without --codes, trained codes "
+                         "(codes.json) from a blocks bench run folder, in place of the lane's "
+                         "own block runs")
+    ap.add_argument("--block-jobs", type=int, default=None, metavar="N",
+                    help="ngspice runs at once in the lane's own block runs (the blocks bench's "
+                         "own number when not given)")
     ap.add_argument("--xt-mag", type=int, default=None,
                     help="crosstalk magnitude in place of the trained or given one (sign kept)")
     ap.add_argument("--crosstalk", action="store_true",
@@ -728,44 +899,24 @@ def main() -> int:
                          "the slicer input too")
     ap.add_argument("--no-plot", action="store_true", help="leave doc/eye_typ.png alone")
     args = ap.parse_args()
-    if args.codes is not None and args.blocks_from is not None:
-        raise BenchError("--codes and --blocks-from both give the codes: pass one")
     if args.xt_mag is not None and not 0 <= args.xt_mag < CODE_RANGE["xt_mag"]:
         raise BenchError(f"--xt-mag {args.xt_mag} is not in 0..{CODE_RANGE['xt_mag'] - 1}")
+    if args.block_jobs is not None:
+        if args.block_jobs < 1 or not hasattr(blocks, "JOBS"):
+            raise BenchError(f"--block-jobs {args.block_jobs}: not a count the blocks bench takes")
+        blocks.JOBS = args.block_jobs
 
-    # trained codes from the blocks bench at this corner, unless given by hand: from the blocks
-    # bench of the same sign-off run when signoff runs one, else from a run of our own; the
-    # latency run goes on meanwhile
-    params = None
-    with ThreadPoolExecutor(max_workers=1) as ex:
-        f_lat = ex.submit(tx_latency, args.cells_from, args.reuse)
-        if args.blocks_from is not None:
-            params = json.loads((args.blocks_from / "params.json").read_text())
-            codes = load_codes(args.blocks_from / "codes.json")
-            print(f"# trained on the model by the blocks bench run {args.blocks_from}: "
-                  + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
-        elif args.codes is None:
-            shared = shared_blocks()
-            if shared is not None:
-                params = json.loads((shared / "params.json").read_text())
-                codes = load_codes(shared / "codes.json")
-                print(f"# trained on the model by the blocks bench of this run ({shared}): "
-                      + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS), flush=True)
-            else:
-                params, codes, bfig = blocks.run_blocks()
-                print("# trained on the model: "
-                      + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS)
-                      + f"; blocks CPU {bfig['total_cpu_s']:.0f} s", flush=True)
-        else:
-            codes = load_codes(args.codes)
-        lat = f_lat.result()
+    # The block runs come first, because the aggressor sources take the transmitter's edges
+    # from them and the latency run times those sources.
+    params, codes = block_params(args)
+    lat = tx_latency(aggressor_ramps(params["tx"]), args.cells_from, args.reuse)
     if args.xt_mag is not None:
         print(f"# crosstalk magnitude {args.xt_mag} in place of {codes['xt_mag']}, sign {codes['xt_sgn']} kept",
               flush=True)
         codes = check_codes({**codes, "xt_mag": args.xt_mag})
-    fig = run_lane(codes, args.cells_from, args.reuse, plot=not args.no_plot, lat=lat,
+    fig = run_lane(codes, params, args.cells_from, args.reuse, plot=not args.no_plot, lat=lat,
                    crosstalk=args.crosstalk)
-    for name in ("errors", "bits", "energy_pj", "ideal_elements", "eye_height_mv"):
+    for name in LANE_FIGURES:
         spice.emit(name, fig[name])
     if args.crosstalk:
         for name in ("eye_width_ui", *(f"fext_{level}_{part}" for level in ("high", "low")
@@ -780,18 +931,17 @@ def main() -> int:
         spice.emit(name, codes[name])
 
     # model against transistors on the same bits
-    if params is not None:
-        record = json.loads((spice.run_dir("lane") / "lane_agreement.json").read_text())
-        link = model.Link(params)
-        height, pct = ag.agreement(link, record)
-        _, pct_lane = ag.agreement(link, record, per_slicer=record["instants"])
-        print(f"# agreement: model {height * 1e3:.1f} mV at its own sampling instants "
-              f"({params['timing']['sample'][0] * 1e12:.1f} / {params['timing']['sample'][1] * 1e12:.1f} ps), "
-              f"lane {record['eye_height'] * 1e3:.1f} mV at "
-              f"{record['instants'][0] * 1e12:.1f} / {record['instants'][1] * 1e12:.1f} ps; "
-              f"{pct_lane:.1f} % at the lane's instants", flush=True)
-        spice.emit("model_height_mv", height * 1e3)
-        spice.emit("agreement_pct", pct)
+    record = json.loads((spice.run_dir("lane") / "lane_agreement.json").read_text())
+    link = model.Link(params)
+    height, pct = ag.agreement(link, record)
+    _, pct_lane = ag.agreement(link, record, per_slicer=record["instants"])
+    print(f"# agreement: model {height * 1e3:.1f} mV at its own sampling instants "
+          f"({params['timing']['sample'][0] * 1e12:.1f} / {params['timing']['sample'][1] * 1e12:.1f} ps), "
+          f"lane {record['eye_height'] * 1e3:.1f} mV at "
+          f"{record['instants'][0] * 1e12:.1f} / {record['instants'][1] * 1e12:.1f} ps; "
+          f"{pct_lane:.1f} % at the lane's instants", flush=True)
+    spice.emit("model_height_mv", height * 1e3)
+    spice.emit("agreement_pct", pct)
     spice.emit("cpu_s", cpu_seconds())
     return 0
 

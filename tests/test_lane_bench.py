@@ -218,39 +218,6 @@ def test_ideal_elements_are_counted_in_the_cells_own_netlists(monkeypatch):
         lane.design_text()
 
 
-def test_shared_blocks_only_from_a_blocks_bench_of_the_same_run(tmp_path, monkeypatch):
-    lane_dir = tmp_path / "spec" / "lane" / "slow"
-    lane_dir.mkdir(parents=True)
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert lane.shared_blocks(wait_s=0) is None
-    monkeypatch.setenv("SIGNOFF_DIR", str(lane_dir))
-    assert lane.shared_blocks(wait_s=0) is None            # no blocks bench in this run
-    folder = tmp_path / "spec" / "blocks" / "slow" / "blocks"
-    folder.mkdir(parents=True)
-    assert lane.shared_blocks(wait_s=0, poll_s=0) is None  # not finished yet
-    (folder / "params.json").write_text("{}\n")
-    (folder / "codes.json").write_text("{}\n")
-    assert lane.shared_blocks(wait_s=0) == folder
-    other = tmp_path / "spec" / "blocks" / "fast" / "blocks"
-    other.mkdir(parents=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "lane" / "fast"))
-    assert lane.shared_blocks(wait_s=0, poll_s=0) is None  # another corner's files are not taken
-
-
-def test_shared_blocks_stops_waiting_when_the_blocks_bench_stopped(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "lane" / "typ"))
-    folder = tmp_path / "spec" / "blocks" / "typ" / "blocks"
-    folder.mkdir(parents=True)
-    (folder / "params.json").write_text("{}\n")             # block runs done, training stopped
-    (folder / lane.blocks.STOPPED).write_text("training failed: time-out in step 4\n")
-    with pytest.raises(lane.BenchError, match="time-out in step 4"):
-        lane.shared_blocks(wait_s=600, poll_s=0)
-    other = tmp_path / "spec" / "blocks" / "slow" / "blocks"
-    other.mkdir(parents=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "lane" / "slow"))
-    assert lane.shared_blocks(wait_s=0, poll_s=0) is None  # another corner's stop is not taken
-
-
 def test_blocks_bench_leaves_its_stop_in_its_run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     lane.blocks.stopped("bench failed: no waveform")
