@@ -296,27 +296,60 @@ def stream_sources(abits: list[int], side: str, pairs: int, d_stream: float) -> 
     return s
 
 
-def control(tstop: float, vecs: list[str], out: str) -> str:
+def control(tstop: float, vecs: list[str], out: str, op_only: bool = False) -> str:
     # gear integration: trapezoidal integration rings and diverges on the channel's skin-effect
     # R-L ladder. reltol 2e-3 and trtol 20 halve the time points of the whole lane against the
     # defaults; clock and pad edges move by under 5 ps (8 ns runs of both). The default sparse
     # solver is kept: with KLU the operating point warned of a singular matrix in tx_final's
     # latch at typ, and with noopiter as well at a PSP noise node at fast. rshunt puts 1 pS from
-    # every node to ground, which the operating point at fast needed. gminsteps=0 goes straight
-    # to source stepping: at typ gmin stepping failed both ways first (80 s against 15 s, to the
-    # same operating point); at slow and fast it took 23 s against 13 to 17, and latches and the
-    # word-clock divider may start the other way, which the settling bits overwrite.
+    # every node to ground, which the operating point at fast needed. The operating point keeps
+    # ngspice's order, gmin stepping and then source stepping: source stepping alone failed at
+    # fast with the crosstalk code 1 / 2 (the transmitter's pad diode), where gmin stepping
+    # converged at every code. At typ gmin stepping once failed both ways before source stepping
+    # (80 s against 15 s). Latches and the word-clock divider may start either way, which the
+    # settling bits overwrite.
     # Trapezoidal integration damped by xmu=0.4 took 15 % fewer iterations and put the edges
     # closer to a tight run, but spread slicer 1's sampling instants over 26.5 ps at fast.
     # The saved vectors are put on a TSTEP grid (linearize) before they are written.
-    return (".options method=gear reltol=2e-3 trtol=20 rshunt=1e12 gminsteps=0\n"
-            f".save {' '.join(vecs)}\n"
+    options = ".options method=gear reltol=2e-3 trtol=20 rshunt=1e12\n"
+    if op_only:
+        return (options + ".control\n"
+                f"tran {TSTEP:.4g} {OP_STOP:.4g} 0 {TSTEP:.4g}\n"
+                "rusage traniter trantime\n"
+                "quit\n.endc\n.end\n")
+    return (options + f".save {' '.join(vecs)}\n"
             ".control\n"
             f"tran {TSTEP:.4g} {tstop:.6e} 0 {TMAX:.4g}\n"
             "rusage tranpoints traniter trantime\n"
             f"linearize {' '.join(vecs)}\n"
             f"wrdata {out} {' '.join(vecs)}\n"
             "quit\n.endc\n.end\n")
+
+
+# The operating point alone: the lane deck's transient run to OP_STOP. The first source to move is
+# the forwarded clock, 72 ps in, whatever the latency run gives, so the operating point depends on
+# the codes and the sources' first levels alone, and these placements stand in for the latency
+# run's.
+OP_STOP = 20e-12
+OP_PLACES = {"pad_latency": 0.0, "aggr_src_to_pad": 0.0, "pairs": 0, "d_stream": 0.0,
+             "ramps": (EDGE, EDGE)}
+
+
+def operating_point(codes: dict, cells_from: Path | None = None) -> float:
+    """The lane deck's operating point at the corner with the given codes, and the first
+    20 ps of its transient run. Returns the run's CPU seconds; SpiceError when it fails."""
+    codes = check_codes(codes)
+    corner = spice.corner_name()
+    hdr_corner = None if os.environ.get("SIGNOFF_HEADER") else corner
+    vb = prbs.prbs7(N_SENT + 64, SEED_V)
+    al = prbs.prbs9(N_SENT + 64, SEED_L)
+    ar = prbs.prbs11(N_SENT + 64, SEED_R)
+    deck, _ = lane_deck(cells_from, hdr_corner, OP_PLACES, codes, vb, al, ar, OP_STOP,
+                        op_only=True)
+    name = f"op_{codes['xt_sgn']}_{codes['xt_mag']}"
+    usage: dict = {}
+    spice.run(deck, spice.run_dir("lane_op"), name, timeout=900, usage=usage)
+    return usage["cpu_s"]
 
 
 def deck_cost(log_text: str) -> tuple[float, int]:
@@ -594,7 +627,7 @@ def clock_jitter(fall_p, fall_n, t0: float, t1: float) -> dict:
 
 # ---- run 2: the lane ------------------------------------------------------------------------------
 def lane_deck(cells_from, corner, lat: dict, codes: dict, vb, al, ar,
-              tstop: float) -> tuple[str, list[str]]:
+              tstop: float, op_only: bool = False) -> tuple[str, list[str]]:
     d = deck_head("lane bench, run 2: the lane", cells_from, corner)
     d += part_text("chan1", cells_from) + "\n" + part_text("clk_fanout15", cells_from) + "\n"
     d += ("VDDL vddl 0 {vdd}\nVDDC vddc 0 {vdd}\nVDDA vdda 0 {vdd}\n"
@@ -616,7 +649,7 @@ def lane_deck(cells_from, corner, lat: dict, codes: dict, vb, al, ar,
     vecs = (["v(txpad)", "v(nl)", "v(nr)", "v(xlane.xrx.din)", "v(xlane.xrx.vref)",
              "v(xlane.xrx.ckp)", "v(xlane.xrx.ckn)", "v(wclk)"]
             + [f"v(dout{k})" for k in range(8)] + ["i(vddl)", "i(vddc)"])
-    d += control(tstop, vecs, "lane.txt")
+    d += control(tstop, vecs, "lane.txt", op_only)
     return d, vecs
 
 
@@ -876,6 +909,16 @@ def block_params(args) -> tuple[dict, dict]:
     return params, codes
 
 
+def override(codes: dict, args) -> dict:
+    """The codes with the crosstalk sign and magnitude of --xt-sgn and --xt-mag, where given."""
+    out = dict(codes)
+    if args.xt_sgn is not None:
+        out["xt_sgn"] = args.xt_sgn
+    if args.xt_mag is not None:
+        out["xt_mag"] = args.xt_mag
+    return check_codes(out)
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description="The whole Huixt lane on transistors at one corner.")
     ap.add_argument("--codes", type=Path, default=None,
@@ -894,13 +937,29 @@ def main() -> int:
                          "own number when not given)")
     ap.add_argument("--xt-mag", type=int, default=None,
                     help="crosstalk magnitude in place of the trained or given one (sign kept)")
+    ap.add_argument("--xt-sgn", type=int, default=None,
+                    help="crosstalk sign in place of the trained or given one")
     ap.add_argument("--crosstalk", action="store_true",
                     help="print the eye width and the far-end crosstalk on the quiet victim at "
                          "the slicer input too")
     ap.add_argument("--no-plot", action="store_true", help="leave doc/eye_typ.png alone")
+    ap.add_argument("--op-only", action="store_true",
+                    help="the lane deck's operating point alone, at the codes of --codes with "
+                         "--xt-mag in place of its magnitude when given")
     args = ap.parse_args()
     if args.xt_mag is not None and not 0 <= args.xt_mag < CODE_RANGE["xt_mag"]:
         raise BenchError(f"--xt-mag {args.xt_mag} is not in 0..{CODE_RANGE['xt_mag'] - 1}")
+    if args.xt_sgn is not None and args.xt_sgn not in (0, 1):
+        raise BenchError(f"--xt-sgn {args.xt_sgn} is not 0 or 1")
+    if args.op_only:
+        if args.codes is None:
+            raise BenchError("--op-only takes its codes from --codes")
+        codes = override(load_codes(args.codes), args)
+        cpu = operating_point(codes, args.cells_from)
+        print(f"# {spice.corner_name()}: the lane deck's operating point converged at "
+              + ", ".join(f"{k} {codes[k]}" for k in blocks.CODE_KEYS) + f" ({cpu:.0f} CPU s)",
+              flush=True)
+        return 0
     if args.block_jobs is not None:
         if args.block_jobs < 1 or not hasattr(blocks, "JOBS"):
             raise BenchError(f"--block-jobs {args.block_jobs}: not a count the blocks bench takes")
@@ -910,10 +969,11 @@ def main() -> int:
     # from them and the latency run times those sources.
     params, codes = block_params(args)
     lat = tx_latency(aggressor_ramps(params["tx"]), args.cells_from, args.reuse)
-    if args.xt_mag is not None:
-        print(f"# crosstalk magnitude {args.xt_mag} in place of {codes['xt_mag']}, sign {codes['xt_sgn']} kept",
-              flush=True)
-        codes = check_codes({**codes, "xt_mag": args.xt_mag})
+    if args.xt_mag is not None or args.xt_sgn is not None:
+        given = override(codes, args)
+        print(f"# crosstalk code {given['xt_sgn']} / {given['xt_mag']} in place of "
+              f"{codes['xt_sgn']} / {codes['xt_mag']}", flush=True)
+        codes = given
     fig = run_lane(codes, params, args.cells_from, args.reuse, plot=not args.no_plot, lat=lat,
                    crosstalk=args.crosstalk)
     for name in LANE_FIGURES:

@@ -1,5 +1,5 @@
 # The lane: whole transistor deck at the typical corner, and the measurement library's tests.
-.PHONY: lane lane-xtalk-off test-measure
+.PHONY: lane lane-xtalk-off lane-op test-measure
 
 lane: layout extracted
 	signoff sim signoff/huixt.toml lane --corner typ
@@ -28,3 +28,11 @@ lane-xtalk-off: layout extracted
 test-measure:
 	python3 -m pytest -q tests/test_prbs.py tests/test_bits.py tests/test_energy.py \
 		tests/test_elements.py tests/test_eye.py tests/test_crosstalk.py tests/test_lane_xtalk.py
+
+# The lane deck's operating point at every crosstalk code, both signs (vref 49, trims 17 / 17).
+LANE_OP_CORNER ?= fast
+lane-op: layout extracted
+	@set -e; for sgn in 0 1; do for mag in $$(seq 0 15); do \
+		SIGNOFF_CORNER=$(LANE_OP_CORNER) python3 benches/lane.py --op-only \
+			--codes lane/codes_fast_op.json --xt-sgn $$sgn --xt-mag $$mag; \
+	done; done
