@@ -779,7 +779,7 @@ def run_lane(codes: dict, params: dict, cells_from: Path | None = None, reuse: b
     # A trained code of a few units moves the pad by less than 10 mV, which can't be timed: the
     # figure is then left out and said so, since it holds no row.
     offs = push_offsets(t, w, vb, {"l": al, "r": ar}, lat, codes, first, last)
-    worst = max(offs, key=abs) if offs else None
+    push_worst = max(offs, key=abs) if offs else None
 
     # ---- eye at the slicer input, at the slicers' sampling instants
     # slicer 0 samples on CKP falling, slicer 1 on CKN falling, each its aperture later
@@ -875,7 +875,7 @@ def run_lane(codes: dict, params: dict, cells_from: Path | None = None, reuse: b
             "vref_data_mv": abs(worst(vref_diff)) * 1e3,
             "dout_delay_ps": float(delays.min()) * 1e12,
             "instant_gap_ps": worst(gap) * 1e12, **jitter, **extra,
-            **({"push_offset_ps": worst * 1e12} if worst is not None else {})}
+            **({"push_offset_ps": push_worst * 1e12} if push_worst is not None else {})}
 
 
 LANE_FIGURES = ("errors", "bits", "energy_pj", "ideal_elements", "eye_height_mv", "vref_data_mv",
