@@ -250,7 +250,8 @@ codes and instants, and the lane's agreement compares that height with `eye_heig
 | victim | victim bits in line order: `history` bits, then one for each compared sampling instant |
 | left, right | aggressor L and R bits in the same UIs, lists as long as victim |
 | first_slicer | the slicer (0 or 1) that decides victim[history]; the two alternate from there |
-| instants | 2 values: slicer k's sampling instant after the start of the UI it decides, as timing.sample |
+| instants | 2 values: slicer k's sampling instant after the start of the UI it decides, as timing.sample: the median of its clock's falling crossings at half supply plus its aperture |
+| aperture | 2 values: each slicer's aperture from the blocks run's parameters (measured.aperture), added to its clock crossings |
 | instant_spread | 2 values: the peak-to-peak wander of each slicer's instants in the run |
 | far_high, far_low | far-end levels: medians at the sampling instants that end three equal bits |
 | vref | mean VREF at the sampling instants |
