@@ -1780,3 +1780,72 @@ aggressor edge and positive when the victim follows the aggressor.
   routing. Beside a reference the whole flow took 73.0 against 89.2 CPU minutes and 52.3 against
   66.7 (the second with TopMetal2 still off the grid in x), and the two trials gave the same
   violations and slacks.
+
+## Lane bench on its own block runs (benches/lane.py, signoff/huixt.toml, mk/lane.mk)
+
+The lane bench runs its own block runs and trains its own codes on them (blocks.run_blocks()), then
+its latency run, then the deck. It no longer waits for the blocks bench's run folder of the same
+sign-off run, so no bench reads another's results. The block runs come first because the aggressor
+sources take their edges from the blocks run's TX run, and the latency run times those sources.
+`--block-jobs 1` holds the block runs to one ngspice at a time for hand runs side by side.
+
+Figures below are from `signoff sim signoff/huixt.toml lane --corner CORNER` on commit 8f521c6
+(slow, fast) and e7a6474 (typ, the same benches), each with its own block runs, on the schematic
+cells with the drawn slicer's extracted and reduced netlist. The instants are each slicer's median
+after the start of the UI it decides.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| trained codes: Vref, trims, crosstalk SGN / MAG | 49, 8 / 15, 1 / 10 | 47, 8 / 15, 0 / 2 | 49, 17 / 17, 1 / 3 |
+| errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 |
+| eye height at the slicer input | 456.6 mV | 441.8 mV | 468.5 mV |
+| model's eye of the same bits, own instants | 459.3 mV | 445.3 mV | 473.3 mV |
+| agreement with the model | 0.60 % | 0.79 % | 1.02 % |
+| energy | 6.50 pJ/bit | 5.19 pJ/bit | 7.61 pJ/bit |
+| slicer apertures | 47.0 / 46.9 ps | 66.8 / 69.5 ps | 30.1 / 30.9 ps |
+| lane instants, slicer 0 / 1 | 275.8 / 275.5 ps | 373.5 / 376.5 ps | 230.6 / 235.6 ps |
+| model instants (timing.sample) | 294.8 / 298.3 ps | 384.0 / 389.4 ps | 232.7 / 234.6 ps |
+| lane less model | -19.0 / -22.8 ps | -10.5 / -12.9 ps | -2.1 / +1.0 ps |
+| VREF at a one's instant less a zero's, slicer 0 / 1 | +13.21 / +13.19 mV | +11.80 / +11.67 mV | +13.45 / +13.27 mV |
+| DOUT after WCLK rising, smallest / largest | 100.4 / 148.6 ps | 144.7 / 212.6 ps | 67.5 / 105.6 ps |
+| CKP period, peak to peak / rms | 10.2 / 1.92 ps | 24.9 / 5.62 ps | 26.6 / 5.74 ps |
+| CKN period, peak to peak / rms | 29.8 / 7.50 ps | 9.9 / 2.52 ps | 35.2 / 5.83 ps |
+| CKP fall to next CKN fall, peak to peak / rms | 19.7 / 5.75 ps | 13.7 / 3.71 ps | 22.7 / 4.35 ps |
+| aggressor source ramps, 0-100 %, rise / fall | 63.0 / 60.1 ps | 82.7 / 78.5 ps | 51.5 / 49.0 ps |
+| lane deck / whole bench | 905 / 1,287 CPU s | 834 / 1,150 CPU s | 942 / 1,294 CPU s |
+
+- Sampling instants. The lane read its eye, VREF and the agreement record at the clock crossings
+  (CKP and CKN falling at half supply), while the blocks bench adds each slicer's measured aperture
+  to the same crossings. Fix: each slicer's aperture (measured.aperture) is added to its own
+  crossings. On the typ waveforms of commit 46c9caf's run the eye is 451.6 mV with the apertures
+  (47.0 / 46.9 ps) against 443.6 mV at the crossings. The lane's instants still lie 19 to 23 ps
+  earlier in the UI than the model's at typ and 11 to 13 ps at slow, against the 5 ps asked, and
+  agree within 2.1 ps at fast. The rest of the gap lies between the blocks bench's clock run (IN
+  from a bench source on a 0011 pattern, no data on the lane's supply) and the lane itself, and it
+  stays listed (signoff/pending, model_sampling_instant).
+- Aggressor edges. The aggressor line sources had 60 ps ramps (0-100 %) at every corner. They now
+  ramp over the driver's own 10-90 % times over 0.8, rising and falling apart, read from the
+  open-circuit edge shapes of the blocks run's TX run at the corner (50.4 / 48.1 ps at typ,
+  66.2 / 62.8 ps at slow, 41.2 / 39.2 ps at fast). The latency run's aggressor step takes the same
+  ramp. The far-end crosstalk at these edges was not measured apart (no `--crosstalk` run).
+- Operating point at fast. With source stepping alone (gminsteps=0) the deck's operating point failed
+  at fast with Vref 49, trims 17 / 17 and crosstalk code 1 / 2: source stepping failed and the
+  transient's own operating point stopped with "timestep too small" at the transmitter pad's ESD
+  diode (diodevdd_2kv), where code 1 / 1 converged. An `op` analysis of the same deck converged at
+  1 / 2 by source stepping, so only the transient's operating point takes the failing path. Fix: the
+  deck keeps ngspice's order, dynamic gmin stepping before source stepping. `make lane-op`
+  (`benches/lane.py --op-only`, the deck's transient to 20 ps) then converged at every crosstalk
+  magnitude of both signs at fast, 14 to 35 CPU s each (32 runs), and the slow and fast lane runs
+  above converged by gmin stepping, as did typ. A whole lane run at fast at code 1 / 2 (commit
+  e7a6474, the parameters of the fast run's own block runs, codes from lane/codes_fast_op.json)
+  ran 128 bits without error, with a 469.1 mV eye and 1.02 % agreement.
+- VREF follows the sampled bit (new row lane_vref_data, at most 3 mV). It fails at every corner:
+  VREF stands 11.7 to 13.5 mV higher at a one's instant than at a zero's, for both slicers. The
+  cause is the slicer's coupling of IN and G1 into the VREF trunks; the repair belongs to the slicer
+  and the ladder and is not on this tree.
+- rx_des's DOUT changes 67.5 ps after WCLK rising at the earliest (fast), so the new row
+  lane_dout_delay (at least 0) holds at every corner.
+- The clocks carry data-dependent jitter that the model's 2 ps rms of random jitter does not cover:
+  the CKP and CKN periods vary by 9.9 to 35.2 ps peak to peak (1.9 to 7.5 ps rms), and the spacing
+  from a CKP fall to the next CKN fall by 13.7 to 22.7 ps (3.7 to 5.8 ps rms). The bench prints
+  these spreads at each corner and no row holds them.
