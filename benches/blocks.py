@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from channel import fit as channel_fit  # noqa: E402
 from channel import rlgc  # noqa: E402
 from huixt import blockmeas as bm  # noqa: E402
-from huixt import clockpath, spice  # noqa: E402
+from huixt import clockpath, prbs, spice  # noqa: E402
 
 # TIME BASE
 T = 1250e-12            # CK800 period
@@ -53,7 +53,11 @@ TRACE_SPAN = 0.5e-9
 TRACE_STEP = 1e-12
 X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock edge
 IN_LEAD = 0.2e-9        # IN is set this long before each decision
-TRIM_LEAD = 0.05e-9     # a slicer's trim is set this long into its reset
+# A slicer's trim changes in its own reset, which is while the other slicer decides: it changes
+# this long after the other slicer's clock edge, past the read of that decision (121 to 125 ps
+# at typ), because a change inside it moved the other's threshold by up to 13 mV.
+TRIM_AFTER = 0.25e-9
+TRIM_GUARD = 50e-12     # the read must come this long before a trim change
 RESOLVE_MV = 20.0
 APERTURE_MV = 10.0
 APERTURE_STEPS = [-40e-12, 0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples ~50 ps after it at slow)
@@ -62,17 +66,20 @@ OFFSET_GUESS = 5e-3
 # blocks bench of commit e160fb4. A pair that misses is aimed again, which costs a whole pair run.
 REACH_GUESS = {"typ": (34.4e-3, -35.3e-3), "slow": (30.6e-3, -32.4e-3),
                "fast": (39.0e-3, -40.7e-3)}
+SLOW_UNITS = 8          # a trim change that switches this many units settles over two decisions
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
 
 # CLOCK RUN
 CLOCK_STOP = 10.55e-9   # the clock lane starts from rest, and with clk_split it needs a period more to settle within 3 ps
-CLOCK_JUDGED = 3        # periods at the end of the clock run that are measured
+CLOCK_JUDGED = 3        # periods at the end of the clock run that are timed
+KICK_PERIODS = 6        # periods at the end of the clock run whose VREF is fitted
+CLOCK_SEED = 0x33       # PRBS7 seed of IN: every 12 bits of it tell the bit sampled from the one before
 CLOCK_KEEP = 100e-12    # IN edges stay this far from every sampling instant: the 40 ps source edge, the pad and
                         # termination (~8 ps) and the aperture settle well inside it
 
 CELLS = ["tx_final", "tx_pdrv", "tx_driver", "io_pad", "rx_term", "rx_vref", "rx_slicer",
          "rx_des", "clk_rx", "clk_split"]
-JOBS = 2
+JOBS = int(os.environ.get("BLOCKS_JOBS", "2"))   # ngspice runs at once; 1 beside another bench
 
 
 class BenchError(RuntimeError):
@@ -118,6 +125,21 @@ def clock_changes(vdd: float, tstop: float, shift: float = 0.0, invert: bool = F
         out += [(shift + k * T, hi), (shift + k * T + UI, lo)]
         k += 1
     return (vdd if invert else 0.0), out
+
+
+def units_switched(a: int, b: int) -> int:
+    """Trim units that turn on or off from code a to code b (rx_slicer's sign-magnitude DAC:
+    bit i holds 2^i units a side, and codes 0 to 15 add one unit on the IN side)."""
+    def groups(code):
+        if code >= 16:
+            return {("n", i) for i in range(4) if code >> i & 1}
+        return {("p", 4)} | {("p", i) for i in range(4) if not code >> i & 1}
+    return sum(1 if i == 4 else 1 << i for _, i in groups(a) ^ groups(b))
+
+
+def own(value, k: int):
+    """A slot's value for slicer k: one for both, or a pair by slicer."""
+    return value[k] if isinstance(value, (list, tuple)) else value
 
 
 def bits_of(code: int, n: int) -> list[int]:
@@ -380,10 +402,10 @@ class Bench:
     def slicer_run(self, name: str, vref: float, gain: float, slots: list[dict]) -> dict:
         """Both slicers on one IN, clocked through the lane's clock path (huixt/clockpath.py),
         slicer 0 deciding on CKP near SLICER_START + (j + 1/2) T and slicer 1 on CKN near
-        SLICER_START + (j + 1) T for slot j. A slot sets the trim code and IN - VREF (x, V) or a
-        step of IN - VREF from low to high at `step` after the clock edge. Trims change early in
-        each slicer's own reset, IN a little before each decision; every figure is taken from
-        the clock edges in the waveforms."""
+        SLICER_START + (j + 1) T for slot j. A slot sets the trim code and IN - VREF (x, V), each
+        one value or a pair by slicer, or a step of IN - VREF from low to high at `step` after the clock edge. Trims change in each
+        slicer's own reset once the other slicer's decision has been read, IN a little before
+        each decision; every figure is taken from the clock edges in the waveforms."""
         vdd = self.vdd
         n = len(slots)
         tstop = SLICER_START + (n + 1) * T + 0.2e-9
@@ -391,12 +413,12 @@ class Bench:
         for j, slot in enumerate(slots):
             for k in (0, 1):
                 tf = SLICER_START + (j + 0.5 + 0.5 * k) * T
-                trims[k].append((tf - UI + TRIM_LEAD, slot["code"]))
+                trims[k].append((tf - UI + TRIM_AFTER, own(slot["code"], k)))
                 if "step" in slot:
                     lo, hi, ts = slot["low"], slot["high"], slot["step"]
                     in_changes += [(tf - IN_LEAD, lo), (tf + ts, hi)]
                 else:
-                    in_changes.append((tf - IN_LEAD, slot["x"]))
+                    in_changes.append((tf - IN_LEAD, own(slot["x"], k)))
         volts = [(t, (vref + x) / gain) for t, x in in_changes]
         d = self.head(f"slicers at VREF {vref * 1e3:.1f} mV, {name}")
         d += f"VDD vdd 0 {vdd}\n"
@@ -439,7 +461,7 @@ class Bench:
                 if "resolve" in slot and j and "resolve" in slots[j - 1]:
                     q, qb = w[f"v(q{k})"], w[f"v(qb{k})"]
                     rec["resolve"] = bm.resolve_time(t, w[ck], q, qb, vdd, nominal,
-                                                     slot["x"] > 0, 0.6 * T)
+                                                     own(slot["x"], k) > 0, 0.6 * T)
                 out[k].append(rec)
         return out
 
@@ -475,6 +497,9 @@ class Bench:
     def slicer_first(self, recs: list[dict]) -> dict:
         """Read index, and threshold and gain at codes 16, 0 and 31 from the pairs."""
         idx = bm.separation_index(recs[1]["trace"], recs[2]["trace"], READ_MV * 1e-3)
+        if idx * TRACE_STEP > TRIM_AFTER - TRIM_GUARD:
+            raise BenchError(f"a decision is read {idx * TRACE_STEP * 1e12:.0f} ps after its edge, "
+                             f"too close to the other slicer's trim change at {TRIM_AFTER * 1e12:.0f} ps")
         th, gain = {}, {}
         for i, code in enumerate((16, 0, 31)):
             a, b = recs[3 * i + 1], recs[3 * i + 2]
@@ -503,12 +528,20 @@ class Bench:
             recs = self.slicer_run(f"{name}1r{round_ + 1}", vref, gain, self.pair_slots(guess))
         first = {k: self.slicer_first(recs[k]) for k in (0, 1)}
 
-        # single decisions at the predicted thresholds, same for both slicers
-        codes = [c for c in range(32) if c not in (0, 16, 31)]
-        slots = []
-        for c in codes:  # codes in order: each step moves one or two unit groups
-            th = 0.5 * (self.predict(first[0], c)[0] + self.predict(first[1], c)[0])
-            slots.append({"code": c, "x": th})
+        # Single decisions at the predicted thresholds, each read on the last decision at its
+        # code: a change of several trim bits still moved the first by up to 16 mV at typ, and
+        # one of SLOW_UNITS units or more the second by 2 mV at slow. Slicer 0
+        # takes codes 0 to 15 and slicer 1 codes 31 to 17, both code 16 and 15, and each
+        # slicer's table takes the other's shifts from its own code 16 for the codes it skips.
+        order = {0: [16] + list(range(16)) + [16], 1: [16] + list(range(31, 16, -1)) + [15, 16]}
+        slots, read = [], []
+        for i in range(len(order[0])):
+            codes = [order[k][i] for k in (0, 1)]
+            x = [self.predict(first[k], codes[k])[0] for k in (0, 1)]
+            switched = max(units_switched(order[k][i - 1], codes[k]) for k in (0, 1)) if i else 0
+            repeat = 3 if switched >= SLOW_UNITS else 2
+            slots += [{"code": codes, "x": x}] * repeat
+            read.append(len(slots) - 1)
         th16 = 0.5 * (first[0]["th"][16] + first[1]["th"][16])
         if full:
             # the first decision only sets the latch opposite to the next
@@ -518,17 +551,26 @@ class Bench:
                 slots.append({"code": 16, "low": th16 - APERTURE_MV * 1e-3,
                               "high": th16 + APERTURE_MV * 1e-3, "step": ts})
         recs2 = self.slicer_run(f"{name}2", vref, gain, slots)
+        th = {0: {}, 1: {}}
+        for k in (0, 1):
+            f = first[k]
+            for i, c in enumerate(order[k]):
+                rec = recs2[k][read[i]]
+                _, g = self.predict(f, c)
+                th[k].setdefault(c, []).append(
+                    bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g))
+            th[k] = {c: float(np.mean(v)) for c, v in th[k].items()}
         out = {}
         for k in (0, 1):
             f = first[k]
-            th = dict(f["th"])
-            for c, rec in zip(codes, recs2[k]):
-                _, g = self.predict(f, c)
-                th[c] = bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g)
-            shift = [th[c] - th[16] for c in range(32)]
-            res = {"offset": th[16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12}
+            shift = []
+            for c in range(32):
+                src = k if c in th[k] else 1 - k
+                shift.append(th[src][c] - th[src][16])
+            res = {"offset": th[k][16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12,
+                   "overlap_mv": (th[1][15] - th[1][16] - th[0][15] + th[0][16]) * 1e3}
             if full:
-                rest = recs2[k][len(codes):]
+                rest = recs2[k][read[-1] + 1:]
                 res["resolve"] = max(r["resolve"] for r in rest[1:5])
                 steps = rest[5:]
                 res["aperture"] = bm.zero_crossing([r["step_at"] for r in steps],
@@ -541,7 +583,7 @@ class Bench:
     def clock_run(self, vref_cal: float, gain: float, latency: float, in_shift: float = 0.0) -> dict:
         """The clock lane from the shifted CK800 copy through chan1 and clk_rx (with the
         16-lane load) to the slicers, with rx_des behind them and rx_vref at VREF_CAL. IN
-        carries 0011 from a bench source, between VSS and twice VREF (the far-end high level
+        carries PRBS7 from a bench source, between VSS and twice VREF (the far-end high level
         at typ), so that both slicers decide both values whatever the transmitter gives."""
         vdd = self.vdd
         shift = QUARTER - CLK_SHIFT_CONST
@@ -552,7 +594,7 @@ class Bench:
         expect = shift + latency - UI + 270e-12
         in_phase = (expect + 0.5 * UI + in_shift) % UI
         n_bits = int((tstop - in_phase) / UI)
-        pattern = [1 if (n % 4) in (0, 1) else 0 for n in range(n_bits)]
+        pattern = prbs.prbs7(n_bits, CLOCK_SEED)
         code = bits_of(VREF_CAL, 7)
         d = self.head("forwarded clock to the slicers", "chan1", "clkload")
         d += f"VDD vdd 0 {vdd}\nVDDC vddc 0 {vdd}\n"
@@ -587,32 +629,37 @@ class Bench:
         vdd = self.vdd
         w = run["w"]
         t = w["time"]
-        first = t[-1] - CLOCK_JUDGED * T - 0.3e-9
-        inst, owner = [], []
+        judged = t[-1] - CLOCK_JUDGED * T - 0.3e-9
+        fitted = t[-1] - KICK_PERIODS * T - 0.3e-9
+        inst, owner, timed = [], [], []
         for k, ck in ((0, "v(ckp)"), (1, "v(ckn)")):
             falls = bm.crossings(t, w[ck], 0.5 * vdd, -1)
-            falls = falls[(falls > first) & (falls < t[-1] - 0.1e-9)]
-            if falls.size < CLOCK_JUDGED:
-                raise BenchError(f"clock: slicer {k}'s clock has {falls.size} falling edges "
+            falls = falls[(falls > fitted) & (falls < t[-1] - 0.1e-9)]
+            last = falls[falls > judged]
+            if last.size < CLOCK_JUDGED:
+                raise BenchError(f"clock: slicer {k}'s clock has {last.size} falling edges "
                                  "in the judged periods")
-            periods = np.diff(falls)
+            periods = np.diff(last)
             if np.max(np.abs(periods - T)) > 3e-12:
                 raise BenchError(f"clock: slicer {k}'s clock has not settled, periods "
                                  f"{np.round(periods * 1e12, 1)} ps")
             inst += list(falls + aperture[k])
             owner += [k] * falls.size
+            timed += list(falls > judged)
         order = np.argsort(inst)
         inst = np.asarray(inst)[order]
         owner = np.asarray(owner)[order]
+        timed = np.asarray(timed)[order]
         gap = np.min(np.abs(inst[:, None] - run["in_edges"][None, :]))
         if gap < CLOCK_KEEP:
             raise EdgeNearInstant(f"clock: an IN edge lies {gap * 1e12:.0f} ps from a sampling instant")
         x = bm.value_at(t, w["v(din)"] - w["v(vref)"], inst)
         decided = (x > 0).astype(int)
         vref_at = bm.value_at(t, w["v(vref)"], inst)
-        kick, ripple = bm.kick_and_ripple(vref_at[1:], decided[:-1], owner[:-1], vref_dc)
-        return {"instants": inst, "owner": owner, "kick": kick, "ripple": ripple,
-                "vref_shift": float(np.mean(vref_at) - vref_dc)}
+        fit = bm.kick_and_ripple(vref_at, decided, owner, vref_dc, times=inst)
+        return {"instants": inst[timed], "owner": owner[timed], "kick": fit["kick"],
+                "follow": fit["follow"], "ripple": fit["ripple"], "spread": fit["spread"],
+                "vref_shift": float(np.mean(vref_at[timed]) - vref_dc)}
 
 
 # WIRE LOADS BETWEEN THE BLOCKS (lane/lane.spice estimates)
@@ -711,7 +758,8 @@ def assemble(bench: Bench, dc, rx, volts, tx, cal, mid, clock, mid_code, far) ->
                      "mid_code": mid_code, "mid_offset": [mid[k]["offset"] for k in (0, 1)],
                      "aperture": [cal[k]["aperture"] for k in (0, 1)],
                      "read_ps": [cal[k]["read_ps"] for k in (0, 1)],
-                     "vref_shift": clock["vref_shift"], "in_gain": rx["g_in"]},
+                     "vref_shift": clock["vref_shift"], "vref_follow": clock["follow"],
+                     "vref_spread": clock["spread"], "in_gain": rx["g_in"]},
     }
 
 
@@ -912,6 +960,7 @@ def main(argv=None) -> int:
           f"sample {params['timing']['sample'][0] * 1e12:.1f} / {params['timing']['sample'][1] * 1e12:.1f} ps, "
           f"aperture {m['aperture'][0] * 1e12:.1f} / {m['aperture'][1] * 1e12:.1f} ps, "
           f"kick {params['vref_kick'][0] * 1e3:.2f} / {params['vref_kick'][1] * 1e3:.2f} mV, "
+          f"follow {m['vref_follow'] * 1e3:.2f} mV, "
           f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
           f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
           f"mid-eye code {m['mid_code']}", flush=True)

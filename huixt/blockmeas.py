@@ -4,6 +4,8 @@ import numpy as np
 
 from huixt import wave
 
+KICK_CONDITION = 10.0        # largest condition number of the kick fit's pattern
+
 
 class MeasureError(ValueError):
     """A waveform or a set of points from which a block parameter cannot be taken."""
@@ -249,25 +251,42 @@ def zero_crossing(xs, ys, slope_sign: int) -> float:
     return zero_of_line(xs[i], ys[i], xs[i + 1], ys[i + 1], slope_sign)
 
 
-def kick_and_ripple(vref_next, decisions, owner, dc: float):
-    """VREF's step at the next sampling instant after each slicer decides, and the spread
-    that is left. vref_next[i] is VREF at the instant after decision i, decisions[i] its
-    value (0/1), owner[i] the slicer (0/1) that made it. kick[k] is half the difference
-    between the mean step after a one and after a zero of slicer k (positive when a one
-    lifts VREF); the ripple is the peak-to-peak of what the signed kicks leave."""
-    v = np.asarray(vref_next, float) - dc
+def kick_and_ripple(vref_at, decisions, owner, dc: float, times=None) -> dict:
+    """VREF at each sampling instant split into the kick of the decision before and the
+    bit being sampled. vref_at[i] is VREF at instant i, decisions[i] the value decided there
+    (0/1) and owner[i] the slicer (0/1) that decided it. From the second instant on, VREF - dc
+    is fitted as c + kick[k] s(q[i-1]) + follow s(q[i]), with s(q) = +-1 and k the slicer of
+    decision i-1, plus a straight line in the instants' times when they are given (VREF still
+    settling in a short run). kick[k] is half the step after a one of slicer k against a zero
+    (positive when a one lifts VREF), follow half the step while a one is sampled against a
+    zero. The ripple is the peak-to-peak of what the kicks and the line leave, so it holds the
+    follow; spread is what the whole fit leaves."""
+    v = np.asarray(vref_at, float) - dc
     q = np.asarray(decisions, int)
     o = np.asarray(owner, int)
     if not (v.shape == q.shape == o.shape) or v.ndim != 1 or not np.all(np.isfinite(v)):
         raise MeasureError("kick: values, decisions and owners must be finite 1-D of one length")
-    kick = []
+    if np.any((q != 0) & (q != 1)) or np.any((o != 0) & (o != 1)):
+        raise MeasureError("kick: decisions and owners must be 0 or 1")
+    before, now, by = 2 * q[:-1] - 1, 2 * q[1:] - 1, o[:-1]
     for k in (0, 1):
-        ones, zeros = v[(o == k) & (q == 1)], v[(o == k) & (q == 0)]
-        if ones.size == 0 or zeros.size == 0:
+        if np.unique(before[by == k]).size < 2:
             raise MeasureError(f"kick: slicer {k} needs decisions of both values")
-        kick.append(0.5 * float(np.mean(ones) - np.mean(zeros)))
-    rest = v - np.where(q == 1, 1.0, -1.0) * np.asarray(kick)[o]
-    return kick, float(np.ptp(rest))
+    cols = [np.ones(now.size), before * (by == 0), before * (by == 1), now]
+    if times is not None:
+        t = np.asarray(times, float)
+        if t.shape != v.shape or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+            raise MeasureError("kick: times must be finite, ascending and one per value")
+        cols.append((t[1:] - t[1:].mean()) / max(np.ptp(t[1:]), 1e-15))
+    cols = np.column_stack(cols)
+    cond = np.linalg.cond(cols)
+    if not cond <= KICK_CONDITION:
+        raise MeasureError("kick: the pattern does not tell the bit sampled from the decision "
+                           f"before (condition number {cond:.3g})")
+    coef, *_ = np.linalg.lstsq(cols, v[1:], rcond=None)
+    rest = v[1:] - cols[:, 1:3] @ coef[1:3] - cols[:, 4:] @ coef[4:]
+    return {"kick": [float(coef[1]), float(coef[2])], "follow": float(coef[3]),
+            "ripple": float(np.ptp(rest)), "spread": float(np.ptp(v[1:] - cols @ coef))}
 
 
 def threshold_single(x: float, d: float, gain: float) -> float:

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from huixt import blockmeas as bm
+from huixt.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -206,22 +207,82 @@ def test_ui_offset_in_either_order_of_starts():
         bm.ui_offset([], starts, 1.25e-9)
 
 
-def test_kick_and_ripple_signed():
-    rng = np.random.default_rng(3)
-    owner = np.array([0, 1] * 20)
-    q = rng.integers(0, 2, owner.size)
-    q[:4] = [0, 0, 1, 1]
-    kick = np.where(owner == 0, 2e-3, -0.5e-3)
-    dc = 0.287
-    v = dc + 1e-3 + np.where(q == 1, 1, -1) * kick + rng.uniform(-0.3e-3, 0.3e-3, owner.size)
-    got, ripple = bm.kick_and_ripple(v, q, owner, dc)
-    assert got[0] == pytest.approx(2e-3, abs=0.2e-3)
-    assert got[1] == pytest.approx(-0.5e-3, abs=0.2e-3)
-    assert ripple <= 0.6e-3 + 0.4e-3
-    flipped, _ = bm.kick_and_ripple(v, 1 - q, owner, dc)
-    assert flipped[0] == pytest.approx(-got[0])
+def vref_samples(bits, kick, follow, dc=0.287, trend=0.0, noise=0.0, first_owner=0, seed=3):
+    """VREF at each instant: a kick from the decision before (by its slicer), the bit being
+    sampled, a straight line in time and uniform noise."""
+    q = np.asarray(bits)
+    owner = (np.arange(q.size) + first_owner) % 2
+    s = 2 * q - 1
+    times = 2.0e-9 + 0.625e-9 * np.arange(q.size)
+    v = dc + 1e-3 + follow * s + trend * (times - times[0]) / 1e-9
+    v[1:] += np.asarray(kick)[owner[:-1]] * s[:-1]
+    v += np.random.default_rng(seed).uniform(-noise, noise, q.size)
+    return v, q, owner, times
+
+
+CLOCK_BITS = prbs7(16, blocks.CLOCK_SEED)
+
+
+def test_kick_fit_known_answer():
+    # a one of slicer 0 lifts the next instant 6 mV above a zero: kick 3 mV, half the step
+    v, q, owner, times = vref_samples(CLOCK_BITS[:12], [3e-3, 2e-3], 6e-3, trend=-1e-3)
+    fit = bm.kick_and_ripple(v, q, owner, 0.287, times=times)
+    assert fit["kick"] == pytest.approx([3e-3, 2e-3], abs=1e-9)
+    assert fit["follow"] == pytest.approx(6e-3, abs=1e-9)
+    assert fit["spread"] == pytest.approx(0.0, abs=1e-9)
+    assert fit["ripple"] == pytest.approx(12e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("kick", [[2e-3, -0.5e-3], [-0.5e-3, 2e-3]])
+@pytest.mark.parametrize("first_owner", [0, 1])
+def test_kick_fit_each_slicer_in_both_orders(kick, first_owner):
+    v, q, owner, times = vref_samples(CLOCK_BITS[:12], kick, 4e-3, noise=0.1e-3,
+                                      first_owner=first_owner)
+    fit = bm.kick_and_ripple(v, q, owner, 0.287, times=times)
+    assert fit["kick"] == pytest.approx(kick, abs=0.25e-3)
+    assert fit["follow"] == pytest.approx(4e-3, abs=0.25e-3)
+    assert fit["ripple"] == pytest.approx(8e-3, abs=0.6e-3)
+
+
+def test_kick_fit_swapped_sign():
+    v, q, owner, times = vref_samples(CLOCK_BITS[:12], [3e-3, 2e-3], 5e-3)
+    fit = bm.kick_and_ripple(v, q, owner, 0.287, times=times)
+    flipped = bm.kick_and_ripple(v, 1 - q, owner, 0.287, times=times)
+    assert flipped["kick"] == pytest.approx([-3e-3, -2e-3], abs=1e-9)
+    assert flipped["follow"] == pytest.approx(-fit["follow"])
+
+
+def test_kick_fit_without_times_keeps_the_trend_in_the_ripple():
+    v, q, owner, times = vref_samples(CLOCK_BITS[:12], [3e-3, 2e-3], 0.0, trend=-1e-3)
+    with_line = bm.kick_and_ripple(v, q, owner, 0.287, times=times)
+    without = bm.kick_and_ripple(v, q, owner, 0.287)
+    assert with_line["ripple"] == pytest.approx(0.0, abs=1e-9)
+    assert without["ripple"] > 3e-3
+
+
+def test_kick_fit_refuses_a_pattern_that_confounds_bit_and_decision():
+    # 0011: the bit sampled after slicer 0 repeats its decision and after slicer 1 inverts it,
+    # which once read as kicks of opposite sign
+    bits = [1, 1, 0, 0] * 3
+    v, q, owner, times = vref_samples(bits, [3e-3, 3e-3], 7e-3)
+    with pytest.raises(bm.MeasureError, match="does not tell"):
+        bm.kick_and_ripple(v, q, owner, 0.287, times=times)
+
+
+def test_kick_fit_bad_inputs_fail():
+    v, q, owner, times = vref_samples(CLOCK_BITS[:12], [3e-3, 2e-3], 5e-3)
+    with pytest.raises(bm.MeasureError, match="both values"):
+        bm.kick_and_ripple(v, np.where(owner == 0, 1, q), owner, 0.287)
+    bad = v.copy()
+    bad[4] = np.nan
     with pytest.raises(bm.MeasureError):
-        bm.kick_and_ripple(v, np.where(owner == 0, 1, q), owner, dc)
+        bm.kick_and_ripple(bad, q, owner, 0.287)
+    with pytest.raises(bm.MeasureError):
+        bm.kick_and_ripple(v[:-1], q, owner, 0.287)
+    with pytest.raises(bm.MeasureError):
+        bm.kick_and_ripple(v, q, owner, 0.287, times=times[::-1])
+    with pytest.raises(bm.MeasureError):
+        bm.kick_and_ripple(v, q + 1, owner, 0.287)
 
 
 # BENCH INPUTS
@@ -336,3 +397,18 @@ def test_profile_names_each_run_and_part():
     assert ngspice == ("# ngspice cpu (s): tx 63.3 (1817+30 points, op 1109 iterations), "
                        "vdc 1.2")
     assert python == "# python cpu (s): measurements 1.7, link 5.0, training 45.3, eyes 36.3"
+
+
+# TRIM SEQUENCE
+
+@pytest.mark.parametrize("a, b, units", [(16, 0, 16), (0, 16, 16), (7, 8, 15), (24, 23, 15),
+                                         (16, 31, 15), (3, 4, 7), (19, 20, 7), (0, 1, 1),
+                                         (17, 15, 2), (15, 16, 1), (9, 9, 0)])
+def test_units_switched(a, b, units):
+    assert blocks.units_switched(a, b) == units
+
+
+def test_slot_values_by_slicer():
+    assert blocks.own(0.01, 0) == blocks.own(0.01, 1) == 0.01
+    assert blocks.own([3, 28], 0) == 3
+    assert blocks.own([3, 28], 1) == 28
