@@ -60,7 +60,7 @@ TRIM_AFTER = 0.25e-9
 TRIM_GUARD = 50e-12     # the read must come this long before a trim change
 RESOLVE_MV = 20.0
 APERTURE_MV = 10.0
-APERTURE_STEPS = [-40e-12, 0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples ~50 ps after it at slow)
+APERTURE_STEPS = [0.0, 40e-12, 80e-12, 120e-12]  # IN step against the clock edge (the drawn slicer samples 48 to 70 ps after it)
 OFFSET_GUESS = 5e-3
 # First centres of the code 0 and 31 pairs (V), both slicers' mean thresholds at VREF_CAL in the
 # blocks bench of commit e160fb4. A pair that misses is aimed again, which costs a whole pair run.
@@ -438,7 +438,7 @@ class Bench:
               "XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n")
         d += des_input_loads(["q0", "qb0", "q1", "qb1"])
         vecs = ["v(din)", "v(vref)", "v(ckp)", "v(ckn)", "v(xs0.op)", "v(xs0.on)", "v(xs1.op)",
-                "v(xs1.on)", "v(q0)", "v(qb0)", "v(q1)", "v(qb1)"]
+                "v(xs1.on)", "v(q0)", "v(q1)"]
         d += control(vecs, f"{name}.dat", tstop, tmax=20e-12, gear=True)
         folder, _ = self.run(d, name)
         w = read(folder, name, vecs)
@@ -459,8 +459,7 @@ class Bench:
                     rec["step_at"] = bm.first_crossing(t, x_wave, mid, 1, tf - 0.15e-9,
                                                        tf + 0.15e-9, "IN step") - tf
                 if "resolve" in slot and j and "resolve" in slots[j - 1]:
-                    q, qb = w[f"v(q{k})"], w[f"v(qb{k})"]
-                    rec["resolve"] = bm.resolve_time(t, w[ck], q, qb, vdd, nominal,
+                    rec["resolve"] = bm.resolve_time(t, w[ck], w[f"v(q{k})"], vdd, nominal,
                                                      own(slot["x"], k) > 0, 0.6 * T)
                 out[k].append(rec)
         return out
@@ -530,10 +529,12 @@ class Bench:
 
         # Single decisions at the predicted thresholds, each read on the last decision at its
         # code: a change of several trim bits still moved the first by up to 16 mV at typ, and
-        # one of SLOW_UNITS units or more the second by 2 mV at slow. Slicer 0
-        # takes codes 0 to 15 and slicer 1 codes 31 to 17, both code 16 and 15, and each
-        # slicer's table takes the other's shifts from its own code 16 for the codes it skips.
-        order = {0: [16] + list(range(16)) + [16], 1: [16] + list(range(31, 16, -1)) + [15, 16]}
+        # one of SLOW_UNITS units or more the second by 2 mV at slow. As in the trim sweep,
+        # slicer 0 takes codes 0 to 16 while slicer 1 takes 15 to 31, and each slicer's table
+        # takes the other's shifts from its own code 16 for the codes it skips. IN swings
+        # between the two slicers' thresholds, and a slicer's threshold moves with the level
+        # IN left before it: 1.6 mV at code 31 against the pairing of codes 0 and 31.
+        order = {0: list(range(17)) + [16], 1: list(range(15, 32)) + [16]}
         slots, read = [], []
         for i in range(len(order[0])):
             codes = [order[k][i] for k in (0, 1)]
@@ -545,7 +546,7 @@ class Bench:
         th16 = 0.5 * (first[0]["th"][16] + first[1]["th"][16])
         if full:
             # the first decision only sets the latch opposite to the next
-            for sign in (-1, 1, -1, 1, -1):
+            for sign in (-1, 1, -1):
                 slots.append({"code": 16, "x": sign * RESOLVE_MV * 1e-3, "resolve": True})
             for ts in APERTURE_STEPS:
                 slots.append({"code": 16, "low": th16 - APERTURE_MV * 1e-3,
@@ -571,8 +572,8 @@ class Bench:
                    "overlap_mv": (th[1][15] - th[1][16] - th[0][15] + th[0][16]) * 1e3}
             if full:
                 rest = recs2[k][read[-1] + 1:]
-                res["resolve"] = max(r["resolve"] for r in rest[1:5])
-                steps = rest[5:]
+                res["resolve"] = max(r["resolve"] for r in rest[1:3])
+                steps = rest[3:]
                 res["aperture"] = bm.zero_crossing([r["step_at"] for r in steps],
                                                    [r["trace"][f["idx"]] for r in steps], 1)
             out[k] = res

@@ -177,22 +177,17 @@ def zero_of_line(x1: float, y1: float, x2: float, y2: float, slope_sign: int = 0
     return x1 - y1 / slope
 
 
-def resolve_time(t, ck, q, qb, vdd: float, t_fall: float, one: bool, span: float) -> float:
-    """Clock falling at half supply to the first SR-latch output that is valid for the
-    expected decision (Q to 90 % or QB to 10 % for a one, and the reverse for a zero)."""
+def resolve_time(t, ck, q, vdd: float, t_fall: float, one: bool, span: float) -> float:
+    """Clock falling at half supply to Q valid for the expected decision (90 % for a one,
+    10 % for a zero): rx_des takes Q alone."""
     tf = first_crossing(t, ck, 0.5 * vdd, -1, t_fall - 0.2e-9, t_fall + 0.2e-9, "CK")
-    end = tf + span
-    times = []
-    for v, level, direction in ((q, 0.9, 1), (qb, 0.1, -1)) if one else \
-            ((q, 0.1, -1), (qb, 0.9, 1)):
-        c = crossings(t, v, level * vdd, direction)
-        c = c[(c > tf) & (c <= end)]
-        if c.size:
-            times.append(c[0])
-    if not times:
-        raise MeasureError(f"no valid {'one' if one else 'zero'} within "
+    level, direction = (0.9, 1) if one else (0.1, -1)
+    c = crossings(t, q, level * vdd, direction)
+    c = c[(c > tf) & (c <= tf + span)]
+    if not c.size:
+        raise MeasureError(f"no valid {'one' if one else 'zero'} on Q within "
                            f"{span * 1e12:.0f} ps of the clock edge at {tf * 1e9:.3f} ns")
-    return float(min(times) - tf)
+    return float(c[0] - tf)
 
 
 # SAMPLING INSTANTS

@@ -180,17 +180,19 @@ def test_aperture_from_a_known_step():
         bm.zero_crossing(steps[::-1], d[::-1], 1)
 
 
-def test_resolve_time_first_valid_output():
+def test_resolve_time_on_q():
     t = np.arange(0, 2.5e-9, 1e-12)
     ck = ramp(t, 0.625e-9, VDD, 0.0, 40e-12)
     q = ramp(t, 0.95e-9, 0.0, VDD, 50e-12)              # Q at 90 % 345 ps after the edge
-    qb = ramp(t, 0.87e-9, VDD, 0.0, 50e-12)             # QB at 10 % 265 ps after it
-    assert bm.resolve_time(t, ck, q, qb, VDD, 0.625e-9, True, 0.75e-9) == \
-        pytest.approx(265e-12, abs=1e-12)
-    assert bm.resolve_time(t, ck, qb, q, VDD, 0.625e-9, False, 0.75e-9) == \
+    qb = ramp(t, 0.87e-9, VDD, 0.0, 50e-12)             # QB at 10 % 265 ps after it, not timed
+    assert bm.resolve_time(t, ck, q, VDD, 0.625e-9, True, 0.75e-9) == \
+        pytest.approx(345e-12, abs=1e-12)
+    assert bm.resolve_time(t, ck, qb, VDD, 0.625e-9, False, 0.75e-9) == \
         pytest.approx(265e-12, abs=1e-12)
     with pytest.raises(bm.MeasureError):
-        bm.resolve_time(t, ck, q, qb, VDD, 0.625e-9, False, 0.75e-9)   # expected a zero
+        bm.resolve_time(t, ck, q, VDD, 0.625e-9, False, 0.75e-9)   # expected a zero
+    with pytest.raises(bm.MeasureError):
+        bm.resolve_time(t, ck, q, VDD, 0.625e-9, True, 0.2e-9)     # Q later than the span
 
 
 # SAMPLING INSTANTS AND VREF
