@@ -552,15 +552,21 @@ class Bench:
                 slots.append({"code": 16, "low": th16 - APERTURE_MV * 1e-3,
                               "high": th16 + APERTURE_MV * 1e-3, "step": ts})
         recs2 = self.slicer_run(f"{name}2", vref, gain, slots)
-        th = {0: {}, 1: {}}
+        # The last read, both slicers at code 16 with IN near both thresholds, gives the offset.
+        # The table is read where IN steps about 33 mV between the slicers before every
+        # decision, which moves the thresholds alike at every code but the last (0.4 to 0.8 mV
+        # at typ), so its shifts are taken from the code 16 read of the same pairing.
+        th, offset = {0: {}, 1: {}}, {}
         for k in (0, 1):
             f = first[k]
             for i, c in enumerate(order[k]):
                 rec = recs2[k][read[i]]
                 _, g = self.predict(f, c)
-                th[k].setdefault(c, []).append(
-                    bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g))
-            th[k] = {c: float(np.mean(v)) for c, v in th[k].items()}
+                found = bm.threshold_single(rec["x"], rec["trace"][f["idx"]], g)
+                if i == len(order[k]) - 1:
+                    offset[k] = found
+                else:
+                    th[k][c] = found
         out = {}
         for k in (0, 1):
             f = first[k]
@@ -568,8 +574,7 @@ class Bench:
             for c in range(32):
                 src = k if c in th[k] else 1 - k
                 shift.append(th[src][c] - th[src][16])
-            res = {"offset": th[k][16], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12,
-                   "overlap_mv": (th[1][15] - th[1][16] - th[0][15] + th[0][16]) * 1e3}
+            res = {"offset": offset[k], "shift": shift, "read_ps": f["idx"] * TRACE_STEP * 1e12}
             if full:
                 rest = recs2[k][read[-1] + 1:]
                 res["resolve"] = max(r["resolve"] for r in rest[1:3])
