@@ -35,6 +35,7 @@ VREF_CAL = 48
 XM_PUSH = 15            # push code of the TX run: the largest step to time
 NOISE_RMS = 1e-3
 RJ_RMS = 2e-12
+DJ_PP = 0.0             # deterministic clock jitter the model assumes, dual Dirac, peak to peak
 
 # TX RUN BITS
 TX_BITS = [1] * 9 + [0] * 4 + [1] * 3 + [0]     # line bits from n = 0, low before
@@ -757,7 +758,7 @@ def assemble(bench: Bench, dc, rx, volts, tx, cal, mid, clock, mid_code, far) ->
         "timing": {"sample": sample},
         "vref_kick": clock["kick"],
         "vref_ripple_pp": clock["ripple"],
-        "noise_rms": NOISE_RMS, "rj_rms": RJ_RMS,
+        "noise_rms": NOISE_RMS, "rj_rms": RJ_RMS, "dj_pp": DJ_PP,
         "measured": {"latency_rise": tx["latency_rise"], "latency_fall": tx["latency_fall"],
                      "edge_start": tx["edge_start"], "push_skews": tx["push_skews"],
                      "ui_starts": ui_starts, "far_high": far[0], "far_low": far[1],

@@ -49,8 +49,10 @@ TX_SCALARS = ["r_up", "r_down", "v_high", "v_low", "edge_dt", "push_skew", "late
 POSITIVE = {"vdd", "ui", "tx.r_up", "tx.r_down", "tx.edge_dt", "rx.r_term"}
 NOT_NEGATIVE = {"vref_ripple_pp", "pad.c_tx", "pad.c_rx", "slicer.resolve"}
 # The assumed noise and jitter. At their tops the 1e-12 eye (14 sigma) is closed on any swing
-# and UI of this lane, so a value past them is a unit slip.
-BOUNDS = {"noise_rms": (0.0, 50e-3, "V"), "rj_rms": (0.0, 50e-12, "s")}
+# and UI of this lane, and 100 ps is four times the largest clock spread read in the lane, so a
+# value past them is a unit slip.
+BOUNDS = {"noise_rms": (0.0, 50e-3, "V"), "rj_rms": (0.0, 50e-12, "s"),
+          "dj_pp": (0.0, 100e-12, "s")}
 
 
 def _number(value, name):
@@ -113,6 +115,9 @@ def check_params(raw: dict) -> dict:
         raise ModelError(f"origin must be schematic or extracted, not {p['origin']!r}")
     for key in SCALARS:
         p[key] = _number(_get(raw, key), key)
+    # deterministic clock jitter, a dual Dirac of this peak-to-peak; parameter files written
+    # before it was carried hold none, which is none assumed
+    p["dj_pp"] = _number(raw["dj_pp"], "dj_pp") if "dj_pp" in raw else 0.0
     tx = {key: _number(_get(raw, f"tx.{key}"), f"tx.{key}") for key in TX_SCALARS}
     tx["edge_rise"] = _vector(_get(raw, "tx.edge_rise"), "tx.edge_rise")
     tx["edge_fall"] = _vector(_get(raw, "tx.edge_fall"), "tx.edge_fall")
@@ -334,6 +339,26 @@ def gaussian_kernel(sigma: float, step: float, reach: float = 8.5) -> np.ndarray
     return k / k.sum()
 
 
+def jitter_kernel(rj: float, dj: float, step: float, reach: float = 8.5) -> np.ndarray:
+    """Weights of sampling-instant offsets on a grid of `step`: random jitter of rj rms
+    about each of two equal Diracs at +-dj / 2 (the dual-Dirac model of deterministic
+    jitter). A Dirac between two grid points is split between them."""
+    if dj <= 0:
+        return gaussian_kernel(rj, step, reach)
+    half = int(math.ceil((reach * rj + dj / 2) / step)) + 1
+    x = np.arange(-half, half + 1) * step
+    k = np.zeros(x.size)
+    for centre in (-dj / 2, dj / 2):
+        if rj > 0:
+            k += np.exp(-0.5 * ((x - centre) / rj) ** 2)
+        else:
+            pos = centre / step + half
+            i = int(math.floor(pos))
+            k[i] += i + 1 - pos
+            k[i + 1] += pos - i
+    return k / k.sum()
+
+
 def tail_cdf(base: np.ndarray, hist: np.ndarray, kernel: np.ndarray, width: int, grid: np.ndarray):
     """P(Y + noise < g) for each absolute bin g of grid (per row), from a lower-tail
     histogram. Thresholds above the exact window read 1."""
@@ -370,11 +395,13 @@ class Eye:
     bathtub: np.ndarray = field(repr=False)      # log10 BER at `threshold` per phase
     heights: np.ndarray = field(repr=False)      # 1e-12 opening per phase, V
     ui: float = 625e-12
+    dj_pp: float = 0.0          # s, deterministic jitter, dual Dirac
 
     @property
     def assumed(self) -> str:
+        dj = f", DJ {self.dj_pp * 1e12:.1f} ps dual Dirac" if self.dj_pp > 0 else ""
         return (f"estimate, noise {self.noise_rms * 1e3:.1f} mV rms, RJ {self.rj_rms * 1e12:.1f} ps "
-                f"rms, VREF band {self.vref_band * 1e3:.1f} mV")
+                f"rms{dj}, VREF band {self.vref_band * 1e3:.1f} mV")
 
     def summary(self) -> str:
         code = f"SGN {self.sgn}, magnitude {self.mag}, aggressors {self.aggressors}"
@@ -397,14 +424,14 @@ def quantize(values: np.ndarray, bin_v: float, decided: int) -> np.ndarray:
 
 def statistical_eye(values_at, prob_fn, points: int, ui: float, noise: float, rj: float,
                     band: float, sample, decided: int, bin_v: float = BIN,
-                    window: float = WINDOW, meta: dict | None = None) -> Eye:
+                    window: float = WINDOW, meta: dict | None = None, dj: float = 0.0) -> Eye:
     """The 1e-12 eye at `points` phases across one UI. values_at(phases) gives the
     contributions [m, s_prev, s, phase] (V); step m moves the chain into the state
     probabilities prob_fn(bit)[m + 1], and step decided - 1 holds the decided UI.
     The phases run past both ends of the UI by the jitter's reach, so the mixture over
     jitter sees the neighbouring UIs' edges rather than a wrapped copy of its own."""
     step = ui / points
-    jk = gaussian_kernel(rj, step)
+    jk = jitter_kernel(rj, dj, step)
     reach = jk.size // 2
     wide = (np.arange(points + 2 * reach) - reach) * step
     phases = wide[reach:reach + points]
@@ -420,7 +447,7 @@ def statistical_eye(values_at, prob_fn, points: int, ui: float, noise: float, rj
     t1 = tail_cdf(b1, h1, kernel, width, grid)                    # P(one < g)
     t0 = tail_cdf(b0, h0, kernel, width, -grid[::-1])[:, ::-1]    # P(zero > g)
 
-    # random jitter moves the sampling instant: a mixture over phase
+    # jitter moves the sampling instant: a mixture over phase
     t1 = mix(t1, jk, points)
     t0 = mix(t0, jk, points)
 
@@ -471,7 +498,7 @@ def statistical_eye(values_at, prob_fn, points: int, ui: float, noise: float, rj
                threshold=threshold, margins=margins, thresholds=centres,
                noiseless_height=float(np.max(noiseless)), noise_rms=noise, rj_rms=rj,
                vref_band=band, phases=phases, volts=volts, log_ber=log_ber,
-               bathtub=log_ber[:, col], heights=heights, ui=ui)
+               bathtub=log_ber[:, col], heights=heights, ui=ui, dj_pp=dj)
 
 
 def mix(t: np.ndarray, kernel: np.ndarray, points: int) -> np.ndarray:
@@ -821,7 +848,8 @@ class Link:
         return statistical_eye(values_at, self._state_prob(quiet, post), opts["phases"], self.ui,
                                p["noise_rms"], p["rj_rms"], self.vref_band, p["timing"]["sample"],
                                decided=post + 1, bin_v=opts["bin"], window=opts["window"],
-                               meta={"sgn": sgn, "mag": mag, "aggressors": aggressors})
+                               meta={"sgn": sgn, "mag": mag, "aggressors": aggressors},
+                               dj=p["dj_pp"])
 
     def lift(self, sgn: int, mag: int, reference: Eye | None = None, eye: Eye | None = None) -> dict:
         """Height and width of a code against code 0."""
@@ -1032,6 +1060,8 @@ class DecisionLane:
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
         jitter = self.rng.normal(0.0, p["rj_rms"], n)
+        if p["dj_pp"] > 0:
+            jitter += p["dj_pp"] * (self.rng.integers(0, 2, n) - 0.5)
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
         threshold = self._own(trims, vref_code)[slicer] + noise

@@ -51,10 +51,10 @@ def rc_case(amplitude, rc, offset):
     return values_at, prob, decided
 
 
-def rc_eye(amplitude, rc, offset, noise, rj, sample=(0.5 * UI, 0.5 * UI), band=0.0):
+def rc_eye(amplitude, rc, offset, noise, rj, sample=(0.5 * UI, 0.5 * UI), band=0.0, dj=0.0):
     values_at, prob, decided = rc_case(amplitude, rc, offset)
     return model.statistical_eye(values_at, prob, model.PHASES, UI, noise, rj, band,
-                                 np.array(sample), decided)
+                                 np.array(sample), decided, dj=dj)
 
 
 def test_rc_noise_only_closed_form():
@@ -111,6 +111,55 @@ def test_rc_with_jitter_against_exact_sum():
     length = max(b - e for e, b in runs) * (UI / model.PHASES) / UI
     assert eye.width == pytest.approx(length, abs=2e-3)
     assert 0.92 < eye.width < 0.97
+
+
+# DETERMINISTIC JITTER
+
+def test_jitter_kernel_dual_dirac():
+    step = 1e-12
+    k = model.jitter_kernel(2e-12, 20e-12, step)
+    x = (np.arange(k.size) - k.size // 2) * step
+    assert k.sum() == pytest.approx(1.0)
+    assert np.allclose(k, k[::-1])
+    assert np.sum(k * x) == pytest.approx(0.0, abs=1e-18)
+    assert np.sum(k * x * x) == pytest.approx((2e-12) ** 2 + (10e-12) ** 2, rel=0.01)
+    peaks = x[np.argsort(k)[-2:]]
+    assert sorted(np.round(peaks * 1e12)) == [-10.0, 10.0]
+    assert np.array_equal(model.jitter_kernel(2e-12, 0.0, step), model.gaussian_kernel(2e-12, step))
+
+
+def test_jitter_kernel_diracs_between_grid_points():
+    step = 1e-12
+    k = model.jitter_kernel(0.0, 3.5e-12, step)
+    x = (np.arange(k.size) - k.size // 2) * step
+    assert k.sum() == pytest.approx(1.0)
+    assert np.sum(k * np.abs(x)) == pytest.approx(1.75e-12)
+    assert np.count_nonzero(k) == 4
+
+
+def test_deterministic_jitter_narrows_the_eye_by_its_peak_to_peak():
+    a, rc, sigma, rj = 0.5, UI / 40, 2e-3, 2e-12
+    offset = 0.0175 * UI
+    plain = rc_eye(a, rc, offset, sigma, rj)
+    dj = 0.05 * UI
+    spread = rc_eye(a, rc, offset, sigma, rj, dj=dj)
+    assert plain.width - spread.width == pytest.approx(0.05, abs=0.004)
+    assert spread.height == pytest.approx(plain.height, abs=2e-4)
+    assert spread.dj_pp == dj and "DJ" in spread.assumed and "DJ" not in plain.assumed
+
+
+@pytest.mark.parametrize("value, words", [(-1e-12, "outside"), (1e-9, "outside"),
+                                          ("9e-12", "not a number"), (float("nan"), "finite")])
+def test_deterministic_jitter_garbled_is_refused(tmp_path, value, words):
+    with pytest.raises(model.ModelError, match=f"dj_pp.*{words}"):
+        model.load_params(write_params(tmp_path, lambda r: r.__setitem__("dj_pp", value)))
+
+
+def test_deterministic_jitter_absent_is_none(tmp_path):
+    p = model.load_params(write_params(tmp_path, lambda r: r.pop("dj_pp", None)))
+    assert p["dj_pp"] == 0.0
+    p = model.load_params(write_params(tmp_path, lambda r: r.__setitem__("dj_pp", 26e-12)))
+    assert p["dj_pp"] == 26e-12
 
 
 def exact_boundaries_near(eye, a, rc, offset, sigma, rj):

@@ -37,14 +37,20 @@ which a release does not admit. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
-The model assumes 1 mV rms of noise and 2 ps rms of random jitter at the slicer input, and it takes
-a VREF band off the height of its eye, since the threshold may sit anywhere in it. The band is
+The model assumes 1 mV rms of noise and 2 ps rms of random jitter at the slicer input. It can also
+carry a deterministic clock jitter as a dual Dirac (parameter dj_pp), which the blocks bench sets to
+none, so the lane's data-dependent clock jitter is not in the figures below. The model takes a
+VREF band off the height of its eye, since the threshold may sit anywhere in it. The band is
 VREF's ripple at the sampling instants, peak to peak once each slicer's kick-back is taken out,
 plus twice the larger of the two slicers' kick-backs (half the difference between VREF's step
-after a one and after a zero). The blocks bench measures both on its clock run at each corner.
-At typ the band is 15.8 mV (kick-backs 5.8 and -7.2 mV, ripple 1.4 mV, blocks bench of `make lane`
-at commit 90268dd, extracted slicer). The model refuses noise over 50 mV rms or jitter over 50 ps
-rms, which would be unit slips, and edge records longer than 1 ns.
+after a one and after a zero). The blocks bench measures both on its clock run at each corner,
+where IN carries PRBS7 so that the kick-back of the decision before is fitted apart from the bit
+being sampled. VREF also follows that bit (IN couples into the ladder node through the slicers),
+and this part stays in the ripple, so the band covers it.
+At typ the band is 19.5 mV (kick-backs -1.65 and -0.91 mV, ripple 16.2 mV, VREF 13.9 mV higher
+while a one is sampled; `signoff sim` of the blocks bench on the tree of commit 87e966e, extracted
+slicer). The model refuses noise over 50 mV rms, random jitter over 50 ps rms or deterministic
+jitter over 100 ps, which would be unit slips, and edge records longer than 1 ns.
 
 | figure (row) | typ | slow | fast | limit | source, run |
 |---|---|---|---|---|---|

@@ -1780,3 +1780,122 @@ aggressor edge and positive when the victim follows the aggressor.
   routing. Beside a reference the whole flow took 73.0 against 89.2 CPU minutes and 52.3 against
   66.7 (the second with TopMetal2 still off the grid in x), and the two trials gave the same
   violations and slacks.
+
+## Blocks bench after the fifth review: trim table, VREF kicks and cost (benches/blocks.py, huixt/blockmeas.py)
+
+The reference for the trim table is `make trim-sweep` on this tree's extracted slicer (nominal devices,
+VREF code 48 from rx_vref, each code from its own operating point): monotonic at every corner, largest
+step 2.30 / 2.10 / 2.76 mV and reach +33.3 / -32.2, +29.8 / -29.8 and +37.9 / -38.2 mV from code 16
+at typ / slow / fast, 234 to 261 CPU s a corner. The blocks bench's figures below come from
+`signoff sim signoff/huixt.toml blocks` on the extracted slicer, one corner a run.
+
+### Trim table
+- Each slicer's trim changed 50 ps after the other slicer's clock edge, inside that slicer's aperture.
+  The change now comes 250 ps after the other's edge, past its read (121 to 125 ps at typ), and the
+  bench stops if a read comes within 50 ps of it. On its own this left the table wrong: the first
+  decision after a change of several trim bits was still off by up to 16 mV at typ (codes 8 and 24,
+  -14.5 and +16.3 mV from the sweep). A trim change takes longer than the 375 ps left before the
+  slicer's own edge to settle. Fix: each code is read on its second decision.
+- At slow the second decision after a change of 15 or 16 units (codes 16 to 0 and 7 to 8) was still
+  about 2 mV off. Fix: such a change gets a third decision (SLOW_UNITS).
+- The first fix paired slicer 0 at code c with slicer 1 at code 31 - c, so IN stepped up to 69 mV
+  between the two slicers' decisions. A slicer's threshold moves with the level IN left before it. With
+  both codes held from the operating point (slicer 0 at 16, slicer 1 at 31, stiff VREF), slicer 1's
+  threshold at code 31 read -34.02 mV where the table had -35.60 mV. Fix: slicer 0 takes codes 0 to 16
+  while slicer 1 takes 15 to 31, as in the trim sweep, so that IN steps about 33 mV before every read.
+  Each slicer's table takes the other's shifts, from that slicer's own code 16, for the codes it skips.
+  This also keeps the run at 36 code slots, where both slicers at every code with a settling decision
+  would take 64.
+- With that pairing slicer 1 went from code 31 to 16 at the first resolve decision, and at slow the
+  timed +20 mV decision gave no valid output within 750 ps. Fix: both slicers read code 16 again, with
+  the third decision for the 15-unit change, before the resolve decisions. That read, with IN near both
+  thresholds, gives the offsets. The paired read of code 16 lay 0.4 to 0.8 mV off it at typ, so the
+  table's shifts are taken from the paired read, where every code sees the same step of IN.
+- The remaining error is on the VREF side of the table (codes 17 to 31), up to -1.48 mV at typ. With
+  the codes held from the operating point, slicer 1's threshold at code 31 reads -34.02 mV on the
+  bench's stiff VREF and -32.94 mV on rx_vref at code 48, so about 1.1 mV of it is the stiff VREF. The
+  trim runs on rx_vref were tried at typ and failed: VREF moves with every trim change for several ns,
+  the pairs at codes 0 and 31 missed three times, and the table came out up to 327 mV off. Not mended
+  (signoff/pending, blocks_trim_table).
+- Resolve is now timed on Q, which rx_des takes, rather than on the first valid output of Q and QB.
+  At typ both give 331.1 / 331.4 ps.
+
+The tree of commit 87e966e, one `signoff sim` of the blocks bench a corner (typ beside the old tree
+as below, slow and fast on two ngspice processes), against the trim sweep:
+
+| corner | trim table steps | off the sweep, codes 0 to 16 / 17 to 31 | offsets | trained VREF, trims, SGN, MAG |
+|---|---|---|---|---|
+| typ | -2.50 to -1.88 mV | +0.15 to -0.20 / -0.28 to -1.48 mV | 0.54 / 0.79 mV | 48, 17 / 17, 1, 6 |
+| slow | -2.27 to -1.52 mV | +0.34 to -0.12 / -0.20 to -1.54 mV | 0.99 / 0.64 mV | 49, 17 / 17, 0, 12 |
+| fast | -2.83 to -2.14 mV | +0.36 to -0.18 / -0.11 to -0.78 mV | 0.99 / 1.12 mV | 48, 17 / 17, 1, 0 |
+
+Every table is monotonic, and the trims trained on the model are those the slicer bench's calibration
+finds (17 / 17 at every corner). The model's eyes: 448.6 / 418.0 / 474.5 mV high, 0.902 / 0.900 /
+0.902 UI wide, sampling margin 0.447 / 0.298 / 0.336 UI at typ / slow / fast.
+
+### VREF kick-back
+The clock run's IN carried 0011, so the bit sampled after slicer 0's decision repeated that decision
+and the bit after slicer 1's inverted it. VREF follows the bit being sampled, and the fit took that as
+kicks of 6.62 and -8.85 mV at typ. IN now carries PRBS7 (seed 0x33, whose every 12 bits keep the fit's
+condition number under 3.2), and VREF at the instants of the last six periods is fitted as the kick of
+the decision before by its slicer, the bit being sampled and a straight line for the ladder still
+settling. The ripple is what the kicks and the line leave, so the follow stays in the band. The fit
+refuses a pattern that confounds the two (0011 is rank-deficient).
+
+| corner | kick, slicer 0 / 1 | follow (half of one minus zero) | ripple | VREF band |
+|---|---|---|---|---|
+| typ | -1.65 / -0.91 mV | 6.94 mV | 16.20 mV | 19.49 mV (18.35 with 0011) |
+| slow | -0.78 / -1.36 mV | 6.33 mV | 14.53 mV | 17.25 mV |
+| fast | -1.98 / -1.05 mV | 7.45 mV | 17.83 mV | 21.79 mV |
+
+VREF stands 13.9 mV higher while a one is sampled than while a zero is at typ, which matches the
+13.6 mV read in the lane.
+
+### Cost
+Side by side at typ on this machine (load average about 5), one ngspice process each, the tree of
+commit 4a5b348 took 307.3 CPU s (ngspice 265.5) and this tree 312.0 (ngspice 270.4). The trim level
+run holds 9138 time points against 7457 and took 99.8 against 90.0 CPU s. The tolerances, set before
+the run: latency and push skew within 0.1 ps, sampling instants within 3 ps, apertures within 2 ps,
+eye heights within 1 %, widths and margin within 0.01 UI, trims 16 or 17 on both slicers, kicks of one
+sign under 3 mV, band within 2 mV of 19.5 mV, new CPU within 15 % above the old. All held:
+
+| figure | old | new |
+|---|---|---|
+| eye height, mV | 448.29 | 448.62 |
+| eye width, UI | 0.89934 | 0.90213 |
+| sampling margin, UI | 0.44119 | 0.44722 |
+| code 0 height, mV / width, UI | 450.16 / 0.90523 | 449.16 / 0.90497 |
+| quiet height, mV / width, UI | 454.47 / 0.94437 | 453.47 / 0.94406 |
+| VREF code, trims, SGN, MAG | 49, 8 / 15, 1, 10 | 48, 17 / 17, 1, 6 |
+| sampling instants, ps | 294.8 / 298.3 | 296.2 / 300.0 |
+| apertures, ps | 47.0 / 46.9 | 48.4 / 48.7 |
+
+Levers tried, each at typ against the same tree without it:
+- Three resolve decisions and four aperture steps, against five and five. The trim level run took 8994
+  time points against 9545, every printed figure and code equal, resolve and apertures within 0.01 ps,
+  tables within 0.16 mV. Kept.
+- A largest step of 50 ps in the slicer runs, against 20 ps: 9404 time points against 9545, with the
+  trained Vref code and crosstalk magnitude moved (49 and 9 against 48 and 6) and resolve 3.5 ps
+  shorter. Not kept.
+- One period less of clock run. At slow the last three periods would be 1254.5, 1252.3 and 1250.8 ps,
+  outside the 3 ps that the sampling instants need. Not run.
+- The trim runs on rx_vref (above) took 221 CPU s of ngspice at typ, with three more aimed pair runs,
+  against about 120 s, and were not kept for their figures.
+
+The target of 180 CPU s a corner is still missed (signoff/pending, blocks_runtime). Of the 312 s at
+typ, 99.8 s are the trim level run, 90.1 the clock run, 48.6 the TX run and 23.9 the pair run. Each
+is a transient whose time points follow clock and decision edges, and nine tenths of the trim level
+run's analysis time is device evaluation (matrix load 81.7 of 90.3 s). The two slicers hold most of
+the devices in the trim runs, and their static trim decode holds 84 of each slicer's 124 transistors.
+
+Corner by corner, on two ngspice processes each, the blocks bench took 312.0 / 238.5 / 278.7 CPU s at
+typ (one process) / slow / fast, with the machine at a load of about 5.
+
+### Deterministic clock jitter in the model (huixt/model.py)
+The lane's clocks carry data-dependent jitter (design review R5-15) that the model's 2 ps rms of
+random jitter leaves out. The parameter dj_pp (s, peak to peak) adds a dual Dirac: the jitter kernel
+of the statistical eye is the random jitter's Gaussian about each of two equal Diracs at +-dj_pp / 2,
+and the logic bench's decisions draw the same. A parameter file without it assumes none, and the
+blocks bench writes 0 until a figure from the lane's clock spreads is chosen. On the analytic RC
+pulse of the tests, 31.25 ps (0.05 UI) of it narrows the 1e-12 eye by 0.0503 UI and leaves its
+height as it was.
