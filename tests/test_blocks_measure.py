@@ -414,3 +414,25 @@ def test_slot_values_by_slicer():
     assert blocks.own(0.01, 0) == blocks.own(0.01, 1) == 0.01
     assert blocks.own([3, 28], 0) == 3
     assert blocks.own([3, 28], 1) == 28
+
+
+def pair_records(spread_at: int):
+    """Pairs at codes 16, 0 and 31 whose imbalances grow apart from spread_at ps after the
+    edge (1 ps a sample), each pair 24 mV wide about its threshold, gain -5 V/V."""
+    t = np.arange(500)
+    grow = np.clip(t - spread_at + 1, 0, None) * 0.05
+    recs = []
+    for th in (0.5e-3, 33e-3, -33e-3):
+        recs.append({"x": th - 12e-3, "trace": -5.0 * (-12e-3) * grow})
+        for x in (th - 12e-3, th + 12e-3):
+            recs.append({"x": x, "trace": -5.0 * (x - th) * grow})
+    return recs
+
+
+def test_read_must_come_before_the_other_slicers_trim_change():
+    first = blocks.Bench.slicer_first(None, pair_records(120))
+    assert first["idx"] * blocks.TRACE_STEP <= blocks.TRIM_AFTER - blocks.TRIM_GUARD
+    assert first["th"][0] == pytest.approx(33e-3)
+    assert first["th"][31] == pytest.approx(-33e-3)
+    with pytest.raises(blocks.BenchError, match="trim change"):
+        blocks.Bench.slicer_first(None, pair_records(230))
