@@ -1820,8 +1820,8 @@ at typ / slow / fast, 234 to 261 CPU s a corner. The blocks bench's figures belo
 - Resolve is now timed on Q, which rx_des takes, rather than on the first valid output of Q and QB.
   At typ both give 331.1 / 331.4 ps.
 
-The tree of commit 87e966e, one `signoff sim` of the blocks bench a corner (typ beside the old tree
-as below, slow and fast on two ngspice processes), against the trim sweep:
+The tree of commit 82945bc, one `signoff sim` of the blocks bench a corner, against the trim sweep
+(commit 87e966e gave the same figures to the printed digits):
 
 | corner | trim table steps | off the sweep, codes 0 to 16 / 17 to 31 | offsets | trained VREF, trims, SGN, MAG |
 |---|---|---|---|---|
@@ -1836,8 +1836,8 @@ finds (17 / 17 at every corner). The model's eyes: 448.6 / 418.0 / 474.5 mV high
 ### VREF kick-back
 The clock run's IN carried 0011, so the bit sampled after slicer 0's decision repeated that decision
 and the bit after slicer 1's inverted it. VREF follows the bit being sampled, and the fit took that as
-kicks of 6.62 and -8.85 mV at typ. IN now carries PRBS7 (seed 0x33, whose every 12 bits keep the fit's
-condition number under 3.2), and VREF at the instants of the last six periods is fitted as the kick of
+kicks of 6.62 and -8.85 mV at typ. IN now carries PRBS7 (seed 0x33, whose 12-bit windows in the run keep the
+fit's condition number under 3.2), and VREF at the instants of the last six periods is fitted as the kick of
 the decision before by its slicer, the bit being sampled and a straight line for the ladder still
 settling. The ripple is what the kicks and the line leave, so the follow stays in the band. The fit
 refuses a pattern that confounds the two (0011 is rank-deficient).
@@ -1852,8 +1852,9 @@ VREF stands 13.9 mV higher while a one is sampled than while a zero is at typ, w
 13.6 mV read in the lane.
 
 ### Cost
-Side by side at typ on this machine (load average about 5), one ngspice process each, the tree of
-commit 4a5b348 took 307.3 CPU s (ngspice 265.5) and this tree 312.0 (ngspice 270.4). The trim level
+The old and new benches ran side by side at typ on this machine (load average about 5), one
+ngspice process each: the tree of commit 4a5b348 took 307.3 CPU s (ngspice 265.5) and that of commit
+87e966e 312.0 (ngspice 270.4). The trim level
 run holds 9138 time points against 7457 and took 99.8 against 90.0 CPU s. The tolerances, set before
 the run: latency and push skew within 0.1 ps, sampling instants within 3 ps, apertures within 2 ps,
 eye heights within 1 %, widths and margin within 0.01 UI, trims 16 or 17 on both slicers, kicks of one
@@ -1870,7 +1871,8 @@ sign under 3 mV, band within 2 mV of 19.5 mV, new CPU within 15 % above the old.
 | sampling instants, ps | 294.8 / 298.3 | 296.2 / 300.0 |
 | apertures, ps | 47.0 / 46.9 | 48.4 / 48.7 |
 
-Levers tried, each at typ against the same tree without it:
+Levers tried, each at typ on the tree of commit 3d734be against that tree's run of a few minutes
+before:
 - Three resolve decisions and four aperture steps, against five and five. The trim level run took 8994
   time points against 9545, every printed figure and code equal, resolve and apertures within 0.01 ps,
   tables within 0.16 mV. Kept.
@@ -1888,8 +1890,9 @@ is a transient whose time points follow clock and decision edges, and nine tenth
 run's analysis time is device evaluation (matrix load 81.7 of 90.3 s). The two slicers hold most of
 the devices in the trim runs, and their static trim decode holds 84 of each slicer's 124 transistors.
 
-Corner by corner, on two ngspice processes each, the blocks bench took 312.0 / 238.5 / 278.7 CPU s at
-typ (one process) / slow / fast, with the machine at a load of about 5.
+On the tree of commit 82945bc the blocks bench took 302.3 / 289.2 / 313.8 CPU s at typ / slow / fast
+(typ and slow side by side on one ngspice process each, fast alone on two), with the machine at a
+load of 3 to 6. The same corner moved by up to 50 CPU s between runs at other loads.
 
 ### Deterministic clock jitter in the model (huixt/model.py)
 The lane's clocks carry data-dependent jitter (design review R5-15) that the model's 2 ps rms of
