@@ -9,32 +9,75 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from huixt import clockpath, spice  # noqa: E402
-from clkrx import (T, MeasureError, crossings, pwl_clock, channel_text,  # noqa: E402
-                   energy_per_cycle_pj, _check)
+from clkrx import T, MeasureError, crossings, energy_per_cycle_pj, _check  # noqa: E402
 
-CELLS = ["rx_slicer", "clk_rx", "clk_split", "rx_des", "rx_term", "io_pad"]
-T_START = 2e-9           # first rising edge of the bench clock
-N_CYC = 30               # clock periods after the start: 60 bits
-DATA_DELAY = clockpath.DELAY["typ"]     # clock-source edge to CKP falling at the slicers at typ
-VREF_SRC = 0.60          # VREF source into 50 ohm + rx_term: about 0.30 V
-SMALL = 0.04             # small bits: source VREF_SRC +- 40 mV, +- 20 mV at the slicer
+CELLS = ["rx_slicer", "rx_vref", "clk_rx", "clk_split", "rx_des", "rx_term", "io_pad"]
+T_START = 2e-9           # the bench clock's first rising edge
+N_CYC = 64               # clock periods after the start: 128 bits
 FIRST_WORD = 4           # words before this (divider and shifts filling) are not compared
 T_WIN = 0.5e-9           # window deck: the clock source's first rising edge
 WIN_PERIODS = 3          # window deck: the capture is on the last CKP falling edge, the path settled
 
+# The lane's operating point: rx_vref at the trained code of each corner and both slicers at the
+# trim the slicer bench calibrates (17 at every corner); the line's far end as in the lane.
+VREF_CODE = {"typ": 49, "slow": 47, "fast": 49}
+TRIM = 17
+# Data edges at the source: the pad edges of the transmitter (txdrv bench), 0 to 100 %.
+DATA_EDGE = {"typ": 52e-12, "slow": 66e-12, "fast": 40e-12}
+# The lane's forwarded clock lags its data by a quarter CK800 period less the deck's constant
+# (benches/lane.py, CLK_SHIFT_CONST), which centres the slicers' instants in the eye at typ.
+CLOCK_LAG = 1.25e-9 / 4 - 220.3e-12
+# VREF stays within 1 mV of its mean kick-back level from about 15 ns on (lane bench).
+VREF_FROM = 15e-9
+
 
 # ---------------------------------------------------------------- measurements
-def pattern(n: int) -> tuple[np.ndarray, np.ndarray]:
-    """Bits (PRBS7, x^7 + x^6 + 1, seed 0x5A) and a small/large class per bit (PRBS7, seed 0x13,
-    small where it is 1): fixed, so every corner sees the same sequence."""
-    def prbs7(seed, k):
-        s, out = seed & 0x7F, []
-        for _ in range(k):
-            b = ((s >> 6) ^ (s >> 5)) & 1
-            s = ((s << 1) | b) & 0x7F
-            out.append(b)
-        return np.array(out, int)
-    return prbs7(0x5A, n), prbs7(0x13, n)
+def pattern(n: int) -> np.ndarray:
+    """PRBS7 bits (x^7 + x^6 + 1, seed 0x5A): fixed, so every corner sees the same sequence."""
+    state, out = 0x5A, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return np.array(out, int)
+
+
+def decisions(t, q, instants, delay: float, vdd: float) -> np.ndarray:
+    """A slicer's decision at each instant: its SR-latch output read `delay` later. An output
+    between 20 and 80 % of VDD at the read, or a read past the waveform, raises."""
+    t, q = _check(t, q)
+    reads = np.asarray(instants, float) + delay
+    if reads.size == 0:
+        raise MeasureError("no sampling instant to read a decision at")
+    if reads.min() < t[0] or reads.max() > t[-1]:
+        raise MeasureError("a decision is read outside the waveform")
+    level = np.interp(reads, t, q)
+    if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+        raise MeasureError("the slicer output is mid-rail where its decision is read")
+    return (level > 0.5 * vdd).astype(int)
+
+
+def vref_split(t, vref, instants, decided, min_each: int = 4) -> float:
+    """VREF at the instants that decided a one, less VREF at those that decided a zero (means,
+    volts). Fewer than min_each of either raises."""
+    t, vref = _check(t, vref)
+    x = np.asarray(instants, float)
+    d = np.asarray(decided, int)
+    if x.shape != d.shape:
+        raise MeasureError("one decision is needed for each instant")
+    if x.size and (x.min() < t[0] or x.max() > t[-1]):
+        raise MeasureError("a sampling instant lies outside the waveform")
+    ones, zeros = x[d == 1], x[d == 0]
+    if ones.size < min_each or zeros.size < min_each:
+        raise MeasureError(f"{ones.size} ones and {zeros.size} zeros: need {min_each} of each")
+    return float(np.mean(np.interp(ones, t, vref)) - np.mean(np.interp(zeros, t, vref)))
+
+
+def worst_split(splits) -> float:
+    """The split of largest magnitude, its sign kept."""
+    if len(splits) == 0:
+        raise MeasureError("no VREF split to judge")
+    return float(max(splits, key=abs))
 
 
 def launch_capture(tq: np.ndarray, edges: np.ndarray, period: float):
@@ -173,81 +216,89 @@ def bisect_window(vdd: float, setup: bool, lo: float, hi: float, folder: Path,
     return s_hi
 
 
-def data_pwl(vdd: float, bits, small, t_first: float, ui: float, edge: float = 40e-12) -> str:
-    def level(b, sm):
-        if sm:
-            return VREF_SRC + (SMALL if b else -SMALL)
-        return 0.95 * vdd if b else 0.0
-    pts = [(0.0, 0.0)]
-    for n, (b, sm) in enumerate(zip(bits, small)):
-        a = t_first + n * ui - ui / 2            # bit n spans a .. a + ui, centred on t_first + n ui
-        v = level(b, sm)
-        pts += [(a - edge / 2, pts[-1][1]), (a + edge / 2, v)]
-    return "PWL(" + " ".join(f"{x:.6e} {y:.4g}" for x, y in pts) + ")"
+def data_pwl(vdd: float, bits, t_first: float, ui: float, edge: float) -> str:
+    """Bit n from t_first + (n - 1) ui to t_first + n ui (bit 0 from t = 0), 0 or VDD, with linear
+    edges of `edge` centred on the boundaries."""
+    pts = [(0.0, vdd * bits[0])]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            x = t_first + (n - 1) * ui
+            pts += [(x - edge / 2, vdd * bits[n - 1]), (x + edge / 2, vdd * bits[n])]
+    body = " ".join(f"{x:.6e} {y:.4g}" for x, y in pts)
+    words = body.split(" ")
+    return "PWL(" + "\n+ ".join(" ".join(words[k:k + 16]) for k in range(0, len(words), 16)) + ")"
 
 
-def handoff_deck(vdd: float, bits, small) -> str:
-    ch_text, ch_inst = channel_text()
-    t_first = T_START + T / 2 + DATA_DELAY      # bit 0: slicer 0's first decision (CKP falling)
+def code_pins(value: int, count: int, high: str = "vdd", low: str = "VSS") -> str:
+    if not 0 <= value < 2 ** count:
+        raise MeasureError(f"code {value} does not fit {count} bits")
+    return " ".join(high if (value >> i) & 1 else low for i in range(count))
+
+
+def handoff_deck(vdd: float, bits, corner: str) -> str:
+    """Two slicers on the lane's line and VREF ladder, clocked through the real clock path,
+    into rx_des. The data source is the transmitter's Thevenin equivalent (0 or VDD through
+    50 ohm) on the victim line of chan3, with both aggressor lines held low."""
+    t_first = T_START - CLOCK_LAG + T         # CKP's first falling edge decides bit 0
+    trim = code_pins(TRIM, 5)
     return "\n".join([
-        "* handoff bench: forwarded clock and data into clk_rx, two rx_slicer, rx_des",
+        "* handoff bench: PRBS7 over the victim line, rx_vref, two rx_slicer, rx_des",
         spice.header_text(), spice.netlist_text(CELLS),
-        (ROOT / "lane" / "clkload.spice").read_text(),
-        ch_text,
+        (ROOT / "channel" / "chan3.spice").read_text(),
         "VDD vdd 0 {vdd}\nVSS VSS 0 0",
-        f"VCK src 0 {pwl_clock(vdd, T_START, N_CYC + 2, T, 60e-12)}",
-        "RCK src cpn 50",
-        "XPN cpn cne vdd VSS io_pad",
-        ch_inst,
-        "XPF cfe cin vdd VSS io_pad",
-        "XCTERM cin vdd VSS rx_term",
-        "XCKRX cin ck vdd VSS clk_rx",
-        "XFAN ck vdd VSS clk_fanout15",
-        "XSPL ck ckp ckn vdd VSS clk_split",
-        f"VD sd 0 {data_pwl(vdd, bits, small, t_first, T / 2)}",
-        "RD sd dpn 50",
-        "XPD dpn din vdd VSS io_pad",
-        "XDTERM din vdd VSS rx_term",
-        f"VR sr 0 {VREF_SRC}\nRR sr vpn 50",
-        "XPR vpn vref vdd VSS io_pad",
-        "XRTERM vref vdd VSS rx_term",
-        "CVREF vref 0 2p         ; bench decoupling, as rx_vref's",
-        "XSLA din vref ckp VSS VSS VSS VSS VSS vdd qe qeb vdd VSS rx_slicer",
-        "XSLB din vref ckn VSS VSS VSS VSS VSS vdd qo qob vdd VSS rx_slicer",
+        clockpath.clock_path(vdd, T_START, N_CYC + 1, T, des_pins=False),
+        f"VD sd 0 {data_pwl(vdd, bits, t_first, T / 2, DATA_EDGE[corner])}",
+        "RD sd dnear 50",
+        "VAGG sagg 0 0\nRAGL sagg lnear 50\nRAGR sagg rnear 50",
+        "XPNV dnear nv vdd VSS io_pad\nXPNL lnear nl vdd VSS io_pad\nXPNR rnear nr vdd VSS io_pad",
+        "XCH nl nv nr fl fv fr 0 chan3",
+        "XPFV fv din vdd VSS io_pad\nXTFV din vdd VSS rx_term",
+        "XPFL fl flc vdd VSS io_pad\nXTFL flc vdd VSS rx_term",
+        "XPFR fr frc vdd VSS io_pad\nXTFR frc vdd VSS rx_term",
+        f"XVREF {code_pins(VREF_CODE[corner], 7)} vref vdd VSS rx_vref",
+        f"XSLA din vref ckp VSS {trim} qe qeb vdd VSS rx_slicer",
+        f"XSLB din vref ckn VSS {trim} qo qob vdd VSS rx_slicer",
         "VDDD vddd 0 {vdd}       ; rx_des supply alone (energy)",
         "XDES qe qo ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 wclk vddd VSS rx_des",
-        "* route as in lane/lane.spice (bench parts)",
-        "CCK ck 0 4f\nCCKP ckp 0 24f\nCCKN ckn 0 24f\nCCIN cin 0 10f\nCDIN din 0 16f\nCQE qe 0 6f\nCQO qo 0 6f",
-        "CQEB qeb 0 1f\nCQOB qob 0 1f",
+        "* routes as in lane/lane.spice (bench parts)",
+        "CDIN din 0 16f\nCVREF vref 0 12f\nCQE qe 0 6f\nCQO qo 0 6f\nCQEB qeb 0 1f\nCQOB qob 0 1f",
         *[f"CD{i} d{i} 0 10f" for i in range(8)], "CWCLK wclk 0 10f",
+        "* gear: trapezoidal integration rings on the lines' skin-effect R-L ladders",
+        ".options method=gear",
         ".control",
         f"tran 1p {T_START + (N_CYC + 1) * T:.6e} 0 10p",
         "wrdata handoff.txt v(ckp) v(ckn) v(qe) v(qo) v(wclk) "
-        + " ".join(f"v(d{i})" for i in range(8)) + " i(VDDD)",
+        + " ".join(f"v(d{i})" for i in range(8)) + " i(VDDD) v(vref) v(din)",
         ".endc", ".end", ""])
 
 
 def main(argv: list[str]) -> int:
     vdd = spice.corner_vdd()
+    corner = spice.corner_name()
     try:
+        if corner not in VREF_CODE:
+            raise MeasureError(f"no trained VREF code for the corner {corner!r}")
         dw = spice.run_dir("handoff_window")
         t_su = bisect_window(vdd, True, -60e-12, 140e-12, dw)
         t_h = bisect_window(vdd, False, -100e-12, 100e-12, dw)
-        bits, small = pattern(2 * N_CYC)
+        bits = pattern(2 * N_CYC + 8)
         d = spice.run_dir("handoff")
-        spice.run(handoff_deck(vdd, bits, small), d, name="handoff")
-        names = ["ckp", "ckn", "qe", "qo", "wclk"] + [f"d{i}" for i in range(8)] + ["i"]
+        spice.run(handoff_deck(vdd, bits, corner), d, name="handoff")
+        names = ["ckp", "ckn", "qe", "qo", "wclk"] + [f"d{i}" for i in range(8)] + ["i", "vref", "din"]
         w = spice.read_wrdata(d / "handoff.txt", names)
         t = w["time"]
         lvl = vdd / 2
         t0 = T_START + T                         # after the first decisions
-        res = []
+        res, splits = [], []
         for q, ck in (("qe", "ckp"), ("qo", "ckn")):
             tq = crossings(t, w[q], lvl, True)
             tq = np.sort(np.concatenate([tq, crossings(t, w[q], lvl, False)]))
             edges = crossings(t, w[ck], lvl, False)
             tq = tq[(tq >= t0) & (tq < edges[-1])]     # changes with a capture edge in the run
             res.append(margins_ps(tq, edges, T, t_su, t_h))
+            instants = edges[(edges >= VREF_FROM) & (edges + 0.8 * T <= t[-1])]
+            splits.append(vref_split(t, w["vref"], instants,
+                                     decisions(t, w[q], instants, 0.8 * T, vdd)))
         rx = words_at(t, [w[f"d{i}"] for i in range(8)], w["wclk"], lvl,
                       T_START + FIRST_WORD * 4 * T)
         errors, nbits, _ = compare(rx, bits)
@@ -268,6 +319,9 @@ def main(argv: list[str]) -> int:
     spice.emit("des_pj_per_bit", des_pj)
     spice.emit("errors", errors)
     spice.emit("bits", nbits)
+    spice.emit("vref_split_slicer0_mv", splits[0] * 1e3)
+    spice.emit("vref_split_slicer1_mv", splits[1] * 1e3)
+    spice.emit("vref_split_mv", worst_split(splits) * 1e3)
     return 0
 
 
