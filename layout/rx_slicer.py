@@ -20,6 +20,8 @@ IN_SIDE = set(MIRROR)
 DECISION = {"XP", "XN", "OP", "ON"}  # an empty Metal4 column to every other trunk
 UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # 2.8 um from CK
 RAILS = {"VDD", "VSS"}  # a trunk on each half, mirrored, whatever their pieces
+DATA = {"IN", "G1"}  # 1.9 um from every net that VREF drives
+REFERENCE = {"VREF", "G2"} | UNIT_GATES
 MIRROR.update({b: a for a, b in MIRROR.items()})
 
 TRACK = 0.5       # Metal3 track pitch: risers from above and below ending on neighbouring tracks stay Mn.b apart
@@ -84,20 +86,37 @@ def units(side):
 
 # CORE: the input pair interdigitated in pairs of fingers (AABBAABB), the latch PMOS and NMOS one
 # finger apart (ABAB), every row a mirror image of itself with the IN and VREF sides swapped.
-PAIR = island(2.5, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL",
-              ("G1", 0.13), "XP", ("G1", 0.13), "TAIL", ("G2", 0.13), "XN", ("G2", 0.13), "TAIL")
+# Where a G1 finger meets a G2 finger, their shared TAIL column is widened (a number in an island
+# is extra space) for a VDD shield between the two gate risers: side by side they coupled 1 fF.
+WIDE = 0.16
+PAIR = island(2.5, "TAIL", ("G1", 0.13), "XP", ("G1", 0.13), WIDE, "TAIL", WIDE, ("G2", 0.13), "XN", ("G2", 0.13),
+              WIDE, "TAIL", WIDE, ("G1", 0.13), "XP", ("G1", 0.13), WIDE, "TAIL", WIDE, ("G2", 0.13), "XN",
+              ("G2", 0.13), "TAIL")
 LATCH_P = [island(4.0, "XP", ("ON", 0.13), "OP"), island(4.0, "XN", ("OP", 0.13), "ON")]
 RESETS = island(1.5, "XP", ("CK", 0.13), "VSS", ("CK", 0.13), "OP")
 LATCH_N = island(3.0, "OP", ("ON", 0.13), "VSS", ("OP", 0.13), "ON")
 TAIL = island(4.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL",
               ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL")
 
-# Input pass gates: IN and VREF onto G1 on the left, the always-on and off gates onto G2 mirrored.
-PASS_SIDE = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD"}
-PASS_P = island(3.0, "VREF", ("CALB", 0.13), "G1", ("CAL", 0.13), "IN", ("CAL", 0.13), "G1", ("CALB", 0.13), "VREF",
-                ("CALB", 0.13), "G1", ("CAL", 0.13), "IN", ("CAL", 0.13), "G1", ("CALB", 0.13), "VREF")
-PASS_N = island(3.0, "VREF", ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF",
-                ("CAL", 0.13), "G1", ("CALB", 0.13), "IN", ("CALB", 0.13), "G1", ("CAL", 0.13), "VREF")
+# Input pass gates: IN onto G1 and the calibration T-switch (G1, VC, VREF) on the left, the
+# always-on gates onto G2 and the off dummies mirrored. The T-switch's VREF side is its own island
+# nearest the axis, so that VREF's diffusions and tracks never meet G1's or IN's.
+def pass_gates(data_gate, cal_gate):
+    outer = island(3.0, "G1", (data_gate, 0.13), "IN", (data_gate, 0.13), "G1", (data_gate, 0.13), "IN",
+                   (data_gate, 0.13), "G1", (cal_gate, 0.13), "VC", (cal_gate, 0.13), "G1", (cal_gate, 0.13), "VC",
+                   (cal_gate, 0.13), "G1")
+    inner = island(3.0, "VC", (cal_gate, 0.13), "VREF", (cal_gate, 0.13), "VC", (cal_gate, 0.13), "VREF",
+                   (cal_gate, 0.13), "VC")
+    return [outer, inner]
+
+
+def pass_mirror(strips, middle):
+    rename = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD", "VC": middle}
+    return [mirror(strip, rename) for strip in reversed(strips)]
+
+
+PASS_P = pass_gates("CAL", "CALB")
+PASS_N = pass_gates("CALB", "CAL")
 
 # Output buffers and the driven SR latch, OP side on the left; the first inverters sit in the core
 # rows. Q's pull-down and keeper sit with RR on the left, its pull-up with ONB on the right (QB
@@ -147,8 +166,9 @@ def logic_n_p(b):
             mos("EN" + b, "DN" + b, "VDD", 0.6), switch_p("DN" + b, "EN" + b, "GN" + b, 2 ** int(b))]
 
 
-INVERTERS_N = [mos("CALB", "CAL", "VSS", 0.3), mos("TB4", "T4", "VSS", 0.3), island(0.3, "VREF", ("TB4", 0.13), "GPE")]
-INVERTERS_P = [mos("CALB", "CAL", "VDD", 0.6), mos("TB4", "T4", "VDD", 0.6),
+INVERTERS_N = [mos("VC", "CALB", "VSS", 1.0, fingers=2), mos("CALB", "CAL", "VSS", 1.0, fingers=2),
+               mos("TB4", "T4", "VSS", 0.3), island(0.3, "VREF", ("TB4", 0.13), "GPE")]
+INVERTERS_P = [mos("CALB", "CAL", "VDD", 2.0, fingers=4), mos("TB4", "T4", "VDD", 0.6),
                island(0.3, "VREF", ("T4", 0.13), "GPE", ("TB4", 0.13), "VDD")]
 
 # ROWS, from the bottom up: (kind, left islands outward-in, centre island or tap, right islands
@@ -160,8 +180,8 @@ ROWS = [
     ("p", [FIRST_P] + LATCH_P, PAIR, None),
     ("p", [units("P")], None, [units("N")]),
     ("p", [], TAIL, None),
-    ("p", [PASS_P], None, [mirror(PASS_P, PASS_SIDE)]),
-    ("n", [PASS_N], None, [mirror(PASS_N, PASS_SIDE)]),
+    ("p", PASS_P, None, pass_mirror(PASS_P, "VDD")),
+    ("n", PASS_N, None, pass_mirror(PASS_N, "VSS")),
     ("p", INVERTERS_P + logic_p_p("0") + logic_p_p("1"), "tap", logic_n_p("0") + logic_n_p("1")),
     ("n", INVERTERS_N + logic_p_n("0") + logic_p_n("1"), "tap", logic_n_n("0") + logic_n_n("1")),
     ("p", logic_p_p("2") + logic_p_p("3"), "tap", logic_n_p("2") + logic_n_p("3")),
@@ -186,6 +206,8 @@ def columns(strip):
             half = strip["pitch"] / 2 if strip["pitch"] else item[1] / 2 + (0.22 if narrow else 0.19)
             spots.append((item, x + half))
             x += 2 * half
+        elif isinstance(item, float):
+            x += item
         else:
             spots.append((item, x))
     return spots
@@ -260,7 +282,7 @@ def placed(row):
     for strip in right:
         out.append((strip, x))
         x += span(strip) + GAP
-    if not any(DECISION & set(i if isinstance(i, str) else i[0] for i in s["items"]) for s, _ in out):
+    if not any(DECISION & set(i[0] if isinstance(i, tuple) else i for i in s["items"]) for s, _ in out):
         return out
     # rows that hold a decision node end in a dummy finger tied to the rail on each side
     ends = min(x for _, x in out), max(x + span(s) for s, x in out)
@@ -392,6 +414,17 @@ for k, pins in enumerate(terminals):
         square(VIA2, x, ty, HALF_VIA)
         pieces[net].append([channel, x, ty])
 
+# Shields between G1 and G2 gate risers: a VDD riser from above the row to VDD's gate track.
+for k, row in enumerate(rows):
+    for strip, x0 in row:
+        spots = columns(strip)
+        for (before, _), (item, x), (after, _) in zip(spots, spots[1:], spots[2:]):
+            if isinstance(before, tuple) and isinstance(after, tuple) and {before[0], after[0]} == {"G1", "G2"}:
+                ty = track_y[k + 1, "VDD", 1, "B"]
+                box(METAL2, x0 + 0.15 + x - 0.1, row_y[k] + heights[k] + 0.3, x0 + 0.15 + x + 0.1, ty + VIA_END)
+                square(VIA2, x0 + 0.15 + x, ty, HALF_VIA)
+                pieces["VDD"].append([k + 1, x0 + 0.15 + x, ty])
+
 # Track pieces: a net's terminals in one channel and half.
 segments = defaultdict(list)  # net: [[channel, half, y, x0, x1]]
 for net, items in pieces.items():
@@ -412,6 +445,8 @@ taken = []  # ([x, low, high], net)
 def clearance(net, other):
     if "CK" in (net, other) and UNIT_GATES & {net, other}:
         return 2.8
+    if DATA & {net, other} and REFERENCE & {net, other}:
+        return 1.9
     return 0.9 if (DECISION | {"CK"}) & {net, other} else 0.4
 
 
