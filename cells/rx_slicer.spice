@@ -18,22 +18,20 @@ XMR4 XN CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.57p ad=0.29p ps=4.76u p
 * ---- calibration select: CAL = 0 passes IN to G1, CAL = 1 passes VREF through a T-switch whose
 *      middle node VC is held at VSS in data mode, so G1 and VREF never sit across one off gate;
 *      G2 gets VREF through an equal, always-on gate so both input gates see the same source
-*      impedance and kick-back, and carries off dummies equal to G1's
-XMCI_N CALB CAL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.34p ps=2.36u pd=4.36u  ; CAL inverter: two 0.5 um fingers; CALB drives ~40 fF of pass gates, which IN's edges kick through MTG1N's channel (0.3 um let CALB settle in ~200 ps)
+*      impedance and kick-back, and carries an off dummy equal to G1's
+XMCI_N CALB CAL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.34p ps=2.36u pd=4.36u  ; CAL inverter: two 0.5 um fingers; CALB drives ~70 fF of pass gates, which IN's edges kick through MTG1N's channel (0.3 um let CALB settle in ~200 ps)
 XMCI_P CALB CAL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4 as=0.34p ad=0.51p ps=4.36u pd=6.54u  ; CAL inverter PMOS: four 0.5 um fingers, 2x the NMOS
 XMTG1N IN CALB G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass NMOS: ~100 ohm, so the pair's kick-back (G1 +150 mV at 1 um) dies before the decision; its mismatch was up to 20 mV of CAL-to-data offset at 1 um
 XMTG1P IN CAL G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; IN pass PMOS (helps only above ~0.5 V), as MTG1N
-XMTG2N VC CAL G1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; CAL: T-switch, G1 side; 12 um keeps G1's off load equal to G2's
-XMTG2P VC CALB G1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u
-XMTG5N VREF CAL VC VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; CAL: T-switch, VREF side; 12 um keeps VREF's load as before (CAL path ~200 ohm)
-XMTG5P VREF CALB VC VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u
-XMSH VC CALB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.34p ps=2.36u pd=4.36u  ; holds VC at VSS in data mode: ~0.5 kohm against VC's ~30 fF, so G1's kick through the off gate dies in ~20 ps
+XMTG2N VC CAL G1 VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u  ; CAL: T-switch, G1 side; two 24 um gates in series match MTG1's ~100 ohm (two of 12 um calibrated 6.5 mV off at slow)
+XMTG2P VC CALB G1 VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u
+XMTG5N VREF CAL VC VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u  ; CAL: T-switch, VREF side, as MTG2N; VREF's junctions here equal those of the former off gate and G2's off dummy together
+XMTG5P VREF CALB VC VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u
+XMSH VC CALB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.34p ad=0.51p ps=4.36u pd=6.54u  ; holds VC at VSS in data mode: ~0.3 kohm against VC's ~50 fF, so G1's kick through the off gate dies in ~15 ps
 XMTG3N VREF VDD G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; VREF onto G2, always on: matches MTG1N
 XMTG3P VREF VSS G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; matches MTG1P
-XMTG4N VSS VSS G2 VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; off: matches the off MTG2N load on G1, its far side on VSS as VC
-XMTG4P VDD VDD G2 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; off: matches MTG2P
-XMTG6N VREF VSS VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; off: matches MTG5N, drawn as its mirror image
-XMTG6P VREF VDD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.28p ad=2.28p ps=13.52u pd=13.52u  ; off: matches MTG5P
+XMTG4N VSS VSS G2 VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u  ; off: matches the off MTG2N load on G1, its far side on VSS as VC
+XMTG4P VDD VDD G2 VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.56p ad=4.56p ps=27.04u pd=27.04u  ; off: matches MTG2P
 * ---- trim DAC: sign-magnitude from the offset-binary code, no major-carry swap.
 *      T4 = 1 (codes 16..31): units on XN (VREF side) for T3..T0 = 1: threshold -(code - 16) steps.
 *      T4 = 0 (codes 0..15): units on XP (IN side) for T3..T0 = 0, plus one extra unit:

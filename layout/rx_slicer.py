@@ -18,7 +18,7 @@ MIRROR = {"XP": "XN", "OP": "ON", "G1": "G2", "OPB": "ONB", "RR": "SS", "Q": "QB
           "GP3": "GN3", "GP2": "GN2", "GP1": "GN1", "GP0": "GN0"}
 IN_SIDE = set(MIRROR)
 DECISION = {"XP", "XN", "OP", "ON"}  # an empty Metal4 column to every other trunk
-UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # 2.8 um from CK
+UNIT_GATES = {"GP0", "GP1", "GP2", "GP3", "GPE", "GN0", "GN1", "GN2", "GN3"}  # 3.3 um from CK
 RAILS = {"VDD", "VSS"}  # a trunk on each half, mirrored, whatever their pieces
 DATA = {"IN", "G1"}  # 1.9 um from every net that VREF drives
 REFERENCE = {"VREF", "G2"} | UNIT_GATES
@@ -100,19 +100,24 @@ TAIL = island(4.0, "TAIL", ("CK", 0.13), "VDD", ("CK", 0.13), "TAIL", ("CK", 0.1
 
 # Input pass gates: IN onto G1 and the calibration T-switch (G1, VC, VREF) on the left, the
 # always-on gates onto G2 and the off dummies mirrored. The T-switch's VREF side is its own island
-# nearest the axis, so that VREF's diffusions and tracks never meet G1's or IN's.
+# nearest the axis, so that VREF's diffusions and tracks never meet G1's or IN's; its mirror image
+# is a dummy on the rail alone, which keeps G2's surroundings equal to G1's off VREF.
 def pass_gates(data_gate, cal_gate):
-    outer = island(3.0, "G1", (data_gate, 0.13), "IN", (data_gate, 0.13), "G1", (data_gate, 0.13), "IN",
-                   (data_gate, 0.13), "G1", (cal_gate, 0.13), "VC", (cal_gate, 0.13), "G1", (cal_gate, 0.13), "VC",
-                   (cal_gate, 0.13), "G1")
-    inner = island(3.0, "VC", (cal_gate, 0.13), "VREF", (cal_gate, 0.13), "VC", (cal_gate, 0.13), "VREF",
-                   (cal_gate, 0.13), "VC")
-    return [outer, inner]
+    outer = ["G1"]
+    for finger in range(4):
+        outer += [(data_gate, 0.13), "IN" if finger % 2 == 0 else "G1"]
+    for finger in range(8):
+        outer += [(cal_gate, 0.13), "VC" if finger % 2 == 0 else "G1"]
+    inner = ["VC"]
+    for finger in range(8):
+        inner += [(cal_gate, 0.13), "VREF" if finger % 2 == 0 else "VC"]
+    return [island(3.0, *outer), island(3.0, *inner)]
 
 
-def pass_mirror(strips, middle):
-    rename = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD", "VC": middle}
-    return [mirror(strip, rename) for strip in reversed(strips)]
+def pass_mirror(strips, rail):
+    outer, inner = strips
+    rename = {"IN": "VREF", "G1": "G2", "CAL": "VSS", "CALB": "VDD", "VC": rail}
+    return [mirror(inner, {net: rail for net in ("VC", "VREF", "CAL", "CALB")}), mirror(outer, rename)]
 
 
 PASS_P = pass_gates("CAL", "CALB")
@@ -166,7 +171,7 @@ def logic_n_p(b):
             mos("EN" + b, "DN" + b, "VDD", 0.6), switch_p("DN" + b, "EN" + b, "GN" + b, 2 ** int(b))]
 
 
-INVERTERS_N = [mos("VC", "CALB", "VSS", 1.0, fingers=2), mos("CALB", "CAL", "VSS", 1.0, fingers=2),
+INVERTERS_N = [mos("VC", "CALB", "VSS", 2.0, fingers=4), mos("CALB", "CAL", "VSS", 1.0, fingers=2),
                mos("TB4", "T4", "VSS", 0.3), island(0.3, "VREF", ("TB4", 0.13), "GPE")]
 INVERTERS_P = [mos("CALB", "CAL", "VDD", 2.0, fingers=4), mos("TB4", "T4", "VDD", 0.6),
                island(0.3, "VREF", ("T4", 0.13), "GPE", ("TB4", 0.13), "VDD")]
@@ -441,10 +446,10 @@ taken = []  # ([x, low, high], net)
 
 # Beside CK a trim unit's gate takes a kick each clock edge that its small switch cannot hold off:
 # CK one column from the bit-0 trunks (1.38 fF) made the trim steps alternate 4.4 / 0.4 mV at fast,
-# and 1.4 um left 0.34 fF on the bit-1 trunks.
+# and 1.4 um left 0.34 fF on the bit-1 trunks (2.8 um still 0.13 fF beside the wider pass gates).
 def clearance(net, other):
     if "CK" in (net, other) and UNIT_GATES & {net, other}:
-        return 2.8
+        return 3.3
     if DATA & {net, other} and REFERENCE & {net, other}:
         return 1.9
     return 0.9 if (DECISION | {"CK"}) & {net, other} else 0.4
