@@ -71,7 +71,7 @@ XRB VREF VSS VSS rppd w=1u l=46.3u b=0    ; 12.03 kohm, 1.50 x the ladder's 8.0 
 XRC VDD VREF VSS rppd w=0.5u l=510.5u b=0 ; 262 kohm: offset 0.018 VDD; narrow and long, since its 140 ohm of heads only moves the offset
 
 * ---- decoupling
-XCD VREF VSS cap_cmim w=10u l=10u  ; 0.15 pF: the two drawn slicers bring about 2 x 120 fF of VREF wiring (extracted), so with them the node holds about 0.5 pF on 4.7 kohm as before and a full-scale step settles to half a step within 20 ns; more capacitance would take less kick-back but miss that
+XCD VREF VSS cap_cmim w=7u l=7u  ; 0.074 pF: with the two drawn slicers' VREF wiring (2 x 126 fF, extracted) and their calibration T-switches' G2 dummies the node settles a full-scale step to half a step in 19.7 ns at slow (10 um a side: 22.2 ns); more capacitance would take less kick-back but miss that
 
 * ---- wire loads
 XWB0 cb0 VSS cparasitic c=2f   ; buffer -> switch gates, ~10 um
