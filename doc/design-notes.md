@@ -1780,3 +1780,80 @@ aggressor edge and positive when the victim follows the aggressor.
   routing. Beside a reference the whole flow took 73.0 against 89.2 CPU minutes and 52.3 against
   66.7 (the second with TopMetal2 still off the grid in x), and the two trials gave the same
   violations and slacks.
+
+## VREF kept from the data (rx_slicer, layout/rx_slicer.py, benches/handoff.py)
+
+In the lane VREF sat 12 to 14 mV higher at a one's sampling instant than at a zero's, already 60 ps
+before the clock edge (design review R5-4). The handoff bench now drives PRBS7 over the lane's victim
+line into rx_vref at the trained code and both drawn slicers, so it gives the same figure in about five
+minutes a corner: VREF at each slicer's CK crossings, the mean where the slicer decided a one less the
+mean where it decided a zero. On the drawing of commit 4a5b348 it read 12.3 / 11.8 / 12.7 mV at typ /
+slow / fast.
+
+- Cause. With the eight extracted coupling capacitors between G1 or IN and VREF or G2 taken out of the
+  netlist (8.06 fF a slicer), the typ figure fell from 12.3 to 1.1 mV, so the drawn wiring carried
+  nearly all of it, and the device capacitances and CALB the rest. G2 counts as VREF, since it reaches
+  VREF through the always-on 100 ohm gate. Magic on copies of the drawing with layers or rows taken away
+  placed the couplings: G1 to VREF 4.5 fF, 4.2 of it where the calibration gate put VREF's and G1's
+  diffusions across one off gate (their Metal1 straps and Metal2 risers side by side), G1 to G2 1.8 fF
+  where a G1 finger of the input pair meets a G2 finger (gate risers 0.31 um apart), and IN to VREF
+  1.5 fF on neighbouring Metal4 trunks.
+- Fix, in the circuit. VREF reaches G1 in calibration through a T-switch: two gates in series (MTG5 from
+  VREF, MTG2 to G1) whose middle node VC a 2 um NMOS holds at VSS in data mode. G1 then meets only VC,
+  a quiet node, and VREF only VC. G2 carries an off dummy equal to MTG2 with its far side on the rails.
+  The CAL inverter went from 0.3 / 0.6 um to 1 / 2 um, so that CALB, kicked by IN through MTG1N's
+  channel, settles in tens of ps.
+- Fix, in the drawing. The IN and G1 trunks keep 1.9 um from every trunk that VREF drives (VREF, G2 and
+  the unit gates). The T-switch's VREF side is its own island nearest the axis, so VREF's tracks end
+  before G1's and IN's terminals begin. Where a G1 finger meets a G2 finger in the input pair, the shared
+  TAIL column is 0.32 um wider and a VDD riser runs up between the two gate risers to VDD's track.
+- T-switch sizes. With both gates at 12 um the CAL path was 200 ohm against the IN gate's 100, and the
+  slicer bench's calibration at slow took trim 13 for a slicer whose own offset is 2 mV, a residual of
+  7.3 mV with nominal devices. At 24 um each the CAL path is 100 ohm again: trim 17, residual 1.6 mV.
+  VREF then holds the junctions of the two 12 um off gates it had before (the former off calibration
+  gate and G2's dummy), because G2's dummy no longer reaches VREF.
+- VREF settling. The T-switch's G2 dummy is twice as wide as the former off gate, and G2 hangs on
+  VREF through the always-on gate, so VREF carries more junction. The rxfront bench's full-scale step
+  at slow then took 22.2 ns to settle to half a step, against 20.5 ns before and the 20 ns budget.
+  Settling-only runs of the same deck with rx_vref's capacitor at 10, 8, 7.5 and 7 um a side gave 22.2,
+  20.4, 20.1 and 19.7 ns. The capacitor is now 7 um a side (0.074 pF), and VREF's ripple over the
+  decisions rose from 4.0 to 4.6 mV at slow.
+- A run of the rxfront bench at slow on the 12 um T-switch stopped with Q at 0.76 V where the trim
+  search reads it, 1.2 ns after a decision at code 8. It did not recur on the final drawing.
+- CK and the unit gates (R4-4). The wider pass gates moved the trunks, and at 2.8 um from CK the bit-1
+  unit-gate trunks took 0.13 fF from it. At 3.3 um every unit gate is under 0.02 fF from CK again. A
+  trial that put G1 and G2 on the lowest tracks of their channel saved only 0.2 fF and moved CK's trunk
+  the same way, so it was not kept.
+- Trim kicks (R5-1). The fix leaves the trim path as it was. A unit gate that switches between VDD and
+  VREF still moves its node's charge (1.6 to 11.5 fF of it to VREF alone) into the ladder, and VREF's
+  capacitance is unchanged, so a trim change kicks VREF as before. Changing trims only while both
+  slicers are in reset, away from the other slicer's edge, remains the remedy. No trim change was run.
+
+Extracted couplings are from `signoff extract signoff/huixt_slicer.toml rx_slicer` (capacitance only).
+The handoff figures come from `signoff sim signoff/huixt.toml handoff --corner C` on the reduced
+extracted slicer with schematic rx_vref, clk_rx, clk_split, rx_des, rx_term and io_pad. The "before"
+runs used the extracted netlist of commit 4a5b348 on the bench of commit 59264e5 (SIGNOFF_NETLIST
+pointing at that netlist), the "after" runs the drawing of commit a26c2bb.
+
+| extracted slicer, one slicer | commit 4a5b348 | commit a26c2bb |
+|---|---|---|
+| G1 to VREF | 4.506 fF | 0.210 fF |
+| G1 to G2 | 2.083 fF | 0.417 fF (their Metal5 bridges) |
+| IN to VREF | 1.471 fF | 0.002 fF |
+| G1 to GP1 | 1.206 fF | 0.087 fF |
+| VREF wiring in all | 126.4 fF | 126.1 fF |
+| CK to the nearest unit gate | 0.016 fF | 0.018 fF |
+| mirrored decision-node couplings, judged / rails | within 0.02 / 0.044 fF | within 0.026 / 0.046 fF |
+| DRC, LVS, area | clean, match, 4436 um2 | clean, match, 4518 um2 |
+
+| handoff bench, VREF one-minus-zero (slicer 0 / slicer 1) | typ | slow | fast |
+|---|---|---|---|
+| commit 4a5b348 | 11.46 / 12.31 mV | 10.95 / 11.79 mV | 11.76 / 12.65 mV |
+| commit a26c2bb | TYP_AFTER | SLOW_AFTER | FAST_AFTER |
+
+### Handoff bench on the lane's ladder and line (R5-12)
+
+- The bench's first run on the line counted 45 errors in 96 bits at typ and slow: its data put bit 0
+  under CKN, so slicer 1 took the even bits, and the word compare, which pairs QE with the bit after it
+  only at even offsets, read every pair swapped. Fix: the first data edge a clock period after the
+  source's first rising edge, so that CKP's first falling edge decides bit 0 (0 errors since).
