@@ -43,9 +43,9 @@ TMAX = 100e-12
 # 7 of the slicer with 0.3 / 0.5 um keepers); the same step with this largest time step goes through.
 TMAX_RETRY = 25e-12
 AT_THRESHOLD_MV = 1.0   # a single decision this close to its own threshold is checked for a double fire
-TRIP_TRIES = 3
-SWEEP_TRIES = 4
-SWEEP_CLOSE_MV = 0.2    # a trim sweep's threshold is kept once its input lies this close to it
+TRIP_TRIES = 5
+SWEEP_TRIES = 6
+SWEEP_CLOSE_MV = 0.5    # a trim sweep's threshold is kept once its input lies this close to it (the reading leans about 0.18 of the miss at slow)
 SEARCH_ROUNDS = 6     # settled decisions that find the step among 33 places
 AIMED_ROUNDS = 4        # search rounds aimed at the expected step before bisecting
 BASE_CYCLES = 8
@@ -154,6 +154,17 @@ def single_threshold(t, imbalance, edge: float, x: float, gain: float, idx: int)
         return bm.threshold_single(x, float(d[idx]), gain)
     except bm.MeasureError as e:
         raise BenchError(f"single: {e}") from e
+
+
+def next_aim(found, landed) -> float:
+    """The next input aimed at one slicer's threshold: the mean of the thresholds its decisions
+    gave, less the mean by which its inputs landed past their aims. The other slicer's decision
+    kicks IN - VREF by its own sign, so one landing or one reading alone can sit a mV off."""
+    found, landed = np.asarray(found, float), np.asarray(landed, float)
+    if found.size == 0 or landed.size == 0 or \
+            not (np.all(np.isfinite(found)) and np.all(np.isfinite(landed))):
+        raise BenchError("aim: no finite thresholds or landings")
+    return float(found.mean() - landed.mean())
 
 
 def q_resolve(t, ck, q, vdd: float, t_fall: float, one: bool, span: float) -> float:
@@ -652,6 +663,11 @@ class Bench:
                     "loser_peak": loser_peak(t, w[f"op{k}"], w[f"on{k}"], edges[0], 0.5 * T)})
         return out
 
+    def landed(self, k: int, found, aimed: float) -> float:
+        """How far slicer k's last input landed past its aim (the input is its threshold plus
+        its miss)."""
+        return float(found[k]) + self.misses[k] * 1e-3 - aimed
+
     def resolve(self, name: str, code: int, trims, th, vref: float, gain: float) -> list[float]:
         """IN at one UI a bit, +-RESOLVE_MV beyond each slicer's threshold: the first cycle is
         not read and the second sets the latch against the third; four read. Each decision
@@ -701,16 +717,20 @@ class Bench:
         # decisions at the threshold for the double-fire count, until each slicer has one within
         # AT_THRESHOLD_MV: IN - VREF lands up to 2 mV from where it is aimed (kick-back, the
         # ladder), so each aim moves by its own miss
-        aim = list(residual)
+        found = [[residual[k]] for k in (0, 1)]
+        landed = [[self.landed(k, residual, residual_fit[k][0])] for k in (0, 1)]
         for attempt in range(TRIP_TRIES + 1):
             if {d["slicer"] for d in self.trip} == {0, 1}:
                 break
             if attempt == TRIP_TRIES:
                 raise BenchError(f"no decision within {AT_THRESHOLD_MV:g} mV of its threshold in "
                                  f"{TRIP_TRIES} tries: last misses {self.misses}")
-            self.single(f"trip{attempt}", code, chosen,
-                        [(aim[k], *residual_fit[k][1:]) for k in (0, 1)], vref, gain)
-            aim = [aim[k] - self.misses[k] * 1e-3 for k in (0, 1)]
+            aim = [next_aim(found[k], landed[k]) for k in (0, 1)]
+            got = self.single(f"trip{attempt}", code, chosen,
+                              [(aim[k], *residual_fit[k][1:]) for k in (0, 1)], vref, gain)
+            for k in (0, 1):
+                found[k].append(got[k])
+                landed[k].append(self.landed(k, got, aim[k]))
         # the resolve row holds at the nominal devices; a mismatch sample skips it (a third of
         # a sample's simulated time)
         resolve = None if self.tag != "nominal" else self.resolve("resolve", code, chosen, residual,

@@ -547,3 +547,28 @@ def test_crossing_code_refuses_one_code_or_traces_never_apart():
         sl.crossing_code([15, 17], flat)
     with pytest.raises(sl.BenchError):
         sl.crossing_code([15], cal_traces(16.0, [15]))
+
+
+# AIMING AT A THRESHOLD
+
+def test_next_aim_is_the_mean_threshold_less_the_mean_landing():
+    # thresholds -3.0 and -4.0 mV read, inputs landed +1.5 and +0.5 mV past their aims
+    aim = sl.next_aim([-3.0e-3, -4.0e-3], [1.5e-3, 0.5e-3])
+    assert aim == pytest.approx(-4.5e-3, abs=1e-9)
+
+
+def test_next_aim_follows_the_sign_of_the_landing():
+    assert sl.next_aim([-3.0e-3], [-1.0e-3]) == pytest.approx(-2.0e-3, abs=1e-9)
+    assert sl.next_aim([-3.0e-3], [1.0e-3]) == pytest.approx(-4.0e-3, abs=1e-9)
+
+
+def test_next_aim_takes_one_reading_against_several_landings():
+    # the trim sweep's latest reading with the mean of two landings, 2.0 and 1.0 mV
+    assert sl.next_aim([26.0e-3], [2.0e-3, 1.0e-3]) == pytest.approx(24.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("found, landed", [([], []), ([1e-3], []), ([1e-3], [float("inf")]),
+                                           ([float("nan")], [0.0])])
+def test_next_aim_refuses_missing_or_garbled_readings(found, landed):
+    with pytest.raises(sl.BenchError):
+        sl.next_aim(found, landed)
