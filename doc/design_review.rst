@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of the lane was reviewed in three rounds before any circuit was drawn, and the landed
-lane in a fourth. The reviewers worked concrete cases through it and reported only faults they
-could show. We fixed every finding of the first three rounds in the plan and eased no requirement.
+lane in a fourth and a fifth. The reviewers worked concrete cases through it and reported only
+faults they could show. Every finding of the first three rounds was fixed in the plan, and no
+requirement was eased.
 This document keeps each finding with its failing case, its severity, the fix, the test or run
 that covers it and its state in this tree.
 
@@ -13,13 +14,14 @@ its schematic with estimated wire loads, or from the statistical model (huixt/mo
 blocks bench builds at each corner from those block runs; each names the bench that made it. The
 model's eye figures are 1e-12 estimates with 1 mV rms noise and 2 ps rms random jitter. The logic
 bench (benches/logic.py) runs the RTL of both ends in Icarus on the model's parameter files of all
-three corners and gives 0 failures in 35 cases, with one listed miss (R3-1). Three figures joined by
+three corners and gives 0 failures in 35 cases, with two listed misses (R4-6). Three figures joined by
 slashes are typ / slow / fast.
 
-The lane bench trains its codes through the blocks bench at each corner and runs the whole
-transistor deck with them, on the extracted slicer. The sign-off run of commit 446a50f gave 0
-errors in 128 compared bits at each corner, 5.97 / 5.06 / 7.65 pJ per bit, and the model's
-noiseless eye within 2.5 / 2.0 / 2.5 % of the transistor eye (row model_agreement, 20 %).
+The lane bench runs its own block runs at each corner, trains its codes on their model with the
+RTL and runs the whole transistor deck with them, on the extracted slicer. The sign-off run of
+commit fa6f956 gave 0 errors in 128 compared bits at each corner, 6.48 / 5.16 / 7.52 pJ per bit,
+and the model's noiseless eye within 0.5 / 0.5 / 2.0 % of the transistor eye (row
+model_agreement, 20 %).
 
 Severity and state
 ------------------
@@ -554,6 +556,146 @@ match side for side in W, L and junctions. The threshold after a one and after a
 Every sample calibrates, and the residual is measured at the code the RTL chose. Reset, the gray
 FIFO, the time-outs and both CAL_FAIL ends hold, with no latch and a clean lint. The model's eye is
 right.
+
+Fifth round
+-----------
+
+This round was held on the landed tree after the fourth round's repairs. It read the new and changed
+cells (clk_split, clk_rx, rx_slicer's driven SR latch), the benches, the receive logic, the flow's
+constraints and the generated documents, ran the handoff bench and three slow decks again on copies,
+timed the flow's database again in OpenSTA and read every bench's run folder of a ``.ci/run`` on a
+clean clone. It found the slicer rows, the splitter, the driven latch and its keepers, the shielded
+bridges and the CK clearance sound.
+
+The analog findings' figures come from ``signoff run signoff/huixt.toml`` on the tree of commit
+fa6f956 (extracted slicer; every bench of the configuration once at each corner, the lane on its
+own block runs), from ``signoff sim`` of the handoff and rxfront benches on the same tree, and from
+``make trim-sweep`` at typ and fast on the same tree. The fixes of R5-3, R5-5, R5-6, R5-7, R5-9,
+R5-10, R5-13 and R5-14 (receive logic, CI cost, two benches and the documents) are not in this tree
+yet; each has its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 17 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R5-1
+     - The blocks bench changed each slicer's trim 50 ps after the other slicer's CK edge, inside
+       its 47 ps aperture. VREF dipped 10.7 to 13.0 mV at the codes where many unit groups switch,
+       and the trim table stepped from -22.8 to +25.9 mV at typ. Training picked trims 8 / 15 at
+       typ and slow where the slicer bench calibrates 17 / 17, so the lane ran slicer 0 about 15 to
+       17 mV off centre.
+     - major
+     - Trim codes paired as in the trim sweep, each code read on a settled decision, both
+       slicers' reads of code 16 before the resolve decisions; the lane deck's operating point
+       mended in the deck (gmin stepping before source stepping).
+     - blocks bench at each corner (table, trained trims); ``make trim-sweep``; lane bench on the
+       trained codes (rows prbs_typ, prbs_corners)
+     - open: every table monotonic, trims trained 17 / 17 at every corner, as the slicer bench's
+       calibration of the nominal slicer, and the lane error-free on them (128 bits a corner). The
+       tables lie within 0.33 / 0.23 mV of the sweep on codes 0 to 16 but up to 1.80 / 1.22 mV on
+       codes 17 to 31 (typ / fast) against 1 mV, and the sweep did not converge at slow on this
+       drawing (pending blocks_trim_table).
+   * - R5-2
+     - The lane's sampling instants were its clock crossings without the slicer's aperture, so the
+       gap to the model's instants read 50 to 70 ps.
+     - moderate
+     - The lane adds each slicer's measured aperture (from its own block runs) to its clock
+       crossings before it reads the eye and writes the agreement record.
+     - lane bench: instants, and lane less model, printed at each corner (instant_gap_ps)
+     - open: lane less model -17.8 / -21.6 ps at typ, -9.2 / -11.5 ps at slow, -0.1 / +2.9 ps at
+       fast (slicer 0 / 1), against 5 ps (pending model_sampling_instant).
+   * - R5-4
+     - VREF at a one's sampling instant sat 13.6 / 12.1 / 13.5 mV above a zero's in the lane,
+       already 60 ps before the clock edge: IN and G1 coupled into the VREF trunks (G1 to VREF
+       4.5 fF, IN to VREF 1.5 fF a slicer), through an off CAL gate whose gate sat on a weak
+       inverter. The clock run's 0011 pattern fitted the twin slicers' kicks with opposite signs.
+     - major
+     - A calibration T-switch (G1 meets only its grounded middle node), G1 and G2 risers
+       shielded, IN and G1 trunks 1.9 um clear of every VREF trunk, a 1 / 2 um CAL inverter;
+       rx_vref's capacitor at 7 um a side to keep the 20 ns settling. The blocks bench's clock run
+       carries PRBS7 and fits the kick of the decision before apart from the bit sampled.
+     - lane bench: row lane_vref_data (<= 3 mV at every corner); handoff bench; blocks bench's
+       kicks; rxfront bench's settling
+     - fixed: 2.39 / 2.08 / 2.37 mV in the lane (worse slicer), 1.62 / 1.61 / 1.63 mV in the
+       handoff bench. Kicks -0.49 / -0.42, -0.35 / -0.46, -0.51 / -0.39 mV (one sign), follow 1.17 /
+       1.01 / 1.17 mV, VREF band 3.7 / 3.2 / 3.8 mV. VREF settles in 16.9 / 19.7 / 14.8 ns. DRC
+       clean and LVS match (huixt_slicer, SIGNOFF PASS), 4518 um2.
+   * - R5-8
+     - benches/lane.py waited up to 1,200 s for the blocks bench's run folder of the same
+       sign-off run, and signoff starts the lanes first; the blocks bench cost 373 to 423 CPU s a
+       corner.
+     - major
+     - The lane bench runs its own block runs and trains its own codes on them; the blocks bench
+       made cheaper.
+     - lane bench: codes printed beside the blocks bench's; blocks bench CPU (total_cpu_s)
+     - open: the lane runs alone and trains the same codes as the blocks bench at every corner
+       (Vref 48 / 48 / 47, trims 17 / 17, SGN 1, MAG 10 / 1 / 0). The blocks bench took 280 / 246 /
+       279 CPU s against 180 after three recorded attempts (pending blocks_runtime).
+   * - R5-11
+     - The aggressor line sources kept 48 ps edges at every corner while the driver gives 52 /
+       66 / 40 ps, so FEXT was drawn about 20 % short at fast.
+     - moderate
+     - The sources ramp over the lane's own TX run's 10-90 % edges divided by 0.8, at each corner.
+     - lane bench: the ramps printed at each corner
+     - fixed: 63.0 / 60.1, 82.7 / 78.5 and 51.5 / 49.0 ps, 0-100 %, rise / fall.
+   * - R5-12
+     - The handoff figures predated the driven latch, and the bench used a stiff VREF, no channel
+       and trim 16.
+     - moderate
+     - The handoff bench drives PRBS7 over the lane's victim line into rx_vref at the trained
+       code, both drawn slicers at trim 17. A lane row holds rx_des's DOUT delay after WCLK at or
+       above 0 ps, for the receive logic's timing of din from the WCLK pin.
+     - handoff bench at each corner; lane bench: row lane_dout_delay
+     - fixed: set-up / hold 978 / 231 ps at typ, 869 / 332 ps at slow, 1065 / 162 ps at fast
+       (>= 60 ps), 0 errors in 96 bits each. DOUT changes at least 100.1 / 144.7 / 67.0 ps after
+       WCLK.
+   * - R5-15
+     - The lane's clocks carry data-dependent jitter (CKP's period 9 / 23 / 26 ps peak to peak,
+       the slicers' spacing 16 to 20 ps) while the model assumes 2 ps rms of random jitter alone.
+     - moderate
+     - The lane prints both spreads at each corner; the model carries a dual-Dirac term (dj_pp),
+       and the README states why its signed figures take none and what the lane's spread costs.
+     - lane bench: ckp_period_pp_ps, ckn_period_pp_ps, spacing_pp_ps; tests/test_model.py (the
+       dual Dirac on an analytic pulse)
+     - fixed as stated: CKP period 8.4 / 28.1 / 23.7 ps, CKN 30.1 / 10.4 / 30.3 ps, spacing 19.7 /
+       13.7 / 19.7 ps peak to peak. With each corner's larger instant spread (18.0 / 16.1 /
+       17.7 ps) as a dual Dirac the model's 1e-12 eye narrows by 0.028 / 0.025 / 0.028 UI and its
+       sampling margin by 0.014 / 0.013 / 0.014 UI; every row holds (README).
+   * - R5-3, R5-5, R5-6, R5-13
+     - The receive logic's findings (MIN_SIDE against the measured placement, din's hold from
+       the WCLK pin, a lost word raising nothing, the sideband's limits).
+     - major (R5-3, R5-5, R5-6), moderate (R5-13)
+     - As in the fifth round of the plan's review.
+     - logic bench and flow bench, to be added with the fixes
+     - not built yet: pending min_side_placement, din_hold_from_pin, lost_word_error,
+       logic_sideband_limits. The lane row lane_dout_delay of R5-5 is built (R5-12).
+   * - R5-7
+     - ``.ci/run`` costs about 330 to 350 CPU minutes and 62 minutes on 8 cores, against 180 and
+       30; on 2 cores it would pass the 120-minute cap.
+     - major
+     - The benches at the budgets of the plan (lane deck, slicer, clock and crosstalk benches).
+     - ``.ci/run``: CPU minutes by bench
+     - not built yet: pending ci_cost, lane_runtime, blocks_runtime.
+   * - R5-9, R5-10
+     - The clkrx rows are met with a bench source (CKN's rising edge 41 % slower than CKP's in
+       the lane at typ, against 30 %); the slicer bench holds its input still while in the lane the
+       next bit swings it 280 ps after the edge.
+     - moderate
+     - The clock lane's own transmitter in the clkrx bench; the next bit in the slicer bench.
+     - clkrx bench; slicer bench
+     - not built yet: pending clkrx_lane_transmitter, slicer_next_bit.
+   * - R5-14
+     - Documents that overstate what was run or what signoff reads, and stale figures.
+     - moderate
+     - The documents corrected.
+     - reading of the documents against the run folders
+     - not built yet: pending documents_r5_14.
 
 Minor findings
 --------------

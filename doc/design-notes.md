@@ -2040,7 +2040,7 @@ pointing at that netlist), the "after" runs the drawing of commit a26c2bb.
 | handoff bench, VREF one-minus-zero (slicer 0 / slicer 1) | typ | slow | fast |
 |---|---|---|---|
 | commit 4a5b348 | 11.46 / 12.31 mV | 10.95 / 11.79 mV | 11.76 / 12.65 mV |
-| commit a26c2bb | TYP_AFTER | SLOW_AFTER | FAST_AFTER |
+| commit fa6f956 (the drawing of commit a26c2bb, rx_vref's capacitor at 7 um) | 1.57 / 1.62 mV | 1.51 / 1.61 mV | 1.59 / 1.63 mV |
 
 ### Handoff bench on the lane's ladder and line (R5-12)
 
@@ -2048,3 +2048,68 @@ pointing at that netlist), the "after" runs the drawing of commit a26c2bb.
   under CKN, so slicer 1 took the even bits, and the word compare, which pairs QE with the bit after it
   only at even offsets, read every pair swapped. Fix: the first data edge a clock period after the
   source's first rising edge, so that CKP's first falling edge decides bit 0 (0 errors since).
+- On the tree of commit fa6f956 (`signoff sim signoff/huixt.toml handoff --corner C`, drawn slicers
+  at trim 17, rx_vref at the trained code, PRBS7 over the victim line), 96 bits a corner:
+
+| handoff bench | typ | slow | fast |
+|---|---|---|---|
+| set-up / hold margin at rx_des (at least 60 ps) | 978.4 / 231.2 ps | 869.2 / 332.3 ps | 1065.2 / 162.1 ps |
+| slicer clock to Q, largest / smallest | 249.1 / 221.6 ps | 352.0 / 315.1 ps | 168.8 / 153.5 ps |
+| errors | 0 in 96 | 0 in 96 | 0 in 96 |
+| VREF one-minus-zero, worse slicer | 1.62 mV | 1.61 mV | 1.63 mV |
+
+## The lane on the repaired slicer (sign-off run of commit fa6f956)
+
+`signoff run signoff/huixt.toml` on the tree of commit fa6f956 (the lane, blocks and slicer branches
+merged; extracted slicer with the calibration T-switch), every bench once a corner. The lane bench
+ran its own block runs beside the blocks bench and trained the same codes as it at every corner.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| trained codes: Vref, trims, crosstalk SGN / MAG | 48, 17 / 17, 1 / 10 | 48, 17 / 17, 1 / 1 | 47, 17 / 17, 1 / 0 |
+| errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 |
+| eye height at the slicer input | 456.9 mV | 443.1 mV | 463.7 mV |
+| agreement with the model | 0.48 % | 0.51 % | 2.02 % |
+| energy | 6.48 pJ/bit | 5.16 pJ/bit | 7.52 pJ/bit |
+| lane less model instants, slicer 0 / 1 | -17.8 / -21.6 ps | -9.2 / -11.5 ps | -0.1 / +2.9 ps |
+| VREF at a one's instant less a zero's, slicer 0 / 1 (row lane_vref_data, 3 mV) | +2.39 / +2.31 mV | +2.08 / +2.06 mV | +2.31 / +2.37 mV |
+| DOUT after WCLK rising, smallest (row lane_dout_delay, 0 ps) | 100.1 ps | 144.7 ps | 67.0 ps |
+| CKP period / CKN period / spacing, peak to peak | 8.4 / 30.1 / 19.7 ps | 28.1 / 10.4 / 13.7 ps | 23.7 / 30.3 / 19.7 ps |
+| each slicer's instant spread over the compared bits | 5.3 / 18.0 ps | 16.1 / 7.8 ps | 13.2 / 17.7 ps |
+| blocks run: kicks, follow, ripple | -0.49 / -0.42, 1.17, 2.72 mV | -0.35 / -0.46, 1.01, 2.31 mV | -0.51 / -0.39, 1.17, 2.81 mV |
+| lane deck / whole bench / blocks bench | 889 / 1,221 / 280 CPU s | 829 / 1,124 / 246 CPU s | 968 / 1,304 / 279 CPU s |
+
+- VREF follows the bit by 2.1 to 2.4 mV, against 11.7 to 13.5 mV before, so the row lane_vref_data
+  holds. The blocks bench's clock run now fits kicks of one sign on both slicers, and the model's VREF
+  band fell from 19.5 to 3.7 mV at typ (3.2 at slow, 3.8 at fast).
+- rx_vref settles a full-scale step to half a step in 16.9 / 19.7 / 14.8 ns (rxfront bench on the same
+  tree), within the 20 ns budget.
+- Clock jitter in the model. The model's dual Dirac (dj_pp) at each corner's larger instant spread
+  (18.0 / 16.1 / 17.7 ps) narrows the 1e-12 eye of the trained code from 0.902 / 0.912 / 0.905 to
+  0.874 / 0.887 / 0.878 UI and the sampling margin from 0.440 / 0.304 / 0.334 to 0.426 / 0.291 /
+  0.320 UI, and takes at most 0.8 mV of height (`python3 -m huixt.model` on the blocks bench's
+  parameter files of this run with dj_pp set). The blocks bench, which builds the model before the
+  lane runs, has no measure of the lane's spread, so the signed figures take none.
+
+## Slicer bench: the tries at the threshold at slow (benches/slicer.py)
+
+The sign-off run of commit fa6f956 stopped the slicer bench on three mismatch samples at slow (12,
+15, 16): no decision landed within 1 mV of its own threshold in three tries (last misses 2.20 / 0.96,
+1.66 / 0.29, 0.96 / 1.06 mV). Each try aimed at the threshold its last decision gave, less how far that
+input had landed past its aim. With both slicers near their thresholds, each decision's reading and
+landing move by the other slicer's decision of the half period before: on sample 12 slicer 0's
+readings spread from -4.3 to -2.8 mV and its landings from +0.3 to +1.5 mV. A run with rx_vref's
+capacitor at 10 um a side gave the same misses, so the ladder's capacitance is not the cause. Fix: each
+try aims at the mean of the thresholds read so far less the mean landing, and a sample has five
+tries. Sample 12 then landed within 1 mV at its second try, 15 and 16 also ran, and all 16 samples at
+slow ran (`signoff sim signoff/huixt.toml slicer --corner slow --samples 16`, worst residual 4.25 mV,
+968 CPU s for the 17 runs).
+
+The trim sweep (`make trim-sweep`) aims its single decisions the same way and keeps a threshold once
+its input lies within 0.2 mV of it. At slow on this drawing it stopped at codes 6 / 21 (0.43 /
+0.66 mV off after four decisions); with the mean aim, and with six decisions and 0.5 mV, it stopped at
+codes 0 and 8, where slicer 0's readings at code 8 spread from 10.3 to 14.5 mV and its inputs landed
+up to 3.2 mV past their aims. The sweep keeps its four decisions, 0.2 mV and last-reading aim, which
+gave the typ and fast tables, and has no slow table on this drawing (signoff/pending,
+blocks_trim_table).
+
