@@ -29,55 +29,68 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `.ci/run` of commit 3192844 on a clean clone (`signoff run
-signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; later commits change documents, the datasheet's generator and the pending list). The datasheet (doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. The drawn slicer's configuration also passed `signoff run signoff/huixt_slicer.toml --release`
-(SIGNOFF PASS, tree of commit f061786, whose slicer and its configuration are those of the run).
-The lane's configuration has not been run with `--release`; its pending list still holds open rows,
-which a release does not admit. A short transistor run proves no low
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `signoff run
+signoff/huixt.toml` of the tree of commit fa6f956 (every bench once a corner; the lane on its own
+block runs), the slicer's mismatch samples from `signoff sim signoff/huixt.toml slicer --samples 16`
+at each corner on commit 50636db (whose slicer bench aims its tries at the threshold anew; the sign-off
+run stopped on three samples at slow, doc/design-notes.md), and `signoff run
+signoff/huixt_slicer.toml` of commit fa6f956 (SIGNOFF PASS). The datasheet (doc/datasheet.md) and the
+link budget (doc/link-budget.md) are generated from the `.ci/run` of commit 3192844, before the fifth
+review's repairs, and are stale where this table differs. The lane's configuration has not been run
+with `--release`. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
-The model assumes 1 mV rms of noise and 2 ps rms of random jitter at the slicer input. It can also
-carry a deterministic clock jitter as a dual Dirac (parameter dj_pp), which the blocks bench sets to
-none, so the lane's data-dependent clock jitter is not in the figures below. The model takes a
-VREF band off the height of its eye, since the threshold may sit anywhere in it. The band is
+The model assumes 1 mV rms of noise and 2 ps rms of random jitter at the slicer input. The model
+takes a VREF band off the height of its eye, since the threshold may sit anywhere in it. The band is
 VREF's ripple at the sampling instants, peak to peak once each slicer's kick-back is taken out,
 plus twice the larger of the two slicers' kick-backs (half the difference between VREF's step
 after a one and after a zero). The blocks bench measures both on its clock run at each corner,
 where IN carries PRBS7 so that the kick-back of the decision before is fitted apart from the bit
-being sampled. VREF also follows that bit (IN couples into the ladder node through the slicers),
-and this part stays in the ripple, so the band covers it.
-At typ the band is 19.5 mV (kick-backs -1.65 and -0.91 mV, ripple 16.2 mV, VREF 13.9 mV higher
-while a one is sampled; `signoff sim` of the blocks bench on the tree of commit 87e966e, extracted
-slicer). The model refuses noise over 50 mV rms, random jitter over 50 ps rms or deterministic
-jitter over 100 ps, which would be unit slips, and edge records longer than 1 ns.
+being sampled. The band is 3.7 / 3.2 / 3.8 mV at typ / slow / fast (kick-backs -0.49 / -0.42 mV and
+ripple 2.72 mV at typ; VREF 1.17 mV higher while a one is sampled). In the lane VREF stands 2.1 to
+2.4 mV higher at a one's sampling instant than at a zero's (row lane_vref_data, at most 3 mV), where
+the slicer as drawn before its calibration T-switch gave 11.7 to 13.5 mV. The model refuses noise
+over 50 mV rms, random jitter over 50 ps rms or deterministic jitter over 100 ps, which would be
+unit slips, and edge records longer than 1 ns.
+
+The lane's clocks also carry data-dependent jitter: CKP's period varies by 8.4 / 28.1 / 23.7 ps peak
+to peak and each slicer's sampling instant by up to 18.0 / 16.1 / 17.7 ps over the compared bits
+(lane bench, typ / slow / fast). The model can carry it as a dual Dirac (parameter dj_pp), but the
+figures below take none: the blocks bench builds the model before the lane runs and has no measure
+of the lane's spread. Carried at those spreads, it narrows the 1e-12 eye of the trained code to 0.874
+/ 0.887 / 0.878 UI and the sampling margin to 0.426 / 0.291 / 0.320 UI, and takes at most 0.8 mV of
+height; every row still holds (model on the blocks bench's parameter files of the same run,
+doc/design-notes.md).
 
 | figure (row) | typ | slow | fast | limit | source, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | extracted slicer, lane bench |
 | bits compared (prbs_bits) | 128 | 128 | 128 | >= 127 | extracted slicer, lane bench |
 | ideal elements in the lane (transistor_only) | 0 | 0 | 0 | 0 | the cells' own netlists, lane bench |
-| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.47 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
-| transistor eye at the slicer input, 128 bits, noiseless | 443.3 mV | 431.3 mV | 460.4 mV |  | extracted slicer, lane bench |
-| model's noiseless eye of the same bits, at its own sampling instants | 459.3 mV | 444.3 mV | 473.3 mV |  | model, lane bench |
-| agreement (model_agreement) | 3.6 % | 3.0 % | 2.8 % | <= 20 % | model against the extracted-slicer lane, lane bench |
-| eye height, 1e-12 (eye_height) | 448.3 mV | 421.0 mV | 476.9 mV | >= 180 mV | model, blocks bench |
-| eye width, 1e-12 (eye_width) | 0.899 UI | 0.909 UI | 0.902 UI | >= 0.55 UI | model, blocks bench |
-| margin at the real sampling instant (sampling_margin) | 0.441 UI | 0.299 UI | 0.338 UI | >= 0 | model, blocks bench |
-| eye with both aggressors quiet, height / width | 454.5 mV, 0.944 UI | 425.3 mV, 0.941 UI | 481.3 mV, 0.947 UI | | model, blocks bench |
-| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.42 % | -0.08 % | 0.13 % | >= 25 % | model, blocks bench |
+| energy per bit, clock lane / 16 (energy, energy_stretch) | 6.48 pJ | | | <= 16 (stretch 10) at typ | extracted slicer, lane bench |
+| transistor eye at the slicer input, 128 bits, noiseless | 456.9 mV | 443.1 mV | 463.7 mV |  | extracted slicer, lane bench |
+| model's noiseless eye of the same bits, at its own sampling instants | 459.1 mV | 445.3 mV | 473.1 mV |  | model, lane bench |
+| agreement (model_agreement) | 0.5 % | 0.5 % | 2.0 % | <= 20 % | model against the extracted-slicer lane, lane bench |
+| VREF at a one's sampling instant less a zero's, worse slicer (lane_vref_data) | 2.39 mV | 2.08 mV | 2.37 mV | <= 3 mV | extracted slicer, lane bench |
+| rx_des's DOUT after WCLK rising, earliest (lane_dout_delay) | 100.1 ps | 144.7 ps | 67.0 ps | >= 0 ps | extracted slicer, lane bench |
+| eye height, 1e-12 (eye_height) | 462.9 mV | 435.8 mV | 492.7 mV | >= 180 mV | model, blocks bench |
+| eye width, 1e-12 (eye_width) | 0.902 UI | 0.912 UI | 0.905 UI | >= 0.55 UI | model, blocks bench |
+| margin at the real sampling instant (sampling_margin) | 0.440 UI | 0.304 UI | 0.334 UI | >= 0 | model, blocks bench |
+| eye with both aggressors quiet, height / width | 469.1 mV, 0.949 UI | 438.8 mV, 0.946 UI | 497.6 mV, 0.951 UI | | model, blocks bench |
+| height lift of the trained code over code 0 (cancel_lift, stretch) | -0.41 % | 0.21 % | 0.00 % | >= 25 % | model, blocks bench |
 | logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
-| slicer resolve of +-20 mV on Q, the slower sign, clocked through the lane's clock path (slicer_resolve) | 341 ps | 495 ps | 234 ps | <= 550 ps (plan 450 at slow) | extracted layout, slicer bench |
-| offset with nominal devices, worse slicer (slicer_offset_nominal) | 1.87 mV | 2.10 mV | 2.21 mV | <= 3 mV | extracted layout, slicer bench |
-| residual offset after trim, worst of 16 samples (offset_residual) | 4.1 mV | 3.7 mV | 4.5 mV | <= 12 mV | extracted layout, slicer bench |
-| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 11.5 / 3.3 mV | 9.2 / 2.9 mV | 14.8 / 4.1 mV | | extracted layout, slicer bench |
+| slicer resolve of +-20 mV on Q, the slower sign, clocked through the lane's clock path (slicer_resolve) | 342 ps | 496 ps | 235 ps | <= 550 ps (plan 450 at slow) | extracted layout, slicer bench |
+| offset with nominal devices, worse slicer (slicer_offset_nominal) | 1.74 mV | 2.02 mV | 2.04 mV | <= 3 mV | extracted layout, slicer bench |
+| residual offset after trim, worst of 16 samples (offset_residual) | 3.5 mV | 4.3 mV | 3.4 mV | <= 12 mV | extracted layout, slicer bench |
+| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 18.4 / 3.9 mV | 14.8 / 3.1 mV | 22.2 / 4.7 mV | | extracted layout, slicer bench |
 | samples that stop on CAL_FAIL, double fires at the threshold (calibration_samples, slicer_double_fires) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted layout, slicer bench, 16 samples |
-| the drawn slicer alone, resolve of +-20 mV on Q, 150 ps clock edges (slicer_resolve_drawn) | 375 ps | 527 ps | 252 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
+| the drawn slicer alone, resolve of +-20 mV on Q, 150 ps clock edges (slicer_resolve_drawn) | 376 ps | 526 ps | 256 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
 | CKP/CKN duty error and skew at the slicers' pins, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.26 %, -3.7 ps | 0.47 %, -5.1 ps | 0.16 %, -2.2 ps | +-2 %, +-10 ps | schematic clk_rx and clk_split with the extracted slicers' load, clkrx bench |
 | CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.1 ps | -2.3 ps | -1.3 ps | +-10 ps | schematic, clkrx bench |
-| CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.7 ps, 15.8 % | 0 %, 91.8 ps, 14.8 % | 0 %, 49.8 ps, 15.7 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
+| CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.6 ps, 15.8 % | 0 %, 91.6 ps, 14.8 % | 0 %, 49.8 ps, 15.6 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
 | clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
 | logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 35, 0 (2 listed misses) | | | 0, >= 8, 0 | RTL on the model, logic bench |
 | logic through the stock flow, worst of both ends at slow and fast: setup, hold, route violations, derate (flow_setup, flow_hold, flow_violations, flow_derate) | 0.797 ns, 0.104 ns, 0, 5 % | | | >= 0, >= 0, 0, >= 5 % | routed layout of the stock OpenROAD flow, flow bench |
@@ -90,18 +103,26 @@ the pads and clock line, rx_term, clk_rx, the 16-lane bus and the lane's clk_spl
 0 % means that both phases reach both rails. Every sample of every corner calibrates, and the
 slicer bench's calibration of the nominal slicer settles at code 17 for both slicers at every corner.
 
-Trained codes (the RTL on the model of each corner, in the blocks and lane benches of the same run):
+Trained codes (the RTL on the model of each corner; the blocks bench and the lane bench's own block
+runs of the same sign-off run trained the same codes):
 
 | corner | Vref code | trim 0 / trim 1 | crosstalk SGN / MAG |
 |---|---|---|---|
-| typ | 49 | 8 / 15 | 1 / 10 |
-| slow | 47 | 8 / 15 | 0 / 2 |
-| fast | 49 | 17 / 17 | 1 / 3 |
+| typ | 48 | 17 / 17 | 1 / 10 |
+| slow | 48 | 17 / 17 | 1 / 1 |
+| fast | 47 | 17 / 17 | 1 / 0 |
 
-The trims trained on the model at typ and slow are wrong. The blocks bench's table of thresholds by
-trim code is not monotonic (signoff/pending, blocks_trim_table), and the model's calibration follows
-it. The lane still runs error-free on them, and the offset rows are judged by the slicer bench's own
-calibration on transistors.
+The trims trained on the model are those at which the slicer bench's calibration of the nominal
+slicer settles on transistors (17 / 17 at every corner). The blocks bench now changes a trim only
+where the other slicer has no decision to be disturbed, and its trim tables are monotonic; they lie
+within 0.33 mV of `make trim-sweep` on codes 0 to 16 but up to 1.8 mV on codes 17 to 31
+(signoff/pending, blocks_trim_table).
+
+The receive hand-off holds on the lane's own VREF ladder and line: the handoff bench drives PRBS7 over
+the victim line into rx_vref at the trained code and both drawn slicers at trim 17, and rx_des's
+set-up / hold margins are 978 / 231 ps at typ, 869 / 332 ps at slow and 1065 / 162 ps at fast
+(at least 60 ps), 0 errors in 96 bits a corner (`signoff sim signoff/huixt.toml handoff`, tree of
+commit fa6f956).
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
 the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
@@ -136,9 +157,9 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | serialiser worst timing margin, % of half period | 45.8 | 43.6 | 46.9 | >= 20 | tx_logic bench |
 | clock path delay, far-end pad to the slicers' pins through clk_rx and clk_split (drift 123 ps: open) | 156.0 ps | 227.0 ps | 104.0 ps | drift <= 40 | clkrx bench, `signoff sim` |
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
-| VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | | 0.018-0.603 VDD, 5.27 mV, 20.5 ns | | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench at slow, extracted slicers, `signoff sim` |
-| trim reach from code 16, largest step, monotonic (32 codes) | +33.3 / -32.2 mV, 2.30 mV, yes | +29.8 / -29.8 mV, 2.10 mV, yes | +37.9 / -38.2 mV, 2.76 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep` on the tree of commit 1266f73, extracted slicer on the lane's clock path, nominal devices |
-| rx_des set-up / hold margin against the slicers | 813 / 235 ps | 633 / 336 ps | 945 / 167 ps | >= 60 each | handoff bench, extracted slicer as drawn before its output stage's redesign, clock through clk_split, `signoff sim` |
+| VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | 0.018-0.603 VDD, 5.54 mV, 16.9 ns | 0.018-0.603 VDD, 5.27 mV, 19.7 ns | 0.018-0.603 VDD, 5.82 mV, 14.8 ns | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench, extracted slicers, tree of commit fa6f956, `signoff sim` |
+| trim reach from code 16, largest step, monotonic (32 codes) | +33.2 / -32.0 mV, 2.27 mV, yes | not converged on this drawing (+29.8 / -29.8 mV, 2.10 mV, yes on commit 1266f73) | +38.2 / -38.0 mV, 2.75 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep` on the tree of commit fa6f956, extracted slicer on the lane's clock path, nominal devices |
+| rx_des set-up / hold margin against the slicers | 978 / 231 ps | 869 / 332 ps | 1065 / 162 ps | >= 60 each | handoff bench on the lane's line and rx_vref, extracted slicer, tree of commit fa6f956, `signoff sim` |
 | slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
