@@ -34,10 +34,10 @@ signoff/huixt.toml` of the tree of commit fa6f956 (every bench once a corner; th
 block runs), the slicer's mismatch samples from `signoff sim signoff/huixt.toml slicer --samples 16`
 at each corner on commit 50636db (whose slicer bench aims its tries at the threshold anew; the sign-off
 run stopped on three samples at slow, doc/design-notes.md), and `signoff run
-signoff/huixt_slicer.toml` of commit fa6f956 (SIGNOFF PASS). The datasheet (doc/datasheet.md) and the
-link budget (doc/link-budget.md) are generated from the `.ci/run` of commit 3192844, before the fifth
-review's repairs, and are stale where this table differs. The lane's configuration has not been run
-with `--release`. A short transistor run proves no low
+signoff/huixt_slicer.toml` of commit fa6f956 (SIGNOFF PASS). The `.ci/run` of commit 0ae0fdb on a
+clean clone gave the same figures, both configurations SIGNOFF PASS; the datasheet (doc/datasheet.md)
+and the link budget (doc/link-budget.md) are generated from that run. The lane's configuration has
+not been run with `--release`. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
 
