@@ -844,7 +844,6 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
         try:
             trained = train.train(params_path, folder / "train", fit=fit)
             codes = {k: int(trained[k]) for k in CODE_KEYS}
-            # before the eyes: a lane bench of the same run waits for them
             write_whole(folder / "codes.json", json.dumps(codes, indent=1) + "\n")
         except train.TrainError as e:
             if e.outcome is None:
@@ -873,30 +872,16 @@ def model_figures(params_path: Path, folder: Path) -> tuple[dict, dict]:
 
 
 def write_whole(path: Path, text: str) -> None:
-    """Writes a file under a temporary name and renames it, so a reader sees all or nothing
-    (the lane bench of the same sign-off run reads params.json and codes.json)."""
+    """Writes a file under a temporary name and renames it, so a reader sees all or nothing."""
     tmp = path.with_name(path.name + ".part")
     tmp.write_text(text)
     tmp.replace(path)
-
-
-STOPPED = "stopped.txt"
-
-
-def stopped(why: str) -> None:
-    """Says in the run folder that no codes will come, so a lane bench of the same sign-off
-    run stops waiting for them."""
-    try:
-        write_whole(spice.run_dir("blocks") / STOPPED, why + "\n")
-    except OSError:
-        pass
 
 
 def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
     """The block runs, the parameter file and, with train_codes, the trained codes and the
     model's figures. Writes params.json and codes.json in the run folder."""
     start = time.process_time()
-    (spice.run_dir("blocks") / STOPPED).unlink(missing_ok=True)     # a stop of an earlier run
     bench = Bench()
     params = measure_blocks(bench)
     folder = spice.run_dir("blocks")
@@ -954,11 +939,9 @@ def main(argv=None) -> int:
             if k in e.figs and np.isfinite(e.figs[k]):
                 spice.emit(k, e.figs[k])
         spice.emit("training_failed", 1)
-        stopped(f"training failed: {e}")
         print(f"blocks: training failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 0
     except (BenchError, bm.MeasureError, spice.SpiceError, OSError) as e:
-        stopped(f"bench failed: {e}")
         print(f"blocks bench failed ({spice.corner_name()}): {e}", file=sys.stderr)
         return 1
     m = params["measured"]

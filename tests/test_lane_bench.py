@@ -220,25 +220,6 @@ def test_ideal_elements_are_counted_in_the_cells_own_netlists(monkeypatch):
         lane.design_text()
 
 
-def test_blocks_bench_leaves_its_stop_in_its_run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    lane.blocks.stopped("bench failed: no waveform")
-    assert (tmp_path / "blocks" / lane.blocks.STOPPED).read_text() == "bench failed: no waveform\n"
-
-
-def test_blocks_bench_clears_an_earlier_stop_before_it_runs(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    lane.blocks.stopped("training failed: an earlier run")
-
-    class NoBench:
-        def __init__(self):
-            raise lane.blocks.BenchError("no kit here")
-    monkeypatch.setattr(lane.blocks, "Bench", NoBench)
-    with pytest.raises(lane.blocks.BenchError):
-        lane.blocks.run_blocks()
-    assert not (tmp_path / "blocks" / lane.blocks.STOPPED).exists()
-
-
 # ---- aggressor edges from the transmitter's
 def ramp_shape(t1090: float, dt: float = 2e-12, n: int = 200) -> list[float]:
     t = np.arange(n) * dt
