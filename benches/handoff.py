@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from huixt import clockpath, spice  # noqa: E402
+from huixt import clockpath, prbs, spice  # noqa: E402
 from clkrx import T, MeasureError, crossings, energy_per_cycle_pj, _check  # noqa: E402
 
 CELLS = ["rx_slicer", "rx_vref", "clk_rx", "clk_split", "rx_des", "rx_term", "io_pad"]
@@ -20,10 +20,11 @@ WIN_PERIODS = 3          # window deck: the capture is on the last CKP falling e
 
 # The lane's operating point: rx_vref at the trained code of each corner and both slicers at the
 # trim the slicer bench calibrates (17 at every corner); the line's far end as in the lane.
-VREF_CODE = {"typ": 49, "slow": 47, "fast": 49}
+VREF_CODE = {"typ": 48, "slow": 48, "fast": 47}
 TRIM = 17
-# Data edges at the source: the pad edges of the transmitter (txdrv bench), 0 to 100 %.
-DATA_EDGE = {"typ": 52e-12, "slow": 66e-12, "fast": 40e-12}
+# Data edges at the source, 0 to 100 %: the transmitter's 10-90 % pad edges (txdrv bench: 52 / 66 /
+# 40 ps) over 0.8, as the lane's aggressor sources take them.
+DATA_EDGE = {"typ": 65e-12, "slow": 82.5e-12, "fast": 50e-12}
 # The lane's forwarded clock lags its data by a quarter CK800 period less the deck's constant
 # (benches/lane.py, CLK_SHIFT_CONST), which centres the slicers' instants in the eye at typ.
 CLOCK_LAG = 1.25e-9 / 4 - 220.3e-12
@@ -33,13 +34,8 @@ VREF_FROM = 15e-9
 
 # ---------------------------------------------------------------- measurements
 def pattern(n: int) -> np.ndarray:
-    """PRBS7 bits (x^7 + x^6 + 1, seed 0x5A): fixed, so every corner sees the same sequence."""
-    state, out = 0x5A, []
-    for _ in range(n):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return np.array(out, int)
+    """PRBS7 bits from the fixed seed 0x5A, so every corner sees the same sequence."""
+    return np.array(prbs.prbs7(n, 0x5A), int)
 
 
 def decisions(t, q, instants, delay: float, vdd: float) -> np.ndarray:

@@ -27,7 +27,7 @@ X_BEFORE = 30e-12       # IN - VREF is taken this long before the deciding clock
 VREF_CAL = 48
 # Mid-eye Vref codes that the blocks bench trained on the model at each corner (extracted slicer)
 # (build/runs/CORNER/blocks/codes.json); the residual is judged there.
-TRAINED_VREF = {"typ": 48, "slow": 48, "fast": 48}
+TRAINED_VREF = {"typ": 48, "slow": 48, "fast": 47}
 TRIM_MID = 16
 RESOLVE_MV = 20.0
 RESOLVE_TOL_MV = 1.5    # the resolve inputs may miss +-20 mV from the threshold by this much

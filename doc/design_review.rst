@@ -622,7 +622,7 @@ yet; each has its row in ``signoff/pending``.
        carries PRBS7 and fits the kick of the decision before apart from the bit sampled.
      - lane bench: row lane_vref_data (<= 3 mV at every corner); handoff bench; blocks bench's
        kicks; rxfront bench's settling
-     - fixed: 2.39 / 2.08 / 2.37 mV in the lane (worse slicer), 1.62 / 1.61 / 1.63 mV in the
+     - fixed: 2.39 / 2.08 / 2.37 mV in the lane (worse slicer), 1.62 / 1.62 / 1.61 mV in the
        handoff bench. Kicks -0.49 / -0.42, -0.35 / -0.46, -0.51 / -0.39 mV (one sign), follow 1.17 /
        1.01 / 1.17 mV, VREF band 3.7 / 3.2 / 3.8 mV. VREF settles in 16.9 / 19.7 / 14.8 ns. DRC
        clean and LVS match (huixt_slicer, SIGNOFF PASS), 4518 um2.
@@ -636,7 +636,8 @@ yet; each has its row in ``signoff/pending``.
      - lane bench: codes printed beside the blocks bench's; blocks bench CPU (total_cpu_s)
      - open: the lane runs alone and trains the same codes as the blocks bench at every corner
        (Vref 48 / 48 / 47, trims 17 / 17, SGN 1, MAG 10 / 1 / 0). The blocks bench took 280 / 246 /
-       279 CPU s against 180 after three recorded attempts (pending blocks_runtime).
+       279 CPU s (328 / 292 / 337 in the ``.ci/run`` of commit 0ae0fdb) against 180 after three
+       recorded attempts (pending blocks_runtime).
    * - R5-11
      - The aggressor line sources kept 48 ps edges at every corner while the driver gives 52 /
        66 / 40 ps, so FEXT was drawn about 20 % short at fast.
@@ -652,7 +653,7 @@ yet; each has its row in ``signoff/pending``.
        code, both drawn slicers at trim 17. A lane row holds rx_des's DOUT delay after WCLK at or
        above 0 ps, for the receive logic's timing of din from the WCLK pin.
      - handoff bench at each corner; lane bench: row lane_dout_delay
-     - fixed: set-up / hold 978 / 231 ps at typ, 869 / 332 ps at slow, 1065 / 162 ps at fast
+     - fixed: set-up / hold 976 / 231 ps at typ, 867 / 332 ps at slow, 1068 / 163 ps at fast
        (>= 60 ps), 0 errors in 96 bits each. DOUT changes at least 100.1 / 144.7 / 67.0 ps after
        WCLK.
    * - R5-15

@@ -49,8 +49,8 @@ TX_SCALARS = ["r_up", "r_down", "v_high", "v_low", "edge_dt", "push_skew", "late
 POSITIVE = {"vdd", "ui", "tx.r_up", "tx.r_down", "tx.edge_dt", "rx.r_term"}
 NOT_NEGATIVE = {"vref_ripple_pp", "pad.c_tx", "pad.c_rx", "slicer.resolve"}
 # The assumed noise and jitter. At their tops the 1e-12 eye (14 sigma) is closed on any swing
-# and UI of this lane, and 100 ps is four times the largest clock spread read in the lane, so a
-# value past them is a unit slip.
+# and UI of this lane, and 100 ps is about three times the largest clock spread read in the lane
+# (CKN's period, 30 to 35 ps peak to peak), so a value past them is a unit slip.
 BOUNDS = {"noise_rms": (0.0, 50e-3, "V"), "rj_rms": (0.0, 50e-12, "s"),
           "dj_pp": (0.0, 100e-12, "s")}
 

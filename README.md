@@ -82,10 +82,10 @@ doc/design-notes.md).
 | logic trains to READY on the model (training) | yes | yes | yes |  | blocks bench |
 | crosstalk segment span, both halves (xtalk_span) | 26.9 % | 25.8 % | 28.0 % | >= 20 % | schematic, xtalk bench |
 | steps, monotonic, misplaced pushes (xtalk_steps, xtalk_monotonic, xtalk_timing) | 15, 1, 0 | 15, 1, 0 | 15, 1, 0 | >= 8, 1, 0 | schematic, xtalk bench |
-| slicer resolve of +-20 mV on Q, the slower sign, clocked through the lane's clock path (slicer_resolve) | 342 ps | 496 ps | 235 ps | <= 550 ps (plan 450 at slow) | extracted layout, slicer bench |
-| offset with nominal devices, worse slicer (slicer_offset_nominal) | 1.74 mV | 2.02 mV | 2.04 mV | <= 3 mV | extracted layout, slicer bench |
+| slicer resolve of +-20 mV on Q, the slower sign, clocked through the lane's clock path (slicer_resolve) | 342 ps | 496 ps | 234 ps | <= 550 ps (plan 450 at slow) | extracted layout, slicer bench |
+| offset with nominal devices, worse slicer (slicer_offset_nominal) | 1.74 mV | 2.02 mV | 1.86 mV | <= 3 mV | extracted layout, slicer bench |
 | residual offset after trim, worst of 16 samples (offset_residual) | 3.5 mV | 4.3 mV | 3.4 mV | <= 12 mV | extracted layout, slicer bench |
-| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 18.4 / 3.9 mV | 14.8 / 3.1 mV | 22.2 / 4.7 mV | | extracted layout, slicer bench |
+| raw offset, worst of 16 samples / sigma (offset_raw, offset_raw_sigma) | 18.4 / 3.9 mV | 14.8 / 3.1 mV | 22.4 / 4.7 mV | | extracted layout, slicer bench |
 | samples that stop on CAL_FAIL, double fires at the threshold (calibration_samples, slicer_double_fires) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted layout, slicer bench, 16 samples |
 | the drawn slicer alone, resolve of +-20 mV on Q, 150 ps clock edges (slicer_resolve_drawn) | 376 ps | 526 ps | 256 ps | <= 550 ps | extracted layout, slicer bench --alone, huixt_slicer |
 | CKP/CKN duty error and skew at the slicers' pins, 16-lane load (clk_fanout_duty, clk_fanout_skew) | 0.26 %, -3.7 ps | 0.47 %, -5.1 ps | 0.16 %, -2.2 ps | +-2 %, +-10 ps | schematic clk_rx and clk_split with the extracted slicers' load, clkrx bench |
@@ -120,9 +120,10 @@ within 0.33 mV of `make trim-sweep` on codes 0 to 16 but up to 1.8 mV on codes 1
 
 The receive hand-off holds on the lane's own VREF ladder and line: the handoff bench drives PRBS7 over
 the victim line into rx_vref at the trained code and both drawn slicers at trim 17, and rx_des's
-set-up / hold margins are 978 / 231 ps at typ, 869 / 332 ps at slow and 1065 / 162 ps at fast
-(at least 60 ps), 0 errors in 96 bits a corner (`signoff sim signoff/huixt.toml handoff`, tree of
-commit fa6f956).
+set-up / hold margins are 976 / 231 ps at typ, 867 / 332 ps at slow and 1068 / 163 ps at fast
+(at least 60 ps), 0 errors in 96 bits a corner (`signoff sim signoff/huixt.toml handoff`, commit
+HANDOFF_COMMIT, rx_vref at the trained codes 48 / 48 / 47 and the data source's edges those of the
+transmitter).
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
 the bit boundary, and the eye's edges are set by cases that no push reaches (a zero bumped up by
@@ -159,7 +160,7 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | 0.018-0.603 VDD, 5.54 mV, 16.9 ns | 0.018-0.603 VDD, 5.27 mV, 19.7 ns | 0.018-0.603 VDD, 5.82 mV, 14.8 ns | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench, extracted slicers, tree of commit fa6f956, `signoff sim` |
 | trim reach from code 16, largest step, monotonic (32 codes) | +33.2 / -32.0 mV, 2.27 mV, yes | not converged on this drawing (+29.8 / -29.8 mV, 2.10 mV, yes on commit 1266f73) | +38.2 / -38.0 mV, 2.75 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep` on the tree of commit fa6f956, extracted slicer on the lane's clock path, nominal devices |
-| rx_des set-up / hold margin against the slicers | 978 / 231 ps | 869 / 332 ps | 1065 / 162 ps | >= 60 each | handoff bench on the lane's line and rx_vref, extracted slicer, tree of commit fa6f956, `signoff sim` |
+| rx_des set-up / hold margin against the slicers | 976 / 231 ps | 867 / 332 ps | 1068 / 163 ps | >= 60 each | handoff bench on the lane's line and rx_vref, extracted slicer, commit HANDOFF_COMMIT, `signoff sim` |
 | slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in

@@ -2113,3 +2113,22 @@ up to 3.2 mV past their aims. The sweep keeps its four decisions, 0.2 mV and las
 gave the typ and fast tables, and has no slow table on this drawing (signoff/pending,
 blocks_trim_table).
 
+## Handoff and slicer benches at the lane's trained codes (benches/handoff.py, benches/slicer.py)
+
+The handoff bench held rx_vref at the codes trained before the trim-table repair (49 / 47 / 49) and
+drove its data with the transmitter's 10-90 % pad edges (52 / 66 / 40 ps) as 0-100 % ramps, 20 %
+sharper than the driver. The slicer bench measured at Vref code 48 at fast, where the trained code is
+now 47. Fix: rx_vref at 48 / 48 / 47 in both, and the handoff's data ramps the pad edges over 0.8 (65 /
+82.5 / 50 ps), as the lane's aggressor sources take them; the handoff's PRBS7 comes from huixt/prbs.py
+with the same seed and sequence. On commit HANDOFF_COMMIT (`signoff sim`, each corner):
+
+| handoff bench | typ | slow | fast |
+|---|---|---|---|
+| set-up / hold margin at rx_des | 975.6 / 231.5 ps | 866.7 / 331.9 ps | 1067.5 / 162.6 ps |
+| slicer clock to Q, largest / smallest | 247.4 / 221.9 ps | 354.4 / 314.6 ps | 166.6 / 153.9 ps |
+| errors | 0 in 96 | 0 in 96 | 0 in 96 |
+| VREF one-minus-zero, worse slicer | 1.62 mV | 1.62 mV | 1.61 mV |
+
+The slicer bench at fast and code 47 (16 samples): resolve 234.2 ps, nominal offset 1.86 mV, worst
+residual 3.43 mV, raw offset up to 22.4 mV (sigma 4.72 mV), every sample calibrated.
+
