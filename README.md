@@ -122,7 +122,7 @@ The receive hand-off holds on the lane's own VREF ladder and line: the handoff b
 the victim line into rx_vref at the trained code and both drawn slicers at trim 17, and rx_des's
 set-up / hold margins are 976 / 231 ps at typ, 867 / 332 ps at slow and 1068 / 163 ps at fast
 (at least 60 ps), 0 errors in 96 bits a corner (`signoff sim signoff/huixt.toml handoff`, commit
-HANDOFF_COMMIT, rx_vref at the trained codes 48 / 48 / 47 and the data source's edges those of the
+cd404a0, rx_vref at the trained codes 48 / 48 / 47 and the data source's edges those of the
 transmitter).
 
 The crosstalk code barely moves the eye on this channel. The far-end crosstalk is a 61 ps pulse on
@@ -160,7 +160,7 @@ Block runs with no row of their own (schematic blocks; the slicer as named):
 | clk_split delay (CK to CKP) and energy per bit on its own supply | 79.0 ps, 0.169 pJ | 112.0 ps, 0.149 pJ | 57.2 ps, 0.190 pJ | | clkrx bench, `signoff sim` |
 | VREF range, largest step, settling (rx_vref, R-2R, 29 transistors) | 0.018-0.603 VDD, 5.54 mV, 16.9 ns | 0.018-0.603 VDD, 5.27 mV, 19.7 ns | 0.018-0.603 VDD, 5.82 mV, 14.8 ns | 0.02-0.60 VDD, <= 6 mV, <= 20 ns | rxfront bench, extracted slicers, tree of commit fa6f956, `signoff sim` |
 | trim reach from code 16, largest step, monotonic (32 codes) | +33.2 / -32.0 mV, 2.27 mV, yes | not converged on this drawing (+29.8 / -29.8 mV, 2.10 mV, yes on commit 1266f73) | +38.2 / -38.0 mV, 2.75 mV, yes | +-40 mV, <= 4 mV | `make trim-sweep` on the tree of commit fa6f956, extracted slicer on the lane's clock path, nominal devices |
-| rx_des set-up / hold margin against the slicers | 976 / 231 ps | 867 / 332 ps | 1068 / 163 ps | >= 60 each | handoff bench on the lane's line and rx_vref, extracted slicer, commit HANDOFF_COMMIT, `signoff sim` |
+| rx_des set-up / hold margin against the slicers | 976 / 231 ps | 867 / 332 ps | 1068 / 163 ps | >= 60 each | handoff bench on the lane's line and rx_vref, extracted slicer, commit cd404a0, `signoff sim` |
 | slicers' pass window (clock-lane delay), width | -210.9 to +395.3 ps, 606.3 ps | | | constant 220.3 ps set at typ | clkshift bench, extracted slicer, clk_split in the path, `signoff sim` |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in

@@ -2120,7 +2120,7 @@ drove its data with the transmitter's 10-90 % pad edges (52 / 66 / 40 ps) as 0-1
 sharper than the driver. The slicer bench measured at Vref code 48 at fast, where the trained code is
 now 47. Fix: rx_vref at 48 / 48 / 47 in both, and the handoff's data ramps the pad edges over 0.8 (65 /
 82.5 / 50 ps), as the lane's aggressor sources take them; the handoff's PRBS7 comes from huixt/prbs.py
-with the same seed and sequence. On commit HANDOFF_COMMIT (`signoff sim`, each corner):
+with the same seed and sequence. On commit cd404a0 (`signoff sim`, each corner):
 
 | handoff bench | typ | slow | fast |
 |---|---|---|---|
