@@ -636,7 +636,7 @@ yet; each has its row in ``signoff/pending``.
      - lane bench: codes printed beside the blocks bench's; blocks bench CPU (total_cpu_s)
      - open: the lane runs alone and trains the same codes as the blocks bench at every corner
        (Vref 48 / 48 / 47, trims 17 / 17, SGN 1, MAG 10 / 1 / 0). The blocks bench took 280 / 246 /
-       279 CPU s (328 / 292 / 337 in the ``.ci/run`` of commit 0ae0fdb) against 180 after three
+       279 CPU s (330 / 296 / 332 in the ``.ci/run`` of commit dddb2f7) against 180 after three
        recorded attempts (pending blocks_runtime).
    * - R5-11
      - The aggressor line sources kept 48 ps edges at every corner while the driver gives 52 /

@@ -29,14 +29,12 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from one `signoff run
-signoff/huixt.toml` of the tree of commit fa6f956 (every bench once a corner; the lane on its own
-block runs), the slicer's mismatch samples from `signoff sim signoff/huixt.toml slicer --samples 16`
-at each corner on commit 50636db (whose slicer bench aims its tries at the threshold anew; the sign-off
-run stopped on three samples at slow, doc/design-notes.md), and `signoff run
-signoff/huixt_slicer.toml` of commit fa6f956 (SIGNOFF PASS). The `.ci/run` of commit 0ae0fdb on a
-clean clone gave the same figures, both configurations SIGNOFF PASS; the datasheet (doc/datasheet.md)
-and the link budget (doc/link-budget.md) are generated from that run. The lane's configuration has
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from the `.ci/run` of commit dddb2f7 on a clean clone
+(`signoff run signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; every bench
+once a corner, the lane on its own block runs), which gave the figures of the sign-off run of commit
+fa6f956 but for the slicer's samples (whose tries at the threshold are aimed anew, doc/design-notes.md)
+and the slicer rows at fast (measured there at the trained Vref code 47). The datasheet
+(doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. The lane's configuration has
 not been run with `--release`. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
 PRBS9 / PRBS11 and the codes that the real logic trained on the model of that corner.
