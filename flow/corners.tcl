@@ -1,21 +1,48 @@
 # SLACK AT EACH CORNER
-proc worst_slack_at {corner delay} {
-  set paths [find_timing_paths -corner $corner -path_delay $delay -group_path_count 1 -sort_by_slack]
+proc worst_slack_at {corner delay args} {
+  set paths [find_timing_paths -corner $corner -path_delay $delay -group_path_count 1 -sort_by_slack {*}$args]
   if { [llength $paths] == 0 } {
-    error "corners: no $delay path at corner $corner"
+    error "corners: no $delay path at corner $corner $args"
   }
-  return [format %.3f [get_property [lindex $paths 0] slack]]
+  return [get_property [lindex $paths 0] slack]
+}
+
+# Paths between clk and clk_word in either direction; one direction may have none.
+proc worst_slack_between {corner delay first second} {
+  set slacks {}
+  foreach {from to} [list $first $second $second $first] {
+    if { [catch { worst_slack_at $corner $delay -from [get_clocks $from] -to [get_clocks $to] } slack] == 0 } {
+      lappend slacks $slack
+    }
+  }
+  if { [llength $slacks] == 0 } {
+    error "corners: no $delay path between $first and $second at corner $corner"
+  }
+  return [tcl::mathfunc::min {*}$slacks]
 }
 
 proc report_corners {channel rc} {
   foreach corner $::env(CORNERS) {
-    puts $channel "setup $corner $rc [worst_slack_at $corner max]"
-    puts $channel "hold $corner $rc [worst_slack_at $corner min]"
+    puts $channel [format "setup $corner $rc %.3f" [worst_slack_at $corner max]]
+    puts $channel [format "hold $corner $rc %.3f" [worst_slack_at $corner min]]
+
+    # PORT AND CROSSING CHECKS OF EACH END
+    switch $::env(DESIGN_NAME) {
+      huixt_rx {
+        set din [get_ports {din[*]}]
+        puts $channel [format "din_hold $corner $rc %.3f" [worst_slack_at $corner min -from $din]]
+      }
+      huixt_tx {
+        puts $channel [format "gearbox_setup $corner $rc %.3f" [worst_slack_between $corner max clk clk_word]]
+        puts $channel [format "gearbox_hold $corner $rc %.3f" [worst_slack_between $corner min clk clk_word]]
+      }
+    }
   }
 }
 
 # DERATE AS TIMED
-# OpenSTA has no command that reports the derate, so its own SDC writer gives back what it applies.
+# OpenSTA has no command that reports the derate or the clock uncertainty, so its own SDC writer
+# gives back what it applies.
 write_sdc -no_timestamp $::env(REPORTS_DIR)/6_corners.sdc
 
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]

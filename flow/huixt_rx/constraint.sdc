@@ -8,6 +8,12 @@ create_clock -name wclk -period 5.0 [get_ports wclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# CLOCK UNCERTAINTY
+# Setup takes the clock source's period jitter. Hold takes a margin for skew that the flow's
+# extraction misses, since a same-edge check sees no source jitter.
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
 # PORT ELECTRICS
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
 set_load 0.010 [all_outputs]
@@ -27,9 +33,12 @@ set_output_delay {*}$core_clock -max 2.0 $core_outputs
 set_output_delay {*}$core_clock -min 0.0 $core_outputs
 
 # WORD CLOCK PORTS
-set word_clock [at_mean_arrival wclk]
-set_input_delay {*}$word_clock -max 1.0 [get_ports {din[*]}]
-set_input_delay {*}$word_clock -min 0.1 [get_ports {din[*]}]
+# rx_des launches DOUT on its own WCLK edge, so din counts from the wclk pin and never from the
+# tree. Its minimum of 0 leaves rx_des's own delay (67 to 145 ps) as margin, and hold repair pads
+# the rest. No reference pin is given in either read of this file: OpenSTA can't replace an input
+# delay that had one.
+set_input_delay -clock wclk -max 1.0 [get_ports {din[*]}]
+set_input_delay -clock wclk -min 0.0 [get_ports {din[*]}]
 
 # WORD TO CORE CROSSING
 # wclk and clk are unrelated. The gray-coded FIFO's pointers and its memory cross with a bound of

@@ -9,6 +9,20 @@ create_clock -name clk_word -period 5.0 [get_ports clk_word]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# CLOCK UNCERTAINTY
+# Setup takes the clock source's period jitter. Hold takes a margin for skew that the flow's
+# extraction misses, since a same-edge check sees no source jitter.
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# The gearbox takes clk's word on the same clk_word edge, so the integrator must keep the skew of
+# the two clocks at the pins within 0.2 ns either way. Between the clocks that skew is added to
+# each check's own uncertainty above, because an inter-clock value replaces it.
+foreach {from to} {clk clk_word clk_word clk} {
+  set_clock_uncertainty -from [get_clocks $from] -to [get_clocks $to] -setup 0.3
+  set_clock_uncertainty -from [get_clocks $from] -to [get_clocks $to] -hold 0.25
+}
+
 # PORT ELECTRICS
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs -no_clocks]
 set_load 0.010 [all_outputs]
