@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from huixt.flowreport import FlowReportError, read_end, summarise  # noqa: E402
+from huixt.flowreport import (CHECKS, END_CHECKS, FlowReportError, din_hold, gearbox,  # noqa: E402
+                              read_end, summarise)
 
 ENDS = ("huixt_tx", "huixt_rx")
 
@@ -93,6 +94,8 @@ def main(argv=None):
             run_ends(folder, ENDS)
         ends = [read_end(folder / end, end) for end in ENDS]
         figures = summarise(ends)
+        by_name = {end["end"]: end for end in ends}
+        figures |= din_hold(by_name["huixt_rx"]) | gearbox(by_name["huixt_tx"])
     except (FlowReportError, OSError) as exc:
         print(f"flow bench failed: {exc}", file=sys.stderr)
         return 1
@@ -101,11 +104,13 @@ def main(argv=None):
     for end in ends:
         name = end["end"]
         slacks = end["slacks"]
-        for check in ("setup", "hold"):
+        for check in END_CHECKS.get(name, CHECKS):
             for corner in ("slow", "fast"):
                 print(f"{name}_{check}_{corner}_ns = {slacks[(check, corner, 'typical')]:.3f}")
                 print(f"{name}_{check}_{corner}_scaled_rc_ns = "
                       f"{slacks[(check, corner, 'scaled')]:.3f}")
+        for check, value in sorted(end.get("uncertainty", {}).items()):
+            print(f"{name}_gearbox_{check}_uncertainty_ns = {value:.3f}")
         print(f"{name}_route_violations = {end['violations']}")
         print(f"{name}_antenna_nets = {end['antenna_nets']}")
         print(f"{name}_cells = {end['cells']}")
@@ -125,7 +130,13 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.3f}")
     print(f"route_violations = {figures['route_violations']}")
-    print(f"derate_pct = {figures['derate_pct']:.2f}", flush=True)
+    print(f"derate_pct = {figures['derate_pct']:.2f}")
+    print(f"# din hold worst at huixt_rx {figures['din_hold_at']}")
+    print(f"din_hold_ns = {figures['din_hold_ns']:.3f}")
+    print(f"gearbox_hold_ns = {figures['gearbox_hold_ns']:.3f}")
+    print(f"gearbox_setup_ns = {figures['gearbox_setup_ns']:.3f}")
+    print(f"gearbox_clk_word_late_ns = {figures['gearbox_clk_word_late_ns']:.3f}")
+    print(f"gearbox_clk_word_early_ns = {figures['gearbox_clk_word_early_ns']:.3f}", flush=True)
     return 0
 
 

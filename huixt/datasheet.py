@@ -335,6 +335,7 @@ def render(run_name: str, judged: dict, reports: dict, extras: dict) -> str:
     for module in ("huixt_tx", "huixt_rx"):
         lines += ["", f"Logic end `{module}` (rtl/{module}.sv):", ""]
         lines += table(["port", "direction", "width", "function"], extras["rtl"][module])
+    lines += ["", extras["gearbox"]]
 
     lines += ["", "## Registers", "",
               "Each end has its own APB register block. Fields, ranges and error codes are in "
@@ -447,6 +448,26 @@ def trained_codes(run: Path) -> list[list[str]]:
     return out
 
 
+def gearbox_skew(run: Path, run_name: str) -> str:
+    """The skew of clk_word against clk that huixt_tx's gearbox tolerates, from the run's flow
+    bench."""
+    log = run / "huixt" / "spec" / "flow" / "typ" / "command.log"
+    printed = runfiles.read_printed(log) if log.exists() else {}
+    late, early = (printed.get(f"gearbox_clk_word_{side}_ns") for side in ("late", "early"))
+    hold, setup = (printed.get(f"huixt_tx_gearbox_{check}_uncertainty_ns")
+                   for check in ("hold", "setup"))
+
+    def number(x):
+        return "missing" if x is None else f"{x:.3f} ns"
+
+    return (f"huixt_tx's gearbox takes each word from clk on the same clk_word edge, so clk_word "
+            f"must reach huixt_tx's pin at most {number(late)} after clk and at most "
+            f"{number(early)} before it. These are the worst slacks between the two clocks "
+            f"at slow and fast, on typical and scaled RC, plus the inter-clock uncertainty of "
+            f"{number(hold)} (hold) and {number(setup)} (setup) that the flow timed them with "
+            f"(routed layout, flow bench of {run_name}).")
+
+
 def check_items(reports: dict) -> tuple[list, list]:
     checks, faults = [], []
     slicer = reports["huixt_slicer"]
@@ -478,6 +499,7 @@ def build(run: Path, run_name: str) -> str:
               "registers": registers(ROOT / "doc" / "registers.md"),
               "checks": checks, "faults": faults,
               "energy": lane_energy(run, judged["huixt"]),
+              "gearbox": gearbox_skew(run, run_name),
               "codes": trained_codes(run)}
     return render(run_name, judged, reports, extras)
 

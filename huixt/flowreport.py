@@ -4,6 +4,10 @@ from pathlib import Path
 
 PLATFORM = "ihp-sg13g2"
 CHECKS = ("setup", "hold")
+# Each end's own checks beside the design's worst setup and hold
+END_CHECKS = {"huixt_rx": CHECKS + ("din_hold",),
+              "huixt_tx": CHECKS + ("gearbox_setup", "gearbox_hold")}
+GEARBOX_CLOCKS = ("clk", "clk_word")
 CORNERS = ("slow", "fast")
 RC_VARIANTS = ("typical", "scaled")
 STAGES = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
@@ -27,15 +31,16 @@ def report_folder(work, end, kind):
 
 # ---- SLACK AT EACH CORNER ----
 
-def read_corners(path):
-    """Slack of flow/corners.tcl's report by (check, corner, rc); every combination must be there."""
+def read_corners(path, checks=CHECKS):
+    """Slack of flow/corners.tcl's report by (check, corner, rc); every combination of the checks
+    given must be there, and no other check."""
     lines = [line.strip() for line in _text(path).splitlines() if line.strip()]
     if not lines or lines[0] != "# check corner rc slack_ns":
         raise FlowReportError(f"{path}: no header line '# check corner rc slack_ns'")
     slacks = {}
     for line in lines[1:]:
         fields = line.split()
-        if (len(fields) != 4 or fields[0] not in CHECKS or fields[1] not in CORNERS
+        if (len(fields) != 4 or fields[0] not in checks or fields[1] not in CORNERS
                 or fields[2] not in RC_VARIANTS):
             raise FlowReportError(f"{path}: unparsed line '{line}'")
         try:
@@ -48,7 +53,7 @@ def read_corners(path):
         if key in slacks:
             raise FlowReportError(f"{path}: '{' '.join(key)}' given twice")
         slacks[key] = value
-    missing = [" ".join((c, k, r)) for r in RC_VARIANTS for k in CORNERS for c in CHECKS
+    missing = [" ".join((c, k, r)) for r in RC_VARIANTS for k in CORNERS for c in checks
                if (c, k, r) not in slacks]
     if missing:
         raise FlowReportError(f"{path}: no slack for {', '.join(missing)}")
@@ -101,6 +106,42 @@ def read_derate(path):
             old = margins[(edge, kind)]
             margins[(edge, kind)] = margin if old is None else min(old, margin)
     return {key: round(0.0 if value is None else value, 6) for key, value in margins.items()}
+
+
+# ---- CLOCK UNCERTAINTY AS TIMED ----
+
+_UNCERTAINTY = re.compile(
+    r"^set_clock_uncertainty\s+-(?:rise_|fall_)?from\s+\[get_clocks\s+\{(\S+)\}\]\s+"
+    r"-(?:rise_|fall_)?to\s+\[get_clocks\s+\{(\S+)\}\]\s+-(setup|hold)\s+(\S+)$")
+
+
+def read_uncertainty(path, first, second):
+    """Inter-clock uncertainty between two clocks, either way, by check (setup, hold) in ns from
+    OpenSTA's write_sdc. The smallest over directions and edges is kept; a check that no line sets
+    between the two clocks fails."""
+    found = {}
+    for line in _text(path).splitlines():
+        line = line.strip()
+        if not line.startswith("set_clock_uncertainty") or "from" not in line:
+            continue
+        match = _UNCERTAINTY.match(line)
+        if not match:
+            raise FlowReportError(f"{path}: unparsed line '{line}'")
+        source, target, check, value = match.groups()
+        if {source, target} != {first, second}:
+            continue
+        try:
+            value = float(value)
+        except ValueError:
+            raise FlowReportError(f"{path}: unparsed uncertainty in '{line}'") from None
+        if value != value or abs(value) == float("inf") or value < 0:
+            raise FlowReportError(f"{path}: uncertainty not a size in '{line}'")
+        found[check] = min(found.get(check, value), value)
+    missing = [check for check in CHECKS if check not in found]
+    if missing:
+        raise FlowReportError(f"{path}: no {' or '.join(missing)} uncertainty between {first} "
+                              f"and {second}")
+    return found
 
 
 # ---- DETAILED ROUTE ----
@@ -175,10 +216,10 @@ def read_end(work, end):
     work = Path(work)
     reports = report_folder(work, end, "reports")
     logs = report_folder(work, end, "logs")
-    slacks = read_corners(reports / "6_corners.rpt")
+    slacks = read_corners(reports / "6_corners.rpt", END_CHECKS.get(end, CHECKS))
     violations, antenna_nets = read_route(logs / "5_2_route.json", reports / "5_route_drc.rpt")
     stages = {stage: read_time(work / "time" / f"{stage}.txt") for stage in STAGES}
-    return {
+    figures = {
         "end": end,
         "slacks": slacks,
         "derate": read_derate(reports / "6_corners.sdc"),
@@ -187,6 +228,9 @@ def read_end(work, end):
         "cells": read_cells(logs / "6_report.json"),
         "stages": stages,
     }
+    if "gearbox_hold" in END_CHECKS.get(end, ()):
+        figures["uncertainty"] = read_uncertainty(reports / "6_corners.sdc", *GEARBOX_CLOCKS)
+    return figures
 
 
 def summarise(ends):
@@ -201,3 +245,22 @@ def summarise(ends):
     figures["route_violations"] = sum(e["violations"] for e in ends)
     figures["derate_pct"] = min(min(e["derate"].values()) for e in ends)
     return figures
+
+
+def din_hold(end):
+    """huixt_rx's worst hold slack from the din pins, over both corners and RC variants."""
+    value, key = worst_slack(end["slacks"], "din_hold")
+    return {"din_hold_ns": value, "din_hold_at": f"{key[1]} {key[2]} RC"}
+
+
+def gearbox(end):
+    """huixt_tx's skew of clk_word against clk that the gearbox tolerates: the worst slack
+    between the two clocks with the inter-clock uncertainty that the flow took off it. A late
+    clk_word eats hold, an early one setup."""
+    if "uncertainty" not in end:
+        raise FlowReportError(f"{end['end']}: no uncertainty between {' and '.join(GEARBOX_CLOCKS)}")
+    hold, _ = worst_slack(end["slacks"], "gearbox_hold")
+    setup, _ = worst_slack(end["slacks"], "gearbox_setup")
+    return {"gearbox_hold_ns": hold, "gearbox_setup_ns": setup,
+            "gearbox_clk_word_late_ns": hold + end["uncertainty"]["hold"],
+            "gearbox_clk_word_early_ns": setup + end["uncertainty"]["setup"]}

@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -151,6 +152,30 @@ def test_document_shows_figures_and_missing_rows():
     assert "the test run" in lines[2] and "generated" in lines[2].lower()
     drawn = next(line for line in lines if line.startswith("| slicer_resolve_drawn:"))
     assert "527.0 ps" in drawn and "extracted layout" in drawn
+
+
+# GEARBOX SKEW
+
+def test_gearbox_skew_states_the_flow_figures():
+    text = datasheet.gearbox_skew(RUN, "the test run")
+    assert "at most 0.343 ns after clk and at most 2.775 ns before it" in text
+    assert "0.250 ns (hold) and 0.300 ns (setup)" in text
+    assert "the test run" in text
+    assert text in datasheet.build(RUN, "the test run").splitlines()
+
+
+def test_gearbox_skew_without_a_flow_run_is_missing(tmp_path):
+    text = datasheet.gearbox_skew(tmp_path, "x")
+    assert "at most missing after clk and at most missing before it" in text
+
+
+def test_gearbox_skew_garbled_raises(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    log = tmp_path / "run" / "huixt" / "spec" / "flow" / "typ" / "command.log"
+    log.write_text(log.read_text().replace("gearbox_clk_word_late_ns = 0.343",
+                                           "gearbox_clk_word_late_ns = 0.3.43"))
+    with pytest.raises(RunError):
+        datasheet.gearbox_skew(tmp_path / "run", "x")
 
 
 # GARBLED AND MISSING FILES

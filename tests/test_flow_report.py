@@ -56,6 +56,80 @@ def test_corners_incomplete_raises(name):
         fr.read_corners(CASES / name)
 
 
+# ---- DIN HOLD FROM THE PIN ----
+
+RX_CHECKS = fr.END_CHECKS["huixt_rx"]
+
+
+@pytest.mark.parametrize("name, value, at", [("corners_din_slow_worse.rpt", 0.109, "slow scaled RC"),
+                                             ("corners_din_fast_worse.rpt", 0.104, "fast typical RC")])
+def test_din_hold_worst_in_both_orders(name, value, at):
+    slacks = fr.read_corners(CASES / name, RX_CHECKS)
+    assert len(slacks) == 12
+    assert fr.din_hold({"end": "huixt_rx", "slacks": slacks}) == {"din_hold_ns": value,
+                                                                  "din_hold_at": at}
+
+
+@pytest.mark.parametrize("name", ["corners_din_missing.rpt", "corners_din_garbled.rpt",
+                                  "corners_slow_worse.rpt"])
+def test_din_hold_missing_or_garbled_raises(name):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_corners(CASES / name, RX_CHECKS)
+
+
+def test_check_of_another_end_raises():
+    with pytest.raises(fr.FlowReportError):
+        fr.read_corners(CASES / "corners_din_slow_worse.rpt")
+    with pytest.raises(fr.FlowReportError):
+        fr.read_corners(CASES / "corners_gearbox.rpt", RX_CHECKS)
+
+
+# ---- GEARBOX TOLERANCE ----
+
+def gearbox_end(sdc="uncertainty_gearbox.sdc"):
+    return {"end": "huixt_tx",
+            "slacks": fr.read_corners(CASES / "corners_gearbox.rpt", fr.END_CHECKS["huixt_tx"]),
+            "uncertainty": fr.read_uncertainty(CASES / sdc, "clk", "clk_word")}
+
+
+def test_uncertainty_known():
+    assert fr.read_uncertainty(CASES / "uncertainty_gearbox.sdc", "clk", "clk_word") == \
+        {"setup": 0.3, "hold": 0.25}
+    assert fr.read_uncertainty(CASES / "uncertainty_gearbox.sdc", "clk_word", "clk") == \
+        {"setup": 0.3, "hold": 0.25}
+
+
+@pytest.mark.parametrize("name", ["uncertainty_mixed_forward.sdc", "uncertainty_mixed_reverse.sdc"])
+def test_uncertainty_smallest_either_way(name):
+    assert fr.read_uncertainty(CASES / name, "clk", "clk_word") == {"setup": 0.2, "hold": 0.15}
+
+
+@pytest.mark.parametrize("name", ["uncertainty_none.sdc", "uncertainty_no_setup.sdc",
+                                  "uncertainty_other_clocks.sdc", "uncertainty_garbled.sdc",
+                                  "absent.sdc"])
+def test_uncertainty_missing_or_garbled_raises(name):
+    with pytest.raises(fr.FlowReportError):
+        fr.read_uncertainty(CASES / name, "clk", "clk_word")
+
+
+def test_gearbox_tolerance_adds_the_uncertainty():
+    figures = fr.gearbox(gearbox_end())
+    assert figures["gearbox_hold_ns"] == 0.103
+    assert figures["gearbox_setup_ns"] == 2.475
+    assert figures["gearbox_clk_word_late_ns"] == pytest.approx(0.353)
+    assert figures["gearbox_clk_word_early_ns"] == pytest.approx(2.775)
+    smaller = fr.gearbox(gearbox_end("uncertainty_mixed_forward.sdc"))
+    assert smaller["gearbox_clk_word_late_ns"] == pytest.approx(0.253)
+    assert smaller["gearbox_clk_word_early_ns"] == pytest.approx(2.675)
+
+
+def test_gearbox_without_uncertainty_raises():
+    end = gearbox_end()
+    del end["uncertainty"]
+    with pytest.raises(fr.FlowReportError):
+        fr.gearbox(end)
+
+
 # ---- BOTH ENDS ----
 
 @pytest.mark.parametrize("tx, rx", [("corners_slow_worse.rpt", "corners_fast_worse.rpt"),
@@ -171,6 +245,15 @@ def test_bench_known_figures():
             "derate_pct = 3.00", "huixt_tx_cpu_min = 7.00", "huixt_rx_cpu_min = 56.00",
             "huixt_rx_route_cpu_min = 50.00", "huixt_rx_wall_min = 64.00",
             "huixt_tx_cells = 1442"} <= lines
+    assert {"huixt_rx_din_hold_slow_ns = 0.137", "huixt_rx_din_hold_slow_scaled_rc_ns = 0.124",
+            "huixt_rx_din_hold_fast_ns = 0.162", "huixt_rx_din_hold_fast_scaled_rc_ns = 0.160",
+            "din_hold_ns = 0.124"} <= lines
+    assert {"huixt_tx_gearbox_hold_fast_scaled_rc_ns = 0.093",
+            "huixt_tx_gearbox_setup_slow_scaled_rc_ns = 2.475",
+            "huixt_tx_gearbox_hold_uncertainty_ns = 0.250",
+            "huixt_tx_gearbox_setup_uncertainty_ns = 0.300", "gearbox_hold_ns = 0.093",
+            "gearbox_setup_ns = 2.475", "gearbox_clk_word_late_ns = 0.343",
+            "gearbox_clk_word_early_ns = 2.775"} <= lines
 
 
 @pytest.mark.parametrize("missing", ["huixt_rx/reports/ihp-sg13g2/huixt_rx/base/6_corners.sdc",
@@ -183,6 +266,21 @@ def test_bench_missing_report_fails(tmp_path, missing):
     assert result.returncode != 0
     assert "flow bench failed" in result.stderr
     assert "_slack_ns =" not in result.stdout
+
+
+@pytest.mark.parametrize("report, drop", [
+    ("huixt_rx/reports/ihp-sg13g2/huixt_rx/base/6_corners.rpt", "din_hold fast scaled"),
+    ("huixt_tx/reports/ihp-sg13g2/huixt_tx/base/6_corners.rpt", "gearbox_hold slow typical"),
+    ("huixt_tx/reports/ihp-sg13g2/huixt_tx/base/6_corners.sdc", "set_clock_uncertainty -")])
+def test_bench_missing_line_fails(tmp_path, report, drop):
+    shutil.copytree(CASES / "ends", tmp_path / "ends")
+    path = tmp_path / "ends" / report
+    kept = [line for line in path.read_text().splitlines() if not line.startswith(drop)]
+    path.write_text("\n".join(kept) + "\n")
+    result = bench(tmp_path / "ends")
+    assert result.returncode != 0
+    assert "flow bench failed" in result.stderr
+    assert "din_hold_ns =" not in result.stdout
 
 
 def test_stop_ends_the_whole_tree():
