@@ -30,6 +30,7 @@ TESTS = {
     **{f"timeout_step{s}": [f"timeout_step{s}"] for s in range(1, 7)},
     "resets": ["reset_tx_after_ready", "reset_rx_after_ready", "reset_tx_during_scan",
                "reset_rx_during_scan"],
+    "resets_in_pass2": ["reset_tx_during_pass2", "reset_rx_during_pass2"],
     "strong_coupling": ["strong_coupling"],
     "cancel_widens": ["cancel_widens"],
     "cancel_widens_early": ["cancel_widens_early"],
@@ -37,6 +38,8 @@ TESTS = {
     "prbs_stuck_from_start": ["prbs_stuck_from_start"],
     "narrow_eye_beside_zeros": ["narrow_eye_beside_zeros"],
     "off_centre_window": ["off_centre_window"],
+    "min_side_placed_late": ["min_side_placed_late"],
+    "min_side_two_steps_past": ["min_side_two_steps_past"],
     "scan_settings_range": ["scan_settings_range"],
 }
 # The case that every ALIGN offset was shown, judged from the notes of the tests that train.
@@ -70,7 +73,8 @@ def run_dir():
 COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0,
         "cancel_widens_early": 2.0, "timeout_step4": 1.0,
         "timeout_step5": 1.0, "timeout_step6": 1.0, "prbs_stuck_in_check": 1.0,
-        "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
+        "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.5, "resets_in_pass2": 2.5,
+        "min_side_placed_late": 1.0, "min_side_two_steps_past": 1.0,
         **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
 
 

@@ -52,7 +52,6 @@ def train(params_path, workdir, seed=1, channel=None, fit=None):
     trained = {key: result["codes"][key] for key in CODE_KEYS}
     trained["vref_window"] = {"pass1": result["vref_pass1"], "final": result["vref_final"]}
     trained["phase_window"] = result["phase_win"]
-    trained["phase_width"] = result["phase_width"]
     return trained
 
 
@@ -87,15 +86,13 @@ def plot(trace_path, trained, png, label):
         row = 16 * code[0] + code[1]
         for phase, (bits, errors) in points.items():
             bottom.plot(phase, row, "s", ms=4, color="tab:red" if errors else "tab:green")
-        width = trained["phase_width"][f"{code[0]}:{code[1]}"]
-        bottom.text(34, row, str(width), va="center", fontsize=7)
     win = trained["phase_window"]
     best = 16 * trained["xt_sgn"] + trained["xt_mag"]
     bottom.plot([win["left"], win["right"]], [best, best], "k-", lw=2)
-    bottom.set_xlim(-33, 38)
+    bottom.set_xlim(-33, 33)
     bottom.set_ylim(-1, 32)
     bottom.set_yticks(range(0, 32, 4), [f"{c // 16}:{c % 16}" for c in range(0, 32, 4)])
-    bottom.set_xlabel("training phase (1/64 UI); green error-free, red errors; right: window width")
+    bottom.set_xlabel("training phase (1/64 UI); green error-free, red errors")
     bottom.set_ylabel("crosstalk code SGN:MAG")
     bottom.set_title("Pass 2: phase points measured per code (black: winning window)")
     settings = ", ".join(f"{k} {v}" for k, v in result["settings"].items())

@@ -27,6 +27,7 @@ module huixt_rx (
 
   localparam logic [3:0]  CMD_RESET  = 4'h4;
   localparam logic [31:0] CODES_MASK = 32'h031f_1f7f;
+  localparam logic [15:0] T_ACK_MIN  = 16'd64;
 
   logic rst_core_n;
   logic rst_wclk_n;
@@ -74,7 +75,9 @@ module huixt_rx (
   logic [15:0]      w_flush;
   logic [15:0]      n_check;
   logic [15:0]      t_ack;
-  logic [5:0][23:0] t_step;
+  logic [5:0][4:0]  t_step;           // time-out of each step, a power of two of core clocks
+  logic [4:0]       scan_first;
+  logic [4:0]       scan_last;
   logic [6:0]       sticky;           // TIMEOUT, SIDEBAND, CAL_FAIL, NO_EYE, CHECK, FIFO, OVERFLOW
   logic             sticky_range;
   logic [7:0]       error_code_reg;
@@ -82,6 +85,7 @@ module huixt_rx (
   logic [15:0]      count_drop;
   logic [15:0]      count_retry;
   logic             restart_request;
+  logic             word_lost;        // a FIFO error since the sequence last started
 
   // SIDEBAND
   logic        request;
@@ -122,14 +126,14 @@ module huixt_rx (
   logic [6:0]       phase_acked;
   logic [1:0]       mode_acked;
   logic [31:0]      vref_window;
-  logic [22:0]      phase_window;
-  logic [23:0]      tie_errors;
-  logic [31:0][6:0] code_window;
+  logic [29:0]      phase_window;
+  logic [17:0]      tie_errors;
 
   huixt_rx_seq sequencer (
     .clk(clk), .rst_n(rst_core_n), .restart(restart_request || reset_frame),
     .vref_cal(vref_cal), .min_window(min_window), .min_phase(min_phase),
     .min_side(min_side), .w_scan(w_scan), .w_flush(w_flush), .n_check(n_check), .t_step(t_step),
+    .scan_first(scan_first), .scan_last(scan_last),
     .codes_write(codes_write), .codes_value({pwdata[25:24], pwdata[20:16], pwdata[12:8], pwdata[6:0]}),
     .raw(raw_out), .aligned(aligned), .aligned_valid(aligned_valid),
     .found(found), .found_offset(found_offset), .errors(errors), .errors_valid(errors_valid),
@@ -141,13 +145,12 @@ module huixt_rx (
     .ready(ready), .payload_run(payload_run), .step(step), .pass(pass),
     .error_set(error_set), .error_code(error_code),
     .code_acked(code_acked), .phase_acked(phase_acked), .mode_acked(mode_acked),
-    .vref_window(vref_window), .phase_window(phase_window), .tie_errors(tie_errors),
-    .code_window(code_window)
+    .vref_window(vref_window), .phase_window(phase_window), .tie_errors(tie_errors)
   );
 
   assign rx_word  = aligned;
-  assign rx_valid = payload_run && aligned_valid;
-  assign error    = |sticky[4:0];
+  assign rx_valid = payload_run && aligned_valid && !word_lost;
+  assign error    = |sticky;
 
   // APB DECODE
   logic apb_access;
@@ -169,27 +172,26 @@ module huixt_rx (
     case (paddr)
       8'h00: write_legal = pwdata[31:1] == 31'd0;
       8'h04, 8'h08, 8'h0c, 8'h14, 8'h18, 8'h1c, 8'h20, 8'h24, 8'h28, 8'h2c, 8'h30, 8'h34: ;
+      8'h70: write_legal = (pwdata & ~32'h0000_1f1f) == 32'd0 && pwdata[4:0] <= pwdata[12:8];
       8'h10: write_legal = (pwdata & ~CODES_MASK) == 32'd0;
       8'h38: write_legal = pwdata[31:7] == 25'd0 && pwdata[6:0] != 7'd0;
       8'h3c: write_legal = pwdata[31:7] == 25'd0 && pwdata[6:0] != 7'd0 && pwdata[6:0] <= 7'd65;
       8'h40: write_legal = pwdata[31:7] == 25'd0;
-      // At most 2,430 scan points, so 4096 words a point end step 3 within the largest T_STEP3.
+      // At most 2,430 scan points, so 4096 words a point end step 3 inside 2^24 core clocks.
       8'h44: write_legal = pwdata[31:13] == 19'd0 && pwdata[12:0] != 13'd0 && pwdata[12:0] <= 13'd4096;
-      8'h48, 8'h4c, 8'h50:
+      8'h48, 8'h4c:
              write_legal = pwdata[31:16] == 16'd0 && pwdata[15:0] != 16'd0;
+      // An ACK cannot come back in less than one round trip on the sideband.
+      8'h50: write_legal = pwdata[31:16] == 16'd0 && pwdata[15:0] >= T_ACK_MIN;
       8'h54, 8'h58, 8'h5c, 8'h60, 8'h64, 8'h68:
-             write_legal = pwdata[31:24] == 8'd0 && pwdata[23:0] != 24'd0;
+             write_legal = pwdata[31:5] == 27'd0 && pwdata[4:0] <= 5'd24;
       8'h6c: write_legal = pwdata[31:6] == 26'd0 && pwdata[5:0] != 6'd0 && pwdata[5:0] <= 6'd32;
-      8'h70, 8'h74, 8'h78, 8'h7c, 8'h80, 8'h84, 8'h88, 8'h8c: ;
       default: begin
         mapped      = 1'b0;
         write_legal = 1'b0;
       end
     endcase
   end
-
-  logic [2:0] window_group;
-  assign window_group = 3'(paddr[4:2] - 3'd4);    // 0x70 is group 0
 
   always_comb begin
     case (paddr)
@@ -204,8 +206,8 @@ module huixt_rx (
       8'h24: prdata = {16'd0, count_drop};
       8'h28: prdata = {16'd0, count_retry};
       8'h2c: prdata = vref_window;
-      8'h30: prdata = {9'd0, phase_window};
-      8'h34: prdata = {8'd0, tie_errors};
+      8'h30: prdata = {2'd0, phase_window};
+      8'h34: prdata = {14'd0, tie_errors};
       8'h38: prdata = {25'd0, min_window};
       8'h3c: prdata = {25'd0, min_phase};
       8'h40: prdata = {25'd0, vref_cal};
@@ -213,16 +215,14 @@ module huixt_rx (
       8'h48: prdata = {16'd0, w_flush};
       8'h4c: prdata = {16'd0, n_check};
       8'h50: prdata = {16'd0, t_ack};
-      8'h54: prdata = {8'd0, t_step[0]};
-      8'h58: prdata = {8'd0, t_step[1]};
-      8'h5c: prdata = {8'd0, t_step[2]};
-      8'h60: prdata = {8'd0, t_step[3]};
-      8'h64: prdata = {8'd0, t_step[4]};
-      8'h68: prdata = {8'd0, t_step[5]};
+      8'h54: prdata = {27'd0, t_step[0]};
+      8'h58: prdata = {27'd0, t_step[1]};
+      8'h5c: prdata = {27'd0, t_step[2]};
+      8'h60: prdata = {27'd0, t_step[3]};
+      8'h64: prdata = {27'd0, t_step[4]};
+      8'h68: prdata = {27'd0, t_step[5]};
       8'h6c: prdata = {26'd0, min_side};
-      8'h70, 8'h74, 8'h78, 8'h7c, 8'h80, 8'h84, 8'h88, 8'h8c:
-             prdata = {1'b0, code_window[{window_group, 2'd3}], 1'b0, code_window[{window_group, 2'd2}],
-                       1'b0, code_window[{window_group, 2'd1}], 1'b0, code_window[{window_group, 2'd0}]};
+      8'h70: prdata = {19'd0, scan_last, 3'd0, scan_first};
       default: prdata = 32'd0;
     endcase
   end
@@ -252,18 +252,20 @@ module huixt_rx (
     if (!rst_core_n) begin
       min_window      <= 7'd6;
       min_phase       <= 7'd16;
-      min_side        <= 6'd8;
+      min_side        <= 6'd5;
       vref_cal        <= 7'd48;
       w_scan          <= 13'd64;
       w_flush         <= 16'd16;
       n_check         <= 16'd256;
       t_ack           <= 16'd256;
-      t_step[0]       <= 24'd8192;
-      t_step[1]       <= 24'd65536;
-      t_step[2]       <= 24'd4194304;
-      t_step[3]       <= 24'd65536;
-      t_step[4]       <= 24'd8192;
-      t_step[5]       <= 24'd16384;
+      t_step[0]       <= 5'd13;
+      t_step[1]       <= 5'd16;
+      t_step[2]       <= 5'd22;
+      t_step[3]       <= 5'd16;
+      t_step[4]       <= 5'd13;
+      t_step[5]       <= 5'd14;
+      scan_first      <= 5'd0;
+      scan_last       <= 5'd31;
       sticky          <= 7'd0;
       sticky_range    <= 1'b0;
       error_code_reg  <= 8'd0;
@@ -271,8 +273,14 @@ module huixt_rx (
       count_drop      <= 16'd0;
       count_retry     <= 16'd0;
       restart_request <= 1'b0;
+      word_lost       <= 1'b0;
     end else begin
       restart_request <= write_ok && paddr == 8'h00 && pwdata[0];
+
+      if (restart_request || reset_frame)
+        word_lost <= 1'b0;
+      else if (overflow || underflow)
+        word_lost <= 1'b1;
 
       sticky <= sticky_next;
       if (error_set)
@@ -311,13 +319,17 @@ module huixt_rx (
           8'h48: w_flush    <= pwdata[15:0];
           8'h4c: n_check    <= pwdata[15:0];
           8'h50: t_ack      <= pwdata[15:0];
-          8'h54: t_step[0]  <= pwdata[23:0];
-          8'h58: t_step[1]  <= pwdata[23:0];
-          8'h5c: t_step[2]  <= pwdata[23:0];
-          8'h60: t_step[3]  <= pwdata[23:0];
-          8'h64: t_step[4]  <= pwdata[23:0];
-          8'h68: t_step[5]  <= pwdata[23:0];
+          8'h54: t_step[0]  <= pwdata[4:0];
+          8'h58: t_step[1]  <= pwdata[4:0];
+          8'h5c: t_step[2]  <= pwdata[4:0];
+          8'h60: t_step[3]  <= pwdata[4:0];
+          8'h64: t_step[4]  <= pwdata[4:0];
+          8'h68: t_step[5]  <= pwdata[4:0];
           8'h6c: min_side   <= pwdata[5:0];
+          8'h70: begin
+            scan_first <= pwdata[4:0];
+            scan_last  <= pwdata[12:8];
+          end
           default: ;
         endcase
       end

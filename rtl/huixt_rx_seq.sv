@@ -12,7 +12,9 @@ module huixt_rx_seq (
   input  logic [12:0]      w_scan,
   input  logic [15:0]      w_flush,
   input  logic [15:0]      n_check,
-  input  logic [5:0][23:0] t_step,       // step n in entry n - 1
+  input  logic [5:0][4:0]  t_step,       // step n in entry n - 1, log2 of core clocks
+  input  logic [4:0]       scan_first,   // codes of pass 2
+  input  logic [4:0]       scan_last,
 
   // code override
   input  logic             codes_write,
@@ -56,9 +58,8 @@ module huixt_rx_seq (
   output logic [6:0]       phase_acked,
   output logic [1:0]       mode_acked,
   output logic [31:0]      vref_window,
-  output logic [22:0]      phase_window,
-  output logic [23:0]      tie_errors,
-  output logic [31:0][6:0] code_window
+  output logic [29:0]      phase_window,
+  output logic [17:0]      tie_errors
 );
 
   localparam logic [15:0] MARKER        = 16'h0f35;
@@ -72,7 +73,9 @@ module huixt_rx_seq (
   // settling at slow and one deserialised byte, 9 from din to the checker at the FIFO's start
   // fill, and 1 word for the checker's 7-bit history.
   localparam logic [3:0]  SETTLE        = 4'd13;
-  localparam logic [23:0] ERRORS_FULL   = 24'hffffff;
+  // Error counts hold W_SCAN words of 16 flags at its bound of 4096, and saturate above.
+  localparam logic [16:0] COUNT_FULL    = 17'h1ffff;
+  localparam logic [17:0] TIE_FULL      = 18'h3ffff;
 
   typedef enum logic [5:0] {
     ST_STOPPED,
@@ -94,8 +97,8 @@ module huixt_rx_seq (
   logic [3:0]  settle_count;
   logic [15:0] word_count;
   logic [15:0] measure_length;
-  logic [23:0] measured;
-  logic [23:0] step_timer;
+  logic [16:0] measured;
+  logic [24:0] step_timer;
   logic        flush_after_ack;
   logic        again;                 // second calibration, at the trained Vref
   logic        slicer;
@@ -117,35 +120,37 @@ module huixt_rx_seq (
   logic signed [6:0] right_previous;
   logic signed [6:0] tie_left;
   logic signed [6:0] tie_right;
-  logic [23:0]       tie_left_errors;
-  logic [23:0]       tie_right_errors;
+  logic [16:0]       tie_left_errors;
+  logic [16:0]       tie_right_errors;
   logic              tie_left_done;
   logic              tie_right_done;
   logic              empty;
   logic [6:0]        best_width;
   logic [5:0]        best_margin;
-  logic [23:0]       best_tie;
+  logic [17:0]       best_tie;
   logic [4:0]        best_code;
   logic [3:0]        match_count;
   logic [3:0]        candidate;
 
   // COMBINATIONAL HELPERS
   logic        good;
+  logic [16:0] measured_next;
   logic [4:0]  slicer_ones;
   logic [7:0]  run_length_next;
   logic [6:0]  run_start_next;
   logic [6:0]  width;
   logic [6:0]  left_side;
   logic [5:0]  margin;               // the smaller side of the window, counted from phase 0
-  logic [24:0] tie_sum_wide;
-  logic [23:0] tie_sum;
+  logic [17:0] tie_sum;
   logic        better;
+  logic        first_code;           // the first code of pass 2 sets the tie phases
   logic [4:0]  trim_now;
-  logic [23:0] timer_limit;
+  logic        timed_out;
   logic [6:0]  vref_centre;
   logic [7:0]  vref_last;
 
-  assign good = measured == 24'd0;
+  assign good          = measured == 17'd0;
+  assign measured_next = (measured > COUNT_FULL - 17'd16) ? COUNT_FULL : measured + {12'd0, errors};
 
   always_comb begin
     slicer_ones = 5'd0;
@@ -161,11 +166,11 @@ module huixt_rx_seq (
   assign width        = empty ? 7'd0 : 7'(right_edge - left_edge + 7'sd1);
   assign left_side    = 7'(-left_edge);
   assign margin       = empty ? 6'd0 : (left_side < 7'(right_edge) ? left_side[5:0] : right_edge[5:0]);
-  assign tie_sum_wide = {1'b0, tie_left_errors} + {1'b0, tie_right_errors};
-  assign tie_sum      = empty ? ERRORS_FULL : (tie_sum_wide[24] ? ERRORS_FULL : tie_sum_wide[23:0]);
+  assign tie_sum      = empty ? TIE_FULL : {1'b0, tie_left_errors} + {1'b0, tie_right_errors};
+  assign first_code   = code_index == scan_first;
 
   // Mission mode samples at phase 0, so the margin there ranks first, then the width. Ties go to
-  // fewer errors outside code 0's window, then the smaller magnitude, then SGN = 1.
+  // fewer errors outside the first code's window, then the smaller magnitude, then SGN = 1.
   always_comb begin
     if (margin != best_margin)
       better = margin > best_margin;
@@ -180,7 +185,7 @@ module huixt_rx_seq (
   end
 
   assign trim_now    = slicer ? trim1 : trim0;
-  assign timer_limit = (step >= 3'd1 && step <= 3'd6) ? t_step[step - 3'd1] : ERRORS_FULL;
+  assign timed_out   = step >= 3'd1 && step <= 3'd6 && (step_timer >> t_step[step - 3'd1]) != 25'd0;
 
   // SEQUENCE
   task automatic send(input logic [3:0] command, input logic [7:0] data, input state_t next,
@@ -196,7 +201,7 @@ module huixt_rx_seq (
     measure_length <= length;
     settle_count   <= 4'd0;
     word_count     <= 16'd0;
-    measured       <= 24'd0;
+    measured       <= 17'd0;
     resume         <= next;
     state          <= ST_MEASURE;
   endtask
@@ -209,7 +214,7 @@ module huixt_rx_seq (
       measure_length <= {3'd0, w_scan};
       settle_count   <= 4'd0;
       word_count     <= 16'd0;
-      measured       <= 24'd0;
+      measured       <= 17'd0;
       resume         <= next;
       send(CMD_SET_PHASE, {phase_point[6], phase_point}, ST_MEASURE, 1'b0);
     end
@@ -230,7 +235,7 @@ module huixt_rx_seq (
 
   task automatic enter(input logic [2:0] number);
     step       <= number;
-    step_timer <= 24'd0;
+    step_timer <= 25'd0;
   endtask
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -259,14 +264,13 @@ module huixt_rx_seq (
       phase_acked      <= 7'd0;
       mode_acked       <= 2'd0;
       vref_window      <= 32'd0;
-      phase_window     <= 23'd0;
-      tie_errors       <= 24'd0;
-      code_window      <= '0;
+      phase_window     <= 30'd0;
+      tie_errors       <= 18'd0;
       settle_count     <= 4'd0;
       word_count       <= 16'd0;
       measure_length   <= 16'd0;
-      measured         <= 24'd0;
-      step_timer       <= 24'd0;
+      measured         <= 17'd0;
+      step_timer       <= 25'd0;
       flush_after_ack  <= 1'b0;
       again            <= 1'b0;
       slicer           <= 1'b0;
@@ -284,14 +288,14 @@ module huixt_rx_seq (
       right_previous   <= 7'sd0;
       tie_left         <= 7'sd0;
       tie_right        <= 7'sd0;
-      tie_left_errors  <= 24'd0;
-      tie_right_errors <= 24'd0;
+      tie_left_errors  <= 17'd0;
+      tie_right_errors <= 17'd0;
       tie_left_done    <= 1'b0;
       tie_right_done   <= 1'b0;
       empty            <= 1'b0;
       best_width       <= 7'd0;
       best_margin      <= 6'd0;
-      best_tie         <= 24'd0;
+      best_tie         <= 18'd0;
       best_code        <= 5'd0;
       match_count      <= 4'd0;
       candidate        <= 4'd0;
@@ -311,7 +315,7 @@ module huixt_rx_seq (
       end
 
       if (step >= 3'd1 && step <= 3'd6)
-        step_timer <= step_timer + 24'd1;
+        step_timer <= step_timer + 25'd1;
 
       if (restart) begin
         abort       <= 1'b1;
@@ -323,7 +327,7 @@ module huixt_rx_seq (
         cal1        <= 1'b0;
         enter(3'd1);
         state       <= ST_RESET_CODE;
-      end else if (step >= 3'd1 && step <= 3'd6 && step_timer >= timer_limit) begin
+      end else if (timed_out) begin
         stop({5'b00010, step});
       end else begin
         case (state)
@@ -362,18 +366,17 @@ module huixt_rx_seq (
             if (settle_count != SETTLE) begin
               settle_count <= settle_count + 4'd1;
             end else if (errors_valid) begin
-              measured   <= (measured > ERRORS_FULL - 24'd16) ? ERRORS_FULL
-                                                                : measured + {19'd0, errors};
+              measured   <= measured_next;
               word_count <= word_count + 16'd1;
               if (word_count + 16'd1 >= measure_length) begin
                 state <= resume;
-                if (pass == 2'd2 && code_index != 5'd0) begin
+                if (pass == 2'd2 && !first_code) begin
                   if (probe_phase == tie_left && !tie_left_done) begin
-                    tie_left_errors <= measured + {19'd0, errors};
+                    tie_left_errors <= measured_next;
                     tie_left_done   <= 1'b1;
                   end
                   if (probe_phase == tie_right && !tie_right_done) begin
-                    tie_right_errors <= measured + {19'd0, errors};
+                    tie_right_errors <= measured_next;
                     tie_right_done   <= 1'b1;
                   end
                 end
@@ -507,7 +510,7 @@ module huixt_rx_seq (
           // STEP 3, PASS 2: PHASE WINDOW OF EVERY CODE
           ST_CODE_BEGIN: begin
             pass           <= 2'd2;
-            code_index     <= 5'd0;
+            code_index     <= scan_first;
             left_previous  <= 7'sd0;
             right_previous <= 7'sd0;
             tie_left       <= -7'sd33;
@@ -522,10 +525,10 @@ module huixt_rx_seq (
 
           ST_LEFT_START: begin
             empty            <= 1'b0;
-            tie_left_done    <= code_index == 5'd0;
-            tie_right_done   <= code_index == 5'd0;
-            tie_left_errors  <= 24'd0;
-            tie_right_errors <= 24'd0;
+            tie_left_done    <= first_code;
+            tie_right_done   <= first_code;
+            tie_left_errors  <= 17'd0;
+            tie_right_errors <= 17'd0;
             probe(left_previous, ST_LEFT_FIRST);
           end
 
@@ -555,7 +558,7 @@ module huixt_rx_seq (
               end
             end else begin
               left_edge <= probe_phase + 7'sd1;
-              if (code_index == 5'd0) begin
+              if (first_code) begin
                 tie_left        <= probe_phase;
                 tie_left_errors <= measured;
               end
@@ -603,7 +606,7 @@ module huixt_rx_seq (
               end
             end else begin
               right_edge <= probe_phase - 7'sd1;
-              if (code_index == 5'd0) begin
+              if (first_code) begin
                 tie_right        <= probe_phase;
                 tie_right_errors <= measured;
               end
@@ -633,20 +636,19 @@ module huixt_rx_seq (
           end
 
           ST_RANK: begin
-            code_window[code_index] <= width;
-            if (code_index == 5'd0 || better) begin
+            if (first_code || better) begin
               best_width   <= width;
               best_margin  <= margin;
               best_tie     <= tie_sum;
               best_code    <= code_index;
-              phase_window <= {width, 1'b0, right_edge, 1'b0, left_edge};
+              phase_window <= {margin, 1'b0, width, 1'b0, right_edge, 1'b0, left_edge};
               tie_errors   <= tie_sum;
             end
             if (!empty) begin
               left_previous  <= left_edge;
               right_previous <= right_edge;
             end
-            if (code_index == 5'd31) begin
+            if (code_index >= scan_last) begin
               state <= ST_CODE_END;
             end else begin
               code_index <= code_index + 5'd1;

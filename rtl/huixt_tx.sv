@@ -31,6 +31,7 @@ module huixt_tx (
   localparam logic [3:0]  CMD_SET_PHASE = 4'h3;
   localparam logic [3:0]  CMD_RESET     = 4'h4;
   localparam logic [6:0]  QUIET_CLOCKS  = 7'd64;   // a sideband frame and its idle bit
+  localparam logic [15:0] T_ACK_MIN     = 16'd64;
 
   logic rst_core_n;
   logic rst_word_n;
@@ -117,7 +118,8 @@ module huixt_tx (
       8'h14: write_legal = pwdata[31:7] == 25'd0 && write_phase >= -7'sd32 && write_phase <= 7'sd32;
       8'h18: write_legal = pwdata[31:2] == 30'd0 && pwdata[1:0] <= MODE_PAYLOAD;
       8'h1c: write_legal = pwdata[31:1] == 31'd0;
-      8'h50: write_legal = pwdata[31:16] == 16'd0 && pwdata[15:0] != 16'd0;
+      // An ACK cannot come back in less than one round trip on the sideband.
+      8'h50: write_legal = pwdata[31:16] == 16'd0 && pwdata[15:0] >= T_ACK_MIN;
       default: begin
         mapped      = 1'b0;
         write_legal = 1'b0;

@@ -172,7 +172,11 @@ def test_bring_up_at_bit_offsets(loop_binary, delay):
     assert clocks < 60000
     assert "ok pass 1 window start = 30" in text and "ok trim0 = 11" in text
     assert "ok W_SCAN after a write of 4097 = 2" in text
-    assert "ok MIN_SIDE after a write of 33 = 8" in text
+    assert "ok MIN_SIDE after a write of 33 = 5" in text
+    assert "ok RX T_ACK after a write under the round trip = 256" in text
+    assert "ok TX T_ACK after a write under the round trip = 256" in text
+    waits = re.search(r"^longest ACK wait: RX end (\d+), TX end (\d+) core clocks$", text, re.M)
+    assert waits and all(55 <= int(w) < 64 for w in waits.groups()), "ACK waits not printed"
 
 
 def test_reset_of_each_end_alone(loop_binary):
@@ -194,6 +198,7 @@ def test_margin_at_phase_zero_ranks_first(loop_binary):
     text = run_loop(loop_binary, "+DELAY=5", "+EYE=4")
     bench_verdict(text)
     assert "ok code 3 phase window = 33" in text and "ok xt_mag = 0" in text
+    assert "ok code 3 margin = 0" in text and "ok code 0 phase window = 17" in text
 
 
 def test_margin_under_min_side_stops_with_no_eye(loop_binary):
@@ -202,11 +207,15 @@ def test_margin_under_min_side_stops_with_no_eye(loop_binary):
     assert "ok ERR_CODE = 68" in text
 
 
-def test_fifo_overflow_sets_its_sticky_bit(loop_binary):
+def test_fifo_overflow_raises_error_and_stops_rx_valid(loop_binary):
     text = run_loop(loop_binary, "+DELAY=3", "+STALL=1")
     bench_verdict(text)
     assert "receive FIFO fill" in text
     assert "ok OVERFLOW after the held clock = 1" in text
+    assert "ok error after the held clock = 1" in text
+    assert "ok rx_valid cycles after the held clock = 0" in text
+    assert "ok rx_valid cycles before the restart = 0" in text
+    assert "after the restart: ready 1" in text
 
 
 def test_closed_eye_stops_with_no_eye(loop_binary):

@@ -8,7 +8,7 @@ from cocotb.triggers import First, Timer
 from huixt import model
 from huixt.logiccheck import PayloadChecker, expected_trim, unknown_outputs
 from logic_env import (CORE_NS, FAST_SCAN, STEP_READY, STICKY_SIDEBAND, Bench, Record,
-                       link_for)
+                       link_for, signed7)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -51,7 +51,7 @@ async def check_ready(bench, record, outcome, what, params=None):
             record.notes["err_code"] = f"{await bench.rx_read('ERR_CODE'):#04x}"
         return None
     sticky = await bench.rx_read("STICKY")
-    record.check(sticky & 0x1F == 0, f"{what}: STICKY {sticky:#05x} at READY")
+    record.check(sticky == 0, f"{what}: STICKY {sticky:#05x} at READY")
     status = await bench.rx_read("STATUS")
     record.check(status & 7 == STEP_READY and status >> 10 & 1,
                  f"{what}: STATUS {status:#06x} at READY (step 7 and LOCKED expected)")
@@ -312,14 +312,15 @@ async def sideband_dead(dut):
 
 
 # ---- TIME-OUT IN EACH STEP ----
-TIMEOUT_CLOCKS = {1: 20, 2: 50, 3: 200, 4: 50, 5: 20, 6: 20}
+# T_STEPn holds log2 of the step's time-out in core clocks.
+TIMEOUT_LOG2 = {1: 4, 2: 5, 3: 7, 4: 5, 5: 4, 6: 4}
 
 
 async def timeout(dut, step):
     record = Record(f"timeout_step{step}")
     bench, _, _ = await start_case(dut, record, params_path("typ"), 50 + step)
     # Written while step 1 runs: step 1 then times out at once, a later step when it comes.
-    await bench.rx_write(f"T_STEP{step}", TIMEOUT_CLOCKS[step])
+    await bench.rx_write(f"T_STEP{step}", TIMEOUT_LOG2[step])
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     if record.check(outcome == "error", f"ended in {outcome}, expected TIMEOUT"):
         await check_error(bench, record, 0x10 + step, f"step {step} time-out")
@@ -381,6 +382,62 @@ async def resets(dut):
                      f"{end} reset")
         outcome = await bench.wait_done(BRING_UP_CLOCKS)
         await check_ready(bench, record, outcome, f"after the {end} reset")
+    bench.stop_lane()
+    for record in records:
+        record.write()
+
+
+async def wait_mid_pass2(bench, limit_clocks=60_000, poll_clocks=20):
+    """Until pass 2 of the margin scan walks a later code at a phase other than 0, so that
+    the TX end holds a crosstalk code and a training phase."""
+    waited = 0
+    while waited < limit_clocks:
+        status = await bench.rx_read("STATUS")
+        if status & 7 == 3 and status >> 4 & 3 == 2:
+            if await bench.rx_read("XT_CODE") and await bench.rx_read("PHASE"):
+                return True
+        if int(bench.dut.error.value) == 1:
+            return False
+        await Timer(poll_clocks * CORE_NS, "ns")
+        waited += poll_clocks + 6
+    return False
+
+
+PASS2_ALIGNS = (1, 4)
+
+
+@cocotb.test()
+async def resets_in_pass2(dut):
+    """Each end reset alone in pass 2 of the scan, while the TX end holds a later code and a
+    training phase: the TX end from the first sequence, then the RX end from the restarted
+    one."""
+    names = ["reset_tx_during_pass2", "reset_rx_during_pass2"]
+    records = [Record(name) for name in names]
+    first = Record("resets_in_pass2_start")
+    bench, link, _ = await start_case(dut, first, params_path("typ"), 65)
+    for record in records:
+        record.misses += first.misses
+    for record, end, align in zip(records, ("tx", "rx"), PASS2_ALIGNS):
+        if record.misses:
+            continue
+        if not record.check(await wait_mid_pass2(bench),
+                            "the sequence did not reach a later code of pass 2"):
+            continue
+        record.notes["xt_code_at_reset"] = await bench.rx_read("XT_CODE")
+        record.notes["phase_at_reset"] = signed7(await bench.rx_read("PHASE"))
+        pairing = 1 - bench.pairing if end == "rx" else bench.pairing
+        offset = lane_offset(align, pairing)
+        bench.start_lane(link, 66 + align, offset=offset)
+        await bench.reset(ends=(end,), pairing=pairing)
+        if end == "rx":
+            await bench.configure(FAST_SCAN)
+        else:
+            record.check(await wait_reset_acked(bench), "the TX end's RESET frame was not "
+                         "acknowledged")
+        outcome = await bench.wait_done(BRING_UP_CLOCKS)
+        codes = await check_ready(bench, record, outcome, f"after the {end} reset in pass 2")
+        if codes is not None and end == "tx":
+            await bench.rx_write("CTRL", 1)
     bench.stop_lane()
     for record in records:
         record.write()
@@ -556,10 +613,15 @@ class PhaseMap:
                                          **kwargs)
 
 
+SCAN_ALONE_CLOCKS = 40_000
+
+
 @cocotb.test()
 async def off_centre_window(dut):
     """One code's window is the widest, but its margin at phase 0 is the smallest: the scan
-    takes a code with the larger margin."""
+    takes a code with the larger margin. Each code's own window comes from a scan of that code
+    alone; every code but OFF_CENTRE sees the same phase map, so the chosen code stands for
+    them."""
     record = Record("off_centre_window")
     bench, _, params = await start_case(dut, record, params_path("typ"), 84)
     bench.lane.decider = PhaseMap(bench.lane.decider)
@@ -568,17 +630,101 @@ async def off_centre_window(dut):
     if codes is not None:
         windows = await bench.windows()
         record.notes["windows"] = windows
-        widths = windows["phase_width"]
-        off = "{}:{}".format(*PhaseMap.OFF_CENTRE)
-        others = max(w for c, w in widths.items() if c != off)
-        record.check(widths[off] > others, f"code {off} is {widths[off]} steps wide, not wider "
-                     f"than every other code ({others})")
         chosen = (codes["xt_sgn"], codes["xt_mag"])
+        off = "{}:{}".format(*PhaseMap.OFF_CENTRE)
         record.check(chosen != PhaseMap.OFF_CENTRE, f"the scan chose the off-centre code {off}")
         phase = windows["phase_win"]
         record.check(min(-phase["left"], phase["right"]) >= 8,
                      f"winning window {phase['left']}..{phase['right']} has under 8 steps "
                      f"a side at phase 0")
+        alone = {}
+        for code in (PhaseMap.OFF_CENTRE, chosen):
+            ending, window = await bench.scan_alone(16 * code[0] + code[1], SCAN_ALONE_CLOCKS)
+            alone["{}:{}".format(*code)] = {"outcome": ending, **window}
+        record.notes["scanned_alone"] = alone
+        chosen_name = "{}:{}".format(*chosen)
+        record.check(alone[off]["width"] > alone[chosen_name]["width"],
+                     f"code {off} alone is {alone[off]['width']} steps wide, not wider than the "
+                     f"chosen code {chosen_name} alone ({alone[chosen_name]['width']})")
+        record.check(alone[off]["margin"] < alone[chosen_name]["margin"],
+                     f"code {off} alone has a margin of {alone[off]['margin']} steps, not under "
+                     f"the chosen code's {alone[chosen_name]['margin']}")
+    bench.stop_lane()
+    record.write()
+
+
+# ---- MIN_SIDE AGAINST THE SAMPLING PLACEMENT ----
+PHASE_STEPS = 64
+EYE_WIDTH_UI = 0.55           # the row's smallest eye
+LATE_PLACEMENT_UI = 0.184     # sampling instant late of the eye centre at ss, 1.14 V, -40 C
+
+
+class PlacedWindow:
+    """The lane's decider with an error-free window of EYE_WIDTH_UI whose centre lies
+    `placement` UI before phase 0: inside it the decisions are those of phase 0, outside those
+    of the bit boundary."""
+
+    def __init__(self, decider, placement):
+        self.decider = decider
+        centre = -placement * PHASE_STEPS
+        half = EYE_WIDTH_UI * PHASE_STEPS / 2
+        self.low, self.high = centre - half, centre + half
+
+    def __getattr__(self, name):
+        return getattr(self.decider, name)
+
+    def mapped(self, phase):
+        if self.low <= phase <= self.high:
+            return 0
+        return 32 if phase > self.high else -32
+
+    def decide(self, bits, sgn, mag, phase, *args, **kwargs):
+        return self.decider.decide(bits, sgn, mag, self.mapped(phase), *args, **kwargs)
+
+    def decide_array(self, bits, sgn, mag, phase, *args, **kwargs):
+        return self.decider.decide_array(bits, sgn, mag, self.mapped(phase), *args, **kwargs)
+
+
+async def placed_window(dut, name, placement, seed):
+    record = Record(name)
+    bench, _, params = await start_case(dut, record, params_path("typ"), seed)
+    window = PlacedWindow(bench.lane.decider, placement)
+    bench.lane.decider = window
+    right = int(window.high // 1)
+    record.notes.update(placement_ui=placement, window_steps=[window.low, window.high])
+    outcome = await bench.wait_done(BRING_UP_CLOCKS)
+    return record, bench, params, outcome, right
+
+
+@cocotb.test()
+async def min_side_placed_late(dut):
+    """An error-free window of 0.55 UI placed 0.184 UI late, as at ss, 1.14 V, -40 C: 5 steps
+    on its late side, which MIN_SIDE's default of 5 accepts."""
+    record, bench, params, outcome, right = await placed_window(
+        dut, "min_side_placed_late", LATE_PLACEMENT_UI, 91)
+    codes = await check_ready(bench, record, outcome, "window placed 0.184 UI late", params)
+    if codes is not None:
+        phase = (await bench.windows())["phase_win"]
+        record.notes["phase_win"] = phase
+        record.check(phase["right"] == right and phase["margin"] == right,
+                     f"winning window {phase['left']}..{phase['right']}, margin "
+                     f"{phase['margin']}, expected a right edge and margin of {right}")
+    bench.stop_lane()
+    record.write()
+
+
+@cocotb.test()
+async def min_side_two_steps_past(dut):
+    """The same window two phase steps later (0.215 UI): 3 steps on its late side, under
+    MIN_SIDE, so the scan ends in NO_EYE."""
+    record, bench, _, outcome, right = await placed_window(
+        dut, "min_side_two_steps_past", LATE_PLACEMENT_UI + 2 / PHASE_STEPS, 92)
+    if record.check(outcome == "error", f"ended in {outcome}, expected NO_EYE"):
+        await check_error(bench, record, 0x44, "window two steps past MIN_SIDE")
+        phase = (await bench.windows())["phase_win"]
+        record.notes["phase_win"] = phase
+        record.check(phase["margin"] == right,
+                     f"winning margin {phase['margin']}, expected {right}")
     bench.stop_lane()
     record.write()
 
@@ -604,19 +750,44 @@ async def taken(bench, record, name, value):
     record.check(sticky & STICKY_RANGE == 0, f"STICKY {sticky:#05x} has RANGE after {name} {value}")
 
 
+async def tx_refused(bench, record, name, value, kept):
+    await bench.tx_write(name, value)
+    now = await bench.tx_read(name)
+    sticky = await bench.tx_read("STICKY")
+    record.check(now == kept, f"TX {name} reads {now} after a write of {value}, expected {kept}")
+    record.check(sticky & STICKY_RANGE, f"TX STICKY {sticky:#05x} lacks RANGE after {name} "
+                 f"{value}")
+    await bench.tx_write("STICKY", STICKY_RANGE)
+
+
+T_ACK_MIN = 64                # a 60-clock ACK frame and the synchronisers
+
+
 @cocotb.test()
 async def scan_settings_range(dut):
-    """W_SCAN above 4096 words, for which step 3 could outlast the largest T_STEP3, and MIN_SIDE
-    outside 1 to 32 steps are refused with RANGE."""
+    """Settings outside their ranges are refused with RANGE: W_SCAN above 4096 words, for
+    which step 3 could outlast the largest step time-out, MIN_SIDE outside 1 to 32 steps,
+    T_ACK under one sideband round trip at either end, a step time-out above 2^24 core clocks
+    and a SCAN_CODES whose first code is after its last."""
     record = Record("scan_settings_range")
     bench, _, _ = await start_case(dut, record, params_path("typ"), 86)
     await refused(bench, record, "W_SCAN", 4097, FAST_SCAN["W_SCAN"])
     await refused(bench, record, "W_SCAN", 65535, FAST_SCAN["W_SCAN"])
     await refused(bench, record, "W_SCAN", 0, FAST_SCAN["W_SCAN"])
     await taken(bench, record, "W_SCAN", 4096)
-    record.check(await bench.rx_read("MIN_SIDE") == 8, "MIN_SIDE does not reset to 8")
-    await refused(bench, record, "MIN_SIDE", 33, 8)
-    await refused(bench, record, "MIN_SIDE", 0, 8)
+    record.check(await bench.rx_read("MIN_SIDE") == 5, "MIN_SIDE does not reset to 5")
+    await refused(bench, record, "MIN_SIDE", 33, 5)
+    await refused(bench, record, "MIN_SIDE", 0, 5)
     await taken(bench, record, "MIN_SIDE", 32)
+    await refused(bench, record, "T_ACK", T_ACK_MIN - 1, 256)
+    await refused(bench, record, "T_ACK", 1, 256)
+    await tx_refused(bench, record, "T_ACK", T_ACK_MIN - 1, 256)
+    await taken(bench, record, "T_ACK", T_ACK_MIN)
+    await bench.rx_write("T_ACK", 256)
+    await refused(bench, record, "T_STEP3", 25, 22)
+    await taken(bench, record, "T_STEP3", 24)
+    await refused(bench, record, "SCAN_CODES", 3 << 8 | 5, 31 << 8)
+    await refused(bench, record, "SCAN_CODES", 32 << 8, 31 << 8)
+    await taken(bench, record, "SCAN_CODES", 7 << 8 | 7)
     bench.stop_lane()
     record.write()

@@ -17,8 +17,7 @@ RX = {
     "SB_RETRY": 0x28, "VREF_WIN": 0x2C, "PHASE_WIN": 0x30, "TIE_ERR": 0x34,
     "MIN_WINDOW": 0x38, "MIN_PHASE": 0x3C, "VREF_CAL": 0x40, "W_SCAN": 0x44, "W_FLUSH": 0x48,
     "N_CHECK": 0x4C, "T_ACK": 0x50, "T_STEP1": 0x54, "T_STEP2": 0x58, "T_STEP3": 0x5C,
-    "T_STEP4": 0x60, "T_STEP5": 0x64, "T_STEP6": 0x68, "MIN_SIDE": 0x6C,
-    **{f"WIN{i}": 0x70 + 4 * i for i in range(8)},
+    "T_STEP4": 0x60, "T_STEP5": 0x64, "T_STEP6": 0x68, "MIN_SIDE": 0x6C, "SCAN_CODES": 0x70,
 }
 TX = {
     "CTRL": 0x00, "STATUS": 0x04, "STICKY": 0x08, "CODES": 0x10, "PHASE": 0x14, "MODE": 0x18,
@@ -36,17 +35,13 @@ def signed7(value):
     return value - 128 if value >= 64 else value
 
 
-def decode_windows(vref_win, phase_win, wins):
-    """Scan results from VREF_WIN, PHASE_WIN and WIN0..WIN7."""
-    widths = {}
-    for c in range(32):
-        widths[c] = (wins[c // 4] >> (8 * (c % 4))) & 0x7F
+def decode_windows(vref_win, phase_win):
+    """Scan results from VREF_WIN and PHASE_WIN."""
     return {
         "vref_pass1": {"start": vref_win & 0x7F, "width": (vref_win >> 8) & 0xFF},
         "vref_final": {"start": (vref_win >> 16) & 0x7F, "width": (vref_win >> 24) & 0xFF},
         "phase_win": {"left": signed7(phase_win), "right": signed7(phase_win >> 8),
-                      "width": (phase_win >> 16) & 0x7F},
-        "phase_width": {f"{c // 16}:{c % 16}": widths[c] for c in range(32)},
+                      "width": (phase_win >> 16) & 0x7F, "margin": (phase_win >> 24) & 0x3F},
     }
 
 
@@ -242,9 +237,17 @@ class Bench:
                 "trim1": (value >> 16) & 0x1F, "xt_sgn": (xt >> 4) & 1, "xt_mag": xt & 0xF}
 
     async def windows(self):
-        wins = [await self.rx_read(f"WIN{i}") for i in range(8)]
-        return decode_windows(await self.rx_read("VREF_WIN"), await self.rx_read("PHASE_WIN"),
-                              wins)
+        return decode_windows(await self.rx_read("VREF_WIN"), await self.rx_read("PHASE_WIN"))
+
+    async def scan_alone(self, code, limit_clocks):
+        """The sequence again with one crosstalk code (16 SGN + MAG) in pass 2: that code's own
+        phase window, read when the sequence ends in READY or in an error."""
+        await self.rx_write("SCAN_CODES", code << 8 | code)
+        await self.rx_write("STICKY", 0x7F)
+        await self.rx_write("CTRL", 1)
+        await Timer(5 * CORE_NS, "ns")
+        outcome = await self.wait_done(limit_clocks)
+        return outcome, (await self.windows())["phase_win"]
 
     async def payload_run(self, clocks):
         await Timer(clocks * CORE_NS, "ns")

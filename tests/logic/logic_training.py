@@ -24,7 +24,7 @@ async def train(dut):
         result["err_code"] = await bench.rx_read("ERR_CODE")
         result["codes"] = await bench.codes()
         result.update(await bench.windows())
-        result["tie_errors"] = await bench.rx_read("TIE_ERR") & 0xFFFFFF
+        result["tie_errors"] = await bench.rx_read("TIE_ERR") & 0x3FFFF
     bench.stop_lane()
     result["trace"] = [[list(key[:4]), bits, errors] + [list(key[4]), list(key[5])]
                        for key, bits, errors in tally.runs]

@@ -6,6 +6,7 @@ module huixt_loop_tb;
   localparam int QUEUE_BITS = 4096;
   localparam int TIMEOUT_CLOCKS = 200000;
   localparam logic [15:0] MARKER = 16'h0f35;
+  localparam logic [31:0] T_ACK_MIN = 32'd64;
 
   // SETTINGS
   int delay_bits;       // line delay in bits, sets the word offset
@@ -122,7 +123,7 @@ module huixt_loop_tb;
       5: begin
         gain  = 0;
         left  = 20;
-        right = 6;
+        right = 3;
       end
       default: begin
         gain = code[4] ? 3 - ((magnitude > 9) ? magnitude - 9 : 9 - magnitude) : 0;
@@ -178,7 +179,7 @@ module huixt_loop_tb;
 
   // PAYLOAD AND ITS CHECK
   logic [15:0] sent [$];
-  int          taken, delivered, checking, early_words;
+  int          taken, delivered, checking, early_words, valid_after_stall;
 
   logic payload_take_before;
 
@@ -195,6 +196,8 @@ module huixt_loop_tb;
   end
 
   always @(posedge clk_rx) begin
+    if (rx_valid)
+      valid_after_stall = valid_after_stall + 1;
     if (rx_valid) begin
       if (!checking) begin
         early_words = early_words + 1;
@@ -212,6 +215,16 @@ module huixt_loop_tb;
       end
     end
   end
+
+  // ACK WAITS
+  // Core clocks from the end of a request frame to its ACK, the count that T_ACK bounds
+  int rx_ack_wait, tx_ack_wait;
+
+  always @(posedge clk_rx)
+    if (rx.link.ack_match && rx.link.timer > rx_ack_wait) rx_ack_wait = rx.link.timer;
+
+  always @(posedge clk_tx)
+    if (tx.link.ack_match && tx.link.timer > tx_ack_wait) tx_ack_wait = tx.link.timer;
 
   // APB
   task automatic tx_access(input logic write, input logic [7:0] address, input logic [31:0] data,
@@ -277,6 +290,23 @@ module huixt_loop_tb;
     rx_access(1, 8'h48, 32'd2, value);     // W_FLUSH
   endtask
 
+  // The sequence again with one crosstalk code in pass 2: that code's own window and margin.
+  task automatic scan_alone(input logic [4:0] code, output logic [31:0] window);
+    logic [31:0] value;
+    int clocks;
+    rx_access(1, 8'h70, {19'd0, code, 3'd0, code}, value);
+    restart_and_wait($sformatf("code %0d alone", code), clocks);
+    rx_access(0, 8'h30, 0, window);
+    rx_access(1, 8'h08, 32'h1f, value);
+  endtask
+
+  task automatic restart_and_wait(input string name, output int clocks);
+    logic [31:0] value;
+    rx_access(1, 8'h00, 32'd1, value);
+    repeat (3) @(posedge clk_rx);
+    wait_ready(name, clocks);
+  endtask
+
   task automatic wait_ready(input string name, output int clocks);
     clocks = 0;
     while (!ready && !error && clocks < TIMEOUT_CLOCKS) begin
@@ -319,6 +349,7 @@ module huixt_loop_tb;
     if (!$value$plusargs("STALL=%d", do_stall)) do_stall = 0;
     if (!$value$plusargs("FAULT=%d", fault)) fault = 0;
     failures = 0; taken = 0; delivered = 0; checking = 1; early_words = 0;
+    valid_after_stall = 0; rx_ack_wait = 0; tx_ack_wait = 0;
     glitch = 0; payload = 16'h1234; payload_take_before = 0;
     line_bits = '0;
     for (int i = 0; i < QUEUE_BITS; i++) begin
@@ -340,7 +371,7 @@ module huixt_loop_tb;
     count_unknown("after reset");
     configure_scan();
     if (fault == 2)
-      rx_access(1, 8'h5c, 32'd1000, value);    // T_STEP3
+      rx_access(1, 8'h5c, 32'd10, value);      // T_STEP3, 1024 core clocks
 
     // one corrupted frame from the RX end: the TX end drops it and the RX end retries
     if (do_glitch != 0) begin
@@ -407,15 +438,19 @@ module huixt_loop_tb;
       4: expect_equal("winning phase window", int'(value[22:16]), 17);
       default: expect_equal("winning phase window", int'(value[22:16]), 31);
     endcase
-    rx_access(0, 8'h70, 0, value);
-    case (eye_kind)
-      3: expect_equal("code 0 phase window", int'(value[6:0]), 23);
-      4: begin
-        expect_equal("code 0 phase window", int'(value[6:0]), 17);
-        expect_equal("code 3 phase window", int'(value[30:24]), 33);
+    if (eye_kind == 3 || eye_kind == 4) begin
+      scan_alone(5'd0, value);
+      expect_equal("code 0 phase window", int'(value[22:16]), eye_kind == 3 ? 23 : 17);
+      if (eye_kind == 4) begin
+        scan_alone(5'd3, value);
+        expect_equal("code 3 phase window", int'(value[22:16]), 33);
+        expect_equal("code 3 margin", int'(value[29:24]), 0);
       end
-      default: expect_equal("code 0 phase window", int'(value[6:0]), 25);
-    endcase
+      rx_access(1, 8'h70, 32'h1f00, value);
+      rx_access(1, 8'h08, 32'h1f, value);
+      restart_and_wait("after the single-code scans", clocks);
+      expect_equal("ready after the single-code scans", int'(ready), 1);
+    end
     rx_access(0, 8'h2c, 0, value);
     expect_equal("pass 1 window start", int'(value[6:0]), 30);
     expect_equal("pass 1 window width", int'(value[15:8]), 41);
@@ -461,32 +496,65 @@ module huixt_loop_tb;
     expect_equal("W_SCAN after a write of 4096", int'(value), 4096);
     rx_access(1, 8'h6c, 32'd33, value);
     rx_access(0, 8'h6c, 0, value);
-    expect_equal("MIN_SIDE after a write of 33", int'(value), 8);
+    expect_equal("MIN_SIDE after a write of 33", int'(value), 5);
     rx_access(1, 8'h6c, 32'd32, value);
     rx_access(0, 8'h6c, 0, value);
     expect_equal("MIN_SIDE after a write of 32", int'(value), 32);
     rx_access(0, 8'h08, 0, value);
     expect_equal("RANGE bit after MIN_SIDE 33", int'(value[8]), 1);
     rx_access(1, 8'h08, 32'h100, value);
-    rx_access(1, 8'h6c, 32'd8, value);
+    rx_access(1, 8'h6c, 32'd5, value);
+
+    // T_ACK under one sideband round trip refused at both ends
+    rx_access(1, 8'h50, T_ACK_MIN - 1, value);
+    rx_access(0, 8'h50, 0, value);
+    expect_equal("RX T_ACK after a write under the round trip", int'(value), 256);
+    rx_access(0, 8'h08, 0, value);
+    expect_equal("RANGE bit after RX T_ACK", int'(value[8]), 1);
+    rx_access(1, 8'h08, 32'h100, value);
+    rx_access(1, 8'h50, T_ACK_MIN, value);
+    rx_access(0, 8'h50, 0, value);
+    expect_equal("RX T_ACK after a write of the round trip", int'(value), T_ACK_MIN);
+    rx_access(1, 8'h50, 32'd256, value);
+    tx_access(1, 8'h50, T_ACK_MIN - 1, value);
+    tx_access(0, 8'h50, 0, value);
+    expect_equal("TX T_ACK after a write under the round trip", int'(value), 256);
+    tx_access(0, 8'h08, 0, value);
+    expect_equal("TX RANGE bit after T_ACK", int'(value[8]), 1);
+    tx_access(1, 8'h08, 32'h100, value);
+    $display("longest ACK wait: RX end %0d, TX end %0d core clocks", rx_ack_wait, tx_ack_wait);
+    if (rx_ack_wait >= T_ACK_MIN || tx_ack_wait >= T_ACK_MIN) begin
+      $display("FAIL an ACK took %0d core clocks, T_ACK_MIN is %0d",
+               rx_ack_wait > tx_ack_wait ? rx_ack_wait : tx_ack_wait, T_ACK_MIN);
+      failures = failures + 1;
+    end
     configure_scan();
 
-    // RX core clock held for 30 periods: the FIFO fills and drops words, which sets OVERFLOW
-    // and neither stops the sequence nor raises error
+    // RX core clock held for 30 periods: the FIFO fills and drops words, so OVERFLOW raises
+    // error and rx_valid stays low until the sequence restarts
     if (do_stall != 0) begin
       checking = 0;
       @(negedge clk_rx);
       hold_rx = 1'b1;
       #300 hold_rx = 1'b0;
-      repeat (10) @(posedge clk_rx);
+      // words read before the drop reaches the core clock are the ones before the gap
+      repeat (20) if (!error) @(posedge clk_rx);
+      valid_after_stall = 0;
       rx_access(0, 8'h08, 0, value);
       expect_equal("OVERFLOW after the held clock", int'(value[6]), 1);
-      expect_equal("FIFO after the held clock", int'(value[5]), 0);
-      expect_equal("error after the held clock", int'(error), 0);
+      expect_equal("error after the held clock", int'(error), 1);
       expect_equal("ready after the held clock", int'(ready), 1);
-      rx_access(1, 8'h08, 32'h40, value);
+      repeat (100) @(posedge clk_rx);
+      expect_equal("rx_valid cycles after the held clock", valid_after_stall, 0);
+      rx_access(1, 8'h08, 32'h7f, value);
       rx_access(0, 8'h08, 0, value);
-      expect_equal("OVERFLOW cleared", int'(value[6]), 0);
+      expect_equal("STICKY cleared", int'(value[6:0]), 0);
+      expect_equal("error after clearing", int'(error), 0);
+      expect_equal("rx_valid cycles before the restart", valid_after_stall, 0);
+      checking = 1;
+      restart_and_wait("after the restart", clocks);
+      expect_equal("ready after the restart", int'(ready), 1);
+      check_payload(100);
       finish();
     end
 

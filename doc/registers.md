@@ -24,27 +24,29 @@ wrap). Counters are cleared by any write.
 | 0x24 | SB_DROP | R, write clears | 0 | [15:0] received frames dropped, saturating |
 | 0x28 | SB_RETRY | R, write clears | 0 | [15:0] requests sent again after an ACK time-out, saturating |
 | 0x2C | VREF_WIN | R | 0 | [6:0] pass 1 window start, [15:8] pass 1 width, [22:16] final window start, [31:24] final width (Vref codes) |
-| 0x30 | PHASE_WIN | R | 0 | winning code: [6:0] left edge, [14:8] right edge (two's complement phase steps), [22:16] width |
-| 0x34 | TIE_ERR | R | 0 | [23:0] winning code's errors summed over the two phases just outside code 0's window |
+| 0x30 | PHASE_WIN | R | 0 | winning code: [6:0] left edge, [14:8] right edge (two's complement phase steps), [22:16] width, [29:24] margin at phase 0 |
+| 0x34 | TIE_ERR | R | 0 | [17:0] winning code's errors summed over the two phases just outside the first code's window, saturating |
 | 0x38 | MIN_WINDOW | RW | 6 | [6:0] smallest Vref window, 1 to 127 codes |
 | 0x3C | MIN_PHASE | RW | 16 | [6:0] smallest phase window of the winning code, both sides together, 1 to 65 steps |
 | 0x40 | VREF_CAL | RW | 48 | [6:0] Vref code for offset calibration in step 2 |
 | 0x44 | W_SCAN | RW | 64 | [12:0] words counted at each scan point, 1 to 4096 |
 | 0x48 | W_FLUSH | RW | 16 | [15:0] words waited after a code change or mode change, 1 to 65535 |
 | 0x4C | N_CHECK | RW | 256 | [15:0] words of the PRBS check, 1 to 65535 |
-| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 1 to 65535 |
-| 0x54 | T_STEP1 | RW | 8192 | [23:0] time-out of step 1 in core clocks, 1 to 2^24 - 1 |
-| 0x58 | T_STEP2 | RW | 65536 | [23:0] step 2 |
-| 0x5C | T_STEP3 | RW | 4194304 | [23:0] step 3 |
-| 0x60 | T_STEP4 | RW | 65536 | [23:0] step 4 |
-| 0x64 | T_STEP5 | RW | 8192 | [23:0] step 5 |
-| 0x68 | T_STEP6 | RW | 16384 | [23:0] step 6 |
-| 0x6C | MIN_SIDE | RW | 8 | [5:0] smallest margin of the winning code at phase 0 (the smaller side of its window), 1 to 32 steps |
-| 0x70 to 0x8C | WIN0 to WIN7 | R | 0 | phase window width of each code from pass 2: code c = 16 SGN + MAG sits in WIN(c / 4), bits [8 (c mod 4) + 6 : 8 (c mod 4)] |
+| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 64 to 65535 |
+| 0x54 | T_STEP1 | RW | 13 | [4:0] time-out of step 1, 2^T_STEP1 core clocks, 0 to 24 |
+| 0x58 | T_STEP2 | RW | 16 | [4:0] step 2 |
+| 0x5C | T_STEP3 | RW | 22 | [4:0] step 3 |
+| 0x60 | T_STEP4 | RW | 16 | [4:0] step 4 |
+| 0x64 | T_STEP5 | RW | 13 | [4:0] step 5 |
+| 0x68 | T_STEP6 | RW | 14 | [4:0] step 6 |
+| 0x6C | MIN_SIDE | RW | 5 | [5:0] smallest margin of the winning code at phase 0 (the smaller side of its window), 1 to 32 steps |
+| 0x70 | SCAN_CODES | RW | 0x1F00 | [4:0] FIRST, [12:8] LAST: the crosstalk codes (16 SGN + MAG) that pass 2 scans, FIRST to LAST, FIRST not above LAST |
 
-The `error` port is the OR of STICKY[4:0]. FIFO (the receive FIFO ran empty after it started),
-OVERFLOW (a word reached the full receive FIFO and was dropped) and RANGE neither stop the
-sequence nor raise `error`. A write to CODES drives the slicer ports at once.
+The `error` port is the OR of STICKY[6:0]. FIFO (the receive FIFO ran empty after it started)
+and OVERFLOW (a word reached the full receive FIFO and was dropped) mean a lost word: they raise
+`error` and hold `rx_valid` low until the sequence restarts (CTRL.RESTART or a RESET frame), but
+do not stop the sequence. Clearing them in STICKY drops `error` and leaves `rx_valid` low. RANGE
+neither stops the sequence nor raises `error`. A write to CODES drives the slicer ports at once.
 The sequence writes CODES too while it runs, so an override holds only when written after READY
 or after the sequence stopped.
 
@@ -62,7 +64,7 @@ or after the sequence stopped.
 | 0x20 | SB_APPLIED | R, write clears | 0 | [15:0] commands applied and acknowledged, saturating |
 | 0x24 | SB_DROP | R, write clears | 0 | [15:0] received frames dropped, saturating |
 | 0x28 | SB_RETRY | R, write clears | 0 | [15:0] RESET frames sent again after an ACK time-out, saturating |
-| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 1 to 65535 |
+| 0x50 | T_ACK | RW | 256 | [15:0] ACK time-out in core clocks, 64 to 65535 |
 
 CODES, PHASE and MODE written over APB take effect at the next word boundary, as from the
 sideband. The `phase` port reads 0 while the mode is PAYLOAD, whatever PHASE holds.
@@ -129,24 +131,37 @@ The checker flags every bit that breaks the PRBS7 recurrence, and every bit that
 seven or more zeros, across word boundaries. PRBS7 never sends more than six zeros in a row and
 the marker at most four, so a lane stuck at 0, or a Vref above every one, counts errors.
 
-In pass 2 each code's window is the run of error-free phases around phase 0. Code 0 is walked
-outward from phase 0 on each side to its first failing phase. Every later code starts each edge
-from the previous code's edge and walks outward while the phases pass or inward until one passes,
-so about four phase points are measured per code. The two phases just outside code 0's window
-are measured for each code when its walk did not reach them. A code whose phase 0 fails has a
-window of 0.
+In pass 2 each code from SCAN_CODES.FIRST to LAST gets a window, the run of error-free phases
+around phase 0. The first code is walked outward from phase 0 on each side to its first failing
+phase. Every later code starts each edge from the previous code's edge and walks outward while
+the phases pass or inward until one passes, so about four phase points are measured per code.
+A later code's walk measures phase 0 only when it walks inward across it, so a code whose phase
+0 fails while both of the previous edges pass is taken as one window from edge to edge. The two
+phases just outside the first code's window are measured for each code when its walk did not
+reach them.
+
+Only the winning code's window, margin and tie errors are kept (PHASE_WIN, TIE_ERR). The window
+of any one code is read by writing that code as both FIRST and LAST and restarting the sequence.
+It is then the first code, walked from phase 0, and PHASE_WIN holds its window and margin
+whether the sequence ends in READY or in NO_EYE.
 
 Mission mode samples at phase 0, so a code's margin is the smaller side of its window counted
 from phase 0 (a window of -12 to +9 has a margin of 9 steps). The largest margin wins, then the
-widest window, then the fewest errors summed over the two phases just outside code 0's window,
-then the smaller magnitude, then SGN 1. The winner must have a window of MIN_PHASE steps or more
-(0x42) and a margin of MIN_SIDE steps or more (0x44).
+widest window, then the fewest errors summed over the two phases just outside the first code's
+window, then the smaller magnitude, then SGN 1. The winner must have a window of MIN_PHASE steps
+or more (0x42) and a margin of MIN_SIDE steps or more (0x44). MIN_SIDE's default of 5 steps
+(0.078 UI) accepts a sampling instant up to 0.197 UI late of the centre of a 0.55 UI eye.
 
 Step 3 measures at most 2,430 points: 128 Vref codes in pass 1 and again in the final sweep, 66
 phases for code 0 and 68 for each later code. With W_SCAN at its bound of 4096 words, 13 clocks
 of settling a point, a sideband round trip of 200 core clocks a phase point (127 in the loop
 bench) and W_FLUSH at 65535, step 3 takes at most 12.6 million core clocks, inside the largest
-T_STEP3 (16,777,215). This holds when every request is acknowledged at its first try.
+step time-out (2^24, 16,777,216). This holds when every request is acknowledged at its first try.
+The error counts of a scan point hold W_SCAN words of 16 flags at its bound and saturate above.
+
+The ACK time-out runs from the end of the request frame. The ACK frame itself takes 60 core
+clocks, and the loop bench measures 58 to 59 core clocks from the end of a request to its ACK at
+either end, so T_ACK takes no value under 64.
 
 ## Sideband
 
