@@ -25,6 +25,11 @@ PAYLOAD_CLOCKS = 80
 RESET_FRAME_CLOCKS = 64 + 60 + 16
 
 
+# Pass 2 over codes 0 and 1 alone (SCAN_CODES), in the cases whose subject is a reset or a later
+# step: the whole scan costs about 70 % of a bring-up, and the bring-ups and scan cases cover it.
+SHORT_SCAN = {**FAST_SCAN, "SCAN_CODES": 1 << 8}
+
+
 def params_path(corner):
     return Path(os.environ.get("LOGIC_PARAMS_DIR", CASES)) / f"params_{corner}.json"
 
@@ -318,7 +323,8 @@ TIMEOUT_LOG2 = {1: 4, 2: 5, 3: 7, 4: 5, 5: 4, 6: 4}
 
 async def timeout(dut, step):
     record = Record(f"timeout_step{step}")
-    bench, _, _ = await start_case(dut, record, params_path("typ"), 50 + step)
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 50 + step,
+                                   settings=SHORT_SCAN)
     # Written while step 1 runs: step 1 then times out at once, a later step when it comes.
     await bench.rx_write(f"T_STEP{step}", TIMEOUT_LOG2[step])
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
@@ -349,7 +355,7 @@ async def resets(dut):
     records = [Record(name) for name in names]
     first = Record("resets_start")
     bench, link, _ = await start_case(dut, first, params_path("typ"), 61,
-                                      offset=RESET_START_OFFSET)
+                                      offset=RESET_START_OFFSET, settings=SHORT_SCAN)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     ready = outcome == "ready"
     for record in records:
@@ -373,7 +379,7 @@ async def resets(dut):
         bench.start_lane(link, 62 + align, offset=offset)
         await bench.reset(ends=(end,), pairing=pairing)
         if end == "rx":
-            await bench.configure(FAST_SCAN)
+            await bench.configure(SHORT_SCAN)
         before = cocotb.utils.get_sim_time("ns")
         dropped = await bench.wait_not_ready(RESET_FRAME_CLOCKS)
         record.notes["ready_low_after_clocks"] = round(
@@ -414,7 +420,7 @@ async def resets_in_pass2(dut):
     names = ["reset_tx_during_pass2", "reset_rx_during_pass2"]
     records = [Record(name) for name in names]
     first = Record("resets_in_pass2_start")
-    bench, link, _ = await start_case(dut, first, params_path("typ"), 65)
+    bench, link, _ = await start_case(dut, first, params_path("typ"), 65, settings=SHORT_SCAN)
     for record in records:
         record.misses += first.misses
     for record, end, align in zip(records, ("tx", "rx"), PASS2_ALIGNS):
@@ -430,7 +436,7 @@ async def resets_in_pass2(dut):
         bench.start_lane(link, 66 + align, offset=offset)
         await bench.reset(ends=(end,), pairing=pairing)
         if end == "rx":
-            await bench.configure(FAST_SCAN)
+            await bench.configure(SHORT_SCAN)
         else:
             record.check(await wait_reset_acked(bench), "the TX end's RESET frame was not "
                          "acknowledged")
@@ -517,7 +523,7 @@ async def cancel_widens_early(dut):
 async def prbs_stuck_in_check(dut):
     """The lane sticks at 0 as step 6 starts: the check counts the zero run and stops."""
     record = Record("prbs_stuck_in_check")
-    bench, _, _ = await start_case(dut, record, params_path("typ"), 81)
+    bench, _, _ = await start_case(dut, record, params_path("typ"), 81, settings=SHORT_SCAN)
     step = dut.rx.step
     end = cocotb.utils.get_sim_time("ns") + BRING_UP_CLOCKS * CORE_NS
     while int(step.value) not in (0, 6):
@@ -568,7 +574,7 @@ async def narrow_eye_beside_zeros(dut):
     centre = volts[48]
     stretched = [centre + 8.0 * (v - centre) for v in volts]
     bench, link, params = await start_case(dut, record, params_path("typ"), 83,
-                                           change={"vref.volts": stretched})
+                                           change={"vref.volts": stretched}, settings=SHORT_SCAN)
     outcome = await bench.wait_done(BRING_UP_CLOCKS)
     codes = await check_ready(bench, record, outcome, "narrow eye", params)
     if codes is not None:

@@ -1003,6 +1003,46 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   where code 0 already has the model's largest margin, 25.96 steps, and cancel_widens), 0 outputs unknown after
   reset, 694 CPU s.
 
+## Receive logic after the fifth review (rtl/huixt_rx*.sv, rtl/huixt_tx.sv, tests/rtl/, tests/logic/)
+
+- Size (R5-7). The sequencer kept the phase window of all 32 codes (224 flops) and six 24-bit step time-outs
+  (144 flops). It now keeps the winning code's window, margin and tie errors alone, and a host reads any code's
+  own window by writing it as both ends of SCAN_CODES and restarting, when it becomes the first code and is
+  walked from phase 0. T_STEPn holds log2 of the time-out (5 bits, 0 to 24) against the one 25-bit step timer.
+  The scan's error counts are 17 bits, enough for W_SCAN's bound of 4096 words of 16 flags, where they were 24.
+  Yosys `synth` (generic cells, read_slang, Yosys 0.69) on the tree before these changes (commit 0d229a8) and
+  after:
+
+  | | huixt_rx before | huixt_rx after | huixt_tx before | huixt_tx after |
+  |---|---|---|---|---|
+  | flops | 1,289 | 936 | 242 | 242 |
+  | cells | 7,656 | 6,170 | 1,191 | 1,161 |
+
+  The off-centre case read WIN0 to WIN7 for its premise that the off-centre code is the widest. It now scans the
+  off-centre code and the chosen code alone (37 against 20 steps, margins 4 and 9, logic bench run on commit
+  a6a6839); every other code sees the same phase map, so the chosen code stands for them.
+- Lost word (R5-6). `error` was the OR of STICKY[4:0], so OVERFLOW and FIFO never reached it, and rx_valid ran on
+  over a gap. Both now raise `error`, and a flag set by either holds rx_valid low until the sequence restarts
+  (clearing STICKY drops `error` only). In the loop bench the held RX core clock drops words, and rx_valid still
+  rises for the four words read before the drop crosses into the core clock, which are the words before the gap.
+  The bench counts rx_valid from the rise of `error`: 0 cycles in 100 core clocks and 0 after STICKY is cleared,
+  then READY and 140 payload words in order after CTRL.RESTART. Every bring-up of the logic bench now ends with
+  STICKY at 0 in all bits (0 failures in 39 cases, 2 listed misses, logic bench on commit a6a6839).
+- MIN_SIDE (R5-3). The default is 5 steps (0.078 UI), which accepts an instant up to 0.197 UI late of a 0.55 UI
+  eye's centre. Two logic bench cases wrap the lane's decider so that the eye is an error-free window of 0.55 UI
+  at W_SCAN: placed 0.184 UI late (ss, 1.14 V, -40 C) it gives the window -29 to +5 and a margin of 5 steps, and
+  trains to READY; two steps later (0.215 UI) the margin is 3 steps and the scan stops on NO_EYE (0x44). The loop
+  bench's eye 5 had a late side of 6 steps to fail MIN_SIDE 8; it now has 3, as 6 passes the new default.
+- T_ACK (R5-13). An ACK frame takes 60 core clocks, and the loop bench measures 58 to 59 core clocks from the
+  end of a request frame to its ACK at either end (the count that T_ACK bounds), so both ends refuse T_ACK under
+  64 with RANGE. The loop bench fails when an ACK wait reaches 64.
+- Resets in pass 2 (R5-13). The resets case reset each end during pass 1 only. A new case resets the TX end while
+  pass 2 walks a later code at a non-zero phase (code 1 at +30 in the run on commit a6a6839), and then the RX end
+  in pass 2 of the restarted sequence (code 1 at +31); both end in READY with STICKY at 0 and payload in order.
+- registers.md said that a code whose phase 0 fails has a window of 0. That holds for the first code of pass 2
+  only: a later code's walk starts from the previous code's edges and crosses phase 0 only when it walks inward,
+  so a failing phase 0 between two passing edges is taken into one window. The text now says so.
+
 ## Slicer bench cost (benches/slicer.py)
 
 A sample of the slicer bench took 82 to 131 CPU s in the .ci/run of commit 1266f73 and a nominal run about
