@@ -39,7 +39,9 @@ def descendants(pid):
     return found
 
 
-THREADS = {"huixt_rx": 4, "huixt_tx": 2}
+# signoff counts a command bench as one core, so the flow keeps to three threads while huixt_tx runs
+# and two after it.
+THREADS = {"huixt_rx": 2, "huixt_tx": 1}
 
 
 def stop(process):
@@ -54,8 +56,7 @@ def stop(process):
 
 
 def run_ends(folder, ends):
-    """Both ends side by side, a failed end stopping the other. huixt_rx takes four OpenROAD threads and
-    huixt_tx two, so that both end near the same time."""
+    """Both ends side by side, a failed end stopping the other."""
     flows = {}
     for end in ends:
         work = folder / end

@@ -176,7 +176,7 @@ Both make their own Python environment first (`make venv`: build/venv from requi
 Python 3.11). Other targets: `make help` lists them (tables, channel, layout, model, logic,
 training plot, crossed corners and the block runs). `make flow` places and routes both logic ends
 with the kit's stock OpenROAD flow at `$FLOW_HOME`; the `flow` bench of the sign-off run does the
-same, both ends side by side (huixt_rx on four threads, huixt_tx on two), and prints the flow rows. `make lane-xtalk-off`
+same, both ends side by side (huixt_rx on two OpenROAD threads, huixt_tx on one), and prints the flow rows. `make lane-xtalk-off`
 runs the transistor lane at typ at the trained crosstalk code and at magnitude 0 side by side
 (doc/design-notes.md, "Crosstalk code on the transistor lane"). `make link-budget` and `make
 datasheet`, each with `RUN=build/signoff RUN_NAME="..."`, write doc/link-budget.md and
