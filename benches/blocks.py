@@ -69,6 +69,7 @@ REACH_GUESS = {"typ": (34.4e-3, -35.3e-3), "slow": (30.6e-3, -32.4e-3),
                "fast": (39.0e-3, -40.7e-3)}
 SLOW_UNITS = 8          # a trim change that switches this many units settles over two decisions
 AIM_ROUNDS = 3          # re-aimed runs of the code 0 and 31 pairs that missed the threshold
+DELAY_PERIODS = 8       # clock path run at a corner that clockpath.DELAY does not hold
 
 # CLOCK RUN
 CLOCK_STOP = 10.55e-9   # the clock lane starts from rest, and with clk_split it needs a period more to settle within 3 ps
@@ -175,6 +176,8 @@ class Bench:
         self.vdd = spice.corner_vdd()
         self.temp = spice.corner_temp()
         self.header = spice.header_text()
+        self.delay = clockpath.DELAY.get(self.corner)
+        self.delay_measured = False
         self.net = spice.netlist_text(CELLS)
         self.parts = {name: (ROOT / path).read_text() for name, path in
                       (("chan3", "channel/chan3.spice"), ("chan1", "channel/chan1.spice"),
@@ -424,8 +427,9 @@ class Bench:
         d = self.head(f"slicers at VREF {vref * 1e3:.1f} mV, {name}")
         d += f"VDD vdd 0 {vdd}\n"
         # source periods from one before SLICER_START: CKN falls DELAY after each rising edge
-        delay = clockpath.DELAY.get(self.corner, clockpath.DELAY["typ"])
-        d += clockpath.clock_path(vdd, SLICER_START - T - delay, n + 2)
+        if self.delay is None:
+            raise BenchError(f"{name}: no clock path delay at {self.corner}")
+        d += clockpath.clock_path(vdd, SLICER_START - T - self.delay, n + 2)
         d += source("in", "pad", pwl(volts[0][1], volts[1:]))
         d += static("vr", "vref", vref)
         d += "XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"
@@ -464,6 +468,31 @@ class Bench:
                                                      own(slot["x"], k) > 0, 0.6 * T)
                 out[k].append(rec)
         return out
+
+    def clock_delay(self, vref: float, gain: float) -> float:
+        """The clock path's settled delay to both slicers' CK, on a static IN at code 16."""
+        vdd = self.vdd
+        t_first = SLICER_START - T
+        tstop = t_first + DELAY_PERIODS * T + 0.1e-9
+        d = self.head("clock path delay")
+        d += f"VDD vdd 0 {vdd}\n"
+        d += clockpath.clock_path(vdd, t_first, DELAY_PERIODS)
+        d += static("in", "pad", (vref + RESOLVE_MV * 1e-3) / gain)
+        d += static("vr", "vref", vref)
+        d += ("XPAD pad din vdd 0 io_pad\nXT din vdd 0 rx_term\n"
+              "XS0 din vref ckp 0 0 0 0 0 vdd q0 qb0 vdd 0 rx_slicer\n"
+              "XS1 din vref ckn 0 0 0 0 0 vdd q1 qb1 vdd 0 rx_slicer\n"
+              "XWDIN din 0 cparasitic c=16f\nXWVREF vref 0 cparasitic c=12f\n")
+        d += des_input_loads(["q0", "qb0", "q1", "qb1"])
+        vecs = ["v(ckp)", "v(ckn)"]
+        d += control(vecs, "clockdelay.dat", tstop, tmax=20e-12, gear=True)
+        folder, _ = self.run(d, "clockdelay")
+        w = read(folder, "clockdelay", vecs)
+        try:
+            return bm.path_delay(w["time"], w["v(ckp)"], w["v(ckn)"], vdd, t_first,
+                                 DELAY_PERIODS, T)
+        except bm.MeasureError as e:
+            raise BenchError(f"clockdelay: {e}") from e
 
     @staticmethod
     def pair_slots(guess: dict) -> list[dict]:
@@ -779,6 +808,12 @@ def measure_blocks(bench: Bench) -> dict:
         volts = bench.vref_dc()
         far = far_levels(dc, rx["r_term"], bench.temp)
         mid_code = int(np.argmin(np.abs(volts - 0.5 * (far[0] + far[1]))))
+        # The path delay of a corner that clockpath.DELAY does not hold is measured in a run of
+        # its own, because typ's delay put the slicer runs' clock edges 90 ps late against their
+        # IN steps and trim changes at ss, 1.14 V, -40 C.
+        if bench.delay is None:
+            bench.delay = bench.clock_delay(float(volts[VREF_CAL]), rx["g_in"])
+            bench.delay_measured = True
         f_cal = ex.submit(bench.slicer_level, "trimcal", float(volts[VREF_CAL]), rx["g_in"], True)
         tx = bench.tx_measure(f_tx.result(), dc, *far)
         f_clock = ex.submit(bench.clock_run, float(volts[VREF_CAL]), rx["g_in"], tx["latency"])
@@ -893,6 +928,8 @@ def run_blocks(train_codes: bool = True) -> tuple[dict, dict, dict]:
         design.write_text(path.read_text())
     figs = {"ngspice_cpu_s": child_cpu(), "runs": dict(bench.usage),
             "measure_cpu_s": time.process_time() - start}
+    if bench.delay_measured:
+        figs["clock_delay"] = bench.delay
     codes: dict = {}
     if train_codes:
         codes, model_figs = model_figures(path, folder)      # writes codes.json
@@ -954,6 +991,9 @@ def main(argv=None) -> int:
           f"ripple {params['vref_ripple_pp'] * 1e3:.2f} mV, offsets "
           f"{params['slicer'][0]['offset'] * 1e3:.2f} / {params['slicer'][1]['offset'] * 1e3:.2f} mV, "
           f"mid-eye code {m['mid_code']}", flush=True)
+    if "clock_delay" in figs:
+        print(f"# clock path delay {figs['clock_delay'] * 1e12:.1f} ps, from the bench's own run "
+              "(not in clockpath.DELAY)", flush=True)
     print(profile(figs), flush=True)
     for k in PRINTED:
         if k in figs:

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +33,11 @@ BENCHES = {
     "clkrx": (["benches/clkrx.py"], 1),
     "handoff": (["benches/handoff.py"], 1),
     "slicer": (["benches/crossed.py", "--slicer"], 2),
+    "blocks": (["benches/blocks.py"], 2),
 }
+# benches on the drawn cells' extracted netlists, as in the lane's sign-off configuration
+EXTRACTED = {"blocks"}
+CONFIG = ROOT / "signoff" / "huixt.toml"
 CHANNEL_TEMPS = (-40, 125)
 MAX_RUNS = 2
 
@@ -77,6 +82,25 @@ def environment(name: str, folder: Path) -> dict:
     return env
 
 
+def drawn_netlist(path: Path, config: Path = CONFIG, root: Path = ROOT) -> Path:
+    """The library cells of a sign-off configuration in one file: a drawn cell's extracted
+    netlist, every other cell's schematic."""
+    try:
+        with open(config, "rb") as f:
+            cfg = tomllib.load(f)
+        library = cfg["library"]
+        drawn = {c["name"]: c["extracted"] for c in cfg.get("cell", [])}
+        sources = [root / drawn.get(n, library["schematic"].format(cell=n)) for n in library["cells"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        raise CrossedError(f"cell list of {config}: {e!r}") from e
+    missing = [str(p) for p in sources if not p.is_file()]
+    if missing:
+        raise CrossedError(f"no netlist {', '.join(missing)}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(p.read_text() for p in sources))
+    return path
+
+
 _FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -115,8 +139,10 @@ def slicer_figures() -> dict[str, float]:
 def run_one(bench: str, name: str) -> tuple[int, dict]:
     folder = OUT / name / bench
     cmd, _ = BENCHES[bench]
-    r = subprocess.run([sys.executable, *cmd], cwd=ROOT, env=environment(name, folder),
-                       capture_output=True, text=True)
+    env = environment(name, folder)
+    if bench in EXTRACTED:
+        env["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+    r = subprocess.run([sys.executable, *cmd], cwd=ROOT, env=env, capture_output=True, text=True)
     (folder / "bench.out").write_text(r.stdout + "\n---- stderr\n" + r.stderr)
     return r.returncode, figures(r.stdout)
 
@@ -158,6 +184,13 @@ def main(argv=None) -> int:
     jobs = [(b, c) for c in a.at for b in names if b != "channel"]
     if "channel" in names:
         jobs += [("channel", t) for t in CHANNEL_TEMPS]
+    try:
+        for b, c in jobs:
+            if b in EXTRACTED:
+                drawn_netlist(OUT / c / b / "cells.spice")
+    except CrossedError as e:
+        print(f"crossed: {e}", file=sys.stderr)
+        return 1
 
     # job queue, never more than MAX_RUNS ngspice at once
     busy = [0]

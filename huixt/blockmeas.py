@@ -190,6 +190,33 @@ def resolve_time(t, ck, q, vdd: float, t_fall: float, one: bool, span: float) ->
     return float(c[0] - tf)
 
 
+# CLOCK PATH
+
+def path_delay(t, ckp, ckn, vdd: float, t_first: float, periods: int, period: float,
+               judged: int = 3, settle: float = 2e-12) -> float:
+    """Settled delay from huixt/clockpath.py's bench source to the falling CKP and CKN edges:
+    CKP follows the source's falling edges at t_first + (k + 1/2) period, CKN its rising edges
+    at t_first + k period, k < periods. Each phase's last `judged` edges must agree within
+    `settle`, and the delay is their mean over both phases. It must be shorter than a period."""
+    if periods < judged or judged < 2:
+        raise MeasureError(f"path_delay: {periods} periods cannot hold {judged} judged edges")
+    delays = []
+    for name, v, phase in (("CKP", ckp, 0.5), ("CKN", ckn, 0.0)):
+        falls = crossings(t, v, 0.5 * vdd, -1)
+        own = []
+        for s in t_first + (np.arange(periods - judged, periods) + phase) * period:
+            c = falls[(falls > s) & (falls < s + period)]
+            if c.size == 0:
+                raise MeasureError(f"path_delay: {name} does not fall within a period of the "
+                                   f"source edge at {s * 1e9:.3f} ns")
+            own.append(float(c[0] - s))
+        if np.ptp(own) > settle:
+            raise MeasureError(f"path_delay: {name} has not settled, delays "
+                               f"{np.round(np.array(own) * 1e12, 1)} ps")
+        delays += own
+    return float(np.mean(delays))
+
+
 # SAMPLING INSTANTS
 
 def ui_offset(instants, ui_starts, period: float) -> tuple[np.ndarray, np.ndarray]:

@@ -195,6 +195,63 @@ def test_resolve_time_on_q():
         bm.resolve_time(t, ck, q, VDD, 0.625e-9, True, 0.2e-9)     # Q later than the span
 
 
+# CLOCK PATH DELAY
+
+PERIOD = 1.25e-9
+FIRST = 1.25e-9
+EARLY = [-20e-12, -8e-12, -3e-12, -1e-12, 0.0, 0.0, 0.0, 0.0]   # the path settling
+
+
+def phase_wave(t, delay, phase, early):
+    """A clock that falls `delay` after each source edge at FIRST + (k + phase) PERIOD, plus its
+    k-th settling error, and rises half a period later; 20 ps edges."""
+    v = np.full(t.size, VDD)
+    for k, e in enumerate(early):
+        fall = FIRST + (k + phase) * PERIOD + delay + e
+        v = np.minimum(v, ramp(t, fall, VDD, 0.0, 20e-12) + ramp(t, fall + PERIOD / 2, 0.0, VDD, 20e-12))
+    return v
+
+
+def path_waves(ckp_delay=300e-12, ckn_delay=290e-12, early=EARLY, stop=FIRST + 8.2 * PERIOD):
+    t = np.arange(0.0, stop, 1e-12)
+    return t, phase_wave(t, ckp_delay, 0.5, early), phase_wave(t, ckn_delay, 0.0, early)
+
+
+def test_path_delay_known_answer():
+    t, ckp, ckn = path_waves()
+    assert bm.path_delay(t, ckp, ckn, VDD, FIRST, 8, PERIOD) == pytest.approx(295e-12, abs=0.5e-12)
+    t, ckp, ckn = path_waves(330e-12, 250e-12)
+    assert bm.path_delay(t, ckp, ckn, VDD, FIRST, 8, PERIOD) == pytest.approx(290e-12, abs=0.5e-12)
+
+
+def test_path_delay_with_swapped_phases_fails():
+    # CKN's wave read as CKP falls half a period late, and its last edge never comes
+    t, ckp, ckn = path_waves(stop=FIRST + 9 * PERIOD)
+    with pytest.raises(bm.MeasureError, match="CKP does not fall"):
+        bm.path_delay(t, ckn, ckp, VDD, FIRST, 8, PERIOD)
+
+
+def test_path_delay_refuses_an_unsettled_path():
+    t, ckp, ckn = path_waves(early=EARLY[:5] + [-6e-12, -3e-12, 0.0])
+    with pytest.raises(bm.MeasureError, match="not settled"):
+        bm.path_delay(t, ckp, ckn, VDD, FIRST, 8, PERIOD)
+    assert bm.path_delay(t, ckp, ckn, VDD, FIRST, 8, PERIOD, judged=2, settle=4e-12) == \
+        pytest.approx(295e-12 - 1.5e-12, abs=0.5e-12)
+
+
+def test_path_delay_bad_inputs_fail():
+    t, ckp, ckn = path_waves(stop=FIRST + 7.6 * PERIOD)     # the last CKP edge cut off
+    with pytest.raises(bm.MeasureError, match="CKP does not fall"):
+        bm.path_delay(t, ckp, ckn, VDD, FIRST, 8, PERIOD)
+    t, ckp, ckn = path_waves()
+    bad = ckn.copy()
+    bad[4000] = np.nan
+    with pytest.raises(bm.MeasureError):
+        bm.path_delay(t, ckp, bad, VDD, FIRST, 8, PERIOD)
+    with pytest.raises(bm.MeasureError):
+        bm.path_delay(t, ckp, ckn, VDD, FIRST, 2, PERIOD)
+
+
 # SAMPLING INSTANTS AND VREF
 
 def test_ui_offset_in_either_order_of_starts():
@@ -436,3 +493,11 @@ def test_read_must_come_before_the_other_slicers_trim_change():
     assert first["th"][31] == pytest.approx(-33e-3)
     with pytest.raises(blocks.BenchError, match="trim change"):
         blocks.Bench.slicer_first(None, pair_records(230))
+
+
+def test_slicer_run_needs_a_clock_path_delay():
+    bench = object.__new__(blocks.Bench)
+    bench.corner, bench.vdd, bench.header, bench.net, bench.parts = "ss_cold", 1.14, "", "", {}
+    bench.delay = None
+    with pytest.raises(blocks.BenchError, match="no clock path delay at ss_cold"):
+        bench.slicer_run("trimcal1", 0.27, 0.5, blocks.Bench.pair_slots({16: 5e-3, 0: 30e-3, 31: -30e-3}))

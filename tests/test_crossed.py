@@ -49,3 +49,25 @@ def test_garbled_figure_is_not_read():
 def test_unknown_bench_exits_non_zero():
     assert crossed.main(["nobench"]) == 2
     assert crossed.main(["txdrv", "--at", "tt_nowhere"]) == 2
+
+
+CELLS = ROOT / "tests" / "cases" / "crossed_cells"
+
+
+def test_drawn_netlist_takes_the_extracted_cell(tmp_path):
+    text = crossed.drawn_netlist(tmp_path / "cells.spice", CELLS / "library.toml", CELLS).read_text()
+    assert "R1 A Y 1k" in text                          # alpha's schematic
+    assert "R1 A n1 1.9k" in text and "R1 A Y 2k" not in text
+    assert text.index(".subckt alpha") < text.index(".subckt beta")
+
+
+@pytest.mark.parametrize("config", ["missing.toml", "nolibrary.toml", "absent.toml"])
+def test_drawn_netlist_without_every_cell_fails(tmp_path, config):
+    with pytest.raises(crossed.CrossedError):
+        crossed.drawn_netlist(tmp_path / "cells.spice", CELLS / config, CELLS)
+    assert not (tmp_path / "cells.spice").exists()
+
+
+def test_blocks_bench_runs_on_the_extracted_slicer():
+    assert crossed.EXTRACTED <= set(crossed.BENCHES)
+    assert "blocks" in crossed.EXTRACTED

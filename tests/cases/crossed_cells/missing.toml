@@ -1,0 +1,3 @@
+[library]
+cells = ["alpha", "beta", "gamma"]
+schematic = "cells/{cell}.spice"

@@ -1,0 +1,1 @@
+schematic = "cells/{cell}.spice"
