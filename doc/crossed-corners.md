@@ -19,7 +19,9 @@ figures come from the rxfront bench's slicer runs alone (termination, trim searc
 resolve run), with VREF from a stiff 0.3 V source through 50 ohm. The rx_vref part of that bench
 (ladder, settling, kick-back) was not run here, because rx_vref is being redesigned and its crossings
 are run with the new ladder. The channel check takes only a temperature, and -40 and 125 C are
-already the fast and slow corners' own.
+already the fast and slow corners' own. The blocks bench runs on the schematic cells with the
+drawn slicer's extracted netlist, as in sign-off, and has been run at ss_cold alone. Its sampling
+placement there is in doc/design-notes.md ("Sampling placement at ss, 1.14 V, -40 C").
 
 ## Results
 

@@ -363,6 +363,39 @@ boundary, as its missing reset allows.
   skew at the gates (24.1 ps at ss, -40 C), slicer resolve (491 ps at ss, -40 C) and trim reach
   and step.
 
+### Sampling placement at ss, 1.14 V, -40 C
+
+The blocks bench was run at ss_cold (ss, 1.14 V, -40 C, passives wcs) by `python3 benches/crossed.py
+blocks --at ss_cold` on commit a5cede3. Its cells were the schematics with the drawn slicer's
+extracted netlist (build/extracted/rx_slicer_reduced.spice), as signoff/huixt.toml gives them to the
+lane. The eye and margins below are the model's, built from those block runs, at the trained code
+(Vref 49, trims 17 / 17, crosstalk SGN 0, magnitude 6). The placement is half the eye width less the
+sampling margin. The bench prints the worse slicer's margin, and each slicer's own is the model's
+margin at its instant (Link.eye on the run's params.json).
+
+| slicer | instant after the UI start | aperture | sampling margin | placement |
+|---|---|---|---|---|
+| 0 | 404.3 ps | 72.7 ps | 0.269 UI | 0.183 UI |
+| 1 | 412.0 ps | 75.3 ps | 0.256 UI | 0.196 UI |
+
+- The 1e-12 eye is 0.904 UI wide and 463.3 mV high. The bench's sampling_margin_ui is 0.256 UI, so
+  the placement is 0.196 UI, against 0.155 UI at slow (sign-off run of commit fa6f956) and the
+  estimate of 0.184 UI in design review R5-3. MIN_SIDE's default of 5 steps accepts up to 0.197 UI,
+  which leaves slicer 1 0.0013 UI (0.8 ps). A 0.55 UI eye placed as here keeps 0.079 UI (5.08
+  steps) on its late side.
+- First run: the aperture measurement stopped on "zero_crossing: 0 sign changes the right way and
+  0 the wrong way, need exactly one". ss_cold is not in clockpath.DELAY, and the bench took typ's
+  243 ps for a clock path that takes 331.7 ps there. Every slicer run's clock edge came 87 to 91 ps
+  after the bench had placed it, so the IN steps meant for 0 to 120 ps after the edge came at -82,
+  -41, -2 and +38 ps, all ahead of the aperture, and every decision saw the high level. The trims
+  also changed 160 ps after the other slicer's edge rather than 250 ps. Fix: a corner outside
+  clockpath.DELAY measures the delay first in a run of its own (the clock path with both slicers on
+  a static IN for 8 periods, the last 3 edges of each phase within 2 ps) and places its slicer runs
+  with it. The run costs 13 to 14 CPU s, and the slicer runs' edges then came within 5 ps of where
+  they were placed. typ, slow and fast keep the table, and their slicer decks are the same text as
+  before. The delay run made by hand at typ on the same cells (Bench.clock_delay, commit a5cede3)
+  gives 247.1 ps with the extracted slicers, against the table's 243 ps from schematic slicers.
+
 ## Logic bench, ALIGN at every offset, and the closed model eye (tests/logic/, benches/logic.py, huixt/logiccheck.py, huixt/model.py)
 - Lane offsets 5 and 13 both locked at ALIGN 13. Cause: the receive FIFO pairs din bytes from
   the wclk edge on which its reset releases, and the bench released its resets at whatever
