@@ -662,7 +662,9 @@ async def off_centre_window(dut):
 # ---- MIN_SIDE AGAINST THE SAMPLING PLACEMENT ----
 PHASE_STEPS = 64
 EYE_WIDTH_UI = 0.55           # the row's smallest eye
-LATE_PLACEMENT_UI = 0.184     # sampling instant late of the eye centre at ss, 1.14 V, -40 C
+# Sampling instant late of the eye centre at ss, 1.14 V, -40 C: slicer 1 in the blocks bench at
+# ss_cold on commit a5cede3 (model from block runs on the extracted slicer)
+LATE_PLACEMENT_UI = 0.196
 
 
 class PlacedWindow:
@@ -704,11 +706,11 @@ async def placed_window(dut, name, placement, seed):
 
 @cocotb.test()
 async def min_side_placed_late(dut):
-    """An error-free window of 0.55 UI placed 0.184 UI late, as at ss, 1.14 V, -40 C: 5 steps
+    """An error-free window of 0.55 UI placed 0.196 UI late, as at ss, 1.14 V, -40 C: 5 steps
     on its late side, which MIN_SIDE's default of 5 accepts."""
     record, bench, params, outcome, right = await placed_window(
         dut, "min_side_placed_late", LATE_PLACEMENT_UI, 91)
-    codes = await check_ready(bench, record, outcome, "window placed 0.184 UI late", params)
+    codes = await check_ready(bench, record, outcome, "window placed 0.196 UI late", params)
     if codes is not None:
         phase = (await bench.windows())["phase_win"]
         record.notes["phase_win"] = phase
@@ -721,8 +723,8 @@ async def min_side_placed_late(dut):
 
 @cocotb.test()
 async def min_side_two_steps_past(dut):
-    """The same window two phase steps later (0.215 UI): 3 steps on its late side, under
-    MIN_SIDE, so the scan ends in NO_EYE."""
+    """The same window two phase steps later (0.227 UI, two steps past the 0.197 UI that
+    MIN_SIDE accepts): 3 steps on its late side, so the scan ends in NO_EYE."""
     record, bench, _, outcome, right = await placed_window(
         dut, "min_side_two_steps_past", LATE_PLACEMENT_UI + 2 / PHASE_STEPS, 92)
     if record.check(outcome == "error", f"ended in {outcome}, expected NO_EYE"):

@@ -1063,8 +1063,9 @@ slicer (capacitance only) and the slicer bench on it, nominal devices.
   STICKY at 0 in all bits (0 failures in 39 cases, 2 listed misses, logic bench on commit a6a6839).
 - MIN_SIDE (R5-3). The default is 5 steps (0.078 UI), which accepts an instant up to 0.197 UI late of a 0.55 UI
   eye's centre. Two logic bench cases wrap the lane's decider so that the eye is an error-free window of 0.55 UI
-  at W_SCAN: placed 0.184 UI late (ss, 1.14 V, -40 C) it gives the window -29 to +5 and a margin of 5 steps, and
-  trains to READY; two steps later (0.215 UI) the margin is 3 steps and the scan stops on NO_EYE (0x44). The loop
+  at W_SCAN: placed 0.196 UI late (ss, 1.14 V, -40 C, measured as below) it gives the window -30 to +5 and a
+  margin of 5 steps, and trains to READY; two steps later (0.227 UI) the margin is 3 steps and the scan stops on
+  NO_EYE (0x44). At the review's estimate of 0.184 UI the window was -29 to +5, with the same margin. The loop
   bench's eye 5 had a late side of 6 steps to fail MIN_SIDE 8; it now has 3, as 6 passes the new default.
 - T_ACK (R5-13). An ACK frame takes 60 core clocks, and the loop bench measures 58 to 59 core clocks from the
   end of a request frame to its ACK at either end (the count that T_ACK bounds), so both ends refuse T_ACK under
