@@ -173,12 +173,12 @@ and synchronous in release, inside each end. A 16-bit word is one core clock of 
 | wclk | in | 1 | WCLK from rx_des, 200 MHz, any phase against clk |
 | din | in | 8 | DOUT[7:0] from rx_des, taken on wclk rising; din[0] is earliest in time and always comes from slicer 0 (QE), din[1] from slicer 1 (QO), and so on |
 | rx_word | out | 16 | aligned received word, bit 0 first on the line |
-| rx_valid | out | 1 | rx_word holds a payload word (READY and PAYLOAD) |
+| rx_valid | out | 1 | rx_word holds a payload word (READY and PAYLOAD, and no word lost in the receive FIFO since the sequence started) |
 | vref_code | out | 7 | rx_vref C6..C0 |
 | trim0, trim1 | out | 5 | slicer 0 and slicer 1 trim T4..T0 (offset binary, 16 adds no trim) |
 | cal0, cal1 | out | 1 | slicer 0 and slicer 1 CAL |
 | ready | out | 1 | the sequence finished and PAYLOAD runs |
-| error | out | 1 | a sticky error is set (its code is in the register block) |
+| error | out | 1 | a sticky error is set, a lost word included (its code is in the register block) |
 | sb_in | in | 1 | sideband from the TX end |
 | sb_out | out | 1 | sideband to the TX end, idle high |
 | psel ... pslverr | | | APB, as on huixt_tx |
