@@ -10,9 +10,7 @@ export SYNTH_SLANG_ARGS =
 
 # CORNERS
 export CORNERS = slow fast
-# Hold repair aims 50 ps above the 0.1 ns that din must keep from its pin, because routing and the
-# fast corner's minimum RC took up to 6 ps off a repaired path.
-export HOLD_SLACK_MARGIN = 0.15
+export HOLD_SLACK_MARGIN ?= 0.1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION ?= 45

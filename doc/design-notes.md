@@ -1447,22 +1447,25 @@ folders are build/flow/END. Both ends share flow/common.mk:
 | corners | CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty (1.08 and 1.32 V, wider than the lane's 1.14 to 1.26 V) |
 | derate | set_timing_derate 0.95 early, 1.05 late in each SDC (cells and nets) |
 | clocks | core clock 10 ns, word clock 5 ns (clk_word on huixt_tx, wclk on huixt_rx) |
-| port delays | 2.0 / 0.1 ns in, 2.0 / 0.0 ns out on the core clock, 1.0 ns on the word clock, from the mean clock arrival once the tree is built |
+| port delays | 2.0 / 0.1 ns in, 2.0 / 0.0 ns out on the core clock and 1.0 / 0.0 ns out on clk_word, from the mean clock arrival once the tree is built; din 1.0 / 0.0 ns from the wclk pin |
+| clock uncertainty | 0.1 ns setup and 0.05 ns hold on every clock; between clk and clk_word on huixt_tx 0.3 ns setup and 0.25 ns hold, which hold 0.2 ns of skew at the pins |
 | crossing | wclk to clk and back, set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
 | rst_n, sb_in | set_max_delay 5 -ignore_clock_latency with set_false_path -hold |
 | floorplan | CORE_UTILIZATION 45, PLACE_DENSITY 0.6 |
-| hold | HOLD_SLACK_MARGIN 0.1 ns |
+| hold | HOLD_SLACK_MARGIN 0.1 ns, 0.15 ns on huixt_rx (flow/huixt_rx/config.mk) |
 | clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
 | tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, TopMetal1 and TopMetal2 on multiples of them (flow/tracks.tcl) |
 | detailed placement | CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
-| global route | layer adjustment 0.3 (flow/fastroute.tcl) |
+| global route | layer adjustment 0.7 (flow/fastroute.tcl) |
 | detailed route | the flow's own arguments with `-no_pin_access`, so the access points of global routing are used |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decaps |
 
 On huixt_tx clk_word is twice clk from the same source, so its paths to clk are timed as
 synchronous. After the flow's own report, flow/corners.tcl writes reports/.../6_corners.rpt with
 the worst setup and hold slack at slow and at fast, first on the flow's typical-RC extraction,
-then with slow on that extraction scaled by 1.11 and fast scaled by 0.89.
+then with slow on that extraction scaled by 1.11 and fast scaled by 0.89. The same report holds
+the worst hold slack from huixt_rx's din pins, and the worst setup and hold slack between huixt_tx's
+clk and clk_word.
 
 ### Results
 
