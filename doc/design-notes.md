@@ -1692,41 +1692,49 @@ generator (7). The sequencer's code window and the step-time registers hold 368 
 ### Flow bench
 
 The flow bench (benches/flow.py, parsers in huixt/flowreport.py) runs flow/run_flow.sh for both
-ends side by side in its run folder, each on two OpenROAD threads, so its wall is that of
-huixt_rx. It reads each end's 6_corners.rpt, the detailed router's final count in 5_2_route.json
+ends side by side in its run folder, huixt_rx on two OpenROAD threads and huixt_tx on one, so its
+wall is that of huixt_rx. It reads each end's 6_corners.rpt, with huixt_rx's din hold and
+huixt_tx's slacks between clk and clk_word, the detailed router's final count in 5_2_route.json
 (checked against the violations listed in 5_route_drc.rpt), the cell count of 6_report.json and
 the `/usr/bin/time` record of each stage. A missing report, a missing slack or an unparsed line
-fails the bench before it prints a figure. OpenSTA has no command that reports the derate, so
-flow/corners.tcl writes the constraints it times with (`write_sdc`, 6_corners.sdc) and the bench
-takes the smaller of the early and late margins on cells and on nets. A kind of delay that no
-line derates counts as 0 %.
+fails the bench before it prints a figure. OpenSTA has no command that reports the derate or the
+clock uncertainty, so flow/corners.tcl writes the constraints it times with (`write_sdc`,
+6_corners.sdc). The bench takes the smaller of the early and late margins on cells and on nets, and
+a kind of delay that no line derates counts as 0 %. It also takes the smallest inter-clock
+uncertainty between clk and clk_word for setup and for hold, and fails when either is missing.
 
-We ran it once as `signoff sim signoff/huixt.toml flow --corner typ` on the tree of commit 4af27eb,
-with another huixt_rx flow and other work beside it (load average 3 to 10 on 8 cores). The figures
-are from the routed layouts of the stock flow, and both ends gave the layouts and slacks of the run
-beside the CI above to the last digit.
+The figures below are from `signoff sim signoff/huixt.toml flow --corner typ` on the tree of
+commit b90e762 (the receive logic of commit a6a6839), with both ends of main's tree beside it and
+the machine otherwise quiet (load average 3 to 5 on 8 cores). They are from the routed layouts of
+the stock flow.
 
 | figure | huixt_tx | huixt_rx | bench (row) |
 |---|---|---|---|
-| setup slack slow / fast, typical RC | 2.810 / 3.802 ns | 1.100 / 3.638 ns | |
-| setup slack slow (max RC) / fast (min RC) | 2.774 / 3.803 ns | 0.821 / 3.595 ns | 0.821 ns (flow_setup, at least 0) |
-| hold slack slow / fast, typical RC | 0.274 / 0.116 ns | 0.245 / 0.100 ns | |
-| hold slack slow (max RC) / fast (min RC) | 0.274 / 0.117 ns | 0.248 / 0.098 ns | 0.098 ns (flow_hold, at least 0) |
+| setup slack slow / fast, typical RC | 1.940 / 3.584 ns | 1.771 / 3.358 ns | |
+| setup slack slow (max RC) / fast (min RC) | 1.907 / 3.546 ns | 1.710 / 3.362 ns | 1.710 ns (flow_setup, at least 0) |
+| hold slack slow / fast, typical RC | 0.270 / 0.086 ns | 0.324 / 0.135 ns | 0.086 ns (flow_hold, at least 0) |
+| hold slack slow (max RC) / fast (min RC) | 0.273 / 0.089 ns | 0.332 / 0.139 ns | |
+| din hold from the pin slow / fast, typical RC | | 0.636 / 0.208 ns | |
+| din hold from the pin slow (max RC) / fast (min RC) | | 0.640 / 0.206 ns | 0.206 ns (flow_din_hold, at least 0.1) |
+| gearbox setup slow / fast, typical RC; max / min RC | 1.940 / 3.584 ns; 1.907 / 3.546 ns | | 1.907 ns |
+| gearbox hold slow / fast, typical RC; max / min RC | 0.571 / 0.086 ns; 0.587 / 0.089 ns | | 0.086 ns |
+| inter-clock uncertainty, setup / hold | 0.300 / 0.250 ns | | |
+| clk_word after clk / before clk that the gearbox takes | | | 0.336 / 2.207 ns |
 | detailed route violations, antenna nets | 0, 0 | 0, 0 | 0 (flow_violations, at most 0) |
 | derate, early and late, cells and nets | 5 % | 5 % | 5 % (flow_derate, at least 5) |
-| routed cells | 1,442 | 9,072 | |
-| CPU minutes: global route, detailed route and fill | 1.28, 6.70 | 6.87, 53.11 | |
-| CPU / wall minutes in all | 9.98 / 8.00 | 66.82 / 37.67 | 76.8 / 37.8 |
+| routed cells, hold buffers | 1,538, 20 | 7,212, 81 | |
+| CPU minutes: global route, detailed route and fill | 0.29, 1.31 | 1.30, 6.34 | |
+| CPU / wall minutes in all | 2.65 / 2.57 | 10.71 / 6.45 | 13.4 / 6.5 |
 
-The bench's own cpu_s (its children's CPU) was 4,608.9 s. All four rows are met at typ, the only
-corner they name.
+The bench's own cpu_s (its children's CPU) was 801.8 s. All five flow rows are met at typ, the
+only corner they name. huixt_tx's worst hold is its gearbox at fast: repaired to 0.1 ns after the
+tree, it lost 14 ps in routing.
 
-Note that signoff counts a command bench as one core while this bench keeps six threads busy (four
-for huixt_rx, two for huixt_tx, so that both ends finish near the same time), so the benches beside
-it share the cores. Its allowance in signoff/huixt.toml is 100 minutes because huixt_rx alone took
-42.6 minutes of wall on two threads beside a CI. The sign-off run starts the flow only once the jobs
-of every earlier locked row have started, about 34 minutes into the run, because its rows are the
-last of the locked file.
+signoff counts a command bench as one core. The bench keeps three threads busy while huixt_tx
+runs and two after it, where it kept six (four for huixt_rx and two for huixt_tx), so the benches
+beside it share more of the cores. Its allowance in signoff/huixt.toml is still 100 minutes. Its
+rows lead the locked file, and in the .ci/run of commit dddb2f7 the sign-off run started the flow
+within a second of its own start.
 
 In the .ci/run of commit 3192844 (both configurations SIGNOFF PASS), with the settings of the
 padding and track trials above and huixt_rx on four threads, the bench took 72.4 CPU minutes
@@ -1736,6 +1744,106 @@ iteration of the aligned trial (3,578, 1,238, ...) and 0 at the end, so four thr
 two did. The rows read 0.797 ns of setup (huixt_rx, slow, max RC), 0.104 ns of hold (huixt_rx,
 fast, typical RC), 0 violations and a 5 % derate. The first detailed-routing iteration took 17.8
 CPU minutes in 5.0 of wall on four threads.
+
+### din from its pin, clock uncertainty and cost after the fifth review
+
+huixt_rx's SDC now times din from the wclk pin (R5-5): `set_input_delay -clock wclk`, 1.0 ns max
+and 0.0 ns min, with no reference pin in either read of the file. OpenSTA can't replace or unset an
+input delay that had a reference pin (the note in the sign-off tool's sdc.tcl), so din never takes
+one, not even for its max. rx_des's own 67 to 145 ps from WCLK to DOUT is left as margin, and the
+lane row lane_dout_delay holds it at or above 0. Hold repair after the tree pads the din inputs.
+flow/corners.tcl reports the worst hold slack from the din pins at slow and fast, on typical and
+scaled RC (lines `din_hold CORNER RC SLACK`), and the flow bench prints them and their worst as
+din_hold_ns, which the row flow_din_hold holds at 0.1 ns or more.
+
+Both SDCs now state clock uncertainty (R5-13): 0.1 ns of setup for the source's period jitter, and
+0.05 ns of hold, since a same-edge check sees no jitter but the flow's extraction misses some of
+the tree's skew. huixt_tx's gearbox takes clk's word on the same clk_word edge, so between the two
+clocks the uncertainty carries a skew budget of 0.2 ns at the pins on top of each check's own:
+0.3 ns of setup and 0.25 ns of hold, set both ways. OpenSTA takes an inter-clock uncertainty in
+place of the clocks' own, not beside it. The gearbox's tolerance is the worst slack between clk and
+clk_word plus the uncertainty it was timed with, since a late clk_word eats hold and an early one
+setup. flow/corners.tcl reports those slacks (`gearbox_setup`, `gearbox_hold`), the bench reads the
+uncertainty back from write_sdc's 6_corners.sdc as it does the derate, and prints
+gearbox_clk_word_late_ns and gearbox_clk_word_early_ns. huixt/datasheet.py states both from the
+flow bench's figures of the run it is written from. On the routed huixt_tx of the .ci/run of
+commit dddb2f7 the same hold paths had 0.249 ns at fast (typical RC) with no uncertainty.
+
+The first routed huixt_rx with din from the pin (trial sdc below) needed 21 hold buffers after the
+tree and gave 0.137 ns of din hold at fast on min RC. One trial (adj7, repair margin 0.1 ns) ended
+at 0.101 ns there and 0.107 ns on typical RC, so huixt_rx now repairs hold to 0.15 ns
+(HOLD_SLACK_MARGIN in flow/huixt_rx/config.mk). huixt_tx keeps 0.1 ns, because at 0.15 ns it took
+82 hold buffers and 1,600 cells against 20 and 1,538. The bench as committed reads a din hold of
+0.208 / 0.206 ns at fast and 0.636 / 0.640 ns at slow on typical / scaled RC, and its gearbox takes
+clk_word up to 0.336 ns after clk and 2.207 ns before it (table in Flow bench, above).
+
+#### Cost
+
+The flow bench took 49.6 CPU minutes in the .ci/run of commit dddb2f7 (huixt_rx 43.7 on four
+threads, huixt_tx 5.9 on two) against its budget of 40. Each trial below ran side by side with a
+reference of main's tree on the same receive logic, every flow on two OpenROAD threads, on this
+8-core machine shared with other work. CPU minutes are user and system time from `/usr/bin/time`
+over the stages. Every trial and reference routed with 0 violations and 0 antenna nets.
+
+| batch (start, load) | receive logic | run | change beside the reference | huixt_rx CPU / wall min | detailed routing CPU min | violations by iteration | routed cells |
+|---|---|---|---|---|---|---|---|
+| 1 (19:19, 7 to 11) | commit 0d229a8 | reference | | 36.95 / 22.3 | 30.2 | 3,578, 1,238, 1,198, 60, 0 | 9,066 |
+| 1 | | sdc | din from the pin, clock uncertainty | 36.66 / 22.0 | 29.9 | 3,463, 1,163, 1,143, 45, 0 | 9,096 |
+| 1 | | density | as sdc, CORE_UTILIZATION 35, PLACE_DENSITY 0.45 | 33.43 / 20.6 | 25.9 | 3,076, 1,119, 980, 30, then 1 to 3 until iteration 21, 0 at 22 | 9,232 |
+| 2 (19:46, 5 to 10) | commit 0d229a8 | reference | | 35.01 / 20.6 | 28.4 | 3,578, 1,238, 1,198, 60, 0 | 9,066 |
+| 2 | | adj5 | as sdc, global routing layer adjustment 0.5 | 26.09 / 15.6 | 19.5 | 2,487, 664, 578, 0 | 9,096 |
+| 2 | | density_adj5 | as adj5, CORE_UTILIZATION 35, PLACE_DENSITY 0.45 | 24.24 / 14.8 | 17.5 | 2,548, 550, 439, 13, then 1 or 2 until iteration 19, 0 at 20 | 9,232 |
+| 3 (20:09, 6 to 8) | commit d13ffc7 | reference | | 28.01 / 15.6 | 23.1 | 2,703, 1,027, 1,013, 53, 4, 4, 0 | 7,077 |
+| 3 | | adj5 | as batch 2 | 21.22 / 12.1 | 15.6 | 1,876, 454, 364, 0 | 7,152 |
+| 3 | | adj7 | as sdc, layer adjustment 0.7 | 14.80 / 8.9 | 8.8 | 1,663, 180, 96, 0 | 7,154 |
+
+What each lever did:
+- din from the pin and the clock uncertainty cost nothing measurable (36.66 against 36.95 CPU
+  minutes), for 30 more cells. Setup at slow on max RC fell from 0.797 to 0.673 ns with the 0.1 ns
+  of setup uncertainty.
+- Global routing's layer adjustment sets how much of each layer's tracks its guides may fill. At
+  0.3 the guides crowd Metal2, where the cells' pin stubs already take much of the room, and the
+  detailed router spends its first three iterations ripping up shorts there. At 0.5 detailed
+  routing took 31 to 33 % less CPU on both receive logics, and at 0.7 62 % less. It reached 0
+  violations in iteration 3, where the references needed iteration 4 or 6. At 0.7 global routing
+  still ends with no overflow, after 11 of its 30 extra iterations (1 or 2 at 0.3 and 0.5), and
+  Metal2 holds 64 % of its derated tracks. We kept 0.7 (flow/fastroute.tcl). Setup at slow on max
+  RC was 1.083 ns at 0.7 and 1.229 ns at 0.5, against the reference's 1.619 ns.
+- A lower density saved 9 % of huixt_rx's CPU at 0.3 and 7 % at 0.5, for 28 % more core area
+  (414,554 against 322,782 um2), and its router spent 16 to 18 iterations on its last one to three
+  violations. We did not keep it.
+- The resized receive logic (commit a6a6839) has 7,077 routed cells where the old one had 9,066.
+  Its reference took 28.0 CPU minutes against 35.0 and 37.0 in the two batches before, about 22 %
+  less, and its core is 239,441 um2 against 322,782.
+- OpenROAD threads: the bench now gives huixt_rx two and huixt_tx one, so that it holds two or
+  three cores where it held six, nearer the one core that signoff counts for a command bench.
+  Side by side on the committed settings (commit 6a9dd6d), with the machine quiet (load 1 to 4),
+  huixt_rx took 9.17 CPU minutes on four threads against 9.18 on two (3.8 and 5.5 minutes of
+  wall), and 8.95 on one against 9.51 on two (8.9 and 5.7 of wall). huixt_tx took 2.17 on one
+  thread and 2.20 on two. Every thread count gave the same layout and slacks, so the threads change
+  the wall and the load that the bench puts beside the other benches, not its own CPU on a quiet
+  machine. Their share of the 49.6 CPU minutes of the .ci/run is not known, although there the old
+  huixt_rx's placement alone took 4.4 CPU minutes on four threads against 1.7 on two here.
+- We did not change the detailed router's own arguments. With guides that fit, it reaches 0
+  violations in four iterations, and the first three, which rip up every net, hold about 90 % of
+  its CPU.
+
+The bench as committed ran as `signoff sim signoff/huixt.toml flow --corner typ` on the tree of
+commit b90e762, with both ends of main's tree (commit f3e748d, whose RTL and flow are those of
+d13ffc7) run side by side through flow/run_flow.sh on the same threads. The machine was otherwise
+quiet (load average 3 to 5), so these figures sit below what a CI beside the other benches would
+read.
+
+| | huixt_tx CPU / wall min | huixt_rx CPU / wall min | both ends CPU min |
+|---|---|---|---|
+| main's tree, commit f3e748d | 3.93 / 3.86 | 19.27 / 10.88 | 23.2 |
+| flow bench as committed | 2.65 / 2.57 | 10.71 / 6.45 | 13.4 (cpu_s 801.8, 6.5 minutes of wall) |
+
+The run before it, at a load of 5 to 14 and with huixt_tx also repaired to 0.15 ns, read 28.8
+against 17.4 CPU minutes (cpu_s 1,044.9), so the bench costs about 0.6 of main's flow either way.
+The .ci/run of commit dddb2f7 read 49.6 CPU minutes for the old receive logic on four and two
+threads, with the other benches beside it. No CI has run this tree yet, so its own figure is not
+known.
 
 ### Failures met
 
