@@ -150,7 +150,7 @@ and synchronous in release, inside each end. A 16-bit word is one core clock of 
 |---|---|---|---|
 | clk | in | 1 | core clock, 100 MHz |
 | rst_n | in | 1 | reset, active low |
-| clk_word | in | 1 | word clock, 200 MHz, from the same source as clk, rising edges aligned with clk's |
+| clk_word | in | 1 | word clock, 200 MHz, from the same source as clk, rising edges within 0.2 ns of clk's at the pins (the SDC's inter-clock uncertainty) |
 | word | out | 8 | to tx_ser8to2 D[7:0] (D0 first on the line), changes after clk_word rising edges |
 | payload | in | 16 | mission-mode word, taken on clk when payload_take is high |
 | payload_take | out | 1 | high in PAYLOAD mode: payload is sent |
@@ -171,7 +171,7 @@ and synchronous in release, inside each end. A 16-bit word is one core clock of 
 | clk | in | 1 | core clock, 100 MHz |
 | rst_n | in | 1 | reset, active low |
 | wclk | in | 1 | WCLK from rx_des, 200 MHz, any phase against clk |
-| din | in | 8 | DOUT[7:0] from rx_des, taken on wclk rising; din[0] is earliest in time and always comes from slicer 0 (QE), din[1] from slicer 1 (QO), and so on |
+| din | in | 8 | DOUT[7:0] from rx_des, taken on wclk rising and changing at or after the wclk edge that launches it; din[0] is earliest in time and always comes from slicer 0 (QE), din[1] from slicer 1 (QO), and so on |
 | rx_word | out | 16 | aligned received word, bit 0 first on the line |
 | rx_valid | out | 1 | rx_word holds a payload word (READY and PAYLOAD, and no word lost in the receive FIFO since the sequence started) |
 | vref_code | out | 7 | rx_vref C6..C0 |
