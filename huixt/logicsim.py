@@ -56,6 +56,9 @@ def run(build_dir, test_dir, module, testcases=None, env=None, seed=1):
         "PYTHONHASHSEED": "0",
         "OMP_NUM_THREADS": "1",
         "OPENBLAS_NUM_THREADS": "1",
+        # cocotb hands every imported module to pytest's assertion rewriting by default, about
+        # 6 CPU s a simulator; the bench modules check through their records, not assert.
+        "COCOTB_REWRITE_ASSERTION_FILES": "",
     }
     extra.update(env or {})
     xml = test_dir / "results.xml"
