@@ -958,6 +958,7 @@ class DecisionLane:
         self._tables = link.decision_tables
         self._layouts = {}
         self._shifts = {}
+        self._works = {}
         self._kick = np.asarray(p["vref_kick"], float)
         self._mid = 0.5 * (link.level_high + link.level_low)
 
@@ -987,6 +988,20 @@ class DecisionLane:
             self._shifts[key] = [self.trim_shift(k, key[k], vref) for k in (0, 1)]
         shifts = self._shifts[key]
         return np.array([self.offsets[0] + shifts[0], self.offsets[1] + shifts[1]])
+
+    def _work(self, n):
+        """Work arrays of a call of n bits: the states, their pairs, a window of the pairs for
+        each cursor (a view), the flat table offsets, and the gathered cursors in the order of
+        the table and by bit."""
+        if n not in self._works:
+            span = self.span
+            pairs = np.empty(n + span - 1, np.int64)
+            self._works[n] = {
+                "state": np.empty(self.history + n + self.link.pre, np.int64), "pairs": pairs,
+                "window": as_strided(pairs, (span, n), (pairs.strides[0],) * 2),
+                "flat": np.empty((span, n), np.int64),
+                "gathered": np.empty((span, n), complex), "both": np.empty((n, span), complex)}
+        return self._works[n]
 
     def _layout(self, n):
         """Slicer of each of n bits from the current one, their flat table offsets by
@@ -1040,22 +1055,32 @@ class DecisionLane:
         if len(cal) != 2:
             raise ModelError("cal must hold two flags")
         ahead = link.pre
-        victim = np.empty(n + ahead, np.int64)
-        victim[:n] = bits
         nxt = np.asarray(following if following is not None else [], np.int64)[:ahead]
-        victim[n:n + nxt.size] = nxt
-        victim[n + nxt.size:] = bits[-1]
+        work = self._work(n)
+        state, pairs, flat, gathered, both = work["state"], work["pairs"], work["flat"], \
+            work["gathered"], work["both"]
 
         # Each bit's cursors are a window on the pairs of successive states, so the table
         # lookups of all bits are one gather. It runs cursor by cursor, so that each row of
-        # the table is fetched once, and is summed bit by bit as before.
-        state = np.concatenate([self.states, 4 * victim + self._aggressors(n + ahead)])
-        pairs = state[:-1] * 8 + state[1:]
+        # the table is fetched once, and is summed bit by bit as before. The work arrays are
+        # kept between calls, as fresh ones cost page faults after every simulator step.
+        history = self.history
+        victim = state[history:]
+        victim[:n] = bits
+        victim[n:n + nxt.size] = nxt
+        victim[n + nxt.size:] = bits[-1]
+        victim *= 4
+        victim += self._aggressors(n + ahead)
+        state[:history] = self.states
+        np.multiply(state[:-1], 8, out=pairs)
+        pairs += state[1:]
         slicer, offsets, kick, unkick = self._layout(n)
-        flat = as_strided(pairs, (self.span, n), (pairs.strides[0],) * 2) + offsets
-        both = self._table(sgn, mag, int(phase)).take(flat).T.copy()
-        y = link.level_low + both.real.sum(axis=1)
-        dy = both.imag.sum(axis=1)
+        np.add(work["window"], offsets, out=flat)
+        self._table(sgn, mag, int(phase)).take(flat, out=gathered, mode="clip")
+        np.copyto(both, gathered.T)
+        y = np.add.reduce(both.real, axis=1)
+        y += link.level_low
+        dy = np.add.reduce(both.imag, axis=1)
 
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
@@ -1065,8 +1090,10 @@ class DecisionLane:
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
         threshold = self._own(trims, vref_code)[slicer] + noise
-        signal = y + jitter * dy
-        reference = vref + ripple
+        jitter *= dy
+        signal = np.add(y, jitter, out=jitter)
+        reference = ripple
+        reference += vref
         after_one = signal > reference + kick + threshold
         after_zero = signal > reference + unkick + threshold
         if cal[0] or cal[1]:
@@ -1084,7 +1111,7 @@ class DecisionLane:
             q[i] = after_one[i] if before else after_zero[i]
         self.last_decision = int(q[-1])
 
-        self.states = state[n:n + self.history]
+        self.states = state[n:n + history].copy()
         self.sent += n
         self.slicer = (self.slicer + n) % 2
         return q
