@@ -9,7 +9,7 @@ from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from numpy.lib.stride_tricks import as_strided, sliding_window_view
+from numpy.lib.stride_tricks import as_strided
 
 from channel import fit as channel_fit
 from channel import rlgc
@@ -251,14 +251,17 @@ def _shifted(f: np.ndarray, shift: np.ndarray, bins: int) -> np.ndarray:
     rows, size = f.shape
     # The zeros on either side are only as wide as the shifts need, since this copy takes
     # most of the statistical eye's time.
-    left = int(np.clip(shift.max(), 0, bins))
-    right = max(0, bins - size + int(np.clip(-shift.min(), 0, size)))
-    padded = np.empty((rows, left + size + right))
+    left = min(max(int(shift.max()), 0), bins)
+    right = max(0, bins - size + min(max(-int(shift.min()), 0), size))
+    width = left + size + right
+    padded = np.empty((rows, width))
     padded[:, :left] = 0.0
     padded[:, left:left + size] = f
     padded[:, left + size:] = 0.0
-    windows = sliding_window_view(padded, bins, axis=1)
-    return windows[np.arange(rows), np.clip(bins - shift, 0, size + bins) - bins + left]
+    step = padded.strides[1]
+    windows = np.ndarray((rows, width - bins + 1, bins), padded.dtype, padded, 0,
+                         (padded.strides[0], step, step))
+    return windows[np.arange(rows), np.minimum(np.maximum(bins - shift, 0), size + bins) - bins + left]
 
 
 def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
