@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -72,15 +73,28 @@ COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0,
         "timeout_step5": 1.0, "timeout_step6": 1.0, "prbs_stuck_in_check": 1.0,
         "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
         **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
+# The model link (parameter file and channel) of each test; typ unless listed. A worker builds
+# each link it meets and its decision tables once, about a fifth of a bring-up.
+LINKS = {**{name: name.rsplit("_", 1)[1] for name in BRING_UPS},
+         "strong_coupling": "strong", "cancel_widens": "cancel",
+         "cancel_widens_early": "cancel_early"}
+LINK_COST = 0.2
 
 
 def share(tests, workers):
+    """The tests in groups of about equal cost, the dearest first, each to the group that
+    ends cheapest with it, counting a link new to the group."""
     groups = [[] for _ in range(workers)]
     load = [0.0] * workers
+    links = [set() for _ in range(workers)]
     for test in sorted(tests, key=lambda t: -COST.get(t, 0.1)):
-        i = load.index(min(load))
+        link = LINKS.get(test, "typ")
+        ends = [load[i] + COST.get(test, 0.1) + (0.0 if link in links[i] else LINK_COST)
+                for i in range(workers)]
+        i = ends.index(min(ends))
         groups[i].append(test)
-        load[i] += COST.get(test, 0.1)
+        load[i] = ends[i]
+        links[i].add(link)
     return [g for g in groups if g]
 
 
@@ -88,6 +102,9 @@ def simulate(folder, tests, workers):
     unknown = folder / "unknown.json"
     if unknown.exists():
         unknown.unlink()
+    fits = folder / "fits"
+    if fits.exists():
+        shutil.rmtree(fits)
     logicsim.build(folder / "sim_build")
     groups = share(tests, workers)
     groups[0].insert(0, "reset_outputs")
@@ -96,7 +113,8 @@ def simulate(folder, tests, workers):
         records = folder / f"records{i}.jsonl"
         if records.exists():
             records.unlink()
-        env = {"LOGIC_RECORDS": str(records), "LOGIC_UNKNOWN": str(unknown)}
+        env = {"LOGIC_RECORDS": str(records), "LOGIC_UNKNOWN": str(unknown),
+               "LOGIC_FIT_DIR": str(fits)}
         results = logicsim.run(folder / "sim_build", folder / f"run{i}", "logic_cases",
                                testcases=groups[i], env=env)
         return results, read_records(records) if records.exists() else []

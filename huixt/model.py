@@ -1,8 +1,11 @@
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -35,6 +38,7 @@ PHASES = 512
 BIN = 1e-4
 WINDOW = 0.06
 CURSOR_FLOOR = 5e-5
+SLOPE_STEP = 0.5e-12            # s, either side of an instant for a contribution's slope
 FAST = dict(phases=128, bin=2e-4, window=0.04, floor=1e-2)
 
 
@@ -590,6 +594,39 @@ def sample_margin(v1, v0, v, pos) -> float:
 
 # LINK
 
+# CHANNEL FITS KEPT FOR A RUN
+_FIT_FOLDER: list[Path] = []
+
+
+def keep_fits(folder) -> None:
+    """From now on each channel fit is saved in folder, and a link whose channel and
+    temperature already have a fit there takes it rather than fitting again (None: every
+    link fits its own)."""
+    _FIT_FOLDER[:] = [Path(folder)] if folder else []
+
+
+def kept_fit(temp: float, description: Path) -> channel_fit.ChannelFit:
+    if not _FIT_FOLDER:
+        return channel_fit.fit(temp, description)
+    folder = _FIT_FOLDER[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    description = Path(description)
+    key = hashlib.sha256(b"%s\n%r\n" % (str(description.resolve()).encode(), float(temp))
+                         + description.read_bytes()).hexdigest()[:20]
+    path = folder / f"fit_{key}.npz"
+    # Processes of one run that need the same fit at once wait for the first one's, so
+    # the lock is held while fitting.
+    with open(folder / f"fit_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            return channel_fit.load(path)
+        result = channel_fit.fit(temp, description)
+        part = folder / f"fit_{key}.part.npz"
+        channel_fit.save(result, part)
+        os.replace(part, path)
+        return result
+
+
 class Link:
     """The lane at one corner: pulses at the slicer input from the TX Thevenin source,
     the pads, the fitted three-line channel and rx_term."""
@@ -605,7 +642,7 @@ class Link:
         try:
             self.line, _ = rlgc.load(self.description)
             # a fit already made for this channel and temperature (fit.save) is taken as it is
-            self.fit = channel_fit.fit(p["temp"], self.description) if fit is None else \
+            self.fit = kept_fit(p["temp"], self.description) if fit is None else \
                 channel_fit.load(fit)
         except (rlgc.ChannelError, channel_fit.FitError) as e:
             raise ModelError(f"channel {self.description}: {e}") from e
@@ -773,7 +810,7 @@ class Link:
         ui = self.ui
         tau = np.asarray(tau_ui, float)
         if derivative:
-            h = 0.5e-12
+            h = SLOPE_STEP
             return (self.contributions(tau + h, sgn, mag, quiet)
                     - self.contributions(tau - h, sgn, mag, quiet)) / (2 * h)
         rise = self.victim_rise.at(tau)
@@ -975,8 +1012,12 @@ class DecisionLane:
             when = link.params["timing"]["sample"] + phase * link.ui / PHASE_STEPS
             tau = link.d50 + when[:, None] - m[None, :] * link.ui
             table = np.empty((m.size, 2, 64), complex)
-            value = link.contributions(tau, sgn, mag, quiet=False)
-            slope = link.contributions(tau, sgn, mag, quiet=False, derivative=True)
+            # the instants and both neighbours of the slope in one call, as contributions
+            # is taken instant by instant
+            h = SLOPE_STEP
+            value, above, below = link.contributions(np.stack([tau, tau + h, tau - h]), sgn,
+                                                     mag, quiet=False)
+            slope = (above - below) / (2 * h)
             table.real = value.reshape(2, m.size, 64).transpose(1, 0, 2)
             table.imag = slope.reshape(2, m.size, 64).transpose(1, 0, 2)
             table = table.ravel()

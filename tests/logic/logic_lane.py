@@ -1,11 +1,16 @@
+import os
 import random
-from itertools import groupby
 
 import numpy as np
 from cocotb.triggers import RisingEdge
 
 from huixt import model
 from huixt.logiccheck import PayloadChecker
+
+# The bench names a folder of its run in which each channel fit is made once for all of its
+# simulators.
+if os.environ.get("LOGIC_FIT_DIR"):
+    model.keep_fits(os.environ["LOGIC_FIT_DIR"])
 
 # ---- LANE_IN FIELDS (lsb, width) ----
 FIELDS = {
@@ -24,6 +29,9 @@ LANE_IN_BITS = 92
 TICK_BITS = LANE_IN_BITS + 2      # {tx_rst_n, rx_rst_n, lane_in}
 KEPT_BITS = TICK_BITS + 8         # with the tick count above them
 TICKS_BITS = 4 * KEPT_BITS + TICK_BITS   # lane_ticks: three past ticks, lane_seen, lane_now
+LANE_IN_MASK = (1 << LANE_IN_BITS) - 1
+TICK_MASK = (1 << TICK_BITS) - 1
+KEPT_MASK = (1 << KEPT_BITS) - 1
 BATCH_TICKS = 4               # core words decided in one model call
 BATCH_BITS = 16 * BATCH_TICKS
 LATENCY_BITS = 56             # fixed part of the lane's delay, on top of the start offset
@@ -66,12 +74,32 @@ class Tick:
             self.value = int(text[2:].lower().replace("x", "0").replace("z", "0"), 2)
             self.unknown = True
 
+    @classmethod
+    def known(cls, count, bits):
+        """A tick of no unknown bit from {tx_rst_n, rx_rst_n, lane_in} as an integer."""
+        tick = cls.__new__(cls)
+        tick.count = count
+        tick.in_reset = bits >> LANE_IN_BITS != 3
+        tick.value = bits & LANE_IN_MASK
+        tick.unknown = False
+        return tick
+
 
 def read_ticks(text):
     """The three past ticks (oldest first), lane_seen and lane_now of a lane_ticks string.
     lane_now has no count of its own: it is the tick after the newest past one."""
     if len(text) != TICKS_BITS:
         raise ValueError(f"lane_ticks must be {TICKS_BITS} bits, not {len(text)}")
+    if not text.strip("01"):
+        # No unknown bit: one conversion, and the fields by shifts
+        whole = int(text, 2)
+        now = whole & TICK_MASK
+        kept = []
+        for k in range(3, -1, -1):
+            part = whole >> (TICK_BITS + k * KEPT_BITS) & KEPT_MASK
+            kept.append(Tick.known(part >> TICK_BITS, part & TICK_MASK))
+        past = kept[:3]
+        return past, kept[3], Tick.known((past[-1].count + 1) & 0xFF, now)
     if text.strip("01xzXZ"):
         raise ValueError(f"lane_ticks is not a binary string: {text[:40]}...")
     kept = []
@@ -137,6 +165,8 @@ class Lane:
         if not 0 <= offset < 16:
             raise ValueError(f"start offset must be 0..15 bits, not {offset}")
         self.dut = dut
+        self._ticks = dut.lane_ticks
+        self._quad = dut.lane_quad
         self.offset = offset
         self.decider = model.DecisionLane(link, seed, first_slicer=0)
         if stuck is not None:
@@ -149,7 +179,7 @@ class Lane:
         first = [rng.getrandbits(1) for _ in range(LATENCY_BITS + offset)]
         self.line = sum(bit << i for i, bit in enumerate(first))     # oldest bit in bit 0
         self.line_size = len(first)
-        self.codes = [0] * len(first)   # {phase, xt_mag, xt_sgn} each bit was sent with
+        self.codes = [[0, len(first)]]  # [{phase, xt_mag, xt_sgn}, bits] in runs of one code
         self.tally = tally
         self._payload = PayloadChecker()
         self._cal_ends = []             # (slicer, trim, vref_code) as CAL falls
@@ -188,7 +218,7 @@ class Lane:
         """Takes the ticks since the last wake from the top's copies."""
         if not self.running or self.last_count is None:
             return
-        past, seen, _ = read_ticks(str(self.dut.lane_ticks.value))
+        past, seen, _ = read_ticks(str(self._ticks.value))
         for tick in (*past, seen):
             if 0 < (tick.count - self.last_count) & 0xFF <= BATCH_TICKS:
                 self.take(tick)
@@ -203,7 +233,11 @@ class Lane:
         words, sent, vref_code, trims, cal, rx_valid, rx_word, payload_sent = lane_fields(value)
         self.line |= words << self.line_size
         self.line_size += 16
-        self.codes += [sent & 0xFFF] * 8 + [sent >> 12] * 8
+        for code in (sent & 0xFFF, sent >> 12):
+            if self.codes and self.codes[-1][0] == code:
+                self.codes[-1][1] += 8
+            else:
+                self.codes.append([code, 8])
 
         for k in range(2):
             if self.cal_last[k] and not cal[k]:
@@ -216,10 +250,10 @@ class Lane:
 
     def wake(self):
         """At a tick: the ticks since the last wake, then the next four pairs if due."""
-        past, _, now = read_ticks(str(self.dut.lane_ticks.value))
+        past, _, now = read_ticks(str(self._ticks.value))
         if self.last_count is None:
             # A quad is new to the top when its mark differs from the last one it took.
-            self.mark = self.dut.lane_quad.value.to_unsigned() >> BATCH_BITS
+            self.mark = self._quad.value.to_unsigned() >> BATCH_BITS
             self.take(now)
         else:
             for tick in (*past, now):
@@ -230,12 +264,11 @@ class Lane:
         self.batch_count = now.count
 
         decisions = self.decide(line_bits(self.line, BATCH_BITS + self.ahead),
-                                self.codes[:BATCH_BITS], self.rx)
+                                self.next_runs(BATCH_BITS), self.rx)
         self.line >>= BATCH_BITS
         self.line_size -= BATCH_BITS
-        del self.codes[:BATCH_BITS]
         self.mark ^= 1
-        self.dut.lane_quad.value = pack_quad(decisions, self.mark)
+        self._quad.value = pack_quad(decisions, self.mark)
 
     async def run(self):
         dut = self.dut
@@ -247,13 +280,28 @@ class Lane:
             await batch
             self.wake()
 
-    def decide(self, bits, codes, rx):
-        """Decisions of the first len(codes) bits; the bits after them are the look-ahead."""
+    def next_runs(self, count):
+        """The (code, bits) runs of the next count bits on the line, taken off the line's
+        codes."""
+        runs = []
+        while count:
+            run = self.codes[0]
+            taken = min(run[1], count)
+            runs.append((run[0], taken))
+            count -= taken
+            run[1] -= taken
+            if not run[1]:
+                del self.codes[0]
+        return runs
+
+    def decide(self, bits, runs, rx):
+        """Decisions of the bits of the (code, bits) runs; the bits after them are the
+        look-ahead."""
         vref_code, trims, cal = rx
         decisions = []
         start = 0
-        for code, run in groupby(codes):
-            end = start + sum(1 for _ in run)
+        for code, size in runs:
+            end = start + size
             sgn, mag, phase = word_codes(code)
             chunk = bits[start:end]
             got = self.decider.decide_array(chunk, sgn, mag, phase, vref_code, trims, cal,
