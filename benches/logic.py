@@ -74,11 +74,12 @@ COST = {"resets": 5.0, "strong_coupling": 2.0, "cancel_widens": 2.0,
         "narrow_eye_beside_zeros": 1.0, "off_centre_window": 1.0,
         **{name: 1.0 for name in TESTS if name.startswith("bring_up")}}
 # The model link (parameter file and channel) of each test; typ unless listed. A worker builds
-# each link it meets and its decision tables once, about a fifth of a bring-up.
+# each link it meets, with its push corrections and decision tables, once: about 3 to 4 CPU s,
+# against 12 for a bring-up.
 LINKS = {**{name: name.rsplit("_", 1)[1] for name in BRING_UPS},
          "strong_coupling": "strong", "cancel_widens": "cancel",
          "cancel_widens_early": "cancel_early"}
-LINK_COST = 0.2
+LINK_COST = 0.3
 
 
 def share(tests, workers):

@@ -77,3 +77,15 @@ def test_trainings_lock_at_every_align_offset_once():
                                      for a in logic_cases.BRING_UP_ALIGNS]
     assert set(logic_bench.ALIGNMENT_TESTS) <= set(logic_bench.TESTS)
     assert [logic_cases.lane_offset(a, 1) for a in (0, 5, 13)] == [8, 13, 5]
+
+
+def test_share_keeps_a_links_tests_together(monkeypatch):
+    monkeypatch.setattr(logic_bench, "COST", {"a1": 1.0, "b1": 1.0, "b2": 0.1, "a2": 0.1})
+    monkeypatch.setattr(logic_bench, "LINKS", {"a1": "a", "a2": "a", "b1": "b", "b2": "b"})
+    groups = logic_bench.share(["a1", "b1", "b2", "a2"], 2)
+    assert sorted(sorted(g) for g in groups) == [["a1", "a2"], ["b1", "b2"]]
+
+
+def test_share_of_the_calibration_bench_one_training_a_worker():
+    tests = ["bring_up_00_typ", "bring_up_02_slow", "bring_up_03_fast"]
+    assert sorted(logic_bench.share(tests, 3)) == [[t] for t in sorted(tests)]

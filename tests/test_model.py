@@ -602,3 +602,67 @@ def test_cancel_condition_best_code_widens_the_eye(cancel):
 def test_cancel_condition_wrong_sign_narrows_the_eye(cancel):
     link = cancel[0]
     assert link.eye(0, 4).width < link.eye(1, 0).width
+
+
+# CHANNEL FITS KEPT FOR A RUN
+
+def small_fit(temp, description):
+    return model.channel_fit.ChannelFit(
+        temp=float(temp), delay=1e-10, poles=np.array([-1e9 + 2e9j]),
+        residues=np.full((36, 1), 1e8 + 1e7j), constant=np.linspace(0.0, 0.5, 36),
+        max_error=1e-3, s21_error_db=0.01, description=Path(description))
+
+
+@pytest.fixture
+def fits(tmp_path, monkeypatch):
+    made = []
+
+    def fit(temp, description):
+        made.append(temp)
+        return small_fit(temp, description)
+
+    monkeypatch.setattr(model.channel_fit, "fit", fit)
+    model.keep_fits(tmp_path / "fits")
+    yield tmp_path / "fits", made
+    model.keep_fits(None)
+
+
+def test_kept_fit_made_once_a_temperature(fits):
+    folder, made = fits
+    first = model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    again = model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    hot = model.kept_fit(125.0, model.rlgc.DESCRIPTION)
+    assert made == [25.0, 125.0]
+    assert len(list(folder.glob("fit_*.npz"))) == 2
+    for name in ("poles", "residues", "constant"):
+        assert np.array_equal(getattr(again, name), getattr(first, name))
+    assert again.temp == 25.0 and hot.temp == 125.0
+    assert again.delay == first.delay and again.description == first.description
+
+
+def test_kept_fit_of_another_channel_is_its_own(fits, tmp_path):
+    folder, made = fits
+    other = tmp_path / "channel.toml"
+    other.write_bytes(model.rlgc.DESCRIPTION.read_bytes() + b"\n# another copy\n")
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    assert model.kept_fit(25.0, other).description == other
+    assert made == [25.0, 25.0]
+
+
+def test_kept_fit_garbled_fails(fits):
+    folder, _ = fits
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    for path in folder.glob("fit_*.npz"):
+        path.write_bytes(b"not a fit")
+    with pytest.raises(model.channel_fit.FitError):
+        model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+
+
+def test_no_kept_fits_fits_every_time(monkeypatch):
+    made = []
+    monkeypatch.setattr(model.channel_fit, "fit",
+                        lambda temp, description: made.append(temp) or small_fit(temp, description))
+    model.keep_fits(None)
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    assert made == [25.0, 25.0]
