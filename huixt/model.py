@@ -39,6 +39,8 @@ BIN = 1e-4
 WINDOW = 0.06
 CURSOR_FLOOR = 5e-5
 SLOPE_STEP = 0.5e-12            # s, either side of an instant for a contribution's slope
+NEAR_CURSORS = 24               # cursors of a decision summed first, the newest
+SUM_ROUNDING = 1e-9             # V, far above the rounding of a decision's sums
 FAST = dict(phases=128, bin=2e-4, window=0.04, floor=1e-2)
 
 
@@ -655,6 +657,7 @@ class Link:
         self.aggressor_shift = float(aggressor_shift)
         self._push_cache: dict[int, dict] = {}
         self.decision_tables: dict = {}     # DecisionLane's tables by code, for every lane on it
+        self.decision_tails: dict = {}      # and the bounds of their older cursors, by code
         self._build()
 
     # responses
@@ -985,6 +988,7 @@ class DecisionLane:
         self.vref_cal_code = VREF_CAL_CODE
         self.history = link.post + 1
         self.span = link.post + link.pre + 1
+        self.near = min(NEAR_CURSORS, self.span)
         self.states = np.zeros(self.history, np.int64)     # 4 v + 2 l + r of the last bits
         self.last_decision = 0
         self.sent = 0
@@ -996,6 +1000,7 @@ class DecisionLane:
         else:
             self._aggressor_states = np.zeros(1, np.int64)
         self._tables = link.decision_tables
+        self._tails = link.decision_tails
         self._layouts = {}
         self._shifts = {}
         self._works = {}
@@ -1020,9 +1025,18 @@ class DecisionLane:
             slope = (above - below) / (2 * h)
             table.real = value.reshape(2, m.size, 64).transpose(1, 0, 2)
             table.imag = slope.reshape(2, m.size, 64).transpose(1, 0, 2)
-            table = table.ravel()
-            self._tables[key] = table
+            self._tables[key] = table.ravel()
         return self._tables[key]
+
+    def _tail(self, sgn, mag, phase):
+        """Bounds of what the cursors older than the near ones can add to a bit's signal and
+        to its slope, for each slicer."""
+        key = (sgn, mag, phase, self.near)
+        if key not in self._tails:
+            old = self._table(sgn, mag, phase).reshape(self.span, 2, 64)[:self.span - self.near]
+            self._tails[key] = (np.abs(old.real).max(axis=2).sum(axis=0),
+                                np.abs(old.imag).max(axis=2).sum(axis=0))
+        return self._tails[key]
 
     def _own(self, trims, vref_code):
         """Each slicer's threshold above VREF: its offset and its trim's shift."""
@@ -1035,16 +1049,16 @@ class DecisionLane:
 
     def _work(self, n):
         """Work arrays of a call of n bits: the states, their pairs, a window of the pairs for
-        each cursor (a view), the flat table offsets, and the gathered cursors in the order of
-        the table and by bit."""
+        each cursor (a view), and the flat table offsets of the newest cursors with their
+        gathered contributions."""
         if n not in self._works:
             span = self.span
             pairs = np.empty(n + span - 1, np.int64)
             self._works[n] = {
                 "state": np.empty(self.history + n + self.link.pre, np.int64), "pairs": pairs,
                 "window": as_strided(pairs, (span, n), (pairs.strides[0],) * 2),
-                "flat": np.empty((span, n), np.int64),
-                "gathered": np.empty((span, n), complex), "both": np.empty((n, span), complex)}
+                "near": np.empty((self.near, n), np.int64),
+                "gathered": np.empty((self.near, n), complex)}
         return self._works[n]
 
     def _layout(self, n):
@@ -1101,13 +1115,13 @@ class DecisionLane:
         ahead = link.pre
         nxt = np.asarray(following if following is not None else [], np.int64)[:ahead]
         work = self._work(n)
-        state, pairs, flat, gathered, both = work["state"], work["pairs"], work["flat"], \
-            work["gathered"], work["both"]
+        state, pairs, near, gathered = work["state"], work["pairs"], work["near"], \
+            work["gathered"]
 
         # Each bit's cursors are a window on the pairs of successive states, so the table
-        # lookups of all bits are one gather. It runs cursor by cursor, so that each row of
-        # the table is fetched once, and is summed bit by bit as before. The work arrays are
-        # kept between calls, as fresh ones cost page faults after every simulator step.
+        # lookups of all bits are one gather, cursor by cursor, so that each row of the table
+        # is fetched once. The work arrays are kept between calls, as fresh ones cost page
+        # faults after every simulator step.
         history = self.history
         victim = state[history:]
         victim[:n] = bits
@@ -1119,12 +1133,14 @@ class DecisionLane:
         np.multiply(state[:-1], 8, out=pairs)
         pairs += state[1:]
         slicer, offsets, kick, unkick = self._layout(n)
-        np.add(work["window"], offsets, out=flat)
-        self._table(sgn, mag, int(phase)).take(flat, out=gathered, mode="clip")
-        np.copyto(both, gathered.T)
-        y = np.add.reduce(both.real, axis=1)
+        table = self._table(sgn, mag, int(phase))
+        tail_value, tail_slope = self._tail(sgn, mag, int(phase))
+        first = self.span - self.near
+        np.add(work["window"][first:], offsets[first:], out=near)
+        table.take(near, out=gathered, mode="clip")
+        y = np.add.reduce(gathered.real, axis=0)
         y += link.level_low
-        dy = np.add.reduce(both.imag, axis=1)
+        dy = np.add.reduce(gathered.imag, axis=0)
 
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
@@ -1134,12 +1150,26 @@ class DecisionLane:
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
         threshold = self._own(trims, vref_code)[slicer] + noise
-        jitter *= dy
-        signal = np.add(y, jitter, out=jitter)
         reference = ripple
         reference += vref
-        after_one = signal > reference + kick + threshold
-        after_zero = signal > reference + unkick + threshold
+        upper = reference + kick + threshold
+        lower = reference + unkick + threshold
+
+        # The newest cursors alone decide a bit whose signal clears both thresholds by more
+        # than the older cursors can add. The other bits are summed over every cursor, bit by
+        # bit in cursor order, so that their signal is the full sum to the last digit.
+        signal = y + jitter * dy
+        reach = tail_value[slicer] + np.abs(jitter) * tail_slope[slicer] + SUM_ROUNDING
+        after_one = signal > upper
+        after_zero = signal > lower
+        close = np.nonzero((np.abs(signal - upper) <= reach) | (np.abs(signal - lower) <= reach))[0]
+        if close.size:
+            every = table.take(work["window"][:, close] + offsets[:, close], mode="clip").T.copy()
+            y_close = np.add.reduce(every.real, axis=1)
+            y_close += link.level_low
+            signal_close = y_close + jitter[close] * np.add.reduce(every.imag, axis=1)
+            after_one[close] = signal_close > upper[close]
+            after_zero[close] = signal_close > lower[close]
         if cal[0] or cal[1]:
             calibrating = np.asarray([bool(c) for c in cal])[slicer]
             after_one[calibrating] = after_zero[calibrating] = threshold[calibrating] < 0.0

@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 import json
 import math
@@ -666,3 +667,39 @@ def test_no_kept_fits_fits_every_time(monkeypatch):
     model.kept_fit(25.0, model.rlgc.DESCRIPTION)
     model.kept_fit(25.0, model.rlgc.DESCRIPTION)
     assert made == [25.0, 25.0]
+
+
+# DECISIONS FROM THE NEWEST CURSORS
+
+def near_threshold_calls(link, count, seed):
+    """Calls whose thresholds sit among the signals: Vref within 66 mV inside either level,
+    where the intersymbol interference of random bits spreads them, or mid-swing, the
+    sampling instant swept into the edges, slicers in and out of calibration."""
+    volts = np.asarray(link.params["vref"]["volts"])
+    high, low = (int(np.argmin(abs(volts - v))) for v in (link.level_high, link.level_low))
+    rng = np.random.default_rng(seed)
+    for k in range(count):
+        n = int(rng.choice([64, 16, 7, 1]))
+        code = int(rng.choice([high - rng.integers(13), low + rng.integers(13), (high + low) // 2]))
+        yield (rng.integers(0, 2, n).tolist(), int(rng.integers(2)), int(rng.integers(16)),
+               int(rng.choice([-32, -24, 0, 24, 32, int(rng.integers(-32, 33))])), code,
+               [int(rng.integers(14, 19)), int(rng.integers(14, 19))],
+               [0, 0] if k % 5 else [int(rng.integers(2)), 0], rng.integers(0, 2, 2).tolist())
+
+
+@pytest.mark.parametrize("near", [2, model.NEAR_CURSORS])
+def test_near_cursor_decisions_equal_the_full_sums(link, monkeypatch, near):
+    # The reference lane counts every cursor as near, so that no older cursor is bounded.
+    monkeypatch.setattr(model, "NEAR_CURSORS", link.post + link.pre + 1)
+    full = model.DecisionLane(link, seed=17)
+    monkeypatch.setattr(model, "NEAR_CURSORS", near)
+    lane = model.DecisionLane(link, seed=17)
+    assert (full.near, lane.near) == (full.span, near)
+    ones = 0
+    for call in near_threshold_calls(link, 300, seed=near):
+        got, want = lane.decide(*call[:7], following=call[7]), full.decide(*call[:7],
+                                                                             following=call[7])
+        assert got == want
+        ones += sum(got)
+    assert lane.states.tolist() == full.states.tolist()
+    assert 0 < ones
