@@ -144,7 +144,9 @@ def simulate(folder, tests, workers):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The logic's self-checking bench on the model.")
     parser.add_argument("tests", nargs="*", help="run only these cocotb tests")
-    parser.add_argument("--workers", type=int, default=3, help="simulations side by side")
+    # One simulator by default: each further one starts cocotb again and builds its own model
+    # links and decision tables.
+    parser.add_argument("--workers", type=int, default=1, help="simulations side by side")
     args = parser.parse_args(argv)
     unknown_tests = sorted(set(args.tests) - set(TESTS))
     if unknown_tests:
