@@ -267,7 +267,8 @@ def _shifted(f: np.ndarray, shift: np.ndarray, bins: int) -> np.ndarray:
     step = padded.strides[1]
     windows = np.ndarray((rows, width - bins + 1, bins), padded.dtype, padded, 0,
                          (padded.strides[0], step, step))
-    return windows[np.arange(rows), np.minimum(np.maximum(bins - shift, 0), size + bins) - bins + left]
+    start = np.minimum(np.maximum(bins - shift, 0), size + bins) - bins + left
+    return windows[np.arange(rows), start]
 
 
 def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
