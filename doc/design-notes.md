@@ -1226,6 +1226,82 @@ still drives lane_pair on every tick, kept the same trims on tests/cases/slicer_
 The new bench takes 0.81 to 0.83 of the old one's CPU time, far from the 2 CPU minutes of the cost target
 (logic_runtime).
 
+### Second pass: logic and logic_cal against 5 CPU minutes
+
+The .ci/run of commit dddb2f7 read 507 CPU s for logic (3 workers) and 72 for logic_cal. A profile of the
+whole bench on the tree of commit 0d229a8 (`perf record` at 99 Hz, --workers 1, with the assertion rewriting
+below already off, 432 CPU s under the profiler) put 35 % in vvp, 11 % in the C++ runtime's dynamic casts and
+7 % in their strcmp (vvp casts the functor of every signal that procedural code loads or stores), 18 % in the
+Python interpreter and 17 % in numpy. On the receive logic of commit f3e748d, two bring-ups in one simulator
+(perf at 499 Hz) give 39 % to vvp, 13 % to the C++ runtime and 12 % to libc, 17 % to the interpreter and 12 %
+to numpy.
+
+Levers taken, each with its measured effect. The model's eyes, tables and decisions are the same to the last
+digit:
+- cocotb hands every module imported in the simulator to pytest's assertion rewriting, since
+  COCOTB_REWRITE_ASSERTION_FILES defaults to `*.py`. The bench modules check through their records and hold no
+  assert, so huixt/logicsim.py sets it empty. bring_up_00_typ alone took 15.6 CPU s against 21.7, and
+  reset_outputs alone 0.7 against 2.1 to 2.3 s: about 6 CPU s a simulator. The blocks bench's training and the
+  slicer bench's calibration run through the same function.
+- A decision call allocated its index, gather and transpose arrays afresh (about 400 kB), which cost page
+  faults after every simulator step. They are now kept on the lane. Replaying the 10,877 model calls of
+  bring_up_00_typ with an 8 MB array swept between calls, a call took 194 us against 213 us.
+- Most bits clear both thresholds by far more than their older cursors can add. A call now sums the newest 24
+  of the 199 cursors first, and bounds the other 175 by the sum of each cursor's largest contribution (9.1 mV at
+  typ, SGN 1, MAG 0, phase 0) and of its slope times the bit's jitter. Only the bits within that bound of a
+  threshold are summed over every cursor, in cursor order as before, so their signal is the full sum. The
+  replay took 114 us against 162 us a call at typ, and 137 against 206 us on the calls of bring_up_02_slow.
+  6,000 calls with VREF among the signals at either level, with 24 and with 2 near cursors, gave the same
+  decisions as the code before, and test_near_cursor_decisions_equal_the_full_sums fails when the bound is
+  left out (a patch on a copy).
+- The coarse statistical eyes of the scan cases (31 a case, three cases) spent a third of their time in
+  _shifted's sliding_window_view and scalar np.clip. A strided view made directly and integer clips give the
+  same windows: a coarse eye took 0.16 to 0.32 s against 0.24 to 0.49 s and a full one 4.6 to 5.9 s against
+  5.8 to 7.4 s (params_cancel, params_typ, params_slow on the strong channel), with every field of the Eye
+  equal.
+- A decision table called contributions three times (the instants and both neighbours of the slope). One call
+  on the three sets of instants gives the same values: 2.0 against 2.5 ms a table at typ, 2.6 against 3.9 ms at
+  slow.
+- The lane converted lane_ticks field by field and kept one code a bit, run through groupby on every call. It
+  now converts the 502 bits at once when none is unknown and keeps the codes as runs. With the two decision
+  items above, bring_up_00_typ and bring_up_05_typ in one simulator took 28.3 against 31.0 CPU s side by side,
+  both without the rewriting.
+- Each simulator fitted each channel and temperature it met, 1.5 to 2 s a fit: eight fits at 3 workers, as
+  the tree of commit 0d229a8 shares its tests. The bench now names a folder of its run (LOGIC_FIT_DIR, emptied at the start), in which model.kept_fit saves each
+  fit once, under a lock, for every other simulator of the run. The whole bench makes five.
+- The tests are shared so that a model link new to a worker counts 0.3 bring-ups (its build, push corrections
+  and decision tables, 3 to 4 CPU s), which keeps a link's tests on fewer workers.
+- Workers. This tree before the near-cursor item, with --workers 1 and with --workers 3, each pinned to a core
+  of its own at the same time, took 334.0 and 374.8 CPU s with the same records: each further simulator starts
+  cocotb, builds its own links and tables, and evicts the others' caches. The bench now runs one simulator by
+  default. logic then takes about 4 minutes of wall on a free core, and it does not set the length of a
+  sign-off run.
+
+Levers tried and not kept:
+- Gathering the cursors in bit order, so that no transpose is needed: 54 us against 48 us for gather and
+  transpose. Indexing a table whose slicer halves are swapped on odd cursors, which needs no add of the offsets:
+  122 to 127 us.
+- _shifted with a two-dimensional index in place of the strided view: a full eye took 6.9 s against 4.5 s.
+- 8, 16 or 40 near cursors in place of 24: 165 to 172 us a call in the replay, within the spread of the runs.
+
+Result, `python3 benches/logic.py --workers 1` and the same with `bring_up_00_typ bring_up_02_slow
+bring_up_03_fast`, the tree of commit f3e748d (old) and this tree (new) run side by side on this machine at a
+load of 3 to 4 on 8 cores. The records of every case, the reset test's outputs and the printed verdicts are
+the same in both trees.
+
+| bench (model lane, Icarus, --workers 1) | old cpu_s | new cpu_s | failures | cases | unknown_outputs | listed_misses |
+|---|---|---|---|---|---|---|
+| logic | 289.5 | 242.2 | 0 | 39 | 0 | 2 |
+| logic_cal | 55.4 | 46.7 | 0 | 3 | 0 | 0 |
+| both | 344.9 | 288.9 | | | | |
+
+Against the tree of commit 0d229a8 (the receive logic before the fifth review), before the near-cursor item, the
+same pair read 371.6 against 324.6 CPU s for logic at a load of about 6. The new bench is within the 5 CPU
+minutes on this machine at this load, with 11 s to spare. A process's CPU time grows with the load of the whole
+machine (see "CI cost" above), so the next .ci/run tells whether signoff reads it within the target. vvp is
+about 60 % of a bring-up, and its share moves with the receive logic alone: the bench top and its clocks took
+1.3 of the 12.0 s of a replay in vvp (above).
+
 ## Blocks bench cost (benches/blocks.py, huixt/model.py, channel/fit.py, huixt/spice.py)
 
 The bench prints where a corner's CPU time goes: each ngspice run's own CPU (os.wait4), its accepted
