@@ -1295,6 +1295,9 @@ the same in both trees.
 | logic_cal | 55.4 | 46.7 | 0 | 3 | 0 | 0 |
 | both | 344.9 | 288.9 | | | | |
 
+A training on params_slow.json (huixt/train.py, as the blocks bench trains) wrote the same training.json in
+both trees, tally included, in 13.3 against 19.9 CPU s side by side.
+
 Against the tree of commit 0d229a8 (the receive logic before the fifth review), before the near-cursor item, the
 same pair read 371.6 against 324.6 CPU s for logic at a load of about 6. The new bench is within the 5 CPU
 minutes on this machine at this load, with 11 s to spare. A process's CPU time grows with the load of the whole
