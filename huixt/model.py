@@ -1,15 +1,18 @@
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
 import numpy as np
-from numpy.lib.stride_tricks import as_strided, sliding_window_view
+from numpy.lib.stride_tricks import as_strided
 
 from channel import fit as channel_fit
 from channel import rlgc
@@ -35,6 +38,9 @@ PHASES = 512
 BIN = 1e-4
 WINDOW = 0.06
 CURSOR_FLOOR = 5e-5
+SLOPE_STEP = 0.5e-12            # s, either side of an instant for a contribution's slope
+NEAR_CURSORS = 24               # cursors of a decision summed first, the newest
+SUM_ROUNDING = 1e-9             # V, far above the rounding of a decision's sums
 FAST = dict(phases=128, bin=2e-4, window=0.04, floor=1e-2)
 
 
@@ -251,14 +257,18 @@ def _shifted(f: np.ndarray, shift: np.ndarray, bins: int) -> np.ndarray:
     rows, size = f.shape
     # The zeros on either side are only as wide as the shifts need, since this copy takes
     # most of the statistical eye's time.
-    left = int(np.clip(shift.max(), 0, bins))
-    right = max(0, bins - size + int(np.clip(-shift.min(), 0, size)))
-    padded = np.empty((rows, left + size + right))
+    left = min(max(int(shift.max()), 0), bins)
+    right = max(0, bins - size + min(max(-int(shift.min()), 0), size))
+    width = left + size + right
+    padded = np.empty((rows, width))
     padded[:, :left] = 0.0
     padded[:, left:left + size] = f
     padded[:, left + size:] = 0.0
-    windows = sliding_window_view(padded, bins, axis=1)
-    return windows[np.arange(rows), np.clip(bins - shift, 0, size + bins) - bins + left]
+    step = padded.strides[1]
+    windows = np.ndarray((rows, width - bins + 1, bins), padded.dtype, padded, 0,
+                         (padded.strides[0], step, step))
+    start = np.minimum(np.maximum(bins - shift, 0), size + bins) - bins + left
+    return windows[np.arange(rows), start]
 
 
 def lower_tail(q: np.ndarray, prob: np.ndarray, width: int):
@@ -587,6 +597,39 @@ def sample_margin(v1, v0, v, pos) -> float:
 
 # LINK
 
+# CHANNEL FITS KEPT FOR A RUN
+_FIT_FOLDER: list[Path] = []
+
+
+def keep_fits(folder) -> None:
+    """From now on each channel fit is saved in folder, and a link whose channel and
+    temperature already have a fit there takes it rather than fitting again (None: every
+    link fits its own)."""
+    _FIT_FOLDER[:] = [Path(folder)] if folder else []
+
+
+def kept_fit(temp: float, description: Path) -> channel_fit.ChannelFit:
+    if not _FIT_FOLDER:
+        return channel_fit.fit(temp, description)
+    folder = _FIT_FOLDER[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    description = Path(description)
+    key = hashlib.sha256(b"%s\n%r\n" % (str(description.resolve()).encode(), float(temp))
+                         + description.read_bytes()).hexdigest()[:20]
+    path = folder / f"fit_{key}.npz"
+    # Processes of one run that need the same fit at once wait for the first one's, so
+    # the lock is held while fitting.
+    with open(folder / f"fit_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            return channel_fit.load(path)
+        result = channel_fit.fit(temp, description)
+        part = folder / f"fit_{key}.part.npz"
+        channel_fit.save(result, part)
+        os.replace(part, path)
+        return result
+
+
 class Link:
     """The lane at one corner: pulses at the slicer input from the TX Thevenin source,
     the pads, the fitted three-line channel and rx_term."""
@@ -602,7 +645,7 @@ class Link:
         try:
             self.line, _ = rlgc.load(self.description)
             # a fit already made for this channel and temperature (fit.save) is taken as it is
-            self.fit = channel_fit.fit(p["temp"], self.description) if fit is None else \
+            self.fit = kept_fit(p["temp"], self.description) if fit is None else \
                 channel_fit.load(fit)
         except (rlgc.ChannelError, channel_fit.FitError) as e:
             raise ModelError(f"channel {self.description}: {e}") from e
@@ -615,6 +658,7 @@ class Link:
         self.aggressor_shift = float(aggressor_shift)
         self._push_cache: dict[int, dict] = {}
         self.decision_tables: dict = {}     # DecisionLane's tables by code, for every lane on it
+        self.decision_tails: dict = {}      # and the bounds of their older cursors, by code
         self._build()
 
     # responses
@@ -770,7 +814,7 @@ class Link:
         ui = self.ui
         tau = np.asarray(tau_ui, float)
         if derivative:
-            h = 0.5e-12
+            h = SLOPE_STEP
             return (self.contributions(tau + h, sgn, mag, quiet)
                     - self.contributions(tau - h, sgn, mag, quiet)) / (2 * h)
         rise = self.victim_rise.at(tau)
@@ -945,6 +989,7 @@ class DecisionLane:
         self.vref_cal_code = VREF_CAL_CODE
         self.history = link.post + 1
         self.span = link.post + link.pre + 1
+        self.near = min(NEAR_CURSORS, self.span)
         self.states = np.zeros(self.history, np.int64)     # 4 v + 2 l + r of the last bits
         self.last_decision = 0
         self.sent = 0
@@ -956,8 +1001,10 @@ class DecisionLane:
         else:
             self._aggressor_states = np.zeros(1, np.int64)
         self._tables = link.decision_tables
+        self._tails = link.decision_tails
         self._layouts = {}
         self._shifts = {}
+        self._works = {}
         self._kick = np.asarray(p["vref_kick"], float)
         self._mid = 0.5 * (link.level_high + link.level_low)
 
@@ -971,13 +1018,26 @@ class DecisionLane:
             when = link.params["timing"]["sample"] + phase * link.ui / PHASE_STEPS
             tau = link.d50 + when[:, None] - m[None, :] * link.ui
             table = np.empty((m.size, 2, 64), complex)
-            value = link.contributions(tau, sgn, mag, quiet=False)
-            slope = link.contributions(tau, sgn, mag, quiet=False, derivative=True)
+            # the instants and both neighbours of the slope in one call, as contributions
+            # is taken instant by instant
+            h = SLOPE_STEP
+            value, above, below = link.contributions(np.stack([tau, tau + h, tau - h]), sgn,
+                                                     mag, quiet=False)
+            slope = (above - below) / (2 * h)
             table.real = value.reshape(2, m.size, 64).transpose(1, 0, 2)
             table.imag = slope.reshape(2, m.size, 64).transpose(1, 0, 2)
-            table = table.ravel()
-            self._tables[key] = table
+            self._tables[key] = table.ravel()
         return self._tables[key]
+
+    def _tail(self, sgn, mag, phase):
+        """Bounds of what the cursors older than the near ones can add to a bit's signal and
+        to its slope, for each slicer."""
+        key = (sgn, mag, phase, self.near)
+        if key not in self._tails:
+            old = self._table(sgn, mag, phase).reshape(self.span, 2, 64)[:self.span - self.near]
+            self._tails[key] = (np.abs(old.real).max(axis=2).sum(axis=0),
+                                np.abs(old.imag).max(axis=2).sum(axis=0))
+        return self._tails[key]
 
     def _own(self, trims, vref_code):
         """Each slicer's threshold above VREF: its offset and its trim's shift."""
@@ -987,6 +1047,20 @@ class DecisionLane:
             self._shifts[key] = [self.trim_shift(k, key[k], vref) for k in (0, 1)]
         shifts = self._shifts[key]
         return np.array([self.offsets[0] + shifts[0], self.offsets[1] + shifts[1]])
+
+    def _work(self, n):
+        """Work arrays of a call of n bits: the states, their pairs, a window of the pairs for
+        each cursor (a view), and the flat table offsets of the newest cursors with their
+        gathered contributions."""
+        if n not in self._works:
+            span = self.span
+            pairs = np.empty(n + span - 1, np.int64)
+            self._works[n] = {
+                "state": np.empty(self.history + n + self.link.pre, np.int64), "pairs": pairs,
+                "window": as_strided(pairs, (span, n), (pairs.strides[0],) * 2),
+                "near": np.empty((self.near, n), np.int64),
+                "gathered": np.empty((self.near, n), complex)}
+        return self._works[n]
 
     def _layout(self, n):
         """Slicer of each of n bits from the current one, their flat table offsets by
@@ -1040,22 +1114,34 @@ class DecisionLane:
         if len(cal) != 2:
             raise ModelError("cal must hold two flags")
         ahead = link.pre
-        victim = np.empty(n + ahead, np.int64)
-        victim[:n] = bits
         nxt = np.asarray(following if following is not None else [], np.int64)[:ahead]
-        victim[n:n + nxt.size] = nxt
-        victim[n + nxt.size:] = bits[-1]
+        work = self._work(n)
+        state, pairs, near, gathered = work["state"], work["pairs"], work["near"], \
+            work["gathered"]
 
         # Each bit's cursors are a window on the pairs of successive states, so the table
-        # lookups of all bits are one gather. It runs cursor by cursor, so that each row of
-        # the table is fetched once, and is summed bit by bit as before.
-        state = np.concatenate([self.states, 4 * victim + self._aggressors(n + ahead)])
-        pairs = state[:-1] * 8 + state[1:]
+        # lookups of all bits are one gather, cursor by cursor, so that each row of the table
+        # is fetched once. The work arrays are kept between calls, as fresh ones cost page
+        # faults after every simulator step.
+        history = self.history
+        victim = state[history:]
+        victim[:n] = bits
+        victim[n:n + nxt.size] = nxt
+        victim[n + nxt.size:] = bits[-1]
+        victim *= 4
+        victim += self._aggressors(n + ahead)
+        state[:history] = self.states
+        np.multiply(state[:-1], 8, out=pairs)
+        pairs += state[1:]
         slicer, offsets, kick, unkick = self._layout(n)
-        flat = as_strided(pairs, (self.span, n), (pairs.strides[0],) * 2) + offsets
-        both = self._table(sgn, mag, int(phase)).take(flat).T.copy()
-        y = link.level_low + both.real.sum(axis=1)
-        dy = both.imag.sum(axis=1)
+        table = self._table(sgn, mag, int(phase))
+        tail_value, tail_slope = self._tail(sgn, mag, int(phase))
+        first = self.span - self.near
+        np.add(work["window"][first:], offsets[first:], out=near)
+        table.take(near, out=gathered, mode="clip")
+        y = np.add.reduce(gathered.real, axis=0)
+        y += link.level_low
+        dy = np.add.reduce(gathered.imag, axis=0)
 
         p = link.params
         noise = self.rng.normal(0.0, p["noise_rms"], n)
@@ -1065,10 +1151,26 @@ class DecisionLane:
         ripple = self.rng.uniform(-0.5, 0.5, n) * p["vref_ripple_pp"]
         vref = p["vref"]["volts"][vref_code]
         threshold = self._own(trims, vref_code)[slicer] + noise
+        reference = ripple
+        reference += vref
+        upper = reference + kick + threshold
+        lower = reference + unkick + threshold
+
+        # The newest cursors alone decide a bit whose signal clears both thresholds by more
+        # than the older cursors can add. The other bits are summed over every cursor, bit by
+        # bit in cursor order, so that their signal is the full sum to the last digit.
         signal = y + jitter * dy
-        reference = vref + ripple
-        after_one = signal > reference + kick + threshold
-        after_zero = signal > reference + unkick + threshold
+        reach = tail_value[slicer] + np.abs(jitter) * tail_slope[slicer] + SUM_ROUNDING
+        after_one = signal > upper
+        after_zero = signal > lower
+        close = np.nonzero((np.abs(signal - upper) <= reach) | (np.abs(signal - lower) <= reach))[0]
+        if close.size:
+            every = table.take(work["window"][:, close] + offsets[:, close], mode="clip").T.copy()
+            y_close = np.add.reduce(every.real, axis=1)
+            y_close += link.level_low
+            signal_close = y_close + jitter[close] * np.add.reduce(every.imag, axis=1)
+            after_one[close] = signal_close > upper[close]
+            after_zero[close] = signal_close > lower[close]
         if cal[0] or cal[1]:
             calibrating = np.asarray([bool(c) for c in cal])[slicer]
             after_one[calibrating] = after_zero[calibrating] = threshold[calibrating] < 0.0
@@ -1084,7 +1186,7 @@ class DecisionLane:
             q[i] = after_one[i] if before else after_zero[i]
         self.last_decision = int(q[-1])
 
-        self.states = state[n:n + self.history]
+        self.states = state[n:n + history].copy()
         self.sent += n
         self.slicer = (self.slicer + n) % 2
         return q

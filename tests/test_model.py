@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 import json
 import math
@@ -602,3 +603,103 @@ def test_cancel_condition_best_code_widens_the_eye(cancel):
 def test_cancel_condition_wrong_sign_narrows_the_eye(cancel):
     link = cancel[0]
     assert link.eye(0, 4).width < link.eye(1, 0).width
+
+
+# CHANNEL FITS KEPT FOR A RUN
+
+def small_fit(temp, description):
+    return model.channel_fit.ChannelFit(
+        temp=float(temp), delay=1e-10, poles=np.array([-1e9 + 2e9j]),
+        residues=np.full((36, 1), 1e8 + 1e7j), constant=np.linspace(0.0, 0.5, 36),
+        max_error=1e-3, s21_error_db=0.01, description=Path(description))
+
+
+@pytest.fixture
+def fits(tmp_path, monkeypatch):
+    made = []
+
+    def fit(temp, description):
+        made.append(temp)
+        return small_fit(temp, description)
+
+    monkeypatch.setattr(model.channel_fit, "fit", fit)
+    model.keep_fits(tmp_path / "fits")
+    yield tmp_path / "fits", made
+    model.keep_fits(None)
+
+
+def test_kept_fit_made_once_a_temperature(fits):
+    folder, made = fits
+    first = model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    again = model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    hot = model.kept_fit(125.0, model.rlgc.DESCRIPTION)
+    assert made == [25.0, 125.0]
+    assert len(list(folder.glob("fit_*.npz"))) == 2
+    for name in ("poles", "residues", "constant"):
+        assert np.array_equal(getattr(again, name), getattr(first, name))
+    assert again.temp == 25.0 and hot.temp == 125.0
+    assert again.delay == first.delay and again.description == first.description
+
+
+def test_kept_fit_of_another_channel_is_its_own(fits, tmp_path):
+    folder, made = fits
+    other = tmp_path / "channel.toml"
+    other.write_bytes(model.rlgc.DESCRIPTION.read_bytes() + b"\n# another copy\n")
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    assert model.kept_fit(25.0, other).description == other
+    assert made == [25.0, 25.0]
+
+
+def test_kept_fit_garbled_fails(fits):
+    folder, _ = fits
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    for path in folder.glob("fit_*.npz"):
+        path.write_bytes(b"not a fit")
+    with pytest.raises(model.channel_fit.FitError):
+        model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+
+
+def test_no_kept_fits_fits_every_time(monkeypatch):
+    made = []
+    monkeypatch.setattr(model.channel_fit, "fit",
+                        lambda temp, description: made.append(temp) or small_fit(temp, description))
+    model.keep_fits(None)
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    model.kept_fit(25.0, model.rlgc.DESCRIPTION)
+    assert made == [25.0, 25.0]
+
+
+# DECISIONS FROM THE NEWEST CURSORS
+
+def near_threshold_calls(link, count, seed):
+    """Calls whose thresholds sit among the signals: Vref within 66 mV inside either level,
+    where the intersymbol interference of random bits spreads them, or mid-swing, the
+    sampling instant swept into the edges, slicers in and out of calibration."""
+    volts = np.asarray(link.params["vref"]["volts"])
+    high, low = (int(np.argmin(abs(volts - v))) for v in (link.level_high, link.level_low))
+    rng = np.random.default_rng(seed)
+    for k in range(count):
+        n = int(rng.choice([64, 16, 7, 1]))
+        code = int(rng.choice([high - rng.integers(13), low + rng.integers(13), (high + low) // 2]))
+        yield (rng.integers(0, 2, n).tolist(), int(rng.integers(2)), int(rng.integers(16)),
+               int(rng.choice([-32, -24, 0, 24, 32, int(rng.integers(-32, 33))])), code,
+               [int(rng.integers(14, 19)), int(rng.integers(14, 19))],
+               [0, 0] if k % 5 else [int(rng.integers(2)), 0], rng.integers(0, 2, 2).tolist())
+
+
+@pytest.mark.parametrize("near", [2, model.NEAR_CURSORS])
+def test_near_cursor_decisions_equal_the_full_sums(link, monkeypatch, near):
+    # The reference lane counts every cursor as near, so that no older cursor is bounded.
+    monkeypatch.setattr(model, "NEAR_CURSORS", link.post + link.pre + 1)
+    full = model.DecisionLane(link, seed=17)
+    monkeypatch.setattr(model, "NEAR_CURSORS", near)
+    lane = model.DecisionLane(link, seed=17)
+    assert (full.near, lane.near) == (full.span, near)
+    ones = 0
+    for call in near_threshold_calls(link, 300, seed=near):
+        got, want = lane.decide(*call[:7], following=call[7]), full.decide(*call[:7],
+                                                                             following=call[7])
+        assert got == want
+        ones += sum(got)
+    assert lane.states.tolist() == full.states.tolist()
+    assert 0 < ones
