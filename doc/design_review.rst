@@ -570,9 +570,10 @@ bridges and the CK clearance sound.
 The analog findings' figures come from ``signoff run signoff/huixt.toml`` on the tree of commit
 fa6f956 (extracted slicer; every bench of the configuration once at each corner, the lane on its
 own block runs), from ``signoff sim`` of the handoff and rxfront benches on the same tree, and from
-``make trim-sweep`` at typ and fast on the same tree. The fixes of R5-3, R5-5, R5-6, R5-7, R5-9,
-R5-10, R5-13 and R5-14 (receive logic, CI cost, two benches and the documents) are not in this tree
-yet; each has its row in ``signoff/pending``.
+``make trim-sweep`` at typ and fast on the same tree. The fixes of R5-3, R5-5, R5-6 and R5-13 (the
+receive logic) were built on later commits, with the figures in their rows below. The fixes of R5-7,
+R5-9, R5-10 and R5-14 (CI cost, two benches and the documents) are not in this tree yet; each has
+its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -668,14 +669,57 @@ yet; each has its row in ``signoff/pending``.
        13.7 / 19.7 ps peak to peak. With each corner's larger instant spread (18.0 / 16.1 /
        17.7 ps) as a dual Dirac the model's 1e-12 eye narrows by 0.028 / 0.025 / 0.028 UI and its
        sampling margin by 0.014 / 0.013 / 0.014 UI; every row holds (README).
-   * - R5-3, R5-5, R5-6, R5-13
-     - The receive logic's findings (MIN_SIDE against the measured placement, din's hold from
-       the WCLK pin, a lost word raising nothing, the sideband's limits).
-     - major (R5-3, R5-5, R5-6), moderate (R5-13)
-     - As in the fifth round of the plan's review.
-     - logic bench and flow bench, to be added with the fixes
-     - not built yet: pending min_side_placement, din_hold_from_pin, lost_word_error,
-       logic_sideband_limits. The lane row lane_dout_delay of R5-5 is built (R5-12).
+   * - R5-3
+     - MIN_SIDE (8 steps) assumed the 0.15 UI placement budget, while the placement at slow
+       already takes 0.155 UI, so a lane that meets every row could end in NO_EYE.
+     - major
+     - MIN_SIDE's default is 5 steps (0.078 UI), which accepts placements up to 0.197 UI; the
+       placement budget stays, listed unmet with its figures.
+     - logic bench: min_side_placed_late, min_side_two_steps_past; blocks bench at ss_cold
+       (``benches/crossed.py blocks --at ss_cold``)
+     - fixed: a 0.55 UI error-free window placed 0.196 UI late (the placement measured at ss,
+       1.14 V, -40 C, slicer 1, model from block runs on the extracted slicer, commit a5cede3)
+       trains to READY with a margin of 5 steps; two steps later (0.227 UI) the scan stops on
+       NO_EYE (0x44) with 3. The budget of 0.15 UI stays unmet (pending sampling_placement:
+       0.155 UI at slow, 0.196 UI at ss, 1.14 V, -40 C).
+   * - R5-5
+     - din's hold was timed from the word clock's tree rather than the WCLK pin edge that
+       launches it.
+     - major
+     - din is timed from the wclk pin with a minimum input delay of 0, and hold repair on
+       huixt_rx aims 0.15 ns, so it pads din; a lane row holds rx_des's DOUT delay after WCLK at or
+       above 0.
+     - flow bench: row flow_din_hold (>= 0.1 ns at slow and fast); lane bench: row lane_dout_delay
+     - fixed: din's hold from the pin 0.636 / 0.640 ns at slow and 0.208 / 0.206 ns at fast
+       (typical / scaled RC; ``signoff sim`` of the flow bench on commit b90e762). DOUT changes at
+       least 100.1 / 144.7 / 67.0 ps after WCLK (R5-12).
+   * - R5-6
+     - A dropped payload word raised nothing on any port and rx_valid ran on over the gap.
+     - major
+     - OVERFLOW and FIFO raise ``error``, and either holds rx_valid low until the sequence
+       restarts.
+     - loop bench (held RX core clock, tests/test_rtl.py); logic bench: STICKY 0 in all bits at
+       every READY
+     - fixed: after the held clock ``error`` is 1 and rx_valid stays low for 100 core clocks and
+       after STICKY is cleared, then READY and 140 payload words in order after a restart; every
+       bring-up of the logic bench ends with STICKY 0 (0 failures in 39 cases, 2 listed misses).
+   * - R5-13
+     - T_ACK accepted values that always end in a SIDEBAND error; no SDC stated clock
+       uncertainty; huixt_tx's gearbox tolerance of clk_word against clk was written nowhere; no
+       case reset either end in pass 2; registers.md's statement on later codes' windows was
+       wrong.
+     - moderate
+     - Both ends refuse T_ACK under 64 (one ACK frame and the synchronisers); both SDCs set clock uncertainty (0.1 ns setup, 0.05 ns hold; 0.3 / 0.25 ns
+       between clk and clk_word, a 0.2 ns skew budget at the pins) and the datasheet states the
+       gearbox's tolerance of clk_word against clk from the flow's figures;
+       a case resets each end in pass 2; registers.md corrected.
+     - loop bench (ACK waits, T_ACK range at both ends); logic bench: scan_settings_range,
+       resets_in_pass2; flow bench: gearbox setup and hold slacks (huixt/flowreport.py, tests/test_flow_report.py); datasheet
+     - fixed: the loop bench's longest ACK wait is 59 (RX end) and 58 (TX end) core clocks
+       against 64; both pass-2 resets (TX end at code 1, phase +30; RX end at code 1, phase +31)
+       end in READY with payload in order. The gearbox takes clk_word up to 0.336 ns after clk and 2.207 ns before it
+       (worst hold slack 0.086 ns and setup slack 1.907 ns with the uncertainty added back; flow
+       bench on commit b90e762).
    * - R5-7
      - ``.ci/run`` costs about 330 to 350 CPU minutes and 62 minutes on 8 cores, against 180 and
        30; on 2 cores it would pass the 120-minute cap.
