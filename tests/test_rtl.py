@@ -173,8 +173,9 @@ def test_bring_up_at_bit_offsets(loop_binary, delay):
     assert "ok pass 1 window start = 30" in text and "ok trim0 = 11" in text
     assert "ok W_SCAN after a write of 4097 = 2" in text
     assert "ok MIN_SIDE after a write of 33 = 5" in text
-    assert "ok RX T_ACK after a write under the round trip = 256" in text
-    assert "ok TX T_ACK after a write under the round trip = 256" in text
+    assert "ok RX T_ACK after a write of 63 = 256" in text
+    assert "ok TX T_ACK after a write of 63 = 256" in text
+    assert "ok TX T_ACK after a write of 64 = 64" in text
     waits = re.search(r"^longest ACK wait: RX end (\d+), TX end (\d+) core clocks$", text, re.M)
     assert waits and all(55 <= int(w) < 64 for w in waits.groups()), "ACK waits not printed"
 

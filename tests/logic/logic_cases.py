@@ -346,6 +346,18 @@ for _step in range(1, 7):
 
 
 # ---- EACH END RESET ALONE ----
+async def reset_one_end(bench, link, end, align, seed):
+    """One end reset on a fresh lane that locks at ALIGN align. The lane restarts at another bit
+    offset with the reset, as a word boundary that moved with it would, so each training after a
+    reset aligns anew. An RX reset releases at the other byte pairing, and a TX reset leaves the
+    RX pairing as it was."""
+    pairing = 1 - bench.pairing if end == "rx" else bench.pairing
+    bench.start_lane(link, seed, offset=lane_offset(align, pairing))
+    await bench.reset(ends=(end,), pairing=pairing)
+    if end == "rx":
+        await bench.configure(SHORT_SCAN)
+
+
 @cocotb.test()
 async def resets(dut):
     """One link through four resets: each end alone after READY, then each end alone during
@@ -371,15 +383,7 @@ async def resets(dut):
             if not record.check(await bench.wait_step(3, 20_000, poll_clocks=20),
                                 "the restarted sequence did not reach the margin scan"):
                 continue
-        # The lane restarts at another bit offset with the reset, as a word boundary that moved
-        # with it would, so each training after a reset aligns anew. An RX reset releases at the
-        # other byte pairing, and a TX reset leaves the RX pairing as it was.
-        pairing = 1 - bench.pairing if end == "rx" else bench.pairing
-        offset = lane_offset(align, pairing)
-        bench.start_lane(link, 62 + align, offset=offset)
-        await bench.reset(ends=(end,), pairing=pairing)
-        if end == "rx":
-            await bench.configure(SHORT_SCAN)
+        await reset_one_end(bench, link, end, align, 62 + align)
         before = cocotb.utils.get_sim_time("ns")
         dropped = await bench.wait_not_ready(RESET_FRAME_CLOCKS)
         record.notes["ready_low_after_clocks"] = round(
@@ -431,13 +435,8 @@ async def resets_in_pass2(dut):
             continue
         record.notes["xt_code_at_reset"] = await bench.rx_read("XT_CODE")
         record.notes["phase_at_reset"] = signed7(await bench.rx_read("PHASE"))
-        pairing = 1 - bench.pairing if end == "rx" else bench.pairing
-        offset = lane_offset(align, pairing)
-        bench.start_lane(link, 66 + align, offset=offset)
-        await bench.reset(ends=(end,), pairing=pairing)
-        if end == "rx":
-            await bench.configure(SHORT_SCAN)
-        else:
+        await reset_one_end(bench, link, end, align, 66 + align)
+        if end == "tx":
             record.check(await wait_reset_acked(bench), "the TX end's RESET frame was not "
                          "acknowledged")
         outcome = await bench.wait_done(BRING_UP_CLOCKS)

@@ -290,6 +290,24 @@ module huixt_loop_tb;
     rx_access(1, 8'h48, 32'd2, value);     // W_FLUSH
   endtask
 
+  // T_ACK refused under one round trip with RANGE, taken at it, then back to its reset value.
+  task automatic check_t_ack(input string end_name, input logic rx_end);
+    logic [31:0] value;
+    logic [31:0] written [3] = '{T_ACK_MIN - 1, T_ACK_MIN, 32'd256};
+    for (int i = 0; i < 3; i++) begin
+      if (rx_end) rx_access(1, 8'h50, written[i], value); else tx_access(1, 8'h50, written[i], value);
+      if (rx_end) rx_access(0, 8'h50, 0, value); else tx_access(0, 8'h50, 0, value);
+      expect_equal($sformatf("%s T_ACK after a write of %0d", end_name, written[i]), int'(value),
+                   i == 0 ? 256 : int'(written[i]));
+      if (i == 0) begin
+        if (rx_end) rx_access(0, 8'h08, 0, value); else tx_access(0, 8'h08, 0, value);
+        expect_equal($sformatf("%s RANGE bit after T_ACK %0d", end_name, written[i]),
+                     int'(value[8]), 1);
+        if (rx_end) rx_access(1, 8'h08, 32'h100, value); else tx_access(1, 8'h08, 32'h100, value);
+      end
+    end
+  endtask
+
   // The sequence again with one crosstalk code in pass 2: that code's own window and margin.
   task automatic scan_alone(input logic [4:0] code, output logic [31:0] window);
     logic [31:0] value;
@@ -506,22 +524,8 @@ module huixt_loop_tb;
     rx_access(1, 8'h6c, 32'd5, value);
 
     // T_ACK under one sideband round trip refused at both ends
-    rx_access(1, 8'h50, T_ACK_MIN - 1, value);
-    rx_access(0, 8'h50, 0, value);
-    expect_equal("RX T_ACK after a write under the round trip", int'(value), 256);
-    rx_access(0, 8'h08, 0, value);
-    expect_equal("RANGE bit after RX T_ACK", int'(value[8]), 1);
-    rx_access(1, 8'h08, 32'h100, value);
-    rx_access(1, 8'h50, T_ACK_MIN, value);
-    rx_access(0, 8'h50, 0, value);
-    expect_equal("RX T_ACK after a write of the round trip", int'(value), T_ACK_MIN);
-    rx_access(1, 8'h50, 32'd256, value);
-    tx_access(1, 8'h50, T_ACK_MIN - 1, value);
-    tx_access(0, 8'h50, 0, value);
-    expect_equal("TX T_ACK after a write under the round trip", int'(value), 256);
-    tx_access(0, 8'h08, 0, value);
-    expect_equal("TX RANGE bit after T_ACK", int'(value[8]), 1);
-    tx_access(1, 8'h08, 32'h100, value);
+    check_t_ack("RX", 1);
+    check_t_ack("TX", 0);
     $display("longest ACK wait: RX end %0d, TX end %0d core clocks", rx_ack_wait, tx_ack_wait);
     if (rx_ack_wait >= T_ACK_MIN || tx_ack_wait >= T_ACK_MIN) begin
       $display("FAIL an ACK took %0d core clocks, T_ACK_MIN is %0d",
