@@ -726,7 +726,11 @@ its row in ``signoff/pending``.
      - major
      - The benches at the budgets of the plan (lane deck, slicer, clock and crosstalk benches).
      - ``.ci/run``: CPU minutes by bench
-     - not built yet: pending ci_cost, lane_runtime, blocks_runtime.
+     - open: the receive logic keeps the winning code's window alone (huixt_rx 1,289 to 936 flops
+       and 7,656 to 6,170 cells, Yosys); the ``.ci/run`` of commit a029280 took 19:13 on 8 cores
+       and 113.4 CPU minutes, the flow 13.2 and the logic benches 3.9 of them (doc/design-notes.md,
+       CI cost). The slicer, blocks and xtalk benches still miss their budgets there (pending
+       slicer_bench, blocks_runtime, xtalk_runtime).
    * - R5-9, R5-10
      - The clkrx rows are met with a bench source (CKN's rising edge 41 % slower than CKP's in
        the lane at typ, against 30 %); the slicer bench holds its input still while in the lane the

@@ -29,11 +29,13 @@ lane configuration the fingers off the slicer's decision nodes are merged, doc/d
 **schematic** (transistors on the kit's models with estimated wire loads) or **model** (the
 statistical model built from the block runs at that corner, with the extracted slicer, a 1e-12
 estimate, assumptions below). Corners: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from the `.ci/run` of commit dddb2f7 on a clean clone
+slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C). The figures of the rows are from the `.ci/run` of commit a029280 on a clean clone
 (`signoff run signoff/huixt.toml` and `signoff/huixt_slicer.toml`, both SIGNOFF PASS; every bench
-once a corner, the lane on its own block runs), which gave the figures of the sign-off run of commit
+once a corner, the lane on its own block runs). Its transistor and model figures are those of the
+`.ci/run` of commit dddb2f7 to the last digit, which gave the figures of the sign-off run of commit
 fa6f956 but for the slicer's samples (whose tries at the threshold are aimed anew, doc/design-notes.md)
-and the slicer rows at fast (measured there at the trained Vref code 47). The datasheet
+and the slicer rows at fast (measured there at the trained Vref code 47); the logic and flow rows
+are from the resized receive logic. The datasheet
 (doc/datasheet.md) and the link budget (doc/link-budget.md) are generated from that run. The lane's configuration has
 not been run with `--release`. A short transistor run proves no low
 error rate: the lane compares 128 bits a corner after 16 settling bits, with both aggressors on
@@ -90,8 +92,9 @@ doc/design-notes.md).
 | CKP/CKN skew at 1.14 V and -40 C (clk_fanout_skew_cold) | -2.1 ps | -2.3 ps | -1.3 ps | +-10 ps | schematic, clkrx bench |
 | CKP/CKN rail gap, 10-90 % edge, edge match (clk_rail_gap, clk_edge, clk_edge_match) | 0 %, 65.6 ps, 15.8 % | 0 %, 91.6 ps, 14.8 % | 0 %, 49.8 ps, 15.6 % | <= 5 %, <= 150 ps, <= 30 % | schematic, clkrx bench |
 | clk_fanout15 charge against 15 splitter inputs (clk_fanout_load) | -0.1 % | +1.3 % | -1.5 % | +-10 % | schematic, clkrx bench |
-| logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 35, 0 (2 listed misses) | | | 0, >= 8, 0 | RTL on the model, logic bench |
-| logic through the stock flow, worst of both ends at slow and fast: setup, hold, route violations, derate (flow_setup, flow_hold, flow_violations, flow_derate) | 0.797 ns, 0.104 ns, 0, 5 % | | | >= 0, >= 0, 0, >= 5 % | routed layout of the stock OpenROAD flow, flow bench |
+| logic bench failures, cases, unknown outputs after reset (logic_bench, logic_cases, logic_reset) | 0, 39, 0 (2 listed misses) | | | 0, >= 8, 0 | RTL on the model, logic bench |
+| logic through the stock flow, worst of both ends at slow and fast: setup, hold, route violations, derate (flow_setup, flow_hold, flow_violations, flow_derate) | 1.710 ns, 0.086 ns, 0, 5 % | | | >= 0, >= 0, 0, >= 5 % | routed layout of the stock OpenROAD flow, flow bench |
+| din's hold into huixt_rx's FIFO from the wclk pin, worst of slow and fast (flow_din_hold) | 0.206 ns | | | >= 0.1 ns | routed layout of the stock OpenROAD flow, flow bench |
 
 The slicer rows, the lane and the block runs of the model use the drawn slicer's extracted netlist
 (`make layout`; DRC, LVS and extraction by `signoff`, doc/rx_slicer_layout.png); its own configuration

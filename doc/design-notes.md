@@ -757,6 +757,31 @@ rx_slicer` (capacitance only) and the slicer bench by `signoff sim` on that extr
   A third, of commit 513f33a (a make prerequisite and comments), took 29:29 and 178.2 (1.6 of system). The
   budget is met in two of three runs and missed by under 2 CPU minutes in the other; signoff/pending keeps ci_cost.
 
+### The .ci/run of commit a029280
+
+`.ci/run` on a clean clone with an empty HOME took 19:13 on 8 cores and 111.8 CPU minutes of user time (1.6
+of system), against 30 minutes and 180, with the machine otherwise idle; both configurations SIGNOFF PASS. By
+bench, from the cpu_s and total_cpu_s figures of signoff's run folders, against the .ci/run of commit dddb2f7:
+
+| bench | a029280 | dddb2f7 | budget |
+|---|---|---|---|
+| lane, its own block runs included | 35.1 (702 / 659 / 747 s; deck 2.77 / 2.60 / 2.99 s a bit) | 63.3 | 14 a corner, deck 3 s a bit |
+| slicer, 51 runs | 28.8 (samples 27.1 to 42.9 s, nominal runs 49.8 to 58.3 s) | 50.9 | 40 s a run |
+| flow, both ends | 13.2 | 49.6 | 40 |
+| blocks | 8.6 (173.5 / 158.9 / 181.3 s) | 16.0 | 3 a corner |
+| xtalk | 6.9 (147.4 / 134.8 / 134.7 s) | 12.9 | 2 a corner |
+| clkrx, each corner and its 1.14 V, -40 C run | 4.1 (82.3 / 82.6 / 80.5 s) | 10.6 | 2 a corner |
+| logic | 3.4 (203.4 s) | 8.5 | 5 with logic_cal |
+| logic_cal | 0.5 (27.7 s) | 1.2 | |
+| in all | 100.7 | 216 | |
+
+The rest, CI's whole CPU less these benches, is 12.7 CPU minutes (faults, the drawn slicer's configuration,
+pytest's 837 tests in 1:08 of wall on four workers, the set-up), against 20. The flow and the logic benches are
+cheaper by their own changes (Logic flow; Logic bench cost). The lane, slicer, blocks, xtalk and clkrx benches are
+the same code in both runs, and took 39 to 57 % of their CPU seconds of the earlier run: there the flow ran on six
+OpenROAD threads (49.6 CPU minutes) beside them, and here on three for 8.3 minutes of wall, so the benches shared
+the cores with fewer threads. Their costs as CI reads them follow the machine's load by that much.
+
 ## Receiver clock through a phase splitter in each lane (clk_rx, clk_split, lane/clkload.spice, huixt/clockpath.py)
 - Design review R4-2. CKN left clk_rx through an always-on gate into the 16-lane load with 10-90 % edges of
   207 / 322 / 154 ps against CKP's 89 / 131 / 67 ps at typ / slow / fast, and at slow it peaked 80 mV short of
@@ -1304,6 +1329,15 @@ minutes on this machine at this load, with 11 s to spare. A process's CPU time g
 machine (see "CI cost" above), so the next .ci/run tells whether signoff reads it within the target. vvp is
 about 60 % of a bring-up, and its share moves with the receive logic alone: the bench top and its clocks took
 1.3 of the 12.0 s of a replay in vvp (above).
+
+Two further items, on the cases rather than the bench:
+- The whole margin scan is about 70 % of a bring-up (34,300 core clocks in the loop bench, 9,400 with one code
+  in pass 2). The reset, time-out, stuck-check and narrow-eye cases test a reset or a later step, so they scan
+  codes 0 and 1 alone through SCAN_CODES; the bring-ups and the scan cases keep all 32 codes. Those 8 tests took
+  96.0 and 94.1 CPU s in two runs, the second beside the tree of commit a6a6839 at 196.3 CPU s (3 workers
+  each), with every verdict the same.
+- The .ci/run of commit a029280 read 203.4 CPU s for logic (39 cases) and 27.7 for logic_cal, 231.1 s against
+  300, with 0 failures, 2 listed misses and 0 unknown outputs.
 
 ## Blocks bench cost (benches/blocks.py, huixt/model.py, channel/fit.py, huixt/spice.py)
 
