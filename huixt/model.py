@@ -1138,7 +1138,7 @@ class DecisionLane:
         tail_value, tail_slope = self._tail(sgn, mag, int(phase))
         first = self.span - self.near
         np.add(work["window"][first:], offsets[first:], out=near)
-        table.take(near, out=gathered, mode="clip")
+        table.take(near, out=gathered)
         y = np.add.reduce(gathered.real, axis=0)
         y += link.level_low
         dy = np.add.reduce(gathered.imag, axis=0)
@@ -1165,7 +1165,7 @@ class DecisionLane:
         after_zero = signal > lower
         close = np.nonzero((np.abs(signal - upper) <= reach) | (np.abs(signal - lower) <= reach))[0]
         if close.size:
-            every = table.take(work["window"][:, close] + offsets[:, close], mode="clip").T.copy()
+            every = table.take(work["window"][:, close] + offsets[:, close]).T.copy()
             y_close = np.add.reduce(every.real, axis=1)
             y_close += link.level_low
             signal_close = y_close + jitter[close] * np.add.reduce(every.imag, axis=1)
